@@ -1,0 +1,78 @@
+# Magic batch: the layouts every cell is checked in, written to build/testbeds/.
+#   <cell>_taps  : the cell between two double-height kit tap columns
+#   <cell>_array : 3 wide x 2 high, neighbours mirrored left-right, upper row flipped
+#   hamsff_mix   : every hamsff cell abutted with every other, both rows (needs >1 cell)
+# usage: magic ... scripts/testbeds.tcl CELL [CELL ...]
+source [file join [file dirname [info script]] .. tech hamsff_tech.tcl]
+set top [file normalize [file join [file dirname [info script]] ..]]
+set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+
+proc um {v} { return [format %.3fum $v] }
+
+# Place CELL with orientation at lower-left (x,y) of its placed bbox.
+proc place {cell orient x y w h} {
+    switch $orient {
+        N   { set px $x; set py $y }
+        h   { set px [expr {$x + $w}]; set py $y }
+        v   { set px $x; set py [expr {$y + $h}] }
+        180 { set px [expr {$x + $w}]; set py [expr {$y + $h}] }
+    }
+    set o [expr {$orient eq "N" ? "" : $orient}]
+    getcell $cell {*}$o child 0 0 parent [um $px] [um $py]
+}
+
+proc tap_column {x y} {
+    global tap
+    place $tap N $x $y 0.46 2.72
+    place $tap v $x [expr {$y + 2.72}] 0.46 2.72
+}
+
+proc cell_width {cell} {
+    set f [open [file join $::top build cells $cell $cell.facts]]; set facts [read $f]; close $f
+    return [dict get $facts width]
+}
+
+# rows: list of rows, each a list of {cell orient}; taps at both ends of every row.
+proc testbed {name rows} {
+    set H $::hamsff::cell_height
+    load $name -silent
+    set y 0
+    foreach row $rows {
+        set x 0
+        tap_column $x $y
+        set x 0.46
+        foreach item $row {
+            lassign $item cell orient
+            set w [cell_width $cell]
+            place $cell $orient $x $y $w $H
+            set x [expr {$x + $w}]
+        }
+        tap_column $x $y
+        set y [expr {$y + $H}]
+    }
+    select top cell
+    save $name
+    gds write $name.gds
+}
+
+if {[catch {
+    set cells [lrange $argv [lsearch $argv scripts/testbeds.tcl]+1 end]
+    set cells [lmap a $argv {expr {[file isdirectory [file join $top build cells $a]] ? $a : [continue]}}]
+    file mkdir [file join $top build testbeds]
+    cd [file join $top build testbeds]
+    foreach c $cells { addpath [file join $top build cells $c] }
+    foreach c $cells {
+        testbed ${c}_taps [list [list [list $c N]]]
+        testbed ${c}_array [list [list [list $c N] [list $c h] [list $c N]] \
+                                 [list [list $c v] [list $c 180] [list $c v]]]
+    }
+    if {[llength $cells] > 1} {
+        # every ordered pair abuts once: row of all cells, then the same row reversed and flipped
+        set r1 {}; set r2 {}
+        foreach c $cells { lappend r1 [list $c N] [list $c h] }
+        foreach c [lreverse $cells] { lappend r2 [list $c v] }
+        foreach c $cells { lappend r2 [list $c 180] }
+        testbed hamsff_mix [list $r1 $r2]
+    }
+} err]} { puts stderr "testbeds: $::errorInfo"; exit 1 }
+quit -noprompt

@@ -1,0 +1,68 @@
+# hamsff technology facts: the one place for site, rails, grid, rule values and corners.
+# Read by the Magic layout library, the LEF/site writer, the benches and the tests.
+# All lengths in um. "Row A" is the lower hd row (VGND at y=0, VPWR at y=2.72);
+# row B is its mirror about y=2.72 (VGND at y=5.44).
+namespace eval hamsff {
+    variable pdk sky130A
+    variable lib_prefix hamsff_
+
+    # --- site and grid -----------------------------------------------------
+    variable site_name   hamsff_dh
+    variable site_width  0.46
+    variable row_height  2.72
+    variable cell_height 5.44
+    variable mfg_grid    0.005
+
+    # --- rails (met1, centred on the row boundaries, hd width) ---------------
+    variable rail_width 0.48
+    variable rails {VGND 0.0 VPWR 2.72 VGND 5.44}
+
+    # --- wells and implants (row A coordinates; row B mirrored) ---------------
+    # One nwell spans both pfet bands around VPWR; it overhangs the cell as hd cells do.
+    variable nwell_y       {1.305 4.135}
+    variable well_overhang 0.19
+    variable pwell_y       {0.105 1.015}
+    # Full-width implants so that abutment with kit taps leaves no nsdm/psdm notch.
+    variable nsdm_y {-0.19 1.015}
+    variable psdm_y {1.355 4.085}
+
+    # --- device bands (row A) ---------------------------------------------
+    variable ndiff_y {0.30 0.82}
+    variable pdiff_y {1.52 2.36}
+    variable gate_length 0.15
+    variable gate_contact_y 1.14   ;# polycont centre: >=0.11 um from psdm (licon.9)
+
+    # --- routing grid ---------------------------------------------------------
+    # Columns alternate contact / gate at this pitch: li1 strips of neighbours
+    # then sit one li.3 spacing apart, so any column's li can run the full height.
+    variable column_pitch 0.34
+    variable edge_margin  0.28     ;# first/last contact column to the cell edge
+    variable track_y      {0.495 0.865 1.235 1.605 1.975}
+    variable track_width  0.23     ;# mcon 0.17 + 2 x 0.03 (m1.4)
+
+    # --- rule values used by the generator (sky130 DRM names) ----------------
+    variable rule
+    array set rule {
+        contact        0.17
+        diff_enc_licon 0.06
+        li_enc_licon   0.08
+        poly_ext_diff  0.13
+        poly_enc_pc_x  0.05
+        poly_enc_pc_y  0.08
+        li_space       0.17
+        m1_space       0.14
+        m1_enc_mcon    0.06
+        m1_min_len     0.60
+    }
+
+    # --- corners and supplies: every bench reads this table --------------------
+    # corner: {model-section temperature-C}; add sf/fs/-40/125 as one line each.
+    variable corners {
+        tt {tt 27}
+        ss {ss 27}
+    }
+    variable check_supplies {1.8 0.5}
+    variable sweep_supplies {1.8 1.6 1.4 1.2 1.0 0.8 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15 0.1}
+    # Clock period used by the functional checks, per supply (ns); generous for ss.
+    variable check_period {1.8 10 0.5 2000}
+}
