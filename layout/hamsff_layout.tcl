@@ -323,11 +323,13 @@ proc hamsff::signal_pin {name dir routes idx} {
     lassign $r - row t x1 x2
     set y [track_abs $row $t]
     pin $name metal1 $x1 [expr {$y - $track_width/2}] $x2 [expr {$y + $track_width/2}] $idx $dir signal
+    variable pin_boxes
+    dict set pin_boxes $name [list $x1 [expr {$y - $track_width/2}] $x2 [expr {$y + $track_width/2}]]
 }
 
 # ---------------------------------------------------------------------------
 # Build a cell.  pins: ordered list {NAME direction ...} of signal pins.
-proc hamsff::cell {name pins rowA rowB} {
+proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable facts; variable rails; variable rail_width; variable nwell_y
     variable well_overhang; variable pwell_y; variable cell_height; variable track_width
     variable nsdm_y; variable psdm_y; variable site_name
@@ -377,6 +379,7 @@ proc hamsff::cell {name pins rowA rowB} {
         set use [expr {$rn eq "VGND" ? "ground" : "power"}]
         pin $rn metal1 0 [expr {$y-$h}] $width [expr {$y+$h}] $idx bidirectional $use
     }
+    variable pin_boxes {}
     set idx 1
     foreach pname $inputs { signal_pin $pname input $routes $idx; incr idx }
     set idx [expr {$base + 5}]
@@ -404,7 +407,13 @@ proc hamsff::cell {name pins rowA rowB} {
             if {[is_net $ng]} { lappend gates [list $row [lindex $xs $k] $ng] }
         }
     }
-    set facts [dict create width $width gates $gates routes $routes xs $xs]
+    # each route with the x of the strips it joins
+    set tracks {}
+    foreach r $routes {
+        lassign $r net row t x1 x2 members
+        lappend tracks [list $net $row [track_abs $row $t] [lmap i $members {dict get [lindex $segs $i] x}]]
+    }
+    set facts [dict merge [dict create width $width gates $gates tracks $tracks pins $pin_boxes] $options]
     return $facts
 }
 

@@ -1,5 +1,5 @@
 # Magic batch: extract a cell.  Writes in DIR:
-#   CELL_lvs.spice (devices only, for LVS)   CELL_rc.spice (R+C parasitics, for simulation)
+#   CELL_lvs.spice (devices only, for LVS), CELL_c.spice (C), CELL_rc.spice (R+C)
 # usage: magic ... scripts/extract.tcl DIR CELL
 lassign [lrange $argv end-1 end] dir cell
 if {[catch {
@@ -11,6 +11,9 @@ if {[catch {
     extract all
     ext2spice lvs
     ext2spice -p ext -o ${cell}_lvs.spice
+    # C only: coupling and ground capacitance, no resistance
+    ext2spice cthresh 0
+    ext2spice -p ext -o ${cell}_c.spice
     # R+C: extresist over the full extraction, coupling and ground caps kept
     extract do resistance
     extract all

@@ -2,7 +2,7 @@
 # Icarus, on the same seeded random vectors, cycle by cycle, for every corner of the
 # technology table (one ngspice session per corner, the supplies swept inside it).
 #
-# usage: tclsh sim/funcsim.tcl CELL NETLIST OUTDIR [cycles] [seed]
+# usage: tclsh sim/funcsim.tcl CELL NETLIST OUTDIR [cycles] [seed] [corners]
 # Exit 0 when every corner/supply agrees; prints one line per corner/supply.
 #
 # Timeline of cycle i (period P): inputs change at i*P, CLK rises at (i+0.25)P and
@@ -12,7 +12,7 @@
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 
-lassign $argv cell netlist outdir cycles seed
+lassign $argv cell netlist outdir cycles seed only_corners
 if {$cycles eq ""} { set cycles 80 }
 if {$seed eq ""} { set seed 12345 }
 set netlist [file normalize $netlist]
@@ -26,6 +26,12 @@ proc subckt_pins {cell} {
     return $pins
 }
 set pins [subckt_pins $cell]
+# Connections follow the netlist under test, by pin name.
+proc netlist_pins {file cell} {
+    set f [open $file]; set text [read $f]; close $f
+    if {![regexp -line -nocase "^\\.subckt $cell (.*)$" $text -> p]} { error "no .subckt $cell in $file" }
+    return [string trim $p]
+}
 set supplies {VGND VNB VPB VPWR}
 set outputs [lmap p $pins {expr {$p in {Q Q_N} ? $p : [continue]}}]
 set inputs  [lmap p $pins {expr {$p ni $supplies && $p ni $outputs && $p ne "CLK" ? $p : [continue]}}]
@@ -113,7 +119,7 @@ proc run_spice {corner} {
     puts $d "VPWR vpwr 0 {vdd}"
     puts $d "VCLK clk 0 PULSE(0 {vdd} {0.25*per} {per/100} {per/100} {0.5*per-per/100} {per})"
     foreach p $inputs k [lsearch -all $inputs *] { puts $d "V$p [string tolower $p] 0 [pwl_for $k vdd]" }
-    set conn [lmap p $pins {expr {$p in {VGND VNB} ? 0 : $p in {VPB VPWR} ? "vpwr" : [string tolower $p]}}]
+    set conn [lmap p [netlist_pins $netlist $cell] {expr {$p in {VGND VNB} ? 0 : $p in {VPB VPWR} ? "vpwr" : [string tolower $p]}}]
     puts $d "Xdut $conn $cell"
     foreach p $outputs { puts $d "Cload_$p [string tolower $p] 0 2f" }
     puts $d ".control"
@@ -150,7 +156,8 @@ proc run_spice {corner} {
 
 set reference [run_verilog]
 set failed 0
-foreach corner [dict keys $::hamsff::corners] {
+if {$only_corners eq ""} { set only_corners [dict keys $::hamsff::corners] }
+foreach corner $only_corners {
     lassign [run_spice $corner] res secs
     foreach {vdd -} $::hamsff::check_period {
         set got {}

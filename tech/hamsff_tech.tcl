@@ -61,6 +61,13 @@ namespace eval hamsff {
         tt {tt 27}
         ss {ss 27}
     }
+    # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}
+    variable liberty_corners {
+        tt_025C_1v80 {tt 25 1.80}
+        ss_100C_1v60 {ss 100 1.60}
+        tt_025C_0v50 {tt 25 0.50}
+        ss_025C_0v50 {ss 25 0.50}
+    }
     variable check_supplies {1.8 0.5}
     variable sweep_supplies {1.8 1.6 1.4 1.2 1.0 0.8 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15 0.1}
     # Clock period used by the functional checks, per supply (ns); generous for ss.

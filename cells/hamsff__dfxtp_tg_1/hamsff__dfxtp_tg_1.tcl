@@ -13,4 +13,4 @@ hamsff::cell hamsff__dfxtp_tg_1 {CLK input D input Q output} {
     {c Q Q}       {g s1 s1}     {c VGND VPWR} {g Q Q}       {c s3 s3}     {g - clki}
     {c s3 s1}     {g clkb clkb} {c s1 m2}     {g clki -}    {c m2 -}      {g - -}
     {c m3 m3}     {g m2 m2}     {c VGND VPWR} {g - -}       {c - m2}
-}
+} {fault_net m2}

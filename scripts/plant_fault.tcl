@@ -1,0 +1,66 @@
+# Magic batch: make a faulty copy of a built cell, by script, for the checks to catch.
+# usage: magic ... scripts/plant_fault.tcl CELL KIND OUTDIR
+#   spacing  a poly bar 0.10 um below a row-A gate end cap (poly.2 is 0.21)
+#   contact  the polycont of the first row-A gate (a CLK gate) removed, poly and li1 patched
+#   swap     the D and CLK pin labels exchanged (SET_B and RESET_B with swap_sr)
+#   cut      the met1 track of the cell's fault_net cut between its first two strips
+lassign [lrange $argv end-2 end] cell kind outdir
+set top [file normalize [file join [file dirname [info script]] ..]]
+source [file join $top tech hamsff_tech.tcl]
+proc um {v} { return [format %.3fum $v] }
+proc boxum {x1 y1 x2 y2} { box values [um $x1] [um $y1] [um $x2] [um $y2] }
+
+proc relabel {from to} {
+    global facts
+    boxum {*}[dict get $facts pins $from]
+    select area label
+    setlabel text $to
+}
+
+if {[catch {
+    set src [file join $top build cells $cell]
+    set f [open [file join $src $cell.facts]]; set facts [read $f]; close $f
+    cd $src
+    load $cell -silent
+    select top cell
+    set gate [lsearch -inline -index 0 [dict get $facts gates] A]
+    set gx [lindex $gate 1]
+    switch $kind {
+        spacing {
+            set cap [expr {[lindex $::hamsff::ndiff_y 0] - 0.13}]
+            boxum [expr {$gx - 0.075}] [expr {$cap - 0.10 - 0.15}] [expr {$gx + 0.075}] [expr {$cap - 0.10}]
+            paint poly
+        }
+        contact {
+            set y $::hamsff::gate_contact_y
+            boxum [expr {$gx - 0.085}] [expr {$y - 0.085}] [expr {$gx + 0.085}] [expr {$y + 0.085}]
+            erase polycont
+            paint poly
+            paint locali
+        }
+        swap {
+            dict set facts pins TMP_D [dict get $facts pins D]
+            relabel D TMP_D; relabel CLK D; relabel TMP_D CLK
+        }
+        swap_sr {
+            relabel SET_B TMP_S; relabel RESET_B SET_B
+            dict set facts pins TMP_S [dict get $facts pins SET_B]
+            relabel TMP_S RESET_B
+        }
+        cut {
+            set net [dict get $facts fault_net]
+            set tr [lsearch -inline -index 0 [dict get $facts tracks] $net]
+            lassign $tr - row y xs
+            set xs [lsort -real $xs]
+            set xm [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+            boxum [expr {$xm - 0.07}] [expr {$y - 0.2}] [expr {$xm + 0.07}] [expr {$y + 0.2}]
+            erase metal1
+        }
+        default { error "unknown fault $kind" }
+    }
+    file mkdir $outdir
+    cd $outdir
+    save $cell
+    gds write $cell.gds
+} err]} { puts stderr "plant_fault: $::errorInfo"; exit 1 }
+quit -noprompt

@@ -1,0 +1,144 @@
+# hamsff checks.  usage: tclsh tests/run_tests.tcl CELL ...
+# Every check is paired with a planted fault that the same check must catch.
+# Ends with "N passed, N failed"; exits 1 on any failure.
+set top [file normalize [file join [file dirname [info script]] ..]]
+cd $top
+source tech/hamsff_tech.tcl
+set cells $argv
+set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+set passed 0; set failed 0; set failures {}
+file mkdir build/tests
+
+proc record {name ok {detail ""}} {
+    global passed failed failures
+    if {$ok} { incr passed; puts "PASS $name $detail" } else { incr failed; lappend failures $name; puts "FAIL $name $detail" }
+    flush stdout
+}
+# Run a command; return {exitcode output}.
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [lindex [dict get $opts -errorcode] 0]
+        set code [expr {$ec eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
+        return [list $code $out]
+    }
+    return [list 0 $out]
+}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# ---- check procedures: each returns {ok detail} --------------------------------
+proc magic_drc {dir cell} {
+    global magic
+    set rep build/tests/$cell.magic_drc.txt
+    file delete $rep
+    run {*}$magic scripts/drc_magic.tcl $dir $cell [file normalize $rep]
+    if {![file exists $rep]} { return [list 0 "no report"] }
+    set t [slurp $rep]
+    if {![regexp "cell $cell\n" $t]} { return [list 0 "report names another cell"] }
+    regexp {total (\d+)} $t -> n
+    return [list [expr {$n == 0}] "$n errors: [string map {\n " | "} [string trim [lrange [split $t \n] 1 end-1]]]" $t]
+}
+proc klayout_drc {gds cell} {
+    lassign [run bash scripts/klayout_drc.sh $gds $cell build/tests/$cell.klayout.lyrdb] rc out
+    if {$rc} { return [list 0 $out] }
+    set n [lindex $out 0]
+    set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)'?</category>\s*<cell>} [slurp build/tests/$cell.klayout.lyrdb]]]
+    return [list [expr {$n == 0}] "$n items" $cats]
+}
+proc lvs {layout_spice cell tag} {
+    lassign [run bash scripts/lvs.sh $layout_spice cells/$cell/$cell.spice $cell build/tests/$cell.$tag.lvs.rpt] rc out
+    return [list [expr {$rc == 0}] $out]
+}
+proc funcsim {cell netlist tag {corners ""}} {
+    lassign [run tclsh sim/funcsim.tcl $cell $netlist build/tests/func_${cell}_$tag 80 12345 $corners] rc out
+    return [list [expr {$rc == 0}] [string map {\n " | "} $out]]
+}
+proc same_file {a b} {
+    if {![file exists $a] || ![file exists $b]} { return [list 0 "missing $a or $b"] }
+    set ok [expr {[slurp $a] eq [slurp $b]}]
+    return [list $ok [expr {$ok ? "identical" : "$a differs from $b"}]]
+}
+proc plant {cell kind} {
+    global magic
+    set out [file normalize build/faults/$kind/$cell]
+    file delete -force $out
+    lassign [run {*}$magic scripts/plant_fault.tcl $cell $kind $out] rc msg
+    if {$rc || ![file exists $out/$cell.mag]} { error "plant $kind on $cell failed: $msg" }
+    return $out
+}
+proc extract {dir cell} {
+    global magic
+    lassign [run {*}$magic scripts/extract.tcl $dir $cell] rc msg
+    if {$rc} { error "extract $dir failed: $msg" }
+}
+
+# ---- the checks ---------------------------------------------------------------
+set site_built build/tests/hamsff_site.lef
+run tclsh scripts/write_site_lef.tcl $site_built
+lassign [same_file $site_built lef/hamsff_site.lef] ok d
+record "site-lef regenerated equals lef/hamsff_site.lef" $ok $d
+
+foreach cell $cells {
+    set dir build/cells/$cell
+    # DRC: Magic drc(full) and the kit KLayout deck, between taps and in the array
+    foreach tb {taps array} {
+        lassign [magic_drc build/testbeds ${cell}_$tb] ok d
+        record "$cell magic-drc ${tb}" $ok $d
+        lassign [klayout_drc build/testbeds/${cell}_$tb.gds ${cell}_$tb] ok d
+        record "$cell klayout-drc ${tb}" $ok $d
+    }
+    # LVS
+    lassign [lvs $dir/${cell}_lvs.spice $cell clean] ok d
+    record "$cell lvs" $ok $d
+    # simulation of both parasitic netlists against the Verilog model
+    foreach kind {rc c} {
+        lassign [funcsim $cell $dir/${cell}_$kind.spice $kind] ok d
+        record "$cell pex-$kind vs verilog" $ok $d
+    }
+    # committed LEF equals the one built from source
+    lassign [same_file $dir/$cell.lef lef/$cell.lef] ok d
+    record "$cell lef regenerated equals lef/$cell.lef" $ok $d
+
+    # ---- planted faults: each check must fail on its copy ----
+    if {[catch {
+        set f [plant $cell spacing]
+        lassign [magic_drc $f $cell] ok d text
+        record "$cell fault spacing caught by magic" [expr {!$ok && [string match *poly.2* $text]}] $d
+        lassign [klayout_drc $f/$cell.gds $cell] ok d cats
+        record "$cell fault spacing caught by klayout" [expr {!$ok && [string match *poly.2* $cats]}] "$d $cats"
+
+        set f [plant $cell contact]
+        extract $f $cell
+        lassign [lvs $f/${cell}_lvs.spice $cell contact] ok d
+        record "$cell fault contact caught by lvs" [expr {!$ok}] $d
+
+        foreach kind {swap cut} {
+            set f [plant $cell $kind]
+            extract $f $cell
+            lassign [lvs $f/${cell}_lvs.spice $cell $kind] ok d
+            record "$cell fault $kind caught by lvs" [expr {!$ok}] $d
+            lassign [funcsim $cell $f/${cell}_rc.spice fault_$kind tt] ok d
+            record "$cell fault $kind caught by simulation" [expr {!$ok}] $d
+        }
+        # a LEF pin moved off its shape must not compare equal
+        set l [slurp lef/$cell.lef]
+        regexp {PIN D\n.*?RECT\s+([0-9.]+)} $l -> x
+        set moved build/tests/$cell.moved.lef
+        set h [open $moved w]; puts -nonewline $h [regsub {(PIN D\n.*?RECT\s+)[0-9.]+} $l "\\1[format %.3f [expr {$x + 0.46}]]"]; close $h
+        lassign [same_file $dir/$cell.lef $moved] ok d
+        record "$cell fault moved LEF pin caught by lef compare" [expr {!$ok}] $d
+    } err]} { record "$cell planted faults" 0 $err }
+}
+
+# Abutment of every cell with every other
+if {[llength $cells] > 1} {
+    lassign [magic_drc build/testbeds hamsff_mix] ok d
+    record "mix magic-drc" $ok $d
+    lassign [klayout_drc build/testbeds/hamsff_mix.gds hamsff_mix] ok d
+    record "mix klayout-drc" $ok $d
+}
+
+puts ""
+if {$failed} { puts "failed: [join $failures {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]
