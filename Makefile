@@ -10,7 +10,12 @@ TOOLS   := magic netgen klayout ngspice iverilog vvp tclsh
 LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl scripts/build_cell.tcl scripts/extract.tcl
 
 .PHONY: all test env cells testbeds views references reports clean
-all: env references views reports
+# Fragments of other concerns add their targets to EXTRA_ALL (make) and EXTRA_TEST (make test).
+EXTRA_ALL  :=
+EXTRA_TEST :=
+-include bench/bench.mk char/char.mk flow/flow.mk
+
+all: env references views reports $(EXTRA_ALL)
 
 # One clear line for whatever is missing.
 env:
@@ -50,7 +55,7 @@ references:
 reports: views
 	tclsh scripts/report_cells.tcl $(CELLS) > reports/cells.md
 
-test: env views
+test: env views $(EXTRA_TEST)
 	tclsh tests/run_tests.tcl $(CELLS)
 
 clean:

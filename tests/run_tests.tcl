@@ -138,6 +138,20 @@ if {[llength $cells] > 1} {
     record "mix klayout-drc" $ok $d
 }
 
+# Checks of other concerns: tests/check_*.tcl print "PASS name detail" / "FAIL name detail".
+foreach script [lsort [glob -nocomplain tests/check_*.tcl]] {
+    lassign [run tclsh $script {*}$cells] rc out
+    set seen 0
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL) (\S+.*)$} $line -> verdict rest]} {
+            incr seen
+            set name [lindex $rest 0]; set detail [lrange $rest 1 end]
+            record "[file rootname [file tail $script]]: $name" [expr {$verdict eq "PASS"}] $detail
+        }
+    }
+    if {$rc && !$seen} { record [file tail $script] 0 "exited $rc: [string range $out end-400 end]" }
+}
+
 puts ""
 if {$failed} { puts "failed: [join $failures {, }]" }
 puts "$passed passed, $failed failed"
