@@ -1,0 +1,100 @@
+# Plain OpenROAD place and route of the hamsff block (openroad -exit -no_init flow/pnr.tcl).
+# env: OUT (run dir), NETLIST, HAMSFF_LEFS, HAMSFF_LIB, SDC, SITE (hamsff site name),
+#      PDN_WORKAROUND (1: drop the double rows around pdngen), STOP (route|place).
+set out $::env(OUT)
+set pdk $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+set plat $::env(FLOW_HOME)/platforms/sky130hd
+set site $::env(SITE)
+set_thread_count 1
+proc stamp {what} { puts "HAMSFF_STEP $what [clock milliseconds]" }
+stamp start
+read_lef $pdk/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $pdk/lef/sky130_fd_sc_hd.lef
+foreach l $::env(HAMSFF_LEFS) { read_lef $l }
+read_liberty $pdk/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty $::env(HAMSFF_LIB)
+read_verilog $::env(NETLIST)
+link_design hamsff_block
+read_sdc $::env(SDC)
+source $plat/setRC.tcl
+
+initialize_floorplan -utilization 40 -aspect_ratio 1 -core_space 5.44 -site unithd -additional_sites $site
+source $plat/make_tracks.tcl
+place_pins -hor_layers met3 -ver_layers met2
+tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+
+# --- PDN: pdngen's followpins takes rail polarity from the double-height rows when they
+# exist (see ../shared/notes/openroad-double-height.md); drop them around pdngen.
+set ::saved_rows {}
+if {$::env(PDN_WORKAROUND)} {
+    foreach row [[ord::get_db_block] getRows] {
+        if {[[$row getSite] getName] eq $site} {
+            lappend ::saved_rows [list [$row getName] [$row getSite] {*}[$row getOrigin] [$row getOrient] [$row getSiteCount] [$row getSpacing]]
+            odb::dbRow_destroy $row
+        }
+    }
+    puts "HAMSFF pdn workaround: removed [llength $::saved_rows] $site rows"
+}
+source $plat/pdn.tcl
+pdngen
+foreach r $::saved_rows {
+    lassign $r nm s x y o n sp
+    odb::dbRow_create [ord::get_db_block] $nm $s $x $y $o HORIZONTAL $n $sp
+}
+stamp pdn
+
+global_placement -density 0.55 -skip_io
+global_placement -density 0.55
+detailed_placement
+improve_placement
+optimize_mirroring
+check_placement -verbose
+puts "HAMSFF check_placement ok"
+stamp place
+source [file join [file dirname [info script]] rails.tcl]
+lassign [hamsff_rail_check] n bad ex
+puts "HAMSFF rails_placed checked=$n bad=$bad"
+foreach e $ex { puts "HAMSFF rails_bad $e" }
+if {$::env(STOP) eq "place"} { write_db $out/placed.odb; exit }
+
+set_wire_rc -signal -layer met2
+set_wire_rc -clock -layer met5
+clock_tree_synthesis -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -sink_clustering_enable
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_timing -hold -hold_margin 0.05
+detailed_placement
+check_placement -verbose
+stamp cts
+filler_placement {sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8}
+global_connect
+check_placement -verbose
+puts "HAMSFF check_placement_final ok"
+
+set ::env(MIN_ROUTING_LAYER) met1
+set ::env(MAX_ROUTING_LAYER) met5
+set ::env(MIN_CLK_ROUTING_LAYER) met3
+source $plat/fastroute.tcl
+global_route -congestion_iterations 50
+stamp groute
+detailed_route -output_drc $out/route_drc.rpt -verbose 0 -droute_end_iter 64
+stamp droute
+set nv [detailed_route_num_drvs]
+puts "HAMSFF drt_violations $nv"
+
+lassign [hamsff_rail_check] n bad ex
+puts "HAMSFF rails_routed checked=$n bad=$bad"
+foreach e $ex { puts "HAMSFF rails_bad $e" }
+foreach net {VDD VSS} {
+    if {[catch {check_power_grid -net $net} err]} { puts "HAMSFF psm $net FAIL $err" } else { puts "HAMSFF psm $net ok" }
+}
+
+# parasitics
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $plat/rcx_patterns.rules
+write_spef $out/block.spef
+write_def $out/block.def
+write_db $out/block.odb
+write_verilog $out/block_routed.v
+write_verilog -include_pwr_gnd $out/block_pg.v
+stamp done
