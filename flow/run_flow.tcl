@@ -101,3 +101,20 @@ if {"pnr" in $steps} {
     result pnr_rc $rc
     result pnr_s $dt
 }
+if {"gds" in $steps} {
+    # run-time copy of the ORFS KLayout tech with our LEFs, then ORFS's def2stream merge
+    set lyt [slurp $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]
+    set lefs [list $hdref/techlef/sky130_fd_sc_hd__nom.tlef $hdref/lef/sky130_fd_sc_hd.lef [file normalize lef/hamsff_site.lef]]
+    foreach c $cells { lappend lefs $out/cells/$c.lef }
+    regsub {<lef-files>.*</lef-files>} $lyt [join [lmap l $lefs {string cat "<lef-files>$l</lef-files>"}] ""] lyt
+    spit $out/block.lyt $lyt
+    set gdss [list $hdref/gds/sky130_fd_sc_hd.gds]
+    foreach c $cells { lappend gdss $out/cells/$c.gds }
+    lassign [run $out/merge.log klayout -zz -rd design_name=hamsff_block -rd in_def=$out/block.def \
+        -rd in_files=[join $gdss " "] -rd seal_file= -rd out_file=$out/block.gds -rd tech_file=$out/block.lyt \
+        -rd layer_map= -r $env(FLOW_HOME)/util/def2stream.py] rc dt
+    set ml [slurp $out/merge.log]
+    set ok [expr {$rc == 0 && [string match "*All LEF cells have matching GDS*" $ml] && [string match "*No orphan cells*" $ml]}]
+    result merge_ok $ok
+    result merge_s $dt
+}

@@ -2,7 +2,8 @@
 #
 # A cell is described by two rows of columns (row A below VPWR, row B above it,
 # mirrored).  Columns alternate contact / gate, starting with a contact column:
-#   {c NNET PNET}  diffusion contacts (or a plain li1 strip where there is no diffusion)
+#   {c NNET PNET}  diffusion contacts (or a plain li1 strip where there is no diffusion);
+#                  "|NET" is a li1 strip with no contact (a feed-through over the band)
 #   {g NGATE PGATE} a gate; "-" = no device on that side, "=" = diffusion passes, no gate
 # Where NGATE and PGATE are both nets they must be the same net (one poly).
 # The library paints devices, li1 strips per column, met1 tracks per net and row,
@@ -85,9 +86,11 @@ proc hamsff::paint_row_side {row side cols xs} {
         set v [lindex $col $idx]
         if {[lindex $col 0] eq "c"} {
             if {![is_net $v]} continue
+            set feed [string match |* $v]
+            set v [string trimleft $v |]
             set lilo [expr {$lo + $rule(diff_enc_licon) - $rule(li_enc_licon)}]
             set lihi [expr {$hi - $rule(diff_enc_licon) + $rule(li_enc_licon)}]
-            if {[lindex $hasdiff $k]} {
+            if {[lindex $hasdiff $k] && !$feed} {
                 rrect $ctype $row [expr {$x - $half}] [expr {$lo + $rule(diff_enc_licon)}] \
                     [expr {$x + $half}] [expr {$hi - $rule(diff_enc_licon)}]
             }

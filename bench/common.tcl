@@ -1,0 +1,111 @@
+# Shared helpers for the hamsff benches (sourced by bench/*.tcl and tests/check_toggle.tcl).
+set ::top [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::top tech hamsff_tech.tcl]
+
+namespace eval bench {
+    variable kit_spice ""
+    variable options ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15"
+}
+set bench::kit_spice [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+
+proc bench::lib_line {corner} {
+    lassign [dict get $::hamsff::corners $corner] section temp
+    return ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $temp"
+}
+
+proc bench::readfile {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc bench::writefile {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+
+# Pins of a .subckt in a netlist file, in order.
+proc bench::subckt_pins {file name} {
+    set text [readfile $file]
+    if {![regexp -line -nocase "^\\.subckt\\s+$name\\s+(.*)$" $text -> p]} { error "no .subckt $name in $file" }
+    return [string trim $p]
+}
+
+# A deck directory with the .spiceinit the notes ask for.
+proc bench::deckdir {dir} {
+    file mkdir $dir
+    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# Run ngspice in batch mode in dir on deck; log to deck.log; returns {log seconds}.
+proc bench::ngspice {dir deck} {
+    set t0 [clock milliseconds]
+    set env(OMP_NUM_THREADS) 2
+    catch {exec sh -c "cd '$dir' && OMP_NUM_THREADS=2 ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [list [readfile [file join $dir [file rootname $deck].log]] $secs]
+}
+
+# Read a wrdata file written with wr_singlescale and wr_vecnames: returns dict name -> list.
+proc bench::read_wrdata {file} {
+    set h [open $file]
+    gets $h header
+    set names [regexp -all -inline {\S+} $header]
+    set cols {}
+    foreach n $names { lappend cols {} }
+    while {[gets $h line] >= 0} {
+        set v [regexp -all -inline {\S+} $line]
+        if {[llength $v] != [llength $names]} continue
+        set k 0
+        foreach x $v { lset cols $k end+1 $x; incr k }
+    }
+    close $h
+    set d {}
+    foreach n $names c $cols { dict set d $n $c }
+    return $d
+}
+
+# Linear interpolation of y(t) at time ts (t ascending).
+proc bench::at {t y ts} {
+    set n [llength $t]
+    set lo 0; set hi [expr {$n - 1}]
+    if {$ts <= [lindex $t 0]} { return [lindex $y 0] }
+    if {$ts >= [lindex $t end]} { return [lindex $y end] }
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[lindex $t $m] <= $ts} { set lo $m } else { set hi $m }
+    }
+    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
+    set y0 [lindex $y $lo]; set y1 [lindex $y $hi]
+    if {$t1 == $t0} { return $y1 }
+    return [expr {$y0 + ($y1 - $y0) * ($ts - $t0) / ($t1 - $t0)}]
+}
+
+# First time in [ta, tb] where y crosses level (dir rise|fall); "" if none.
+proc bench::cross {t y level dir ta tb} {
+    set n [llength $t]
+    set pt ""; set py ""
+    for {set i 0} {$i < $n} {incr i} {
+        set ti [lindex $t $i]
+        if {$ti < $ta} { set pt $ti; set py [lindex $y $i]; continue }
+        if {$ti > $tb} break
+        set yi [lindex $y $i]
+        if {$py ne ""} {
+            if {($dir eq "rise" && $py < $level && $yi >= $level) || ($dir eq "fall" && $py > $level && $yi <= $level)} {
+                if {$yi == $py} { return $ti }
+                return [expr {$pt + ($ti - $pt) * ($level - $py) / ($yi - $py)}]
+            }
+        }
+        set pt $ti; set py $yi
+    }
+    return ""
+}
+
+# Trapezoid integral of y over [ta, tb].
+proc bench::integ {t y ta tb} {
+    set s 0.0
+    set n [llength $t]
+    set pt $ta; set py [at $t $y $ta]
+    for {set i 0} {$i < $n} {incr i} {
+        set ti [lindex $t $i]
+        if {$ti <= $ta} continue
+        if {$ti >= $tb} break
+        set yi [lindex $y $i]
+        set s [expr {$s + 0.5 * ($yi + $py) * ($ti - $pt)}]
+        set pt $ti; set py $yi
+    }
+    set yb [at $t $y $tb]
+    return [expr {$s + 0.5 * ($yb + $py) * ($tb - $pt)}]
+}

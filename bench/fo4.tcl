@@ -1,0 +1,52 @@
+# FO4 delay of sky130_fd_sc_hd__inv_1 (each stage drives four inv_1 inputs) per VDD, one
+# ngspice session per corner.  Two passes per VDD inside .control: a generous window to
+# find the delay, then twice a window of 100 x delay with input edges of one delay.
+# usage (sourced): bench::fo4 corner supplies dir -> dict vdd {fo4 secs}
+source [file join [file dirname [info script]] common.tcl]
+
+proc bench::fo4 {corner supplies dir} {
+    deckdir $dir
+    set d "* FO4 of sky130_fd_sc_hd__inv_1, corner $corner\n.param vdd=1.8 tw=1n te=1p\n"
+    append d "[lib_line $corner]\n$bench::options\n.include $bench::kit_spice\n"
+    append d "VDD vdd 0 {vdd}\nVIN in 0 PULSE(0 {vdd} {tw} {te} {te} {tw} {4*tw})\n"
+    set prev in
+    for {set s 0} {$s < 4} {incr s} {
+        append d "X$s $prev 0 0 vdd vdd n$s sky130_fd_sc_hd__inv_1\n"
+        foreach k {a b c} { append d "X$s$k $prev 0 0 vdd vdd d$s$k sky130_fd_sc_hd__inv_1\n" }
+        set prev n$s
+    }
+    append d ".control\n"
+    foreach v $supplies {
+        set vh [expr {$v / 2.0}]
+        # pass 1: generous window (wider than the ~2.5x per 50 mV seen below 1 V)
+        set w [expr {max(20e-9, 20e-9 * pow(3, (1.0 - $v) / 0.05))}]
+        append d "alterparam vdd=$v\nalterparam tw=$w\nalterparam te=[expr {$w / 1000}]\nreset\n"
+        append d "tran [expr {$w / 500}] [expr {3 * $w}]\n"
+        append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
+        append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
+        foreach pass {2 3} {
+            append d "let twv = 50*(tr+tf)\nlet tev = (tr+tf)/2\nlet ts = twv/500\nlet tstop = 3*twv\n"
+            append d "alterparam tw=\$&twv\nalterparam te=\$&tev\nreset\ntran \$&ts \$&tstop\n"
+            append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
+            append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
+        }
+        append d "echo fo4 $v \$&tr \$&tf\n"
+    }
+    append d ".endc\n.end\n"
+    writefile [file join $dir fo4.sp] $d
+    lassign [ngspice $dir fo4.sp] log secs
+    set res {}
+    foreach line [split $log \n] {
+        if {[regexp {^fo4 (\S+) (\S+) (\S+)\s*$} $line -> v tr tf] && [string is double $tr] && [string is double $tf]} {
+            dict set res $v [expr {($tr + $tf) / 2.0}]
+        }
+    }
+    return [list $res $secs]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "fo4.tcl"} {
+    lassign $argv corner
+    lassign [bench::fo4 $corner $::hamsff::sweep_supplies [file join $::top build bench fo4_$corner]] res secs
+    foreach {v d} $res { puts "$corner $v [format %.4g $d]" }
+    puts "session ${secs}s"
+}

@@ -1,0 +1,175 @@
+# Toggle bench core: every flip-flop in toggle configuration (Q -> kit inv_1 -> D), one
+# ngspice session per corner holding all of them, VDD swept downward inside .control.
+#
+# Per flip-flop "tag": its own supply source VDD_<tag> (at the common VDD) feeds the cell,
+# its feedback inverter and its clock driver (a kit inv_1 driven by the shared ideal
+# clock), so the energy of each tag is read from its own source.  Q drives four inputs of
+# sky130_fd_sc_hd__inv_1 on a separate load supply.  SET_B/RESET_B are tied to VDD_<tag>.
+#
+# Clock rule (same for every cell at a VDD): period P = bench::per_fo4 x FO4(VDD, corner),
+# edge (0-100 %) = bench::edge_fo4 x FO4, FO4 measured by bench/fo4.tcl in its own session.
+# Cycle k (0..ncyc-1): the ideal clock rises at (k+0.25)P, CLK of the cell one driver
+# delay later.  Checks use edges k >= first_check; energy over whole cycles [e0*P, ncyc*P].
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] fo4.tcl]
+
+namespace eval bench {
+    variable per_fo4 50
+    variable edge_fo4 2
+    variable ncyc 10
+    variable first_check 3
+    variable e0 4
+}
+
+# FO4 delays with a log-linear extrapolation for supplies where an FO4 chain no longer
+# switches through VDD/2 (marked as extrapolated).
+proc bench::fo4_table {corner supplies dir} {
+    lassign [fo4 $corner $supplies $dir] meas secs
+    set res {}
+    set known [lsort -real -decreasing [dict keys $meas]]
+    foreach v $supplies {
+        if {[dict exists $meas $v]} { dict set res $v [list [dict get $meas $v] measured]; continue }
+        if {[llength $known] < 2} { error "FO4: fewer than two measured supplies at $corner" }
+        set v1 [lindex $known end]; set v2 [lindex $known end-1]
+        set d1 [dict get $meas $v1]; set d2 [dict get $meas $v2]
+        set slope [expr {log($d1 / $d2) / ($v1 - $v2)}]
+        dict set res $v [list [expr {$d1 * exp($slope * ($v - $v1))}] extrapolated]
+    }
+    return [list $res $secs]
+}
+
+# entries: list of {tag subckt netlist_file}; points: list of {vdd period}.
+# Writes dir/toggle.sp, runs it, returns {results seconds}; results: dict vdd -> tag -> dict.
+proc bench::toggle_run {corner dir entries points} {
+    deckdir $dir
+    foreach f [glob -nocomplain -directory $dir wave_*.txt] { file delete $f }
+    set d "* hamsff toggle bench, corner $corner\n.param vdd=1.8 per=100n te=1n\n"
+    append d "[lib_line $corner]\n$bench::options\n.include $bench::kit_spice\n"
+    set included {}
+    foreach e $entries {
+        lassign $e tag sub file
+        if {$file ni $included} { append d ".include $file\n"; lappend included $file }
+    }
+    append d "VLOAD vload 0 {vdd}\n"
+    append d "VCK ckb 0 PULSE({vdd} 0 {0.25*per} {te} {te} {0.5*per-te} {per})\n"
+    set vecs {}
+    foreach e $entries {
+        lassign $e tag sub file
+        set s vdd_$tag
+        append d "* ---- $tag: $sub\nVDD_$tag $s 0 {vdd}\n"
+        append d "XCK_$tag ckb 0 0 $s $s clk_$tag sky130_fd_sc_hd__inv_1\n"
+        set conn {}
+        foreach p [subckt_pins $file $sub] {
+            switch -- [string toupper $p] {
+                CLK { lappend conn clk_$tag }
+                D { lappend conn d_$tag }
+                Q { lappend conn q_$tag }
+                VGND - VNB { lappend conn 0 }
+                VPWR - VPB - SET_B - RESET_B - SETB - RESETB { lappend conn $s }
+                default { lappend conn nc_${tag}_$p }
+            }
+        }
+        append d "XDUT_$tag [join $conn] $sub\n"
+        append d "XFB_$tag q_$tag 0 0 $s $s d_$tag sky130_fd_sc_hd__inv_1\n"
+        foreach k {1 2 3 4} { append d "XL${k}_$tag q_$tag 0 0 vload vload ld${k}_$tag sky130_fd_sc_hd__inv_1\n" }
+        lappend vecs v(clk_$tag) v(q_$tag) i(VDD_$tag)
+    }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    set k 0
+    foreach pt $points {
+        lassign $pt vdd per
+        set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
+        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\nreset\n"
+        append d "echo point $k $vdd $per\n"
+        append d "tran [expr {$per / 200.0}] [expr {$bench::ncyc * $per}]\n"
+        append d "wrdata wave_$k.txt [join $vecs]\n"
+        append d "echo done $k\ndestroy all\n"
+        incr k
+    }
+    append d ".endc\n.end\n"
+    writefile [file join $dir toggle.sp] $d
+    lassign [ngspice $dir toggle.sp] log secs
+    set results {}
+    set k 0
+    foreach pt $points {
+        lassign $pt vdd per
+        set f [file join $dir wave_$k.txt]
+        if {![file exists $f]} {
+            foreach e $entries { dict set results $vdd [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per] }
+            incr k; continue
+        }
+        set w [read_wrdata $f]
+        set t [lindex [dict values $w] 0]
+        foreach e $entries {
+            set tag [lindex $e 0]
+            set clk [dict get $w v(clk_$tag)]
+            set q [dict get $w v(q_$tag)]
+            set i [dict get $w i(vdd_$tag)]
+            if {$i eq "" } { set i [dict get $w i(VDD_$tag)] }
+            dict set results $vdd $tag [analyse $t $clk $q $i $vdd $per]
+        }
+        incr k
+    }
+    return [list $results $secs]
+}
+
+# Toggle check, clock-to-Q and energy for one flip-flop at one VDD.
+proc bench::analyse {t clk q i vdd per} {
+    set hi [expr {0.9 * $vdd}]; set lo [expr {0.1 * $vdd}]; set mid [expr {0.5 * $vdd}]
+    set r [dict create period $per toggles 1 reason ok]
+    set bit {x}
+    set fail ""
+    set rise {}; set fall {}
+    for {set k $bench::first_check} {$k < $bench::ncyc} {incr k} {
+        set tpre [expr {($k + 0.2) * $per}]
+        set vpre [at $t $q $tpre]
+        set pre [expr {$vpre >= $hi ? 1 : $vpre <= $lo ? 0 : "x"}]
+        if {$pre eq "x"} { set fail "Q=[format %.3g $vpre] V before edge $k"; break }
+        if {$k < $bench::ncyc - 1} {
+            set tpost [expr {($k + 0.7) * $per}]
+            set vpost [at $t $q $tpost]
+            set post [expr {$vpost >= $hi ? 1 : $vpost <= $lo ? 0 : "x"}]
+            if {$post eq "x"} { set fail "Q=[format %.3g $vpost] V after edge $k"; break }
+            if {$post == $pre} { set fail "Q did not change at edge $k"; break }
+            # hold: Q stays at the rail level from tpost until the next edge
+            set tnext [expr {($k + 1.2) * $per}]
+            foreach tj $t qj $q {
+                if {$tj < $tpost} continue
+                if {$tj > $tnext} break
+                if {($post && $qj < $hi) || (!$post && $qj > $lo)} { set fail "Q left its level after edge $k"; break }
+            }
+            if {$fail ne ""} break
+            # clock-to-Q from CLK at VDD/2 to Q at VDD/2
+            set tc [cross $t $clk $mid rise [expr {($k + 0.2) * $per}] [expr {($k + 0.7) * $per}]]
+            set tq [cross $t $q $mid [expr {$post ? "rise" : "fall"}] [expr {($k + 0.2) * $per}] $tpost]
+            if {$tc ne "" && $tq ne ""} {
+                if {$post} { lappend rise [expr {$tq - $tc}] } else { lappend fall [expr {$tq - $tc}] }
+            }
+        }
+    }
+    if {$fail ne ""} { dict set r toggles 0; dict set r reason $fail }
+    dict set r tcq_rise [expr {[llength $rise] ? [tcl::mathop::+ {*}$rise] / [llength $rise] : ""}]
+    dict set r tcq_fall [expr {[llength $fall] ? [tcl::mathop::+ {*}$fall] / [llength $fall] : ""}]
+    set ta [expr {$bench::e0 * $per}]; set tb [expr {$bench::ncyc * $per}]
+    # ngspice source current flows into the + terminal: supply power is -V*I
+    set e [expr {-$vdd * [integ $t $i $ta $tb] / ($bench::ncyc - $bench::e0)}]
+    dict set r energy $e
+    return $r
+}
+
+# The flip-flops of the project: every cells/hamsff__* with a built R+C netlist, plus kit references.
+proc bench::entries {{cells {}}} {
+    set list {}
+    if {![llength $cells]} {
+        set cells [lsort [lmap c [glob -nocomplain -directory [file join $::top cells] -type d hamsff__*] {file tail $c}]]
+    }
+    set missing {}
+    foreach c $cells {
+        set f [file join $::top build cells $c ${c}_rc.spice]
+        if {[file exists $f]} { lappend list [list [string map {hamsff__ ""} $c] $c $f] } else { lappend missing $c }
+    }
+    return [list $list $missing]
+}
+proc bench::kit_entries {} {
+    return [list [list kit_dfxtp_1 sky130_fd_sc_hd__dfxtp_1 $bench::kit_spice] [list kit_dfrtp_1 sky130_fd_sc_hd__dfrtp_1 $bench::kit_spice]]
+}
