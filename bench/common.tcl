@@ -42,18 +42,20 @@ proc bench::ngspice {dir deck} {
 proc bench::read_wrdata {file} {
     set h [open $file]
     gets $h header
-    set names [regexp -all -inline {\S+} $header]
-    set cols {}
-    foreach n $names { lappend cols {} }
-    while {[gets $h line] >= 0} {
-        set v [regexp -all -inline {\S+} $line]
-        if {[llength $v] != [llength $names]} continue
-        set k 0
-        foreach x $v { lset cols $k end+1 $x; incr k }
-    }
+    set names [string tolower [regexp -all -inline {\S+} $header]]
+    set data [regexp -all -inline {\S+} [read $h]]
     close $h
+    # rows may be wrapped: read the numbers as one stream, one row per len(names)
+    set n [llength $names]
+    set rows [expr {[llength $data] / $n}]
     set d {}
-    foreach n $names c $cols { dict set d $n $c }
+    set k 0
+    foreach name $names {
+        set col {}
+        for {set r 0} {$r < $rows} {incr r} { lappend col [lindex $data [expr {$r * $n + $k}]] }
+        dict set d $name $col
+        incr k
+    }
     return $d
 }
 

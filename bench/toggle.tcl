@@ -38,7 +38,9 @@ proc bench::fo4_table {corner supplies dir} {
     return [list $res $secs]
 }
 
-# entries: list of {tag subckt netlist_file}; points: list of {vdd period}.
+# entries: list of {tag subckt netlist_file ?pins?}; pins (optional) overrides the pin
+# names read from the netlist's .subckt line (used by the planted fault, which is wired
+# as the genuine cell is); points: list of {vdd period}.
 # Writes dir/toggle.sp, runs it, returns {results seconds}; results: dict vdd -> tag -> dict.
 proc bench::toggle_run {corner dir entries points} {
     deckdir $dir
@@ -48,7 +50,7 @@ proc bench::toggle_run {corner dir entries points} {
     set included {}
     foreach e $entries {
         lassign $e tag sub file
-        if {$file ni $included} { append d ".include $file\n"; lappend included $file }
+        if {$file ni $included && $file ne $bench::kit_spice} { append d ".include $file\n"; lappend included $file }
     }
     append d "VLOAD vload 0 {vdd}\n"
     append d "VCK ckb 0 PULSE({vdd} 0 {0.25*per} {te} {te} {0.5*per-te} {per})\n"
@@ -59,7 +61,9 @@ proc bench::toggle_run {corner dir entries points} {
         append d "* ---- $tag: $sub\nVDD_$tag $s 0 {vdd}\n"
         append d "XCK_$tag ckb 0 0 $s $s clk_$tag sky130_fd_sc_hd__inv_1\n"
         set conn {}
-        foreach p [subckt_pins $file $sub] {
+        set pins [lindex $e 3]
+        if {![llength $pins]} { set pins [subckt_pins $file $sub] }
+        foreach p $pins {
             switch -- [string toupper $p] {
                 CLK { lappend conn clk_$tag }
                 D { lappend conn d_$tag }
@@ -102,10 +106,9 @@ proc bench::toggle_run {corner dir entries points} {
         set t [lindex [dict values $w] 0]
         foreach e $entries {
             set tag [lindex $e 0]
-            set clk [dict get $w v(clk_$tag)]
-            set q [dict get $w v(q_$tag)]
-            set i [dict get $w i(vdd_$tag)]
-            if {$i eq "" } { set i [dict get $w i(VDD_$tag)] }
+            set clk [dict get $w [string tolower v(clk_$tag)]]
+            set q [dict get $w [string tolower v(q_$tag)]]
+            set i [dict get $w [string tolower i(vdd_$tag)]]
             dict set results $vdd $tag [analyse $t $clk $q $i $vdd $per]
         }
         incr k
