@@ -3,7 +3,8 @@
 # A cell is described by two rows of columns (row A below VPWR, row B above it,
 # mirrored).  Columns alternate contact / gate, starting with a contact column:
 #   {c NNET PNET}  diffusion contacts (or a plain li1 strip where there is no diffusion);
-#                  "|NET" is a li1 strip with no contact (a feed-through over the band)
+#                  "|NET" is a li1 strip with no contact (a feed-through over the band);
+#                  in a gate column "|NET" is such a strip where the side has no gate
 #   {g NGATE PGATE} a gate; "-" = no device on that side, "=" = diffusion passes, no gate
 # Where NGATE and PGATE are both nets they must be the same net (one poly).
 # The library paints devices, li1 strips per column, met1 tracks per net and row,
@@ -73,7 +74,7 @@ proc hamsff::paint_row_side {row side cols xs} {
     # diffusion under every gate column that carries a device or a pass
     for {set k 1} {$k < $ncol} {incr k 2} {
         set v [lindex $cols $k $idx]
-        if {$v eq "-"} continue
+        if {$v eq "-" || [string match |* $v]} continue
         if {$k + 1 >= $ncol} { error "gate column $k at the row end" }
         rrect $dtype $row [expr {[lindex $xs [expr {$k-1}]] - $dext}] $lo \
             [expr {[lindex $xs [expr {$k+1}]] + $dext}] $hi
@@ -95,6 +96,10 @@ proc hamsff::paint_row_side {row side cols xs} {
                     [expr {$x + $half}] [expr {$hi - $rule(diff_enc_licon)}]
             }
             lappend parts [list $k $v $lilo $lihi]
+        } elseif {[string match |* $v]} {
+            # a gate column without a gate may carry a li1 feed-through over the band
+            lappend parts [list $k [string trimleft $v |] \
+                [expr {$lo + $rule(diff_enc_licon) - $rule(li_enc_licon)}] [expr {$hi - $rule(diff_enc_licon) + $rule(li_enc_licon)}]]
         } elseif {[is_net $v]} {
             # gate: poly from the outer end cap to the gate contact in the gap
             set hl [expr {$gate_length / 2.0}]
@@ -115,7 +120,7 @@ proc hamsff::paint_gate_contacts {row cols xs} {
     set parts {}
     for {set k 1} {$k < [llength $cols]} {incr k 2} {
         lassign [lindex $cols $k] - ng pg
-        set nets [lsort -unique [lmap v [list $ng $pg] {expr {[is_net $v] ? $v : [continue]}}]]
+        set nets [lsort -unique [lmap v [list $ng $pg] {expr {[is_net $v] && ![string match |* $v] ? $v : [continue]}}]]
         if {[llength $nets] == 0} continue
         if {[llength $nets] > 1} { error "row $row column $k: n gate $ng and p gate $pg differ" }
         set x [lindex $xs $k]; set y $gate_contact_y
@@ -202,6 +207,58 @@ proc hamsff::assign_tracks {items {chosen {}}} {
     return FAIL
 }
 
+# Track items of one net in one row (see route).
+proc hamsff::net_items {net mine segs row mode} {
+    set items {}
+    set reach {}
+    foreach i $mine { dict set reach $i [reachable [lindex $segs $i] $row] }
+    set free [lmap i $mine {expr {[llength [dict get $reach $i]] == 5 ? $i : [continue]}}]
+    set main $mine
+    if {$mode eq "split" && [llength $free]} {
+        foreach i $mine {
+            if {$i in $free} continue
+            set best ""; set bestd 1e9
+            foreach p $free {
+                set d [expr {abs([dict get [lindex $segs $p] x] - [dict get [lindex $segs $i] x])}]
+                if {$d < $bestd} { set best $p; set bestd $d }
+            }
+            lappend items [track_item $net [list $i $best] [dict get $reach $i] $segs]
+        }
+        set main $free
+    }
+    # strips with no common track: the most constrained joins its nearest partner
+    while {[llength $main] > 1} {
+        set common {0 1 2 3 4}
+        foreach i $main { set common [intersect $common [dict get $reach $i]] }
+        if {[llength $common]} break
+        set main [lsort -command [list apply {{reach a b} {
+            expr {[llength [dict get $reach $a]] - [llength [dict get $reach $b]]}
+        }} $reach] $main]
+        set t [lindex $main 0]
+        set best ""; set bestd 1e9
+        foreach p [lrange $main 1 end] {
+            set both [intersect [dict get $reach $t] [dict get $reach $p]]
+            set d [expr {abs([dict get [lindex $segs $p] x] - [dict get [lindex $segs $t] x])}]
+            if {[llength $both] && $d < $bestd} { set best $p; set bestd $d }
+        }
+        if {$best eq ""} { error "row $row: no track joins a strip of $net to the rest" }
+        lappend items [track_item $net [list $t $best] [intersect [dict get $reach $t] [dict get $reach $best]] $segs]
+        set main [lrange $main 1 end]
+    }
+    if {[llength $main] > 1} { lappend items [track_item $net $main $common $segs] }
+    return $items
+}
+
+proc hamsff::intersect {a b} { return [lmap t $a {expr {$t in $b ? $t : [continue]}}] }
+
+# A met1 track item: {net x1 x2 options members}.
+proc hamsff::track_item {net members options segs} {
+    variable rule
+    set h [expr {$rule(contact) / 2.0 + $rule(m1_enc_mcon)}]
+    set xl [lmap i $members {dict get [lindex $segs $i] x}]
+    return [list $net [expr {[tcl::mathfunc::min {*}$xl] - $h}] [expr {[tcl::mathfunc::max {*}$xl] + $h}] $options $members]
+}
+
 # ---------------------------------------------------------------------------
 # Route: met1 tracks per net and row; mcons; grow li1 strips to reach them.
 proc hamsff::route {segs pins} {
@@ -210,6 +267,9 @@ proc hamsff::route {segs pins} {
     set nets [lsort -unique [lmap s $segs {dict get $s net}]]
     set routes {}
     foreach row {A B} {
+      # First try one track per net; if the row does not fit, split every net:
+      # each strip that cannot reach all tracks joins its nearest free-reaching strip.
+      foreach mode {whole split} {
         set items {}
         foreach net $nets {
             if {[is_supply $net]} continue
@@ -218,20 +278,8 @@ proc hamsff::route {segs pins} {
                 set s [lindex $segs $i]
                 if {[dict get $s net] eq $net && $row in [dict get $s rows]} { lappend mine $i }
             }
-            set need [expr {[llength $mine] >= 2}]
-            if {!$need} continue
-            set opts {0 1 2 3 4}
-            set xl {}
-            foreach i $mine {
-                set s [lindex $segs $i]
-                set r [reachable $s $row]
-                set opts [lmap t $opts {expr {$t in $r ? $t : [continue]}}]
-                lappend xl [dict get $s x]
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$xl] - $seg_half}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xl] + $seg_half}]
-            if {![llength $opts]} { error "row $row: no track reaches every terminal of $net" }
-            lappend items [list $net $x1 $x2 $opts $mine]
+            if {[llength $mine] < 2} continue
+            set items [concat $items [net_items $net $mine $segs $row $mode]]
         }
         # pins with no track yet get a short met1 landing in the row of their first strip
         foreach net $pins {
@@ -247,7 +295,9 @@ proc hamsff::route {segs pins} {
         set items [lsort -command {apply {{a b} {expr {[llength [lindex $a 3]] - [llength [lindex $b 3]]}}}} $items]
         set plain [lmap it $items {lrange $it 0 3}]
         set res [assign_tracks $plain]
-        if {$res eq "FAIL"} { error "row $row: track assignment failed for [lmap it $items {lindex $it 0}]" }
+        if {$res ne "FAIL"} break
+      }
+        if {$res eq "FAIL"} { error "row $row: track assignment failed for [lmap it $items {format %s:%.2f-%.2f:%s [lindex $it 0] [lindex $it 1] [lindex $it 2] [join [lindex $it 3] ,]}]" }
         foreach it $items r $res {
             lassign $r net x1 x2 - t
             lappend routes [list $net $row $t $x1 $x2 [lindex $it 4]]

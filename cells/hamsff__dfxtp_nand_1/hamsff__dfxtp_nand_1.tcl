@@ -1,0 +1,21 @@
+# hamsff__dfxtp_nand_1: NAND-MSFF (Fig. 2(c) of 000_e1d820b2d999419c.txt), positive edge, drive 1.
+# Eight NAND2 gates and one inverter (clkb = !CLK): two gated D latches, master
+# enabled by clkb, slave by CLK; each latch's first NAND gives the data complement.
+#   master: a1=NAND(D,clkb) a2=NAND(a1,clkb) mq=NAND(a1,mqb) mqb=NAND(mq,a2)
+#   slave:  b1=NAND(CLK,mq) b2=NAND(b1,CLK)  Q=NAND(b1,Qb)   Qb=NAND(Q,b2)
+# Every NAND2 has its output contact on both diffusions in one column, so each
+# output reaches any met1 track; CLK shares the inverter's gate column with b1,
+# and mq crosses the VPWR rail on li1 into b1's gate.
+hamsff::cell hamsff__dfxtp_nand_1 {CLK input D input Q output} {
+    {c clkb clkb} {g CLK CLK}   {c VGND VPWR} {g - |mq}
+    {c a1 a1}     {g D D}       {c n1 VPWR}   {g clkb clkb} {c VGND a1}   {g - -}
+    {c a2 a2}     {g a1 a1}     {c n2 VPWR}   {g clkb clkb} {c VGND a2}   {g - -}
+    {c mq mq}     {g a1 a1}     {c n3 VPWR}   {g mqb mqb}   {c VGND mq}   {g - -}
+    {c mqb mqb}   {g mq mq}     {c n4 VPWR}   {g a2 a2}     {c VGND mqb}
+} {
+    {c b1 b1}     {g CLK CLK}   {c n5 VPWR}   {g mq mq}
+    {c VGND b1}   {g - -}       {c b2 b2}     {g b1 b1}     {c n6 VPWR}   {g CLK CLK}
+    {c VGND b2}   {g - -}       {c Q Q}       {g b1 b1}     {c n7 VPWR}   {g Qb Qb}
+    {c VGND Q}    {g - -}       {c Qb Qb}     {g Q Q}       {c n8 VPWR}   {g b2 b2}
+    {c VGND Qb}   {g - -}       {c - -}       {g - -}       {c - -}
+} {fault_net a1}
