@@ -8,8 +8,8 @@ set site $::env(SITE)
 set_thread_count 1
 proc stamp {what} { puts "HAMSFF_STEP $what [clock milliseconds]" }
 stamp start
-read_lef $pdk/techlef/sky130_fd_sc_hd__nom.tlef
-read_lef $pdk/lef/sky130_fd_sc_hd.lef
+read_lef $plat/lef/sky130_fd_sc_hd.tlef
+read_lef $plat/lef/sky130_fd_sc_hd_merged.lef
 foreach l $::env(HAMSFF_LEFS) { read_lef $l }
 read_liberty $pdk/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_liberty $::env(HAMSFF_LIB)
@@ -58,8 +58,8 @@ foreach e $ex { puts "HAMSFF rails_bad $e" }
 if {$::env(STOP) eq "place"} { write_db $out/placed.odb; exit }
 
 set_wire_rc -signal -layer met2
-set_wire_rc -clock -layer met5
-clock_tree_synthesis -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -sink_clustering_enable
+set_wire_rc -clock -layer met3
+clock_tree_synthesis -root_buf sky130_fd_sc_hd__clkbuf_4 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -sink_clustering_enable -apply_ndr none
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 repair_timing -hold -hold_margin 0.05
@@ -72,8 +72,8 @@ check_placement -verbose
 puts "HAMSFF check_placement_final ok"
 
 set ::env(MIN_ROUTING_LAYER) met1
-set ::env(MAX_ROUTING_LAYER) met5
-set ::env(MIN_CLK_ROUTING_LAYER) met3
+set ::env(MAX_ROUTING_LAYER) met3
+set ::env(MIN_CLK_ROUTING_LAYER) met2
 source $plat/fastroute.tcl
 global_route -congestion_iterations 50
 stamp groute

@@ -8,6 +8,9 @@ set steps {synth pnr gds drc lvs sta png}
 if {[lindex $argv 0] eq "-steps"} { set steps [split [lindex $argv 1] ,]; set argv [lrange $argv 2 end] }
 set cells [lsort $argv]
 if {![llength $cells]} { set cells [lsort [lmap d [glob -nocomplain -type d cells/hamsff__*] {file tail $d}]] }
+# only cells whose views are built (make views) take part; the rest are reported
+set missing [lmap c $cells {expr {[file exists build/cells/$c/$c.gds] && [file exists build/cells/$c/$c.lef] ? [continue] : $c}}]
+set cells [lmap c $cells {expr {$c in $missing ? [continue] : $c}}]
 set out [file normalize build/flow]
 file mkdir $out $out/cells
 set pdk $env(PDK_ROOT)/sky130A
@@ -74,6 +77,7 @@ proc prep_cells {} {
 if {"synth" in $steps} {
     file delete $out/results.txt
     result cells [join $cells ,]
+    result cells_unbuilt [expr {[llength $missing] ? [join $missing ,] : "none"}]
     result lib_tt [lindex $tt 0]
     result lib_low [lindex $low 0]
     result lib_stub [lindex $tt 3]
@@ -87,8 +91,9 @@ if {"synth" in $steps} {
     result synth_s $dt
 }
 if {"pnr" in $steps} {
+    foreach f {block.def block.odb block.spef block_routed.v block_pg.v block.gds} { file delete $out/$f }
     set lefs [prep_cells]
-    spit $out/block.sdc "create_clock -name clk -period 10 \[get_ports clk\]\nset_input_delay 1 -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]\nset_output_delay 1 -clock clk \[all_outputs\]\nset_load 0.01 \[all_outputs\]\nset_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 \[all_inputs\]\n"
+    spit $out/block.sdc "create_clock -name clk -period \[expr {\[info exists ::env(CLK_PERIOD)\] ? \$::env(CLK_PERIOD) : 10}\] \[get_ports clk\]\nset_input_delay 1 -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]\nset_output_delay 1 -clock clk \[all_outputs\]\nset_load 0.01 \[all_outputs\]\nset_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 \[all_inputs\]\n"
     set env(OUT) $out
     set env(NETLIST) $out/block_syn.v
     set env(HAMSFF_LEFS) [concat [file normalize lef/hamsff_site.lef] $lefs]
@@ -104,7 +109,7 @@ if {"pnr" in $steps} {
 if {"gds" in $steps} {
     # run-time copy of the ORFS KLayout tech with our LEFs, then ORFS's def2stream merge
     set lyt [slurp $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]
-    set lefs [list $hdref/techlef/sky130_fd_sc_hd__nom.tlef $hdref/lef/sky130_fd_sc_hd.lef [file normalize lef/hamsff_site.lef]]
+    set lefs [list $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef [file normalize lef/hamsff_site.lef]]
     foreach c $cells { lappend lefs $out/cells/$c.lef }
     regsub {<lef-files>.*</lef-files>} $lyt [join [lmap l $lefs {string cat "<lef-files>$l</lef-files>"}] ""] lyt
     spit $out/block.lyt $lyt
@@ -117,4 +122,77 @@ if {"gds" in $steps} {
     set ok [expr {$rc == 0 && [string match "*All LEF cells have matching GDS*" $ml] && [string match "*No orphan cells*" $ml]}]
     result merge_ok $ok
     result merge_s $dt
+}
+if {"drc" in $steps && ![file exists $out/block.gds]} {
+    foreach k {klayout_drc_count magic_drc_count} { result $k -1 }
+    set steps [lsearch -all -inline -not -exact $steps lvs]
+    result lvs_ok 0
+} elseif {"drc" in $steps} {
+    set env(KLAYOUT_THREADS) 2
+    set t0 [clock milliseconds]
+    set rc [catch {exec bash scripts/klayout_drc.sh $out/block.gds hamsff_block $out/block_klayout.lyrdb 2>@1} o]
+    result klayout_drc_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {$rc} { result klayout_drc_count -1 } else {
+        result klayout_drc_count [lindex $o 0]
+        set cats {}
+        foreach {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} [slurp $out/block_klayout.lyrdb]] { dict incr cats $c }
+        result klayout_drc_rules [expr {[dict size $cats] ? $cats : "none"}]
+    }
+    file delete -force $out/mag; file mkdir $out/mag
+    lassign [run $out/magic_block.log {*}$magic flow/magic_block.tcl $out/mag $out/block.gds hamsff_block] rc dt
+    result magic_extract_rc $rc
+    result magic_extract_s $dt
+    file delete $out/block_magic_drc.txt
+    lassign [run $out/magic_drc.log {*}$magic scripts/drc_magic.tcl $out/mag hamsff_block $out/block_magic_drc.txt] rc dt
+    result magic_drc_s $dt
+    if {[file exists $out/block_magic_drc.txt] && [regexp {total (\d+)} [slurp $out/block_magic_drc.txt] -> n]} {
+        result magic_drc_count $n
+        set rules {}
+        foreach l [split [slurp $out/block_magic_drc.txt] \n] {
+            if {[regexp {^(\d+)\t(.*)$} $l -> k m]} { regexp {\(([^)]+)\)\s*$} $m -> m; lappend rules [string map {" " _} $m] $k }
+        }
+        result magic_drc_rules [expr {[llength $rules] ? $rules : "none"}]
+    } else { result magic_drc_count -1 }
+}
+if {"lvs" in $steps} {
+    set env(LVS_LAYOUT) $out/mag/hamsff_block.lvs.spice
+    set env(LVS_VERILOG) $out/block_pg.v
+    set env(LVS_SPICE) [concat $hdref/spice/sky130_fd_sc_hd.spice [lmap c $cells {file normalize cells/$c/$c.spice}]]
+    set env(LVS_REPORT) $out/block_lvs.rpt
+    set env(LVS_SETUP) $pdk/libs.tech/netgen/sky130A_setup.tcl
+    file delete $out/block_lvs.rpt
+    lassign [run $out/lvs.log netgen -batch source flow/lvs_block.tcl] rc dt
+    result lvs_s $dt
+    set r [expr {[file exists $out/block_lvs.rpt] ? [slurp $out/block_lvs.rpt] : ""}]
+    set ok [expr {[regexp {Final result: Circuits match uniquely} $r] && ![regexp {Property errors were found} $r]
+                  && ![regexp {failed pin matching} $r] && ![regexp {Netlists do not match} $r]}]
+    result lvs_ok $ok
+    set ncells 0
+    foreach c $cells { if {[regexp "Device classes $c and $c are equivalent" $r]} { incr ncells } }
+    result lvs_hamsff_cells_matched $ncells
+}
+if {"sta" in $steps} {
+    # tt 1.8 V: kit tt_025C_1v80 with the hamsff tt Liberty; lowest-voltage hamsff corner with
+    # the kit's lowest-voltage library (the kit ships no hd Liberty below 1.28 V).
+    set hdlow [lindex [lsort -real -index 1 [lmap f [glob $hdref/lib/sky130_fd_sc_hd__*.lib] {
+        if {[regexp {__(\w+?_(\d)v(\d+))\.lib$} $f -> n a b] && ![string match *ccsnoise* $f]} { list $f $a.$b $n } else { continue }}]] 0]
+    result hd_lib_low [lindex $hdlow 2]
+    foreach {tag hl hd period} [list tt $tt $hdlib 10 low $low [lindex $hdlow 0] [dict get $hamsff::check_period [expr {[lindex $low 1] < 1.0 ? 0.5 : 1.8}]]] {
+        set env(STA_LIBS) [list $hd [lindex $hl 0]]
+        set env(CLK_PERIOD) $period
+        set env(STA_NETLIST) $out/block_routed.v
+        set env(STA_SPEF) $out/block.spef
+        set env(STA_SDC) $out/block.sdc
+        lassign [run $out/sta_$tag.log sta -no_init -no_splash -exit flow/sta.tcl] rc dt
+        result sta_${tag}_rc $rc
+        result sta_${tag}_corner "[lindex $hl 2] period ${period}ns"
+        set t [slurp $out/sta_$tag.log]
+        foreach k {setup_wns setup_tns hold_wns hold_tns liberty_errors spef_ok} {
+            if {[regexp "HAMSFF $k (\\S+)" $t -> v]} { result sta_${tag}_$k $v } else { result sta_${tag}_$k none }
+        }
+    }
+}
+if {"png" in $steps} {
+    lassign [run $out/png.log klayout -zz -r flow/png.py -rd gds=$out/block.gds -rd png=[file normalize reports/block.png] -rd lyp=$env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp] rc dt
+    result png_rc $rc
 }
