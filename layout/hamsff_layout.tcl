@@ -198,7 +198,7 @@ proc hamsff::assign_tracks {items {chosen {}}} {
         set clash 0
         foreach c $chosen {
             lassign $c cnet cx1 cx2 - ct
-            if {$ct == $t && $x1 < $cx2 + $rule(m1_space) - 1e-6 && $cx1 < $x2 + $rule(m1_space) - 1e-6} { set clash 1; break }
+            if {$ct == $t && $cnet ne $net && $x1 < $cx2 + $rule(m1_space) - 1e-6 && $cx1 < $x2 + $rule(m1_space) - 1e-6} { set clash 1; break }
         }
         if {$clash} continue
         set r [assign_tracks [lrange $items 1 end] [concat $chosen [list [list $net $x1 $x2 $options $t]]]]
@@ -212,19 +212,27 @@ proc hamsff::net_items {net mine segs row mode} {
     set items {}
     set reach {}
     foreach i $mine { dict set reach $i [reachable [lindex $segs $i] $row] }
-    set free [lmap i $mine {expr {[llength [dict get $reach $i]] == 5 ? $i : [continue]}}]
     set main $mine
-    if {$mode eq "split" && [llength $free]} {
-        foreach i $mine {
-            if {$i in $free} continue
+    if {$mode eq "split"} {
+        # a minimum spanning tree over the strips, an edge only where a track reaches both
+        set done [list [lindex $mine 0]]
+        set todo [lrange $mine 1 end]
+        while {[llength $todo]} {
             set best ""; set bestd 1e9
-            foreach p $free {
-                set d [expr {abs([dict get [lindex $segs $p] x] - [dict get [lindex $segs $i] x])}]
-                if {$d < $bestd} { set best $p; set bestd $d }
+            foreach a $done {
+                foreach b $todo {
+                    set both [intersect [dict get $reach $a] [dict get $reach $b]]
+                    set d [expr {abs([dict get [lindex $segs $a] x] - [dict get [lindex $segs $b] x])}]
+                    if {[llength $both] && $d < $bestd} { set best [list $a $b $both]; set bestd $d }
+                }
             }
-            lappend items [track_item $net [list $i $best] [dict get $reach $i] $segs]
+            if {$best eq ""} { error "row $row: no track joins a strip of $net to the rest" }
+            lassign $best a b both
+            lappend items [track_item $net [list $a $b] $both $segs]
+            lappend done $b
+            set todo [lsearch -all -inline -not -exact $todo $b]
         }
-        set main $free
+        return $items
     }
     # strips with no common track: the most constrained joins its nearest partner
     while {[llength $main] > 1} {
