@@ -55,7 +55,12 @@ source [file join [file dirname [info script]] rails.tcl]
 lassign [hamsff_rail_check] n bad ex
 puts "HAMSFF rails_placed checked=$n bad=$bad"
 foreach e $ex { puts "HAMSFF rails_bad $e" }
-if {$::env(STOP) eq "place"} { write_db $out/placed.odb; exit }
+if {$::env(STOP) eq "place"} {
+    foreach net {VDD VSS} {
+        if {[catch {check_power_grid -net $net} err]} { puts "HAMSFF psm $net FAIL $err" } else { puts "HAMSFF psm $net ok" }
+    }
+    exit
+}
 
 set_wire_rc -signal -layer met2
 set_wire_rc -clock -layer met3
@@ -88,6 +93,16 @@ foreach e $ex { puts "HAMSFF rails_bad $e" }
 foreach net {VDD VSS} {
     if {[catch {check_power_grid -net $net} err]} { puts "HAMSFF psm $net FAIL $err" } else { puts "HAMSFF psm $net ok" }
 }
+
+# figures for the report
+set core [[ord::get_db_block] getCoreArea]
+puts "HAMSFF core_um [expr {[$core dx]/1000.0}] [expr {[$core dy]/1000.0}]"
+set die [[ord::get_db_block] getDieArea]
+puts "HAMSFF die_um [expr {[$die dx]/1000.0}] [expr {[$die dy]/1000.0}]"
+report_design_area
+array set cnt {}
+foreach i [[ord::get_db_block] getInsts] { incr cnt([[$i getMaster] getName]) }
+foreach m [lsort [array names cnt]] { puts "HAMSFF count $m $cnt($m)" }
 
 # parasitics
 define_process_corner -ext_model_index 0 X

@@ -55,6 +55,12 @@ proc hamsff_libs {} {
     }
     return $res
 }
+# a partial run leaves the results incomplete (tests reuse only complete runs)
+set full [expr {$steps eq {synth pnr gds drc lvs sta png}}]
+if {!$full && [file exists $out/results.txt]} {
+    spit $out/results.txt [join [lsearch -all -inline -not -glob [split [slurp $out/results.txt] \n] {flow_complete *}] \n]
+}
+set t_start [clock milliseconds]
 set libs [hamsff_libs]
 set tt [lsearch -inline -index 2 $libs tt_025C_1v80]
 if {$tt eq ""} { set tt [lindex $libs 0] }
@@ -72,6 +78,35 @@ proc prep_cells {} {
         exec klayout -b -r flow/gds_prep.py -rd src=[file normalize build/cells/$c/$c.gds] -rd dst=$out/cells/$c.gds -rd name=$c
     }
     return $lefs
+}
+
+# figures from an OpenROAD log (prefix for planted runs)
+proc pnr_results {log pre} {
+    set t [slurp $log]
+    result ${pre}check_placement [expr {[regexp {HAMSFF check_placement_final ok} $t] ? "clean" : "failed"}]
+    if {[regexp {HAMSFF drt_violations (\d+)} $t -> n]} { result ${pre}drt_violations $n } else { result ${pre}drt_violations none }
+    foreach st {placed routed} {
+        if {[regexp "HAMSFF rails_$st checked=(\\d+) bad=(\\d+)" $t -> c b]} { result ${pre}rails_${st} "$c $b" }
+    }
+    set ex [regexp -all -inline {HAMSFF rails_bad [^\n]*} $t]
+    if {[llength $ex]} { result ${pre}rails_example [string range [lindex $ex 0] 17 end] }
+    foreach net {VDD VSS} {
+        set v [regexp -all -inline "HAMSFF psm $net (\\S+)" $t]
+        result ${pre}psm_$net [expr {[llength $v] ? [lindex $v end] : "none"}]
+    }
+    if {[regexp {HAMSFF core_um (\S+) (\S+)} $t -> w h]} { result ${pre}core_um "$w $h" }
+    if {[regexp {HAMSFF die_um (\S+) (\S+)} $t -> w h]} { result ${pre}die_um "$w $h" }
+    if {[regexp {Design area ([\d.]+) um\^2 ([\d.]+)% utilization} $t -> a u]} { result ${pre}design_area_um2 $a; result ${pre}utilization_pct $u }
+    if {[regexp {HAMSFF wirelength_um (\S+)} $t -> w]} { result ${pre}wirelength_um $w }
+    set counts {}
+    foreach {- m n} [regexp -all -inline {HAMSFF count (\S+) (\d+)} $t] { lappend counts $m $n }
+    if {[llength $counts]} { result ${pre}counts $counts }
+    set steps {}
+    foreach {- s ms} [regexp -all -inline {HAMSFF_STEP (\S+) (\d+)} $t] { lappend steps $s $ms }
+    set prev ""
+    set st {}
+    foreach {s ms} $steps { if {$prev ne ""} { lappend st $s [expr {($ms-$prev)/1000.0}] }; set prev $ms }
+    if {[llength $st]} { result ${pre}pnr_stage_s $st }
 }
 
 if {"synth" in $steps} {
@@ -105,6 +140,7 @@ if {"pnr" in $steps} {
     lassign [run $out/pnr.log openroad -exit -no_init -threads 1 flow/pnr.tcl] rc dt
     result pnr_rc $rc
     result pnr_s $dt
+    pnr_results $out/pnr.log ""
 }
 if {"gds" in $steps} {
     # run-time copy of the ORFS KLayout tech with our LEFs, then ORFS's def2stream merge
@@ -195,4 +231,8 @@ if {"sta" in $steps} {
 if {"png" in $steps} {
     lassign [run $out/png.log klayout -zz -r flow/png.py -rd gds=$out/block.gds -rd png=[file normalize reports/block.png] -rd lyp=$env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp] rc dt
     result png_rc $rc
+}
+if {$full} {
+    result flow_s [expr {([clock milliseconds]-$t_start)/1000.0}]
+    result flow_complete 1
 }

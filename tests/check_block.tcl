@@ -1,0 +1,187 @@
+# hamsff block checks (issue 6).  usage: tclsh tests/check_block.tcl CELL ...   (repo root, after make views)
+# Runs the block flow (flow/run_flow.tcl) into build/flow unless a run there is newer than its
+# inputs and used the same cells, then checks it.  Every check has a planted fault that the same
+# check must catch.  Prints "PASS|FAIL <name> <detail>" per check; exits 1 on any FAIL.
+set top [file normalize [file join [file dirname [info script]] ..]]
+cd $top
+set cells [lsort $argv]
+if {![llength $cells]} { set cells [lsort [lmap d [glob -nocomplain -type d cells/hamsff__*] {file tail $d}]] }
+set out build/flow
+set pdk $env(PDK_ROOT)/sky130A
+set magic [list magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc]
+set failed 0
+proc record {name ok detail} {
+    global failed
+    if {!$ok} { incr failed }
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $name [string map {\n " "} $detail]"
+    flush stdout
+}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} o opts]
+    return [list $rc $o]
+}
+proc results {f} {
+    set d {}
+    if {[file exists $f]} {
+        foreach l [split [slurp $f] \n] { if {[regexp {^(\S+) ?(.*)$} $l -> k v]} { dict set d $k $v } }
+    }
+    return $d
+}
+proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }
+
+# ---- the run: reuse only when fresh --------------------------------------------------
+set inputs [concat [glob -nocomplain flow/*] [glob -nocomplain lib/*.lib] lef/hamsff_site.lef \
+    [lmap c $cells {string cat build/cells/$c/$c.gds}] [lmap c $cells {string cat build/cells/$c/$c.lef}] \
+    [lmap c $cells {string cat cells/$c/$c.spice}]]
+set fresh [file exists $out/results.txt]
+if {$fresh} {
+    set rt [file mtime $out/results.txt]
+    foreach f $inputs { if {[file exists $f] && [file mtime $f] > $rt} { set fresh 0 } }
+    set r [results $out/results.txt]
+    if {[get $r cells] ne [join $cells ,] || [get $r flow_complete] ne "1"} { set fresh 0 }
+}
+set t0 [clock seconds]
+if {!$fresh} { run tclsh flow/run_flow.tcl {*}$cells }
+set r [results $out/results.txt]
+set flow_s [expr {[clock seconds]-$t0}]
+
+# ---- 1. the block uses every cell -----------------------------------------------------
+set counts [get $r counts]
+set miss {}
+foreach c $cells { if {![dict exists $counts $c] || [dict get $counts $c] < 2} { lappend miss $c } }
+set nh 0; foreach c $cells { if {[dict exists $counts $c]} { incr nh [dict get $counts $c] } }
+record block-uses-every-cell [expr {[llength $cells] && ![llength $miss] && [get $r cells_unbuilt] eq "none"}] \
+    "[llength $cells] cells, $nh hamsff instances; missing: [expr {[llength $miss] ? $miss : "none"}]; unbuilt: [get $r cells_unbuilt]"
+# ---- 2. placement and routing -------------------------------------------------------------
+record block-check-placement [expr {[get $r check_placement] eq "clean"}] "check_placement [get $r check_placement]"
+set dv [get $r drt_violations]
+record block-detailed-route-zero-violations [expr {$dv eq "0"}] "detailed_route violations $dv"
+
+# ---- 3. power grid: rails under every VPWR/VGND pin shape, check_power_grid ------------------
+lassign [get $r rails_routed] chk bad
+set psm "VDD [get $r psm_VDD] VSS [get $r psm_VSS]"
+record block-power-rails [expr {$chk ne "" && $chk > 0 && $bad eq "0" && [get $r psm_VDD] eq "ok" && [get $r psm_VSS] eq "ok"}] \
+    "$chk VPWR/VGND pin shapes checked, $bad not on a rail of their own net; check_power_grid $psm"
+# planted: the same placement without the pdngen workaround must fail the rail check
+set pd [file normalize $out/planted_pdn]
+file mkdir $pd
+set env(OUT) $pd
+set env(NETLIST) [file normalize $out/block_syn.v]
+set env(HAMSFF_LEFS) [concat [file normalize lef/hamsff_site.lef] [lmap c $cells {file normalize $out/cells/$c.lef}]]
+set env(HAMSFF_LIB) [get $r lib_tt]
+set env(SDC) [file normalize $out/block.sdc]
+set env(SITE) hamsff_dh
+set env(PDN_WORKAROUND) 0
+set env(STOP) place
+run openroad -exit -no_init -threads 1 flow/pnr.tcl > $pd/pnr.log
+set t [slurp $pd/pnr.log]
+set ok [regexp {HAMSFF rails_placed checked=(\d+) bad=(\d+)} $t -> pc pb]
+set ex ""; regexp {HAMSFF rails_bad ([^\n]*)} $t -> ex
+set ppsm [lmap n {VDD VSS} {expr {[regexp "HAMSFF psm $n ok" $t] ? "$n ok" : "$n FAIL"}}]
+record block-power-rails-planted-no-workaround [expr {$ok && $pb > 0}] \
+    "without the row workaround [expr {$ok ? "$pb of $pc pin shapes off their rail" : "no rail check result"}] (e.g. $ex); check_power_grid [join $ppsm {, }]"
+
+# ---- 4. DRC of the merged GDS ---------------------------------------------------------------
+set kc [get $r klayout_drc_count]
+record block-klayout-drc [expr {$kc eq "0"}] "kit deck feol+beol+offgrid: $kc items ([get $r klayout_drc_rules])"
+set mc [get $r magic_drc_count]
+record block-magic-drc [expr {$mc eq "0"}] "Magic drc(full): $mc ([get $r magic_drc_rules])"
+# planted: a 0.10 um wide met2 bar in the corner of a copy of the block (m2.1 is 0.14)
+set pg [file normalize $out/planted_drc]
+file delete -force $pg; file mkdir $pg
+spit $pg/plant.py "import pya\nly=pya.Layout(); ly.read(src)\nc=ly.cell('hamsff_block')\nc.shapes(ly.layer(69,20)).insert(pya.Box(1000,1000,1100,3000))\nly.write(dst)\n"
+run klayout -b -r $pg/plant.py -rd src=[file normalize $out/block.gds] -rd dst=$pg/block.gds
+lassign [run bash scripts/klayout_drc.sh $pg/block.gds hamsff_block $pg/block.lyrdb] rc o
+set pk [expr {$rc ? -1 : [lindex $o 0]}]
+set pkm2 [regexp {m2\.1} [expr {[file exists $pg/block.lyrdb] ? [slurp $pg/block.lyrdb] : ""}]]
+record block-klayout-drc-planted [expr {$pk > 0 && $pkm2 && ($kc eq "none" || $pk > $kc)}] "planted met2 sliver: $pk items (real run $kc), m2.1 reported: $pkm2"
+file mkdir $pg/mag
+run {*}$magic flow/magic_block.tcl $pg/mag $pg/block.gds hamsff_block
+run {*}$magic scripts/drc_magic.tcl $pg/mag hamsff_block $pg/magic_drc.txt
+set pm -1
+if {[file exists $pg/magic_drc.txt]} { regexp {total (\d+)} [slurp $pg/magic_drc.txt] -> pm }
+set pmw [expr {[file exists $pg/magic_drc.txt] && [regexp {met2\.1} [slurp $pg/magic_drc.txt]]}]
+record block-magic-drc-planted [expr {$pm > 0 && $pmw}] "planted met2 sliver: Magic $pm (real run $mc), met2.1 reported: $pmw"
+
+# ---- 5. LVS ---------------------------------------------------------------------------------
+record block-lvs [expr {[get $r lvs_ok] eq "1" && [get $r lvs_hamsff_cells_matched] == [llength $cells]}] \
+    "netgen: [expr {[get $r lvs_ok] eq "1" ? "circuits match uniquely" : "no unique match"}], hamsff cells matched at device level [get $r lvs_hamsff_cells_matched] of [llength $cells]"
+# planted: the routed Verilog with the D inputs of two flops swapped must not match
+set pv [file normalize $out/planted_lvs]
+file mkdir $pv
+set v [slurp $out/block_pg.v]
+set ds [regexp -all -inline -indices {\.D\(([^)]+)\)} $v]
+set swapped 0
+if {[llength $ds] >= 4} {
+    lassign [lindex $ds 1] a0 a1; lassign [lindex $ds 3] b0 b1
+    set na [string range $v $a0 $a1]; set nb [string range $v $b0 $b1]
+    if {$na ne $nb} {
+        set v "[string range $v 0 [expr {$a0-1}]]$nb[string range $v [expr {$a1+1}] [expr {$b0-1}]]$na[string range $v [expr {$b1+1}] end]"
+        set swapped 1
+    }
+}
+spit $pv/block_pg.v $v
+set env(LVS_LAYOUT) [file normalize $out/mag/hamsff_block.lvs.spice]
+set env(LVS_VERILOG) $pv/block_pg.v
+set env(LVS_SPICE) [concat $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice [lmap c $cells {file normalize cells/$c/$c.spice}]]
+set env(LVS_REPORT) $pv/lvs.rpt
+set env(LVS_SETUP) $pdk/libs.tech/netgen/sky130A_setup.tcl
+file delete $pv/lvs.rpt
+run netgen -batch source flow/lvs_block.tcl
+set pr [expr {[file exists $pv/lvs.rpt] ? [slurp $pv/lvs.rpt] : ""}]
+set caught [expr {$pr ne "" && ![regexp {Final result: Circuits match uniquely} $pr]}]
+record block-lvs-planted-swapped-nets [expr {$swapped && $caught}] "D nets of two flops swapped in the Verilog: [expr {$caught ? "mismatch reported" : "not caught"}]"
+
+# ---- 6. LEF pins against GDS --------------------------------------------------------------
+set lg [file normalize $out/lefgds]
+file mkdir $lg
+set bads {}; set total 0
+foreach c $cells {
+    run klayout -b -r flow/lefgds.py -rd lef=[file normalize $out/cells/$c.lef] -rd gds=[file normalize $out/cells/$c.gds] -rd cell=$c -rd out=$lg/$c.txt
+    if {[file exists $lg/$c.txt] && [regexp {bad (\d+) of (\d+)} [slurp $lg/$c.txt] -> b n]} { incr total $n; if {$b} { lappend bads "$c:$b" } } else { lappend bads "$c:no-report" }
+}
+record block-lef-pins-match-gds [expr {$total > 0 && ![llength $bads]}] "$total LEF pin rects (li1/met1) on drawn shapes of their own net; bad: [expr {[llength $bads] ? $bads : "none"}]"
+# planted: a copy of the first cell's LEF with its Q pin moved 0.68 um right
+set c [lindex $cells 0]
+set t [slurp $out/cells/$c.lef]
+if {[regexp -indices {\n\s*PIN Q\n.*?\n\s*END Q} $t idx]} {
+    lassign $idx i0 i1
+    set pin [string range $t $i0 $i1]
+    set moved ""
+    foreach line [split $pin \n] {
+        if {[regexp {^(\s*RECT\s+)([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)(.*)$} $line -> p x0 y0 x1 y1 s]} {
+            set line [format "%s%.3f %.3f %.3f %.3f%s" $p [expr {$x0+0.68}] $y0 [expr {$x1+0.68}] $y1 $s]
+        }
+        lappend moved $line
+    }
+    set t "[string range $t 0 [expr {$i0-1}]][join $moved \n][string range $t [expr {$i1+1}] end]"
+}
+spit $lg/planted_$c.lef $t
+run klayout -b -r flow/lefgds.py -rd lef=$lg/planted_$c.lef -rd gds=[file normalize $out/cells/$c.gds] -rd cell=$c -rd out=$lg/planted_$c.txt
+set pb 0; set pn 0
+if {[file exists $lg/planted_$c.txt]} { regexp {bad (\d+) of (\d+)} [slurp $lg/planted_$c.txt] -> pb pn }
+record block-lef-pins-planted-moved-pin [expr {$pb > 0}] "$c LEF copy with Q moved 0.68 um: $pb of $pn rects flagged"
+
+# ---- 7. timing ---------------------------------------------------------------------------------
+foreach tag {tt low} {
+    set wns {}
+    foreach k {setup_wns setup_tns hold_wns hold_tns} { lappend wns $k [get $r sta_${tag}_$k] }
+    set le [get $r sta_${tag}_liberty_errors]
+    set ok [expr {[get $r lib_stub] eq "0" && [get $r sta_${tag}_rc] eq "0" && $le eq "0" && [get $r sta_${tag}_spef_ok] eq "1" && [string is double -strict [dict get $wns setup_wns]] && [string is double -strict [dict get $wns hold_wns]]}]
+    record block-sta-$tag [expr {$ok}] "[expr {[get $r lib_stub] eq "0" ? "" : "STUB Liberty (lib/ not committed yet): "}][get $r sta_${tag}_corner] (hamsff [file tail [get $r lib_$tag]], kit [expr {$tag eq "tt" ? "tt_025C_1v80" : [get $r hd_lib_low]}]) liberty errors $le, spef [get $r sta_${tag}_spef_ok]: $wns"
+}
+set ok [expr {[string is double -strict [get $r sta_tt_setup_wns]] && [get $r sta_tt_setup_wns] >= 0 && [string is double -strict [get $r sta_tt_hold_wns]] && [get $r sta_tt_hold_wns] >= 0}]
+record block-sta-tt-met $ok "tt 1.8 V setup WNS [get $r sta_tt_setup_wns] ns, hold WNS [get $r sta_tt_hold_wns] ns"
+# planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
+set ps [file normalize $out/planted_sta]
+file mkdir $ps
+set lt [slurp [get $r lib_tt]]
+spit $ps/broken.lib [string range $lt 0 [expr {[string length $lt]*2/3}]]
+spit $ps/read.tcl "if {\[catch {read_liberty $ps/broken.lib} e\]} { puts \"HAMSFF liberty_error \$e\" }\n"
+lassign [run sta -no_init -no_splash -exit $ps/read.tcl] rc o
+record block-sta-planted-broken-liberty [regexp {HAMSFF liberty_error|Error} $o] "truncated Liberty: [expr {[regexp {HAMSFF liberty_error|Error} $o] ? "read error reported" : "not caught"}]"
+
+puts "check_block: flow [expr {$fresh ? "reused" : "ran in ${flow_s} s"}]"
+exit [expr {$failed ? 1 : 0}]
