@@ -42,6 +42,8 @@ append o "without that workaround and requires the rail check to catch it.\n\n"
 append o "## DRC of the merged GDS (`hamsff_block`)\n\n| deck | errors | by rule |\n|---|---:|---|\n"
 append o "| kit KLayout sky130A_mr.drc (feol, beol, offgrid) | [g klayout_drc_count] | [g klayout_drc_rules] |\n"
 append o "| Magic drc(full) | [g magic_drc_count] | [string map {_ " "} [g magic_drc_rules]] |\n\n"
+lassign [g klayout_drc_at_hamsff] near all
+if {$all ne "" && $all > 0} { append o "KLayout items inside or within 0.5 um of a hamsff instance (or inside a hamsff cell): $near of $all.\n\n" }
 append o "## LVS\n\nnetgen, Magic extraction of the merged GDS against the routed Verilog (power pins), kit cell netlists and the hamsff hand-written schematics: "
 append o "[expr {[g lvs_ok] eq "1" ? "**circuits match uniquely**" : "**no unique match**"}]; hamsff cells compared at device level and equivalent: [g lvs_hamsff_cells_matched].\n\n"
 append o "## Timing (OpenSTA, routed netlist with OpenRCX parasitics, propagated clock)\n\n"

@@ -173,6 +173,26 @@ if {"drc" in $steps && ![file exists $out/block.gds]} {
         set cats {}
         foreach {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} [slurp $out/block_klayout.lyrdb]] { dict incr cats $c }
         result klayout_drc_rules [expr {[dict size $cats] ? $cats : "none"}]
+        # attribution: items within 0.5 um of a hamsff instance (boxes from the DEF)
+        set hb {}
+        set def [slurp $out/block.def]
+        foreach c $cells {
+            regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} [slurp $out/cells/$c.lef] -> w h
+            foreach {- x y} [regexp -all -inline "\\s$c \\+ \[^;\]*PLACED \\( (-?\\d+) (-?\\d+) \\)" $def] {
+                lappend hb [list [expr {$x/1000.0-0.5}] [expr {$y/1000.0-0.5}] [expr {$x/1000.0+$w+0.5}] [expr {$y/1000.0+$h+0.5}]]
+            }
+        }
+        set near 0; set all 0
+        foreach {- cell v} [regexp -all -inline {<cell>([^<]*)</cell>\s*<visited>[^<]*</visited>\s*<multiplicity>[^<]*</multiplicity>(?:\s*<[a-z]+/>)*\s*<values>\s*<value>([^<]*)</value>} [slurp $out/block_klayout.lyrdb]] {
+            incr all
+            if {[string match hamsff__* $cell]} { incr near; continue }
+            if {![regexp {\((-?[\d.]+),(-?[\d.]+)} $v -> px py]} continue
+            foreach b $hb {
+                lassign $b x0 y0 x1 y1
+                if {$px >= $x0 && $px <= $x1 && $py >= $y0 && $py <= $y1} { incr near; break }
+            }
+        }
+        result klayout_drc_at_hamsff "$near $all"
     }
     file delete -force $out/mag; file mkdir $out/mag
     lassign [run $out/magic_block.log {*}$magic flow/magic_block.tcl $out/mag $out/block.gds hamsff_block] rc dt
