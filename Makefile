@@ -54,6 +54,8 @@ references:
 
 reports: views
 	tclsh scripts/report_cells.tcl $(CELLS) > reports/cells.md
+	{ echo "# Device choice bench (sim/device_choice.tcl, inverter at the cells' sizes, VDD = 0.5 V)"; echo; \
+	  tclsh sim/device_choice.tcl build/devices; } > reports/devices.md
 
 test: env views $(EXTRA_TEST)
 	tclsh tests/run_tests.tcl $(CELLS)

@@ -108,6 +108,9 @@ proc hamsff::paint_row_side {row side cols xs} {
             } else {
                 rrect poly $row [expr {$x-$hl}] $gate_contact_y [expr {$x+$hl}] [expr {$hi + $rule(poly_ext_diff)}]
             }
+            # the device flavour of the gate (poly over diffusion), from the technology file
+            variable device_type
+            rrect [dict get $device_type $side] $row [expr {$x-$hl}] $lo [expr {$x+$hl}] $hi
         }
     }
     return $parts
@@ -193,15 +196,17 @@ proc hamsff::assign_tracks {items {chosen {}}} {
     variable rule
     if {[llength $items] == 0} { return $chosen }
     set item [lindex $items 0]
-    lassign $item net x1 x2 options
+    lassign $item net x1 x2 options members
     foreach t $options {
         set clash 0
         foreach c $chosen {
-            lassign $c cnet cx1 cx2 - ct
-            if {$ct == $t && $cnet ne $net && $x1 < $cx2 + $rule(m1_space) - 1e-6 && $cx1 < $x2 + $rule(m1_space) - 1e-6} { set clash 1; break }
+            lassign $c cnet cx1 cx2 - cmembers ct
+            # one net may reuse a track where its items meet on a shared strip
+            set shared [expr {$cnet eq $net && [llength [intersect $members $cmembers]]}]
+            if {$ct == $t && !$shared && $x1 < $cx2 + $rule(m1_space) - 1e-6 && $cx1 < $x2 + $rule(m1_space) - 1e-6} { set clash 1; break }
         }
         if {$clash} continue
-        set r [assign_tracks [lrange $items 1 end] [concat $chosen [list [list $net $x1 $x2 $options $t]]]]
+        set r [assign_tracks [lrange $items 1 end] [concat $chosen [list [list $net $x1 $x2 $options $members $t]]]]
         if {$r ne "FAIL"} { return $r }
     }
     return FAIL
@@ -301,14 +306,13 @@ proc hamsff::route {segs pins} {
         }
         # fewest options first
         set items [lsort -command {apply {{a b} {expr {[llength [lindex $a 3]] - [llength [lindex $b 3]]}}}} $items]
-        set plain [lmap it $items {lrange $it 0 3}]
-        set res [assign_tracks $plain]
+        set res [assign_tracks $items]
         if {$res ne "FAIL"} break
       }
         if {$res eq "FAIL"} { error "row $row: track assignment failed for [lmap it $items {format %s:%.2f-%.2f:%s [lindex $it 0] [lindex $it 1] [lindex $it 2] [join [lindex $it 3] ,]}]" }
-        foreach it $items r $res {
-            lassign $r net x1 x2 - t
-            lappend routes [list $net $row $t $x1 $x2 [lindex $it 4]]
+        foreach r $res {
+            lassign $r net x1 x2 - members t
+            lappend routes [list $net $row $t $x1 $x2 $members]
         }
     }
     # connectivity: union segments joined by a track; every net must end as one piece
@@ -331,10 +335,18 @@ proc hamsff::route {segs pins} {
         set y [track_abs $row $t]
         set yh [expr {$track_width / 2.0}]
         rect metal1 $x1 [expr {$y - $yh}] $x2 [expr {$y + $yh}]
-        foreach i $members {
+        set lastx -1e9
+        foreach i [lsort -command [list apply {{segs a b} {
+                expr {[dict get [lindex $segs $a] x] < [dict get [lindex $segs $b] x] ? -1 : 1}}} $segs] $members] {
             set s [lindex $segs $i]
             set x [dict get $s x]
-            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            if {$x - $lastx < 0.5} {
+                # neighbouring columns are closer than mcon.2 allows: bridge on li1 instead
+                rect locali [expr {$lastx + 0.085}] [expr {$y - 0.085}] [expr {$x - 0.085}] [expr {$y + 0.085}]
+            } else {
+                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                set lastx $x
+            }
             dict set s lo [expr {min([dict get $s lo], $y - 0.085)}]
             dict set s hi [expr {max([dict get $s hi], $y + 0.085)}]
             lset segs $i $s

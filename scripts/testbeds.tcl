@@ -1,7 +1,7 @@
 # Magic batch: the layouts every cell is checked in, written to build/testbeds/.
 #   <cell>_taps  : the cell between two double-height kit tap columns
 #   <cell>_array : 3 wide x 2 high, neighbours mirrored left-right, upper row flipped
-#   hamsff_mix   : every hamsff cell abutted with every other, both rows (needs >1 cell)
+#   hamsff_mix   : every pair of hamsff cells abutted side by side and on top (needs >1 cell)
 # usage: magic ... scripts/testbeds.tcl CELL [CELL ...]
 source [file join [file dirname [info script]] .. tech hamsff_tech.tcl]
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -67,12 +67,17 @@ if {[catch {
                                  [list [list $c v] [list $c 180] [list $c v]]]
     }
     if {[llength $cells] > 1} {
-        # every ordered pair abuts once: row of all cells, then the same row reversed and flipped
-        set r1 {}; set r2 {}
-        foreach c $cells { lappend r1 [list $c N] [list $c h] }
-        foreach c [lreverse $cells] { lappend r2 [list $c v] }
-        foreach c $cells { lappend r2 [list $c 180] }
-        testbed hamsff_mix [list $r1 $r2]
+        # every pair abuts left-right (both mirrorings) and top-bottom; rows stay short
+        # enough (three cells between tap columns) for the latch-up tap distance
+        set rows {}
+        foreach a $cells {
+            foreach b $cells {
+                if {[string compare $a $b] >= 0} continue
+                lappend rows [list [list $a N] [list $b N] [list $a h]]
+                lappend rows [list [list $b v] [list $a v] [list $b 180]]
+            }
+        }
+        testbed hamsff_mix $rows
     }
 } err]} { puts stderr "testbeds: $::errorInfo"; exit 1 }
 quit -noprompt

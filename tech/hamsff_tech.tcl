@@ -30,6 +30,10 @@ namespace eval hamsff {
     variable ndiff_y {0.30 0.82}
     variable pdiff_y {1.52 2.36}
     variable gate_length 0.15
+    # Devices (see docs/devices.md and sim/device_choice.tcl): Magic device type painted
+    # over each gate, per side.  nfet_01v8_lvt with pfet_01v8 balances n and p drive at
+    # 0.5 V best of the L=0.15 candidates.
+    variable device_type {n nfetlvt p pfet}
     variable gate_contact_y 1.14   ;# polycont centre: >=0.11 um from psdm (licon.9)
 
     # --- routing grid ---------------------------------------------------------

@@ -130,6 +130,20 @@ foreach cell $cells {
     } err]} { record "$cell planted faults" 0 $err }
 }
 
+# Originality: no cell equals a kit cell on diff, poly, li1, met1 (any mirror);
+# a planted flattened copy of sky130_fd_sc_hd__dfxtp_1 must be caught.
+set planted [file normalize build/tests/planted_kit_copy.gds]
+run klayout -b -r scripts/plant_kit_copy.py -rd kitcell=sky130_fd_sc_hd__dfxtp_1 -rd path=$planted
+set gdslist [concat [lmap c $cells {file normalize build/cells/$c/$c.gds}] [list $planted]]
+set orep [file normalize build/tests/originality.txt]
+file delete $orep
+run klayout -b -r scripts/originality.py -rd gds=[join $gdslist ,] -rd report=$orep
+set otext [expr {[file exists $orep] ? [slurp $orep] : ""}]
+foreach c $cells {
+    record "$c originality vs kit cells" [regexp -line "^$c original" $otext] [lindex [regexp -inline -line "^$c .*$" $otext] 0]
+}
+record "fault kit copy caught by originality" [regexp -line {^planted_kit_copy EQUALS sky130_fd_sc_hd__dfxtp_1} $otext] [lindex [regexp -inline -line {^planted_kit_copy .*$} $otext] 0]
+
 # Abutment of every cell with every other
 if {[llength $cells] > 1} {
     lassign [magic_drc build/testbeds hamsff_mix] ok d
