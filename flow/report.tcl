@@ -16,6 +16,14 @@ if {[g lib_stub] ne "0"} {
     append o "**The hamsff Liberty was not committed when this report was made: timing used a STUB Liberty with placeholder numbers "
     append o "(`flow/stub_lib.tcl`), so the timing figures below say nothing about the cells.**\n\n"
 }
+append o "## How\n\nRTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by name (LFSRs for the D flip-flops, "
+append o "counters with asynchronous set/reset for the set/reset flops), plus an 8-bit shift register and an 8-bit accumulator that Yosys "
+append o "maps onto hamsff cells with `dfflibmap` on the hamsff Liberty; kit hd logic from `abc`. Place and route is plain OpenROAD Tcl "
+append o "(`flow/pnr.tcl`), not ORFS: one script of about a minute that can drop and restore the double-height rows around `pdngen` "
+append o "and run the rail check in the same database, with no ORFS make state. The ORFS sky130hd platform files (tech LEF, merged LEF, "
+append o "pdn.tcl, make_tracks.tcl, setRC.tcl, fastroute.tcl, rcx_patterns.rules, KLayout tech and `util/def2stream.py`) are read where they lie. "
+append o "Routing uses met1-met3 for signals and clock (met4/met5 carry the power grid only); with met4 routing the router left met3 "
+append o "min-area (m3.6) islands at via2/via3 jogs.\n\n"
 append o "## Cells by type\n\n| cell | count |\n|---|---:|\n"
 set tot 0; set nh 0; set nfill 0
 foreach {m n} [g counts] {
