@@ -262,6 +262,27 @@ proc hamsff::net_items {net mine segs row mode} {
     return $items
 }
 
+# Are all strips of NET connected by the tracks in ROUTES?
+proc hamsff::joined {segs routes net} {
+    set mine [lsearch -all -exact [lmap s $segs {dict get $s net}] $net]
+    if {[llength $mine] < 2 || ![llength $routes]} { return 0 }
+    set root [dict create]
+    foreach i $mine { dict set root $i $i }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach r $routes {
+            set m [lindex $r 5]
+            if {[lindex $r 0] ne $net} continue
+            set low [tcl::mathfunc::min {*}[lmap i $m {dict get $root $i}]]
+            foreach i $m { if {[dict get $root $i] != $low} { dict set root $i $low; set changed 1 } }
+            # propagate to strips already sharing a root with a member
+            dict for {k v} $root { if {[lsearch [lmap i $m {dict get $root $i}] $v] >= 0 && $v != $low} { dict set root $k $low; set changed 1 } }
+        }
+    }
+    return [expr {[llength [lsort -unique [dict values $root]]] == 1}]
+}
+
 proc hamsff::intersect {a b} { return [lmap t $a {expr {$t in $b ? $t : [continue]}}] }
 
 # A met1 track item: {net x1 x2 options members}.
@@ -286,6 +307,8 @@ proc hamsff::route {segs pins} {
         set items {}
         foreach net $nets {
             if {[is_supply $net]} continue
+            # a net that the first row's tracks already joined needs nothing here
+            if {[joined $segs $routes $net]} continue
             set mine {}
             for {set i 0} {$i < [llength $segs]} {incr i} {
                 set s [lindex $segs $i]

@@ -1,0 +1,19 @@
+# hamsff__dfbbp_nand_1: NAND-MSFF with asynchronous active-low SET_B and RESET_B, drive 1.
+# The plain NAND-MSFF with RESET_B and SET_B as third inputs (NAND3s):
+#   master: a1=NAND3(D,clkb,RESET_B) a2=NAND(a1,clkb) mq=NAND3(a1,mqb,SET_B) mqb=NAND3(a2,mq,RESET_B)
+#   slave:  b1=NAND3(mq,CLK,RESET_B) b2=NAND(b1,CLK)  Q=NAND3(b1,Qb,SET_B)   Qb=NAND3(b2,Q,RESET_B)
+# Both low: Q=1 (as sky130_fd_sc_hd__dfbbp_1).  The two latches are drawn alike, one
+# per row, so SET_B and RESET_B line up on shared gate columns; CLK and mq cross on li1.
+hamsff::cell hamsff__dfbbp_nand_1 {CLK input D input SET_B input RESET_B input Q output} {
+    {c clkb clkb} {g CLK CLK}   {c VGND VPWR} {g RESET_B RESET_B} {c n2a a1} {g clkb clkb}
+    {c n1a VPWR}  {g D D}       {c a1 a1}     {g - |mq}     {c a2 a2}     {g a1 a1}
+    {c n3a VPWR}  {g clkb clkb} {c VGND a2}   {g - -}       {c mq mq}     {g a1 a1}
+    {c n4a VPWR}  {g mqb mqb}   {c n5a mq}    {g SET_B SET_B} {c VGND VPWR} {g RESET_B RESET_B}
+    {c n6a mqb}   {g mq mq}     {c n7a VPWR}  {g a2 a2}     {c mqb mqb}
+} {
+    {c - -}       {g - |CLK}    {c VGND VPWR} {g RESET_B RESET_B} {c n2b b1} {g CLK CLK}
+    {c n1b VPWR}  {g mq mq}     {c b1 b1}     {g - |mq}     {c b2 b2}     {g b1 b1}
+    {c n3b VPWR}  {g CLK CLK}   {c VGND b2}   {g - -}       {c Q Q}       {g b1 b1}
+    {c n4b VPWR}  {g Qb Qb}     {c n5b Q}     {g SET_B SET_B} {c VGND VPWR} {g RESET_B RESET_B}
+    {c n6b Qb}    {g Q Q}       {c n7b VPWR}  {g b2 b2}     {c Qb Qb}
+} {fault_net mq}
