@@ -46,6 +46,17 @@ for {set i 0} {$i < $cycles} {incr i} {
     }
     lappend vectors $row
 }
+# Planted async cases where the cell has SET_B and RESET_B: both low, then each released
+# while the other is still low (the order decides Q), then both released together with D.
+set si [lsearch $inputs SET_B]; set ri [lsearch $inputs RESET_B]
+if {$si >= 0 && $ri >= 0} {
+    foreach {cyc s r} {10 0 0  11 1 0  12 1 1  20 0 0  21 0 1  22 1 1  30 0 0  31 1 1} {
+        if {$cyc >= $cycles} continue
+        set row [lindex $vectors $cyc]
+        lset row $si $s; lset row $ri $r
+        lset vectors $cyc $row
+    }
+}
 # The first two cycles keep async pins inactive so the reference starts from a clocked state.
 for {set i 0} {$i < 2} {incr i} {
     set row [lindex $vectors $i]

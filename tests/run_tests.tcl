@@ -112,7 +112,10 @@ foreach cell $cells {
         lassign [lvs $f/${cell}_lvs.spice $cell contact] ok d
         record "$cell fault contact caught by lvs" [expr {!$ok}] $d
 
-        foreach kind {swap cut} {
+        set kinds {swap cut}
+        # an asymmetric set/reset cell: SET_B and RESET_B swapped too
+        if {[dict exists [slurp $dir/$cell.facts] pins SET_B]} { lappend kinds swap_sr }
+        foreach kind $kinds {
             set f [plant $cell $kind]
             extract $f $cell
             lassign [lvs $f/${cell}_lvs.spice $cell $kind] ok d
