@@ -382,10 +382,26 @@ proc hamsff::route {segs pins} {
 proc hamsff::paint_rails_wells {width} {
     variable rails; variable rail_width; variable nwell_y; variable well_overhang
     variable pwell_y; variable cell_height
+    variable site_width
     set h [expr {$rail_width / 2.0}]
-    foreach {net y} $rails { rect metal1 0 [expr {$y - $h}] $width [expr {$y + $h}] }
+    foreach {net y} $rails {
+        rect metal1 0 [expr {$y - $h}] $width [expr {$y + $h}]
+        if {![outer_rail $y]} continue
+        # Outer rails are shared with the row above or below, whatever cell sits there:
+        # a full-width li1 rail with mcons on the site grid (as hd cells have) matches
+        # any neighbour exactly, where mcons on this cell's own column grid would not.
+        rect locali 0 [expr {$y - 0.085}] $width [expr {$y + 0.085}]
+        for {set x [expr {$site_width / 2.0}]} {$x < $width} {set x [expr {$x + $site_width}]} {
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
     rect nwell [expr {-$well_overhang}] [lindex $nwell_y 0] [expr {$width + $well_overhang}] [lindex $nwell_y 1]
     foreach row {A B} { rrect pwell $row 0 [lindex $pwell_y 0] $width [lindex $pwell_y 1] }
+}
+
+proc hamsff::outer_rail {y} {
+    variable cell_height
+    return [expr {abs($y) < 1e-6 || abs($y - $cell_height) < 1e-6}]
 }
 
 proc hamsff::paint_supply_mcons {segs} {
@@ -395,6 +411,7 @@ proc hamsff::paint_supply_mcons {segs} {
         if {![is_supply $net]} continue
         set x [dict get $s x]
         foreach {rn ry} $rails {
+            if {[outer_rail $ry]} continue   ;# joined by the li1 rail instead
             if {$rn eq $net && $ry >= [dict get $s lo] - 1e-6 && $ry <= [dict get $s hi] + 1e-6} {
                 rect mcon [expr {$x - 0.085}] [expr {$ry - 0.085}] [expr {$x + 0.085}] [expr {$ry + 0.085}]
             }
@@ -431,7 +448,8 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable nsdm_y; variable psdm_y; variable site_name
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
     lassign [place_columns [llength $rowA]] width xs
-    load $name -silent
+    # start from an empty cell (a stale .mag of the same name must not be read)
+    load $name -silent -force
     select top cell; delete
     set parts_by_col {}
     foreach row {A B} cols [list $rowA $rowB] {

@@ -3,6 +3,7 @@
 set name [lindex $argv end]
 set top [file normalize [file join [file dirname [info script]] ..]]
 if {[catch {
+    file delete -force [file join $top build cells $name $name.mag]
     source [file join $top layout hamsff_layout.tcl]
     source [file join $top cells $name $name.tcl]
     set out [file join $top build cells $name]

@@ -1,6 +1,6 @@
 # Magic batch: the layouts every cell is checked in, written to build/testbeds/.
 #   <cell>_taps  : the cell between two double-height kit tap columns
-#   <cell>_array : 3 wide x 2 high, neighbours mirrored left-right, upper row flipped
+#   <cell>_array : 3 wide x 4 high, neighbours mirrored left-right, alternate rows flipped
 #   hamsff_mix   : every pair of hamsff cells abutted side by side and on top (needs >1 cell)
 # usage: magic ... scripts/testbeds.tcl CELL [CELL ...]
 source [file join [file dirname [info script]] .. tech hamsff_tech.tcl]
@@ -32,22 +32,26 @@ proc cell_width {cell} {
     return [dict get $facts width]
 }
 
-# rows: list of rows, each a list of {cell orient}; taps at both ends of every row.
+# rows: list of rows, each a list of {cell orient} items and TAP (a double-height
+# tap column); every row starts and ends with TAP.
 proc testbed {name rows} {
     set H $::hamsff::cell_height
+    file delete -force $name.mag $name.gds   ;# never add to an old layout
     load $name -silent
     set y 0
     foreach row $rows {
         set x 0
-        tap_column $x $y
-        set x 0.46
         foreach item $row {
+            if {$item eq "TAP"} {
+                tap_column $x $y
+                set x [expr {$x + 0.46}]
+                continue
+            }
             lassign $item cell orient
             set w [cell_width $cell]
             place $cell $orient $x $y $w $H
             set x [expr {$x + $w}]
         }
-        tap_column $x $y
         set y [expr {$y + $H}]
     }
     select top cell
@@ -62,19 +66,25 @@ if {[catch {
     cd [file join $top build testbeds]
     foreach c $cells { addpath [file join $top build cells $c] }
     foreach c $cells {
-        testbed ${c}_taps [list [list [list $c N]]]
-        testbed ${c}_array [list [list [list $c N] [list $c h] [list $c N]] \
-                                 [list [list $c v] [list $c 180] [list $c v]]]
+        testbed ${c}_taps [list [list TAP [list $c N] TAP]]
+        # 3 wide x 4 high: every left-right pairing (N|h, h|N and their flips) abuts, rows
+        # abut top and bottom; a tap column after each pair keeps wide cells within the
+        # latch-up tap distance (LU.2, LU.3)
+        testbed ${c}_array [list \
+            [list TAP [list $c N] [list $c h] TAP [list $c N] TAP] \
+            [list TAP [list $c v] [list $c 180] TAP [list $c v] TAP] \
+            [list TAP [list $c h] [list $c N] TAP [list $c h] TAP] \
+            [list TAP [list $c 180] [list $c v] TAP [list $c 180] TAP]]
     }
     if {[llength $cells] > 1} {
-        # every pair abuts left-right (both mirrorings) and top-bottom; rows stay short
-        # enough (three cells between tap columns) for the latch-up tap distance
+        # every pair abuts left-right (both mirrorings) and top-bottom
         set rows {}
         foreach a $cells {
             foreach b $cells {
                 if {[string compare $a $b] >= 0} continue
-                lappend rows [list [list $a N] [list $b N] [list $a h]]
-                lappend rows [list [list $b v] [list $a v] [list $b 180]]
+                lappend rows [list TAP [list $a N] [list $b h] TAP]
+                lappend rows [list TAP [list $b v] [list $a 180] TAP]
+                lappend rows [list TAP [list $a h] [list $b N] TAP]
             }
         }
         testbed hamsff_mix $rows
