@@ -1,0 +1,25 @@
+# Per-corner characterisation settings, keyed by the Liberty corner names of
+# tech/hamsff_tech.tcl (hamsff::liberty_corners).  All times in ns, loads in pF.
+#   T      the time scale of a stimulus: clock edges at T (initialise) and 3T (measured);
+#          must exceed the slowest CLK->Q plus the widest input ramp.
+#   slews  input transition index (20-80 %), used for CLK (delay, constraint and power
+#          tables) and for SET_B/RESET_B (their ->Q arcs); D and the async pins use the
+#          middle value when they are the constrained pin.
+#   loads  output load index (pF).
+#   maxtran default_max_transition (ns).
+# At 0.5 V a kit inv_1 driving 15 fF takes about 0.5 us (tt) and 1.3 us (ss) for its
+# 20-80 % edge and a flop's CLK->Q is 1-4 us, so the 0.5 V indices are in the us range.
+namespace eval hamsffchar {
+    variable corner_settings {
+        tt_025C_1v80 {T 3      slews {0.02 0.15 0.6}     loads {0.002 0.015 0.06} maxtran 1.5}
+        ss_100C_1v60 {T 6      slews {0.04 0.3 1.2}      loads {0.002 0.015 0.06} maxtran 3.0}
+        tt_025C_0v50 {T 25000  slews {50 800 5000}      loads {0.002 0.015 0.06} maxtran 15000}
+        ss_025C_0v50 {T 75000  slews {150 2400 15000}   loads {0.002 0.015 0.06} maxtran 45000}
+    }
+    # Push-out criterion of setup, hold, recovery and min_pulse_width: the CLK->Q delay
+    # (at the middle load) may grow by at most this fraction over its value with the
+    # data far from the clock edge, and Q must end at the right value.
+    variable pushout 0.10
+    # Bisection steps over a window of 0.9 T (-0.3T..0.6T): resolution 0.9T/2^n (0.7 % of T, 0.35 % of the clock period 2T, for 7).
+    variable bisect_steps 7
+}

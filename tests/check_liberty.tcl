@@ -1,0 +1,203 @@
+# Liberty checks (issue 5).  usage: tclsh tests/check_liberty.tcl CELL...
+# Run from anywhere after `make liberty-build` (make test does it): compares the
+# re-characterised build/lib/ with the committed lib/, loads every file in OpenSTA,
+# times a two-flop path, maps flip-flops with yosys, and re-simulates one CLK->Q arc
+# per cell with a bench of its own.  One line per check: PASS|FAIL name detail.
+set top [file normalize [file join [file dirname [info script]] ..]]
+cd $top
+source tech/hamsff_tech.tcl
+source char/corners.tcl
+set cells $argv
+set corners [dict keys $::hamsff::liberty_corners]
+set kitlib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+set kitspice $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set W build/tests/liberty
+file mkdir $W
+set failed 0
+proc record {name ok detail} {
+    if {!$ok} { incr ::failed }
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $name [string map {\n " "} $detail]"
+    flush stdout
+}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out] }
+set plain [lmap c $cells {expr {[regexp {SET_B|RESET_B} [slurp cells/$c/$c.v]] ? [continue] : $c}}]
+set sr    [lmap c $cells {expr {$c in $plain ? [continue] : $c}}]
+
+# ---- 1. regenerated Liberty equals the committed one -----------------------------------
+foreach corner $corners {
+    set a lib/hamsff__$corner.lib; set b build/lib/hamsff__$corner.lib
+    if {![file exists $a] || ![file exists $b]} { record liberty_regen_$corner 0 "missing $a or $b (make liberty-build)"; continue }
+    set la [split [slurp $a] \n]; set lb [split [slurp $b] \n]
+    set diff ""
+    for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
+        if {[lindex $la $i] ne [lindex $lb $i]} { set diff "line [expr {$i+1}]: committed '[string trim [lindex $la $i]]' rebuilt '[string trim [lindex $lb $i]]'"; break }
+    }
+    set missing [lmap c $cells {expr {[string first "cell (\"$c\")" [join $la \n]] >= 0 ? [continue] : $c}}]
+    record liberty_regen_$corner [expr {$diff eq "" && ![llength $missing]}] \
+        [expr {$diff ne "" ? $diff : [llength $missing] ? "cells missing: $missing" : "[llength $la] lines identical, [llength $cells] cells"}]
+}
+
+# ---- 2. OpenSTA: read_liberty clean, arcs present ------------------------------------------
+foreach corner $corners {
+    set lib lib/hamsff__$corner.lib
+    set s "read_liberty $lib\n"
+    foreach c $cells { append s "puts \"@@CELL $c\"\nreport_lib_cell hamsff__$corner/$c\n" }
+    append s "exit\n"
+    spit $W/read_$corner.tcl $s
+    lassign [run sta -no_init -no_splash -exit $W/read_$corner.tcl] rc out
+    set msgs [regexp -all -inline -line {^.*(?:Warning|Error|error|warning).*$} $out]
+    record liberty_sta_read_$corner [expr {$rc == 0 && ![llength $msgs]}] [expr {[llength $msgs] ? [lindex $msgs 0] : "no warnings, no errors"}]
+    set bad {}
+    foreach c $cells {
+        if {![regexp "@@CELL $c\n(.*?)(?:@@CELL|\$)" $out -> rep]} { lappend bad "$c:no-report"; continue }
+        foreach want {"Reg Clk to Q" setup hold width} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } }
+        if {$c in $sr} { foreach want {recovery removal} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } } }
+    }
+    record liberty_sta_arcs_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? $bad : "CLK->Q, setup, hold, width[expr {[llength $sr] ? ", recovery, removal" : ""}] for [llength $cells] cells"}]
+}
+
+# ---- 3. a two-flop path through a kit inverter: finite slack at every corner -------------------
+# The kit ships no Liberty below 1.28 V: at such corners its inv_1 is characterised
+# here (A->Y, same slews/loads as our tables) by char/char_inv.tcl into build/.
+set flop [lindex [expr {[llength $plain] ? $plain : $cells}] 0]
+spit $W/path.v [string map [list FLOP $flop] [slurp tests/cases/liberty_path.v]]
+foreach corner $corners {
+    set inv $kitlib/sky130_fd_sc_hd__$corner.lib
+    if {![file exists $inv]} {
+        set inv $W/inv_$corner.lib
+        lassign [run tclsh char/char_inv.tcl $corner $W/inv_$corner $inv] rc out
+        if {$rc} { record liberty_path_$corner 0 "inverter characterisation failed: [lindex [split $out \n] end]"; continue }
+    }
+    set per [expr {4.0 * [dict get $::hamsffchar::corner_settings $corner T]}]
+    spit $W/path_$corner.tcl "read_liberty lib/hamsff__$corner.lib
+read_liberty $inv
+read_verilog $W/path.v
+link_design liberty_path
+create_clock -name clk -period $per \[get_ports clk\]
+set_input_delay 0 -clock clk \[get_ports d\]
+set_output_delay 0 -clock clk \[get_ports q\]
+set_input_transition [lindex [dict get $::hamsffchar::corner_settings $corner slews] 1] \[all_inputs\]
+report_checks -from f1/CLK -to f2/D -path_delay max -format full
+report_checks -from f1/CLK -to f2/D -path_delay min -format full
+exit
+"
+    lassign [run sta -no_init -no_splash -exit $W/path_$corner.tcl] rc out
+    spit $W/path_$corner.log $out
+    set sl [regexp -all -inline {(-?[0-9.]+(?:e[-+]?\d+)?)\s+slack} $out]
+    set vals [lmap {- v} $sl {set v}]
+    set ok [expr {$rc == 0 && [llength $vals] == 2 && ![regexp -line {^.*(Warning|Error).*$} $out]}]
+    foreach v $vals { if {![string is double -strict $v]} { set ok 0 } }
+    record liberty_path_$corner $ok "$flop -> inv_1 -> $flop, period $per ns: setup slack [lindex $vals 0], hold slack [lindex $vals 1]"
+}
+
+# ---- 4. yosys dfflibmap maps plain (and, once the library has them, set/reset) flip-flops ----
+set lib lib/hamsff__[lindex $corners 0].lib
+set tops [list liberty_map_plain $plain]
+if {[llength $sr]} { lappend tops liberty_map_sr $sr }
+foreach {tp want} $tops {
+    lassign [run yosys -p "read_verilog tests/cases/liberty_map.v; synth -flatten -top $tp; dfflibmap -liberty $lib; opt_clean; stat"] rc out
+    spit $W/yosys_$tp.log $out
+    # the cells of the final stat
+    set st [string range $out [string last "Printing statistics" $out] end]
+    set used [lsort -unique [regexp -all -inline {hamsff__\w+} $st]]
+    set left [lsort -unique [regexp -all -inline {\$_\w*DFF\w*} $st]]
+    set hit [lmap c $used {expr {$c in $want ? $c : [continue]}}]
+    record liberty_yosys_$tp [expr {$rc == 0 && ![llength $left] && [llength $hit]}] \
+        "mapped onto: [expr {[llength $used] ? $used : "nothing"}]; flip-flops left unmapped: [expr {[llength $left] ? $left : "none"}]"
+}
+# ---- 5. one CLK->Q arc per cell re-simulated by an independent bench -----------------------------
+# Own deck: PULSE clock, D set long before the second edge, all cells in one session;
+# measured with trig/targ from the clock's 50 % to Q's 50 %.  Compared with the
+# committed table's cell_rise at the middle slew and load (an index point: no interpolation).
+proc table_mid {libtext cell kind} {
+    set i [string first "cell (\"$cell\")" $libtext]
+    if {$i < 0} { return "" }
+    set e [string first "\n    cell (" $libtext [expr {$i + 10}]]
+    set body [string range $libtext $i [expr {$e < 0 ? "end" : $e}]]
+    if {![regexp {timing_type : "rising_edge";(.*)} $body -> rest]} { return "" }
+    if {![regexp "$kind \\(\"\[^\"\]*\"\\) \\x7b\\s*index_1\\(\"(\[^\"\]*)\"\\);\\s*index_2\\(\"(\[^\"\]*)\"\\);\\s*values\\((\[^;\]*)\\);" $rest -> i1 i2 vals]} { return "" }
+    set i1 [split [string map {" " ""} $i1] ,]; set i2 [split [string map {" " ""} $i2] ,]
+    set nums [regexp -all -inline {[-0-9.eE+]+} [string map {\\ " " \" " " , " "} $vals]]
+    set m1 [expr {[llength $i1] / 2}]; set m2 [expr {[llength $i2] / 2}]
+    return [list [lindex $i1 $m1] [lindex $i2 $m2] [lindex $nums [expr {$m1 * [llength $i2] + $m2}]]]
+}
+proc arc_bench {corner cells} {
+    global W kitspice
+    lassign [dict get $::hamsff::liberty_corners $corner] section tempc vdd
+    set libtext [slurp lib/hamsff__$corner.lib]
+    set T [dict get $::hamsffchar::corner_settings $corner T]
+    set P [expr {4.0 * $T}]
+    set dir $W/arc_$corner; file mkdir $dir
+    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set d "* independent CLK->Q bench, $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $tempc\n"
+    append d ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15\nVDD vdd 0 $vdd\n"
+    set slew ""
+    foreach c $cells {
+        lassign [table_mid $libtext $c cell_rise] slew load val
+        if {$slew eq ""} { return [list $c "no cell_rise table"] }
+        append d ".include [file normalize build/cells/$c/${c}_rc.spice]\n"
+        set f [open build/cells/$c/${c}_rc.spice]; regexp -line "^\\.subckt $c (.*)$" [read $f] -> pins; close $f
+        set conn [lmap p $pins {expr {$p in {VGND VNB} ? 0 : $p in {VPWR VPB SET_B RESET_B} ? "vdd" : $p eq "Q" ? "q_$c" : [string tolower $p]}}]
+        append d "X$c $conn $c\nC$c q_$c 0 ${load}p\n"
+        dict set ::expect $corner $c $val
+    }
+    # 20-80 % slew -> 0-100 % ramp; first rising edge's 50 % point at P/2, D rises at P.
+    set tr [expr {$slew / 0.6}]
+    append d "VCLK clk 0 PULSE(0 $vdd [expr {$P/2 - $tr/2}]n ${tr}n ${tr}n [expr {$P/2 - $tr}]n ${P}n)\n"
+    append d "VD d 0 PWL(0 0 ${P}n 0 [expr {$P + $tr}]n $vdd)\n"
+    append d ".control\ntran [expr {$P/2000.0}]n [expr {2.2*$P}]n 0 [expr {$P/2000.0}]n\n"
+    foreach c $cells {
+        append d "meas tran m_$c trig v(clk) val=[expr {$vdd/2.0}] rise=2 targ v(q_$c) val=[expr {$vdd/2.0}] rise=1\n"
+        append d "echo ARC $c \$&m_$c\n"
+    }
+    append d "quit\n.endc\n.end\n"
+    spit $dir/arc.sp $d
+    catch {exec sh -c "cd '$dir' && ngspice -b arc.sp" 2>@1} log
+    spit $dir/arc.log $log
+    set res {}
+    foreach line [split $log \n] { if {[regexp {^ARC (\S+) (\S+)} $line -> c v]} { dict set res $c [expr {$v * 1e9}] } }
+    return $res
+}
+proc compare {measured expected} {
+    if {![string is double -strict $measured] || ![string is double -strict $expected] || $expected <= 0} { return [list 0 "measured '$measured' table '$expected'"] }
+    set err [expr {($measured - $expected) / $expected}]
+    return [list [expr {abs($err) <= 0.10}] [format "bench %.4g ns, table %s ns (%+.1f %%)" $measured $expected [expr {100 * $err}]]]
+}
+set arc_corners [lmap c $corners {expr {[string match *1v80 $c] || [string match tt_*0v50 $c] ? $c : [continue]}}]
+set ::expect {}; set ::measured {}
+foreach corner $arc_corners {
+    if {[catch {arc_bench $corner $cells} res]} { set res {}; puts stderr "arc bench $corner: $res" }
+    foreach c $cells {
+        set m [expr {[dict exists $res $c] ? [dict get $res $c] : "none"}]
+        set x [expr {[dict exists $::expect $corner $c] ? [dict get $::expect $corner $c] : "none"}]
+        lassign [compare $m $x] ok det
+        record liberty_arc_${c}_$corner $ok "CLK->Q rise at mid slew/load: $det"
+        dict set ::measured $corner $c $m
+    }
+}
+# Planted fault: a copy of the Liberty with that delay halved must fail the same compare.
+set corner [lindex $arc_corners 0]; set c [lindex $cells 0]
+if {![file exists lib/hamsff__$corner.lib] || ![dict exists $::measured $corner $c] || ![string is double -strict [dict get $::measured $corner $c]]} {
+    record liberty_fault_halved_delay 0 "no committed table or no bench value to plant the fault in"
+    exit 1
+}
+set t [slurp lib/hamsff__$corner.lib]
+lassign [table_mid $t $c cell_rise] s l v
+set i [string first "cell (\"$c\")" $t]
+set j [string first "timing_type : \"rising_edge\";" $t $i]
+set k [string first "values(" $t [string first "cell_rise" $t $j]]
+set e [string first ");" $t $k]
+set vals [string range $t $k $e]
+set nums [regexp -all -inline -indices {[-0-9.eE+]+} $vals]
+set mid [expr {[llength $nums] / 2}]
+lassign [lindex $nums $mid] a b
+set half [format %.4g [expr {$v / 2.0}]]
+set vals [string replace $vals $a $b $half]
+spit $W/fault_halved.lib [string replace $t $k $e $vals]
+lassign [table_mid [slurp $W/fault_halved.lib] $c cell_rise] - - fv
+lassign [compare [dict get $::measured $corner $c] $fv] fok fdet
+record liberty_fault_halved_delay [expr {!$fok && $fv == $half}] "table $v -> $fv ns in a copy: arc check [expr {$fok ? "MISSED it" : "caught it"} ] ($fdet)"
+
+exit [expr {$failed ? 1 : 0}]
