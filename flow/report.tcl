@@ -55,12 +55,11 @@ if {$all ne "" && $all > 0} { append o "KLayout items inside or within 0.5 um of
 append o "## LVS\n\nnetgen, Magic extraction of the merged GDS against the routed Verilog (power pins), kit cell netlists and the hamsff hand-written schematics: "
 append o "[expr {[g lvs_ok] eq "1" ? "**circuits match uniquely**" : "**no unique match**"}]; hamsff cells compared at device level and equivalent: [g lvs_hamsff_cells_matched].\n\n"
 append o "## Timing (OpenSTA, routed netlist with OpenRCX parasitics, propagated clock)\n\n"
-append o "| corner | hamsff Liberty | kit Liberty | clock period | setup WNS / TNS (ns) | hold WNS / TNS (ns) | Liberty errors |\n|---|---|---|---|---|---|---|\n"
-foreach tag {tt low} kit [list sky130_fd_sc_hd__tt_025C_1v80 sky130_fd_sc_hd__[g hd_lib_low]] {
-    set c [g sta_${tag}_corner]
-    append o "| [lindex $c 0] | `[file tail [g lib_$tag]]` | `$kit` | [lindex $c 2] | [g sta_${tag}_setup_wns] / [g sta_${tag}_setup_tns] | [g sta_${tag}_hold_wns] / [g sta_${tag}_hold_tns] | [g sta_${tag}_liberty_errors] |\n"
+append o "| hamsff corner | kit Liberty, clock period | setup WNS / TNS (ns) | hold WNS / TNS (ns) | Liberty errors |\n|---|---|---|---|---|\n"
+foreach corner [g lib_corners] {
+    append o "| $corner[expr {$corner in [g lib_low_corners] ? " (lowest voltage)" : ""}] | [g sta_${corner}_setup] | [g sta_${corner}_setup_wns] / [g sta_${corner}_setup_tns] | [g sta_${corner}_hold_wns] / [g sta_${corner}_hold_tns] | [g sta_${corner}_liberty_errors] |\n"
 }
 append o "\nThe kit ships no hd Liberty below 1.28 V, so at the low-voltage hamsff corner the kit logic is timed with its "
-append o "lowest-voltage library; those figures mix supplies and are only indicative.\n\n"
+append o "lowest-voltage library (the same-named kit library where one exists); those figures mix supplies and are only indicative.\n\n"
 append o "## Picture\n\n!\[routed block\](block.png)\n"
 set h [open $md w]; puts -nonewline $h $o; close $h

@@ -38,14 +38,16 @@ proc result {k v} {
 # returns {lib-path voltage corner-name stub?}
 proc hamsff_libs {} {
     global cells out
-    set libs [lsort [glob -nocomplain lib/hamsff__*.lib]]
+    # the committed library, if it covers every cell of the block; else a stub under build/flow
+    set tracked [split [string trim [exec git ls-files lib]] \n]
     set res {}
-    if {[llength $libs]} {
-        foreach l $libs {
-            if {[regexp {hamsff__(\w+?_(\d+)v(\d+))\.lib$} $l -> corner a b]} {
-                lappend res [list [file normalize $l] "$a.$b" $corner 0]
-            }
-        }
+    foreach l [lsort [glob -nocomplain lib/hamsff__*.lib]] {
+        if {$l ni $tracked} continue
+        if {![regexp {hamsff__(\w+?_(\d+)v(\d+))\.lib$} $l -> corner a b]} continue
+        set t [slurp $l]
+        set all 1
+        foreach c $cells { if {![regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $t]} { set all 0 } }
+        if {$all} { lappend res [list [file normalize $l] "$a.$b" $corner 0] }
     }
     if {![llength $res]} {
         foreach {c v} {tt_025C_1v80 1.80 tt_025C_0v50 0.50} {
@@ -64,7 +66,8 @@ set t_start [clock milliseconds]
 set libs [hamsff_libs]
 set tt [lsearch -inline -index 2 $libs tt_025C_1v80]
 if {$tt eq ""} { set tt [lindex $libs 0] }
-set low [lindex [lsort -real -index 1 $libs] 0]
+set vmin [lindex [lsort -real -index 1 $libs] 0 1]
+set lows [lmap l $libs {expr {[lindex $l 1] == $vmin ? $l : [continue]}}]
 
 # ---- run-time copies of the cell views, named by cell ------------------------------
 proc prep_cells {} {
@@ -114,7 +117,8 @@ if {"synth" in $steps} {
     result cells [join $cells ,]
     result cells_unbuilt [expr {[llength $missing] ? [join $missing ,] : "none"}]
     result lib_tt [lindex $tt 0]
-    result lib_low [lindex $low 0]
+    result lib_corners [lmap l $libs {lindex $l 2}]
+    result lib_low_corners [lmap l $lows {lindex $l 2}]
     result lib_stub [lindex $tt 3]
     exec tclsh flow/gen_block.tcl $out/block.v {*}$cells
     set env(BLOCK_RTL) $out/block.v
@@ -228,23 +232,29 @@ if {"lvs" in $steps} {
     result lvs_hamsff_cells_matched $ncells
 }
 if {"sta" in $steps} {
-    # tt 1.8 V: kit tt_025C_1v80 with the hamsff tt Liberty; lowest-voltage hamsff corner with
-    # the kit's lowest-voltage library (the kit ships no hd Liberty below 1.28 V).
-    set hdlow [lindex [lsort -real -index 1 [lmap f [glob $hdref/lib/sky130_fd_sc_hd__*.lib] {
-        if {[regexp {__(\w+?_(\d)v(\d+))\.lib$} $f -> n a b] && ![string match *ccsnoise* $f]} { list $f $a.$b $n } else { continue }}]] 0]
-    result hd_lib_low [lindex $hdlow 2]
-    foreach {tag hl hd period} [list tt $tt $hdlib 10 low $low [lindex $hdlow 0] [dict get $hamsff::check_period [expr {[lindex $low 1] < 1.0 ? 0.5 : 1.8}]]] {
-        set env(STA_LIBS) [list $hd [lindex $hl 0]]
+    # every hamsff Liberty corner; the kit cells use the kit library of the same name, or else the
+    # kit's lowest-voltage library (the kit ships no hd Liberty below 1.28 V).
+    set hdl {}
+    foreach f [glob $hdref/lib/sky130_fd_sc_hd__*.lib] {
+        if {[regexp {__(\w+?_(\d)v(\d+))\.lib$} $f -> n a b] && ![string match *ccsnoise* $f]} { lappend hdl [list $f $a.$b $n] }
+    }
+    set hdlow [lindex [lsort -real -index 1 $hdl] 0]
+    foreach hl $libs {
+        lassign $hl lib v corner
+        set hd [lsearch -inline -index 2 $hdl $corner]
+        if {$hd eq ""} { set hd $hdlow }
+        set period [dict get $hamsff::check_period [expr {$v < 1.0 ? 0.5 : 1.8}]]
+        set env(STA_LIBS) [list [lindex $hd 0] $lib]
         set env(CLK_PERIOD) $period
         set env(STA_NETLIST) $out/block_routed.v
         set env(STA_SPEF) $out/block.spef
         set env(STA_SDC) $out/block.sdc
-        lassign [run $out/sta_$tag.log sta -no_init -no_splash -exit flow/sta.tcl] rc dt
-        result sta_${tag}_rc $rc
-        result sta_${tag}_corner "[lindex $hl 2] period ${period}ns"
-        set t [slurp $out/sta_$tag.log]
+        lassign [run $out/sta_$corner.log sta -no_init -no_splash -exit flow/sta.tcl] rc dt
+        result sta_${corner}_rc $rc
+        result sta_${corner}_setup "kit [lindex $hd 2] period ${period}ns"
+        set t [slurp $out/sta_$corner.log]
         foreach k {setup_wns setup_tns hold_wns hold_tns liberty_errors spef_ok} {
-            if {[regexp "HAMSFF $k (\\S+)" $t -> v]} { result sta_${tag}_$k $v } else { result sta_${tag}_$k none }
+            if {[regexp "HAMSFF $k (\\S+)" $t -> val]} { result sta_${corner}_$k $val } else { result sta_${corner}_$k none }
         }
     }
 }

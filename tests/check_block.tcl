@@ -165,15 +165,20 @@ if {[file exists $lg/planted_$c.txt]} { regexp {bad (\d+) of (\d+)} [slurp $lg/p
 record block-lef-pins-planted-moved-pin [expr {$pb > 0}] "$c LEF copy with Q moved 0.68 um: $pb of $pn rects flagged"
 
 # ---- 7. timing ---------------------------------------------------------------------------------
-foreach tag {tt low} {
+set stub [expr {[get $r lib_stub] ne "0"}]
+set lows [get $r lib_low_corners]
+if {$lows eq "none"} { set lows {} }
+set scorners [lsort -unique [concat tt_025C_1v80 $lows]]
+foreach corner $scorners {
     set wns {}
-    foreach k {setup_wns setup_tns hold_wns hold_tns} { lappend wns $k [get $r sta_${tag}_$k] }
-    set le [get $r sta_${tag}_liberty_errors]
-    set ok [expr {[get $r lib_stub] eq "0" && [get $r sta_${tag}_rc] eq "0" && $le eq "0" && [get $r sta_${tag}_spef_ok] eq "1" && [string is double -strict [dict get $wns setup_wns]] && [string is double -strict [dict get $wns hold_wns]]}]
-    record block-sta-$tag [expr {$ok}] "[expr {[get $r lib_stub] eq "0" ? "" : "STUB Liberty (lib/ not committed yet): "}][get $r sta_${tag}_corner] (hamsff [file tail [get $r lib_$tag]], kit [expr {$tag eq "tt" ? "tt_025C_1v80" : [get $r hd_lib_low]}]) liberty errors $le, spef [get $r sta_${tag}_spef_ok]: $wns"
+    foreach k {setup_wns setup_tns hold_wns hold_tns} { lappend wns $k [get $r sta_${corner}_$k] }
+    set le [get $r sta_${corner}_liberty_errors]
+    set ok [expr {!$stub && [get $r sta_${corner}_rc] eq "0" && $le eq "0" && [get $r sta_${corner}_spef_ok] eq "1" && [string is double -strict [dict get $wns setup_wns]] && [string is double -strict [dict get $wns hold_wns]]}]
+    record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty (no committed lib/ covering every cell): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]; $wns"
 }
-set ok [expr {[string is double -strict [get $r sta_tt_setup_wns]] && [get $r sta_tt_setup_wns] >= 0 && [string is double -strict [get $r sta_tt_hold_wns]] && [get $r sta_tt_hold_wns] >= 0}]
-record block-sta-tt-met $ok "tt 1.8 V setup WNS [get $r sta_tt_setup_wns] ns, hold WNS [get $r sta_tt_hold_wns] ns"
+set sw [get $r sta_tt_025C_1v80_setup_wns]; set hw [get $r sta_tt_025C_1v80_hold_wns]
+set ok [expr {[string is double -strict $sw] && $sw >= 0 && [string is double -strict $hw] && $hw >= 0}]
+record block-sta-tt-met $ok "tt 1.8 V at [get $r sta_tt_025C_1v80_setup]: setup WNS $sw ns, hold WNS $hw ns"
 # planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
 set ps [file normalize $out/planted_sta]
 file mkdir $ps
