@@ -12,7 +12,7 @@ read_lef $plat/lef/sky130_fd_sc_hd.tlef
 read_lef $plat/lef/sky130_fd_sc_hd_merged.lef
 foreach l $::env(HAMSFF_LEFS) { read_lef $l }
 read_liberty $pdk/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-read_liberty $::env(HAMSFF_LIB)
+foreach l $::env(HAMSFF_LIB) { read_liberty $l }
 read_verilog $::env(NETLIST)
 link_design hamsff_block
 read_sdc $::env(SDC)

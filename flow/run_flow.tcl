@@ -19,6 +19,19 @@ set hdlib $hdref/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set magic [list magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc]
 set env(OMP_NUM_THREADS) 1
 
+# one run at a time in build/flow (make test and tests/check_block.tcl may both start one)
+set lock $out/.lock
+set waited 0
+while {[catch {open $lock {WRONLY CREAT EXCL}} lh]} {
+    set holder [string trim [expr {[catch {open $lock} h] ? "" : [read $h][close $h]}]]
+    if {$holder ne "" && ![file exists /proc/$holder]} { file delete $lock; continue }
+    if {$waited == 0} { puts "flow: waiting for run $holder in $out" }
+    after 2000
+    if {[incr waited 2] > 1200} { puts stderr "flow: gave up waiting for $lock"; exit 1 }
+}
+puts $lh [pid]; close $lh
+proc release_lock {} { global lock; file delete $lock }
+
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc run {log args} {
@@ -36,23 +49,29 @@ proc result {k v} {
 
 # ---- libraries: committed Liberty when it exists, else a stub under build/flow ----------
 # returns {lib-path voltage corner-name stub?}
+# Per corner {files voltage corner stubbed}: the committed lib/ files; cells that a committed
+# corner lacks come from a stub written under build/flow (stubbed = 1). With no committed
+# Liberty at all, stub corners tt_025C_1v80 and tt_025C_0v50.
 proc hamsff_libs {} {
     global cells out
-    # the committed library, if it covers every cell of the block; else a stub under build/flow
     set tracked [split [string trim [exec git ls-files lib]] \n]
     set res {}
     foreach l [lsort [glob -nocomplain lib/hamsff__*.lib]] {
         if {$l ni $tracked} continue
         if {![regexp {hamsff__(\w+?_(\d+)v(\d+))\.lib$} $l -> corner a b]} continue
         set t [slurp $l]
-        set all 1
-        foreach c $cells { if {![regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $t]} { set all 0 } }
-        if {$all} { lappend res [list [file normalize $l] "$a.$b" $corner 0] }
+        set miss [lmap c $cells {expr {[regexp "cell\\s*\\(\\s*\"?$c\"?\\s*\\)" $t] ? [continue] : $c}}]
+        set files [list [file normalize $l]]
+        if {[llength $miss]} {
+            exec tclsh flow/stub_lib.tcl $out/stub_$corner.lib $a.$b {*}$miss
+            lappend files $out/stub_$corner.lib
+        }
+        lappend res [list $files "$a.$b" $corner [expr {[llength $miss] > 0}] $miss]
     }
     if {![llength $res]} {
         foreach {c v} {tt_025C_1v80 1.80 tt_025C_0v50 0.50} {
             exec tclsh flow/stub_lib.tcl $out/stub_$c.lib $v {*}$cells
-            lappend res [list $out/stub_$c.lib $v $c 1]
+            lappend res [list [list $out/stub_$c.lib] $v $c 1 $cells]
         }
     }
     return $res
@@ -120,6 +139,7 @@ if {"synth" in $steps} {
     result lib_corners [lmap l $libs {lindex $l 2}]
     result lib_low_corners [lmap l $lows {lindex $l 2}]
     result lib_stub [lindex $tt 3]
+    result lib_stub_cells [expr {[llength [lindex $tt 4]] ? [join [lindex $tt 4] ,] : "none"}]
     exec tclsh flow/gen_block.tcl $out/block.v {*}$cells
     set env(BLOCK_RTL) $out/block.v
     set env(HAMSFF_LIB) [lindex $tt 0]
@@ -244,7 +264,7 @@ if {"sta" in $steps} {
         set hd [lsearch -inline -index 2 $hdl $corner]
         if {$hd eq ""} { set hd $hdlow }
         set period [dict get $hamsff::check_period [expr {$v < 1.0 ? 0.5 : 1.8}]]
-        set env(STA_LIBS) [list [lindex $hd 0] $lib]
+        set env(STA_LIBS) [concat [list [lindex $hd 0]] $lib]
         set env(CLK_PERIOD) $period
         set env(STA_NETLIST) $out/block_routed.v
         set env(STA_SPEF) $out/block.spef
@@ -266,3 +286,4 @@ if {$full} {
     result flow_s [expr {([clock milliseconds]-$t_start)/1000.0}]
     result flow_complete 1
 }
+release_lock

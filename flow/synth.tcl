@@ -1,14 +1,14 @@
 # Yosys (yosys -c flow/synth.tcl): RTL -> hd + hamsff netlist.
-# env: BLOCK_RTL, HAMSFF_LIB, HD_LIB, BLOCK_NETLIST
+# env: BLOCK_RTL, HAMSFF_LIB (list of files), HD_LIB, BLOCK_NETLIST
 yosys -import
 set hd $::env(HD_LIB)
 set hl $::env(HAMSFF_LIB)
 read_liberty -lib $hd
-read_liberty -lib $hl
+foreach l $hl { read_liberty -lib $l }
 read_verilog $::env(BLOCK_RTL)
 synth -top hamsff_block -flatten
 # flip-flops: only the hamsff library offers them to dfflibmap
-dfflibmap -liberty $hl
+dfflibmap {*}[concat {*}[lmap l $hl {list -liberty $l}]]
 opt -purge
 abc -liberty $hd -dont_use *lpflow* -dont_use *probe* -dont_use sky130_fd_sc_hd__dfxtp* -dont_use *dfbbp* -dont_use *dfrtp* -dont_use *dfstp*
 setundef -zero
@@ -18,5 +18,5 @@ opt_clean -purge
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
 opt_clean -purge
 check -assert
-tee -o $::env(BLOCK_NETLIST).stat stat -liberty $hd -liberty $hl
+tee -o $::env(BLOCK_NETLIST).stat stat -liberty $hd {*}[concat {*}[lmap l $hl {list -liberty $l}]]
 write_verilog -noattr -noexpr -nohex -nodec $::env(BLOCK_NETLIST)

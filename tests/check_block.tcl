@@ -35,6 +35,12 @@ proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }
 set inputs [concat [glob -nocomplain flow/*] [glob -nocomplain lib/*.lib] lef/hamsff_site.lef \
     [lmap c $cells {string cat build/cells/$c/$c.gds}] [lmap c $cells {string cat build/cells/$c/$c.lef}] \
     [lmap c $cells {string cat cells/$c/$c.spice}]]
+# a run in progress (make test's block-flow): wait for it, then judge freshness
+for {set w 0} {$w < 1200 && [file exists $out/.lock]} {incr w 2} {
+    set h [open $out/.lock]; set holder [string trim [read $h]]; close $h
+    if {$holder eq "" || ![file exists /proc/$holder]} break
+    after 2000
+}
 set fresh [file exists $out/results.txt]
 if {$fresh} {
     set rt [file mtime $out/results.txt]
@@ -174,7 +180,7 @@ foreach corner $scorners {
     foreach k {setup_wns setup_tns hold_wns hold_tns} { lappend wns $k [get $r sta_${corner}_$k] }
     set le [get $r sta_${corner}_liberty_errors]
     set ok [expr {!$stub && [get $r sta_${corner}_rc] eq "0" && $le eq "0" && [get $r sta_${corner}_spef_ok] eq "1" && [string is double -strict [dict get $wns setup_wns]] && [string is double -strict [dict get $wns hold_wns]]}]
-    record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty (no committed lib/ covering every cell): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]; $wns"
+    record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty for [get $r lib_stub_cells] (not in committed lib/): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]; $wns"
 }
 set sw [get $r sta_tt_025C_1v80_setup_wns]; set hw [get $r sta_tt_025C_1v80_hold_wns]
 set ok [expr {[string is double -strict $sw] && $sw >= 0 && [string is double -strict $hw] && $hw >= 0}]
@@ -182,7 +188,7 @@ record block-sta-tt-met $ok "tt 1.8 V at [get $r sta_tt_025C_1v80_setup]: setup 
 # planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
 set ps [file normalize $out/planted_sta]
 file mkdir $ps
-set lt [slurp [get $r lib_tt]]
+set lt [slurp [lindex [get $r lib_tt] 0]]
 spit $ps/broken.lib [string range $lt 0 [expr {[string length $lt]*2/3}]]
 spit $ps/read.tcl "if {\[catch {read_liberty $ps/broken.lib} e\]} { puts \"HAMSFF liberty_error \$e\" }\n"
 lassign [run sta -no_init -no_splash -exit $ps/read.tcl] rc o
