@@ -11,7 +11,8 @@ file mkdir build/tests
 
 proc record {name ok {detail ""}} {
     global passed failed failures
-    if {$ok} { incr passed; puts "PASS $name $detail" } else { incr failed; lappend failures $name; puts "FAIL $name $detail" }
+    set detail [string map {\t " " \n " | "} $detail]
+    if {$ok} { incr passed; puts "PASS $name\t$detail" } else { incr failed; lappend failures $name; puts "FAIL $name\t$detail" }
     flush stdout
 }
 # Run a command; return {exitcode output}.
@@ -73,12 +74,8 @@ proc extract {dir cell} {
 }
 
 # ---- the checks ---------------------------------------------------------------
-set site_built build/tests/hamsff_site.lef
-run tclsh scripts/write_site_lef.tcl $site_built
-lassign [same_file $site_built lef/hamsff_site.lef] ok d
-record "site-lef regenerated equals lef/hamsff_site.lef" $ok $d
 
-foreach cell $cells {
+proc cell_checks {cell} {
     set dir build/cells/$cell
     # DRC: Magic drc(full) and the kit KLayout deck, between taps and in the array
     foreach tb {taps array} {
@@ -131,6 +128,33 @@ foreach cell $cells {
         lassign [same_file $dir/$cell.lef $moved] ok d
         record "$cell fault moved LEF pin caught by lef compare" [expr {!$ok}] $d
     } err]} { record "$cell planted faults" 0 $err }
+}
+
+
+# One cell's checks in this process (used by the parallel driver below).
+if {[lindex $cells 0] eq "--cell"} {
+    cell_checks [lindex $cells 1]
+    exit 0
+}
+set site_built build/tests/hamsff_site.lef
+run tclsh scripts/write_site_lef.tcl $site_built
+lassign [same_file $site_built lef/hamsff_site.lef] ok d
+record "site-lef regenerated equals lef/hamsff_site.lef" $ok $d
+
+# Cells in parallel, HAMSFF_JOBS at a time (2 by default: CI machines may have 2 cores).
+set jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : 2}]
+run sh -c "printf '%s\\n' $cells | xargs -P $jobs -I{} sh -c 'tclsh tests/run_tests.tcl --cell {} > build/tests/{}.out 2>&1'"
+foreach cell $cells {
+    set out [expr {[file exists build/tests/$cell.out] ? [slurp build/tests/$cell.out] : ""}]
+    set seen 0
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL) (.*)$} $line -> verdict rest]} {
+            incr seen
+            lassign [split $rest \t] name detail
+            record $name [expr {$verdict eq "PASS"}] $detail
+        }
+    }
+    if {!$seen} { record "$cell checks" 0 "no result: [string range $out end-300 end]" }
 }
 
 # Originality: no cell equals a kit cell on diff, poly, li1, met1 (any mirror);

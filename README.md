@@ -29,6 +29,19 @@ flip-flop and with asynchronous active-low set/reset.
 | `reports/` | generated reports |
 
 ## Cells
+| cell | function | topology |
+|---|---|---|
+| `hamsff__dfxtp_tg_1` | positive-edge D flip-flop | TG-MSFF, Fig. 2(a) |
+| `hamsff__dfxtp_c2mos_1` | positive-edge D flip-flop | C2MOS-MSFF, Fig. 2(b) |
+| `hamsff__dfxtp_nand_1` | positive-edge D flip-flop | NAND-MSFF, Fig. 2(c) |
+| `hamsff__dfbbp_tg_1` | D flip-flop, async active-low SET_B / RESET_B | TG-MSFF, latch inverters as NAND2 |
+| `hamsff__dfbbp_c2mos_1` | D flip-flop, async active-low SET_B / RESET_B | C2MOS-MSFF, keepers as clocked NAND2 |
+| `hamsff__dfbbp_nand_1` | D flip-flop, async active-low SET_B / RESET_B | NAND-MSFF with NAND3s |
+
+Pins, in this order in every view: `CLK D [SET_B RESET_B] VGND VNB VPB VPWR Q`. With
+SET_B and RESET_B both low, Q is 1 (as sky130_fd_sc_hd__dfbbp_1); when SET_B rises while
+RESET_B is still low, Q falls to 0. The Verilog models, schematics and Liberty say the same.
+
 The site is `hamsff_dh`, 0.46 x 5.44 um (two hd rows), CLASS CORE, SYMMETRY X Y
 (`lef/hamsff_site.lef`). Rails: VGND met1 at y=0 and y=5.44, VPWR at y=2.72, 0.48 um
 wide. Place with `initialize_floorplan ... -additional_sites hamsff_dh`.
