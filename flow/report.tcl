@@ -59,6 +59,8 @@ append o "| hamsff corner | kit Liberty, clock period | setup WNS / TNS (ns) | h
 foreach corner [g lib_corners] {
     append o "| $corner[expr {$corner in [g lib_low_corners] ? " (lowest voltage)" : ""}] | [g sta_${corner}_setup] | [g sta_${corner}_setup_wns] / [g sta_${corner}_setup_tns] | [g sta_${corner}_hold_wns] / [g sta_${corner}_hold_tns] | [g sta_${corner}_liberty_errors] |\n"
 }
+append o "\nWorst hold path per corner:\n\n"
+foreach corner [g lib_corners] { append o "- $corner: [g sta_${corner}_hold_path]\n" }
 append o "\nThe kit ships no hd Liberty below 1.28 V, so at the low-voltage hamsff corner the kit logic is timed with its "
 append o "lowest-voltage library (the same-named kit library where one exists); those figures mix supplies and are only indicative.\n\n"
 append o "## Picture\n\n!\[routed block\](block.png)\n"

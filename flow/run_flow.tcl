@@ -276,6 +276,16 @@ if {"sta" in $steps} {
         foreach k {setup_wns setup_tns hold_wns hold_tns liberty_errors spef_ok} {
             if {[regexp "HAMSFF $k (\\S+)" $t -> val]} { result sta_${corner}_$k $val } else { result sta_${corner}_$k none }
         }
+        # the worst hold path: its end point and the library's hold/removal figure
+        set i [string first "Path Type: min" $t]
+        if {$i >= 0} {
+            set p [string range $t $i [string first "slack" $t $i]]
+            set ep ""; set lh ""
+            regexp {\s(\S+)/(\S+) \(([^)]+)\)\s+\S+\s+data arrival time} $p -> ei ep2 ecell
+            if {[info exists ecell]} { set ep "$ei/$ep2 ($ecell)"; unset ecell }
+            regexp {([-\d.]+)\s+[-\d.]+\s+library (hold|removal) time} $p -> lh kind
+            if {$ep ne ""} { result sta_${corner}_hold_path "end point $ep, library $kind $lh ns" }
+        }
     }
 }
 if {"png" in $steps} {

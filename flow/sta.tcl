@@ -10,8 +10,8 @@ link_design hamsff_block
 read_sdc $env(STA_SDC)
 set_propagated_clock [all_clocks]
 if {[catch {read_spef $env(STA_SPEF)} err]} { puts "HAMSFF spef_ok 0 $err" } else { puts "HAMSFF spef_ok 1" }
-report_checks -path_delay max -format full_clock_expanded -digits 3
-report_checks -path_delay min -format full_clock_expanded -digits 3
+report_checks -path_delay max -sort_by_slack -format full_clock_expanded -digits 3
+report_checks -path_delay min -sort_by_slack -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -violators
 puts "HAMSFF setup_wns [format %.4f [worst_slack -max]]"
 puts "HAMSFF setup_tns [format %.4f [total_negative_slack -max]]"
