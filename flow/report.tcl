@@ -32,7 +32,7 @@ foreach {m n} [g counts] {
     if {[regexp {__(fill|tapvpwrvgnd)_} $m]} { incr nfill $n }
 }
 append o "| **all** | $tot |\n\n"
-append o "hamsff flip-flops: $nh; kit logic and clock cells: [expr {$tot-$nh-$nfill}]; fill and tap cells: $nfill.\n\n"
+append o "hamsff flip-flops: $nh ([g synth_dfflibmap_hamsff] of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: [g synth_kit_flops]); kit logic and clock cells: [expr {$tot-$nh-$nfill}]; fill and tap cells: $nfill.\n\n"
 lassign [g core_um] cw ch
 lassign [g die_um] dw dh
 append o "## Floorplan\n\n| | |\n|---|---|\n"

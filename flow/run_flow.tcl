@@ -147,6 +147,15 @@ if {"synth" in $steps} {
     set env(BLOCK_NETLIST) $out/block_syn.v
     lassign [run $out/synth.log yosys -c flow/synth.tcl] rc dt
     result synth_rc $rc
+    # flops that came in by dfflibmap (not instantiated by name in the RTL), and kit flops (none wanted)
+    set nl [expr {[file exists $out/block_syn.v] ? [slurp $out/block_syn.v] : ""}]
+    set mapped 0; set kitff 0
+    foreach {- m i} [regexp -all -inline {\n\s*(\S+)\s+(\S+)\s*\(} $nl] {
+        if {[string match hamsff__* $m] && ![regexp {^u\d+_\d+$} $i]} { incr mapped }
+        if {[regexp {^sky130_fd_sc_hd__(df|edf|sdf|dl)} $m]} { incr kitff }
+    }
+    result synth_dfflibmap_hamsff $mapped
+    result synth_kit_flops $kitff
     result synth_s $dt
 }
 if {"pnr" in $steps} {

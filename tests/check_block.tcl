@@ -60,6 +60,9 @@ foreach c $cells { if {![dict exists $counts $c] || [dict get $counts $c] < 2} {
 set nh 0; foreach c $cells { if {[dict exists $counts $c]} { incr nh [dict get $counts $c] } }
 record block-uses-every-cell [expr {[llength $cells] && ![llength $miss] && [get $r cells_unbuilt] eq "none"}] \
     "[llength $cells] cells, $nh hamsff instances; missing: [expr {[llength $miss] ? $miss : "none"}]; unbuilt: [get $r cells_unbuilt]"
+set dm [get $r synth_dfflibmap_hamsff]; set kf [get $r synth_kit_flops]
+record block-dfflibmap-onto-hamsff [expr {[string is integer -strict $dm] && $dm > 0 && $kf eq "0"}] "$dm flops of the inferred registers mapped onto hamsff cells by dfflibmap; kit flops in the netlist: $kf"
+
 # ---- 2. placement and routing -------------------------------------------------------------
 record block-check-placement [expr {[get $r check_placement] eq "clean"}] "check_placement [get $r check_placement]"
 set dv [get $r drt_violations]
