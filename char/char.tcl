@@ -40,6 +40,7 @@ set loads [dict get $cs loads]
 set ns [llength $slews]; set nl [llength $loads]
 set smid [lindex $slews [expr {$ns / 2}]]
 set lmid [expr {$nl / 2}]
+set cidx $::hamsffchar::constraint_points
 set pushout $::hamsffchar::pushout
 set nbis $::hamsffchar::bisect_steps
 
@@ -75,7 +76,7 @@ proc g {x} { format %.4g $x }
 proc s {ns} { format %.6g [expr {$ns * 1e-9}] }   ;# ns -> seconds, for the deck
 proc c {pf} { format %.6g [expr {$pf * 1e-12}] }  ;# pF -> F
 set deck {}
-# Named levels and times (hv, v20, v80, e2, e2m, tend) become numbers in the deck.
+# Named levels and times (hv, v20, v80, e2, e2m, tend, tends) become numbers in the deck.
 set named {}
 proc emit {args} {
     foreach l $args {
@@ -85,18 +86,19 @@ proc emit {args} {
 }
 
 set E2 [expr {3.0 * $T}]
-set named [list e2m [s [expr {$E2 - 0.25 * $T}]] tend [s [expr {4.98 * $T}]] e2 [s $E2] hv [expr {$vdd / 2.0}] v20 [expr {0.2 * $vdd}] v80 [expr {0.8 * $vdd}]]
+set named [list e2m [s [expr {$E2 - 0.25 * $T}]] tend [s [expr {4.98 * $T}]] tends [s [expr {4.28 * $T}]] e2 [s $E2] hv [expr {$vdd / 2.0}] v20 [expr {0.2 * $vdd}] v80 [expr {0.8 * $vdd}]]
 set defaults [dict create ck 1 lk 0 cl [c [lindex $loads $lmid]] sc [s $smid] sd [s $smid] sa [s $smid] \
     d0 0 d1 0 d2 0 ta [s [expr {-$T}]] tb [s [expr {1.5 * $T}]] wl [s $T] wh [s $T] \
-    r0 1 r1 1 r2 1 tr1 [s [expr {1.2 * $T}]] tr2 [s [expr {1.5 * $T}]] \
-    s0 1 s1 1 s2 1 ts1 [s [expr {1.2 * $T}]] ts2 [s [expr {1.5 * $T}]]]
+    r0 1 r1 1 r2 1 tr1 [s [expr {1.1 * $T}]] tr2 [s [expr {1.6 * $T}]] \
+    s0 1 s1 1 s2 1 ts1 [s [expr {1.1 * $T}]] ts2 [s [expr {1.6 * $T}]]]
 # One transient with the given parameters (the rest at their defaults).
-proc run {params {tstop ""}} {
+proc run {params {tstop ""} {steps ""}} {
     global T defaults
+    if {$steps eq ""} { set steps $::hamsffchar::table_steps }
     if {$tstop eq ""} { set tstop [expr {5.0 * $T}] }
     set p [dict merge $::defaults $params]
     foreach {k v} $p { emit "alterparam $k=$v" }
-    emit "reset" "tran [s [expr {$T / 200.0}]] [s $tstop] 0 [s [expr {$T / 200.0}]]"
+    emit "reset" "tran [s [expr {$T / $steps}]] [s $tstop] 0 [s [expr {$T / $steps}]]"
 }
 proc done {} { emit "destroy all" }
 # Output measurements after a run: delay from E2 (50 %), 20-80 % transition, final value.
@@ -121,7 +123,7 @@ proc bisect {key lo hi fixed setp check} {
     emit "let mid = (\$blo + \$bhi) / 2" "set bmid = \"\$&mid\""
     foreach {k v} [dict merge $::defaults $fixed] { if {[lsearch -exact [dict keys $setp] $k] < 0} { emit "alterparam $k=$v" } }
     foreach {k e} $setp { emit "let pv = $e" "alterparam $k=\$&pv" }
-    emit "reset" "tran [s [expr {$::T / 200.0}]] [s [expr {5.0 * $::T}]] 0 [s [expr {$::T / 200.0}]]"
+    emit "reset" "tran [s [expr {$::T / $::hamsffchar::search_steps}]] [s [expr {4.3 * $::T}]] 0 [s [expr {$::T / $::hamsffchar::search_steps}]]"
     emit {*}$check
     emit "if ok gt 0.5" "set bhi = \"\$bmid\"" "else" "set blo = \"\$bmid\"" "end"
     emit "destroy all"
@@ -130,15 +132,15 @@ proc bisect {key lo hi fixed setp check} {
 }
 proc check_change {dir limvar} {
     set c [concat [list "let tq = -1"] [list "meas tran tq when v(q)=hv [expr {$dir eq "r" ? "rise" : "fall"}]=last"] \
-        [list "let dly = tq - e2" "meas tran fin find v(q) at=tend"]]
+        [list "let dly = tq - e2" "meas tran fin find v(q) at=tends"]]
     if {$dir eq "r"} { lappend c "let ok = (dly gt 0) and (dly lt $limvar) and (fin gt hv)" } else { lappend c "let ok = (dly gt 0) and (dly lt $limvar) and (fin lt hv)" }
     return $c
 }
 proc check_stay {level} {
     if {$level} {
-        return [list "meas tran fin find v(q) at=tend" "meas tran qx min v(q) from=e2m to=tend" "let ok = (fin gt hv) and (qx gt hv)"]
+        return [list "meas tran fin find v(q) at=tends" "meas tran qx min v(q) from=e2m to=tends" "let ok = (fin gt hv) and (qx gt hv)"]
     }
-    return [list "meas tran fin find v(q) at=tend" "meas tran qx max v(q) from=e2m to=tend" "let ok = (fin lt hv) and (qx lt hv)"]
+    return [list "meas tran fin find v(q) at=tends" "meas tran qx max v(q) from=e2m to=tends" "let ok = (fin lt hv) and (qx lt hv)"]
 }
 
 # ---- leakage pattern: states of (CLK D [SET_B] [RESET_B]) and Q, each reached by
@@ -238,7 +240,7 @@ for {set i 0} {$i < $ns} {incr i} {
 }
 # 3. Setup and hold, per clock slew, data at the middle slew and the middle load.
 set lo [expr {-0.3 * $T}]; set hi [expr {0.6 * $T}]
-for {set i 0} {$i < $ns} {incr i} {
+foreach i $cidx {
     set sci [list sc [s [lindex $slews $i]]]
     foreach dir {r f} {
         set dd [expr {$dir eq "r" ? {d0 0 d1 1 d2 1} : {d0 1 d1 0 d2 0}}]
@@ -285,7 +287,7 @@ foreach {pin x qdir qlev} $async {
     }}
     # recovery: asserted from the start, released tr1 = -mid before the edge; D = other level.
     set rq [expr {$qlev ? "f" : "r"}]
-    for {set i 0} {$i < $ns} {incr i} {
+    foreach i $cidx {
         set fx [list sc [s [lindex $slews $i]] d0 $dlev d1 $dlev d2 $dlev ${x}0 0 ${x}1 1 ${x}2 1]
         emit "let lim = (1 + $pushout) * \$ref_${rq}_$i" "set limv = \"\$&lim\""
         bisect rec_${x}_$i $lo $hi $fx [list t${x}1 -mid] [check_change $rq \$limv]
@@ -299,7 +301,7 @@ foreach {pin x qdir qlev} $async {
 }
 # 6. Leakage: the state pattern, averaged over the last 40 % of each measured slot.
 set lp [list ck 0 lk 1 d0 0 d1 0 d2 0 r0 0 r1 0 r2 0 s0 0 s1 0 s2 0]
-run $lp [expr {[llength $slots] * $T}]
+run $lp [expr {[llength $slots] * $T}] $::hamsffchar::leak_steps
 for {set k 0} {$k < [llength $states]} {incr k} {
     set sl [expr {4 * $k + 3}]
     emit "meas tran lk avg i(vpwr) from=[s [expr {($sl + 0.6) * $T}]] to=[s [expr {($sl + 0.98) * $T}]]"
@@ -314,7 +316,11 @@ set f [open $outdir/$cell.sp w]; puts -nonewline $f $deck; close $f
 set f [open $outdir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
 set t0 [clock milliseconds]
 set env(OMP_NUM_THREADS) 1
-catch {exec sh -c "cd '$outdir' && ngspice -b $cell.sp" 2>@1} log
+catch {exec sh -c "cd '$outdir' && ngspice -b $cell.sp; echo CHILDTIMES; times" 2>@1} log
+# CPU time of the session (user+sys of ngspice, from the shell's `times`): what a job costs
+# on an idle core, unlike the wall time on a shared machine.
+set cpu 0
+if {[regexp {CHILDTIMES\n[^\n]*\n(\d+)m([\d.]+)s (\d+)m([\d.]+)s} $log -> um us sm ss]} { set cpu [expr {60*$um + $us + 60*$sm + $ss}] }
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set f [open $outdir/$cell.log w]; puts $f $log; close $f
 set R {}
@@ -362,25 +368,29 @@ proc tab2 {name tmpl prefix scale} {
     }
     return "$name (\"$tmpl\") {\n  index_1([row $slews]);\n  index_2([row $loads]);\n  values([join $rows ", \\\n    "]);\n}"
 }
-proc tab1 {name tmpl prefix scale} {
+proc tab1 {name tmpl prefix scale {idx ""}} {
     global ns slews
+    if {$idx eq ""} { for {set i 0} {$i < $ns} {incr i} { lappend idx $i } }
     set r {}
-    for {set i 0} {$i < $ns} {incr i} { lappend r [g [expr {[r ${prefix}_$i] * $scale}]] }
-    return "$name (\"$tmpl\") {\n  index_1([row $slews]);\n  values([row $r]);\n}"
+    foreach i $idx { lappend r [g [expr {[r ${prefix}_$i] * $scale}]] }
+    return "$name (\"$tmpl\") {\n  index_1([row [lmap i $idx {lindex $slews $i}]]);\n  values([row $r]);\n}"
 }
 proc indent {txt n} { set p [string repeat " " $n]; return [join [lmap l [split $txt \n] {string cat $p $l}] \n] }
 
-# derived tables: internal energy = VPWR energy - energy delivered to the load (rise).
+# derived tables: internal energy of the CLK->Q arc = VPWR energy - energy delivered to the load (rise)
 foreach dir {r f} { for {set i 0} {$i < $ns} {incr i} { for {set j 0} {$j < $nl} {incr j} {
     set e [r e_${dir}_${i}_$j]
     if {$dir eq "r"} { set e [expr {$e - [lindex $loads $j] * 1e-12 * $vdd * $vdd}] }
+    # less the energy of a CLK rise that leaves Q alone (the CLK pin's rise_power), so
+    # that a tool adding pin and arc powers counts the clock once
+    set e [expr {$e - [r ecr_$i]}]
     dict set R ie_${dir}_${i}_$j $e
 }}}
 for {set i 0} {$i < $ns} {incr i} {
     dict set R ecrp_$i [r ecr_$i]
     set s 0.0; for {set j 0} {$j < $nl} {incr j} { set s [expr {$s + [r ecf_r_${i}_$j] + [r ecf_f_${i}_$j]}] }
     dict set R ecfp_$i [expr {$s / (2 * $nl)}]
-    foreach dir {r f} { dict set R su_${dir}_$i [r setup_${dir}_$i]; dict set R ho_${dir}_$i [r hold_${dir}_$i] }
+    if {$i in $cidx} { foreach dir {r f} { dict set R su_${dir}_$i [r setup_${dir}_$i]; dict set R ho_${dir}_$i [r hold_${dir}_$i] } }
 }
 set cap_d_r [expr {[r qd_r] / $vdd}]; set cap_d_f [expr {[r qd_f] / $vdd}]
 set cap_c_r [expr {[r qc_r] / $vdd}]; set cap_c_f [expr {[r qc_f] / $vdd}]
@@ -444,13 +454,13 @@ L "pin (\"D\") \{" "  direction : \"input\";" \
 rel
 foreach {tt pre} {setup_rising su hold_rising ho} {
     L "  timing () \{" "    related_pin : \"CLK\";" "    timing_type : \"$tt\";"
-    L [indent [tab1 rise_constraint hamsff_cons_1 ${pre}_r 1e9] 4] [indent [tab1 fall_constraint hamsff_cons_1 ${pre}_f 1e9] 4] "  \}"
+    L [indent [tab1 rise_constraint hamsff_cons_1 ${pre}_r 1e9 $cidx] 4] [indent [tab1 fall_constraint hamsff_cons_1 ${pre}_f 1e9 $cidx] 4] "  \}"
 }
 L "\}"
 # async pins
 foreach {pin x qdir qlev} $async {
     set cr [expr {[r qa_${x}_r] / $vdd}]; set cf [expr {[r qa_${x}_f] / $vdd}]
-    for {set i 0} {$i < $ns} {incr i} { dict set R rc_$i [r rec_${x}_$i]; dict set R rm_$i [r rem_${x}_$i] }
+    foreach i $cidx { dict set R rc_$i [r rec_${x}_$i]; dict set R rm_$i [r rem_${x}_$i] }
     L "pin (\"$pin\") \{" "  direction : \"input\";" \
       "  capacitance : [g [expr {($cr + $cf) / 2 * 1e12}]];" \
       "  rise_capacitance : [g [expr {$cr * 1e12}]];" "  fall_capacitance : [g [expr {$cf * 1e12}]];" \
@@ -458,7 +468,7 @@ foreach {pin x qdir qlev} $async {
     rel
     foreach {tt pre} {recovery_rising rc removal_rising rm} {
         L "  timing () \{" "    related_pin : \"CLK\";" "    timing_type : \"$tt\";"
-        L [indent [tab1 rise_constraint hamsff_cons_1 $pre 1e9] 4] "  \}"
+        L [indent [tab1 rise_constraint hamsff_cons_1 $pre 1e9 $cidx] 4] "  \}"
     }
     L "\}"
 }
@@ -486,10 +496,11 @@ set f [open $outdir/$cell.frag w]; puts $f "    [lindex $lines 0]\n$body\n    [l
 
 # ---- key figures for the report (ns, pF, nW) ----
 set m [expr {$ns / 2}]
-set data [dict create cell $cell corner $corner seconds $secs \
+set c0 [lindex $cidx 0]
+set data [dict create cell $cell corner $corner seconds $secs cpu_seconds [format %.1f $cpu] \
     clkq_rise [ns [r dly_r_${m}_$lmid]] clkq_fall [ns [r dly_f_${m}_$lmid]] \
     slew [lindex $slews $m] load [lindex $loads $lmid] \
-    setup [ns [expr {max([r setup_r_$m], [r setup_f_$m])}]] hold [ns [expr {max([r hold_r_$m], [r hold_f_$m])}]] \
+    setup [ns [expr {max([r setup_r_$c0], [r setup_f_$c0])}]] hold [ns [expr {max([r hold_r_$c0], [r hold_f_$c0])}]] cons_slew [lindex $slews $c0] data_slew $smid \
     clk_cap [g [expr {($cap_c_r + $cap_c_f) / 2 * 1e12}]] leakage [g $lavg] mpw_high [ns $mpwh] mpw_low [ns $mpwl]]
 set f [open $outdir/$cell.data w]; puts $f $data; close $f
-puts "char $cell $corner: [format %.1f $secs] s"
+puts "char $cell $corner: [format %.1f $secs] s wall, [format %.1f $cpu] s CPU"

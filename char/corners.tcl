@@ -20,6 +20,21 @@ namespace eval hamsffchar {
     # (at the middle load) may grow by at most this fraction over its value with the
     # data far from the clock edge, and Q must end at the right value.
     variable pushout 0.10
-    # Bisection steps over a window of 0.9 T (-0.3T..0.6T): resolution 0.9T/2^n (0.7 % of T, 0.35 % of the clock period 2T, for 7).
-    variable bisect_steps 7
+    # Bisection steps over a window of 0.9 T (-0.3T..0.6T): resolution 0.9T/2^n (1.4 % of T, 0.7 % of the clock period 2T, for 6).
+    variable bisect_steps 6
+}
+namespace eval hamsffchar {
+    # Maximum transient time step: T/table_steps for the table runs (delays, transitions,
+    # energies, capacitances, leakage), T/search_steps inside the bisections, where the
+    # answer is quantised to 0.9T/2^bisect_steps anyway (the push-out reference delay
+    # comes from the table runs; the coarser step moves a delay by well under 1 %).
+    variable table_steps 200.0
+    variable search_steps 100.0
+    # the leakage run holds DC states for T each (its ramps last T/50)
+    variable leak_steps 25.0
+}
+namespace eval hamsffchar {
+    # Constraint tables (setup, hold, recovery, removal) are indexed by these entries of
+    # `slews` (the clock's transition); the constrained pin has the middle slew.
+    variable constraint_points {0 2}
 }

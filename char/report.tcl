@@ -58,7 +58,7 @@ proc interp2 {tab x y} {
     for {set r 0} {$r < [llength $i1]} {incr r} { lappend col [interp1 $i2 [lrange $v [expr {$r*$n2}] [expr {$r*$n2+$n2-1}]] $y] }
     return [interp1 $i1 $col $x]
 }
-proc kit_values {corner cell slew load} {
+proc kit_values {corner cell slew load cslew dslew} {
     set f $::kitlibdir/sky130_fd_sc_hd__$corner.lib
     if {![file exists $f]} { return "" }
     set t [slurp $f]
@@ -85,7 +85,7 @@ proc kit_values {corner cell slew load} {
                 dict set res clkq_fall [interp2 [table $tg cell_fall] $slew $load]
             }
             if {$name eq "D" && $tt in {setup_rising hold_rising}} {
-                set v [expr {max([interp2 [table $tg rise_constraint] $slew $slew], [interp2 [table $tg fall_constraint] $slew $slew])}]
+                set v [expr {max([interp2 [table $tg rise_constraint] $cslew $dslew], [interp2 [table $tg fall_constraint] $cslew $dslew])}]
                 dict set res [expr {$tt eq "setup_rising" ? "setup" : "hold"}] $v
             }
         }
@@ -104,7 +104,7 @@ P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<ce
   "  \`sky130_fd_sc_hd__dfxtp_1\` and \`__dfrtp_1\` from the kit's \`libs.ref/sky130_fd_sc_hd/spice\` netlist, by the same code." \
   "- One ngspice session per cell and corner (\`char/char.tcl\`): PWL sources whose corners are \`.param\`s, set with" \
   "  \`alterparam\` + \`reset\` per transient; searches bisect inside the \`.control\` script. Options" \
-  "  \`method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15\`, maximum time step T/200, one OpenMP thread." \
+  "  \`method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15\`, maximum time step T/200 (T/100 inside the searches), one OpenMP thread." \
   "- Thresholds: delays 50 % of VDD, transitions 20-80 %; input ramps are linear with the stated 20-80 % time." \
   "- Setup, hold, recovery and CLK min_pulse_width: bisection ([set ::hamsffchar::bisect_steps] steps) on a" \
   "  **[expr {round($::hamsffchar::pushout*100)}] % CLK->Q push-out** criterion at the middle load: the delay may grow by at most" \
@@ -113,31 +113,39 @@ P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<ce
   "  (or async) pin has the middle slew." \
   "- Internal power: VPWR energy at the edge less leakage over the window, less C_load*VDD^2 for a rising Q (pJ)." \
   "- Leakage: VPWR current averaged in each state of (CLK, D, SET_B, RESET_B, Q) reached by a clocked sequence." \
+  "- Set/reset cells: the ff group has clear \"RESET_B'\" and preset \"SET_B'\"; clear_preset_var1/2 give Q with both low as the" \
+  "  cell's Verilog model does (char/char.tcl asks the model through iverilog; the leakage states check the netlist agrees)." \
+  "  Arcs: CLK->Q, RESET_B->Q (clear), SET_B->Q (preset), recovery/removal of each against CLK.  Not modelled: Q falling when" \
+  "  SET_B is released while RESET_B is still low." \
+  "- Determinism: two sessions of one cell and corner, run side by side on one machine, give byte-identical cell groups" \
+  "  (checked by hand; \`make test\` compares a fresh characterisation with the committed files line by line)." \
   "- Numbers are printed with 4 significant digits; ngspice's own output has 6." ""
 P "## Corners and indices" ""
-P "| corner | models, temp, VDD | T (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |" "|---|---|---|---|---|---|"
+P "| corner | models, temp, VDD | T (ns) | search resolution (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |" "|---|---|---|---|---|---|---|"
 foreach {c v} $::hamsff::liberty_corners {
     set s [dict get $::hamsffchar::corner_settings $c]
-    P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [dict get $s T] | [join [dict get $s slews] {, }] | [join [dict get $s loads] {, }] | [dict get $s maxtran] |"
+    P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [dict get $s T] | [format %.4g [expr {0.9 * [dict get $s T] / 2**$::hamsffchar::bisect_steps}]] | [join [dict get $s slews] {, }] | [join [dict get $s loads] {, }] | [dict get $s maxtran] |"
 }
 P "" "time_unit is 1ns at every corner (the largest unit Liberty defines); at 0.5 V values run to 10^4 ns." ""
-set total 0.0; set n 0
+set total 0.0; set n 0; set own 0.0; set owncpu 0.0; set nown 0
 foreach corner [dict keys $::hamsff::liberty_corners] {
     set s [dict get $::hamsffchar::corner_settings $corner]
     set slew [lindex [dict get $s slews] 1]; set load [lindex [dict get $s loads] 1]
+    set cslew [lindex [dict get $s slews] [lindex $::hamsffchar::constraint_points 0]]
     P "## $corner" ""
-    P "CLK->Q at CLK slew $slew ns and load $load pF; setup and hold at that clock and data slew (larger of D rising/falling);" \
+    P "CLK->Q at CLK slew $slew ns and load $load pF; setup and hold at CLK slew $cslew ns and D slew $slew ns (larger of D rising/falling);" \
       "CLK capacitance is the mean of rise and fall; leakage is the mean over states." ""
-    P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | char. time (s) |" \
+    P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |" \
       "|---|---|---|---|---|---|---|---|---|"
     foreach c [concat $cells $kitcells] {
         set dir [expr {$c in $kitcells ? "build/char_kit/$corner" : "build/char/$corner"}]
         if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | | |"; continue }
         set d [slurp $dir/$c.data]
         set total [expr {$total + [dict get $d seconds]}]; incr n
-        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] | [format %.0f [dict get $d seconds]] |"
+        if {$c ni $kitcells} { set own [expr {$own + [dict get $d seconds]}]; set owncpu [expr {$owncpu + [dict get $d cpu_seconds]}]; incr nown }
+        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] | [format %.0f [dict get $d seconds]] / [format %.0f [dict get $d cpu_seconds]] |"
         if {$c in $kitcells} {
-            set k [kit_values $corner $c $slew $load]
+            set k [kit_values $corner $c $slew $load $cslew $slew]
             if {$k ne ""} {
                 P "| $c | kit's own Liberty (interpolated) | [f [dict get $k clkq_rise]] | [f [dict get $k clkq_fall]] | [f [dict get $k setup]] | [f [dict get $k hold]] | [f [dict get $k clk_cap]] | [f [dict get $k leakage]] | |"
             }
@@ -148,5 +156,8 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
 P "## Time" ""
 P "Characterisation: [format %.0f $total] s of ngspice sessions over $n cell/corner runs (mean [expr {$n ? [format %.0f [expr {$total / $n}]] : 0}] s each," \
   "measured on the machine that wrote this report, with other jobs sharing it); \`make liberty-build\` runs CHAR_JOBS=2 at a time." \
+  "The hamsff cells alone: [format %.0f $own] s of session wall time and [format %.0f $owncpu] s of ngspice CPU time over $nown runs;" \
+  "on two otherwise idle cores (2 jobs) that is about [format %.1f [expr {$owncpu / 2 / 60.0}]] min, what \`make test\` re-runs from a clean build." \
+  "Wall times here are longer than CPU times because other jobs shared the machine." \
   "The kit cells are characterised by \`make liberty\` only, not by \`make test\`." ""
 puts -nonewline $out

@@ -11,7 +11,8 @@ source tech/hamsff_tech.tcl
 set cells [lassign $argv jobs]
 set kit 0
 if {[lindex $cells 0] eq "-kit"} { set kit 1; set cells [lrange $cells 1 end] }
-set srcs [glob char/*.tcl tech/hamsff_tech.tcl]
+# what a cell group depends on besides its netlist (report and assembly scripts excluded)
+set srcs {char/char.tcl char/corners.tcl tech/hamsff_tech.tcl}
 set newest 0
 foreach s $srcs { set newest [expr {max($newest, [file mtime $s])}] }
 set jl {}
@@ -27,6 +28,8 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
         lappend jl [list $c $net $corner $dir]
     }
 }
+# longest first: set/reset cells before plain ones
+set jl [concat [lsearch -all -inline $jl *dfbbp*] [lsearch -all -inline -not $jl *dfbbp*]]
 set t0 [clock seconds]
 if {[llength $jl]} {
     file mkdir build/char

@@ -15,7 +15,7 @@ H "/* $lib: hamsff flip-flops at $corner (models $section, $tempc C, VDD $vdd V)
   " * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists" \
   " * in ngspice; setup, hold, recovery and min_pulse_width by bisection on a" \
   " * [expr {round($::hamsffchar::pushout * 100)}] % CLK->Q push-out criterion (removal: Q must not move)." \
-  " * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */"
+  " * Constraint values lie on the bisection grid: resolution [format %.4g [expr {0.9 * [dict get $cs T] / 2**$::hamsffchar::bisect_steps}]] ns (0.9T/2^[set ::hamsffchar::bisect_steps]).\n * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */"
 H "library (\"$lib\") \{"
 H "    technology (cmos);" "    delay_model : table_lookup;" \
   "    time_unit : \"1ns\";" "    voltage_unit : \"1V\";" "    current_unit : \"1mA\";" \
@@ -38,7 +38,7 @@ H "    voltage_map (\"VPWR\", $vdd);" "    voltage_map (\"VPB\", $vdd);" \
 H "    lu_table_template (\"hamsff_del_2\") \{" "        variable_1 : input_net_transition;" \
   "        variable_2 : total_output_net_capacitance;" "        index_1 ([idx $ns]);" "        index_2 ([idx $nl]);" "    \}"
 H "    lu_table_template (\"hamsff_cons_1\") \{" "        variable_1 : related_pin_transition;" \
-  "        index_1 ([idx $ns]);" "    \}"
+  "        index_1 ([idx [llength $::hamsffchar::constraint_points]]);" "    \}"
 H "    power_lut_template (\"hamsff_pwr_2\") \{" "        variable_1 : input_transition_time;" \
   "        variable_2 : total_output_net_capacitance;" "        index_1 ([idx $ns]);" "        index_2 ([idx $nl]);" "    \}"
 H "    power_lut_template (\"hamsff_pwr_1\") \{" "        variable_1 : input_transition_time;" \
