@@ -4,7 +4,11 @@ source [file join $::top tech hamsff_tech.tcl]
 
 namespace eval bench {
     variable kit_spice ""
+    # DC and FO4 decks: the tolerances of ../shared/notes/ngspice-benches.md
     variable options ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15"
+    # Toggle decks: reltol/abstol/vntol loosened; with the tighter set one ss point at
+    # 0.2 V took 21 min (tiny steps after the first clock edge), with this set 25 s.
+    variable tran_options ".options method=gear reltol=1e-3 abstol=1e-14 vntol=1e-6 gmin=1e-15"
 }
 set bench::kit_spice [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 

@@ -37,8 +37,8 @@ proc bench::inverter_study {corner section temp dir} {
     set k 0
     foreach vds $bench::iv_vds {
         append d "alter VDN $vds\nalter VDP -$vds\n"
-        append d "dc VGN 0 0.8 0.005\nwrdata ivn_$k.txt i(VDN)\ndestroy all\n"
-        append d "dc VGP 0 -0.8 -0.005\nwrdata ivp_$k.txt i(VDP)\ndestroy all\n"
+        append d "dc VGN 0 1.8 0.005\nwrdata ivn_$k.txt i(VDN)\ndestroy all\n"
+        append d "dc VGP 0 -1.8 -0.005\nwrdata ivp_$k.txt i(VDP)\ndestroy all\n"
         incr k
     }
     append d ".endc\n.end\n"
@@ -100,6 +100,7 @@ proc bench::inverter_study {corner section temp dir} {
                 break
             }
         }
+        if {$vth eq ""} { error "inverter study $corner: ${dev}fet never reaches the constant-current threshold" }
         set i0 [expr {exp($a + $b * $vth)}]
         # rms error of the fit in decades
         set se 0.0

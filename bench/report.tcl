@@ -154,7 +154,7 @@ foreach c $corners {
         }
         append m "\n"
     }
-    append m "\n![clock-to-Q $c](topology_tcq_$c.png)\n![energy $c](topology_energy_$c.png)\n"
+    append m "\n!\[clock-to-Q $c\](topology_tcq_$c.png)\n!\[energy $c\](topology_energy_$c.png)\n"
 }
 
 # ranking
@@ -218,7 +218,7 @@ foreach v $bench::inv_supplies {
     }
     append m "\n"
 }
-append m "\n![Verr](inverter_verr.png)\n![gain](inverter_gain.png)\n![transfer curves](inverter_vtc.png)\n"
+append m "\n!\[Verr\](inverter_verr.png)\n!\[gain\](inverter_gain.png)\n!\[transfer curves\](inverter_vtc.png)\n"
 append m "\nData: `reports/topology_<corner>.csv` (sweep), `reports/topology_inverter.csv`, `reports/topology_inverter_vtc.csv`.\n"
 set h [open [file join $rep topology.md] w]; puts -nonewline $h $m; close $h
 puts "wrote reports/topology.md in [format %.0f $total] s"

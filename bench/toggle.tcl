@@ -46,7 +46,7 @@ proc bench::toggle_run {corner dir entries points} {
     deckdir $dir
     foreach f [glob -nocomplain -directory $dir wave_*.txt] { file delete $f }
     set d "* hamsff toggle bench, corner $corner\n.param vdd=1.8 per=100n te=1n\n"
-    append d "[lib_line $corner]\n$bench::options\n.include $bench::kit_spice\n"
+    append d "[lib_line $corner]\n$bench::tran_options\n.include $bench::kit_spice\n"
     set included {}
     foreach e $entries {
         lassign $e tag sub file
