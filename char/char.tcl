@@ -115,10 +115,16 @@ proc meas_q {dir {tag x}} {
 proc echo {key expr} { emit "let out_ = $expr" "echo R $key \$&out_" }
 # Bisection on one time `mid` over [lo (fails), hi (passes)]; `setp` maps mid to params
 # (a list of {param tcl-expr-with-MID}) ; `check` is the control-language pass test.
-proc bisect {key lo hi fixed setp check} {
+proc bisect {key lo hi cap fixed setp check} {
     global nbis
-    dict set ::bis_range $key [list $lo $hi]
-    emit "set blo = [s $lo]" "set bhi = [s $hi]"
+    # lo, hi: control-language expressions (seconds) of the window, evaluated in the
+    # session from the reference delays; hi is capped at `cap` (Tcl, ns), lo floored at -cap.
+    dict set ::bis_range $key 1
+    emit "let blo_ = $lo" "let bhi_ = $hi" \
+        "if bhi_ gt [s $cap]" "let bhi_ = [s $cap]" "end" \
+        "if blo_ lt [s [expr {-$cap}]]" "let blo_ = [s [expr {-$cap}]]" "end" \
+        "set blo = \"\$&blo_\"" "set bhi = \"\$&bhi_\"" \
+        "echo R ${key}_lo \$&blo_" "echo R ${key}_hi \$&bhi_"
     emit "repeat $nbis"
     emit "let mid = (\$blo + \$bhi) / 2" "set bmid = \"\$&mid\""
     foreach {k v} [dict merge $::defaults $fixed] { if {[lsearch -exact [dict keys $setp] $k] < 0} { emit "alterparam $k=$v" } }
@@ -239,18 +245,23 @@ for {set i 0} {$i < $ns} {incr i} {
     done
 }
 # 3. Setup and hold, per clock slew, data at the middle slew and the middle load.
-set lo [expr {-0.3 * $T}]; set hi [expr {0.6 * $T}]
+# Search windows: from -(ref + W) to 2(ref + W), ref the CLK->Q delay at that clock slew
+# and W the two full input ramps; within +-0.9T.
+proc win {ref sl1 sl2} {
+    set w [s [expr {($sl1 + $sl2) / 0.6}]]
+    return [list "-1*(\$$ref + $w)" "2*(\$$ref + $w)" [expr {0.9 * $::T}]]
+}
 foreach i $cidx {
     set sci [list sc [s [lindex $slews $i]]]
     foreach dir {r f} {
         set dd [expr {$dir eq "r" ? {d0 0 d1 1 d2 1} : {d0 1 d1 0 d2 0}}]
         emit "let lim = (1 + $pushout) * \$ref_${dir}_$i" "set limv = \"\$&lim\""
-        bisect setup_${dir}_$i $lo $hi [dict merge $sci $dd] {ta -mid} [check_change $dir \$limv]
+        bisect setup_${dir}_$i {*}[win ref_${dir}_$i [lindex $slews $i] $smid] [dict merge $sci $dd] {ta -mid} [check_change $dir \$limv]
         # hold of a rising D: D=0 captured (Q falls), then D rises tb after the edge.
         set qdir [expr {$dir eq "r" ? "f" : "r"}]
         set hd [expr {$dir eq "r" ? {d0 1 d1 0 d2 1} : {d0 0 d1 1 d2 0}}]
         emit "let lim = (1 + $pushout) * \$ref_${qdir}_$i" "set limv = \"\$&lim\""
-        bisect hold_${dir}_$i $lo $hi [dict merge $sci $hd] {tb mid} [check_change $qdir \$limv]
+        bisect hold_${dir}_$i {*}[win ref_${qdir}_$i [lindex $slews $i] $smid] [dict merge $sci $hd] {tb mid} [check_change $qdir \$limv]
     }
 }
 # 4. min_pulse_width of CLK (high: wh; low: wl with D changed while CLK is high),
@@ -260,8 +271,8 @@ set wmin [expr {2.0 * [lindex $slews 0] / 1.2}]
 foreach dir {r f} {
     set dd [expr {$dir eq "r" ? {d0 0 d1 1 d2 1} : {d0 1 d1 0 d2 0}}]
     emit "let lim = (1 + $pushout) * \$ref_${dir}_0" "set limv = \"\$&lim\""
-    bisect mpwh_$dir $wmin $T [dict merge $sc0 $dd] {wh mid} [check_change $dir \$limv]
-    bisect mpwl_$dir $wmin $T [dict merge $sc0 $dd] [list wl mid ta "-mid-[s [expr {0.25 * $T}]]"] [check_change $dir \$limv]
+    bisect mpwh_$dir [s $wmin] "2*(\$ref_${dir}_0 + [s [expr {[lindex $slews 0] / 0.6}]])" $T [dict merge $sc0 $dd] {wh mid} [check_change $dir \$limv]
+    bisect mpwl_$dir [s $wmin] "2*(\$ref_${dir}_0 + [s [expr {[lindex $slews 0] / 0.6}]])" $T [dict merge $sc0 $dd] [list wl mid ta "-mid-[s [expr {0.25 * $T}]]"] [check_change $dir \$limv]
 }
 # 5. Asynchronous pins: ->Q arcs (slew x load), recovery and removal per clock slew.
 set async {}
@@ -290,8 +301,8 @@ foreach {pin x qdir qlev} $async {
     foreach i $cidx {
         set fx [list sc [s [lindex $slews $i]] d0 $dlev d1 $dlev d2 $dlev ${x}0 0 ${x}1 1 ${x}2 1]
         emit "let lim = (1 + $pushout) * \$ref_${rq}_$i" "set limv = \"\$&lim\""
-        bisect rec_${x}_$i $lo $hi $fx [list t${x}1 -mid] [check_change $rq \$limv]
-        bisect rem_${x}_$i $lo $hi $fx [list t${x}1 mid] [check_stay $qlev]
+        bisect rec_${x}_$i {*}[win ref_${rq}_$i [lindex $slews $i] $smid] $fx [list t${x}1 -mid] [check_change $rq \$limv]
+        bisect rem_${x}_$i {*}[win ref_${rq}_$i [lindex $slews $i] $smid] $fx [list t${x}1 mid] [check_stay $qlev]
     }
     # pin capacitance on release
     run [list ${x}0 0 ${x}1 1 ${x}2 1 t${x}1 [s [expr {-0.5 * $T}]]]
@@ -344,8 +355,8 @@ foreach {pin x qdir qlev} $async { for {set i 0} {$i < $ns} {incr i} { for {set 
 for {set k 0} {$k < [llength $states]} {incr k} {
     if {([r leakq_$k] > $vdd / 2) != [lindex $states $k 4]} { lappend bad "leakage state [lindex $states $k] has Q=[r leakq_$k]" }
 }
-dict for {key range} $bis_range {
-    lassign $range blo bhi
+dict for {key -} $bis_range {
+    set blo [expr {[r ${key}_lo] * 1e9}]; set bhi [expr {[r ${key}_hi] * 1e9}]
     set res [expr {($bhi - $blo) / (2 ** $nbis)}]
     set v [expr {[r $key] * 1e9}]
     if {$v > $bhi - 0.01 * $res} { lappend bad "$key never passed up to [g $bhi] ns" }

@@ -20,7 +20,7 @@ namespace eval hamsffchar {
     # (at the middle load) may grow by at most this fraction over its value with the
     # data far from the clock edge, and Q must end at the right value.
     variable pushout 0.10
-    # Bisection steps over a window of 0.9 T (-0.3T..0.6T): resolution 0.9T/2^n (1.4 % of T, 0.7 % of the clock period 2T, for 6).
+    # Bisection steps over the window -(d+W)..2(d+W) (d: CLK->Q delay, W: both input ramps): resolution 3(d+W)/2^n.
     variable bisect_steps 6
 }
 namespace eval hamsffchar {

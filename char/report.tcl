@@ -110,8 +110,10 @@ P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<ce
   "  **[expr {round($::hamsffchar::pushout*100)}] % CLK->Q push-out** criterion at the middle load: the delay may grow by at most" \
   "  [expr {round($::hamsffchar::pushout*100)}] % over its value with the data far from the edge, and Q must end at the model's value." \
   "  Removal: Q must not cross 50 % after the release.  Constraint tables are indexed by the clock slew; the data" \
-  "  (or async) pin has the middle slew." \
-  "- Internal power: VPWR energy at the edge less leakage over the window, less C_load*VDD^2 for a rising Q (pJ)." \
+  "  (or async) pin has the middle slew.  Window -(d+W)..2(d+W) with d the CLK->Q delay at that clock slew and W the two" \
+  "  input ramps (0-100 %), so the resolution is 3(d+W)/2^[set ::hamsffchar::bisect_steps] (about 5 % of d+W); values are grid points." \
+  "- Internal power (pJ): VPWR energy at the edge less leakage over the window; for the CLK->Q arc also less C_load*VDD^2" \
+  "  for a rising Q and less the energy of a CLK rise that leaves Q alone (which is the CLK pin's rise_power)." \
   "- Leakage: VPWR current averaged in each state of (CLK, D, SET_B, RESET_B, Q) reached by a clocked sequence." \
   "- Set/reset cells: the ff group has clear \"RESET_B'\" and preset \"SET_B'\"; clear_preset_var1/2 give Q with both low as the" \
   "  cell's Verilog model does (char/char.tcl asks the model through iverilog; the leakage states check the netlist agrees)." \
@@ -121,10 +123,10 @@ P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<ce
   "  (checked by hand; \`make test\` compares a fresh characterisation with the committed files line by line)." \
   "- Numbers are printed with 4 significant digits; ngspice's own output has 6." ""
 P "## Corners and indices" ""
-P "| corner | models, temp, VDD | T (ns) | search resolution (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |" "|---|---|---|---|---|---|---|"
+P "| corner | models, temp, VDD | T (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |" "|---|---|---|---|---|---|"
 foreach {c v} $::hamsff::liberty_corners {
     set s [dict get $::hamsffchar::corner_settings $c]
-    P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [dict get $s T] | [format %.4g [expr {0.9 * [dict get $s T] / 2**$::hamsffchar::bisect_steps}]] | [join [dict get $s slews] {, }] | [join [dict get $s loads] {, }] | [dict get $s maxtran] |"
+    P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [dict get $s T] | [join [dict get $s slews] {, }] | [join [dict get $s loads] {, }] | [dict get $s maxtran] |"
 }
 P "" "time_unit is 1ns at every corner (the largest unit Liberty defines); at 0.5 V values run to 10^4 ns." ""
 set total 0.0; set n 0; set own 0.0; set owncpu 0.0; set nown 0

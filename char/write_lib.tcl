@@ -15,7 +15,7 @@ H "/* $lib: hamsff flip-flops at $corner (models $section, $tempc C, VDD $vdd V)
   " * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists" \
   " * in ngspice; setup, hold, recovery and min_pulse_width by bisection on a" \
   " * [expr {round($::hamsffchar::pushout * 100)}] % CLK->Q push-out criterion (removal: Q must not move)." \
-  " * Constraint values lie on the bisection grid: resolution [format %.4g [expr {0.9 * [dict get $cs T] / 2**$::hamsffchar::bisect_steps}]] ns (0.9T/2^[set ::hamsffchar::bisect_steps]).\n * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */"
+  " * Each search bisects [set ::hamsffchar::bisect_steps] times over -(d+W)..2(d+W), d the CLK->Q delay at that clock slew and W\n * the two input ramps (0-100 %): resolution 3(d+W)/2^[set ::hamsffchar::bisect_steps].\n * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */"
 H "library (\"$lib\") \{"
 H "    technology (cmos);" "    delay_model : table_lookup;" \
   "    time_unit : \"1ns\";" "    voltage_unit : \"1V\";" "    current_unit : \"1mA\";" \

@@ -2,7 +2,8 @@
  * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists
  * in ngspice; setup, hold, recovery and min_pulse_width by bisection on a
  * 10 % CLK->Q push-out criterion (removal: Q must not move).
- * Constraint values lie on the bisection grid: resolution 1055 ns (0.9T/2^6).
+ * Each search bisects 6 times over -(d+W)..2(d+W), d the CLK->Q delay at that clock slew and W
+ * the two input ramps (0-100 %): resolution 3(d+W)/2^6.
  * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */
 library ("hamsff__ss_025C_0v50") {
     technology (cmos);
@@ -217,8 +218,8 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("2586"); }
-          fall_constraint ("scalar") { values ("2586"); }
+          rise_constraint ("scalar") { values ("1543"); }
+          fall_constraint ("scalar") { values ("1466"); }
         }
       }
       pin ("D") {
@@ -234,11 +235,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -2461");
+            values("2294, -3188");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -6680");
+            values("2049, -6597");
           }
         }
         timing () {
@@ -246,11 +247,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 3867");
+            values("-1640, 5191");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-351.6, 8086");
+            values("-997.5, 8593");
           }
         }
       }
@@ -267,7 +268,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, -9844");
+            values("-1895, -9920");
           }
         }
         timing () {
@@ -275,7 +276,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, 1.125e+04");
+            values("2294, 1.196e+04");
           }
         }
       }
@@ -292,7 +293,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -7734");
+            values("1742, -6597");
           }
         }
         timing () {
@@ -300,7 +301,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-351.6, 9141");
+            values("-717.3, 8559");
           }
         }
       }
@@ -556,8 +557,8 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("2586"); }
-          fall_constraint ("scalar") { values ("2586"); }
+          rise_constraint ("scalar") { values ("2052"); }
+          fall_constraint ("scalar") { values ("1645"); }
         }
       }
       pin ("D") {
@@ -573,11 +574,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -1406");
+            values("2712, -912.7");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -2461");
+            values("2673, -1812");
           }
         }
         timing () {
@@ -585,11 +586,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 2812");
+            values("-2208, 3260");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 3867");
+            values("-1777, 4093");
           }
         }
       }
@@ -606,7 +607,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("3867, -1406");
+            values("2992, -912.7");
           }
         }
         timing () {
@@ -614,7 +615,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-2461, 1758");
+            values("-2618, 2424");
           }
         }
       }
@@ -631,7 +632,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -5625");
+            values("1976, -5193");
           }
         }
         timing () {
@@ -639,7 +640,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-351.6, 7031");
+            values("-1162, 6641");
           }
         }
       }
@@ -895,8 +896,8 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("2586"); }
-          fall_constraint ("scalar") { values ("1418"); }
+          rise_constraint ("scalar") { values ("1555"); }
+          fall_constraint ("scalar") { values ("1355"); }
         }
       }
       pin ("D") {
@@ -912,11 +913,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -5625");
+            values("2188, -5890");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -3516");
+            values("1976, -2714");
           }
         }
         timing () {
@@ -924,11 +925,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, 7031");
+            values("1383, 7316");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("703.1, 4922");
+            values("190.3, 5785");
           }
         }
       }
@@ -945,7 +946,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -5625");
+            values("2188, -5890");
           }
         }
         timing () {
@@ -953,7 +954,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 7031");
+            values("-1522, 7453");
           }
         }
       }
@@ -970,7 +971,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -6680");
+            values("1383, -6058");
           }
         }
         timing () {
@@ -978,7 +979,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, 9141");
+            values("1383, 1.066e+04");
           }
         }
       }
@@ -1170,8 +1171,8 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("1418"); }
-          fall_constraint ("scalar") { values ("1418"); }
+          rise_constraint ("scalar") { values ("1314"); }
+          fall_constraint ("scalar") { values ("967.6"); }
         }
       }
       pin ("D") {
@@ -1187,11 +1188,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -2461");
+            values("2202, -2706");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -5625");
+            values("1767, -5710");
           }
         }
         timing () {
@@ -1199,11 +1200,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 3867");
+            values("-1679, 4273");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-351.6, 7031");
+            values("-957.3, 7324");
           }
         }
       }
@@ -1357,8 +1358,8 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("1418"); }
-          fall_constraint ("scalar") { values ("1418"); }
+          rise_constraint ("scalar") { values ("1331"); }
+          fall_constraint ("scalar") { values ("1317"); }
         }
       }
       pin ("D") {
@@ -1374,11 +1375,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -2461");
+            values("2450, -1892");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2812, -2461");
+            values("2359, -2848");
           }
         }
         timing () {
@@ -1386,11 +1387,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 2812");
+            values("-1948, 3852");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1406, 3867");
+            values("-1859, 3065");
           }
         }
       }
@@ -1544,8 +1545,8 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("1418"); }
-          fall_constraint ("scalar") { values ("1418"); }
+          rise_constraint ("scalar") { values ("975.2"); }
+          fall_constraint ("scalar") { values ("685.1"); }
         }
       }
       pin ("D") {
@@ -1561,11 +1562,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -5625");
+            values("1773, -5535");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, -3516");
+            values("1702, -3741");
           }
         }
         timing () {
@@ -1573,11 +1574,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1758, 7031");
+            values("1447, 7856");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("703.1, 5977");
+            values("-88.63, 6085");
           }
         }
       }

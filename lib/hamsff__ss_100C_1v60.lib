@@ -2,7 +2,8 @@
  * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists
  * in ngspice; setup, hold, recovery and min_pulse_width by bisection on a
  * 10 % CLK->Q push-out criterion (removal: Q must not move).
- * Constraint values lie on the bisection grid: resolution 0.08438 ns (0.9T/2^6).
+ * Each search bisects 6 times over -(d+W)..2(d+W), d the CLK->Q delay at that clock slew and W
+ * the two input ramps (0-100 %): resolution 3(d+W)/2^6.
  * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */
 library ("hamsff__ss_100C_1v60") {
     technology (cmos);
@@ -217,8 +218,8 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3448"); }
-          fall_constraint ("scalar") { values ("0.5302"); }
+          rise_constraint ("scalar") { values ("0.3353"); }
+          fall_constraint ("scalar") { values ("0.4785"); }
         }
       }
       pin ("D") {
@@ -234,11 +235,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.225, 0.05625");
+            values("0.1975, 0.06329");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3937, 0.1406");
+            values("0.3976, 0.09284");
           }
         }
         timing () {
@@ -246,11 +247,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1125, -0.02813");
+            values("-0.121, 0.09284");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1125, 0.1406");
+            values("-0.1257, 0.2001");
           }
         }
       }
@@ -267,7 +268,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2812, -0.5344");
+            values("-0.2873, -0.4841");
           }
         }
         timing () {
@@ -275,7 +276,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3937, 0.6469");
+            values("0.3591, 0.6106");
           }
         }
       }
@@ -292,7 +293,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1406, -0.1125");
+            values("0.1383, -0.1793");
           }
         }
         timing () {
@@ -300,7 +301,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1406, 0.4781");
+            values("0.1383, 0.5011");
           }
         }
       }
@@ -556,8 +557,8 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.4375"); }
-          fall_constraint ("scalar") { values ("0.4375"); }
+          rise_constraint ("scalar") { values ("0.4079"); }
+          fall_constraint ("scalar") { values ("0.3942"); }
         }
       }
       pin ("D") {
@@ -573,11 +574,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3937, 0.225");
+            values("0.3941, 0.3251");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.4781, 0.3094");
+            values("0.4412, 0.286");
           }
         }
         timing () {
@@ -585,11 +586,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1969, -0.1125");
+            values("-0.2715, -0.1178");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2812, -0.1125");
+            values("-0.288, -0.07552");
           }
         }
       }
@@ -606,7 +607,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3937, 0.225");
+            values("0.3941, 0.3251");
           }
         }
         timing () {
@@ -614,7 +615,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2812, -0.1125");
+            values("-0.288, -0.07552");
           }
         }
       }
@@ -631,7 +632,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1406, -0.02813");
+            values("0.08485, 0.01681");
           }
         }
         timing () {
@@ -639,7 +640,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.05625, 0.3094");
+            values("0.08485, 0.286");
           }
         }
       }
@@ -895,8 +896,8 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3448"); }
-          fall_constraint ("scalar") { values ("0.2521"); }
+          rise_constraint ("scalar") { values ("0.3374"); }
+          fall_constraint ("scalar") { values ("0.2528"); }
         }
       }
       pin ("D") {
@@ -912,11 +913,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.225, -0.02813");
+            values("0.1847, -0.000665");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.225, 0.05625");
+            values("0.2276, 0.1568");
           }
         }
         timing () {
@@ -924,11 +925,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.05625, 0.225");
+            values("0.0325, 0.2913");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.02813, 0.05625");
+            values("-0.06718, -0.000665");
           }
         }
       }
@@ -945,7 +946,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1406, -0.1125");
+            values("0.1343, -0.000665");
           }
         }
         timing () {
@@ -953,7 +954,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.02813, 0.225");
+            values("-0.0168, 0.2694");
           }
         }
       }
@@ -970,7 +971,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.02813, -0.2812");
+            values("-0.01626, -0.2465");
           }
         }
         timing () {
@@ -978,7 +979,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.225, 0.4781");
+            values("0.1788, 0.4257");
           }
         }
       }
@@ -1170,8 +1171,8 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3448"); }
-          fall_constraint ("scalar") { values ("0.4375"); }
+          rise_constraint ("scalar") { values ("0.2582"); }
+          fall_constraint ("scalar") { values ("0.378"); }
         }
       }
       pin ("D") {
@@ -1187,11 +1188,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.225, 0.1406");
+            values("0.1874, 0.1209");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3094, 0.05625");
+            values("0.302, 0.06464");
           }
         }
         timing () {
@@ -1199,11 +1200,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1125, -0.02813");
+            values("-0.1057, 0.06464");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1125, 0.1406");
+            values("-0.1193, 0.1209");
           }
         }
       }
@@ -1357,8 +1358,8 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3448"); }
-          fall_constraint ("scalar") { values ("0.3448"); }
+          rise_constraint ("scalar") { values ("0.3217"); }
+          fall_constraint ("scalar") { values ("0.3373"); }
         }
       }
       pin ("D") {
@@ -1374,11 +1375,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3094, 0.3094");
+            values("0.3192, 0.2423");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.4781, 0.3094");
+            values("0.4482, 0.3461");
           }
         }
         timing () {
@@ -1386,11 +1387,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1969, -0.02813");
+            values("-0.2009, -0.05291");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2812, -0.1125");
+            values("-0.2637, -0.1544");
           }
         }
       }
@@ -1544,8 +1545,8 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3448"); }
-          fall_constraint ("scalar") { values ("0.2521"); }
+          rise_constraint ("scalar") { values ("0.2721"); }
+          fall_constraint ("scalar") { values ("0.1854"); }
         }
       }
       pin ("D") {
@@ -1561,11 +1562,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1406, -0.02813");
+            values("0.1254, -0.08688");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.225, 0.05625");
+            values("0.1998, 0.1052");
           }
         }
         timing () {
@@ -1573,11 +1574,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.05625, 0.225");
+            values("0.07135, 0.2376");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.02813, 0.05625");
+            values("-0.06269, 0.04695");
           }
         }
       }

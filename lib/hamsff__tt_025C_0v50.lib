@@ -2,7 +2,8 @@
  * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists
  * in ngspice; setup, hold, recovery and min_pulse_width by bisection on a
  * 10 % CLK->Q push-out criterion (removal: Q must not move).
- * Constraint values lie on the bisection grid: resolution 351.6 ns (0.9T/2^6).
+ * Each search bisects 6 times over -(d+W)..2(d+W), d the CLK->Q delay at that clock slew and W
+ * the two input ramps (0-100 %): resolution 3(d+W)/2^6.
  * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */
 library ("hamsff__tt_025C_0v50") {
     technology (cmos);
@@ -217,8 +218,8 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("472.7"); }
-          fall_constraint ("scalar") { values ("472.7"); }
+          rise_constraint ("scalar") { values ("315.3"); }
+          fall_constraint ("scalar") { values ("475.9"); }
         }
       }
       pin ("D") {
@@ -234,11 +235,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -820.3");
+            values("703.4, -680.1");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -1523");
+            values("699.3, -1755");
           }
         }
         timing () {
@@ -246,11 +247,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 1289");
+            values("-486.5, 1001");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-117.2, 1992");
+            values("-397.6, 2079");
           }
         }
       }
@@ -267,7 +268,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, -2930");
+            values("-581.1, -2888");
           }
         }
         timing () {
@@ -275,7 +276,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, 3398");
+            values("795.2, 3183");
           }
         }
       }
@@ -292,7 +293,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -2227");
+            values("608.1, -2307");
           }
         }
         timing () {
@@ -300,7 +301,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-117.2, 2695");
+            values("-212.8, 2655");
           }
         }
       }
@@ -556,8 +557,8 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("862"); }
-          fall_constraint ("scalar") { values ("472.7"); }
+          rise_constraint ("scalar") { values ("498.2"); }
+          fall_constraint ("scalar") { values ("387.6"); }
         }
       }
       pin ("D") {
@@ -573,11 +574,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -468.8");
+            values("738.4, -508.6");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -468.8");
+            values("735.6, -600.1");
           }
         }
         timing () {
@@ -585,11 +586,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 937.5");
+            values("-607.7, 1050");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 937.5");
+            values("-539.6, 1135");
           }
         }
       }
@@ -606,7 +607,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -117.2");
+            values("823.6, 39.23");
           }
         }
         timing () {
@@ -614,7 +615,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 585.9");
+            values("-710, 587.1");
           }
         }
       }
@@ -631,7 +632,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -1523");
+            values("543.7, -1700");
           }
         }
         timing () {
@@ -639,7 +640,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-117.2, 1992");
+            values("-319.8, 2150");
           }
         }
       }
@@ -895,8 +896,8 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("472.7"); }
-          fall_constraint ("scalar") { values ("472.7"); }
+          rise_constraint ("scalar") { values ("319.6"); }
+          fall_constraint ("scalar") { values ("335.4"); }
         }
       }
       pin ("D") {
@@ -912,11 +913,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -1523");
+            values("675.3, -1578");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -820.3");
+            values("588.4, -483.8");
           }
         }
         timing () {
@@ -924,11 +925,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, 1992");
+            values("500.1, 2252");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("234.4, 1289");
+            values("-29.36, 1158");
           }
         }
       }
@@ -945,7 +946,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -1523");
+            values("587.2, -1578");
           }
         }
         timing () {
@@ -953,7 +954,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 1992");
+            values("-469.8, 2252");
           }
         }
       }
@@ -970,7 +971,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -1875");
+            values("411.9, -2125");
           }
         }
         timing () {
@@ -978,7 +979,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, 2695");
+            values("411.9, 2800");
           }
         }
       }
@@ -1170,8 +1171,8 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("472.7"); }
-          fall_constraint ("scalar") { values ("472.7"); }
+          rise_constraint ("scalar") { values ("263.9"); }
+          fall_constraint ("scalar") { values ("359.5"); }
         }
       }
       pin ("D") {
@@ -1187,11 +1188,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -820.3");
+            values("593.9, -552");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -1523");
+            values("638.5, -1545");
           }
         }
         timing () {
@@ -1199,11 +1200,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 937.5");
+            values("-527.4, 1187");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-117.2, 1992");
+            values("-386, 2192");
           }
         }
       }
@@ -1357,8 +1358,8 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("472.7"); }
-          fall_constraint ("scalar") { values ("472.7"); }
+          rise_constraint ("scalar") { values ("355.1"); }
+          fall_constraint ("scalar") { values ("340"); }
         }
       }
       pin ("D") {
@@ -1374,11 +1375,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -468.8");
+            values("694.5, -319.1");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("937.5, -468.8");
+            values("767.2, -486");
           }
         }
         timing () {
@@ -1386,11 +1387,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 937.5");
+            values("-560.6, 1156");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-468.8, 937.5");
+            values("-507.5, 767.6");
           }
         }
       }
@@ -1544,8 +1545,8 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("472.7"); }
-          fall_constraint ("scalar") { values ("472.7"); }
+          rise_constraint ("scalar") { values ("242.7"); }
+          fall_constraint ("scalar") { values ("202.8"); }
         }
       }
       pin ("D") {
@@ -1561,11 +1562,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -1523");
+            values("562.5, -1510");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, -820.3");
+            values("537, -902.1");
           }
         }
         timing () {
@@ -1573,11 +1574,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("585.9, 1992");
+            values("537, 1819");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("234.4, 1289");
+            values("-28.12, 1764");
           }
         }
       }

@@ -2,7 +2,8 @@
  * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists
  * in ngspice; setup, hold, recovery and min_pulse_width by bisection on a
  * 10 % CLK->Q push-out criterion (removal: Q must not move).
- * Constraint values lie on the bisection grid: resolution 0.04219 ns (0.9T/2^6).
+ * Each search bisects 6 times over -(d+W)..2(d+W), d the CLK->Q delay at that clock slew and W
+ * the two input ramps (0-100 %): resolution 3(d+W)/2^6.
  * Thresholds: delay 50 %, transition 20-80 %.  Do not edit: regenerate with make. */
 library ("hamsff__tt_025C_1v80") {
     technology (cmos);
@@ -217,8 +218,8 @@ library ("hamsff__tt_025C_1v80") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2188"); }
-          fall_constraint ("scalar") { values ("0.3578"); }
+          rise_constraint ("scalar") { values ("0.2136"); }
+          fall_constraint ("scalar") { values ("0.3262"); }
         }
       }
       pin ("D") {
@@ -234,11 +235,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1125, 0.07031");
+            values("0.1167, 0.05753");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.2391, 0.1547");
+            values("0.2254, 0.1595");
           }
         }
         timing () {
@@ -246,11 +247,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.05625, -0.01406");
+            values("-0.06859, 0.02213");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.05625, 0.02813");
+            values("-0.07425, 0.05753");
           }
         }
       }
@@ -267,7 +268,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.1828, -0.3094");
+            values("-0.2015, -0.2902");
           }
         }
         timing () {
@@ -275,7 +276,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.2391, 0.3234");
+            values("0.244, 0.3357");
           }
         }
       }
@@ -292,7 +293,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07031, -0.05625");
+            values("0.04899, -0.04653");
           }
         }
         timing () {
@@ -300,7 +301,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1125, 0.2391");
+            values("0.1078, 0.2281");
           }
         }
       }
@@ -556,8 +557,8 @@ library ("hamsff__tt_025C_1v80") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2651"); }
-          fall_constraint ("scalar") { values ("0.2651"); }
+          rise_constraint ("scalar") { values ("0.2565"); }
+          fall_constraint ("scalar") { values ("0.2565"); }
         }
       }
       pin ("D") {
@@ -573,11 +574,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.2391, 0.1969");
+            values("0.2244, 0.2135");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.2812, 0.2391");
+            values("0.268, 0.2728");
           }
         }
         timing () {
@@ -585,11 +586,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.1406, -0.09844");
+            values("-0.1478, -0.06427");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.1828, -0.1406");
+            values("-0.1898, -0.1225");
           }
         }
       }
@@ -606,7 +607,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.2391, 0.1969");
+            values("0.2244, 0.2135");
           }
         }
         timing () {
@@ -614,7 +615,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.1406, -0.09844");
+            values("-0.164, -0.1225");
           }
         }
       }
@@ -631,7 +632,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07031, 0.02813");
+            values("0.0462, 0.00315");
           }
         }
         timing () {
@@ -639,7 +640,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07031, 0.1547");
+            values("0.07392, 0.138");
           }
         }
       }
@@ -895,8 +896,8 @@ library ("hamsff__tt_025C_1v80") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2651"); }
-          fall_constraint ("scalar") { values ("0.1724"); }
+          rise_constraint ("scalar") { values ("0.2396"); }
+          fall_constraint ("scalar") { values ("0.1622"); }
         }
       }
       pin ("D") {
@@ -912,11 +913,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07031, 0.02813");
+            values("0.07916, 0.03018");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1125, 0.07031");
+            values("0.1277, 0.06113");
           }
         }
         timing () {
@@ -924,11 +925,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.02813, 0.07031");
+            values("0.04561, 0.1288");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.01406, -0.01406");
+            values("-0.03958, -0.03828");
           }
         }
       }
@@ -945,7 +946,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.02813, -0.01406");
+            values("0.04948, -0.03828");
           }
         }
         timing () {
@@ -953,7 +954,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.02813, 0.1125");
+            values("0.01979, 0.09863");
           }
         }
       }
@@ -970,7 +971,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.05625, -0.1406");
+            values("-0.03649, -0.1419");
           }
         }
         timing () {
@@ -978,7 +979,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1547, 0.2391");
+            values("0.1277, 0.2641");
           }
         }
       }
@@ -1170,8 +1171,8 @@ library ("hamsff__tt_025C_1v80") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.1724"); }
-          fall_constraint ("scalar") { values ("0.2651"); }
+          rise_constraint ("scalar") { values ("0.1738"); }
+          fall_constraint ("scalar") { values ("0.2571"); }
         }
       }
       pin ("D") {
@@ -1187,11 +1188,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1125, 0.07031");
+            values("0.1102, 0.09259");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1969, 0.1125");
+            values("0.1948, 0.1524");
           }
         }
         timing () {
@@ -1199,11 +1200,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.05625, -0.01406");
+            values("-0.05928, -0.04877");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.05625, 0.02813");
+            values("-0.07014, 0.02397");
           }
         }
       }
@@ -1357,8 +1358,8 @@ library ("hamsff__tt_025C_1v80") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2188"); }
-          fall_constraint ("scalar") { values ("0.2651"); }
+          rise_constraint ("scalar") { values ("0.213"); }
+          fall_constraint ("scalar") { values ("0.2299"); }
         }
       }
       pin ("D") {
@@ -1374,11 +1375,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1969, 0.1969");
+            values("0.1819, 0.2402");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.2812, 0.2812");
+            values("0.2954, 0.303");
           }
         }
         timing () {
@@ -1386,11 +1387,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.09844, -0.05625");
+            values("-0.08439, -0.02988");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.1828, -0.1406");
+            values("-0.174, -0.09216");
           }
         }
       }
@@ -1544,8 +1545,8 @@ library ("hamsff__tt_025C_1v80") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2188"); }
-          fall_constraint ("scalar") { values ("0.1724"); }
+          rise_constraint ("scalar") { values ("0.1843"); }
+          fall_constraint ("scalar") { values ("0.1394"); }
         }
       }
       pin ("D") {
@@ -1561,11 +1562,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07031, -0.01406");
+            values("0.046, -0.009012");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1125, 0.07031");
+            values("0.1114, 0.1082");
           }
         }
         timing () {
@@ -1573,11 +1574,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07031, 0.07031");
+            values("0.03977, 0.1082");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.01406, -0.01406");
+            values("-0.0368, -0.009012");
           }
         }
       }

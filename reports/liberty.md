@@ -15,8 +15,10 @@ Written by `make liberty` (char/report.tcl) from the results of `char/char.tcl`;
   **10 % CLK->Q push-out** criterion at the middle load: the delay may grow by at most
   10 % over its value with the data far from the edge, and Q must end at the model's value.
   Removal: Q must not cross 50 % after the release.  Constraint tables are indexed by the clock slew; the data
-  (or async) pin has the middle slew.
-- Internal power: VPWR energy at the edge less leakage over the window, less C_load*VDD^2 for a rising Q (pJ).
+  (or async) pin has the middle slew.  Window -(d+W)..2(d+W) with d the CLK->Q delay at that clock slew and W the two
+  input ramps (0-100 %), so the resolution is 3(d+W)/2^6 (about 5 % of d+W); values are grid points.
+- Internal power (pJ): VPWR energy at the edge less leakage over the window; for the CLK->Q arc also less C_load*VDD^2
+  for a rising Q and less the energy of a CLK rise that leaves Q alone (which is the CLK pin's rise_power).
 - Leakage: VPWR current averaged in each state of (CLK, D, SET_B, RESET_B, Q) reached by a clocked sequence.
 - Set/reset cells: the ff group has clear "RESET_B'" and preset "SET_B'"; clear_preset_var1/2 give Q with both low as the
   cell's Verilog model does (char/char.tcl asks the model through iverilog; the leakage states check the netlist agrees).
@@ -28,12 +30,12 @@ Written by `make liberty` (char/report.tcl) from the results of `char/char.tcl`;
 
 ## Corners and indices
 
-| corner | models, temp, VDD | T (ns) | search resolution (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | tt, 25 C, 1.80 V | 3 | 0.04219 | 0.02, 0.15, 0.6 | 0.002, 0.015, 0.06 | 1.5 |
-| ss_100C_1v60 | ss, 100 C, 1.60 V | 6 | 0.08438 | 0.04, 0.3, 1.2 | 0.002, 0.015, 0.06 | 3.0 |
-| tt_025C_0v50 | tt, 25 C, 0.50 V | 25000 | 351.6 | 50, 800, 5000 | 0.002, 0.015, 0.06 | 15000 |
-| ss_025C_0v50 | ss, 25 C, 0.50 V | 75000 | 1055 | 150, 2400, 15000 | 0.002, 0.015, 0.06 | 45000 |
+| corner | models, temp, VDD | T (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | tt, 25 C, 1.80 V | 3 | 0.02, 0.15, 0.6 | 0.002, 0.015, 0.06 | 1.5 |
+| ss_100C_1v60 | ss, 100 C, 1.60 V | 6 | 0.04, 0.3, 1.2 | 0.002, 0.015, 0.06 | 3.0 |
+| tt_025C_0v50 | tt, 25 C, 0.50 V | 25000 | 50, 800, 5000 | 0.002, 0.015, 0.06 | 15000 |
+| ss_025C_0v50 | ss, 25 C, 0.50 V | 75000 | 150, 2400, 15000 | 0.002, 0.015, 0.06 | 45000 |
 
 time_unit is 1ns at every corner (the largest unit Liberty defines); at 0.5 V values run to 10^4 ns.
 
@@ -44,15 +46,15 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.4372 | 0.3832 | 0.2391 | -0.05625 | 2.232 | 28.5 | 111 / 75 |
-| hamsff__dfbbp_nand_1 | this code | 0.2969 | 0.3345 | 0.2812 | -0.1406 | 9.036 | 51.15 | 158 / 116 |
-| hamsff__dfbbp_tg_1 | this code | 0.3876 | 0.3371 | 0.1125 | 0.02813 | 2.233 | 16.91 | 89 / 57 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.3965 | 0.2956 | 0.1969 | -0.05625 | 2.455 | 21.88 | 52 / 31 |
-| hamsff__dfxtp_nand_1 | this code | 0.2578 | 0.2825 | 0.2812 | -0.09844 | 7.753 | 15.64 | 59 / 44 |
-| hamsff__dfxtp_tg_1 | this code | 0.3428 | 0.2623 | 0.1125 | 0.07031 | 2.446 | 1.294 | 26 / 22 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 0.3229 | 0.251 | 0.1547 | -0.01406 | 1.333 | 3.742 | 20 / 19 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.4372 | 0.3832 | 0.2254 | -0.06859 | 2.232 | 28.5 | 65 / 63 |
+| hamsff__dfbbp_nand_1 | this code | 0.2969 | 0.3345 | 0.268 | -0.1478 | 9.036 | 51.15 | 98 / 95 |
+| hamsff__dfbbp_tg_1 | this code | 0.3876 | 0.3371 | 0.1277 | 0.04561 | 2.233 | 16.91 | 52 / 49 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.3965 | 0.2956 | 0.1948 | -0.05928 | 2.455 | 21.88 | 27 / 27 |
+| hamsff__dfxtp_nand_1 | this code | 0.2578 | 0.2825 | 0.2954 | -0.08439 | 7.753 | 15.64 | 40 / 40 |
+| hamsff__dfxtp_tg_1 | this code | 0.3428 | 0.2623 | 0.1114 | 0.03977 | 2.446 | 1.294 | 22 / 22 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 0.3229 | 0.251 | 0.1552 | -0.05433 | 1.333 | 3.742 | 19 / 18 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.4165 | 0.3745 | 0.1625 | -0.05664 | 1.794 | 0.008439 | |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 0.3235 | 0.2964 | 0.1547 | -0.05625 | 1.333 | 3.295 | 30 / 27 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 0.3235 | 0.2964 | 0.144 | -0.03387 | 1.333 | 3.295 | 24 / 24 |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.431 | 0.449 | 0.1659 | -0.06026 | 1.788 | 0.01165 | |
 
 ## ss_100C_1v60
@@ -62,15 +64,15 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.6792 | 0.633 | 0.3937 | -0.1125 | 2.198 | 24.83 | 83 / 69 |
-| hamsff__dfbbp_nand_1 | this code | 0.4758 | 0.5875 | 0.4781 | -0.1969 | 8.928 | 44.64 | 129 / 108 |
-| hamsff__dfbbp_tg_1 | this code | 0.596 | 0.5615 | 0.225 | 0.05625 | 2.196 | 19.53 | 66 / 50 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.6146 | 0.4881 | 0.3094 | -0.1125 | 2.418 | 18.97 | 37 / 29 |
-| hamsff__dfxtp_nand_1 | this code | 0.4064 | 0.4898 | 0.4781 | -0.1969 | 7.669 | 22.27 | 43 / 38 |
-| hamsff__dfxtp_tg_1 | this code | 0.5245 | 0.4333 | 0.225 | 0.05625 | 2.407 | 7.582 | 23 / 21 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 0.5421 | 0.4417 | 0.3094 | -0.1125 | 1.288 | 1.88 | 21 / 19 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.6792 | 0.633 | 0.3976 | -0.121 | 2.198 | 24.83 | 67 / 64 |
+| hamsff__dfbbp_nand_1 | this code | 0.4758 | 0.5875 | 0.4412 | -0.2715 | 8.928 | 44.64 | 103 / 103 |
+| hamsff__dfbbp_tg_1 | this code | 0.596 | 0.5615 | 0.2276 | 0.0325 | 2.196 | 19.53 | 46 / 46 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.6146 | 0.4881 | 0.302 | -0.1057 | 2.418 | 18.97 | 24 / 24 |
+| hamsff__dfxtp_nand_1 | this code | 0.4064 | 0.4898 | 0.4482 | -0.2009 | 7.669 | 22.27 | 39 / 39 |
+| hamsff__dfxtp_tg_1 | this code | 0.5245 | 0.4333 | 0.1998 | 0.07135 | 2.407 | 7.582 | 19 / 19 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 0.5421 | 0.4417 | 0.2859 | -0.1001 | 1.288 | 1.88 | 18 / 18 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.8571 | 0.762 | 0.3727 | -0.1303 | 1.657 | 14.65 | |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 0.549 | 0.5217 | 0.3094 | -0.1125 | 1.289 | 1.969 | 29 / 26 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 0.549 | 0.5217 | 0.3115 | -0.109 | 1.289 | 1.969 | 27 / 27 |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.8714 | 0.9484 | 0.3805 | -0.1344 | 1.693 | 18.85 | |
 
 ## tt_025C_0v50
@@ -80,14 +82,14 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 1042 | 1018 | 937.5 | -117.2 | 1.739 | 0.01711 | 69 / 63 |
-| hamsff__dfbbp_nand_1 | this code | 853.9 | 1097 | 937.5 | -468.8 | 7.571 | 0.03295 | 109 / 99 |
-| hamsff__dfbbp_tg_1 | this code | 954.7 | 950.3 | 937.5 | 585.9 | 1.744 | 0.01962 | 56 / 51 |
-| hamsff__dfxtp_c2mos_1 | this code | 974.5 | 842.9 | 937.5 | -117.2 | 1.964 | 0.01313 | 28 / 25 |
-| hamsff__dfxtp_nand_1 | this code | 750 | 940.9 | 937.5 | -468.8 | 6.468 | 0.02776 | 41 / 39 |
-| hamsff__dfxtp_tg_1 | this code | 879.8 | 790.1 | 585.9 | 585.9 | 1.957 | 0.01439 | 23 / 22 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 5217 | 2988 | 2344 | -468.8 | 0.8871 | 0.0001688 | 18 / 17 |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 5213 | 3158 | 2344 | -468.8 | 0.8875 | 0.0001719 | 26 / 24 |
+| hamsff__dfbbp_c2mos_1 | this code | 1042 | 1018 | 703.4 | -397.6 | 1.739 | 0.01711 | 59 / 59 |
+| hamsff__dfbbp_nand_1 | this code | 853.9 | 1097 | 738.4 | -539.6 | 7.571 | 0.03295 | 95 / 95 |
+| hamsff__dfbbp_tg_1 | this code | 954.7 | 950.3 | 675.3 | 500.1 | 1.744 | 0.01962 | 49 / 49 |
+| hamsff__dfxtp_c2mos_1 | this code | 974.5 | 842.9 | 638.5 | -386 | 1.964 | 0.01313 | 25 / 25 |
+| hamsff__dfxtp_nand_1 | this code | 750 | 940.9 | 767.2 | -507.5 | 6.468 | 0.02776 | 36 / 36 |
+| hamsff__dfxtp_tg_1 | this code | 879.8 | 790.1 | 562.5 | 537 | 1.957 | 0.01439 | 21 / 21 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 5217 | 2988 | 2294 | -603.7 | 0.8871 | 0.0001688 | 16 / 16 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 5213 | 3158 | 2206 | -630.4 | 0.8875 | 0.0001719 | 24 / 24 |
 
 ## ss_025C_0v50
 
@@ -96,21 +98,21 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 3694 | 3851 | 2812 | -351.6 | 1.678 | 0.002591 | 68 / 62 |
-| hamsff__dfbbp_nand_1 | this code | 3134 | 4675 | 2812 | -1406 | 7.382 | 0.004938 | 102 / 94 |
-| hamsff__dfbbp_tg_1 | this code | 3314 | 3581 | 2812 | 1758 | 1.669 | 0.002862 | 53 / 48 |
-| hamsff__dfxtp_c2mos_1 | this code | 3393 | 2898 | 2812 | -351.6 | 1.893 | 0.001944 | 28 / 26 |
-| hamsff__dfxtp_nand_1 | this code | 2545 | 3785 | 2812 | -1406 | 6.304 | 0.003992 | 40 / 36 |
-| hamsff__dfxtp_tg_1 | this code | 2905 | 2688 | 1758 | 1758 | 1.881 | 0.002017 | 22 / 20 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 3.981e+04 | 1.927e+04 | 2.496e+04 | -2461 | 0.8777 | 9.739e-05 | 18 / 16 |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 4.121e+04 | 2.921e+04 | 2.496e+04 | -2461 | 0.8778 | 9.336e-05 | 23 / 23 |
+| hamsff__dfbbp_c2mos_1 | this code | 3694 | 3851 | 2294 | -997.5 | 1.678 | 0.002591 | 60 / 60 |
+| hamsff__dfbbp_nand_1 | this code | 3134 | 4675 | 2712 | -1777 | 7.382 | 0.004938 | 92 / 92 |
+| hamsff__dfbbp_tg_1 | this code | 3314 | 3581 | 2188 | 1383 | 1.669 | 0.002862 | 49 / 49 |
+| hamsff__dfxtp_c2mos_1 | this code | 3393 | 2898 | 2202 | -957.3 | 1.893 | 0.001944 | 26 / 26 |
+| hamsff__dfxtp_nand_1 | this code | 2545 | 3785 | 2450 | -1859 | 6.304 | 0.003992 | 39 / 39 |
+| hamsff__dfxtp_tg_1 | this code | 2905 | 2688 | 1773 | 1447 | 1.881 | 0.002017 | 21 / 20 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 3.981e+04 | 1.927e+04 | 2.431e+04 | -2397 | 0.8777 | 9.739e-05 | 17 / 17 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 4.121e+04 | 2.921e+04 | 2.489e+04 | -1991 | 0.8778 | 9.336e-05 | 25 / 25 |
 
 ## Time
 
-Characterisation: 1700 s of ngspice sessions over 32 cell/corner runs (mean 53 s each,
+Characterisation: 1345 s of ngspice sessions over 32 cell/corner runs (mean 42 s each,
 measured on the machine that wrote this report, with other jobs sharing it); `make liberty-build` runs CHAR_JOBS=2 at a time.
-The hamsff cells alone: 1515 s of session wall time and 1243 s of ngspice CPU time over 24 runs;
-on two otherwise idle cores (2 jobs) that is about 10.4 min, what `make test` re-runs from a clean build.
+The hamsff cells alone: 1175 s of session wall time and 1162 s of ngspice CPU time over 24 runs;
+on two otherwise idle cores (2 jobs) that is about 9.7 min, what `make test` re-runs from a clean build.
 Wall times here are longer than CPU times because other jobs shared the machine.
 The kit cells are characterised by `make liberty` only, not by `make test`.
 
