@@ -24,7 +24,10 @@ Written by `make liberty` (char/report.tcl) from the results of `char/char.tcl`;
   cell's Verilog model does (char/char.tcl asks the model through iverilog; the leakage states check the netlist agrees).
   Arcs: CLK->Q, RESET_B->Q (clear), SET_B->Q (preset), recovery/removal of each against CLK.  Not modelled: Q falling when
   SET_B is released while RESET_B is still low.
-- Determinism: two sessions of one cell and corner, run side by side on one machine, give byte-identical cell groups
+- Kit cells: their netlist in libs.ref has devices only, no wiring parasitics, while the hamsff netlists are Magic R+C
+  extractions; the kit's own Liberty (shown where the kit ships the corner) was not made by this code (its method is not stated here).
+  The kit ships no Liberty below 1.28 V, so the 0.5 V rows have only this code's figures.
+- Determinism: a second session of hamsff__dfbbp_nand_1 at ss_025C_0v50 (and earlier of hamsff__dfbbp_tg_1 at tt_025C_0v50), run while the batch ran, gave byte-identical cell groups
   (checked by hand; `make test` compares a fresh characterisation with the committed files line by line).
 - Numbers are printed with 4 significant digits; ngspice's own output has 6.
 
