@@ -18,12 +18,14 @@ namespace eval bench {
     variable fit_vgs {0.0 0.25}
     # constant-current threshold: Id = icc x W/L
     variable icc 1e-7
+    # DC only, cheap: tolerances tight enough to resolve Verr far below 1 uV
+    variable inv_options ".options reltol=1e-7 abstol=1e-18 vntol=1e-13 gmin=1e-15"
 }
 
 proc bench::inverter_study {corner section temp dir} {
     deckdir $dir
     set d "* inverter study, corner $corner\n.param vdd=1.0\n"
-    append d ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $temp\n$bench::options\n"
+    append d ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $temp\n$bench::inv_options\n"
     append d "VDD vdd 0 {vdd}\nVIN in 0 0\n"
     append d "XN out in 0 0 sky130_fd_pr__nfet_01v8 $bench::inv_n\nXP out in vdd vdd sky130_fd_pr__pfet_01v8 $bench::inv_p\n"
     append d "VGN gn 0 0\nVDN dn 0 0.3\nXN2 dn gn 0 0 sky130_fd_pr__nfet_01v8 $bench::inv_n\n"
@@ -31,7 +33,9 @@ proc bench::inverter_study {corner section temp dir} {
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
     set k 0
     foreach v $bench::inv_supplies {
-        append d "alterparam vdd=$v\nreset\ndc VIN 0 $v [expr {$v / 400.0}]\nwrdata vtc_$k.txt v(out)\ndestroy all\n"
+        append d "alterparam vdd=$v\nreset\ndc VIN 0 $v [expr {$v / 400.0}]\nwrdata vtc_$k.txt v(out)\n"
+        # VDD - Vout formed inside ngspice, so that printing precision does not limit it
+        append d "let verr = v(vdd) - v(out)\nwrdata verr_$k.txt verr\ndestroy all\n"
         incr k
     }
     set k 0
@@ -58,7 +62,8 @@ proc bench::inverter_study {corner section temp dir} {
             if {$dx > 0} { set g [expr {max($g, abs(([lindex $y $i] - [lindex $y $i-1]) / $dx))}] }
         }
         dict set res vtc $v [list $x $y]
-        dict set res verr $v [expr {$v - [lindex $y 0]}]
+        set we [read_wrdata [file join $dir verr_$k.txt]]
+        dict set res verr $v [lindex [dict get $we verr] 0]
         # the mirror case of the paper's remark: output error near ground at Vin = VDD
         dict set res verr_low $v [lindex $y end]
         dict set res gain $v $g

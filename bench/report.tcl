@@ -130,7 +130,11 @@ append m "Clock-to-Q: CLK pin at VDD/2 to Q at VDD/2, mean over the checked edge
 append m "Lowest supply: the lowest VDD at which the cell and every higher point toggle.\n\n"
 append m "Session times:\n\n| corner | FO4 session | toggle session (all flip-flops, all supplies) |\n|---|---|---|\n"
 dict for {c t} $times { append m "| $c | [format %.1f [dict get $t fo4]] s | [format %.1f [dict get $t toggle]] s ([dict get $t cells] flip-flops, [dict get $t points] supplies) |\n" }
-append m "\nWhole report (sweeps in parallel, inverter study, plots): [format %.0f $total] s.\n\n"
+if {[info exists ::env(HAMSFF_BENCH_REUSE)]} {
+    append m "\nThis file was rewritten from earlier sweep results (HAMSFF_BENCH_REUSE); the session times above are from that sweep.\n\n"
+} else {
+    append m "\nWhole report (corner sessions in parallel, inverter study, plots): [format %.0f $total] s wall time.\n\n"
+}
 
 append m "## Lowest supply that toggles\n\n| cell |[join [lmap c $corners {format " %s " $c}] |]|\n|---|[string repeat ---| [llength $corners]]\n"
 foreach cell $cells {
@@ -177,6 +181,16 @@ foreach c $corners {
         append m "| $k | $cell | [fmt $en J] | $ratio_e | [fmt $t s] | $ratio_t |\n"
         incr k
     }
+    if {[llength $list]} {
+        set e1 [lindex [lsort -real -index 1 $list] 0]
+        set t1 [lindex [lsort -real -index 2 [lmap e $list {expr {[lindex $e 2] eq "" ? [continue] : $e}}]] 0]
+        set hams [lmap e $list {expr {[string match kit_* [lindex $e 0]] ? [continue] : $e}}]
+        append m "\nIn short: lowest energy per cycle [lindex $e1 0], shortest clock-to-Q [lindex $t1 0]"
+        if {[llength $hams]} {
+            append m "; among the hamsff cells, lowest energy [lindex [lsort -real -index 1 $hams] 0 0] and shortest clock-to-Q [lindex [lsort -real -index 2 $hams] 0 0]"
+        }
+        append m ".\n"
+    }
     set not [lmap cell $cells {expr {[dict get $data $c $cell $v toggles] ? [continue] : $cell}}]
     if {[llength $not]} { append m "\nNot toggling at 0.5 V: [join $not {, }].\n" }
     append m "\n### $c, each cell at its lowest supply\n\n| rank by lowest supply | cell | lowest VDD | energy/cycle there | clock-to-Q there | period there |\n|---|---|---|---|---|---|\n"
@@ -191,6 +205,13 @@ foreach c $corners {
         append m "| $k | $cell | $l V | [fmt $en J] | [fmt $t s] | [fmt $p s] |\n"
         incr k
     }
+    set gaps {}
+    foreach cell $cells {
+        set l [lowest $c $cell]
+        set back [lmap vv [lsort -real [dict keys [dict get $data $c $cell]]] {expr {($l eq "" || $vv < $l) && [dict get $data $c $cell $vv toggles] ? $vv : [continue]}}]
+        if {[llength $back]} { lappend gaps "$cell ([join $back {, }] V)" }
+    }
+    if {[llength $gaps]} { append m "\nToggling again below a failing supply (not counted in the lowest supply): [join $gaps {; }].\n" }
     append m "\n"
 }
 

@@ -15,10 +15,10 @@ Session times:
 
 | corner | FO4 session | toggle session (all flip-flops, all supplies) |
 |---|---|---|
-| tt | 27.3 s | 247.5 s (8 flip-flops, 17 supplies) |
-| ss | 26.5 s | 270.4 s (8 flip-flops, 17 supplies) |
+| tt | 16.2 s | 243.6 s (8 flip-flops, 17 supplies) |
+| ss | 16.3 s | 266.8 s (8 flip-flops, 17 supplies) |
 
-Whole report (sweeps in parallel, inverter study, plots): 302 s.
+Whole report (corner sessions in parallel, inverter study, plots): 289 s wall time.
 
 ## Lowest supply that toggles
 
@@ -102,6 +102,8 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 | 7 | dfxtp_nand_1 | 12.3 fJ | 3.16 | 1.23 us | 0.43 |
 | 8 | dfbbp_nand_1 | 14.2 fJ | 3.65 | 1.51 us | 0.53 |
 
+In short: lowest energy per cycle kit_dfrtp_1, shortest clock-to-Q dfxtp_tg_1; among the hamsff cells, lowest energy dfxtp_tg_1 and shortest clock-to-Q dfxtp_tg_1.
+
 ### tt, each cell at its lowest supply
 
 | rank by lowest supply | cell | lowest VDD | energy/cycle there | clock-to-Q there | period there |
@@ -114,6 +116,8 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 | 6 | dfbbp_nand_1 | 0.3 V | 143 fJ | 139 us | 9.12 ms |
 | 7 | dfxtp_c2mos_1 | 0.35 V | 24.6 fJ | 19.2 us | 2.51 ms |
 | 8 | dfxtp_tg_1 | 0.4 V | 13.9 fJ | 5.75 us | 700 us |
+
+Toggling again below a failing supply (not counted in the lowest supply): dfxtp_c2mos_1 (0.2 V); dfxtp_tg_1 (0.3 V).
 
 ### ss, VDD = 0.5 V (period 353 us)
 
@@ -128,6 +132,8 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 | 7 | dfxtp_nand_1 | 11.4 fJ | 2.99 | 6.94 us | 0.31 |
 | 8 | dfbbp_nand_1 | 12.9 fJ | 3.37 | 8.34 us | 0.38 |
 
+In short: lowest energy per cycle kit_dfrtp_1, shortest clock-to-Q dfxtp_tg_1; among the hamsff cells, lowest energy dfxtp_tg_1 and shortest clock-to-Q dfxtp_tg_1.
+
 ### ss, each cell at its lowest supply
 
 | rank by lowest supply | cell | lowest VDD | energy/cycle there | clock-to-Q there | period there |
@@ -141,6 +147,8 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 | 7 | dfxtp_nand_1 | 0.45 V | 13.4 fJ | 19.8 us | 1.25 ms |
 | 8 | dfbbp_c2mos_1 | 0.5 V | 10.8 fJ | 3.18 us | 353 us |
 
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_c2mos_1 (0.35 V); dfxtp_c2mos_1 (0.2 V); dfxtp_nand_1 (0.3, 0.35 V); dfxtp_tg_1 (0.3 V).
+
 ## Inverter study
 
 The inverter the cells use: `sky130_fd_pr__nfet_01v8` W=0.52 L=0.15 and `sky130_fd_pr__pfet_01v8` W=0.84 L=0.15, bodies on the rails (`bench/inverter.tcl`, one session per corner). DC transfer curves at VDD 0.1..1.0 V (Vin step VDD/400): Verr = VDD - Vout at Vin = 0; the mirror error Vout at Vin = VDD (the paper's remark that the error appears near ground when VTH,n is the larger); the largest |dVout/dVin|. Corners: tt, ss, sf, fs (sf and fs added at the tt temperature for this study only; the kit's corner names).
@@ -149,37 +157,37 @@ Eq. (5) parameters are fitted from Id-Vgs sweeps of the same devices at |Vds| = 
 
 | corner | device | eta | VTH | I0 | fit rms (decades) | Id(0.05)/Id(0.3) sim | Eq. (1) | session |
 |---|---|---|---|---|---|---|---|---|
-| tt | nfet | 1.529 | 0.663 V | 298 nA | 0.042 | 0.475 | 0.855 | 6.3 s |
-| tt | pfet | 1.882 | 0.692 V | 9.87 uA | 0.042 | 0.451 | 0.855 | 6.3 s |
-| ss | nfet | 1.788 | 0.709 V | 28.1 nA | 0.115 | 0.571 | 0.855 | 14.3 s |
-| ss | pfet | 1.662 | 0.757 V | 44.8 uA | 0.034 | 0.503 | 0.855 | 14.3 s |
-| sf | nfet | 1.432 | 0.567 V | 676 nA | 0.004 | 0.466 | 0.855 | 7.8 s |
-| sf | pfet | 1.590 | 0.803 V | 97.4 uA | 0.022 | 0.408 | 0.855 | 7.8 s |
-| fs | nfet | 2.218 | 0.759 V | 3.14 nA | 0.134 | 0.590 | 0.855 | 10.6 s |
-| fs | pfet | 2.370 | 0.582 V | 1.17 uA | 0.029 | 0.526 | 0.855 | 10.6 s |
+| tt | nfet | 1.529 | 0.663 V | 298 nA | 0.042 | 0.475 | 0.855 | 6.2 s |
+| tt | pfet | 1.882 | 0.692 V | 9.87 uA | 0.042 | 0.451 | 0.855 | 6.2 s |
+| ss | nfet | 1.788 | 0.709 V | 28.1 nA | 0.115 | 0.571 | 0.855 | 6.7 s |
+| ss | pfet | 1.662 | 0.757 V | 44.8 uA | 0.034 | 0.503 | 0.855 | 6.7 s |
+| sf | nfet | 1.432 | 0.567 V | 676 nA | 0.004 | 0.466 | 0.855 | 6.1 s |
+| sf | pfet | 1.590 | 0.803 V | 97.4 uA | 0.022 | 0.408 | 0.855 | 6.1 s |
+| fs | nfet | 2.218 | 0.759 V | 3.14 nA | 0.134 | 0.590 | 0.855 | 4.9 s |
+| fs | pfet | 2.370 | 0.582 V | 1.17 uA | 0.029 | 0.526 | 0.855 | 4.9 s |
 
 Simulated against Eq. (5) (`-`: Eq. (5) has no solution, the argument of the log is <= 0, i.e. the predicted output collapses):
 
 | VDD | tt Verr sim / Eq.5 / own-eta | tt Vout(Vin=VDD) sim / mirror Eq.5 | tt gain | ss Verr sim / Eq.5 / own-eta | ss Vout(Vin=VDD) sim / mirror Eq.5 | ss gain | sf Verr sim / Eq.5 / own-eta | sf Vout(Vin=VDD) sim / mirror Eq.5 | sf gain | fs Verr sim / Eq.5 / own-eta | fs Vout(Vin=VDD) sim / mirror Eq.5 | fs gain |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1.0 | 600 pV / 215 fV / 73 fV | 211 nV / 63.7 pV | 13.9 | -2 nV / 8.71 fV / 12.4 fV | 31.9 nV / 2.64 nV | 16.7 | 10.4 nV / 582 fV / 336 fV | 9.61 nV / 68.7 fV | 13.7 | 200 pV / 167 fV / 135 fV | 3.21 uV / 9.17 uV | 14 |
-| 0.95 | -13.8 nV / 667 fV / 204 fV | 229 nV / 198 pV | 13.7 | 400 pV / 26.7 fV / 39.7 fV | 36.8 nV / 8.1 nV | 16.5 | 13.6 nV / 2.09 pV / 1.13 pV | 9.59 nV / 247 fV | 13.6 | 200 pV / 388 fV / 305 fV | 4.1 uV / 21.3 uV | 13.9 |
-| 0.9 | 900 pV / 2.07 pV / 570 fV | 265 nV / 615 pV | 13.6 | -7.8 nV / 81.8 fV / 127 fV | 45.7 nV / 24.8 nV | 16.2 | 18.8 nV / 7.51 pV / 3.83 pV | 9.88 nV / 888 fV | 13.4 | 200 pV / 900 fV / 690 fV | 5.84 uV / 49.5 uV | 13.7 |
-| 0.85 | -15.3 nV / 6.44 pV / 1.59 pV | 332 nV / 1.91 nV | 13.3 | -5.9 nV / 251 fV / 406 fV | 62.9 nV / 76.2 nV | 15.9 | 28.2 nV / 27 pV / 12.9 pV | 10.6 nV / 3.19 pV | 13.1 | -3.3 nV / 2.09 pV / 1.56 pV | 9.53 uV / 115 uV | 13.5 |
-| 0.8 | -3.7 nV / 20 pV / 4.44 pV | 465 nV / 5.93 nV | 13 | 1.1 nV / 769 fV / 1.3 pV | 98.7 nV / 234 nV | 15.5 | 45.4 nV / 97.1 pV / 43.5 pV | 12.2 nV / 11.5 pV | 12.8 | 300 pV / 4.86 pV / 3.52 pV | 18.1 uV / 268 uV | 13.2 |
-| 0.75 | 2.5 nV / 62.1 pV / 12.4 pV | 747 nV / 18.4 nV | 12.7 | 1.7 nV / 2.36 pV / 4.16 pV | 180 nV / 716 nV | 15.2 | 62.1 nV / 349 pV / 147 pV | 15.2 nV / 41.2 pV | 12.5 | -1.5 nV / 11.3 pV / 7.97 pV | 40.3 uV / 628 uV | 12.9 |
-| 0.7 | 3.9 nV / 193 pV / 34.7 pV | 1.4 uV / 57.2 nV | 12.3 | 3.3 nV / 7.23 pV / 13.3 pV | 386 nV / 2.2 uV | 14.8 | 136 nV / 1.25 nV / 495 pV | 21.3 nV / 148 pV | 12.1 | 400 pV / 26.2 pV / 18 pV | 104 uV / 1.48 mV | 12.5 |
-| 0.65 | 2.9 nV / 599 pV / 96.8 pV | 3.07 uV / 178 nV | 11.9 | -1.6 nV / 22.2 pV / 42.5 pV | 969 nV / 6.73 uV | 14.4 | 226 nV / 4.51 nV / 1.67 nV | 34.4 nV / 532 pV | 11.7 | -2.8 nV / 60.9 pV / 40.7 pV | 299 uV / 3.58 mV | 12.1 |
-| 0.6 | 11.7 nV / 1.86 nV / 270 pV | 7.76 uV / 552 nV | 11.5 | 11.3 nV / 68 pV / 136 pV | 2.79 uV / 20.6 uV | 14 | 440 nV / 16.2 nV / 5.64 nV | 64.8 nV / 1.91 nV | 11.3 | 1.3 nV / 141 pV / 92.1 pV | 945 uV / 9.24 mV | 11.7 |
-| 0.55 | 17.5 nV / 5.78 nV / 755 pV | 22 uV / 1.71 uV | 11.1 | 1.6 nV / 209 pV / 435 pV | 8.94 uV / 63.4 uV | 13.6 | 803 nV / 58.2 nV / 19 nV | 143 nV / 6.88 nV | 10.9 | 1.5 nV / 328 pV / 208 pV | 3.19 mV / 31 mV | 11.3 |
-| 0.5 | 38.9 nV / 18 nV / 2.11 nV | 67.4 uV / 5.33 uV | 10.7 | 41.9 nV / 639 pV / 1.39 nV | 30.7 uV / 195 uV | 13.2 | 1.48 uV / 209 nV / 64.2 nV | 361 nV / 24.7 nV | 10.5 | 4.1 nV / 763 pV / 471 pV | 11.8 mV / - | 10.8 |
-| 0.45 | 71.7 nV / 55.8 nV / 5.89 nV | 217 uV / 16.6 uV | 10.3 | 71.4 nV / 1.96 nV / 4.46 nV | 109 uV / 602 uV | 12.7 | 2.82 uV / 752 nV / 216 nV | 1.02 uV / 88.9 nV | 10.1 | 7.1 nV / 1.77 nV / 1.06 nV | 71.7 mV / - | 10.4 |
-| 0.4 | 127 nV / 173 nV / 16.5 nV | 722 uV / 51.4 uV | 9.85 | 167 nV / 6.01 nV / 14.3 nV | 399 uV / 1.89 mV | 12.3 | 5.57 uV / 2.7 uV / 730 nV | 3.12 uV / 319 nV | 9.73 | 14.7 nV / 4.12 nV / 2.41 nV | 305 mV / - | 9.09 |
-| 0.35 | 251 nV / 538 nV / 46 nV | 2.46 mV / 160 uV | 9.4 | 350 nV / 18.4 nV / 45.6 nV | 1.48 mV / 6.3 mV | 11.8 | 11.7 uV / 9.71 uV / 2.46 uV | 10 uV / 1.15 uV | 9.3 | 28.2 nV / 9.56 nV / 5.44 nV | 339 mV / - | 0.561 |
-| 0.3 | 516 nV / 1.67 uV / 128 nV | 8.79 mV / 501 uV | 8.89 | 781 nV / 56.5 nV / 146 nV | 5.68 mV / 28.1 mV | 11.2 | 27 uV / 34.9 uV / 8.31 uV | 32.9 uV / 4.13 uV | 8.81 | 50.7 nV / 22.2 nV / 12.3 nV | 298 mV / - | 0.113 |
+| 1.0 | 668 pV / 215 fV / 73 fV | 211 nV / 63.7 pV | 13.9 | 317 pV / 8.71 fV / 12.4 fV | 31.9 nV / 2.64 nV | 16.7 | 10.5 nV / 582 fV / 336 fV | 9.61 nV / 68.7 fV | 13.7 | 155 pV / 167 fV / 135 fV | 3.21 uV / 9.17 uV | 14 |
+| 0.95 | 782 pV / 667 fV / 204 fV | 229 nV / 198 pV | 13.7 | 396 pV / 26.7 fV / 39.7 fV | 36.8 nV / 8.1 nV | 16.5 | 13.6 nV / 2.09 pV / 1.13 pV | 9.59 nV / 247 fV | 13.6 | 177 pV / 388 fV / 305 fV | 4.1 uV / 21.3 uV | 13.9 |
+| 0.9 | 952 pV / 2.07 pV / 570 fV | 265 nV / 615 pV | 13.6 | 523 pV / 81.8 fV / 127 fV | 45.7 nV / 24.8 nV | 16.2 | 18.8 nV / 7.51 pV / 3.83 pV | 9.88 nV / 888 fV | 13.4 | 206 pV / 900 fV / 690 fV | 5.84 uV / 49.5 uV | 13.7 |
+| 0.85 | 1.22 nV / 6.44 pV / 1.59 pV | 332 nV / 1.91 nV | 13.3 | 737 pV / 251 fV / 406 fV | 62.9 nV / 76.2 nV | 15.9 | 28.2 nV / 27 pV / 12.9 pV | 10.6 nV / 3.19 pV | 13.1 | 247 pV / 2.09 pV / 1.56 pV | 9.53 uV / 115 uV | 13.5 |
+| 0.8 | 1.67 nV / 20 pV / 4.44 pV | 465 nV / 5.93 nV | 13 | 1.12 nV / 769 fV / 1.3 pV | 98.7 nV / 234 nV | 15.5 | 45.4 nV / 97.1 pV / 43.5 pV | 12.2 nV / 11.5 pV | 12.8 | 308 pV / 4.86 pV / 3.52 pV | 18.1 uV / 268 uV | 13.2 |
+| 0.75 | 2.47 nV / 62.1 pV / 12.4 pV | 747 nV / 18.4 nV | 12.7 | 1.85 nV / 2.36 pV / 4.16 pV | 180 nV / 716 nV | 15.2 | 77.1 nV / 349 pV / 147 pV | 15.2 nV / 41.2 pV | 12.5 | 402 pV / 11.3 pV / 7.97 pV | 40.3 uV / 628 uV | 12.9 |
+| 0.7 | 3.92 nV / 193 pV / 34.7 pV | 1.4 uV / 57.2 nV | 12.3 | 3.26 nV / 7.23 pV / 13.3 pV | 386 nV / 2.2 uV | 14.8 | 136 nV / 1.25 nV / 495 pV | 21.3 nV / 148 pV | 12.1 | 556 pV / 26.2 pV / 18 pV | 104 uV / 1.48 mV | 12.5 |
+| 0.65 | 6.63 nV / 599 pV / 96.8 pV | 3.07 uV / 178 nV | 11.9 | 5.99 nV / 22.2 pV / 42.5 pV | 969 nV / 6.73 uV | 14.4 | 243 nV / 4.51 nV / 1.67 nV | 34.4 nV / 532 pV | 11.7 | 828 pV / 60.9 pV / 40.7 pV | 299 uV / 3.58 mV | 12.1 |
+| 0.6 | 11.7 nV / 1.86 nV / 270 pV | 7.76 uV / 552 nV | 11.5 | 11.3 nV / 68 pV / 136 pV | 2.79 uV / 20.6 uV | 14 | 440 nV / 16.2 nV / 5.64 nV | 64.8 nV / 1.91 nV | 11.3 | 1.33 nV / 141 pV / 92.1 pV | 945 uV / 9.24 mV | 11.7 |
+| 0.55 | 21.2 nV / 5.78 nV / 755 pV | 22 uV / 1.71 uV | 11.1 | 21.6 nV / 209 pV / 435 pV | 8.94 uV / 63.4 uV | 13.6 | 804 nV / 58.2 nV / 19 nV | 143 nV / 6.88 nV | 10.9 | 2.29 nV / 328 pV / 208 pV | 3.19 mV / 31 mV | 11.3 |
+| 0.5 | 38.9 nV / 18 nV / 2.11 nV | 67.4 uV / 5.33 uV | 10.7 | 42 nV / 639 pV / 1.39 nV | 30.7 uV / 195 uV | 13.2 | 1.49 uV / 209 nV / 64.2 nV | 361 nV / 24.7 nV | 10.5 | 4.14 nV / 763 pV / 471 pV | 11.8 mV / - | 10.8 |
+| 0.45 | 72.1 nV / 55.8 nV / 5.89 nV | 217 uV / 16.6 uV | 10.3 | 82.6 nV / 1.96 nV / 4.46 nV | 109 uV / 602 uV | 12.7 | 2.82 uV / 752 nV / 216 nV | 1.02 uV / 88.9 nV | 10.1 | 7.73 nV / 1.77 nV / 1.06 nV | 71.7 mV / - | 10.4 |
+| 0.4 | 135 nV / 173 nV / 16.5 nV | 722 uV / 51.4 uV | 9.85 | 167 nV / 6.01 nV / 14.3 nV | 399 uV / 1.89 mV | 12.3 | 5.56 uV / 2.7 uV / 730 nV | 3.12 uV / 319 nV | 9.73 | 14.7 nV / 4.12 nV / 2.41 nV | 305 mV / - | 9.09 |
+| 0.35 | 260 nV / 538 nV / 46 nV | 2.46 mV / 160 uV | 9.4 | 350 nV / 18.4 nV / 45.6 nV | 1.48 mV / 6.3 mV | 11.8 | 11.7 uV / 9.71 uV / 2.46 uV | 10 uV / 1.15 uV | 9.3 | 28.3 nV / 9.56 nV / 5.44 nV | 339 mV / - | 0.561 |
+| 0.3 | 516 nV / 1.67 uV / 128 nV | 8.79 mV / 501 uV | 8.89 | 784 nV / 56.5 nV / 146 nV | 5.68 mV / 28.1 mV | 11.2 | 27 uV / 34.9 uV / 8.31 uV | 32.9 uV / 4.13 uV | 8.81 | 55.1 nV / 22.2 nV / 12.3 nV | 298 mV / - | 0.113 |
 | 0.25 | 1.09 uV / 5.2 uV / 359 nV | 40.2 mV / 1.59 mV | 8.26 | 1.93 uV / 173 nV / 467 nV | 25.7 mV / - | 10.3 | 69 uV / 126 uV / 28 uV | 110 uV / 14.8 uV | 8.18 | 109 nV / 51.6 nV / 27.8 nV | 249 mV / - | 0.0255 |
-| 0.2 | 2.48 uV / 16.1 uV / 1 uV | 167 mV / 5.29 mV | 2.51 | 5.28 uV / 531 nV / 1.49 uV | 162 mV / - | 3.25 | 193 uV / 455 uV / 94.7 uV | 369 uV / 53.3 uV | 7.25 | 223 nV / 120 nV / 62.9 nV | 200 mV / - | 0.00592 |
-| 0.15 | 6.28 uV / 50.2 uV / 2.8 uV | 144 mV / 22.1 mV | 0.321 | 16 uV / 1.63 uV / 4.78 uV | 144 mV / - | 0.345 | 577 uV / 1.67 mV / 321 uV | 1.24 mV / 192 uV | 5.62 | 473 nV / 278 nV / 142 nV | 150 mV / - | 0.00146 |
+| 0.2 | 2.49 uV / 16.1 uV / 1 uV | 167 mV / 5.29 mV | 2.51 | 5.28 uV / 531 nV / 1.49 uV | 162 mV / - | 3.25 | 193 uV / 455 uV / 94.7 uV | 369 uV / 53.3 uV | 7.25 | 223 nV / 120 nV / 62.9 nV | 200 mV / - | 0.00592 |
+| 0.15 | 6.28 uV / 50.2 uV / 2.8 uV | 144 mV / 22.1 mV | 0.321 | 16 uV / 1.63 uV / 4.78 uV | 144 mV / - | 0.345 | 577 uV / 1.67 mV / 321 uV | 1.24 mV / 192 uV | 5.62 | 475 nV / 278 nV / 142 nV | 150 mV / - | 0.00146 |
 | 0.1 | 17.2 uV / 156 uV / 7.82 uV | 98.7 mV / - | 0.0676 | 51.2 uV / 4.99 uV / 15.3 uV | 98.2 mV / - | 0.0793 | 1.77 mV / 6.6 mV / 1.1 mV | 4.2 mV / 698 uV | 3.03 | 1.06 uV / 647 nV / 321 nV | 100 mV / - | 0.000447 |
 
 ![Verr](inverter_verr.png)
