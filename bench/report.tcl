@@ -230,6 +230,11 @@ dict for {c r} $inv {
         append m "| $c | ${dev}fet | [format %.3f [dict get $f eta]] | [format %.3f [dict get $f vth]] V | [fmt [dict get $f i0] A] | [format %.3f [dict get $f rms_dec]] | [format %.3f [dict get $f vds_ratio_sim]] | [format %.3f [dict get $f vds_ratio_eq1]] | [format %.1f [dict get $r secs]] s |\n"
     }
 }
+append m "\nWith each device's own eta, Eq. (5) depends on I0 and VTH only through I0 exp(-VTH/(eta VT)), the fitted line at Vgs = 0, so the VTH convention drops out; with the common eta it does not. "
+append m "The Id(0.05 V)/Id(0.3 V) column shows how far these devices are from Eq. (1)'s Vds dependence (drain-induced barrier lowering is not in Eq. (1)).\n\n"
+append m "Which side fails first, simulated at 0.3 V: "
+append m [join [lmap c [dict keys $inv] {format "%s Verr(Vin=0) = %s, Vout(Vin=VDD) = %s" $c [fmt [dict get $inv $c verr 0.3] V] [fmt [dict get $inv $c verr_low 0.3] V]}] "; "]
+append m ".\n"
 append m "\nSimulated against Eq. (5) (`-`: Eq. (5) has no solution, the argument of the log is <= 0, i.e. the predicted output collapses):\n\n"
 append m "| VDD |[join [lmap c [dict keys $inv] {format " %s Verr sim / Eq.5 / own-eta | %s Vout(Vin=VDD) sim / mirror Eq.5 | %s gain " $c $c $c}] |]|\n|---|[string repeat ---| [expr {3 * [dict size $inv]}]]\n"
 foreach v $bench::inv_supplies {
