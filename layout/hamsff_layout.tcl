@@ -445,7 +445,7 @@ proc hamsff::signal_pin {name dir routes idx} {
 proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable facts; variable rails; variable rail_width; variable nwell_y
     variable well_overhang; variable pwell_y; variable cell_height; variable track_width
-    variable nsdm_y; variable psdm_y; variable site_name
+    variable nsdm_y; variable psdm_y; variable site_name; variable device_type
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
     lassign [place_columns [llength $rowA]] width xs
     # start from an empty cell (a stale .mag of the same name must not be read)
@@ -511,6 +511,11 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     set p0 [expr {round([lindex $psdm_y 0]/0.005)}]; set p1 [expr {round([lindex $psdm_y 1]/0.005)}]
     property MASKHINTS_NSDM 0 $n0 $W $n1 0 [expr {$H - $n1}] $W [expr {$H - $n0}]
     property MASKHINTS_PSDM 0 $p0 $W $p1
+    variable lvtn_y
+    if {[string match *lvt [dict get $device_type n]]} {
+        set l0 [expr {round([lindex $lvtn_y 0]/0.005)}]; set l1 [expr {round([lindex $lvtn_y 1]/0.005)}]
+        property MASKHINTS_LVTN 0 $l0 $W $l1 0 [expr {$H - $l1}] $W [expr {$H - $l0}]
+    }
     units microns
 
     # facts the tests use to plant faults: gate columns with their x, tracks per net
@@ -536,8 +541,12 @@ proc hamsff::write_views {name dir} {
     variable facts
     file mkdir $dir
     select top cell
-    save [file join $dir $name]
-    gds write [file join $dir $name.gds]
+    # save from inside DIR: "save DIR/NAME" would rename the cell to the path
+    set here [pwd]
+    cd $dir
+    save $name
+    gds write $name.gds
+    cd $here
     set f [open [file join $dir $name.facts] w]
     puts $f $facts
     close $f

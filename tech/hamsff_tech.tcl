@@ -25,6 +25,10 @@ namespace eval hamsff {
     # Full-width implants so that abutment with kit taps leaves no nsdm/psdm notch.
     variable nsdm_y {-0.19 1.015}
     variable psdm_y {1.355 4.085}
+    # LVTN over the nfet band, full width and out to the outer edge: the kit deck's
+    # lvtn.2 (0.38) sees merged GDS, where Magic's own bridging does not reach, so
+    # stacked or side-by-side hamsff cells must meet edge to edge.
+    variable lvtn_y {0.0 1.0}
 
     # --- device bands (row A) ---------------------------------------------
     variable ndiff_y {0.30 0.82}

@@ -59,6 +59,9 @@ proc same_file {a b} {
     set ok [expr {[slurp $a] eq [slurp $b]}]
     return [list $ok [expr {$ok ? "identical" : "$a differs from $b"}]]
 }
+proc lef_macro_is {text cell} {
+    return [expr {[regexp -line {^MACRO (\S+)} $text -> m] && $m eq $cell}]
+}
 proc plant {cell kind} {
     global magic
     set out [file normalize build/faults/$kind/$cell]
@@ -92,6 +95,10 @@ proc cell_checks {cell} {
         lassign [funcsim $cell $dir/${cell}_$kind.spice $kind] ok d
         record "$cell pex-$kind vs verilog" $ok $d
     }
+    # the LEF macro carries the cell's own name (Magic names a cell saved by path after the path)
+    record "$cell lef macro named $cell" [lef_macro_is [slurp $dir/$cell.lef] $cell] ""
+    set renamed [regsub -line {^MACRO \S+} [slurp $dir/$cell.lef] "MACRO [file normalize $dir]/$cell"]
+    record "$cell fault path-named macro caught" [expr {![lef_macro_is $renamed $cell]}] ""
     # committed LEF equals the one built from source
     lassign [same_file $dir/$cell.lef lef/$cell.lef] ok d
     record "$cell lef regenerated equals lef/$cell.lef" $ok $d
