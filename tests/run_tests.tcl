@@ -54,6 +54,12 @@ proc funcsim {cell netlist tag {corners ""}} {
     lassign [run tclsh sim/funcsim.tcl $cell $netlist build/tests/func_${cell}_$tag 80 12345 $corners] rc out
     return [list [expr {$rc == 0}] [string map {\n " | "} $out]]
 }
+# The committed version of a repository file (make may have rewritten the work tree copy).
+proc committed {path} {
+    set out build/tests/committed_[string map {/ _} $path]
+    if {[catch {exec sh -c "git show HEAD:$path > $out" 2>@1}]} { file copy -force $path $out }
+    return $out
+}
 proc same_file {a b} {
     if {![file exists $a] || ![file exists $b]} { return [list 0 "missing $a or $b"] }
     set ok [expr {[slurp $a] eq [slurp $b]}]
@@ -100,7 +106,7 @@ proc cell_checks {cell} {
     set renamed [regsub -line {^MACRO \S+} [slurp $dir/$cell.lef] "MACRO [file normalize $dir]/$cell"]
     record "$cell fault path-named macro caught" [expr {![lef_macro_is $renamed $cell]}] ""
     # committed LEF equals the one built from source
-    lassign [same_file $dir/$cell.lef lef/$cell.lef] ok d
+    lassign [same_file $dir/$cell.lef [committed lef/$cell.lef]] ok d
     record "$cell lef regenerated equals lef/$cell.lef" $ok $d
 
     # ---- planted faults: each check must fail on its copy ----
@@ -145,7 +151,7 @@ if {[lindex $cells 0] eq "--cell"} {
 }
 set site_built build/tests/hamsff_site.lef
 run tclsh scripts/write_site_lef.tcl $site_built
-lassign [same_file $site_built lef/hamsff_site.lef] ok d
+lassign [same_file $site_built [committed lef/hamsff_site.lef]] ok d
 record "site-lef regenerated equals lef/hamsff_site.lef" $ok $d
 
 # Cells in parallel, HAMSFF_JOBS at a time (2 by default: CI machines may have 2 cores).
