@@ -24,11 +24,12 @@ env:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "hamsff: tool not found on PATH: $$t"; exit 1; }; done
 	@bash scripts/install_deps.sh
 
-# A cell: layout script -> mag, gds, facts, LEF; then LVS and R+C netlists.
+# A cell: layout script -> mag, gds, facts, LEF, maglef; then LVS, C and R+C netlists.
 .SECONDEXPANSION:
-build/stamps/%.cell: cells/$$*/$$*.tcl $(LIBSRC)
+build/stamps/%.cell: cells/$$*/$$*.tcl $(LIBSRC) scripts/maglef.tcl
 	@mkdir -p build/stamps
 	$(MAGIC) scripts/build_cell.tcl $* > build/cells.$*.log 2>&1 || { tail -20 build/cells.$*.log; exit 1; }
+	$(MAGIC) scripts/maglef.tcl build/cells/$* $* > build/maglef.$*.log 2>&1 || { tail -20 build/maglef.$*.log; exit 1; }
 	$(MAGIC) scripts/extract.tcl build/cells/$* $* > build/extract.$*.log 2>&1 || { tail -20 build/extract.$*.log; exit 1; }
 	@touch $@
 
