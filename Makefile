@@ -11,6 +11,7 @@ LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl scripts/build_cell.tcl 
 
 .PHONY: all test env cells testbeds views references reports clean
 # Fragments of other concerns add their targets to EXTRA_ALL (make) and EXTRA_TEST (make test).
+.DEFAULT_GOAL := all
 EXTRA_ALL  :=
 EXTRA_TEST :=
 -include bench/bench.mk char/char.mk flow/flow.mk
