@@ -66,9 +66,9 @@ library ("hamsff__ss_025C_0v50") {
     }
     cell ("hamsff__dfbbp_c2mos_1") {
       area : 55.05;
-      cell_leakage_power : 0.002591;
+      cell_leakage_power : 0.00259;
       leakage_power () {
-        value : 0.003012;
+        value : 0.00301;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -78,7 +78,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003057;
+        value : 0.003056;
         when : "!CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -93,7 +93,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002585;
+        value : 0.002584;
         when : "!CLK&D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -103,7 +103,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002923;
+        value : 0.002922;
         when : "!CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -128,7 +128,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.00308;
+        value : 0.003079;
         when : "CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -138,7 +138,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002227;
+        value : 0.002226;
         when : "CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -158,7 +158,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002251;
+        value : 0.00225;
         when : "CLK&D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -208,24 +208,24 @@ library ("hamsff__ss_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
-            values("0.001797, 0.001735, 0.001944");
+            values("0.001798, 0.001736, 0.001947");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
-            values("0.002585, 0.0026, 0.00268");
+            values("0.002584, 0.002599, 0.002679");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("1543"); }
+          rise_constraint ("scalar") { values ("1542"); }
           fall_constraint ("scalar") { values ("1466"); }
         }
       }
       pin ("D") {
         direction : "input";
         capacitance : 0.001579;
-        rise_capacitance : 0.001578;
+        rise_capacitance : 0.001579;
         fall_capacitance : 0.001579;
         max_transition : 45000;
         related_ground_pin : "VGND";
@@ -239,7 +239,7 @@ library ("hamsff__ss_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2049, -6597");
+            values("2049, -6596");
           }
         }
         timing () {
@@ -247,11 +247,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1640, 5191");
+            values("-1639, 5192");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-997.5, 8593");
+            values("-997.5, 8594");
           }
         }
       }
@@ -259,7 +259,7 @@ library ("hamsff__ss_025C_0v50") {
         direction : "input";
         capacitance : 0.003592;
         rise_capacitance : 0.003579;
-        fall_capacitance : 0.003604;
+        fall_capacitance : 0.003605;
         max_transition : 45000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -293,7 +293,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1742, -6597");
+            values("1742, -6596");
           }
         }
         timing () {
@@ -301,7 +301,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-717.3, 8559");
+            values("-717.3, 8560");
           }
         }
       }
@@ -320,21 +320,21 @@ library ("hamsff__ss_025C_0v50") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("1839, 2134, 2998", \
-              "3405, 3694, 4559", \
-              "1.092e+04, 1.122e+04, 1.208e+04");
+              "3404, 3694, 4559", \
+              "1.092e+04, 1.121e+04, 1.208e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("336.4, 596.2, 1802", \
-              "329.4, 593.9, 1804", \
-              "403.1, 606.2, 1801");
+            values("339.2, 596.2, 1802", \
+              "329.9, 593.9, 1804", \
+              "403.2, 606.2, 1801");
           }
           cell_fall ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1476, 2308, 5186", \
-              "3014, 3851, 6726", \
+            values("1475, 2308, 5186", \
+              "3014, 3850, 6725", \
               "1.046e+04, 1.128e+04, 1.418e+04");
           }
           fall_transition ("hamsff_del_2") {
@@ -342,7 +342,7 @@ library ("hamsff__ss_025C_0v50") {
             index_2("0.002, 0.015, 0.06");
             values("633.7, 1672, 5408", \
               "591.5, 1666, 5409", \
-              "705.3, 1680, 5411");
+              "705.5, 1680, 5410");
           }
         }
         timing () {
@@ -352,16 +352,16 @@ library ("hamsff__ss_025C_0v50") {
           cell_fall ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1115, 1953, 4836", \
-              "2296, 3158, 6007", \
-              "5923, 6828, 9696");
+            values("1114, 1953, 4836", \
+              "2296, 3157, 6007", \
+              "5923, 6828, 9695");
           }
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("609.1, 1667, 5405", \
-              "611.1, 1662, 5405", \
-              "872.7, 1761, 5411");
+            values("608.9, 1667, 5405", \
+              "610.9, 1662, 5405", \
+              "872.6, 1761, 5411");
           }
         }
         timing () {
@@ -379,7 +379,7 @@ library ("hamsff__ss_025C_0v50") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("204.8, 554.3, 1795", \
-              "781.7, 886.8, 1809", \
+              "781.6, 886.8, 1808", \
               "3899, 4617, 5178");
           }
         }
@@ -389,25 +389,25 @@ library ("hamsff__ss_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001738, 0.001779, 0.001704", \
-              "0.001753, 0.00177, 0.001715", \
-              "0.001752, 0.001728, 0.001678");
+            values("0.001736, 0.001779, 0.001703", \
+              "0.00175, 0.001769, 0.001714", \
+              "0.001748, 0.001727, 0.001675");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001776, 0.00176, 0.001771", \
-              "0.001743, 0.001741, 0.001744", \
-              "0.001761, 0.00162, 0.001781");
+            values("0.001775, 0.001758, 0.001769", \
+              "0.00174, 0.001739, 0.001742", \
+              "0.001758, 0.001616, 0.001783");
           }
         }
       }
     }
     cell ("hamsff__dfbbp_nand_1") {
       area : 55.05;
-      cell_leakage_power : 0.004938;
+      cell_leakage_power : 0.004937;
       leakage_power () {
-        value : 0.004897;
+        value : 0.004886;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -427,7 +427,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.00263;
+        value : 0.002614;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -477,7 +477,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003379;
+        value : 0.003376;
         when : "CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -492,7 +492,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.005535;
+        value : 0.005536;
         when : "CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -502,7 +502,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003454;
+        value : 0.003456;
         when : "CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -537,9 +537,9 @@ library ("hamsff__ss_025C_0v50") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.007382;
-        rise_capacitance : 0.007382;
-        fall_capacitance : 0.007381;
+        capacitance : 0.007379;
+        rise_capacitance : 0.007379;
+        fall_capacitance : 0.007378;
         max_transition : 45000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -547,11 +547,11 @@ library ("hamsff__ss_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
-            values("0.001356, 0.001144, 0.001439");
+            values("0.001359, 0.001148, 0.001444");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
-            values("0.003137, 0.003135, 0.003388");
+            values("0.003139, 0.003136, 0.003389");
           }
         }
         timing () {
@@ -565,7 +565,7 @@ library ("hamsff__ss_025C_0v50") {
         direction : "input";
         capacitance : 0.001639;
         rise_capacitance : 0.001763;
-        fall_capacitance : 0.001515;
+        fall_capacitance : 0.001516;
         max_transition : 45000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -574,11 +574,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2712, -912.7");
+            values("2712, -913");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2673, -1812");
+            values("2675, -1813");
           }
         }
         timing () {
@@ -586,7 +586,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-2208, 3260");
+            values("-2209, 3259");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
@@ -607,7 +607,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2992, -912.7");
+            values("2993, -913");
           }
         }
         timing () {
@@ -615,15 +615,15 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-2618, 2424");
+            values("-2619, 2424");
           }
         }
       }
       pin ("SET_B") {
         direction : "input";
-        capacitance : 0.00415;
-        rise_capacitance : 0.004069;
-        fall_capacitance : 0.004231;
+        capacitance : 0.004149;
+        rise_capacitance : 0.004068;
+        fall_capacitance : 0.00423;
         max_transition : 45000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -632,7 +632,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1976, -5193");
+            values("1977, -5194");
           }
         }
         timing () {
@@ -640,7 +640,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-1162, 6641");
+            values("-1163, 6640");
           }
         }
       }
@@ -659,27 +659,27 @@ library ("hamsff__ss_025C_0v50") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("1401, 1735, 2601", \
-              "2807, 3134, 4003", \
-              "9806, 1.029e+04, 1.123e+04");
+              "2808, 3134, 4003", \
+              "9807, 1.029e+04, 1.123e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("431.2, 667.6, 1813", \
-              "420.1, 652.8, 1813", \
-              "779, 907.1, 1879");
+            values("430.7, 667.7, 1813", \
+              "420, 652.9, 1813", \
+              "778.9, 907.2, 1879");
           }
           cell_fall ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1853, 3188, 7819", \
-              "3341, 4675, 9307", \
-              "1.039e+04, 1.169e+04, 1.636e+04");
+            values("1855, 3192, 7821", \
+              "3342, 4676, 9307", \
+              "1.039e+04, 1.17e+04, 1.636e+04");
           }
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("972.4, 2646, 8514", \
+            values("973.5, 2646, 8514", \
               "972.5, 2645, 8514", \
               "1011, 2644, 8514");
           }
@@ -698,7 +698,7 @@ library ("hamsff__ss_025C_0v50") {
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("953.4, 2644, 8512", \
+            values("953.5, 2644, 8512", \
               "954.6, 2641, 8513", \
               "1072, 2673, 8514");
           }
@@ -711,15 +711,15 @@ library ("hamsff__ss_025C_0v50") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("229.9, 494.9, 1361", \
-              "1296, 1811, 2705", \
-              "3076, 5641, 9163");
+              "1297, 1811, 2705", \
+              "3077, 5641, 9163");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("220.5, 567.7, 1810", \
-              "793.6, 886.9, 1824", \
-              "3855, 4581, 5161");
+            values("220.5, 567.8, 1810", \
+              "793.9, 886.9, 1824", \
+              "3857, 4581, 5161");
           }
         }
         internal_power () {
@@ -728,16 +728,16 @@ library ("hamsff__ss_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.00229, 0.002306, 0.002279", \
-              "0.002013, 0.002011, 0.002011", \
-              "0.002247, 0.002203, 0.002063");
+            values("0.002295, 0.002308, 0.002276", \
+              "0.002019, 0.002012, 0.002007", \
+              "0.002252, 0.002205, 0.002058");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001395, 0.001408, 0.001384", \
-              "0.001407, 0.001415, 0.001396", \
-              "0.001424, 0.001393, 0.001411");
+            values("0.001392, 0.001398, 0.001382", \
+              "0.001403, 0.001411, 0.001392", \
+              "0.00142, 0.001388, 0.001407");
           }
         }
       }
@@ -746,7 +746,7 @@ library ("hamsff__ss_025C_0v50") {
       area : 47.55;
       cell_leakage_power : 0.002862;
       leakage_power () {
-        value : 0.002954;
+        value : 0.002953;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -776,12 +776,12 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002952;
+        value : 0.002953;
         when : "!CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003206;
+        value : 0.003205;
         when : "!CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -791,17 +791,17 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.001443;
+        value : 0.001444;
         when : "!CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002954;
+        value : 0.002953;
         when : "CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003549;
+        value : 0.00355;
         when : "CLK&!D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -831,17 +831,17 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003022;
+        value : 0.003021;
         when : "CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003021;
+        value : 0.003022;
         when : "CLK&D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.001391;
+        value : 0.001392;
         when : "CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -877,7 +877,7 @@ library ("hamsff__ss_025C_0v50") {
         direction : "input";
         clock : "true";
         capacitance : 0.001669;
-        rise_capacitance : 0.001661;
+        rise_capacitance : 0.00166;
         fall_capacitance : 0.001678;
         max_transition : 45000;
         related_ground_pin : "VGND";
@@ -913,11 +913,11 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2188, -5890");
+            values("2188, -5891");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1976, -2714");
+            values("1976, -2715");
           }
         }
         timing () {
@@ -936,7 +936,7 @@ library ("hamsff__ss_025C_0v50") {
       pin ("RESET_B") {
         direction : "input";
         capacitance : 0.003716;
-        rise_capacitance : 0.003656;
+        rise_capacitance : 0.003657;
         fall_capacitance : 0.003776;
         max_transition : 45000;
         related_ground_pin : "VGND";
@@ -946,7 +946,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("2188, -5890");
+            values("2188, -5891");
           }
         }
         timing () {
@@ -960,7 +960,7 @@ library ("hamsff__ss_025C_0v50") {
       }
       pin ("SET_B") {
         direction : "input";
-        capacitance : 0.004048;
+        capacitance : 0.004049;
         rise_capacitance : 0.003952;
         fall_capacitance : 0.004145;
         max_transition : 45000;
@@ -997,30 +997,30 @@ library ("hamsff__ss_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1519, 1839, 2716", \
-              "2991, 3314, 4190", \
-              "9911, 1.025e+04, 1.111e+04");
+            values("1519, 1840, 2717", \
+              "2991, 3315, 4190", \
+              "9912, 1.025e+04, 1.112e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("403, 650.4, 1809", \
-              "398.4, 654, 1809", \
-              "451.5, 668, 1809");
+            values("403.4, 650.5, 1809", \
+              "398.4, 654.3, 1809", \
+              "451.6, 668.2, 1809");
           }
           cell_fall ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1252, 2072, 4958", \
-              "2747, 3581, 6456", \
+            values("1252, 2073, 4959", \
+              "2748, 3581, 6456", \
               "9692, 1.049e+04, 1.341e+04");
           }
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("616.1, 1691, 5440", \
-              "622.3, 1690, 5440", \
-              "725, 1696, 5440");
+            values("616, 1691, 5440", \
+              "622, 1690, 5440", \
+              "724.8, 1696, 5441");
           }
         }
         timing () {
@@ -1031,15 +1031,15 @@ library ("hamsff__ss_025C_0v50") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("1124, 1958, 4845", \
-              "2363, 3215, 6073", \
-              "6253, 7152, 1.001e+04");
+              "2364, 3215, 6074", \
+              "6254, 7153, 1.002e+04");
           }
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("639.8, 1670, 5411", \
-              "613.4, 1673, 5412", \
-              "883.7, 1770, 5416");
+              "613.2, 1673, 5412", \
+              "883.8, 1770, 5415");
           }
         }
         timing () {
@@ -1049,15 +1049,15 @@ library ("hamsff__ss_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("221.4, 483.2, 1348", \
+            values("221.4, 483.3, 1348", \
               "1261, 1790, 2693", \
               "2846, 5535, 9127");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("207.8, 558.1, 1796", \
-              "782.5, 887.9, 1811", \
+            values("207.8, 558.2, 1796", \
+              "782.5, 887.8, 1811", \
               "3895, 4610, 5175");
           }
         }
@@ -1067,16 +1067,16 @@ library ("hamsff__ss_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001703, 0.00174, 0.001777", \
-              "0.001679, 0.001685, 0.001712", \
-              "0.001903, 0.001955, 0.001745");
+            values("0.001704, 0.00174, 0.001777", \
+              "0.001679, 0.001685, 0.001711", \
+              "0.001903, 0.001956, 0.001745");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.002199, 0.002232, 0.002177", \
-              "0.002128, 0.002044, 0.00201", \
-              "0.002253, 0.002081, 0.002193");
+            values("0.0022, 0.002233, 0.002178", \
+              "0.002131, 0.002045, 0.002011", \
+              "0.002254, 0.002083, 0.002194");
           }
         }
       }
@@ -1085,7 +1085,7 @@ library ("hamsff__ss_025C_0v50") {
       area : 40.04;
       cell_leakage_power : 0.001944;
       leakage_power () {
-        value : 0.001858;
+        value : 0.001857;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
@@ -1100,7 +1100,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.001581;
+        value : 0.001582;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1110,7 +1110,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.002262;
+        value : 0.002261;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1120,7 +1120,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.001715;
+        value : 0.001714;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1161,7 +1161,7 @@ library ("hamsff__ss_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
-            values("0.001509, 0.001323, 0.001511");
+            values("0.001505, 0.001319, 0.001507");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
@@ -1172,13 +1172,13 @@ library ("hamsff__ss_025C_0v50") {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
           rise_constraint ("scalar") { values ("1314"); }
-          fall_constraint ("scalar") { values ("967.6"); }
+          fall_constraint ("scalar") { values ("967.7"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.001646;
-        rise_capacitance : 0.001644;
+        capacitance : 0.001649;
+        rise_capacitance : 0.00165;
         fall_capacitance : 0.001649;
         max_transition : 45000;
         related_ground_pin : "VGND";
@@ -1192,7 +1192,7 @@ library ("hamsff__ss_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1767, -5710");
+            values("1768, -5710");
           }
         }
         timing () {
@@ -1204,7 +1204,7 @@ library ("hamsff__ss_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("-957.3, 7324");
+            values("-957.4, 7324");
           }
         }
       }
@@ -1222,14 +1222,14 @@ library ("hamsff__ss_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1601, 1877, 2742", \
+            values("1602, 1878, 2743", \
               "3120, 3393, 4259", \
               "1.02e+04, 1.048e+04, 1.134e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("344.6, 585, 1804", \
+            values("344.4, 585.1, 1804", \
               "340.2, 585.2, 1803", \
               "374.1, 595.9, 1805");
           }
@@ -1254,30 +1254,30 @@ library ("hamsff__ss_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001835, 0.001903, 0.001856", \
-              "0.001824, 0.001858, 0.0018", \
-              "0.001835, 0.001853, 0.001692");
+            values("0.001837, 0.001904, 0.00186", \
+              "0.001822, 0.001858, 0.001803", \
+              "0.001834, 0.001852, 0.001697");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001446, 0.001384, 0.001421", \
-              "0.001335, 0.001334, 0.001334", \
-              "0.001422, 0.001339, 0.001379");
+            values("0.001449, 0.001388, 0.001424", \
+              "0.001339, 0.001338, 0.001338", \
+              "0.001427, 0.001344, 0.001383");
           }
         }
       }
     }
     cell ("hamsff__dfxtp_nand_1") {
       area : 52.55;
-      cell_leakage_power : 0.003992;
+      cell_leakage_power : 0.003993;
       leakage_power () {
-        value : 0.003668;
+        value : 0.003669;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003743;
+        value : 0.003744;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1287,7 +1287,7 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.003716;
+        value : 0.003718;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1297,17 +1297,17 @@ library ("hamsff__ss_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.004237;
+        value : 0.004238;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.004318;
+        value : 0.004319;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.00431;
+        value : 0.004312;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1339,8 +1339,8 @@ library ("hamsff__ss_025C_0v50") {
         direction : "input";
         clock : "true";
         capacitance : 0.006304;
-        rise_capacitance : 0.006299;
-        fall_capacitance : 0.00631;
+        rise_capacitance : 0.006298;
+        fall_capacitance : 0.006309;
         max_transition : 45000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1358,15 +1358,15 @@ library ("hamsff__ss_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("1331"); }
+          rise_constraint ("scalar") { values ("1332"); }
           fall_constraint ("scalar") { values ("1317"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.001592;
-        rise_capacitance : 0.001736;
-        fall_capacitance : 0.001447;
+        capacitance : 0.001593;
+        rise_capacitance : 0.001737;
+        fall_capacitance : 0.001448;
         max_transition : 45000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1416,8 +1416,8 @@ library ("hamsff__ss_025C_0v50") {
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("314.6, 579.6, 1783", \
-              "298.6, 586.9, 1785", \
+            values("314.6, 579.5, 1783", \
+              "298.5, 586.9, 1785", \
               "847.2, 942.1, 1869");
           }
           cell_fall ("hamsff_del_2") {
@@ -1430,9 +1430,9 @@ library ("hamsff__ss_025C_0v50") {
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("567.8, 1635, 5380", \
-              "596.5, 1641, 5379", \
-              "633.8, 1644, 5380");
+            values("567.7, 1635, 5380", \
+              "596.6, 1641, 5379", \
+              "633.9, 1644, 5380");
           }
         }
         internal_power () {
@@ -1441,16 +1441,16 @@ library ("hamsff__ss_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001642, 0.001651, 0.001543", \
-              "0.001491, 0.001524, 0.001528", \
-              "0.001766, 0.001606, 0.001826");
+            values("0.001642, 0.001652, 0.001544", \
+              "0.001491, 0.001524, 0.001529", \
+              "0.001766, 0.001607, 0.001827");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("0.00144, 0.001466, 0.001477", \
               "0.001467, 0.001516, 0.001519", \
-              "0.001406, 0.001464, 0.001472");
+              "0.001407, 0.001464, 0.001472");
           }
         }
       }
@@ -1525,8 +1525,8 @@ library ("hamsff__ss_025C_0v50") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.001881;
-        rise_capacitance : 0.001873;
+        capacitance : 0.001882;
+        rise_capacitance : 0.001874;
         fall_capacitance : 0.001889;
         max_transition : 45000;
         related_ground_pin : "VGND";
@@ -1539,14 +1539,14 @@ library ("hamsff__ss_025C_0v50") {
           }
           fall_power ("hamsff_pwr_1") {
             index_1("150, 2400, 15000");
-            values("0.001549, 0.001608, 0.001719");
+            values("0.001548, 0.001608, 0.001719");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("975.2"); }
-          fall_constraint ("scalar") { values ("685.1"); }
+          rise_constraint ("scalar") { values ("975.4"); }
+          fall_constraint ("scalar") { values ("685.3"); }
         }
       }
       pin ("D") {
@@ -1562,7 +1562,7 @@ library ("hamsff__ss_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
-            values("1773, -5535");
+            values("1773, -5534");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("150, 15000");
@@ -1596,16 +1596,16 @@ library ("hamsff__ss_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("1148, 1422, 2284", \
+            values("1148, 1423, 2284", \
               "2631, 2905, 3760", \
               "9462, 9732, 1.059e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("275, 536.7, 1746", \
-              "258.6, 536.7, 1752", \
-              "293.6, 538, 1747");
+            values("275.3, 536.7, 1746", \
+              "258.7, 536.6, 1752", \
+              "293.4, 538.1, 1747");
           }
           cell_fall ("hamsff_del_2") {
             index_1("150, 2400, 15000");
@@ -1617,9 +1617,9 @@ library ("hamsff__ss_025C_0v50") {
           fall_transition ("hamsff_del_2") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
-            values("251.4, 692.1, 2322", \
-              "242.7, 703.8, 2325", \
-              "345.1, 715.9, 2325");
+            values("251.5, 692.2, 2322", \
+              "242.8, 703.9, 2325", \
+              "345.1, 716, 2325");
           }
         }
         internal_power () {
@@ -1629,8 +1629,8 @@ library ("hamsff__ss_025C_0v50") {
             index_1("150, 2400, 15000");
             index_2("0.002, 0.015, 0.06");
             values("0.001295, 0.001368, 0.00131", \
-              "0.00123, 0.001257, 0.001225", \
-              "0.001375, 0.001379, 0.001482");
+              "0.00123, 0.001257, 0.001226", \
+              "0.001375, 0.00138, 0.001482");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("150, 2400, 15000");

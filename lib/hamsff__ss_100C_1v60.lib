@@ -66,54 +66,54 @@ library ("hamsff__ss_100C_1v60") {
     }
     cell ("hamsff__dfbbp_c2mos_1") {
       area : 55.05;
-      cell_leakage_power : 24.83;
+      cell_leakage_power : 24.82;
       leakage_power () {
         value : 11.19;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 26.38;
+        value : 26.44;
         when : "!CLK&!D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 16.27;
+        value : 16.25;
         when : "!CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 40.26;
+        value : 40.25;
         when : "!CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 43.2;
+        value : 43.19;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 28.09;
+        value : 28.1;
         when : "!CLK&D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 20.26;
+        value : 20.28;
         when : "!CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 23.7;
+        value : 23.69;
         when : "!CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 21.75;
+        value : 21.6;
         when : "!CLK&D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 36.57;
+        value : 35.86;
         when : "!CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -123,17 +123,17 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 24.35;
+        value : 24.34;
         when : "CLK&!D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 16.35;
+        value : 16.36;
         when : "CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 25.53;
+        value : 26.09;
         when : "CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -148,17 +148,17 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 22.29;
+        value : 22.32;
         when : "CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 15.42;
+        value : 15.35;
         when : "CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 23.89;
+        value : 23.99;
         when : "CLK&D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -200,7 +200,7 @@ library ("hamsff__ss_100C_1v60") {
         clock : "true";
         capacitance : 0.002198;
         rise_capacitance : 0.002197;
-        fall_capacitance : 0.0022;
+        fall_capacitance : 0.002199;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -208,17 +208,17 @@ library ("hamsff__ss_100C_1v60") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.02064, 0.02021, 0.02175");
+            values("0.02063, 0.0202, 0.02174");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.02965, 0.02944, 0.03148");
+            values("0.02964, 0.02943, 0.03147");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3353"); }
+          rise_constraint ("scalar") { values ("0.3352"); }
           fall_constraint ("scalar") { values ("0.4785"); }
         }
       }
@@ -235,11 +235,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1975, 0.06329");
+            values("0.1975, 0.06338");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3976, 0.09284");
+            values("0.3976, 0.0929");
           }
         }
         timing () {
@@ -247,18 +247,18 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.121, 0.09284");
+            values("-0.121, 0.0929");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1257, 0.2001");
+            values("-0.1257, 0.2002");
           }
         }
       }
       pin ("RESET_B") {
         direction : "input";
-        capacitance : 0.004624;
-        rise_capacitance : 0.004602;
+        capacitance : 0.004625;
+        rise_capacitance : 0.004603;
         fall_capacitance : 0.004646;
         max_transition : 3.0;
         related_ground_pin : "VGND";
@@ -268,7 +268,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2873, -0.4841");
+            values("-0.2873, -0.484");
           }
         }
         timing () {
@@ -276,15 +276,15 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.3591, 0.6106");
+            values("0.3591, 0.6107");
           }
         }
       }
       pin ("SET_B") {
         direction : "input";
         capacitance : 0.005017;
-        rise_capacitance : 0.004923;
-        fall_capacitance : 0.005112;
+        rise_capacitance : 0.004922;
+        fall_capacitance : 0.005111;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -319,30 +319,30 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.4572, 0.5825, 0.9969", \
-              "0.5539, 0.6792, 1.094", \
-              "0.7322, 0.8577, 1.272");
+            values("0.4571, 0.5824, 0.9968", \
+              "0.5538, 0.6791, 1.094", \
+              "0.732, 0.8575, 1.272");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1221, 0.2862, 0.8964", \
-              "0.1218, 0.2862, 0.8964", \
-              "0.1225, 0.2858, 0.8963");
+            values("0.1221, 0.2861, 0.8963", \
+              "0.1218, 0.2861, 0.8963", \
+              "0.1225, 0.2858, 0.8962");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3959, 0.5397, 0.9746", \
-              "0.489, 0.633, 1.068", \
-              "0.665, 0.8092, 1.245");
+            values("0.3958, 0.5396, 0.9745", \
+              "0.489, 0.6329, 1.068", \
+              "0.6649, 0.8091, 1.244");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1329, 0.2928, 0.871", \
-              "0.1329, 0.2928, 0.871", \
-              "0.1338, 0.2931, 0.8712");
+            values("0.1328, 0.2928, 0.871", \
+              "0.1329, 0.2928, 0.8709", \
+              "0.1338, 0.293, 0.8711");
           }
         }
         timing () {
@@ -352,16 +352,16 @@ library ("hamsff__ss_100C_1v60") {
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("3.781, 0.5066, 0.9445", \
-              "3.77, 0.5936, 1.032", \
-              "3.765, 0.8114, 1.253");
+            values("3.781, 0.5065, 0.9444", \
+              "3.77, 0.5935, 1.032", \
+              "3.766, 0.8113, 1.253");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("3.56, 3.447, 0.8711", \
+            values("3.56, 3.448, 0.871", \
               "3.463, 3.346, 0.871", \
-              "3.259, 3.131, 0.8736");
+              "3.26, 3.131, 0.8735");
           }
         }
         timing () {
@@ -371,15 +371,15 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.09848, 0.2218, 0.6361", \
+            values("0.09847, 0.2218, 0.6361", \
               "0.2007, 0.3282, 0.7423", \
               "0.3749, 0.6263, 1.115");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1145, 0.2928, 0.8617", \
-              "0.1555, 0.3007, 0.8616", \
+            values("0.1145, 0.2928, 0.8616", \
+              "0.1555, 0.3006, 0.8616", \
               "0.3328, 0.5087, 0.9255");
           }
         }
@@ -390,14 +390,14 @@ library ("hamsff__ss_100C_1v60") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.01934, 0.01938, 0.01957", \
-              "0.01935, 0.01942, 0.01962", \
+              "0.01935, 0.01941, 0.01962", \
               "0.01914, 0.01937, 0.01942");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.01973, 0.01997, 0.02009", \
-              "0.01954, 0.01973, 0.01984", \
+              "0.01953, 0.01973, 0.01984", \
               "0.01958, 0.01978, 0.01988");
           }
         }
@@ -405,9 +405,9 @@ library ("hamsff__ss_100C_1v60") {
     }
     cell ("hamsff__dfbbp_nand_1") {
       area : 55.05;
-      cell_leakage_power : 44.64;
+      cell_leakage_power : 44.66;
       leakage_power () {
-        value : 26.79;
+        value : 27.42;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -427,17 +427,17 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 79.39;
+        value : 79.14;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 33.86;
+        value : 33.71;
         when : "!CLK&D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 33.1;
+        value : 33.11;
         when : "!CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -452,7 +452,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 99.77;
+        value : 99.75;
         when : "!CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -462,7 +462,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 28.04;
+        value : 28.07;
         when : "CLK&!D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -537,9 +537,9 @@ library ("hamsff__ss_100C_1v60") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.008928;
-        rise_capacitance : 0.008952;
-        fall_capacitance : 0.008903;
+        capacitance : 0.008925;
+        rise_capacitance : 0.008949;
+        fall_capacitance : 0.0089;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -547,11 +547,11 @@ library ("hamsff__ss_100C_1v60") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.01478, 0.01461, 0.01745");
+            values("0.01495, 0.01464, 0.01749");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.04058, 0.04054, 0.04447");
+            values("0.04059, 0.04055, 0.04448");
           }
         }
         timing () {
@@ -564,7 +564,7 @@ library ("hamsff__ss_100C_1v60") {
       pin ("D") {
         direction : "input";
         capacitance : 0.002053;
-        rise_capacitance : 0.002296;
+        rise_capacitance : 0.002297;
         fall_capacitance : 0.001809;
         max_transition : 3.0;
         related_ground_pin : "VGND";
@@ -578,7 +578,7 @@ library ("hamsff__ss_100C_1v60") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.4412, 0.286");
+            values("0.4413, 0.2861");
           }
         }
         timing () {
@@ -586,11 +586,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2715, -0.1178");
+            values("-0.2715, -0.1177");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.288, -0.07552");
+            values("-0.288, -0.07555");
           }
         }
       }
@@ -615,14 +615,14 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.288, -0.07552");
+            values("-0.288, -0.07555");
           }
         }
       }
       pin ("SET_B") {
         direction : "input";
         capacitance : 0.005189;
-        rise_capacitance : 0.005094;
+        rise_capacitance : 0.005093;
         fall_capacitance : 0.005285;
         max_transition : 3.0;
         related_ground_pin : "VGND";
@@ -632,7 +632,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.08485, 0.01681");
+            values("0.08485, 0.0169");
           }
         }
         timing () {
@@ -640,7 +640,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.08485, 0.286");
+            values("0.08485, 0.2861");
           }
         }
       }
@@ -667,20 +667,20 @@ library ("hamsff__ss_100C_1v60") {
             index_2("0.002, 0.015, 0.06");
             values("0.1383, 0.3009, 0.8156", \
               "0.139, 0.3013, 0.8156", \
-              "0.1594, 0.3134, 0.8187");
+              "0.1594, 0.3134, 0.8186");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3362, 0.5194, 1.145", \
-              "0.4036, 0.5875, 1.213", \
-              "0.5288, 0.7131, 1.339");
+            values("0.3362, 0.5195, 1.145", \
+              "0.4037, 0.5873, 1.213", \
+              "0.5289, 0.7129, 1.339");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1588, 0.4063, 1.273", \
-              "0.158, 0.4061, 1.273", \
+            values("0.1588, 0.4062, 1.273", \
+              "0.158, 0.406, 1.273", \
               "0.16, 0.4066, 1.273");
           }
         }
@@ -691,14 +691,14 @@ library ("hamsff__ss_100C_1v60") {
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.2399, 0.4268, 1.053", \
-              "0.3408, 0.5291, 1.157", \
-              "0.5301, 0.7216, 1.352");
+            values("0.2399, 0.4262, 1.053", \
+              "0.3408, 0.5285, 1.157", \
+              "0.5301, 0.721, 1.352");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.153, 0.404, 1.269", \
+            values("0.153, 0.4039, 1.269", \
               "0.1542, 0.4043, 1.269", \
               "0.1654, 0.4079, 1.27");
           }
@@ -711,15 +711,15 @@ library ("hamsff__ss_100C_1v60") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.1076, 0.2331, 0.65", \
-              "0.2144, 0.34, 0.7561", \
-              "0.4056, 0.6464, 1.129");
+              "0.2144, 0.3401, 0.7561", \
+              "0.4056, 0.6465, 1.129");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1298, 0.3073, 0.8264", \
-              "0.1634, 0.3132, 0.8263", \
-              "0.3517, 0.511, 0.887");
+            values("0.1298, 0.3075, 0.8264", \
+              "0.1634, 0.3133, 0.8263", \
+              "0.3517, 0.5111, 0.887");
           }
         }
         internal_power () {
@@ -728,16 +728,16 @@ library ("hamsff__ss_100C_1v60") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.03043, 0.03044, 0.03113", \
-              "0.02927, 0.02928, 0.0299", \
-              "0.03073, 0.03068, 0.03126");
+            values("0.03027, 0.03032, 0.03097", \
+              "0.02925, 0.0293, 0.02987", \
+              "0.03069, 0.03069, 0.03122");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01682, 0.01704, 0.01704", \
-              "0.01615, 0.01631, 0.01624", \
-              "0.01619, 0.01643, 0.01644");
+            values("0.01665, 0.01684, 0.01686", \
+              "0.01612, 0.01623, 0.01621", \
+              "0.01615, 0.01635, 0.0164");
           }
         }
       }
@@ -761,12 +761,12 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 21.32;
+        value : 21.31;
         when : "!CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 35.9;
+        value : 35.91;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -791,7 +791,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 45.49;
+        value : 45.5;
         when : "!CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -816,7 +816,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 45.32;
+        value : 45.34;
         when : "CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -836,12 +836,12 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 12.14;
+        value : 12.13;
         when : "CLK&D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 43.08;
+        value : 43.1;
         when : "CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -877,7 +877,7 @@ library ("hamsff__ss_100C_1v60") {
         direction : "input";
         clock : "true";
         capacitance : 0.002196;
-        rise_capacitance : 0.002207;
+        rise_capacitance : 0.002206;
         fall_capacitance : 0.002186;
         max_transition : 3.0;
         related_ground_pin : "VGND";
@@ -896,15 +896,15 @@ library ("hamsff__ss_100C_1v60") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3374"); }
-          fall_constraint ("scalar") { values ("0.2528"); }
+          rise_constraint ("scalar") { values ("0.3371"); }
+          fall_constraint ("scalar") { values ("0.2526"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.007098;
-        rise_capacitance : 0.00776;
-        fall_capacitance : 0.006437;
+        capacitance : 0.007099;
+        rise_capacitance : 0.007761;
+        fall_capacitance : 0.006438;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -913,11 +913,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1847, -0.000665");
+            values("0.1846, -0.00074");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.2276, 0.1568");
+            values("0.2276, 0.1567");
           }
         }
         timing () {
@@ -925,11 +925,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.0325, 0.2913");
+            values("0.03251, 0.2912");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.06718, -0.000665");
+            values("-0.06714, -0.00074");
           }
         }
       }
@@ -946,7 +946,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1343, -0.000665");
+            values("0.1343, -0.00074");
           }
         }
         timing () {
@@ -954,7 +954,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.0168, 0.2694");
+            values("-0.01679, 0.2693");
           }
         }
       }
@@ -962,7 +962,7 @@ library ("hamsff__ss_100C_1v60") {
         direction : "input";
         capacitance : 0.005093;
         rise_capacitance : 0.004998;
-        fall_capacitance : 0.005188;
+        fall_capacitance : 0.005189;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -971,7 +971,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.01626, -0.2465");
+            values("-0.01626, -0.2466");
           }
         }
         timing () {
@@ -979,7 +979,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1788, 0.4257");
+            values("0.1788, 0.4256");
           }
         }
       }
@@ -997,29 +997,29 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3708, 0.5081, 0.9248", \
-              "0.4596, 0.596, 1.013", \
-              "0.6043, 0.7411, 1.158");
+            values("0.371, 0.5075, 0.925", \
+              "0.4597, 0.5961, 1.014", \
+              "0.6044, 0.7412, 1.158");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1367, 0.3023, 0.9022", \
-              "0.1365, 0.3023, 0.9021", \
+            values("0.137, 0.3024, 0.9021", \
+              "0.1365, 0.3023, 0.902", \
               "0.1373, 0.3021, 0.9021");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.33, 0.4736, 0.9094", \
-              "0.418, 0.5615, 0.9974", \
-              "0.5604, 0.7042, 1.14");
+            values("0.3301, 0.4737, 0.9095", \
+              "0.4182, 0.5617, 0.9976", \
+              "0.5605, 0.7043, 1.14");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1333, 0.2961, 0.8753", \
-              "0.1325, 0.2958, 0.8752", \
+            values("0.1334, 0.2961, 0.8753", \
+              "0.1325, 0.2958, 0.8751", \
               "0.1336, 0.2964, 0.8753");
           }
         }
@@ -1030,16 +1030,16 @@ library ("hamsff__ss_100C_1v60") {
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3198, 0.4662, 0.903", \
-              "0.4286, 0.5748, 1.012", \
-              "0.6755, 0.8306, 1.272");
+            values("0.3199, 0.4663, 0.9031", \
+              "0.4287, 0.5748, 1.012", \
+              "0.6756, 0.8307, 1.272");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.1339, 0.2926, 0.872", \
-              "0.1337, 0.2927, 0.8718", \
-              "0.1506, 0.3053, 0.8749");
+              "0.1337, 0.2928, 0.8718", \
+              "0.1506, 0.3053, 0.8748");
           }
         }
         timing () {
@@ -1049,7 +1049,7 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.09979, 0.2238, 0.6378", \
+            values("0.09979, 0.2238, 0.6377", \
               "0.2022, 0.33, 0.7436", \
               "0.3777, 0.6287, 1.117");
           }
@@ -1067,16 +1067,16 @@ library ("hamsff__ss_100C_1v60") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.02064, 0.02079, 0.02176", \
-              "0.02074, 0.02101, 0.02204", \
-              "0.02143, 0.02161, 0.02261");
+            values("0.02064, 0.0208, 0.02177", \
+              "0.02074, 0.021, 0.02204", \
+              "0.02143, 0.02159, 0.02261");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.02354, 0.02377, 0.02492", \
-              "0.02338, 0.02357, 0.02472", \
-              "0.02334, 0.02366, 0.02478");
+            values("0.02354, 0.02378, 0.02493", \
+              "0.02339, 0.02358, 0.02473", \
+              "0.02335, 0.02367, 0.02479");
           }
         }
       }
@@ -1110,7 +1110,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 24.79;
+        value : 24.81;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1192,7 +1192,7 @@ library ("hamsff__ss_100C_1v60") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.302, 0.06464");
+            values("0.302, 0.06463");
           }
         }
         timing () {
@@ -1200,7 +1200,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.1057, 0.06464");
+            values("-0.1057, 0.06463");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
@@ -1222,21 +1222,21 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.4005, 0.5238, 0.9381", \
+            values("0.4005, 0.5238, 0.9382", \
               "0.491, 0.6146, 1.029", \
               "0.6394, 0.7631, 1.177");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1201, 0.2863, 0.8995", \
+            values("0.1201, 0.2863, 0.8996", \
               "0.1205, 0.2864, 0.8995", \
-              "0.1203, 0.2862, 0.8994");
+              "0.1203, 0.2862, 0.8995");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3067, 0.3998, 0.6551", \
+            values("0.3067, 0.3998, 0.6552", \
               "0.3951, 0.4881, 0.7435", \
               "0.543, 0.6366, 0.8924");
           }
@@ -1245,7 +1245,7 @@ library ("hamsff__ss_100C_1v60") {
             index_2("0.002, 0.015, 0.06");
             values("0.0945, 0.1821, 0.4941", \
               "0.09293, 0.1819, 0.4939", \
-              "0.09569, 0.1825, 0.4942");
+              "0.09568, 0.1825, 0.4942");
           }
         }
         internal_power () {
@@ -1254,15 +1254,15 @@ library ("hamsff__ss_100C_1v60") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01979, 0.01997, 0.02005", \
+            values("0.01979, 0.01997, 0.02004", \
               "0.01991, 0.01993, 0.02008", \
-              "0.01957, 0.01979, 0.01983");
+              "0.01957, 0.01978, 0.01983");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.01598, 0.01605, 0.0161", \
-              "0.01563, 0.0157, 0.01574", \
+              "0.01564, 0.0157, 0.01574", \
               "0.01571, 0.01581, 0.01589");
           }
         }
@@ -1297,7 +1297,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 21.53;
+        value : 21.52;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1307,7 +1307,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 25.24;
+        value : 25.25;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1338,7 +1338,7 @@ library ("hamsff__ss_100C_1v60") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.007669;
+        capacitance : 0.007668;
         rise_capacitance : 0.0077;
         fall_capacitance : 0.007637;
         max_transition : 3.0;
@@ -1348,25 +1348,25 @@ library ("hamsff__ss_100C_1v60") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.0146, 0.01444, 0.01725");
+            values("0.01459, 0.01442, 0.01725");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.03748, 0.03744, 0.0416");
+            values("0.03749, 0.03744, 0.0416");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
           rise_constraint ("scalar") { values ("0.3217"); }
-          fall_constraint ("scalar") { values ("0.3373"); }
+          fall_constraint ("scalar") { values ("0.3377"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.002013;
-        rise_capacitance : 0.002282;
-        fall_capacitance : 0.001743;
+        capacitance : 0.002014;
+        rise_capacitance : 0.002283;
+        fall_capacitance : 0.001744;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1379,7 +1379,7 @@ library ("hamsff__ss_100C_1v60") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.4482, 0.3461");
+            values("0.4485, 0.3461");
           }
         }
         timing () {
@@ -1387,7 +1387,7 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.2009, -0.05291");
+            values("-0.201, -0.05292");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
@@ -1409,28 +1409,28 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.196, 0.3215, 0.7344", \
+            values("0.196, 0.3215, 0.7345", \
               "0.279, 0.4064, 0.8198", \
-              "0.4282, 0.5639, 0.9796");
+              "0.4282, 0.5639, 0.9797");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1171, 0.2774, 0.7792", \
-              "0.1201, 0.2788, 0.7792", \
-              "0.1425, 0.2894, 0.7818");
+            values("0.1171, 0.2774, 0.7793", \
+              "0.1201, 0.2788, 0.7793", \
+              "0.1425, 0.2894, 0.7819");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.293, 0.4225, 0.8534", \
+            values("0.293, 0.4231, 0.8534", \
               "0.3607, 0.4898, 0.9209", \
               "0.4815, 0.6119, 1.044");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1021, 0.2684, 0.8612", \
+            values("0.102, 0.2686, 0.8611", \
               "0.1019, 0.2682, 0.8612", \
               "0.1036, 0.2693, 0.8619");
           }
@@ -1441,16 +1441,16 @@ library ("hamsff__ss_100C_1v60") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.02224, 0.02246, 0.02344", \
-              "0.02237, 0.02226, 0.02326", \
-              "0.02461, 0.02465, 0.02564");
+            values("0.02225, 0.02246, 0.02344", \
+              "0.02239, 0.02229, 0.02328", \
+              "0.02461, 0.02465, 0.02565");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01778, 0.01831, 0.01834", \
-              "0.01747, 0.01776, 0.01783", \
-              "0.0175, 0.01796, 0.01821");
+            values("0.01779, 0.0183, 0.01839", \
+              "0.0175, 0.01778, 0.01785", \
+              "0.01751, 0.01796, 0.01822");
           }
         }
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__ss_100C_1v60") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.002407;
+        capacitance : 0.002408;
         rise_capacitance : 0.002419;
-        fall_capacitance : 0.002395;
+        fall_capacitance : 0.002396;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1539,7 +1539,7 @@ library ("hamsff__ss_100C_1v60") {
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.01879, 0.01873, 0.02088");
+            values("0.01878, 0.01873, 0.02087");
           }
         }
         timing () {
@@ -1604,8 +1604,8 @@ library ("hamsff__ss_100C_1v60") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.1043, 0.2675, 0.8782", \
-              "0.1033, 0.2676, 0.8783", \
-              "0.1045, 0.2673, 0.8783");
+              "0.1034, 0.2676, 0.8783", \
+              "0.1046, 0.2673, 0.8783");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
@@ -1618,7 +1618,7 @@ library ("hamsff__ss_100C_1v60") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.07608, 0.1684, 0.4835", \
-              "0.07486, 0.1678, 0.4834", \
+              "0.07487, 0.1678, 0.4834", \
               "0.07734, 0.1684, 0.4838");
           }
         }
@@ -1629,14 +1629,14 @@ library ("hamsff__ss_100C_1v60") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
             values("0.01646, 0.01635, 0.0176", \
-              "0.01638, 0.01645, 0.01766", \
-              "0.01689, 0.01706, 0.01826");
+              "0.01638, 0.01646, 0.01766", \
+              "0.0169, 0.01706, 0.01826");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01548, 0.0159, 0.01672", \
-              "0.01536, 0.01567, 0.01647", \
+            values("0.01549, 0.0159, 0.01672", \
+              "0.01536, 0.01567, 0.01648", \
               "0.01541, 0.01571, 0.01649");
           }
         }

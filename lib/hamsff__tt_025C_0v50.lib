@@ -88,7 +88,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.00687;
+        value : 0.006871;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -113,7 +113,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01336;
+        value : 0.01337;
         when : "!CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -158,7 +158,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01473;
+        value : 0.01474;
         when : "CLK&D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -200,7 +200,7 @@ library ("hamsff__tt_025C_0v50") {
         clock : "true";
         capacitance : 0.001739;
         rise_capacitance : 0.001735;
-        fall_capacitance : 0.001744;
+        fall_capacitance : 0.001743;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -208,18 +208,18 @@ library ("hamsff__tt_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.001795, 0.001614, 0.001958");
+            values("0.001795, 0.001613, 0.001958");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.002624, 0.002602, 0.002808");
+            values("0.002623, 0.002601, 0.002807");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
           rise_constraint ("scalar") { values ("315.3"); }
-          fall_constraint ("scalar") { values ("475.9"); }
+          fall_constraint ("scalar") { values ("475.8"); }
         }
       }
       pin ("D") {
@@ -235,7 +235,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("703.4, -680.1");
+            values("703.4, -679.9");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
@@ -251,15 +251,15 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-397.6, 2079");
+            values("-397.6, 2080");
           }
         }
       }
       pin ("RESET_B") {
         direction : "input";
-        capacitance : 0.003709;
+        capacitance : 0.00371;
         rise_capacitance : 0.00369;
-        fall_capacitance : 0.003728;
+        fall_capacitance : 0.00373;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -268,7 +268,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-581.1, -2888");
+            values("-581.1, -2887");
           }
         }
         timing () {
@@ -276,7 +276,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("795.2, 3183");
+            values("795.1, 3183");
           }
         }
       }
@@ -293,7 +293,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("608.1, -2307");
+            values("608.1, -2306");
           }
         }
         timing () {
@@ -319,30 +319,30 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("447, 540.6, 867.4", \
-              "949.4, 1042, 1367", \
+            values("446.9, 540.5, 867.4", \
+              "949.3, 1042, 1367", \
               "3069, 3155, 3481");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("101.9, 225.7, 707.9", \
-              "106.2, 224.8, 707.6", \
+            values("101.9, 225.8, 708", \
+              "106.1, 224.8, 707.6", \
               "128, 228.5, 707.9");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("381.1, 529.3, 1048", \
-              "870.2, 1018, 1536", \
-              "2954, 3114, 3633");
+            values("381, 529.2, 1048", \
+              "870.1, 1018, 1536", \
+              "2954, 3113, 3632");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("126.1, 303.9, 968.4", \
+            values("126.2, 303.9, 968.4", \
               "120.6, 305.2, 969.2", \
-              "147.9, 306.4, 970.1");
+              "147.8, 306.4, 970.1");
           }
         }
         timing () {
@@ -352,16 +352,16 @@ library ("hamsff__tt_025C_0v50") {
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("343.7, 495.6, 1011", \
-              "744.8, 895.2, 1411", \
+            values("343.4, 495.3, 1011", \
+              "744, 894.4, 1410", \
               "1908, 2123, 2647");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("123.4, 302.9, 969.3", \
-              "120.6, 300.3, 968.8", \
-              "250.4, 383.5, 983.7");
+            values("124.8, 301.5, 969.2", \
+              "121.3, 300.4, 968.8", \
+              "256.6, 384.2, 983.6");
           }
         }
         timing () {
@@ -371,14 +371,14 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("79.37, 176.7, 503.9", \
+            values("79.36, 176.7, 503.9", \
               "428.4, 610.8, 948.6", \
-              "897.7, 1846, 3120");
+              "897.6, 1846, 3120");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("77.63, 218.6, 709.5", \
+            values("77.62, 218.5, 709.4", \
               "300, 326.5, 712.4", \
               "1399, 1704, 1891");
           }
@@ -389,16 +389,16 @@ library ("hamsff__tt_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001706, 0.001733, 0.001693", \
-              "0.001713, 0.001759, 0.001683", \
+            values("0.001706, 0.001732, 0.001692", \
+              "0.001712, 0.001759, 0.001683", \
               "0.001664, 0.001625, 0.001559");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001741, 0.001789, 0.001728", \
-              "0.001658, 0.001712, 0.001648", \
-              "0.00173, 0.001686, 0.001716");
+            values("0.00174, 0.001789, 0.001727", \
+              "0.001658, 0.001711, 0.001647", \
+              "0.001729, 0.001686, 0.001715");
           }
         }
       }
@@ -437,7 +437,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03833;
+        value : 0.03832;
         when : "!CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -457,7 +457,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.038;
+        value : 0.03799;
         when : "CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -537,9 +537,9 @@ library ("hamsff__tt_025C_0v50") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.007571;
-        rise_capacitance : 0.007571;
-        fall_capacitance : 0.007572;
+        capacitance : 0.007568;
+        rise_capacitance : 0.007568;
+        fall_capacitance : 0.007569;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -551,21 +551,21 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.00319, 0.003186, 0.003607");
+            values("0.003193, 0.003187, 0.003607");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("498.2"); }
+          rise_constraint ("scalar") { values ("498.3"); }
           fall_constraint ("scalar") { values ("387.6"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.001678;
+        capacitance : 0.001679;
         rise_capacitance : 0.001819;
-        fall_capacitance : 0.001538;
+        fall_capacitance : 0.001539;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -574,11 +574,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("738.4, -508.6");
+            values("738.4, -508.7");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("735.6, -600.1");
+            values("736.2, -601.4");
           }
         }
         timing () {
@@ -586,7 +586,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-607.7, 1050");
+            values("-608.2, 1049");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
@@ -607,7 +607,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("823.6, 39.23");
+            values("823.6, 39.11");
           }
         }
         timing () {
@@ -615,14 +615,14 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-710, 587.1");
+            values("-710, 586.9");
           }
         }
       }
       pin ("SET_B") {
         direction : "input";
-        capacitance : 0.004266;
-        rise_capacitance : 0.004174;
+        capacitance : 0.004265;
+        rise_capacitance : 0.004173;
         fall_capacitance : 0.004357;
         max_transition : 15000;
         related_ground_pin : "VGND";
@@ -632,7 +632,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("543.7, -1700");
+            values("544.2, -1702");
           }
         }
         timing () {
@@ -640,7 +640,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-319.8, 2150");
+            values("-320.1, 2149");
           }
         }
       }
@@ -658,30 +658,30 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("302.2, 400.9, 725.4", \
-              "753.3, 853.9, 1179", \
+            values("302.3, 400.9, 725.5", \
+              "753.4, 854, 1179", \
               "2719, 2894, 3237");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("117.6, 232.3, 710.9", \
+            values("117.7, 232.3, 710.9", \
               "114.3, 235.8, 711.3", \
               "286.3, 337.6, 731.7");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("393.4, 630.3, 1449", \
-              "860.6, 1097, 1916", \
-              "2808, 3033, 3864");
+            values("395.2, 632, 1450", \
+              "862.6, 1099, 1918", \
+              "2811, 3035, 3866");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("178.3, 471.8, 1507", \
-              "171.7, 471.2, 1507", \
-              "208.3, 473.9, 1508");
+            values("175.8, 472.2, 1507", \
+              "170.9, 471.1, 1507", \
+              "208.9, 472.9, 1507");
           }
         }
         timing () {
@@ -691,16 +691,16 @@ library ("hamsff__tt_025C_0v50") {
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("267, 504.5, 1323", \
-              "656.7, 897.3, 1714", \
-              "1417, 1691, 2514");
+            values("269.9, 507.2, 1326", \
+              "660.5, 898.9, 1717", \
+              "1423, 1697, 2520");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("170.8, 469.1, 1507", \
-              "185.3, 471, 1507", \
-              "249.3, 510.5, 1512");
+            values("170.5, 468.6, 1507", \
+              "185.4, 470.2, 1507", \
+              "251.9, 509.9, 1512");
           }
         }
         timing () {
@@ -711,8 +711,8 @@ library ("hamsff__tt_025C_0v50") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
             values("84.43, 183.5, 511.2", \
-              "445.9, 619.6, 955.3", \
-              "996, 1893, 3136");
+              "445.9, 619.7, 955.3", \
+              "996.1, 1893, 3136");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
@@ -728,16 +728,16 @@ library ("hamsff__tt_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.002325, 0.002342, 0.002337", \
+            values("0.00232, 0.002343, 0.002337", \
               "0.001947, 0.002043, 0.00203", \
-              "0.002345, 0.00233, 0.002403");
+              "0.002346, 0.002331, 0.002404");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001439, 0.001461, 0.001444", \
-              "0.001304, 0.001321, 0.001295", \
-              "0.001425, 0.00142, 0.001416");
+            values("0.001462, 0.001484, 0.001465", \
+              "0.001323, 0.00134, 0.001316", \
+              "0.001442, 0.001439, 0.001435");
           }
         }
       }
@@ -761,7 +761,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.02206;
+        value : 0.02205;
         when : "!CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -841,7 +841,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.006725;
+        value : 0.006724;
         when : "CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -877,7 +877,7 @@ library ("hamsff__tt_025C_0v50") {
         direction : "input";
         clock : "true";
         capacitance : 0.001744;
-        rise_capacitance : 0.001746;
+        rise_capacitance : 0.001745;
         fall_capacitance : 0.001743;
         max_transition : 15000;
         related_ground_pin : "VGND";
@@ -886,7 +886,7 @@ library ("hamsff__tt_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.001238, 0.00105, 0.00153");
+            values("0.001239, 0.00105, 0.00153");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
@@ -896,15 +896,15 @@ library ("hamsff__tt_025C_0v50") {
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("319.6"); }
+          rise_constraint ("scalar") { values ("319.7"); }
           fall_constraint ("scalar") { values ("335.4"); }
         }
       }
       pin ("D") {
         direction : "input";
         capacitance : 0.005969;
-        rise_capacitance : 0.006003;
-        fall_capacitance : 0.005934;
+        rise_capacitance : 0.006004;
+        fall_capacitance : 0.005935;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -917,7 +917,7 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("588.4, -483.8");
+            values("588.4, -483.9");
           }
         }
         timing () {
@@ -925,7 +925,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("500.1, 2252");
+            values("500.2, 2252");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
@@ -936,7 +936,7 @@ library ("hamsff__tt_025C_0v50") {
       pin ("RESET_B") {
         direction : "input";
         capacitance : 0.003837;
-        rise_capacitance : 0.003766;
+        rise_capacitance : 0.003767;
         fall_capacitance : 0.003908;
         max_transition : 15000;
         related_ground_pin : "VGND";
@@ -960,9 +960,9 @@ library ("hamsff__tt_025C_0v50") {
       }
       pin ("SET_B") {
         direction : "input";
-        capacitance : 0.004168;
+        capacitance : 0.004169;
         rise_capacitance : 0.004061;
-        fall_capacitance : 0.004276;
+        fall_capacitance : 0.004277;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -971,7 +971,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("411.9, -2125");
+            values("411.9, -2126");
           }
         }
         timing () {
@@ -997,30 +997,30 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("364, 462.4, 787.1", \
-              "857.2, 954.7, 1280", \
+            values("364.1, 462.5, 787.2", \
+              "857.3, 954.8, 1280", \
               "2758, 2856, 3178");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("110.5, 229.8, 707.1", \
-              "108.4, 228.4, 708.2", \
-              "136.6, 231.4, 708.6");
+            values("110.6, 229.9, 707.2", \
+              "108.4, 228.5, 708.2", \
+              "136.6, 231.5, 708.6");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("318.9, 466.1, 982.5", \
-              "803.1, 950.3, 1466", \
+            values("319, 466.3, 982.7", \
+              "803.2, 950.5, 1466", \
               "2700, 2856, 3380");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
             values("131.8, 302.6, 972.7", \
-              "119, 306.5, 972.9", \
-              "153.2, 308.8, 974.3");
+              "119.1, 306.5, 972.9", \
+              "153.3, 308.9, 974.4");
           }
         }
         timing () {
@@ -1030,16 +1030,16 @@ library ("hamsff__tt_025C_0v50") {
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("329.8, 479.6, 996.4", \
-              "756.5, 905.8, 1421", \
-              "1994, 2205, 2728");
+            values("329.9, 479.7, 996.5", \
+              "756.6, 906, 1421", \
+              "1995, 2205, 2729");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("125.9, 303.7, 969.4", \
-              "117, 306.3, 969.2", \
-              "252.6, 382.8, 982.7");
+            values("126, 303.8, 969.4", \
+              "117.1, 306.3, 969.2", \
+              "252.5, 382.8, 982.7");
           }
         }
         timing () {
@@ -1051,12 +1051,12 @@ library ("hamsff__tt_025C_0v50") {
             index_2("0.002, 0.015, 0.06");
             values("80.58, 179.2, 505.2", \
               "431.7, 612.4, 949.8", \
-              "914.6, 1854, 3123");
+              "914.7, 1854, 3123");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("78.64, 220.5, 710.3", \
+            values("78.65, 220.5, 710.3", \
               "298.6, 326.5, 713.3", \
               "1399, 1702, 1889");
           }
@@ -1068,15 +1068,15 @@ library ("hamsff__tt_025C_0v50") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
             values("0.001639, 0.001696, 0.001641", \
-              "0.001623, 0.001632, 0.001564", \
+              "0.001623, 0.001632, 0.001563", \
               "0.001794, 0.001769, 0.001729");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.00206, 0.002102, 0.002084", \
-              "0.002018, 0.002039, 0.002048", \
-              "0.001969, 0.001952, 0.002052");
+            values("0.002061, 0.002103, 0.002084", \
+              "0.002019, 0.00204, 0.002049", \
+              "0.00197, 0.001953, 0.002053");
           }
         }
       }
@@ -1153,7 +1153,7 @@ library ("hamsff__tt_025C_0v50") {
         clock : "true";
         capacitance : 0.001964;
         rise_capacitance : 0.001962;
-        fall_capacitance : 0.001967;
+        fall_capacitance : 0.001966;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1172,12 +1172,12 @@ library ("hamsff__tt_025C_0v50") {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
           rise_constraint ("scalar") { values ("263.9"); }
-          fall_constraint ("scalar") { values ("359.5"); }
+          fall_constraint ("scalar") { values ("359.8"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.001716;
+        capacitance : 0.001717;
         rise_capacitance : 0.001723;
         fall_capacitance : 0.00171;
         max_transition : 15000;
@@ -1192,7 +1192,7 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("638.5, -1545");
+            values("638.7, -1545");
           }
         }
         timing () {
@@ -1200,7 +1200,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-527.4, 1187");
+            values("-527.6, 1187");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
@@ -1236,15 +1236,15 @@ library ("hamsff__tt_025C_0v50") {
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("294.2, 360, 571.8", \
+            values("294.8, 360.5, 572.4", \
               "778.4, 842.9, 1053", \
               "2731, 2808, 3020");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("77.19, 143.4, 439.2", \
-              "68.02, 141.8, 438.2", \
+            values("75.34, 143.5, 439.6", \
+              "68.03, 141.8, 438.2", \
               "116.7, 155, 440.7");
           }
         }
@@ -1261,7 +1261,7 @@ library ("hamsff__tt_025C_0v50") {
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001413, 0.001449, 0.001423", \
+            values("0.001416, 0.001453, 0.001432", \
               "0.001217, 0.001228, 0.001207", \
               "0.001266, 0.001243, 0.001252");
           }
@@ -1277,7 +1277,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.02584;
+        value : 0.02585;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1302,7 +1302,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.02983;
+        value : 0.02984;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
@@ -1338,8 +1338,8 @@ library ("hamsff__tt_025C_0v50") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.006468;
-        rise_capacitance : 0.006466;
+        capacitance : 0.006467;
+        rise_capacitance : 0.006465;
         fall_capacitance : 0.006469;
         max_transition : 15000;
         related_ground_pin : "VGND";
@@ -1352,21 +1352,21 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.002908, 0.002986, 0.003414");
+            values("0.002913, 0.002986, 0.003414");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
           rise_constraint ("scalar") { values ("355.1"); }
-          fall_constraint ("scalar") { values ("340"); }
+          fall_constraint ("scalar") { values ("340.6"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.001628;
-        rise_capacitance : 0.001785;
-        fall_capacitance : 0.001471;
+        capacitance : 0.001629;
+        rise_capacitance : 0.001786;
+        fall_capacitance : 0.001472;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1379,7 +1379,7 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("767.2, -486");
+            values("767.6, -486.5");
           }
         }
         timing () {
@@ -1387,7 +1387,7 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-560.6, 1156");
+            values("-560.9, 1155");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
@@ -1409,30 +1409,30 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("199.3, 292.8, 617.6", \
+            values("199.3, 292.9, 617.6", \
               "646.2, 750, 1073", \
               "2415, 2605, 2955");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("90.39, 215.8, 702.3", \
+            values("90.4, 215.8, 702.3", \
               "115.7, 220.1, 701.9", \
-              "308.5, 347.9, 730");
+              "308.5, 347.9, 730.1");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("323.8, 471.7, 987.4", \
-              "791.5, 940.9, 1455", \
-              "2706, 2860, 3376");
+            values("324.9, 472.8, 988.6", \
+              "792.5, 941.2, 1456", \
+              "2707, 2860, 3377");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("104.7, 296.5, 963.3", \
-              "106.4, 294.5, 963.6", \
-              "128.3, 295.8, 964");
+            values("104.2, 296.7, 963.4", \
+              "107, 296.6, 963.6", \
+              "126.5, 295.2, 964");
           }
         }
         internal_power () {
@@ -1441,16 +1441,16 @@ library ("hamsff__tt_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001652, 0.001676, 0.001622", \
+            values("0.001652, 0.001676, 0.001623", \
               "0.001518, 0.001523, 0.001462", \
-              "0.002004, 0.001883, 0.001762");
+              "0.002004, 0.001884, 0.001762");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001463, 0.001515, 0.001499", \
-              "0.001369, 0.001394, 0.001386", \
-              "0.001457, 0.001475, 0.001496");
+            values("0.001483, 0.001536, 0.001519", \
+              "0.001388, 0.001413, 0.001405", \
+              "0.001476, 0.001494, 0.001516");
           }
         }
       }
@@ -1494,7 +1494,7 @@ library ("hamsff__tt_025C_0v50") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01279;
+        value : 0.0128;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1527,7 +1527,7 @@ library ("hamsff__tt_025C_0v50") {
         clock : "true";
         capacitance : 0.001957;
         rise_capacitance : 0.00196;
-        fall_capacitance : 0.001954;
+        fall_capacitance : 0.001955;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1553,7 +1553,7 @@ library ("hamsff__tt_025C_0v50") {
         direction : "input";
         capacitance : 0.005999;
         rise_capacitance : 0.00612;
-        fall_capacitance : 0.005878;
+        fall_capacitance : 0.005879;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1566,7 +1566,7 @@ library ("hamsff__tt_025C_0v50") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("537, -902.1");
+            values("537, -902");
           }
         }
         timing () {
@@ -1603,23 +1603,23 @@ library ("hamsff__tt_025C_0v50") {
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("86.39, 203.7, 690.5", \
+            values("86.41, 203.7, 690.5", \
               "78.07, 201.7, 689.8", \
-              "98.04, 204.1, 689.9");
+              "98.07, 204.1, 689.9");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("236.4, 301.6, 510.6", \
-              "724.5, 790.1, 999.4", \
-              "2582, 2664, 2875");
+            values("236.3, 301.6, 510.6", \
+              "724.4, 790.1, 999.4", \
+              "2582, 2664, 2874");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
             values("64.23, 132.3, 426.5", \
               "56.44, 129.8, 428.3", \
-              "96.84, 139.3, 430.7");
+              "96.84, 139.2, 430.8");
           }
         }
         internal_power () {
@@ -1629,15 +1629,15 @@ library ("hamsff__tt_025C_0v50") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
             values("0.001251, 0.001233, 0.001201", \
-              "0.001225, 0.001218, 0.001163", \
-              "0.001374, 0.001345, 0.001352");
+              "0.001225, 0.001219, 0.001163", \
+              "0.001375, 0.001345, 0.001353");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.00137, 0.001405, 0.001454", \
-              "0.001196, 0.001205, 0.001224", \
-              "0.001186, 0.001227, 0.001254");
+            values("0.00137, 0.001406, 0.001454", \
+              "0.001196, 0.001206, 0.001224", \
+              "0.001186, 0.001228, 0.001254");
           }
         }
       }

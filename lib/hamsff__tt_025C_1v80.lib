@@ -66,9 +66,9 @@ library ("hamsff__tt_025C_1v80") {
     }
     cell ("hamsff__dfbbp_c2mos_1") {
       area : 55.05;
-      cell_leakage_power : 28.5;
+      cell_leakage_power : 28.65;
       leakage_power () {
-        value : 8.326;
+        value : 8.323;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -78,17 +78,17 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 10.29;
+        value : 10.35;
         when : "!CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 42.91;
+        value : 42.89;
         when : "!CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 69.4;
+        value : 69.68;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -103,7 +103,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 26.31;
+        value : 26.34;
         when : "!CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -123,37 +123,37 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 27.69;
+        value : 27.71;
         when : "CLK&!D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 9.957;
+        value : 9.955;
         when : "CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 28.73;
+        value : 28.74;
         when : "CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 45.87;
+        value : 46.06;
         when : "CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 9.503;
+        value : 9.499;
         when : "CLK&D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 27.39;
+        value : 27.41;
         when : "CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 9.279;
+        value : 9.278;
         when : "CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -163,7 +163,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 45.32;
+        value : 47.81;
         when : "CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -198,9 +198,9 @@ library ("hamsff__tt_025C_1v80") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.002232;
+        capacitance : 0.002231;
         rise_capacitance : 0.00223;
-        fall_capacitance : 0.002234;
+        fall_capacitance : 0.002233;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -208,17 +208,17 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.0254, 0.02515, 0.02682");
+            values("0.02539, 0.02514, 0.02681");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.03726, 0.03723, 0.03986");
+            values("0.03724, 0.03722, 0.03985");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2136"); }
+          rise_constraint ("scalar") { values ("0.2135"); }
           fall_constraint ("scalar") { values ("0.3262"); }
         }
       }
@@ -235,7 +235,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1167, 0.05753");
+            values("0.1167, 0.05758");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
@@ -247,18 +247,18 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.06859, 0.02213");
+            values("-0.06859, 0.02217");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.07425, 0.05753");
+            values("-0.07424, 0.05758");
           }
         }
       }
       pin ("RESET_B") {
         direction : "input";
         capacitance : 0.00468;
-        rise_capacitance : 0.004661;
+        rise_capacitance : 0.004662;
         fall_capacitance : 0.004698;
         max_transition : 1.5;
         related_ground_pin : "VGND";
@@ -268,7 +268,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.2015, -0.2902");
+            values("-0.2015, -0.2901");
           }
         }
         timing () {
@@ -276,7 +276,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.244, 0.3357");
+            values("0.2439, 0.3357");
           }
         }
       }
@@ -293,7 +293,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.04899, -0.04653");
+            values("0.04899, -0.04649");
           }
         }
         timing () {
@@ -301,7 +301,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1078, 0.2281");
+            values("0.1078, 0.2282");
           }
         }
       }
@@ -319,30 +319,30 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2991, 0.3955, 0.7197", \
-              "0.3406, 0.4372, 0.7614", \
-              "0.404, 0.5005, 0.8247");
+            values("0.299, 0.3955, 0.7196", \
+              "0.3406, 0.4371, 0.7613", \
+              "0.4039, 0.5004, 0.8246");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08705, 0.221, 0.7053", \
-              "0.08677, 0.2209, 0.7053", \
-              "0.08656, 0.2209, 0.7053");
+            values("0.08703, 0.221, 0.7053", \
+              "0.08674, 0.2209, 0.7053", \
+              "0.08655, 0.2208, 0.7053");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2539, 0.3438, 0.6048", \
-              "0.2932, 0.3832, 0.6442", \
-              "0.3543, 0.4444, 0.7056");
+            values("0.2538, 0.3437, 0.6047", \
+              "0.2931, 0.3831, 0.6441", \
+              "0.3542, 0.4444, 0.7055");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08173, 0.1784, 0.5191", \
-              "0.08219, 0.1781, 0.5192", \
-              "0.08262, 0.1784, 0.5193");
+            values("0.08171, 0.1783, 0.5191", \
+              "0.08218, 0.1781, 0.5192", \
+              "0.08259, 0.1784, 0.5193");
           }
         }
         timing () {
@@ -352,16 +352,16 @@ library ("hamsff__tt_025C_1v80") {
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("2.006, 0.329, 0.5921", \
+            values("2.006, 0.329, 0.592", \
               "2, 0.3732, 0.6364", \
-              "1.998, 0.4999, 0.7645");
+              "1.998, 0.4999, 0.7644");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.09785, 1.793, 0.5194", \
-              "0.1035, 1.74, 0.5193", \
-              "0.1059, 1.614, 0.5202");
+            values("0.09772, 1.793, 0.5194", \
+              "0.1033, 1.74, 0.5193", \
+              "0.1056, 1.614, 0.5202");
           }
         }
         timing () {
@@ -371,15 +371,15 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.07195, 0.1682, 0.4925", \
-              "0.1245, 0.219, 0.5433", \
-              "0.2435, 0.3901, 0.723");
+            values("0.07194, 0.1682, 0.4925", \
+              "0.1245, 0.2189, 0.5432", \
+              "0.2434, 0.3901, 0.723");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08828, 0.2297, 0.6282", \
-              "0.1004, 0.2296, 0.6283", \
+            values("0.08827, 0.2297, 0.6282", \
+              "0.1004, 0.2296, 0.6282", \
               "0.192, 0.309, 0.6367");
           }
         }
@@ -389,16 +389,16 @@ library ("hamsff__tt_025C_1v80") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.02353, 0.0237, 0.02277", \
-              "0.02358, 0.02375, 0.02266", \
-              "0.02347, 0.0236, 0.02227");
+            values("0.02352, 0.0237, 0.02277", \
+              "0.02358, 0.02374, 0.02266", \
+              "0.02346, 0.0236, 0.02227");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.02407, 0.02428, 0.02438", \
-              "0.02392, 0.02415, 0.02424", \
-              "0.02394, 0.02407, 0.02424");
+            values("0.02406, 0.02428, 0.02437", \
+              "0.02391, 0.02415, 0.02424", \
+              "0.02393, 0.02407, 0.02424");
           }
         }
       }
@@ -407,7 +407,7 @@ library ("hamsff__tt_025C_1v80") {
       area : 55.05;
       cell_leakage_power : 51.15;
       leakage_power () {
-        value : 19.07;
+        value : 19.06;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -417,12 +417,12 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 18.53;
+        value : 18.57;
         when : "!CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 60.79;
+        value : 60.8;
         when : "!CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -442,7 +442,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 62.37;
+        value : 62.39;
         when : "!CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -457,7 +457,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 13.14;
+        value : 13.1;
         when : "CLK&!D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -482,17 +482,17 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 22.11;
+        value : 22.1;
         when : "CLK&D&SET_B&RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 19.72;
+        value : 19.81;
         when : "CLK&D&SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 21.44;
+        value : 21.39;
         when : "CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -537,9 +537,9 @@ library ("hamsff__tt_025C_1v80") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.009036;
-        rise_capacitance : 0.009045;
-        fall_capacitance : 0.009027;
+        capacitance : 0.009033;
+        rise_capacitance : 0.009042;
+        fall_capacitance : 0.009023;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -547,11 +547,11 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.01828, 0.01788, 0.02133");
+            values("0.01828, 0.01787, 0.02133");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.0509, 0.05085, 0.05641");
+            values("0.05091, 0.05086, 0.05642");
           }
         }
         timing () {
@@ -586,7 +586,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.1478, -0.06427");
+            values("-0.1478, -0.0643");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
@@ -597,7 +597,7 @@ library ("hamsff__tt_025C_1v80") {
       pin ("RESET_B") {
         direction : "input";
         capacitance : 0.01237;
-        rise_capacitance : 0.01226;
+        rise_capacitance : 0.01227;
         fall_capacitance : 0.01248;
         max_transition : 1.5;
         related_ground_pin : "VGND";
@@ -621,8 +621,8 @@ library ("hamsff__tt_025C_1v80") {
       }
       pin ("SET_B") {
         direction : "input";
-        capacitance : 0.005255;
-        rise_capacitance : 0.00516;
+        capacitance : 0.005254;
+        rise_capacitance : 0.005159;
         fall_capacitance : 0.00535;
         max_transition : 1.5;
         related_ground_pin : "VGND";
@@ -632,7 +632,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.0462, 0.00315");
+            values("0.0462, 0.003119");
           }
         }
         timing () {
@@ -666,22 +666,22 @@ library ("hamsff__tt_025C_1v80") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.09801, 0.2237, 0.5961", \
-              "0.09861, 0.2239, 0.5962", \
+              "0.09861, 0.2239, 0.5961", \
               "0.1076, 0.2286, 0.5972");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2028, 0.308, 0.6646", \
-              "0.229, 0.3345, 0.6912", \
+            values("0.2028, 0.3081, 0.6646", \
+              "0.2291, 0.3345, 0.6912", \
               "0.2593, 0.365, 0.7217");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.09112, 0.2339, 0.735", \
-              "0.09107, 0.2339, 0.735", \
-              "0.09165, 0.2339, 0.735");
+              "0.09107, 0.2338, 0.735", \
+              "0.09165, 0.2339, 0.7349");
           }
         }
         timing () {
@@ -691,15 +691,15 @@ library ("hamsff__tt_025C_1v80") {
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.1524, 0.2593, 0.6168", \
+            values("0.1524, 0.2593, 0.6167", \
               "0.2036, 0.3111, 0.6691", \
-              "0.3252, 0.4346, 0.794");
+              "0.3251, 0.4346, 0.794");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08727, 0.2317, 0.7321", \
-              "0.0877, 0.2319, 0.7321", \
+            values("0.08727, 0.2317, 0.732", \
+              "0.0877, 0.2319, 0.732", \
               "0.09387, 0.234, 0.7325");
           }
         }
@@ -710,9 +710,9 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08017, 0.1778, 0.5039", \
+            values("0.08017, 0.1778, 0.5038", \
               "0.1327, 0.2288, 0.5546", \
-              "0.2608, 0.4024, 0.7341");
+              "0.2609, 0.4024, 0.7341");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
@@ -728,9 +728,9 @@ library ("hamsff__tt_025C_1v80") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.038, 0.03808, 0.0396", \
-              "0.03746, 0.03752, 0.03905", \
-              "0.03904, 0.03891, 0.0405");
+            values("0.03801, 0.03809, 0.0396", \
+              "0.03747, 0.03753, 0.03906", \
+              "0.03905, 0.03892, 0.04051");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
@@ -744,7 +744,7 @@ library ("hamsff__tt_025C_1v80") {
     }
     cell ("hamsff__dfbbp_tg_1") {
       area : 47.55;
-      cell_leakage_power : 16.91;
+      cell_leakage_power : 16.88;
       leakage_power () {
         value : 1.912;
         when : "!CLK&!D&SET_B&RESET_B&!Q";
@@ -756,7 +756,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.888;
+        value : 2.96;
         when : "!CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -766,7 +766,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 49.06;
+        value : 49.07;
         when : "!CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -791,7 +791,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 74.08;
+        value : 74.1;
         when : "!CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -806,17 +806,17 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.955;
+        value : 2.946;
         when : "CLK&!D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.808;
+        value : 3.812;
         when : "CLK&!D&!SET_B&RESET_B&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 71.57;
+        value : 71.6;
         when : "CLK&!D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -831,7 +831,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.651;
+        value : 2.905;
         when : "CLK&D&SET_B&!RESET_B&!Q";
         related_pg_pin : "VPWR";
       }
@@ -841,7 +841,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 71.23;
+        value : 71.25;
         when : "CLK&D&!SET_B&!RESET_B&Q";
         related_pg_pin : "VPWR";
       }
@@ -890,7 +890,7 @@ library ("hamsff__tt_025C_1v80") {
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.02514, 0.02486, 0.02779");
+            values("0.02515, 0.02486, 0.02779");
           }
         }
         timing () {
@@ -902,9 +902,9 @@ library ("hamsff__tt_025C_1v80") {
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.007195;
-        rise_capacitance : 0.007787;
-        fall_capacitance : 0.006603;
+        capacitance : 0.007196;
+        rise_capacitance : 0.007788;
+        fall_capacitance : 0.006604;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -913,11 +913,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.07916, 0.03018");
+            values("0.07917, 0.03013");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1277, 0.06113");
+            values("0.1277, 0.06106");
           }
         }
         timing () {
@@ -925,11 +925,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.04561, 0.1288");
+            values("0.04562, 0.1287");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.03958, -0.03828");
+            values("-0.03958, -0.03832");
           }
         }
       }
@@ -946,7 +946,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "recovery_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.04948, -0.03828");
+            values("0.04948, -0.03832");
           }
         }
         timing () {
@@ -954,14 +954,14 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "removal_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.01979, 0.09863");
+            values("0.01979, 0.09859");
           }
         }
       }
       pin ("SET_B") {
         direction : "input";
-        capacitance : 0.005156;
-        rise_capacitance : 0.005059;
+        capacitance : 0.005157;
+        rise_capacitance : 0.00506;
         fall_capacitance : 0.005253;
         max_transition : 1.5;
         related_ground_pin : "VGND";
@@ -997,30 +997,30 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2475, 0.3499, 0.6747", \
-              "0.2853, 0.3876, 0.7125", \
-              "0.3289, 0.4312, 0.756");
+            values("0.2476, 0.35, 0.6748", \
+              "0.2853, 0.3877, 0.7125", \
+              "0.3289, 0.4313, 0.7561");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.09834, 0.2321, 0.709", \
-              "0.09825, 0.2321, 0.7091", \
-              "0.09834, 0.2321, 0.7091");
+            values("0.09836, 0.2321, 0.709", \
+              "0.09826, 0.2321, 0.7091", \
+              "0.09836, 0.2321, 0.709");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2107, 0.3005, 0.5629", \
-              "0.2473, 0.3371, 0.5995", \
-              "0.2908, 0.3805, 0.6429");
+            values("0.2108, 0.3006, 0.563", \
+              "0.2474, 0.3372, 0.5996", \
+              "0.2909, 0.3806, 0.643");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.082, 0.1808, 0.5229", \
-              "0.08186, 0.1805, 0.5229", \
-              "0.08172, 0.1808, 0.5229");
+            values("0.08203, 0.1808, 0.5229", \
+              "0.08188, 0.1805, 0.5229", \
+              "0.08173, 0.1808, 0.5229");
           }
         }
         timing () {
@@ -1030,16 +1030,16 @@ library ("hamsff__tt_025C_1v80") {
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.202, 0.2951, 0.5581", \
+            values("0.2021, 0.2951, 0.5581", \
               "0.2544, 0.3475, 0.6106", \
-              "0.399, 0.4967, 0.7621");
+              "0.399, 0.4968, 0.7622");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08531, 0.1801, 0.5204", \
-              "0.08516, 0.18, 0.5204", \
-              "0.09604, 0.1865, 0.5218");
+            values("0.08532, 0.1801, 0.5204", \
+              "0.08517, 0.18, 0.5204", \
+              "0.09606, 0.1865, 0.5218");
           }
         }
         timing () {
@@ -1049,14 +1049,14 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.07271, 0.1697, 0.4939", \
+            values("0.07272, 0.1697, 0.4939", \
               "0.1253, 0.2205, 0.5446", \
               "0.245, 0.392, 0.7243");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08948, 0.2327, 0.6438", \
+            values("0.08949, 0.2327, 0.6438", \
               "0.1016, 0.2324, 0.6438", \
               "0.1935, 0.3119, 0.6521");
           }
@@ -1068,24 +1068,24 @@ library ("hamsff__tt_025C_1v80") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.02519, 0.02547, 0.02677", \
-              "0.02542, 0.02571, 0.02689", \
+              "0.02542, 0.02571, 0.02688", \
               "0.02598, 0.02621, 0.02726");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.02898, 0.0294, 0.03133", \
-              "0.02881, 0.02923, 0.03116", \
-              "0.0288, 0.02917, 0.0312");
+            values("0.02899, 0.02941, 0.03134", \
+              "0.02882, 0.02924, 0.03118", \
+              "0.02881, 0.02918, 0.03121");
           }
         }
       }
     }
     cell ("hamsff__dfxtp_c2mos_1") {
       area : 40.04;
-      cell_leakage_power : 21.88;
+      cell_leakage_power : 21.9;
       leakage_power () {
-        value : 7.419;
+        value : 7.42;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
@@ -1095,12 +1095,12 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 36.87;
+        value : 36.89;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 25.94;
+        value : 26.1;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1120,7 +1120,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 28.84;
+        value : 28.83;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1161,11 +1161,11 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.02215, 0.02177, 0.02347");
+            values("0.02215, 0.02176, 0.02346");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.03008, 0.03007, 0.03294");
+            values("0.03009, 0.03007, 0.03294");
           }
         }
         timing () {
@@ -1179,7 +1179,7 @@ library ("hamsff__tt_025C_1v80") {
         direction : "input";
         capacitance : 0.002195;
         rise_capacitance : 0.002192;
-        fall_capacitance : 0.002197;
+        fall_capacitance : 0.002198;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1188,7 +1188,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1102, 0.09259");
+            values("0.1102, 0.09258");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
@@ -1222,28 +1222,28 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2621, 0.358, 0.682", \
+            values("0.2621, 0.358, 0.6821", \
               "0.3006, 0.3965, 0.7205", \
-              "0.3455, 0.4414, 0.7655");
+              "0.3455, 0.4414, 0.7656");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.08707, 0.2228, 0.7093", \
-              "0.08734, 0.2228, 0.7092", \
-              "0.08701, 0.2228, 0.7092");
+              "0.08734, 0.2229, 0.7093", \
+              "0.08701, 0.2228, 0.7093");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.1965, 0.2587, 0.4257", \
               "0.2334, 0.2956, 0.4626", \
-              "0.2784, 0.3408, 0.5079");
+              "0.2785, 0.3408, 0.5079");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.06103, 0.1184, 0.3159", \
+            values("0.06103, 0.1184, 0.3158", \
               "0.06089, 0.1182, 0.316", \
               "0.06123, 0.1187, 0.3161");
           }
@@ -1254,7 +1254,7 @@ library ("hamsff__tt_025C_1v80") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.02438, 0.02453, 0.02362", \
+            values("0.02437, 0.02453, 0.02362", \
               "0.02442, 0.02456, 0.02349", \
               "0.02418, 0.02431, 0.02311");
           }
@@ -1262,7 +1262,7 @@ library ("hamsff__tt_025C_1v80") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.01919, 0.01931, 0.01931", \
-              "0.0191, 0.01914, 0.01913", \
+              "0.01911, 0.01914, 0.01913", \
               "0.01918, 0.01924, 0.01923");
           }
         }
@@ -1292,7 +1292,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 14.32;
+        value : 14.33;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
@@ -1302,7 +1302,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 23.54;
+        value : 23.55;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
@@ -1338,8 +1338,8 @@ library ("hamsff__tt_025C_1v80") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.007753;
-        rise_capacitance : 0.007763;
+        capacitance : 0.007752;
+        rise_capacitance : 0.007762;
         fall_capacitance : 0.007742;
         max_transition : 1.5;
         related_ground_pin : "VGND";
@@ -1348,11 +1348,11 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.01804, 0.01769, 0.02111");
+            values("0.01804, 0.01768, 0.02111");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.04723, 0.04719, 0.05287");
+            values("0.04723, 0.04719, 0.05286");
           }
         }
         timing () {
@@ -1365,8 +1365,8 @@ library ("hamsff__tt_025C_1v80") {
       pin ("D") {
         direction : "input";
         capacitance : 0.002024;
-        rise_capacitance : 0.00229;
-        fall_capacitance : 0.001757;
+        rise_capacitance : 0.002291;
+        fall_capacitance : 0.001758;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1391,7 +1391,7 @@ library ("hamsff__tt_025C_1v80") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.174, -0.09216");
+            values("-0.174, -0.09217");
           }
         }
       }
@@ -1409,16 +1409,16 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.1259, 0.2229, 0.5464", \
+            values("0.1259, 0.223, 0.5464", \
               "0.1601, 0.2578, 0.5814", \
               "0.2046, 0.3047, 0.6293");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.08465, 0.2063, 0.5731", \
-              "0.08588, 0.2068, 0.5731", \
-              "0.09634, 0.2106, 0.574");
+            values("0.08466, 0.2063, 0.5731", \
+              "0.08589, 0.2068, 0.5731", \
+              "0.09635, 0.2106, 0.5741");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
@@ -1431,7 +1431,7 @@ library ("hamsff__tt_025C_1v80") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.05973, 0.1585, 0.5109", \
-              "0.05957, 0.1587, 0.511", \
+              "0.05958, 0.1587, 0.5109", \
               "0.06068, 0.1591, 0.5115");
           }
         }
@@ -1443,14 +1443,14 @@ library ("hamsff__tt_025C_1v80") {
             index_2("0.002, 0.015, 0.06");
             values("0.02803, 0.02839, 0.03053", \
               "0.02869, 0.02898, 0.03114", \
-              "0.03128, 0.03144, 0.03356");
+              "0.03128, 0.03145, 0.03357");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.02197, 0.02244, 0.02262", \
-              "0.02179, 0.02222, 0.02238", \
-              "0.0219, 0.02244, 0.02266");
+            values("0.02197, 0.02244, 0.02263", \
+              "0.0218, 0.02222, 0.02238", \
+              "0.02191, 0.02244, 0.02266");
           }
         }
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__tt_025C_1v80") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.002446;
-        rise_capacitance : 0.00245;
-        fall_capacitance : 0.002442;
+        capacitance : 0.002447;
+        rise_capacitance : 0.002451;
+        fall_capacitance : 0.002443;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,7 +1535,7 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.01822, 0.01817, 0.02004");
+            values("0.01822, 0.01818, 0.02004");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
@@ -1552,7 +1552,7 @@ library ("hamsff__tt_025C_1v80") {
       pin ("D") {
         direction : "input";
         capacitance : 0.007063;
-        rise_capacitance : 0.007734;
+        rise_capacitance : 0.007735;
         fall_capacitance : 0.006392;
         max_transition : 1.5;
         related_ground_pin : "VGND";
@@ -1562,7 +1562,7 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.046, -0.009012");
+            values("0.046, -0.009006");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
@@ -1578,7 +1578,7 @@ library ("hamsff__tt_025C_1v80") {
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.0368, -0.009012");
+            values("-0.0368, -0.009006");
           }
         }
       }
@@ -1596,16 +1596,16 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2086, 0.3055, 0.6294", \
+            values("0.2086, 0.3055, 0.6293", \
               "0.2461, 0.3428, 0.6667", \
               "0.2875, 0.3844, 0.7082");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.07532, 0.2081, 0.693", \
-              "0.07565, 0.208, 0.693", \
-              "0.0756, 0.208, 0.6931");
+            values("0.07533, 0.2081, 0.693", \
+              "0.07566, 0.208, 0.693", \
+              "0.07561, 0.208, 0.6931");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
@@ -1618,7 +1618,7 @@ library ("hamsff__tt_025C_1v80") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
             values("0.04898, 0.1093, 0.3098", \
-              "0.04823, 0.1091, 0.3097", \
+              "0.04824, 0.1091, 0.3097", \
               "0.04961, 0.1094, 0.3099");
           }
         }
@@ -1628,9 +1628,9 @@ library ("hamsff__tt_025C_1v80") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.01974, 0.01995, 0.02177", \
-              "0.0199, 0.02008, 0.02185", \
-              "0.02053, 0.02073, 0.02236");
+            values("0.01975, 0.01996, 0.02177", \
+              "0.01991, 0.02009, 0.02186", \
+              "0.02053, 0.02074, 0.02237");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");

@@ -49,15 +49,15 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.4372 | 0.3832 | 0.2254 | -0.06859 | 2.232 | 28.5 | 65 / 63 |
-| hamsff__dfbbp_nand_1 | this code | 0.2969 | 0.3345 | 0.268 | -0.1478 | 9.036 | 51.15 | 98 / 95 |
-| hamsff__dfbbp_tg_1 | this code | 0.3876 | 0.3371 | 0.1277 | 0.04561 | 2.233 | 16.91 | 52 / 49 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.3965 | 0.2956 | 0.1948 | -0.05928 | 2.455 | 21.88 | 27 / 27 |
-| hamsff__dfxtp_nand_1 | this code | 0.2578 | 0.2825 | 0.2954 | -0.08439 | 7.753 | 15.64 | 40 / 40 |
-| hamsff__dfxtp_tg_1 | this code | 0.3428 | 0.2623 | 0.1114 | 0.03977 | 2.446 | 1.294 | 22 / 22 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 0.3229 | 0.251 | 0.1552 | -0.05433 | 1.333 | 3.742 | 19 / 18 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.4371 | 0.3831 | 0.2254 | -0.06859 | 2.231 | 28.65 | 63 / 63 |
+| hamsff__dfbbp_nand_1 | this code | 0.2969 | 0.3345 | 0.268 | -0.1478 | 9.033 | 51.15 | 108 / 108 |
+| hamsff__dfbbp_tg_1 | this code | 0.3877 | 0.3372 | 0.1277 | 0.04562 | 2.233 | 16.88 | 49 / 49 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.3965 | 0.2956 | 0.1948 | -0.05928 | 2.455 | 21.9 | 29 / 28 |
+| hamsff__dfxtp_nand_1 | this code | 0.2578 | 0.2825 | 0.2954 | -0.08439 | 7.752 | 15.64 | 43 / 42 |
+| hamsff__dfxtp_tg_1 | this code | 0.3428 | 0.2623 | 0.1114 | 0.03977 | 2.447 | 1.294 | 22 / 21 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 0.3229 | 0.251 | 0.1552 | -0.05433 | 1.333 | 3.742 | 15 / 15 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.4165 | 0.3745 | 0.1625 | -0.05664 | 1.794 | 0.008439 | |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 0.3235 | 0.2964 | 0.144 | -0.03387 | 1.333 | 3.295 | 24 / 24 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 0.3235 | 0.2964 | 0.144 | -0.03387 | 1.333 | 3.295 | 21 / 21 |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.431 | 0.449 | 0.1659 | -0.06026 | 1.788 | 0.01165 | |
 
 ## ss_100C_1v60
@@ -67,15 +67,15 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.6792 | 0.633 | 0.3976 | -0.121 | 2.198 | 24.83 | 67 / 64 |
-| hamsff__dfbbp_nand_1 | this code | 0.4758 | 0.5875 | 0.4412 | -0.2715 | 8.928 | 44.64 | 103 / 103 |
-| hamsff__dfbbp_tg_1 | this code | 0.596 | 0.5615 | 0.2276 | 0.0325 | 2.196 | 19.53 | 46 / 46 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.6146 | 0.4881 | 0.302 | -0.1057 | 2.418 | 18.97 | 24 / 24 |
-| hamsff__dfxtp_nand_1 | this code | 0.4064 | 0.4898 | 0.4482 | -0.2009 | 7.669 | 22.27 | 39 / 39 |
-| hamsff__dfxtp_tg_1 | this code | 0.5245 | 0.4333 | 0.1998 | 0.07135 | 2.407 | 7.582 | 19 / 19 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 0.5421 | 0.4417 | 0.2859 | -0.1001 | 1.288 | 1.88 | 18 / 18 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.6791 | 0.6329 | 0.3976 | -0.121 | 2.198 | 24.82 | 64 / 64 |
+| hamsff__dfbbp_nand_1 | this code | 0.4758 | 0.5873 | 0.4413 | -0.2715 | 8.925 | 44.66 | 110 / 110 |
+| hamsff__dfbbp_tg_1 | this code | 0.5961 | 0.5617 | 0.2276 | 0.03251 | 2.196 | 19.53 | 50 / 50 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.6146 | 0.4881 | 0.302 | -0.1057 | 2.418 | 18.97 | 25 / 25 |
+| hamsff__dfxtp_nand_1 | this code | 0.4064 | 0.4898 | 0.4485 | -0.201 | 7.668 | 22.27 | 40 / 40 |
+| hamsff__dfxtp_tg_1 | this code | 0.5245 | 0.4333 | 0.1998 | 0.07135 | 2.408 | 7.582 | 20 / 20 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 0.5421 | 0.4417 | 0.2859 | -0.1001 | 1.288 | 1.88 | 15 / 15 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.8571 | 0.762 | 0.3727 | -0.1303 | 1.657 | 14.65 | |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 0.549 | 0.5217 | 0.3115 | -0.109 | 1.289 | 1.969 | 27 / 27 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 0.549 | 0.5217 | 0.3115 | -0.109 | 1.289 | 1.969 | 21 / 21 |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.8714 | 0.9484 | 0.3805 | -0.1344 | 1.693 | 18.85 | |
 
 ## tt_025C_0v50
@@ -85,14 +85,14 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 1042 | 1018 | 703.4 | -397.6 | 1.739 | 0.01711 | 59 / 59 |
-| hamsff__dfbbp_nand_1 | this code | 853.9 | 1097 | 738.4 | -539.6 | 7.571 | 0.03295 | 95 / 95 |
-| hamsff__dfbbp_tg_1 | this code | 954.7 | 950.3 | 675.3 | 500.1 | 1.744 | 0.01962 | 49 / 49 |
-| hamsff__dfxtp_c2mos_1 | this code | 974.5 | 842.9 | 638.5 | -386 | 1.964 | 0.01313 | 25 / 25 |
-| hamsff__dfxtp_nand_1 | this code | 750 | 940.9 | 767.2 | -507.5 | 6.468 | 0.02776 | 36 / 36 |
-| hamsff__dfxtp_tg_1 | this code | 879.8 | 790.1 | 562.5 | 537 | 1.957 | 0.01439 | 21 / 21 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 5217 | 2988 | 2294 | -603.7 | 0.8871 | 0.0001688 | 16 / 16 |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 5213 | 3158 | 2206 | -630.4 | 0.8875 | 0.0001719 | 24 / 24 |
+| hamsff__dfbbp_c2mos_1 | this code | 1042 | 1018 | 703.4 | -397.6 | 1.739 | 0.01711 | 57 / 57 |
+| hamsff__dfbbp_nand_1 | this code | 854 | 1099 | 738.4 | -539.6 | 7.568 | 0.03295 | 99 / 98 |
+| hamsff__dfbbp_tg_1 | this code | 954.8 | 950.5 | 675.3 | 500.2 | 1.744 | 0.01962 | 47 / 47 |
+| hamsff__dfxtp_c2mos_1 | this code | 974.5 | 842.9 | 638.7 | -386 | 1.964 | 0.01313 | 24 / 24 |
+| hamsff__dfxtp_nand_1 | this code | 750 | 941.2 | 767.6 | -507.5 | 6.467 | 0.02776 | 36 / 36 |
+| hamsff__dfxtp_tg_1 | this code | 879.8 | 790.1 | 562.5 | 537 | 1.957 | 0.01439 | 18 / 18 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 5217 | 2988 | 2294 | -603.7 | 0.8871 | 0.0001688 | 15 / 15 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 5213 | 3158 | 2206 | -630.4 | 0.8875 | 0.0001719 | 20 / 20 |
 
 ## ss_025C_0v50
 
@@ -101,21 +101,21 @@ CLK capacitance is the mean of rise and fall; leakage is the mean over states.
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 3694 | 3851 | 2294 | -997.5 | 1.678 | 0.002591 | 60 / 60 |
-| hamsff__dfbbp_nand_1 | this code | 3134 | 4675 | 2712 | -1777 | 7.382 | 0.004938 | 92 / 92 |
-| hamsff__dfbbp_tg_1 | this code | 3314 | 3581 | 2188 | 1383 | 1.669 | 0.002862 | 49 / 49 |
-| hamsff__dfxtp_c2mos_1 | this code | 3393 | 2898 | 2202 | -957.3 | 1.893 | 0.001944 | 26 / 26 |
-| hamsff__dfxtp_nand_1 | this code | 2545 | 3785 | 2450 | -1859 | 6.304 | 0.003992 | 39 / 39 |
-| hamsff__dfxtp_tg_1 | this code | 2905 | 2688 | 1773 | 1447 | 1.881 | 0.002017 | 21 / 20 |
-| sky130_fd_sc_hd__dfxtp_1 | this code | 3.981e+04 | 1.927e+04 | 2.431e+04 | -2397 | 0.8777 | 9.739e-05 | 17 / 17 |
-| sky130_fd_sc_hd__dfrtp_1 | this code | 4.121e+04 | 2.921e+04 | 2.489e+04 | -1991 | 0.8778 | 9.336e-05 | 25 / 25 |
+| hamsff__dfbbp_c2mos_1 | this code | 3694 | 3850 | 2294 | -997.5 | 1.678 | 0.00259 | 59 / 59 |
+| hamsff__dfbbp_nand_1 | this code | 3134 | 4676 | 2712 | -1777 | 7.379 | 0.004937 | 95 / 95 |
+| hamsff__dfbbp_tg_1 | this code | 3315 | 3581 | 2188 | 1383 | 1.669 | 0.002862 | 49 / 49 |
+| hamsff__dfxtp_c2mos_1 | this code | 3393 | 2898 | 2202 | -957.4 | 1.893 | 0.001944 | 24 / 24 |
+| hamsff__dfxtp_nand_1 | this code | 2545 | 3785 | 2450 | -1859 | 6.304 | 0.003993 | 36 / 36 |
+| hamsff__dfxtp_tg_1 | this code | 2905 | 2688 | 1773 | 1447 | 1.882 | 0.002017 | 19 / 18 |
+| sky130_fd_sc_hd__dfxtp_1 | this code | 3.981e+04 | 1.927e+04 | 2.431e+04 | -2397 | 0.8777 | 9.739e-05 | 13 / 13 |
+| sky130_fd_sc_hd__dfrtp_1 | this code | 4.121e+04 | 2.921e+04 | 2.489e+04 | -1991 | 0.8778 | 9.336e-05 | 16 / 16 |
 
 ## Time
 
-Characterisation: 1345 s of ngspice sessions over 32 cell/corner runs (mean 42 s each,
+Characterisation: 1321 s of ngspice sessions over 32 cell/corner runs (mean 41 s each,
 measured on the machine that wrote this report, with other jobs sharing it); `make liberty-build` runs CHAR_JOBS=2 at a time.
-The hamsff cells alone: 1175 s of session wall time and 1162 s of ngspice CPU time over 24 runs;
-on two otherwise idle cores (2 jobs) that is about 9.7 min, what `make test` re-runs from a clean build.
+The hamsff cells alone: 1186 s of session wall time and 1180 s of ngspice CPU time over 24 runs;
+on two otherwise idle cores (2 jobs) that is about 9.8 min, what `make test` re-runs from a clean build.
 Wall times here are longer than CPU times because other jobs shared the machine.
 The kit cells are characterised by `make liberty` only, not by `make test`.
 

@@ -15,21 +15,21 @@ Session times:
 
 | corner | FO4 session | toggle session (all flip-flops, all supplies) |
 |---|---|---|
-| tt | 17.8 s | 239.0 s (8 flip-flops, 17 supplies) |
-| ss | 17.7 s | 248.3 s (8 flip-flops, 17 supplies) |
+| tt | 13.4 s | 229.1 s (8 flip-flops, 17 supplies) |
+| ss | 14.0 s | 240.6 s (8 flip-flops, 17 supplies) |
 
-Whole report (corner sessions in parallel, inverter study, plots): 270 s wall time.
+Whole report (corner sessions in parallel, inverter study, plots): 260 s wall time.
 
 ## Lowest supply that toggles
 
 | cell | tt | ss |
 |---|---|---|
 | dfbbp_c2mos_1 | 0.25 V | 0.5 V |
-| dfbbp_nand_1 | 0.3 V | 0.4 V |
-| dfbbp_tg_1 | 0.3 V | 0.4 V |
-| dfxtp_c2mos_1 | 0.35 V | 0.3 V |
-| dfxtp_nand_1 | 0.3 V | 0.45 V |
-| dfxtp_tg_1 | 0.4 V | 0.4 V |
+| dfbbp_nand_1 | 0.3 V | 0.35 V |
+| dfbbp_tg_1 | 0.25 V | 0.4 V |
+| dfxtp_c2mos_1 | 0.35 V | 0.45 V |
+| dfxtp_nand_1 | 0.3 V | 0.4 V |
+| dfxtp_tg_1 | 0.4 V | 0.45 V |
 | kit_dfxtp_1 | 0.15 V | 0.25 V |
 | kit_dfrtp_1 | 0.2 V | 0.3 V |
 
@@ -39,21 +39,21 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 
 | VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 84.2 ps | 4.21 ns | 374 ps / 309 ps, 144 fJ | 261 ps / 276 ps, 175 fJ | 327 ps / 266 ps, 130 fJ | 337 ps / 238 ps, 128 fJ | 219 ps / 237 ps, 163 fJ | 284 ps / 205 ps, 117 fJ | 259 ps / 201 ps, 66.5 fJ | 259 ps / 242 ps, 64.7 fJ |
+| 1.8 | 84.2 ps | 4.21 ns | 374 ps / 309 ps, 144 fJ | 261 ps / 276 ps, 175 fJ | 328 ps / 266 ps, 130 fJ | 337 ps / 238 ps, 128 fJ | 219 ps / 237 ps, 163 fJ | 284 ps / 205 ps, 117 fJ | 259 ps / 201 ps, 66.5 fJ | 259 ps / 242 ps, 64.7 fJ |
 | 1.6 | 105 ps | 5.25 ns | 443 ps / 374 ps, 112 fJ | 312 ps / 334 ps, 136 fJ | 389 ps / 319 ps, 101 fJ | 399 ps / 290 ps, 99.3 fJ | 259 ps / 287 ps, 126 fJ | 337 ps / 247 ps, 90.5 fJ | 325 ps / 247 ps, 51.3 fJ | 318 ps / 303 ps, 49.9 fJ |
-| 1.4 | 148 ps | 7.41 ns | 571 ps / 496 ps, 84.7 fJ | 410 ps / 443 ps, 102 fJ | 501 ps / 419 ps, 76.4 fJ | 511 ps / 386 ps, 75.1 fJ | 338 ps / 380 ps, 94.8 fJ | 432 ps / 324 ps, 68.4 fJ | 460 ps / 343 ps, 38.3 fJ | 441 ps / 421 ps, 37.3 fJ |
-| 1.2 | 259 ps | 13 ns | 846 ps / 768 ps, 61.3 fJ | 635 ps / 694 ps, 73.1 fJ | 744 ps / 642 ps, 55.5 fJ | 762 ps / 605 ps, 54.3 fJ | 521 ps / 592 ps, 67.6 fJ | 646 ps / 498 ps, 49.6 fJ | 809 ps / 583 ps, 27.3 fJ | 751 ps / 719 ps, 26.6 fJ |
+| 1.4 | 148 ps | 7.41 ns | 570 ps / 495 ps, 84.6 fJ | 410 ps / 443 ps, 102 fJ | 501 ps / 419 ps, 76.4 fJ | 511 ps / 386 ps, 75.1 fJ | 338 ps / 380 ps, 94.7 fJ | 432 ps / 324 ps, 68.4 fJ | 460 ps / 343 ps, 38.3 fJ | 441 ps / 421 ps, 37.3 fJ |
+| 1.2 | 259 ps | 13 ns | 846 ps / 768 ps, 61.3 fJ | 635 ps / 695 ps, 73.1 fJ | 744 ps / 642 ps, 55.6 fJ | 762 ps / 606 ps, 54.3 fJ | 521 ps / 592 ps, 67.6 fJ | 646 ps / 498 ps, 49.6 fJ | 809 ps / 583 ps, 27.3 fJ | 751 ps / 719 ps, 26.6 fJ |
 | 1.0 | 779 ps | 39 ns | 1.71 ns / 1.64 ns, 41.7 fJ | 1.5 ns / 1.64 ns, 48.7 fJ | 1.52 ns / 1.37 ns, 37.9 fJ | 1.56 ns / 1.32 ns, 36.9 fJ | 1.23 ns / 1.39 ns, 44.9 fJ | 1.34 ns / 1.08 ns, 33.6 fJ | 2.4 ns / 1.6 ns, 18.2 fJ | 2.14 ns / 1.99 ns, 17.7 fJ |
-| 0.8 | 7.84 ns | 392 ns | 8.85 ns / 8.46 ns, 26 fJ | 11.4 ns / 11.6 ns, 29.6 fJ | 7.74 ns / 7.24 ns, 23.3 fJ | 8.29 ns / 7.03 ns, 22.7 fJ | 9.39 ns / 9.84 ns, 27.2 fJ | 6.92 ns / 6.27 ns, 20.4 fJ | 22.1 ns / 14.5 ns, 10.8 fJ | 19.1 ns / 17.8 ns, 10.5 fJ |
+| 0.8 | 7.84 ns | 392 ns | 8.85 ns / 8.48 ns, 26 fJ | 11.4 ns / 11.6 ns, 29.6 fJ | 7.74 ns / 7.24 ns, 23.2 fJ | 8.29 ns / 7.02 ns, 22.8 fJ | 9.39 ns / 9.84 ns, 27.2 fJ | 6.92 ns / 6.27 ns, 20.4 fJ | 22.1 ns / 14.5 ns, 10.8 fJ | 19.2 ns / 17.8 ns, 10.5 fJ |
 | 0.6 | 179 ns | 8.95 us | 153 ns / 136 ns, 14.4 fJ | 235 ns / 249 ns, 16.8 fJ | 144 ns / 128 ns, 12.8 fJ | 143 ns / 118 ns, 12.5 fJ | 191 ns / 210 ns, 15.2 fJ | 130 ns / 115 ns, 11.1 fJ | 471 ns / 340 ns, 5.69 fJ | 440 ns / 401 ns, 5.55 fJ |
-| 0.55 | 455 ns | 22.7 us | 355 ns / 325 ns, 12.3 fJ | 564 ns / 596 ns, 14.7 fJ | 325 ns / 306 ns, 11.2 fJ | 331 ns / 294 ns, 10.6 fJ | 446 ns / 504 ns, 13.2 fJ | 304 ns / 272 ns, 9.58 fJ | 1.17 us / 873 ns, 4.72 fJ | 1.13 us / 981 ns, 4.6 fJ |
-| 0.5 | 1.29 us | 64.6 us | 851 ns / 803 ns, 10.7 fJ | 1.44 us / 1.57 us, 14.2 fJ | 755 ns / 718 ns, 10.5 fJ | 752 ns / 688 ns, 8.89 fJ | 1.18 us / 1.28 us, 12.3 fJ | 589 ns / 568 ns, 8.68 fJ | 3.24 us / 2.47 us, 3.89 fJ | 3.25 us / 2.63 us, 3.79 fJ |
-| 0.45 | 4.08 us | 204 us | 1.93 us / 2.05 us, 11.2 fJ | 4.07 us / 4.3 us, 16.3 fJ | 1.88 us / 1.96 us, 11.8 fJ | 1.75 us / 1.72 us, 9.2 fJ | 3.33 us / 3.43 us, 13.7 fJ | 1.68 us / 1.67 us, 9.36 fJ | 10.2 us / 7.82 us, 3.13 fJ | 10.5 us / 8.03 us, 3.05 fJ |
-| 0.4 | 14 us | 700 us | 6.4 us / 6.42 us, 16.6 fJ | 12 us / 12 us, 26.4 fJ | 5.6 us / 6.19 us, 18.5 fJ | 6.05 us / 5.74 us, 13 fJ | 8.72 us / 9.31 us, 20.5 fJ | 5.79 us / 5.72 us, 13.9 fJ | 34.6 us / 27 us, 2.51 fJ | 36.7 us / 26.4 us, 2.44 fJ |
-| 0.35 | 50.1 us | 2.51 ms | 19.2 us / 18.5 us, 33.1 fJ | 37.1 us / 38.1 us, 57.7 fJ | 10.7 us / 15.5 us, 39.2 fJ | 20.4 us / 17.9 us, 24.6 fJ | 30.7 us / 30.6 us, 43.9 fJ | x (28.4 fJ) | 123 us / 97.1 us, 2.07 fJ | 133 us / 92.6 us, 2.03 fJ |
-| 0.3 | 182 us | 9.12 ms | 46.5 us / 46 us, 80.1 fJ | 144 us / 135 us, 143 fJ | 43.1 us / 45.5 us, 94.7 fJ | x (84.1 fJ) | 102 us / 102 us, 107 fJ | 41.1 us / 36.4 us, 64.9 fJ | 463 us / 348 us, 2 fJ | 503 us / 326 us, 1.97 fJ |
-| 0.25 | 653 us | 32.7 ms | 149 us / 171 us, 200 fJ | x (343 fJ) | x (233 fJ) | x (148 fJ) | x (264 fJ) | x (162 fJ) | 1.75 ms / 1.25 ms, 2.8 fJ | 1.92 ms / 1.16 ms, 2.78 fJ |
-| 0.2 | 2.25 ms | 113 ms | x (454 fJ) | x (793 fJ) | x (468 fJ) | 456 us / 493 us, 345 fJ | x (596 fJ) | x (318 fJ) | 6.49 ms / 4.3 ms, 5.53 fJ | 7.59 ms / 3.84 ms, 5.56 fJ |
+| 0.55 | 455 ns | 22.7 us | 356 ns / 325 ns, 12.3 fJ | 564 ns / 594 ns, 14.7 fJ | 325 ns / 307 ns, 11.2 fJ | 332 ns / 294 ns, 10.6 fJ | 446 ns / 503 ns, 13.2 fJ | 304 ns / 273 ns, 9.59 fJ | 1.17 us / 873 ns, 4.72 fJ | 1.14 us / 982 ns, 4.61 fJ |
+| 0.5 | 1.29 us | 64.6 us | 832 ns / 818 ns, 10.8 fJ | 1.43 us / 1.6 us, 14.2 fJ | 767 ns / 715 ns, 10.7 fJ | 735 ns / 693 ns, 9.02 fJ | 1.19 us / 1.25 us, 12.3 fJ | 589 ns / 568 ns, 8.83 fJ | 3.27 us / 2.46 us, 3.89 fJ | 3.27 us / 2.62 us, 3.8 fJ |
+| 0.45 | 4.08 us | 204 us | 1.93 us / 2.05 us, 10.9 fJ | 3.98 us / 4.5 us, 16.2 fJ | 1.88 us / 1.96 us, 11.6 fJ | 1.75 us / 1.72 us, 9.3 fJ | 3.18 us / 3.79 us, 13.6 fJ | 1.68 us / 1.67 us, 9.22 fJ | 10.2 us / 7.79 us, 3.13 fJ | 10.5 us / 7.89 us, 3.06 fJ |
+| 0.4 | 14 us | 700 us | 6.09 us / 6.42 us, 16.8 fJ | 11.9 us / 12 us, 26.4 fJ | 6.04 us / 6.19 us, 18.8 fJ | 5.7 us / 5.74 us, 13.2 fJ | 8.72 us / 9.26 us, 20.5 fJ | 5.68 us / 5.72 us, 14.1 fJ | 34.6 us / 27.1 us, 2.51 fJ | 36.7 us / 26.6 us, 2.45 fJ |
+| 0.35 | 50.1 us | 2.51 ms | 20.3 us / 19.8 us, 32.9 fJ | 37.4 us / 36.1 us, 57.8 fJ | 15.3 us / 17.7 us, 39 fJ | 19.9 us / 18.2 us, 24.6 fJ | 29.9 us / 32.8 us, 43.8 fJ | x (27.7 fJ) | 123 us / 96.2 us, 2.07 fJ | 133 us / 91.2 us, 2.02 fJ |
+| 0.3 | 182 us | 9.12 ms | 40 us / 46 us, 80.1 fJ | 144 us / 131 us, 144 fJ | 40.2 us / 45.5 us, 94.8 fJ | x (65.7 fJ) | 96.1 us / 106 us, 107 fJ | x (63.6 fJ) | 465 us / 350 us, 2 fJ | 504 us / 328 us, 1.97 fJ |
+| 0.25 | 653 us | 32.7 ms | 172 us / 171 us, 199 fJ | x (348 fJ) | 150 us / 232 us, 231 fJ | x (149 fJ) | x (264 fJ) | x (174 fJ) | 1.75 ms / 1.24 ms, 2.8 fJ | 1.92 ms / 1.15 ms, 2.78 fJ |
+| 0.2 | 2.25 ms | 113 ms | x (454 fJ) | x (793 fJ) | x (468 fJ) | x (350 fJ) | x (598 fJ) | x (317 fJ) | 6.47 ms / 4.3 ms, 5.53 fJ | 7.58 ms / 3.84 ms, 5.56 fJ |
 | 0.15 | 6.87 ms | 344 ms | x (737 fJ) | x (783 fJ) | x (815 fJ) | x (675 fJ) | x (928 fJ) | x (584 fJ) | 22.6 ms / 14.4 ms, 11.2 fJ | x (10.7 fJ) |
 | 0.1 | 21 ms extrap. | 1.05 s | x (618 fJ) | x (491 fJ) | x (634 fJ) | x (775 fJ) | x (613 fJ) | x (827 fJ) | x (17.9 fJ) | x (17.6 fJ) |
 
@@ -66,23 +66,23 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 
 | VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 100 ps | 5 ns | 452 ps / 382 ps, 143 fJ | 318 ps / 346 ps, 174 fJ | 394 ps / 326 ps, 129 fJ | 406 ps / 295 ps, 126 fJ | 263 ps / 297 ps, 161 fJ | 340 ps / 251 ps, 115 fJ | 321 ps / 253 ps, 64.4 fJ | 323 ps / 307 ps, 62.6 fJ |
+| 1.8 | 100 ps | 5 ns | 452 ps / 382 ps, 142 fJ | 318 ps / 346 ps, 174 fJ | 394 ps / 326 ps, 129 fJ | 406 ps / 295 ps, 126 fJ | 263 ps / 297 ps, 161 fJ | 340 ps / 252 ps, 115 fJ | 321 ps / 253 ps, 64.4 fJ | 323 ps / 307 ps, 62.6 fJ |
 | 1.6 | 129 ps | 6.46 ns | 551 ps / 476 ps, 111 fJ | 392 ps / 431 ps, 135 fJ | 480 ps / 403 ps, 101 fJ | 494 ps / 370 ps, 98.6 fJ | 321 ps / 368 ps, 125 fJ | 413 ps / 311 ps, 90 fJ | 420 ps / 325 ps, 49.7 fJ | 413 ps / 401 ps, 48.3 fJ |
 | 1.4 | 192 ps | 9.6 ns | 736 ps / 657 ps, 84.2 fJ | 538 ps / 597 ps, 101 fJ | 642 ps / 551 ps, 76.3 fJ | 663 ps / 514 ps, 74.5 fJ | 437 ps / 510 ps, 93.5 fJ | 555 ps / 426 ps, 68.2 fJ | 638 ps / 476 ps, 36.9 fJ | 611 ps / 599 ps, 36 fJ |
-| 1.2 | 385 ps | 19.3 ns | 1.17 ns / 1.09 ns, 60.8 fJ | 921 ps / 1.03 ns, 71.9 fJ | 1.03 ns / 910 ps, 55.1 fJ | 1.06 ns / 863 ps, 53.7 fJ | 748 ps / 870 ps, 66.5 fJ | 893 ps / 708 ps, 49.1 fJ | 1.34 ns / 931 ps, 26.2 fJ | 1.23 ns / 1.22 ns, 25.6 fJ |
-| 1.0 | 1.67 ns | 83.7 ns | 2.96 ns / 2.82 ns, 41.3 fJ | 2.95 ns / 3.22 ns, 47.5 fJ | 2.64 ns / 2.36 ns, 37.8 fJ | 2.69 ns / 2.32 ns, 36.5 fJ | 2.44 ns / 2.69 ns, 43.8 fJ | 2.34 ns / 1.88 ns, 33.7 fJ | 6 ns / 3.7 ns, 17.3 fJ | 5.21 ns / 5.34 ns, 16.9 fJ |
-| 0.8 | 25.5 ns | 1.27 us | 22.8 ns / 21.7 ns, 25.2 fJ | 36.9 ns / 37.5 ns, 28.6 fJ | 21 ns / 18.5 ns, 22.6 fJ | 21.3 ns / 20.3 ns, 21.8 fJ | 30.4 ns / 31.5 ns, 26.7 fJ | 18.7 ns / 15.3 ns, 19.9 fJ | 90.3 ns / 54.9 ns, 10.3 fJ | 77.6 ns / 85.8 ns, 10.1 fJ |
-| 0.6 | 740 ns | 37 us | 546 ns / 497 ns, 13.9 fJ | 1.02 us / 1.09 us, 15.7 fJ | 484 ns / 461 ns, 12.7 fJ | 509 ns / 443 ns, 12.1 fJ | 791 ns / 871 ns, 14.4 fJ | 463 ns / 433 ns, 11 fJ | 2.67 us / 1.72 us, 5.54 fJ | 2.51 us / 2.61 us, 5.4 fJ |
-| 0.55 | 2.16 us | 108 us | 1.38 us / 1.34 us, 12 fJ | 2.79 us / 2.85 us, 13.8 fJ | 1.2 us / 1.12 us, 11.1 fJ | 1.33 us / 1.26 us, 10.6 fJ | 2.18 us / 2.34 us, 12.5 fJ | 985 ns / 914 ns, 9.65 fJ | 7.98 us / 5.24 us, 4.61 fJ | 7.94 us / 7.77 us, 4.5 fJ |
-| 0.5 | 7.07 us | 353 us | 3.05 us / 3.31 us, 10.8 fJ | 7.98 us / 8.7 us, 12.9 fJ | 2.84 us / 3.11 us, 10.2 fJ | 2.59 us / 2.68 us, 9.43 fJ | 6.7 us / 7.17 us, 11.4 fJ | 2.4 us / 2.45 us, 8.55 fJ | 26.9 us / 17.4 us, 3.82 fJ | 28.2 us / 25.5 us, 3.73 fJ |
-| 0.45 | 25 us | 1.25 ms | x (11.4 fJ) | 26.1 us / 28.4 us, 15.6 fJ | 9.2 us / 10.2 us, 11.8 fJ | 8.4 us / 8.59 us, 9.82 fJ | 20.3 us / 19.4 us, 13.4 fJ | 8.39 us / 8.53 us, 9.49 fJ | 97.4 us / 63.6 us, 3.14 fJ | 108 us / 91.6 us, 3.07 fJ |
-| 0.4 | 92.6 us | 4.63 ms | x (17.5 fJ) | 85.9 us / 86.4 us, 27.1 fJ | 36.2 us / 36.4 us, 19.1 fJ | 36.3 us / 31.7 us, 13.3 fJ | x (21.7 fJ) | 34 us / 31.7 us, 14.2 fJ | 368 us / 240 us, 2.73 fJ | 435 us / 340 us, 2.68 fJ |
-| 0.35 | 346 us | 17.3 ms | 129 us / 135 us, 36.1 fJ | x (60.4 fJ) | x (41.8 fJ) | 117 us / 119 us, 26.8 fJ | 228 us / 239 us, 47.3 fJ | x (29.6 fJ) | 1.41 ms / 927 us, 2.92 fJ | 1.8 ms / 1.28 ms, 2.9 fJ |
-| 0.3 | 1.28 ms | 64 ms | x (91.9 fJ) | x (181 fJ) | x (107 fJ) | 452 us / 432 us, 66.4 fJ | 828 us / 925 us, 120 fJ | 425 us / 433 us, 72.8 fJ | 5.5 ms / 3.53 ms, 4.74 fJ | 7.76 ms / 4.64 ms, 4.78 fJ |
-| 0.25 | 4.54 ms | 227 ms | x (228 fJ) | x (403 fJ) | x (294 fJ) | x (163 fJ) | x (322 fJ) | x (222 fJ) | 22 ms / 13.6 ms, 10.8 fJ | x (11.5 fJ) |
-| 0.2 | 14.2 ms | 711 ms | x (511 fJ) | x (778 fJ) | x (503 fJ) | 7.93 ms / 4.96 ms, 397 fJ | x (651 fJ) | x (341 fJ) | x (24.7 fJ) | x (23.4 fJ) |
-| 0.15 | 39 ms | 1.95 s | x (620 fJ) | x (599 fJ) | x (718 fJ) | x (611 fJ) | x (728 fJ) | x (595 fJ) | x (42.7 fJ) | x (41.9 fJ) |
-| 0.1 | 107 ms extrap. | 5.34 s | x (438 fJ) | x (327 fJ) | x (454 fJ) | x (561 fJ) | x (411 fJ) | x (606 fJ) | x (65.3 fJ) | x (65.1 fJ) |
+| 1.2 | 385 ps | 19.3 ns | 1.17 ns / 1.09 ns, 60.8 fJ | 921 ps / 1.03 ns, 71.9 fJ | 1.03 ns / 911 ps, 55.2 fJ | 1.06 ns / 863 ps, 53.7 fJ | 748 ps / 870 ps, 66.5 fJ | 893 ps / 708 ps, 49.1 fJ | 1.34 ns / 931 ps, 26.2 fJ | 1.23 ns / 1.22 ns, 25.6 fJ |
+| 1.0 | 1.67 ns | 83.7 ns | 2.95 ns / 2.82 ns, 41.3 fJ | 2.94 ns / 3.22 ns, 47.5 fJ | 2.64 ns / 2.36 ns, 37.8 fJ | 2.69 ns / 2.32 ns, 36.5 fJ | 2.44 ns / 2.69 ns, 43.8 fJ | 2.34 ns / 1.88 ns, 33.7 fJ | 6 ns / 3.7 ns, 17.3 fJ | 5.21 ns / 5.34 ns, 16.9 fJ |
+| 0.8 | 25.5 ns | 1.27 us | 22.8 ns / 21.7 ns, 25.2 fJ | 36.9 ns / 37.5 ns, 28.7 fJ | 21 ns / 18.5 ns, 22.6 fJ | 21.3 ns / 20.3 ns, 21.8 fJ | 30.4 ns / 31.5 ns, 26.7 fJ | 18.7 ns / 15.3 ns, 19.9 fJ | 90.3 ns / 54.9 ns, 10.3 fJ | 77.6 ns / 85.8 ns, 10.1 fJ |
+| 0.6 | 740 ns | 37 us | 546 ns / 497 ns, 13.9 fJ | 1.02 us / 1.08 us, 15.5 fJ | 484 ns / 461 ns, 12.7 fJ | 509 ns / 443 ns, 12.1 fJ | 791 ns / 871 ns, 14.4 fJ | 463 ns / 433 ns, 11 fJ | 2.67 us / 1.72 us, 5.54 fJ | 2.51 us / 2.61 us, 5.4 fJ |
+| 0.55 | 2.16 us | 108 us | 1.38 us / 1.34 us, 12 fJ | 2.79 us / 2.85 us, 13.7 fJ | 1.2 us / 1.12 us, 11.1 fJ | 1.33 us / 1.26 us, 10.6 fJ | 2.18 us / 2.34 us, 12.5 fJ | 989 ns / 915 ns, 9.65 fJ | 7.99 us / 5.24 us, 4.62 fJ | 7.94 us / 7.77 us, 4.51 fJ |
+| 0.5 | 7.07 us | 353 us | 3.05 us / 3.31 us, 10.9 fJ | 7.99 us / 8.75 us, 13 fJ | 2.84 us / 3.11 us, 10.2 fJ | 2.59 us / 2.68 us, 9.3 fJ | 6.67 us / 7.28 us, 11.5 fJ | 2.4 us / 2.45 us, 8.72 fJ | 26.9 us / 17.4 us, 3.82 fJ | 28.2 us / 25.6 us, 3.72 fJ |
+| 0.45 | 25 us | 1.25 ms | x (10.6 fJ) | 26.3 us / 28.6 us, 15.8 fJ | 9.2 us / 10.2 us, 11.8 fJ | 8.4 us / 8.59 us, 9.85 fJ | 19.9 us / 19.4 us, 13.3 fJ | 8.39 us / 8.53 us, 9.53 fJ | 97.4 us / 63.6 us, 3.12 fJ | 108 us / 91.6 us, 3.07 fJ |
+| 0.4 | 92.6 us | 4.63 ms | 34 us / 38.1 us, 17.4 fJ | 85.8 us / 81.8 us, 27.1 fJ | 34.1 us / 37.2 us, 19.2 fJ | x (13.5 fJ) | 63.9 us / 66.5 us, 21.6 fJ | x (14.2 fJ) | 368 us / 242 us, 2.74 fJ | 435 us / 341 us, 2.69 fJ |
+| 0.35 | 346 us | 17.3 ms | 129 us / 137 us, 36 fJ | 299 us / 282 us, 62.4 fJ | x (41.6 fJ) | 117 us / 124 us, 26.8 fJ | x (47.7 fJ) | x (30 fJ) | 1.41 ms / 926 us, 2.92 fJ | 1.8 ms / 1.28 ms, 2.9 fJ |
+| 0.3 | 1.28 ms | 64 ms | x (89.4 fJ) | x (159 fJ) | x (106 fJ) | 447 us / 449 us, 66.4 fJ | x (120 fJ) | x (75.3 fJ) | 5.51 ms / 3.53 ms, 4.74 fJ | 7.76 ms / 4.65 ms, 4.78 fJ |
+| 0.25 | 4.54 ms | 227 ms | x (226 fJ) | x (403 fJ) | x (279 fJ) | x (195 fJ) | x (304 fJ) | x (184 fJ) | 22 ms / 13.6 ms, 10.8 fJ | x (11.5 fJ) |
+| 0.2 | 14.2 ms | 711 ms | x (511 fJ) | x (778 fJ) | x (503 fJ) | 7.93 ms / 4.81 ms, 397 fJ | x (651 fJ) | x (341 fJ) | x (24.7 fJ) | x (23.4 fJ) |
+| 0.15 | 39 ms | 1.95 s | x (620 fJ) | x (598 fJ) | x (718 fJ) | x (611 fJ) | x (728 fJ) | x (595 fJ) | x (42.7 fJ) | x (41.9 fJ) |
+| 0.1 | 107 ms extrap. | 5.34 s | x (439 fJ) | x (327 fJ) | x (455 fJ) | x (561 fJ) | x (411 fJ) | x (606 fJ) | x (65.3 fJ) | x (65.1 fJ) |
 
 ![clock-to-Q ss](topology_tcq_ss.png)
 ![energy ss](topology_energy_ss.png)
@@ -93,14 +93,14 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.
 
 | rank by energy | cell | energy/cycle | vs dfxtp_1 | clock-to-Q (mean r/f) | vs dfxtp_1 |
 |---|---|---|---|---|---|
-| 1 | kit_dfrtp_1 | 3.79 fJ | 0.97 | 2.94 us | 1.03 |
-| 2 | kit_dfxtp_1 | 3.89 fJ | 1.0 | 2.86 us | 1.0 |
-| 3 | dfxtp_tg_1 | 8.68 fJ | 2.23 | 578 ns | 0.2 |
-| 4 | dfxtp_c2mos_1 | 8.89 fJ | 2.29 | 720 ns | 0.25 |
-| 5 | dfbbp_tg_1 | 10.5 fJ | 2.71 | 737 ns | 0.26 |
-| 6 | dfbbp_c2mos_1 | 10.7 fJ | 2.75 | 827 ns | 0.29 |
-| 7 | dfxtp_nand_1 | 12.3 fJ | 3.16 | 1.23 us | 0.43 |
-| 8 | dfbbp_nand_1 | 14.2 fJ | 3.65 | 1.51 us | 0.53 |
+| 1 | kit_dfrtp_1 | 3.8 fJ | 0.97 | 2.94 us | 1.03 |
+| 2 | kit_dfxtp_1 | 3.89 fJ | 1.0 | 2.87 us | 1.0 |
+| 3 | dfxtp_tg_1 | 8.83 fJ | 2.27 | 578 ns | 0.2 |
+| 4 | dfxtp_c2mos_1 | 9.02 fJ | 2.32 | 714 ns | 0.25 |
+| 5 | dfbbp_tg_1 | 10.7 fJ | 2.74 | 741 ns | 0.26 |
+| 6 | dfbbp_c2mos_1 | 10.8 fJ | 2.77 | 825 ns | 0.29 |
+| 7 | dfxtp_nand_1 | 12.3 fJ | 3.15 | 1.22 us | 0.43 |
+| 8 | dfbbp_nand_1 | 14.2 fJ | 3.64 | 1.51 us | 0.53 |
 
 In short: lowest energy per cycle kit_dfrtp_1, shortest clock-to-Q dfxtp_tg_1; among the hamsff cells, lowest energy dfxtp_tg_1 and shortest clock-to-Q dfxtp_tg_1.
 
@@ -109,28 +109,26 @@ In short: lowest energy per cycle kit_dfrtp_1, shortest clock-to-Q dfxtp_tg_1; a
 | rank by lowest supply | cell | lowest VDD | energy/cycle there | clock-to-Q there | period there |
 |---|---|---|---|---|---|
 | 1 | kit_dfxtp_1 | 0.15 V | 11.2 fJ | 18.5 ms | 344 ms |
-| 2 | kit_dfrtp_1 | 0.2 V | 5.56 fJ | 5.72 ms | 113 ms |
-| 3 | dfbbp_c2mos_1 | 0.25 V | 200 fJ | 160 us | 32.7 ms |
-| 4 | dfbbp_tg_1 | 0.3 V | 94.7 fJ | 44.3 us | 9.12 ms |
-| 5 | dfxtp_nand_1 | 0.3 V | 107 fJ | 102 us | 9.12 ms |
-| 6 | dfbbp_nand_1 | 0.3 V | 143 fJ | 139 us | 9.12 ms |
-| 7 | dfxtp_c2mos_1 | 0.35 V | 24.6 fJ | 19.2 us | 2.51 ms |
-| 8 | dfxtp_tg_1 | 0.4 V | 13.9 fJ | 5.75 us | 700 us |
-
-Toggling again below a failing supply (not counted in the lowest supply): dfxtp_c2mos_1 (0.2 V); dfxtp_tg_1 (0.3 V).
+| 2 | kit_dfrtp_1 | 0.2 V | 5.56 fJ | 5.71 ms | 113 ms |
+| 3 | dfbbp_c2mos_1 | 0.25 V | 199 fJ | 171 us | 32.7 ms |
+| 4 | dfbbp_tg_1 | 0.25 V | 231 fJ | 191 us | 32.7 ms |
+| 5 | dfxtp_nand_1 | 0.3 V | 107 fJ | 101 us | 9.12 ms |
+| 6 | dfbbp_nand_1 | 0.3 V | 144 fJ | 138 us | 9.12 ms |
+| 7 | dfxtp_c2mos_1 | 0.35 V | 24.6 fJ | 19.1 us | 2.51 ms |
+| 8 | dfxtp_tg_1 | 0.4 V | 14.1 fJ | 5.7 us | 700 us |
 
 ### ss, VDD = 0.5 V (period 353 us)
 
 | rank by energy | cell | energy/cycle | vs dfxtp_1 | clock-to-Q (mean r/f) | vs dfxtp_1 |
 |---|---|---|---|---|---|
-| 1 | kit_dfrtp_1 | 3.73 fJ | 0.97 | 26.9 us | 1.21 |
+| 1 | kit_dfrtp_1 | 3.72 fJ | 0.97 | 26.9 us | 1.21 |
 | 2 | kit_dfxtp_1 | 3.82 fJ | 1.0 | 22.1 us | 1.0 |
-| 3 | dfxtp_tg_1 | 8.55 fJ | 2.24 | 2.43 us | 0.11 |
-| 4 | dfxtp_c2mos_1 | 9.43 fJ | 2.47 | 2.63 us | 0.12 |
-| 5 | dfbbp_tg_1 | 10.2 fJ | 2.68 | 2.97 us | 0.13 |
-| 6 | dfbbp_c2mos_1 | 10.8 fJ | 2.81 | 3.18 us | 0.14 |
-| 7 | dfxtp_nand_1 | 11.4 fJ | 2.99 | 6.94 us | 0.31 |
-| 8 | dfbbp_nand_1 | 12.9 fJ | 3.37 | 8.34 us | 0.38 |
+| 3 | dfxtp_tg_1 | 8.72 fJ | 2.28 | 2.43 us | 0.11 |
+| 4 | dfxtp_c2mos_1 | 9.3 fJ | 2.43 | 2.63 us | 0.12 |
+| 5 | dfbbp_tg_1 | 10.2 fJ | 2.67 | 2.97 us | 0.13 |
+| 6 | dfbbp_c2mos_1 | 10.9 fJ | 2.85 | 3.18 us | 0.14 |
+| 7 | dfxtp_nand_1 | 11.5 fJ | 3.0 | 6.97 us | 0.31 |
+| 8 | dfbbp_nand_1 | 13 fJ | 3.41 | 8.37 us | 0.38 |
 
 In short: lowest energy per cycle kit_dfrtp_1, shortest clock-to-Q dfxtp_tg_1; among the hamsff cells, lowest energy dfxtp_tg_1 and shortest clock-to-Q dfxtp_tg_1.
 
@@ -140,14 +138,14 @@ In short: lowest energy per cycle kit_dfrtp_1, shortest clock-to-Q dfxtp_tg_1; a
 |---|---|---|---|---|---|
 | 1 | kit_dfxtp_1 | 0.25 V | 10.8 fJ | 17.8 ms | 227 ms |
 | 2 | kit_dfrtp_1 | 0.3 V | 4.78 fJ | 6.2 ms | 64 ms |
-| 3 | dfxtp_c2mos_1 | 0.3 V | 66.4 fJ | 442 us | 64 ms |
-| 4 | dfxtp_tg_1 | 0.4 V | 14.2 fJ | 32.9 us | 4.63 ms |
-| 5 | dfbbp_tg_1 | 0.4 V | 19.1 fJ | 36.3 us | 4.63 ms |
-| 6 | dfbbp_nand_1 | 0.4 V | 27.1 fJ | 86.2 us | 4.63 ms |
-| 7 | dfxtp_nand_1 | 0.45 V | 13.4 fJ | 19.8 us | 1.25 ms |
-| 8 | dfbbp_c2mos_1 | 0.5 V | 10.8 fJ | 3.18 us | 353 us |
+| 3 | dfbbp_nand_1 | 0.35 V | 62.4 fJ | 291 us | 17.3 ms |
+| 4 | dfbbp_tg_1 | 0.4 V | 19.2 fJ | 35.7 us | 4.63 ms |
+| 5 | dfxtp_nand_1 | 0.4 V | 21.6 fJ | 65.2 us | 4.63 ms |
+| 6 | dfxtp_tg_1 | 0.45 V | 9.53 fJ | 8.46 us | 1.25 ms |
+| 7 | dfxtp_c2mos_1 | 0.45 V | 9.85 fJ | 8.5 us | 1.25 ms |
+| 8 | dfbbp_c2mos_1 | 0.5 V | 10.9 fJ | 3.18 us | 353 us |
 
-Toggling again below a failing supply (not counted in the lowest supply): dfbbp_c2mos_1 (0.35 V); dfxtp_c2mos_1 (0.2 V); dfxtp_nand_1 (0.3, 0.35 V); dfxtp_tg_1 (0.3 V).
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_c2mos_1 (0.35, 0.4 V); dfxtp_c2mos_1 (0.2, 0.3, 0.35 V).
 
 ## Inverter study
 
@@ -157,14 +155,14 @@ Eq. (5) parameters are fitted from Id-Vgs sweeps of the same devices at |Vds| = 
 
 | corner | device | eta | VTH | I0 | fit rms (decades) | Id(0.05)/Id(0.3) sim | Eq. (1) | session |
 |---|---|---|---|---|---|---|---|---|
-| tt | nfet | 1.529 | 0.663 V | 298 nA | 0.042 | 0.475 | 0.855 | 6.5 s |
-| tt | pfet | 1.882 | 0.692 V | 9.87 uA | 0.042 | 0.451 | 0.855 | 6.5 s |
-| ss | nfet | 1.788 | 0.709 V | 28.1 nA | 0.115 | 0.571 | 0.855 | 7.2 s |
-| ss | pfet | 1.662 | 0.757 V | 44.8 uA | 0.034 | 0.503 | 0.855 | 7.2 s |
-| sf | nfet | 1.432 | 0.567 V | 676 nA | 0.004 | 0.466 | 0.855 | 6.6 s |
-| sf | pfet | 1.590 | 0.803 V | 97.4 uA | 0.022 | 0.408 | 0.855 | 6.6 s |
-| fs | nfet | 2.218 | 0.759 V | 3.14 nA | 0.134 | 0.590 | 0.855 | 6.3 s |
-| fs | pfet | 2.370 | 0.582 V | 1.17 uA | 0.029 | 0.526 | 0.855 | 6.3 s |
+| tt | nfet | 1.529 | 0.663 V | 298 nA | 0.042 | 0.475 | 0.855 | 5.2 s |
+| tt | pfet | 1.882 | 0.692 V | 9.87 uA | 0.042 | 0.451 | 0.855 | 5.2 s |
+| ss | nfet | 1.788 | 0.709 V | 28.1 nA | 0.115 | 0.571 | 0.855 | 5.4 s |
+| ss | pfet | 1.662 | 0.757 V | 44.8 uA | 0.034 | 0.503 | 0.855 | 5.4 s |
+| sf | nfet | 1.432 | 0.567 V | 676 nA | 0.004 | 0.466 | 0.855 | 5.0 s |
+| sf | pfet | 1.590 | 0.803 V | 97.4 uA | 0.022 | 0.408 | 0.855 | 5.0 s |
+| fs | nfet | 2.218 | 0.759 V | 3.14 nA | 0.134 | 0.590 | 0.855 | 5.2 s |
+| fs | pfet | 2.370 | 0.582 V | 1.17 uA | 0.029 | 0.526 | 0.855 | 5.2 s |
 
 With each device's own eta, Eq. (5) depends on I0 and VTH only through I0 exp(-VTH/(eta VT)), the fitted line at Vgs = 0, so the VTH convention drops out; with the common eta it does not. The Id(0.05 V)/Id(0.3 V) column shows how far these devices are from Eq. (1)'s Vds dependence (drain-induced barrier lowering is not in Eq. (1)).
 
