@@ -6,7 +6,7 @@ make test   # builds, then runs every check; ends with "N passed, N failed"
 ```
 
 `make test` builds what it checks (cells, test layouts, Liberty into build/lib, the block) and
-never rewrites committed files; `make` also refreshes `lef/`, `lib/` and `reports/`.
+compares with the committed (HEAD) LEF and Liberty; `make` also refreshes `lef/`, `lib/`, `reports/`.
 Time: on this 8-core machine `make` takes about 10 min (CHAR_JOBS=6) and `make test`
 took 18.5 min (181 passed, 0 failed; clean clone, `bash .ci/run`). Pinned to two cores
 (`taskset -c 0,1`) its Liberty step took 516 s against 572 s unpinned, since every step runs
