@@ -6,6 +6,7 @@
 # usage: tclsh sim/device_choice.tcl OUTDIR  -> prints a Markdown table
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
+source [file join $top sim spice_common.tcl]
 set outdir [file normalize [lindex $argv 0]]
 file mkdir $outdir
 set pairs {
@@ -17,14 +18,11 @@ set vdd 0.5
 puts "| corner | nfet | pfet | VM at 0.5 V (V) | Ion,n / Ion,p | leakage in=0 (pA) | leakage in=1 (pA) |"
 puts "|---|---|---|---|---|---|---|"
 foreach corner [dict keys $::hamsff::corners] {
-    lassign [dict get $::hamsff::corners $corner] section temp
     set dir $outdir/$corner
-    file mkdir $dir
-    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck"; close $f
+    spice_rundir $dir
     set d [open $dir/dev.sp w]
     puts $d "* device choice, corner $corner"
-    puts $d ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section"
-    puts $d ".temp $temp"
+    spice_models $d $corner
     set k 0
     foreach p $pairs {
         lassign $p n pp

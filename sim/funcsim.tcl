@@ -11,6 +11,7 @@
 
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
+source [file join $top sim spice_common.tcl]
 
 lassign $argv cell netlist outdir cycles seed only_corners
 if {$cycles eq ""} { set cycles 80 }
@@ -116,15 +117,12 @@ proc pwl_for {k vdd_expr} {
 
 proc run_spice {corner} {
     global top cell inputs outputs pins netlist cycles outdir
-    lassign [dict get $::hamsff::corners $corner] section temp
     set dir $outdir/$corner
-    file mkdir $dir
-    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck"; close $f
+    spice_rundir $dir
     set d [open $dir/func.sp w]
     puts $d "* $cell functional check, corner $corner"
     puts $d ".param vdd=1.8 per=10n"
-    puts $d ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section"
-    puts $d ".temp $temp"
+    spice_models $d $corner
     puts $d ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15"
     puts $d ".include $netlist"
     puts $d "VPWR vpwr 0 {vdd}"
