@@ -1,0 +1,14 @@
+# hamsff__dfxtp_c2mos_1: what the cell is (read through cells/cells.tcl by every consumer).
+hamsff::describe hamsff__dfxtp_c2mos_1 {
+    summary   "positive-edge D flip-flop (C2MOS-MSFF, Fig. 2(b))"
+    topology  c2mos
+    drive     1
+    footprint dfxtp
+    kit_peer  sky130_fd_sc_hd__dfxtp_1
+    pins {
+        CLK {role clock edge rising}
+        D   {role data}
+        Q   {role output function IQ}
+    }
+    ff {next_state D clocked_on CLK}
+}
