@@ -4,6 +4,9 @@
 #   contact  the polycont of the first row-A gate (a CLK gate) removed, poly and li1 patched
 #   swap     the D and CLK pin labels exchanged (SET_B and RESET_B with swap_sr)
 #   cut      the met1 track of the cell's fault_net cut between its first two strips
+#   negedge  the cell rebuilt from copies of its layout script and schematic in which every
+#            clocked device has the opposite clock phase (scripts/negedge.tcl): OUTDIR gets
+#            CELL.mag/.gds/.facts/.lef and CELL.spice, consistent with each other
 lassign [lrange $argv end-2 end] cell kind outdir
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
@@ -15,6 +18,31 @@ proc relabel {from to} {
     boxum {*}[dict get $facts pins $from]
     select area label
     setlabel text $to
+}
+
+# The negative-edge variant, built from modified copies of the sources.
+proc plant_negedge {cell outdir} {
+    global top
+    source [file join $top cells cells.tcl]
+    source [file join $top scripts negedge.tcl]
+    set f [open [file join $top cells $cell $cell.spice]]; set sch [read $f]; close $f
+    set phases [negedge::phases $sch $cell [hamsff::pins_of $cell clock]]
+    file mkdir $outdir
+    set f [open [file join $outdir $cell.spice] w]; puts -nonewline $f [negedge::schematic $sch $phases]; close $f
+    source [file join $top layout hamsff_layout.tcl]
+    rename hamsff::cell hamsff::cell_as_drawn
+    proc hamsff::cell {name pins rowA rowB args} [string map [list @P@ [list $phases]] {
+        hamsff::cell_as_drawn $name $pins [negedge::rows $rowA @P@] [negedge::rows $rowB @P@] {*}$args
+    }]
+    source [file join $top cells $cell $cell.tcl]
+    hamsff::write_views $cell $outdir
+    cd $outdir
+    lef write $cell.lef
+}
+
+if {$kind eq "negedge"} {
+    if {[catch { plant_negedge $cell $outdir }]} { puts stderr "plant_fault: $::errorInfo"; exit 1 }
+    quit -noprompt
 }
 
 if {[catch {

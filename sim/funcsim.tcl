@@ -1,122 +1,199 @@
-# Functional check: an extracted netlist in ngspice against the cell's Verilog model in
-# Icarus, on the same seeded random vectors, cycle by cycle, for every corner of the
-# technology table (one ngspice session per corner, the supplies swept inside it).
+# Functional check: extracted netlists in ngspice against the cell's Verilog model in
+# Icarus, on the same seeded stimulus, sampled several times per clock cycle, for every
+# corner of the technology table.  One ngspice session per corner holds every netlist
+# under test (models loaded once); the supplies of the check are swept inside it.
 #
-# usage: tclsh sim/funcsim.tcl CELL NETLIST OUTDIR [cycles] [seed] [corners]
-# Exit 0 when every corner/supply agrees; prints one line per corner/supply.
+# usage: tclsh sim/funcsim.tcl CELL OUTDIR ?-cycles N? ?-seed S? ?-corners {tt ss}?
+#                              ?-model FILE.v? TAG=NETLIST ...
+# Prints one line per netlist, corner and supply; exit 0 when every one agrees.
 #
-# Timeline of cycle i (period P): inputs change at i*P, CLK rises at (i+0.25)P and
-# falls at (i+0.75)P, Q is sampled at (i+0.99)P.  Async pins change with the inputs,
-# so their release comes 0.25P before a rising clock edge.
-
+# Timeline of cycle i, in ticks of P/100 (P the check period of the supply):
+#   CLK rises at tick 30 and falls at tick 80 (1-tick ramps centred there).
+#   Q is sampled at ticks 28 (just before the rising edge), 55 (after it), 78 (just
+#   before the falling edge) and 98 (after it): a negative-edge cell or model, or a
+#   latch that is transparent in either phase, disagrees at some of them.
+#   The data input changes at ticks drawn from d_slots: close before the rising edge (19)
+#   and after it (36), between the edges (50), at and around the falling edge (79-81).
+#   Async pins are asserted and released at async_slots only, each far enough from the
+#   rising edge for recovery/removal and at least 0.17 P before the next sample.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 source [file join $top sim spice_common.tcl]
+source [file join $top cells cells.tcl]
 
-lassign $argv cell netlist outdir cycles seed only_corners
-if {$cycles eq ""} { set cycles 80 }
-if {$seed eq ""} { set seed 12345 }
-set netlist [file normalize $netlist]
+set rise_tick 30
+set fall_tick 80
+set sample_ticks {28 55 78 98}
+set d_slots {5 19 36 50 79 80 81 90}
+set async_slots {5 60 80}
+
+# ---- arguments ------------------------------------------------------------------
+set cell [lindex $argv 0]
+set outdir [file normalize [lindex $argv 1]]
+set opts [dict create -cycles 80 -seed 12345 -corners [dict keys $::hamsff::corners] \
+    -model [file join $top cells $cell $cell.v]]
+set netlists {}
+foreach a [lrange $argv 2 end] {
+    if {[info exists want]} { dict set opts $want $a; unset want; continue }
+    if {[dict exists $opts $a]} { set want $a; continue }
+    if {![regexp {^(\w+)=(.+)$} $a -> tag path]} { error "funcsim: bad argument $a" }
+    dict set netlists $tag [file normalize $path]
+}
+if {![dict size $netlists]} { error "funcsim: no netlist given (TAG=NETLIST)" }
+set cycles [dict get $opts -cycles]
+set model [file normalize [dict get $opts -model]]
 file mkdir $outdir
-set outdir [file normalize $outdir]
 
-# Pins from the hand-written schematic's .subckt line.
-proc subckt_pins {cell} {
-    set f [open [file join $::top cells $cell $cell.spice]]; set text [read $f]; close $f
-    regexp -line "^\\.subckt $cell (.*)$" $text -> pins
-    return $pins
-}
-set pins [subckt_pins $cell]
-# Connections follow the netlist under test, by pin name.
-proc netlist_pins {file cell} {
-    set f [open $file]; set text [read $f]; close $f
-    if {![regexp -line -nocase "^\\.subckt $cell (.*)$" $text -> p]} { error "no .subckt $cell in $file" }
-    return [string trim $p]
-}
-set supplies {VGND VNB VPB VPWR}
-set outputs [lmap p $pins {expr {$p in {Q Q_N} ? $p : [continue]}}]
-set inputs  [lmap p $pins {expr {$p ni $supplies && $p ni $outputs && $p ne "CLK" ? $p : [continue]}}]
+# ---- pins from the cell description ------------------------------------------------
+set clock [hamsff::pins_of $cell clock]
+set data [hamsff::pins_of $cell data]
+set async [hamsff::pins_of $cell preset clear]
+set outputs [hamsff::pins_of $cell output]
+set inputs [concat $data $async]
+proc inactive {p} { return [hamsff::inactive_level $::cell $p] }
 
-# Seeded vectors: D random; active-low async pins mostly inactive, sometimes low.
-expr {srand($seed)}
-set vectors {}
+# ---- stimulus: a list of {tick pin value}, ticks absolute -----------------------------
+expr {srand([dict get $opts -seed])}
+proc pick {list} { return [lindex $list [expr {int(rand() * [llength $list])}]] }
+set events {}
+set level {}
+foreach p $data { dict set level $p [expr {rand() < 0.5}]; lappend events [list 0 $p [dict get $level $p]] }
+foreach p $async { dict set level $p [inactive $p]; lappend events [list 0 $p [dict get $level $p]] }
+# Fixed async sequences {slot {pin value ...} ...} by cycle, where the cell has a preset
+# and a clear: both asserted, then released one at a time in both orders; clear then
+# preset asserted, released over two cycles.
+proc active_level {p} { return [expr {1 - [inactive $p]}] }
+set preset [hamsff::pins_of $cell preset]; set clear [hamsff::pins_of $cell clear]
+set fixed {}
+if {[llength $preset] && [llength $clear]} {
+    lassign [list [lindex $preset 0] [lindex $clear 0]] ps cl
+    foreach {a b} [list $ps $cl $cl $ps] c {10 20} {
+        dict set fixed $c [list 5 [list $a [active_level $a] $b [active_level $b]] 60 [list $a [inactive $a]] 80 [list $b [inactive $b]]]
+    }
+    dict set fixed 30 [list 5 [list $cl [active_level $cl]] 60 [list $ps [active_level $ps]]]
+    dict set fixed 31 [list 5 [list $cl [inactive $cl]] 60 [list $ps [inactive $ps]]]
+}
+# k distinct slots out of a list, in order
+proc draw {list k} {
+    set out {}
+    for {set j 0} {$j < $k} {incr j} {
+        set i [expr {int(rand() * [llength $list])}]
+        lappend out [lindex $list $i]; set list [lreplace $list $i $i]
+    }
+    return [lsort -integer $out]
+}
 for {set i 0} {$i < $cycles} {incr i} {
-    set row {}
-    foreach p $inputs {
-        if {[string match *_B $p]} { lappend row [expr {rand() < 0.15 ? 0 : 1}] } else { lappend row [expr {rand() < 0.5 ? 1 : 0}] }
+    set base [expr {$i * 100}]
+    # data: up to two changes per cycle at distinct slots
+    foreach p $data {
+        foreach s [draw $d_slots [pick {0 1 1 2}]] {
+            dict set level $p [expr {![dict get $level $p]}]
+            lappend events [list [expr {$base + $s}] $p [dict get $level $p]]
+        }
     }
-    lappend vectors $row
-}
-# Planted async cases where the cell has SET_B and RESET_B: both low, then each released
-# while the other is still low (the order decides Q), then both released together with D.
-set si [lsearch $inputs SET_B]; set ri [lsearch $inputs RESET_B]
-if {$si >= 0 && $ri >= 0} {
-    foreach {cyc s r} {10 0 0  11 1 0  12 1 1  20 0 0  21 0 1  22 1 1  30 0 0  31 1 1} {
-        if {$cyc >= $cycles} continue
-        set row [lindex $vectors $cyc]
-        lset row $si $s; lset row $ri $r
-        lset vectors $cyc $row
+    if {$i < 2 || ![llength $async]} continue
+    if {[dict exists $fixed $i]} {
+        foreach {s pv} [dict get $fixed $i] {
+            foreach {p v} $pv {
+                if {[dict get $level $p] == $v} continue
+                dict set level $p $v
+                lappend events [list [expr {$base + $s}] $p $v]
+            }
+        }
+        continue
+    }
+    # random: assert rarely, release often; never release two active pins at one slot
+    foreach s $async_slots {
+        set released 0
+        foreach p $async {
+            set active [expr {[dict get $level $p] != [inactive $p]}]
+            if {!$active && rand() < 0.05} {
+                dict set level $p [expr {1 - [inactive $p]}]
+            } elseif {$active && !$released && rand() < 0.5} {
+                dict set level $p [inactive $p]; set released 1
+            } else continue
+            lappend events [list [expr {$base + $s}] $p [dict get $level $p]]
+        }
     }
 }
-# The first two cycles keep async pins inactive so the reference starts from a clocked state.
-for {set i 0} {$i < 2} {incr i} {
-    set row [lindex $vectors $i]
-    foreach p $inputs k [lsearch -all $inputs *] { if {[string match *_B $p]} { lset row $k 1 } }
-    lset vectors $i $row
+set samples {}
+for {set i 0} {$i < $cycles} {incr i} {
+    foreach s $sample_ticks { lappend samples [expr {$i * 100 + $s}] }
+}
+proc sample_name {tick} {
+    set c [expr {$tick / 100}]; set s [expr {$tick % 100}]
+    set where [expr {$s < $::rise_tick ? "before rise" : $s < $::fall_tick ? "after rise" : "after fall"}]
+    return "cycle $c tick $s ($where)"
 }
 
-# ---- Verilog reference --------------------------------------------------------
+# ---- Verilog reference: the same events, zero delay, sampled at the same ticks ----------
 proc run_verilog {} {
-    global top cell inputs outputs vectors cycles outdir
-    set mem [open $outdir/vectors.mem w]
-    foreach row $vectors { puts $mem [join $row ""] }
-    close $mem
-    set n [llength $inputs]
-    set conn [join [concat [list ".CLK(CLK)"] [lmap p $inputs {format ".%s(%s)" $p $p}] [lmap p $outputs {format ".%s(%s)" $p $p}]] ", "]
+    global cell model outputs inputs clock events samples cycles outdir rise_tick fall_tick
+    set timeline {}
+    foreach e $events { lassign $e t p v; lappend timeline [list $t 0 "$p = 1'b$v;"] }
+    for {set i 0} {$i < $cycles} {incr i} {
+        lappend timeline [list [expr {$i*100 + $rise_tick}] 1 "$clock = 1'b1;"] [list [expr {$i*100 + $fall_tick}] 1 "$clock = 1'b0;"]
+    }
+    set fmt [join [lmap p $outputs {string cat "%b"}] " "]
+    foreach t $samples { lappend timeline [list $t 2 "\$display(\"sample $t $fmt\", [join $outputs ", "]);"] }
+    set now 0
+    set body {}
+    foreach e [lsort -integer -index 0 [lsort -integer -index 1 $timeline]] {
+        lassign $e t - stmt
+        if {$t > $now} { lappend body "#[expr {$t - $now}];"; set now $t }
+        lappend body $stmt
+    }
+    set conn [join [lmap p [concat $clock $inputs $outputs] {format ".%s(%s)" $p $p}] ", "]
     set tb [open $outdir/tb.v w]
     puts $tb "`timescale 1ns/1ps
 module tb;
-  reg CLK = 0; reg \[[expr {$n-1}]:0\] vec \[0:[expr {$cycles-1}]\];
+  reg $clock = 1'b0;
   [join [lmap p $inputs {format "reg %s;" $p}] " "]
   [join [lmap p $outputs {format "wire %s;" $p}] " "]
   $cell dut ($conn);
-  integer i;
   initial begin
-    \$readmemb(\"$outdir/vectors.mem\", vec);
-    for (i = 0; i < $cycles; i = i + 1) begin
-      {[join $inputs ", "]} = vec\[i\];
-      #25 CLK = 1; #50 CLK = 0; #24;
-      \$display(\"cycle %0d [join [lmap p $outputs {format "%s=%%b" $p}] " "]\", i, [join $outputs ", "]);
-      #1;
-    end
+    [join $body "\n    "]
     \$finish;
   end
 endmodule"
     close $tb
-    exec iverilog -g2005 -o $outdir/tb.vvp $outdir/tb.v [file join $top cells $cell $cell.v]
-    set out [exec vvp -n $outdir/tb.vvp]
+    exec iverilog -g2005 -o $outdir/tb.vvp $outdir/tb.v $model
     set res {}
-    foreach line [split $out \n] { if {[regexp {^cycle (\d+) (.*)$} $line -> i v]} { lappend res $i $v } }
+    foreach line [split [exec vvp -n $outdir/tb.vvp] \n] {
+        if {[regexp {^sample (\d+) (.*)$} $line -> t v]} { dict set res $t [split $v " "] }
+    }
     return $res
 }
 
-# ---- ngspice deck: one session per corner, supplies looped with alterparam --------
-proc pwl_for {k vdd_expr} {
-    global vectors cycles
-    set pts [list 0 "{[lindex $vectors 0 $k]*vdd}"]
-    set prev [lindex $vectors 0 $k]
-    for {set i 1} {$i < $cycles} {incr i} {
-        set v [lindex $vectors $i $k]
-        if {$v != $prev} {
-            lappend pts "{$i*per}" "{$prev*vdd}" "{$i*per+per/100}" "{$v*vdd}"
-            set prev $v
-        }
+# ---- ngspice: one session per corner, every netlist, supplies looped with alterparam ------
+proc pwl_for {pin} {
+    global events
+    set pts {}
+    set prev ""
+    foreach e [lsearch -all -inline -index 1 $events $pin] {
+        lassign $e t - v
+        if {$prev eq ""} { lappend pts 0 "{$v*vdd}"; set prev $v; continue }
+        lappend pts "{[expr {$t - 0.5}]*per/100}" "{$prev*vdd}" "{[expr {$t + 0.5}]*per/100}" "{$v*vdd}"
+        set prev $v
     }
     return "PWL([join $pts { }])"
 }
+# A copy of a netlist whose cell subckt is renamed CELL__TAG, so several share one deck.
+proc tagged_netlist {tag path dir} {
+    global cell
+    set f [open $path]; set text [read $f]; close $f
+    if {![regsub -line -nocase "^(\\.subckt\\s+)${cell}(\\s)" $text "\\1${cell}__$tag\\2" text]} {
+        error "no .subckt $cell in $path"
+    }
+    regexp -line -nocase "^\\.subckt\\s+\\S+\\s+(.*)$" $text -> ports
+    set f [open $dir/$tag.spice w]; puts -nonewline $f $text; close $f
+    return [string trim $ports]
+}
+proc node {tag p} { return [expr {$p in {VGND VNB} ? 0 : $p in {VPB VPWR} ? "vpwr" : [string tolower $p]}] }
+proc out_node {tag p} { return [string tolower ${p}_$tag] }
 
 proc run_spice {corner} {
-    global top cell inputs outputs pins netlist cycles outdir
+    global cell inputs outputs clock netlists cycles outdir samples
     set dir $outdir/$corner
     spice_rundir $dir
     set d [open $dir/func.sp w]
@@ -124,28 +201,29 @@ proc run_spice {corner} {
     puts $d ".param vdd=1.8 per=10n"
     spice_models $d $corner
     puts $d ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15"
-    puts $d ".include $netlist"
     puts $d "VPWR vpwr 0 {vdd}"
-    puts $d "VCLK clk 0 PULSE(0 {vdd} {0.25*per} {per/100} {per/100} {0.5*per-per/100} {per})"
-    foreach p $inputs k [lsearch -all $inputs *] { puts $d "V$p [string tolower $p] 0 [pwl_for $k vdd]" }
-    set conn [lmap p [netlist_pins $netlist $cell] {expr {$p in {VGND VNB} ? 0 : $p in {VPB VPWR} ? "vpwr" : [string tolower $p]}}]
-    puts $d "Xdut $conn $cell"
-    foreach p $outputs { puts $d "Cload_$p [string tolower $p] 0 2f" }
+    puts $d "V$clock [string tolower $clock] 0 PULSE(0 {vdd} {0.295*per} {per/100} {per/100} {0.49*per} {per})"
+    foreach p $inputs { puts $d "V$p [string tolower $p] 0 [pwl_for $p]" }
+    dict for {tag path} $netlists {
+        set ports [tagged_netlist $tag $path $dir]
+        puts $d ".include $dir/$tag.spice"
+        puts $d "X$tag [lmap p $ports {expr {$p in $outputs ? [out_node $tag $p] : [node $tag $p]}}] ${cell}__$tag"
+        foreach p $outputs { puts $d "Cload_${p}_$tag [out_node $tag $p] 0 2f" }
+    }
     puts $d ".control"
     foreach {vdd per} $::hamsff::check_period {
         puts $d "alterparam vdd=$vdd"
         puts $d "alterparam per=${per}n"
         puts $d "reset"
         puts $d "tran [expr {$per/200.0}]n [expr {$cycles*$per}]n"
-        puts $d "let i = 0"
-        puts $d "while i < $cycles"
-        puts $d "  let ts = (i + 0.99) * $per * 1e-9"
-        foreach p $outputs {
-            puts $d "  meas tran s_$p find v([string tolower $p]) at=\$&ts"
-            puts $d "  echo sample $vdd \$&i $p \$&s_$p"
+        foreach t $samples {
+            foreach tag [dict keys $netlists] {
+                foreach p $outputs {
+                    puts $d "meas tran s_$p find v([out_node $tag $p]) at=[expr {$t * $per / 100.0}]n"
+                    puts $d "echo sample $vdd $tag $t $p \$&s_$p"
+                }
+            }
         }
-        puts $d "  let i = i + 1"
-        puts $d "end"
     }
     puts $d ".endc"
     puts $d ".end"
@@ -155,9 +233,9 @@ proc run_spice {corner} {
     set f [open $dir/func.log w]; puts $f $log; close $f
     set res {}
     foreach line [split $log \n] {
-        if {[regexp {^sample (\S+) (\d+) (\S+) (\S+)} $line -> vdd i p v]} {
-            set bit [expr {$v > 0.9 * $vdd ? 1 : $v < 0.1 * $vdd ? 0 : "x"}]
-            dict lappend res $vdd $i "$p=$bit"
+        if {[regexp {^sample (\S+) (\S+) (\d+) (\S+) (\S+)} $line -> vdd tag t p v]} {
+            set bit [expr {![string is double -strict $v] ? "x" : $v > 0.9 * $vdd ? 1 : $v < 0.1 * $vdd ? 0 : "x"}]
+            dict lappend res "$vdd $tag $t" $bit
         }
     }
     return [list $res [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -165,23 +243,25 @@ proc run_spice {corner} {
 
 set reference [run_verilog]
 set failed 0
-if {$only_corners eq ""} { set only_corners [dict keys $::hamsff::corners] }
-foreach corner $only_corners {
+foreach corner [dict get $opts -corners] {
     lassign [run_spice $corner] res secs
     foreach {vdd -} $::hamsff::check_period {
-        set got {}
-        if {[dict exists $res $vdd]} {
-            set samples [dict get $res $vdd]
-            foreach {i v} $samples { dict set got $i [join $v " "] }
+        foreach tag [dict keys $netlists] {
+            set bad 0; set n 0; set first ""; set edges {}
+            foreach t $samples {
+                set want [expr {[dict exists $reference $t] ? [dict get $reference $t] : "missing"}]
+                if {"x" in $want || "z" in $want} continue  ;# the model's state is not yet defined
+                incr n
+                set have [expr {[dict exists $res "$vdd $tag $t"] ? [dict get $res "$vdd $tag $t"] : "missing"}]
+                if {$have ne $want} {
+                    incr bad
+                    if {$first eq ""} { set first "first at [sample_name $t]: spice $have, verilog $want" }
+                }
+            }
+            set ok [expr {$n > 0 && !$bad}]
+            if {!$ok} { incr failed }
+            puts "funcsim $cell $tag $corner ${vdd}V: [expr {$ok ? "ok" : "FAIL"}], [expr {$n - $bad}]/$n samples agree, 4 per cycle at ticks [join $::sample_ticks ,] of 100 (session ${secs}s) $first"
         }
-        set bad 0; set first ""
-        foreach {i want} $reference {
-            set have [expr {[dict exists $got $i] ? [dict get $got $i] : "missing"}]
-            if {$have ne $want} { incr bad; if {$first eq ""} { set first "cycle $i: spice $have, verilog $want" } }
-        }
-        set status [expr {$bad ? "FAIL" : "ok"}]
-        if {$bad} { incr failed }
-        puts "funcsim $cell $corner ${vdd}V: $status, [expr {[llength $reference]/2 - $bad}]/[expr {[llength $reference]/2}] cycles agree (session ${secs}s) $first"
     }
 }
 exit [expr {$failed ? 1 : 0}]
