@@ -34,7 +34,8 @@ proc plant_negedge {cell outdir} {
     proc hamsff::cell {name pins rowA rowB args} [string map [list @P@ [list $phases]] {
         hamsff::cell_as_drawn $name $pins [negedge::rows $rowA @P@] [negedge::rows $rowB @P@] {*}$args
     }]
-    source [file join $top cells $cell $cell.tcl]
+    # a layout whose swapped phases the router cannot place is reported as such
+    if {[catch {source [file join $top cells $cell $cell.tcl]} e]} { error "negedge layout not routable: $e" }
     hamsff::write_views $cell $outdir
     cd $outdir
     lef write $cell.lef

@@ -9,6 +9,7 @@
 #
 # Timeline of cycle i, in ticks of P/100 (P the check period of the supply):
 #   CLK rises at tick 30 and falls at tick 80 (1-tick ramps centred there).
+#   Inputs ramp over half a tick (a quarter tick either side of their change).
 #   Q is sampled at ticks 28 (just before the rising edge), 55 (after it), 78 (just
 #   before the falling edge) and 98 (after it): a negative-edge cell or model, or a
 #   latch that is transparent in either phase, disagrees at some of them.
@@ -173,7 +174,8 @@ proc pwl_for {pin} {
     foreach e [lsearch -all -inline -index 1 $events $pin] {
         lassign $e t - v
         if {$prev eq ""} { lappend pts 0 "{$v*vdd}"; set prev $v; continue }
-        lappend pts "{[expr {$t - 0.5}]*per/100}" "{$prev*vdd}" "{[expr {$t + 0.5}]*per/100}" "{$v*vdd}"
+        # half-tick ramps: changes one tick apart (79, 80, 81) keep increasing time points
+        lappend pts "{[expr {$t - 0.25}]*per/100}" "{$prev*vdd}" "{[expr {$t + 0.25}]*per/100}" "{$v*vdd}"
         set prev $v
     }
     return "PWL([join $pts { }])"
@@ -229,8 +231,9 @@ proc run_spice {corner} {
     puts $d ".end"
     close $d
     set t0 [clock milliseconds]
-    catch {exec sh -c "cd '$dir' && ngspice -b func.sp" 2>@1} log
-    set f [open $dir/func.log w]; puts $f $log; close $f
+    # stdout alone: a warning on stderr could split a sample line
+    catch {exec sh -c "cd '$dir' && ngspice -b func.sp > func.log 2> func.err"}
+    set f [open $dir/func.log]; set log [read $f]; close $f
     set res {}
     foreach line [split $log \n] {
         if {[regexp {^sample (\S+) (\S+) (\d+) (\S+) (\S+)} $line -> vdd tag t p v]} {

@@ -173,24 +173,86 @@ set pb 0; set pn 0
 if {[file exists $lg/planted_$c.txt]} { regexp {bad (\d+) of (\d+)} [slurp $lg/planted_$c.txt] -> pb pn }
 record block-lef-pins-planted-moved-pin [expr {$pb > 0}] "$c LEF copy with Q moved 0.68 um: $pb of $pn rects flagged"
 
-# ---- 7. timing ---------------------------------------------------------------------------------
-set stub [expr {[get $r lib_stub] ne "0"}]
-set lows [get $r lib_low_corners]
-if {$lows eq "none"} { set lows {} }
-set scorners [lsort -unique [concat tt_025C_1v80 $lows]]
-foreach corner $scorners {
-    set wns {}
-    foreach k {setup_wns setup_tns hold_wns hold_tns} { lappend wns $k [get $r sta_${corner}_$k] }
-    set le [get $r sta_${corner}_liberty_errors]
-    set ok [expr {!$stub && [get $r sta_${corner}_rc] eq "0" && $le eq "0" && [get $r sta_${corner}_spef_ok] eq "1" && [string is double -strict [dict get $wns setup_wns]] && [string is double -strict [dict get $wns hold_wns]]}]
-    record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty for [get $r lib_stub_cells] (not in committed lib/): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]; $wns"
+# ---- 7. timing: every Liberty corner of the technology table meets setup and hold ----------------
+# Setup and hold WNS must be >= 0 at the corner's own constraints (its check period).  Where
+# the kit logic had to be timed with a kit library of another corner (the kit ships no hd
+# Liberty below 1.28 V), a hold that is not met must be a row of docs/not-yet-met.md
+# (figure naming the corner and "hold"); a met hold, or a listed one, at a genuine corner is
+# judged as everywhere else.
+source tech/hamsff_tech.tcl
+set nym_file docs/not-yet-met.md
+set nym [expr {[file exists $nym_file] ? [slurp $nym_file] : ""}]
+proc listed_not_met {nym corner} {
+    foreach line [split $nym \n] {
+        set cols [lmap c [split [string trim $line |] |] {string trim $c}]
+        if {[llength $cols] >= 4 && [string match "*$corner*" [lindex $cols 0]] && [string match -nocase "*hold*" [lindex $cols 0]]} { return 1 }
+    }
+    return 0
 }
-set sw [get $r sta_tt_025C_1v80_setup_wns]; set hw [get $r sta_tt_025C_1v80_hold_wns]
-set ok [expr {[string is double -strict $sw] && $sw >= 0 && [string is double -strict $hw] && $hw >= 0}]
-record block-sta-tt-met $ok "tt 1.8 V at [get $r sta_tt_025C_1v80_setup]: setup WNS $sw ns, hold WNS $hw ns"
-# planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
+# The verdicts of one corner: a list of {name ok detail}.  R holds the sta_<corner>_* results.
+proc timing_verdicts {r corner nym} {
+    set v {}
+    set sw [get $r sta_${corner}_setup_wns]; set hw [get $r sta_${corner}_hold_wns]
+    set setup [get $r sta_${corner}_setup]
+    set genuine [expr {[regexp {^kit (\S+) period} $setup -> kitlib] && $kitlib eq $corner}]
+    set ran [expr {[get $r sta_${corner}_rc] eq "0" && [get $r sta_${corner}_liberty_errors] eq "0" && [get $r sta_${corner}_spef_ok] eq "1"
+                   && [string is double -strict $sw] && [string is double -strict $hw]}]
+    lappend v [list block-sta-$corner-setup-met [expr {$ran && $sw >= 0}] "setup WNS $sw ns at $setup (TNS [get $r sta_${corner}_setup_tns])"]
+    set hold "hold WNS $hw ns at $setup (TNS [get $r sta_${corner}_hold_tns]); worst: [get $r sta_${corner}_hold_path]"
+    if {!$ran || $genuine || ($hw >= 0)} {
+        lappend v [list block-sta-$corner-hold-met [expr {$ran && $hw >= 0 && ![listed_not_met $nym $corner]}] \
+            "$hold[expr {[listed_not_met $nym $corner] ? "; but listed as not met in docs/not-yet-met.md" : ""}]"]
+    } else {
+        lappend v [list block-sta-$corner-hold-not-met-is-listed [listed_not_met $nym $corner] \
+            "$hold; kit logic timed with $kitlib (no kit Liberty at $corner): [expr {[listed_not_met $nym $corner] ? "listed in" : "NOT listed in"}] docs/not-yet-met.md"]
+    }
+    return $v
+}
+set stub [expr {[get $r lib_stub] ne "0"}]
+foreach corner [dict keys $::hamsff::liberty_corners] {
+    set le [get $r sta_${corner}_liberty_errors]
+    set ok [expr {!$stub && [get $r sta_${corner}_rc] eq "0" && $le eq "0" && [get $r sta_${corner}_spef_ok] eq "1"}]
+    record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty for [get $r lib_stub_cells] (not in committed lib/): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: STA rc [get $r sta_${corner}_rc], Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]"
+    foreach t [timing_verdicts $r $corner $nym] { record {*}$t }
+}
+# planted: STA of the routed block at the first corner with tightened constraints, and the
+# real results judged against a copy of the not-yet-met list without its rows
 set ps [file normalize $out/planted_sta]
 file mkdir $ps
+set c0 [lindex [dict keys $::hamsff::liberty_corners] 0]
+proc planted_sta {tag extra period} {
+    global ps out r c0
+    spit $ps/$tag.sdc "[slurp $out/block.sdc]$extra\n"
+    set hd [lindex [get $r sta_${c0}_setup] 1]
+    set ::env(STA_LIBS) [concat [list $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$hd.lib] [lindex [glob -nocomplain lib/hamsff__$c0.lib] 0]]
+    set ::env(CLK_PERIOD) $period
+    set ::env(STA_NETLIST) $out/block_routed.v
+    set ::env(STA_SPEF) $out/block.spef
+    set ::env(STA_SDC) $ps/$tag.sdc
+    lassign [run sta -no_init -no_splash -exit flow/sta.tcl] rc o
+    set res [dict create sta_${c0}_rc $rc sta_${c0}_setup [get $r sta_${c0}_setup] sta_${c0}_hold_path "(planted run)"]
+    foreach k {setup_wns setup_tns hold_wns hold_tns liberty_errors spef_ok} {
+        dict set res sta_${c0}_$k [expr {[regexp "HAMSFF $k (\\S+)" $o -> val] ? $val : "none"}]
+    }
+    return $res
+}
+set period0 [lindex [regexp -inline {period ([\d.]+)ns} [get $r sta_${c0}_setup]] 1]
+set pr [planted_sta hold "set_clock_uncertainty -hold 2.0 \[all_clocks\]" $period0]
+set hv [lsearch -inline -index 0 [timing_verdicts $pr $c0 $nym] block-sta-$c0-hold-met]
+record block-sta-planted-hold-violation-caught [expr {$hv ne "" && ![lindex $hv 1]}] "$c0 with 2 ns hold uncertainty: [lindex $hv 2]"
+set pr [planted_sta setup "" [expr {$period0 / 20.0}]]
+set sv [lsearch -inline -index 0 [timing_verdicts $pr $c0 $nym] block-sta-$c0-setup-met]
+record block-sta-planted-setup-violation-caught [expr {$sv ne "" && ![lindex $sv 1]}] "$c0 at 1/20 of its period: [lindex $sv 2]"
+# planted: every corner's hold WNS set to -1 ns in a copy of the results, judged with an
+# empty not-yet-met list: each corner's hold verdict must fail
+set caught {}
+foreach corner [dict keys $::hamsff::liberty_corners] {
+    set hv [lsearch -inline -glob -index 0 [timing_verdicts [dict replace $r sta_${corner}_hold_wns -1.0] $corner ""] *hold*]
+    if {$hv ne "" && ![lindex $hv 1]} { lappend caught $corner }
+}
+record block-sta-planted-unlisted-hold-violation-caught [expr {[llength $caught] == [dict size $::hamsff::liberty_corners]}] \
+    "hold WNS -1 ns and no not-yet-met row: caught at [llength $caught] of [dict size $::hamsff::liberty_corners] corners ([join $caught {, }])"
+# planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
 set lt [slurp [lindex [get $r lib_tt] 0]]
 spit $ps/broken.lib [string range $lt 0 [expr {[string length $lt]*2/3}]]
 spit $ps/read.tcl "if {\[catch {read_liberty $ps/broken.lib} e\]} { puts \"HAMSFF liberty_error \$e\" }\n"

@@ -1,12 +1,18 @@
 # hamsff checks.  usage: tclsh tests/run_tests.tcl CELL ...
 # Every check is paired with a planted fault that the same check must catch.
-# Ends with "N passed, N failed"; exits 1 on any failure.
+# A check that cannot run (a missing artifact, a tool that dies, a script that prints no
+# result) is a failure under its own name: nothing is skipped.  Ends with
+# "N passed, N failed", then prints docs/not-yet-met.md; exits 1 on any failure.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source tech/hamsff_tech.tcl
+source cells/cells.tcl
+source scripts/negedge.tcl
 set cells $argv
 set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
-set passed 0; set failed 0; set failures {}
+set passed 0; set failed 0; set failures {}; set times {}
+# below this likeness (XOR / union area of diff, poly, li1, met1) a cell row is a kit copy
+set copy_threshold 0.05
 file mkdir build/tests
 
 proc record {name ok {detail ""}} {
@@ -15,44 +21,106 @@ proc record {name ok {detail ""}} {
     if {$ok} { incr passed; puts "PASS $name\t$detail" } else { incr failed; lappend failures $name; puts "FAIL $name\t$detail" }
     flush stdout
 }
+# A check: BODY (run in the caller) returns {ok detail ...}; an error in it is a failure.
+proc check {name body} {
+    if {[catch {uplevel 1 $body} res]} { record $name 0 "could not run: $res"; return }
+    record $name [lindex $res 0] [lindex $res 1]
+}
+# Wall time of a part of the run, printed at the end (and passed up by the per-cell runs).
+proc timed {label body} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $body} res opts]
+    set s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    lappend ::times $label $s
+    puts "TIME $label\t$s"
+    flush stdout
+    return -options $opts $res
+}
 # Run a command; return {exitcode output}.
 proc run {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
     if {$rc} {
-        set ec [lindex [dict get $opts -errorcode] 0]
-        set code [expr {$ec eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}]
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : [lindex $ec 0] eq "CHILDKILLED" ? "killed by [lindex $ec 2]" : 1}]
         return [list $code $out]
     }
     return [list 0 $out]
 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc need {args} {
+    foreach f $args { if {![file exists $f]} { error "missing $f (its build step failed or did not run)" } }
+}
 
-# ---- check procedures: each returns {ok detail} --------------------------------
+# ---- results of another process: nothing may be lost -----------------------------------
+# OUT is the process's output, RC its exit code.  Returns {name ok detail} triples: every
+# PASS/FAIL line, plus a failure named NAME when the process exited non-zero (or was
+# killed) without a FAIL line, printed no result at all, or (END given) did not reach
+# the line END.
+proc collect {name out rc {end ""}} {
+    set res {}
+    set nfail 0
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL) (\S.*)$} $line -> verdict rest]} {
+            if {[string first \t $rest] >= 0} {
+                lassign [split $rest \t] n detail
+            } else {
+                set n [lindex $rest 0]; set detail [join [lrange $rest 1 end]]
+            }
+            if {$verdict eq "FAIL"} { incr nfail }
+            lappend res [list $n [expr {$verdict eq "PASS"}] $detail]
+        }
+    }
+    set tail [string range [string trim $out] end-300 end]
+    if {![llength $res]} {
+        lappend res [list $name 0 "exit $rc, printed no result line: $tail"]
+    } elseif {$rc ne "0" && !$nfail} {
+        lappend res [list $name 0 "exit $rc after [llength $res] results, none failed: $tail"]
+    } elseif {$end ne "" && ![regexp -line "^[string map {* \\* ? \\? \[ \\\[ \] \\\]} $end]\$" $out]} {
+        lappend res [list $name 0 "stopped before its end ($end) after [llength $res] results: $tail"]
+    }
+    return $res
+}
+
+# ---- check procedures: each returns {ok detail} -----------------------------------------
 proc magic_drc {dir cell} {
     global magic
+    need $dir/$cell.mag
     set rep build/tests/$cell.magic_drc.txt
     file delete $rep
     run {*}$magic scripts/drc_magic.tcl $dir $cell [file normalize $rep]
     if {![file exists $rep]} { return [list 0 "no report"] }
     set t [slurp $rep]
     if {![regexp "cell $cell\n" $t]} { return [list 0 "report names another cell"] }
-    regexp {total (\d+)} $t -> n
+    if {![regexp {total (\d+)} $t -> n]} { return [list 0 "report has no total"] }
     return [list [expr {$n == 0}] "$n errors: [string map {\n " | "} [string trim [lrange [split $t \n] 1 end-1]]]" $t]
 }
 proc klayout_drc {gds cell} {
+    need $gds
     lassign [run bash scripts/klayout_drc.sh $gds $cell build/tests/$cell.klayout.lyrdb] rc out
     if {$rc} { return [list 0 $out] }
     set n [lindex $out 0]
     set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)'?</category>\s*<cell>} [slurp build/tests/$cell.klayout.lyrdb]]]
     return [list [expr {$n == 0}] "$n items" $cats]
 }
-proc lvs {layout_spice cell tag} {
-    lassign [run bash scripts/lvs.sh $layout_spice cells/$cell/$cell.spice $cell build/tests/$cell.$tag.lvs.rpt] rc out
+proc lvs {layout_spice cell tag {schematic ""}} {
+    if {$schematic eq ""} { set schematic cells/$cell/$cell.spice }
+    need $layout_spice $schematic
+    lassign [run bash scripts/lvs.sh $layout_spice $schematic $cell build/tests/$cell.$tag.lvs.rpt] rc out
     return [list [expr {$rc == 0}] $out]
 }
-proc funcsim {cell netlist tag {corners ""}} {
-    lassign [run tclsh sim/funcsim.tcl $cell $netlist build/tests/func_${cell}_$tag 80 12345 $corners] rc out
-    return [list [expr {$rc == 0}] [string map {\n " | "} $out]]
+# funcsim on several netlists (TAG=FILE) in one session per corner: {rc {tag {ok detail}}}
+proc funcsim {cell dirtag netlists args} {
+    dict for {tag f} $netlists { need $f }
+    set argl [lmap {t f} $netlists {string cat $t = $f}]
+    lassign [run tclsh sim/funcsim.tcl $cell build/tests/func_${cell}_$dirtag {*}$args {*}$argl] rc out
+    set res {}
+    dict for {tag f} $netlists {
+        set lines [regexp -all -inline -line "^funcsim $cell $tag .*$" $out]
+        set ok [expr {[llength $lines] > 0 && ![string match "* FAIL,*" [join $lines]]}]
+        dict set res $tag [list $ok [expr {[llength $lines] ? [join $lines " | "] : "no result: [string range $out end-300 end]"}]]
+    }
+    return [list $rc $res]
 }
 # The committed version of a repository file (make may have rewritten the work tree copy).
 proc committed {path} {
@@ -73,7 +141,10 @@ proc plant {cell kind} {
     set out [file normalize build/faults/$kind/$cell]
     file delete -force $out
     lassign [run {*}$magic scripts/plant_fault.tcl $cell $kind $out] rc msg
-    if {$rc || ![file exists $out/$cell.mag]} { error "plant $kind on $cell failed: $msg" }
+    if {$rc || ![file exists $out/$cell.mag]} {
+        set why [expr {[regexp -line {^plant_fault: .*$} $msg why] ? $why : [string range $msg end-400 end]}]
+        error "plant $kind on $cell failed: $why"
+    }
     return $out
 }
 proc extract {dir cell} {
@@ -81,132 +152,308 @@ proc extract {dir cell} {
     lassign [run {*}$magic scripts/extract.tcl $dir $cell] rc msg
     if {$rc} { error "extract $dir failed: $msg" }
 }
+# LEF against GDS (scripts/lefgds_cell.py) on jobs {tag {lef gds}}: dict tag -> kind -> {ok detail}
+proc lefgds {cell jobs} {
+    set spec [join [lmap {t f} $jobs {string cat $t = [lindex $f 0] @ [lindex $f 1]}] ";"]
+    dict for {t f} $jobs { need {*}$f }
+    set rep [file normalize build/tests/lefgds/$cell.txt]
+    file mkdir [file dirname $rep]
+    file delete $rep
+    run klayout -b -r scripts/lefgds_cell.py -rd jobs=$spec -rd ports=[join [hamsff::port_order $cell] ,] \
+        -rd site_w=$::hamsff::site_width -rd cell_h=$::hamsff::cell_height -rd report=$rep
+    need $rep
+    set res {}
+    foreach {- t k v d} [regexp -all -inline -line {^RESULT (\S+) (\S+) (ok|bad) (.*)$} [slurp $rep]] {
+        dict set res $t $k [list [expr {$v eq "ok"}] $d]
+    }
+    return $res
+}
+proc lefgds_get {res tag kind} {
+    if {![dict exists $res $tag $kind]} { return [list 0 "no $kind result for $tag"] }
+    return [dict get $res $tag $kind]
+}
+# A copy of a LEF text with the rects of PIN's first LAYER line moved to another layer.
+proc lef_pin_layer {text pin layer} {
+    if {![regexp -indices "\n\\s*PIN $pin\n.*?\n\\s*END $pin\n" $text idx]} { error "no PIN $pin" }
+    lassign $idx a b
+    set block [string range $text $a $b]
+    if {![regsub {LAYER (li1|met1) ;} $block "LAYER $layer ;" block]} { error "PIN $pin has no li1/met1 port" }
+    return [string replace $text $a $b $block]
+}
 
-# ---- the checks ---------------------------------------------------------------
-
+# ---- the per-cell checks -----------------------------------------------------------------
 proc cell_checks {cell} {
     set dir build/cells/$cell
     # DRC: Magic drc(full) and the kit KLayout deck, between taps and in the array
     foreach tb {taps array} {
-        lassign [magic_drc build/testbeds ${cell}_$tb] ok d
-        record "$cell magic-drc ${tb}" $ok $d
-        lassign [klayout_drc build/testbeds/${cell}_$tb.gds ${cell}_$tb] ok d
-        record "$cell klayout-drc ${tb}" $ok $d
+        timed "$cell drc $tb" {
+            check "$cell magic-drc ${tb}" { magic_drc build/testbeds ${cell}_$tb }
+            check "$cell klayout-drc ${tb}" { klayout_drc build/testbeds/${cell}_$tb.gds ${cell}_$tb }
+        }
     }
-    # LVS
-    lassign [lvs $dir/${cell}_lvs.spice $cell clean] ok d
-    record "$cell lvs" $ok $d
-    # simulation of both parasitic netlists against the Verilog model
-    foreach kind {rc c} {
-        lassign [funcsim $cell $dir/${cell}_$kind.spice $kind] ok d
-        record "$cell pex-$kind vs verilog" $ok $d
+    timed "$cell lvs" { check "$cell lvs" { lvs $dir/${cell}_lvs.spice $cell clean } }
+    # simulation of both parasitic netlists against the Verilog model, one session per corner
+    timed "$cell funcsim rc+c" {
+        if {[catch {funcsim $cell pex [dict create rc $dir/${cell}_rc.spice c $dir/${cell}_c.spice]} fs]} {
+            foreach kind {rc c} { record "$cell pex-$kind vs verilog" 0 "could not run: $fs" }
+        } else {
+            foreach kind {rc c} { record "$cell pex-$kind vs verilog" {*}[dict get [lindex $fs 1] $kind] }
+        }
     }
     # the LEF macro carries the cell's own name (Magic names a cell saved by path after the path)
-    record "$cell lef macro named $cell" [lef_macro_is [slurp $dir/$cell.lef] $cell] ""
-    set renamed [regsub -line {^MACRO \S+} [slurp $dir/$cell.lef] "MACRO [file normalize $dir]/$cell"]
-    record "$cell fault path-named macro caught" [expr {![lef_macro_is $renamed $cell]}] ""
+    check "$cell lef macro named $cell" { need $dir/$cell.lef; list [lef_macro_is [slurp $dir/$cell.lef] $cell] "" }
+    check "$cell fault path-named macro caught" {
+        set renamed [regsub -line {^MACRO \S+} [slurp $dir/$cell.lef] "MACRO [file normalize $dir]/$cell"]
+        list [expr {![lef_macro_is $renamed $cell]}] ""
+    }
     # committed LEF equals the one built from source
-    lassign [same_file $dir/$cell.lef [committed lef/$cell.lef]] ok d
-    record "$cell lef regenerated equals lef/$cell.lef" $ok $d
+    check "$cell lef regenerated equals lef/$cell.lef" { same_file $dir/$cell.lef [committed lef/$cell.lef] }
+
+    # LEF against GDS on every layer, with planted LEF/GDS copies in the same KLayout run
+    timed "$cell lef-vs-gds" { lef_checks $cell $dir }
 
     # ---- planted faults: each check must fail on its copy ----
-    if {[catch {
-        set f [plant $cell spacing]
-        lassign [magic_drc $f $cell] ok d text
-        record "$cell fault spacing caught by magic" [expr {!$ok && [string match *poly.2* $text]}] $d
-        lassign [klayout_drc $f/$cell.gds $cell] ok d cats
-        record "$cell fault spacing caught by klayout" [expr {!$ok && [string match *poly.2* $cats]}] "$d $cats"
-
-        set f [plant $cell contact]
-        extract $f $cell
-        lassign [lvs $f/${cell}_lvs.spice $cell contact] ok d
-        record "$cell fault contact caught by lvs" [expr {!$ok}] $d
-
-        set kinds {swap cut}
-        # an asymmetric set/reset cell: SET_B and RESET_B swapped too
-        if {[dict exists [slurp $dir/$cell.facts] pins SET_B]} { lappend kinds swap_sr }
-        foreach kind $kinds {
-            set f [plant $cell $kind]
-            extract $f $cell
-            lassign [lvs $f/${cell}_lvs.spice $cell $kind] ok d
-            record "$cell fault $kind caught by lvs" [expr {!$ok}] $d
-            lassign [funcsim $cell $f/${cell}_rc.spice fault_$kind tt] ok d
-            record "$cell fault $kind caught by simulation" [expr {!$ok}] $d
+    timed "$cell planted layout faults" {
+        check "$cell fault spacing caught by magic" {
+            set f [plant $cell spacing]
+            lassign [magic_drc $f $cell] ok d text
+            list [expr {!$ok && [string match *poly.2* $text]}] $d
         }
-        # a LEF pin moved off its shape must not compare equal
-        set l [slurp lef/$cell.lef]
+        check "$cell fault spacing caught by klayout" {
+            lassign [klayout_drc build/faults/spacing/$cell/$cell.gds $cell] ok d cats
+            list [expr {!$ok && [string match *poly.2* $cats]}] "$d $cats"
+        }
+        check "$cell fault contact caught by lvs" {
+            set f [plant $cell contact]
+            extract $f $cell
+            lassign [lvs $f/${cell}_lvs.spice $cell contact] ok d
+            list [expr {!$ok}] $d
+        }
+    }
+    set kinds {swap cut}
+    # an asymmetric set/reset cell: SET_B and RESET_B swapped too
+    if {[llength [hamsff::pins_of $cell preset]] && [llength [hamsff::pins_of $cell clear]]} { lappend kinds swap_sr }
+    # every faulty netlist of the cell in one simulation session (tt)
+    set sim {}
+    timed "$cell faults planted, extracted, lvs" {
+        foreach kind $kinds {
+            if {[catch {
+                set f [plant $cell $kind]
+                extract $f $cell
+                dict set sim $kind $f/${cell}_rc.spice
+            } err]} {
+                dict set sim $kind "could not plant: $err"
+                record "$cell fault $kind caught by lvs" 0 "could not plant: $err"
+                continue
+            }
+            check "$cell fault $kind caught by lvs" { lassign [lvs $f/${cell}_lvs.spice $cell $kind] ok d; list [expr {!$ok}] $d }
+        }
+        if {[catch {negedge_cell $cell $dir} ng]} { set ng [list "could not plant: $ng" ""] }
+        lassign $ng netlist how
+        dict set sim negedge_cell $netlist
+    }
+    timed "$cell faults simulated" {
+        set run [dict filter $sim script {k v} {file exists $v}]
+        set why ""
+        if {[catch {lindex [funcsim $cell faults $run -corners tt] 1} res]} { set res {}; set why "could not run: $res" }
+        dict for {kind netlist} $sim {
+            set what [expr {$kind eq "negedge_cell" ? "fault negedge cell (model posedge)" : "fault $kind"}]
+            if {![dict exists $res $kind]} {
+                record "$cell $what caught by simulation" 0 [expr {[file exists $netlist] ? $why : $netlist}]
+                continue
+            }
+            lassign [dict get $res $kind] ok d
+            record "$cell $what caught by simulation" [expr {!$ok && [string match "* FAIL,*" $d]}] \
+                [expr {$kind eq "negedge_cell" ? "$how; $d" : $d}]
+        }
+    }
+    timed "$cell fault negedge model" {
+        check "$cell fault negedge model (cell posedge) caught by simulation" { negedge_model $cell $dir }
+    }
+    # a LEF pin moved off its shape must not compare equal
+    check "$cell fault moved LEF pin caught by lef compare" {
+        set l [slurp [committed lef/$cell.lef]]
         regexp {PIN D\n.*?RECT\s+([0-9.]+)} $l -> x
         set moved build/tests/$cell.moved.lef
-        set h [open $moved w]; puts -nonewline $h [regsub {(PIN D\n.*?RECT\s+)[0-9.]+} $l "\\1[format %.3f [expr {$x + 0.46}]]"]; close $h
+        spit $moved [regsub {(PIN D\n.*?RECT\s+)[0-9.]+} $l "\\1[format %.3f [expr {$x + 0.46}]]"]
         lassign [same_file $dir/$cell.lef $moved] ok d
-        record "$cell fault moved LEF pin caught by lef compare" [expr {!$ok}] $d
-    } err]} { record "$cell planted faults" 0 $err }
+        list [expr {!$ok}] $d
+    }
 }
 
+# LEF against GDS: the real views and four planted copies in one KLayout run.
+proc lef_checks {cell dir} {
+    set lef $dir/$cell.lef; set gds $dir/$cell.gds
+    set fd [file normalize build/faults/lefgds/$cell]
+    file mkdir $fd
+    set jobs [dict create real [list $lef $gds]]
+    if {[catch {
+        set text [slurp $lef]
+        set data [lindex [hamsff::pins_of $cell data] 0]
+        # a data pin's port moved to met2 (no met2 drawn)
+        spit $fd/met2.lef [lef_pin_layer $text $data met2]
+        # the OBS block removed
+        if {![regsub {\n\s*OBS\n.*?\n\s*END\n} $text "\n" noobs]} { error "no OBS in $lef" }
+        spit $fd/noobs.lef $noobs
+        regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} $text -> w h
+        # SIZE one site wider than the boundary (still whole sites)
+        spit $fd/wider.lef [regsub {SIZE\s+[\d.]+} $text [format "SIZE %.3f" [expr {$w + $::hamsff::site_width}]]]
+        # off the site grid: SIZE and the GDS boundary both 0.10 um wider (equal, but not whole sites)
+        set off [format %.3f [expr {$w + 0.10}]]
+        spit $fd/offgrid.lef [regsub {SIZE\s+[\d.]+} $text "SIZE $off"]
+        lassign [run klayout -b -r scripts/plant_boundary.py -rd src=[file normalize $gds] -rd dst=$fd/offgrid.gds -rd cell=$cell -rd width=$off] rc o
+        if {$rc} { error "plant_boundary: $o" }
+        foreach t {met2 noobs wider} { dict set jobs $t [list $fd/$t.lef $gds] }
+        dict set jobs offgrid [list $fd/offgrid.lef $fd/offgrid.gds]
+    } err]} { record "$cell lef planted copies" 0 "could not plant: $err" }
+    set why ""
+    if {[catch {lefgds $cell $jobs} res]} { set why " (could not run: $res)"; set res {} }
+    set names {pins "lef pins on drawn shapes of their own net" cover "lef pins+obs cover every drawn routing shape"
+               size "lef size equals gds boundary" site "lef width whole sites (site grid)"}
+    foreach {k label} $names {
+        lassign [lefgds_get $res real $k] ok d
+        record "$cell $label" $ok "$d$why"
+    }
+    foreach {tag k what} {met2 pins "LEF pin moved to met2" noobs cover "LEF OBS removed"
+                          wider size "LEF SIZE one site wider than the boundary" offgrid site "width off the site grid (LEF and GDS)"} {
+        if {![dict exists $jobs $tag]} continue
+        lassign [lefgds_get $res $tag $k] ok d
+        # the fault must fail exactly the check named for it
+        record "$cell fault $what caught by $k check" [expr {!$ok}] $d
+    }
+    if {[dict exists $jobs offgrid]} {
+        lassign [lefgds_get $res offgrid size] ok d
+        record "$cell fault off-grid width passes size check (only the site check sees it)" $ok $d
+    }
+}
+
+# Negative edge, the model alone: a copy of the model with negedge on its clock.
+proc negedge_model {cell dir} {
+    set fd [file normalize build/faults/negedge/$cell]
+    set clk [hamsff::pins_of $cell clock]
+    need cells/$cell/$cell.v $dir/${cell}_rc.spice
+    file mkdir $fd
+    set v [slurp cells/$cell/$cell.v]
+    if {![regsub -all "posedge\\s+$clk\\M" $v "negedge $clk" v]} { error "no posedge $clk in the model" }
+    spit $fd/model_negedge.v $v
+    lassign [dict get [lindex [funcsim $cell fault_negedge_model [dict create rc $dir/${cell}_rc.spice] -corners tt -model $fd/model_negedge.v] 1] rc] ok d
+    return [list [expr {!$ok && [string match "* FAIL,*" $d]}] $d]
+}
+# Negative edge, the cell alone (layout and schematic swapped alike): {netlist how}.
+proc negedge_cell {cell dir} {
+    set fd [file normalize build/faults/negedge/$cell]
+    set clk [hamsff::pins_of $cell clock]
+    if {[catch {plant $cell negedge} f]} {
+        # the layout router found no room for the swapped phases: the extracted C netlist
+        # of the cell with the same swap stands in for it
+        if {![string match "*negedge layout not routable*" $f]} { error $f }
+        need $dir/${cell}_c.spice
+        file mkdir $fd
+        set t [slurp $dir/${cell}_c.spice]
+        spit $fd/${cell}_c_negedge.spice [negedge::schematic $t [negedge::phases $t $cell $clk]]
+        return [list $fd/${cell}_c_negedge.spice "layout variant not routable, extracted C netlist with the phases swapped"]
+    }
+    extract $f $cell
+    lassign [lvs $f/${cell}_lvs.spice $cell negedge $f/$cell.spice] lok ld
+    return [list $f/${cell}_rc.spice "layout and schematic swapped alike, LVS [expr {$lok ? "matches" : "does not match"}]"]
+}
 
 # One cell's checks in this process (used by the parallel driver below).
 if {[lindex $cells 0] eq "--cell"} {
     cell_checks [lindex $cells 1]
+    puts "END cell_checks"
     exit 0
 }
-set site_built build/tests/hamsff_site.lef
-run tclsh scripts/write_site_lef.tcl $site_built
-lassign [same_file $site_built [committed lef/hamsff_site.lef]] ok d
-record "site-lef regenerated equals lef/hamsff_site.lef" $ok $d
+
+set t_run [clock milliseconds]
+check "site-lef regenerated equals lef/hamsff_site.lef" {
+    set site_built build/tests/hamsff_site.lef
+    run tclsh scripts/write_site_lef.tcl $site_built
+    same_file $site_built [committed lef/hamsff_site.lef]
+}
+
+# ---- the runner's own planted faults: check scripts that would lose a failure -----------
+foreach script [lsort [glob -nocomplain tests/cases/runner/*.tcl]] {
+    # "# end: LINE" in a case: it stands for a run that must end with LINE (the per-cell runs)
+    set end [expr {[regexp -line {^# end: (.*)$} [slurp $script] -> e] ? $e : ""}]
+    lassign [run tclsh $script] rc out
+    set res [collect [file tail $script] $out $rc $end]
+    set lost [expr {![llength [lsearch -all -index 1 $res 0]]}]
+    record "runner fault [file rootname [file tail $script]] counted as a failure" [expr {!$lost}] \
+        "exit $rc; [join [lmap r $res {format "%s %s" [expr {[lindex $r 1] ? "PASS" : "FAIL"}] [lindex $r 0]}] {, }]"
+}
 
 # Cells in parallel, HAMSFF_JOBS at a time (2 by default: CI machines may have 2 cores).
 set jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : 2}]
-run sh -c "printf '%s\\n' $cells | xargs -P $jobs -I{} sh -c 'tclsh tests/run_tests.tcl --cell {} > build/tests/{}.out 2>&1'"
+foreach cell $cells { file delete build/tests/$cell.out build/tests/$cell.rc }
+timed "cells (parallel $jobs)" {
+    run sh -c "printf '%s\\n' $cells | xargs -P $jobs -I{} sh -c 'tclsh tests/run_tests.tcl --cell {} > build/tests/{}.out 2>&1; echo \$? > build/tests/{}.rc'"
+}
+set cell_times {}
 foreach cell $cells {
     set out [expr {[file exists build/tests/$cell.out] ? [slurp build/tests/$cell.out] : ""}]
-    set seen 0
-    foreach line [split $out \n] {
-        if {[regexp {^(PASS|FAIL) (.*)$} $line -> verdict rest]} {
-            incr seen
-            lassign [split $rest \t] name detail
-            record $name [expr {$verdict eq "PASS"}] $detail
-        }
-    }
-    if {!$seen} { record "$cell checks" 0 "no result: [string range $out end-300 end]" }
+    set rc [expr {[file exists build/tests/$cell.rc] ? [string trim [slurp build/tests/$cell.rc]] : "none"}]
+    foreach r [collect "$cell checks" $out $rc "END cell_checks"] { record {*}$r }
+    foreach {- label s} [regexp -all -inline -line {^TIME ([^\t]+)\t(\S+)$} $out] { lappend cell_times $label $s }
 }
 
-# Originality: no cell equals a kit cell on diff, poly, li1, met1 (any mirror);
-# a planted flattened copy of sky130_fd_sc_hd__dfxtp_1 must be caught.
-set planted [file normalize build/tests/planted_kit_copy.gds]
-run klayout -b -r scripts/plant_kit_copy.py -rd kitcell=sky130_fd_sc_hd__dfxtp_1 -rd path=$planted
-set gdslist [concat [lmap c $cells {file normalize build/cells/$c/$c.gds}] [list $planted]]
-set orep [file normalize build/tests/originality.txt]
-file delete $orep
-run klayout -b -r scripts/originality.py -rd gds=[join $gdslist ,] -rd report=$orep
-set otext [expr {[file exists $orep] ? [slurp $orep] : ""}]
-foreach c $cells {
-    record "$c originality vs kit cells" [regexp -line "^$c original" $otext] [lindex [regexp -inline -line "^$c .*$" $otext] 0]
+# Originality: every row of every cell against every kit cell, by XOR likeness; planted
+# kit copies (the kit peers of the described cells, edited) must all be caught.
+timed "originality" {
+    set planted_dir [file normalize build/faults/kit_copy]
+    file delete -force $planted_dir
+    set peers [lsort -unique [lmap c $cells {hamsff::cell_get $c kit_peer}]]
+    run klayout -b -r scripts/plant_kit_copy.py -rd kitcells=[lindex $peers 0],[lindex $peers end] \
+        -rd row_h=$::hamsff::row_height -rd outdir=$planted_dir
+    set planted [lsort [glob -nocomplain $planted_dir/planted_*.gds]]
+    set gdslist [concat [lmap c $cells {file normalize build/cells/$c/$c.gds}] $planted]
+    set orep [file normalize build/tests/originality.txt]
+    file delete $orep
+    run klayout -b -r scripts/originality.py -rd gds=[join $gdslist ,] -rd row_h=$::hamsff::row_height \
+        -rd rail_w=$::hamsff::rail_width -rd threshold=$copy_threshold -rd report=$orep
+    set otext [expr {[file exists $orep] ? [slurp $orep] : ""}]
+    foreach c $cells {
+        set line [lindex [regexp -inline -line "^$c .*$" $otext] 0]
+        record "$c originality vs kit cells" [expr {[file exists build/cells/$c/$c.gds] && [regexp "^$c original " $line]}] \
+            [expr {$line ne "" ? $line : "no result"}]
+    }
+    record "originality planted kit copies made" [expr {[llength $planted] >= 6}] "[llength $planted] variants of [lindex $peers 0] (stacked with [lindex $peers end])"
+    foreach p $planted {
+        set v [file rootname [file tail $p]]
+        set line [lindex [regexp -inline -line "^$v .*$" $otext] 0]
+        record "fault kit copy $v caught by originality" [regexp "^$v COPY " $line] [expr {$line ne "" ? $line : "no result"}]
+    }
 }
-record "fault kit copy caught by originality" [regexp -line {^planted_kit_copy EQUALS sky130_fd_sc_hd__dfxtp_1} $otext] [lindex [regexp -inline -line {^planted_kit_copy .*$} $otext] 0]
 
 # Abutment of every cell with every other
 if {[llength $cells] > 1} {
-    lassign [magic_drc build/testbeds hamsff_mix] ok d
-    record "mix magic-drc" $ok $d
-    lassign [klayout_drc build/testbeds/hamsff_mix.gds hamsff_mix] ok d
-    record "mix klayout-drc" $ok $d
+    timed "mix drc" {
+        check "mix magic-drc" { magic_drc build/testbeds hamsff_mix }
+        check "mix klayout-drc" { klayout_drc build/testbeds/hamsff_mix.gds hamsff_mix }
+    }
 }
 
 # Checks of other concerns: tests/check_*.tcl print "PASS name detail" / "FAIL name detail".
 foreach script [lsort [glob -nocomplain tests/check_*.tcl]] {
-    lassign [run tclsh $script {*}$cells] rc out
-    set seen 0
-    foreach line [split $out \n] {
-        if {[regexp {^(PASS|FAIL) (\S+.*)$} $line -> verdict rest]} {
-            incr seen
-            set name [lindex $rest 0]; set detail [lrange $rest 1 end]
-            record "[file rootname [file tail $script]]: $name" [expr {$verdict eq "PASS"}] $detail
-        }
+    set sname [file rootname [file tail $script]]
+    timed $sname { lassign [run tclsh $script {*}$cells] rc out }
+    foreach r [collect [file tail $script] $out $rc] {
+        lassign $r name ok detail
+        record "$sname: $name" $ok $detail
     }
-    if {$rc && !$seen} { record [file tail $script] 0 "exited $rc: [string range $out end-400 end]" }
+}
+
+# The list of figures not yet met must exist; it is printed after the summary.
+set nym docs/not-yet-met.md
+check "not-yet-met list $nym present with its table" {
+    need $nym
+    list [regexp -line {^\|\s*figure\s*\|\s*target\s*\|\s*measured\s*\|\s*command\s*\|} [slurp $nym]] "columns figure | target | measured | command"
 }
 
 puts ""
+puts "Wall time per part (s), whole run [format %.0f [expr {([clock milliseconds] - $t_run) / 1000.0}]] s:"
+foreach {label s} [concat $cell_times $times] { puts [format "  %-48s %8s" $label $s] }
 if {$failed} { puts "failed: [join $failures {, }]" }
 puts "$passed passed, $failed failed"
+if {[file exists $nym]} { puts ""; puts [string trimright [slurp $nym]] }
 exit [expr {$failed ? 1 : 0}]
