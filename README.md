@@ -67,7 +67,24 @@ net through the VPWR rail, and fails loudly if a net cannot be routed.
 Per cell: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) at zero between
 double-height tap columns and in a mirrored 3x2 abutment array; netgen LVS unique match
 with no property errors and pins by name; C and R+C extracted netlists simulated in
-ngspice against the Verilog model in Icarus on 80 random cycles at tt and ss, 1.8 V and
-0.5 V; committed LEF equals the rebuilt one. Planted faults, each of which must be caught:
-poly spacing (both DRC engines), a removed gate contact (LVS), D/CLK swapped (LVS and
-simulation), an inner node cut (LVS and simulation), a moved LEF pin (LEF compare).
+ngspice against the Verilog model in Icarus (`sim/funcsim.tcl`, both netlists in one
+session per corner) on 80 cycles at tt and ss, 1.8 V and 0.5 V, with D changing close
+before and after the rising edge, between the edges and around the falling edge, and Q
+sampled four times per cycle (before and after each edge); the LEF against the GDS on
+every layer (`scripts/lefgds_cell.py`: pins on drawn shapes of their own net, every drawn
+routing shape under a pin or OBS, SIZE equal to the boundary, width a whole number of
+sites); committed LEF equals the rebuilt one. Originality (`scripts/originality.py`):
+each row of each cell against every kit cell by XOR likeness of diff, poly, li1 and met1
+after alignment (a copy below 5 %). `tests/check_model.tcl`: the Verilog model, the
+cell description's `ff` and every committed Liberty `ff` simulated together.
+`tests/check_block.tcl`: the block meets setup and hold at every Liberty corner, or the
+miss is a row of `docs/not-yet-met.md`. Planted faults, each of which must be caught by
+the check that owns it: poly spacing (both DRC engines), a removed gate contact (LVS),
+D/CLK swapped (LVS and simulation), an inner node cut (LVS and simulation), a
+negative-edge model, a negative-edge cell (layout and schematic alike, LVS clean), LEF pin
+on met2, OBS removed, SIZE off the boundary, width off the site grid, six edited kit
+copies (extra met1 square, li1 shifted 5 nm, a poly edge grown 5 nm, two cells stacked,
+...), Liberty/description ff edits, block hold and setup violations, and check scripts
+that die, exit non-zero or print nothing (`tests/cases/runner/`). The runner counts a
+check that cannot run as failed and ends with "N passed, N failed", the wall time per
+part and the list of figures not yet met.
