@@ -4,7 +4,7 @@
 # under test (models loaded once); the supplies of the check are swept inside it.
 #
 # usage: tclsh sim/funcsim.tcl CELL OUTDIR ?-cycles N? ?-seed S? ?-corners {tt ss}?
-#                              ?-model FILE.v? TAG=NETLIST ...
+#                              ?-supplies {1.8 0.5}? ?-model FILE.v? TAG=NETLIST ...
 # Prints one line per netlist, corner and supply; exit 0 when every one agrees.
 #
 # Timeline of cycle i, in ticks of P/100 (P the check period of the supply):
@@ -32,6 +32,7 @@ set async_slots {5 60 80}
 set cell [lindex $argv 0]
 set outdir [file normalize [lindex $argv 1]]
 set opts [dict create -cycles 80 -seed 12345 -corners [dict keys $::hamsff::corners] \
+    -supplies [dict keys $::hamsff::check_period] \
     -model [file join $top cells $cell $cell.v]]
 set netlists {}
 foreach a [lrange $argv 2 end] {
@@ -43,6 +44,9 @@ foreach a [lrange $argv 2 end] {
 if {![dict size $netlists]} { error "funcsim: no netlist given (TAG=NETLIST)" }
 set cycles [dict get $opts -cycles]
 set model [file normalize [dict get $opts -model]]
+# the supplies of this run, each with its check period (ns)
+set periods [dict filter $::hamsff::check_period script {v p} {expr {$v in [dict get $opts -supplies]}}]
+if {![dict size $periods]} { error "funcsim: no check period for supplies [dict get $opts -supplies]" }
 file mkdir $outdir
 
 # ---- pins from the cell description ------------------------------------------------
@@ -213,7 +217,7 @@ proc run_spice {corner} {
         foreach p $outputs { puts $d "Cload_${p}_$tag [out_node $tag $p] 0 2f" }
     }
     puts $d ".control"
-    foreach {vdd per} $::hamsff::check_period {
+    foreach {vdd per} $::periods {
         puts $d "alterparam vdd=$vdd"
         puts $d "alterparam per=${per}n"
         puts $d "reset"
@@ -248,7 +252,7 @@ set reference [run_verilog]
 set failed 0
 foreach corner [dict get $opts -corners] {
     lassign [run_spice $corner] res secs
-    foreach {vdd -} $::hamsff::check_period {
+    foreach {vdd -} $periods {
         foreach tag [dict keys $netlists] {
             set bad 0; set n 0; set first ""; set edges {}
             foreach t $samples {

@@ -13,6 +13,9 @@ set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech
 set passed 0; set failed 0; set failures {}; set times {}
 # below this likeness (XOR / union area of diff, poly, li1, met1) a cell row is a kit copy
 set copy_threshold 0.05
+# planted faults are simulated on their C netlists at tt, both supplies, over 32 cycles (the
+# fixed set/reset sequences end at cycle 31): a fault needs to fail, not to be timed
+set fault_sim {-corners tt -cycles 32}
 file mkdir build/tests
 
 proc record {name ok {detail ""}} {
@@ -240,7 +243,7 @@ proc cell_checks {cell} {
             if {[catch {
                 set f [plant $cell $kind]
                 extract $f $cell
-                dict set sim $kind $f/${cell}_rc.spice
+                dict set sim $kind $f/${cell}_c.spice
             } err]} {
                 dict set sim $kind "could not plant: $err"
                 record "$cell fault $kind caught by lvs" 0 "could not plant: $err"
@@ -255,7 +258,7 @@ proc cell_checks {cell} {
     timed "$cell faults simulated" {
         set run [dict filter $sim script {k v} {file exists $v}]
         set why ""
-        if {[catch {lindex [funcsim $cell faults $run -corners tt] 1} res]} { set res {}; set why "could not run: $res" }
+        if {[catch {lindex [funcsim $cell faults $run {*}$::fault_sim] 1} res]} { set why "could not run: $res"; set res {} }
         dict for {kind netlist} $sim {
             set what [expr {$kind eq "negedge_cell" ? "fault negedge cell (model posedge)" : "fault $kind"}]
             if {![dict exists $res $kind]} {
@@ -331,12 +334,12 @@ proc lef_checks {cell dir} {
 proc negedge_model {cell dir} {
     set fd [file normalize build/faults/negedge/$cell]
     set clk [hamsff::pins_of $cell clock]
-    need cells/$cell/$cell.v $dir/${cell}_rc.spice
+    need cells/$cell/$cell.v $dir/${cell}_c.spice
     file mkdir $fd
     set v [slurp cells/$cell/$cell.v]
     if {![regsub -all "posedge\\s+$clk\\M" $v "negedge $clk" v]} { error "no posedge $clk in the model" }
     spit $fd/model_negedge.v $v
-    lassign [dict get [lindex [funcsim $cell fault_negedge_model [dict create rc $dir/${cell}_rc.spice] -corners tt -model $fd/model_negedge.v] 1] rc] ok d
+    lassign [dict get [lindex [funcsim $cell fault_negedge_model [dict create c $dir/${cell}_c.spice] {*}$::fault_sim -model $fd/model_negedge.v] 1] c] ok d
     return [list [expr {!$ok && [string match "* FAIL,*" $d]}] $d]
 }
 # Negative edge, the cell alone (layout and schematic swapped alike): {netlist how}.
@@ -355,7 +358,7 @@ proc negedge_cell {cell dir} {
     }
     extract $f $cell
     lassign [lvs $f/${cell}_lvs.spice $cell negedge $f/$cell.spice] lok ld
-    return [list $f/${cell}_rc.spice "layout and schematic swapped alike, LVS [expr {$lok ? "matches" : "does not match"}]"]
+    return [list $f/${cell}_c.spice "layout and schematic swapped alike, LVS [expr {$lok ? "matches" : "does not match"}]"]
 }
 
 # One cell's checks in this process (used by the parallel driver below).
