@@ -197,10 +197,16 @@ proc cell_checks {cell} {
     timed "$cell lvs" { check "$cell lvs" { lvs $dir/${cell}_lvs.spice $cell clean } }
     # simulation of both parasitic netlists against the Verilog model, one session per corner
     timed "$cell funcsim rc+c" {
-        if {[catch {funcsim $cell pex [dict create rc $dir/${cell}_rc.spice c $dir/${cell}_c.spice]} fs]} {
-            foreach kind {rc c} { record "$cell pex-$kind vs verilog" 0 "could not run: $fs" }
+        set pex {}
+        foreach kind {rc c} {
+            set f $dir/${cell}_$kind.spice
+            if {[file exists $f]} { dict set pex $kind $f } else { record "$cell pex-$kind vs verilog" 0 "could not run: missing $f (its build step failed or did not run)" }
+        }
+        if {![dict size $pex]} {
+        } elseif {[catch {funcsim $cell pex $pex} fs]} {
+            foreach kind [dict keys $pex] { record "$cell pex-$kind vs verilog" 0 "could not run: $fs" }
         } else {
-            foreach kind {rc c} { record "$cell pex-$kind vs verilog" {*}[dict get [lindex $fs 1] $kind] }
+            foreach kind [dict keys $pex] { record "$cell pex-$kind vs verilog" {*}[dict get [lindex $fs 1] $kind] }
         }
     }
     # the LEF macro carries the cell's own name (Magic names a cell saved by path after the path)
