@@ -1,66 +1,126 @@
 # hamsff: double-height low-voltage master-slave flip-flops for sky130A.
-#   make       build every cell and view from source, write the reports
-#   make test  build, then run every check (ends with "N passed, N failed")
+#   make       build every cell and view from source, write lef/, lib/, reports/, the release
+#   make test  build what the checks need, then run every check ("N passed, N failed")
+#   make dist  the release folder build/dist/hamsff/ (gds, lef, lib, verilog, spice, tcl)
+#
+# Incremental: a second `make` with nothing changed does nothing.  A cell is a folder
+# cells/<cell>/ with a <cell>.definition.tcl; touching one cell rebuilds its views, its
+# gate (Magic DRC between taps and in the array, netgen LVS) and what uses them.  A cell
+# that fails its gate stops `make` before lef/ or lib/ is touched.  Committed views
+# (lef/, lib/, README) are written only when their content changes, so nothing
+# downstream re-runs for an identical copy.  Tool output goes to build/logs/.
 SHELL := /bin/bash
-CELLS   := $(sort $(notdir $(wildcard cells/hamsff__*)))
+.DELETE_ON_ERROR:
+.SUFFIXES:
+MAKEFLAGS += --no-print-directory
+.DEFAULT_GOAL := all
+
+CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.definition.tcl))))
+DEFS    := $(foreach c,$(CELLS),cells/$c/$c.definition.tcl)
+SPICES  := $(foreach c,$(CELLS),cells/$c/$c.spice)
+MODELS  := $(foreach c,$(CELLS),cells/$c/$c.v)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 SHARED  ?= ../shared
-TOOLS   := magic netgen klayout ngspice iverilog vvp tclsh
-LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl scripts/build_cell.tcl scripts/extract.tcl
+LOGS    := build/logs
+# a step with a banner, its output in a log, progress, and the log's tail on failure
+RUN     := tclsh scripts/progress.tcl
+INSTALL := tclsh scripts/install_if_changed.tcl
+TOOLS   := magic netgen klayout ngspice iverilog vvp tclsh openroad sta yosys python3 git
+LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl cells/cells.tcl scripts/build_cell.tcl scripts/extract.tcl scripts/maglef.tcl
+GATESRC := scripts/gate_cell.tcl scripts/testbeds.tcl scripts/drc_magic.tcl scripts/lvs.sh
+# "3/6": a cell's place in the list, for the banners
+cell_no = $$(printf '%s\n' $(CELLS) | grep -nx '$1' | cut -d: -f1)/$(words $(CELLS))
 
-.PHONY: all test env cells testbeds views references reports clean
+.PHONY: all test test-build env references cells views testbeds reports dist summary readme clean
 # Fragments of other concerns add their targets to EXTRA_ALL (make) and EXTRA_TEST (make test).
-.DEFAULT_GOAL := all
 EXTRA_ALL  :=
 EXTRA_TEST :=
 -include bench/bench.mk char/char.mk flow/flow.mk
 
-all: env references views reports $(EXTRA_ALL)
+# Stages run one after another, each in its own make, so that a stage sees the files the
+# one before it wrote (lef/ and lib/ keep their time stamps when their content is the same).
+ALL_STAGES  := references views reports $(EXTRA_ALL) dist readme
+TEST_STAGES := views $(EXTRA_TEST) dist
+all: env
+	@for s in $(ALL_STAGES); do $(MAKE) -s $$s || exit 1; done
+	@tclsh scripts/summary.tcl make $(CELLS)
 
-# One clear line for whatever is missing.
+# make test: every build stage is tried (-k) and its outcome recorded; the checks run
+# whatever happened, and report a build step that failed by name (tests/check_build.tcl).
+test: env
+	@mkdir -p $(LOGS); rm -f build/test_stages.txt
+	@for s in $(TEST_STAGES); do \
+	    if $(MAKE) -s -k $$s; then echo "$$s ok" >> build/test_stages.txt; \
+	    else echo "$$s failed" >> build/test_stages.txt; echo "[test] build stage $$s failed; the checks run anyway"; fi; \
+	done
+	@echo "[test] checks: $(words $(CELLS)) cells (log $(LOGS)/tests.log)"
+	@set -o pipefail; tclsh tests/run_tests.tcl $(CELLS) 2>&1 | tee $(LOGS)/tests.log \
+	    | grep --line-buffered -E '^(FAIL|failed:|[0-9]+ passed)' ; echo $${PIPESTATUS[0]} > build/tests_rc.txt
+	@tclsh scripts/summary.tcl test $(CELLS)
+	@tail -1 $(LOGS)/tests.log; exit $$(cat build/tests_rc.txt)
+
+# Every tool and the kit checked up front; each missing one named on its own line.
 env:
-	@[ -n "$(PDK_ROOT)" ] || { echo "hamsff: PDK_ROOT is not set (it must hold sky130A)"; exit 1; }
-	@[ -f "$(MAGICRC)" ] || { echo "hamsff: no sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "hamsff: tool not found on PATH: $$t"; exit 1; }; done
+	@ok=1; \
+	for t in $(TOOLS); do command -v $$t >/dev/null || { echo "hamsff: tool not found on PATH: $$t"; ok=0; }; done; \
+	[ -n "$(PDK_ROOT)" ] || { echo "hamsff: PDK_ROOT is not set (it must hold sky130A)"; ok=0; }; \
+	[ -z "$(PDK_ROOT)" ] || [ -f "$(MAGICRC)" ] || { echo "hamsff: no sky130A under PDK_ROOT=$(PDK_ROOT)"; ok=0; }; \
+	[ -n "$(FLOW_HOME)" ] && [ -d "$(FLOW_HOME)/platforms/sky130hd" ] || { echo "hamsff: FLOW_HOME must point at OpenROAD-flow-scripts' flow/ (platforms/sky130hd is read by the block flow)"; ok=0; }; \
+	[ $$ok = 1 ] || exit 1
 	@bash scripts/install_deps.sh
 
-# A cell: layout script -> mag, gds, facts, LEF, maglef; then LVS, C and R+C netlists.
+# Papers: copied from $(SHARED)/references when that folder exists (they are committed).
+references:
+	@if [ -d $(SHARED)/references ]; then for f in $(SHARED)/references/*; do \
+	    $(INSTALL) $$f docs/references/$$(basename $$f); done; fi
+
+# ---- cells ---------------------------------------------------------------------------
+# A cell: layout script -> mag, gds, facts, LEF, maglef; extracted LVS, C and R+C netlists.
 .SECONDEXPANSION:
-build/stamps/%.cell: cells/$$*/$$*.tcl $(LIBSRC) scripts/maglef.tcl
-	@mkdir -p build/stamps
-	$(MAGIC) scripts/build_cell.tcl $* > build/cells.$*.log 2>&1 || { tail -20 build/cells.$*.log; exit 1; }
-	$(MAGIC) scripts/maglef.tcl build/cells/$* $* > build/maglef.$*.log 2>&1 || { tail -20 build/maglef.$*.log; exit 1; }
-	$(MAGIC) scripts/extract.tcl build/cells/$* $* > build/extract.$*.log 2>&1 || { tail -20 build/extract.$*.log; exit 1; }
+build/stamps/%.cell: cells/$$*/$$*.tcl cells/$$*/$$*.definition.tcl $(LIBSRC)
+	@$(RUN) cells "$*: build, maglef, extract $(call cell_no,$*)" $(LOGS)/cells/$*.log -- sh -c \
+	    '$(MAGIC) scripts/build_cell.tcl $* && $(MAGIC) scripts/maglef.tcl build/cells/$* $* && $(MAGIC) scripts/extract.tcl build/cells/$* $*'
+	@mkdir -p $(@D); touch $@
+# The gate: Magic drc(full) between taps and in the array, LVS against the schematic.
+build/stamps/%.ok: build/stamps/%.cell cells/$$*/$$*.spice $(GATESRC)
+	@$(RUN) gate "$*: Magic DRC (taps, array), LVS $(call cell_no,$*)" $(LOGS)/gate/$*.log -- tclsh scripts/gate_cell.tcl $*
 	@touch $@
+# Committed LEF, copied only from a cell that passed its gate, and only when it changed.
+build/stamps/%.lef: build/stamps/%.ok
+	@$(INSTALL) build/cells/$*/$*.lef lef/$*.lef
+	@touch $@
+cells: $(CELLS:%=build/stamps/%.ok)
 
-cells: $(CELLS:%=build/stamps/%.cell)
-
-build/stamps/testbeds: $(CELLS:%=build/stamps/%.cell) scripts/testbeds.tcl
-	$(MAGIC) scripts/testbeds.tcl $(CELLS) > build/testbeds.log 2>&1 || { tail -20 build/testbeds.log; exit 1; }
+# The abutment of every pair of cells (checked by make test).
+build/stamps/testbeds: $(CELLS:%=build/stamps/%.ok) scripts/testbeds.tcl
+	@$(RUN) cells "testbeds: every pair of cells abutted" $(LOGS)/testbeds.log -- $(MAGIC) scripts/testbeds.tcl $(CELLS)
 	@touch $@
 testbeds: build/stamps/testbeds
 
-# Committed views, regenerated from build/ (CI compares them).
-lef/%.lef: build/stamps/%.cell
-	@mkdir -p lef
-	cp build/cells/$*/$*.lef $@
-lef/hamsff_site.lef: tech/hamsff_tech.tcl scripts/write_site_lef.tcl
-	tclsh scripts/write_site_lef.tcl $@
-views: cells testbeds lef/hamsff_site.lef $(CELLS:%=lef/%.lef)
+build/stamps/site.lef: tech/hamsff_tech.tcl scripts/write_site_lef.tcl
+	@mkdir -p build/tmp $(@D)
+	@tclsh scripts/write_site_lef.tcl build/tmp/hamsff_site.lef
+	@$(INSTALL) build/tmp/hamsff_site.lef lef/hamsff_site.lef
+	@touch $@
+views: $(CELLS:%=build/stamps/%.lef) build/stamps/site.lef testbeds
 
-references:
-	@[ -d $(SHARED)/references ] || { echo "hamsff: $(SHARED)/references not found"; exit 1; }
-	mkdir -p docs/references
-	cp $(SHARED)/references/* docs/references/
+# ---- reports on the cells ----------------------------------------------------------------
+reports/cells.md: $(CELLS:%=build/stamps/%.ok) $(SPICES) $(DEFS) scripts/report_cells.tcl scripts/cell_png.py
+	@$(RUN) reports "cells.md: sizes, transistor counts, pictures" $(LOGS)/report_cells.log -- \
+	    sh -c 'tclsh scripts/report_cells.tcl $(CELLS) > $@.tmp'
+	@mv $@.tmp $@
+reports/devices.md: sim/device_choice.tcl sim/spice_common.tcl tech/hamsff_tech.tcl
+	@$(RUN) reports "devices.md: device choice bench" $(LOGS)/devices.log -- sh -c \
+	    '{ echo "# Device choice bench (sim/device_choice.tcl, inverter at the cells'"'"' sizes, VDD = 0.5 V)"; echo; tclsh sim/device_choice.tcl build/devices; } > $@.tmp'
+	@mv $@.tmp $@
+reports: reports/cells.md reports/devices.md
 
-reports: views
-	tclsh scripts/report_cells.tcl $(CELLS) > reports/cells.md
-	{ echo "# Device choice bench (sim/device_choice.tcl, inverter at the cells' sizes, VDD = 0.5 V)"; echo; \
-	  tclsh sim/device_choice.tcl build/devices; } > reports/devices.md
+# ---- the release folder and the README's results ---------------------------------------
+-include dist/dist.mk
 
-test: env views $(EXTRA_TEST)
-	tclsh tests/run_tests.tcl $(CELLS)
+summary:
+	@tclsh scripts/summary.tcl make $(CELLS)
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@
 #   tclsh tests/check_toggle.tcl CELL...   pass marks (0.5 V tt toggle, planted D/CLK swap)
 BENCH_SRC := bench/common.tcl bench/fo4.tcl bench/toggle.tcl bench/sweep.tcl bench/inverter.tcl bench/report.tcl bench/plot.py tech/hamsff_tech.tcl
 EXTRA_ALL += reports/topology.md
+BENCH_CORNERS := $(shell echo 'source tech/hamsff_tech.tcl; puts [dict keys $$hamsff::corners]' | tclsh)
+BENCH_POINTS  := $(shell echo 'source tech/hamsff_tech.tcl; puts [llength $$hamsff::sweep_supplies]' | tclsh)
 
-reports/topology.md: cells $(BENCH_SRC)
-	@mkdir -p build/bench
-	tclsh bench/report.tcl > build/bench/report.log 2>&1 || { tail -30 build/bench/report.log; exit 1; }
+reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) $(DEFS)
+	@$(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, one ngspice session per corner" build/bench/report.log \
+	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl

@@ -24,23 +24,16 @@ place_pins -hor_layers met3 -ver_layers met2
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 
 # --- PDN: pdngen's followpins takes rail polarity from the double-height rows when they
-# exist (see ../shared/notes/openroad-double-height.md); drop them around pdngen.
-set ::saved_rows {}
+# exist (../shared/notes/openroad-double-height.md).  The release's hook (docs/integration.md)
+# sets them aside until pdngen returns; PDN_WORKAROUND=0 leaves it out (tests plant that).
 if {$::env(PDN_WORKAROUND)} {
-    foreach row [[ord::get_db_block] getRows] {
-        if {[[$row getSite] getName] eq $site} {
-            lappend ::saved_rows [list [$row getName] [$row getSite] {*}[$row getOrigin] [$row getOrient] [$row getSiteCount] [$row getSpacing]]
-            odb::dbRow_destroy $row
-        }
-    }
-    puts "HAMSFF pdn workaround: removed [llength $::saved_rows] $site rows"
+    source [file join [file dirname [info script]] .. dist hamsff_pdn.tcl]
 }
 source $plat/pdn.tcl
 pdngen
-foreach r $::saved_rows {
-    lassign $r nm s x y o n sp
-    odb::dbRow_create [ord::get_db_block] $nm $s $x $y $o HORIZONTAL $n $sp
-}
+set nsite 0
+foreach row [[ord::get_db_block] getRows] { if {[[$row getSite] getName] eq $site} { incr nsite } }
+puts "HAMSFF $site rows after pdngen: $nsite"
 stamp pdn
 
 global_placement -density 0.55 -skip_io

@@ -1,15 +1,23 @@
 # The hamsff block flow (plain OpenROAD Tcl, KLayout, Magic, netgen, OpenSTA).
 # usage: tclsh flow/run_flow.tcl [-steps a,b,..] CELL...     (from the repo root, after make views)
 # Writes build/flow/: results.txt ("key value" lines read by report and tests) and logs.
+# results.txt appears only when every step's tool ran (a check that finds errors still
+# counts as run); a step whose tool failed exits 1 naming the step and its log, and leaves
+# no results.txt, so the next make runs the flow again.  Tool output goes to the logs;
+# the screen gets one line per step.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source tech/hamsff_tech.tcl
+source cells/cells.tcl
+# The worked example of docs/integration.md: the block's inferred registers go onto one
+# topology, the others' cells are dont_use for dfflibmap (HAMSFF_MAP_TOPOLOGY overrides).
+set map_topology [expr {[info exists env(HAMSFF_MAP_TOPOLOGY)] ? $env(HAMSFF_MAP_TOPOLOGY) : "nand"}]
 set steps {synth pnr gds drc lvs sta png}
 if {[lindex $argv 0] eq "-steps"} { set steps [split [lindex $argv 1] ,]; set argv [lrange $argv 2 end] }
 set cells [lsort $argv]
 if {![llength $cells]} { set cells [lsort [lmap d [glob -nocomplain -type d cells/hamsff__*] {file tail $d}]] }
 # only cells whose views are built (make views) take part; the rest are reported
-set missing [lmap c $cells {expr {[file exists build/cells/$c/$c.gds] && [file exists build/cells/$c/$c.lef] ? [continue] : $c}}]
+set missing [lmap c $cells {expr {[file exists build/cells/$c/$c.gds] && [file exists lef/$c.lef] ? [continue] : $c}}]
 set cells [lmap c $cells {expr {$c in $missing ? [continue] : $c}}]
 set out [file normalize build/flow]
 file mkdir $out $out/cells
@@ -43,8 +51,25 @@ proc run {log args} {
 # results: key value, appended; later keys of the same name win
 proc result {k v} {
     global out
-    set h [open $out/results.txt a]; puts $h "$k [string map {\n " "} $v]"; close $h
-    puts "flow: $k $v"
+    set h [open $out/results.partial a]; puts $h "$k [string map {\n " "} $v]"; close $h
+}
+# one line per step on the screen, a marker file for make's progress line
+set step_no 0
+proc step {name} {
+    global out steps step_no
+    if {$step_no} { close [open $out/step_[lindex $steps [expr {$step_no - 1}]].done w] }
+    incr step_no
+    puts "flow: $name ([llength $steps] steps)"; flush stdout
+}
+# a tool that did not run stops the flow: no results.txt, the step and its log named
+proc need {ok what log} {
+    if {$ok} return
+    global out
+    set tail ""
+    if {[file exists $log]} { set h [open $log]; set tail [join [lrange [split [string trimright [read $h]] \n] end-9 end] "\n    "]; close $h }
+    puts stderr "flow: $what failed (log $log):\n    $tail"
+    release_lock
+    exit 1
 }
 
 # ---- libraries: committed Liberty when it exists, else a stub under build/flow ----------
@@ -78,8 +103,13 @@ proc hamsff_libs {} {
 }
 # a partial run leaves the results incomplete (tests reuse only complete runs)
 set full [expr {$steps eq {synth pnr gds drc lvs sta png}}]
-if {!$full && [file exists $out/results.txt]} {
-    spit $out/results.txt [join [lsearch -all -inline -not -glob [split [slurp $out/results.txt] \n] {flow_complete *}] \n]
+foreach f [glob -nocomplain $out/step_*.done] { file delete $f }
+if {"synth" in $steps} {
+    file delete $out/results.txt $out/results.partial
+} elseif {[file exists $out/results.txt]} {
+    # a partial run continues the last complete one, without its completion mark
+    spit $out/results.partial [join [lsearch -all -inline -not -glob [split [slurp $out/results.txt] \n] {flow_complete *}] \n]\n
+    file delete $out/results.txt
 }
 set t_start [clock milliseconds]
 set libs [hamsff_libs]
@@ -93,7 +123,7 @@ proc prep_cells {} {
     global cells out
     set lefs {}
     foreach c $cells {
-        set t [slurp build/cells/$c/$c.lef]
+        set t [slurp lef/$c.lef]
         regsub -all {(MACRO|FOREIGN|END)\s+\S*/([^/\s]+)} $t {\1 \2} t
         spit $out/cells/$c.lef $t
         lappend lefs $out/cells/$c.lef
@@ -132,7 +162,7 @@ proc pnr_results {log pre} {
 }
 
 if {"synth" in $steps} {
-    file delete $out/results.txt
+    step "synthesis (Yosys)"
     result cells [join $cells ,]
     result cells_unbuilt [expr {[llength $missing] ? [join $missing ,] : "none"}]
     result lib_tt [lindex $tt 0]
@@ -145,20 +175,26 @@ if {"synth" in $steps} {
     set env(HAMSFF_LIB) [lindex $tt 0]
     set env(HD_LIB) $hdlib
     set env(BLOCK_NETLIST) $out/block_syn.v
+    set env(HAMSFF_DONT_USE) [lmap c $cells {expr {[hamsff::cell_get $c topology] eq $map_topology ? [continue] : $c}}]
+    result map_topology $map_topology
+    result map_dont_use [expr {[llength $env(HAMSFF_DONT_USE)] ? [join $env(HAMSFF_DONT_USE) ,] : "none"}]
     lassign [run $out/synth.log yosys -c flow/synth.tcl] rc dt
     result synth_rc $rc
+    need [expr {$rc == 0}] "synthesis (yosys)" $out/synth.log
     # flops that came in by dfflibmap (not instantiated by name in the RTL), and kit flops (none wanted)
     set nl [expr {[file exists $out/block_syn.v] ? [slurp $out/block_syn.v] : ""}]
-    set mapped 0; set kitff 0
+    set mapped 0; set kitff 0; set mapped_cells {}
     foreach {- m i} [regexp -all -inline {\n\s*(\S+)\s+(\S+)\s*\(} $nl] {
-        if {[string match hamsff__* $m] && ![regexp {^u\d+_\d+$} $i]} { incr mapped }
+        if {[string match hamsff__* $m] && ![regexp {^u\d+_\d+$} $i]} { incr mapped; dict incr mapped_cells $m }
         if {[regexp {^sky130_fd_sc_hd__(df|edf|sdf|dl)} $m]} { incr kitff }
     }
     result synth_dfflibmap_hamsff $mapped
     result synth_kit_flops $kitff
+    result synth_dfflibmap_cells [expr {[dict size $mapped_cells] ? $mapped_cells : "none"}]
     result synth_s $dt
 }
 if {"pnr" in $steps} {
+    step "place and route (OpenROAD)"
     foreach f {block.def block.odb block.spef block_routed.v block_pg.v block.gds} { file delete $out/$f }
     set lefs [prep_cells]
     spit $out/block.sdc "create_clock -name clk -period \[expr {\[info exists ::env(CLK_PERIOD)\] ? \$::env(CLK_PERIOD) : 10}\] \[get_ports clk\]\nset_input_delay 1 -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]\nset_output_delay 1 -clock clk \[all_outputs\]\nset_load 0.01 \[all_outputs\]\nset_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 \[all_inputs\]\n"
@@ -173,9 +209,11 @@ if {"pnr" in $steps} {
     lassign [run $out/pnr.log openroad -exit -no_init -threads 1 flow/pnr.tcl] rc dt
     result pnr_rc $rc
     result pnr_s $dt
+    need [expr {$rc == 0 && [file exists $out/block.def]}] "place and route (openroad)" $out/pnr.log
     pnr_results $out/pnr.log ""
 }
 if {"gds" in $steps} {
+    step "merged GDS (KLayout def2stream)"
     # run-time copy of the ORFS KLayout tech with our LEFs, then ORFS's def2stream merge
     set lyt [slurp $env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt]
     set lefs [list $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef [file normalize lef/hamsff_site.lef]]
@@ -191,16 +229,19 @@ if {"gds" in $steps} {
     set ok [expr {$rc == 0 && [string match "*All LEF cells have matching GDS*" $ml] && [string match "*No orphan cells*" $ml]}]
     result merge_ok $ok
     result merge_s $dt
+    need [expr {$rc == 0 && [file exists $out/block.gds]}] "GDS merge (klayout)" $out/merge.log
 }
 if {"drc" in $steps && ![file exists $out/block.gds]} {
     foreach k {klayout_drc_count magic_drc_count} { result $k -1 }
     set steps [lsearch -all -inline -not -exact $steps lvs]
     result lvs_ok 0
 } elseif {"drc" in $steps} {
+    step "DRC (kit KLayout deck, Magic)"
     set env(KLAYOUT_THREADS) 2
     set t0 [clock milliseconds]
     set rc [catch {exec bash scripts/klayout_drc.sh $out/block.gds hamsff_block $out/block_klayout.lyrdb 2>@1} o]
     result klayout_drc_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    need [expr {$rc == 0}] "KLayout DRC ($o)" $out/block_klayout.log
     if {$rc} { result klayout_drc_count -1 } else {
         result klayout_drc_count [lindex $o 0]
         set cats {}
@@ -231,6 +272,7 @@ if {"drc" in $steps && ![file exists $out/block.gds]} {
     lassign [run $out/magic_block.log {*}$magic flow/magic_block.tcl $out/mag $out/block.gds hamsff_block] rc dt
     result magic_extract_rc $rc
     result magic_extract_s $dt
+    need [expr {$rc == 0}] "Magic GDS read and extraction" $out/magic_block.log
     file delete $out/block_magic_drc.txt
     lassign [run $out/magic_drc.log {*}$magic scripts/drc_magic.tcl $out/mag hamsff_block $out/block_magic_drc.txt] rc dt
     result magic_drc_s $dt
@@ -242,8 +284,10 @@ if {"drc" in $steps && ![file exists $out/block.gds]} {
         }
         result magic_drc_rules [expr {[llength $rules] ? $rules : "none"}]
     } else { result magic_drc_count -1 }
+    need [file exists $out/block_magic_drc.txt] "Magic DRC" $out/magic_drc.log
 }
 if {"lvs" in $steps} {
+    step "LVS (netgen)"
     set env(LVS_LAYOUT) $out/mag/hamsff_block.lvs.spice
     set env(LVS_VERILOG) $out/block_pg.v
     set env(LVS_SPICE) [concat $hdref/spice/sky130_fd_sc_hd.spice [lmap c $cells {file normalize cells/$c/$c.spice}]]
@@ -252,15 +296,19 @@ if {"lvs" in $steps} {
     file delete $out/block_lvs.rpt
     lassign [run $out/lvs.log netgen -batch source flow/lvs_block.tcl] rc dt
     result lvs_s $dt
-    set r [expr {[file exists $out/block_lvs.rpt] ? [slurp $out/block_lvs.rpt] : ""}]
-    set ok [expr {[regexp {Final result: Circuits match uniquely} $r] && ![regexp {Property errors were found} $r]
+    need [file exists $out/block_lvs.rpt] "LVS (netgen)" $out/lvs.log
+    set r [slurp $out/block_lvs.rpt]
+    # "match uniquely with property errors" is not a match
+    set ok [expr {[regexp {Final result: Circuits match uniquely\.} $r] && ![regexp -nocase {property error} $r]
                   && ![regexp {failed pin matching} $r] && ![regexp {Netlists do not match} $r]}]
+    result lvs_property_errors [regexp -nocase {property error} $r]
     result lvs_ok $ok
     set ncells 0
     foreach c $cells { if {[regexp "Device classes $c and $c are equivalent" $r]} { incr ncells } }
     result lvs_hamsff_cells_matched $ncells
 }
 if {"sta" in $steps} {
+    step "static timing (OpenSTA) at every Liberty corner"
     # every hamsff Liberty corner; the kit cells use the kit library of the same name, or else the
     # kit's lowest-voltage library (the kit ships no hd Liberty below 1.28 V).
     set hdl {}
@@ -280,6 +328,7 @@ if {"sta" in $steps} {
         set env(STA_SDC) $out/block.sdc
         lassign [run $out/sta_$corner.log sta -no_init -no_splash -exit flow/sta.tcl] rc dt
         result sta_${corner}_rc $rc
+        need [expr {$rc == 0}] "STA at $corner (sta)" $out/sta_$corner.log
         result sta_${corner}_setup "kit [lindex $hd 2] period ${period}ns"
         set t [slurp $out/sta_$corner.log]
         foreach k {setup_wns setup_tns hold_wns hold_tns liberty_errors spef_ok} {
@@ -298,11 +347,17 @@ if {"sta" in $steps} {
     }
 }
 if {"png" in $steps} {
-    lassign [run $out/png.log klayout -zz -r flow/png.py -rd gds=$out/block.gds -rd png=[file normalize reports/block.png] -rd lyp=$env(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp] rc dt
+    step "placement picture"
+    set kinds [lmap c $cells {string cat $c = [hamsff::cell_get $c topology] / [hamsff::cell_get $c footprint]}]
+    lassign [run $out/png.log python3 flow/png.py $out/block.def $out/block.png $env(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef \
+        {*}[lmap c $cells {string cat $out/cells/$c.lef}] -- {*}$kinds] rc dt
     result png_rc $rc
+    need [expr {$rc == 0}] "placement picture (python3 flow/png.py)" $out/png.log
 }
+close [open $out/step_[lindex $steps end].done w]
 if {$full} {
     result flow_s [expr {([clock milliseconds]-$t_start)/1000.0}]
     result flow_complete 1
 }
+file rename -force $out/results.partial $out/results.txt
 release_lock

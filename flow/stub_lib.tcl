@@ -1,6 +1,9 @@
 # Writes a STUB Liberty for the hamsff cells (development only, never the library).
-# Scalar tables; functions from the cell name (dfxtp: D flip-flop, dfbbp: + SET_B/RESET_B).
+# Scalar tables of placeholder numbers; functions and pins from the cell descriptions
+# (cells/<cell>/<cell>.definition.tcl through cells/cells.tcl).
 # usage: tclsh flow/stub_lib.tcl OUT.lib VOLTAGE CELL...
+source [file join [file dirname [info script]] .. cells cells.tcl]
+source [file join [file dirname [info script]] .. tech hamsff_tech.tcl]
 lassign $argv out volt
 set cells [lrange $argv 2 end]
 set f [open $out w]
@@ -32,6 +35,9 @@ proc arc {rel type rise fall {sense ""}} {
     append s "      }\n"
     return $s
 }
+proc pin_group {cell pin body} {
+    return "    pin ($pin) { direction : [expr {[hamsff::pin_role $cell $pin] eq "output" ? "output" : "input"}] ; related_power_pin : VPWR ; related_ground_pin : VGND ;$body    }"
+}
 foreach c $cells {
     set lef build/cells/$c/$c.lef
     set w 5.0
@@ -39,27 +45,34 @@ foreach c $cells {
         set h [open $lef]; set t [read $h]; close $h
         regexp {SIZE\s+([0-9.]+)\s+BY} $t -> w
     }
-    set area [format %.4f [expr {$w * 5.44}]]
-    set sr [string match *dfbbp* $c]
+    set area [format %.4f [expr {$w * $hamsff::cell_height}]]
+    set clk [hamsff::pins_of $c clock]
     puts $f "  cell ($c) {\n    area : $area ;"
     foreach {p t} {VPWR primary_power VGND primary_ground VPB backup_power VNB backup_ground} {
         puts $f "    pg_pin ($p) { voltage_name : $p ; pg_type : $t ; }"
     }
-    if {$sr} {
-        puts $f "    ff (IQ, IQN) { next_state : \"D\" ; clocked_on : \"CLK\" ; clear : \"!RESET_B\" ; preset : \"!SET_B\" ; clear_preset_var1 : L ; clear_preset_var2 : H ; }"
-    } else {
-        puts $f "    ff (IQ, IQN) { next_state : \"D\" ; clocked_on : \"CLK\" ; }"
+    set ff [hamsff::cell_get $c ff]
+    puts $f "    ff (IQ, IQN) { [join [lmap {k v} $ff {expr {$k in {clear_preset_var1 clear_preset_var2} ? "$k : $v ;" : "$k : \"$v\" ;"}}] { }] }"
+    puts $f [pin_group $c $clk " clock : true ; capacitance : 0.003 ;\n"]
+    foreach p [hamsff::pins_of $c data] {
+        puts $f [pin_group $c $p " capacitance : 0.002 ;\n[arc $clk setup_rising 0.12 0.12][arc $clk hold_rising -0.04 -0.04]"]
     }
-    puts $f "    pin (CLK) { direction : input ; clock : true ; capacitance : 0.003 ; related_power_pin : VPWR ; related_ground_pin : VGND ; }"
-    puts $f "    pin (D) { direction : input ; capacitance : 0.002 ; related_power_pin : VPWR ; related_ground_pin : VGND ;\n[arc CLK setup_rising 0.12 0.12][arc CLK hold_rising -0.04 -0.04]    }"
-    if {$sr} {
-        foreach p {SET_B RESET_B} {
-            puts $f "    pin ($p) { direction : input ; capacitance : 0.002 ; related_power_pin : VPWR ; related_ground_pin : VGND ;\n[arc CLK recovery_rising 0.1 0.1][arc CLK removal_rising 0.05 0.05]    }"
+    foreach p [hamsff::pins_of $c preset clear] {
+        puts $f [pin_group $c $p " capacitance : 0.002 ;\n[arc $clk recovery_rising 0.1 0.1][arc $clk removal_rising 0.05 0.05]"]
+    }
+    foreach o [hamsff::pins_of $c output] {
+        set fn [hamsff::cell_get $c pins $o function]
+        set q " function : \"$fn\" ; max_capacitance : 0.2 ;\n[arc $clk rising_edge 0.30 0.30 non_unate]"
+        # an active-low preset raises IQ as it falls (negative unate); IQN the other way
+        foreach p [hamsff::pins_of $c preset clear] {
+            set type [hamsff::pin_role $c $p]
+            set rises_iq [expr {($type eq "preset") == ([hamsff::inactive_level $c $p] == 1)}]
+            set sense [expr {$rises_iq == ($fn eq "IQ") ? "negative_unate" : "positive_unate"}]
+            append q [arc $p $type 0.25 0.25 $sense]
         }
+        puts $f [pin_group $c $o $q]
     }
-    set q "    pin (Q) { direction : output ; function : \"IQ\" ; max_capacitance : 0.2 ; related_power_pin : VPWR ; related_ground_pin : VGND ;\n[arc CLK rising_edge 0.30 0.30 non_unate]"
-    if {$sr} { append q "[arc SET_B preset 0.25 0.25 negative_unate][arc RESET_B clear 0.25 0.25 positive_unate]" }
-    puts $f "$q    }\n  }"
+    puts $f "  }"
 }
 puts $f "}"
 close $f
