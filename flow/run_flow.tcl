@@ -59,7 +59,7 @@ proc step {name} {
     global out steps step_no
     if {$step_no} { close [open $out/step_[lindex $steps [expr {$step_no - 1}]].done w] }
     incr step_no
-    puts "flow: $name ([llength $steps] steps)"; flush stdout
+    puts "flow: step $step_no/[llength $steps]: $name"; flush stdout
 }
 # a tool that did not run stops the flow: no results.txt, the step and its log named
 proc need {ok what log} {
