@@ -11,6 +11,8 @@
 # downstream re-runs for an identical copy.  Tool output goes to build/logs/.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
+# no file is an intermediate to delete (a cell's stamps stay, so it is rebuilt only when its sources change)
+.SECONDARY:
 .SUFFIXES:
 MAKEFLAGS += --no-print-directory
 .DEFAULT_GOAL := all

@@ -175,6 +175,8 @@ if {"synth" in $steps} {
     set env(HAMSFF_LIB) [lindex $tt 0]
     set env(HD_LIB) $hdlib
     set env(BLOCK_NETLIST) $out/block_syn.v
+    # (a run with none of that topology's cells maps onto the first cell's topology)
+    if {$map_topology ni [lmap c $cells {hamsff::cell_get $c topology}]} { set map_topology [hamsff::cell_get [lindex $cells 0] topology] }
     set env(HAMSFF_DONT_USE) [lmap c $cells {expr {[hamsff::cell_get $c topology] eq $map_topology ? [continue] : $c}}]
     result map_topology $map_topology
     result map_dont_use [expr {[llength $env(HAMSFF_DONT_USE)] ? [join $env(HAMSFF_DONT_USE) ,] : "none"}]

@@ -29,11 +29,13 @@ foreach tb {taps array} {
     lappend drc "$tb $n"
     if {$n} {
         set why [lmap l [split [string trim [slurp $rep]] \n] {expr {[regexp {^\d+\t} $l] ? "    [string map {\t " x "} $l]" : [continue]}}]
+        if {[llength $why] > 6} { set why [concat [lrange $why 0 5] [list "    ... [expr {[llength $why] - 6}] more rules in $rep"]] }
         lappend failures "Magic drc(full) of ${cell}_$tb (build/testbeds): $n errors\n[join $why \n]"
     }
 }
 lappend lines "drc [expr {[string match {*[1-9?]*} [join [lmap d $drc {lindex $d 1}]]] ? "fail" : "clean"}] $drc"
 set rc [catch {exec bash scripts/lvs.sh build/cells/$cell/${cell}_lvs.spice cells/$cell/$cell.spice $cell build/checks/$cell.lvs.rpt} out]
+set out [string trim [regsub {child process exited abnormally} $out ""]]
 lappend lines "lvs [expr {$rc ? "fail" : "match"}] [string map {\n " "} $out]"
 if {$rc} { lappend failures "$out (netgen report build/checks/$cell.lvs.rpt)" }
 
