@@ -49,7 +49,8 @@ In the design's `config.mk` (the site is used on the `CORE_UTILIZATION` and
 `DIE_AREA`/`CORE_AREA` paths of ORFS's `floorplan.tcl`, not with `FOOTPRINT`):
 
 ```make
-export HAMSFF           = /path/to/hamsff        # the release folder
+# the release folder (no comment after a value: make keeps the spaces before it)
+export HAMSFF           = /path/to/hamsff
 export ADDITIONAL_LEFS  = $(HAMSFF)/lef/hamsff_site.lef $(HAMSFF)/lef/hamsff.lef
 export ADDITIONAL_LIBS  = $(HAMSFF)/lib/hamsff__tt_025C_1v80.lib
 export ADDITIONAL_GDS   = $(HAMSFF)/gds/hamsff.gds
@@ -69,7 +70,8 @@ hamsff Liberty and make the other topologies' cells `dont_use`:
 
 ```make
 export DFF_LIB_FILE   = $(HAMSFF)/lib/hamsff__tt_025C_1v80.lib
-export DONT_USE_CELLS += hamsff__*_tg_* hamsff__*_c2mos_*     # keeps the nand cells
+# the tg and c2mos cells are not used: registers become nand cells
+export DONT_USE_CELLS += hamsff__*_tg_* hamsff__*_c2mos_*
 ```
 
 ORFS passes `DONT_USE_CELLS` to `dfflibmap` as `-dont_use`. Two other ways give the same: a

@@ -15,10 +15,10 @@ Session times:
 
 | corner | FO4 session | toggle session (all flip-flops, all supplies) |
 |---|---|---|
-| tt | 13.4 s | 229.1 s (8 flip-flops, 17 supplies) |
-| ss | 14.0 s | 240.6 s (8 flip-flops, 17 supplies) |
+| tt | 17.3 s | 316.7 s (8 flip-flops, 17 supplies) |
+| ss | 17.2 s | 325.4 s (8 flip-flops, 17 supplies) |
 
-Whole report (corner sessions in parallel, inverter study, plots): 260 s wall time.
+Whole report (corner sessions in parallel, inverter study, plots): 348 s wall time.
 
 ## Lowest supply that toggles
 
@@ -155,14 +155,14 @@ Eq. (5) parameters are fitted from Id-Vgs sweeps of the same devices at |Vds| = 
 
 | corner | device | eta | VTH | I0 | fit rms (decades) | Id(0.05)/Id(0.3) sim | Eq. (1) | session |
 |---|---|---|---|---|---|---|---|---|
-| tt | nfet | 1.529 | 0.663 V | 298 nA | 0.042 | 0.475 | 0.855 | 5.2 s |
-| tt | pfet | 1.882 | 0.692 V | 9.87 uA | 0.042 | 0.451 | 0.855 | 5.2 s |
-| ss | nfet | 1.788 | 0.709 V | 28.1 nA | 0.115 | 0.571 | 0.855 | 5.4 s |
-| ss | pfet | 1.662 | 0.757 V | 44.8 uA | 0.034 | 0.503 | 0.855 | 5.4 s |
-| sf | nfet | 1.432 | 0.567 V | 676 nA | 0.004 | 0.466 | 0.855 | 5.0 s |
-| sf | pfet | 1.590 | 0.803 V | 97.4 uA | 0.022 | 0.408 | 0.855 | 5.0 s |
-| fs | nfet | 2.218 | 0.759 V | 3.14 nA | 0.134 | 0.590 | 0.855 | 5.2 s |
-| fs | pfet | 2.370 | 0.582 V | 1.17 uA | 0.029 | 0.526 | 0.855 | 5.2 s |
+| tt | nfet | 1.529 | 0.663 V | 298 nA | 0.042 | 0.475 | 0.855 | 6.4 s |
+| tt | pfet | 1.882 | 0.692 V | 9.87 uA | 0.042 | 0.451 | 0.855 | 6.4 s |
+| ss | nfet | 1.788 | 0.709 V | 28.1 nA | 0.115 | 0.571 | 0.855 | 7.0 s |
+| ss | pfet | 1.662 | 0.757 V | 44.8 uA | 0.034 | 0.503 | 0.855 | 7.0 s |
+| sf | nfet | 1.432 | 0.567 V | 676 nA | 0.004 | 0.466 | 0.855 | 6.6 s |
+| sf | pfet | 1.590 | 0.803 V | 97.4 uA | 0.022 | 0.408 | 0.855 | 6.6 s |
+| fs | nfet | 2.218 | 0.759 V | 3.14 nA | 0.134 | 0.590 | 0.855 | 7.6 s |
+| fs | pfet | 2.370 | 0.582 V | 1.17 uA | 0.029 | 0.526 | 0.855 | 7.6 s |
 
 With each device's own eta, Eq. (5) depends on I0 and VTH only through I0 exp(-VTH/(eta VT)), the fitted line at Vgs = 0, so the VTH convention drops out; with the common eta it does not. The Id(0.05 V)/Id(0.3 V) column shows how far these devices are from Eq. (1)'s Vds dependence (drain-induced barrier lowering is not in Eq. (1)).
 
