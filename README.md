@@ -144,4 +144,7 @@ copy of a cell script and a wrong device width in a copy of a schematic each sto
 before `lef/` changes; a second `make` has nothing to do and a touched schematic makes its
 cell's gate run again; the flow without openroad stops and leaves no results; a missing tool
 is named. The release (`tests/check_dist.tcl`): every file read by the tool a flow uses,
-with a release missing one cell's LEF macro and GDS cell that the check must catch.
+with a release missing one cell's LEF macro and GDS cell that the check must catch. The
+integration guide (`tests/check_orfs.tcl`): its ORFS `config.mk` lines, as written, place a
+block in OpenROAD-flow-scripts with every rail on its own net, and without the pdngen hook
+the short is found.

@@ -143,3 +143,8 @@ global_placement ... ; detailed_placement ; check_placement ; ...
 (`tests/check_dist.tcl`): OpenROAD reads the LEFs and each Liberty and finds every cell on
 its site; Yosys reads the blackbox Verilog and the Liberty; Icarus compiles the models;
 KLayout reads the merged GDS; netgen matches each cell's extracted layout against the CDL.
+And it runs this page's OpenROAD-flow-scripts lines as written (`tests/check_orfs.tcl`): the
+`make` blocks above, with `HAMSFF` set to the release folder, are the `config.mk` of a block
+with every cell, which ORFS places; the check requires every VPWR/VGND pin on a rail of its
+own net, `check_power_grid` to pass, and the inferred registers to be nand cells, and the
+same run without `PRE_PDN_TCL` must show the short.
