@@ -52,6 +52,8 @@ set lef lef/$victim.lef
 set lef0 [slurp $scratch/$lef]
 # a restored file gets a new time stamp, as an edit gives it (file copy keeps the old one)
 proc restore {rel} { global scratch; spit $scratch/$rel [slurp $rel] }
+# the scratch make must not inherit flags of a make that runs this check (make test)
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain env($v) }
 proc in_scratch {args} { global scratch; return [run sh -c "cd $scratch && [join $args]"] }
 
 # planted DRC error: a 0.10 um wide poly bar (poly.1a: 0.15) by the middle rail

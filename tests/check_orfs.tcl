@@ -31,6 +31,8 @@ foreach {- body} [regexp -all -inline {```make\n(.*?)```} $guide] { append lines
 set lines [string map [list /path/to/hamsff $dist] $lines]
 set keep [lindex [regexp -inline {DONT_USE_CELLS \+= ([^#\n]*)} $lines] 1]
 
+# ORFS's make must not inherit flags of a make that runs this check (make test)
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain env($v) }
 proc orfs_run {name cfg_lines} {
     global work cells env
     set d $work/$name
