@@ -66,9 +66,11 @@ sky130hd platform files); each missing one is named on its own line before anyth
   log. `make` and `make test` end with a one-screen summary: per cell DRC, LVS, function,
   lowest supply and area, then the figures not yet met.
 - `make` is incremental: a second `make` with nothing changed does nothing and leaves
-  `git status` clean. Touching one cell rebuilds that cell's views, its Liberty runs and the
-  reports and block that use it. `lef/`, `lib/` and `README.md` are rewritten only when their
-  content changes.
+  `git status` clean. Touching one cell rebuilds that cell's views and gate, its own Liberty
+  runs (the other cells' results are kept), and what uses it: `reports/cells.md`, the toggle
+  bench (one ngspice session per corner holds every cell, so it runs whole), the block and the
+  release. `lef/`, `lib/` and `README.md` are rewritten only when their content changes, so an
+  identical rebuild does not ripple further.
 - Each cell passes a gate before its LEF goes into `lef/` or its netlist is characterised:
   Magic `drc(full)` between tap columns and in the mirrored array, and netgen LVS against its
   schematic. A cell that fails stops `make` with the check's own message, and `lef/` and
