@@ -39,7 +39,9 @@ slower of the rising and falling edges. Area ratio: to the kit cell of the same 
 From `docs/not-yet-met.md` (figure, target, measured, the command that measures it):
 
 <!-- not-yet-met:begin -->
-None listed.
+| figure | target | measured | command |
+|---|---|---|---|
+| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 2, wall-time fields only: `reports/topology.md` (bench/report.tcl session times), `reports/liberty.md` (char/report.tcl wall/CPU columns and totals) | `git clone -b infra <repo> c && cd c && make && git status --short` |
 <!-- not-yet-met:end -->
 
 ## Using the cells in a block
