@@ -64,7 +64,7 @@ if {![file exists $dist/README.md]} { record orfs-guide-release 0 "no release fo
 lassign [orfs_run guide $lines] ran d rails psm mapped
 record orfs-guide-config-runs $ran "config.mk from docs/integration.md's make lines: $d"
 lassign $rails n bad ex
-record orfs-guide-rails-own-net [expr {$ran && $n ne "" && $n > 0 && $bad == 0 && $psm eq {VDD ok VSS ok}}] \
+record orfs-guide-rails-own-net [expr {$ran && $n ne "" && $n > 0 && $bad == 0 && [join $psm " "] eq "VDD ok VSS ok"}] \
     "[expr {$n eq "" ? "no rail check" : "$bad of $n VPWR/VGND pin shapes off a rail of their net"}]; check_power_grid: $psm"
 set off {}
 dict for {c n} $mapped { foreach w $keep { if {[string match $w $c]} { lappend off $c } } }

@@ -42,6 +42,7 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 | figure | target | measured | command |
 |---|---|---|---|
 | committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 2, wall-time fields only: `reports/topology.md` (bench/report.tcl session times), `reports/liberty.md` (char/report.tcl wall/CPU columns and totals) | `git clone -b infra <repo> c && cd c && make && git status --short` |
+| `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`) | under 60 min | not measured to the end: build stages 40 min, checks unfinished after 49 more min on cores shared with other sessions (load 15-20 on 8 cores); run stopped | `git clone -b infra <repo> c && cd c && time taskset -c 0,1 bash .ci/run` |
 <!-- not-yet-met:end -->
 
 ## Using the cells in a block
@@ -85,7 +86,20 @@ sky130hd platform files); each missing one is named on its own line before anyth
 
 ### Time
 
-(measured times follow)
+Measured on this 8-core machine while other sessions loaded it (load average 15-20, every
+core busy), so the times are long; the ratios within one run hold.
+
+- First `make` on a clean clone: 35.3 min wall, 62.5 min CPU (two ngspice sessions at a time).
+  Of it: toggle bench 15.6 min, Liberty 13.6 min (24 cell/corner runs) plus 2.1 min for the
+  kit references, block 3.0 min, cells and gates under 1 min.
+- Second `make`, nothing changed: 1.3 s, nothing run, `git status` clean.
+- `make test` on a clean clone (`bash .ci/run`) pinned to two cores (`taskset -c 0,1`),
+  cores other sessions were also pinned to: the build stages took 40 min (Liberty 33.9 min,
+  block 4.2 min, cells, gates and release about 1 min); the checks had not finished after
+  a further 49 min (one functional-simulation session alone took 27 min) and the run was
+  stopped, so this is no measure of a 2-core machine (the last full CI, at 2 jobs unpinned,
+  took 18.5 min). The checks of the build and the release, pinned the same way: 22 s
+  (`tests/check_build.tcl`), 9 s (`tests/check_dist.tcl`), 51 s (`tests/check_orfs.tcl`).
 
 ## Adding a cell
 
