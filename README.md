@@ -97,8 +97,7 @@ core busy), so the times are long; the ratios within one run hold.
   cores other sessions were also pinned to: the build stages took 40 min (Liberty 33.9 min,
   block 4.2 min, cells, gates and release about 1 min); the checks had not finished after
   a further 49 min (one functional-simulation session alone took 27 min) and the run was
-  stopped, so this is no measure of a 2-core machine (the last full CI, at 2 jobs unpinned,
-  took 18.5 min). The checks of the build and the release, pinned the same way: 22 s
+  stopped, so this is no measure of a 2-core machine. The checks of the build and the release, pinned the same way: 22 s
   (`tests/check_build.tcl`), 9 s (`tests/check_dist.tcl`), 51 s (`tests/check_orfs.tcl`).
 
 ## Adding a cell
