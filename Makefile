@@ -57,9 +57,7 @@ test: env
 	    else echo "$$s failed" >> build/test_stages.txt; echo "[test] build stage $$s failed; the checks run anyway"; fi; \
 	done
 	@echo "[test] checks: $(words $(CELLS)) cells (log $(LOGS)/tests.log)"
-	@tclsh tests/run_tests.tcl $(CELLS) 2>&1 | tee $(LOGS)/tests.log | awk '/^FAIL/ { print; fflush() } \
-	    /^(PASS|FAIL) / { n++; f += /^FAIL/; if (n % 25 == 0) { printf "[test]   %d checks, %d failed\n", n, f; fflush() } } \
-	    /^failed:|^[0-9]+ passed, [0-9]+ failed$$/ { print; fflush() }'; echo $${PIPESTATUS[0]} > build/tests_rc.txt
+	@tclsh tests/run_tests.tcl $(CELLS) 2>&1 | tee $(LOGS)/tests.log | tclsh scripts/test_filter.tcl; echo $${PIPESTATUS[0]} > build/tests_rc.txt
 	@tclsh scripts/summary.tcl test $(CELLS)
 	@tail -1 $(LOGS)/tests.log; exit $$(cat build/tests_rc.txt)
 
