@@ -35,9 +35,9 @@ if {[file exists build/test_stages.txt]} {
 }
 foreach c $cells {
     set f build/checks/$c.gate
-    if {![file exists $f]} { record "build-gate $c" 0 "no gate result (build/checks/$c.gate): the cell was not built"; continue }
+    if {![file exists $f]} { record "build-gate-$c" 0 "no gate result (build/checks/$c.gate): the cell was not built"; continue }
     set g [slurp $f]
-    record "build-gate $c" [expr {[regexp -line {^drc clean} $g] && [regexp -line {^lvs match} $g]}] $g
+    record "build-gate-$c" [expr {[regexp -line {^drc clean} $g] && [regexp -line {^lvs match} $g]}] $g
 }
 
 # ---- a scratch copy of the sources ---------------------------------------------------------
