@@ -99,6 +99,8 @@ core busy), so the times are long; the ratios within one run hold.
   a further 49 min (one functional-simulation session alone took 27 min) and the run was
   stopped, so this is no measure of a 2-core machine. The checks of the build and the release, pinned the same way: 22 s
   (`tests/check_build.tcl`), 9 s (`tests/check_dist.tcl`), 51 s (`tests/check_orfs.tcl`).
+- `make test` after a full `make` (the build stages had nothing to do but the release),
+  unpinned, same load: 41.1 min wall, 64.9 min CPU; "211 passed, 0 failed".
 
 ## Adding a cell
 
