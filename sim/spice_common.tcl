@@ -2,7 +2,9 @@
 # for one corner of the technology table.
 proc spice_rundir {dir} {
     file mkdir $dir
-    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck"; close $f
+    # one thread: ngspice's OpenMP device loading made a 46-device cell's matrix load
+    # 20x slower on a busy or 2-core machine (53 s against 2.7 s for the same transient)
+    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
 }
 proc spice_models {deck corner} {
     lassign [dict get $::hamsff::corners $corner] section temp
