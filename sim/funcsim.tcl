@@ -4,8 +4,11 @@
 # under test (models loaded once); the supplies of the check are swept inside it.
 #
 # usage: tclsh sim/funcsim.tcl CELL OUTDIR ?-cycles N? ?-seed S? ?-corners {tt ss}?
-#                              ?-supplies {1.8 0.5}? ?-model FILE.v? TAG=NETLIST ...
+#                              ?-supplies {1.8 0.5}? ?-model FILE.v? ?-reuse DIR? TAG=NETLIST ...
 # Prints one line per netlist, corner and supply; exit 0 when every one agrees.
+# -reuse DIR: compare the samples of an earlier run into DIR (same stimulus, same netlist
+# under the same tag) against this run's model instead of simulating them again; used to
+# check another model (a planted fault) against the genuine cell's waveforms.
 #
 # Timeline of cycle i, in ticks of P/100 (P the check period of the supply):
 #   CLK rises at tick 30 and falls at tick 80 (1-tick ramps centred there).
@@ -33,7 +36,7 @@ set cell [lindex $argv 0]
 set outdir [file normalize [lindex $argv 1]]
 set opts [dict create -cycles 80 -seed 12345 -corners [dict keys $::hamsff::corners] \
     -supplies [dict keys $::hamsff::check_period] \
-    -model [file join $top cells $cell $cell.v]]
+    -model [file join $top cells $cell $cell.v] -reuse ""]
 set netlists {}
 foreach a [lrange $argv 2 end] {
     if {[info exists want]} { dict set opts $want $a; unset want; continue }
@@ -199,7 +202,7 @@ proc node {tag p} { return [expr {$p in {VGND VNB} ? 0 : $p in {VPB VPWR} ? "vpw
 proc out_node {tag p} { return [string tolower ${p}_$tag] }
 
 proc run_spice {corner} {
-    global cell inputs outputs clock netlists cycles outdir samples
+    global cell inputs outputs clock netlists cycles outdir samples opts
     set dir $outdir/$corner
     spice_rundir $dir
     set d [open $dir/func.sp w]
@@ -235,9 +238,14 @@ proc run_spice {corner} {
     puts $d ".end"
     close $d
     set t0 [clock milliseconds]
-    # stdout alone: a warning on stderr could split a sample line
-    catch {exec sh -c "cd '$dir' && ngspice -b func.sp > func.log 2> func.err"}
-    set f [open $dir/func.log]; set log [read $f]; close $f
+    set reuse [dict get $opts -reuse]
+    if {$reuse ne ""} {
+        set log [reused_log $dir/func.sp [file normalize $reuse]/$corner]
+    } else {
+        # stdout alone: a warning on stderr could split a sample line
+        catch {exec sh -c "cd '$dir' && ngspice -b func.sp > func.log 2> func.err"}
+        set f [open $dir/func.log]; set log [read $f]; close $f
+    }
     set res {}
     foreach line [split $log \n] {
         if {[regexp {^sample (\S+) (\S+) (\d+) (\S+) (\S+)} $line -> vdd tag t p v]} {
@@ -246,6 +254,19 @@ proc run_spice {corner} {
         }
     }
     return [list $res [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# The stimulus of a deck: its sources and analyses (the lines that decide the waveforms).
+proc stimulus_of {deck} {
+    set f [open $deck]; set t [read $f]; close $f
+    return [lmap l [split $t \n] {expr {[regexp {^(V|\.param|\.lib|\.temp|\.options|alterparam|tran )} $l] ? $l : [continue]}}]
+}
+# The log of an earlier run in DIR whose deck has this deck's stimulus.
+proc reused_log {deck dir} {
+    if {![file exists $dir/func.sp] || ![file exists $dir/func.log]} { error "funcsim -reuse: no earlier run in $dir" }
+    if {[stimulus_of $deck] ne [stimulus_of $dir/func.sp]} { error "funcsim -reuse: $dir was run with another stimulus" }
+    set f [open $dir/func.log]; set log [read $f]; close $f
+    return $log
 }
 
 set reference [run_verilog]

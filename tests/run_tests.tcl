@@ -345,7 +345,9 @@ proc negedge_model {cell dir} {
     set v [slurp cells/$cell/$cell.v]
     if {![regsub -all "posedge\\s+$clk\\M" $v "negedge $clk" v]} { error "no posedge $clk in the model" }
     spit $fd/model_negedge.v $v
-    lassign [dict get [lindex [funcsim $cell fault_negedge_model [dict create c $dir/${cell}_c.spice] {*}$::fault_sim -model $fd/model_negedge.v] 1] c] ok d
+    # the genuine cell's waveforms from its own check (funcsim rc+c), compared with the faulty model
+    lassign [dict get [lindex [funcsim $cell fault_negedge_model [dict create c $dir/${cell}_c.spice] -model $fd/model_negedge.v \
+        -reuse build/tests/func_${cell}_pex] 1] c] ok d
     return [list [expr {!$ok && [string match "* FAIL,*" $d]}] $d]
 }
 # Negative edge, the cell alone (layout and schematic swapped alike): {netlist how}.
