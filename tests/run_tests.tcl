@@ -394,8 +394,9 @@ foreach script [lsort [glob -nocomplain tests/cases/runner/*.tcl]] {
         "exit $rc; [join [lmap r $res {format "%s %s" [expr {[lindex $r 1] ? "PASS" : "FAIL"}] [lindex $r 0]}] {, }]"
 }
 
-# Cells in parallel, HAMSFF_JOBS at a time (2 by default: CI machines may have 2 cores).
-set jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : 2}]
+# Cells in parallel, HAMSFF_JOBS at a time (by default the cores this process may use:
+# nproc honours taskset, so a 2-core CI machine runs two).
+set jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : [exec nproc]}]
 foreach cell $cells { file delete build/tests/$cell.out build/tests/$cell.rc }
 timed "cells (parallel $jobs)" {
     run sh -c "printf '%s\\n' $cells | xargs -P $jobs -I{} sh -c 'tclsh tests/run_tests.tcl --cell {} > build/tests/{}.out 2>&1; echo \$? > build/tests/{}.rc'"

@@ -80,8 +80,10 @@ sky130hd platform files); each missing one is named on its own line before anyth
   `lib/` stay as they were.
 - `make test` tries every build stage and runs the checks whatever happened; a build stage
   or a cell gate that failed is reported as a failed check by name (`tests/check_build.tcl`).
-- Checks and characterisation run two jobs at a time (`HAMSFF_JOBS`, `CHAR_JOBS`), sized
-  for a 2-core machine. Papers are copied from `../shared/references/` into
+- Checks and characterisation run as many jobs at a time as the cores the run may use
+  (`nproc`, which honours `taskset`; override with `HAMSFF_JOBS`, `CHAR_JOBS`). Every
+  ngspice session runs one thread (`set num_threads=1`): its OpenMP device loading made
+  the same transient 20x slower on a busy or 2-core machine. Papers are copied from `../shared/references/` into
   `docs/references/` when that folder exists.
 
 ### Time
