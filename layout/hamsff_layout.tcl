@@ -5,8 +5,13 @@
 #   {c NNET PNET}  diffusion contacts (or a plain li1 strip where there is no diffusion);
 #                  "|NET" is a li1 strip with no contact (a feed-through over the band);
 #                  in a gate column "|NET" is such a strip where the side has no gate
-#   {g NGATE PGATE} a gate; "-" = no device on that side, "=" = diffusion passes, no gate
+#   {g NGATE PGATE ?ROLE? ?PROLE?} a gate; "-" = no device on that side, "=" = diffusion
+#                  passes, no gate.  ROLE names the devices' sizes (PROLE, if given, those
+#                  of the p side); no role: the cell's "default".
 # Where NGATE and PGATE are both nets they must be the same net (one poly).
+# Device sizes: the cell's options may hold "devices {ROLE {n {FLAVOUR W L} p {...}} ...}";
+# a role or side not given there falls back to the role "default", then to the
+# technology's device_default.  Implant mask hints (LVTN, HVTP) follow the flavours.
 # The library paints devices, li1 strips per column, met1 tracks per net and row,
 # rails, wells, implants, labels and ports.  A cell script only gives its columns.
 
@@ -59,10 +64,74 @@ proc hamsff::place_columns {ncol} {
 }
 
 # ---------------------------------------------------------------------------
+# Device sizes.  cell_devices: the cell's "devices" option (role -> side -> spec).
+namespace eval hamsff { variable cell_devices {}; variable drawn_gates {} }
+
+# The role of a gate column's device on SIDE ("" = default).
+proc hamsff::col_role {col side} {
+    if {$side eq "p" && [llength $col] > 4} { return [lindex $col 4] }
+    return [lindex $col 3]
+}
+
+# {flavour W L} of ROLE's device on SIDE, checked against the band and the rules.
+proc hamsff::device {role side} {
+    variable cell_devices; variable device_default
+    set spec [dict get $device_default $side]
+    foreach r [list default $role] {
+        if {$r ne "" && [dict exists $cell_devices $r $side]} { set spec [dict get $cell_devices $r $side] }
+    }
+    if {$role ne "" && $role ne "default" && ![dict exists $cell_devices $role]} {
+        error "gate role '$role' is not in the cell's devices"
+    }
+    check_device $spec $side $role
+    return $spec
+}
+
+proc hamsff::check_device {spec side role} {
+    variable flavours; variable rule; variable column_pitch
+    if {[llength $spec] != 3} { error "role $role side $side: device '$spec' is not {flavour W L}" }
+    lassign $spec fl w l
+    if {![dict exists $flavours $fl]} { error "role $role: unknown flavour $fl (known: [dict keys $flavours])" }
+    if {[dict get $flavours $fl side] ne $side} { error "role $role: $fl on the $side side" }
+    if {$l < [dict get $flavours $fl min_l] - 1e-9} { error "role $role: $fl L=$l below [dict get $flavours $fl min_l]" }
+    # a gate between two contact columns: licon.11 to the diffusion contacts
+    set lmax [expr {2 * ($column_pitch - $rule(contact)/2.0 - $rule(licon_poly_space))}]
+    if {$l > $lmax + 1e-9} { error "role $role: L=$l above $lmax (contact columns at pitch $column_pitch)" }
+    set wmin [expr {$rule(contact) + 2 * $rule(diff_enc_licon)}]
+    set wmax [max_width $side]
+    if {$w < $wmin - 1e-9 || $w > $wmax + 1e-9} { error "role $role: $side W=$w outside $wmin..$wmax (band)" }
+    if {abs($w / 0.005 - round($w / 0.005)) > 1e-6 || abs($l / 0.005 - round($l / 0.005)) > 1e-6} {
+        error "role $role: W=$w L=$l off the 5 nm grid"
+    }
+}
+
+# The widest device a band takes: from its rail-side edge to the gate-contact row
+# (licon.14), the implant edge (nsdm/psdm enclosure) and, for pfets, the nwell edge.
+proc hamsff::max_width {side} {
+    variable rule; variable gate_contact_y; variable nsdm_y; variable psdm_y; variable nwell_y
+    lassign [band $side] lo hi
+    set half [expr {$rule(contact) / 2.0}]
+    if {$side eq "n"} {
+        set top [expr {min($gate_contact_y - $half - $rule(pc_diff_space), [lindex $nsdm_y 1] - $rule(sdm_enc_diff))}]
+        return [on_grid [expr {$top - $lo}]]
+    }
+    set bot [expr {max($gate_contact_y + $half + $rule(pc_diff_space), [lindex $psdm_y 0] + $rule(sdm_enc_diff),
+                       [lindex $nwell_y 0] + $rule(nwell_enc_pdiff))}]
+    return [on_grid [expr {$hi - $bot}]]
+}
+
+# Diffusion y range of a device of width W on SIDE (row coordinates).
+proc hamsff::device_y {side w} {
+    lassign [band $side] lo hi
+    if {$side eq "n"} { return [list $lo [on_grid [expr {$lo + $w}]]] }
+    return [list [on_grid [expr {$hi - $w}]] $hi]
+}
+
+# ---------------------------------------------------------------------------
 # Devices of one row side: diffusion, contacts and gates.  Returns li1 parts
 # {column net lo hi} in row coordinates.
 proc hamsff::paint_row_side {row side cols xs} {
-    variable rule; variable gate_length; variable gate_contact_y
+    variable rule; variable gate_contact_y; variable flavours; variable drawn_gates
     lassign [band $side] lo hi
     set idx [expr {$side eq "n" ? 1 : 2}]
     set dtype [expr {$side eq "n" ? "ndiff" : "pdiff"}]
@@ -70,47 +139,58 @@ proc hamsff::paint_row_side {row side cols xs} {
     set half [expr {$rule(contact) / 2.0}]
     set dext [expr {$half + $rule(diff_enc_licon)}]
     set ncol [llength $cols]
-    set hasdiff [lrepeat $ncol 0]
+    # diffusion y range per column (contact columns: the union of their neighbours')
+    set dy [lrepeat $ncol {}]
     # diffusion under every gate column that carries a device or a pass
     for {set k 1} {$k < $ncol} {incr k 2} {
-        set v [lindex $cols $k $idx]
+        set col [lindex $cols $k]
+        set v [lindex $col $idx]
         if {$v eq "-" || [string match |* $v]} continue
         if {$k + 1 >= $ncol} { error "gate column $k at the row end" }
-        rrect $dtype $row [expr {[lindex $xs [expr {$k-1}]] - $dext}] $lo \
-            [expr {[lindex $xs [expr {$k+1}]] + $dext}] $hi
-        lset hasdiff [expr {$k-1}] 1; lset hasdiff $k 1; lset hasdiff [expr {$k+1}] 1
+        lassign [device [col_role $col $side] $side] - w
+        lassign [device_y $side $w] y1 y2
+        rrect $dtype $row [expr {[lindex $xs [expr {$k-1}]] - $dext}] $y1 \
+            [expr {[lindex $xs [expr {$k+1}]] + $dext}] $y2
+        foreach j [list [expr {$k-1}] $k [expr {$k+1}]] {
+            set r [lindex $dy $j]
+            lset dy $j [expr {$r eq "" ? [list $y1 $y2] : [list [expr {min([lindex $r 0],$y1)}] [expr {max([lindex $r 1],$y2)}]]}]
+        }
     }
+    # li1 strips cover the band (and any wider diffusion)
+    set enc [expr {$rule(diff_enc_licon) - $rule(li_enc_licon)}]
     set parts {}
     for {set k 0} {$k < $ncol} {incr k} {
         set x [lindex $xs $k]
         set col [lindex $cols $k]
         set v [lindex $col $idx]
+        set r [lindex $dy $k]
+        set lilo [expr {($r eq "" ? $lo : min($lo, [lindex $r 0])) + $enc}]
+        set lihi [expr {($r eq "" ? $hi : max($hi, [lindex $r 1])) - $enc}]
         if {[lindex $col 0] eq "c"} {
             if {![is_net $v]} continue
             set feed [string match |* $v]
             set v [string trimleft $v |]
-            set lilo [expr {$lo + $rule(diff_enc_licon) - $rule(li_enc_licon)}]
-            set lihi [expr {$hi - $rule(diff_enc_licon) + $rule(li_enc_licon)}]
-            if {[lindex $hasdiff $k] && !$feed} {
-                rrect $ctype $row [expr {$x - $half}] [expr {$lo + $rule(diff_enc_licon)}] \
-                    [expr {$x + $half}] [expr {$hi - $rule(diff_enc_licon)}]
+            if {$r ne "" && !$feed} {
+                rrect $ctype $row [expr {$x - $half}] [expr {[lindex $r 0] + $rule(diff_enc_licon)}] \
+                    [expr {$x + $half}] [expr {[lindex $r 1] - $rule(diff_enc_licon)}]
             }
             lappend parts [list $k $v $lilo $lihi]
         } elseif {[string match |* $v]} {
             # a gate column without a gate may carry a li1 feed-through over the band
-            lappend parts [list $k [string trimleft $v |] \
-                [expr {$lo + $rule(diff_enc_licon) - $rule(li_enc_licon)}] [expr {$hi - $rule(diff_enc_licon) + $rule(li_enc_licon)}]]
+            lappend parts [list $k [string trimleft $v |] $lilo $lihi]
         } elseif {[is_net $v]} {
             # gate: poly from the outer end cap to the gate contact in the gap
-            set hl [expr {$gate_length / 2.0}]
+            lassign [device [col_role $col $side] $side] fl w l
+            lassign [device_y $side $w] y1 y2
+            set hl [expr {$l / 2.0}]
             if {$side eq "n"} {
-                rrect poly $row [expr {$x-$hl}] [expr {$lo - $rule(poly_ext_diff)}] [expr {$x+$hl}] $gate_contact_y
+                rrect poly $row [expr {$x-$hl}] [expr {$y1 - $rule(poly_ext_diff)}] [expr {$x+$hl}] $gate_contact_y
             } else {
-                rrect poly $row [expr {$x-$hl}] $gate_contact_y [expr {$x+$hl}] [expr {$hi + $rule(poly_ext_diff)}]
+                rrect poly $row [expr {$x-$hl}] $gate_contact_y [expr {$x+$hl}] [expr {$y2 + $rule(poly_ext_diff)}]
             }
-            # the device flavour of the gate (poly over diffusion), from the technology file
-            variable device_type
-            rrect [dict get $device_type $side] $row [expr {$x-$hl}] $lo [expr {$x+$hl}] $hi
+            # the device flavour of the gate (poly over diffusion)
+            rrect [dict get $flavours $fl type] $row [expr {$x-$hl}] $y1 [expr {$x+$hl}] $y2
+            lappend drawn_gates [dict create row $row side $side x $x l $l y1 $y1 y2 $y2 flavour $fl net $v]
         }
     }
     return $parts
@@ -441,12 +521,149 @@ proc hamsff::signal_pin {name dir routes idx} {
 }
 
 # ---------------------------------------------------------------------------
+# Implant mask hints (LVTN, HVTP) from the drawn gates' flavours: layer -> rects
+# {x1 y1 x2 y2} absolute.  Magic grows each device's implant itself; the hints make
+# what reaches other cells predictable: a row side whose gates all take one implant
+# gets a full-width band, out to the cell's outer edge (n) or the VPWR line (p); a
+# mixed side gets one rectangle per group of gates (gaps under implant_space closed),
+# stretched the same way and to the cell's side edge where it comes near it.  Gaps
+# between rectangles under the spacing are bridged; what cannot be bridged, and any
+# implant near a gate of another flavour, is an error (reorder the columns).
+proc hamsff::implant_hints {width} {
+    variable drawn_gates; variable flavours; variable rule; variable row_height
+    set enc $rule(implant_enc_gate); set sp $rule(implant_space)
+    set rects {}
+    foreach row {A B} {
+        foreach side {n p} {
+            set gs [lmap g $drawn_gates {expr {[dict get $g row] eq $row && [dict get $g side] eq $side ? $g : [continue]}}]
+            if {![llength $gs]} continue
+            set imps [lsort -unique [lmap g $gs {dict get $flavours [dict get $g flavour] implant}]]
+            foreach imp $imps {
+                if {$imp eq ""} continue
+                set mine [lmap g $gs {expr {[dict get $flavours [dict get $g flavour] implant] eq $imp ? $g : [continue]}}]
+                if {[llength $imps] == 1} {
+                    set groups [list [list 0 $width $mine]]
+                } else {
+                    set groups [implant_groups $mine $width]
+                }
+                foreach grp $groups {
+                    lassign $grp x1 x2 members
+                    if {$side eq "n"} {
+                        set y1 0.0
+                        set y2 [expr {[tcl::mathfunc::max {*}[lmap g $members {dict get $g y2}]] + $enc}]
+                    } else {
+                        set y1 [expr {[tcl::mathfunc::min {*}[lmap g $members {dict get $g y1}]] - $enc}]
+                        set y2 $row_height
+                    }
+                    set a [ry $row $y1]; set b [ry $row $y2]
+                    dict lappend rects $imp [lmap v [list $x1 [expr {min($a,$b)}] $x2 [expr {max($a,$b)}]] {on_grid $v}]
+                }
+            }
+        }
+    }
+    dict for {imp rs} $rects { dict set rects $imp [bridge_implant $imp $rs] }
+    check_implants $rects
+    return $rects
+}
+
+# Gates of one implant on a mixed row side -> groups {x1 x2 gates}.
+proc hamsff::implant_groups {gates width} {
+    variable rule
+    set enc $rule(implant_enc_gate); set sp $rule(implant_space)
+    set gates [lsort -real -command [list apply {{a b} {expr {[dict get $a x] < [dict get $b x] ? -1 : 1}}}] $gates]
+    set groups {}
+    foreach g $gates {
+        set x1 [expr {[dict get $g x] - [dict get $g l]/2.0 - $enc}]
+        set x2 [expr {[dict get $g x] + [dict get $g l]/2.0 + $enc}]
+        if {[llength $groups] && $x1 - [lindex $groups end 1] < $sp - 1e-6} {
+            lassign [lindex $groups end] gx1 gx2 gm
+            lset groups end [list $gx1 [expr {max($gx2,$x2)}] [concat $gm [list $g]]]
+        } else {
+            lappend groups [list $x1 $x2 [list $g]]
+        }
+    }
+    # near the cell's side edge: out to it, so a neighbour's band meets it edge to edge
+    foreach i [lsearch -all $groups *] {
+        lassign [lindex $groups $i] x1 x2 gm
+        if {$x1 < $sp - 1e-6} { set x1 0.0 }
+        if {$width - $x2 < $sp - 1e-6} { set x2 $width }
+        if {$x2 - $x1 < $rule(implant_width) - 1e-6} { error "implant group at x=$x1 narrower than $rule(implant_width)" }
+        lset groups $i [list $x1 $x2 $gm]
+    }
+    return $groups
+}
+
+# Close gaps under implant_space between rectangles of one implant that face each
+# other over a run of at least implant_width; other near misses are errors.
+proc hamsff::bridge_implant {imp rs} {
+    variable rule
+    set sp $rule(implant_space); set wmin $rule(implant_width)
+    set out $rs
+    for {set i 0} {$i < [llength $rs]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $rs]} {incr j} {
+            lassign [lindex $rs $i] ax1 ay1 ax2 ay2
+            lassign [lindex $rs $j] bx1 by1 bx2 by2
+            set xo [expr {min($ax2,$bx2) - max($ax1,$bx1)}]
+            set yo [expr {min($ay2,$by2) - max($ay1,$by1)}]
+            if {$xo > 1e-6 && $yo > 1e-6} continue
+            if {$xo > 1e-6 && -$yo < $sp - 1e-6} {
+                if {$xo < $wmin - 1e-6} { error "$imp rectangles [lindex $rs $i] and [lindex $rs $j] meet over [format %.3f $xo] um only" }
+                if {-$yo > 1e-6} { lappend out [list [expr {max($ax1,$bx1)}] [expr {min($ay2,$by2)}] [expr {min($ax2,$bx2)}] [expr {max($ay1,$by1)}]] }
+            } elseif {$yo > 1e-6 && -$xo < $sp - 1e-6} {
+                if {$yo < $wmin - 1e-6} { error "$imp rectangles [lindex $rs $i] and [lindex $rs $j] meet over [format %.3f $yo] um only" }
+                if {-$xo > 1e-6} { lappend out [list [expr {min($ax2,$bx2)}] [expr {max($ay1,$by1)}] [expr {max($ax1,$bx1)}] [expr {min($ay2,$by2)}]] }
+            } elseif {$xo <= 1e-6 && $yo <= 1e-6 && hypot(max(0,-$xo), max(0,-$yo)) < $sp - 1e-6} {
+                error "$imp rectangles [lindex $rs $i] and [lindex $rs $j] meet corner to corner"
+            }
+        }
+    }
+    return $out
+}
+
+# No implant over or near a gate of another flavour; LVTN and HVTP apart.
+proc hamsff::check_implants {rects} {
+    variable drawn_gates; variable flavours; variable rule
+    dict for {imp rs} $rects {
+        foreach g $drawn_gates {
+            set fl [dict get $g flavour]
+            if {[dict get $flavours $fl implant] eq $imp} continue
+            if {$imp eq "HVTP" && [dict get $g side] ne "p"} continue
+            set sx [expr {$imp eq "LVTN" ? $rule(lvtn_gate_space_sd) : $rule(implant_gate_space)}]
+            set sy $rule(implant_gate_space)
+            set row [dict get $g row]
+            set a [ry $row [dict get $g y1]]; set b [ry $row [dict get $g y2]]
+            set gx1 [expr {[dict get $g x] - [dict get $g l]/2.0 - $sx}]; set gx2 [expr {[dict get $g x] + [dict get $g l]/2.0 + $sx}]
+            set gy1 [expr {min($a,$b) - $sy}]; set gy2 [expr {max($a,$b) + $sy}]
+            foreach r $rs {
+                lassign $r x1 y1 x2 y2
+                if {$x1 < $gx2 - 1e-6 && $gx1 < $x2 - 1e-6 && $y1 < $gy2 - 1e-6 && $gy1 < $y2 - 1e-6} {
+                    error "$imp $r reaches the $fl gate [dict get $g net] at x=[dict get $g x] row $row: reorder the columns"
+                }
+            }
+        }
+    }
+    if {[dict exists $rects LVTN] && [dict exists $rects HVTP]} {
+        foreach a [dict get $rects LVTN] {
+            foreach b [dict get $rects HVTP] {
+                lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+                set dx [expr {max(0, max($ax1,$bx1) - min($ax2,$bx2))}]
+                set dy [expr {max(0, max($ay1,$by1) - min($ay2,$by2))}]
+                if {hypot($dx,$dy) < $rule(implant_space) - 1e-6} { error "LVTN $a and HVTP $b closer than $rule(implant_space)" }
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Build a cell.  pins: ordered list {NAME direction ...} of signal pins.
 proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable facts; variable rails; variable rail_width; variable nwell_y
     variable well_overhang; variable pwell_y; variable cell_height; variable track_width
-    variable nsdm_y; variable psdm_y; variable site_name; variable device_type
+    variable nsdm_y; variable psdm_y; variable site_name
+    variable cell_devices; variable drawn_gates
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
+    set cell_devices [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]
+    set drawn_gates {}
     lassign [place_columns [llength $rowA]] width xs
     # start from an empty cell (a stale .mag of the same name must not be read)
     load $name -silent -force
@@ -511,10 +728,8 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     set p0 [expr {round([lindex $psdm_y 0]/0.005)}]; set p1 [expr {round([lindex $psdm_y 1]/0.005)}]
     property MASKHINTS_NSDM 0 $n0 $W $n1 0 [expr {$H - $n1}] $W [expr {$H - $n0}]
     property MASKHINTS_PSDM 0 $p0 $W $p1
-    variable lvtn_y
-    if {[string match *lvt [dict get $device_type n]]} {
-        set l0 [expr {round([lindex $lvtn_y 0]/0.005)}]; set l1 [expr {round([lindex $lvtn_y 1]/0.005)}]
-        property MASKHINTS_LVTN 0 $l0 $W $l1 0 [expr {$H - $l1}] $W [expr {$H - $l0}]
+    dict for {layer rects} [implant_hints $width] {
+        property MASKHINTS_$layer {*}[lmap v [concat {*}$rects] {expr {round($v / 0.005)}}]
     }
     units microns
 

@@ -25,19 +25,31 @@ namespace eval hamsff {
     # Full-width implants so that abutment with kit taps leaves no nsdm/psdm notch.
     variable nsdm_y {-0.19 1.015}
     variable psdm_y {1.355 4.085}
-    # LVTN over the nfet band, full width and out to the outer edge: the kit deck's
-    # lvtn.2 (0.38) sees merged GDS, where Magic's own bridging does not reach, so
-    # stacked or side-by-side hamsff cells must meet edge to edge.
-    variable lvtn_y {0.0 1.0}
+    # Implants (LVTN, HVTP) are drawn by the generator from the devices' flavours
+    # (layout/hamsff_layout.tcl, implant_hints): a full-width band where one flavour
+    # covers a side of a row, out to the outer edge (n) or the VPWR line (p), because
+    # the kit deck's lvtn.2/hvtp.2 (0.38) see merged GDS where Magic's own bridging does
+    # not reach, so stacked or side-by-side hamsff cells must meet edge to edge.
 
     # --- device bands (row A) ---------------------------------------------
+    # Each band's rail-side edge (ndiff bottom, pdiff top) anchors every device; a
+    # device's W grows from it toward the gate contacts.  The bands are also the extent
+    # of the li1 strips, so the routing does not depend on the sizes.
     variable ndiff_y {0.30 0.82}
     variable pdiff_y {1.52 2.36}
-    variable gate_length 0.15
-    # Devices (see docs/devices.md and sim/device_choice.tcl): Magic device type painted
-    # over each gate, per side.  nfet_01v8_lvt with pfet_01v8 balances n and p drive at
-    # 0.5 V best of the L=0.15 candidates.
-    variable device_type {n nfetlvt p pfet}
+    # Device flavours a cell may use: kit model -> side, Magic device type, implant, min L.
+    variable flavours {
+        nfet_01v8     {side n type nfet    implant {}   min_l 0.15}
+        nfet_01v8_lvt {side n type nfetlvt implant LVTN min_l 0.15}
+        pfet_01v8     {side p type pfet    implant {}   min_l 0.15}
+        pfet_01v8_hvt {side p type pfethvt implant HVTP min_l 0.15}
+        pfet_01v8_lvt {side p type pfetlvt implant LVTN min_l 0.35}
+    }
+    # Devices (see docs/devices.md and sim/device_choice.tcl): {flavour W L} per side.
+    # A cell script may override them for the whole cell (role "default") and per named
+    # role (its gate columns name the role).  nfet_01v8_lvt with pfet_01v8 balances n and
+    # p drive at 0.5 V best of the L=0.15 candidates.
+    variable device_default {n {nfet_01v8_lvt 0.52 0.15} p {pfet_01v8 0.84 0.15}}
     variable gate_contact_y 1.14   ;# polycont centre: >=0.11 um from psdm (licon.9)
 
     # --- routing grid ---------------------------------------------------------
@@ -61,6 +73,15 @@ namespace eval hamsff {
         m1_space       0.14
         m1_enc_mcon    0.06
         m1_min_len     0.60
+        licon_poly_space 0.055
+        pc_diff_space  0.19
+        nwell_enc_pdiff 0.18
+        sdm_enc_diff   0.125
+        implant_enc_gate 0.18
+        implant_width  0.38
+        implant_space  0.38
+        implant_gate_space 0.18
+        lvtn_gate_space_sd 0.235
     }
 
     # --- corners and supplies: every bench reads this table --------------------
