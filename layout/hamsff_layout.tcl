@@ -156,6 +156,22 @@ proc hamsff::paint_row_side {row side cols xs} {
             lset dy $j [expr {$r eq "" ? [list $y1 $y2] : [list [expr {min([lindex $r 0],$y1)}] [expr {max([lindex $r 1],$y2)}]]}]
         }
     }
+    # a device narrower than the diffusion of a contact column beside it has that
+    # column's diffusion step next to its gate: poly.4 between the two
+    for {set k 1} {$k < $ncol} {incr k 2} {
+        set col [lindex $cols $k]
+        if {![is_net [lindex $col $idx]] || [string match |* [lindex $col $idx]]} continue
+        lassign [device [col_role $col $side] $side] - w l
+        set own [device_y $side $w]
+        foreach j [list [expr {$k-1}] [expr {$k+1}]] {
+            lassign [lindex $dy $j] j1 j2
+            if {$j1 >= [lindex $own 0] - 1e-6 && $j2 <= [lindex $own 1] + 1e-6} continue
+            set room [expr {abs([lindex $xs $k] - [lindex $xs $j]) - $dext - $l/2.0}]
+            if {$room < $rule(poly_diff_space) - 1e-6} {
+                error "row $row $side column $k: W=$w L=$l beside a wider device across column $j: poly.4 needs [format %.3f [expr {$rule(poly_diff_space) - $room}]] um more (give the neighbours one W)"
+            }
+        }
+    }
     # li1 strips cover the band (and any wider diffusion)
     set enc [expr {$rule(diff_enc_licon) - $rule(li_enc_licon)}]
     set parts {}
@@ -648,7 +664,7 @@ proc hamsff::check_implants {rects} {
                 lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
                 set dx [expr {max(0, max($ax1,$bx1) - min($ax2,$bx2))}]
                 set dy [expr {max(0, max($ay1,$by1) - min($ay2,$by2))}]
-                if {hypot($dx,$dy) < $rule(implant_space) - 1e-6} { error "LVTN $a and HVTP $b closer than $rule(implant_space)" }
+                if {hypot($dx,$dy) < $rule(implant_space) - 1e-6} { error "LVTN $a and HVTP $b closer than $rule(implant_space) (lvtn.9)" }
             }
         }
     }

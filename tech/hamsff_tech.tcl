@@ -74,6 +74,7 @@ namespace eval hamsff {
         m1_enc_mcon    0.06
         m1_min_len     0.60
         licon_poly_space 0.055
+        poly_diff_space 0.075
         pc_diff_space  0.19
         nwell_enc_pdiff 0.18
         sdm_enc_diff   0.125

@@ -149,6 +149,12 @@ A cell script lists two rows of columns (contact / gate alternating, 0.34 um pit
 library paints diffusion, contacts and poly, one li1 strip per column and net, assigns
 met1 tracks per net and row (backtracking search), joins rows where a column carries one
 net through the VPWR rail, and fails loudly if a net cannot be routed.
+Device flavour, W and L are parameters: the technology's `device_default` (per side
+`{flavour W L}`), overridden by the cell's `devices` option for the role `default` and for
+named roles that gate columns carry (`{g CLK CLK clock}`; a fifth element names the p
+side's role). W grows from the band's rail-side edge; the implant mask hints (LVTN, HVTP)
+follow the flavours, as full-width bands where one flavour covers a row side, and the
+library refuses sizes or orders the rules do not allow, naming the rule.
 
 ## Checks (`make test`)
 Per cell: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) at zero between

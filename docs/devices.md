@@ -1,7 +1,8 @@
 # Device choice
 
 Every hamsff cell is drawn from two devices, one per diffusion band, set in one place
-(`tech/hamsff_tech.tcl`, `device_type`) and repeated in each hand-written schematic:
+(`tech/hamsff_tech.tcl`, `device_default`; a cell script may override them per role) and
+repeated in each hand-written schematic:
 
 | cell | nfet | pfet | L (um) | W n / p (um) | reason |
 |---|---|---|---|---|---|
