@@ -89,6 +89,7 @@ proc hamsff::device {role side} {
 
 proc hamsff::check_device {spec side role} {
     variable flavours; variable rule; variable column_pitch
+    if {$role eq ""} { set role default }
     if {[llength $spec] != 3} { error "role $role side $side: device '$spec' is not {flavour W L}" }
     lassign $spec fl w l
     if {![dict exists $flavours $fl]} { error "role $role: unknown flavour $fl (known: [dict keys $flavours])" }
@@ -96,10 +97,10 @@ proc hamsff::check_device {spec side role} {
     if {$l < [dict get $flavours $fl min_l] - 1e-9} { error "role $role: $fl L=$l below [dict get $flavours $fl min_l]" }
     # a gate between two contact columns: licon.11 to the diffusion contacts
     set lmax [expr {2 * ($column_pitch - $rule(contact)/2.0 - $rule(licon_poly_space))}]
-    if {$l > $lmax + 1e-9} { error "role $role: L=$l above $lmax (contact columns at pitch $column_pitch)" }
+    if {$l > $lmax + 1e-9} { error "role $role: L=$l above [format %.3f $lmax] (contact columns at pitch $column_pitch)" }
     set wmin [expr {$rule(contact) + 2 * $rule(diff_enc_licon)}]
     set wmax [max_width $side]
-    if {$w < $wmin - 1e-9 || $w > $wmax + 1e-9} { error "role $role: $side W=$w outside $wmin..$wmax (band)" }
+    if {$w < $wmin - 1e-9 || $w > $wmax + 1e-9} { error "role $role: $side W=$w outside [format %.3f..%.3f $wmin $wmax] (band)" }
     if {abs($w / 0.005 - round($w / 0.005)) > 1e-6 || abs($l / 0.005 - round($l / 0.005)) > 1e-6} {
         error "role $role: W=$w L=$l off the 5 nm grid"
     }

@@ -181,6 +181,11 @@ copies (extra met1 square, li1 shifted 5 nm, a poly edge grown 5 nm, two cells s
 that die, exit non-zero or print nothing (`tests/cases/runner/`). The runner counts a
 check that cannot run as failed and ends with "N passed, N failed", the wall time per
 part and the list of figures not yet met.
+Device sizes (`tests/check_sizes.tcl`): one cell redrawn with nfet_01v8 W=0.42 L=0.25 and
+pfet_01v8_hvt W=0.70 L=0.25 against a schematic edited alike passes its gate, the KLayout
+deck and shows the sizes in its extraction; a mixed nfet row side (LVTN as a group) is
+clean in both DRC engines; planted: the unedited schematic fails LVS, and an nfet wider
+than its band, LVTN too near a standard gate and a W step beside an L=0.25 gate are refused.
 The build itself (`tests/check_build.tcl`): every cell's gate; a DRC error painted into a
 copy of a cell script and a wrong device width in a copy of a schematic each stop `make`
 before `lef/` changes; a second `make` has nothing to do and a touched schematic makes its
