@@ -7,10 +7,14 @@ XI0N clkb CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XI0P clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XI1N clki clkb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XI1P clki clkb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-* master: CI1 m1=!D (CLK low), I2 m2=NAND(m1,SET_B), CN2 m1=NAND(m2,RESET_B) (CLK high)
+* master: CN1 m1=NAND(D,RESET_B) (CLK low), I2 m2=NAND(m1,SET_B), CN2 m1=NAND(m2,RESET_B) (CLK high)
+* (CN1 was CI1 = !D: RESET_B then reached the master only through CN2, with CLK high, so on
+* each rising CLK the slave passed the stale m2 = D to Q before CN2 reset the master)
 XC1PI xC1 D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XC1PB xC1 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XC1PC m1 clki xC1 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XC1NI yC1 D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XC1NB zC1 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XC1NI yC1 D zC1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XC1NC m1 clkb yC1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XI2NA m2 m1 n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XI2NB n1 SET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15

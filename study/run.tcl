@@ -1,0 +1,111 @@
+# One corner of the device study: every candidate of CANDFILE applied to every cell (or
+# the cells named), in ONE ngspice session with the kit dfxtp_1 and dfrtp_1, VDD swept
+# over study::supplies inside .control (bench/toggle.tcl), after the FO4 session of that
+# corner (bench/fo4.tcl).  Writes OUTDIR/<corner>.csv.  With -leak, also the supply
+# leakage of every variant at 0.5 V (OUTDIR/<corner>_leak.csv).
+# usage: tclsh study/run.tcl CANDFILE CORNER OUTDIR ?-leak? ?-supplies {..}? ?CELL...?
+source [file join [file dirname [info script]] study.tcl]
+
+lassign $argv candfile corner outdir
+set rest [lrange $argv 3 end]
+set leak 0
+set supplies $study::supplies
+set cells {}
+while {[llength $rest]} {
+    set rest [lassign $rest a]
+    switch -- $a {
+        -leak { set leak 1 }
+        -supplies { set rest [lassign $rest supplies] }
+        default { lappend cells $a }
+    }
+}
+study::corners
+if {![llength $cells]} { set cells [dict keys $study::roles] }
+set cands [bench::readfile $candfile]
+set dir [file normalize [file join $outdir $corner]]
+file mkdir $dir
+set net [file join $dir variants.spice]
+set text ""
+set entries {}
+set k 0
+foreach {cname spec} $cands {
+    set cand [study::candidate $spec]
+    foreach cell $cells {
+        set f [file join $dir v$k.spice]
+        study::variant $cell $cand $cname $f
+        append text [bench::readfile $f]
+        file delete $f
+        set tag "[string map {hamsff__ "" _1 ""} $cell]__$cname"
+        lappend entries [list $tag ${cell}__$cname $net [study::pins $cell] $cell $cname]
+        incr k
+    }
+}
+bench::writefile $net $text
+set kit [bench::kit_entries]
+set all [concat [lmap e $entries {lrange $e 0 3}] $kit]
+
+proc leak_run {corner dir entries vdd} {
+    # D held at a fixed level by its own source, CLK low; one rising and one falling edge
+    # first so that Q holds D's value; supply current averaged over the last quarter.
+    bench::deckdir $dir
+    set d "* leakage, corner $corner\n[bench::lib_line $corner]\n$bench::tran_options\n.include $bench::kit_spice\n"
+    append d ".include [lindex $entries 0 2]\n.param dv=0\n"
+    append d "VCK ck 0 PULSE(0 $vdd 1u 10n 10n 1u 1)\nVD dd 0 {dv}\n"
+    set vecs {}
+    foreach e $entries {
+        lassign $e tag sub file pins
+        if {![llength $pins]} { set pins [bench::subckt_pins $file $sub] }
+        set conn {}
+        foreach p $pins {
+            switch -- [string toupper $p] {
+                CLK { lappend conn ck } D { lappend conn dd } Q { lappend conn q_$tag }
+                VGND - VNB { lappend conn 0 }
+                default { lappend conn s_$tag }
+            }
+        }
+        append d "VDD_$tag s_$tag 0 $vdd\nX_$tag [join $conn] $sub\n"
+        lappend vecs $tag
+    }
+    append d ".control\n"
+    foreach dv [list 0 $vdd] q {0 1} {
+        append d "alterparam dv=$dv\nreset\ntran 10n 20u\n"
+        foreach tag $vecs { append d "meas tran i_$tag avg i(VDD_$tag) from=15u to=20u\nmeas tran q_$tag find v(q_$tag) at=20u\necho leak $q $tag \$&i_$tag \$&q_$tag\n" }
+    }
+    append d ".endc\n.end\n"
+    bench::writefile [file join $dir leak.sp] $d
+    lassign [bench::ngspice $dir leak.sp] log secs
+    set res {}
+    foreach line [split $log \n] {
+        if {[regexp {^leak (\d) (\S+) (\S+) (\S+)} $line -> q tag i v]} { dict set res $tag $q [list [expr {-$i * $vdd}] $v] }
+    }
+    return $res
+}
+
+set t0 [clock milliseconds]
+lassign [bench::fo4_table $corner $supplies [file join $dir fo4]] fo fsecs
+set points [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
+lassign [bench::toggle_run $corner [file join $dir run] $all $points] res secs
+set h [open [file join $outdir $corner.csv] w]
+puts $h "corner,cand,cell,vdd,period,toggles,tcq_rise,tcq_fall,energy,reason"
+foreach v $supplies {
+    foreach e [concat $entries [lmap e $kit {concat $e [list {} [lindex $e 1] kit]}]] {
+        lassign $e tag sub file pins cell cname
+        set r [dict get $res $v $tag]
+        puts $h [join [list $corner $cname $cell $v [dict get $r period] [dict get $r toggles] \
+            [dict get $r tcq_rise] [dict get $r tcq_fall] [dict get $r energy] "\"[dict get $r reason]\""] ,]
+    }
+}
+close $h
+if {$leak} {
+    set lk [leak_run $corner [file join $dir leak] [concat [lmap e $entries {lrange $e 0 3}] $kit] 0.5]
+    set h [open [file join $outdir ${corner}_leak.csv] w]
+    puts $h "corner,cand,cell,vdd,leak_q0,leak_q1,q0,q1"
+    foreach e [concat $entries [lmap e $kit {concat $e [list {} [lindex $e 1] kit]}]] {
+        lassign $e tag sub file pins cell cname
+        if {![dict exists $lk $tag]} { puts $h "$corner,$cname,$cell,0.5,,,,"; continue }
+        puts $h [join [list $corner $cname $cell 0.5 [lindex [dict get $lk $tag 0] 0] [lindex [dict get $lk $tag 1] 0] \
+            [lindex [dict get $lk $tag 0] 1] [lindex [dict get $lk $tag 1] 1]] ,]
+    }
+    close $h
+}
+puts "$corner: fo4 ${fsecs}s, toggle ${secs}s, [llength $all] flip-flops, [llength $supplies] supplies, total [expr {([clock milliseconds] - $t0) / 1000}]s"

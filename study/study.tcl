@@ -1,0 +1,125 @@
+# Device and sizing study (issue 9 item 3) on the hand-written schematics: schematic
+# variants with the model, W and L of each device chosen per role (study/roles.tcl), run in
+# the project's toggle bench (bench/toggle.tcl: Q -> kit inv_1 -> D, four inv_1 loads,
+# period 50 x FO4 of kit inv_1 at that VDD and corner) beside kit dfxtp_1 and dfrtp_1.
+# Sourced by study/run.tcl and study/report.tcl.
+source [file join [file dirname [info script]] .. bench toggle.tcl]
+source [file join [file dirname [info script]] roles.tcl]
+
+namespace eval study {
+    # short flavour names used in candidate specs
+    variable flavour {
+        n    nfet_01v8
+        nlvt nfet_01v8_lvt
+        p    pfet_01v8
+        phvt pfet_01v8_hvt
+        plvt pfet_01v8_lvt
+    }
+    variable role_names {clk pass fwd keep out}
+    # The corners of issue 9 item 1 (phase 2).  tech/hamsff_tech.tcl's hamsff::corners is
+    # the project's table; the study takes it when it already holds these corners and this
+    # list until the bench change that adds them lands.
+    variable phase2 {
+        tt {tt 27} ss {ss 27} ff {ff 27} sf {sf 27} fs {fs 27}
+        tt_m40 {tt -40} ss_m40 {ss -40} tt_125 {tt 125} ss_125 {ss 125}
+    }
+    # 25 mV grid from 0.6 V down to 0.1 V (issue 9 item 1)
+    variable supplies {}
+    for {set mv 600} {$mv >= 100} {incr mv -25} { lappend supplies [expr {$mv / 1000.0}] }
+}
+
+proc study::corners {} {
+    variable phase2
+    foreach c [dict keys $phase2] {
+        if {![dict exists $::hamsff::corners $c]} { dict set ::hamsff::corners $c [dict get $phase2 $c] }
+    }
+    return [dict keys $phase2]
+}
+
+proc study::schematic {cell} { return [file join $::top cells $cell $cell.spice] }
+
+# Device lines of a schematic: list of {inst d g s b model w l}.
+proc study::devices {cell} {
+    set devs {}
+    foreach line [split [bench::readfile [schematic $cell]] \n] {
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+w=(\S+)\s+l=(\S+)} $line -> i d g s b m w l]} {
+            lappend devs [list $i $d $g $s $b $m $w $l]
+        }
+    }
+    return $devs
+}
+
+# inst -> role, checked both ways against the schematic.
+proc study::roles_of {cell} {
+    variable roles
+    set map {}
+    dict for {role insts} [dict get $roles $cell] { foreach i $insts { dict set map $i $role } }
+    set seen {}
+    foreach dev [devices $cell] {
+        set i [lindex $dev 0]
+        if {![dict exists $map $i]} { error "study/roles.tcl: $cell device X$i has no role" }
+        lappend seen $i
+    }
+    dict for {i r} $map { if {$i ni $seen} { error "study/roles.tcl: $cell has no device X$i" } }
+    return $map
+}
+
+# A candidate: dict role -> {n {model w l} p {model w l}}, from a spec
+#   {all {nlvt 0.52 0.15 p 0.84 0.15} keep {nlvt 0.42 0.5 p 0.42 0.5}}
+# ("all" first, then per-role overrides).
+proc study::candidate {spec} {
+    variable flavour
+    variable role_names
+    set c {}
+    foreach {what dev} $spec {
+        lassign $dev nf nw nl pf pw pl
+        set v [dict create n [list [dict get $flavour $nf] $nw $nl] p [list [dict get $flavour $pf] $pw $pl]]
+        set rs [expr {$what eq "all" ? $role_names : [list $what]}]
+        foreach r $rs { dict set c $r $v }
+    }
+    return $c
+}
+
+# Writes the variant of cell under candidate cand as subckt <cell>__<tag> into file.
+proc study::variant {cell cand tag file} {
+    set map [roles_of $cell]
+    set out {}
+    foreach line [split [bench::readfile [schematic $cell]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
+            lappend out ".subckt ${cell}__$tag $pins"; continue
+        }
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+w=} $line -> i d g s b m]} {
+            set side [string index $m 0]
+            lassign [dict get $cand [dict get $map $i] $side] model w l
+            lappend out "X$i $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
+            continue
+        }
+        if {[string match .ends* $line] || [string match .subckt* [string tolower $line]]} { lappend out $line }
+    }
+    bench::writefile $file "[join $out \n]\n"
+}
+
+# Rough area of a variant (um2): the drawn cell's width plus, per gate column (an n and a p
+# device share one poly column; two rows), the length beyond 0.15 um of the longer of the
+# two, plus a second gate and contact column for a device wider than one row's band
+# (0.65 um n, 1.0 um p).  Only comparative.
+proc study::area {cell cand} {
+    set lef [file join $::top lef $cell.lef]
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [bench::readfile $lef] -> w0 h
+    set map [roles_of $cell]
+    set extra {n 0.0 p 0.0}
+    set fingers {n 0 p 0}
+    foreach dev [devices $cell] {
+        set i [lindex $dev 0]; set side [string index [lindex $dev 5] 0]
+        lassign [dict get $cand [dict get $map $i] $side] model w l
+        dict set extra $side [expr {[dict get $extra $side] + ($l - 0.15)}]
+        set lim [expr {$side eq "n" ? 0.65 : 1.0}]
+        if {$w > $lim + 1e-9} { dict set fingers $side [expr {[dict get $fingers $side] + 1}] }
+    }
+    set grow [expr {max([dict get $extra n], [dict get $extra p]) + 0.68 * max([dict get $fingers n], [dict get $fingers p])}]
+    # two rows share the added width
+    return [expr {($w0 + $grow / 2.0) * $h}]
+}
+
+# The cell's pins in order (from the schematic).
+proc study::pins {cell} { return [bench::subckt_pins [schematic $cell] $cell] }
