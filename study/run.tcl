@@ -84,18 +84,32 @@ proc leak_run {corner dir entries vdd} {
 set t0 [clock milliseconds]
 lassign [bench::fo4_table $corner $supplies [file join $dir fo4]] fo fsecs
 set points [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
-lassign [bench::toggle_run $corner [file join $dir run] $all $points] res secs
+# One toggle session per candidate (a session holding every candidate runs many times
+# slower: all flip-flops share the time step); every session of the corner uses the same
+# FO4 table, so the same clock at each VDD.  The kit references run in the first one.
 set h [open [file join $outdir $corner.csv] w]
 puts $h "corner,cand,cell,vdd,period,toggles,tcq_rise,tcq_fall,energy,reason"
-foreach v $supplies {
-    foreach e [concat $entries [lmap e $kit {concat $e [list {} [lindex $e 1] kit]}]] {
-        lassign $e tag sub file pins cell cname
-        set r [dict get $res $v $tag]
-        puts $h [join [list $corner $cname $cell $v [dict get $r period] [dict get $r toggles] \
-            [dict get $r tcq_rise] [dict get $r tcq_fall] [dict get $r energy] "\"[dict get $r reason]\""] ,]
+set first 1
+set tsecs 0
+foreach cname [dict keys $cands] {
+    set group [lsearch -all -inline -index 5 -exact $entries $cname]
+    if {$first} { set group [concat $group [lmap e $kit {concat $e [list {} [lindex $e 1] kit]}]] }
+    set first 0
+    lassign [bench::toggle_run $corner [file join $dir run_$cname] [lmap e $group {lrange $e 0 3}] $points] res secs
+    set tsecs [expr {$tsecs + $secs}]
+    foreach v $supplies {
+        foreach e $group {
+            lassign $e tag sub file pins cell cn
+            set r [dict get $res $v $tag]
+            puts $h [join [list $corner $cn $cell $v [dict get $r period] [dict get $r toggles] \
+                [dict get $r tcq_rise] [dict get $r tcq_fall] [dict get $r energy] "\"[dict get $r reason]\""] ,]
+        }
     }
+    flush $h
+    puts "$corner: $cname ${secs}s"
 }
 close $h
+set secs $tsecs
 if {$leak} {
     set lk [leak_run $corner [file join $dir leak] [concat [lmap e $entries {lrange $e 0 3}] $kit] 0.5]
     set h [open [file join $outdir ${corner}_leak.csv] w]
