@@ -111,9 +111,9 @@ reports/cells.md: $(CELLS:%=build/stamps/%.ok) $(SPICES) $(DEFS) scripts/report_
 	@$(RUN) reports "cells.md: sizes, transistor counts, pictures" $(LOGS)/report_cells.log -- \
 	    sh -c 'tclsh scripts/report_cells.tcl $(CELLS) > $@.tmp'
 	@mv $@.tmp $@
-reports/devices.md: sim/device_choice.tcl sim/spice_common.tcl tech/hamsff_tech.tcl
+reports/devices.md: sim/device_choice.tcl study/study.tcl study/roles.tcl bench/common.tcl bench/toggle.tcl bench/fo4.tcl tech/hamsff_tech.tcl
 	@$(RUN) reports "devices.md: device choice bench" $(LOGS)/devices.log -- sh -c \
-	    '{ echo "# Device choice bench (sim/device_choice.tcl, inverter at the cells'"'"' sizes, VDD = 0.5 V)"; echo; tclsh sim/device_choice.tcl build/devices; } > $@.tmp'
+	    '{ echo "# Device choice bench (sim/device_choice.tcl: subthreshold n/p balance per flavour and length, every study corner)"; echo; tclsh sim/device_choice.tcl build/devices; } > $@.tmp'
 	@mv $@.tmp $@
 reports: reports/cells.md reports/devices.md
 

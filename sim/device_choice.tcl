@@ -1,84 +1,76 @@
-# Device choice bench: an inverter of each candidate nfet/pfet pair, drawn at the
-# cells' sizes (nfet W=0.52, pfet W=0.84, L=0.15), at VDD = 0.5 V, per corner of
-# the technology table: switching point VM, pull-down/pull-up on-current ratio, and
-# leakage with the input low and high.  One ngspice session per corner.
-# (pfet_01v8_lvt has no L=0.15 bin in the kit models, so it is not a candidate here.)
-# usage: tclsh sim/device_choice.tcl OUTDIR  -> prints a Markdown table
-set top [file normalize [file join [file dirname [info script]] ..]]
-source [file join $top tech hamsff_tech.tcl]
-source [file join $top sim spice_common.tcl]
+# Device choice bench: the subthreshold n/p balance that sets the lowest supply (issue 9,
+# 000_e1d820b2d999419c Figs. 4-7, Eq. 5).  Per device flavour and length, the drain
+# current per um of width at |Vgs| = |Vds| = 0.3 V and the off-current at |Vds| = 0.5 V,
+# at every corner of the device study (tt, ss, ff, sf, fs at 27 C; tt, ss at -40 C and
+# 125 C); then, for the n/p pairs the cells use or were weighed against, the ratio
+# In/Ip per um at each corner and its spread (largest / smallest over the corners): the
+# spread is what no choice of widths can take back.  One ngspice session per corner (.op).
+# The flip-flop study itself is study/run.tcl (docs/devices.md).
+# usage: tclsh sim/device_choice.tcl OUTDIR  -> prints Markdown tables
+source [file join [file dirname [info script]] .. study study.tcl]
 set outdir [file normalize [lindex $argv 0]]
-file mkdir $outdir
+set devs {n {0.15 0.5 1.0} nlvt {0.15 0.35 0.5 1.0} p {0.15 0.18 0.2} phvt {0.15} plvt {0.35 1.0}}
+# the pairs: {n-flavour L p-flavour L}; the first is the cells' choice
 set pairs {
-    {nfet_01v8 pfet_01v8}
-    {nfet_01v8 pfet_01v8_hvt}
-    {nfet_01v8_lvt pfet_01v8}
+    {nlvt 0.5 p 0.15}
+    {nlvt 0.15 p 0.15}
+    {nlvt 0.35 p 0.15}
+    {nlvt 1.0 p 0.15}
+    {n 0.15 phvt 0.15}
+    {n 0.15 p 0.15}
+    {n 0.5 p 0.2}
+    {n 1.0 p 0.18}
+    {nlvt 0.35 plvt 0.35}
 }
-set vdd 0.5
-puts "| corner | nfet | pfet | VM at 0.5 V (V) | Ion,n / Ion,p | leakage in=0 (pA) | leakage in=1 (pA) |"
-puts "|---|---|---|---|---|---|---|"
-foreach corner [dict keys $::hamsff::corners] {
-    set dir $outdir/$corner
-    spice_rundir $dir
-    set d [open $dir/dev.sp w]
-    puts $d "* device choice, corner $corner"
-    spice_models $d $corner
+set vdd 0.3
+set corners [study::corners]
+set cur {}
+foreach corner $corners {
+    set dir [file join $outdir $corner]
+    bench::deckdir $dir
+    set d "* device currents $corner\n[bench::lib_line $corner]\n$bench::options\n"
+    set names {}
     set k 0
-    foreach p $pairs {
-        lassign $p n pp
-        # inverter for VM and leakage
-        puts $d "Vdd$k vdd$k 0 $vdd"
-        puts $d "Vin$k in$k 0 0"
-        puts $d "XN$k out$k in$k 0 0 sky130_fd_pr__$n w=0.52 l=0.15"
-        puts $d "XP$k out$k in$k vdd$k vdd$k sky130_fd_pr__$pp w=0.84 l=0.15"
-        # on-currents at |Vgs| = |Vds| = VDD
-        puts $d "Vdn$k dn$k 0 $vdd"
-        puts $d "XNon$k dn$k vg$k 0 0 sky130_fd_pr__$n w=0.52 l=0.15"
-        puts $d "Vgn$k vg$k 0 $vdd"
-        puts $d "Vdp$k dp$k 0 0"
-        puts $d "XPon$k dp$k 0 sp$k sp$k sky130_fd_pr__$pp w=0.84 l=0.15"
-        puts $d "Vsp$k sp$k 0 $vdd"
-        incr k
+    foreach {f ls} $devs {
+        set model [dict get $study::flavour $f]
+        set pol [expr {[string index $f 0] eq "n" ? 1 : -1}]
+        foreach l $ls {
+            # on: gate and drain at VDD (source and body at 0); off: gate at the source
+            append d "Vd$k d$k 0 [expr {$pol * $vdd}]\nX$k d$k d$k 0 0 sky130_fd_pr__$model w=1 l=$l\n"
+            append d "Vo$k o$k 0 [expr {$pol * 0.5}]\nXo$k o$k 0 0 0 sky130_fd_pr__$model w=1 l=$l\n"
+            lappend names [list $k $f $l]
+            incr k
+        }
     }
-    puts $d ".control"
-    puts $d "op"
-    for {set i 0} {$i < $k} {incr i} {
-        puts $d "let ionn$i = abs(i(vdn$i))"
-        puts $d "let ionp$i = abs(i(vsp$i))"
-        puts $d "let leak0_$i = abs(i(vdd$i))"
-        puts $d "echo on $i \$&ionn$i \$&ionp$i \$&leak0_$i"
-    }
-    for {set i 0} {$i < $k} {incr i} {
-        puts $d "alter Vin$i dc=$vdd"
-    }
-    puts $d "op"
-    for {set i 0} {$i < $k} {incr i} {
-        puts $d "let leak1_$i = abs(i(vdd$i))"
-        puts $d "echo off $i \$&leak1_$i"
-    }
-    for {set i 0} {$i < $k} {incr i} {
-        puts $d "alter Vin$i dc=0"
-    }
-    for {set i 0} {$i < $k} {incr i} {
-        puts $d "dc Vin$i 0 $vdd 0.0005"
-        puts $d "meas dc vm$i when v(out$i)=v(in$i)"
-        puts $d "echo vm $i \$&vm$i"
-    }
-    puts $d ".endc"
-    puts $d ".end"
-    close $d
-    catch {exec sh -c "cd '$dir' && ngspice -b dev.sp" 2>@1} log
-    set f [open $dir/dev.log w]; puts $f $log; close $f
+    append d ".control\nop\n"
+    foreach n $names { set k [lindex $n 0]; append d "echo cur $k \$&i(Vd$k) \$&i(Vo$k)\n" }
+    append d ".endc\n.end\n"
+    bench::writefile [file join $dir dc.sp] $d
+    lassign [bench::ngspice $dir dc.sp] log secs
     foreach line [split $log \n] {
-        if {[regexp {^on (\d+) (\S+) (\S+) (\S+)} $line -> i a b c]} { set on($i) [list $a $b $c] }
-        if {[regexp {^off (\d+) (\S+)} $line -> i a]} { set off($i) $a }
-        if {[regexp {^vm (\d+) (\S+)} $line -> i a]} { set vm($i) $a }
+        if {[regexp {^cur (\d+) (\S+) (\S+)} $line -> k ion ioff]} {
+            lassign [lindex $names $k] - f l
+            dict set cur $corner $f $l [list [expr {abs($ion)}] [expr {abs($ioff)}]]
+        }
     }
-    for {set i 0} {$i < $k} {incr i} {
-        lassign [lindex $pairs $i] n pp
-        if {![info exists on($i)] || ![info exists vm($i)] || ![info exists off($i)]} { puts "| $corner | $n | $pp | failed | | | |"; continue }
-        lassign $on($i) ionn ionp leak0
-        puts [format "| %s | %s | %s | %.3f | %.2f | %.1f | %.1f |" $corner $n $pp $vm($i) [expr {$ionn/$ionp}] [expr {$leak0*1e12}] [expr {$off($i)*1e12}]]
+}
+proc g {x} { format %.3g $x }
+puts "## Current per um of width, |Vgs| = |Vds| = $vdd V (A/um), and off-current at |Vds| = 0.5 V, tt\n"
+puts "| device | L (um) | [join $corners { | }] | Ioff tt (A/um) | Ion/Ioff tt |"
+puts "|---|---|[string repeat ---| [llength $corners]]---|---|"
+foreach {f ls} $devs {
+    foreach l $ls {
+        set row [lmap c $corners {g [lindex [dict get $cur $c $f $l] 0]}]
+        lassign [dict get $cur tt $f $l] on off
+        puts "| [dict get $study::flavour $f] | $l | [join $row { | }] | [g $off] | [format %.0f [expr {$on / $off}]] |"
     }
-    array unset on; array unset off; array unset vm
+}
+puts "\n## In / Ip per um at |Vgs| = |Vds| = $vdd V, and its spread over the corners\n"
+puts "| nfet | L | pfet | L | [join $corners { | }] | spread (max/min) |"
+puts "|---|---|---|---|[string repeat ---| [llength $corners]]---|"
+foreach p $pairs {
+    lassign $p nf nl pf pl
+    set rs [lmap c $corners {expr {[lindex [dict get $cur $c $nf $nl] 0] / [lindex [dict get $cur $c $pf $pl] 0]}}]
+    set spread [expr {[tcl::mathfunc::max {*}$rs] / [tcl::mathfunc::min {*}$rs]}]
+    puts "| [dict get $study::flavour $nf] | $nl | [dict get $study::flavour $pf] | $pl | [join [lmap r $rs {g $r}] { | }] | [format %.0f $spread] |"
 }

@@ -33,7 +33,7 @@ proc glitch::run {outdir nets} {
         bench::deckdir $dir
         set d "* glitch check $section $temp C $vdd V\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $temp\n"
         append d "$bench::tran_options\n.include $bench::kit_spice\n"
-        foreach n $nets { append d ".include [lindex [split $n :] 0]\n" }
+        foreach n $nets { append d ".include [file normalize [lindex [split $n :] 0]]\n" }
         append d "VDD vdd 0 $vdd\nVSS vss 0 0\n"
         append d "VCK ck 0 PULSE(0 $vdd [expr {$per / 2}] $edge $edge [expr {$per / 2 - $edge}] $per)\n"
         # D toggles at half the clock rate, a quarter period before each rising edge
@@ -41,6 +41,7 @@ proc glitch::run {outdir nets} {
         set vecs {}
         foreach n $nets {
             lassign [split $n :] file sub
+            set file [file normalize $file]
             foreach {cname lv} $cases {
                 lassign $lv sb rb q
                 set tag ${sub}_$cname
@@ -89,6 +90,6 @@ if {[info exists argv0] && [file tail $argv0] eq "glitch.tcl"} {
     puts "|---|---|---|---|---|---|---|"
     foreach r [glitch::run $outdir [lrange $argv 1 end]] {
         lassign $r c v sub cname mx mn ok
-        puts "| $c | $v | $sub | $cname | [format %.3f $mx] | [format %.3f $mn] | $ok |"
+        puts "| $c | $v | $sub | $cname | [expr {$mx eq "" ? "-" : [format %.3f $mx]}] | [expr {$mn eq "" ? "-" : [format %.3f $mn]}] | $ok |"
     }
 }

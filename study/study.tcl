@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] roles.tcl]
 
 # The bench's loosened transient tolerances (bench/common.tcl, tran_options) make the
 # schematic variants fail at random supplies: a NAND-MSFF at 0.35 V tt "left its level"
-# at edge 6 with them and toggled every edge with the tight set (study/tolerance.md).
+# at edge 6 with them and toggled every edge with the tight set (study/tolerance.tcl).
 # The study runs with the tight set of the DC and FO4 decks.
 set bench::tran_options $bench::options
 
