@@ -77,6 +77,7 @@ proc study::candidate {spec} {
     variable flavour
     variable role_names
     set c {}
+    if {$spec eq "asis"} { return {} }
     foreach {what dev} $spec {
         lassign $dev nf nw nl pf pw pl
         set v [dict create n [list [dict get $flavour $nf] $nw $nl] p [list [dict get $flavour $pf] $pw $pl]]
@@ -95,6 +96,8 @@ proc study::variant {cell cand tag file} {
             lappend out ".subckt ${cell}__$tag $pins"; continue
         }
         if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+w=} $line -> i d g s b m]} {
+            # the empty candidate ("asis") keeps the schematic's own devices
+            if {![dict size $cand]} { lappend out $line; continue }
             set side [string index $m 0]
             lassign [dict get $cand [dict get $map $i] $side] model w l
             lappend out "X$i $d $g $s $b sky130_fd_pr__$model w=$w l=$l"
@@ -117,7 +120,11 @@ proc study::area {cell cand} {
     set fingers {n 0 p 0}
     foreach dev [devices $cell] {
         set i [lindex $dev 0]; set side [string index [lindex $dev 5] 0]
-        lassign [dict get $cand [dict get $map $i] $side] model w l
+        if {[dict size $cand]} {
+            lassign [dict get $cand [dict get $map $i] $side] model w l
+        } else {
+            lassign [lrange $dev 5 7] model w l
+        }
         dict set extra $side [expr {[dict get $extra $side] + ($l - 0.15)}]
         set lim [expr {$side eq "n" ? 0.65 : 1.0}]
         if {$w > $lim + 1e-9} { dict set fingers $side [expr {[dict get $fingers $side] + 1}] }
