@@ -1,7 +1,7 @@
 * hamsff__dfxtp_nand_1: NAND-MSFF, positive-edge D flip-flop (hand-written from Fig. 2(c))
-* nfet_01v8 W=0.52 L=0.5, pfet_01v8 W=0.52 L=0.2 in every role (clock inverters, pass/clocked devices, latch,
-* keepers, output): the pair whose subthreshold n/p currents stay closest across the corners at
-* the least leakage; device study in docs/devices.md (study/run.tcl)
+* nfet_01v8 W=0.52 L=0.5, pfet_01v8 W=0.52 L=0.2 in every role (clock inverter, clocked NAND2s, latch,
+* output): of the pairs tried (docs/devices.md, study/run.tcl) the lowest supply at the worst of
+* tt/sf/fs for the NAND-MSFF (the kit's pair fails at fs with the 3-high nfet stacks)
 .subckt hamsff__dfxtp_nand_1 CLK D VGND VNB VPB VPWR Q
 * clock inverter: clkb = !CLK
 XI0N clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.5
