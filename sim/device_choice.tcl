@@ -9,16 +9,18 @@
 # usage: tclsh sim/device_choice.tcl OUTDIR  -> prints Markdown tables
 source [file join [file dirname [info script]] .. study study.tcl]
 set outdir [file normalize [lindex $argv 0]]
-set devs {n {0.15 0.5 1.0} nlvt {0.15 0.35 0.5 1.0} p {0.15 0.18 0.2} phvt {0.15} plvt {0.35 1.0}}
-# the pairs: {n-flavour L p-flavour L}; the first is the cells' choice
+set devs {n {0.15 0.5 1.0} nlvt {0.15 0.35 0.5 1.0} p {0.15 0.18 0.2} phvt {0.15 0.25} plvt {0.35 1.0}}
+# the pairs: {n-flavour L p-flavour L}; the first two are the cells' choice (TG and
+# C2MOS cells; NAND cells), the third the pair the cells had before the study
 set pairs {
-    {nlvt 0.5 p 0.15}
+    {n 0.15 phvt 0.15}
+    {n 0.5 p 0.2}
     {nlvt 0.15 p 0.15}
     {nlvt 0.35 p 0.15}
+    {nlvt 0.5 p 0.15}
     {nlvt 1.0 p 0.15}
-    {n 0.15 phvt 0.15}
     {n 0.15 p 0.15}
-    {n 0.5 p 0.2}
+    {n 0.5 p 0.18}
     {n 1.0 p 0.18}
     {nlvt 0.35 plvt 0.35}
 }

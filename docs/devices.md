@@ -1,43 +1,98 @@
 # Device choice
 
-Every hamsff cell is drawn from two devices, one per diffusion band, set in one place
-(`tech/hamsff_tech.tcl`, `device_type`) and repeated in each hand-written schematic:
+Issue 9 item 3: devices, lengths and widths chosen for the lowest supply and the least energy
+at every corner, on the hand-written schematics first (`cells/<cell>/<cell>.spice`). The
+extracted cells follow when the layout is redrawn with these devices (see "Layout" below).
 
-| cell | nfet | pfet | L (um) | W n / p (um) | reason |
-|---|---|---|---|---|---|
-| hamsff__dfxtp_tg_1 | nfet_01v8_lvt | pfet_01v8 | 0.15 | 0.52 / 0.84 | best n/p balance at 0.5 V (below) |
-| hamsff__dfxtp_c2mos_1 | nfet_01v8_lvt | pfet_01v8 | 0.15 | 0.52 / 0.84 | same inverter core; the clocked stacks keep the balance |
-| hamsff__dfxtp_nand_1 | nfet_01v8_lvt | pfet_01v8 | 0.15 | 0.52 / 0.84 | same; the series nfets of each NAND2 gain most from lvt |
+## The choice
 
-## Why: the simulation
-`tclsh sim/device_choice.tcl build/devices` (run by `make`, table in `reports/devices.md`)
-draws an inverter of each candidate pair at the cells' sizes and, at VDD = 0.5 V, measures
-the switching point VM, the ratio of on-currents (|Vgs| = |Vds| = VDD) and the supply
-leakage with the input low and high, at every corner of the technology table:
-
-| corner | nfet | pfet | VM at 0.5 V (V) | Ion,n / Ion,p | leakage in=0 (pA) | leakage in=1 (pA) |
+| cells | role | nfet | W / L (um) | pfet | W / L (um) | implant per row |
 |---|---|---|---|---|---|---|
-| tt | nfet_01v8 | pfet_01v8 | 0.343 | 0.23 | 0.5 | 10.3 |
-| tt | nfet_01v8 | pfet_01v8_hvt | 0.224 | 4.87 | 0.5 | 0.5 |
-| tt | nfet_01v8_lvt | pfet_01v8 | 0.294 | 1.42 | 0.8 | 10.3 |
-| ss | nfet_01v8 | pfet_01v8 | 0.344 | 0.17 | 0.5 | 1.9 |
-| ss | nfet_01v8 | pfet_01v8_hvt | 0.214 | 10.10 | 0.5 | 0.5 |
-| ss | nfet_01v8_lvt | pfet_01v8 | 0.306 | 0.73 | 0.5 | 1.9 |
+| `hamsff__dfxtp_tg_1`, `hamsff__dfbbp_tg_1`, `hamsff__dfxtp_c2mos_1`, `hamsff__dfbbp_c2mos_1` | every role: clock inverters, transmission gates / clocked inverters, latch, keepers, output | `nfet_01v8` | 0.52 / 0.15 | `pfet_01v8_hvt` | 0.84 / 0.15 | hvtp over the pfet band, no lvtn |
+| `hamsff__dfxtp_nand_1`, `hamsff__dfbbp_nand_1` | every role: clock inverter, clocked NAND2s, latch NANDs, output | `nfet_01v8` | 0.52 / 0.50 | `pfet_01v8` | 0.52 / 0.20 | none (no lvtn) |
 
-What it says:
-- With the kit's plain pair (nfet_01v8 / pfet_01v8) the pfet is 4-6x stronger than the
-  nfet at 0.5 V, so VM sits at 0.34 V, 0.09 V above mid-supply: low-going outputs and the
-  transmission gates' nfets are the weak side, which is the paper's low-voltage failure
-  mode (an inverter's output error and lost gain, Figs. 4-7 of 000_e1d820b2d999419c.txt).
-- pfet_01v8_hvt (the kit's choice for hd cells at 1.8 V) turns it round: the nfet is 5-10x
-  stronger, VM drops to 0.21-0.22 V, and the pull-up current falls by about 20x, which
-  slows every rising edge at low VDD.
-- nfet_01v8_lvt with pfet_01v8 gives the closest currents (ratio 1.42 at tt, 0.73 at ss)
-  and the highest pull-down current, with VM 0.29-0.31 V; its cost is leakage with the
-  input low (0.8 pA against 0.5 pA per inverter at tt).
-- Leakage with the input high comes from the pfet: pfet_01v8 leaks 10.3 pA (tt) against
-  0.5 pA for pfet_01v8_hvt, the price of its drive at 0.5 V; at ss it is 1.9 pA.
-- pfet_01v8_lvt is not a candidate: the kit models have no L = 0.15 bin for it.
+Before the study every cell used `nfet_01v8_lvt` 0.52 / 0.15 with `pfet_01v8` 0.84 / 0.15.
+The roles of every schematic device are listed in one place, `study/roles.tcl` (clk, pass,
+fwd, keep, out; a device missing there, or a name there missing from the schematic, is an
+error). The study tried per-role choices too (weak keepers, smaller clock inverters); none
+beat one pair per cell (tables below), so each cell keeps one flavour per side per row.
 
-So the cells use nfet_01v8_lvt and pfet_01v8. The extracted cells pass the functional
-check at tt and ss, 1.8 V and 0.5 V with this pair (`make test`).
+## Why: the numbers
+
+FINAL_SECTION
+
+## How the study was run
+
+- `study/run.tcl CANDFILE CORNER OUTDIR [-leak] [-supplies {...}]`: every candidate of
+  `study/cand_*.tcl` (a candidate names model, W and L per role) is written as a variant of
+  each of the six schematics (`study/study.tcl`, `study::variant`) and run in the project's
+  toggle bench (`bench/toggle.tcl`: Q -> kit inv_1 -> D, four kit inv_1 loads, clock period
+  50 x FO4 of kit inv_1 at that VDD and corner from `bench/fo4.tcl`, VDD swept downward inside
+  `.control`, `.lib .../combined/sky130.lib.spice <corner>`). The FO4 table is measured once
+  per corner and every session of that corner uses it, so every flip-flop sees the same clock
+  at a VDD. Kit `sky130_fd_sc_hd__dfxtp_1` and `dfrtp_1` run in the first session of each
+  corner. One session per candidate (a session holding all candidates ran many times slower:
+  every flip-flop shares the smallest time step).
+- Lowest toggling supply: the lowest VDD at which the flip-flop and every higher point of the
+  sweep toggle (the bench's own test: Q at its rails before and after each checked edge, a
+  change at every edge, Q holding its level until the next edge). `-` in a column: it fails
+  at the highest point of that sweep.
+- Corners: tt, ss, ff, sf, fs at 27 C; tt, ss at -40 C and 125 C (`study::phase2`, issue 9
+  item 1; `hamsff::corners` still lists tt and ss only until the bench change lands). The kit
+  names the skewed sections from its own parameter files: in `sf` the nfet threshold moves
+  down and the pfet's up (n fast, p slow), in `fs` the reverse.
+- Tolerances: the study runs with the tight transient set (`.options method=gear reltol=1e-4
+  abstol=1e-15 vntol=1e-7 gmin=1e-15`). With the bench's loosened set (`reltol=1e-3
+  abstol=1e-14 vntol=1e-6`, bench/common.tcl) the same schematic failed at random supplies:
+  `hamsff__dfxtp_nand_1` (pre-study devices) at 0.35 V tt lost Q at edge 6 with the loose set
+  and toggled every edge with the tight one; the first screening round (loose set) reported
+  tt lowest supplies of 0.4-0.6 V with passes and failures alternating down the sweep.
+  `tclsh study/tolerance.tcl hamsff__dfxtp_nand_1 tt 0.35 build/study/tol` reruns the one
+  point with both sets. The bench helper should weigh this before the loosened set goes on
+  measuring extracted cells.
+- Energy per cycle includes the cell's clock driver (kit inv_1) and its feedback inverter, as
+  in the bench. Minimum-energy point: the lowest energy over the sweep's toggling points at tt.
+- Area estimate (`study::area`): the drawn cell's width plus, per gate column, the length
+  beyond 0.15 um (of the longer of the n and p device sharing the column) and a second column
+  for a device wider than one row's band (0.65 um n, 1.0 um p), over two rows. Comparative only.
+
+## Layout
+
+The layout scripts still draw `nfet_01v8_lvt` / `pfet_01v8` at L = 0.15 (`tech/hamsff_tech.tcl`
+`device_type {n nfetlvt p pfet}`, `gate_length 0.15`, an lvtn band over every nfet row), so
+LVS of every cell now fails against these schematics until the layouts are redrawn; that is
+not a width edit, so it is left to the generator that takes sizes as parameters. What the
+redraw needs:
+
+- TG and C2MOS cells: Magic types `nfet` (no lvtn band) and `phighvt` (an hvtp band over each
+  pfet row, full width like today's lvtn band so that abutted cells meet edge to edge; hvtp
+  width/spacing 0.38 um); widths and L unchanged (0.52 / 0.84, L = 0.15), so the area is
+  today's.
+- NAND cells: `nfet` at L = 0.50 and `pfet` at L = 0.20, W = 0.52 both; every gate column is
+  0.35 um wider (the longer of the pair sets it), about +4.6 um over the two rows of
+  `hamsff__dfxtp_nand_1` (est. 52.6 -> 68.7 um2) and +5.7 um for `hamsff__dfbbp_nand_1`
+  (55.1 -> 76.9 um2); no lvtn band.
+- `hamsff__dfbbp_c2mos_1`: two more devices for the glitch fix below.
+
+## The C2MOS set/reset glitch (issue 9 item 5)
+
+Cause. In `hamsff__dfbbp_c2mos_1` as it was (kept as the planted fault
+`tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice`), RESET_B reached the master only
+through the clocked keeper CN2 (m1 = NAND(m2, RESET_B), enabled while CLK is high), and the
+slave only through CN4 (enabled while CLK is low). While CLK is low the master's input stage
+CI1 made m1 = !D, so with RESET_B low and D = 1 the master held m2 = 1. At each rising CLK the
+slave's CI3 opened and passed s1 = !m2 = 0, so Q = NAND(s1, SET_B) rose, until CN2, enabled by
+the same edge, pulled m1 high and m2, s1 and Q came back: a race between CI3 and CN2 -> I2 ->
+CI3. SET_B cannot glitch Q: it forces I2 (m2) and I4 (Q) directly.
+
+Fix. CI1 becomes a clocked NAND2 of D and RESET_B (CN1), as CN2 and CN4 already are, so the
+master holds m1 = 1, m2 = 0 in both clock phases while RESET_B is low:
+
+- new `XC1PB xC1 RESET_B VPWR VPB pfet` in parallel with `XC1PI` (between xC1 and VPWR);
+- new `XC1NB zC1 RESET_B VGND VNB nfet` in series below `XC1NI`, whose source moves from VGND
+  to the new net zC1;
+- the clocked devices XC1PC / XC1NC and every other device and net stay.
+
+Two devices (one per band) and one net more; pin order and every other instance name kept.
+
+GLITCH_SECTION
