@@ -15,6 +15,7 @@ while {[llength $rest]} {
     set rest [lassign $rest a]
     switch -- $a {
         -leak { set leak 1 }
+        -leakonly { set leak 2 }
         -supplies { set rest [lassign $rest supplies] }
         default { lappend cells $a }
     }
@@ -46,11 +47,12 @@ set all [concat [lmap e $entries {lrange $e 0 3}] $kit]
 
 proc leak_run {corner dir entries vdd} {
     # D held at a fixed level by its own source, CLK low; one rising and one falling edge
-    # first so that Q holds D's value; supply current averaged over the last quarter.
+    # first so that Q holds D's value (CLK high for 100 us: CLK->Q at 0.5 V tt is about
+    # 3 us), supply current averaged over the last 100 us of 400 us.
     bench::deckdir $dir
     set d "* leakage, corner $corner\n[bench::lib_line $corner]\n$bench::tran_options\n.include $bench::kit_spice\n"
     append d ".include [lindex $entries 0 2]\n.param dv=0\n"
-    append d "VCK ck 0 PULSE(0 $vdd 1u 10n 10n 1u 1)\nVD dd 0 {dv}\n"
+    append d "VCK ck 0 PULSE(0 $vdd 100u 100n 100n 100u 1)\nVD dd 0 {dv}\n"
     set vecs {}
     foreach e $entries {
         lassign $e tag sub file pins
@@ -68,8 +70,8 @@ proc leak_run {corner dir entries vdd} {
     }
     append d ".control\n"
     foreach dv [list 0 $vdd] q {0 1} {
-        append d "alterparam dv=$dv\nreset\ntran 10n 20u\n"
-        foreach tag $vecs { append d "meas tran i_$tag avg i(VDD_$tag) from=15u to=20u\nmeas tran q_$tag find v(q_$tag) at=20u\necho leak $q $tag \$&i_$tag \$&q_$tag\n" }
+        append d "alterparam dv=$dv\nreset\ntran 100n 400u\n"
+        foreach tag $vecs { append d "meas tran i_$tag avg i(VDD_$tag) from=300u to=400u\nmeas tran q_$tag find v(q_$tag) at=400u\necho leak $q $tag \$&i_$tag \$&q_$tag\n" }
     }
     append d ".endc\n.end\n"
     bench::writefile [file join $dir leak.sp] $d
@@ -81,7 +83,20 @@ proc leak_run {corner dir entries vdd} {
     return $res
 }
 
+proc write_leak {corner dir outdir entries kit} {
+    set lk [leak_run $corner [file join $dir leak] [concat [lmap e $entries {lrange $e 0 3}] $kit] 0.5]
+    set h [open [file join $outdir ${corner}_leak.csv] w]
+    puts $h "corner,cand,cell,vdd,leak_q0,leak_q1,q0,q1"
+    foreach e [concat $entries [lmap e $kit {concat $e [list {} [lindex $e 1] kit]}]] {
+        lassign $e tag sub file pins cell cname
+        if {![dict exists $lk $tag]} { puts $h "$corner,$cname,$cell,0.5,,,,"; continue }
+        puts $h [join [list $corner $cname $cell 0.5 [lindex [dict get $lk $tag 0] 0] [lindex [dict get $lk $tag 1] 0] \
+            [lindex [dict get $lk $tag 0] 1] [lindex [dict get $lk $tag 1] 1]] ,]
+    }
+    close $h
+}
 set t0 [clock milliseconds]
+if {$leak == 2} { write_leak $corner $dir $outdir $entries $kit; exit }
 lassign [bench::fo4_table $corner $supplies [file join $dir fo4]] fo fsecs
 set points [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
 # One toggle session per candidate (a session holding every candidate runs many times
@@ -110,16 +125,5 @@ foreach cname [dict keys $cands] {
 }
 close $h
 set secs $tsecs
-if {$leak} {
-    set lk [leak_run $corner [file join $dir leak] [concat [lmap e $entries {lrange $e 0 3}] $kit] 0.5]
-    set h [open [file join $outdir ${corner}_leak.csv] w]
-    puts $h "corner,cand,cell,vdd,leak_q0,leak_q1,q0,q1"
-    foreach e [concat $entries [lmap e $kit {concat $e [list {} [lindex $e 1] kit]}]] {
-        lassign $e tag sub file pins cell cname
-        if {![dict exists $lk $tag]} { puts $h "$corner,$cname,$cell,0.5,,,,"; continue }
-        puts $h [join [list $corner $cname $cell 0.5 [lindex [dict get $lk $tag 0] 0] [lindex [dict get $lk $tag 1] 0] \
-            [lindex [dict get $lk $tag 0] 1] [lindex [dict get $lk $tag 1] 1]] ,]
-    }
-    close $h
-}
+if {$leak} { write_leak $corner $dir $outdir $entries $kit }
 puts "$corner: fo4 ${fsecs}s, toggle ${secs}s, [llength $all] flip-flops, [llength $supplies] supplies, total [expr {([clock milliseconds] - $t0) / 1000}]s"
