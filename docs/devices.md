@@ -95,4 +95,88 @@ master holds m1 = 1, m2 = 0 in both clock phases while RESET_B is low:
 
 Two devices (one per band) and one net more; pin order and every other instance name kept.
 
-GLITCH_SECTION
+Simulation (`study/glitch.tcl`): SET_B, RESET_B or both held low from t = 0, CLK toggling
+(period 10 ns, edges 100 ps at 1.6/1.8 V; 20 us, 200 ns edges at 0.5 V), D toggling at half
+the clock rate a quarter period before each rising edge, Q loading four kit inv_1 inputs;
+Q's extremes from the end of the first clock period over 8 periods. "within 10 %": Q below
+0.1 VDD when it is held at 0, above 0.9 VDD when held at 1. `..._unfixed` is the planted copy
+(pre-study devices), `..._unfixed_newdev` the same topology with the devices chosen here;
+`hamsff__dfbbp_c2mos_1` is the fixed cell as committed.
+
+```
+sed 's/^\.subckt hamsff__dfbbp_c2mos_1 /.subckt hamsff__dfbbp_c2mos_1_unfixed /' \
+    tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice > build/study/glitch/unfixed.spice
+tclsh study/glitch.tcl build/study/glitch/run2 build/study/glitch/unfixed.spice:hamsff__dfbbp_c2mos_1_unfixed \
+    cells/hamsff__dfbbp_c2mos_1/hamsff__dfbbp_c2mos_1.spice:hamsff__dfbbp_c2mos_1 \
+    cells/hamsff__dfbbp_tg_1/hamsff__dfbbp_tg_1.spice:hamsff__dfbbp_tg_1 \
+    cells/hamsff__dfbbp_nand_1/hamsff__dfbbp_nand_1.spice:hamsff__dfbbp_nand_1
+```
+
+| corner | VDD | cell | held | Q max (V) | Q min (V) | within 10 % |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.441 | -0.037 | FAIL |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed | set | 1.808 | 1.795 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed | both | 1.854 | 1.755 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.456 | -0.047 | FAIL |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 1.809 | 1.793 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 1.849 | 1.757 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1 | reset | 0.008 | -0.009 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1 | set | 1.809 | 1.793 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1 | both | 1.849 | 1.758 | ok |
+| tt | 1.8 | hamsff__dfbbp_tg_1 | reset | 0.008 | -0.012 | ok |
+| tt | 1.8 | hamsff__dfbbp_tg_1 | set | 1.843 | 1.779 | ok |
+| tt | 1.8 | hamsff__dfbbp_tg_1 | both | 1.805 | 1.795 | ok |
+| tt | 1.8 | hamsff__dfbbp_nand_1 | reset | 0.015 | -0.015 | ok |
+| tt | 1.8 | hamsff__dfbbp_nand_1 | set | 1.82 | 1.774 | ok |
+| tt | 1.8 | hamsff__dfbbp_nand_1 | both | 1.808 | 1.793 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.448 | -0.04 | FAIL |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed | set | 1.607 | 1.594 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed | both | 1.643 | 1.562 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.525 | -0.047 | FAIL |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 1.607 | 1.592 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 1.635 | 1.565 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1 | reset | 0.007 | -0.008 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1 | set | 1.607 | 1.592 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1 | both | 1.635 | 1.565 | ok |
+| ss | 1.6 | hamsff__dfbbp_tg_1 | reset | 0.006 | -0.01 | ok |
+| ss | 1.6 | hamsff__dfbbp_tg_1 | set | 1.631 | 1.582 | ok |
+| ss | 1.6 | hamsff__dfbbp_tg_1 | both | 1.604 | 1.595 | ok |
+| ss | 1.6 | hamsff__dfbbp_nand_1 | reset | 0.011 | -0.013 | ok |
+| ss | 1.6 | hamsff__dfbbp_nand_1 | set | 1.615 | 1.579 | ok |
+| ss | 1.6 | hamsff__dfbbp_nand_1 | both | 1.606 | 1.594 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.003 | -0.005 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | set | 0.5 | 0.5 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | both | 0.503 | 0.497 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.275 | -0.013 | FAIL |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 0.5 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 0.503 | 0.494 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1 | reset | 0.001 | -0.002 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1 | set | 0.5 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1 | both | 0.503 | 0.495 | ok |
+| tt | 0.5 | hamsff__dfbbp_tg_1 | reset | 0.001 | -0.001 | ok |
+| tt | 0.5 | hamsff__dfbbp_tg_1 | set | 0.502 | 0.497 | ok |
+| tt | 0.5 | hamsff__dfbbp_tg_1 | both | 0.501 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_nand_1 | reset | 0.001 | -0.001 | ok |
+| tt | 0.5 | hamsff__dfbbp_nand_1 | set | 0.501 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_nand_1 | both | 0.501 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.002 | -0.005 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | set | 0.5 | 0.5 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | both | 0.502 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.282 | -0.001 | FAIL |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 0.5 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 0.502 | 0.497 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1 | reset | 0.0 | -0.001 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1 | set | 0.5 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1 | both | 0.502 | 0.497 | ok |
+| ss | 0.5 | hamsff__dfbbp_tg_1 | reset | 0.001 | -0.001 | ok |
+| ss | 0.5 | hamsff__dfbbp_tg_1 | set | 0.501 | 0.498 | ok |
+| ss | 0.5 | hamsff__dfbbp_tg_1 | both | 0.501 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_nand_1 | reset | 0.001 | -0.001 | ok |
+| ss | 0.5 | hamsff__dfbbp_nand_1 | set | 0.501 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_nand_1 | both | 0.501 | 0.499 | ok |
+
+The unfixed cell lifts Q to 0.44-0.53 V at 1.6/1.8 V (the extracted cell reached 1.52 V, its
+wiring slows CN2 further) and, with the new devices, to 0.28 V at 0.5 V; the fixed cell stays
+within 9 mV of its rail at every point, and so do the TG and NAND set/reset cells (which
+take RESET_B in their forward gates already).
+
