@@ -98,6 +98,19 @@ proc write_leak {corner dir outdir entries kit} {
 set t0 [clock milliseconds]
 if {$leak == 2} { write_leak $corner $dir $outdir $entries $kit; exit }
 lassign [bench::fo4_table $corner $supplies [file join $dir fo4]] fo fsecs
+# bench/fo4.tcl can measure a negative delay (tt 125 C, 0.25 V: tr = -5.9 us, the crossing
+# of another edge); such a point takes the geometric mean of its valid neighbours' delays.
+foreach v $supplies {
+    if {[lindex [dict get $fo $v] 0] > 0} continue
+    set i [lsearch -exact $supplies $v]
+    set nb {}
+    foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+        if {$j >= 0 && $j < [llength $supplies] && [lindex [dict get $fo [lindex $supplies $j]] 0] > 0} { lappend nb [lindex [dict get $fo [lindex $supplies $j]] 0] }
+    }
+    if {![llength $nb]} { error "FO4 at $corner $v V: [dict get $fo $v]" }
+    dict set fo $v [list [expr {exp(([tcl::mathop::+ {*}[lmap d $nb {expr {log($d)}}]]) / [llength $nb])}] "interpolated (measured [lindex [dict get $fo $v] 0])"]
+    puts "$corner: FO4 at $v V [lindex [dict get $fo $v] 1]"
+}
 set points [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
 # One toggle session per candidate (a session holding every candidate runs many times
 # slower: all flip-flops share the time step); every session of the corner uses the same
@@ -115,7 +128,8 @@ foreach cname [dict keys $cands] {
     foreach v $supplies {
         foreach e $group {
             lassign $e tag sub file pins cell cn
-            set r [dict get $res $v $tag]
+            # a point whose simulation stopped has no clock-to-Q or energy
+            set r [dict merge {tcq_rise "" tcq_fall "" energy ""} [dict get $res $v $tag]]
             puts $h [join [list $corner $cn $cell $v [dict get $r period] [dict get $r toggles] \
                 [dict get $r tcq_rise] [dict get $r tcq_fall] [dict get $r energy] "\"[dict get $r reason]\""] ,]
         }
