@@ -19,7 +19,160 @@ beat one pair per cell (tables below), so each cell keeps one flavour per side p
 
 ## Why: the numbers
 
-FINAL_SECTION
+### The chosen devices at every corner
+
+Hand-written schematics as committed (`study/cand_final.tcl`: `chosen asis`), each corner one
+ngspice session beside kit dfxtp_1 and dfrtp_1. Supply grids: tt and sf 0.5 V down to
+0.125 V in 25 mV steps; ss, ff and fs 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15 V; tt and ss at 125 C and -40 C 0.5, 0.4, 0.3, 0.25, 0.2 V (a corner missing from the table did not finish in this session). Energy, clock-to-Q and the minimum-energy point at tt;
+leakage at 0.5 V tt from `-leakonly` (D held low, then high, CLK low after one pulse; the
+cell's own supply only).
+
+| candidate | cell | tt | ss | ff | sf | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| chosen | dfxtp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.3 | 4.48 | 2.77 | 0.3, 2.26 | 0.1 / 0.0845 | 35.0 |
+| chosen | dfbbp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.3 | 4.61 | 2.94 | 0.325, 2.35 | 0.113 / 0.0968 | 47.5 |
+| chosen | dfxtp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.325 | 4.44 | 2.85 | 0.3, 2.16 | 0.113 / 0.0914 | 40.0 |
+| chosen | dfbbp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.325 | 4.55 | 2.89 | 0.3, 2.25 | 0.102 / 0.105 | 55.1 |
+| chosen | dfxtp_nand_1 | 0.25 | 0.3 | 0.2 | 0.375 | 0.375 | 6.41 | 1.36 | 0.375, 4.44 | 1.23 / 1.24 | 68.7 |
+| chosen | dfbbp_nand_1 | 0.225 | 0.4 | 0.2 | 0.325 | 0.4 | 6.61 | 1.51 | 0.4, 4.82 | 1.59 / 1.79 | 76.9 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.25 | 0.15 | 0.45 | 0.45 | 3.86 | 3.2 | 0.325, 1.97 | 0.114 / 0.128 | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.175 | 0.3 | 0.15 | 0.45 | 0.45 | 3.76 | 3.19 | 0.325, 1.93 | 0.0894 / 0.134 | - |
+
+Reproduce (one corner; `-supplies` as above):
+
+```
+tclsh study/run.tcl study/cand_final.tcl sf build/study/final -supplies "0.5 0.45 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125"
+tclsh study/run.tcl study/cand_final.tcl tt build/study/final -leakonly
+tclsh study/report.tcl build/study/final
+```
+
+### Against the targets of issue 9 (schematic level; the extracted cells decide)
+
+- Every cell at or below kit dfxtp_1 at every corner run (tt, ss, ff, sf): not met: tt dfxtp_c2mos_1 0.175 V (kit 0.15 V); tt dfbbp_c2mos_1 0.175 V (kit 0.15 V); tt dfxtp_nand_1 0.25 V (kit 0.15 V); tt dfbbp_nand_1 0.225 V (kit 0.15 V); ss dfxtp_nand_1 0.3 V (kit 0.25 V); ss dfbbp_nand_1 0.4 V (kit 0.25 V); ff dfxtp_nand_1 0.2 V (kit 0.15 V); ff dfbbp_nand_1 0.2 V (kit 0.15 V).
+- TG: best cell dfxtp_tg_1, worst corner 0.3 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: yes.
+- C2MOS: best cell dfxtp_c2mos_1, worst corner 0.325 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.325 V).
+- NAND: best cell dfxtp_nand_1, worst corner 0.375 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.375 V).
+- NAND-MSFF at 0.15 V at tt: dfxtp_nand_1 0.25 V, dfbbp_nand_1 0.225 V: not met.
+- Energy per cycle at 0.5 V tt (kit dfxtp_1 3.86 fJ, dfrtp_1 3.76 fJ): dfxtp_tg_1 4.48 fJ, dfbbp_tg_1 4.61 fJ, dfxtp_c2mos_1 4.44 fJ, dfbbp_c2mos_1 4.55 fJ, dfxtp_nand_1 6.41 fJ, dfbbp_nand_1 6.61 fJ: not met.
+- Minimum-energy point at tt (kit dfxtp_1 0.325, 1.97, dfrtp_1 0.325, 1.93; V, fJ): dfxtp_tg_1 0.3, 2.26; dfbbp_tg_1 0.325, 2.35; dfxtp_c2mos_1 0.3, 2.16; dfbbp_c2mos_1 0.3, 2.25; dfxtp_nand_1 0.375, 4.44; dfbbp_nand_1 0.4, 4.82: not met.
+- Clock-to-Q at 0.5 V tt (kit dfxtp_1 3.2 us): dfxtp_tg_1 2.77 us, dfbbp_tg_1 2.94 us, dfxtp_c2mos_1 2.85 us, dfbbp_c2mos_1 2.89 us, dfxtp_nand_1 1.36 us, dfbbp_nand_1 1.51 us: met.
+- Lowest supplies compare points of the same grid within one corner; on the coarser grids a cell and the kit can differ by less than the step.
+
+### The candidates
+
+Every candidate applied to all six schematics, at tt, sf and fs (0.5, 0.4, 0.35, 0.3, 0.25,
+0.2, 0.15 V), `study/cand_r2.tcl`:
+
+| candidate | cell | tt | sf | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| base | dfxtp_tg_1 | 0.4 | 0.5 | 0.4 | 0.5 | 5.76 | 0.463 | 0.5, 5.76 | - | 35.0 |
+| base | dfbbp_tg_1 | 0.35 | - | 0.5 | - | 6.5 | 0.492 | 0.5, 6.5 | - | 47.5 |
+| base | dfxtp_c2mos_1 | 0.4 | - | 0.4 | - | 5.54 | 0.477 | 0.5, 5.54 | - | 40.0 |
+| base | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 6.14 | 0.479 | 0.5, 6.14 | - | 55.1 |
+| base | dfxtp_nand_1 | 0.3 | 0.5 | 0.5 | 0.5 | 7.66 | 0.746 | 0.5, 7.66 | - | 52.6 |
+| base | dfbbp_nand_1 | 0.35 | - | 0.5 | - | 8.64 | 0.823 | 0.5, 8.64 | - | 55.1 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.5 | 0.35 | 0.5 | 3.87 | 3.15 | 0.3, 1.99 | - | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.2 | 0.5 | 0.35 | 0.5 | 3.77 | 3.16 | 0.3, 1.96 | - | - |
+| nl035 | dfxtp_tg_1 | 0.5 | - | 0.4 | - | 5.86 | 0.362 | 0.5, 5.86 | - | 40.5 |
+| nl035 | dfbbp_tg_1 | 0.4 | - | 0.5 | - | 6.6 | 0.366 | 0.5, 6.6 | - | 55.2 |
+| nl035 | dfxtp_c2mos_1 | 0.5 | - | 0.5 | - | 5.82 | 0.376 | 0.5, 5.82 | - | 46.6 |
+| nl035 | dfbbp_c2mos_1 | 0.5 | - | - | - | 6.36 | 0.369 | 0.5, 6.36 | - | 64.3 |
+| nl035 | dfxtp_nand_1 | 0.5 | 0.5 | 0.5 | 0.5 | 8.24 | 0.567 | 0.5, 8.24 | - | 61.8 |
+| nl035 | dfbbp_nand_1 | 0.5 | - | 0.4 | - | 9.28 | 0.625 | 0.5, 9.28 | - | 67.6 |
+| n05p20 | dfxtp_tg_1 | 0.2 | 0.4 | 0.25 | 0.4 | 4.96 | 1.27 | 0.4, 3.5 | - | 44.6 |
+| n05p20 | dfbbp_tg_1 | 0.25 | 0.4 | 0.3 | 0.4 | 5.05 | 1.3 | 0.4, 3.73 | - | 60.9 |
+| n05p20 | dfxtp_c2mos_1 | 0.2 | 0.3 | 0.3 | 0.3 | 5.08 | 1.31 | 0.4, 3.49 | - | 51.5 |
+| n05p20 | dfbbp_c2mos_1 | 0.2 | 0.4 | 0.3 | 0.4 | 5.17 | 1.31 | 0.4, 3.69 | - | 71.2 |
+| n05p20 | dfxtp_nand_1 | 0.25 | 0.3 | 0.3 | 0.3 | 6.47 | 1.41 | 0.4, 4.58 | - | 68.7 |
+| n05p20 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 6.63 | 1.53 | 0.4, 4.9 | - | 76.9 |
+| n05p18 | dfxtp_tg_1 | 0.3 | 0.4 | 0.3 | 0.4 | 5.56 | 1.04 | 0.4, 4.11 | - | 44.6 |
+| n05p18 | dfbbp_tg_1 | 0.25 | 0.35 | 0.35 | 0.35 | 5.73 | 1.09 | 0.4, 4.47 | - | 60.9 |
+| n05p18 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.3 | 0.5 | 5.69 | 1.1 | 0.4, 4.1 | - | 51.5 |
+| n05p18 | dfbbp_c2mos_1 | 0.3 | 0.5 | 0.35 | 0.5 | 5.84 | 1.1 | 0.4, 4.41 | - | 71.2 |
+| n05p18 | dfxtp_nand_1 | 0.3 | 0.35 | 0.35 | 0.35 | 7.33 | 1.4 | 0.4, 5.51 | - | 68.7 |
+| n05p18 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 7.57 | 1.58 | 0.4, 6.02 | - | 76.9 |
+| kitfl | dfxtp_tg_1 | 0.15 | 0.3 | 0.25 | 0.3 | 4.48 | 2.81 | 0.3, 2.25 | - | 35.0 |
+| kitfl | dfbbp_tg_1 | 0.15 | 0.3 | 0.35 | 0.35 | 4.6 | 2.97 | 0.3, 2.36 | - | 47.5 |
+| kitfl | dfxtp_c2mos_1 | 0.2 | 0.35 | 0.25 | 0.35 | 4.45 | 2.89 | 0.3, 2.15 | - | 40.0 |
+| kitfl | dfbbp_c2mos_1 | 0.2 | 0.35 | 0.3 | 0.35 | 4.56 | 2.93 | 0.3, 2.24 | - | 55.1 |
+| kitfl | dfxtp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 5.49 | 2.63 | 0.3, 2.68 | - | 52.6 |
+| kitfl | dfbbp_nand_1 | 0.2 | 0.3 | - | - | 5.71 | 3.08 | 0.3, 2.88 | - | 55.1 |
+| weakkeep | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.24 | 0.452 | 0.5, 5.24 | - | 35.6 |
+| weakkeep | dfbbp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.65 | 0.479 | 0.5, 5.65 | - | 48.6 |
+| weakkeep | dfxtp_c2mos_1 | 0.3 | - | 0.5 | - | 5.13 | 0.455 | 0.5, 5.13 | - | 41.1 |
+| weakkeep | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 5.58 | 0.464 | 0.5, 5.58 | - | 56.7 |
+| weakkeep | dfxtp_nand_1 | 0.25 | 0.35 | 0.5 | 0.5 | 7.31 | 1.14 | 0.5, 7.31 | - | 53.1 |
+| weakkeep | dfbbp_nand_1 | 0.25 | 0.5 | 0.5 | 0.5 | 8.11 | 1.19 | 0.5, 8.11 | - | 55.9 |
+
+A second round at fs (`study/cand_r3.tcl`) asked whether shorter n or narrower devices keep
+the n05p20 supplies at less energy; none went below n05p20 at fs:
+
+| candidate | cell | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|
+| n035p20 | dfxtp_tg_1 | 0.3 | 0.3 | - | - | - | - | 40.5 |
+| n035p20 | dfbbp_tg_1 | 0.3 | 0.3 | - | - | - | - | 55.2 |
+| n035p20 | dfxtp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 46.6 |
+| n035p20 | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 64.3 |
+| n035p20 | dfxtp_nand_1 | 0.3 | 0.3 | - | - | - | - | 61.8 |
+| n035p20 | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 67.6 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.35 | 0.35 | - | - | - | - | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.35 | 0.35 | - | - | - | - | - |
+| n05p20m | dfxtp_tg_1 | 0.3 | 0.3 | - | - | - | - | 44.6 |
+| n05p20m | dfbbp_tg_1 | 0.3 | 0.3 | - | - | - | - | 60.9 |
+| n05p20m | dfxtp_c2mos_1 | 0.3 | 0.3 | - | - | - | - | 51.5 |
+| n05p20m | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 71.2 |
+| n05p20m | dfxtp_nand_1 | 0.3 | 0.3 | - | - | - | - | 68.7 |
+| n05p20m | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 76.9 |
+| n025p20 | dfxtp_tg_1 | 0.35 | 0.35 | - | - | - | - | 37.8 |
+| n025p20 | dfbbp_tg_1 | 0.35 | 0.35 | - | - | - | - | 51.4 |
+| n025p20 | dfxtp_c2mos_1 | 0.3 | 0.3 | - | - | - | - | 43.3 |
+| n025p20 | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 59.7 |
+| n025p20 | dfxtp_nand_1 | 0.35 | 0.35 | - | - | - | - | 57.2 |
+| n025p20 | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 61.3 |
+| n05p20k | dfxtp_tg_1 | 0.35 | 0.35 | - | - | - | - | 43.7 |
+| n05p20k | dfbbp_tg_1 | 0.3 | 0.3 | - | - | - | - | 60.1 |
+| n05p20k | dfxtp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 50.6 |
+| n05p20k | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 70.4 |
+| n05p20k | dfxtp_nand_1 | 0.3 | 0.3 | - | - | - | - | 68.3 |
+| n05p20k | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 76.5 |
+
+Names: `base` the pre-study pair (nfet_01v8_lvt 0.52/0.15, pfet_01v8 0.84/0.15); `nl035`
+nfet_01v8_lvt 0.42/0.35 with pfet_01v8 0.84/0.15; `n05p20` nfet_01v8 0.52/0.5 with pfet_01v8
+0.52/0.2; `n05p18` nfet_01v8 0.52/0.5 with pfet_01v8 0.84/0.18; `kitfl` the kit's flavours
+nfet_01v8 0.52/0.15 with pfet_01v8_hvt 0.84/0.15; `weakkeep` base with the keepers (role keep)
+nfet_01v8 0.42/0.18 and pfet_01v8 0.42/0.25; r3: `n035p20` 0.42/0.35 n with 0.42/0.2 p,
+`n05p20m` 0.42/0.5 n with 0.42/0.2 p, `n025p20` 0.52/0.25 n with 0.42/0.2 p, `n05p20k`
+n05p20 with smaller clock inverters (n 0.42/0.35, p 0.42/0.2) and keepers (n 0.42/0.5,
+p 0.42/0.2).
+
+### What it says
+
+- The pre-study pair is the worst tried: its pfet_01v8 at L = 0.15 leaks 1e-11 A/um (tt),
+  20-800x the other pfets, and its nfet_01v8_lvt is 30-40x stronger in sf than in fs; lowest
+  supplies 0.3-0.4 V at tt and 0.4->0.5 V at sf and fs, worse than the kit everywhere.
+- Longer nfet_01v8_lvt (0.35) did not help: it is stronger than at L = 0.15 (the kit's
+  models show a reverse short-channel effect at low VDD) and the pfet_01v8 leakage stays.
+- nfet_01v8 L = 0.5 with pfet_01v8 L = 0.2 (n05p20) balances the subthreshold currents at tt
+  (In/Ip per um 1.4 at 0.3 V) with a corner spread of 461 against 1035 for the pre-study pair
+  (`reports/devices.md`), and pfet_01v8 at L = 0.2 leaks 150x less than at 0.15: lowest
+  supplies 0.2-0.25 V tt, 0.3-0.4 V sf, 0.25-0.35 V fs, but 28-40 % more area (every gate
+  column 0.35 um longer) and more switched capacitance.
+- The kit's own flavours at our widths (kitfl) have the largest DC spread (13084) and still
+  toggle lowest at tt (0.15-0.2 V) and at sf (0.3-0.35 V), with the least energy at 0.5 V of
+  all candidates and no area cost: the flip-flop's lowest supply is not the inverter's DC
+  balance (Eq. 5) alone. At sf the kit's dfxtp_1 fails below 0.45-0.5 V and ours at 0.3 V: the
+  same flavours, other widths (our pfets 0.84 um against the nfets' 0.52 um). The DC table
+  predicted the direction for n05p20 but not the ranking; the flip-flop bench decided.
+- The NAND-MSFF is the exception: with the kit's flavours `hamsff__dfbbp_nand_1` fails at fs
+  above 0.5 V (its three-high nfet stacks against pfet_01v8_hvt that is fast at fs), so the
+  NAND cells take n05p20, the best NAND pair at the worst corner (0.3/0.35 V in round 2).
+- Per role: weaker keepers (weakkeep) made the TG and C2MOS cells worse at sf and fs (0.5 V);
+  smaller clock inverters and keepers (n05p20k) gained nothing at fs. One pair per cell it is.
+- Energy at 0.5 V is not leakage: the cells' leakage at 0.5 V tt is 0.08-0.11 pW for the TG and C2MOS cells and 1.2-1.8 pW for the NAND cells (0.09-0.13 pW for the kit cells), at most 0.12 fJ of the 4.4-6.6 fJ per cycle, over the 65 us period. The rest is switched capacitance: with the kit's
+  flavours the TG and C2MOS cells still take 15-23 % more energy per cycle than the kit's, so
+  the next step is narrower devices where a role allows (W 0.42) and smaller local clock
+  inverters, measured the same way; not done here.
+
 
 ## How the study was run
 
