@@ -155,8 +155,9 @@ p 0.42/0.2).
 ### What it says
 
 - The pre-study pair is the worst tried: its pfet_01v8 at L = 0.15 leaks 1e-11 A/um (tt),
-  20-800x the other pfets, and its nfet_01v8_lvt is 30-40x stronger in sf than in fs; lowest
-  supplies 0.3-0.4 V at tt and 0.4->0.5 V at sf and fs, worse than the kit everywhere.
+  20-800x the other pfets, and its nfet_01v8_lvt is about 40x stronger in sf than in fs; lowest
+  supplies 0.3-0.4 V at tt, 0.4-0.5 V at fs and 0.5 V or above at sf, worse than the kit
+  at tt and fs.
 - Longer nfet_01v8_lvt (0.35) did not help: it is stronger than at L = 0.15 (the kit's
   models show a reverse short-channel effect at low VDD) and the pfet_01v8 leakage stays.
 - nfet_01v8 L = 0.5 with pfet_01v8 L = 0.2 (n05p20) balances the subthreshold currents at tt
@@ -167,12 +168,17 @@ p 0.42/0.2).
 - The kit's own flavours at our widths (kitfl) have the largest DC spread (13084) and still
   toggle lowest at tt (0.15-0.2 V) and at sf (0.3-0.35 V), with the least energy at 0.5 V of
   all candidates and no area cost: the flip-flop's lowest supply is not the inverter's DC
-  balance (Eq. 5) alone. At sf the kit's dfxtp_1 fails below 0.45-0.5 V and ours at 0.3 V: the
+  balance (Eq. 5) alone. At sf the kit's dfxtp_1 fails below 0.45-0.5 V and ours below 0.3-0.325 V: the
   same flavours, other widths (our pfets 0.84 um against the nfets' 0.52 um). The DC table
   predicted the direction for n05p20 but not the ranking; the flip-flop bench decided.
-- The NAND-MSFF is the exception: with the kit's flavours `hamsff__dfbbp_nand_1` fails at fs
-  above 0.5 V (its three-high nfet stacks against pfet_01v8_hvt that is fast at fs), so the
-  NAND cells take n05p20, the best NAND pair at the worst corner (0.3/0.35 V in round 2).
+- The NAND-MSFF is the exception: with the kit's flavours `hamsff__dfbbp_nand_1` does not toggle at fs
+  even at 0.5 V (likely its NAND3s: three nfets in series against pfet_01v8_hvt, which is the
+  fast side at fs), so the NAND cells take n05p20, the best NAND pair at the worst corner in
+  round 2 (0.3 / 0.35 V). On the 25 mV grid and at ss it does worse (0.375 V sf, 0.40 V ss
+  for dfbbp_nand), and `hamsff__dfxtp_nand_1` fails at sf 0.35 and 0.325 V but toggles at
+  0.3 V ("Q did not change at edge 7", after four good edges): a race at the clock edge
+  rather than a level problem, to be looked at with the single local clock inverter I0 and
+  its L = 0.5 nfet first.
 - Per role: weaker keepers (weakkeep) made the TG and C2MOS cells worse at sf and fs (0.5 V);
   smaller clock inverters and keepers (n05p20k) gained nothing at fs. One pair per cell it is.
 - Energy at 0.5 V is not leakage: the cells' leakage at 0.5 V tt is 0.08-0.11 pW for the TG and C2MOS cells and 1.2-1.8 pW for the NAND cells (0.09-0.13 pW for the kit cells), at most 0.12 fJ of the 4.4-6.6 fJ per cycle, over the 65 us period. The rest is switched capacitance: with the kit's
