@@ -27,16 +27,16 @@ ngspice session beside kit dfxtp_1 and dfrtp_1. Supply grids: tt and sf 0.5 V do
 leakage at 0.5 V tt from `-leakonly` (D held low, then high, CLK low after one pulse; the
 cell's own supply only).
 
-| candidate | cell | tt | ss | ff | sf | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen | dfxtp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.25 | 0.3 | 4.48 | 2.77 | 0.3, 2.26 | 0.1 / 0.0845 | 35.0 |
-| chosen | dfbbp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.35 | 0.35 | 4.61 | 2.94 | 0.325, 2.35 | 0.113 / 0.0968 | 47.5 |
-| chosen | dfxtp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.25 | 0.325 | 4.44 | 2.85 | 0.3, 2.16 | 0.113 / 0.0914 | 40.0 |
-| chosen | dfbbp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.3 | 0.325 | 4.55 | 2.89 | 0.3, 2.25 | 0.102 / 0.105 | 55.1 |
-| chosen | dfxtp_nand_1 | 0.25 | 0.3 | 0.2 | 0.375 | 0.3 | 0.375 | 6.41 | 1.36 | 0.375, 4.44 | 1.23 / 1.24 | 68.7 |
-| chosen | dfbbp_nand_1 | 0.225 | 0.4 | 0.2 | 0.325 | 0.35 | 0.4 | 6.61 | 1.51 | 0.4, 4.82 | 1.59 / 1.79 | 76.9 |
-| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.25 | 0.15 | 0.45 | 0.35 | 0.45 | 3.86 | 3.2 | 0.325, 1.97 | 0.114 / 0.128 | - |
-| kit | sky130_fd_sc_hd__dfrtp_1 | 0.175 | 0.3 | 0.15 | 0.45 | 0.35 | 0.45 | 3.76 | 3.19 | 0.325, 1.93 | 0.0894 / 0.134 | - |
+| candidate | cell | tt | ss | ff | sf | fs | tt_125 | ss_125 | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| chosen | dfxtp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.25 | 0.2 | 0.2 | 0.3 | 4.48 | 2.77 | 0.3, 2.26 | 0.1 / 0.0845 | 35.0 |
+| chosen | dfbbp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.35 | 0.2 | 0.2 | 0.35 | 4.61 | 2.94 | 0.325, 2.35 | 0.113 / 0.0968 | 47.5 |
+| chosen | dfxtp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.25 | 0.2 | 0.2 | 0.325 | 4.44 | 2.85 | 0.3, 2.16 | 0.113 / 0.0914 | 40.0 |
+| chosen | dfbbp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.3 | 0.2 | 0.2 | 0.325 | 4.55 | 2.89 | 0.3, 2.25 | 0.102 / 0.105 | 55.1 |
+| chosen | dfxtp_nand_1 | 0.25 | 0.3 | 0.2 | 0.375 | 0.3 | 0.3 | 0.25 | 0.375 | 6.41 | 1.36 | 0.375, 4.44 | 1.23 / 1.24 | 68.7 |
+| chosen | dfbbp_nand_1 | 0.225 | 0.4 | 0.2 | 0.325 | 0.35 | 0.4 | 0.3 | 0.4 | 6.61 | 1.51 | 0.4, 4.82 | 1.59 / 1.79 | 76.9 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.25 | 0.15 | 0.45 | 0.35 | 0.2 | 0.2 | 0.45 | 3.86 | 3.2 | 0.325, 1.97 | 0.114 / 0.128 | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.175 | 0.3 | 0.15 | 0.45 | 0.35 | 0.2 | 0.2 | 0.45 | 3.76 | 3.19 | 0.325, 1.93 | 0.0894 / 0.134 | - |
 
 Not run: tt and ss at -40 C. `bench/fo4.tcl` measures the FO4 delay there only at 0.5 V
 (0.3 ms at tt -40 C); below it the first, "generous" window is too short and the `meas`
@@ -55,7 +55,7 @@ tclsh study/report.tcl build/study/final
 
 ### Against the targets of issue 9 (schematic level; the extracted cells decide)
 
-- Every cell at or below kit dfxtp_1 at every corner run (tt, ss, ff, sf, fs): not met: tt dfxtp_c2mos_1 0.175 V (kit 0.15 V); tt dfbbp_c2mos_1 0.175 V (kit 0.15 V); tt dfxtp_nand_1 0.25 V (kit 0.15 V); tt dfbbp_nand_1 0.225 V (kit 0.15 V); ss dfxtp_nand_1 0.3 V (kit 0.25 V); ss dfbbp_nand_1 0.4 V (kit 0.25 V); ff dfxtp_nand_1 0.2 V (kit 0.15 V); ff dfbbp_nand_1 0.2 V (kit 0.15 V).
+- Every cell at or below kit dfxtp_1 at every corner run (tt, ss, ff, sf, fs, tt_125, ss_125): not met: tt dfxtp_c2mos_1 0.175 V (kit 0.15 V); tt dfbbp_c2mos_1 0.175 V (kit 0.15 V); tt dfxtp_nand_1 0.25 V (kit 0.15 V); tt dfbbp_nand_1 0.225 V (kit 0.15 V); ss dfxtp_nand_1 0.3 V (kit 0.25 V); ss dfbbp_nand_1 0.4 V (kit 0.25 V); ff dfxtp_nand_1 0.2 V (kit 0.15 V); ff dfbbp_nand_1 0.2 V (kit 0.15 V); tt_125 dfxtp_nand_1 0.3 V (kit 0.2 V); tt_125 dfbbp_nand_1 0.4 V (kit 0.2 V); ss_125 dfxtp_nand_1 0.25 V (kit 0.2 V); ss_125 dfbbp_nand_1 0.3 V (kit 0.2 V).
 - TG: best cell dfxtp_tg_1, worst corner 0.3 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: yes.
 - C2MOS: best cell dfxtp_c2mos_1, worst corner 0.325 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.325 V).
 - NAND: best cell dfxtp_nand_1, worst corner 0.375 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.375 V).

@@ -11,8 +11,8 @@ check that cannot fail.
 | committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 2, wall-time fields only: `reports/topology.md` (bench/report.tcl session times), `reports/liberty.md` (char/report.tcl wall/CPU columns and totals) | `git clone -b infra <repo> c && cd c && make && git status --short` |
 | `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`) | under 60 min | not measured to the end: build stages 40 min, checks unfinished after 49 more min on cores shared with other sessions (load 15-20 on 8 cores); run stopped | `git clone -b infra <repo> c && cd c && time taskset -c 0,1 bash .ci/run` |
 | lowest toggling supply at tt, C2MOS and NAND cells (hand-written schematics, chosen devices, issue 9) | at or below kit dfxtp_1 (0.150 V, same session) | dfxtp/dfbbp_c2mos 0.175 V; dfxtp_nand 0.250 V, dfbbp_nand 0.225 V | `tclsh study/run.tcl study/cand_final.tcl tt build/study/final -supplies "0.5 0.45 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125" && tclsh study/report.tcl build/study/final` |
-| lowest toggling supply at ss and ff, NAND cells (schematics) | at or below kit dfxtp_1 (ss 0.25 V, ff 0.15 V) | ss 0.30 / 0.40 V, ff 0.20 / 0.20 V (dfxtp / dfbbp) | as above with `ss` / `ff` and `-supplies "0.5 0.4 0.35 0.3 0.25 0.2 0.15"` |
-| best C2MOS and NAND cell at or below 0.30 V at every corner (schematics) | 0.30 V | C2MOS 0.325 V (sf), NAND 0.375 V (dfxtp, sf) / 0.40 V (dfbbp, ss) | as above with `sf` |
+| lowest toggling supply at ss, ff, tt 125 C, ss 125 C, NAND cells (schematics) | at or below kit dfxtp_1 (ss 0.25, ff 0.15, tt 125 C 0.20, ss 125 C 0.20 V) | dfxtp / dfbbp_nand: ss 0.30 / 0.40, ff 0.20 / 0.20, tt 125 C 0.30 / 0.40, ss 125 C 0.25 / 0.30 V | as above with `ss` / `ff` and `-supplies "0.5 0.4 0.35 0.3 0.25 0.2 0.15"`, `tt_125` / `ss_125` with `-supplies "0.5 0.4 0.3 0.25 0.2"` |
+| best C2MOS and NAND cell at or below 0.30 V at every corner (schematics) | 0.30 V | C2MOS 0.325 V (sf), NAND 0.375 V (dfxtp, sf) / 0.40 V (dfbbp, ss and tt 125 C) | as above with `sf` |
 | NAND-MSFF lowest supply at tt (schematics) | 0.15 V | 0.250 V (dfxtp_nand), 0.225 V (dfbbp_nand) | as above (tt) |
 | energy per cycle at 0.5 V tt (schematics) | at or below kit dfxtp_1 3.86 fJ / dfrtp_1 3.76 fJ | TG 4.48 / 4.61 fJ, C2MOS 4.44 / 4.55 fJ, NAND 6.41 / 6.61 fJ | as above (tt) |
 | minimum-energy point energy at tt (schematics) | at or below the kit's (1.97 / 1.93 fJ at 0.325 V) | TG 2.26 / 2.35 fJ, C2MOS 2.16 / 2.25 fJ, NAND 4.44 / 4.82 fJ | as above (tt) |
