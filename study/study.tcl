@@ -6,10 +6,9 @@
 source [file join [file dirname [info script]] .. bench toggle.tcl]
 source [file join [file dirname [info script]] roles.tcl]
 
-# The bench's loosened transient tolerances (bench/common.tcl, tran_options) make the
-# schematic variants fail at random supplies: a NAND-MSFF at 0.35 V tt "left its level"
-# at edge 6 with them and toggled every edge with the tight set (study/tolerance.tcl).
-# The study runs with the tight set of the DC and FO4 decks.
+# The toggle decks run with the tight tolerances of the DC and FO4 decks: with the bench's
+# loosened set (bench/common.tcl) the schematic variants passed and failed alternately down
+# the sweep; marginal points stay sensitive with either set (study/tolerance.tcl).
 set bench::tran_options $bench::options
 
 namespace eval study {

@@ -72,44 +72,44 @@ Every candidate applied to all six schematics, at tt, sf and fs (0.5, 0.4, 0.35,
 
 | candidate | cell | tt | sf | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| base | dfxtp_tg_1 | 0.4 | 0.5 | 0.4 | 0.5 | 5.76 | 0.463 | 0.5, 5.76 | - | 35.0 |
-| base | dfbbp_tg_1 | 0.35 | - | 0.5 | - | 6.5 | 0.492 | 0.5, 6.5 | - | 47.5 |
-| base | dfxtp_c2mos_1 | 0.4 | - | 0.4 | - | 5.54 | 0.477 | 0.5, 5.54 | - | 40.0 |
-| base | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 6.14 | 0.479 | 0.5, 6.14 | - | 55.1 |
-| base | dfxtp_nand_1 | 0.3 | 0.5 | 0.5 | 0.5 | 7.66 | 0.746 | 0.5, 7.66 | - | 52.6 |
-| base | dfbbp_nand_1 | 0.35 | - | 0.5 | - | 8.64 | 0.823 | 0.5, 8.64 | - | 55.1 |
-| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.5 | 0.35 | 0.5 | 3.87 | 3.15 | 0.3, 1.99 | - | - |
-| kit | sky130_fd_sc_hd__dfrtp_1 | 0.2 | 0.5 | 0.35 | 0.5 | 3.77 | 3.16 | 0.3, 1.96 | - | - |
-| nl035 | dfxtp_tg_1 | 0.5 | - | 0.4 | - | 5.86 | 0.362 | 0.5, 5.86 | - | 40.5 |
-| nl035 | dfbbp_tg_1 | 0.4 | - | 0.5 | - | 6.6 | 0.366 | 0.5, 6.6 | - | 55.2 |
-| nl035 | dfxtp_c2mos_1 | 0.5 | - | 0.5 | - | 5.82 | 0.376 | 0.5, 5.82 | - | 46.6 |
-| nl035 | dfbbp_c2mos_1 | 0.5 | - | - | - | 6.36 | 0.369 | 0.5, 6.36 | - | 64.3 |
-| nl035 | dfxtp_nand_1 | 0.5 | 0.5 | 0.5 | 0.5 | 8.24 | 0.567 | 0.5, 8.24 | - | 61.8 |
-| nl035 | dfbbp_nand_1 | 0.5 | - | 0.4 | - | 9.28 | 0.625 | 0.5, 9.28 | - | 67.6 |
-| n05p20 | dfxtp_tg_1 | 0.2 | 0.4 | 0.25 | 0.4 | 4.96 | 1.27 | 0.4, 3.5 | - | 44.6 |
-| n05p20 | dfbbp_tg_1 | 0.25 | 0.4 | 0.3 | 0.4 | 5.05 | 1.3 | 0.4, 3.73 | - | 60.9 |
-| n05p20 | dfxtp_c2mos_1 | 0.2 | 0.3 | 0.3 | 0.3 | 5.08 | 1.31 | 0.4, 3.49 | - | 51.5 |
-| n05p20 | dfbbp_c2mos_1 | 0.2 | 0.4 | 0.3 | 0.4 | 5.17 | 1.31 | 0.4, 3.69 | - | 71.2 |
-| n05p20 | dfxtp_nand_1 | 0.25 | 0.3 | 0.3 | 0.3 | 6.47 | 1.41 | 0.4, 4.58 | - | 68.7 |
-| n05p20 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 6.63 | 1.53 | 0.4, 4.9 | - | 76.9 |
-| n05p18 | dfxtp_tg_1 | 0.3 | 0.4 | 0.3 | 0.4 | 5.56 | 1.04 | 0.4, 4.11 | - | 44.6 |
-| n05p18 | dfbbp_tg_1 | 0.25 | 0.35 | 0.35 | 0.35 | 5.73 | 1.09 | 0.4, 4.47 | - | 60.9 |
-| n05p18 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.3 | 0.5 | 5.69 | 1.1 | 0.4, 4.1 | - | 51.5 |
-| n05p18 | dfbbp_c2mos_1 | 0.3 | 0.5 | 0.35 | 0.5 | 5.84 | 1.1 | 0.4, 4.41 | - | 71.2 |
-| n05p18 | dfxtp_nand_1 | 0.3 | 0.35 | 0.35 | 0.35 | 7.33 | 1.4 | 0.4, 5.51 | - | 68.7 |
-| n05p18 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 7.57 | 1.58 | 0.4, 6.02 | - | 76.9 |
-| kitfl | dfxtp_tg_1 | 0.15 | 0.3 | 0.25 | 0.3 | 4.48 | 2.81 | 0.3, 2.25 | - | 35.0 |
-| kitfl | dfbbp_tg_1 | 0.15 | 0.3 | 0.35 | 0.35 | 4.6 | 2.97 | 0.3, 2.36 | - | 47.5 |
-| kitfl | dfxtp_c2mos_1 | 0.2 | 0.35 | 0.25 | 0.35 | 4.45 | 2.89 | 0.3, 2.15 | - | 40.0 |
-| kitfl | dfbbp_c2mos_1 | 0.2 | 0.35 | 0.3 | 0.35 | 4.56 | 2.93 | 0.3, 2.24 | - | 55.1 |
-| kitfl | dfxtp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 5.49 | 2.63 | 0.3, 2.68 | - | 52.6 |
-| kitfl | dfbbp_nand_1 | 0.2 | 0.3 | - | - | 5.71 | 3.08 | 0.3, 2.88 | - | 55.1 |
-| weakkeep | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.24 | 0.452 | 0.5, 5.24 | - | 35.6 |
-| weakkeep | dfbbp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.65 | 0.479 | 0.5, 5.65 | - | 48.6 |
-| weakkeep | dfxtp_c2mos_1 | 0.3 | - | 0.5 | - | 5.13 | 0.455 | 0.5, 5.13 | - | 41.1 |
-| weakkeep | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 5.58 | 0.464 | 0.5, 5.58 | - | 56.7 |
-| weakkeep | dfxtp_nand_1 | 0.25 | 0.35 | 0.5 | 0.5 | 7.31 | 1.14 | 0.5, 7.31 | - | 53.1 |
-| weakkeep | dfbbp_nand_1 | 0.25 | 0.5 | 0.5 | 0.5 | 8.11 | 1.19 | 0.5, 8.11 | - | 55.9 |
+| base | dfxtp_tg_1 | 0.4 | 0.5 | 0.4 | 0.5 | 5.76 | 0.463 | 0.5, 5.76 | 15.2 / 15.2 | 35.0 |
+| base | dfbbp_tg_1 | 0.35 | - | 0.5 | - | 6.5 | 0.492 | 0.5, 6.5 | 25 / 25 | 47.5 |
+| base | dfxtp_c2mos_1 | 0.4 | - | 0.4 | - | 5.54 | 0.477 | 0.5, 5.54 | 15.2 / 14.4 | 40.0 |
+| base | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 6.14 | 0.479 | 0.5, 6.14 | 25 / 21.1 | 55.1 |
+| base | dfxtp_nand_1 | 0.3 | 0.5 | 0.5 | 0.5 | 7.66 | 0.746 | 0.5, 7.66 | 30.1 / 30.2 | 52.6 |
+| base | dfbbp_nand_1 | 0.35 | - | 0.5 | - | 8.64 | 0.823 | 0.5, 8.64 | 39.9 / 44.8 | 55.1 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.5 | 0.35 | 0.5 | 3.87 | 3.15 | 0.3, 1.99 | 0.114 / 0.128 | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.2 | 0.5 | 0.35 | 0.5 | 3.77 | 3.16 | 0.3, 1.96 | 0.103 / 0.134 | - |
+| nl035 | dfxtp_tg_1 | 0.5 | - | 0.4 | - | 5.86 | 0.362 | 0.5, 5.86 | 15 / 15 | 40.5 |
+| nl035 | dfbbp_tg_1 | 0.4 | - | 0.5 | - | 6.6 | 0.366 | 0.5, 6.6 | 24.8 / 24.8 | 55.2 |
+| nl035 | dfxtp_c2mos_1 | 0.5 | - | 0.5 | - | 5.82 | 0.376 | 0.5, 5.82 | 15 / 14.2 | 46.6 |
+| nl035 | dfbbp_c2mos_1 | 0.5 | - | - | - | 6.36 | 0.369 | 0.5, 6.36 | 24.8 / 20.9 | 64.3 |
+| nl035 | dfxtp_nand_1 | 0.5 | 0.5 | 0.5 | 0.5 | 8.24 | 0.567 | 0.5, 8.24 | 29.8 / 29.9 | 61.8 |
+| nl035 | dfbbp_nand_1 | 0.5 | - | 0.4 | - | 9.28 | 0.625 | 0.5, 9.28 | 39.6 / 44.6 | 67.6 |
+| n05p20 | dfxtp_tg_1 | 0.2 | 0.4 | 0.25 | 0.4 | 4.96 | 1.27 | 0.4, 3.5 | 0.655 / 0.639 | 44.6 |
+| n05p20 | dfbbp_tg_1 | 0.25 | 0.4 | 0.3 | 0.4 | 5.05 | 1.3 | 0.4, 3.73 | 0.996 / 0.981 | 60.9 |
+| n05p20 | dfxtp_c2mos_1 | 0.2 | 0.3 | 0.3 | 0.3 | 5.08 | 1.31 | 0.4, 3.49 | 0.654 / 0.6 | 51.5 |
+| n05p20 | dfbbp_c2mos_1 | 0.2 | 0.4 | 0.3 | 0.4 | 5.17 | 1.31 | 0.4, 3.69 | 1.01 / 0.885 | 71.2 |
+| n05p20 | dfxtp_nand_1 | 0.25 | 0.3 | 0.3 | 0.3 | 6.47 | 1.41 | 0.4, 4.58 | 1.23 / 1.26 | 68.7 |
+| n05p20 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 6.63 | 1.53 | 0.4, 4.9 | 1.59 / 1.79 | 76.9 |
+| n05p18 | dfxtp_tg_1 | 0.3 | 0.4 | 0.3 | 0.4 | 5.56 | 1.04 | 0.4, 4.11 | 1.03 / 1.01 | 44.6 |
+| n05p18 | dfbbp_tg_1 | 0.25 | 0.35 | 0.35 | 0.35 | 5.73 | 1.09 | 0.4, 4.47 | 1.62 / 1.61 | 60.9 |
+| n05p18 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.3 | 0.5 | 5.69 | 1.1 | 0.4, 4.1 | 1.05 / 0.92 | 51.5 |
+| n05p18 | dfbbp_c2mos_1 | 0.3 | 0.5 | 0.35 | 0.5 | 5.84 | 1.1 | 0.4, 4.41 | 1.64 / 1.38 | 71.2 |
+| n05p18 | dfxtp_nand_1 | 0.3 | 0.35 | 0.35 | 0.35 | 7.33 | 1.4 | 0.4, 5.51 | 1.98 / 2.01 | 68.7 |
+| n05p18 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 7.57 | 1.58 | 0.4, 6.02 | 2.6 / 2.93 | 76.9 |
+| kitfl | dfxtp_tg_1 | 0.15 | 0.3 | 0.25 | 0.3 | 4.48 | 2.81 | 0.3, 2.25 | 0.1 / 0.0845 | 35.0 |
+| kitfl | dfbbp_tg_1 | 0.15 | 0.3 | 0.35 | 0.35 | 4.6 | 2.97 | 0.3, 2.36 | 0.113 / 0.0968 | 47.5 |
+| kitfl | dfxtp_c2mos_1 | 0.2 | 0.35 | 0.25 | 0.35 | 4.45 | 2.89 | 0.3, 2.15 | 0.113 / 0.0914 | 40.0 |
+| kitfl | dfbbp_c2mos_1 | 0.2 | 0.35 | 0.3 | 0.35 | 4.56 | 2.93 | 0.3, 2.24 | 0.102 / 0.105 | 55.1 |
+| kitfl | dfxtp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 5.49 | 2.63 | 0.3, 2.68 | 0.157 / 0.176 | 52.6 |
+| kitfl | dfbbp_nand_1 | 0.2 | 0.3 | - | - | 5.71 | 3.08 | 0.3, 2.88 | 0.179 / 0.227 | 55.1 |
+| weakkeep | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.24 | 0.452 | 0.5, 5.24 | 10.2 / 10.2 | 35.6 |
+| weakkeep | dfbbp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.65 | 0.479 | 0.5, 5.65 | 15.1 / 15.1 | 48.6 |
+| weakkeep | dfxtp_c2mos_1 | 0.3 | - | 0.5 | - | 5.13 | 0.455 | 0.5, 5.13 | 15 / 9.93 | 41.1 |
+| weakkeep | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 5.58 | 0.464 | 0.5, 5.58 | 24.8 / 13 | 56.7 |
+| weakkeep | dfxtp_nand_1 | 0.25 | 0.35 | 0.5 | 0.5 | 7.31 | 1.14 | 0.5, 7.31 | 29.9 / 20.5 | 53.1 |
+| weakkeep | dfbbp_nand_1 | 0.25 | 0.5 | 0.5 | 0.5 | 8.11 | 1.19 | 0.5, 8.11 | 39.7 / 30.3 | 55.9 |
 
 A second round at fs (`study/cand_r3.tcl`) asked whether shorter n or narrower devices keep
 the n05p20 supplies at less energy; none went below n05p20 at fs:
@@ -207,15 +207,19 @@ p 0.42/0.2).
   item 1; `hamsff::corners` still lists tt and ss only until the bench change lands). The kit
   names the skewed sections from its own parameter files: in `sf` the nfet threshold moves
   down and the pfet's up (n fast, p slow), in `fs` the reverse.
-- Tolerances: the study runs with the tight transient set (`.options method=gear reltol=1e-4
-  abstol=1e-15 vntol=1e-7 gmin=1e-15`). With the bench's loosened set (`reltol=1e-3
-  abstol=1e-14 vntol=1e-6`, bench/common.tcl) the same schematic failed at random supplies:
-  `hamsff__dfxtp_nand_1` (pre-study devices) at 0.35 V tt lost Q at edge 6 with the loose set
-  and toggled every edge with the tight one; the first screening round (loose set) reported
-  tt lowest supplies of 0.4-0.6 V with passes and failures alternating down the sweep.
-  `tclsh study/tolerance.tcl hamsff__dfxtp_nand_1 tt 0.35 build/study/tol` reruns the one
-  point with both sets. The bench helper should weigh this before the loosened set goes on
-  measuring extracted cells.
+- Tolerances: the toggle decks run with the tight set (`.options method=gear reltol=1e-4
+  abstol=1e-15 vntol=1e-7 gmin=1e-15`) instead of the bench's loosened one (`reltol=1e-3
+  abstol=1e-14 vntol=1e-6`, bench/common.tcl). With the loose set the first screening round
+  passed and failed alternately down the sweep (a cell failing at 0.55 V and toggling at
+  0.5-0.4 V at tt). The tight set does not make marginal points robust either: the
+  pre-study `hamsff__dfxtp_nand_1` at 0.35 V tt toggled in the round-2 session and in a
+  hand-cut one-cell deck, but failed alone in `study/tolerance.tcl` with both sets (loose:
+  "Q did not change at edge 5", tight: "Q left its level after edge 4"). With the tight
+  set the chosen TG and C2MOS cells' sweeps are monotonic at every corner; the NAND cells'
+  are not at sf and tt (a pass one or two steps below a failure), and several round-2
+  candidates are not. A lowest supply here is good to about one grid step where a cell is
+  marginal; the mismatch runs of issue 9 item 2 will say more.
+  `tclsh study/tolerance.tcl hamsff__dfxtp_nand_1 tt 0.35 build/study/tol` reruns the point.
 - Energy per cycle includes the cell's clock driver (kit inv_1) and its feedback inverter, as
   in the bench. Minimum-energy point: the lowest energy over the sweep's toggling points at tt.
 - Area estimate (`study::area`): the drawn cell's width plus, per gate column, the length
