@@ -178,7 +178,10 @@ p 0.42/0.2).
   for dfbbp_nand), and `hamsff__dfxtp_nand_1` fails at sf 0.35 and 0.325 V but toggles at
   0.3 V ("Q did not change at edge 7", after four good edges): a race at the clock edge
   rather than a level problem, to be looked at with the single local clock inverter I0 and
-  its L = 0.5 nfet first.
+  its L = 0.5 nfet first. For `hamsff__dfxtp_nand_1` alone the kit's flavours came within
+  one 50 mV step of n05p20 at the worst corner in round 2 (0.35 against 0.3 V, fs) at 15 %
+  less energy and no extra area; a 25 mV comparison of the two at sf, fs and ss is the next
+  run for the NAND cells.
 - Per role: weaker keepers (weakkeep) made the TG and C2MOS cells worse at sf and fs (0.5 V);
   smaller clock inverters and keepers (n05p20k) gained nothing at fs. One pair per cell it is.
 - Energy at 0.5 V is not leakage: the cells' leakage at 0.5 V tt is 0.08-0.11 pW for the TG and C2MOS cells and 1.2-1.8 pW for the NAND cells (0.09-0.13 pW for the kit cells), at most 0.12 fJ of the 4.4-6.6 fJ per cycle, over the 65 us period. The rest is switched capacitance: with the kit's
