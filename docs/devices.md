@@ -152,6 +152,27 @@ nfet_01v8 0.42/0.18 and pfet_01v8 0.42/0.25; r3: `n035p20` 0.42/0.35 n with 0.42
 n05p20 with smaller clock inverters (n 0.42/0.35, p 0.42/0.2) and keepers (n 0.42/0.5,
 p 0.42/0.2).
 
+A third round (`study/cand_r4.tcl`) tried the kit's flavours with the narrowest nfet
+(`kitn42`: nfet_01v8 0.42/0.15, pfet_01v8_hvt 0.84/0.15; `kitn42p63`: the same with the
+pfet at 0.63) for less switched capacitance, at sf and fs:
+
+| candidate | cell | sf | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| kitn42 | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | - | - | - | - | 35.0 |
+| kitn42 | dfbbp_tg_1 | 0.3 | - | - | - | - | - | - | 47.5 |
+| kitn42 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.5 | - | - | - | - | 40.0 |
+| kitn42 | dfbbp_c2mos_1 | 0.35 | - | - | - | - | - | - | 55.1 |
+| kitn42 | dfxtp_nand_1 | 0.3 | - | - | - | - | - | - | 52.6 |
+| kitn42 | dfbbp_nand_1 | 0.3 | - | - | - | - | - | - | 55.1 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.5 | 0.35 | 0.5 | - | - | - | - | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.5 | 0.35 | 0.5 | - | - | - | - | - |
+| kitn42p63 | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | - | - | - | - | 35.0 |
+| kitn42p63 | dfbbp_tg_1 | 0.3 | - | - | - | - | - | - | 47.5 |
+| kitn42p63 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.5 | - | - | - | - | 40.0 |
+| kitn42p63 | dfbbp_c2mos_1 | 0.35 | - | - | - | - | - | - | 55.1 |
+| kitn42p63 | dfxtp_nand_1 | 0.3 | - | - | - | - | - | - | 52.6 |
+| kitn42p63 | dfbbp_nand_1 | 0.3 | - | - | - | - | - | - | 55.1 |
+
 ### What it says
 
 - The pre-study pair is the worst tried: its pfet_01v8 at L = 0.15 leaks 1e-11 A/um (tt),
@@ -186,8 +207,9 @@ p 0.42/0.2).
   smaller clock inverters and keepers (n05p20k) gained nothing at fs. One pair per cell it is.
 - Energy at 0.5 V is not leakage: the cells' leakage at 0.5 V tt is 0.08-0.11 pW for the TG and C2MOS cells and 1.2-1.8 pW for the NAND cells (0.09-0.13 pW for the kit cells), at most 0.12 fJ of the 4.4-6.6 fJ per cycle, over the 65 us period. The rest is switched capacitance: with the kit's
   flavours the TG and C2MOS cells still take 15-23 % more energy per cycle than the kit's, so
-  the next step is narrower devices where a role allows (W 0.42) and smaller local clock
-  inverters, measured the same way; not done here.
+  less capacitance is the way, but not by narrowing the nfets: at 0.42 um (round 3) the TG
+  and C2MOS cells no longer toggle at fs below 0.5 V (the nfet is the slow side there).
+  Narrower pfets or smaller clock inverters alone, role by role, are the runs left.
 
 
 ## How the study was run
