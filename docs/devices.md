@@ -207,7 +207,7 @@ pfet at 0.63) for less switched capacitance, at sf and fs:
   smaller clock inverters and keepers (n05p20k) gained nothing at fs. One pair per cell it is.
 - Energy at 0.5 V is not leakage: the cells' leakage at 0.5 V tt is 0.08-0.11 pW for the TG and C2MOS cells and 1.2-1.8 pW for the NAND cells (0.09-0.13 pW for the kit cells), at most 0.12 fJ of the 4.4-6.6 fJ per cycle, over the 65 us period. The rest is switched capacitance: with the kit's
   flavours the TG and C2MOS cells still take 15-23 % more energy per cycle than the kit's, so
-  less capacitance is the way, but not by narrowing the nfets: at 0.42 um (round 3) the TG
+  less capacitance is the way, but not by narrowing the nfets: at 0.42 um (the last round) the TG
   and C2MOS cells no longer toggle at fs below 0.5 V (the nfet is the slow side there).
   Narrower pfets or smaller clock inverters alone, role by role, are the runs left.
 
