@@ -1,44 +1,377 @@
 # Device choice
 
-Every hamsff cell is drawn from two devices, one per diffusion band, set in one place
-(`tech/hamsff_tech.tcl`, `device_default`; a cell script may override them per role) and
-repeated in each hand-written schematic:
+Issue 9 item 3: devices, lengths and widths chosen for the lowest supply and the least energy
+at every corner, on the hand-written schematics first (`cells/<cell>/<cell>.spice`). The
+extracted cells follow when the layout is redrawn with these devices (see "Layout" below).
 
-| cell | nfet | pfet | L (um) | W n / p (um) | reason |
-|---|---|---|---|---|---|
-| hamsff__dfxtp_tg_1 | nfet_01v8_lvt | pfet_01v8 | 0.15 | 0.52 / 0.84 | best n/p balance at 0.5 V (below) |
-| hamsff__dfxtp_c2mos_1 | nfet_01v8_lvt | pfet_01v8 | 0.15 | 0.52 / 0.84 | same inverter core; the clocked stacks keep the balance |
-| hamsff__dfxtp_nand_1 | nfet_01v8_lvt | pfet_01v8 | 0.15 | 0.52 / 0.84 | same; the series nfets of each NAND2 gain most from lvt |
+## The choice
 
-## Why: the simulation
-`tclsh sim/device_choice.tcl build/devices` (run by `make`, table in `reports/devices.md`)
-draws an inverter of each candidate pair at the cells' sizes and, at VDD = 0.5 V, measures
-the switching point VM, the ratio of on-currents (|Vgs| = |Vds| = VDD) and the supply
-leakage with the input low and high, at every corner of the technology table:
-
-| corner | nfet | pfet | VM at 0.5 V (V) | Ion,n / Ion,p | leakage in=0 (pA) | leakage in=1 (pA) |
+| cells | role | nfet | W / L (um) | pfet | W / L (um) | implant per row |
 |---|---|---|---|---|---|---|
-| tt | nfet_01v8 | pfet_01v8 | 0.343 | 0.23 | 0.5 | 10.3 |
-| tt | nfet_01v8 | pfet_01v8_hvt | 0.224 | 4.87 | 0.5 | 0.5 |
-| tt | nfet_01v8_lvt | pfet_01v8 | 0.294 | 1.42 | 0.8 | 10.3 |
-| ss | nfet_01v8 | pfet_01v8 | 0.344 | 0.17 | 0.5 | 1.9 |
-| ss | nfet_01v8 | pfet_01v8_hvt | 0.214 | 10.10 | 0.5 | 0.5 |
-| ss | nfet_01v8_lvt | pfet_01v8 | 0.306 | 0.73 | 0.5 | 1.9 |
+| `hamsff__dfxtp_tg_1`, `hamsff__dfbbp_tg_1`, `hamsff__dfxtp_c2mos_1`, `hamsff__dfbbp_c2mos_1` | every role: clock inverters, transmission gates / clocked inverters, latch, keepers, output | `nfet_01v8` | 0.52 / 0.15 | `pfet_01v8_hvt` | 0.84 / 0.15 | hvtp over the pfet band, no lvtn |
+| `hamsff__dfxtp_nand_1`, `hamsff__dfbbp_nand_1` | every role: clock inverter, clocked NAND2s, latch NANDs, output | `nfet_01v8` | 0.52 / 0.50 | `pfet_01v8` | 0.52 / 0.20 | none (no lvtn) |
 
-What it says:
-- With the kit's plain pair (nfet_01v8 / pfet_01v8) the pfet is 4-6x stronger than the
-  nfet at 0.5 V, so VM sits at 0.34 V, 0.09 V above mid-supply: low-going outputs and the
-  transmission gates' nfets are the weak side, which is the paper's low-voltage failure
-  mode (an inverter's output error and lost gain, Figs. 4-7 of 000_e1d820b2d999419c.txt).
-- pfet_01v8_hvt (the kit's choice for hd cells at 1.8 V) turns it round: the nfet is 5-10x
-  stronger, VM drops to 0.21-0.22 V, and the pull-up current falls by about 20x, which
-  slows every rising edge at low VDD.
-- nfet_01v8_lvt with pfet_01v8 gives the closest currents (ratio 1.42 at tt, 0.73 at ss)
-  and the highest pull-down current, with VM 0.29-0.31 V; its cost is leakage with the
-  input low (0.8 pA against 0.5 pA per inverter at tt).
-- Leakage with the input high comes from the pfet: pfet_01v8 leaks 10.3 pA (tt) against
-  0.5 pA for pfet_01v8_hvt, the price of its drive at 0.5 V; at ss it is 1.9 pA.
-- pfet_01v8_lvt is not a candidate: the kit models have no L = 0.15 bin for it.
+Before the study every cell used `nfet_01v8_lvt` 0.52 / 0.15 with `pfet_01v8` 0.84 / 0.15.
+The roles of every schematic device are listed in one place, `study/roles.tcl` (clk, pass,
+fwd, keep, out; a device missing there, or a name there missing from the schematic, is an
+error). The study tried per-role choices too (weak keepers, smaller clock inverters); none
+beat one pair per cell (tables below), so each cell keeps one flavour per side per row.
 
-So the cells use nfet_01v8_lvt and pfet_01v8. The extracted cells pass the functional
-check at tt and ss, 1.8 V and 0.5 V with this pair (`make test`).
+## Why: the numbers
+
+### The chosen devices at every corner
+
+Hand-written schematics as committed (`study/cand_final.tcl`: `chosen asis`), each corner one
+ngspice session beside kit dfxtp_1 and dfrtp_1. Supply grids: tt and sf 0.5 V down to
+0.125 V in 25 mV steps; ss, ff and fs 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15 V; tt and ss at 125 C and -40 C 0.5, 0.4, 0.3, 0.25, 0.2 V (a corner missing from the table did not finish in this session). Energy, clock-to-Q and the minimum-energy point at tt;
+leakage at 0.5 V tt from `-leakonly` (D held low, then high, CLK low after one pulse; the
+cell's own supply only).
+
+| candidate | cell | tt | ss | ff | sf | fs | tt_125 | ss_125 | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| chosen | dfxtp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.25 | 0.2 | 0.2 | 0.3 | 4.48 | 2.77 | 0.3, 2.26 | 0.1 / 0.0845 | 35.0 |
+| chosen | dfbbp_tg_1 | 0.15 | 0.2 | 0.15 | 0.3 | 0.35 | 0.2 | 0.2 | 0.35 | 4.61 | 2.94 | 0.325, 2.35 | 0.113 / 0.0968 | 47.5 |
+| chosen | dfxtp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.25 | 0.2 | 0.2 | 0.325 | 4.44 | 2.85 | 0.3, 2.16 | 0.113 / 0.0914 | 40.0 |
+| chosen | dfbbp_c2mos_1 | 0.175 | 0.25 | 0.15 | 0.325 | 0.3 | 0.2 | 0.2 | 0.325 | 4.55 | 2.89 | 0.3, 2.25 | 0.102 / 0.105 | 55.1 |
+| chosen | dfxtp_nand_1 | 0.25 | 0.3 | 0.2 | 0.375 | 0.3 | 0.3 | 0.25 | 0.375 | 6.41 | 1.36 | 0.375, 4.44 | 1.23 / 1.24 | 68.7 |
+| chosen | dfbbp_nand_1 | 0.225 | 0.4 | 0.2 | 0.325 | 0.35 | 0.4 | 0.3 | 0.4 | 6.61 | 1.51 | 0.4, 4.82 | 1.59 / 1.79 | 76.9 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.25 | 0.15 | 0.45 | 0.35 | 0.2 | 0.2 | 0.45 | 3.86 | 3.2 | 0.325, 1.97 | 0.114 / 0.128 | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.175 | 0.3 | 0.15 | 0.45 | 0.35 | 0.2 | 0.2 | 0.45 | 3.76 | 3.19 | 0.325, 1.93 | 0.0894 / 0.134 | - |
+
+Not run: tt and ss at -40 C. `bench/fo4.tcl` measures the FO4 delay there only at 0.5 V
+(0.3 ms at tt -40 C); below it the first, "generous" window is too short and the `meas`
+fails, so the bench has no clock period (`FO4: fewer than two measured supplies at tt_m40`).
+At tt 125 C it measured a negative delay at 0.25 V (tr = -5.9 us); `study/run.tcl` replaces
+such a point by the geometric mean of its neighbours and says so. Both belong to the bench
+(bench/fo4.tcl), which another helper is changing.
+
+Reproduce (one corner; `-supplies` as above):
+
+```
+tclsh study/run.tcl study/cand_final.tcl sf build/study/final -supplies "0.5 0.45 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125"
+tclsh study/run.tcl study/cand_final.tcl tt build/study/final -leakonly
+tclsh study/report.tcl build/study/final
+```
+
+### Against the targets of issue 9 (schematic level; the extracted cells decide)
+
+- Every cell at or below kit dfxtp_1 at every corner run (tt, ss, ff, sf, fs, tt_125, ss_125): not met: tt dfxtp_c2mos_1 0.175 V (kit 0.15 V); tt dfbbp_c2mos_1 0.175 V (kit 0.15 V); tt dfxtp_nand_1 0.25 V (kit 0.15 V); tt dfbbp_nand_1 0.225 V (kit 0.15 V); ss dfxtp_nand_1 0.3 V (kit 0.25 V); ss dfbbp_nand_1 0.4 V (kit 0.25 V); ff dfxtp_nand_1 0.2 V (kit 0.15 V); ff dfbbp_nand_1 0.2 V (kit 0.15 V); tt_125 dfxtp_nand_1 0.3 V (kit 0.2 V); tt_125 dfbbp_nand_1 0.4 V (kit 0.2 V); ss_125 dfxtp_nand_1 0.25 V (kit 0.2 V); ss_125 dfbbp_nand_1 0.3 V (kit 0.2 V).
+- TG: best cell dfxtp_tg_1, worst corner 0.3 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: yes.
+- C2MOS: best cell dfxtp_c2mos_1, worst corner 0.325 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.325 V).
+- NAND: best cell dfxtp_nand_1, worst corner 0.375 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.375 V).
+- NAND-MSFF at 0.15 V at tt: dfxtp_nand_1 0.25 V, dfbbp_nand_1 0.225 V: not met.
+- Energy per cycle at 0.5 V tt (kit dfxtp_1 3.86 fJ, dfrtp_1 3.76 fJ): dfxtp_tg_1 4.48 fJ, dfbbp_tg_1 4.61 fJ, dfxtp_c2mos_1 4.44 fJ, dfbbp_c2mos_1 4.55 fJ, dfxtp_nand_1 6.41 fJ, dfbbp_nand_1 6.61 fJ: not met.
+- Minimum-energy point at tt (kit dfxtp_1 0.325, 1.97, dfrtp_1 0.325, 1.93; V, fJ): dfxtp_tg_1 0.3, 2.26; dfbbp_tg_1 0.325, 2.35; dfxtp_c2mos_1 0.3, 2.16; dfbbp_c2mos_1 0.3, 2.25; dfxtp_nand_1 0.375, 4.44; dfbbp_nand_1 0.4, 4.82: not met.
+- Clock-to-Q at 0.5 V tt (kit dfxtp_1 3.2 us): dfxtp_tg_1 2.77 us, dfbbp_tg_1 2.94 us, dfxtp_c2mos_1 2.85 us, dfbbp_c2mos_1 2.89 us, dfxtp_nand_1 1.36 us, dfbbp_nand_1 1.51 us: met.
+- Lowest supplies compare points of the same grid within one corner; on the coarser grids a cell and the kit can differ by less than the step.
+
+### The candidates
+
+Every candidate applied to all six schematics, at tt, sf and fs (0.5, 0.4, 0.35, 0.3, 0.25,
+0.2, 0.15 V), `study/cand_r2.tcl`:
+
+| candidate | cell | tt | sf | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| base | dfxtp_tg_1 | 0.4 | 0.5 | 0.4 | 0.5 | 5.76 | 0.463 | 0.5, 5.76 | 15.2 / 15.2 | 35.0 |
+| base | dfbbp_tg_1 | 0.35 | - | 0.5 | - | 6.5 | 0.492 | 0.5, 6.5 | 25 / 25 | 47.5 |
+| base | dfxtp_c2mos_1 | 0.4 | - | 0.4 | - | 5.54 | 0.477 | 0.5, 5.54 | 15.2 / 14.4 | 40.0 |
+| base | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 6.14 | 0.479 | 0.5, 6.14 | 25 / 21.1 | 55.1 |
+| base | dfxtp_nand_1 | 0.3 | 0.5 | 0.5 | 0.5 | 7.66 | 0.746 | 0.5, 7.66 | 30.1 / 30.2 | 52.6 |
+| base | dfbbp_nand_1 | 0.35 | - | 0.5 | - | 8.64 | 0.823 | 0.5, 8.64 | 39.9 / 44.8 | 55.1 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.5 | 0.35 | 0.5 | 3.87 | 3.15 | 0.3, 1.99 | 0.114 / 0.128 | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.2 | 0.5 | 0.35 | 0.5 | 3.77 | 3.16 | 0.3, 1.96 | 0.103 / 0.134 | - |
+| nl035 | dfxtp_tg_1 | 0.5 | - | 0.4 | - | 5.86 | 0.362 | 0.5, 5.86 | 15 / 15 | 40.5 |
+| nl035 | dfbbp_tg_1 | 0.4 | - | 0.5 | - | 6.6 | 0.366 | 0.5, 6.6 | 24.8 / 24.8 | 55.2 |
+| nl035 | dfxtp_c2mos_1 | 0.5 | - | 0.5 | - | 5.82 | 0.376 | 0.5, 5.82 | 15 / 14.2 | 46.6 |
+| nl035 | dfbbp_c2mos_1 | 0.5 | - | - | - | 6.36 | 0.369 | 0.5, 6.36 | 24.8 / 20.9 | 64.3 |
+| nl035 | dfxtp_nand_1 | 0.5 | 0.5 | 0.5 | 0.5 | 8.24 | 0.567 | 0.5, 8.24 | 29.8 / 29.9 | 61.8 |
+| nl035 | dfbbp_nand_1 | 0.5 | - | 0.4 | - | 9.28 | 0.625 | 0.5, 9.28 | 39.6 / 44.6 | 67.6 |
+| n05p20 | dfxtp_tg_1 | 0.2 | 0.4 | 0.25 | 0.4 | 4.96 | 1.27 | 0.4, 3.5 | 0.655 / 0.639 | 44.6 |
+| n05p20 | dfbbp_tg_1 | 0.25 | 0.4 | 0.3 | 0.4 | 5.05 | 1.3 | 0.4, 3.73 | 0.996 / 0.981 | 60.9 |
+| n05p20 | dfxtp_c2mos_1 | 0.2 | 0.3 | 0.3 | 0.3 | 5.08 | 1.31 | 0.4, 3.49 | 0.654 / 0.6 | 51.5 |
+| n05p20 | dfbbp_c2mos_1 | 0.2 | 0.4 | 0.3 | 0.4 | 5.17 | 1.31 | 0.4, 3.69 | 1.01 / 0.885 | 71.2 |
+| n05p20 | dfxtp_nand_1 | 0.25 | 0.3 | 0.3 | 0.3 | 6.47 | 1.41 | 0.4, 4.58 | 1.23 / 1.26 | 68.7 |
+| n05p20 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 6.63 | 1.53 | 0.4, 4.9 | 1.59 / 1.79 | 76.9 |
+| n05p18 | dfxtp_tg_1 | 0.3 | 0.4 | 0.3 | 0.4 | 5.56 | 1.04 | 0.4, 4.11 | 1.03 / 1.01 | 44.6 |
+| n05p18 | dfbbp_tg_1 | 0.25 | 0.35 | 0.35 | 0.35 | 5.73 | 1.09 | 0.4, 4.47 | 1.62 / 1.61 | 60.9 |
+| n05p18 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.3 | 0.5 | 5.69 | 1.1 | 0.4, 4.1 | 1.05 / 0.92 | 51.5 |
+| n05p18 | dfbbp_c2mos_1 | 0.3 | 0.5 | 0.35 | 0.5 | 5.84 | 1.1 | 0.4, 4.41 | 1.64 / 1.38 | 71.2 |
+| n05p18 | dfxtp_nand_1 | 0.3 | 0.35 | 0.35 | 0.35 | 7.33 | 1.4 | 0.4, 5.51 | 1.98 / 2.01 | 68.7 |
+| n05p18 | dfbbp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 7.57 | 1.58 | 0.4, 6.02 | 2.6 / 2.93 | 76.9 |
+| kitfl | dfxtp_tg_1 | 0.15 | 0.3 | 0.25 | 0.3 | 4.48 | 2.81 | 0.3, 2.25 | 0.1 / 0.0845 | 35.0 |
+| kitfl | dfbbp_tg_1 | 0.15 | 0.3 | 0.35 | 0.35 | 4.6 | 2.97 | 0.3, 2.36 | 0.113 / 0.0968 | 47.5 |
+| kitfl | dfxtp_c2mos_1 | 0.2 | 0.35 | 0.25 | 0.35 | 4.45 | 2.89 | 0.3, 2.15 | 0.113 / 0.0914 | 40.0 |
+| kitfl | dfbbp_c2mos_1 | 0.2 | 0.35 | 0.3 | 0.35 | 4.56 | 2.93 | 0.3, 2.24 | 0.102 / 0.105 | 55.1 |
+| kitfl | dfxtp_nand_1 | 0.2 | 0.3 | 0.35 | 0.35 | 5.49 | 2.63 | 0.3, 2.68 | 0.157 / 0.176 | 52.6 |
+| kitfl | dfbbp_nand_1 | 0.2 | 0.3 | - | - | 5.71 | 3.08 | 0.3, 2.88 | 0.179 / 0.227 | 55.1 |
+| weakkeep | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.24 | 0.452 | 0.5, 5.24 | 10.2 / 10.2 | 35.6 |
+| weakkeep | dfbbp_tg_1 | 0.3 | 0.5 | 0.5 | 0.5 | 5.65 | 0.479 | 0.5, 5.65 | 15.1 / 15.1 | 48.6 |
+| weakkeep | dfxtp_c2mos_1 | 0.3 | - | 0.5 | - | 5.13 | 0.455 | 0.5, 5.13 | 15 / 9.93 | 41.1 |
+| weakkeep | dfbbp_c2mos_1 | 0.35 | - | 0.5 | - | 5.58 | 0.464 | 0.5, 5.58 | 24.8 / 13 | 56.7 |
+| weakkeep | dfxtp_nand_1 | 0.25 | 0.35 | 0.5 | 0.5 | 7.31 | 1.14 | 0.5, 7.31 | 29.9 / 20.5 | 53.1 |
+| weakkeep | dfbbp_nand_1 | 0.25 | 0.5 | 0.5 | 0.5 | 8.11 | 1.19 | 0.5, 8.11 | 39.7 / 30.3 | 55.9 |
+
+A second round at fs (`study/cand_r3.tcl`) asked whether shorter n or narrower devices keep
+the n05p20 supplies at less energy; none went below n05p20 at fs:
+
+| candidate | cell | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|
+| n035p20 | dfxtp_tg_1 | 0.3 | 0.3 | - | - | - | - | 40.5 |
+| n035p20 | dfbbp_tg_1 | 0.3 | 0.3 | - | - | - | - | 55.2 |
+| n035p20 | dfxtp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 46.6 |
+| n035p20 | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 64.3 |
+| n035p20 | dfxtp_nand_1 | 0.3 | 0.3 | - | - | - | - | 61.8 |
+| n035p20 | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 67.6 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.35 | 0.35 | - | - | - | - | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.35 | 0.35 | - | - | - | - | - |
+| n05p20m | dfxtp_tg_1 | 0.3 | 0.3 | - | - | - | - | 44.6 |
+| n05p20m | dfbbp_tg_1 | 0.3 | 0.3 | - | - | - | - | 60.9 |
+| n05p20m | dfxtp_c2mos_1 | 0.3 | 0.3 | - | - | - | - | 51.5 |
+| n05p20m | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 71.2 |
+| n05p20m | dfxtp_nand_1 | 0.3 | 0.3 | - | - | - | - | 68.7 |
+| n05p20m | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 76.9 |
+| n025p20 | dfxtp_tg_1 | 0.35 | 0.35 | - | - | - | - | 37.8 |
+| n025p20 | dfbbp_tg_1 | 0.35 | 0.35 | - | - | - | - | 51.4 |
+| n025p20 | dfxtp_c2mos_1 | 0.3 | 0.3 | - | - | - | - | 43.3 |
+| n025p20 | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 59.7 |
+| n025p20 | dfxtp_nand_1 | 0.35 | 0.35 | - | - | - | - | 57.2 |
+| n025p20 | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 61.3 |
+| n05p20k | dfxtp_tg_1 | 0.35 | 0.35 | - | - | - | - | 43.7 |
+| n05p20k | dfbbp_tg_1 | 0.3 | 0.3 | - | - | - | - | 60.1 |
+| n05p20k | dfxtp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 50.6 |
+| n05p20k | dfbbp_c2mos_1 | 0.35 | 0.35 | - | - | - | - | 70.4 |
+| n05p20k | dfxtp_nand_1 | 0.3 | 0.3 | - | - | - | - | 68.3 |
+| n05p20k | dfbbp_nand_1 | 0.35 | 0.35 | - | - | - | - | 76.5 |
+
+Names: `base` the pre-study pair (nfet_01v8_lvt 0.52/0.15, pfet_01v8 0.84/0.15); `nl035`
+nfet_01v8_lvt 0.42/0.35 with pfet_01v8 0.84/0.15; `n05p20` nfet_01v8 0.52/0.5 with pfet_01v8
+0.52/0.2; `n05p18` nfet_01v8 0.52/0.5 with pfet_01v8 0.84/0.18; `kitfl` the kit's flavours
+nfet_01v8 0.52/0.15 with pfet_01v8_hvt 0.84/0.15; `weakkeep` base with the keepers (role keep)
+nfet_01v8 0.42/0.18 and pfet_01v8 0.42/0.25; r3: `n035p20` 0.42/0.35 n with 0.42/0.2 p,
+`n05p20m` 0.42/0.5 n with 0.42/0.2 p, `n025p20` 0.52/0.25 n with 0.42/0.2 p, `n05p20k`
+n05p20 with smaller clock inverters (n 0.42/0.35, p 0.42/0.2) and keepers (n 0.42/0.5,
+p 0.42/0.2).
+
+A third round (`study/cand_r4.tcl`) tried the kit's flavours with the narrowest nfet
+(`kitn42`: nfet_01v8 0.42/0.15, pfet_01v8_hvt 0.84/0.15; `kitn42p63`: the same with the
+pfet at 0.63) for less switched capacitance, at sf and fs:
+
+| candidate | cell | sf | fs | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| kitn42 | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | - | - | - | - | 35.0 |
+| kitn42 | dfbbp_tg_1 | 0.3 | - | - | - | - | - | - | 47.5 |
+| kitn42 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.5 | - | - | - | - | 40.0 |
+| kitn42 | dfbbp_c2mos_1 | 0.35 | - | - | - | - | - | - | 55.1 |
+| kitn42 | dfxtp_nand_1 | 0.3 | - | - | - | - | - | - | 52.6 |
+| kitn42 | dfbbp_nand_1 | 0.3 | - | - | - | - | - | - | 55.1 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.5 | 0.35 | 0.5 | - | - | - | - | - |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.5 | 0.35 | 0.5 | - | - | - | - | - |
+| kitn42p63 | dfxtp_tg_1 | 0.3 | 0.5 | 0.5 | - | - | - | - | 35.0 |
+| kitn42p63 | dfbbp_tg_1 | 0.3 | - | - | - | - | - | - | 47.5 |
+| kitn42p63 | dfxtp_c2mos_1 | 0.35 | 0.5 | 0.5 | - | - | - | - | 40.0 |
+| kitn42p63 | dfbbp_c2mos_1 | 0.35 | - | - | - | - | - | - | 55.1 |
+| kitn42p63 | dfxtp_nand_1 | 0.3 | - | - | - | - | - | - | 52.6 |
+| kitn42p63 | dfbbp_nand_1 | 0.3 | - | - | - | - | - | - | 55.1 |
+
+### What it says
+
+- The pre-study pair is the worst tried: its pfet_01v8 at L = 0.15 leaks 1e-11 A/um (tt),
+  20-800x the other pfets, and its nfet_01v8_lvt is about 40x stronger in sf than in fs; lowest
+  supplies 0.3-0.4 V at tt, 0.4-0.5 V at fs and 0.5 V or above at sf, worse than the kit
+  at tt and fs.
+- Longer nfet_01v8_lvt (0.35) did not help: it is stronger than at L = 0.15 (the kit's
+  models show a reverse short-channel effect at low VDD) and the pfet_01v8 leakage stays.
+- nfet_01v8 L = 0.5 with pfet_01v8 L = 0.2 (n05p20) balances the subthreshold currents at tt
+  (In/Ip per um 1.4 at 0.3 V) with a corner spread of 461 against 1035 for the pre-study pair
+  (`reports/devices.md`), and pfet_01v8 at L = 0.2 leaks 150x less than at 0.15: lowest
+  supplies 0.2-0.25 V tt, 0.3-0.4 V sf, 0.25-0.35 V fs, but 28-40 % more area (every gate
+  column 0.35 um longer) and more switched capacitance.
+- The kit's own flavours at our widths (kitfl) have the largest DC spread (13084) and still
+  toggle lowest at tt (0.15-0.2 V) and at sf (0.3-0.35 V), with the least energy at 0.5 V of
+  all candidates and no area cost: the flip-flop's lowest supply is not the inverter's DC
+  balance (Eq. 5) alone. At sf the kit's dfxtp_1 fails below 0.45-0.5 V and ours below 0.3-0.325 V: the
+  same flavours, other widths (our pfets 0.84 um against the nfets' 0.52 um). The DC table
+  predicted the direction for n05p20 but not the ranking; the flip-flop bench decided.
+- The NAND-MSFF is the exception: with the kit's flavours `hamsff__dfbbp_nand_1` does not toggle at fs
+  even at 0.5 V (likely its NAND3s: three nfets in series against pfet_01v8_hvt, which is the
+  fast side at fs), so the NAND cells take n05p20, the best NAND pair at the worst corner in
+  round 2 (0.3 / 0.35 V). On the 25 mV grid and at ss it does worse (0.375 V sf, 0.40 V ss
+  for dfbbp_nand), and `hamsff__dfxtp_nand_1` fails at sf 0.35 and 0.325 V but toggles at
+  0.3 V ("Q did not change at edge 7", after four good edges): a race at the clock edge
+  rather than a level problem, to be looked at with the single local clock inverter I0 and
+  its L = 0.5 nfet first. For `hamsff__dfxtp_nand_1` alone the kit's flavours came within
+  one 50 mV step of n05p20 at the worst corner in round 2 (0.35 against 0.3 V, fs) at 15 %
+  less energy and no extra area; a 25 mV comparison of the two at sf, fs and ss is the next
+  run for the NAND cells.
+- Per role: weaker keepers (weakkeep) made the TG and C2MOS cells worse at sf and fs (0.5 V);
+  smaller clock inverters and keepers (n05p20k) gained nothing at fs. One pair per cell it is.
+- Energy at 0.5 V is not leakage: the cells' leakage at 0.5 V tt is 0.08-0.11 pW for the TG and C2MOS cells and 1.2-1.8 pW for the NAND cells (0.09-0.13 pW for the kit cells), at most 0.12 fJ of the 4.4-6.6 fJ per cycle, over the 65 us period. The rest is switched capacitance: with the kit's
+  flavours the TG and C2MOS cells still take 15-23 % more energy per cycle than the kit's, so
+  less capacitance is the way, but not by narrowing the nfets: at 0.42 um (the last round) the TG
+  and C2MOS cells no longer toggle at fs below 0.5 V (the nfet is the slow side there).
+  Narrower pfets or smaller clock inverters alone, role by role, are the runs left.
+
+
+## How the study was run
+
+- `study/run.tcl CANDFILE CORNER OUTDIR [-leak] [-supplies {...}]`: every candidate of
+  `study/cand_*.tcl` (a candidate names model, W and L per role) is written as a variant of
+  each of the six schematics (`study/study.tcl`, `study::variant`) and run in the project's
+  toggle bench (`bench/toggle.tcl`: Q -> kit inv_1 -> D, four kit inv_1 loads, clock period
+  50 x FO4 of kit inv_1 at that VDD and corner from `bench/fo4.tcl`, VDD swept downward inside
+  `.control`, `.lib .../combined/sky130.lib.spice <corner>`). The FO4 table is measured once
+  per corner and every session of that corner uses it, so every flip-flop sees the same clock
+  at a VDD. Kit `sky130_fd_sc_hd__dfxtp_1` and `dfrtp_1` run in the first session of each
+  corner. One session per candidate (a session holding all candidates ran many times slower:
+  every flip-flop shares the smallest time step).
+- Lowest toggling supply: the lowest VDD at which the flip-flop and every higher point of the
+  sweep toggle (the bench's own test: Q at its rails before and after each checked edge, a
+  change at every edge, Q holding its level until the next edge). `-` in a column: it fails
+  at the highest point of that sweep.
+- Corners: tt, ss, ff, sf, fs at 27 C; tt, ss at -40 C and 125 C (`study::phase2`, issue 9
+  item 1; `hamsff::corners` still lists tt and ss only until the bench change lands). The kit
+  names the skewed sections from its own parameter files: in `sf` the nfet threshold moves
+  down and the pfet's up (n fast, p slow), in `fs` the reverse.
+- Tolerances: the toggle decks run with the tight set (`.options method=gear reltol=1e-4
+  abstol=1e-15 vntol=1e-7 gmin=1e-15`) instead of the bench's loosened one (`reltol=1e-3
+  abstol=1e-14 vntol=1e-6`, bench/common.tcl). With the loose set the first screening round
+  passed and failed alternately down the sweep (a cell failing at 0.55 V and toggling at
+  0.5-0.4 V at tt). The tight set does not make marginal points robust either: the
+  pre-study `hamsff__dfxtp_nand_1` at 0.35 V tt toggled in the round-2 session and in a
+  hand-cut one-cell deck, but failed alone in `study/tolerance.tcl` with both sets (loose:
+  "Q did not change at edge 5", tight: "Q left its level after edge 4"). With the tight
+  set the chosen TG and C2MOS cells' sweeps are monotonic at every corner; the NAND cells'
+  are not at sf and tt (a pass one or two steps below a failure), and several round-2
+  candidates are not. A lowest supply here is good to about one grid step where a cell is
+  marginal; the mismatch runs of issue 9 item 2 will say more.
+  `tclsh study/tolerance.tcl hamsff__dfxtp_nand_1 tt 0.35 build/study/tol` reruns the point.
+- Energy per cycle includes the cell's clock driver (kit inv_1) and its feedback inverter, as
+  in the bench. Minimum-energy point: the lowest energy over the sweep's toggling points at tt.
+- Area estimate (`study::area`): the drawn cell's width plus, per gate column, the length
+  beyond 0.15 um (of the longer of the n and p device sharing the column) and a second column
+  for a device wider than one row's band (0.65 um n, 1.0 um p), over two rows. Comparative only.
+
+## Layout
+
+The layout scripts still draw `nfet_01v8_lvt` / `pfet_01v8` at L = 0.15 (`tech/hamsff_tech.tcl`
+`device_type {n nfetlvt p pfet}`, `gate_length 0.15`, an lvtn band over every nfet row), so
+LVS of every cell now fails against these schematics until the layouts are redrawn; that is
+not a width edit, so it is left to the generator that takes sizes as parameters. What the
+redraw needs:
+
+- TG and C2MOS cells: Magic types `nfet` (no lvtn band) and `phighvt` (an hvtp band over each
+  pfet row, full width like today's lvtn band so that abutted cells meet edge to edge; hvtp
+  width/spacing 0.38 um); widths and L unchanged (0.52 / 0.84, L = 0.15), so the area is
+  today's.
+- NAND cells: `nfet` at L = 0.50 and `pfet` at L = 0.20, W = 0.52 both; every gate column is
+  0.35 um wider (the longer of the pair sets it), about +4.6 um over the two rows of
+  `hamsff__dfxtp_nand_1` (est. 52.6 -> 68.7 um2) and +5.7 um for `hamsff__dfbbp_nand_1`
+  (55.1 -> 76.9 um2); no lvtn band.
+- `hamsff__dfbbp_c2mos_1`: two more devices for the glitch fix below.
+
+## The C2MOS set/reset glitch (issue 9 item 5)
+
+Cause. In `hamsff__dfbbp_c2mos_1` as it was (kept as the planted fault
+`tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice`), RESET_B reached the master only
+through the clocked keeper CN2 (m1 = NAND(m2, RESET_B), enabled while CLK is high), and the
+slave only through CN4 (enabled while CLK is low). While CLK is low the master's input stage
+CI1 made m1 = !D, so with RESET_B low and D = 1 the master held m2 = 1. At each rising CLK the
+slave's CI3 opened and passed s1 = !m2 = 0, so Q = NAND(s1, SET_B) rose, until CN2, enabled by
+the same edge, pulled m1 high and m2, s1 and Q came back: a race between CI3 and CN2 -> I2 ->
+CI3. SET_B cannot glitch Q: it forces I2 (m2) and I4 (Q) directly.
+
+Fix. CI1 becomes a clocked NAND2 of D and RESET_B (CN1), as CN2 and CN4 already are, so the
+master holds m1 = 1, m2 = 0 in both clock phases while RESET_B is low:
+
+- new `XC1PB xC1 RESET_B VPWR VPB pfet` in parallel with `XC1PI` (between xC1 and VPWR);
+- new `XC1NB zC1 RESET_B VGND VNB nfet` in series below `XC1NI`, whose source moves from VGND
+  to the new net zC1;
+- the clocked devices XC1PC / XC1NC and every other device and net stay.
+
+Two devices (one per band) and one net more; pin order and every other instance name kept.
+
+Simulation (`study/glitch.tcl`): SET_B, RESET_B or both held low from t = 0, CLK toggling
+(period 10 ns, edges 100 ps at 1.6/1.8 V; 20 us, 200 ns edges at 0.5 V), D toggling at half
+the clock rate a quarter period before each rising edge, Q loading four kit inv_1 inputs;
+Q's extremes from the end of the first clock period over 8 periods. "within 10 %": Q below
+0.1 VDD when it is held at 0, above 0.9 VDD when held at 1. `..._unfixed` is the planted copy
+(pre-study devices), `..._unfixed_newdev` the same topology with the devices chosen here;
+`hamsff__dfbbp_c2mos_1` is the fixed cell as committed.
+
+```
+sed 's/^\.subckt hamsff__dfbbp_c2mos_1 /.subckt hamsff__dfbbp_c2mos_1_unfixed /' \
+    tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice > build/study/glitch/unfixed.spice
+tclsh study/glitch.tcl build/study/glitch/run2 build/study/glitch/unfixed.spice:hamsff__dfbbp_c2mos_1_unfixed \
+    cells/hamsff__dfbbp_c2mos_1/hamsff__dfbbp_c2mos_1.spice:hamsff__dfbbp_c2mos_1 \
+    cells/hamsff__dfbbp_tg_1/hamsff__dfbbp_tg_1.spice:hamsff__dfbbp_tg_1 \
+    cells/hamsff__dfbbp_nand_1/hamsff__dfbbp_nand_1.spice:hamsff__dfbbp_nand_1
+```
+
+| corner | VDD | cell | held | Q max (V) | Q min (V) | within 10 % |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.441 | -0.037 | FAIL |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed | set | 1.808 | 1.795 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed | both | 1.854 | 1.755 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.456 | -0.047 | FAIL |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 1.809 | 1.793 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 1.849 | 1.757 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1 | reset | 0.008 | -0.009 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1 | set | 1.809 | 1.793 | ok |
+| tt | 1.8 | hamsff__dfbbp_c2mos_1 | both | 1.849 | 1.758 | ok |
+| tt | 1.8 | hamsff__dfbbp_tg_1 | reset | 0.008 | -0.012 | ok |
+| tt | 1.8 | hamsff__dfbbp_tg_1 | set | 1.843 | 1.779 | ok |
+| tt | 1.8 | hamsff__dfbbp_tg_1 | both | 1.805 | 1.795 | ok |
+| tt | 1.8 | hamsff__dfbbp_nand_1 | reset | 0.015 | -0.015 | ok |
+| tt | 1.8 | hamsff__dfbbp_nand_1 | set | 1.82 | 1.774 | ok |
+| tt | 1.8 | hamsff__dfbbp_nand_1 | both | 1.808 | 1.793 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.448 | -0.04 | FAIL |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed | set | 1.607 | 1.594 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed | both | 1.643 | 1.562 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.525 | -0.047 | FAIL |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 1.607 | 1.592 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 1.635 | 1.565 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1 | reset | 0.007 | -0.008 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1 | set | 1.607 | 1.592 | ok |
+| ss | 1.6 | hamsff__dfbbp_c2mos_1 | both | 1.635 | 1.565 | ok |
+| ss | 1.6 | hamsff__dfbbp_tg_1 | reset | 0.006 | -0.01 | ok |
+| ss | 1.6 | hamsff__dfbbp_tg_1 | set | 1.631 | 1.582 | ok |
+| ss | 1.6 | hamsff__dfbbp_tg_1 | both | 1.604 | 1.595 | ok |
+| ss | 1.6 | hamsff__dfbbp_nand_1 | reset | 0.011 | -0.013 | ok |
+| ss | 1.6 | hamsff__dfbbp_nand_1 | set | 1.615 | 1.579 | ok |
+| ss | 1.6 | hamsff__dfbbp_nand_1 | both | 1.606 | 1.594 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.003 | -0.005 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | set | 0.5 | 0.5 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | both | 0.503 | 0.497 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.275 | -0.013 | FAIL |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 0.5 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 0.503 | 0.494 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1 | reset | 0.001 | -0.002 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1 | set | 0.5 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_c2mos_1 | both | 0.503 | 0.495 | ok |
+| tt | 0.5 | hamsff__dfbbp_tg_1 | reset | 0.001 | -0.001 | ok |
+| tt | 0.5 | hamsff__dfbbp_tg_1 | set | 0.502 | 0.497 | ok |
+| tt | 0.5 | hamsff__dfbbp_tg_1 | both | 0.501 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_nand_1 | reset | 0.001 | -0.001 | ok |
+| tt | 0.5 | hamsff__dfbbp_nand_1 | set | 0.501 | 0.499 | ok |
+| tt | 0.5 | hamsff__dfbbp_nand_1 | both | 0.501 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | reset | 0.002 | -0.005 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | set | 0.5 | 0.5 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed | both | 0.502 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | reset | 0.282 | -0.001 | FAIL |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | set | 0.5 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1_unfixed_newdev | both | 0.502 | 0.497 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1 | reset | 0.0 | -0.001 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1 | set | 0.5 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_c2mos_1 | both | 0.502 | 0.497 | ok |
+| ss | 0.5 | hamsff__dfbbp_tg_1 | reset | 0.001 | -0.001 | ok |
+| ss | 0.5 | hamsff__dfbbp_tg_1 | set | 0.501 | 0.498 | ok |
+| ss | 0.5 | hamsff__dfbbp_tg_1 | both | 0.501 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_nand_1 | reset | 0.001 | -0.001 | ok |
+| ss | 0.5 | hamsff__dfbbp_nand_1 | set | 0.501 | 0.499 | ok |
+| ss | 0.5 | hamsff__dfbbp_nand_1 | both | 0.501 | 0.499 | ok |
+
+The unfixed cell lifts Q to 0.44-0.53 V at 1.6/1.8 V (the extracted cell reached 1.52 V, its
+wiring slows CN2 further) and, with the new devices, to 0.28 V at 0.5 V; the fixed cell stays
+within 9 mV of its rail at every point, and so do the TG and NAND set/reset cells (which
+take RESET_B in their forward gates already).
+

@@ -14,3 +14,10 @@ check that cannot fail.
 | cell area, plain NAND cell (issue 10) | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
 | cell area, set/reset cells (issue 10) | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 55.05 (1.69x), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
 | transistors per um2, every cell (issue 10) | >= 1.20 (`sky130_fd_sc_hd__dfxtp_1`: 24 on 20.02 um2) | 0.57 (dfxtp_tg), 0.60 (dfxtp_c2mos), 0.65 (dfxtp_nand), 0.59 (dfbbp_tg), 0.58 (dfbbp_c2mos), 0.84 (dfbbp_nand); same limit | `make reports/cells.md` |
+| lowest toggling supply at tt, C2MOS and NAND cells (hand-written schematics, chosen devices, issue 9) | at or below kit dfxtp_1 (0.150 V, same session) | dfxtp/dfbbp_c2mos 0.175 V; dfxtp_nand 0.250 V, dfbbp_nand 0.225 V | `tclsh study/run.tcl study/cand_final.tcl tt build/study/final -supplies "0.5 0.45 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125" && tclsh study/report.tcl build/study/final` |
+| lowest toggling supply at ss, ff, tt 125 C, ss 125 C, NAND cells (schematics) | at or below kit dfxtp_1 (ss 0.25, ff 0.15, tt 125 C 0.20, ss 125 C 0.20 V) | dfxtp / dfbbp_nand: ss 0.30 / 0.40, ff 0.20 / 0.20, tt 125 C 0.30 / 0.40, ss 125 C 0.25 / 0.30 V | as above with `ss` / `ff` and `-supplies "0.5 0.4 0.35 0.3 0.25 0.2 0.15"`, `tt_125` / `ss_125` with `-supplies "0.5 0.4 0.3 0.25 0.2"` |
+| best C2MOS and NAND cell at or below 0.30 V at every corner (schematics) | 0.30 V | C2MOS 0.325 V (sf), NAND 0.375 V (dfxtp, sf) / 0.40 V (dfbbp, ss and tt 125 C) | as above with `sf` |
+| NAND-MSFF lowest supply at tt (schematics) | 0.15 V | 0.250 V (dfxtp_nand), 0.225 V (dfbbp_nand) | as above (tt) |
+| energy per cycle at 0.5 V tt (schematics) | at or below kit dfxtp_1 3.86 fJ / dfrtp_1 3.76 fJ | TG 4.48 / 4.61 fJ, C2MOS 4.44 / 4.55 fJ, NAND 6.41 / 6.61 fJ | as above (tt) |
+| minimum-energy point energy at tt (schematics) | at or below the kit's (1.97 / 1.93 fJ at 0.325 V) | TG 2.26 / 2.35 fJ, C2MOS 2.16 / 2.25 fJ, NAND 4.44 / 4.82 fJ | as above (tt) |
+| lowest supply at tt and ss -40 C (schematics) | measured | not measured: bench/fo4.tcl finds no FO4 delay below 0.5 V at -40 C | `tclsh study/run.tcl study/cand_final.tcl tt_m40 build/study/final -supplies "0.5 0.4 0.3 0.25 0.2"` |
