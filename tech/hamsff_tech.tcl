@@ -45,11 +45,11 @@ namespace eval hamsff {
         pfet_01v8_hvt {side p type pfethvt implant HVTP min_l 0.15}
         pfet_01v8_lvt {side p type pfetlvt implant LVTN min_l 0.35}
     }
-    # Devices (see docs/devices.md and sim/device_choice.tcl): {flavour W L} per side.
-    # A cell script may override them for the whole cell (role "default") and per named
-    # role (its gate columns name the role).  nfet_01v8_lvt with pfet_01v8 balances n and
-    # p drive at 0.5 V best of the L=0.15 candidates.
-    variable device_default {n {nfet_01v8_lvt 0.52 0.15} p {pfet_01v8 0.84 0.15}}
+    # Devices (see docs/devices.md, study/): {flavour W L} per side.  A cell script may
+    # override them for the whole cell (role "default") and per named role (its gate
+    # columns name the role).  The kit's own pair gave the TG and C2MOS cells the lowest
+    # supply at the worst of tt/sf/fs for the least energy and no extra area.
+    variable device_default {n {nfet_01v8 0.52 0.15} p {pfet_01v8_hvt 0.84 0.15}}
     variable gate_contact_y 1.14   ;# polycont centre: >=0.11 um from psdm (licon.9)
 
     # --- routing grid ---------------------------------------------------------

@@ -16,4 +16,7 @@ hamsff::cell hamsff__dfbbp_nand_1 {CLK input D input SET_B input RESET_B input Q
     {c n3b VPWR}  {g CLK CLK}   {c VGND b2}   {g - -}       {c Q Q}       {g b1 b1}
     {c n4b VPWR}  {g Qb Qb}     {c n5b Q}     {g SET_B SET_B} {c VGND VPWR} {g RESET_B RESET_B}
     {c n6b Qb}    {g Q Q}       {c n7b VPWR}  {g b2 b2}     {c Qb Qb}
-} {fault_net mq}
+} {
+    devices {default {n {nfet_01v8 0.52 0.40} p {pfet_01v8 0.52 0.20}}}
+    fault_net mq
+}

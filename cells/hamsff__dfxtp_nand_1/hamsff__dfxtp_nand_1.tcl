@@ -18,4 +18,7 @@ hamsff::cell hamsff__dfxtp_nand_1 {CLK input D input Q output} {
     {c VGND b2}   {g - -}       {c Q Q}       {g b1 b1}     {c n7 VPWR}   {g Qb Qb}
     {c VGND Q}    {g - -}       {c Qb Qb}     {g Q Q}       {c n8 VPWR}   {g b2 b2}
     {c VGND Qb}   {g - -}       {c - -}       {g - -}       {c - -}
-} {fault_net a1}
+} {
+    devices {default {n {nfet_01v8 0.52 0.40} p {pfet_01v8 0.52 0.20}}}
+    fault_net a1
+}
