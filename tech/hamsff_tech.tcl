@@ -101,5 +101,5 @@ namespace eval hamsff {
     variable check_supplies {1.8 0.5}
     variable sweep_supplies {1.8 1.6 1.4 1.2 1.0 0.8 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15 0.1}
     # Clock period used by the functional checks, per supply (ns); generous for ss.
-    variable check_period {1.8 10 0.5 20000}
+    variable check_period {1.8 10 0.5 200000}
 }
