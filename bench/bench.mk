@@ -1,11 +1,11 @@
 # Toggle bench and inverter study (issue 4); included by the top Makefile.
 #   make reports/topology.md   full VDD sweep at every corner of tech/hamsff_tech.tcl + inverter study
 #   tclsh tests/check_toggle.tcl CELL...   pass marks (0.5 V tt toggle, planted D/CLK swap)
-BENCH_SRC := bench/common.tcl bench/fo4.tcl bench/toggle.tcl bench/sweep.tcl bench/inverter.tcl bench/report.tcl bench/plot.py tech/hamsff_tech.tcl
+BENCH_SRC := bench/common.tcl bench/fo4.tcl bench/toggle.tcl bench/leakage.tcl bench/sweep.tcl bench/inverter.tcl bench/report.tcl bench/plot.py tech/hamsff_tech.tcl
 EXTRA_ALL += reports/topology.md
 BENCH_CORNERS := $(shell echo 'source tech/hamsff_tech.tcl; puts [dict keys $$hamsff::corners]' | tclsh)
 BENCH_POINTS  := $(shell echo 'source tech/hamsff_tech.tcl; puts [llength $$hamsff::sweep_supplies]' | tclsh)
 
 reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) $(DEFS)
 	@$(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, one ngspice session per corner" build/bench/report.log \
-	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl
+	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run*/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl

@@ -22,19 +22,22 @@ for c in corners:
                              ("energy", "energy per cycle (J)", "topology_energy_%s.png")):
         fig, ax = plt.subplots(figsize=(7, 4.5))
         for i, cell in enumerate(cells):
+            # every swept supply, with a gap (NaN) where the cell does not toggle, so that
+            # no line joins toggling points across a failure
             pts = []
             for r in rows:
-                if r["cell"] != cell or r["toggles"] != "1":
+                if r["cell"] != cell:
                     continue
-                if what == "tcq":
-                    if not r["tcq_rise"] or not r["tcq_fall"]:
-                        continue
-                    y = (float(r["tcq_rise"]) + float(r["tcq_fall"])) / 2
-                else:
-                    y = float(r["energy"])
+                y = float("nan")
+                if r["toggles"] == "1":
+                    if what == "tcq":
+                        if r["tcq_rise"] and r["tcq_fall"]:
+                            y = (float(r["tcq_rise"]) + float(r["tcq_fall"])) / 2
+                    else:
+                        y = float(r["energy"])
                 pts.append((float(r["vdd"]), y))
             pts.sort()
-            if pts:
+            if any(p[1] == p[1] for p in pts):
                 ax.plot([p[0] for p in pts], [p[1] for p in pts], label=cell, **style(cell, i))
         if what == "tcq":
             per = sorted({(float(r["vdd"]), float(r["period"])) for r in rows})

@@ -1,5 +1,5 @@
 # Writes reports/topology.md: the toggle sweep at every corner of tech/hamsff_tech.tcl
-# (bench/sweep.tcl, one ngspice session per corner, corners run side by side) and the
+# (bench/sweep.tcl, a process per corner, BENCH_JOBS of them side by side) and the
 # inverter study (bench/inverter.tcl), with CSVs and PNG plots (bench/plot.py).
 source [file join [file dirname [info script]] toggle.tcl]
 source [file join [file dirname [info script]] inverter.tcl]
@@ -10,7 +10,8 @@ file mkdir $out $rep
 set corners [dict keys $::hamsff::corners]
 set t0 [clock milliseconds]
 
-# ---- sweeps, one process (one ngspice session) per corner, in parallel ----------------
+# ---- sweeps, one process per corner, at most BENCH_JOBS (default 2) at once ---------------
+set jobs [expr {[info exists ::env(BENCH_JOBS)] && [string is integer -strict $::env(BENCH_JOBS)] && $::env(BENCH_JOBS) > 0 ? $::env(BENCH_JOBS) : 2}]
 set running 0
 proc done {chan corner} {
     if {[gets $chan line] >= 0} { puts "$corner: $line"; return }
@@ -18,36 +19,42 @@ proc done {chan corner} {
     if {[catch {close $chan} err]} { puts "sweep $corner failed: $err"; set ::failed($corner) 1 }
     incr ::running -1
 }
+set queue {}
 foreach c $corners {
     # HAMSFF_BENCH_REUSE=1 reuses existing sweep results (for report development only)
     if {[info exists ::env(HAMSFF_BENCH_REUSE)] && [file exists [file join $out sweep_$c.csv]]} continue
-    set chan [open "|tclsh [file join $::top bench sweep.tcl] $c 2>@1" r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list done $chan $c]
-    incr running
+    lappend queue $c
 }
+while {[llength $queue] || $running > 0} {
+    if {[llength $queue] && $running < $jobs} {
+        set queue [lassign $queue c]
+        set chan [open "|tclsh [file join $::top bench sweep.tcl] $c 2>@1" r]
+        fconfigure $chan -blocking 0
+        fileevent $chan readable [list done $chan $c]
+        incr running
+        continue
+    }
+    vwait running
+}
+foreach c $corners { if {[info exists failed($c)]} { error "sweep at $c failed" } }
 
-# ---- inverter study meanwhile: tech corners plus sf and fs at the tt temperature --------
-set inv_corners {}
-foreach {c v} $::hamsff::corners { lappend inv_corners $c $v }
-set ttemp [lindex [dict get $::hamsff::corners tt] 1]
-foreach c {sf fs} { if {![dict exists $inv_corners $c]} { lappend inv_corners $c [list $c $ttemp] } }
+# ---- inverter study: the corners of the table at the nominal corner's temperature -------
+set ttemp [lindex [dict get $::hamsff::corners [lindex $corners 0]] 1]
 set inv {}
-foreach {c v} $inv_corners {
+foreach {c v} $::hamsff::corners {
     lassign $v section temp
+    if {$temp != $ttemp} continue
     dict set inv $c [bench::inverter_study $c $section $temp [file join $out inv_$c]]
 }
-while {$running > 0} { vwait running }
-foreach c $corners { if {[info exists failed($c)]} { error "sweep at $c failed" } }
 
 # ---- collect -------------------------------------------------------------------------
 proc csv_rows {file} {
     set h [open $file]; gets $h header; set names [split $header ,]
     set rows {}
     while {[gets $h line] >= 0} {
-        regexp {^(.*),"(.*)"$} $line -> head reason
+        if {![regexp {^(.*),"(.*)"$} $line -> head reason]} { set head $line; set reason "" }
         set r {}
-        foreach n [lrange $names 0 end-1] v [split $head ,] { dict set r $n $v }
+        foreach n $names v [split $head ,] { if {$n ne "reason"} { dict set r $n $v } }
         dict set r reason $reason
         lappend rows $r
     }
@@ -55,6 +62,8 @@ proc csv_rows {file} {
     return $rows
 }
 set data {}
+set leak {}
+set devs {}
 set cells {}
 set times {}
 foreach c $corners {
@@ -63,6 +72,8 @@ foreach c $corners {
         dict set data $c [dict get $r cell] [dict get $r vdd] $r
         if {[dict get $r cell] ni $cells} { lappend cells [dict get $r cell] }
     }
+    foreach r [csv_rows [file join $out sweep_$c.leak.csv]] { dict set leak $c [dict get $r cell] [dict get $r vdd] $r }
+    foreach r [csv_rows [file join $out sweep_$c.dev.csv]] { dict set devs $c [dict get $r device] $r }
     set h [open [file join $out sweep_$c.time]]; dict set times $c [gets $h]; close $h
 }
 proc fmt {x {unit ""}} {
@@ -84,6 +95,35 @@ proc tcq {r} {
     set a [dict get $r tcq_rise]; set b [dict get $r tcq_fall]
     if {$a eq "" || $b eq ""} { return "" }
     return [expr {($a + $b) / 2.0}]
+}
+# The row at a supply when it toggles there ("" otherwise).
+proc at_v {c cell v} {
+    foreach vv [dict keys [dict get $::data $c $cell]] {
+        if {abs($vv - $v) < 1e-6} {
+            set r [dict get $::data $c $cell $vv]
+            return [expr {[dict get $r toggles] ? $r : ""}]
+        }
+    }
+    return ""
+}
+# Minimum-energy point: the least energy per cycle among the supplies from the top down
+# to the lowest supply (every one of them toggles): {vdd energy tcq} or "".
+proc mep {c cell} {
+    set l [lowest $c $cell]
+    if {$l eq ""} { return "" }
+    set best ""
+    dict for {v r} [dict get $::data $c $cell] {
+        if {$v < $l - 1e-9} continue
+        if {$best eq "" || [dict get $r energy] < [lindex $best 1]} { set best [list $v [dict get $r energy] [tcq $r]] }
+    }
+    return $best
+}
+proc leak_at {c cell v q} {
+    if {![dict exists $::leak $c $cell]} { return "" }
+    foreach vv [dict keys [dict get $::leak $c $cell]] {
+        if {abs($vv - $v) < 1e-6} { return [dict get $::leak $c $cell $vv leak_$q] }
+    }
+    return ""
 }
 
 # ---- inverter CSVs --------------------------------------------------------------------
@@ -112,37 +152,82 @@ if {[catch {exec python3 [file join $::top bench plot.py] $rep {*}$corners > $pl
     puts "plotting failed: $err"
 }
 
-# ---- report ----------------------------------------------------------------------------
+# ---- session times: a log under build/ (they change on every run) -----------------------
 set total [expr {([clock milliseconds] - $t0) / 1000.0}]
+file mkdir [file join $::top build logs]
+set h [open [file join $::top build logs bench_times.txt] w]
+puts $h "toggle bench [clock format [clock seconds] -gmt 1], BENCH_JOBS=$jobs, whole report [format %.0f $total] s wall time"
+dict for {c t} $times { puts $h "$c $t" }
+dict for {c r} $inv { puts $h "inverter study $c [dict get $r secs] s" }
+close $h
+
+# ---- report ----------------------------------------------------------------------------
 set m "# Topology comparison: toggle bench and inverter study\n\n"
-append m "Generated by `make` (`bench/report.tcl`); numbers below are from the run that wrote this file.\n"
-append m "Corners and supplies come from `tech/hamsff_tech.tcl` (`hamsff::corners`, `hamsff::sweep_supplies`).\n\n"
+append m "Generated by `make` (`bench/report.tcl`); numbers below are from the run that wrote this file (session and wall times go to `build/logs/bench_times.txt`).\n"
+append m "Corners and supplies come from `tech/hamsff_tech.tcl` (`hamsff::corners`, `hamsff::sweep_supplies`); the stated lowest supply of each cell (every corner and local mismatch) is in `reports/mismatch.md` and `reports/stated_supply.csv`.\n\n"
 append m "## Bench\n\n"
 append m "- Every flip-flop is in toggle configuration: Q drives a kit `sky130_fd_sc_hd__inv_1` back to D, and four `inv_1` inputs as load (load inverters on a separate supply). "
 append m "SET_B/RESET_B (if any) are tied inactive to the cell supply. hamsff cells are simulated from their Magic R+C extracted netlists (`build/cells/<cell>/<cell>_rc.spice`); "
 append m "`sky130_fd_sc_hd__dfxtp_1` and `__dfrtp_1` (RESET_B inactive) run in the same netlist as references (`kit_*`).\n"
 append m "- Each flip-flop has its own supply source at the common VDD, feeding the cell, its feedback inverter and its clock driver (a kit `inv_1` driven by the shared ideal clock); the energy per cycle is the energy drawn from that source, so it includes the feedback and clock-driver inverters (the same for every cell).\n"
 append m "- Clock rule: period P = $bench::per_fo4 x FO4 and clock edge (0-100 %) = $bench::edge_fo4 x FO4, where FO4 is the delay of a kit `inv_1` driving four `inv_1` inputs, measured at the same VDD and corner in a separate short session (`bench/fo4.tcl`). "
-append m "Where the FO4 chain no longer switches (marked *extrap.*), FO4 is extrapolated log-linearly from the two lowest measured supplies.\n"
-append m "- One ngspice session per corner holds every flip-flop and sweeps VDD downward inside `.control` (alterparam + reset per supply), $bench::ncyc cycles per supply, time step P/200.\n"
+append m "Where the FO4 chain no longer switches (marked *extrap.*), FO4 is extrapolated log-linearly from the two lowest measured supplies. Energies at a supply compare at one period; below about 0.4 V leakage over the period dominates them.\n"
+append m "- Per corner, ngspice sessions of $bench::chunk supplies each sweep VDD downward inside `.control` (alterparam + reset per supply), $bench::ncyc cycles per supply, time step P/200. "
+append m "A flip-flop that failed at a supply is left out of the later (lower) sessions of that corner, since its lowest supply is already above them (`not simulated` in the CSV); the sweep of a corner ends when every flip-flop has failed.\n"
 append m "- Toggle check, edges $bench::first_check..[expr {$bench::ncyc - 1}]: Q beyond 90 % / 10 % of VDD 0.05P before each rising edge and 0.45P after it, changed at every edge, and staying beyond 90 %/10 % from 0.45P after the edge until the next edge. "
-append m "Clock-to-Q: CLK pin at VDD/2 to Q at VDD/2, mean over the checked edges. Energy per cycle: supply energy over cycles $bench::e0..$bench::ncyc (whole cycles), divided by their number. "
-append m "Lowest supply: the lowest VDD at which the cell and every higher point toggle.\n\n"
-append m "Session times:\n\n| corner | FO4 session | toggle session (all flip-flops, all supplies) |\n|---|---|---|\n"
-dict for {c t} $times { append m "| $c | [format %.1f [dict get $t fo4]] s | [format %.1f [dict get $t toggle]] s ([dict get $t cells] flip-flops, [dict get $t points] supplies) |\n" }
-if {[info exists ::env(HAMSFF_BENCH_REUSE)]} {
-    append m "\nThis file was rewritten from earlier sweep results (HAMSFF_BENCH_REUSE); the session times above are from that sweep.\n\n"
-} else {
-    append m "\nWhole report (corner sessions in parallel, inverter study, plots): [format %.0f $total] s wall time.\n\n"
+append m "Clock-to-Q: CLK pin at VDD/2 to Q at VDD/2, mean of the rising and falling Q edges over the checked edges. Energy per cycle: supply energy over cycles $bench::e0..$bench::ncyc (whole cycles), divided by their number.\n"
+append m "- Lowest supply: the lowest VDD at which the flip-flop and every higher point toggle (25 mV grid below 0.6 V). Minimum-energy point: the least energy per cycle among the supplies from 1.8 V down to the lowest supply.\n"
+append m "- Leakage (`bench/leakage.tcl`, a session per corner): each flip-flop twice, D held at 0 and at VDD, on a supply of its own that feeds the cell alone, CLK from an ideal source; CLK pulses once (period P as above) so Q takes D, then the mean supply power over \[3P, 4P\] with CLK low. A figure counts only where Q sits within 10 % of its rail at the end.\n\n"
+
+# what each corner does to each device, before any corner is named
+append m "## What each corner does to the devices\n\n"
+append m "Drain current of each device the cells and the kit flip-flops use (L = 0.15 um; width in the column head), relative to [lindex $corners 0]: on = |Vgs| = |Vds| = $bench::dev_vds V (subthreshold), off = Vgs = 0, |Vds| = $bench::dev_vds V. Measured in each corner's leakage session (`bench/leakage.tcl`). The corners keep the kit's names (model section, temperature); read this table before calling a corner slow-n or slow-p.\n\n"
+set c0 [lindex $corners 0]
+set dlist [dict keys [dict get $devs $c0]]
+append m "| corner |[join [lmap dv $dlist {format " %s on | off " $dv}] |]|\n|---|[string repeat ---| [expr {2 * [llength $dlist]}]]\n"
+foreach c $corners {
+    append m "| $c |"
+    foreach dv $dlist {
+        foreach k {id_on id_off} {
+            set x [dict get $devs $c $dv $k]; set x0 [dict get $devs $c0 $dv $k]
+            append m [expr {$c eq $c0 ? " [fmt $x A] |" : " [format %.3g [expr {$x / $x0}]]x |"}]
+        }
+    }
+    append m "\n"
 }
 
-append m "## Lowest supply that toggles\n\n| cell |[join [lmap c $corners {format " %s " $c}] |]|\n|---|[string repeat ---| [llength $corners]]\n"
+append m "\n## Lowest supply that toggles\n\nPer corner; the last column is the highest of them (the corner where the flip-flop needs the most supply).\n\n"
+append m "| cell |[join [lmap c $corners {format " %s " $c}] |]| all corners |\n|---|[string repeat ---| [expr {[llength $corners] + 1}]]\n"
 foreach cell $cells {
-    append m "| $cell |[join [lmap c $corners {set l [lowest $c $cell]; format " %s " [expr {$l eq "" ? "none" : "$l V"}]}] |]|\n"
+    set ls [lmap c $corners {lowest $c $cell}]
+    set all [expr {"" in $ls ? "none" : "[tcl::mathfunc::max {*}$ls] V"}]
+    append m "| $cell |[join [lmap l $ls {format " %s " [expr {$l eq "" ? "none" : "$l V"}]}] |]| $all |\n"
 }
+
+append m "\n## Per corner: energy and clock-to-Q at [join $bench::report_supplies { and }] V, minimum-energy point, leakage\n\n"
+append m "Energy per cycle E and clock-to-Q (mean of rise and fall) at each supply (`x` = does not toggle there); MEP = minimum-energy point (supply, E, clock-to-Q); leakage power with Q=0 / Q=1.\n"
 foreach c $corners {
-    append m "\n## Corner $c ([lindex [dict get $::hamsff::corners $c] 1] C)\n\n"
-    append m "Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle.\n\n"
+    lassign [dict get $::hamsff::corners $c] section temp
+    append m "\n### $c ($section models, $temp C)\n\n"
+    append m "| cell | lowest supply |[join [lmap v $bench::report_supplies {format " E at %s V | CLK-Q at %s V " $v $v}] |]| MEP supply | MEP E | MEP CLK-Q |[join [lmap v $bench::report_supplies {format " leakage Q=0 / Q=1 at %s V " $v}] |]|\n"
+    append m "|---|---|[string repeat ---| [expr {3 * [llength $bench::report_supplies] + 3}]]\n"
+    foreach cell $cells {
+        set l [lowest $c $cell]
+        append m "| $cell | [expr {$l eq "" ? "none" : "$l V"}] |"
+        foreach v $bench::report_supplies {
+            set r [at_v $c $cell $v]
+            append m [expr {$r eq "" ? " x | x |" : " [fmt [dict get $r energy] J] | [fmt [tcq $r] s] |"}]
+        }
+        set p [mep $c $cell]
+        append m [expr {$p eq "" ? " - | - | - |" : " [lindex $p 0] V | [fmt [lindex $p 1] J] | [fmt [lindex $p 2] s] |"}]
+        foreach v $bench::report_supplies { append m " [fmt [leak_at $c $cell $v q0] W] / [fmt [leak_at $c $cell $v q1] W] |" }
+        append m "\n"
+    }
+}
+
+foreach c $corners {
+    append m "\n## Sweep at $c ([lindex [dict get $::hamsff::corners $c] 1] C)\n\n"
+    append m "Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).\n\n"
     append m "| VDD | FO4 | period |[join [lmap cell $cells {format " %s " $cell}] |]|\n|---|---|---|[string repeat ---| [llength $cells]]\n"
     set vs [lsort -real -decreasing [dict keys [dict get $data $c [lindex $cells 0]]]]
     foreach v $vs {
@@ -154,57 +239,13 @@ foreach c $corners {
             set r [dict get $data $c $cell $v]
             if {[dict get $r toggles]} {
                 append m " [fmt [dict get $r tcq_rise] s] / [fmt [dict get $r tcq_fall] s], [fmt [dict get $r energy] J] |"
+            } elseif {[dict get $r energy] eq ""} {
+                append m " - |"
             } else { append m " x ([fmt [dict get $r energy] J]) |" }
         }
         append m "\n"
     }
     append m "\n!\[clock-to-Q $c\](topology_tcq_$c.png)\n!\[energy $c\](topology_energy_$c.png)\n"
-}
-
-# ranking
-append m "\n## Ranking\n\n"
-foreach c $corners {
-    set v 0.5
-    set ref kit_dfxtp_1
-    set rr [dict get $data $c $ref $v]
-    append m "### $c, VDD = 0.5 V (period [fmt [dict get $rr period] s])\n\n| rank by energy | cell | energy/cycle | vs dfxtp_1 | clock-to-Q (mean r/f) | vs dfxtp_1 |\n|---|---|---|---|---|---|\n"
-    set list {}
-    foreach cell $cells {
-        set r [dict get $data $c $cell $v]
-        if {[dict get $r toggles]} { lappend list [list $cell [dict get $r energy] [tcq $r]] }
-    }
-    set k 1
-    foreach e [lsort -real -index 1 $list] {
-        lassign $e cell en t
-        set ratio_e [expr {[dict get $rr toggles] ? [format %.2f [expr {$en / [dict get $rr energy]}]] : "-"}]
-        set ratio_t [expr {[dict get $rr toggles] && $t ne "" ? [format %.2f [expr {$t / [tcq $rr]}]] : "-"}]
-        append m "| $k | $cell | [fmt $en J] | $ratio_e | [fmt $t s] | $ratio_t |\n"
-        incr k
-    }
-    if {[llength $list]} {
-        set e1 [lindex [lsort -real -index 1 $list] 0]
-        set t1 [lindex [lsort -real -index 2 [lmap e $list {expr {[lindex $e 2] eq "" ? [continue] : $e}}]] 0]
-        set hams [lmap e $list {expr {[string match kit_* [lindex $e 0]] ? [continue] : $e}}]
-        append m "\nIn short: lowest energy per cycle [lindex $e1 0], shortest clock-to-Q [lindex $t1 0]"
-        if {[llength $hams]} {
-            append m "; among the hamsff cells, lowest energy [lindex [lsort -real -index 1 $hams] 0 0] and shortest clock-to-Q [lindex [lsort -real -index 2 $hams] 0 0]"
-        }
-        append m ".\n"
-    }
-    set not [lmap cell $cells {expr {[dict get $data $c $cell $v toggles] ? [continue] : $cell}}]
-    if {[llength $not]} { append m "\nNot toggling at 0.5 V: [join $not {, }].\n" }
-    append m "\n### $c, each cell at its lowest supply\n\n| rank by lowest supply | cell | lowest VDD | energy/cycle there | clock-to-Q there | period there |\n|---|---|---|---|---|---|\n"
-    set list {}
-    foreach cell $cells {
-        set l [lowest $c $cell]
-        if {$l ne ""} { set r [dict get $data $c $cell $l]; lappend list [list $cell $l [dict get $r energy] [tcq $r] [dict get $r period]] }
-    }
-    set k 1
-    foreach e [lsort -real -index 1 [lsort -real -index 2 $list]] {
-        lassign $e cell l en t p
-        append m "| $k | $cell | $l V | [fmt $en J] | [fmt $t s] | [fmt $p s] |\n"
-        incr k
-    }
     set gaps {}
     foreach cell $cells {
         set l [lowest $c $cell]
@@ -212,22 +253,21 @@ foreach c $corners {
         if {[llength $back]} { lappend gaps "$cell ([join $back {, }] V)" }
     }
     if {[llength $gaps]} { append m "\nToggling again below a failing supply (not counted in the lowest supply): [join $gaps {; }].\n" }
-    append m "\n"
 }
 
 # inverter study
 append m "## Inverter study\n\n"
 append m "The inverter the cells use: `sky130_fd_pr__nfet_01v8` W=0.52 L=0.15 and `sky130_fd_pr__pfet_01v8` W=0.84 L=0.15, bodies on the rails (`bench/inverter.tcl`, one session per corner). "
 append m "DC transfer curves at VDD 0.1..1.0 V (Vin step VDD/400): Verr = VDD - Vout at Vin = 0; the mirror error Vout at Vin = VDD (the paper's remark that the error appears near ground when VTH,n is the larger); the largest |dVout/dVin|. "
-append m "Corners: [join [dict keys $inv] {, }] (sf and fs added at the tt temperature for this study only; the kit's corner names).\n\n"
+append m "Corners: [join [dict keys $inv] {, }] (the corners of the table at the nominal temperature).\n\n"
 append m "Eq. (5) parameters are fitted from Id-Vgs sweeps of the same devices at |Vds| = $bench::fit_vds V: a least-squares line of ln(Id / (1 - exp(-|Vds|/VT))) against |Vgs| over [lindex $bench::fit_vgs 0]..[lindex $bench::fit_vgs 1] V gives eta; "
 append m "VTH is the constant-current threshold (Id = [fmt $bench::icc A] x W/L on the simulated curve) and I0 is the fitted subthreshold line at Vgs = VTH, so that Id = I0 exp((Vgs - VTH)/(eta VT)) (1 - exp(-Vds/VT)) as in Eq. (1). "
 append m "Eq. (5) uses one eta: the mean of the n and p fits; a variant with each device's own eta is listed too. The Vds dependence of Eq. (1) is checked by Id(|Vds|=0.05 V)/Id(0.3 V) at |Vgs| = 0.1 V, simulated against Eq. (1).\n\n"
-append m "| corner | device | eta | VTH | I0 | fit rms (decades) | Id(0.05)/Id(0.3) sim | Eq. (1) | session |\n|---|---|---|---|---|---|---|---|---|\n"
+append m "| corner | device | eta | VTH | I0 | fit rms (decades) | Id(0.05)/Id(0.3) sim | Eq. (1) |\n|---|---|---|---|---|---|---|---|\n"
 dict for {c r} $inv {
     foreach dev {n p} {
         set f [dict get $r fit $dev]
-        append m "| $c | ${dev}fet | [format %.3f [dict get $f eta]] | [format %.3f [dict get $f vth]] V | [fmt [dict get $f i0] A] | [format %.3f [dict get $f rms_dec]] | [format %.3f [dict get $f vds_ratio_sim]] | [format %.3f [dict get $f vds_ratio_eq1]] | [format %.1f [dict get $r secs]] s |\n"
+        append m "| $c | ${dev}fet | [format %.3f [dict get $f eta]] | [format %.3f [dict get $f vth]] V | [fmt [dict get $f i0] A] | [format %.3f [dict get $f rms_dec]] | [format %.3f [dict get $f vds_ratio_sim]] | [format %.3f [dict get $f vds_ratio_eq1]] |\n"
     }
 }
 append m "\nWith each device's own eta, Eq. (5) depends on I0 and VTH only through I0 exp(-VTH/(eta VT)), the fitted line at Vgs = 0, so the VTH convention drops out; with the common eta it does not. "
@@ -247,4 +287,4 @@ foreach v $bench::inv_supplies {
 append m "\n!\[Verr\](inverter_verr.png)\n!\[gain\](inverter_gain.png)\n!\[transfer curves\](inverter_vtc.png)\n"
 append m "\nData: `reports/topology_<corner>.csv` (sweep), `reports/topology_inverter.csv`, `reports/topology_inverter_vtc.csv`.\n"
 set h [open [file join $rep topology.md] w]; puts -nonewline $h $m; close $h
-puts "wrote reports/topology.md in [format %.0f $total] s"
+puts "wrote reports/topology.md in [format %.0f $total] s (times: build/logs/bench_times.txt)"

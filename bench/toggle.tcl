@@ -19,6 +19,14 @@ namespace eval bench {
     variable ncyc 10
     variable first_check 3
     variable e0 4
+    # the supplies at which the report quotes energy, clock-to-Q and leakage
+    variable report_supplies {0.5 0.4}
+    # supplies per toggle session of a sweep (bench/sweep.tcl)
+    variable chunk 6
+}
+# The result of a point that was not simulated (the flip-flop failed at a higher supply).
+proc bench::not_run {per} {
+    return [dict create period $per toggles 0 reason "not simulated: failed at a higher supply" tcq_rise "" tcq_fall "" energy ""]
 }
 
 # FO4 delays with a log-linear extrapolation for supplies where an FO4 chain no longer
@@ -42,11 +50,15 @@ proc bench::fo4_table {corner supplies dir} {
 # names read from the netlist's .subckt line (used by the planted fault, which is wired
 # as the genuine cell is); points: list of {vdd period}.
 # Writes dir/toggle.sp, runs it, returns {results seconds}; results: dict vdd -> tag -> dict.
-proc bench::toggle_run {corner dir entries points} {
+# opts: lib LINES (model lines instead of the corner's), seed S (ngspice `setseed S` before
+# every reset, so that a mismatch section draws the same devices at every supply).
+proc bench::toggle_run {corner dir entries points {opts {}}} {
     deckdir $dir
     foreach f [glob -nocomplain -directory $dir wave_*.txt] { file delete $f }
+    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [lib_line $corner]}]
+    set seed [expr {[dict exists $opts seed] ? "setseed [dict get $opts seed]\n" : ""}]
     set d "* hamsff toggle bench, corner $corner\n.param vdd=1.8 per=100n te=1n\n"
-    append d "[lib_line $corner]\n$bench::tran_options\n.include $bench::kit_spice\n"
+    append d "$lib\n$bench::tran_options\n.include $bench::kit_spice\n"
     set included {}
     foreach e $entries {
         lassign $e tag sub file
@@ -83,7 +95,7 @@ proc bench::toggle_run {corner dir entries points} {
     foreach pt $points {
         lassign $pt vdd per
         set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
-        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\nreset\n"
+        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
         append d "echo point $k $vdd $per\n"
         append d "tran [expr {$per / 200.0}] [expr {$bench::ncyc * $per}]\n"
         append d "wrdata wave_$k.txt [join $vecs]\n"

@@ -3,7 +3,7 @@
 # corner of the technology table.  One ngspice session per corner holds every netlist
 # under test (models loaded once); the supplies of the check are swept inside it.
 #
-# usage: tclsh sim/funcsim.tcl CELL OUTDIR ?-cycles N? ?-seed S? ?-corners {tt ss}?
+# usage: tclsh sim/funcsim.tcl CELL OUTDIR ?-cycles N? ?-seed S? ?-corners {tt_027C ss_027C}?
 #                              ?-supplies {1.8 0.5}? ?-model FILE.v? TAG=NETLIST ...
 # Prints one line per netlist, corner and supply; exit 0 when every one agrees.
 #
@@ -31,7 +31,7 @@ set async_slots {5 60 80}
 # ---- arguments ------------------------------------------------------------------
 set cell [lindex $argv 0]
 set outdir [file normalize [lindex $argv 1]]
-set opts [dict create -cycles 80 -seed 12345 -corners [dict keys $::hamsff::corners] \
+set opts [dict create -cycles 80 -seed 12345 -corners $::hamsff::check_corners \
     -supplies [dict keys $::hamsff::check_period] \
     -model [file join $top cells $cell $cell.v]]
 set netlists {}

@@ -64,11 +64,27 @@ namespace eval hamsff {
     }
 
     # --- corners and supplies: every bench reads this table --------------------
-    # corner: {model-section temperature-C}; add sf/fs/-40/125 as one line each.
+    # corner: {model-section temperature-C}, named as the kit names its Liberty corners
+    # (section, temperature; n40C = -40 C).  The toggle bench (bench/) runs every one.
     variable corners {
-        tt {tt 27}
-        ss {ss 27}
+        tt_027C {tt 27}
+        ss_027C {ss 27}
+        ff_027C {ff 27}
+        sf_027C {sf 27}
+        fs_027C {fs 27}
+        tt_n40C {tt -40}
+        ss_n40C {ss -40}
+        tt_125C {tt 125}
+        ss_125C {ss 125}
     }
+    # The corners of the functional and glitch checks (make test), from the table above.
+    variable check_corners {tt_027C ss_027C}
+    # Local mismatch (bench/mismatch.tcl): the kit's mismatch section of the nominal
+    # corner, the samples per flip-flop, and the share of samples that must toggle at a
+    # cell's stated lowest supply.
+    variable mismatch_corner {tt_mm 27}
+    variable mismatch_samples 50
+    variable mismatch_yield 0.98
     # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}
     variable liberty_corners {
         tt_025C_1v80 {tt 25 1.80}
@@ -77,7 +93,10 @@ namespace eval hamsff {
         ss_025C_0v50 {ss 25 0.50}
     }
     variable check_supplies {1.8 0.5}
-    variable sweep_supplies {1.8 1.6 1.4 1.2 1.0 0.8 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15 0.1}
+    # Toggle bench supplies: 25 mV steps from 0.6 V down to 0.1 V, and the few higher
+    # points the README and the Liberty corners quote.
+    variable sweep_step 0.025
+    variable sweep_supplies {1.8 1.2 0.8 0.6 0.575 0.55 0.525 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125 0.1}
     # Clock period used by the functional checks, per supply (ns); generous for ss.
     variable check_period {1.8 10 0.5 20000}
 }

@@ -15,7 +15,7 @@ set passed 0; set failed 0; set failures {}; set times {}
 set copy_threshold 0.05
 # planted faults are simulated on their C netlists at tt, both supplies, over 32 cycles (the
 # fixed set/reset sequences end at cycle 31): a fault needs to fail, not to be timed
-set fault_sim {-corners tt -cycles 32}
+set fault_sim [list -corners [lindex $::hamsff::check_corners 0] -cycles 32]
 file mkdir build/tests
 
 proc record {name ok {detail ""}} {
