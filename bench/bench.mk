@@ -9,3 +9,12 @@ BENCH_POINTS  := $(shell echo 'source tech/hamsff_tech.tcl; puts [llength $$hams
 reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) $(DEFS)
 	@$(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, one ngspice session per corner" build/bench/report.log \
 	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run*/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl
+
+# Local mismatch at tt and the stated lowest supply of every flip-flop (reports/mismatch.md,
+# reports/mismatch.csv, reports/stated_supply.csv read through scripts/stated_supply.tcl).
+MM_SRC := bench/mismatch.tcl scripts/stated_supply.tcl bench/common.tcl bench/toggle.tcl tech/hamsff_tech.tcl
+EXTRA_ALL += reports/mismatch.md
+reports/stated_supply.csv: reports/mismatch.md
+reports/mismatch.md: reports/topology.md $(MM_SRC)
+	@$(RUN) bench "mismatch: $(words $(CELLS)) cells + 2 kit flip-flops, samples at tt_mm from each all-corner lowest supply up" build/bench/mismatch.log \
+	    -count sessions "build/bench/mismatch/s*/result.tcl" @build/bench/mismatch/jobs.txt -- tclsh bench/mismatch.tcl

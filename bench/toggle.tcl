@@ -48,7 +48,8 @@ proc bench::fo4_table {corner supplies dir} {
 
 # entries: list of {tag subckt netlist_file ?pins?}; pins (optional) overrides the pin
 # names read from the netlist's .subckt line (used by the planted fault, which is wired
-# as the genuine cell is); points: list of {vdd period}.
+# as the genuine cell is); points: list of {vdd period ?seed?} (a point with a seed runs
+# `setseed seed` before its reset and is keyed by the seed in the results).
 # Writes dir/toggle.sp, runs it, returns {results seconds}; results: dict vdd -> tag -> dict.
 # opts: lib LINES (model lines instead of the corner's), seed S (ngspice `setseed S` before
 # every reset, so that a mismatch section draws the same devices at every supply).
@@ -93,8 +94,9 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     set k 0
     foreach pt $points {
-        lassign $pt vdd per
+        lassign $pt vdd per ptseed
         set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
+        if {$ptseed ne ""} { set seed "setseed $ptseed\n" }
         append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
         append d "echo point $k $vdd $per\n"
         append d "tran [expr {$per / 200.0}] [expr {$bench::ncyc * $per}]\n"
@@ -108,10 +110,12 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
     set results {}
     set k 0
     foreach pt $points {
-        lassign $pt vdd per
+        lassign $pt vdd per ptseed
+        # points with their own seed (mismatch samples) are keyed by the seed
+        set key [expr {$ptseed ne "" ? $ptseed : $vdd}]
         set f [file join $dir wave_$k.txt]
         if {![file exists $f]} {
-            foreach e $entries { dict set results $vdd [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per] }
+            foreach e $entries { dict set results $key [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per tcq_rise "" tcq_fall "" energy ""] }
             incr k; continue
         }
         set w [read_wrdata $f]
@@ -121,7 +125,7 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
             set clk [dict get $w [string tolower v(clk_$tag)]]
             set q [dict get $w [string tolower v(q_$tag)]]
             set i [dict get $w [string tolower i(vdd_$tag)]]
-            dict set results $vdd $tag [analyse $t $clk $q $i $vdd $per]
+            dict set results $key $tag [analyse $t $clk $q $i $vdd $per]
         }
         incr k
     }

@@ -8,7 +8,7 @@ $(DIST)/README.md: $(CELLS:%=build/stamps/%.lef) build/stamps/site.lef $(wildcar
 dist: $(DIST)/README.md
 
 # The README's results table, from the reports' data; README.md is rewritten only when it changes.
-README_DATA := reports/topology_tt.csv reports/cells.md $(wildcard build/checks/*.gate) docs/not-yet-met.md scripts/readme_results.tcl $(DEFS)
+README_DATA := $(wildcard reports/topology_*.csv) reports/stated_supply.csv scripts/stated_supply.tcl reports/cells.md $(wildcard build/checks/*.gate) docs/not-yet-met.md scripts/readme_results.tcl $(DEFS)
 build/stamps/readme: $(README_DATA)
 	@mkdir -p build/tmp $(@D)
 	@tclsh scripts/readme_results.tcl README.md build/tmp/README.md $(CELLS)

@@ -3,6 +3,7 @@
 #   <!-- results:begin --> ... <!-- results:end -->   and   <!-- not-yet-met:begin --> ... <!-- not-yet-met:end -->
 # usage: tclsh scripts/readme_results.tcl README.md OUT.md CELL...
 source [file join [file dirname [info script]] results_lib.tcl]
+source [file join [file dirname [info script]] stated_supply.tcl]
 set cells [lassign $argv in out]
 set vdd 0.5
 
@@ -17,8 +18,8 @@ set corners [results::bench_corners]
 set tt [lindex $corners 0]
 set kits [expr {$tt eq "" ? {} : [results::kit_cells $tt]}]
 
-set t "| cell | function | area (um2) | lowest supply, [join $corners { / }] (V) | energy per cycle at $vdd V, $tt | CLK->Q at $vdd V, $tt |\n"
-append t "|---|---|---:|---:|---:|---:|\n"
+set t "| cell | function | area (um2) | lowest supply at $tt / at the worst of [llength $corners] corners (V) | stated lowest supply (V, every corner and 98 % of mismatch samples) | energy per cycle at $vdd V, $tt | CLK->Q at $vdd V, $tt |\n"
+append t "|---|---|---:|---:|---:|---:|---:|\n"
 proc row {cell what} {
     global corners tt vdd
     set a [results::area $cell]
@@ -28,9 +29,13 @@ proc row {cell what} {
         set pa [results::area $peer]
         if {$a ne "" && $pa ne ""} { append area " ([format %.2f [expr {$a / $pa}]]x [string map {sky130_fd_sc_hd__ {}} $peer])" }
     }
-    set low [join [lmap c $corners {fmt_v [results::lowest_supply $c $cell]}] " / "]
+    set ls [lmap c $corners {results::lowest_supply $c $cell}]
+    set all [expr {"" in $ls || ![llength $ls] ? "" : [tcl::mathfunc::max {*}$ls]}]
+    set worst [expr {$all eq "" ? "" : " ([lindex $corners [lsearch -real $ls $all]])"}]
+    set low "[fmt_v [lindex $ls 0]] / [fmt_v $all]$worst"
+    set st [fmt_v [stated::supply $cell]]
     set r [expr {$tt eq "" ? "" : [results::at_supply $tt $cell $vdd]}]
-    return "| `$cell` | $what | $area | $low | [results::eng [energy $r] J] | [results::eng [tcq $r] s] |\n"
+    return "| `$cell` | $what | $area | $low | $st | [results::eng [energy $r] J] | [results::eng [tcq $r] s] |\n"
 }
 foreach c $cells { append t [row $c [hamsff::cell_get $c summary]] }
 foreach k $kits { append t [row $k "kit reference"] }

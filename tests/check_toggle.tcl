@@ -1,15 +1,19 @@
-# Pass marks of the toggle bench (issue 4):
-#  - every hamsff cell named on the command line toggles at 0.5 V, tt, from its Magic
-#    R+C extracted netlist build/cells/<cell>/<cell>_rc.spice;
+# Pass marks of the toggle bench (issue 9):
+#  - every hamsff cell named on the command line toggles at its stated lowest supply + one
+#    sweep step (hamsff::sweep_step), from its Magic R+C extracted netlist
+#    build/cells/<cell>/<cell>_rc.spice, at the nominal corner (the first of hamsff::corners)
+#    and at its worst corner (where its lowest supply is highest); both come from
+#    reports/stated_supply.csv (bench/mismatch.tcl, `make`) through scripts/stated_supply.tcl;
 #  - planted fault: a copy of the first cell's extracted netlist with D and CLK swapped in
 #    its .subckt line, instantiated where the genuine cell was (same pin order), must fail
-#    the same check (the line PASSes when the fault is caught).
-# One FO4 session and one toggle session (all cells and the fault in one netlist).
+#    the same check at each corner where that cell is checked (the line PASSes when caught).
+# One FO4 session and one toggle session per corner, holding every cell checked there and
+# the fault; the supplies are swept inside the session (bench/toggle.tcl).
 # usage: tclsh tests/check_toggle.tcl CELL...     prints PASS/FAIL lines, exits 0/1
 source [file join [file dirname [info script]] .. bench toggle.tcl]
+source [file join $::top scripts stated_supply.tcl]
 
-set vdd 0.5
-set corner tt
+set nominal [lindex [dict keys $::hamsff::corners] 0]
 set cells $argv
 if {![llength $cells]} {
     set cells [lsort [lmap c [glob -nocomplain -directory [file join $::top cells] -type d hamsff__*] {file tail $c}]]
@@ -51,26 +55,48 @@ set all $entries
 # swapped netlist would be if dropped into a design in its place.
 if {$swapped} { lappend all [list fault_$ftag $fname $fault [bench::subckt_pins $ffile $fsub]] }
 
-lassign [bench::fo4_table $corner [list $vdd] [file join $dir fo4]] fo fsecs
-set per [expr {$bench::per_fo4 * [lindex [dict get $fo $vdd] 0]}]
-lassign [bench::toggle_run $corner [file join $dir run] $all [list [list $vdd $per]]] res secs
-
+# what each cell is checked at: corner -> {tag vdd}
+set plan {}
 foreach e $entries {
-    set tag [lindex $e 0]
-    set r [dict get $res $vdd $tag]
-    set detail "${vdd}V_${corner}_period=[format %.3g $per]s"
-    if {[dict get $r toggles]} {
-        append detail "_tcq=[format %.3g [dict get $r tcq_rise]]/[format %.3g [dict get $r tcq_fall]]s_E=[format %.3g [dict get $r energy]]J"
-    } else {
-        append detail "_[string map {" " _} [dict get $r reason]]"
+    lassign $e tag sub
+    set r [stated::row $sub]
+    if {$r eq "" || [dict get $r stated_supply] eq ""} {
+        report 0 toggle_$sub "no_stated_lowest_supply_in_reports/stated_supply.csv[expr {$r eq "" ? "" : "_([string map {" " _} [dict get $r note]])"}]"
+        continue
     }
-    report [dict get $r toggles] toggle_[lindex $e 1] $detail
+    set v [format %.3f [expr {[dict get $r stated_supply] + $::hamsff::sweep_step}]]
+    foreach c [lsort -unique [list $nominal [dict get $r worst_corner]]] {
+        if {![dict exists $::hamsff::corners $c]} { report 0 toggle_${sub}_$c "corner_${c}_not_in_hamsff::corners"; continue }
+        dict lappend plan $c [list $tag $v]
+    }
 }
-if {$swapped} {
-    set r [dict get $res $vdd fault_$ftag]
-    report [expr {![dict get $r toggles]}] toggle_fault_dclk_swap_$fsub [expr {[dict get $r toggles] ? "swapped_netlist_still_toggles" : "caught:_[string map {" " _} [dict get $r reason]]"}]
-} else {
-    report 0 toggle_fault_dclk_swap_$fsub "could_not_plant:_no_.subckt_line_found"
+set times {}
+dict for {corner checks} $plan {
+    set supplies [lsort -real -decreasing -unique [lmap x $checks {lindex $x 1}]]
+    set tags [lmap x $checks {lindex $x 0}]
+    set es [lmap e $all {expr {[lindex $e 0] in $tags || ([string match fault_* [lindex $e 0]] && $ftag in $tags) ? $e : [continue]}}]
+    lassign [bench::fo4_table $corner $supplies [file join $dir $corner fo4]] fo fsecs
+    set pts [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
+    lassign [bench::toggle_run $corner [file join $dir $corner run] $es $pts] res secs
+    lappend times "$corner fo4 ${fsecs}s toggle ${secs}s"
+    foreach x $checks {
+        lassign $x tag v
+        set sub [lindex [lsearch -inline -index 0 $entries $tag] 1]
+        set r [dict get $res $v $tag]
+        set per [dict get $r period]
+        set detail "${v}V_(stated+[expr {round($::hamsff::sweep_step * 1000)}]mV)_${corner}_period=[format %.3g $per]s"
+        if {[dict get $r toggles]} {
+            append detail "_tcq=[format %.3g [dict get $r tcq_rise]]/[format %.3g [dict get $r tcq_fall]]s_E=[format %.3g [dict get $r energy]]J"
+        } else {
+            append detail "_[string map {" " _} [dict get $r reason]]"
+        }
+        report [dict get $r toggles] toggle_${sub}_$corner $detail
+        if {$swapped && $tag eq $ftag} {
+            set f [dict get $res $v fault_$ftag]
+            report [expr {![dict get $f toggles]}] toggle_fault_dclk_swap_${fsub}_$corner [expr {[dict get $f toggles] ? "swapped_netlist_still_toggles_at_${v}V" : "caught_at_${v}V:_[string map {" " _} [dict get $f reason]]"}]
+        }
+    }
 }
-puts "# sessions: fo4 ${fsecs}s, toggle ${secs}s"
+if {!$swapped} { report 0 toggle_fault_dclk_swap_$fsub "could_not_plant:_no_.subckt_line_found" }
+puts "# sessions: [join $times {, }]"
 exit [expr {$failed ? 1 : 0}]
