@@ -35,11 +35,18 @@ proc bench::fo4 {corner supplies dir} {
     append d ".endc\n.end\n"
     writefile [file join $dir fo4.sp] $d
     lassign [ngspice $dir fo4.sp] log secs
-    set res {}
+    set got {}
     foreach line [split $log \n] {
-        if {[regexp {^fo4 (\S+) (\S+) (\S+)\s*$} $line -> v tr tf] && [string is double $tr] && [string is double $tf]} {
-            dict set res $v [expr {($tr + $tf) / 2.0}]
-        }
+        if {[regexp {^fo4 (\S+) (\S+) (\S+)\s*$} $line -> v tr tf]} { dict set got $v [list $tr $tf] }
+    }
+    # measured from the top down to the first supply where the chain no longer switches
+    # cleanly (no delay, or a negative one); below it nothing counts as measured
+    set res {}
+    foreach v [lsort -real -decreasing $supplies] {
+        if {![dict exists $got $v]} break
+        lassign [dict get $got $v] tr tf
+        if {![string is double -strict $tr] || ![string is double -strict $tf] || $tr <= 0 || $tf <= 0} break
+        dict set res $v [expr {($tr + $tf) / 2.0}]
     }
     return [list $res $secs]
 }

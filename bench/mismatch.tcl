@@ -11,7 +11,8 @@
 # Stated lowest supply of a flip-flop: start at its all-corner lowest supply (the highest of
 # its lowest supplies over hamsff::corners, from reports/topology_<corner>.csv) and go up in
 # hamsff::sweep_step until at least hamsff::mismatch_yield of hamsff::mismatch_samples
-# samples toggle; samples also run at +1 and +2 steps above it.  Sessions: one per supply
+# samples toggle (at most hamsff::mismatch_search above where it started); samples also run
+# at +1 and +2 steps above it.  Sessions: one per supply
 # and half of the samples, BENCH_JOBS (default 2) at once.
 #
 # Writes reports/mismatch.md, reports/mismatch.csv (every sample), reports/stated_supply.csv
@@ -151,6 +152,7 @@ foreach e $entries {
     set ls [dict values [dict get $lowest $tag]]
     if {"" in $ls} { dict set state $tag "toggles at no supply at some corner"; continue }
     dict set cand $tag [tcl::mathfunc::max {*}$ls]
+    dict set start $tag [dict get $cand $tag]
 }
 set rounds 0
 while 1 {
@@ -170,7 +172,8 @@ while 1 {
             if {[dict exists $state $tag]} continue
             if {[yield_at $tag $v] >= $yield} { dict set state $tag stated; continue }
             set nv [expr {$v + $step}]
-            if {$nv > $vmax + 1e-9} { dict set state $tag "below [expr {100 * $yield}] % up to $vmax V"; continue }
+            set ceiling [expr {min($vmax, [dict get $start $tag] + $::hamsff::mismatch_search)}]
+            if {$nv > $ceiling + 1e-9} { dict set state $tag "below [expr {100 * $yield}] % of samples up to [format %.3f $v] V"; continue }
             dict set cand $tag $nv
             set more 1
         }

@@ -19,6 +19,9 @@ namespace eval bench {
     variable ncyc 10
     variable first_check 3
     variable e0 4
+    # largest time step P/step_div: ngspice's own step control resolves the edges; this
+    # only bounds the steps between them
+    variable step_div 200
     # the supplies at which the report quotes energy, clock-to-Q and leakage
     variable report_supplies {0.5 0.4}
     # supplies per toggle session of a sweep (bench/sweep.tcl)
@@ -99,7 +102,7 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
         if {$ptseed ne ""} { set seed "setseed $ptseed\n" }
         append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
         append d "echo point $k $vdd $per\n"
-        append d "tran [expr {$per / 200.0}] [expr {$bench::ncyc * $per}]\n"
+        append d "tran [expr {$per / double($bench::step_div)}] [expr {$bench::ncyc * $per}]\n"
         append d "wrdata wave_$k.txt [join $vecs]\n"
         append d "echo done $k\ndestroy all\n"
         incr k

@@ -85,6 +85,8 @@ namespace eval hamsff {
     variable mismatch_corner {tt_mm 27}
     variable mismatch_samples 50
     variable mismatch_yield 0.98
+    # how far above its all-corner lowest supply the search for a stated supply goes (V)
+    variable mismatch_search 0.15
     # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}
     variable liberty_corners {
         tt_025C_1v80 {tt 25 1.80}
