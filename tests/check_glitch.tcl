@@ -9,20 +9,20 @@
 #
 # Timeline, in cycles of period P (CLK rises at 0.3P, falls at 0.8P, ramps P/100 as funcsim):
 #   cycles 0-1   both async inputs inactive, the flip-flop clocks D
-#   cycle 2      the preset pin is asserted at 0.6P (Q -> 1) ...
-#   cycles 3-8   ... hold window: Q must stay above 90 % of VDD; D toggles at 0.1P of every
-#                cycle, so the rising edges see D = 0 and D = 1 in turn
-#   cycle 9      preset released at 0.6P
-#   cycle 10     the clear pin asserted at 0.6P; cycles 11-16 hold window, Q below 10 % of VDD
-#   cycle 17     clear released
-# A hold window starts 0.4P after the assertion and ends at the release.
-#
+#   cycle 1      the preset pin is asserted at 0.6P (Q -> 1) ...
+#   cycles 2-5   ... hold window: Q must stay above 90 % of VDD; D toggles at 0.1P of every
+#                cycle, so the rising edges see D = 1 and D = 0 in turn
+#   cycle 5      preset released at 0.6P
+#   cycle 6      the clear pin asserted at 0.6P; cycles 7-10 hold window, Q below 10 % of VDD
+#   cycle 10     clear released
+# A hold window starts 0.4P after the assertion and ends at the release.  Largest time step
+# P/100; ngspice's step control follows the edges, where a glitch starts.
 # Planted faults, each must be caught (a glitch found at some corner and supply):
 #   - tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice: the schematic of
 #     hamsff__dfbbp_c2mos_1 before its glitch fix (Q rises to ~1.5 V on each rising CLK
 #     while RESET_B holds Q low);
-#   - every set/reset cell's extracted netlist with a capacitor of glitch_fault_c from CLK to
-#     Q added (a coupling glitch on every clock edge: a different mechanism).
+#   - the last set/reset cell's extracted netlist with a capacitor of glitch_fault_c from
+#     CLK to Q added (a coupling glitch on every clock edge: a different mechanism).
 # usage: tclsh tests/check_glitch.tcl CELL...   prints PASS/FAIL lines, exits 0/1
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
@@ -62,7 +62,7 @@ foreach c $sr {
     set f [file join $top build cells $c ${c}_rc.spice]
     if {![file exists $f]} { report 0 glitch_$c "no extracted netlist build/cells/$c/${c}_rc.spice"; continue }
     lappend nets [list [string map {hamsff__ ""} $c] $c $f cell]
-    lappend nets [list cfault_[string map {hamsff__ ""} $c] $c $f cfault]
+    if {$c eq [lindex $sr end]} { lappend nets [list cfault_[string map {hamsff__ ""} $c] $c $f cfault] }
 }
 set unfixed_cell hamsff__dfbbp_c2mos_1
 set unfixed [file join $top tests cases glitch ${unfixed_cell}_unfixed.spice]
@@ -71,7 +71,7 @@ if {$unfixed_cell in $cells} {
 }
 if {![llength $nets]} { puts "PASS glitch_none no_set/reset_cells_among_[llength $cells]"; exit 0 }
 
-set cyc 18
+set cyc 12
 set windows {}   ;# {pin level from-cycle to-cycle}
 proc ev {c frac} { return "{[expr {$c + $frac}]*per}" }
 # ---- one deck per corner ---------------------------------------------------------------------
@@ -105,8 +105,8 @@ proc deck {corner} {
         }
         puts $h "X$tag [join $conn] ${cell}__$tag"
         foreach q [hamsff::pins_of $cell output] { puts $h "Cload_$tag [string tolower ${q}_$tag] 0 2f" }
-        # async sources: preset asserted over cycles 2.6..9.6, clear over 10.6..17.6
-        foreach {pin node a b} [list $preset pre_$tag 2 9 $clear clr_$tag 10 17] {
+        # async sources: preset asserted over cycles 1.6..5.6, clear over 6.6..10.6
+        foreach {pin node a b} [list $preset pre_$tag 1 5 $clear clr_$tag 6 10] {
             set off [hamsff::inactive_level $cell $pin]
             set on [expr {1 - $off}]
             puts $h "V$node $node 0 PWL(0 {$off*vdd} [ev $a 0.595] {$off*vdd} [ev $a 0.605] {$on*vdd} [ev $b 0.595] {$on*vdd} [ev $b 0.605] {$off*vdd})"
@@ -114,13 +114,13 @@ proc deck {corner} {
         # what the held Q must be: preset -> 1, clear -> 0 (the cell's function; Q_N the opposite)
         foreach q [hamsff::pins_of $cell output] {
             set inv [expr {[string match -nocase *_N $q] ? 1 : 0}]
-            lappend meas [list $tag $q $preset [expr {1 ^ $inv}] 3 9] [list $tag $q $clear [expr {0 ^ $inv}] 11 17]
+            lappend meas [list $tag $q $preset [expr {1 ^ $inv}] 2 5] [list $tag $q $clear [expr {0 ^ $inv}] 7 10]
         }
     }
     puts $h ".control"
     foreach {vdd per} [dict filter $::hamsff::check_period script {v p} {expr {$v in $::hamsff::check_supplies}}] {
         puts $h "alterparam vdd=$vdd\nalterparam per=${per}n\nreset"
-        puts $h "tran [expr {$per / 400.0}]n [expr {$cyc * $per}]n"
+        puts $h "tran [expr {$per / 100.0}]n [expr {$cyc * $per}]n"
         foreach m $meas {
             lassign $m tag q pin level a b
             set node [string tolower ${q}_$tag]

@@ -189,8 +189,8 @@ the short is found. The toggle bench (`tests/check_toggle.tcl`): every cell togg
 R+C netlist at its stated lowest supply + 25 mV at tt_027C and at its worst corner (one
 session per corner), and a copy with D and CLK swapped fails there. Glitches
 (`tests/check_glitch.tcl`): every set/reset cell at tt_027C and ss_027C, 1.8 V and 0.5 V,
-with SET_B and then RESET_B holding Q while CLK and D toggle for six cycles; Q's largest
+with SET_B and then RESET_B holding Q while CLK and D toggle for four cycles; Q's largest
 excursion over the whole hold window must stay within 10 % of its rail. Planted faults: the
 schematic of hamsff__dfbbp_c2mos_1 before its glitch fix
-(`tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice`) and each set/reset cell with a
-20 fF capacitor from CLK to Q.
+(`tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice`) and the last set/reset cell with
+a 20 fF capacitor from CLK to Q.
