@@ -151,7 +151,7 @@ foreach e $entries {
     set tag [lindex $e 0]
     set ls [dict values [dict get $lowest $tag]]
     if {"" in $ls} { dict set state $tag "toggles at no supply at some corner"; continue }
-    dict set cand $tag [tcl::mathfunc::max {*}$ls]
+    dict set cand $tag [format %.3f [tcl::mathfunc::max {*}$ls]]
     dict set start $tag [dict get $cand $tag]
 }
 set rounds 0
@@ -171,7 +171,7 @@ while 1 {
         dict for {tag v} $cand {
             if {[dict exists $state $tag]} continue
             if {[yield_at $tag $v] >= $yield} { dict set state $tag stated; continue }
-            set nv [expr {$v + $step}]
+            set nv [format %.3f [expr {$v + $step}]]
             set ceiling [expr {min($vmax, [dict get $start $tag] + $::hamsff::mismatch_search)}]
             if {$nv > $ceiling + 1e-9} { dict set state $tag "below [expr {100 * $yield}] % of samples up to [format %.3f $v] V"; continue }
             dict set cand $tag $nv
@@ -214,6 +214,7 @@ foreach e $entries {
         set all [tcl::mathfunc::max {*}[dict values $ls]]
         # the worst corner: where the lowest supply is highest (the first such in table order)
         foreach c $corners { if {[dict get $ls $c] == $all} { set worst $c; break } }
+        set all [format %.3f $all]
     }
     set st [expr {[dict get $state $tag] eq "stated" ? [dict get $cand $tag] : ""}]
     set y [expr {$st eq "" ? "" : [yield_at $tag $st]}]

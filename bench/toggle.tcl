@@ -115,7 +115,8 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
     foreach pt $points {
         lassign $pt vdd per ptseed
         # points with their own seed (mismatch samples) are keyed by the seed
-        set key [expr {$ptseed ne "" ? $ptseed : $vdd}]
+        # (not by expr, which would turn a key such as 0.450 into 0.45)
+        if {$ptseed ne ""} { set key $ptseed } else { set key $vdd }
         set f [file join $dir wave_$k.txt]
         if {![file exists $f]} {
             foreach e $entries { dict set results $key [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per tcq_rise "" tcq_fall "" energy ""] }
