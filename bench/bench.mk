@@ -1,13 +1,18 @@
 # Toggle bench and inverter study (issue 4); included by the top Makefile.
-#   make reports/topology.md   full VDD sweep at every corner of tech/hamsff_tech.tcl + inverter study
-#   tclsh tests/check_toggle.tcl CELL...   pass marks (0.5 V tt toggle, planted D/CLK swap)
+#   make reports/topology.md   VDD sweep at every corner of tech/hamsff_tech.tcl, leakage, inverter study
+#   make reports/mismatch.md   local mismatch at tt and the stated lowest supply (reports/stated_supply.csv)
+#   make BENCH_JOBS=N ...      N ngspice sessions side by side (default 2)
+#   tclsh tests/check_toggle.tcl CELL...   pass marks (stated supply + 25 mV at tt and the worst corner, planted D/CLK swap)
 BENCH_SRC := bench/common.tcl bench/fo4.tcl bench/toggle.tcl bench/leakage.tcl bench/sweep.tcl bench/inverter.tcl bench/report.tcl bench/plot.py tech/hamsff_tech.tcl
 EXTRA_ALL += reports/topology.md
+# ngspice sessions of the bench run side by side (corners, mismatch sample sets)
+BENCH_JOBS ?= 2
+export BENCH_JOBS
 BENCH_CORNERS := $(shell echo 'source tech/hamsff_tech.tcl; puts [dict keys $$hamsff::corners]' | tclsh)
 BENCH_POINTS  := $(shell echo 'source tech/hamsff_tech.tcl; puts [llength $$hamsff::sweep_supplies]' | tclsh)
 
 reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) $(DEFS)
-	@$(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, one ngspice session per corner" build/bench/report.log \
+	@$(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, $(BENCH_JOBS) sessions at a time" build/bench/report.log \
 	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run*/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl
 
 # Local mismatch at tt and the stated lowest supply of every flip-flop (reports/mismatch.md,
