@@ -3,6 +3,7 @@
 # inverter study (bench/inverter.tcl), with CSVs and PNG plots (bench/plot.py).
 source [file join [file dirname [info script]] toggle.tcl]
 source [file join [file dirname [info script]] inverter.tcl]
+source [file join [file dirname [info script]] leakage.tcl]
 
 set rep [file join $::top reports]
 set out [file join $::top build bench]
@@ -181,7 +182,7 @@ append m "- Leakage (`bench/leakage.tcl`, a session per corner): each flip-flop 
 
 # what each corner does to each device, before any corner is named
 append m "## What each corner does to the devices\n\n"
-append m "Drain current of each device the cells and the kit flip-flops use (L = 0.15 um; width in the column head), relative to [lindex $corners 0]: on = |Vgs| = |Vds| = $bench::dev_vds V (subthreshold), off = Vgs = 0, |Vds| = $bench::dev_vds V. Measured in each corner's leakage session (`bench/leakage.tcl`). The corners keep the kit's names (model section, temperature); read this table before calling a corner slow-n or slow-p.\n\n"
+append m "Drain current of each device the cells and the kit flip-flops use (L = 0.15 um, W = [join [lmap {dv w} $bench::dev_check {format "%s %s um" $dv $w}] {, }]), relative to [lindex $corners 0]: on = |Vgs| = |Vds| = $bench::dev_vds V (subthreshold), off = Vgs = 0, |Vds| = $bench::dev_vds V. Measured in each corner's leakage session (`bench/leakage.tcl`). The corners keep the kit's names (model section, temperature); read this table before calling a corner slow-n or slow-p.\n\n"
 set c0 [lindex $corners 0]
 set dlist [dict keys [dict get $devs $c0]]
 append m "| corner |[join [lmap dv $dlist {format " %s on | off " $dv}] |]|\n|---|[string repeat ---| [expr {2 * [llength $dlist]}]]\n"
