@@ -97,8 +97,11 @@ proc tcq {r} {
     if {$a eq "" || $b eq ""} { return "" }
     return [expr {($a + $b) / 2.0}]
 }
-# The row at a supply when it toggles there ("" otherwise).
+# The row at a supply when it toggles there and the supply is not below the lowest supply
+# ("" otherwise: a point that toggles again below a failure is not counted).
 proc at_v {c cell v} {
+    set l [lowest $c $cell]
+    if {$l eq "" || $v < $l - 1e-9} { return "" }
     foreach vv [dict keys [dict get $::data $c $cell]] {
         if {abs($vv - $v) < 1e-6} {
             set r [dict get $::data $c $cell $vv]
@@ -206,7 +209,7 @@ foreach cell $cells {
 }
 
 append m "\n## Per corner: energy and clock-to-Q at [join $bench::report_supplies { and }] V, minimum-energy point, leakage\n\n"
-append m "Energy per cycle E and clock-to-Q (mean of rise and fall) at each supply (`x` = does not toggle there); MEP = minimum-energy point (supply, E, clock-to-Q); leakage power with Q=0 / Q=1.\n"
+append m "Energy per cycle E and clock-to-Q (mean of rise and fall) at each supply (`x` = does not toggle there, or the supply is below the lowest supply); leakage `-` = Q did not settle to the rail of D; MEP = minimum-energy point (supply, E, clock-to-Q); leakage power with Q=0 / Q=1.\n"
 foreach c $corners {
     lassign [dict get $::hamsff::corners $c] section temp
     append m "\n### $c ($section models, $temp C)\n\n"
