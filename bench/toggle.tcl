@@ -19,6 +19,17 @@ namespace eval bench {
     variable ncyc 10
     variable first_check 3
     variable e0 4
+    # largest time step P/step_div: ngspice's own step control resolves the edges; this
+    # only bounds the steps between them
+    variable step_div 200
+    # the supplies at which the report quotes energy, clock-to-Q and leakage
+    variable report_supplies {0.5 0.4}
+    # supplies per toggle session of a sweep (bench/sweep.tcl)
+    variable chunk 6
+}
+# The result of a point that was not simulated (the flip-flop failed at a higher supply).
+proc bench::not_run {per} {
+    return [dict create period $per toggles 0 reason "not simulated: failed at a higher supply" tcq_rise "" tcq_fall "" energy ""]
 }
 
 # FO4 delays with a log-linear extrapolation for supplies where an FO4 chain no longer
@@ -40,13 +51,18 @@ proc bench::fo4_table {corner supplies dir} {
 
 # entries: list of {tag subckt netlist_file ?pins?}; pins (optional) overrides the pin
 # names read from the netlist's .subckt line (used by the planted fault, which is wired
-# as the genuine cell is); points: list of {vdd period}.
+# as the genuine cell is); points: list of {vdd period ?seed?} (a point with a seed runs
+# `setseed seed` before its reset and is keyed by the seed in the results).
 # Writes dir/toggle.sp, runs it, returns {results seconds}; results: dict vdd -> tag -> dict.
-proc bench::toggle_run {corner dir entries points} {
+# opts: lib LINES (model lines instead of the corner's), seed S (ngspice `setseed S` before
+# every reset, so that a mismatch section draws the same devices at every supply).
+proc bench::toggle_run {corner dir entries points {opts {}}} {
     deckdir $dir
     foreach f [glob -nocomplain -directory $dir wave_*.txt] { file delete $f }
+    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [lib_line $corner]}]
+    set seed [expr {[dict exists $opts seed] ? "setseed [dict get $opts seed]\n" : ""}]
     set d "* hamsff toggle bench, corner $corner\n.param vdd=1.8 per=100n te=1n\n"
-    append d "[lib_line $corner]\n$bench::tran_options\n.include $bench::kit_spice\n"
+    append d "$lib\n$bench::tran_options\n.include $bench::kit_spice\n"
     set included {}
     foreach e $entries {
         lassign $e tag sub file
@@ -81,11 +97,12 @@ proc bench::toggle_run {corner dir entries points} {
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     set k 0
     foreach pt $points {
-        lassign $pt vdd per
+        lassign $pt vdd per ptseed
         set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
-        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\nreset\n"
+        if {$ptseed ne ""} { set seed "setseed $ptseed\n" }
+        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
         append d "echo point $k $vdd $per\n"
-        append d "tran [expr {$per / 200.0}] [expr {$bench::ncyc * $per}]\n"
+        append d "tran [expr {$per / double($bench::step_div)}] [expr {$bench::ncyc * $per}]\n"
         append d "wrdata wave_$k.txt [join $vecs]\n"
         append d "echo done $k\ndestroy all\n"
         incr k
@@ -96,10 +113,13 @@ proc bench::toggle_run {corner dir entries points} {
     set results {}
     set k 0
     foreach pt $points {
-        lassign $pt vdd per
+        lassign $pt vdd per ptseed
+        # points with their own seed (mismatch samples) are keyed by the seed
+        # (not by expr, which would turn a key such as 0.450 into 0.45)
+        if {$ptseed ne ""} { set key $ptseed } else { set key $vdd }
         set f [file join $dir wave_$k.txt]
         if {![file exists $f]} {
-            foreach e $entries { dict set results $vdd [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per] }
+            foreach e $entries { dict set results $key [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per tcq_rise "" tcq_fall "" energy ""] }
             incr k; continue
         }
         set w [read_wrdata $f]
@@ -109,7 +129,7 @@ proc bench::toggle_run {corner dir entries points} {
             set clk [dict get $w [string tolower v(clk_$tag)]]
             set q [dict get $w [string tolower v(q_$tag)]]
             set i [dict get $w [string tolower i(vdd_$tag)]]
-            dict set results $vdd $tag [analyse $t $clk $q $i $vdd $per]
+            dict set results $key $tag [analyse $t $clk $q $i $vdd $per]
         }
         incr k
     }

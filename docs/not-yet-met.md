@@ -8,7 +8,7 @@ check that cannot fail.
 |---|---|---|---|
 | block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (20000 ns) | -769.8 ns (removal at a dfbbp_c2mos RESET_B; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
 | block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (20000 ns) | -2195.4 ns (removal at a dfbbp_c2mos RESET_B; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
-| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 2, wall-time fields only: `reports/topology.md` (bench/report.tcl session times), `reports/liberty.md` (char/report.tcl wall/CPU columns and totals) | `git clone -b infra <repo> c && cd c && make && git status --short` |
+| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 1, wall-time fields only: `reports/liberty.md` (char/report.tcl wall/CPU columns and totals); the bench's session times now go to `build/logs/bench_times.txt` | `git clone -b infra <repo> c && cd c && make && git status --short` |
 | `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`) | under 60 min | not measured to the end: build stages 40 min, checks unfinished after 49 more min on cores shared with other sessions (load 15-20 on 8 cores); run stopped | `git clone -b infra <repo> c && cd c && time taskset -c 0,1 bash .ci/run` |
 | cell area, plain TG and C2MOS cells (issue 10) | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 35.03 um2 (1.75x, 15.01 over), `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over); limit: the column generator gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads, so no column pair may come closer (a rule-driven compaction of the column gaps left all six widths unchanged) | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell (issue 10) | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
@@ -21,3 +21,7 @@ check that cannot fail.
 | energy per cycle at 0.5 V tt (schematics) | at or below kit dfxtp_1 3.86 fJ / dfrtp_1 3.76 fJ | TG 4.48 / 4.61 fJ, C2MOS 4.44 / 4.55 fJ, NAND 6.41 / 6.61 fJ | as above (tt) |
 | minimum-energy point energy at tt (schematics) | at or below the kit's (1.97 / 1.93 fJ at 0.325 V) | TG 2.26 / 2.35 fJ, C2MOS 2.16 / 2.25 fJ, NAND 4.44 / 4.82 fJ | as above (tt) |
 | lowest supply at tt and ss -40 C (schematics) | measured | not measured: bench/fo4.tcl finds no FO4 delay below 0.5 V at -40 C | `tclsh study/run.tcl study/cand_final.tcl tt_m40 build/study/final -supplies "0.5 0.4 0.3 0.25 0.2"` |
+| stated lowest supply of every cell (issue 9: every corner of the bench toggles and >= 98 % of 50 mismatch samples at tt) | written by `make` to `reports/stated_supply.csv`, read by the README, the Liberty comment and `tests/check_toggle.tcl` | not generated yet: the 9-corner sweep did not finish in the bench session on the shared machine (load ~20 on 8 cores; tt_027C alone 33 min wall, ss_027C 41 min); done: tt, ss, sf, fs at 27 C; until it exists `tests/check_toggle.tcl` fails for every cell | `make BENCH_JOBS=2` (then `make test`) |
+| lowest toggling supply of every hamsff cell against kit dfxtp_1 (issue 9) | at or below dfxtp_1 at every bench corner | tt_027C 0.25-0.40 V against 0.15 V; ss_027C 0.375-0.475 V against 0.25 V; sf_027C 0.50-0.575 V against 0.425 V; 0 of 6 cells meet it | `make reports/topology.md` ("Lowest supply that toggles") |
+| energy per cycle at 0.5 V, tt_027C (issue 9) | plain cells at or below dfxtp_1 (3.89 fJ), set/reset cells at or below dfrtp_1 (3.80 fJ) | plain 8.83-12.3 fJ, set/reset 10.7-14.2 fJ (period 50 FO4) | `make reports/topology.md` (per-corner table, tt_027C) |
+| minimum-energy point, tt_027C (issue 9) | each cell's at or below the kit's (dfxtp_1 1.97 fJ at 0.325 V) | 8.83-14.2 fJ at 0.475-0.5 V | `make reports/topology.md` (per-corner table, tt_027C) |
