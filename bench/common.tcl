@@ -1,6 +1,7 @@
 # Shared helpers for the hamsff benches (sourced by bench/*.tcl and tests/check_toggle.tcl).
 set ::top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::top tech hamsff_tech.tcl]
+source [file join $::top sim spice_common.tcl]
 
 namespace eval bench {
     variable kit_spice ""
@@ -27,17 +28,13 @@ proc bench::subckt_pins {file name} {
     return [string trim $p]
 }
 
-# A deck directory with the .spiceinit the notes ask for.
-proc bench::deckdir {dir} {
-    file mkdir $dir
-    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
-}
+# A deck directory with the project's .spiceinit (sim/spice_common.tcl).
+proc bench::deckdir {dir} { spice_rundir $dir }
 
 # Run ngspice in batch mode in dir on deck; log to deck.log; returns {log seconds}.
 proc bench::ngspice {dir deck} {
     set t0 [clock milliseconds]
-    set env(OMP_NUM_THREADS) 2
-    catch {exec sh -c "cd '$dir' && OMP_NUM_THREADS=2 ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
+    catch {exec sh -c "cd '$dir' && ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     return [list [readfile [file join $dir [file rootname $deck].log]] $secs]
 }
