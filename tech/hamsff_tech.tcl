@@ -121,6 +121,8 @@ namespace eval hamsff {
     # points the README and the Liberty corners quote.
     variable sweep_step 0.025
     variable sweep_supplies {1.8 1.2 0.8 0.6 0.575 0.55 0.525 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2 0.175 0.15 0.125 0.1}
-    # Clock period used by the functional checks, per supply (ns); generous for ss.
-    variable check_period {1.8 10 0.5 200000}
+    # Clock period used by the functional checks, per supply (ns); generous for ss: with the
+    # kit's device pair a set/reset cell takes over 36 us from RESET_B to Q at ss 0.5 V, and the
+    # checks sample 18 % of a period after an asynchronous change.
+    variable check_period {1.8 10 0.5 1000000}
 }
