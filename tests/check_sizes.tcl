@@ -15,7 +15,7 @@ set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 set cells [lsort $argv]
 proc record {name ok detail} {
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $name [string map {\n " | "} $detail]"
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $name\t[string map {\n " | " \t " "} $detail]"
     flush stdout
 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
