@@ -68,7 +68,8 @@ proc collect {name out rc {end ""}} {
             if {[string first \t $rest] >= 0} {
                 lassign [split $rest \t] n detail
             } else {
-                set n [lindex $rest 0]; set detail [join [lrange $rest 1 end]]
+                # the line is text, not a Tcl list: a brace in a detail must not break it
+                regexp {^(\S+)\s*(.*)$} $rest -> n detail
             }
             if {$verdict eq "FAIL"} { incr nfail }
             lappend res [list $n [expr {$verdict eq "PASS"}] $detail]
