@@ -4,6 +4,9 @@
 # usage (sourced): bench::fo4 corner supplies dir -> dict vdd {fo4 secs}
 source [file join [file dirname [info script]] common.tcl]
 
+# A first window for the FO4 search at VDD v (s): ~2.5x per 50 mV below 1 V, with margin.
+proc bench::guess_window {v} { return [expr {max(20e-9, 20e-9 * pow(3, (1.0 - $v) / 0.05))}] }
+
 proc bench::fo4 {corner supplies dir} {
     deckdir $dir
     set d "* FO4 of sky130_fd_sc_hd__inv_1, corner $corner\n.param vdd=1.8 tw=1n te=1p\n"
@@ -16,12 +19,22 @@ proc bench::fo4 {corner supplies dir} {
         set prev n$s
     }
     append d ".control\n"
-    foreach v $supplies {
+    set prev ""
+    foreach v [lsort -real -decreasing $supplies] {
         set vh [expr {$v / 2.0}]
-        # pass 1: generous window (wider than the ~2.5x per 50 mV seen below 1 V)
-        set w [expr {max(20e-9, 20e-9 * pow(3, (1.0 - $v) / 0.05))}]
-        append d "alterparam vdd=$v\nalterparam tw=$w\nalterparam te=[expr {$w / 1000}]\nreset\n"
-        append d "tran [expr {$w / 500}] [expr {3 * $w}]\n"
+        # pass 1: a generous window (wider than the ~2.5x per 50 mV seen below 1 V): from
+        # the FO4 just measured at the supply above (so a cold corner, ten times slower,
+        # scales with it), or at the top from a fixed guess
+        set w [guess_window $v]
+        if {$prev eq ""} {
+            append d "let w1 = $w\n"
+        } else {
+            append d "let w1 = 100*(tr+tf)*[expr {$w / [guess_window $prev]}]\n"
+        }
+        set prev $v
+        append d "let te1 = w1/1000\nlet ts1 = w1/500\nlet tstop1 = 3*w1\n"
+        append d "alterparam vdd=$v\nalterparam tw=\$&w1\nalterparam te=\$&te1\nreset\n"
+        append d "tran \$&ts1 \$&tstop1\n"
         append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
         append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
         foreach pass {2 3} {
