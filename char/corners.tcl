@@ -9,12 +9,14 @@
 #   maxtran default_max_transition (ns).
 # At 0.5 V a kit inv_1 driving 15 fF takes about 0.5 us (tt) and 1.3 us (ss) for its
 # 20-80 % edge and a flop's CLK->Q is 1-4 us, so the 0.5 V indices are in the us range.
+# With the kit's device pair a set/reset cell takes over 36 us from RESET_B to Q at ss
+# 0.5 V, so T there is 300 us (100 us at tt).
 namespace eval hamsffchar {
     variable corner_settings {
         tt_025C_1v80 {T 3      slews {0.02 0.15 0.6}     loads {0.002 0.015 0.06} maxtran 1.5}
         ss_100C_1v60 {T 6      slews {0.04 0.3 1.2}      loads {0.002 0.015 0.06} maxtran 3.0}
-        tt_025C_0v50 {T 25000  slews {50 800 5000}      loads {0.002 0.015 0.06} maxtran 15000}
-        ss_025C_0v50 {T 75000  slews {150 2400 15000}   loads {0.002 0.015 0.06} maxtran 45000}
+        tt_025C_0v50 {T 100000 slews {50 800 5000}      loads {0.002 0.015 0.06} maxtran 15000}
+        ss_025C_0v50 {T 300000 slews {150 2400 15000}   loads {0.002 0.015 0.06} maxtran 45000}
     }
     # Push-out criterion of setup, hold, recovery and min_pulse_width: the CLK->Q delay
     # (at the middle load) may grow by at most this fraction over its value with the
