@@ -1,15 +1,17 @@
 # Device choice
 
 Issue 9 item 3: devices, lengths and widths chosen for the lowest supply and the least energy
-at every corner, on the hand-written schematics first (`cells/<cell>/<cell>.spice`). The
-extracted cells follow when the layout is redrawn with these devices (see "Layout" below).
+at every corner, on the hand-written schematics first (`cells/<cell>/<cell>.spice`), then
+drawn (see "Layout" below) and measured on the extracted cells by the toggle bench at every
+corner (`reports/topology.md`) and under local mismatch (`reports/mismatch.md`); those
+reports, not the schematic tables here, give each cell's lowest supply.
 
 ## The choice
 
 | cells | role | nfet | W / L (um) | pfet | W / L (um) | implant per row |
 |---|---|---|---|---|---|---|
 | `hamsff__dfxtp_tg_1`, `hamsff__dfbbp_tg_1`, `hamsff__dfxtp_c2mos_1`, `hamsff__dfbbp_c2mos_1` | every role: clock inverters, transmission gates / clocked inverters, latch, keepers, output | `nfet_01v8` | 0.52 / 0.15 | `pfet_01v8_hvt` | 0.84 / 0.15 | hvtp over the pfet band, no lvtn |
-| `hamsff__dfxtp_nand_1`, `hamsff__dfbbp_nand_1` | every role: clock inverter, clocked NAND2s, latch NANDs, output | `nfet_01v8` | 0.52 / 0.50 | `pfet_01v8` | 0.52 / 0.20 | none (no lvtn) |
+| `hamsff__dfxtp_nand_1`, `hamsff__dfbbp_nand_1` | every role: clock inverter, clocked NAND2s, latch NANDs, output | `nfet_01v8` | 0.52 / 0.40 (study: 0.50) | `pfet_01v8` | 0.52 / 0.20 | none (no lvtn) |
 
 Before the study every cell used `nfet_01v8_lvt` 0.52 / 0.15 with `pfet_01v8` 0.84 / 0.15.
 The roles of every schematic device are listed in one place, `study/roles.tcl` (clk, pass,
@@ -253,21 +255,22 @@ pfet at 0.63) for less switched capacitance, at sf and fs:
 
 ## Layout
 
-The layout scripts still draw `nfet_01v8_lvt` / `pfet_01v8` at L = 0.15 (`tech/hamsff_tech.tcl`
-`device_type {n nfetlvt p pfet}`, `gate_length 0.15`, an lvtn band over every nfet row), so
-LVS of every cell now fails against these schematics until the layouts are redrawn; that is
-not a width edit, so it is left to the generator that takes sizes as parameters. What the
-redraw needs:
+The generator takes the devices as parameters (`layout/hamsff_layout.tcl`: a flavour, W and L
+per side, for the whole cell or per named role; implant mask hints follow the flavours), and
+the library default in `tech/hamsff_tech.tcl` (`device_default`) is the TG/C2MOS pair, so those
+four cell scripts name no devices; the NAND cell scripts override the default.
 
-- TG and C2MOS cells: Magic types `nfet` (no lvtn band) and `phighvt` (an hvtp band over each
-  pfet row, full width like today's lvtn band so that abutted cells meet edge to edge; hvtp
-  width/spacing 0.38 um); widths and L unchanged (0.52 / 0.84, L = 0.15), so the area is
-  today's.
-- NAND cells: `nfet` at L = 0.50 and `pfet` at L = 0.20, W = 0.52 both; every gate column is
-  0.35 um wider (the longer of the pair sets it), about +4.6 um over the two rows of
-  `hamsff__dfxtp_nand_1` (est. 52.6 -> 68.7 um2) and +5.7 um for `hamsff__dfbbp_nand_1`
-  (55.1 -> 76.9 um2); no lvtn band.
-- `hamsff__dfbbp_c2mos_1`: two more devices for the glitch fix below.
+- TG and C2MOS cells: `nfet` (no lvtn band) and `pfethvt` (a full-width hvtp band over each
+  pfet row, so abutted cells meet edge to edge); widths and L as before, so the areas are
+  unchanged.
+- NAND cells: the study's nfet L = 0.50 is drawn at L = 0.40, the longest gate the 0.34 um
+  contact/gate column pitch takes (licon.11 to both contact columns) without widening every
+  gate column; the study had L = 0.35 and L = 0.50 tied at tt and sf (`n035p20`, `n05p20m`
+  above). The pfets are 0.52 / 0.20. The areas are unchanged.
+- `hamsff__dfbbp_c2mos_1`: the two glitch-fix devices make CN1 a clocked NAND2 with its own
+  RESET_B gate. Beside CI1's old place neither row had a met1 track left for RESET_B, so CN1
+  stands at the right end of row A next to CN2's RESET_B column; the cell is 12.88 um wide
+  (70.07 um2) instead of 10.12 um.
 
 ## The C2MOS set/reset glitch (issue 9 item 5)
 
