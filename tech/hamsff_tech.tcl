@@ -69,13 +69,35 @@ namespace eval hamsff {
         tt {tt 27}
         ss {ss 27}
     }
-    # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}
-    variable liberty_corners {
+    # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}.
+    # One line per corner: lib/hamsff__<name>.lib, its characterisation (char/), its checks.
+    # The target set (issue 11): the kit's 1.8 V family, tt/ss/ff at 0.60 V, 0.50 V and the
+    # cells' lowest supply rounded up to a common grid value (0.40 V) at 25 C, and ss_n40C /
+    # ff_125C at 0.50 V (at 0.5 V cold is the slow corner).  Lines marked "#-" are not yet
+    # characterised: the 7x7 / 3x3 characteriser costs about 3 CPU-minutes per plain cell
+    # and corner (docs/not-yet-met.md), so they are switched on as the cost comes down;
+    # removing the "#-" is the whole change.
+    variable liberty_corners {}
+    foreach {line} [split {
         tt_025C_1v80 {tt 25 1.80}
-        ss_100C_1v60 {ss 100 1.60}
         tt_025C_0v50 {tt 25 0.50}
-        ss_025C_0v50 {ss 25 0.50}
+        #- ss_100C_1v60 {ss 100 1.60}
+        #- ff_n40C_1v95 {ff -40 1.95}
+        #- tt_025C_0v60 {tt 25 0.60}
+        #- ss_025C_0v60 {ss 25 0.60}
+        #- ff_025C_0v60 {ff 25 0.60}
+        #- ss_025C_0v50 {ss 25 0.50}
+        #- ff_025C_0v50 {ff 25 0.50}
+        #- tt_025C_0v40 {tt 25 0.40}
+        #- ss_025C_0v40 {ss 25 0.40}
+        #- ff_025C_0v40 {ff 25 0.40}
+        #- ss_n40C_0v50 {ss -40 0.50}
+        #- ff_125C_0v50 {ff 125 0.50}
+    } \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} { lappend liberty_corners {*}$line }
     }
+    unset line
     variable check_supplies {1.8 0.5}
     variable sweep_supplies {1.8 1.6 1.4 1.2 1.0 0.8 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15 0.1}
     # Clock period used by the functional checks, per supply (ns); generous for ss.
