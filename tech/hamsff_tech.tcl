@@ -98,8 +98,30 @@ namespace eval hamsff {
         if {$line ne "" && ![string match #* $line]} { lappend liberty_corners {*}$line }
     }
     unset line
+    # The block's static timing (flow/run_flow.tcl, tests/check_block.tcl): per supply a setup
+    # (slow) and a hold (fast) corner; one that is not in liberty_corners falls back to that
+    # supply's `fallback` corner.  STA runs once per distinct corner of this table only.
+    variable sta_corners {
+        1.80 {setup ss_100C_1v60 hold ff_n40C_1v95 fallback tt_025C_1v80}
+        0.50 {setup ss_n40C_0v50 hold ff_125C_0v50 fallback tt_025C_0v50}
+    }
     variable check_supplies {1.8 0.5}
     variable sweep_supplies {1.8 1.6 1.4 1.2 1.0 0.8 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2 0.15 0.1}
     # Clock period used by the functional checks, per supply (ns); generous for ss.
     variable check_period {1.8 10 0.5 20000}
 }
+# The distinct corners of sta_corners, each as it is used: {corner {roles}} (roles: setup hold).
+proc hamsff::sta_corner_set {} {
+    variable sta_corners; variable liberty_corners
+    set res [dict create]
+    dict for {v d} $sta_corners {
+        foreach role {setup hold} {
+            set c [dict get $d $role]
+            if {![dict exists $liberty_corners $c]} { set c [dict get $d fallback] }
+            if {![dict exists $liberty_corners $c]} continue
+            dict lappend res $c $role
+        }
+    }
+    return $res
+}
+

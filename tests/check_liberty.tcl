@@ -1,12 +1,16 @@
-# Liberty checks (issue 5).  usage: tclsh tests/check_liberty.tcl CELL...
+# Liberty checks (issues 5, 11, 12).  usage: tclsh tests/check_liberty.tcl CELL...
 # Run from anywhere after `make liberty-build` (make test does it): compares the
-# re-characterised build/lib/ with the committed lib/, loads every file in OpenSTA,
-# times a two-flop path, maps flip-flops with yosys, and re-simulates one CLK->Q arc
-# per cell with a bench of its own.  One line per check: PASS|FAIL name detail.
+# re-characterised build/lib/ with the committed lib/, loads every file in OpenSTA, Yosys
+# and a Tcl Liberty reader (tests/liberty_reader.tcl), checks that delay and transition
+# tables grow with the load, times a two-flop path, maps flip-flops with yosys, and checks
+# the tables against benches of its own (tests/liberty_bench.tcl: CLK->Q off the index
+# grid against OpenSTA's interpolation, setup and hold of D at an index point), each with a
+# planted fault.  One line per check: PASS|FAIL name detail.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source tech/hamsff_tech.tcl
 source char/corners.tcl
+source tests/liberty_reader.tcl
 set cells $argv
 set corners [dict keys $::hamsff::liberty_corners]
 set kitlib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -67,10 +71,11 @@ foreach corner $corners {
     set inv $kitlib/sky130_fd_sc_hd__$corner.lib
     if {![file exists $inv]} {
         set inv $W/inv_$corner.lib
-        lassign [run tclsh char/char_inv.tcl $corner $W/inv_$corner $inv] rc out
+        lassign [run tclsh char/char_inv.tcl $corner $W/inv_$corner $inv build/char/index/$corner.tcl] rc out
         if {$rc} { record liberty_path_$corner 0 "inverter characterisation failed: [lindex [split $out \n] end]"; continue }
     }
-    set per [expr {4.0 * [dict get $::hamsffchar::corner_settings $corner T]}]
+    set ix [slurp build/char/index/$corner.tcl]
+    set per [expr {40.0 * [lindex [dict get $ix slews] end]}]
     spit $W/path_$corner.tcl "read_liberty lib/hamsff__$corner.lib
 read_liberty $inv
 read_verilog $W/path.v
@@ -78,7 +83,7 @@ link_design liberty_path
 create_clock -name clk -period $per \[get_ports clk\]
 set_input_delay 0 -clock clk \[get_ports d\]
 set_output_delay 0 -clock clk \[get_ports q\]
-set_input_transition [lindex [dict get $::hamsffchar::corner_settings $corner slews] 1] \[all_inputs\]
+set_input_transition [lindex [dict get $ix slews] 3] \[all_inputs\]
 report_checks -from f1/CLK -to f2/D -path_delay max -format full
 report_checks -from f1/CLK -to f2/D -path_delay min -format full
 exit
@@ -107,6 +112,101 @@ foreach {tp want} $tops {
     record liberty_yosys_$tp [expr {$rc == 0 && ![llength $left] && [llength $hit]}] \
         "mapped onto: [expr {[llength $used] ? $used : "nothing"}]; flip-flops left unmapped: [expr {[llength $left] ? $left : "none"}]"
 }
+# ---- 4b. the Tcl Liberty reader reads every file; tables grow with the load ---------------
+# Delay and transition of every output arc must not fall as the load grows (a bigger load
+# cannot make an edge faster); planted: a copy with two load points of one table swapped.
+proc monotonic_bad {L} {
+    set bad {}
+    foreach c [libr::lib_find $L cell] { foreach p [libr::lib_find $c pin] { foreach t [libr::lib_find $p timing] {
+        foreach k {cell_rise cell_fall rise_transition fall_transition} { foreach g [libr::lib_find $t $k] {
+            lassign [libr::lib_table $g] i1 i2 rows
+            set ri 0
+            foreach r $rows {
+                for {set j 1} {$j < [llength $r]} {incr j} {
+                    if {[lindex $r $j] < [lindex $r [expr {$j-1}]]} { lappend bad "[lindex [dict get $c args] 0] [libr::lib_attr $t related_pin]->[lindex [dict get $p args] 0] $k slew [lindex $i1 $ri] load [lindex $i2 $j]" }
+                }
+                incr ri
+            }
+        }}
+    }}}
+    return $bad
+}
+foreach corner $corners {
+    set lib lib/hamsff__$corner.lib
+    if {[catch {libr::lib_parse [slurp $lib]} L]} { record liberty_reader_$corner 0 "$lib: $L"; continue }
+    set nc [llength [libr::lib_find $L cell]]
+    record liberty_reader_$corner [expr {$nc == [llength $cells]}] "$lib read: $nc cells"
+    set bad [monotonic_bad $L]
+    record liberty_monotonic_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? "falls with load: [lindex $bad 0] ([llength $bad] places)" : "every delay and transition table grows with the load"}]
+}
+set t [slurp lib/hamsff__[lindex $corners 0].lib]
+set i [string first "cell_rise (" $t]
+set j [string first "values(\"" $t $i]
+regexp -start $j -indices {values\("([^"]*)"} $t -> m
+set r [split [string range $t {*}$m] ,]
+set r2 [lreplace $r 1 2 [lindex $r 2] [lindex $r 1]]
+spit $W/fault_monotonic.lib [string replace $t {*}$m [join $r2 ,]]
+set bad [monotonic_bad [libr::lib_parse [slurp $W/fault_monotonic.lib]]]
+record liberty_fault_nonmonotonic [expr {[llength $bad] > 0}] "first cell_rise row with two load points swapped in a copy: [expr {[llength $bad] ? "caught ([lindex $bad 0])" : "MISSED"}]"
+# planted: a truncated copy must not read
+spit $W/fault_truncated.lib [string range $t 0 [expr {[string length $t] / 2}]]
+record liberty_fault_reader_truncated [catch {libr::lib_parse [slurp $W/fault_truncated.lib]}] "a copy cut in half: [expr {[catch {libr::lib_parse [slurp $W/fault_truncated.lib]} e] ? "rejected ($e)" : "READ without error"}]"
+
+# ---- 4c. accuracy against an independent bench (tests/liberty_bench.tcl) -------------------------
+# every cell at one 1.8 V corner, one 0.5 V corner and the cold low-voltage corner (those
+# of them that hamsff::liberty_corners has)
+source tests/liberty_bench.tcl
+set acc_corners {}
+foreach pat {*_1v80 *_0v50 ss_n40C_0v50} {
+    set c [lsearch -inline $corners $pat]
+    if {$c ne "" && $c ni $acc_corners} { lappend acc_corners $c }
+}
+foreach corner $acc_corners {
+    foreach c $cells {
+        if {[catch {acc_check $corner $c lib/hamsff__$corner.lib ${c}_$corner} res]} {
+            foreach k {clkq setup hold} { record liberty_accuracy_${k}_${c}_$corner 0 "could not run: $res" }
+            continue
+        }
+        foreach k {clkq setup hold} v [lrange $res 0 2] { record liberty_accuracy_${k}_${c}_$corner {*}$v }
+        if {![info exists acc_dirs]} { set acc_dirs [lindex $res 3] }
+    }
+}
+# planted: a copy of the first corner's Liberty with every CLK->Q delay halved, and one with
+# every setup value zeroed; the same checks must fail on them
+set corner [lindex $acc_corners 0]; set c [lindex $cells 0]
+set t [slurp lib/hamsff__$corner.lib]
+proc map_tables {t kinds fn} {
+    set out {}; set pos 0
+    while {[regexp -start $pos -indices "(?:[join $kinds |]) \\(\"\[^\"\]*\"\\) \\\{\[^\}\]*?values\\((\[^;\]*)\\);" $t m v]} {
+        append out [string range $t $pos [expr {[lindex $v 0] - 1}]]
+        set vals [string range $t {*}$v]
+        append out [regsub -all {[-0-9.eE+]+} $vals "\[$fn &\]"]
+        set pos [expr {[lindex $v 1] + 1}]
+    }
+    append out [string range $t $pos end]
+    return [subst -novariables -nobackslashes $out]
+}
+proc half {x} { format %.4g [expr {$x / 2.0}] }
+proc zero {x} { return 0 }
+# cell_rise/cell_fall of every arc halved (the clear/preset arcs too: harmless here)
+spit $W/fault_halved_all.lib [map_tables $t {cell_rise cell_fall} half]
+if {[catch {acc_check $corner $c $W/fault_halved_all.lib fault_half} r]} { record liberty_fault_accuracy_halved_delay 0 "could not run: $r" } else {
+    record liberty_fault_accuracy_halved_delay [expr {![lindex $r 0 0]}] "CLK->Q halved in a copy: accuracy check [expr {[lindex $r 0 0] ? "MISSED it" : "caught it"}] ([lindex $r 0 1])"
+}
+# setup tables zeroed: only the setup_rising groups
+set out {}; set pos 0
+while {[set k [string first "timing_type : \"setup_rising\";" $t $pos]] >= 0} {
+    set e [string first "\n        \}\n" $t $k]
+    append out [string range $t $pos [expr {$k - 1}]] [map_tables [string range $t $k $e] {rise_constraint fall_constraint} zero]
+    set pos [expr {$e + 1}]
+}
+append out [string range $t $pos end]
+spit $W/fault_setup_zero.lib $out
+if {![info exists acc_dirs]} { set acc_dirs "" }
+if {[catch {acc_check $corner $c $W/fault_setup_zero.lib fault_zero $acc_dirs} r]} { record liberty_fault_accuracy_setup_zero 0 "could not run: $r" } else {
+    record liberty_fault_accuracy_setup_zero [expr {![lindex $r 1 0]}] "setup zeroed in a copy: setup check [expr {[lindex $r 1 0] ? "MISSED it" : "caught it"}] ([lindex $r 1 1])"
+}
+
 # ---- 5. one CLK->Q arc per cell re-simulated by an independent bench -----------------------------
 # Own deck: PULSE clock, D set long before the second edge, all cells in one session;
 # measured with trig/targ from the clock's 50 % to Q's 50 %.  Compared with the
@@ -127,8 +227,7 @@ proc arc_bench {corner cells} {
     global W kitspice
     lassign [dict get $::hamsff::liberty_corners $corner] section tempc vdd
     set libtext [slurp lib/hamsff__$corner.lib]
-    set T [dict get $::hamsffchar::corner_settings $corner T]
-    set P [expr {4.0 * $T}]
+    set P [expr {20.0 * [lindex [dict get [slurp build/char/index/$corner.tcl] slews] end]}]
     set dir $W/arc_$corner; file mkdir $dir
     spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set d "* independent CLK->Q bench, $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $tempc\n"
