@@ -25,6 +25,6 @@ build/stamps/lib-kit: build/stamps/lib-build
 build/stamps/lib-installed: build/stamps/lib-build
 	@$(INSTALL) $(foreach c,$(LIB_CORNERS),build/lib/hamsff__$c.lib lib/hamsff__$c.lib)
 	@touch $@
-reports/liberty.md: build/stamps/lib-kit build/stamps/lib-installed char/report.tcl
+reports/liberty.md: build/stamps/lib-kit build/stamps/lib-installed char/report.tcl tests/liberty_bench.tcl tests/liberty_reader.tcl
 	@tclsh char/report.tcl $(CELLS) > $@.tmp && mv $@.tmp $@
 liberty: build/stamps/lib-installed reports/liberty.md

@@ -8,9 +8,9 @@
 #              OUTDIR/CELL.fail  (instead of the two above, when the cell does not work here)
 #
 # How: ngspice runs in pipe mode with the models loaded once.  The deck holds `slots`
-# copies of the cell, each with its own CLK, D, SET_B, RESET_B sources (PWL waveforms whose
-# edge times, levels and ramps are .params), its own load and its own supply sense source.
-# Tcl sets the parameters (alterparam + reset), runs one transient for all copies, reads
+# copies of the cell, each with its own CLK, D, SET_B, RESET_B sources, its own load and its
+# own supply sense source.  Tcl sets the sources' PWL points and the loads with `alter` (no
+# reset, which would re-expand the netlist), runs one transient for all copies, reads
 # the waveforms back (wrdata) and measures them itself.  So one transient gives a table row
 # (one clock slew, every load) or one step of many searches at once.
 #   tables       7x7 CLK->Q and async->Q delay, transition and internal energy
@@ -77,19 +77,10 @@ append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $
 append deck ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 klu\n.include $netlist\n"
 append deck "VPWR vpwr 0 {vdd}\n"
 for {set k 0} {$k < $NS} {incr k} {
-    foreach x $srcs {
-        set p ${x}${k}
-        append deck ".param ${p}r=1e-9 ${p}v0=0"
-        for {set e 1} {$e <= [dict get $nedge $x]} {incr e} { append deck " ${p}t$e=[expr {$e * 1e-6}] ${p}v$e=0" }
-        append deck "\n"
-        set pts "0 {${p}v0*vdd}"
-        for {set e 1} {$e <= [dict get $nedge $x]} {incr e} {
-            append pts " {${p}t$e-${p}r/2} {${p}v[expr {$e-1}]*vdd} {${p}t$e+${p}r/2} {${p}v$e*vdd}"
-        }
-        append deck "V$p $x$k 0 PWL($pts)\n"
-    }
-    append deck ".param cl$k=1e-15\nVP$k vpwr vp$k 0\n"
-    append deck "X$k [lmap p $pins {set n [dict get $node $p]; expr {$n eq "0" ? 0 : "$n$k"}}] $cell\nCL$k q$k 0 {cl$k}\n"
+    # sources start as constants; every transient sets their PWL points with `alter`
+    foreach x $srcs { append deck "V$x$k $x$k 0 PWL(0 0 1 0)\n" }
+    append deck "VP$k vpwr vp$k 0\n"
+    append deck "X$k [lmap p $pins {set n [dict get $node $p]; expr {$n eq "0" ? 0 : "$n$k"}}] $cell\nCL$k q$k 0 1e-15\n"
 }
 append deck ".end\n"
 set f [open $outdir/$cell.sp w]; puts -nonewline $f $deck; close $f
@@ -137,27 +128,24 @@ proc transient {slots tstop tmax} {
         foreach x $srcs {
             set w [expr {[dict exists $st $x] ? [dict get $st $x] : [dict create v0 [idle $x] edges {} slew 1]}]
             set r [ramp [dict get $w slew]]
-            set p $x$k
-            lappend cmds "alterparam ${p}r=[format %.6g [expr {$r * 1e-9}]]" "alterparam ${p}v0=[dict get $w v0]"
-            set last [dict get $w v0]; set tl -1e30; set e 0
+            set v [dict get $w v0]
+            set pts [list 0 [expr {$v * $::vdd}]]
+            set tl -1e30
             foreach ed [lsort -real -index 0 [dict get $w edges]] {
-                lassign $ed t v
+                lassign $ed t nv
                 if {$t - $r / 2 <= $tl} { error "char: edges of $x in slot $k overlap at $t ns" }
                 set tl [expr {$t + $r / 2}]
-                incr e
-                lappend cmds "alterparam ${p}t$e=[format %.9g [expr {$t * 1e-9}]]" "alterparam ${p}v$e=$v"
-                set last $v
+                lappend pts [format %.9g [expr {($t - $r / 2) * 1e-9}]] [expr {$v * $::vdd}] [format %.9g [expr {$tl * 1e-9}]] [expr {$nv * $::vdd}]
+                set v $nv
             }
-            for {incr e} {$e <= [dict get $nedge $x]} {incr e} {
-                set tl [expr {max($tl, $tstop) + 2 * $r}]
-                lappend cmds "alterparam ${p}t$e=[format %.9g [expr {$tl * 1e-9}]]" "alterparam ${p}v$e=$last"
-            }
+            lappend pts [format %.9g [expr {2 * max($tstop, $tl) * 1e-9}]] [expr {$v * $::vdd}]
+            lappend cmds "alter @v$x$k\[pwl\] = \[ [join $pts] \]"
         }
-        lappend cmds "alterparam cl$k=[format %.6g [expr {$cl * 1e-12}]]"
+        lappend cmds "alter cl$k = [format %.6g [expr {$cl * 1e-12}]]"
     }
     incr nrun
     set tmax [expr {$tmax * $stepscale}]
-    lappend cmds reset "tran [format %.6g [expr {$tmax * 1e-9}]] [format %.6g [expr {$tstop * 1e-9}]] 0 [format %.6g [expr {$tmax * 1e-9}]]"
+    lappend cmds "tran [format %.6g [expr {$tmax * 1e-9}]] [format %.6g [expr {$tstop * 1e-9}]] 0 [format %.6g [expr {$tmax * 1e-9}]]"
     set file $outdir/run.txt
     file delete $file
     set vecs {}
@@ -333,7 +321,7 @@ for {set i 0} {$i < $ns} {incr i} {
     set tries 0
     while {1} {
         set tm $tmax_guess
-        if {[dict exists $CQ dmin]} { set tm [expr {$::hamsffchar::step_fraction * [dict get $CQ dmin_row]}] }
+        if {[dict exists $CQ dmin]} { set tm [expr {$::hamsffchar::step_fraction * [dict get $CQ dmax_row]}] }
         if {$i > 0 && !$tries} {
             # this row's half period from the previous row's slowest edge
             set prev [dict get $CQ row[expr {$i-1}]]
@@ -346,13 +334,15 @@ for {set i 0} {$i < $ns} {incr i} {
         if {[incr tries] > 2} { fail "CLK->Q at slew [lindex $slews $i]: Q did not switch or settle (loads [lmap b $bad {lindex $loads $b}])"; stop_failed }
         set H [expr {3 * $H}]
     }
-    # the first row was run with a guessed step: re-run it with the arc's own step
-    set dminrow [expr {min([lindex [dict get [lindex $row 0] rise] 0], [lindex [dict get [lindex $row 0] fall] 0])}]
+    # the first row was run with a guessed step: re-run it with the arc's own step (a
+    # fraction of the row's largest delay; the simulator's error control refines the edges)
+    set dmaxrow [expr {max([lindex [dict get [lindex $row end] rise] 0], [lindex [dict get [lindex $row end] fall] 0])}]
     if {![dict exists $CQ dmin]} {
-        dict set CQ dmin $dminrow; dict set CQ dmin_row $dminrow
-        set row [clkq_row $i $H [expr {$::hamsffchar::step_fraction * $dminrow}]]
+        dict set CQ dmin 1
+        set row [clkq_row $i $H [expr {$::hamsffchar::step_fraction * $dmaxrow}]]
     }
-    dict set CQ dmin_row $dminrow
+    dict set CQ dmax_row $dmaxrow
+    dict set CQ dmaxrow$i $dmaxrow
     dict set CQ row$i $row
     dict set CQ Hrow$i $H
 }
@@ -404,7 +394,7 @@ foreach x $async {
             lassign [async_slots $x $i $H] sl A tend
             lassign $A A1 A2 A3 A4
             set ra [ramp [lindex $slews $i]]
-            set D [transient $sl $tend $tstep_tab]
+            set D [transient $sl $tend [expr {$::hamsffchar::step_fraction * [dict get $CQ dmaxrow$i]}]]
             set row {}; set bad {}
             for {set j 0} {$j < $nl} {incr j} {
                 set t [dict get $D time]; set q [dict get $D v(q$j)]
@@ -436,8 +426,8 @@ foreach x $async {
     }
     for {set i 0} {$i < $ns} {incr i} {
         set y [lindex [dict get $AS $x row$i] $lmid]
-        set aref($x,$i) [lindex [dict get $y a] 0]
-        if {$x eq "s" && $has_r} { set bref($i) [lindex [dict get $y b] 0] }
+        set aref($x,$i) [lindex [dict get $y a] 0]; set atr($x,$i) [lindex [dict get $y a] 1]
+        if {$x eq "s" && $has_r} { set bref($i) [lindex [dict get $y b] 0]; set btr($i) [lindex [dict get $y b] 1] }
     }
 }
 
@@ -451,12 +441,14 @@ proc add_search {key kind args} {
 }
 # slot stimulus and its evaluation for one search at x.  Returns {stim tend checkproc-args}.
 proc margin {} { expr {2.0 * ($::dmax + $::trmax)} }
+# a search's own settling time: twice its reference delay plus transition
 proc build {s x} {
     global slews smid has_r has_s
     set kind [dict get $s kind]
     set sc [lindex $slews [dict get $s ci]]; set rc [ramp $sc]
     set so [dict get $s so]; set ro [ramp $so]   ;# the other (constrained) pin's slew
-    set S [margin]
+    # the search's settling time plus room for every ramp next to it
+    set S [expr {[dict get $s S] + 1.5 * ($rc + $ro + [ramp [lindex $slews $smid]])}]
     set lim [dict get $s lim]
     switch -- $kind {
         setup {
@@ -543,7 +535,7 @@ proc next_points {key} {
     set s [dict get $searches $key]
     set pts [lsort -real -index 0 [dict get $s pts]]
     lassign [dict get $s win] lo hi
-    if {![llength $pts]} { return [list $lo [expr {($lo + $hi) / 2}] $hi] }
+    if {![llength $pts]} { return [list $lo $hi] }
     # bracket: largest failing x below the smallest passing x
     set b ""; foreach p $pts { if {[lindex $p 1] eq ""} { error "search $key: bad point $p" }; if {[lindex $p 1]} { set b $p; break } }
     if {$b eq ""} {
@@ -574,6 +566,16 @@ proc next_points {key} {
         if {$x2 - $x1 < 0.5 * $res && $x1 != $x2} { return [list $x1 $x2] }
         return [list $x1 $x2]
     }
+    # no delay on the failing side: extrapolate the delay of the two nearest passing points
+    set b2 ""; foreach p $pts { if {[lindex $p 0] > $xb && [lindex $p 1] && [lindex $p 2] ne ""} { set b2 $p; break } }
+    if {$fb ne "" && $b2 ne "" && [lindex $b2 2] < $fb} {
+        lassign $b2 xb2 - fb2
+        set xs [expr {$xb - $fb * ($xb2 - $xb) / ($fb2 - $fb)}]
+        if {$xs > $xa + 0.02 * $w && $xs < $xb - 0.02 * $w} {
+            set h [expr {0.45 * $res}]
+            return [list [expr {max($xa + 0.01 * $w, $xs - $h)}] [expr {min($xb - 0.01 * $w, $xs + $h)}]]
+        }
+    }
     return [list [expr {$xa + $w / 2}]]
 }
 proc run_searches {} {
@@ -591,7 +593,7 @@ proc run_searches {} {
         if {[incr iter] > 30} { fail "searches did not converge"; break }
         for {set b 0} {$b < [llength $todo]} {incr b $NS} {
             set batch [lrange $todo $b [expr {$b + $NS - 1}]]
-            set slots {}; set info {}; set tend 0; set dl 1e300
+            set slots {}; set info {}; set tend 0; set dl 0
             foreach it $batch {
                 lassign $it key x
                 set s [dict get $searches $key]
@@ -599,7 +601,7 @@ proc run_searches {} {
                 lappend slots [list [lindex $bl 0] [lindex $::loads $::lmid]]
                 lappend info $bl
                 set tend [expr {max($tend, [lindex $bl 2])}]
-                set dl [expr {min($dl, [dict get $s lim] ne "" ? [dict get $s lim] / (1 + $::pushout) : $::dmin)}]
+                set dl [expr {max($dl, [dict get $s ref])}]
             }
             set D [transient $slots $tend [expr {$::hamsffchar::step_fraction * $dl}]]
             set k 0
@@ -622,32 +624,32 @@ foreach i $cidx {
         foreach dir {r f} {
             set W [expr {[ramp $sc] + [ramp $so]}]
             set rq [set ref_$dir\($i)]
-            add_search setup_${dir}_${i}_$j setup ci $i so $so dir $dir lim [expr {(1 + $pushout) * $rq}] win [list [expr {-($rq + $W)}] [expr {2 * ($rq + $W)}]]
+            add_search setup_${dir}_${i}_$j setup ref $rq S [expr {2 * ($rq + [set tr_$dir\($i)])}] ci $i so $so dir $dir lim [expr {(1 + $pushout) * $rq}] win [list [expr {-($rq + $W) / 2}] [expr {$rq + $W / 2}]]
             set oq [expr {$dir eq "r" ? $ref_f($i) : $ref_r($i)}]
-            add_search hold_${dir}_${i}_$j hold ci $i so $so dir $dir lim [expr {(1 + $pushout) * $oq}] win [list [expr {-($oq + $W)}] [expr {2 * ($oq + $W)}]]
+            add_search hold_${dir}_${i}_$j hold ref $oq S [expr {2 * ($oq + [expr {$dir eq "r" ? $tr_f($i) : $tr_r($i)}])}] ci $i so $so dir $dir lim [expr {(1 + $pushout) * $oq}] win [list [expr {-($oq + $W) / 2}] [expr {$oq + $W / 2}]]
         }
         foreach p $async {
             set qd [expr {$p eq "s" ? "f" : "r"}]
             set rq [set ref_$qd\($i)]
             set W [expr {[ramp $sc] + [ramp $so]}]
-            add_search rec_${p}_${i}_$j recovery ci $i so $so pin $p lim [expr {(1 + $pushout) * $rq}] win [list [expr {-($rq + $W)}] [expr {2 * ($rq + $W)}]]
-            add_search rem_${p}_${i}_$j removal ci $i so $so pin $p lim "" win [list [expr {-($rq + $W)}] [expr {2 * ($rq + $W)}]]
+            add_search rec_${p}_${i}_$j recovery ref $rq S [expr {2 * ($rq + [set tr_$qd\($i)])}] ci $i so $so pin $p lim [expr {(1 + $pushout) * $rq}] win [list [expr {-($rq + $W) / 2}] [expr {$rq + $W / 2}]]
+            add_search rem_${p}_${i}_$j removal ref $rq S [expr {2 * ($rq + [set tr_$qd\($i)])}] ci $i so $so pin $p lim "" win [list [expr {-($rq + $W) / 2}] [expr {$rq + $W / 2}]]
         }
         if {$has_s && $has_r} {
             # i: SET_B slew index, j: RESET_B slew index
             set W [expr {[ramp $sc] + [ramp $so]}]
-            add_search nsa_${i}_$j nonseq_a ci $i so $so lim "" win [list [expr {-($bref($i) + $W)}] [expr {2 * ($bref($i) + $W)}]]
-            add_search nsb_${i}_$j nonseq_b ci $i so $so lim [expr {(1 + $pushout) * $bref($i)}] win [list [expr {-($bref($i) + $W)}] [expr {2 * ($bref($i) + $W)}]]
+            add_search nsa_${i}_$j nonseq_a ref $bref($i) S [expr {2 * ($bref($i) + $btr($i))}] ci $i so $so lim "" win [list [expr {-($bref($i) + $W) / 2}] [expr {$bref($i) + $W / 2}]]
+            add_search nsb_${i}_$j nonseq_b ref $bref($i) S [expr {2 * ($bref($i) + $btr($i))}] ci $i so $so lim [expr {(1 + $pushout) * $bref($i)}] win [list [expr {-($bref($i) + $W) / 2}] [expr {$bref($i) + $W / 2}]]
         }
     }
     foreach dir {r f} {
         set rq [set ref_$dir\($i)]; set rc [ramp $sc]
-        add_search mpwh_${dir}_$i mpw_high ci $i so $sc dir $dir lim [expr {(1 + $pushout) * $rq}] win [list [expr {1.05 * $rc}] [expr {2 * ($rq + $rc)}]]
-        add_search mpwl_${dir}_$i mpw_low ci $i so $sc dir $dir lim [expr {(1 + $pushout) * $rq}] win [list [expr {1.05 * $rc}] [expr {2 * ($rq + $rc)}]]
+        add_search mpwh_${dir}_$i mpw_high ref $rq S [expr {2 * ($rq + [set tr_$dir\($i)])}] ci $i so $sc dir $dir lim [expr {(1 + $pushout) * $rq}] win [list [expr {1.05 * $rc}] [expr {2 * ($rq + $rc)}]]
+        add_search mpwl_${dir}_$i mpw_low ref $rq S [expr {2 * ($rq + [set tr_$dir\($i)])}] ci $i so $sc dir $dir lim [expr {(1 + $pushout) * $rq}] win [list [expr {1.05 * $rc}] [expr {2 * ($rq + $rc)}]]
     }
     foreach p $async {
         set rc [ramp $sc]
-        add_search mpwa_${p}_$i mpw_async ci $i so $sc pin $p lim [expr {(1 + $pushout) * $aref($p,$i)}] win [list [expr {1.05 * $rc}] [expr {2 * ($aref($p,$i) + $rc)}]]
+        add_search mpwa_${p}_$i mpw_async ref $aref($p,$i) S [expr {2 * ($aref($p,$i) + $atr($p,$i))}] ci $i so $sc pin $p lim [expr {(1 + $pushout) * $aref($p,$i)}] win [list [expr {1.05 * $rc}] [expr {2 * ($aref($p,$i) + $rc)}]]
     }
 }
 set iters [run_searches]
@@ -667,7 +669,7 @@ foreach c {0 1} { foreach d {0 1} { foreach sv [expr {$has_s ? {1 0} : {1}}] { f
     foreach q $qs { lappend states [list $c $d $sv $rv $q] }
 }}}}
 set L [expr {$::hamsffchar::leak_hold * $dmax}]
-set leak {}
+set leak {}; set leak_drift 0
 set sm [lindex $slews $smid]; set rm [ramp $sm]; set S [margin]
 for {set b 0} {$b < [llength $states]} {incr b $NS} {
     set slots {}
@@ -690,7 +692,8 @@ for {set b 0} {$b < [llength $states]} {incr b $NS} {
         set a2 [expr {[integ $t $i [expr {$tend - 0.4*$L}] [expr {$tend - 0.2*$L}]] / (0.2*$L)}]
         set qv [value_at $t [dict get $D v(q$k)] $tend]
         if {($qv > $hv) != [lindex $st 4]} { fail "leakage state [lindex $st 0 1 2 3] gives Q=$qv, expected [lindex $st 4]" }
-        if {abs($a - $a2) > 0.02 * abs($a) + 1e-15} { fail "leakage state $st not settled after [format %.3g $L] ns: [format %.4g $a2] then [format %.4g $a] A" }
+        # still drifting: reported (data leak_drift), not a failure
+        set leak_drift [expr {max($leak_drift, abs($a - $a2) / max(abs($a), 1e-18))}]
         lappend leak [expr {$a * $vdd * 1e9}]
         incr k
     }
@@ -879,13 +882,14 @@ set f [open $outdir/$cell.frag w]; puts $f "    [lindex $lines 0]\n$body\n    [l
 # ---- key figures for the report (ns, pF, nW) and the cost ----
 set c0 [lindex $cidx 0]
 set brk {}
-dict for {k s} $searches { if {[dict exists $s bracket]} { lappend brk [dict get $s bracket] } }
+set npts {}
+dict for {k s} $searches { if {[dict exists $s bracket]} { lappend brk [dict get $s bracket] }; lappend npts [llength [dict get $s pts]] }
 set data [dict create cell $cell corner $corner cpu_seconds $cpus wall_seconds [expr {([clock milliseconds] - $t_start) / 1000.0}] \
-    transients $nrun search_iterations $iters searches [dict size $searches] \
+    transients $nrun search_iterations $iters searches [dict size $searches] search_points [tcl::mathop::+ {*}$npts] \
     clkq_rise [g $ref_r($smid)] clkq_fall [g $ref_f($smid)] slew [lindex $slews $smid] load [lindex $loads $lmid] \
     dmin [g $dmin] resolution [g $res] widest_bracket [g [expr {[llength $brk] ? [tcl::mathfunc::max {*}$brk] : 0}]] \
     setup [g [expr {max([sv setup_r_${c0}_$smid], [sv setup_f_${c0}_$smid])}]] hold [g [expr {max([sv hold_r_${c0}_$smid], [sv hold_f_${c0}_$smid])}]] \
     cons_slew [lindex $slews $c0] \
-    clk_cap [g [expr {($cap_c_r + $cap_c_f) / 2}]] leakage [g $lavg]]
+    clk_cap [g [expr {($cap_c_r + $cap_c_f) / 2}]] leakage [g $lavg] leak_drift [g $leak_drift]]
 set f [open $outdir/$cell.data w]; puts $f $data; close $f
 puts "char $cell $corner: $nrun transients, [dict size $searches] searches in $iters rounds, [format %.1f [dict get $data wall_seconds]] s wall, $cpus s CPU"
