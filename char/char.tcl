@@ -146,7 +146,8 @@ proc transient {slots tstop tmax} {
     incr nrun
     set tmax [expr {$tmax * $stepscale}]
     lappend cmds "tran [format %.6g [expr {$tmax * 1e-9}]] [format %.6g [expr {$tstop * 1e-9}]] 0 [format %.6g [expr {$tmax * 1e-9}]]"
-    set file $outdir/run.txt
+    # one file per cell: several cells of a corner share OUTDIR
+    set file $outdir/$::cell.run.txt
     file delete $file
     set vecs {}
     for {set k 0} {$k < [llength $slots]} {incr k} { lappend vecs v(q$k) i(vp$k); foreach x $srcs { lappend vecs i(v$x$k) } }

@@ -112,6 +112,12 @@ foreach {tp want} $tops {
     record liberty_yosys_$tp [expr {$rc == 0 && ![llength $left] && [llength $hit]}] \
         "mapped onto: [expr {[llength $used] ? $used : "nothing"}]; flip-flops left unmapped: [expr {[llength $left] ? $left : "none"}]"
 }
+# ---- 4a. Yosys reads every file (read_liberty -lib) with no warning ------------------------------
+foreach corner $corners {
+    lassign [run yosys -p "read_liberty -lib lib/hamsff__$corner.lib"] rc out
+    set w [regexp -all -inline -line {^.*(?:Warning|ERROR).*$} $out]
+    record liberty_yosys_read_$corner [expr {$rc == 0 && ![llength $w]}] [expr {[llength $w] ? [lindex $w 0] : "read_liberty -lib: no warnings"}]
+}
 # ---- 4b. the Tcl Liberty reader reads every file; tables grow with the load ---------------
 # Delay and transition of every output arc must not fall as the load grows (a bigger load
 # cannot make an edge faster); planted: a copy with two load points of one table swapped.
