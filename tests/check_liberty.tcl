@@ -57,9 +57,9 @@ foreach corner $corners {
     foreach c $cells {
         if {![regexp "@@CELL $c\n(.*?)(?:@@CELL|\$)" $out -> rep]} { lappend bad "$c:no-report"; continue }
         foreach want {"Reg Clk to Q" setup hold width} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } }
-        if {$c in $sr} { foreach want {recovery removal} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } } }
+        if {$c in $sr} { foreach want {recovery removal "non-sequential setup" "non-sequential hold" "Reg Set/Clr" "RESET_B -> RESET_B" "SET_B -> SET_B"} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } } }
     }
-    record liberty_sta_arcs_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? $bad : "CLK->Q, setup, hold, width[expr {[llength $sr] ? ", recovery, removal" : ""}] for [llength $cells] cells"}]
+    record liberty_sta_arcs_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? $bad : "CLK->Q, setup, hold, width[expr {[llength $sr] ? ", recovery, removal, non-sequential setup/hold, set/clear arcs, async pulse widths" : ""}] for [llength $cells] cells"}]
 }
 
 # ---- 3. a two-flop path through a kit inverter: finite slack at every corner -------------------

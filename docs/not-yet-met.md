@@ -7,6 +7,9 @@ check that cannot fail.
 | figure | target | measured | command |
 |---|---|---|---|
 | block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (20000 ns) | -769.8 ns (removal at a dfbbp_c2mos RESET_B; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
-| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (20000 ns) | -2195.4 ns (removal at a dfbbp_c2mos RESET_B; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
-| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 2, wall-time fields only: `reports/topology.md` (bench/report.tcl session times), `reports/liberty.md` (char/report.tcl wall/CPU columns and totals) | `git clone -b infra <repo> c && cd c && make && git status --short` |
+| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 1, wall-time fields only: `reports/topology.md` (bench/report.tcl session times); `reports/liberty.md` has no times any more (CPU per cell/corner in `build/char/cpu.txt`) | `git clone -b infra <repo> c && cd c && make && git status --short` |
 | `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`) | under 60 min | not measured to the end: build stages 40 min, checks unfinished after 49 more min on cores shared with other sessions (load 15-20 on 8 cores); run stopped | `git clone -b infra <repo> c && cd c && time taskset -c 0,1 bash .ci/run` |
+| Liberty corners characterised (issue 11) | 14: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; tt/ss/ff at 0.60, 0.50, 0.40 V, 25 C; ss_n40C_0v50, ff_125C_0v50 | 2 (tt_025C_1v80, tt_025C_0v50); the other 12 are `#-` lines of `hamsff::liberty_corners` in `tech/hamsff_tech.tcl`, held back by the CPU cost below | `tclsh tests/check_liberty.tcl <cells>` (liberty_regen_*) |
+| Liberty build time, every cell at every corner (issue 11) | 6 cells x 14 corners within about 20 min wall at 2 jobs on 2 cores (about 40 CPU-min) | @CPU@ | `make liberty-build && cat build/char/cpu.txt` |
+| Liberty accuracy at the cold low-voltage corner ss_n40C_0v50 (issue 11) | CLK->Q off-grid within 3 % of OpenSTA, setup/hold within the search resolution | not run: the corner is not characterised yet (see above) | `tclsh tests/check_liberty.tcl <cells>` (liberty_accuracy_*) |
+| block STA at a slow setup corner and a fast hold corner per supply (issue 11) | ss/ff corners at 1.8 V and 0.5 V (`hamsff::sta_corners`) | tt_025C_1v80 and tt_025C_0v50 stand in for both (the table's fallback) until those corners are characterised | `tclsh tests/check_block.tcl <cells>` |
