@@ -101,8 +101,8 @@ P "Written by \`make liberty\` (char/report.tcl) from the results of \`char/char
   "\`lib/hamsff__<corner>.lib\`, one per corner of \`hamsff::liberty_corners\` in \`tech/hamsff_tech.tcl\`." \
   "CPU times are not written here (they change every run): \`build/char/cpu.txt\` after a build." ""
 P "## Method" ""
-P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<cell>_rc.spice\`); the kit cells" \
-  "  \`sky130_fd_sc_hd__dfxtp_1\` and \`__dfrtp_1\` from the kit's \`libs.ref/sky130_fd_sc_hd/spice\` netlist, by the same code." \
+P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<cell>_rc.spice\`).  Beside them, the kit's" \
+  "  \`sky130_fd_sc_hd__dfxtp_1\` and \`__dfrtp_1\` from the kit's own Liberty where the kit ships the corner (interpolated here)." \
   "- Index per corner (\`char/index.tcl\`, kit cells at that corner): slews from kit clkbuf_16 driving one inv_1 to kit inv_1" \
   "  driving [set ::hamsffchar::fanout_max] inv_1, loads from one to [set ::hamsffchar::fanout_max] kit inv_1 inputs, [set ::hamsffchar::table_points] points each, geometric." \
   "  max_transition and max_capacitance are the last index points." \
@@ -148,6 +148,16 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
       "|---|---|---|---|---|---|---|---|---|"
     foreach c [concat $cells $kitcells] {
         set dir [expr {$c in $kitcells ? "build/char_kit/$corner" : "build/char/$corner"}]
+        if {$c in $kitcells} {
+            # the kit's own Liberty where the kit ships this corner (kit cells are not characterised by make)
+            set k [kit_values $corner $c $slew $load $cslew $slew]
+            if {$k ne ""} {
+                P "| $c | kit's own Liberty (interpolated) | [f [dict get $k clkq_rise]] | [f [dict get $k clkq_fall]] | [f [dict get $k setup]] | [f [dict get $k hold]] | [f [dict get $k clk_cap]] | [f [dict get $k leakage]] | |"
+            } else {
+                P "| $c | the kit ships no Liberty at $corner | | | | | | | |"
+            }
+            continue
+        }
         if {[file exists $dir/$c.fail]} { P "| $c | does not work at this corner: [lindex [split [slurp $dir/$c.fail] \n] 0] | | | | | | | |"; continue }
         if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | | |"; continue }
         set d [slurp $dir/$c.data]
