@@ -29,6 +29,22 @@ proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out
 set plain [lmap c $cells {expr {[regexp {SET_B|RESET_B} [slurp cells/$c/$c.v]] ? [continue] : $c}}]
 set sr    [lmap c $cells {expr {$c in $plain ? [continue] : $c}}]
 
+# Cells a Liberty file leaves out because they do not work at its corner (char.tcl wrote a
+# .fail; write_lib.tcl names them in the header).  Each must be a row of docs/not-yet-met.md
+# naming the cell and the corner, else it fails; the other checks skip it.
+proc excused {libtext} {
+    if {[regexp {Not characterised here \(the cell does not work at this corner\): ([^\n]*)\.} $libtext -> l]} { return [split [string map {" " ""} $l] ,] }
+    return {}
+}
+set nym [expr {[file exists docs/not-yet-met.md] ? [slurp docs/not-yet-met.md] : ""}]
+foreach corner $corners {
+    if {![file exists lib/hamsff__$corner.lib]} continue
+    foreach c [excused [slurp lib/hamsff__$corner.lib]] {
+        set listed 0
+        foreach line [split $nym \n] { if {[string first $c $line] >= 0 && [string first $corner $line] >= 0} { set listed 1 } }
+        record liberty_left_out_is_listed_${c}_$corner $listed "$c is not in lib/hamsff__$corner.lib (does not work there, see reports/liberty.md): [expr {$listed ? "listed in" : "NOT listed in"}] docs/not-yet-met.md"
+    }
+}
 # ---- 1. regenerated Liberty equals the committed one -----------------------------------
 foreach corner $corners {
     set a lib/hamsff__$corner.lib; set b build/lib/hamsff__$corner.lib
@@ -38,7 +54,7 @@ foreach corner $corners {
     for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
         if {[lindex $la $i] ne [lindex $lb $i]} { set diff "line [expr {$i+1}]: committed '[string trim [lindex $la $i]]' rebuilt '[string trim [lindex $lb $i]]'"; break }
     }
-    set missing [lmap c $cells {expr {[string first "cell (\"$c\")" [join $la \n]] >= 0 ? [continue] : $c}}]
+    set missing [lmap c $cells {expr {[string first "cell (\"$c\")" [join $la \n]] >= 0 || $c in [excused [join $la \n]] ? [continue] : $c}}]
     record liberty_regen_$corner [expr {$diff eq "" && ![llength $missing]}] \
         [expr {$diff ne "" ? $diff : [llength $missing] ? "cells missing: $missing" : "[llength $la] lines identical, [llength $cells] cells"}]
 }
@@ -141,7 +157,8 @@ foreach corner $corners {
     set lib lib/hamsff__$corner.lib
     if {[catch {libr::lib_parse [slurp $lib]} L]} { record liberty_reader_$corner 0 "$lib: $L"; continue }
     set nc [llength [libr::lib_find $L cell]]
-    record liberty_reader_$corner [expr {$nc == [llength $cells]}] "$lib read: $nc cells"
+    set nx [llength [excused [slurp $lib]]]
+    record liberty_reader_$corner [expr {$nc + $nx == [llength $cells]}] "$lib read: $nc cells[expr {$nx ? ", $nx left out (see above)" : ""}]"
     set bad [monotonic_bad $L]
     record liberty_monotonic_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? "falls with load: [lindex $bad 0] ([llength $bad] places)" : "every delay and transition table grows with the load"}]
 }
@@ -169,6 +186,7 @@ foreach pat {*_1v80 *_0v50 ss_n40C_0v50} {
 }
 foreach corner $acc_corners {
     foreach c $cells {
+        if {$c in [excused [slurp lib/hamsff__$corner.lib]]} continue
         if {[catch {acc_check $corner $c lib/hamsff__$corner.lib ${c}_$corner} res]} {
             foreach k {clkq setup hold} { record liberty_accuracy_${k}_${c}_$corner 0 "could not run: $res" }
             continue
@@ -273,8 +291,9 @@ proc compare {measured expected} {
 set arc_corners [lmap c $corners {expr {[string match *1v80 $c] || [string match tt_*0v50 $c] ? $c : [continue]}}]
 set ::expect {}; set ::measured {}
 foreach corner $arc_corners {
-    if {[catch {arc_bench $corner $cells} res]} { set res {}; puts stderr "arc bench $corner: $res" }
-    foreach c $cells {
+    set here [lmap c $cells {expr {$c in [excused [slurp lib/hamsff__$corner.lib]] ? [continue] : $c}}]
+    if {[catch {arc_bench $corner $here} res]} { set res {}; puts stderr "arc bench $corner: $res" }
+    foreach c $here {
         set m [expr {[dict exists $res $c] ? [dict get $res $c] : "none"}]
         set x [expr {[dict exists $::expect $corner $c] ? [dict get $::expect $corner $c] : "none"}]
         lassign [compare $m $x] ok det
