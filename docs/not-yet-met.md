@@ -15,3 +15,4 @@ check that cannot fail.
 | block STA at a slow setup corner and a fast hold corner per supply (issue 11) | ss/ff corners at 1.8 V and 0.5 V (`hamsff::sta_corners`) | tt_025C_1v80 and tt_025C_0v50 stand in for both (the table's fallback) until those corners are characterised | `tclsh tests/check_block.tcl <cells>` |
 | hamsff__dfbbp_c2mos_1, hamsff__dfbbp_tg_1 and hamsff__dfxtp_tg_1 in the Liberty at tt_025C_0v50 (issue 11) | characterised at every corner | left out: some of their constraint searches (108 per set/reset cell, 48 per plain cell) had not closed their bracket after 30 rounds (char/char.tcl's secant steps can stall on one side; bisecting after round 30 would close them) | `tclsh char/char.tcl hamsff__dfbbp_tg_1 build/cells/hamsff__dfbbp_tg_1/hamsff__dfbbp_tg_1_rc.spice tt_025C_0v50 build/x build/char/index/tt_025C_0v50.tcl` |
 | setup and hold of D against the independent bench (issue 11) | within the search resolution (2 % of the smallest CLK->Q) and never optimistic by more than it | tt_025C_1v80: setup pessimistic by more than the resolution in 5 of 6 cells (the bench still captures at the file's value - res); hold within it in 2, pessimistic in 2, optimistic in 2 (dfxtp_c2mos_1 D fall, dfxtp_nand_1 D rise: the bench fails at + res). CLK->Q off-grid is within 3 % in all 6 (worst +2.6 %). Likely cause: the searches' time step (0.2 x the arc's delay) is coarse against a 2 % resolution | `tclsh tests/check_liberty.tcl <cells>` (liberty_accuracy_*) |
+| CLK->Q between index points at 0.5 V against OpenSTA's interpolation (issue 11) | within 3 % | tt_025C_0v50, the 3 cells in the file: delay -3.5 ... -5.0 % (optimistic), transition +1.4 ... +15.2 %. At 1.8 V all 6 cells are within 2.6 %. Likely cause: the table transients' maximum step is 0.2 x the row's largest delay, coarse for the light-load copies at 0.5 V | `tclsh tests/check_liberty.tcl <cells>` (liberty_accuracy_clkq_*) |
