@@ -6,7 +6,7 @@
 BENCH_SRC := bench/common.tcl bench/fo4.tcl bench/toggle.tcl bench/leakage.tcl bench/sweep.tcl bench/inverter.tcl bench/report.tcl bench/plot.py tech/hamsff_tech.tcl
 EXTRA_ALL += reports/topology.md
 # ngspice sessions of the bench run side by side (corners, mismatch sample sets)
-BENCH_JOBS ?= 2
+BENCH_JOBS ?= $(shell nproc)
 export BENCH_JOBS
 BENCH_CORNERS := $(shell echo 'source tech/hamsff_tech.tcl; puts [dict keys $$hamsff::corners]' | tclsh)
 BENCH_POINTS  := $(shell echo 'source tech/hamsff_tech.tcl; puts [llength $$hamsff::sweep_supplies]' | tclsh)

@@ -132,7 +132,7 @@ foreach {c v} $::hamsff::liberty_corners {
     P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [dict get $s T] | [join [dict get $s slews] {, }] | [join [dict get $s loads] {, }] | [dict get $s maxtran] |"
 }
 P "" "time_unit is 1ns at every corner (the largest unit Liberty defines); at 0.5 V values run to 10^4 ns." ""
-set total 0.0; set n 0; set own 0.0; set owncpu 0.0; set nown 0
+set total 0.0; set n 0; set own 0.0; set owncpu 0.0; set nown 0; set times {}
 foreach corner [dict keys $::hamsff::liberty_corners] {
     set s [dict get $::hamsffchar::corner_settings $corner]
     set slew [lindex [dict get $s slews] 1]; set load [lindex [dict get $s loads] 1]
@@ -140,29 +140,33 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
     P "## $corner" ""
     P "CLK->Q at CLK slew $slew ns and load $load pF; setup and hold at CLK slew $cslew ns and D slew $slew ns (larger of D rising/falling);" \
       "CLK capacitance is the mean of rise and fall; leakage is the mean over states." ""
-    P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | session wall / CPU (s) |" \
-      "|---|---|---|---|---|---|---|---|---|"
+    P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) |" \
+      "|---|---|---|---|---|---|---|---|"
     foreach c [concat $cells $kitcells] {
         set dir [expr {$c in $kitcells ? "build/char_kit/$corner" : "build/char/$corner"}]
-        if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | | |"; continue }
+        if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | |"; continue }
         set d [slurp $dir/$c.data]
         set total [expr {$total + [dict get $d seconds]}]; incr n
         if {$c ni $kitcells} { set own [expr {$own + [dict get $d seconds]}]; set owncpu [expr {$owncpu + [dict get $d cpu_seconds]}]; incr nown }
-        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] | [format %.0f [dict get $d seconds]] / [format %.0f [dict get $d cpu_seconds]] |"
+        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] |"
+        lappend times [format "%s %s session %.0f s wall, %.0f s CPU" $corner $c [dict get $d seconds] [dict get $d cpu_seconds]]
         if {$c in $kitcells} {
             set k [kit_values $corner $c $slew $load $cslew $slew]
             if {$k ne ""} {
-                P "| $c | kit's own Liberty (interpolated) | [f [dict get $k clkq_rise]] | [f [dict get $k clkq_fall]] | [f [dict get $k setup]] | [f [dict get $k hold]] | [f [dict get $k clk_cap]] | [f [dict get $k leakage]] | |"
+                P "| $c | kit's own Liberty (interpolated) | [f [dict get $k clkq_rise]] | [f [dict get $k clkq_fall]] | [f [dict get $k setup]] | [f [dict get $k hold]] | [f [dict get $k clk_cap]] | [f [dict get $k leakage]] |"
             }
         }
     }
     P ""
 }
+# Session times change from run to run: they go to a log, not into the committed report.
+file mkdir build/logs
+set tf [open build/logs/liberty_times.txt w]
+puts $tf [join $times \n]
+puts $tf [format "hamsff cells: %.0f s session wall, %.0f s ngspice CPU over %d runs; all runs %.0f s wall over %d" $own $owncpu $nown $total $n]
+close $tf
 P "## Time" ""
-P "Characterisation: [format %.0f $total] s of ngspice sessions over $n cell/corner runs (mean [expr {$n ? [format %.0f [expr {$total / $n}]] : 0}] s each," \
-  "measured on the machine that wrote this report, with other jobs sharing it); \`make liberty-build\` runs CHAR_JOBS=2 at a time." \
-  "The hamsff cells alone: [format %.0f $own] s of session wall time and [format %.0f $owncpu] s of ngspice CPU time over $nown runs;" \
-  "on two otherwise idle cores (2 jobs) that is about [format %.1f [expr {$owncpu / 2 / 60.0}]] min, what \`make test\` re-runs from a clean build." \
-  "Wall times here are longer than CPU times because other jobs shared the machine." \
-  "The kit cells are characterised by \`make liberty\` only, not by \`make test\`." ""
+P "Each cell/corner run's session wall and CPU time is in \`build/logs/liberty_times.txt\` (times change" \
+  "from run to run, so they stay out of this report); \`make liberty-build\` runs CHAR_JOBS sessions at a time" \
+  "(by default as many as the cores the run may use).  The kit cells are characterised by \`make liberty\` only, not by \`make test\`." ""
 puts -nonewline $out
