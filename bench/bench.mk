@@ -1,7 +1,7 @@
 # Toggle bench and inverter study (issue 4); included by the top Makefile.
 #   make reports/topology.md   VDD sweep at every corner of tech/hamsff_tech.tcl, leakage, inverter study
 #   make reports/mismatch.md   local mismatch at tt and the stated lowest supply (reports/stated_supply.csv)
-#   make BENCH_JOBS=N ...      N ngspice sessions side by side (default 2)
+#   make BENCH_JOBS=N ...      N ngspice sessions side by side (default: nproc)
 #   tclsh tests/check_toggle.tcl CELL...   pass marks (stated supply + 25 mV at tt and the worst corner, planted D/CLK swap)
 BENCH_SRC := bench/common.tcl bench/fo4.tcl bench/toggle.tcl bench/leakage.tcl bench/sweep.tcl bench/inverter.tcl bench/report.tcl bench/plot.py tech/hamsff_tech.tcl
 EXTRA_ALL += reports/topology.md
