@@ -31,10 +31,15 @@ proc bench::subckt_pins {file name} {
 # A deck directory with the project's .spiceinit (sim/spice_common.tcl).
 proc bench::deckdir {dir} { spice_rundir $dir }
 
+# Wall-time limit of one ngspice session (s): at -40 C below about 0.35 V a toggle period is
+# seconds long and one supply point took over 20 minutes; points a session did not reach
+# count as not toggling ("session time limit"), so a lowest supply found there is an upper bound.
+namespace eval bench { variable session_limit 600 }
+
 # Run ngspice in batch mode in dir on deck; log to deck.log; returns {log seconds}.
 proc bench::ngspice {dir deck} {
     set t0 [clock milliseconds]
-    catch {exec sh -c "cd '$dir' && ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
+    catch {exec sh -c "cd '$dir' && timeout $bench::session_limit ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     return [list [readfile [file join $dir [file rootname $deck].log]] $secs]
 }

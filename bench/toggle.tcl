@@ -119,7 +119,8 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
         if {$ptseed ne ""} { set key $ptseed } else { set key $vdd }
         set f [file join $dir wave_$k.txt]
         if {![file exists $f]} {
-            foreach e $entries { dict set results $key [lindex $e 0] [dict create toggles 0 reason "no simulation data" period $per tcq_rise "" tcq_fall "" energy ""] }
+            set why [expr {$secs >= $bench::session_limit - 1 ? "not simulated: session time limit ($bench::session_limit s)" : "no simulation data"}]
+            foreach e $entries { dict set results $key [lindex $e 0] [dict create toggles 0 reason $why period $per tcq_rise "" tcq_fall "" energy ""] }
             incr k; continue
         }
         set w [read_wrdata $f]

@@ -23,15 +23,17 @@ RTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by n
 | `sky130_fd_sc_hd__and3_1` | 1 |
 | `sky130_fd_sc_hd__clkbuf_4` | 9 |
 | `sky130_fd_sc_hd__clkinv_1` | 2 |
-| `sky130_fd_sc_hd__clkinv_8` | 2 |
+| `sky130_fd_sc_hd__clkinv_2` | 1 |
+| `sky130_fd_sc_hd__clkinv_8` | 1 |
+| `sky130_fd_sc_hd__clkinvlp_4` | 1 |
 | `sky130_fd_sc_hd__conb_1` | 1 |
-| `sky130_fd_sc_hd__fill_1` | 246 |
-| `sky130_fd_sc_hd__fill_2` | 237 |
-| `sky130_fd_sc_hd__fill_4` | 169 |
-| `sky130_fd_sc_hd__fill_8` | 532 |
-| `sky130_fd_sc_hd__inv_12` | 1 |
+| `sky130_fd_sc_hd__fill_1` | 226 |
+| `sky130_fd_sc_hd__fill_2` | 225 |
+| `sky130_fd_sc_hd__fill_4` | 197 |
+| `sky130_fd_sc_hd__fill_8` | 527 |
+| `sky130_fd_sc_hd__inv_12` | 2 |
+| `sky130_fd_sc_hd__inv_16` | 1 |
 | `sky130_fd_sc_hd__inv_6` | 1 |
-| `sky130_fd_sc_hd__inv_8` | 3 |
 | `sky130_fd_sc_hd__maj3_1` | 8 |
 | `sky130_fd_sc_hd__mux2_1` | 2 |
 | `sky130_fd_sc_hd__nand2_1` | 33 |
@@ -47,17 +49,17 @@ RTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by n
 | `sky130_fd_sc_hd__xnor3_1` | 1 |
 | `sky130_fd_sc_hd__xor2_1` | 48 |
 | `sky130_fd_sc_hd__xor3_1` | 1 |
-| **all** | 1712 |
+| **all** | 1703 |
 
-hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: 0); kit logic and clock cells: 292; fill and tap cells: 1356.
+hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: 0); kit logic and clock cells: 292; fill and tap cells: 1347.
 
 ## Floorplan
 
 | | |
 |---|---|
-| die | 123.475 x 123.475 um |
-| core | 112.24 x 111.52 um (12517.0 um^2) |
-| placed std-cell area (OpenROAD report_design_area) | 5445 um^2 |
+| die | 124.8 x 124.8 um |
+| core | 113.62 x 111.52 um (12670.9 um^2) |
+| placed std-cell area (OpenROAD report_design_area) | 5564 um^2 |
 | utilisation | 44 % |
 
 ## Routing and power grid
@@ -66,7 +68,7 @@ hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred regist
 |---|---|
 | check_placement (after fill) | clean |
 | detailed_route violations | 0 |
-| VPWR/VGND pin shapes on a met1 rail of their own net | 3488 of 3488 |
+| VPWR/VGND pin shapes on a met1 rail of their own net | 3470 of 3470 |
 | check_power_grid VDD / VSS | ok / ok |
 
 The pdngen followpins trap (rails of the wrong net over the double-height rows) is avoided by the release's hook `dist/hamsff_pdn.tcl` (shipped as `tcl/hamsff_pdn.tcl`), sourced before `pdngen`: it sets the multi-height rows aside and restores them when pdngen returns. The test `tests/check_block.tcl` re-runs the placement without that workaround and requires the rail check to catch it.
@@ -86,17 +88,17 @@ netgen, Magic extraction of the merged GDS against the routed Verilog (power pin
 
 | hamsff corner | kit Liberty, clock period | setup WNS / TNS (ns) | hold WNS / TNS (ns) | Liberty errors |
 |---|---|---|---|---|
-| ss_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 20000ns | 8515.57 / 0.0 | -2194.5994 / -35561.4221 | 0 |
-| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 2.8872 / 0.0 | 0.3883 / 0.0 | 0 |
-| tt_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 20000ns | 17631.7285 / 0.0 | -768.9521 / -12659.5336 | 0 |
-| tt_025C_1v80 | kit tt_025C_1v80 period 10ns | 6.4671 / 0.0 | 0.3751 / 0.0 | 0 |
+| ss_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 874153.3631 / 0.0 | -15752.8652 / -176935.7964 | 0 |
+| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 0.8984 / 0.0 | 0.2707 / 0.0 | 0 |
+| tt_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 980966.403 / 0.0 | -2405.4332 / -31764.8855 | 0 |
+| tt_025C_1v80 | kit tt_025C_1v80 period 10ns | 5.288 / 0.0 | 0.5328 / 0.0 | 0 |
 
 Worst hold path per corner:
 
-- ss_025C_0v50: end point u0_4/RESET_B (hamsff__dfbbp_c2mos_1), library removal 2197.184 ns
-- ss_100C_1v60: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 0.245 ns
-- tt_025C_0v50: end point u0_4/RESET_B (hamsff__dfbbp_c2mos_1), library removal 771.597 ns
-- tt_025C_1v80: end point _510_/D (hamsff__dfxtp_nand_1), library hold -0.065 ns
+- ss_025C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 15753.021 ns
+- ss_100C_1v60: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 0.396 ns
+- tt_025C_0v50: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 2405.537 ns
+- tt_025C_1v80: end point u3_7/D (hamsff__dfxtp_c2mos_1), library hold -0.025 ns
 
 The kit ships no hd Liberty below 1.28 V, so at the low-voltage hamsff corner the kit logic is timed with its lowest-voltage library (the same-named kit library where one exists); those figures mix supplies and are only indicative.
 
