@@ -106,7 +106,9 @@ record "sizes-fault-schematic-sizes-caught-by-lvs" [expr {$rc != 0 && [string ma
     "make rc $rc: [short $out]"
 
 # ---- a mixed row side: LVTN drawn as a group, both DRC engines clean ---------------------
-set mixed [list default [list n {nfet_01v8 0.52 0.15}] first [list n {nfet_01v8_lvt 0.52 0.15}]]
+# (the p side plain pfet_01v8: an hvtp band over it would stand within lvtn.9's 0.38 um of
+# the lvtn group, which the generator refuses)
+set mixed [list default [list n {nfet_01v8 0.52 0.15} p {pfet_01v8 0.84 0.15}] first [list n {nfet_01v8_lvt 0.52 0.15}]]
 spit $scratch/$tcl [variant $mixed]
 lassign [in_scratch make -s build/stamps/$victim.cell] rc out
 set mag $scratch/build/cells/$victim/$victim.mag
