@@ -149,7 +149,9 @@ proc arc_bench {corner cells} {
     append d "VD d 0 PWL(0 0 ${P}n 0 [expr {$P + $tr}]n $vdd)\n"
     append d ".control\ntran [expr {$P/2000.0}]n [expr {2.2*$P}]n 0 [expr {$P/2000.0}]n\n"
     foreach c $cells {
-        append d "meas tran m_$c trig v(clk) val=[expr {$vdd/2.0}] rise=2 targ v(q_$c) val=[expr {$vdd/2.0}] rise=1\n"
+        # Q's first rise after D rises: a cell whose power-up state settles high before the
+        # first edge must not be timed from that settling
+        append d "meas tran m_$c trig v(clk) val=[expr {$vdd/2.0}] rise=2 targ v(q_$c) val=[expr {$vdd/2.0}] rise=1 td=${P}n\n"
         append d "echo ARC $c \$&m_$c\n"
     }
     append d "quit\n.endc\n.end\n"
