@@ -108,7 +108,7 @@ namespace eval hamsff {
     variable mismatch_samples 50
     variable mismatch_yield 0.98
     # how far above its all-corner lowest supply the search for a stated supply goes (V)
-    variable mismatch_search 0.15
+    variable mismatch_search 0.3
     # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}
     variable liberty_corners {
         tt_025C_1v80 {tt 25 1.80}

@@ -21,19 +21,19 @@ includes the feedback and clock-driver inverters (the same for every cell); CLK-
 slower of the rising and falling edges. Area ratio: to the kit cell of the same function.
 
 <!-- results:begin -->
-| cell | function | area (um2) | lowest supply, tt / ss (V) | energy per cycle at 0.5 V, tt | CLK->Q at 0.5 V, tt |
-|---|---|---:|---:|---:|---:|
-| `hamsff__dfbbp_c2mos_1` | positive-edge D flip-flop, asynchronous active-low set and reset (C2MOS-MSFF, Fig. 2(b)) | 55.05 (1.69x dfbbp_1) | 0.25 / 0.5 | 10.8 fJ | 832 ns |
-| `hamsff__dfbbp_nand_1` | positive-edge D flip-flop, asynchronous active-low set and reset (NAND-MSFF, Fig. 2(c)) | 55.05 (1.69x dfbbp_1) | 0.3 / 0.35 | 14.2 fJ | 1.6 us |
-| `hamsff__dfbbp_tg_1` | positive-edge D flip-flop, asynchronous active-low set and reset (TG-MSFF, Fig. 2(a)) | 47.55 (1.46x dfbbp_1) | 0.25 / 0.4 | 10.7 fJ | 767 ns |
-| `hamsff__dfxtp_c2mos_1` | positive-edge D flip-flop (C2MOS-MSFF, Fig. 2(b)) | 40.04 (2.00x dfxtp_1) | 0.35 / 0.45 | 9.02 fJ | 735 ns |
-| `hamsff__dfxtp_nand_1` | positive-edge D flip-flop (NAND-MSFF, Fig. 2(c)) | 52.55 (2.62x dfxtp_1) | 0.3 / 0.4 | 12.3 fJ | 1.25 us |
-| `hamsff__dfxtp_tg_1` | positive-edge D flip-flop (TG-MSFF, Fig. 2(a)) | 35.03 (1.75x dfxtp_1) | 0.4 / 0.45 | 8.83 fJ | 589 ns |
-| `sky130_fd_sc_hd__dfrtp_1` | kit reference | 25.02 | 0.2 / 0.3 | 3.8 fJ | 3.27 us |
-| `sky130_fd_sc_hd__dfxtp_1` | kit reference | 20.02 | 0.15 / 0.25 | 3.89 fJ | 3.27 us |
+| cell | function | area (um2) | lowest supply at tt_027C / at the worst of 9 corners (V) | stated lowest supply (V, every corner and 98 % of mismatch samples) | energy per cycle at 0.5 V, tt_027C | CLK->Q at 0.5 V, tt_027C |
+|---|---|---:|---:|---:|---:|---:|
+| `hamsff__dfbbp_c2mos_1` | positive-edge D flip-flop, asynchronous active-low set and reset (C2MOS-MSFF, Fig. 2(b)) | 70.07 (2.15x dfbbp_1) | 0.125 / 0.6 (fs_027C) | 0.65 | 9.88 fJ | 6.13 us |
+| `hamsff__dfbbp_nand_1` | positive-edge D flip-flop, asynchronous active-low set and reset (NAND-MSFF, Fig. 2(c)) | 55.05 (1.69x dfbbp_1) | 0.275 / 0.575 (ss_n40C) | 0.575 | 11.6 fJ | 2.5 us |
+| `hamsff__dfbbp_tg_1` | positive-edge D flip-flop, asynchronous active-low set and reset (TG-MSFF, Fig. 2(a)) | 47.55 (1.46x dfbbp_1) | 0.125 / 0.575 (fs_027C) | 0.575 | 8.82 fJ | 5.11 us |
+| `hamsff__dfxtp_c2mos_1` | positive-edge D flip-flop (C2MOS-MSFF, Fig. 2(b)) | 40.04 (2.00x dfxtp_1) | 0.125 / 0.4 (ss_n40C) | 0.575 | 8.34 fJ | 5.33 us |
+| `hamsff__dfxtp_nand_1` | positive-edge D flip-flop (NAND-MSFF, Fig. 2(c)) | 52.55 (2.62x dfxtp_1) | 0.25 / 0.6 (ss_n40C) | 0.6 | 10.8 fJ | 2.18 us |
+| `hamsff__dfxtp_tg_1` | positive-edge D flip-flop (TG-MSFF, Fig. 2(a)) | 35.03 (1.75x dfxtp_1) | 0.125 / 0.4 (ss_n40C) | 0.4 | 7.77 fJ | 4.45 us |
+| `sky130_fd_sc_hd__dfrtp_1` | kit reference | 25.02 | 0.175 / 0.475 (ss_n40C) | 0.55 | 3.8 fJ | 3.27 us |
+| `sky130_fd_sc_hd__dfxtp_1` | kit reference | 20.02 | 0.15 / 0.475 (ss_n40C) | 0.475 | 3.9 fJ | 3.27 us |
 
-- against `sky130_fd_sc_hd__dfrtp_1` at tt: faster CLK->Q at 0.5 V in 6 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 0 of 6.
-- against `sky130_fd_sc_hd__dfxtp_1` at tt: faster CLK->Q at 0.5 V in 6 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 0 of 6.
+- against `sky130_fd_sc_hd__dfrtp_1` at tt_027C: faster CLK->Q at 0.5 V in 2 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 4 of 6.
+- against `sky130_fd_sc_hd__dfxtp_1` at tt_027C: faster CLK->Q at 0.5 V in 2 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 4 of 6.
 <!-- results:end -->
 
 ### Figures not yet met
@@ -43,14 +43,21 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 <!-- not-yet-met:begin -->
 | figure | target | measured | command |
 |---|---|---|---|
-| block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (20000 ns) | -769.8 ns (removal at a dfbbp_c2mos RESET_B; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
-| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (20000 ns) | -2195.4 ns (removal at a dfbbp_c2mos RESET_B; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
-| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 2, wall-time fields only: `reports/topology.md` (bench/report.tcl session times), `reports/liberty.md` (char/report.tcl wall/CPU columns and totals) | `git clone -b infra <repo> c && cd c && make && git status --short` |
+| block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -2405.4 ns (removal of SET_B at a dfbbp_tg, library removal 2405.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
+| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -15752.9 ns (removal of SET_B at a dfbbp_c2mos, library removal 15753 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
+| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 1, wall-time fields only: `reports/liberty.md` (char/report.tcl wall/CPU columns and totals); the bench's session times now go to `build/logs/bench_times.txt` | `git clone -b infra <repo> c && cd c && make && git status --short` |
 | `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`) | under 60 min | not measured to the end: build stages 40 min, checks unfinished after 49 more min on cores shared with other sessions (load 15-20 on 8 cores); run stopped | `git clone -b infra <repo> c && cd c && time taskset -c 0,1 bash .ci/run` |
 | cell area, plain TG and C2MOS cells (issue 10) | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 35.03 um2 (1.75x, 15.01 over), `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over); limit: the column generator gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads, so no column pair may come closer (a rule-driven compaction of the column gaps left all six widths unchanged) | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell (issue 10) | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
-| cell area, set/reset cells (issue 10) | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 55.05 (1.69x), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
-| transistors per um2, every cell (issue 10) | >= 1.20 (`sky130_fd_sc_hd__dfxtp_1`: 24 on 20.02 um2) | 0.57 (dfxtp_tg), 0.60 (dfxtp_c2mos), 0.65 (dfxtp_nand), 0.59 (dfbbp_tg), 0.58 (dfbbp_c2mos), 0.84 (dfbbp_nand); same limit | `make reports/cells.md` |
+| cell area, set/reset cells (issue 10) | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 70.07 (2.15x: its glitch fix adds a RESET_B gate that found a met1 track only at the row end), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
+| transistors per um2, every cell (issue 10) | >= 1.20 (`sky130_fd_sc_hd__dfxtp_1`: 24 on 20.02 um2) | 0.57 (dfxtp_tg), 0.60 (dfxtp_c2mos), 0.65 (dfxtp_nand), 0.59 (dfbbp_tg), 0.49 (dfbbp_c2mos), 0.84 (dfbbp_nand); same limit | `make reports/cells.md` |
+| lowest toggling supply of every cell at or below kit dfxtp_1's, every bench corner (issue 9) | at or below `sky130_fd_sc_hd__dfxtp_1` at tt/ss/ff/sf/fs 27 C, tt/ss -40 C and 125 C | met by the four TG and C2MOS cells at tt, ss, ff, sf, -40 C; not met: NAND cells at tt (0.25/0.275 V vs 0.15), ss (0.40/0.425 vs 0.25), ff (0.175/0.20 vs 0.15), tt_n40C (0.525/0.45 vs 0.375), ss_n40C (0.60/0.575 vs 0.475); dfbbp_tg/dfbbp_c2mos at fs (0.575/0.60 V vs 0.325: Q falls through the output NAND2's series nfets, the slow side at fs, in more than 0.45 period at 0.55-0.6 V); every cell at tt_125C (0.175-0.325 V vs 0.125) and ss_125C (0.225-0.30 V vs 0.15) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| best cell of each topology at or below 0.30 V at every corner (issue 9) | 0.30 V | TG and C2MOS 0.40 V (dfxtp_tg_1, dfxtp_c2mos_1 at ss_n40C; 0.35 V at tt_n40C, where the 0.325 V point hit the 600 s session limit), NAND 0.575 V (dfbbp_nand_1, ss_n40C) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| best NAND cell at least 50 mV below kit dfxtp_1 at the worst corner (issue 9) | <= 0.425 V (kit 0.475 V at ss_n40C) | 0.575 V (dfbbp_nand_1, ss_n40C); TG and C2MOS meet it (0.40 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| NAND-MSFF lowest supply at tt (issue 9) | 0.15 V | 0.25 V (dfxtp_nand_1), 0.275 V (dfbbp_nand_1) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| energy per cycle at 0.5 V tt_027C (issue 9) | plain cells <= dfxtp_1 (3.90 fJ), set/reset cells <= dfrtp_1 (3.80 fJ), same session, period 64.6 us | dfxtp_tg 7.77, dfxtp_c2mos 8.34, dfxtp_nand 10.8, dfbbp_tg 8.82, dfbbp_c2mos 9.88, dfbbp_nand 11.6 fJ (schematics with the same devices: 4.4-6.6 fJ: the rest is the layout's wiring and the larger devices) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| minimum-energy point energy at tt_027C (issue 9) | each cell at or below the kit's (dfxtp_1 1.97 fJ, dfrtp_1 1.93 fJ at 0.325 V) | dfxtp_tg 2.74, dfxtp_c2mos 2.85 (0.25 V), dfbbp_tg 3.05 (0.25 V), dfbbp_c2mos 3.27 (0.225 V), dfxtp_nand 6.81, dfbbp_nand 7.98 fJ (0.375 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| clock-to-Q at 0.5 V tt_027C (issue 9) | at or below dfxtp_1 (3.27 / 2.49 us rise / fall, same session) | met by the NAND cells (2.03-2.50 us); not met by TG and C2MOS: dfxtp_tg 4.45/3.52, dfxtp_c2mos 5.33/4.74, dfbbp_tg 5.11/4.55, dfbbp_c2mos 6.13/5.82 us | `make reports/topology.md` (reports/topology.md, per-corner tables) |
 <!-- not-yet-met:end -->
 
 ## Using the cells in a block
