@@ -75,7 +75,14 @@ dict for {corner checks} $plan {
     set supplies [lsort -real -decreasing -unique [lmap x $checks {lindex $x 1}]]
     set tags [lmap x $checks {lindex $x 0}]
     set es [lmap e $all {expr {[lindex $e 0] in $tags || ([string match fault_* [lindex $e 0]] && $ftag in $tags) ? $e : [continue]}}]
-    lassign [bench::fo4_table $corner $supplies [file join $dir $corner fo4]] fo fsecs
+    # FO4 from the sweep's higher supplies down (bench/fo4.tcl sizes each search window from
+    # the supply above: at -40 C a window guessed at 0.6 V alone is far too short)
+    set fo4_at [lsort -real -decreasing -unique [concat $supplies [lmap v $::hamsff::sweep_supplies {expr {$v > 0.6 ? $v : [continue]}}]]]
+    if {[catch {bench::fo4_table $corner $fo4_at [file join $dir $corner fo4]} fres]} {
+        foreach x $checks { report 0 toggle_[lindex [lsearch -inline -index 0 $entries [lindex $x 0]] 1]_$corner "no_FO4_at_${corner}:_[string map {" " _} $fres]" }
+        continue
+    }
+    lassign $fres fo fsecs
     set pts [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
     lassign [bench::toggle_run $corner [file join $dir $corner run] $es $pts] res secs
     lappend times "$corner fo4 ${fsecs}s toggle ${secs}s"
