@@ -45,8 +45,7 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 |---|---|---|---|
 | block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -2405.4 ns (removal of SET_B at a dfbbp_tg, library removal 2405.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
 | block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -15752.9 ns (removal of SET_B at a dfbbp_c2mos, library removal 15753 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
-| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | 1, wall-time fields only: `reports/liberty.md` (char/report.tcl wall/CPU columns and totals); the bench's session times now go to `build/logs/bench_times.txt` | `git clone -b infra <repo> c && cd c && make && git status --short` |
-| `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`) | under 60 min | not measured to the end: build stages 40 min, checks unfinished after 49 more min on cores shared with other sessions (load 15-20 on 8 cores); run stopped | `git clone -b infra <repo> c && cd c && time taskset -c 0,1 bash .ci/run` |
+| committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | not re-measured by a full clean `make` (the nine-corner bench and the mismatch run take over an hour): the last wall-time fields are gone (bench session times to `build/logs/bench_times.txt`, Liberty session times to `build/logs/liberty_times.txt`); a second `make` in the same tree leaves git clean | `git clone <repo> c && cd c && make && git status --short` |
 | cell area, plain TG and C2MOS cells (issue 10) | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 35.03 um2 (1.75x, 15.01 over), `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over); limit: the column generator gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads, so no column pair may come closer (a rule-driven compaction of the column gaps left all six widths unchanged) | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell (issue 10) | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
 | cell area, set/reset cells (issue 10) | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 70.07 (2.15x: its glitch fix adds a RESET_B gate that found a met1 track only at the row end), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
@@ -103,21 +102,24 @@ sky130hd platform files); each missing one is named on its own line before anyth
 
 ### Time
 
-Measured on this 8-core machine while other sessions loaded it (load average 15-20, every
-core busy), so the times are long; the ratios within one run hold.
+Measured on this 8-core machine while helper sessions loaded it (load average 10-20), so the
+times are long; ratios within one run hold. `nproc` sets the default number of parallel jobs.
 
-- First `make` on a clean clone: 35.3 min wall, 62.5 min CPU (two ngspice sessions at a time).
-  Of it: toggle bench 15.6 min, Liberty 13.6 min (24 cell/corner runs) plus 2.1 min for the
-  kit references, block 3.0 min, cells and gates under 1 min.
-- Second `make`, nothing changed: 1.3 s, nothing run, `git status` clean.
-- `make test` on a clean clone (`bash .ci/run`) pinned to two cores (`taskset -c 0,1`),
-  cores other sessions were also pinned to: the build stages took 40 min (Liberty 33.9 min,
-  block 4.2 min, cells, gates and release about 1 min); the checks had not finished after
-  a further 49 min (one functional-simulation session alone took 27 min) and the run was
-  stopped, so this is no measure of a 2-core machine. The checks of the build and the release, pinned the same way: 22 s
-  (`tests/check_build.tcl`), 9 s (`tests/check_dist.tcl`), 51 s (`tests/check_orfs.tcl`).
-- `make test` after a full `make` (the build stages had nothing to do but the release),
-  unpinned, same load: 41.1 min wall, 64.9 min CPU; "211 passed, 0 failed".
+- `make` stages, run one by one on six cores (`taskset -c 2-7`): toggle bench at nine corners
+  about 45 min for the seven warm and hot corners plus 21 min for the two -40 C corners (their
+  points below 0.35 V run into the 600 s session limit); mismatch (8 flip-flops x 50 samples,
+  44 sessions) 9.7 min wall, 46.6 min CPU; Liberty 6.8 min (24 cell/corner runs, 4 jobs);
+  kit references 1 min; block 2.7 min; device table 53 s; cells, gates and release about 2 min.
+- Second `make`, nothing changed: about 4 s, nothing run, `git status` clean.
+- `make test` on a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`): 24.7 min wall, 40.4 min CPU
+  (Liberty build 10.4 min of it, block 2.4 min, checks 11.3 min), "350 passed, 1 failed": the one failure
+  was `check_toggle`, which could not find an FO4 at ss -40 C; its fix (FO4 searched from the
+  sweep's higher supplies down) took 3.2 min for the whole check on a busy machine. The same
+  tree with that fix on six cores (`taskset -c 2-7`): 17.2 min, "354 passed, 0 failed".
+  Earlier the same day, with the previous (lvt) cells, fewer checks and the one-thread fix,
+  the same run took 31.5 min ("333 passed, 0 failed", another run shared its two cores for the
+  first 15 min); before the one-thread fix it had not finished its checks after 60 min (one
+  cell's functional check took 29 min).
 
 ## Adding a cell
 
