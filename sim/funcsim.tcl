@@ -187,17 +187,6 @@ proc pwl_for {pin} {
     }
     return "PWL([join $pts { }])"
 }
-# A copy of a netlist whose cell subckt is renamed CELL__TAG, so several share one deck.
-proc tagged_netlist {tag path dir} {
-    global cell
-    set f [open $path]; set text [read $f]; close $f
-    if {![regsub -line -nocase "^(\\.subckt\\s+)${cell}(\\s)" $text "\\1${cell}__$tag\\2" text]} {
-        error "no .subckt $cell in $path"
-    }
-    regexp -line -nocase "^\\.subckt\\s+\\S+\\s+(.*)$" $text -> ports
-    set f [open $dir/$tag.spice w]; puts -nonewline $f $text; close $f
-    return [string trim $ports]
-}
 proc node {tag p} { return [expr {$p in {VGND VNB} ? 0 : $p in {VPB VPWR} ? "vpwr" : [string tolower $p]}] }
 proc out_node {tag p} { return [string tolower ${p}_$tag] }
 
@@ -214,7 +203,7 @@ proc run_spice {corner} {
     puts $d "V$clock [string tolower $clock] 0 PULSE(0 {vdd} {0.295*per} {per/100} {per/100} {0.49*per} {per})"
     foreach p $inputs { puts $d "V$p [string tolower $p] 0 [pwl_for $p]" }
     dict for {tag path} $netlists {
-        set ports [tagged_netlist $tag $path $dir]
+        set ports [spice_renamed_subckt $cell $path ${cell}__$tag $dir/$tag.spice]
         puts $d ".include $dir/$tag.spice"
         puts $d "X$tag [lmap p $ports {expr {$p in $outputs ? [out_node $tag $p] : [node $tag $p]}}] ${cell}__$tag"
         foreach p $outputs { puts $d "Cload_${p}_$tag [out_node $tag $p] 0 2f" }

@@ -44,18 +44,6 @@ proc report {ok name detail} {
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 
-# A copy of a netlist with the cell's subckt renamed NEW (and an optional line added before
-# its .ends); returns the port list.
-proc renamed {cell path new file {extra ""}} {
-    set text [slurp $path]
-    if {![regsub -line -nocase "^(\\.subckt\\s+)${cell}(\\s)" $text "\\1${new}\\2" text]} { error "no .subckt $cell in $path" }
-    if {$extra ne "" && ![regsub -line -nocase "^\\.ends(\\s+${cell})?\\s*$" $text "$extra\n.ends $new" text]} { error "no .ends in $path" }
-    regsub -all -line -nocase "^\\.ends\\s+${cell}\\s*$" $text ".ends $new" text
-    regexp -line -nocase "^\\.subckt\\s+\\S+\\s+(.*)$" $text -> ports
-    spit $file $text
-    return [string trim $ports]
-}
-
 # the netlists: {tag cell file kind}
 set nets {}
 foreach c $sr {
@@ -93,7 +81,7 @@ proc deck {corner} {
         set preset [lindex [hamsff::pins_of $cell preset] 0]
         set clear [lindex [hamsff::pins_of $cell clear] 0]
         set extra [expr {$kind eq "cfault" ? "Cglitchfault CLK Q $glitch_fault_c" : ""}]
-        set ports [renamed $cell $file ${cell}__$tag [file join $d $tag.spice] $extra]
+        set ports [spice_renamed_subckt $cell $file ${cell}__$tag [file join $d $tag.spice] $extra]
         puts $h ".include [file join $d $tag.spice]"
         set conn {}
         foreach p $ports {
