@@ -1,15 +1,17 @@
 # A Liberty for the kit's sky130_fd_sc_hd__inv_1 at a corner the kit ships no Liberty
 # for (below 1.28 V), for the two-flop path check only (written under build/).
-# usage: tclsh char/char_inv.tcl CORNER WORKDIR OUTLIB
-# One ngspice session: A ramps (slews of char/corners.tcl), Y loaded (its loads);
+# usage: tclsh char/char_inv.tcl CORNER WORKDIR OUTLIB INDEXFILE
+# One ngspice session: A ramps (the corner's slew index), Y loaded (its load index);
 # delays at 50 %, transitions 20-80 %, A capacitance from the charge of a rising ramp.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 source [file join $top char corners.tcl]
-lassign $argv corner dir out
+lassign $argv corner dir out indexfile
 lassign [dict get $::hamsff::liberty_corners $corner] section tempc vdd
-set cs [dict get $::hamsffchar::corner_settings $corner]
-set T [dict get $cs T]; set slews [dict get $cs slews]; set loads [dict get $cs loads]
+set f [open $indexfile]; set cs [read $f]; close $f
+set slews [dict get $cs slews]; set loads [dict get $cs loads]
+# time scale: longer than the slowest input ramp plus the slowest output edge
+set T [expr {4.0 * [lindex $slews end]}]
 file mkdir $dir
 set dir [file normalize $dir]
 set cell sky130_fd_sc_hd__inv_1
@@ -65,8 +67,8 @@ if {[catch {
     lu_table_template (\"t\") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 (\"1, 2, 3\");
-        index_2 (\"1, 2, 3\");
+        index_1 (\"[join [lsearch -all $slews *] {, }]\");
+        index_2 (\"[join [lsearch -all $loads *] {, }]\");
     }
     cell (\"$cell\") {
       pin (\"A\") {

@@ -98,58 +98,70 @@ set out {}
 proc P {args} { foreach a $args { append ::out $a \n } }
 P "# Liberty characterisation" ""
 P "Written by \`make liberty\` (char/report.tcl) from the results of \`char/char.tcl\`; the Liberty files are" \
-  "\`lib/hamsff__<corner>.lib\`, one per corner of \`hamsff::liberty_corners\` in \`tech/hamsff_tech.tcl\`." ""
+  "\`lib/hamsff__<corner>.lib\`, one per corner of \`hamsff::liberty_corners\` in \`tech/hamsff_tech.tcl\`." \
+  "CPU times are not written here (they change every run): \`build/char/cpu.txt\` after a build." ""
 P "## Method" ""
-P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<cell>_rc.spice\`); the kit cells" \
-  "  \`sky130_fd_sc_hd__dfxtp_1\` and \`__dfrtp_1\` from the kit's \`libs.ref/sky130_fd_sc_hd/spice\` netlist, by the same code." \
-  "- One ngspice session per cell and corner (\`char/char.tcl\`): PWL sources whose corners are \`.param\`s, set with" \
-  "  \`alterparam\` + \`reset\` per transient; searches bisect inside the \`.control\` script. Options" \
-  "  \`method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15\`, maximum time step T/200 (T/100 inside the searches), one OpenMP thread." \
-  "- Thresholds: delays 50 % of VDD, transitions 20-80 %; input ramps are linear with the stated 20-80 % time." \
-  "- Setup, hold, recovery and CLK min_pulse_width: bisection ([set ::hamsffchar::bisect_steps] steps) on a" \
-  "  **[expr {round($::hamsffchar::pushout*100)}] % CLK->Q push-out** criterion at the middle load: the delay may grow by at most" \
-  "  [expr {round($::hamsffchar::pushout*100)}] % over its value with the data far from the edge, and Q must end at the model's value." \
-  "  Removal: Q must not cross 50 % after the release.  Constraint tables are indexed by the clock slew; the data" \
-  "  (or async) pin has the middle slew.  Window -(d+W)..2(d+W) with d the CLK->Q delay at that clock slew and W the two" \
-  "  input ramps (0-100 %), so the resolution is 3(d+W)/2^[set ::hamsffchar::bisect_steps] (about 5 % of d+W); values are grid points." \
-  "- Internal power (pJ): VPWR energy at the edge less leakage over the window; for the CLK->Q arc also less C_load*VDD^2" \
-  "  for a rising Q and less the energy of a CLK rise that leaves Q alone (which is the CLK pin's rise_power)." \
-  "- Leakage: VPWR current averaged in each state of (CLK, D, SET_B, RESET_B, Q) reached by a clocked sequence." \
-  "- Set/reset cells: the ff group has clear \"RESET_B'\" and preset \"SET_B'\"; clear_preset_var1/2 give Q with both low as the" \
-  "  cell's Verilog model does (char/char.tcl asks the model through iverilog; the leakage states check the netlist agrees)." \
-  "  Arcs: CLK->Q, RESET_B->Q (clear), SET_B->Q (preset), recovery/removal of each against CLK.  Not modelled: Q falling when" \
-  "  SET_B is released while RESET_B is still low." \
-  "- Kit cells: their netlist in libs.ref has devices only, no wiring parasitics, while the hamsff netlists are Magic R+C" \
-  "  extractions; the kit's own Liberty (shown where the kit ships the corner) was not made by this code (its method is not stated here)." \
-  "  The kit ships no Liberty below 1.28 V, so the 0.5 V rows have only this code's figures." \
-  "- Determinism: a second session of hamsff__dfbbp_nand_1 at ss_025C_0v50 (and earlier of hamsff__dfbbp_tg_1 at tt_025C_0v50), run while the batch ran, gave byte-identical cell groups" \
-  "  (checked by hand; \`make test\` compares a fresh characterisation with the committed files line by line)." \
-  "- Numbers are printed with 4 significant digits; ngspice's own output has 6." ""
+P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<cell>_rc.spice\`).  Beside them, the kit's" \
+  "  \`sky130_fd_sc_hd__dfxtp_1\` and \`__dfrtp_1\` from the kit's own Liberty where the kit ships the corner (interpolated here)." \
+  "- Index per corner (\`char/index.tcl\`, kit cells at that corner): slews from kit clkbuf_16 driving one inv_1 to kit inv_1" \
+  "  driving [set ::hamsffchar::fanout_max] inv_1, loads from one to [set ::hamsffchar::fanout_max] kit inv_1 inputs, [set ::hamsffchar::table_points] points each, geometric." \
+  "  max_transition and max_capacitance are the last index points." \
+  "- One ngspice session per cell and corner in pipe mode, models loaded once; one copy of the cell per transient," \
+  "  each with its own sources (PWL edges as \`.param\`s), load and supply sense source; Tcl reads the waveforms back and measures them." \
+  "  Options \`method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 klu\`; maximum time step [set ::hamsffchar::step_fraction] x the" \
+  "  smallest delay a transient measures." \
+  "- Tables: 7x7 CLK->Q, RESET_B->Q, SET_B->Q (both edges: SET_B falling, and SET_B rising while RESET_B is low) delay," \
+  "  transition and internal energy; 1-D internal energy of CLK, D, SET_B, RESET_B over their slew; leakage per state." \
+  "- Constraints, 3x3 over related-pin slew x constrained-pin slew (slew index points [join $::hamsffchar::constraint_points {, }]): setup and" \
+  "  hold of D, recovery and removal of SET_B/RESET_B, non_seq_setup/hold between SET_B and RESET_B; min_pulse_width of CLK" \
+  "  (high, low) and of SET_B/RESET_B (low) over their slew.  Criterion: **[expr {round($::hamsffchar::pushout*100)}] % push-out** of the" \
+  "  CLK->Q (or SET_B->Q) delay at the middle load and Q at the model's value; removal and non_seq_setup: Q must not cross 50 %." \
+  "  Each search is bracketed to [expr {$::hamsffchar::resolution*100}] % of the cell's smallest CLK->Q delay at the corner (secant steps on the" \
+  "  measured delay, bisection where no delay is measured); the passing end of the bracket is written." \
+  "- Internal power (pJ): VPWR energy of the event less the leakage current of the window's quiet end; for the CLK->Q arc also less" \
+  "  C_load*VDD^2 on a rising Q and less the CLK pin's own rise energy (counted on the CLK pin)." \
+  "- Leakage: each state held [set ::hamsffchar::leak_hold] x the largest CLK->Q delay; the supply current of its last fifth, which must" \
+  "  agree with the fifth before within 2 % (the earlier characteriser averaged 2-3 ns after each switch at 1.8 V, before" \
+  "  the nand cells' internal nodes had settled: dfxtp_nand_1 14.3 nW there)." \
+  "- RESET_B->Q is measured on Q's first crossing after RESET_B falls, with CLK quiet, so a later glitch cannot become the table value." \
+  "- Numbers are printed with 4 significant digits." ""
 P "## Corners and indices" ""
-P "| corner | models, temp, VDD | T (ns) | slews (ns) | loads (pF) | default_max_transition (ns) |" "|---|---|---|---|---|---|"
+P "| corner | models, temp, VDD | slews (ns) | loads (pF) | measured on kit cells |" "|---|---|---|---|---|"
 foreach {c v} $::hamsff::liberty_corners {
-    set s [dict get $::hamsffchar::corner_settings $c]
-    P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [dict get $s T] | [join [dict get $s slews] {, }] | [join [dict get $s loads] {, }] | [dict get $s maxtran] |"
+    set f build/char/index/$c.tcl
+    if {![file exists $f]} { P "| $c | [join $v {, }] | not measured | | |"; continue }
+    set ix [slurp $f]
+    P "| $c | [lindex $v 0], [lindex $v 1] C, [lindex $v 2] V | [join [dict get $ix slews] {, }] | [join [dict get $ix loads] {, }] | [join [lmap {k x} [dict get $ix measured] {string cat $k " " $x}] {; }] |"
 }
-P "" "time_unit is 1ns at every corner (the largest unit Liberty defines); at 0.5 V values run to 10^4 ns." ""
-set total 0.0; set n 0; set own 0.0; set owncpu 0.0; set nown 0; set times {}
+P "" "time_unit is 1ns at every corner; at 0.5 V values run to 10^4 ns." ""
 foreach corner [dict keys $::hamsff::liberty_corners] {
-    set s [dict get $::hamsffchar::corner_settings $corner]
-    set slew [lindex [dict get $s slews] 1]; set load [lindex [dict get $s loads] 1]
-    set cslew [lindex [dict get $s slews] [lindex $::hamsffchar::constraint_points 0]]
+    set ix [slurp build/char/index/$corner.tcl]
+    set sl [dict get $ix slews]; set ld [dict get $ix loads]
+    set m [expr {[llength $sl] / 2}]
+    set slew [lindex $sl $m]; set load [lindex $ld $m]
+    set cslew [lindex $sl [lindex $::hamsffchar::constraint_points 0]]
     P "## $corner" ""
     P "CLK->Q at CLK slew $slew ns and load $load pF; setup and hold at CLK slew $cslew ns and D slew $slew ns (larger of D rising/falling);" \
-      "CLK capacitance is the mean of rise and fall; leakage is the mean over states." ""
-    P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) |" \
-      "|---|---|---|---|---|---|---|---|"
+      "CLK capacitance is the mean of rise and fall; leakage is the mean over states; bracket: the widest final search bracket against the" \
+      "resolution (2 % of the smallest CLK->Q)." ""
+    P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |" \
+      "|---|---|---|---|---|---|---|---|---|"
     foreach c [concat $cells $kitcells] {
         set dir [expr {$c in $kitcells ? "build/char_kit/$corner" : "build/char/$corner"}]
-        if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | |"; continue }
+        if {$c in $kitcells} {
+            # the kit's own Liberty where the kit ships this corner (kit cells are not characterised by make)
+            set k [kit_values $corner $c $slew $load $cslew $slew]
+            if {$k ne ""} {
+                P "| $c | kit's own Liberty (interpolated) | [f [dict get $k clkq_rise]] | [f [dict get $k clkq_fall]] | [f [dict get $k setup]] | [f [dict get $k hold]] | [f [dict get $k clk_cap]] | [f [dict get $k leakage]] | |"
+            } else {
+                P "| $c | the kit ships no Liberty at $corner | | | | | | | |"
+            }
+            continue
+        }
+        if {[file exists $dir/$c.fail]} { P "| $c | does not work at this corner: [lindex [split [slurp $dir/$c.fail] \n] 0] | | | | | | | |"; continue }
+        if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | | |"; continue }
         set d [slurp $dir/$c.data]
-        set total [expr {$total + [dict get $d seconds]}]; incr n
-        if {$c ni $kitcells} { set own [expr {$own + [dict get $d seconds]}]; set owncpu [expr {$owncpu + [dict get $d cpu_seconds]}]; incr nown }
-        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] |"
-        lappend times [format "%s %s session %.0f s wall, %.0f s CPU" $corner $c [dict get $d seconds] [dict get $d cpu_seconds]]
+        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] | [dict get $d widest_bracket] / [dict get $d resolution] |"
         if {$c in $kitcells} {
             set k [kit_values $corner $c $slew $load $cslew $slew]
             if {$k ne ""} {
@@ -159,14 +171,33 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
     }
     P ""
 }
-# Session times change from run to run: they go to a log, not into the committed report.
-file mkdir build/logs
-set tf [open build/logs/liberty_times.txt w]
-puts $tf [join $times \n]
-puts $tf [format "hamsff cells: %.0f s session wall, %.0f s ngspice CPU over %d runs; all runs %.0f s wall over %d" $own $owncpu $nown $total $n]
-close $tf
-P "## Time" ""
-P "Each cell/corner run's session wall and CPU time is in \`build/logs/liberty_times.txt\` (times change" \
-  "from run to run, so they stay out of this report); \`make liberty-build\` runs CHAR_JOBS sessions at a time" \
-  "(by default as many as the cores the run may use).  The kit cells are characterised by \`make liberty\` only, not by \`make test\`." ""
+# ---- the accuracy bench of tests/check_liberty.tcl, run here on the committed files ----
+source tests/liberty_reader.tcl
+set W build/char/accuracy
+file mkdir $W
+proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out] }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+source tests/liberty_bench.tcl
+set acc_corners {}
+foreach pat {*_1v80 *_0v50 ss_n40C_0v50} {
+    set c [lsearch -inline [dict keys $::hamsff::liberty_corners] $pat]
+    if {$c ne "" && $c ni $acc_corners} { lappend acc_corners $c }
+}
+P "## Accuracy" ""
+P "The bench of \`tests/check_liberty.tcl\` (\`tests/liberty_bench.tcl\`: its own deck and ngspice \`.meas\`, no code shared with the" \
+  "characteriser) on the files in \`lib/\`: CLK->Q between index points (slew between index points 2 and 3, load between 2 and 3)" \
+  "against OpenSTA's interpolation (\`report_dcalc\`), error = (Liberty - bench) / bench, limit 3 %; setup and hold of D at index" \
+  "point 3 for both slews, the direction with the larger value: the bench must capture at the file's value + res and not at - res." ""
+P "| corner | cell | CLK->Q delay rise / fall | transition rise / fall | setup | hold |" "|---|---|---|---|---|---|"
+foreach corner $acc_corners {
+    foreach c $cells {
+        if {![file exists lib/hamsff__$corner.lib]} continue
+        if {[catch {acc_check $corner $c lib/hamsff__$corner.lib ${c}_$corner} r]} { P "| $corner | $c | could not run: $r | | | |"; continue }
+        lassign $r arc su ho
+        set e {}
+        foreach k {d_r d_f t_r t_f} { regexp "$k \[^ \]+ \\((\[-+0-9.\]+)%\\)" [lindex $arc 1] -> x; lappend e "$x %" }
+        P "| $corner | $c | [lindex $e 0] / [lindex $e 1] | [lindex $e 2] / [lindex $e 3] | [expr {[lindex $su 0] ? "within res" : "**outside**"}] | [expr {[lindex $ho 0] ? "within res" : "**outside**"}] |"
+    }
+}
+P ""
 puts -nonewline $out

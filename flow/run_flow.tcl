@@ -310,7 +310,7 @@ if {"lvs" in $steps} {
     result lvs_hamsff_cells_matched $ncells
 }
 if {"sta" in $steps} {
-    step "static timing (OpenSTA) at every Liberty corner"
+    step "static timing (OpenSTA) at the setup and hold corners of hamsff::sta_corners"
     # every hamsff Liberty corner; the kit cells use the kit library of the same name, or else the
     # kit's lowest-voltage library (the kit ships no hd Liberty below 1.28 V).
     set hdl {}
@@ -318,8 +318,10 @@ if {"sta" in $steps} {
         if {[regexp {__(\w+?_(\d)v(\d+))\.lib$} $f -> n a b] && ![string match *ccsnoise* $f]} { lappend hdl [list $f $a.$b $n] }
     }
     set hdlow [lindex [lsort -real -index 1 $hdl] 0]
+    set stac [hamsff::sta_corner_set]
     foreach hl $libs {
         lassign $hl lib v corner
+        if {![dict exists $stac $corner]} continue
         set hd [lsearch -inline -index 2 $hdl $corner]
         if {$hd eq ""} { set hd $hdlow }
         set period [dict get $hamsff::check_period [expr {$v < 1.0 ? 0.5 : 1.8}]]

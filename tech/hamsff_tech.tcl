@@ -109,12 +109,36 @@ namespace eval hamsff {
     variable mismatch_yield 0.98
     # how far above its all-corner lowest supply the search for a stated supply goes (V)
     variable mismatch_search 0.3
-    # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD}
+    # Liberty corners, named in the kit's manner: name {model-section temperature-C VDD ?rule?}.
+    # One line per corner: lib/hamsff__<name>.lib, its characterisation (char/), its checks.
+    # The kit's 1.8 V family; tt/ss/ff at 0.60 and 0.50 V; ss_n40C and ff_125C at 0.50 V (at
+    # 0.5 V cold is the slow corner and hot the fast one for hold); and the lowest stated supply
+    # of the library (reports/stated_supply.csv) on the 0.1 V grid, 0.40 V, at tt/ss/ff.
+    # rule "stated": the corner holds only the cells whose stated lowest supply is at or below
+    # its VDD.  Elsewhere every cell is characterised; one that does not work at a corner is
+    # left out of that file, named in its header, and listed in docs/not-yet-met.md.
     variable liberty_corners {
         tt_025C_1v80 {tt 25 1.80}
         ss_100C_1v60 {ss 100 1.60}
+        ff_n40C_1v95 {ff -40 1.95}
+        tt_025C_0v60 {tt 25 0.60}
+        ss_025C_0v60 {ss 25 0.60}
+        ff_025C_0v60 {ff 25 0.60}
         tt_025C_0v50 {tt 25 0.50}
         ss_025C_0v50 {ss 25 0.50}
+        ff_025C_0v50 {ff 25 0.50}
+        ss_n40C_0v50 {ss -40 0.50}
+        ff_125C_0v50 {ff 125 0.50}
+        tt_025C_0v40 {tt 25 0.40 stated}
+        ss_025C_0v40 {ss 25 0.40 stated}
+        ff_025C_0v40 {ff 25 0.40 stated}
+    }
+    # The block's static timing (flow/run_flow.tcl, tests/check_block.tcl): per supply a setup
+    # (slow) and a hold (fast) corner; one that is not in liberty_corners falls back to that
+    # supply's `fallback` corner.  STA runs once per distinct corner of this table only.
+    variable sta_corners {
+        1.80 {setup ss_100C_1v60 hold ff_n40C_1v95 fallback tt_025C_1v80}
+        0.50 {setup ss_n40C_0v50 hold ff_125C_0v50 fallback tt_025C_0v50}
     }
     variable check_supplies {1.8 0.5}
     # Toggle bench supplies: 25 mV steps from 0.6 V down to 0.1 V, and the few higher
@@ -126,3 +150,18 @@ namespace eval hamsff {
     # checks sample 18 % of a period after an asynchronous change.
     variable check_period {1.8 10 0.5 1000000}
 }
+# The distinct corners of sta_corners, each as it is used: {corner {roles}} (roles: setup hold).
+proc hamsff::sta_corner_set {} {
+    variable sta_corners; variable liberty_corners
+    set res [dict create]
+    dict for {v d} $sta_corners {
+        foreach role {setup hold} {
+            set c [dict get $d $role]
+            if {![dict exists $liberty_corners $c]} { set c [dict get $d fallback] }
+            if {![dict exists $liberty_corners $c]} continue
+            dict lappend res $c $role
+        }
+    }
+    return $res
+}
+

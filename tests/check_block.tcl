@@ -173,7 +173,7 @@ set pb 0; set pn 0
 if {[file exists $lg/planted_$c.txt]} { regexp {bad (\d+) of (\d+)} [slurp $lg/planted_$c.txt] -> pb pn }
 record block-lef-pins-planted-moved-pin [expr {$pb > 0}] "$c LEF copy with Q moved 0.68 um: $pb of $pn rects flagged"
 
-# ---- 7. timing: every Liberty corner of the technology table meets setup and hold ----------------
+# ---- 7. timing: the block meets setup and hold at every corner of hamsff::sta_corner_set ----------------
 # Setup and hold WNS must be >= 0 at the corner's own constraints (its check period).  Where
 # the kit logic had to be timed with a kit library of another corner (the kit ships no hd
 # Liberty below 1.28 V), a hold that is not met must be a row of docs/not-yet-met.md
@@ -209,7 +209,7 @@ proc timing_verdicts {r corner nym} {
     return $v
 }
 set stub [expr {[get $r lib_stub] ne "0"}]
-foreach corner [dict keys $::hamsff::liberty_corners] {
+foreach corner [dict keys [hamsff::sta_corner_set]] {
     set le [get $r sta_${corner}_liberty_errors]
     set ok [expr {!$stub && [get $r sta_${corner}_rc] eq "0" && $le eq "0" && [get $r sta_${corner}_spef_ok] eq "1"}]
     record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty for [get $r lib_stub_cells] (not in committed lib/): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: STA rc [get $r sta_${corner}_rc], Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]"
@@ -219,7 +219,7 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
 # real results judged against a copy of the not-yet-met list without its rows
 set ps [file normalize $out/planted_sta]
 file mkdir $ps
-set c0 [lindex [dict keys $::hamsff::liberty_corners] 0]
+set c0 [lindex [dict keys [hamsff::sta_corner_set]] 0]
 proc planted_sta {tag extra period} {
     global ps out r c0
     spit $ps/$tag.sdc "[slurp $out/block.sdc]$extra\n"
@@ -246,12 +246,12 @@ record block-sta-planted-setup-violation-caught [expr {$sv ne "" && ![lindex $sv
 # planted: every corner's hold WNS set to -1 ns in a copy of the results, judged with an
 # empty not-yet-met list: each corner's hold verdict must fail
 set caught {}
-foreach corner [dict keys $::hamsff::liberty_corners] {
+foreach corner [dict keys [hamsff::sta_corner_set]] {
     set hv [lsearch -inline -glob -index 0 [timing_verdicts [dict replace $r sta_${corner}_hold_wns -1.0] $corner ""] *hold*]
     if {$hv ne "" && ![lindex $hv 1]} { lappend caught $corner }
 }
-record block-sta-planted-unlisted-hold-violation-caught [expr {[llength $caught] == [dict size $::hamsff::liberty_corners]}] \
-    "hold WNS -1 ns and no not-yet-met row: caught at [llength $caught] of [dict size $::hamsff::liberty_corners] corners ([join $caught {, }])"
+record block-sta-planted-unlisted-hold-violation-caught [expr {[llength $caught] == [dict size [hamsff::sta_corner_set]]}] \
+    "hold WNS -1 ns and no not-yet-met row: caught at [llength $caught] of [dict size [hamsff::sta_corner_set]] corners ([join $caught {, }])"
 # planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
 set lt [slurp [lindex [get $r lib_tt] 0]]
 spit $ps/broken.lib [string range $lt 0 [expr {[string length $lt]*2/3}]]

@@ -145,10 +145,14 @@ foreach cell $cells {
         # every committed Liberty file
         foreach l $libs {
             set corner [regsub {^hamsff__} [file rootname [file tail $l]] ""]
+            # a cell a file leaves out (named in its header: it does not work at that corner;
+            # tests/check_liberty.tcl requires a docs/not-yet-met.md row for it)
+            if {[string first "cell (\"$cell\")" [slurp $l]] < 0 && [regexp "Not characterised here \[^\n\]*$cell" [slurp $l]]} continue
             lassign [liberty_ff [slurp $l] $cell $out] lff lfn
             append src [ff_module lib_$corner $ports $outputs $lff $lfn]
             lappend refs lib_$corner
-            if {$l eq [lindex $libs 0]} {
+            if {![info exists planted_in] || $planted_in ne $cell} {
+                set planted_in $cell
                 append src [ff_module fault_lib_next_state $ports $outputs [dict replace $lff next_state "([dict get $lff next_state])'"] $lfn]
                 append src [ff_module fault_lib_clocked_on $ports $outputs [dict replace $lff clocked_on "([dict get $lff clocked_on])'"] $lfn]
                 lappend faults fault_lib_next_state fault_lib_clocked_on
