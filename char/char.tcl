@@ -8,18 +8,22 @@
 #              OUTDIR/CELL.data  (a Tcl dict of key figures and the CPU time, for reports)
 #              OUTDIR/CELL.fail  (instead of the two above, when the cell does not work here)
 #
-# How: ngspice runs in pipe mode with the models loaded once.  The deck holds `slots`
-# copies of the cell, each with its own CLK, D, SET_B, RESET_B sources, its own load and its
-# own supply sense source.  Tcl sets the sources' PWL points and the loads with `alter` (no
-# reset, which would re-expand the netlist), runs one transient for all copies, reads
-# the waveforms back (wrdata) and measures them itself.  So one transient gives a table row
-# (one clock slew, every load) or one step of many searches at once.
+# How: ngspice runs in pipe mode with the models loaded once (about 4.5 s).  The deck holds one
+# copy of the cell with its own CLK, D, SET_B, RESET_B sources, load and supply sense source;
+# Tcl sets the sources' PWL points and the load with `alter`, runs one transient per table
+# point or search step, reads the waveforms back (wrdata) and measures them itself.  (Several
+# copies in one transient cost more than as many transients: every copy takes the time steps
+# of all the others' edges; measured 12x for 7 copies, 400x for 49.)
 #   tables       7x7 CLK->Q and async->Q delay, transition and internal energy
-#   constraints  3x3 (related slew x constrained slew) searches, every one bracketed to
-#                `resolution` x the smallest CLK->Q: secant steps on the measured delay
-#                (push-out criterion) where the delay is known on both sides, else bisection;
-#                the value written is the passing end of the final bracket.
-#   time step    at most `step_fraction` of the smallest delay the transient measures.
+#   constraints  3x3 (related slew x constrained slew) searches.  Each starts with a reference
+#                run (data far from the edge) in its own stimulus, whose delay sets the 10 %
+#                push-out limit; then bisection inside a window predicted from the table
+#                points done before it, interpolating in 1/(delay - ref) where both ends of
+#                the bracket measured a delay.  Every search is bracketed to `resolution` x
+#                the CLK->Q at its related-pin slew; the passing end is written.
+#   time step    capped at `step_fraction` of the delay a transient measures; trtol=1 and, below
+#                1 V, chgtol=1e-16 (see the deck) make the result independent of that cap
+#                (char/stepcheck.tcl, tests/check_char_step.tcl).
 # Thresholds: delays at 50 % of VDD, transitions 20-80 %; input edges are linear ramps whose
 # 20-80 % time is the slew (0-100 % = slew / 0.6), centred on their nominal time.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -560,8 +564,11 @@ proc build {s x} {
             # Q at the other level (clocked in), pin low for x
             set p [dict get $s pin]; set qa [expr {$p eq "s"}]
             set sm [lindex $slews $smid]; set rm [ramp $sm]
-            set E1 $rm; set Ta [expr {$E1 + $S + $rc}]
-            set st [dict create c [dict create v0 0 edges [list [list $E1 1] [list [expr {$E1 + $S/2}] 0]] slew $sm] \
+            # the clocking-in pulse: long enough for CLK->Q and its own ramps, however short
+            # this pin's own arc (S) is
+            set Hc [expr {max($S, [margin] + $rm)}]
+            set E1 $rm; set Ta [expr {$E1 + 2 * $Hc + $rc}]
+            set st [dict create c [dict create v0 0 edges [list [list $E1 1] [list [expr {$E1 + $Hc}] 0]] slew $sm] \
                                 d [dict create v0 [expr {1 - $qa}] edges {} slew $sm] \
                                 $p [dict create v0 1 edges [list [list $Ta 0] [list [expr {$Ta + $x}] 1]] slew $sc]]
             return [list $st $Ta [expr {$Ta + $x + $rc + $S}] [expr {$qa ? "r" : "f"}] [expr {$Ta - $rc/2}]]

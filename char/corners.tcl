@@ -9,6 +9,10 @@ namespace eval hamsffchar {
     # heaviest load index: this many kit inv_1 inputs (the kit's _1 flops allow ~0.16 pF at
     # 1.8 V, about 64 inv_1 inputs)
     variable fanout_max 64
+    # slowest slew index: a kit inv_1 driving this many inv_1 inputs.  Into 64 the edge took
+    # 74 ms at ss -40 C 0.5 V, where a clock that slow races through the TG and C2MOS latches
+    # (CLK->Q failed in 5 of 6 cells); into 16 it is 0.4 ns at tt 1.8 V and ~18 ms there.
+    variable slew_fanout 16
     # Constraint tables (setup, hold, recovery, removal, non-sequential) are 3x3 over these
     # entries of the slew index: related pin x constrained pin; min_pulse_width 1-D over them.
     variable constraint_points {0 3 6}

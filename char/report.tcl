@@ -104,7 +104,7 @@ P "## Method" ""
 P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<cell>_rc.spice\`).  Beside them, the kit's" \
   "  \`sky130_fd_sc_hd__dfxtp_1\` and \`__dfrtp_1\` from the kit's own Liberty where the kit ships the corner (interpolated here)." \
   "- Index per corner (\`char/index.tcl\`, kit cells at that corner): slews from kit clkbuf_16 driving one inv_1 to kit inv_1" \
-  "  driving [set ::hamsffchar::fanout_max] inv_1, loads from one to [set ::hamsffchar::fanout_max] kit inv_1 inputs, [set ::hamsffchar::table_points] points each, geometric." \
+  "  driving [set ::hamsffchar::slew_fanout] inv_1, loads from one to [set ::hamsffchar::fanout_max] kit inv_1 inputs, [set ::hamsffchar::table_points] points each, geometric." \
   "  max_transition and max_capacitance are the last index points." \
   "- One ngspice session per cell and corner in pipe mode, models loaded once; one copy of the cell per transient," \
   "  each with its own sources (PWL edges as \`.param\`s), load and supply sense source; Tcl reads the waveforms back and measures them." \

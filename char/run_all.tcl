@@ -24,10 +24,9 @@ foreach corner $corners {
     if {![file exists $f] || [file mtime $f] < $isrc} { lappend il $corner }
 }
 file mkdir build/char/index
-foreach corner $il {
-    if {![file exists build/char/index/$corner.tcl] || [file mtime build/char/index/$corner.tcl] < $isrc} {
-        if {[catch {exec tclsh char/index.tcl $corner build/char/index >@ stdout 2>@ stderr} err]} { puts stderr "run_all: index of $corner failed: $err"; exit 1 }
-    }
+if {[llength $il]} {
+    # one small ngspice session per corner, JOBS at a time
+    if {[catch {exec xargs -P $jobs -I@ tclsh char/index.tcl @ build/char/index << [join $il \n] >@ stdout 2>@ stderr} err]} { puts stderr "run_all: an index measurement failed: $err"; exit 1 }
 }
 # 2. cells
 set newest [newest {char/char.tcl char/corners.tcl tech/hamsff_tech.tcl cells/cells.tcl}]

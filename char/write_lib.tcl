@@ -18,7 +18,7 @@ set left {}
 foreach c $cells { if {[file exists [file join $fragdir $c.fail]]} { lappend left $c } }
 H "/* $lib: hamsff flip-flops at $corner (models $section, $tempc C, VDD $vdd V)." \
   " * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists in ngspice." \
-  " * Slew index: kit clkbuf_16 into one inv_1 up to kit inv_1 into [set ::hamsffchar::fanout_max] inv_1; load index: one to" \
+  " * Slew index: kit clkbuf_16 into one inv_1 up to kit inv_1 into [set ::hamsffchar::slew_fanout] inv_1; load index: one to" \
   " * [set ::hamsffchar::fanout_max] kit inv_1 inputs (char/index.tcl, measured at this corner)." \
   " * Setup, hold, recovery, non_seq_hold and min_pulse_width: [expr {round($::hamsffchar::pushout * 100)}] % CLK->Q push-out criterion;" \
   " * removal and non_seq_setup: Q within 10 % of VDD of its level.  Every constraint bracketed to [expr {$::hamsffchar::resolution * 100}] % of the cell's CLK->Q" \
