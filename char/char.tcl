@@ -499,7 +499,7 @@ foreach x $async {
 # where a delay was measured (the secant uses it), else "".
 set searches {}
 proc add_search {key kind args} {
-    dict set ::searches $key [dict merge [dict create kind $kind pts {} done 0 at_min 0 grow 0] $args]
+    dict set ::searches $key [dict merge [dict create kind $kind pts {} done 0 at_min 0 grow 0 reftries 0] $args]
 }
 # slot stimulus and its evaluation for one search at x.  Returns {stim tend checkproc-args}.
 proc margin {} { expr {2.0 * ($::dmax + $::trmax)} }
@@ -766,7 +766,14 @@ proc run_searches {} {
                     # the reference run: the delay with the data far from the edge, in this
                     # search's own stimulus, sets the push-out limit
                     dict unset s reffing
-                    if {$dl eq "" || $dl <= 0} {
+                    if {($dl eq "" || $dl <= 0) && [dict get $s reftries] < 3} {
+                        # Q did not switch at the far end (a pulse width may need more than
+                        # twice its arc): three times as far, up to three times
+                        dict incr s reftries
+                        lassign [dict get $s full] flo fhi
+                        dict set s full [list $flo [expr {$flo + 3 * ($fhi - $flo)}]]
+                        dict unset s sref
+                    } elseif {$dl eq "" || $dl <= 0} {
                         dict set s noref 1
                     } else {
                         dict set s ref $dl

@@ -29,11 +29,6 @@ namespace eval hamsffchar {
     # transient measures (the step scales with the arc, not with the stimulus length).
     variable step_fraction 1.0
     variable search_step_fraction 1.0
-    # Corners below this VDD are characterised on the C-only extracted netlist, at or above it on
-    # the R+C one: at 0.5 V a transistor's on-resistance is ~1000x the cell's wiring, and the
-    # R+C netlist costs 1.4-1.9x the simulation time (measured on dfbbp_nand_1 at tt 0.5 V:
-    # CLK->Q 2.0206 vs 2.0206 us, within 0.2 %).  tests/check_liberty.tcl's bench uses R+C.
-    variable rc_from_vdd 1.0
     # Leakage: each state is held this many times the cell's largest CLK->Q delay before its
     # supply current is averaged (over the last fifth): long enough for every internal node
     # to settle (checked: the average of the fourth fifth may differ by at most 2 %).

@@ -43,8 +43,7 @@ proc corner_cells {corner cells} {
 foreach corner $corners {
     set ix build/char/index/$corner.tcl
     set todo {}
-    set kind [expr {[lindex [dict get $::hamsff::liberty_corners $corner] 2] >= $::hamsffchar::rc_from_vdd ? "rc" : "c"}]
-    foreach c [corner_cells $corner $cells] { lappend todo $c build/cells/$c/${c}_$kind.spice build/char/$corner }
+    foreach c [corner_cells $corner $cells] { lappend todo $c build/cells/$c/${c}_rc.spice build/char/$corner }
     if {$kit} { foreach c {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1} { lappend todo $c $kitnet build/char_kit/$corner } }
     foreach {c net dir} $todo {
         if {![file exists $net]} { puts stderr "run_all: no netlist $net (run make cells)"; exit 1 }
@@ -57,8 +56,7 @@ foreach corner $corners {
 lassign $::hamsffchar::stepcheck sc_cell sc_corner sc_scale
 set sc_dir build/char/stepcheck/${sc_cell}_$sc_corner
 if {$sc_cell in $cells} {
-    set kind [expr {[lindex [dict get $::hamsff::liberty_corners $sc_corner] 2] >= $::hamsffchar::rc_from_vdd ? "rc" : "c"}]
-    set net build/cells/$sc_cell/${sc_cell}_$kind.spice
+    set net build/cells/$sc_cell/${sc_cell}_rc.spice
     set ix build/char/index/$sc_corner.tcl
     if {![file exists $sc_dir/$sc_cell.frag] || [file mtime $sc_dir/$sc_cell.frag] < max($newest, [file mtime $net], [file mtime $ix])} {
         lappend jl [list $sc_cell $net $sc_corner $sc_dir $ix $sc_scale]

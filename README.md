@@ -69,6 +69,33 @@ LibreLane configuration lines, the site, the pdngen followpins trap and its work
 how to map registers onto one topology; the project's own block flow (`reports/block.md`)
 is its worked example.
 
+### Liberty
+
+`lib/hamsff__<corner>.lib`, named as the kit names its corners (`tech/hamsff_tech.tcl`,
+`liberty_corners`): the kit's 1.8 V family `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`;
+tt/ss/ff at 0.60 V and 0.50 V (25 C); `ss_n40C_0v50` (at 0.5 V cold is the slow corner) and
+`ff_125C_0v50` (the fast one, for hold); and tt/ss/ff at 0.40 V, the library's lowest stated
+supply, holding only the cells whose stated lowest supply (`reports/stated_supply.csv`) is
+0.40 V or below. A cell that does not work at a corner below its stated supply is left out
+of that file and named in its header (and in `docs/not-yet-met.md`); at or above its stated
+supply that stops the build.
+Per cell and corner (`char/char.tcl`, one ngspice session, one copy of the cell per
+transient): 7x7 CLK->Q, SET_B->Q and RESET_B->Q delay, transition and internal power over
+input slew and load; 3x3 setup, hold, recovery, removal, non_seq_setup/hold (related x
+constrained pin slew); min_pulse_width on CLK, SET_B and RESET_B; internal power on every
+input; leakage per state; `cell_footprint`; pg_pins. The indices are measured per corner on
+kit cells (`char/index.tcl`): slews from a clkbuf_16 driving one inv_1 to an inv_1 driving
+16 inv_1, loads from one to 64 inv_1 inputs; max_transition and max_capacitance are the last
+index points. Constraints use a 10 % CLK->Q push-out against the delay with the data far
+from the edge in the same stimulus (removal and non_seq_setup: Q stays within 10 % of VDD),
+each searched to 2 % of the CLK->Q at its related-pin slew (the header states every cell's
+resolution); the passing end is written. Every corner is characterised on the R+C extracted
+netlist (the C-only extraction differs by up to 20 % in CLK->Q at 0.5 V).
+`make test` regenerates every file and compares it with the committed one, re-runs one cell
+and corner at half the time step (`tests/check_char_step.tcl`: constraints within their
+resolution, delays within 1 %), and checks the files with an independent bench
+(`tests/liberty_bench.tcl`, see Checks).
+
 ## Building
 
 Both commands need only what this machine kind ships (magic, netgen, klayout, ngspice,
