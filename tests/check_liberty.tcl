@@ -1,8 +1,10 @@
-# Liberty checks (issue 5).  usage: tclsh tests/check_liberty.tcl CELL...
+# Liberty checks (issues 5, 11, 12).  usage: tclsh tests/check_liberty.tcl CELL...
 # Run from anywhere after `make liberty-build` (make test does it): compares the
 # re-characterised build/lib/ with the committed lib/, loads every file in OpenSTA,
-# times a two-flop path, maps flip-flops with yosys, and re-simulates one CLK->Q arc
-# per cell with a bench of its own.  One line per check: PASS|FAIL name detail.
+# times a two-flop path, maps flip-flops with yosys, re-simulates one CLK->Q arc
+# per cell with a bench of its own, and checks every file against the independent
+# accuracy bench tests/liberty_bench.tcl (CLK->Q off the index grid at three corners,
+# setup and hold of D at every corner, planted faults).  One line per check: PASS|FAIL name detail.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source tech/hamsff_tech.tcl
@@ -107,6 +109,32 @@ foreach {tp want} $tops {
     record liberty_yosys_$tp [expr {$rc == 0 && ![llength $left] && [llength $hit]}] \
         "mapped onto: [expr {[llength $used] ? $used : "nothing"}]; flip-flops left unmapped: [expr {[llength $left] ? $left : "none"}]"
 }
+# ---- 4c. accuracy against an independent bench (tests/liberty_bench.tcl, issues 11, 12) ----
+# Every committed file: setup and hold of D of every cell it holds (issue 12); at the
+# 1.8 V, the 0.5 V and the cold low-voltage corners also CLK->Q off the index grid
+# (issue 11; a missing file there fails).  Planted faults in copies (accb::auto_faults):
+# a CLK->Q delay halved between index points, every setup written as 0, a hold made
+# optimistic by 3 resolutions; each must be caught by the check that owns it, by name.
+source tests/liberty_bench.tcl
+set acc_clkq {tt_025C_1v80 tt_025C_0v50 ss_n40C_0v50}
+set acc_libs [lmap c $corners {expr {[file exists lib/hamsff__$c.lib] ? "lib/hamsff__$c.lib" : [continue]}}]
+foreach c $acc_clkq {
+    if {![file exists lib/hamsff__$c.lib]} { record liberty_acc_clkq_corner_$c 0 "no lib/hamsff__$c.lib: issue 11 asks for CLK->Q accuracy of every cell at $c" }
+}
+set acc_facts {}
+foreach l $acc_libs { if {![catch {accb::lib_facts $l} f]} { lappend acc_facts $f } }
+set acc_jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : [exec nproc]}]
+lassign [accb::run $acc_libs $acc_clkq [accb::auto_faults $acc_facts $acc_clkq] $acc_jobs $W/acc] acc_recs acc_cpu
+foreach r $acc_recs { record {*}$r }
+# CPU time per corner (ngspice + OpenSTA), also in the setup lines' details
+file mkdir build/logs
+set h [open build/logs/liberty_acc_times.txt w]
+set tot 0
+dict for {c s} $acc_cpu { puts $h [format "%-14s %6.1f s" $c $s]; set tot [expr {$tot + $s}] }
+puts $h [format "total          %6.1f s CPU (ngspice + OpenSTA), %d files" $tot [dict size $acc_cpu]]
+close $h
+puts [string trim [slurp build/logs/liberty_acc_times.txt]]
+
 # ---- 5. one CLK->Q arc per cell re-simulated by an independent bench -----------------------------
 # Own deck: PULSE clock, D set long before the second edge, all cells in one session;
 # measured with trig/targ from the clock's 50 % to Q's 50 %.  Compared with the

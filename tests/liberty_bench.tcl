@@ -75,6 +75,12 @@ proc accb::lib_facts {file} {
     set flat [regsub -all {\s*\n\s*\*\s*} $text " "]
     if {![regexp {bracketed to ([0-9.]+) ?% of the smallest CLK->Q} $flat -> r]} { error "$file: the header states no search resolution ('bracketed to N % of the smallest CLK->Q delay')" }
     dict set f res_frac [expr {$r / 100.0}]
+    # each cell's resolution in ns, when the header lists them
+    set stated {}
+    if {[regexp {Search resolution \(ns\): ((?:\s*[A-Za-z0-9_]+ [-+0-9.eE]+,?)+)} $flat -> l]} {
+        foreach pair [regexp -all -inline {[A-Za-z0-9_]+ [-+0-9.eE]+} $l] { dict set stated {*}$pair }
+    }
+    dict set f res_stated $stated
     if {![regexp {([0-9.]+) ?% CLK->Q push-out} $flat -> p]} { error "$file: the header states no push-out criterion ('N % CLK->Q push-out')" }
     dict set f pushout [expr {$p / 100.0}]
     set cells [dict create]
@@ -116,6 +122,15 @@ proc accb::lib_facts {file} {
     if {![dict size $cells]} { error "$file: no cells" }
     dict set f cells $cells
     return $f
+}
+
+# A cell's constraint resolution (ns): the brief's definition, the stated fraction of the
+# cell's smallest CLK->Q in the file, or the value the header lists for the cell if that is
+# smaller (a larger listed value would loosen the check; it is not taken).
+proc accb::res_of {facts cell} {
+    set r [expr {[dict get $facts res_frac] * [dict get $facts cells $cell dmin]}]
+    if {[dict exists $facts res_stated $cell]} { set r [expr {min($r, [dict get $facts res_stated $cell])}] }
+    return $r
 }
 
 # The points a cell is checked at.  CLK->Q: slew and load between two index entries (the
@@ -347,7 +362,7 @@ proc accb::write_session {facts cases want_clkq work} {
         foreach c $cells {
             set cf [dict get $facts cells $c]; set p [points $cf]
             if {[dict get $p cs] != [dict get $p0 cs]} { error "cells differ in their constraint CLK slew; one clock cannot serve them" }
-            set res [expr {[dict get $facts res_frac] * [dict get $cf dmin]}]
+            set res [res_of $facts $c]
             set v [dict get $sv $c]
             foreach q {setup_r setup_f hold_r hold_f} { set xm [expr {max($xm, abs([dict get $v $q]) + 2 * $res)}] }
             set dref [expr {max($dref, [dict get $v cd_r], [dict get $v cd_f])}]
@@ -362,7 +377,7 @@ proc accb::write_session {facts cases want_clkq work} {
         set xs {}
         foreach c $cells {
             set cf [dict get $facts cells $c]; set p [points $cf]
-            set res [expr {[dict get $facts res_frac] * [dict get $cf dmin]}]
+            set res [res_of $facts $c]
             set v [dict get $sv $c]
             set x {}
             foreach {t q} {Sr setup_r Sf setup_f Hr hold_r Hf hold_f} {
@@ -482,7 +497,7 @@ proc accb::eval_cons {facts sess cname sv} {
     set out {}
     foreach c $cells v $cols {
         set cf [dict get $facts cells $c]
-        set res [expr {[dict get $facts res_frac] * [dict get $cf dmin]}]
+        set res [res_of $facts $c]
         set r {}
         foreach step $plan e $edges e2 [lrange $edges 1 end] {
             lassign $step name cap
@@ -657,7 +672,8 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         if {[catch {eval_cons $facts $sess real $sv} cr]} {
             foreach c $cells { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner 0 "could not measure: $cr"] } }
         } else {
-            dict for {c r} $cr { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner {*}[dict get $r $k]] } }
+            set note [format " \[%s session: %d cells, CPU %.1f s\]" $corner [llength $cells] [dict get $cpu $corner]]
+            dict for {c r} $cr { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner [lindex [dict get $r $k] 0] "[lindex [dict get $r $k] 1][expr {$k eq "setup" ? $note : ""}]"] } }
         }
         # planted faults: the check that owns each must fail on the copy, by name
         set evals {}
@@ -691,7 +707,7 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
 proc accb::must_catch {facts sv kind} {
     set out {}
     dict for {c cf} [dict get $facts cells] {
-        set res [expr {[dict get $facts res_frac] * [dict get $cf dmin]}]
+        set res [res_of $facts $c]
         foreach de {r f} { if {abs([dict get $sv $c ${kind}_$de]) > 2 * $res} { lappend out $c; break } }
     }
     return $out
@@ -742,7 +758,7 @@ proc accb::standard_faults {facts {kinds {clkq cons}}} {
     set cells [dict keys [dict get $facts cells]]
     set c [lindex $cells 0]; set h [lindex $cells end]
     set n [llength [dict get $facts cells $c slews]]
-    set res [expr {[dict get $facts res_frac] * [dict get $facts cells $h dmin]}]
+    set res [res_of $facts $h]
     set out {}
     if {"clkq" in $kinds} {
         lappend out [list halved [list [list $c Q rising_edge cell_rise [list accb::f_halve_mid $n]]] \
