@@ -36,6 +36,8 @@ namespace eval accb {
     if {[info exists ::env(ACCB_STEP_DIV_CLKQ)]} { set step_div_clkq $::env(ACCB_STEP_DIV_CLKQ) }
     # CLK->Q tolerance against OpenSTA's interpolation
     variable clkq_tol 0.03
+    # wall-time limit of one ngspice session (s)
+    variable session_limit 900
     variable options "klu method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 trtol=1"
 }
 source [file join $accb::dir liberty_reader.tcl]
@@ -119,7 +121,6 @@ proc accb::lib_facts {file} {
     }
     # ACCB_CELLS (debugging): only these cells
     if {[info exists ::env(ACCB_CELLS)]} { set cells [dict filter $cells script {k v} {expr {$k in $::env(ACCB_CELLS)}}] }
-    if {![dict size $cells]} { error "$file: no cells" }
     dict set f cells $cells
     return $f
 }
@@ -616,6 +617,8 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         set tag [file rootname [file tail $lib]]
         if {[catch {lib_facts $lib} facts]} { lappend recs [list ${prefix}_read_$tag 0 "could not read: $facts"]; continue }
         set corner [dict get $facts corner]
+        # a file that holds no cell (none works at its corner) has nothing to check
+        if {![dict size [dict get $facts cells]]} continue
         set wd [file normalize $work/$corner]; file delete -force $wd; file mkdir $wd
         # the cases: the file itself and the planted faults of this corner
         set cases {}; set fl {}
@@ -647,7 +650,9 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         lappend sessions [list $corner $facts $cases $fl $sess $wd]
     }
     # the ngspice sessions, JOBS at a time
-    set cmds [lmap s $sessions {list [lindex $s 0] "cd '[lindex $s 5]' && ngspice -b bench.sp > bench.log 2>&1"}]
+    # (a session that runs past the limit fails by name instead of holding up the whole test run)
+    variable session_limit
+    set cmds [lmap s $sessions {list [lindex $s 0] "cd '[lindex $s 5]' && timeout $session_limit ngspice -b bench.sp > bench.log 2>&1"}]
     set done [pool $cmds $jobs]
     foreach s $sessions {
         lassign $s corner facts cases fl sess wd
@@ -656,7 +661,8 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         set log [expr {[file exists $wd/bench.log] ? [slurp $wd/bench.log] : ""}]
         set errs [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $log]
         if {$rc || [llength $errs]} {
-            lappend recs [list ${prefix}_bench_$corner 0 "ngspice failed (rc $rc): [lindex $errs 0] (see $wd/bench.log)"]
+            set why [expr {$rc == 124 ? "stopped at the $session_limit s limit" : "rc $rc"}]
+            lappend recs [list ${prefix}_bench_$corner 0 "ngspice failed ($why): [lindex $errs 0] (see $wd/bench.log)"]
             continue
         }
         set sv [lindex $cases 0 1]
@@ -735,7 +741,11 @@ proc accb::pool_read {h key} {
     append pool_state(out,$h) [read $h]
     if {![eof $h]} return
     fconfigure $h -blocking 1
-    set rc [catch {close $h}]
+    set rc 0
+    if {[catch {close $h} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
     lassign [split_times $pool_state(out,$h)] - cpu
     unset pool_state(out,$h)
     dict set pool_state(res) $key [list $rc $cpu]
@@ -780,7 +790,10 @@ proc accb::auto_faults {factslist clkq} {
     set fc [lsearch -inline -all -regexp [lmap f $factslist {dict get $f corner}] "^([join $clkq |])\$"]
     foreach f $factslist { if {[dict get $f corner] eq [lindex $fc 0]} { dict lappend faults [dict get $f corner] {*}[standard_faults $f clkq] } }
     set best ""
-    foreach f $factslist { if {$best eq "" || [dict size [dict get $f cells]] < [dict size [dict get $best cells]]} { set best $f } }
+    foreach f $factslist {
+        if {![dict size [dict get $f cells]]} continue
+        if {$best eq "" || [dict size [dict get $f cells]] < [dict size [dict get $best cells]]} { set best $f }
+    }
     if {$best ne ""} { dict lappend faults [dict get $best corner] {*}[standard_faults $best cons] }
     return $faults
 }
