@@ -16,15 +16,19 @@
 #     D slews), both D edges, with the middle delay-table load.  With D at the Liberty
 #     value + res the flop must capture (Q's last 50 % crossing within (1 + push-out) x its
 #     CLK->Q delay with D far from the edge, Q ending at the captured value); at the Liberty
-#     value - res it must not.  res = the stated resolution x the cell's smallest CLK->Q in
-#     the file.  So the file is within res of the truth and never optimistic by more.
+#     value - res it must not.  res = the stated fraction of the cell's smallest CLK->Q in
+#     the file (or the header's per-cell value if smaller).  So the file is within res of
+#     the truth and never optimistic by more.
 #
-# Cost: one ngspice session per file, the models loaded once.  Every cell of the file is in
-# the deck once, on one shared clock, each with its own D source and load: a transient
-# holds one copy of each cell, and every test of a cell is a clock edge of its own in one
-# long transient (a prep edge puts Q in the opposite state, the next edge is the test).
-# The time step cap of each transient is a fraction (step_div) of the smallest CLK->Q (in the
-# Liberty) that the transient measures.
+# Cost: one ngspice session per file, the models loaded once (about 3 s of the budget each).
+# Every cell of the file is in the deck once, on one shared clock, each with its own D
+# source and load: a transient holds one copy of each cell.  All the tests of a cell are
+# clock edges of one transient (accb::cons_plan: two reference edges, then the eight tests
+# chained so that each starts from the Q the one before left).  The time step cap of each
+# transient is a fraction (step_div) of the smallest CLK->Q (in the Liberty) it measures.
+# Numerical noise measured here (tt_025C_1v80, hamsff__dfxtp_tg_1, step cap /8, /32, /64 of
+# the CLK->Q): the bench's own setup/hold boundary moves by up to 0.4 res, so a file whose
+# value lies within about that of the end of its bracket can fail the "- res" side.
 namespace eval accb {
     variable dir [file normalize [file dirname [info script]]]
     # maximum time step = the smallest CLK->Q (Liberty) the transient measures / step_div:
