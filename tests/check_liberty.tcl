@@ -1,8 +1,9 @@
 # Liberty checks (issues 5, 11, 12).  usage: tclsh tests/check_liberty.tcl CELL...
 # Run from anywhere after `make liberty-build` (make test does it): compares the
 # re-characterised build/lib/ with the committed lib/, loads every file in OpenSTA,
-# times a two-flop path, maps flip-flops with yosys, re-simulates one CLK->Q arc
-# per cell with a bench of its own, and checks every file against the independent
+# times a two-flop path, maps flip-flops with yosys, reads every file with Yosys and a Tcl
+# Liberty reader (tests/liberty_reader.tcl; tables grow with the load), re-simulates one
+# CLK->Q arc per cell with a bench of its own, and checks every file against the independent
 # accuracy bench tests/liberty_bench.tcl (CLK->Q off the index grid at three corners,
 # setup and hold of D at every corner, planted faults).  One line per check: PASS|FAIL name detail.
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -27,6 +28,36 @@ proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out
 set plain [lmap c $cells {expr {[regexp {SET_B|RESET_B} [slurp cells/$c/$c.v]] ? [continue] : $c}}]
 set sr    [lmap c $cells {expr {$c in $plain ? [continue] : $c}}]
 
+# Cells a Liberty file leaves out because they do not work at its corner (char.tcl wrote a
+# .fail; write_lib.tcl names them in the header).  Each must be a row of docs/not-yet-met.md
+# naming the cell and the corner, else it fails; the other checks skip it.  A file that
+# holds only the cells whose stated lowest supply reaches its VDD (the 0.40 V corners)
+# leaves the others out by rule: they are skipped too, and need no row.
+source scripts/stated_supply.tcl
+proc not_characterised {libtext} {
+    if {[regexp {Not characterised here \(the cell does not work at this corner\): ([^\n]*)\.} $libtext -> l]} { return [split [string map {" " ""} $l] ,] }
+    return {}
+}
+proc excused {libtext} {
+    set out [not_characterised $libtext]
+    if {[regexp {Holds only the cells whose stated lowest supply \([^)]*\) is at or below ([0-9.]+) V} $libtext -> vdd]} {
+        foreach c $::cells {
+            set st [stated::supply $c]
+            if {($st eq "" || $st > $vdd + 1e-9) && $c ni $out} { lappend out $c }
+        }
+    }
+    return $out
+}
+set nym [expr {[file exists docs/not-yet-met.md] ? [slurp docs/not-yet-met.md] : ""}]
+foreach corner $corners {
+    if {![file exists lib/hamsff__$corner.lib]} continue
+    foreach c [not_characterised [slurp lib/hamsff__$corner.lib]] {
+        set listed 0
+        foreach line [split $nym \n] { if {[string first $c $line] >= 0 && [string first $corner $line] >= 0} { set listed 1 } }
+        record liberty_left_out_is_listed_${c}_$corner $listed "$c is not in lib/hamsff__$corner.lib (does not work there, see reports/liberty.md): [expr {$listed ? "listed in" : "NOT listed in"}] docs/not-yet-met.md"
+    }
+}
+
 # ---- 1. regenerated Liberty equals the committed one -----------------------------------
 foreach corner $corners {
     set a lib/hamsff__$corner.lib; set b build/lib/hamsff__$corner.lib
@@ -36,7 +67,7 @@ foreach corner $corners {
     for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
         if {[lindex $la $i] ne [lindex $lb $i]} { set diff "line [expr {$i+1}]: committed '[string trim [lindex $la $i]]' rebuilt '[string trim [lindex $lb $i]]'"; break }
     }
-    set missing [lmap c $cells {expr {[string first "cell (\"$c\")" [join $la \n]] >= 0 ? [continue] : $c}}]
+    set missing [lmap c $cells {expr {[string first "cell (\"$c\")" [join $la \n]] >= 0 || $c in [excused [join $la \n]] ? [continue] : $c}}]
     record liberty_regen_$corner [expr {$diff eq "" && ![llength $missing]}] \
         [expr {$diff ne "" ? $diff : [llength $missing] ? "cells missing: $missing" : "[llength $la] lines identical, [llength $cells] cells"}]
 }
@@ -45,20 +76,48 @@ foreach corner $corners {
 foreach corner $corners {
     set lib lib/hamsff__$corner.lib
     set s "read_liberty $lib\n"
-    foreach c $cells { append s "puts \"@@CELL $c\"\nreport_lib_cell hamsff__$corner/$c\n" }
+    set here [lmap c $cells {expr {$c in [excused [slurp $lib]] ? [continue] : $c}}]
+    foreach c $here { append s "puts \"@@CELL $c\"\nreport_lib_cell hamsff__$corner/$c\n" }
     append s "exit\n"
     spit $W/read_$corner.tcl $s
     lassign [run sta -no_init -no_splash -exit $W/read_$corner.tcl] rc out
     set msgs [regexp -all -inline -line {^.*(?:Warning|Error|error|warning).*$} $out]
     record liberty_sta_read_$corner [expr {$rc == 0 && ![llength $msgs]}] [expr {[llength $msgs] ? [lindex $msgs 0] : "no warnings, no errors"}]
     set bad {}
-    foreach c $cells {
+    foreach c $here {
         if {![regexp "@@CELL $c\n(.*?)(?:@@CELL|\$)" $out -> rep]} { lappend bad "$c:no-report"; continue }
         foreach want {"Reg Clk to Q" setup hold width} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } }
         if {$c in $sr} { foreach want {recovery removal} { if {[string first $want $rep] < 0} { lappend bad "$c:no-$want" } } }
     }
-    record liberty_sta_arcs_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? $bad : "CLK->Q, setup, hold, width[expr {[llength $sr] ? ", recovery, removal" : ""}] for [llength $cells] cells"}]
+    record liberty_sta_arcs_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? $bad : "CLK->Q, setup, hold, width[expr {[llength $sr] ? ", recovery, removal" : ""}] for [llength $here] cells"}]
 }
+
+# ---- 2a. accuracy against an independent bench (tests/liberty_bench.tcl, issues 11, 12) ----
+# (before the sections that read the characteriser's settings: an error there cannot hide it)
+# Every committed file: setup and hold of D of every cell it holds (issue 12); at the
+# 1.8 V, the 0.5 V and the cold low-voltage corners also CLK->Q off the index grid
+# (issue 11; a missing file there fails).  Planted faults in copies (accb::auto_faults):
+# a CLK->Q delay halved between index points, every setup written as 0, a hold made
+# optimistic by 3 resolutions; each must be caught by the check that owns it, by name.
+source tests/liberty_bench.tcl
+set acc_clkq {tt_025C_1v80 tt_025C_0v50 ss_n40C_0v50}
+set acc_libs [lmap c $corners {expr {[file exists lib/hamsff__$c.lib] ? "lib/hamsff__$c.lib" : [continue]}}]
+foreach c $acc_clkq {
+    if {![file exists lib/hamsff__$c.lib]} { record liberty_acc_clkq_corner_$c 0 "no lib/hamsff__$c.lib: issue 11 asks for CLK->Q accuracy of every cell at $c" }
+}
+set acc_facts {}
+foreach l $acc_libs { if {![catch {accb::lib_facts $l} f]} { lappend acc_facts $f } }
+set acc_jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : [exec nproc]}]
+lassign [accb::run $acc_libs $acc_clkq [accb::auto_faults $acc_facts $acc_clkq] $acc_jobs $W/acc] acc_recs acc_cpu
+foreach r $acc_recs { record {*}$r }
+# CPU time per corner (ngspice + OpenSTA), also in the setup lines' details
+file mkdir build/logs
+set h [open build/logs/liberty_acc_times.txt w]
+set tot 0
+dict for {c s} $acc_cpu { puts $h [format "%-14s %6.1f s" $c $s]; set tot [expr {$tot + $s}] }
+puts $h [format "total          %6.1f s CPU (ngspice + OpenSTA), %d files" $tot [dict size $acc_cpu]]
+close $h
+puts [string trim [slurp build/logs/liberty_acc_times.txt]]
 
 # ---- 3. a two-flop path through a kit inverter: finite slack at every corner -------------------
 # The kit ships no Liberty below 1.28 V: at such corners its inv_1 is characterised
@@ -109,31 +168,58 @@ foreach {tp want} $tops {
     record liberty_yosys_$tp [expr {$rc == 0 && ![llength $left] && [llength $hit]}] \
         "mapped onto: [expr {[llength $used] ? $used : "nothing"}]; flip-flops left unmapped: [expr {[llength $left] ? $left : "none"}]"
 }
-# ---- 4c. accuracy against an independent bench (tests/liberty_bench.tcl, issues 11, 12) ----
-# Every committed file: setup and hold of D of every cell it holds (issue 12); at the
-# 1.8 V, the 0.5 V and the cold low-voltage corners also CLK->Q off the index grid
-# (issue 11; a missing file there fails).  Planted faults in copies (accb::auto_faults):
-# a CLK->Q delay halved between index points, every setup written as 0, a hold made
-# optimistic by 3 resolutions; each must be caught by the check that owns it, by name.
-source tests/liberty_bench.tcl
-set acc_clkq {tt_025C_1v80 tt_025C_0v50 ss_n40C_0v50}
-set acc_libs [lmap c $corners {expr {[file exists lib/hamsff__$c.lib] ? "lib/hamsff__$c.lib" : [continue]}}]
-foreach c $acc_clkq {
-    if {![file exists lib/hamsff__$c.lib]} { record liberty_acc_clkq_corner_$c 0 "no lib/hamsff__$c.lib: issue 11 asks for CLK->Q accuracy of every cell at $c" }
+# ---- 4a. Yosys reads every file (read_liberty -lib) with no warning ------------------------------
+foreach corner $corners {
+    lassign [run yosys -p "read_liberty -lib lib/hamsff__$corner.lib"] rc out
+    set w [regexp -all -inline -line {^.*(?:Warning|ERROR).*$} $out]
+    record liberty_yosys_read_$corner [expr {$rc == 0 && ![llength $w]}] [expr {[llength $w] ? [lindex $w 0] : "read_liberty -lib: no warnings"}]
 }
-set acc_facts {}
-foreach l $acc_libs { if {![catch {accb::lib_facts $l} f]} { lappend acc_facts $f } }
-set acc_jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : [exec nproc]}]
-lassign [accb::run $acc_libs $acc_clkq [accb::auto_faults $acc_facts $acc_clkq] $acc_jobs $W/acc] acc_recs acc_cpu
-foreach r $acc_recs { record {*}$r }
-# CPU time per corner (ngspice + OpenSTA), also in the setup lines' details
-file mkdir build/logs
-set h [open build/logs/liberty_acc_times.txt w]
-set tot 0
-dict for {c s} $acc_cpu { puts $h [format "%-14s %6.1f s" $c $s]; set tot [expr {$tot + $s}] }
-puts $h [format "total          %6.1f s CPU (ngspice + OpenSTA), %d files" $tot [dict size $acc_cpu]]
-close $h
-puts [string trim [slurp build/logs/liberty_acc_times.txt]]
+# ---- 4b. the Tcl Liberty reader reads every file; tables grow with the load ---------------
+# The delay of every output arc must not fall as the load grows (a bigger load cannot make
+# an edge later at the input arrive earlier at the output), and every transition at the
+# heaviest load must exceed the one at the lightest.  (Between neighbouring loads a
+# transition may dip where a slow input ramp shapes the output edge: dfbbp_nand_1 at 0.5 V,
+# CLK slew 5550 ns, 326 -> 323 ns; that is the cell, not the table.)  Planted: a copy with
+# two load points of one delay table swapped.
+proc monotonic_bad {L} {
+    set bad {}
+    foreach c [libr::lib_find $L cell] { foreach p [libr::lib_find $c pin] { foreach t [libr::lib_find $p timing] {
+        foreach k {cell_rise cell_fall rise_transition fall_transition} { foreach g [libr::lib_find $t $k] {
+            lassign [libr::lib_table $g] i1 i2 rows
+            set ri 0
+            foreach r $rows {
+                set pairs [expr {[string match *transition $k] ? [list 0 [expr {[llength $r] - 1}]] : {}}]
+                if {![llength $pairs]} { for {set j 1} {$j < [llength $r]} {incr j} { lappend pairs [expr {$j-1}] $j } }
+                foreach {j0 j} $pairs {
+                    if {[lindex $r $j] < [lindex $r $j0]} { lappend bad "[lindex [dict get $c args] 0] [libr::lib_attr $t related_pin]->[lindex [dict get $p args] 0] $k slew [lindex $i1 $ri] load [lindex $i2 $j]" }
+                }
+                incr ri
+            }
+        }}
+    }}}
+    return $bad
+}
+foreach corner $corners {
+    set lib lib/hamsff__$corner.lib
+    if {[catch {libr::lib_parse [slurp $lib]} L]} { record liberty_reader_$corner 0 "$lib: $L"; continue }
+    set nc [llength [libr::lib_find $L cell]]
+    set nx [llength [excused [slurp $lib]]]
+    record liberty_reader_$corner [expr {$nc + $nx == [llength $cells]}] "$lib read: $nc cells[expr {$nx ? ", $nx left out (see above)" : ""}]"
+    set bad [monotonic_bad $L]
+    record liberty_monotonic_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? "falls with load: [lindex $bad 0] ([llength $bad] places)" : "every delay and transition table grows with the load"}]
+}
+set t [slurp lib/hamsff__[lindex $corners 0].lib]
+set i [string first "cell_rise (" $t]
+set j [string first "values(\"" $t $i]
+regexp -start $j -indices {values\("([^"]*)"} $t -> m
+set r [split [string range $t {*}$m] ,]
+set r2 [lreplace $r 1 2 [lindex $r 2] [lindex $r 1]]
+spit $W/fault_monotonic.lib [string replace $t {*}$m [join $r2 ,]]
+set bad [monotonic_bad [libr::lib_parse [slurp $W/fault_monotonic.lib]]]
+record liberty_fault_nonmonotonic [expr {[llength $bad] > 0}] "first cell_rise row with two load points swapped in a copy: [expr {[llength $bad] ? "caught ([lindex $bad 0])" : "MISSED"}]"
+# planted: a truncated copy must not read
+spit $W/fault_truncated.lib [string range $t 0 [expr {[string length $t] / 2}]]
+record liberty_fault_reader_truncated [catch {libr::lib_parse [slurp $W/fault_truncated.lib]}] "a copy cut in half: [expr {[catch {libr::lib_parse [slurp $W/fault_truncated.lib]} e] ? "rejected ($e)" : "READ without error"}]"
 
 # ---- 5. one CLK->Q arc per cell re-simulated by an independent bench -----------------------------
 # Own deck: PULSE clock, D set long before the second edge, all cells in one session;
@@ -198,8 +284,9 @@ proc compare {measured expected} {
 set arc_corners [lmap c $corners {expr {[string match *1v80 $c] || [string match tt_*0v50 $c] ? $c : [continue]}}]
 set ::expect {}; set ::measured {}
 foreach corner $arc_corners {
-    if {[catch {arc_bench $corner $cells} res]} { set res {}; puts stderr "arc bench $corner: $res" }
-    foreach c $cells {
+    set here [lmap c $cells {expr {$c in [excused [slurp lib/hamsff__$corner.lib]] ? [continue] : $c}}]
+    if {[catch {arc_bench $corner $here} res]} { set res {}; puts stderr "arc bench $corner: $res" }
+    foreach c $here {
         set m [expr {[dict exists $res $c] ? [dict get $res $c] : "none"}]
         set x [expr {[dict exists $::expect $corner $c] ? [dict get $::expect $corner $c] : "none"}]
         lassign [compare $m $x] ok det

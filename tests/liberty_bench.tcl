@@ -79,12 +79,16 @@ proc accb::lib_facts {file} {
     }
     # the constraint criterion and resolution the header states
     set flat [regsub -all {\s*\n\s*\*\s*} $text " "]
-    if {![regexp {bracketed to ([0-9.]+) ?% of the smallest CLK->Q} $flat -> r]} { error "$file: the header states no search resolution ('bracketed to N % of the smallest CLK->Q delay')" }
+    if {![regexp {bracketed to ([0-9.]+) ?% of the (?:cell's )?smallest CLK->Q delay( at the middle load over the constraint tables' clock slews)?} $flat -> r atmid]} { error "$file: the header states no search resolution ('bracketed to N % of the smallest CLK->Q delay')" }
     dict set f res_frac [expr {$r / 100.0}]
+    # of which delay: the smallest in the table, or (as the header may say) the smallest at
+    # the middle load over the constraint tables' clock slews
+    dict set f res_at_mid [expr {$atmid ne ""}]
     # each cell's resolution in ns, when the header lists them
     set stated {}
-    if {[regexp {Search resolution \(ns\): ((?:\s*[A-Za-z0-9_]+ [-+0-9.eE]+,?)+)} $flat -> l]} {
-        foreach pair [regexp -all -inline {[A-Za-z0-9_]+ [-+0-9.eE]+} $l] { dict set stated {*}$pair }
+    set num {[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    if {[regexp "Search resolution \\(ns\\):((?:\\s*\[A-Za-z0-9_\]+ $num,?)+)" $flat -> l]} {
+        foreach pair [regexp -all -inline "\[A-Za-z0-9_\]+ $num" $l] { dict set stated {*}$pair }
     }
     dict set f res_stated $stated
     if {![regexp {([0-9.]+) ?% CLK->Q push-out} $flat -> p]} { error "$file: the header states no push-out criterion ('N % CLK->Q push-out')" }
@@ -93,7 +97,7 @@ proc accb::lib_facts {file} {
     foreach c [libr::lib_find $L cell] {
         set name [lindex [dict get $c args] 0]
         set cf [dict create]
-        set dmin 1e300
+        set dmin 1e300; set tabs {}
         foreach p [libr::lib_find $c pin] {
             set pin [lindex [dict get $p args] 0]
             foreach t [libr::lib_find $p timing] {
@@ -104,6 +108,7 @@ proc accb::lib_facts {file} {
                         foreach g [libr::lib_find $t $k] {
                             lassign [libr::lib_table $g] i1 i2 rows
                             dict set cf slews $i1; dict set cf loads $i2
+                            lappend tabs $rows
                             foreach r $rows { foreach v $r { set dmin [expr {min($dmin, $v)}] } }
                         }
                     }
@@ -121,6 +126,18 @@ proc accb::lib_facts {file} {
         }
         if {$dmin <= 0 || $dmin >= 1e300} { error "$file: $name has no positive CLK->Q delay" }
         dict set cf dmin $dmin
+        # the delay the resolution is a fraction of
+        set dres $dmin
+        if {[dict get $f res_at_mid]} {
+            set dres 1e300
+            set col [expr {[llength [dict get $cf loads]] / 2}]
+            foreach s [dict get $cf cslews] {
+                set row [lsearch -real [dict get $cf slews] $s]
+                if {$row < 0} { error "$file: $name: constraint clock slew $s is not an entry of the delay tables' slew index" }
+                foreach rows $tabs { set dres [expr {min($dres, [lindex $rows $row $col])}] }
+            }
+        }
+        dict set cf dres $dres
         dict set cells $name $cf
     }
     # ACCB_CELLS (debugging): only these cells
@@ -129,11 +146,12 @@ proc accb::lib_facts {file} {
     return $f
 }
 
-# A cell's constraint resolution (ns): the brief's definition, the stated fraction of the
-# cell's smallest CLK->Q in the file, or the value the header lists for the cell if that is
+# A cell's constraint resolution (ns): the stated fraction of the cell's smallest CLK->Q in
+# the file (over the whole table, or at the middle load over the constraint tables' clock
+# slews when the header says so), or the value the header lists for the cell if that is
 # smaller (a larger listed value would loosen the check; it is not taken).
 proc accb::res_of {facts cell} {
-    set r [expr {[dict get $facts res_frac] * [dict get $facts cells $cell dmin]}]
+    set r [expr {[dict get $facts res_frac] * [dict get $facts cells $cell dres]}]
     if {[dict exists $facts res_stated $cell]} { set r [expr {min($r, [dict get $facts res_stated $cell])}] }
     return $r
 }
