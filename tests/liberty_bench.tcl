@@ -23,8 +23,8 @@
 # Cost: one ngspice session per file, the models loaded once (about 3 s of the budget each).
 # Every cell of the file is in the deck once, on one shared clock, each with its own D
 # source and load: a transient holds one copy of each cell.  All the tests of a cell are
-# clock edges of one transient (accb::cons_plan: two reference edges, then the eight tests
-# chained so that each starts from the Q the one before left).  The time step cap of each
+# clock edges of one transient (accb::cons_plan: two reference edges, the eight tests, and
+# prep edges before the tests that follow a test meant to fail).  The time step cap of each
 # transient is a fraction (step_div) of the smallest CLK->Q (in the Liberty) it measures.
 # Numerical noise measured here (tt_025C_1v80, hamsff__dfxtp_tg_1, step cap /8, /32, /64 of
 # the CLK->Q): the bench's own setup/hold boundary moves by up to 0.4 res, so a file whose
@@ -245,7 +245,11 @@ proc accb::split_times {out} {
 }
 
 # The cell's pins in netlist order (from its extracted R+C netlist).
-proc accb::netlist {cell} { return [file normalize [file join $accb::dir .. build cells $cell ${cell}_rc.spice]] }
+# (ACCB_NETLIST=c, for comparisons only: the C-only extraction instead of R+C)
+proc accb::netlist {cell} {
+    set kind [expr {[info exists ::env(ACCB_NETLIST)] ? $::env(ACCB_NETLIST) : "rc"}]
+    return [file normalize [file join $accb::dir .. build cells $cell ${cell}_$kind.spice]]
+}
 proc accb::cell_pins {cell} {
     variable pins_cache
     if {![info exists pins_cache($cell)]} {
@@ -283,15 +287,18 @@ proc accb::clock_pwl {edges per r vdd} {
 
 # The constraint test plan (the same for every cell): a list of clock edges {name captured
 # gap}, GAP the distance from the previous edge in periods.  The references (Q's CLK->Q with
-# D far from the edge) come first, then the four tests at the Liberty value + res and the
-# four at - res, chained: each test captures the value opposite to the one the one before
-# captured, so Q starts each test where the previous test left it.  A test before whose
-# edge Q is not at the opposite value (the previous test did not capture) is not measured
-# and its check fails, saying so.
+# D far from the edge) come first, then the four tests at the Liberty value + res, chained:
+# each captures the value opposite to the one the test before captured, so Q starts each
+# test where the previous one left it (if a + res test does not capture, its check has
+# failed anyway).  Then the four at - res; a test there is meant to fail and may leave Q
+# either way (a hold test that fails captures the new D), so each after the first gets a
+# prep edge (D far from it) that puts Q opposite to what the test captures.  A test before
+# whose edge Q is not at the opposite value is not measured and its check fails, saying so.
 # Test names: S (setup) or H (hold), the D edge r/f, the offset + or -.  Setup of a rising
 # D captures 1; hold of a rising D (D rises after the edge) captures 0.
 proc accb::cons_plan {} {
-    return {{init 0 0.5} {ref_r 1 1} {ref_f 0 1} {Sr+ 1 1} {Sf+ 0 1} {Hf+ 1 1} {Hr+ 0 1} {Sr- 1 1} {Sf- 0 1} {Hf- 1 1} {Hr- 0 1}}
+    return {{init 0 0.5} {ref_r 1 1} {ref_f 0 1} {Sr+ 1 1} {Sf+ 0 1} {Hf+ 1 1} {Hr+ 0 1}
+            {Sr- 1 1} {prep 1 1} {Sf- 0 1} {prep 0 1} {Hf- 1 1} {prep 1 1} {Hr- 0 1}}
 }
 # The clock edges (50 % times) of a plan with period PER.
 proc accb::plan_edges {plan per} {
