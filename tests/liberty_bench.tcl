@@ -40,6 +40,12 @@ namespace eval accb {
     if {[info exists ::env(ACCB_STEP_DIV_CLKQ)]} { set step_div_clkq $::env(ACCB_STEP_DIV_CLKQ) }
     # CLK->Q tolerance against OpenSTA's interpolation
     variable clkq_tol 0.03
+    # cells per ngspice session (0: every cell of the file in one session).  Sessions of two
+    # cells cost more in all than one session per file (eleven files of the lead's fragments,
+    # 42 cells: 261 s against 219 s CPU, on a loaded machine): the model loading (about 3 s a
+    # session) outweighs the time steps the cells of one circuit share
+    variable group 0
+    if {[info exists ::env(ACCB_GROUP)]} { set group $::env(ACCB_GROUP) }
     # wall-time limit of one ngspice session (s)
     variable session_limit 900
     variable options "klu method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 trtol=1"
@@ -640,8 +646,9 @@ proc accb::f_halve_mid {n x r c} {
 # of that corner's file (checked in the same session).  JOBS sessions at a time.
 # Returns a list of records {name ok detail} and prints the CPU time per corner.
 proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
+    variable group
     file mkdir $work
-    set recs {}; set sessions {}; set cpu [dict create]
+    set recs {}; set sessions {}; set cpu [dict create]; set corners {}
     foreach lib $libs {
         set tag [file rootname [file tail $lib]]
         if {[catch {lib_facts $lib} facts]} { lappend recs [list ${prefix}_read_$tag 0 "could not read: $facts"]; continue }
@@ -649,12 +656,13 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         # a file that holds no cell (none works at its corner) has nothing to check
         if {![dict size [dict get $facts cells]]} continue
         set wd [file normalize $work/$corner]; file delete -force $wd; file mkdir $wd
+        dict set cpu $corner 0
         # the cases: the file itself and the planted faults of this corner
         set cases {}; set fl {}
         if {[catch {
             lassign [sta_values $facts $lib $wd real] sv c0
-            dict incr cpu $corner 0; dict set cpu $corner [expr {[dict get $cpu $corner] + $c0}]
-            lappend cases [list real $sv]
+            dict set cpu $corner [expr {[dict get $cpu $corner] + $c0}]
+            lappend cases [list real $sv {}]
             if {[dict exists $faults $corner]} {
                 foreach copy [dict get $faults $corner] {
                     lassign $copy cname edits fs
@@ -667,39 +675,54 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
                     spit $wd/fault_$cname.lib $ft
                     lassign [sta_values $facts $wd/fault_$cname.lib $wd $cname] fv c1
                     dict set cpu $corner [expr {[dict get $cpu $corner] + $c1}]
-                    # only a constraint edit needs a transient of its own
-                    if {[llength [lsearch -all -regexp [lmap ed $edits {lindex $ed 2}] {setup|hold}]]} { lappend cases [list $cname $fv] }
+                    # the cells a copy touches; only a constraint edit needs a transient
+                    set tcells [lsort -unique [lmap ed $edits {expr {[lindex $ed 0] eq "" ? [dict keys [dict get $facts cells]] : [lindex $ed 0]}}]]
+                    set tcells [lsort -unique [concat {*}$tcells]]
+                    if {[llength [lsearch -all -regexp [lmap ed $edits {lindex $ed 2}] {setup|hold}]]} { lappend cases [list $cname $fv $tcells] }
                     foreach f $fs { lappend fl [list $cname $fv {*}$f] }
                 }
             }
-            set sess [write_session $facts $cases [expr {$corner in $clkq}] $wd]
+            # the cells in groups of GROUP (default all), one ngspice session each
+            set cl [dict keys [dict get $facts cells]]
+            set gs [expr {$group > 0 ? $group : [llength $cl]}]
+            set gi 0
+            for {set i 0} {$i < [llength $cl]} {incr i $gs} {
+                set gc [lrange $cl $i [expr {$i + $gs - 1}]]
+                set gf [dict replace $facts cells [dict filter [dict get $facts cells] script {k v} {expr {$k in $gc}}]]
+                set gcases [lmap cs $cases {expr {[lindex $cs 0] eq "real" || [llength [lmap c $gc {expr {$c in [lindex $cs 2] ? $c : [continue]}}]] ? $cs : [continue]}}]
+                set gwd $wd/g$gi; file mkdir $gwd
+                set sess [write_session $gf $gcases [expr {$corner in $clkq}] $gwd]
+                lappend sessions [list $corner $gi $gf $gcases $sess $gwd]
+                incr gi
+            }
         } err]} {
             lappend recs [list ${prefix}_bench_$corner 0 "could not set up: $err"]; continue
         }
-        lappend sessions [list $corner $facts $cases $fl $sess $wd]
+        dict set corners $corner [list $facts $sv $fl]
     }
     # the ngspice sessions, JOBS at a time
     # (a session that runs past the limit fails by name instead of holding up the whole test run)
     variable session_limit
-    set cmds [lmap s $sessions {list [lindex $s 0] "cd '[lindex $s 5]' && timeout $session_limit ngspice -b bench.sp > bench.log 2>&1"}]
+    set cmds [lmap s $sessions {list "[lindex $s 0]/[lindex $s 1]" "cd '[lindex $s 5]' && timeout $session_limit ngspice -b bench.sp > bench.log 2>&1"}]
     set done [pool $cmds $jobs]
+    foreach s $sessions { lassign $s corner gi; dict set cpu $corner [expr {[dict get $cpu $corner] + [lindex [dict get $done $corner/$gi] 1]}] }
+    # per session: its cells' checks; the planted faults' verdicts gathered per corner
+    set fverd {}
     foreach s $sessions {
-        lassign $s corner facts cases fl sess wd
-        lassign [dict get $done $corner] rc c2
-        dict set cpu $corner [expr {[dict get $cpu $corner] + $c2}]
+        lassign $s corner gi facts cases sess wd
+        lassign [dict get $done $corner/$gi] rc
+        set cells [dict get $sess cells]
         set log [expr {[file exists $wd/bench.log] ? [slurp $wd/bench.log] : ""}]
         set errs [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $log]
         if {$rc || [llength $errs]} {
             set why [expr {$rc == 124 ? "stopped at the $session_limit s limit" : "rc $rc"}]
-            lappend recs [list ${prefix}_bench_$corner 0 "ngspice failed ($why): [lindex $errs 0] (see $wd/bench.log)"]
+            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "ngspice failed ($why): [lindex $errs 0] (see $wd/bench.log)"]
             continue
         }
         set sv [lindex $cases 0 1]
-        set cells [dict get $sess cells]
         if {$corner in $clkq} {
             if {[catch {eval_clkq $facts $sess $sv} cq]} {
                 foreach c $cells { lappend recs [list ${prefix}_clkq_${c}_$corner 0 "could not measure: $cq"] }
-                set cq {}
             } else {
                 dict for {c r} $cq { lappend recs [list ${prefix}_clkq_${c}_$corner [lindex $r 0] [lindex $r 1]] }
             }
@@ -707,25 +730,35 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         if {[catch {eval_cons $facts $sess real $sv} cr]} {
             foreach c $cells { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner 0 "could not measure: $cr"] } }
         } else {
-            set note [format " \[%s session: %d cells, CPU %.1f s\]" $corner [llength $cells] [dict get $cpu $corner]]
+            set note [format " \[%s: %d cells in %d sessions, CPU %.1f s\]" $corner [dict size [dict get [lindex [dict get $corners $corner] 0] cells]] \
+                [llength [lsearch -all -index 0 $sessions $corner]] [dict get $cpu $corner]]
             dict for {c r} $cr { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner [lindex [dict get $r $k] 0] "[lindex [dict get $r $k] 1][expr {$k eq "setup" ? $note : ""}]"] } }
         }
-        # planted faults: the check that owns each must fail on the copy, by name
-        set evals {}
+        foreach f [lindex [dict get $corners $corner] 2] {
+            lassign $f cname fv fname kind
+            if {[catch {
+                if {$kind eq "clkq"} {
+                    set fr [eval_clkq $facts $sess $fv]
+                } elseif {[dict exists $sess cons $cname]} {
+                    set fr [dict map {c r} [eval_cons $facts $sess $cname $fv] {dict get $r $kind}]
+                } else { set fr {} }
+                dict for {c r} $fr { dict set fverd $corner $fname $c $r }
+            } err]} { dict set fverd $corner $fname ERROR $err }
+        }
+    }
+    # planted faults: the check that owns each must fail on the copy, by name
+    dict for {corner cd} $corners {
+        lassign $cd facts sv fl
         foreach f $fl {
             lassign $f cname fv fname kind fcells pattern what
             if {[catch {
-                if {![dict exists $evals $cname $kind]} {
-                    if {$kind eq "clkq"} {
-                        dict set evals $cname $kind [eval_clkq $facts $sess $fv]
-                    } else {
-                        dict set evals $cname $kind [dict map {c r} [eval_cons $facts $sess $cname $fv] {dict get $r $kind}]
-                    }
-                }
-                set fr [dict get $evals $cname $kind]
+                if {![dict exists $fverd $corner $fname]} { error "no session measured it" }
+                set fr [dict get $fverd $corner $fname]
+                if {[dict exists $fr ERROR]} { error [dict get $fr ERROR] }
                 # the cells the fault touched; each must be caught under its own check name, by
                 # a measured value that is off (not by a test left unmeasured)
                 set touched [expr {$fcells eq "" ? [must_catch $facts $sv $kind] : $fcells}]
+                foreach c $touched { if {![dict exists $fr $c]} { error "$c was not measured on the copy" } }
                 set caught [lmap c $touched {expr {[llength [lsearch -all -glob [lindex [dict get $fr $c] 2] $pattern]] ? "${prefix}_${kind}_${c}_$corner" : [continue]}}]
                 set missed [lmap c $touched {expr {[llength [lsearch -all -glob [lindex [dict get $fr $c] 2] $pattern]] ? [continue] : $c}}]
                 set ok [expr {[llength $touched] && ![llength $missed]}]
