@@ -85,16 +85,23 @@ proc accb::lib_facts {file} {
     }
     # the constraint criterion and resolution the header states
     set flat [regsub -all {\s*\n\s*\*\s*} $text " "]
-    if {![regexp {bracketed to ([0-9.]+) ?% of the (?:cell's )?smallest CLK->Q delay( at the middle load over the constraint tables' clock slews)?} $flat -> r atmid]} { error "$file: the header states no search resolution ('bracketed to N % of the smallest CLK->Q delay')" }
+    if {![regexp {bracketed to ([0-9.]+) ?% of the cell's CLK->Q} $flat -> r] && ![regexp {bracketed to ([0-9.]+) ?% of the (?:cell's )?smallest CLK->Q delay} $flat -> r]} {
+        error "$file: the header states no search resolution ('bracketed to N % of the ... CLK->Q delay')"
+    }
     dict set f res_frac [expr {$r / 100.0}]
-    # of which delay: the smallest in the table, or (as the header may say) the smallest at
-    # the middle load over the constraint tables' clock slews
-    dict set f res_at_mid [expr {$atmid ne ""}]
-    # each cell's resolution in ns, when the header lists them
+    # of which delay: the smaller of rise and fall at the middle load at the constraint
+    # row's clock slew ("row"), the smallest at the middle load over the constraint tables'
+    # clock slews ("mid"), or the smallest in the table ("table")
+    dict set f res_mode [expr {[string match "*at the row's related-pin slew*" $flat] ? "row" : [string match "*at the middle load over the constraint tables' clock slews*" $flat] ? "mid" : "table"}]
+    # each cell's resolution in ns, when the header lists them: one value, or one per
+    # constraint-table row (r0/r1/r2); the bench's point is the middle row
     set stated {}
     set num {[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    if {[regexp "Search resolution \\(ns\\):((?:\\s*\[A-Za-z0-9_\]+ $num,?)+)" $flat -> l]} {
-        foreach pair [regexp -all -inline "\[A-Za-z0-9_\]+ $num" $l] { dict set stated {*}$pair }
+    if {[regexp "Search resolution \\(ns\\):((?:\\s*\[A-Za-z0-9_\]+ ${num}(?:/${num})*,?)+)" $flat -> l]} {
+        foreach {- c v} [regexp -all -inline "(\[A-Za-z0-9_\]+) (${num}(?:/${num})*)" $l] {
+            set vs [split $v /]
+            dict set stated $c [lindex $vs [expr {[llength $vs] / 2}]]
+        }
     }
     dict set f res_stated $stated
     if {![regexp {([0-9.]+) ?% CLK->Q push-out} $flat -> p]} { error "$file: the header states no push-out criterion ('N % CLK->Q push-out')" }
@@ -134,10 +141,15 @@ proc accb::lib_facts {file} {
         dict set cf dmin $dmin
         # the delay the resolution is a fraction of
         set dres $dmin
-        if {[dict get $f res_at_mid]} {
+        set col [expr {[llength [dict get $cf loads]] / 2}]
+        set rowsl [dict get $cf cslews]
+        switch [dict get $f res_mode] {
+            row { set rowsl [list [lindex $rowsl [expr {[llength $rowsl] / 2}]]] }
+            table { set rowsl {} }
+        }
+        if {[llength $rowsl]} {
             set dres 1e300
-            set col [expr {[llength [dict get $cf loads]] / 2}]
-            foreach s [dict get $cf cslews] {
+            foreach s $rowsl {
                 set row [lsearch -real [dict get $cf slews] $s]
                 if {$row < 0} { error "$file: $name: constraint clock slew $s is not an entry of the delay tables' slew index" }
                 foreach rows $tabs { set dres [expr {min($dres, [lindex $rows $row $col])}] }
