@@ -107,17 +107,20 @@ P "- Netlists: each cell's Magic-extracted R+C netlist (\`build/cells/<cell>/<ce
   "  driving [set ::hamsffchar::slew_fanout] inv_1, loads from one to [set ::hamsffchar::fanout_max] kit inv_1 inputs, [set ::hamsffchar::table_points] points each, geometric." \
   "  max_transition and max_capacitance are the last index points." \
   "- One ngspice session per cell and corner in pipe mode, models loaded once; one copy of the cell per transient," \
-  "  each with its own sources (PWL edges as \`.param\`s), load and supply sense source; Tcl reads the waveforms back and measures them." \
-  "  Options \`method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 klu\`; maximum time step [set ::hamsffchar::step_fraction] x the" \
-  "  smallest delay a transient measures." \
+  "  its sources' PWL points and load set with \`alter\`; Tcl reads the waveforms back and measures them (several copies in one" \
+  "  transient cost more than as many transients: 7 copies 12x one, 49 copies 400x).  Options \`method=gear reltol=1e-4 abstol=1e-15" \
+  "  vntol=1e-7 gmin=1e-15 trtol=1 klu gminsteps=0\`, and \`chgtol=1e-16\` below 1 V (the default charge tolerance is larger than a" \
+  "  fF node's charge there); maximum time step [set ::hamsffchar::step_fraction] x the delay a transient measures." \
   "- Tables: 7x7 CLK->Q, RESET_B->Q, SET_B->Q (both edges: SET_B falling, and SET_B rising while RESET_B is low) delay," \
   "  transition and internal energy; 1-D internal energy of CLK, D, SET_B, RESET_B over their slew; leakage per state." \
   "- Constraints, 3x3 over related-pin slew x constrained-pin slew (slew index points [join $::hamsffchar::constraint_points {, }]): setup and" \
   "  hold of D, recovery and removal of SET_B/RESET_B, non_seq_setup/hold between SET_B and RESET_B; min_pulse_width of CLK" \
   "  (high, low) and of SET_B/RESET_B (low) over their slew.  Criterion: **[expr {round($::hamsffchar::pushout*100)}] % push-out** of the" \
-  "  CLK->Q (or SET_B->Q) delay at the middle load and Q at the model's value; removal and non_seq_setup: Q must not cross 50 %." \
-  "  Each search is bracketed to [expr {$::hamsffchar::resolution*100}] % of the cell's smallest CLK->Q delay at the corner (secant steps on the" \
-  "  measured delay, bisection where no delay is measured); the passing end of the bracket is written." \
+  "  CLK->Q (or SET_B->Q) delay at the middle load, measured against a reference run of the same stimulus with the constrained" \
+  "  pin far from the edge, and Q at the model's value; removal and non_seq_setup: Q within 10 % of VDD of its level." \
+  "  Each search is bracketed to [expr {$::hamsffchar::resolution*100}] % of the cell's CLK->Q at the row's related-pin slew (bisection in a window" \
+  "  predicted from the table points done before it, interpolation in 1/(delay - reference) near the end); the passing end is written." \
+  "  The same cell and corner at half the time step gives the same constraints within that resolution (\`tests/check_char_step.tcl\`)." \
   "- Internal power (pJ): VPWR energy of the event less the leakage current of the window's quiet end; for the CLK->Q arc also less" \
   "  C_load*VDD^2 on a rising Q and less the CLK pin's own rise energy (counted on the CLK pin)." \
   "- Leakage: each state held [set ::hamsffchar::leak_hold] x the largest CLK->Q delay; the supply current of its last fifth, which must" \
@@ -142,8 +145,8 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
     set cslew [lindex $sl [lindex $::hamsffchar::constraint_points 0]]
     P "## $corner" ""
     P "CLK->Q at CLK slew $slew ns and load $load pF; setup and hold at CLK slew $cslew ns and D slew $slew ns (larger of D rising/falling);" \
-      "CLK capacitance is the mean of rise and fall; leakage is the mean over states; bracket: the widest final search bracket against the" \
-      "resolution (2 % of the smallest CLK->Q)." ""
+      "CLK capacitance is the mean of rise and fall; leakage is the mean over states; bracket: the widest final search bracket as a fraction of its" \
+      "resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns)." ""
     P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |" \
       "|---|---|---|---|---|---|---|---|---|"
     foreach c [concat $cells $kitcells] {
@@ -161,7 +164,7 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
         if {[file exists $dir/$c.fail]} { P "| $c | does not work at this corner: [lindex [split [slurp $dir/$c.fail] \n] 0] | | | | | | | |"; continue }
         if {![file exists $dir/$c.data]} { P "| $c | not characterised | | | | | | | |"; continue }
         set d [slurp $dir/$c.data]
-        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] | [dict get $d widest_bracket] / [dict get $d resolution] |"
+        P "| $c | this code | [dict get $d clkq_rise] | [dict get $d clkq_fall] | [dict get $d setup] | [dict get $d hold] | [f [expr {[dict get $d clk_cap] * 1000}]] | [dict get $d leakage] | [dict get $d widest_bracket_of_resolution] of [join [dict get $d resolution_by_slew] /] |"
         if {$c in $kitcells} {
             set k [kit_values $corner $c $slew $load $cslew $slew]
             if {$k ne ""} {
@@ -171,33 +174,9 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
     }
     P ""
 }
-# ---- the accuracy bench of tests/check_liberty.tcl, run here on the committed files ----
-source tests/liberty_reader.tcl
-set W build/char/accuracy
-file mkdir $W
-proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out] }
-proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-source tests/liberty_bench.tcl
-set acc_corners {}
-foreach pat {*_1v80 *_0v50 ss_n40C_0v50} {
-    set c [lsearch -inline [dict keys $::hamsff::liberty_corners] $pat]
-    if {$c ne "" && $c ni $acc_corners} { lappend acc_corners $c }
-}
 P "## Accuracy" ""
-P "The bench of \`tests/check_liberty.tcl\` (\`tests/liberty_bench.tcl\`: its own deck and ngspice \`.meas\`, no code shared with the" \
-  "characteriser) on the files in \`lib/\`: CLK->Q between index points (slew between index points 2 and 3, load between 2 and 3)" \
-  "against OpenSTA's interpolation (\`report_dcalc\`), error = (Liberty - bench) / bench, limit 3 %; setup and hold of D at index" \
-  "point 3 for both slews, the direction with the larger value: the bench must capture at the file's value + res and not at - res." ""
-P "| corner | cell | CLK->Q delay rise / fall | transition rise / fall | setup | hold |" "|---|---|---|---|---|---|"
-foreach corner $acc_corners {
-    foreach c $cells {
-        if {![file exists lib/hamsff__$corner.lib]} continue
-        if {[catch {acc_check $corner $c lib/hamsff__$corner.lib ${c}_$corner} r]} { P "| $corner | $c | could not run: $r | | | |"; continue }
-        lassign $r arc su ho
-        set e {}
-        foreach k {d_r d_f t_r t_f} { regexp "$k \[^ \]+ \\((\[-+0-9.\]+)%\\)" [lindex $arc 1] -> x; lappend e "$x %" }
-        P "| $corner | $c | [lindex $e 0] / [lindex $e 1] | [lindex $e 2] / [lindex $e 3] | [expr {[lindex $su 0] ? "within res" : "**outside**"}] | [expr {[lindex $ho 0] ? "within res" : "**outside**"}] |"
-    }
-}
-P ""
+P "\`make test\` checks every committed file with an independent bench (\`tests/liberty_bench.tcl\`: its own deck and" \
+  "measurement, OpenSTA's \`report_dcalc\` for the file): CLK->Q between index points within 3 % at tt_025C_1v80, tt_025C_0v50" \
+  "and ss_n40C_0v50, and setup and hold of D at one point per cell and corner within the stated resolution (checks" \
+  "\`liberty_acc_*\` of \`tests/check_liberty.tcl\`; their per-corner CPU time in \`build/logs/liberty_acc_times.txt\`)." ""
 puts -nonewline $out

@@ -128,10 +128,11 @@ foreach corner $corners {
     set inv $kitlib/sky130_fd_sc_hd__$corner.lib
     if {![file exists $inv]} {
         set inv $W/inv_$corner.lib
-        lassign [run tclsh char/char_inv.tcl $corner $W/inv_$corner $inv] rc out
+        lassign [run tclsh char/char_inv.tcl $corner $W/inv_$corner $inv build/char/index/$corner.tcl] rc out
         if {$rc} { record liberty_path_$corner 0 "inverter characterisation failed: [lindex [split $out \n] end]"; continue }
     }
-    set per [expr {4.0 * [dict get $::hamsffchar::corner_settings $corner T]}]
+    set ix [slurp build/char/index/$corner.tcl]
+    set per [expr {40.0 * [lindex [dict get $ix slews] end]}]
     spit $W/path_$corner.tcl "read_liberty lib/hamsff__$corner.lib
 read_liberty $inv
 read_verilog $W/path.v
@@ -139,7 +140,7 @@ link_design liberty_path
 create_clock -name clk -period $per \[get_ports clk\]
 set_input_delay 0 -clock clk \[get_ports d\]
 set_output_delay 0 -clock clk \[get_ports q\]
-set_input_transition [lindex [dict get $::hamsffchar::corner_settings $corner slews] 1] \[all_inputs\]
+set_input_transition [lindex [dict get $ix slews] 3] \[all_inputs\]
 report_checks -from f1/CLK -to f2/D -path_delay max -format full
 report_checks -from f1/CLK -to f2/D -path_delay min -format full
 exit
@@ -241,8 +242,7 @@ proc arc_bench {corner cells} {
     global W kitspice
     lassign [dict get $::hamsff::liberty_corners $corner] section tempc vdd
     set libtext [slurp lib/hamsff__$corner.lib]
-    set T [dict get $::hamsffchar::corner_settings $corner T]
-    set P [expr {4.0 * $T}]
+    set P [expr {20.0 * [lindex [dict get [slurp build/char/index/$corner.tcl] slews] end]}]
     set dir $W/arc_$corner; file mkdir $dir
     spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set d "* independent CLK->Q bench, $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $tempc\n"
@@ -263,9 +263,7 @@ proc arc_bench {corner cells} {
     append d "VD d 0 PWL(0 0 ${P}n 0 [expr {$P + $tr}]n $vdd)\n"
     append d ".control\ntran [expr {$P/2000.0}]n [expr {2.2*$P}]n 0 [expr {$P/2000.0}]n\n"
     foreach c $cells {
-        # Q's first rise after D rises: a cell whose power-up state settles high before the
-        # first edge must not be timed from that settling
-        append d "meas tran m_$c trig v(clk) val=[expr {$vdd/2.0}] rise=2 targ v(q_$c) val=[expr {$vdd/2.0}] rise=1 td=${P}n\n"
+        append d "meas tran m_$c trig v(clk) val=[expr {$vdd/2.0}] rise=2 targ v(q_$c) val=[expr {$vdd/2.0}] rise=1\n"
         append d "echo ARC $c \$&m_$c\n"
     }
     append d "quit\n.endc\n.end\n"
