@@ -28,10 +28,10 @@ foreach pa [libr::lib_find $A pin] pb [libr::lib_find $B pin] {
                 incr n
                 if {[string match *constraint $k]} {
                     # in resolutions of the row's related-pin slew
-                    set d [expr {abs($x - $y) / [lindex $res [expr {min($r, [llength $res] - 1)}]]}]
+                    set d [expr {abs(double($x) - $y) / [lindex $res [expr {min($r, [llength $res] - 1)}]]}]
                     if {$d > $worst_c} { set worst_c $d; set wc "[lindex [dict get $pa args] 0] $tt $k: $x vs $y" }
                 } else {
-                    set d [expr {abs($x - $y) / max(abs($x), 1e-12)}]
+                    set d [expr {abs(double($x) - $y) / max(abs(double($x)), 1e-12)}]
                     if {$d > $worst_d} { set worst_d $d; set wd "[lindex [dict get $pa args] 0] $tt $k: $x vs $y" }
                 }
             } ; incr r }

@@ -863,11 +863,10 @@ proc accb::auto_faults {factslist clkq} {
     set faults {}
     set fc [lsearch -inline -all -regexp [lmap f $factslist {dict get $f corner}] "^([join $clkq |])\$"]
     foreach f $factslist { if {[dict get $f corner] eq [lindex $fc 0]} { dict lappend faults [dict get $f corner] {*}[standard_faults $f clkq] } }
+    # the constraint faults go into the first CLK->Q corner's file, whose genuine constraints
+    # are all within their resolution, so a caught fault is the fault's own doing
     set best ""
-    foreach f $factslist {
-        if {![dict size [dict get $f cells]]} continue
-        if {$best eq "" || [dict size [dict get $f cells]] < [dict size [dict get $best cells]]} { set best $f }
-    }
+    foreach f $factslist { if {[dict get $f corner] eq [lindex $fc 0] && [dict size [dict get $f cells]]} { set best $f } }
     if {$best ne ""} { dict lappend faults [dict get $best corner] {*}[standard_faults $best cons] }
     return $faults
 }

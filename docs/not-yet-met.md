@@ -6,8 +6,8 @@ check that cannot fail.
 
 | figure | target | measured | command |
 |---|---|---|---|
-| block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -2405.4 ns (removal of SET_B at a dfbbp_tg, library removal 2405.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
-| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -15752.9 ns (removal of SET_B at a dfbbp_c2mos, library removal 15753 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
+| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -16429.4 ns (removal of SET_B at a dfbbp_c2mos, library removal 16429.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
+| block hold at ff_125C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -45.0 ns (removal of SET_B at a dfbbp_c2mos, library removal 45.2 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ff_125C_0v50-hold-not-met-is-listed) |
 | committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | not re-measured by a full clean `make` (the nine-corner bench and the mismatch run take over an hour): the last wall-time fields are gone (bench session times to `build/logs/bench_times.txt`, Liberty session times to `build/logs/liberty_times.txt`); a second `make` in the same tree leaves git clean | `git clone <repo> c && cd c && make && git status --short` |
 | cell area, plain TG and C2MOS cells (issue 10) | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 35.03 um2 (1.75x, 15.01 over), `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over); limit: the column generator gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads, so no column pair may come closer (a rule-driven compaction of the column gaps left all six widths unchanged) | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell (issue 10) | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
@@ -20,3 +20,9 @@ check that cannot fail.
 | energy per cycle at 0.5 V tt_027C (issue 9) | plain cells <= dfxtp_1 (3.90 fJ), set/reset cells <= dfrtp_1 (3.80 fJ), same session, period 64.6 us | dfxtp_tg 7.77, dfxtp_c2mos 8.34, dfxtp_nand 10.8, dfbbp_tg 8.82, dfbbp_c2mos 9.88, dfbbp_nand 11.6 fJ (schematics with the same devices: 4.4-6.6 fJ: the rest is the layout's wiring and the larger devices) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
 | minimum-energy point energy at tt_027C (issue 9) | each cell at or below the kit's (dfxtp_1 1.97 fJ, dfrtp_1 1.93 fJ at 0.325 V) | dfxtp_tg 2.74, dfxtp_c2mos 2.85 (0.25 V), dfbbp_tg 3.05 (0.25 V), dfbbp_c2mos 3.27 (0.225 V), dfxtp_nand 6.81, dfbbp_nand 7.98 fJ (0.375 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
 | clock-to-Q at 0.5 V tt_027C (issue 9) | at or below dfxtp_1 (3.27 / 2.49 us rise / fall, same session) | met by the NAND cells (2.03-2.50 us); not met by TG and C2MOS: dfxtp_tg 4.45/3.52, dfxtp_c2mos 5.33/4.74, dfbbp_tg 5.11/4.55, dfbbp_c2mos 6.13/5.82 us | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| every cell in the Liberty at ss_n40C_0v50 (issue 11) | each cell characterised at every low-voltage corner | hamsff__dfxtp_nand_1, hamsff__dfbbp_nand_1 and hamsff__dfbbp_tg_1 are left out of lib/hamsff__ss_n40C_0v50.lib: min_pulse_width searches at the slowest clock slew (19 ms) find no passing width (NAND cells) and mpwl_f_6 of dfbbp_tg_1 none up to 4 s; all three have a stated lowest supply above 0.5 V (0.575-0.6) | `make liberty-build` (build/char/ss_n40C_0v50/*.fail) |
+| Liberty setup accuracy, hamsff__dfxtp_c2mos_1 (issue 11/12) | the independent bench captures at the file's setup + res and not at setup - res | D falling: at setup - res the bench still captures (push-out 8.5-9.8 %): the file is pessimistic by a little more than one resolution at ff_n40C_1v95, tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50; at ss_n40C_0v50 the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
+| Liberty setup accuracy, hamsff__dfbbp_c2mos_1 (issue 11/12) | as above | D falling: pessimistic by a little more than one resolution at ff_n40C_1v95, tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50, ff_025C_0v50; at ss_n40C_0v50 the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
+| Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V (issue 11/12) | as above | setup (D rising) and hold at tt_025C_0v40, ss_025C_0v40, ff_025C_0v40: at the file's value - res the bench still captures (8.2-9.5 % push-out), pessimistic by a little more than one resolution; setup and hold at ss_n40C_0v50: the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
+| Liberty hold and CLK->Q accuracy at ss_n40C_0v50, hamsff__dfxtp_c2mos_1 and hamsff__dfbbp_c2mos_1 (issue 11) | hold within res; CLK->Q between index points within 3 % | hold: the bench finds no reference CLK->Q (its clock at a 2.3 ms slew); CLK->Q: fall transition +9.5 % (dfxtp_c2mos_1), delays within 0.9 % | `tclsh tests/check_liberty.tcl` (liberty_acc_hold_*, liberty_acc_clkq_*) |
+| `make test` within 60 min on 2 cores with every Liberty regenerated (issue 11) | <= 60 min on 2 cores | not run on 2 cores: the Liberty build alone is 26 min wall on 8 cores, 182 min CPU (ngspice 9627 s over 66 cell/corner sessions: 66-212 s per set/reset cell at 1.8 V, 150-450 s at 0.4-0.6 V, 30-140 s per plain cell), so at least 91 min on 2 cores | `time make liberty-build` (build/char/cpu.txt) |

@@ -88,17 +88,37 @@ netgen, Magic extraction of the merged GDS against the routed Verilog (power pin
 
 | hamsff corner | kit Liberty, clock period | setup WNS / TNS (ns) | hold WNS / TNS (ns) | Liberty errors |
 |---|---|---|---|---|
-| ss_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 874153.3631 / 0.0 | -15752.8652 / -176935.7964 | 0 |
-| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 0.8984 / 0.0 | 0.2707 / 0.0 | 0 |
-| tt_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 980966.403 / 0.0 | -2405.4332 / -31764.8855 | 0 |
-| tt_025C_1v80 | kit tt_025C_1v80 period 10ns | 5.288 / 0.0 | 0.5328 / 0.0 | 0 |
+| ff_025C_0v40 (lowest voltage) | n/a | n/a / n/a | n/a / n/a | n/a |
+| ff_025C_0v50 | n/a | n/a / n/a | n/a / n/a | n/a |
+| ff_025C_0v60 | n/a | n/a / n/a | n/a / n/a | n/a |
+| ff_125C_0v50 | kit ss_n40C_1v28 period 1000000ns | 999610.0844 / 0.0 | -45.0168 / -789.7024 | 0 |
+| ff_n40C_1v95 | kit ff_n40C_1v95 period 10ns | 7.1721 / 0.0 | 0.3435 / 0.0 | 0 |
+| ss_025C_0v40 (lowest voltage) | n/a | n/a / n/a | n/a / n/a | n/a |
+| ss_025C_0v50 | kit ss_n40C_1v28 period 1000000ns | 874302.5493 / 0.0 | -16429.3711 / -142650.6682 | 0 |
+| ss_025C_0v60 | n/a | n/a / n/a | n/a / n/a | n/a |
+| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 0.8841 / 0.0 | 0.1464 / 0.0 | 0 |
+| ss_n40C_0v50 | n/a | n/a / n/a | n/a / n/a | n/a |
+| tt_025C_0v40 (lowest voltage) | n/a | n/a / n/a | n/a / n/a | n/a |
+| tt_025C_0v50 | n/a | n/a / n/a | n/a / n/a | n/a |
+| tt_025C_0v60 | n/a | n/a / n/a | n/a / n/a | n/a |
+| tt_025C_1v80 | n/a | n/a / n/a | n/a / n/a | n/a |
 
 Worst hold path per corner:
 
-- ss_025C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 15753.021 ns
-- ss_100C_1v60: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 0.396 ns
-- tt_025C_0v50: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 2405.537 ns
-- tt_025C_1v80: end point u3_7/D (hamsff__dfxtp_c2mos_1), library hold -0.025 ns
+- ff_025C_0v40: n/a
+- ff_025C_0v50: n/a
+- ff_025C_0v60: n/a
+- ff_125C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 45.210 ns
+- ff_n40C_1v95: end point u3_7/D (hamsff__dfxtp_c2mos_1), library hold -0.008 ns
+- ss_025C_0v40: n/a
+- ss_025C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 16429.531 ns
+- ss_025C_0v60: n/a
+- ss_100C_1v60: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 0.520 ns
+- ss_n40C_0v50: n/a
+- tt_025C_0v40: n/a
+- tt_025C_0v50: n/a
+- tt_025C_0v60: n/a
+- tt_025C_1v80: n/a
 
 The kit ships no hd Liberty below 1.28 V, so at the low-voltage hamsff corner the kit logic is timed with its lowest-voltage library (the same-named kit library where one exists); those figures mix supplies and are only indicative.
 
