@@ -7,7 +7,7 @@
 #                       tests/check_liberty.tcl compares build/lib with the committed lib/)
 # char/run_all.tcl re-runs only the cell/corner pairs whose netlist or characteriser changed.
 CHAR_JOBS ?= $(shell nproc)
-CHAR_SRC := char/char.tcl char/index.tcl char/corners.tcl char/run_all.tcl char/write_lib.tcl char/stepcheck.tcl char/char_inv.tcl tech/hamsff_tech.tcl cells/cells.tcl reports/stated_supply.csv
+CHAR_SRC := char/char.tcl char/index.tcl char/corners.tcl char/run_all.tcl char/write_lib.tcl char/stepcheck.tcl char/char_inv.tcl tech/hamsff_tech.tcl cells/cells.tcl
 LIB_CORNERS := $(shell echo 'source tech/hamsff_tech.tcl; puts [dict keys $$hamsff::liberty_corners]' | tclsh)
 .PHONY: liberty liberty-build
 EXTRA_ALL  += liberty
