@@ -228,8 +228,15 @@ sites); committed LEF equals the rebuilt one. Originality (`scripts/originality.
 each row of each cell against every kit cell by XOR likeness of diff, poly, li1 and met1
 after alignment (a copy below 5 %). `tests/check_model.tcl`: the Verilog model, the
 cell description's `ff` and every committed Liberty `ff` simulated together.
-`tests/check_block.tcl`: the block meets setup and hold at every Liberty corner, or the
-miss is a row of `docs/not-yet-met.md`. Planted faults, each of which must be caught by
+`tests/check_liberty.tcl`: every committed Liberty file equals the regenerated one; the
+independent bench `tests/liberty_bench.tcl` (own deck and measurement, OpenSTA for the file)
+checks setup and hold of D of every cell at every corner (the file's value + res must capture,
+- res must not) and CLK->Q between index points within 3 % at tt_025C_1v80, tt_025C_0v50 and
+ss_n40C_0v50, a miss passing only as a row of `docs/not-yet-met.md`; planted: a delay halved,
+setup written as 0, hold made optimistic by 3 resolutions. `tests/check_char_step.tcl`: one
+cell and corner characterised at half the time step agrees within the search resolution.
+`tests/check_block.tcl`: the block meets setup and hold at the setup and hold corners of
+`hamsff::sta_corners`, or the miss is a row of `docs/not-yet-met.md`. Planted faults, each of which must be caught by
 the check that owns it: poly spacing (both DRC engines), a removed gate contact (LVS),
 D/CLK swapped (LVS and simulation), an inner node cut (LVS and simulation), a
 negative-edge model, a negative-edge cell (layout and schematic alike, LVS clean), LEF pin
