@@ -41,6 +41,18 @@ proc check_layout {rel} {
     set miss [lmap f $want {expr {[file exists $rel/$f] && [file size $rel/$f] > 0 ? [continue] : $f}}]
     return [list [expr {![llength $miss]}] "[llength $want] files; missing or empty: [expr {[llength $miss] ? $miss : "none"}]"]
 }
+# The cells a Liberty file's header says it leaves out: named as not characterised there,
+# or excluded by its stated-supply rule (reports/stated_supply.csv).
+source [file join [file dirname [info script]] .. scripts stated_supply.tcl]
+proc header_left_out {lib cells} {
+    set h [open $lib]; set text [read $h 4000]; close $h
+    set out {}
+    if {[regexp {Not characterised here \(the cell does not work at this corner\): ([^\n]*)\.} $text -> l]} { set out [split [string map {" " ""} $l] ,] }
+    if {[regexp {Holds only the cells whose stated lowest supply \([^)]*\) is at or below ([0-9.]+) V} $text -> vdd]} {
+        foreach c $cells { set s [stated::supply $c]; if {($s eq "" || $s > $vdd + 1e-9) && $c ni $out} { lappend out $c } }
+    }
+    return $out
+}
 # OpenROAD: masters, their site and size; Liberty cells per corner
 proc check_openroad {rel cells tag} {
     global work pdk
@@ -66,7 +78,10 @@ proc check_openroad {rel cells tag} {
     set libmiss {}
     foreach l $libs {
         set lc [lmap {- f c} [regexp -all -inline -line {^HAMSFF libcell (\S+) (\S+)$} $out] {expr {$f eq [file tail $l] ? $c : [continue]}}]
-        foreach c [missing_of $cells $lc] { lappend libmiss "[file tail $l]:$c" }
+        # a cell the file's own header leaves out (it does not work there, or its stated lowest
+        # supply is above the file's VDD) is not missing
+        set left [header_left_out $l $cells]
+        foreach c [missing_of $cells $lc] { if {$c ni $left} { lappend libmiss "[file tail $l]:$c" } }
     }
     set errs [regexp -all -line {^\[ERROR} $out]
     set ok [expr {$rc == 0 && !$errs && ![llength $miss] && ![llength $bad] && ![llength $libmiss] && [llength $libs]}]
