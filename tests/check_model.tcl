@@ -147,7 +147,8 @@ foreach cell $cells {
             set corner [regsub {^hamsff__} [file rootname [file tail $l]] ""]
             # a cell a file leaves out (named in its header: it does not work at that corner;
             # tests/check_liberty.tcl requires a docs/not-yet-met.md row for it)
-            if {[string first "cell (\"$cell\")" [slurp $l]] < 0 && [regexp "Not characterised here \[^\n\]*$cell" [slurp $l]]} continue
+            # (or by the file's stated-supply rule, which names no cell: "Holds only the cells ...")
+            if {[string first "cell (\"$cell\")" [slurp $l]] < 0 && ([regexp "Not characterised here \[^\n\]*$cell" [slurp $l]] || [regexp {Holds only the cells whose stated lowest supply} [slurp $l]])} continue
             lassign [liberty_ff [slurp $l] $cell $out] lff lfn
             append src [ff_module lib_$corner $ports $outputs $lff $lfn]
             lappend refs lib_$corner

@@ -63,7 +63,7 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 | Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V (issue 11/12) | as above | setup (D rising) and hold at tt_025C_0v40, ss_025C_0v40, ff_025C_0v40: at the file's value - res the bench still captures (8.2-9.5 % push-out), pessimistic by a little more than one resolution; setup and hold at ss_n40C_0v50: the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
 | Liberty hold and CLK->Q accuracy at ss_n40C_0v50, hamsff__dfxtp_c2mos_1 and hamsff__dfbbp_c2mos_1 (issue 11) | hold within res; CLK->Q between index points within 3 % | hold: the bench finds no reference CLK->Q (its clock at a 2.3 ms slew); CLK->Q: fall transition +9.5 % (dfxtp_c2mos_1), delays within 0.9 % | `tclsh tests/check_liberty.tcl` (liberty_acc_hold_*, liberty_acc_clkq_*) |
 | `make test` within 60 min on 2 cores with every Liberty regenerated (issue 11) | <= 60 min on 2 cores | not run on 2 cores: the Liberty build alone is 26 min wall on 8 cores, 182 min CPU (ngspice 9627 s over 66 cell/corner sessions: 66-212 s per set/reset cell at 1.8 V, 150-450 s at 0.4-0.6 V, 30-140 s per plain cell), so at least 91 min on 2 cores | `time make liberty-build` (build/char/cpu.txt) |
-| Liberty tables grow with the load at ss_n40C_0v50, hamsff__dfbbp_c2mos_1 and hamsff__dfxtp_c2mos_1 (issue 11) | every delay and transition table grows with the load | dfbbp_c2mos_1: CLK->Q fall_transition (about 2 ms) falls from the lightest to the heaviest load in 23 places, by up to 20 % (e.g. 2.559 -> 2.362 ms at CLK slew 0.92 ms); dfxtp_c2mos_1: CLK->Q cell_rise falls with load in 12 places at the slowest CLK slews (19 ms) | `tclsh tests/check_liberty.tcl` (liberty_monotonic_ss_n40C_0v50) |
+| Liberty tables grow with the load at ss_n40C_0v50, hamsff__dfbbp_c2mos_1, hamsff__dfxtp_c2mos_1 and hamsff__dfxtp_tg_1 (issue 11) | every delay and transition table grows with the load | dfbbp_c2mos_1: CLK->Q fall_transition (about 2 ms) falls from the lightest to the heaviest load in 23 places, by up to 20 % (e.g. 2.559 -> 2.362 ms at CLK slew 0.92 ms); dfxtp_c2mos_1: CLK->Q cell_rise in 12 places and dfxtp_tg_1: cell_fall in 4 places fall with load at the slowest CLK slew (19 ms) | `tclsh tests/check_liberty.tcl` (liberty_monotonic_ss_n40C_0v50) |
 <!-- not-yet-met:end -->
 
 ## Using the cells in a block
