@@ -29,7 +29,7 @@ LOGS    := build/logs
 RUN     := tclsh scripts/progress.tcl
 INSTALL := tclsh scripts/install_if_changed.tcl
 TOOLS   := magic netgen klayout ngspice iverilog vvp tclsh openroad sta yosys python3 git
-LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl cells/cells.tcl scripts/build_cell.tcl scripts/extract.tcl scripts/maglef.tcl
+LIBSRC  := layout/hamsff_layout.tcl layout/hamsff_dense.tcl tech/hamsff_tech.tcl cells/cells.tcl scripts/build_cell.tcl scripts/extract.tcl scripts/maglef.tcl
 GATESRC := scripts/gate_cell.tcl scripts/testbeds.tcl scripts/drc_magic.tcl scripts/lvs.sh
 # "3/6": a cell's place in the list, for the banners
 cell_no = $$(printf '%s\n' $(CELLS) | grep -nx '$1' | cut -d: -f1)/$(words $(CELLS))

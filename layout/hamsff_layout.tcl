@@ -678,6 +678,9 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable well_overhang; variable pwell_y; variable cell_height; variable track_width
     variable nsdm_y; variable psdm_y; variable site_name
     variable cell_devices; variable drawn_gates
+    if {[dict exists $options style] && [dict get $options style] eq "dense"} {
+        return [dense_cell $name $pins $rowA $rowB $options]
+    }
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
     set cell_devices [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]
     set drawn_gates {}
@@ -783,3 +786,5 @@ proc hamsff::write_views {name dir} {
     puts $f $facts
     close $f
 }
+
+source [file join [file dirname [info script]] hamsff_dense.tcl]

@@ -3,7 +3,8 @@
 #   spacing  a poly bar 0.10 um below a row-A gate end cap (poly.2 is 0.21)
 #   contact  the polycont of the first row-A gate (a CLK gate) removed, poly and li1 patched
 #   swap     the D and CLK pin labels exchanged (SET_B and RESET_B with swap_sr)
-#   cut      the met1 track of the cell's fault_net cut between its first two strips
+#   cut      the met1 track of the cell's fault_net cut between its first two strips (a dense
+#            cell: the link its facts name as fault_cut, whose removal splits the net)
 #   negedge  the cell rebuilt from copies of its layout script and schematic in which every
 #            clocked device has the opposite clock phase (scripts/negedge.tcl): OUTDIR gets
 #            CELL.mag/.gds/.facts/.lef and CELL.spice, consistent with each other
@@ -56,12 +57,13 @@ if {[catch {
     set gx [lindex $gate 1]
     switch $kind {
         spacing {
-            set cap [expr {[lindex $::hamsff::ndiff_y 0] - 0.13}]
+            # a dense cell says where its row-A gate end caps are
+            set cap [expr {[dict exists $facts poly_end_y] ? [dict get $facts poly_end_y] : [lindex $::hamsff::ndiff_y 0] - 0.13}]
             boxum [expr {$gx - 0.075}] [expr {$cap - 0.10 - 0.15}] [expr {$gx + 0.075}] [expr {$cap - 0.10}]
             paint poly
         }
         contact {
-            set y $::hamsff::gate_contact_y
+            set y [expr {[dict exists $facts gate_contact_y] ? [dict get $facts gate_contact_y] : $::hamsff::gate_contact_y}]
             boxum [expr {$gx - 0.085}] [expr {$y - 0.085}] [expr {$gx + 0.085}] [expr {$y + 0.085}]
             erase polycont
             paint poly
@@ -78,12 +80,21 @@ if {[catch {
         }
         cut {
             set net [dict get $facts fault_net]
+            if {[dict exists $facts fault_cut] && [llength [dict get $facts fault_cut]]} {
+                # a dense cell names a link of the net whose removal splits it
+                lassign [dict get $facts fault_cut] layer x1 y1 x2 y2
+                boxum $x1 $y1 $x2 $y2
+                erase $layer
+                set net ""
+            }
+            if {$net ne ""} {
             set tr [lsearch -inline -index 0 [dict get $facts tracks] $net]
             lassign $tr - row y xs
             set xs [lsort -real $xs]
             set xm [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
             boxum [expr {$xm - 0.07}] [expr {$y - 0.2}] [expr {$xm + 0.07}] [expr {$y + 0.2}]
             erase metal1
+            }
         }
         default { error "unknown fault $kind" }
     }

@@ -74,6 +74,8 @@ namespace eval hamsff {
         m1_enc_mcon    0.06
         m1_min_len     0.60
         licon_poly_space 0.055
+        poly_space     0.21
+        li_min_area    0.0561
         poly_diff_space 0.075
         pc_diff_space  0.19
         nwell_enc_pdiff 0.18
@@ -83,6 +85,39 @@ namespace eval hamsff {
         implant_space  0.38
         implant_gate_space 0.18
         lvtn_gate_space_sd 0.235
+    }
+
+
+    # --- dense cells (layout/hamsff_dense.tcl, a cell's option "style dense") --------
+    # Columns at half the hd li1 pitch (gate, contact, gate: poly at 0.46 where a contact
+    # sits between two gates); diffusion shared along a row, short li1 pieces routed on a
+    # grid with met1 where li1 cannot reach.  Row A coordinates; row B mirrors about VPWR.
+    # li1 grid rows: 0.185 apart, symmetric about VPWR, so that every second row is a met1
+    # track (0.37 apart: 0.23 wide met1 over an mcon, 0.14 apart).
+    variable dense
+    array set dense {
+        half_pitch     0.23
+        break_steps    3
+        edge_contact   0.28
+        ndiff_bottom   0.235
+        pdiff_top      2.485
+        li_pitch_y     0.185
+        li_rows        14
+        gate_contact_y 1.1475
+        n_contact_y    0.5925
+        p_contact_y    2.0725
+        tracks         {0.5 0.87 1.24 1.61 1.98}
+        psdm_bottom    1.435
+        diff_enc_x     0.06
+        diff_enc_y     0.04
+        li_width       0.17
+        m1_half_x      0.145
+        m1_half_y      0.115
+        mcon_space     0.19
+        m1_min_area    0.083
+        edge_li        0.17
+        edge_m1        0.215
+        route_rounds   150
     }
 
     # --- corners and supplies: every bench reads this table --------------------

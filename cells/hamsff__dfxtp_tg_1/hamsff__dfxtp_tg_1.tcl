@@ -3,14 +3,18 @@
 # (CLK -> clkb -> clki) so CLK sees one gate pair and both phases are made locally.
 #   TG1 D<->m1 (CLK low)   I2 m1->m2   I3 m2->m3   TG2 m3<->m1 (CLK high)
 #   TG3 m2<->s1 (CLK high) I4 s1->Q    I5 Q->s3    TG4 s3<->s1 (CLK low)
-# A transmission gate's nfet and pfet sit one gate column apart, so each pair of
-# TGs shares its middle node (m1, s1) in both diffusions.
+# Dense columns (layout/hamsff_dense.tcl).  Each pair of TGs that shares a node is one
+# diffusion island per side with one poly per phase: the nfet of one TG and the pfet of
+# the other take the same clock phase (TG1n/TG2p on clkb, TG2n/TG1p on clki), so the
+# p side runs in the opposite order.  The two TG pairs sit at the same steps in both rows,
+# so each clock phase is one poly across VPWR; inverters pair up on a shared supply
+# contact; {s} steps leave free columns for the router.
 hamsff::cell hamsff__dfxtp_tg_1 {CLK input D input Q output} {
-    {c clkb clkb} {g CLK CLK}   {c VGND VPWR} {g clkb clkb} {c clki clki} {g - -}
-    {c D -}       {g clkb -}    {c m1 D}      {g clki clki} {c m3 m1}     {g - clkb}
-    {c - m3}      {g - -}       {c VGND VPWR} {g m1 m1}     {c m2 m2}
+    {c clkb clkb} {g CLK CLK} {c VGND VPWR} {s}
+    {c m3 D} {g clki clki} {c m1 m1} {g clkb clkb} {c D m3} {s} {s}
+    {c m2 m2} {g m1 m1} {c VGND VPWR} {g m2 m2} {c m3 m3}
 } {
-    {c Q Q}       {g s1 s1}     {c VGND VPWR} {g Q Q}       {c s3 s3}     {g - clki}
-    {c s3 s1}     {g clkb clkb} {c s1 m2}     {g clki -}    {c m2 -}      {g - -}
-    {c m3 m3}     {g m2 m2}     {c VGND VPWR} {g - -}       {c - m2}
-} {fault_net m2}
+    {c clki clki} {g clkb clkb} {c VGND VPWR} {s}
+    {c m2 s3} {g clki clki} {c s1 s1} {g clkb clkb} {c s3 m2} {s} {s}
+    {c s3 s3} {g Q Q} {c VGND VPWR} {g s1 s1} {c Q Q}
+} {style dense fault_net m2}
