@@ -866,7 +866,7 @@ proc hamsff::d::track_facts {} {
 # A cut that splits NET (a met1 or li1 link whose removal leaves its terminals apart):
 # {layer x1 y1 x2 y2}, for the planted "cut" fault.
 proc hamsff::d::fault_cut {net terms} {
-    variable li; variable m1; variable mc
+    variable li; variable m1; variable mc; variable P
     set links {}
     foreach key [array names m1] {
         lassign [split $key ,] i j
@@ -886,7 +886,12 @@ proc hamsff::d::fault_cut {net terms} {
         lassign $lk layer i j di dj
         set xa [nx $i $j]; set xb [nx [expr {$i+$di}] [expr {$j+$dj}]]
         set xm [expr {($xa + $xb) / 2.0}]; set ym [expr {([y $j] + [y [expr {$j+$dj}]]) / 2.0}]
-        if {$di} { return [list [expr {$layer eq "M" ? "metal1" : "locali"}] [expr {$xm-0.02}] [expr {$ym-0.2}] [expr {$xm+0.02}] [expr {$ym+0.2}]] }
+        # met1 nodes overlap their neighbours: the cut takes the whole overlap
+        if {$di && $layer eq "M"} {
+            set hw [expr {$P(m1_half_x) - abs($xb - $xa) / 2.0 + 0.005}]
+            return [list metal1 [expr {$xm-$hw}] [expr {$ym-0.2}] [expr {$xm+$hw}] [expr {$ym+0.2}]]
+        }
+        if {$di} { return [list locali [expr {$xm-0.02}] [expr {$ym-0.2}] [expr {$xm+0.02}] [expr {$ym+0.2}]] }
         if {$layer eq "M"} { return [list metal1 [expr {$xm-0.2}] [expr {$ym-0.02}] [expr {$xm+0.2}] [expr {$ym+0.02}]] }
         return [list locali [expr {$xm-0.12}] [expr {$ym-0.0075}] [expr {$xm+0.12}] [expr {$ym+0.0075}]]
     }
