@@ -31,7 +31,8 @@ set env(OMP_NUM_THREADS) 1
 set lock $out/.lock
 set waited 0
 while {[catch {open $lock {WRONLY CREAT EXCL}} lh]} {
-    set holder [string trim [expr {[catch {open $lock} h] ? "" : [read $h][close $h]}]]
+    # (the concatenation quoted: a stale lock from a killed run made the bare form a syntax error)
+    set holder [string trim [expr {[catch {open $lock} h] ? "" : "[read $h][close $h]"}]]
     if {$holder ne "" && ![file exists /proc/$holder]} { file delete $lock; continue }
     if {$waited == 0} { puts "flow: waiting for run $holder in $out" }
     after 2000

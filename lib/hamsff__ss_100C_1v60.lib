@@ -1456,45 +1456,45 @@ library ("hamsff__ss_100C_1v60") {
       }
     }
     cell ("hamsff__dfxtp_tg_1") {
-      area : 35.03;
-      cell_leakage_power : 0.03743;
+      area : 27.53;
+      cell_leakage_power : 0.03365;
       leakage_power () {
-        value : 0.04042;
+        value : 0.03412;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03911;
+        value : 0.03717;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03736;
+        value : 0.03223;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03153;
+        value : 0.03077;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.04042;
+        value : 0.03411;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03965;
+        value : 0.03748;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.037;
+        value : 0.03109;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03398;
+        value : 0.0322;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__ss_100C_1v60") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.002387;
-        rise_capacitance : 0.002384;
-        fall_capacitance : 0.00239;
+        capacitance : 0.002254;
+        rise_capacitance : 0.002254;
+        fall_capacitance : 0.002254;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,25 +1535,25 @@ library ("hamsff__ss_100C_1v60") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.01471, 0.01441, 0.01455");
+            values("0.01205, 0.01173, 0.01184");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.01914, 0.01881, 0.01882");
+            values("0.01802, 0.0176, 0.01754");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3862"); }
-          fall_constraint ("scalar") { values ("0.2806"); }
+          rise_constraint ("scalar") { values ("0.4011"); }
+          fall_constraint ("scalar") { values ("0.3115"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.007386;
-        rise_capacitance : 0.007879;
-        fall_capacitance : 0.006892;
+        capacitance : 0.00714;
+        rise_capacitance : 0.007626;
+        fall_capacitance : 0.006655;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1562,11 +1562,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1466, -0.1181");
+            values("0.1454, -0.1033");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.2236, 0.1149");
+            values("0.2717, 0.1215");
           }
         }
         timing () {
@@ -1574,11 +1574,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1278, 0.3859");
+            values("0.07992, 0.2568");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.07328, 0.01989");
+            values("-0.07268, 0.03431");
           }
         }
       }
@@ -1596,30 +1596,30 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.4298, 0.6058, 1.196", \
-              "0.5382, 0.7144, 1.305", \
-              "0.7525, 0.9289, 1.519");
+            values("0.4141, 0.5962, 1.21", \
+              "0.5205, 0.7023, 1.316", \
+              "0.7229, 0.9052, 1.519");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1308, 0.3597, 1.188", \
-              "0.1305, 0.3595, 1.188", \
-              "0.1302, 0.3595, 1.188");
+            values("0.133, 0.3729, 1.236", \
+              "0.1328, 0.3728, 1.236", \
+              "0.1332, 0.3729, 1.236");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3418, 0.4557, 0.7622", \
-              "0.4473, 0.561, 0.8675", \
-              "0.6592, 0.7731, 1.08");
+            values("0.3402, 0.4564, 0.7651", \
+              "0.4443, 0.5603, 0.869", \
+              "0.6462, 0.7622, 1.071");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.09147, 0.2008, 0.572", \
-              "0.09337, 0.2009, 0.572", \
-              "0.093, 0.2002, 0.572");
+            values("0.09367, 0.2037, 0.5726", \
+              "0.09573, 0.2042, 0.5727", \
+              "0.09443, 0.204, 0.5725");
           }
         }
         internal_power () {
@@ -1628,16 +1628,16 @@ library ("hamsff__ss_100C_1v60") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01594, 0.01595, 0.01612", \
-              "0.01599, 0.01595, 0.01609", \
-              "0.01625, 0.01617, 0.0164");
+            values("0.01585, 0.01582, 0.01588", \
+              "0.01595, 0.01587, 0.01591", \
+              "0.01626, 0.01615, 0.01615");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01631, 0.01642, 0.01654", \
-              "0.01583, 0.01607, 0.01617", \
-              "0.0158, 0.01605, 0.01612");
+            values("0.01725, 0.01744, 0.01754", \
+              "0.017, 0.01714, 0.01725", \
+              "0.01693, 0.01713, 0.01718");
           }
         }
       }

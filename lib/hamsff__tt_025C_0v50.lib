@@ -1456,45 +1456,45 @@ library ("hamsff__tt_025C_0v50") {
       }
     }
     cell ("hamsff__dfxtp_tg_1") {
-      area : 35.03;
-      cell_leakage_power : 3.238e-05;
+      area : 27.53;
+      cell_leakage_power : 3.31e-05;
       leakage_power () {
-        value : 3.043e-05;
+        value : 2.968e-05;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.717e-05;
+        value : 3.933e-05;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.664e-05;
+        value : 3.603e-05;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.817e-05;
+        value : 3.034e-05;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.038e-05;
+        value : 2.968e-05;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.734e-05;
+        value : 3.935e-05;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.971e-05;
+        value : 2.913e-05;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.917e-05;
+        value : 3.124e-05;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__tt_025C_0v50") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.001856;
-        rise_capacitance : 0.001836;
-        fall_capacitance : 0.001875;
+        capacitance : 0.001726;
+        rise_capacitance : 0.001706;
+        fall_capacitance : 0.001746;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,25 +1535,25 @@ library ("hamsff__tt_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.001253, 0.00123, 0.001244");
+            values("0.0009686, 0.0009528, 0.0009713");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.001609, 0.001633, 0.00164");
+            values("0.001443, 0.001506, 0.001546");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("3875"); }
-          fall_constraint ("scalar") { values ("3875"); }
+          rise_constraint ("scalar") { values ("3628"); }
+          fall_constraint ("scalar") { values ("3816"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.006363;
-        rise_capacitance : 0.006666;
-        fall_capacitance : 0.006059;
+        capacitance : 0.00605;
+        rise_capacitance : 0.006338;
+        fall_capacitance : 0.005761;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1562,11 +1562,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("1229, -1175");
+            values("1800, -1150");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("1852, -1047");
+            values("2075, -1045");
           }
         }
         timing () {
@@ -1574,11 +1574,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("885.8, 3664");
+            values("877.8, 3658");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-447, 2349");
+            values("-423.6, 2300");
           }
         }
       }
@@ -1596,30 +1596,30 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("3838, 5736, 1.253e+04", \
-              "4284, 6207, 1.3e+04", \
-              "7209, 9129, 1.592e+04");
+            values("3443, 5360, 1.215e+04", \
+              "3906, 5825, 1.261e+04", \
+              "6810, 8732, 1.552e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("1287, 4078, 1.406e+04", \
-              "1307, 4075, 1.406e+04", \
-              "1282, 4078, 1.406e+04");
+            values("1272, 4064, 1.405e+04", \
+              "1277, 4065, 1.405e+04", \
+              "1289, 4065, 1.405e+04");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("3123, 3737, 5151", \
-              "3548, 4157, 5572", \
-              "6484, 7084, 8508");
+            values("3086, 3690, 5115", \
+              "3504, 4121, 5540", \
+              "6452, 7057, 8486");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("744.8, 1165, 3048", \
-              "779.3, 1165, 3052", \
-              "762.9, 1178, 3051");
+            values("766.9, 1158, 3053", \
+              "770.1, 1170, 3050", \
+              "767.6, 1160, 3053");
           }
         }
         internal_power () {
@@ -1628,16 +1628,16 @@ library ("hamsff__tt_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001225, 0.001186, 0.001191", \
-              "0.001179, 0.001205, 0.001211", \
-              "0.001246, 0.001177, 0.001181");
+            values("0.001175, 0.001225, 0.001223", \
+              "0.001189, 0.001239, 0.001237", \
+              "0.001178, 0.001211, 0.001224");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001389, 0.001415, 0.001444", \
-              "0.00142, 0.001437, 0.001461", \
-              "0.001352, 0.001366, 0.001381");
+            values("0.001499, 0.001529, 0.001553", \
+              "0.001501, 0.00153, 0.001544", \
+              "0.001447, 0.001466, 0.00148");
           }
         }
       }

@@ -1456,15 +1456,15 @@ library ("hamsff__tt_025C_1v80") {
       }
     }
     cell ("hamsff__dfxtp_tg_1") {
-      area : 35.03;
-      cell_leakage_power : 0.01368;
+      area : 27.53;
+      cell_leakage_power : 0.01369;
       leakage_power () {
         value : 0.01364;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.0164;
+        value : 0.01642;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1474,7 +1474,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01362;
+        value : 0.01364;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1484,7 +1484,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.0164;
+        value : 0.01641;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1494,7 +1494,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01363;
+        value : 0.01365;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__tt_025C_1v80") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.00243;
-        rise_capacitance : 0.002428;
-        fall_capacitance : 0.002433;
+        capacitance : 0.002297;
+        rise_capacitance : 0.002297;
+        fall_capacitance : 0.002297;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,25 +1535,25 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.01847, 0.01805, 0.0182");
+            values("0.01528, 0.01483, 0.01489");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.02457, 0.02426, 0.02444");
+            values("0.02332, 0.02301, 0.02312");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2581"); }
-          fall_constraint ("scalar") { values ("0.1963"); }
+          rise_constraint ("scalar") { values ("0.2578"); }
+          fall_constraint ("scalar") { values ("0.2177"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.0072;
-        rise_capacitance : 0.007766;
-        fall_capacitance : 0.006635;
+        capacitance : 0.007058;
+        rise_capacitance : 0.007595;
+        fall_capacitance : 0.006521;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1562,11 +1562,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.0539, -0.03745");
+            values("0.05385, -0.03222");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1254, 0.03536");
+            values("0.1533, 0.1052");
           }
         }
         timing () {
@@ -1574,11 +1574,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.04479, 0.172");
+            values("0.04509, 0.1735");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.04312, 0.03274");
+            values("-0.04308, 0.03784");
           }
         }
       }
@@ -1596,30 +1596,30 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.279, 0.4065, 0.8349", \
-              "0.3272, 0.4547, 0.883", \
-              "0.4148, 0.5422, 0.9705");
+            values("0.2732, 0.4059, 0.8543", \
+              "0.3199, 0.4527, 0.9011", \
+              "0.4009, 0.5336, 0.982");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.0925, 0.2628, 0.8742", \
-              "0.09245, 0.2628, 0.8742", \
-              "0.09232, 0.2628, 0.8742");
+            values("0.09537, 0.2749, 0.9177", \
+              "0.09517, 0.275, 0.9177", \
+              "0.09529, 0.275, 0.9177");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2152, 0.29, 0.49", \
-              "0.2614, 0.3362, 0.5361", \
-              "0.348, 0.4227, 0.6227");
+            values("0.217, 0.2938, 0.496", \
+              "0.2624, 0.3391, 0.5413", \
+              "0.3435, 0.4202, 0.6224");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.05926, 0.1308, 0.3697", \
-              "0.05947, 0.1306, 0.3697", \
-              "0.05844, 0.1308, 0.3697");
+            values("0.06109, 0.134, 0.3709", \
+              "0.06164, 0.1338, 0.3709", \
+              "0.06145, 0.1338, 0.3708");
           }
         }
         internal_power () {
@@ -1628,16 +1628,16 @@ library ("hamsff__tt_025C_1v80") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.01961, 0.01954, 0.01728", \
-              "0.01973, 0.01974, 0.01708", \
-              "0.02014, 0.02004, 0.01657");
+            values("0.01966, 0.01954, 0.01617", \
+              "0.01971, 0.01963, 0.0158", \
+              "0.02009, 0.01992, 0.01514");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.01974, 0.01989, 0.02011", \
-              "0.01954, 0.01975, 0.01996", \
-              "0.01936, 0.01948, 0.01982");
+            values("0.02127, 0.02145, 0.02166", \
+              "0.02111, 0.02131, 0.02152", \
+              "0.02092, 0.02107, 0.02137");
           }
         }
       }
