@@ -13,7 +13,7 @@ rails VGND / VPWR / VGND. Targets (issue 10): area at most 1.0x the kit peer's
 | `hamsff__dfbbp_tg_1` | TG-MSFF | 28 (16: 4 TG + 4 inverters) | 8.74 x 5.44 | 47.55 | 0.59 (target 1.20: not met) | `dfbbp_1`: 32.53, 40, 1.23 | 1.46x (1.0x: not met) | 14 nfet_01v8 W=0.52 L=0.15; 14 pfet_01v8_hvt W=0.84 L=0.15 |
 | `hamsff__dfxtp_c2mos_1` | C2MOS-MSFF | 24 (20: 4 clocked inverters + 2 inverters) | 7.36 x 5.44 | 40.04 | 0.60 (target 1.20: not met) | `dfxtp_1`: 20.02, 24, 1.20 | 2.00x (1.0x: not met) | 12 nfet_01v8 W=0.52 L=0.15; 12 pfet_01v8_hvt W=0.84 L=0.15 |
 | `hamsff__dfxtp_nand_1` | NAND-MSFF | 34 (34: 8 NAND2 + 1 inverter) | 9.66 x 5.44 | 52.55 | 0.65 (target 1.20: not met) | `dfxtp_1`: 20.02, 24, 1.20 | 2.62x (1.3x: not met) | 17 nfet_01v8 W=0.52 L=0.4; 17 pfet_01v8 W=0.52 L=0.2 |
-| `hamsff__dfxtp_tg_1` | TG-MSFF | 20 (16: 4 TG + 4 inverters) | 6.44 x 5.44 | 35.03 | 0.57 (target 1.20: not met) | `dfxtp_1`: 20.02, 24, 1.20 | 1.75x (1.0x: not met) | 10 nfet_01v8 W=0.52 L=0.15; 10 pfet_01v8_hvt W=0.84 L=0.15 |
+| `hamsff__dfxtp_tg_1` | TG-MSFF | 20 (16: 4 TG + 4 inverters) | 5.06 x 5.44 | 27.53 | 0.73 (target 1.20: not met) | `dfxtp_1`: 20.02, 24, 1.20 | 1.37x (1.0x: not met) | 10 nfet_01v8 W=0.52 L=0.15; 10 pfet_01v8_hvt W=0.84 L=0.15 |
 
 Transistors beyond the paper's count are the clock inverters (CLK -> clkb -> clki) that let
 each TG and C2MOS cell take one CLK pin, and in the set/reset cells the extra NAND inputs
