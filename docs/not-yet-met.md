@@ -6,8 +6,8 @@ check that cannot fail.
 
 | figure | target | measured | command |
 |---|---|---|---|
-| block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -2405.4 ns (removal of SET_B at a dfbbp_tg, library removal 2405.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
-| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -15752.9 ns (removal of SET_B at a dfbbp_c2mos, library removal 15753 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
+| block hold at tt_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -2405.6 ns (removal of SET_B at a dfbbp_tg, library removal 2405.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-tt_025C_0v50-hold-not-met-is-listed) |
+| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -15753.2 ns (removal of SET_B at a dfbbp_c2mos, library removal 15753 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
 | committed files a first `make` on a clean clone changes | 0 (issue 13: no wall times in committed files) | not re-measured by a full clean `make` (the nine-corner bench and the mismatch run take over an hour): the last wall-time fields are gone (bench session times to `build/logs/bench_times.txt`, Liberty session times to `build/logs/liberty_times.txt`); a second `make` in the same tree leaves git clean | `git clone <repo> c && cd c && make && git status --short` |
 | cell area, plain TG and C2MOS cells (issue 10) | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 27.53 um2 (1.37x, 7.51 over; was 35.03), redrawn by the dense generator (layout/hamsff_dense.tcl) at 11 sites; `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over, not redrawn yet). Limit of the TG cell: its devices (nfet 0.52, pfet 0.84) form five diffusion islands (two TG pairs, three inverter pairs; a TG pair ends on different n and p nets, so no island can share an end contact), so each row holds two breaks of three 0.23 um steps and needs 16 steps: 10 sites (25.02 um2, 1.25x) at best; at 10 sites the router left 2-5 spacing conflicts in row A around the master TG pair (D and m3 cross there, and D, CLK need met1 pins), so the cell has one free column per break; 1.0x needs fewer islands (split TG gates with their own pads) or smaller devices | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell (issue 10) | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); not redrawn yet: the column generator (layout/hamsff_layout.tcl) gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads | `make reports/cells.md` |

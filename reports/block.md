@@ -21,19 +21,18 @@ RTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by n
 | `sky130_fd_sc_hd__a31oi_1` | 2 |
 | `sky130_fd_sc_hd__and2_0` | 2 |
 | `sky130_fd_sc_hd__and3_1` | 1 |
+| `sky130_fd_sc_hd__bufinv_16` | 1 |
 | `sky130_fd_sc_hd__clkbuf_4` | 9 |
 | `sky130_fd_sc_hd__clkinv_1` | 2 |
-| `sky130_fd_sc_hd__clkinv_2` | 1 |
-| `sky130_fd_sc_hd__clkinv_8` | 1 |
-| `sky130_fd_sc_hd__clkinvlp_4` | 1 |
+| `sky130_fd_sc_hd__clkinv_8` | 3 |
 | `sky130_fd_sc_hd__conb_1` | 1 |
-| `sky130_fd_sc_hd__fill_1` | 226 |
-| `sky130_fd_sc_hd__fill_2` | 225 |
-| `sky130_fd_sc_hd__fill_4` | 197 |
-| `sky130_fd_sc_hd__fill_8` | 527 |
-| `sky130_fd_sc_hd__inv_12` | 2 |
-| `sky130_fd_sc_hd__inv_16` | 1 |
+| `sky130_fd_sc_hd__fill_1` | 257 |
+| `sky130_fd_sc_hd__fill_2` | 211 |
+| `sky130_fd_sc_hd__fill_4` | 209 |
+| `sky130_fd_sc_hd__fill_8` | 519 |
+| `sky130_fd_sc_hd__inv_12` | 1 |
 | `sky130_fd_sc_hd__inv_6` | 1 |
+| `sky130_fd_sc_hd__inv_8` | 1 |
 | `sky130_fd_sc_hd__maj3_1` | 8 |
 | `sky130_fd_sc_hd__mux2_1` | 2 |
 | `sky130_fd_sc_hd__nand2_1` | 33 |
@@ -49,17 +48,17 @@ RTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by n
 | `sky130_fd_sc_hd__xnor3_1` | 1 |
 | `sky130_fd_sc_hd__xor2_1` | 48 |
 | `sky130_fd_sc_hd__xor3_1` | 1 |
-| **all** | 1703 |
+| **all** | 1724 |
 
-hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: 0); kit logic and clock cells: 292; fill and tap cells: 1347.
+hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: 0); kit logic and clock cells: 292; fill and tap cells: 1368.
 
 ## Floorplan
 
 | | |
 |---|---|
-| die | 124.8 x 124.8 um |
-| core | 113.62 x 111.52 um (12670.9 um^2) |
-| placed std-cell area (OpenROAD report_design_area) | 5564 um^2 |
+| die | 124.14 x 124.14 um |
+| core | 113.16 x 111.52 um (12619.6 um^2) |
+| placed std-cell area (OpenROAD report_design_area) | 5529 um^2 |
 | utilisation | 44 % |
 
 ## Routing and power grid
@@ -68,7 +67,7 @@ hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred regist
 |---|---|
 | check_placement (after fill) | clean |
 | detailed_route violations | 0 |
-| VPWR/VGND pin shapes on a met1 rail of their own net | 3470 of 3470 |
+| VPWR/VGND pin shapes on a met1 rail of their own net | 3512 of 3512 |
 | check_power_grid VDD / VSS | ok / ok |
 
 The pdngen followpins trap (rails of the wrong net over the double-height rows) is avoided by the release's hook `dist/hamsff_pdn.tcl` (shipped as `tcl/hamsff_pdn.tcl`), sourced before `pdngen`: it sets the multi-height rows aside and restores them when pdngen returns. The test `tests/check_block.tcl` re-runs the placement without that workaround and requires the rail check to catch it.
@@ -88,17 +87,17 @@ netgen, Magic extraction of the merged GDS against the routed Verilog (power pin
 
 | hamsff corner | kit Liberty, clock period | setup WNS / TNS (ns) | hold WNS / TNS (ns) | Liberty errors |
 |---|---|---|---|---|
-| ss_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 874153.3631 / 0.0 | -15752.8652 / -176935.7964 | 0 |
-| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 0.8984 / 0.0 | 0.2707 / 0.0 | 0 |
-| tt_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 980966.403 / 0.0 | -2405.4332 / -31764.8855 | 0 |
-| tt_025C_1v80 | kit tt_025C_1v80 period 10ns | 5.288 / 0.0 | 0.5328 / 0.0 | 0 |
+| ss_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 870939.427 / 0.0 | -15753.1763 / -166658.5205 | 0 |
+| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 1.0211 / 0.0 | 0.2149 / 0.0 | 0 |
+| tt_025C_0v50 (lowest voltage) | kit ss_n40C_1v28 period 1000000ns | 980524.6068 / 0.0 | -2405.6356 / -31706.0776 | 0 |
+| tt_025C_1v80 | kit tt_025C_1v80 period 10ns | 5.3541 / 0.0 | 0.5073 / 0.0 | 0 |
 
 Worst hold path per corner:
 
-- ss_025C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 15753.021 ns
-- ss_100C_1v60: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 0.396 ns
-- tt_025C_0v50: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 2405.537 ns
-- tt_025C_1v80: end point u3_7/D (hamsff__dfxtp_c2mos_1), library hold -0.025 ns
+- ss_025C_0v50: end point u0_1/SET_B (hamsff__dfbbp_c2mos_1), library removal 15753.007 ns
+- ss_100C_1v60: end point u2_5/SET_B (hamsff__dfbbp_tg_1), library removal 0.388 ns
+- tt_025C_0v50: end point u2_5/SET_B (hamsff__dfbbp_tg_1), library removal 2405.473 ns
+- tt_025C_1v80: end point u5_2/D (hamsff__dfxtp_tg_1), library hold 0.096 ns
 
 The kit ships no hd Liberty below 1.28 V, so at the low-voltage hamsff corner the kit logic is timed with its lowest-voltage library (the same-named kit library where one exists); those figures mix supplies and are only indicative.
 
