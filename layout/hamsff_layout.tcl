@@ -65,7 +65,7 @@ proc hamsff::place_columns {ncol} {
 
 # ---------------------------------------------------------------------------
 # Device sizes.  cell_devices: the cell's "devices" option (role -> side -> spec).
-namespace eval hamsff { variable cell_devices {}; variable drawn_gates {} }
+namespace eval hamsff { variable cell_devices {}; variable drawn_gates {}; variable drawing_dense 0 }
 
 # The role of a gate column's device on SIDE ("" = default).
 proc hamsff::col_role {col side} {
@@ -95,11 +95,13 @@ proc hamsff::check_device {spec side role} {
     if {![dict exists $flavours $fl]} { error "role $role: unknown flavour $fl (known: [dict keys $flavours])" }
     if {[dict get $flavours $fl side] ne $side} { error "role $role: $fl on the $side side" }
     if {$l < [dict get $flavours $fl min_l] - 1e-9} { error "role $role: $fl L=$l below [dict get $flavours $fl min_l]" }
-    # a gate between two contact columns: licon.11 to the diffusion contacts
+    # a gate between two contact columns: licon.11 to the diffusion contacts (a dense
+    # cell checks L and the widest W against its own columns and bands)
+    variable drawing_dense
     set lmax [expr {2 * ($column_pitch - $rule(contact)/2.0 - $rule(licon_poly_space))}]
-    if {$l > $lmax + 1e-9} { error "role $role: L=$l above [format %.3f $lmax] (contact columns at pitch $column_pitch)" }
+    if {!$drawing_dense && $l > $lmax + 1e-9} { error "role $role: L=$l above [format %.3f $lmax] (contact columns at pitch $column_pitch)" }
     set wmin [expr {$rule(contact) + 2 * $rule(diff_enc_licon)}]
-    set wmax [max_width $side]
+    set wmax [expr {$drawing_dense ? 1e9 : [max_width $side]}]
     if {$w < $wmin - 1e-9 || $w > $wmax + 1e-9} { error "role $role: $side W=$w outside [format %.3f..%.3f $wmin $wmax] (band)" }
     if {abs($w / 0.005 - round($w / 0.005)) > 1e-6 || abs($l / 0.005 - round($l / 0.005)) > 1e-6} {
         error "role $role: W=$w L=$l off the 5 nm grid"
@@ -679,7 +681,8 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable nsdm_y; variable psdm_y; variable site_name
     variable cell_devices; variable drawn_gates
     if {[dict exists $options style] && [dict get $options style] eq "dense"} {
-        return [dense_cell $name $pins $rowA $rowB $options]
+        variable drawing_dense 1
+        try { return [dense_cell $name $pins $rowA $rowB $options] } finally { set drawing_dense 0 }
     }
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
     set cell_devices [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]

@@ -214,6 +214,11 @@ copies (extra met1 square, li1 shifted 5 nm, a poly edge grown 5 nm, two cells s
 that die, exit non-zero or print nothing (`tests/cases/runner/`). The runner counts a
 check that cannot run as failed and ends with "N passed, N failed", the wall time per
 part and the list of figures not yet met.
+Dense cells (`tests/check_dense.tcl`): a copy of the first dense cell's script is drawn, and
+planted copies are refused with their cause named: a pfet wider than the band, an L too long
+for the half-pitch contact step, two gate columns side by side, a gate column with two gate
+nets, and the rows without their free columns (the router must stop and name the nodes still
+too near rather than draw a short).
 Device sizes (`tests/check_sizes.tcl`): one cell redrawn with nfet_01v8 W=0.42 L=0.25 and
 pfet_01v8_hvt W=0.70 L=0.25 against a schematic edited alike passes its gate, the KLayout
 deck and shows the sizes in its extraction; a mixed nfet row side (LVTN as a group) is
