@@ -448,10 +448,8 @@ proc hamsff::d::mcon_ok {i j} { variable mc; return [expr {[info exists mc($i,$j
 # one by the cheapest path from the pieces already joined (li1 step 2, met1 step 1, met1
 # track to track 2, mcon 3).  A path may pass too near another net's route at a price
 # that grows each round, and nodes fought over keep a history cost; rounds repeat, every
-# net ripped up and routed again in an order shuffled from the cell's route_seed, until no
-# two nets are too near; if the rounds end a few nodes short, the nets there are routed
-# again from the best round with no conflict allowed (repair).  Contacts, pads and rails
-# never move.  Deterministic: the same cell and seed always route the same way.
+# net ripped up and routed again, until no two nets are too near.  Contacts, pads and
+# rails never move.  Deterministic: the same cell always routes the same way.
 # Routed pieces during the search: rl(i,j), rm(i,j), rc(i,j) = lists of nets.
 proc hamsff::d::route_all {terms pins seed} {
     variable li; variable m1; variable mc; variable fixed; variable hist; variable pres
@@ -468,25 +466,12 @@ proc hamsff::d::route_all {terms pins seed} {
     array set rl {}; array set rm {}; array set rc {}
     prepare
     set pres 2.0
-    unset -nocomplain bestbad beststate
-    expr {srand($seed)}
-    variable strict 0
     for {set round 1} {$round <= $P(route_rounds)} {incr round} {
-        if {$round > 1} {
-            # a seeded shuffle of the order each round (the cell's route_seed)
-            for {set a [expr {[llength $order] - 1}]} {$a > 0} {incr a -1} {
-                set b [expr {int(rand() * ($a + 1))}]
-                set t [lindex $order $a]; lset order $a [lindex $order $b]; lset order $b $t
-            }
-        }
         foreach net $order {
             rip $net
             route_net $net [dict get $terms $net] [expr {$net in $pins}]
         }
         set bad [overused]
-        if {![info exists bestbad] || [llength $bad] < [llength $bestbad]} {
-            set bestbad $bad; set beststate [list [array get rl] [array get rm] [array get rc]]
-        }
         if {[info exists ::env(HAMSFF_ROUTE_DEBUG)]} {
             puts stderr "round $round: [llength $bad] nodes too near: [lmap k [lrange $bad 0 9] {set l [split $k ,]; list $k [expr {[lindex $l 0] eq "L" ? [list $rl([lindex $l 1],[lindex $l 2]) [pl_conf [lindex $l 1] [lindex $l 2] [lindex $rl([lindex $l 1],[lindex $l 2]) 0]]] : ([info exists rm([lindex $l 1],[lindex $l 2])] ? $rm([lindex $l 1],[lindex $l 2]) : "mc")}]}]"
             if {$round >= $::env(HAMSFF_ROUTE_DEBUG)} break
@@ -495,52 +480,12 @@ proc hamsff::d::route_all {terms pins seed} {
         foreach k $bad { if {[info exists hist($k)]} { incr hist($k) } else { set hist($k) 1 } }
         set pres [expr {min(40.0, $pres * 1.4)}]
     }
-    if {[llength $bad]} { set bad [repair $terms $pins $bestbad $beststate $order] }
     if {[llength $bad]} { error "dense router: nets still too near after $P(route_rounds) rounds at [lrange $bad 0 7]" }
     # the routes as single owners
     foreach key [array names rl] { foreach n $rl($key) { set li($key) $n } }
     foreach key [array names rm] { foreach n $rm($key) { set m1($key) $n } }
     foreach key [array names rc] { foreach n $rc($key) { set mc($key) $n } }
     finish $pins
-}
-
-# The round with the fewest conflicts, its nets in conflict ripped up and routed again
-# one by one with no conflict allowed, in every order of those nets (a last step when
-# the negotiation settles a few nodes short).  Returns the conflicts left.
-proc hamsff::d::repair {terms pins bad state order} {
-    variable rl; variable rm; variable rc; variable strict
-    set nets {}
-    foreach k $bad {
-        lassign [split $k ,] l i j
-        foreach a {rl rm rc} {
-            upvar 0 $a A
-            if {[info exists A($i,$j)]} { foreach n $A($i,$j) { if {$n ni $nets} { lappend nets $n } } }
-        }
-        foreach n [concat [pl_conf $i $j ""] [pm_conf $i $j ""]] { if {$n ne "X" && $n ni $nets} { lappend nets $n } }
-    }
-    if {[llength $nets] > 6} { return $bad }
-    if {[info exists ::env(HAMSFF_ROUTE_DEBUG)]} { puts stderr "repair: [llength $nets] nets: $nets" }
-    set strict 1
-    foreach perm [permutations $nets] {
-        array unset rl; array unset rm; array unset rc
-        array set rl [lindex $state 0]; array set rm [lindex $state 1]; array set rc [lindex $state 2]
-        foreach n $perm { rip $n }
-        set ok 1
-        foreach n $perm {
-            if {[catch {route_net $n [dict get $terms $n] [expr {$n in $pins}]}]} { set ok 0; break }
-        }
-        if {$ok && ![llength [overused]]} { set strict 0; return {} }
-    }
-    set strict 0
-    return $bad
-}
-proc hamsff::d::permutations {l} {
-    if {[llength $l] <= 1} { return [list $l] }
-    set out {}
-    foreach x $l {
-        foreach p [permutations [lsearch -all -inline -not -exact $l $x]] { lappend out [concat [list $x] $p] }
-    }
-    return $out
 }
 
 proc hamsff::d::rip {net} {
@@ -712,7 +657,7 @@ proc hamsff::d::route_net {net terms pin} {
 # Cheapest path from any node of TREE to a node of GOAL: {path goal-index}.  A*: the
 # estimate is the grid distance to the nearest goal node (every step costs at least 1).
 proc hamsff::d::search {net tree goal} {
-    variable P; variable hist; variable pres; variable fixed; variable strict
+    variable P; variable hist; variable pres; variable fixed
     set gl [lmap g [dict keys $goal] {lrange $g 1 2}]
     set dist [dict create]; set prev [dict create]
     set buckets [dict create]
@@ -755,7 +700,6 @@ proc hamsff::d::search {net tree goal} {
                 set conf [expr {$nl eq "L" ? [pl_conf $ni $nj $net] : [pm_conf $ni $nj $net]}]
                 if {$kind eq "via"} { set conf [concat $conf [pc_conf $ni $nj $net]] }
                 if {"X" in $conf} continue
-                if {$strict && [llength $conf]} continue
                 set hk [expr {$nl eq "L" ? "L,$ni,$nj" : "M,$ni,$nj"}]
                 if {[info exists hist($hk)]} { incr w [expr {3 * $hist($hk)}] }
                 if {[llength $conf]} { incr w [expr {int($pres * [llength [lsort -unique $conf]] * 4)}] }

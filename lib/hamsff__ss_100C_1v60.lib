@@ -1456,7 +1456,7 @@ library ("hamsff__ss_100C_1v60") {
       }
     }
     cell ("hamsff__dfxtp_tg_1") {
-      area : 25.02;
+      area : 27.53;
       cell_leakage_power : 0.03365;
       leakage_power () {
         value : 0.03412;
@@ -1479,12 +1479,12 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03412;
+        value : 0.03411;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03749;
+        value : 0.03748;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1494,7 +1494,7 @@ library ("hamsff__ss_100C_1v60") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.03221;
+        value : 0.0322;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__ss_100C_1v60") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.002392;
-        rise_capacitance : 0.002391;
-        fall_capacitance : 0.002393;
+        capacitance : 0.002254;
+        rise_capacitance : 0.002254;
+        fall_capacitance : 0.002254;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,25 +1535,25 @@ library ("hamsff__ss_100C_1v60") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.01196, 0.01164, 0.01175");
+            values("0.01205, 0.01173, 0.01184");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.04, 0.3, 1.2");
-            values("0.01852, 0.01818, 0.01809");
+            values("0.01802, 0.0176, 0.01754");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.3824"); }
+          rise_constraint ("scalar") { values ("0.4011"); }
           fall_constraint ("scalar") { values ("0.3115"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.007373;
-        rise_capacitance : 0.007865;
-        fall_capacitance : 0.006881;
+        capacitance : 0.00714;
+        rise_capacitance : 0.007626;
+        fall_capacitance : 0.006655;
         max_transition : 3.0;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1562,11 +1562,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.1456, -0.1071");
+            values("0.1454, -0.1033");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.2717, 0.119");
+            values("0.2717, 0.1215");
           }
         }
         timing () {
@@ -1574,11 +1574,11 @@ library ("hamsff__ss_100C_1v60") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("0.07991, 0.2544");
+            values("0.07992, 0.2568");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.04, 1.2");
-            values("-0.0728, 0.03054");
+            values("-0.07268, 0.03431");
           }
         }
       }
@@ -1596,30 +1596,30 @@ library ("hamsff__ss_100C_1v60") {
           cell_rise ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.4159, 0.5982, 1.212", \
-              "0.523, 0.7049, 1.319", \
-              "0.7288, 0.9114, 1.525");
+            values("0.4141, 0.5962, 1.21", \
+              "0.5205, 0.7023, 1.316", \
+              "0.7229, 0.9052, 1.519");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.1338, 0.3739, 1.24", \
-              "0.133, 0.3736, 1.24", \
-              "0.1339, 0.3738, 1.24");
+            values("0.133, 0.3729, 1.236", \
+              "0.1328, 0.3728, 1.236", \
+              "0.1332, 0.3729, 1.236");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.3406, 0.4563, 0.7646", \
-              "0.4451, 0.5605, 0.8689", \
-              "0.6507, 0.7662, 1.075");
+            values("0.3402, 0.4564, 0.7651", \
+              "0.4443, 0.5603, 0.869", \
+              "0.6462, 0.7622, 1.071");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.09286, 0.2032, 0.5724", \
-              "0.09516, 0.2036, 0.5724", \
-              "0.09293, 0.203, 0.5724");
+            values("0.09367, 0.2037, 0.5726", \
+              "0.09573, 0.2042, 0.5727", \
+              "0.09443, 0.204, 0.5725");
           }
         }
         internal_power () {
@@ -1628,16 +1628,16 @@ library ("hamsff__ss_100C_1v60") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01597, 0.01592, 0.016", \
-              "0.01599, 0.01595, 0.01597", \
-              "0.01629, 0.01616, 0.01621");
+            values("0.01585, 0.01582, 0.01588", \
+              "0.01595, 0.01587, 0.01591", \
+              "0.01626, 0.01615, 0.01615");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.04, 0.3, 1.2");
             index_2("0.002, 0.015, 0.06");
-            values("0.01597, 0.01616, 0.01627", \
-              "0.01573, 0.01588, 0.01599", \
-              "0.01561, 0.01585, 0.01592");
+            values("0.01725, 0.01744, 0.01754", \
+              "0.017, 0.01714, 0.01725", \
+              "0.01693, 0.01713, 0.01718");
           }
         }
       }

@@ -1456,45 +1456,45 @@ library ("hamsff__tt_025C_0v50") {
       }
     }
     cell ("hamsff__dfxtp_tg_1") {
-      area : 25.02;
-      cell_leakage_power : 3.184e-05;
+      area : 27.53;
+      cell_leakage_power : 3.31e-05;
       leakage_power () {
-        value : 2.967e-05;
+        value : 2.968e-05;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.649e-05;
+        value : 3.933e-05;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.625e-05;
+        value : 3.603e-05;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.772e-05;
+        value : 3.034e-05;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.99e-05;
+        value : 2.968e-05;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 3.673e-05;
+        value : 3.935e-05;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.934e-05;
+        value : 2.913e-05;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.862e-05;
+        value : 3.124e-05;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__tt_025C_0v50") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.001862;
-        rise_capacitance : 0.00184;
-        fall_capacitance : 0.001884;
+        capacitance : 0.001726;
+        rise_capacitance : 0.001706;
+        fall_capacitance : 0.001746;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,25 +1535,25 @@ library ("hamsff__tt_025C_0v50") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.0009557, 0.0009514, 0.0009607");
+            values("0.0009686, 0.0009528, 0.0009713");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("50, 800, 5000");
-            values("0.001507, 0.001562, 0.001595");
+            values("0.001443, 0.001506, 0.001546");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("3625"); }
-          fall_constraint ("scalar") { values ("3962"); }
+          rise_constraint ("scalar") { values ("3628"); }
+          fall_constraint ("scalar") { values ("3816"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.006305;
-        rise_capacitance : 0.006622;
-        fall_capacitance : 0.005987;
+        capacitance : 0.00605;
+        rise_capacitance : 0.006338;
+        fall_capacitance : 0.005761;
         max_transition : 15000;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1562,11 +1562,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("1799, -1150");
+            values("1800, -1150");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("2070, -1043");
+            values("2075, -1045");
           }
         }
         timing () {
@@ -1574,11 +1574,11 @@ library ("hamsff__tt_025C_0v50") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("875.6, 3651");
+            values("877.8, 3658");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("50, 5000");
-            values("-423.2, 2300");
+            values("-423.6, 2300");
           }
         }
       }
@@ -1596,30 +1596,30 @@ library ("hamsff__tt_025C_0v50") {
           cell_rise ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("3444, 5355, 1.215e+04", \
-              "3925, 5824, 1.262e+04", \
+            values("3443, 5360, 1.215e+04", \
+              "3906, 5825, 1.261e+04", \
               "6810, 8732, 1.552e+04");
           }
           rise_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("1273, 4068, 1.405e+04", \
-              "1272, 4069, 1.405e+04", \
-              "1291, 4068, 1.405e+04");
+            values("1272, 4064, 1.405e+04", \
+              "1277, 4065, 1.405e+04", \
+              "1289, 4065, 1.405e+04");
           }
           cell_fall ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("3059, 3678, 5096", \
-              "3487, 4097, 5517", \
-              "6419, 7022, 8443");
+            values("3086, 3690, 5115", \
+              "3504, 4121, 5540", \
+              "6452, 7057, 8486");
           }
           fall_transition ("hamsff_del_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("734.2, 1175, 3050", \
-              "780.8, 1167, 3053", \
-              "765.6, 1154, 3052");
+            values("766.9, 1158, 3053", \
+              "770.1, 1170, 3050", \
+              "767.6, 1160, 3053");
           }
         }
         internal_power () {
@@ -1628,16 +1628,16 @@ library ("hamsff__tt_025C_0v50") {
           rise_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001216, 0.001223, 0.001225", \
-              "0.001228, 0.001228, 0.00123", \
-              "0.001166, 0.001202, 0.001215");
+            values("0.001175, 0.001225, 0.001223", \
+              "0.001189, 0.001239, 0.001237", \
+              "0.001178, 0.001211, 0.001224");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("50, 800, 5000");
             index_2("0.002, 0.015, 0.06");
-            values("0.001371, 0.001414, 0.001422", \
-              "0.001383, 0.001414, 0.001417", \
-              "0.001311, 0.001356, 0.001364");
+            values("0.001499, 0.001529, 0.001553", \
+              "0.001501, 0.00153, 0.001544", \
+              "0.001447, 0.001466, 0.00148");
           }
         }
       }

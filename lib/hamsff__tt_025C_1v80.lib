@@ -1456,15 +1456,15 @@ library ("hamsff__tt_025C_1v80") {
       }
     }
     cell ("hamsff__dfxtp_tg_1") {
-      area : 25.02;
-      cell_leakage_power : 0.01368;
+      area : 27.53;
+      cell_leakage_power : 0.01369;
       leakage_power () {
         value : 0.01364;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01639;
+        value : 0.01642;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1474,7 +1474,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01362;
+        value : 0.01364;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1484,7 +1484,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.0164;
+        value : 0.01641;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1494,7 +1494,7 @@ library ("hamsff__tt_025C_1v80") {
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 0.01362;
+        value : 0.01365;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -1525,9 +1525,9 @@ library ("hamsff__tt_025C_1v80") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.002435;
-        rise_capacitance : 0.002435;
-        fall_capacitance : 0.002435;
+        capacitance : 0.002297;
+        rise_capacitance : 0.002297;
+        fall_capacitance : 0.002297;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1535,25 +1535,25 @@ library ("hamsff__tt_025C_1v80") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.01515, 0.01471, 0.01477");
+            values("0.01528, 0.01483, 0.01489");
           }
           fall_power ("hamsff_pwr_1") {
             index_1("0.02, 0.15, 0.6");
-            values("0.02399, 0.02371, 0.02384");
+            values("0.02332, 0.02301, 0.02312");
           }
         }
         timing () {
           related_pin : "CLK";
           timing_type : "min_pulse_width";
-          rise_constraint ("scalar") { values ("0.2588"); }
-          fall_constraint ("scalar") { values ("0.2176"); }
+          rise_constraint ("scalar") { values ("0.2578"); }
+          fall_constraint ("scalar") { values ("0.2177"); }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.007261;
-        rise_capacitance : 0.007831;
-        fall_capacitance : 0.006691;
+        capacitance : 0.007058;
+        rise_capacitance : 0.007595;
+        fall_capacitance : 0.006521;
         max_transition : 1.5;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -1562,11 +1562,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "setup_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.05399, -0.03458");
+            values("0.05385, -0.03222");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.1533, 0.104");
+            values("0.1533, 0.1052");
           }
         }
         timing () {
@@ -1574,11 +1574,11 @@ library ("hamsff__tt_025C_1v80") {
           timing_type : "hold_rising";
           rise_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("0.04507, 0.1723");
+            values("0.04509, 0.1735");
           }
           fall_constraint ("hamsff_cons_1") {
             index_1("0.02, 0.6");
-            values("-0.04319, 0.03554");
+            values("-0.04308, 0.03784");
           }
         }
       }
@@ -1596,30 +1596,30 @@ library ("hamsff__tt_025C_1v80") {
           cell_rise ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2747, 0.4077, 0.857", \
-              "0.3217, 0.4547, 0.904", \
-              "0.4045, 0.5375, 0.9868");
+            values("0.2732, 0.4059, 0.8543", \
+              "0.3199, 0.4527, 0.9011", \
+              "0.4009, 0.5336, 0.982");
           }
           rise_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.09611, 0.2759, 0.9216", \
-              "0.09611, 0.2758, 0.9216", \
-              "0.09614, 0.276, 0.9216");
+            values("0.09537, 0.2749, 0.9177", \
+              "0.09517, 0.275, 0.9177", \
+              "0.09529, 0.275, 0.9177");
           }
           cell_fall ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.2173, 0.2936, 0.4955", \
-              "0.2629, 0.3393, 0.5411", \
-              "0.3461, 0.4223, 0.6241");
+            values("0.217, 0.2938, 0.496", \
+              "0.2624, 0.3391, 0.5413", \
+              "0.3435, 0.4202, 0.6224");
           }
           fall_transition ("hamsff_del_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.06048, 0.1335, 0.3706", \
-              "0.06112, 0.1333, 0.3706", \
-              "0.06057, 0.1333, 0.3705");
+            values("0.06109, 0.134, 0.3709", \
+              "0.06164, 0.1338, 0.3709", \
+              "0.06145, 0.1338, 0.3708");
           }
         }
         internal_power () {
@@ -1628,16 +1628,16 @@ library ("hamsff__tt_025C_1v80") {
           rise_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.01971, 0.01961, 0.01612", \
-              "0.01974, 0.01971, 0.01573", \
-              "0.02012, 0.01998, 0.01501");
+            values("0.01966, 0.01954, 0.01617", \
+              "0.01971, 0.01963, 0.0158", \
+              "0.02009, 0.01992, 0.01514");
           }
           fall_power ("hamsff_pwr_2") {
             index_1("0.02, 0.15, 0.6");
             index_2("0.002, 0.015, 0.06");
-            values("0.01963, 0.01981, 0.02004", \
-              "0.01948, 0.0197, 0.01992", \
-              "0.01929, 0.01945, 0.01977");
+            values("0.02127, 0.02145, 0.02166", \
+              "0.02111, 0.02131, 0.02152", \
+              "0.02092, 0.02107, 0.02137");
           }
         }
       }

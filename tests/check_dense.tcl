@@ -4,9 +4,8 @@
 #   - the script as committed builds (the harness itself works);
 #   - planted: a pfet wider than the band between the gate-contact row and the rail,
 #     an L too long for the contact-to-gate step, two gate columns side by side, a gate
-#     column with two gate nets, and the rows without their free {s} columns (the same
-#     width, no free column: the router must stop and name the nodes still too near, not
-#     draw a short).
+#     column with two gate nets, and the rows without their free {s} columns (10 sites:
+#     the router must stop and name the nodes still too near, not draw a short).
 # usage: tclsh tests/check_dense.tcl CELL...   (repo root; prints PASS/FAIL lines)
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top

@@ -8,13 +8,13 @@
 # the other take the same clock phase (TG1n/TG2p on clkb, TG2n/TG1p on clki), so the
 # p side runs in the opposite order.  The two TG pairs sit at the same steps in both rows,
 # so each clock phase is one poly across VPWR; inverters pair up on a shared supply
-# contact; an {s} step in each row leaves a free column for the router (10 sites).
+# contact; {s} steps leave free columns for the router.
 hamsff::cell hamsff__dfxtp_tg_1 {CLK input D input Q output} {
     {c clkb clkb} {g CLK CLK} {c VGND VPWR} {s}
-    {c m3 D} {g clki clki} {c m1 m1} {g clkb clkb} {c D m3}
+    {c m3 D} {g clki clki} {c m1 m1} {g clkb clkb} {c D m3} {s} {s}
     {c m2 m2} {g m1 m1} {c VGND VPWR} {g m2 m2} {c m3 m3}
 } {
     {c clki clki} {g clkb clkb} {c VGND VPWR} {s}
-    {c m2 s3} {g clki clki} {c s1 s1} {g clkb clkb} {c s3 m2}
+    {c m2 s3} {g clki clki} {c s1 s1} {g clkb clkb} {c s3 m2} {s} {s}
     {c s3 s3} {g Q Q} {c VGND VPWR} {g s1 s1} {c Q Q}
-} {style dense fault_net m2 route_seed 3}
+} {style dense fault_net m2}
