@@ -187,7 +187,8 @@ gates a li1 piece over their pad; a negotiated-congestion router (as PathFinder)
 net on a grid of li1 (0.23 x 0.185 um, both rows and under the VPWR rail) and met1 tracks
 (0.37 um apart, horizontal and track to track), keeping every spacing to other nets, and
 gives every signal pin a met1 piece. Routing is deterministic; a cell that does not close
-stops the build with the nodes still in conflict.
+stops the build with the nodes still in conflict. Where the work stands, what limits it and
+what is next: `docs/dense.md`.
 
 ## Checks (`make test`)
 Per cell: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) at zero between
