@@ -144,6 +144,11 @@ times are long; ratios within one run hold. `nproc` sets the default number of p
   cell at 1.6-1.95 V, 150-450 s at 0.4-0.6 V, 30-140 s per plain cell; `build/char/cpu.txt`).
   On two cores that is at least 91 min, over the 60-min target (`docs/not-yet-met.md`).
   The accuracy bench of `tests/check_liberty.tcl`: about 4 min CPU for the 14 files.
+- `make test` on a clean clone of the `liberty` branch with all 8 cores (`bash .ci/run`):
+  36.3 min wall, 183.5 min CPU ("564 passed, 7 failed"; the seven were mended before the merge:
+  cells a 0.40 V or ss -40 C file leaves out counted as missing by check_dist and check_model,
+  and two tables that fall with load not yet listed). Not run on two cores: from the CPU time,
+  at least 92 min there (`docs/not-yet-met.md`).
 - `make` stages, run one by one on six cores (`taskset -c 2-7`): toggle bench at nine corners
   about 45 min for the seven warm and hot corners plus 21 min for the two -40 C corners (their
   points below 0.35 V run into the 600 s session limit); mismatch (8 flip-flops x 50 samples,
