@@ -1,4 +1,4 @@
-# Independent accuracy bench of the Liberty files (issues 11 and 12).  Sourced by
+# Independent accuracy bench of the Liberty files.  Sourced by
 # tests/check_liberty.tcl, or run alone on any folder of Liberty files:
 #   tclsh tests/liberty_bench.tcl [-clkq CORNER,...] [-faults] [-jobs N] [-work DIR] LIB...
 # (-faults: also the planted faults, see accb::auto_faults; prints PASS/FAIL lines and the
@@ -46,8 +46,16 @@ namespace eval accb {
     # session) outweighs the time steps the cells of one circuit share
     variable group 0
     if {[info exists ::env(ACCB_GROUP)]} { set group $::env(ACCB_GROUP) }
-    # wall-time limit of one ngspice session (s)
-    variable session_limit 900
+    # Bound of each transient, by count (the same on every machine): ngspice stops it after N
+    # time points ("stop after N", an interactive breakpoint), N = point_margin x its length /
+    # its step cap.  The step cap alone makes length / cap points; the breakpoints of the PWL
+    # sources and the error control at Q's edges add to that: the transients of the 14
+    # committed files took 1.0 to 2.8 times length / cap, so 10 leaves a factor 3.6 over the
+    # most seen and still stops a transient whose step has collapsed.  A transient that
+    # reaches its bound fails its session by name ("time-point bound reached"); the session
+    # quits there.
+    variable point_margin 10
+    if {[info exists ::env(ACCB_POINT_MARGIN)]} { set point_margin $::env(ACCB_POINT_MARGIN) }
     variable options "klu method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 trtol=1"
 }
 source [file join $accb::dir liberty_reader.tcl]
@@ -397,7 +405,7 @@ proc accb::write_session {facts cases want_clkq work} {
         }
         append ctl "alter @VCLK\[pwl\] = \[ [clock_pwl $edges $per $rb $vdd] \]\n"
         set tstop [expr {[lindex $edges end] + $per - $rb}]
-        append ctl "tran [format %.6g $cap]n [format %.9g $tstop]n 0 [format %.6g $cap]n\nwrdata $work/clkq.dat $qv\n"
+        append ctl [tran_bounded clkq $cap $tstop $work/clkq.dat $qv]
         dict set sess clkq [dict create file $work/clkq.dat edges $edges per $per rb $rb]
     }
     # constraint transients, one per case
@@ -439,7 +447,7 @@ proc accb::write_session {facts cases want_clkq work} {
         }
         append ctl "alter @VCLK\[pwl\] = \[ [clock_pwl $edges $per $rb $vdd] \]\n"
         set tstop [expr {[lindex $edges end] + $per - $rb}]
-        append ctl "tran [format %.6g $cap]n [format %.9g $tstop]n 0 [format %.6g $cap]n\nwrdata $work/cons_$k.dat $qv\n"
+        append ctl [tran_bounded cons_$cname $cap $tstop $work/cons_$k.dat $qv]
         dict set sess cons $cname [dict create file $work/cons_$k.dat edges $edges per $per rb $rb x $xs]
         incr k
     }
@@ -448,6 +456,20 @@ proc accb::write_session {facts cases want_clkq work} {
     spit $work/bench.sp "$d$ctl.end\n"
     spit $work/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     return $sess
+}
+
+# The control lines of one transient NAME (step cap CAP, length TSTOP, ns) under its
+# time-point bound (see point_margin): the bound set, the run, its number of time points
+# echoed as "accb_points NAME n bound", the session ended when it reached the bound, else
+# the waveforms of QV written to DAT.
+proc accb::tran_bounded {name cap tstop dat qv} {
+    variable point_margin
+    set cap [format %.6g $cap]; set tstop [format %.9g $tstop]
+    set n [expr {int(ceil($point_margin * $tstop / $cap))}]
+    set t "delete all\nstop after $n\ntran ${cap}n ${tstop}n 0 ${cap}n\n"
+    append t "let accb_n = length(time)\necho accb_points $name \$&accb_n $n\nif accb_n >= $n\n  quit\nend\n"
+    append t "wrdata $dat $qv\n"
+    return $t
 }
 
 # ---- measurement -----------------------------------------------------------------------------
@@ -665,6 +687,9 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         set tag [file rootname [file tail $lib]]
         if {[catch {lib_facts $lib} facts]} { lappend recs [list ${prefix}_read_$tag 0 "could not read: $facts"]; continue }
         set corner [dict get $facts corner]
+        # one folder, one set of sessions and one set of records per corner: a second file
+        # of a corner already given would share them
+        if {[dict exists $cpu $corner]} { lappend recs [list ${prefix}_read_$tag 0 "corner $corner is already given by another file of this run"]; continue }
         # a file that holds no cell (none works at its corner) has nothing to check
         if {![dict size [dict get $facts cells]]} continue
         set wd [file normalize $work/$corner]; file delete -force $wd; file mkdir $wd
@@ -712,10 +737,9 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         }
         dict set corners $corner [list $facts $sv $fl]
     }
-    # the ngspice sessions, JOBS at a time
-    # (a session that runs past the limit fails by name instead of holding up the whole test run)
-    variable session_limit
-    set cmds [lmap s $sessions {list "[lindex $s 0]/[lindex $s 1]" "cd '[lindex $s 5]' && timeout $session_limit ngspice -b bench.sp > bench.log 2>&1"}]
+    # the ngspice sessions, JOBS at a time, each in its own folder (bench.sp, .spiceinit, log,
+    # waveforms); each transient bounded by its number of time points (see point_margin)
+    set cmds [lmap s $sessions {list "[lindex $s 0]/[lindex $s 1]" "cd '[lindex $s 5]' && ngspice -b bench.sp > bench.log 2>&1"}]
     set done [pool $cmds $jobs]
     foreach s $sessions { lassign $s corner gi; dict set cpu $corner [expr {[dict get $cpu $corner] + [lindex [dict get $done $corner/$gi] 1]}] }
     # per session: its cells' checks; the planted faults' verdicts gathered per corner
@@ -725,10 +749,21 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         lassign [dict get $done $corner/$gi] rc
         set cells [dict get $sess cells]
         set log [expr {[file exists $wd/bench.log] ? [slurp $wd/bench.log] : ""}]
+        # a transient that reached its time-point bound: the session fails by name, unmeasured
+        # (the marker looked for anywhere in a line: ngspice's progress output may precede it)
+        set bound {}
+        foreach {- tn n lim} [regexp -all -inline -line {accb_points (\S+) (\d+) (\d+)\s*$} $log] {
+            if {$n >= $lim} { lappend bound "$tn stopped at $n time points" }
+        }
+        if {[llength $bound] || [regexp {simulation interrupted} $log]} {
+            variable point_margin
+            set what [expr {[llength $bound] ? [join $bound {, }] : "a transient was interrupted"}]
+            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "time-point bound reached: $what (bound $point_margin x length / step cap; see $wd/bench.log)"]
+            continue
+        }
         set errs [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $log]
         if {$rc || [llength $errs]} {
-            set why [expr {$rc == 124 ? "stopped at the $session_limit s limit" : "rc $rc"}]
-            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "ngspice failed ($why): [lindex $errs 0] (see $wd/bench.log)"]
+            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "ngspice failed (rc $rc): [lindex $errs 0] (see $wd/bench.log)"]
             continue
         }
         set sv [lindex $cases 0 1]
