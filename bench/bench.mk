@@ -11,15 +11,26 @@ export BENCH_JOBS
 BENCH_CORNERS := $(shell echo 'source tech/hamsff_tech.tcl; puts [dict keys $$hamsff::corners]' | tclsh)
 BENCH_POINTS  := $(shell echo 'source tech/hamsff_tech.tcl; puts [llength $$hamsff::sweep_supplies]' | tclsh)
 
-reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) $(DEFS)
-	@$(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, $(BENCH_JOBS) sessions at a time" build/bench/report.log \
-	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run*/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl
+# Stale by content (scripts/content_digest.tcl, reports/manifest.txt), never by time stamp: a
+# report whose inputs have the recorded digest is only touched.
+DIGEST := tclsh scripts/content_digest.tcl
+BENCH_NETLISTS := $(foreach c,$(CELLS),build/cells/$c/$c_rc.spice)
+TOPOLOGY_IN := -ngspice -tech corners -tech sweep_supplies -tech sweep_step $(filter-out tech/hamsff_tech.tcl,$(BENCH_SRC)) sim/spice_common.tcl $(DEFS) $(BENCH_NETLISTS)
+reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) sim/spice_common.tcl $(DEFS)
+	@if $(DIGEST) fresh topology $(TOPOLOGY_IN); then touch $@; else \
+	    $(RUN) bench "$(BENCH_CORNERS): $(words $(CELLS)) cells + 2 kit flip-flops x $(BENCH_POINTS) supplies, $(BENCH_JOBS) sessions at a time" build/bench/report.log \
+	    $(foreach c,$(BENCH_CORNERS),-count $c "build/bench/sweep_$c/run*/wave_*.txt" $(BENCH_POINTS)) -- tclsh bench/report.tcl && \
+	    $(DIGEST) record topology $(TOPOLOGY_IN); fi
 
 # Local mismatch at tt and the stated lowest supply of every flip-flop (reports/mismatch.md,
 # reports/mismatch.csv, reports/stated_supply.csv read through scripts/stated_supply.tcl).
-MM_SRC := bench/mismatch.tcl scripts/stated_supply.tcl bench/common.tcl bench/toggle.tcl tech/hamsff_tech.tcl
+MM_SRC := bench/mismatch.tcl scripts/stated_supply.tcl bench/common.tcl bench/toggle.tcl bench/fo4.tcl sim/spice_common.tcl tech/hamsff_tech.tcl
+MISMATCH_IN := -ngspice -tech corners -tech sweep_supplies -tech sweep_step -tech mismatch_corner -tech mismatch_samples -tech mismatch_search -tech mismatch_yield \
+    $(filter-out tech/hamsff_tech.tcl,$(MM_SRC)) $(DEFS) $(BENCH_NETLISTS) $(foreach c,$(BENCH_CORNERS),reports/topology_$c.csv)
 EXTRA_ALL += reports/mismatch.md
 reports/stated_supply.csv: reports/mismatch.md
 reports/mismatch.md: reports/topology.md $(MM_SRC)
-	@$(RUN) bench "mismatch: $(words $(CELLS)) cells + 2 kit flip-flops, samples at tt_mm from each all-corner lowest supply up" build/bench/mismatch.log \
-	    -count sessions "build/bench/mismatch/s*/result.tcl" @build/bench/mismatch/jobs.txt -- tclsh bench/mismatch.tcl
+	@if $(DIGEST) fresh mismatch $(MISMATCH_IN); then touch reports/mismatch.md reports/mismatch.csv reports/stated_supply.csv; else \
+	    $(RUN) bench "mismatch: $(words $(CELLS)) cells + 2 kit flip-flops, samples at tt_mm from each all-corner lowest supply up" build/bench/mismatch.log \
+	    -count sessions "build/bench/mismatch/s*/result.tcl" @build/bench/mismatch/jobs.txt -- tclsh bench/mismatch.tcl && \
+	    $(DIGEST) record mismatch $(MISMATCH_IN); fi

@@ -1,5 +1,5 @@
 # The slew and load indices of one Liberty corner, measured on kit cells at that corner
-# (issue 11: the index ranges come from what kit cells really drive at that supply).
+# (the index ranges come from what kit cells really drive at that supply).
 # usage: tclsh char/index.tcl CORNER OUTDIR      writes OUTDIR/CORNER.tcl (a Tcl dict)
 #
 # One small ngspice session with kit cells from libs.ref (read where they lie):

@@ -150,7 +150,7 @@ foreach corner [dict keys $::hamsff::liberty_corners] {
     P "| cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |" \
       "|---|---|---|---|---|---|---|---|---|"
     foreach c [concat $cells $kitcells] {
-        set dir [expr {$c in $kitcells ? "build/char_kit/$corner" : "build/char/$corner"}]
+        set dir [expr {$c in $kitcells ? "build/char_kit/$corner/$c" : "build/char/$corner/$c"}]
         if {$c in $kitcells} {
             # the kit's own Liberty where the kit ships this corner (kit cells are not characterised by make)
             set k [kit_values $corner $c $slew $load $cslew $slew]

@@ -1,5 +1,6 @@
 # Assemble one Liberty file from the characteriser's cell groups.
 # usage: tclsh char/write_lib.tcl CORNER FRAGDIR OUTFILE INDEXFILE CELL...
+#   FRAGDIR/CELL/ holds each cell's result: CELL.frag and CELL.data, or CELL.fail
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 source [file join $top char corners.tcl]
@@ -15,7 +16,7 @@ set h {}
 proc H {args} { foreach a $args { append ::h $a \n } }
 # cells that do not work at this corner (char.tcl wrote CELL.fail) are left out, named here
 set left {}
-foreach c $cells { if {[file exists [file join $fragdir $c.fail]]} { lappend left $c } }
+foreach c $cells { if {[file exists [file join $fragdir $c $c.fail]]} { lappend left $c } }
 H "/* $lib: hamsff flip-flops at $corner (models $section, $tempc C, VDD $vdd V)." \
   " * Written by char/char.tcl + char/write_lib.tcl from the Magic-extracted R+C netlists in ngspice." \
   " * Slew index: kit clkbuf_16 into one inv_1 up to kit inv_1 into [set ::hamsffchar::slew_fanout] inv_1; load index: one to" \
@@ -24,7 +25,7 @@ H "/* $lib: hamsff flip-flops at $corner (models $section, $tempc C, VDD $vdd V)
   " * removal and non_seq_setup: Q within 10 % of VDD of its level.  Every constraint bracketed to [expr {$::hamsffchar::resolution * 100}] % of the cell's CLK->Q" \
   " * (smaller of rise and fall, middle load) at the row's related-pin slew (its search resolution, ns, below, one" \
   " * value per row of the constraint tables); the passing end is written.  Thresholds: delay 50 %, transition 20-80 %." \
-  " * Search resolution (ns):[join [lmap c $cells {expr {$c in $left ? [continue] : " $c [join [dict get [set fh [open [file join $fragdir $c.data]]; set dd [read $fh]; close $fh; set dd] resolution_by_slew] /]"}}] ,]." \
+  " * Search resolution (ns):[join [lmap c $cells {expr {$c in $left ? [continue] : " $c [join [dict get [set fh [open [file join $fragdir $c $c.data]]; set dd [read $fh]; close $fh; set dd] resolution_by_slew] /]"}}] ,]." \
   "[expr {[lindex [dict get $::hamsff::liberty_corners $corner] 3] eq "stated" ? " * Holds only the cells whose stated lowest supply (reports/stated_supply.csv) is at or below $vdd V.\n" : ""}][expr {[llength $left] ? " * Not characterised here (the cell does not work at this corner): [join $left {, }].\n" : ""}] * Do not edit: regenerate with make. */"
 H "library (\"$lib\") \{"
 H "    technology (cmos);" "    delay_model : table_lookup;" \
@@ -57,7 +58,7 @@ H "    power_lut_template (\"hamsff_pwr_7\") \{" "        variable_1 : input_tra
   "        index_1 ([q $slews]);" "    \}"
 foreach c $cells {
     if {$c in $left} continue
-    set f [open [file join $fragdir $c.frag]]; append h [read $f]; close $f
+    set f [open [file join $fragdir $c $c.frag]]; append h [read $f]; close $f
 }
 H "\}"
 file mkdir [file dirname $out]

@@ -25,6 +25,13 @@ proc elapsed {} {
     set s [expr {([clock milliseconds] - $::t0) / 1000}]
     return [expr {$s < 60 ? "${s} s" : "[expr {$s / 60}] min [format %02d [expr {$s % 60}]] s"}]
 }
+# CPU seconds of this process's finished children (user + system; Linux /proc), so a step's
+# CPU time is the difference before and after it
+proc children_cpu {} {
+    if {[catch {set h [open /proc/self/stat]; set st [read $h]; close $h}]} { return 0 }
+    set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
+    return [expr {([lindex $f 13] + [lindex $f 14]) / 100.0}]
+}
 # files of a counter written since the start (mtime in whole seconds: >= start second)
 proc count {pattern} {
     set n 0
@@ -44,6 +51,8 @@ proc progress_text {} {
         string cat $label " " [count $pattern] / [total $tot]
     }] ", "]
 }
+# the progress line is looked at every poll_ms (it only prints: nothing waits on it)
+set poll_ms 2000
 proc poll {} {
     set now [clock milliseconds]
     if {[llength $::counters]} {
@@ -56,7 +65,7 @@ proc poll {} {
         puts "\[$::stage\]   still running ([elapsed])"; flush stdout
         set ::last_t $now
     }
-    set ::poll_id [after 2000 poll]
+    set ::poll_id [after $::poll_ms poll]
 }
 proc finished {chan} {
     puts -nonewline $::logh [read $chan]
@@ -74,6 +83,7 @@ proc finished {chan} {
 file mkdir [file dirname $log]
 set t0 [clock milliseconds]
 set t0s [clock seconds]
+set cpu0 [children_cpu]
 set last_p ""; set last_t $t0
 puts "\[$stage\] $say"; flush stdout
 set logh [open $log w]
@@ -81,7 +91,7 @@ set chan [open "|[list {*}$cmd 2>@1]" r]
 fconfigure $chan -blocking 0 -translation binary
 fconfigure $logh -translation binary
 fileevent $chan readable [list finished $chan]
-set poll_id [after 2000 poll]
+set poll_id [after $poll_ms poll]
 vwait done
 after cancel $poll_id
 if {$rc} {
@@ -90,4 +100,5 @@ if {$rc} {
     foreach l [lrange $lines end-14 end] { puts "    [string range $l 0 199]" }
     exit $rc
 }
-if {[llength $counters]} { puts "\[$stage\]   done: [progress_text] ([elapsed])" } elseif {[clock milliseconds] - $t0 > 20000} { puts "\[$stage\]   done ([elapsed])" }
+set cpu [format "%.0f s CPU" [expr {[children_cpu] - $cpu0}]]
+if {[llength $counters]} { puts "\[$stage\]   done: [progress_text] ([elapsed], $cpu)" } elseif {[clock milliseconds] - $t0 > 20000} { puts "\[$stage\]   done ([elapsed], $cpu)" }

@@ -1,31 +1,39 @@
-# Does the Liberty depend on the simulation time step?  The Liberty build (char/run_all.tcl)
-# characterises hamsffchar::stepcheck's cell and corner a second time with every maximum time
-# step scaled, and char/stepcheck.tcl compares the two: constraints within the search
-# resolution, delays and transitions within 1 %.
+# Does the Liberty depend on the simulation time step?  make test (char/run_all.tcl -check)
+# characterises hamsffchar::stepcheck's cell and corner with every maximum time step scaled,
+# and char/stepcheck.tcl compares that with the committed entry (lib/, whose freshness
+# tests/check_lib_content.tcl checks): constraints within the search resolution (from
+# lib/manifest.txt), delays and transitions within 1 %.
 # usage: tclsh tests/check_char_step.tcl CELL...      One line per check: PASS|FAIL name detail.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source tech/hamsff_tech.tcl
 source char/corners.tcl
+source char/content.tcl
 proc record {name ok detail} { puts "[expr {$ok ? "PASS" : "FAIL"}] $name $detail" }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 lassign $::hamsffchar::stepcheck cell corner scale
 if {$cell ni $argv} { record char-step-check 0 "$cell (hamsffchar::stepcheck) is not among the cells checked"; exit 0 }
 set dir build/char/stepcheck/${cell}_$corner
-set ref build/char/$corner/$cell.frag
-set res ""
-if {[file exists build/char/$corner/$cell.data]} { set res [dict get [slurp build/char/$corner/$cell.data] resolution_by_slew] }
-set ok [expr {[file exists $dir.txt] && [file exists $dir/$cell.frag] && $res ne ""}]
-set line [expr {[file exists $dir.txt] ? [string trim [slurp $dir.txt]] : "no comparison (run make liberty-build)"}]
+set pd [file normalize build/tests/char_step]
+file mkdir $pd
+set ref $pd/committed.frag
+spit $ref [libcontent::entry_of [expr {[file exists lib/hamsff__$corner.lib] ? [slurp lib/hamsff__$corner.lib] : ""}] $cell]
+set m [libcontent::manifest_read lib/manifest.txt]
+set res [expr {[dict exists $m [list $corner $cell] figures resolution_by_slew] ? [dict get $m [list $corner $cell] figures resolution_by_slew] : ""}]
+set ok [expr {[file size $ref] > 0 && [file exists $dir/$cell.frag] && $res ne ""}]
+if {$ok} {
+    catch {exec tclsh char/stepcheck.tcl $ref $dir/$cell.frag $res $dir.txt} line
+    set line [lindex [split $line \n] 0]
+} else {
+    set line "no comparison: committed entry [expr {[file size $ref] ? "found" : "missing"}], step run [expr {[file exists $dir/$cell.frag] ? "done" : "missing (make liberty-check)"}], resolution [expr {$res ne "" ? $res : "not in lib/manifest.txt"}]"
+}
 record char-step-independent-$corner [expr {$ok && [string match "*same within the resolution" $line]}] "step x$scale: $line"
 
 # Planted: the fine-step cell group with one hold value moved by 3 resolutions must be
 # reported different; a delay moved by 3 % likewise (the genuine differences stay within 1 and 1 %).
 if {$ok} {
     set fine [slurp $dir/$cell.frag]
-    set pd [file normalize build/tests/char_step]
-    file mkdir $pd
     foreach {tag re scalef} {hold {timing_type : "hold_rising";} c delay {cell_rise \(} d} {
         set i [string first [string map {\\ ""} $re] $fine]
         if {$tag eq "delay"} { set i [string first "cell_rise (" $fine] }

@@ -1,6 +1,6 @@
-# Liberty checks (issues 5, 11, 12).  usage: tclsh tests/check_liberty.tcl CELL...
-# Run from anywhere after `make liberty-build` (make test does it): compares the
-# re-characterised build/lib/ with the committed lib/, loads every file in OpenSTA,
+# Liberty checks.  usage: tclsh tests/check_liberty.tcl CELL...
+# Run from anywhere after `make views` (make test does it); that the committed files are
+# what the characteriser makes today is tests/check_lib_content.tcl's.  Loads every file in OpenSTA,
 # times a two-flop path, maps flip-flops with yosys, reads every file with Yosys and a Tcl
 # Liberty reader (tests/liberty_reader.tcl; tables grow with the load), re-simulates one
 # CLK->Q arc per cell with a bench of its own, and checks every file against the independent
@@ -58,20 +58,6 @@ foreach corner $corners {
     }
 }
 
-# ---- 1. regenerated Liberty equals the committed one -----------------------------------
-foreach corner $corners {
-    set a lib/hamsff__$corner.lib; set b build/lib/hamsff__$corner.lib
-    if {![file exists $a] || ![file exists $b]} { record liberty_regen_$corner 0 "missing $a or $b (make liberty-build)"; continue }
-    set la [split [slurp $a] \n]; set lb [split [slurp $b] \n]
-    set diff ""
-    for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
-        if {[lindex $la $i] ne [lindex $lb $i]} { set diff "line [expr {$i+1}]: committed '[string trim [lindex $la $i]]' rebuilt '[string trim [lindex $lb $i]]'"; break }
-    }
-    set missing [lmap c $cells {expr {[string first "cell (\"$c\")" [join $la \n]] >= 0 || $c in [excused [join $la \n]] ? [continue] : $c}}]
-    record liberty_regen_$corner [expr {$diff eq "" && ![llength $missing]}] \
-        [expr {$diff ne "" ? $diff : [llength $missing] ? "cells missing: $missing" : "[llength $la] lines identical, [llength $cells] cells"}]
-}
-
 # ---- 2. OpenSTA: read_liberty clean, arcs present ------------------------------------------
 foreach corner $corners {
     set lib lib/hamsff__$corner.lib
@@ -92,18 +78,18 @@ foreach corner $corners {
     record liberty_sta_arcs_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? $bad : "CLK->Q, setup, hold, width[expr {[llength $sr] ? ", recovery, removal" : ""}] for [llength $here] cells"}]
 }
 
-# ---- 2a. accuracy against an independent bench (tests/liberty_bench.tcl, issues 11, 12) ----
+# ---- 2a. accuracy against an independent bench (tests/liberty_bench.tcl) ----
 # (before the sections that read the characteriser's settings: an error there cannot hide it)
-# Every committed file: setup and hold of D of every cell it holds (issue 12); at the
+# Every committed file: setup and hold of D of every cell it holds; at the
 # 1.8 V, the 0.5 V and the cold low-voltage corners also CLK->Q off the index grid
-# (issue 11; a missing file there fails).  Planted faults in copies (accb::auto_faults):
+# (a missing file there fails).  Planted faults in copies (accb::auto_faults):
 # a CLK->Q delay halved between index points, every setup written as 0, a hold made
 # optimistic by 3 resolutions; each must be caught by the check that owns it, by name.
 source tests/liberty_bench.tcl
 set acc_clkq {tt_025C_1v80 tt_025C_0v50 ss_n40C_0v50}
 set acc_libs [lmap c $corners {expr {[file exists lib/hamsff__$c.lib] ? "lib/hamsff__$c.lib" : [continue]}}]
 foreach c $acc_clkq {
-    if {![file exists lib/hamsff__$c.lib]} { record liberty_acc_clkq_corner_$c 0 "no lib/hamsff__$c.lib: issue 11 asks for CLK->Q accuracy of every cell at $c" }
+    if {![file exists lib/hamsff__$c.lib]} { record liberty_acc_clkq_corner_$c 0 "no lib/hamsff__$c.lib: the specification asks for CLK->Q accuracy of every cell at $c" }
 }
 set acc_facts {}
 foreach l $acc_libs { if {![catch {accb::lib_facts $l} f]} { lappend acc_facts $f } }

@@ -144,3 +144,45 @@ spit $scratch/$tcl [variant [list default [list n {nfet_01v8_lvt 0.52 0.25}] fir
 lassign [in_scratch make -s build/stamps/$victim.cell] rc out
 set e [build_error $victim]
 record "sizes-fault-w-step-refused" [expr {$rc != 0 && [string match "*W=0.42 L=0.25 beside a wider device*poly.4*" $e]}] "make rc $rc: $e"
+
+# ---- Liberty by content: one device 5 nm wider in layout and schematic, Liberty not rerun ----
+# The first row-A gate column on CLK drawn with its nfet 5 nm wider, the first nfet the schematic
+# gates with CLK edited alike: the cell passes its gate (LVS sees a consistent cell), and every
+# committed Liberty entry of the cell must be stale by name, its netlist named as what changed
+# (the freshness verdict of tests/check_lib_content.tcl, char/content.tcl).
+source tech/hamsff_tech.tcl
+source scripts/stated_supply.tcl
+source char/content.tcl
+set wcell [expr {"hamsff__dfxtp_tg_1" in $cells ? "hamsff__dfxtp_tg_1" : $victim}]
+set wtcl [slurp cells/$wcell/$wcell.tcl]
+set wsp [slurp cells/$wcell/$wcell.spice]
+lassign [dict get $::hamsff::device_default n] wflav ww wl
+set wider [format %.3f [expr {$ww + 0.005}]]
+spit $scratch/cells/$wcell/$wcell.tcl "rename hamsff::cell hamsff::cell_as_drawn
+proc hamsff::cell {name pins rowA rowB {options {}}} {
+    set k 0
+    set rowA \[lmap c \$rowA {expr {\[lindex \$c 0\] eq \"g\" && \[lindex \$c 1\] eq \"CLK\" && \[incr k\] == 1 ? \[concat \[lrange \$c 0 2\] wider\] : \$c}}\]
+    set d \[expr {\[dict exists \$options devices\] ? \[dict get \$options devices\] : {}}\]
+    dict set d wider n [list [list $wflav $wider $wl]]
+    dict set options devices \$d
+    hamsff::cell_as_drawn \$name \$pins \$rowA \$rowB \$options
+}
+$wtcl"
+set n [regsub -line "^(X\\S+ \\S+ CLK \\S+ \\S+ sky130_fd_pr__nfet\\S* w=)$ww " $wsp "\\1$wider " wsp2]
+spit $scratch/cells/$wcell/$wcell.spice $wsp2
+lassign [in_scratch make -s build/stamps/$wcell.ok] rc out
+set gate [expr {[file exists $scratch/build/checks/$wcell.gate] ? [slurp $scratch/build/checks/$wcell.gate] : ""}]
+set gok [expr {$n == 1 && $rc == 0 && [regexp -line {^lvs match} $gate]}]
+set net $scratch/build/cells/$wcell/${wcell}_rc.spice
+set nw [expr {[file exists $net] ? [regexp -all "w=$wider\\M" [slurp $net]] : 0}]
+set stale {}; set fresh {}
+if {$gok && [file exists $net]} {
+    set m [libcontent::manifest_read lib/manifest.txt]
+    dict for {corner cs} [libcontent::holds $cells] {
+        if {$wcell ni $cs} continue
+        set v [lindex [libcontent::fresh_verdicts $m [dict create [list $corner $wcell] [libcontent::inputs $wcell $corner [dict create netlist $net]]]] 0]
+        if {![lindex $v 1] && [string match "*stale entry (netlist changed*" [lindex $v 2]]} { lappend stale $corner } else { lappend fresh [lindex $v 0] }
+    }
+}
+record "liberty-content-fault-device-5nm-wider-caught" [expr {$gok && $nw > 0 && [llength $stale] && ![llength $fresh]}] \
+    "$wcell, first CLK nfet W $ww -> $wider in layout and schematic ([expr {$n == 1 ? "schematic edited" : "schematic NOT edited"}]; make rc $rc, [expr {[regexp -line {^lvs match} $gate] ? "LVS match" : "LVS [short $gate]"}]; $nw device(s) of W $wider extracted): entries stale at [llength $stale] corners[expr {[llength $fresh] ? ", NOT stale: $fresh" : ""}]"

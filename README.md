@@ -98,9 +98,22 @@ from the edge in the same stimulus (removal and non_seq_setup: Q stays within 10
 each searched to 2 % of the CLK->Q at its related-pin slew (the header states every cell's
 resolution); the passing end is written. Every corner is characterised on the R+C extracted
 netlist (the C-only extraction differs by up to 20 % in CLK->Q at 0.5 V).
-`make test` regenerates every file and compares it with the committed one, re-runs one cell
-and corner at half the time step (`tests/check_char_step.tcl`: constraints within their
-resolution, delays within 1 %), and checks the files with an independent bench
+Every entry is kept by content: `lib/manifest.txt` records, per cell and corner, the digest
+of what the entry was made from (the cell's R+C netlist as `make views` extracts it, its
+description, the characteriser's sources `char/char.tcl`, `char/corners.tcl`,
+`cells/cells.tcl`, the corner and its measured index, the ngspice version), the digest of
+the entry's text and the key figures `reports/liberty.md` shows (`char/content.tcl`).
+`make` re-characterises exactly the pairs whose inputs changed, each in its own run folder
+`build/char/<corner>/<cell>/`; a fresh clone re-runs none. `make test`
+(`tests/check_lib_content.tcl`) fails, naming cell and corner, on an entry whose inputs
+changed (stale: run `make liberty`) and on an entry whose text no longer has its digest
+(edited by hand); writes every file again from its entries and compares; and
+re-characterises in full a fixed selection of pairs, every cell and every corner at least
+once (`libcontent::selection`: the costliest cells at the highest supplies, every other
+corner with its cheapest cell; printed in the test's output), each of which must equal its
+committed entry byte for byte. It also re-runs one cell and corner at half the time step
+(`tests/check_char_step.tcl`: constraints within their resolution of the committed entry,
+delays within 1 %), and checks the files with an independent bench
 (`tests/liberty_bench.tcl`, see Checks).
 
 ## Building
@@ -122,6 +135,14 @@ sky130hd platform files); each missing one is named on its own line before anyth
   bench (one ngspice session per corner holds every cell, so it runs whole), the block and the
   release. `lef/`, `lib/` and `README.md` are rewritten only when their content changes, so an
   identical rebuild does not ripple further.
+- Expensive committed views are stale by content, never by file time (a fresh clone's files
+  are all newer than its reports): the Liberty by `lib/manifest.txt` (above); the toggle
+  bench, the mismatch run and the device table by `reports/manifest.txt`, the digest of the
+  inputs each was made from (`scripts/content_digest.tcl`: netlists, sources, the tech facts
+  it reads, the ngspice version). A fresh clone's `make` or `make readme` runs no bench and
+  characterises nothing whose inputs are unchanged.
+- Every simulation is bounded by count (time points, steps, iterations), the same on every
+  machine; one that reaches its bound fails the run by name. No result depends on seconds.
 - Each cell passes a gate before its LEF goes into `lef/` or its netlist is characterised:
   Magic `drc(full)` between tap columns and in the mirrored array, and netgen LVS against its
   schematic. A cell that fails stops `make` with the check's own message, and `lef/` and
@@ -233,7 +254,12 @@ sites); committed LEF equals the rebuilt one. Originality (`scripts/originality.
 each row of each cell against every kit cell by XOR likeness of diff, poly, li1 and met1
 after alignment (a copy below 5 %). `tests/check_model.tcl`: the Verilog model, the
 cell description's `ff` and every committed Liberty `ff` simulated together.
-`tests/check_liberty.tcl`: every committed Liberty file equals the regenerated one; the
+`tests/check_lib_content.tcl`: every Liberty entry fresh and unedited by its digests, every
+file written again from its entries, the selection of pairs re-characterised byte for byte;
+planted: one number of an entry edited, an entry of the selection edited with its digest, a
+deck option of the characteriser changed (every entry stale), and in `tests/check_sizes.tcl`
+a device 5 nm wider in layout and schematic (LVS matches; the cell's entries stale).
+`tests/check_liberty.tcl`: the
 independent bench `tests/liberty_bench.tcl` (own deck and measurement, OpenSTA for the file)
 checks setup and hold of D of every cell at every corner (the file's value + res must capture,
 - res must not) and CLK->Q between index points within 3 % at tt_025C_1v80, tt_025C_0v50 and
