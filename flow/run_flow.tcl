@@ -7,6 +7,10 @@
 # the screen gets one line per step.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
+# one run at a time in build/flow (make test and tests/check_block.tcl may both start one):
+# the run holds the kernel lock of flow/flow_lock.tcl, released when it ends however it ends
+source flow/flow_lock.tcl
+flowlock::hold build/flow/.lock $top/flow/run_flow.tcl flow
 source tech/hamsff_tech.tcl
 source cells/cells.tcl
 # The worked example of docs/integration.md: the block's inferred registers go onto one
@@ -26,20 +30,6 @@ set hdref $pdk/libs.ref/sky130_fd_sc_hd
 set hdlib $hdref/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set magic [list magic -dnull -noconsole -rcfile $pdk/libs.tech/magic/sky130A.magicrc]
 set env(OMP_NUM_THREADS) 1
-
-# one run at a time in build/flow (make test and tests/check_block.tcl may both start one)
-set lock $out/.lock
-set waited 0
-while {[catch {open $lock {WRONLY CREAT EXCL}} lh]} {
-    # (the concatenation quoted: a stale lock from a killed run made the bare form a syntax error)
-    set holder [string trim [expr {[catch {open $lock} h] ? "" : "[read $h][close $h]"}]]
-    if {$holder ne "" && ![file exists /proc/$holder]} { file delete $lock; continue }
-    if {$waited == 0} { puts "flow: waiting for run $holder in $out" }
-    after 2000
-    if {[incr waited 2] > 1200} { puts stderr "flow: gave up waiting for $lock"; exit 1 }
-}
-puts $lh [pid]; close $lh
-proc release_lock {} { global lock; file delete $lock }
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
@@ -69,7 +59,6 @@ proc need {ok what log} {
     set tail ""
     if {[file exists $log]} { set h [open $log]; set tail [join [lrange [split [string trimright [read $h]] \n] end-9 end] "\n    "]; close $h }
     puts stderr "flow: $what failed (log $log):\n    $tail"
-    release_lock
     exit 1
 }
 
@@ -365,4 +354,3 @@ if {$full} {
     result flow_complete 1
 }
 file rename -force $out/results.partial $out/results.txt
-release_lock

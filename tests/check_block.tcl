@@ -1,9 +1,14 @@
-# hamsff block checks (issue 6).  usage: tclsh tests/check_block.tcl CELL ...   (repo root, after make views)
+# hamsff block checks.  usage: tclsh tests/check_block.tcl CELL ...   (repo root, after make views)
 # Runs the block flow (flow/run_flow.tcl) into build/flow unless a run there is newer than its
 # inputs and used the same cells, then checks it.  Every check has a planted fault that the same
 # check must catch.  Prints "PASS|FAIL <name> <detail>" per check; exits 1 on any FAIL.
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
+# the check holds the block flow's lock (flow/flow_lock.tcl) from here to its end: a run in
+# progress (make test's block-flow) ends before freshness is judged, and no run starts while
+# the check reads build/flow; the flow it starts itself runs under the same lock
+source flow/flow_lock.tcl
+flowlock::hold build/flow/.lock $top/tests/check_block.tcl check_block
 set cells [lsort $argv]
 if {![llength $cells]} { set cells [lsort [lmap d [glob -nocomplain -type d cells/hamsff__*] {file tail $d}]] }
 set out build/flow
@@ -35,12 +40,6 @@ proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "none"} }
 set inputs [concat [glob -nocomplain flow/*] [glob -nocomplain lib/*.lib] lef/hamsff_site.lef \
     [lmap c $cells {string cat build/cells/$c/$c.gds}] [lmap c $cells {string cat build/cells/$c/$c.lef}] \
     [lmap c $cells {string cat cells/$c/$c.spice}]]
-# a run in progress (make test's block-flow): wait for it, then judge freshness
-for {set w 0} {$w < 1200 && [file exists $out/.lock]} {incr w 2} {
-    set h [open $out/.lock]; set holder [string trim [read $h]]; close $h
-    if {$holder eq "" || ![file exists /proc/$holder]} break
-    after 2000
-}
 set fresh [file exists $out/results.txt]
 if {$fresh} {
     set rt [file mtime $out/results.txt]
