@@ -80,7 +80,10 @@ lassign [in_scratch make -q build/stamps/$victim.lef] rc2 -
 lassign [in_scratch make -s -n build/stamps/$victim.lef] - dry
 record "build-incremental-nothing-to-do" [expr {$rc == 0 && $rc2 == 0 && [string trim $dry] eq ""}] \
     "clean sources: make rc $rc; then make -q rc $rc2 (0: up to date), make -n: [expr {[string trim $dry] eq "" ? "nothing" : [short $dry]}]"
-after 1100
+# the touch a second later than anything make wrote (file mtime sets whole seconds): wait
+# for the clock to pass into the next second
+set t [clock seconds]
+while {[clock seconds] <= $t} { after 50 }
 file mtime $scratch/$sp [clock seconds]
 lassign [in_scratch make -q build/stamps/$victim.lef] rc3 -
 lassign [in_scratch make -n build/stamps/$victim.lef] - dry
