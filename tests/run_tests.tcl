@@ -17,6 +17,11 @@ set copy_threshold 0.05
 # fixed set/reset sequences end at cycle 31): a fault needs to fail, not to be timed
 set fault_sim [list -corners [lindex $::hamsff::check_corners 0] -cycles 32]
 file mkdir build/tests
+# Each process of the run writes into a folder of its own (reports, logs, simulation run
+# folders): a per-cell run (--cell, several at a time, see below) into build/tests/cells/CELL,
+# the driver into build/tests/run.
+set wdir [expr {[lindex $cells 0] eq "--cell" ? "build/tests/cells/[lindex $cells 1]" : "build/tests/run"}]
+file mkdir $wdir
 
 proc record {name ok {detail ""}} {
     global passed failed failures
@@ -90,7 +95,7 @@ proc collect {name out rc {end ""}} {
 proc magic_drc {dir cell} {
     global magic
     need $dir/$cell.mag
-    set rep build/tests/$cell.magic_drc.txt
+    set rep $::wdir/$cell.magic_drc.txt
     file delete $rep
     run {*}$magic scripts/drc_magic.tcl $dir $cell [file normalize $rep]
     if {![file exists $rep]} { return [list 0 "no report"] }
@@ -101,23 +106,23 @@ proc magic_drc {dir cell} {
 }
 proc klayout_drc {gds cell} {
     need $gds
-    lassign [run bash scripts/klayout_drc.sh $gds $cell build/tests/$cell.klayout.lyrdb] rc out
+    lassign [run bash scripts/klayout_drc.sh $gds $cell $::wdir/$cell.klayout.lyrdb] rc out
     if {$rc} { return [list 0 $out] }
     set n [lindex $out 0]
-    set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)'?</category>\s*<cell>} [slurp build/tests/$cell.klayout.lyrdb]]]
+    set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)'?</category>\s*<cell>} [slurp $::wdir/$cell.klayout.lyrdb]]]
     return [list [expr {$n == 0}] "$n items" $cats]
 }
 proc lvs {layout_spice cell tag {schematic ""}} {
     if {$schematic eq ""} { set schematic cells/$cell/$cell.spice }
     need $layout_spice $schematic
-    lassign [run bash scripts/lvs.sh $layout_spice $schematic $cell build/tests/$cell.$tag.lvs.rpt] rc out
+    lassign [run bash scripts/lvs.sh $layout_spice $schematic $cell $::wdir/$cell.$tag.lvs.rpt] rc out
     return [list [expr {$rc == 0}] $out]
 }
 # funcsim on several netlists (TAG=FILE) in one session per corner: {rc {tag {ok detail}}}
 proc funcsim {cell dirtag netlists args} {
     dict for {tag f} $netlists { need $f }
     set argl [lmap {t f} $netlists {string cat $t = $f}]
-    lassign [run tclsh sim/funcsim.tcl $cell build/tests/func_${cell}_$dirtag {*}$args {*}$argl] rc out
+    lassign [run tclsh sim/funcsim.tcl $cell $::wdir/func_${cell}_$dirtag {*}$args {*}$argl] rc out
     set res {}
     dict for {tag f} $netlists {
         set lines [regexp -all -inline -line "^funcsim $cell $tag .*$" $out]
@@ -128,7 +133,7 @@ proc funcsim {cell dirtag netlists args} {
 }
 # The committed version of a repository file (make may have rewritten the work tree copy).
 proc committed {path} {
-    set out build/tests/committed_[string map {/ _} $path]
+    set out $::wdir/committed_[string map {/ _} $path]
     if {[catch {exec sh -c "git show HEAD:$path > $out" 2>@1}]} { file copy -force $path $out }
     return $out
 }
@@ -160,7 +165,7 @@ proc extract {dir cell} {
 proc lefgds {cell jobs} {
     set spec [join [lmap {t f} $jobs {string cat $t = [lindex $f 0] @ [lindex $f 1]}] ";"]
     dict for {t f} $jobs { need {*}$f }
-    set rep [file normalize build/tests/lefgds/$cell.txt]
+    set rep [file normalize $::wdir/lefgds/$cell.txt]
     file mkdir [file dirname $rep]
     file delete $rep
     run klayout -b -r scripts/lefgds_cell.py -rd jobs=$spec -rd ports=[join [hamsff::port_order $cell] ,] \
@@ -284,7 +289,7 @@ proc cell_checks {cell} {
     check "$cell fault moved LEF pin caught by lef compare" {
         set l [slurp [committed lef/$cell.lef]]
         regexp {PIN D\n.*?RECT\s+([0-9.]+)} $l -> x
-        set moved build/tests/$cell.moved.lef
+        set moved $::wdir/$cell.moved.lef
         spit $moved [regsub {(PIN D\n.*?RECT\s+)[0-9.]+} $l "\\1[format %.3f [expr {$x + 0.46}]]"]
         lassign [same_file $dir/$cell.lef $moved] ok d
         list [expr {!$ok}] $d
@@ -348,7 +353,7 @@ proc negedge_model {cell dir} {
     spit $fd/model_negedge.v $v
     # the genuine cell's waveforms from its own check (funcsim rc+c), compared with the faulty model
     lassign [dict get [lindex [funcsim $cell fault_negedge_model [dict create c $dir/${cell}_c.spice] -model $fd/model_negedge.v \
-        -reuse build/tests/func_${cell}_pex] 1] c] ok d
+        -reuse $::wdir/func_${cell}_pex] 1] c] ok d
     return [list [expr {!$ok && [string match "* FAIL,*" $d]}] $d]
 }
 # Negative edge, the cell alone (layout and schematic swapped alike): {netlist how}.
@@ -379,7 +384,7 @@ if {[lindex $cells 0] eq "--cell"} {
 
 set t_run [clock milliseconds]
 check "site-lef regenerated equals lef/hamsff_site.lef" {
-    set site_built build/tests/hamsff_site.lef
+    set site_built $wdir/hamsff_site.lef
     run tclsh scripts/write_site_lef.tcl $site_built
     same_file $site_built [committed lef/hamsff_site.lef]
 }
@@ -420,7 +425,7 @@ timed "originality" {
         -rd row_h=$::hamsff::row_height -rd outdir=$planted_dir
     set planted [lsort [glob -nocomplain $planted_dir/planted_*.gds]]
     set gdslist [concat [lmap c $cells {file normalize build/cells/$c/$c.gds}] $planted]
-    set orep [file normalize build/tests/originality.txt]
+    set orep [file normalize $wdir/originality.txt]
     file delete $orep
     run klayout -b -r scripts/originality.py -rd gds=[join $gdslist ,] -rd row_h=$::hamsff::row_height \
         -rd rail_w=$::hamsff::rail_width -rd threshold=$copy_threshold -rd report=$orep
