@@ -34,13 +34,21 @@ proc check {name body} {
     if {[catch {uplevel 1 $body} res]} { record $name 0 "could not run: $res"; return }
     record $name [lindex $res 0] [lindex $res 1]
 }
-# Wall time of a part of the run, printed at the end (and passed up by the per-cell runs).
+# Wall and CPU time of a part of the run, printed at the end (and passed up by the per-cell
+# runs).  CPU: this process and its finished children, user + system (Linux /proc).
+proc cpu_now {} {
+    if {[catch {set h [open /proc/self/stat]; set st [read $h]; close $h}]} { return 0 }
+    set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
+    return [expr {([lindex $f 11] + [lindex $f 12] + [lindex $f 13] + [lindex $f 14]) / 100.0}]
+}
 proc timed {label body} {
     set t0 [clock milliseconds]
+    set c0 [cpu_now]
     set rc [catch {uplevel 1 $body} res opts]
     set s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    lappend ::times $label $s
-    puts "TIME $label\t$s"
+    set c [format %.1f [expr {[cpu_now] - $c0}]]
+    lappend ::times $label [list $s $c]
+    puts "TIME $label\t$s\t$c"
     flush stdout
     return -options $opts $res
 }
@@ -383,6 +391,7 @@ if {[lindex $cells 0] eq "--cell"} {
 }
 
 set t_run [clock milliseconds]
+set c_run [cpu_now]
 check "site-lef regenerated equals lef/hamsff_site.lef" {
     set site_built $wdir/hamsff_site.lef
     run tclsh scripts/write_site_lef.tcl $site_built
@@ -412,7 +421,7 @@ foreach cell $cells {
     set out [expr {[file exists build/tests/$cell.out] ? [slurp build/tests/$cell.out] : ""}]
     set rc [expr {[file exists build/tests/$cell.rc] ? [string trim [slurp build/tests/$cell.rc]] : "none"}]
     foreach r [collect "$cell checks" $out $rc "END cell_checks"] { record {*}$r }
-    foreach {- label s} [regexp -all -inline -line {^TIME ([^\t]+)\t(\S+)$} $out] { lappend cell_times $label $s }
+    foreach {- label s c} [regexp -all -inline -line {^TIME ([^\t]+)\t(\S+)\t(\S+)$} $out] { lappend cell_times $label [list $s $c] }
 }
 
 # Originality: every row of every cell against every kit cell, by XOR likeness; planted
@@ -469,8 +478,8 @@ check "not-yet-met list $nym present with its table" {
 }
 
 puts ""
-puts "Wall time per part (s), whole run [format %.0f [expr {([clock milliseconds] - $t_run) / 1000.0}]] s:"
-foreach {label s} [concat $cell_times $times] { puts [format "  %-48s %8s" $label $s] }
+puts "Wall and CPU time per part (s), whole run [format %.0f [expr {([clock milliseconds] - $t_run) / 1000.0}]] s wall, [format %.0f [expr {[cpu_now] - $c_run}]] s CPU:"
+foreach {label sc} [concat $cell_times $times] { puts [format "  %-48s %8s wall %8s CPU" $label {*}$sc] }
 if {$failed} { puts "failed: [join $failures {, }]" }
 puts "$passed passed, $failed failed"
 if {[file exists $nym]} { puts ""; puts [string trimright [slurp $nym]] }
