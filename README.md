@@ -143,6 +143,16 @@ sky130hd platform files); each missing one is named on its own line before anyth
   characterises nothing whose inputs are unchanged.
 - Every simulation is bounded by count (time points, steps, iterations), the same on every
   machine; one that reaches its bound fails the run by name. No result depends on seconds.
+  The independent Liberty bench bounds each transient by ngspice's `stop after N`, N = 10 x
+  its length / its step cap (the committed files' transients take 1.0-2.8 times that); a
+  session that reaches it fails as `liberty_acc_bench_<corner>_<cells>`, "time-point bound
+  reached", never as a measured figure.
+- One run folder per worker: each Liberty cell/corner session in `build/char/<corner>/<cell>/`,
+  each per-cell check process in `build/tests/cells/<cell>/` (the driver in
+  `build/tests/run/`), each bench and accuracy-bench session in its own folder with its own
+  `.spiceinit`. The block flow holds a kernel lock (`flock` on `build/flow/.lock`) while it
+  runs, and `tests/check_block.tcl` holds it for its whole check: a second run waits for the
+  first to end, and a lock file left by a killed run blocks nothing.
 - Each cell passes a gate before its LEF goes into `lef/` or its netlist is characterised:
   Magic `drc(full)` between tap columns and in the mirrored array, and netgen LVS against its
   schematic. A cell that fails stops `make` with the check's own message, and `lef/` and
