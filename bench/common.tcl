@@ -31,15 +31,72 @@ proc bench::subckt_pins {file name} {
 # A deck directory with the project's .spiceinit (sim/spice_common.tcl).
 proc bench::deckdir {dir} { spice_rundir $dir }
 
-# Wall-time limit of one ngspice session (s): at -40 C below about 0.35 V a toggle period is
-# seconds long and one supply point took over 20 minutes; points a session did not reach
-# count as not toggling ("session time limit"), so a lowest supply found there is an upper bound.
-namespace eval bench { variable session_limit 600 }
+# Every transient of the benches is bounded by its number of time points, the same on every
+# machine: ngspice stops it after N accepted points ("stop after N", set afresh before each
+# tran), N = point_margin x its length / its step cap.  The step cap alone makes length / cap
+# points (toggle: ncyc x step_div = 2000; FO4 pass: 1500; leakage: 800); the clock's
+# breakpoints and the error control at the edges add a little (a toggle transient at tt_027C:
+# 2128 points), so 10 leaves room for that and still stops a transient whose step has
+# collapsed.  A transient that reaches its bound makes its run fail by name ("time-point
+# bound reached"), never a verdict.  Each time point's Newton iterations are bounded by
+# ngspice's own count (itl4); operating points and DC sweeps (op, dc) are bounded by their
+# step counts and ngspice's iteration limits (itl1, itl2).
+namespace eval bench { variable point_margin 10 }
 
-# Run ngspice in batch mode in dir on deck; log to deck.log; returns {log seconds}.
+# Control lines of one bounded transient: TARGS the tran arguments (step cap, length; numbers
+# or $& references), STOP its length (a number or a $& reference), N its bound (time points).
+# The deck echoes "bench_stop TAG t_stop" before the run (a vector made by let lives in the
+# plot that was current, so the length is printed while it is in view) and "bench_points TAG
+# n N t_end" after it; a run that reached its bound ends the session (the run has failed,
+# nothing after it is needed).
+proc bench::tran_bounded {tag targs stop n} {
+    set t "delete all\nstop after $n\necho bench_stop $tag $stop\ntran $targs\n"
+    append t "let bench_n = length(time)\nlet bench_t = time\[bench_n-1\]\n"
+    append t "echo bench_points $tag \$&bench_n $n \$&bench_t\n"
+    append t "if bench_n >= $n\n  quit\nend\n"
+    return $t
+}
+# The bound of a transient whose length is RATIO times its step cap.
+proc bench::point_bound {ratio} { return [expr {int(ceil($bench::point_margin * $ratio))}] }
+
+# What went wrong with the bounded transients of a session log: for each tag of TAGS, "" when
+# it ran to its end, else why not: "time-point bound reached ...", "no time-point count ..." or
+# "transient stopped at t of T".  (A marker is looked for anywhere in a line: ngspice's
+# progress output may precede it.)
+proc bench::tran_faults {log tags} {
+    set stops {}
+    foreach {- tag ts} [regexp -all -inline -line {bench_stop (\S+) (\S+)\s*$} $log] { dict set stops $tag $ts }
+    set seen {}
+    foreach {- tag n lim te} [regexp -all -inline -line {bench_points (\S+) (\S+) (\S+) (\S+)\s*$} $log] {
+        dict set seen $tag [list $n $lim $te]
+    }
+    set res {}
+    foreach tag $tags {
+        if {![dict exists $seen $tag] || ![dict exists $stops $tag]} {
+            dict set res $tag "no time-point count (the session stopped before or in this transient)"
+            continue
+        }
+        lassign [dict get $seen $tag] n lim te
+        set ts [dict get $stops $tag]
+        if {![string is double -strict $n] || ![string is double -strict $te] || ![string is double -strict $ts]} {
+            dict set res $tag "no time-point count (the transient did not run)"
+        } elseif {$n >= $lim} {
+            dict set res $tag "time-point bound reached: stopped after [expr {int($n)}] time points (bound $lim = $bench::point_margin x length / step cap) at t = [format %.4g $te] of [format %.4g $ts] s"
+        } elseif {$te < $ts * (1 - 1e-4)} {
+            # (1e-4: the echo prints six digits, and ngspice ends a hair before t_stop)
+            dict set res $tag "transient stopped at t = [format %.4g $te] of [format %.4g $ts] s after [expr {int($n)}] time points"
+        } else {
+            dict set res $tag ""
+        }
+    }
+    return $res
+}
+
+# Run ngspice in batch mode in dir on deck; log to deck.log; returns {log seconds} (the
+# seconds go to the logs under build/ only).
 proc bench::ngspice {dir deck} {
     set t0 [clock milliseconds]
-    catch {exec sh -c "cd '$dir' && timeout $bench::session_limit ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
+    catch {exec sh -c "cd '$dir' && ngspice -b '$deck' > '[file rootname $deck].log' 2>&1"}
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     return [list [readfile [file join $dir [file rootname $deck].log]] $secs]
 }

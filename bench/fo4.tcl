@@ -19,6 +19,9 @@ proc bench::fo4 {corner supplies dir} {
         set prev n$s
     }
     append d ".control\n"
+    # each pass: three windows long, step cap window/500
+    set bound [point_bound 1500]
+    set tags {}
     set prev ""
     foreach v [lsort -real -decreasing $supplies] {
         set vh [expr {$v / 2.0}]
@@ -34,12 +37,15 @@ proc bench::fo4 {corner supplies dir} {
         set prev $v
         append d "let te1 = w1/1000\nlet ts1 = w1/500\nlet tstop1 = 3*w1\n"
         append d "alterparam vdd=$v\nalterparam tw=\$&w1\nalterparam te=\$&te1\nreset\n"
-        append d "tran \$&ts1 \$&tstop1\n"
+        append d [tran_bounded f${v}_1 "\$&ts1 \$&tstop1" "\$&tstop1" $bound]
+        lappend tags f${v}_1
         append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
         append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
         foreach pass {2 3} {
             append d "let twv = 50*(tr+tf)\nlet tev = (tr+tf)/2\nlet ts = twv/500\nlet tstop = 3*twv\n"
-            append d "alterparam tw=\$&twv\nalterparam te=\$&tev\nreset\ntran \$&ts \$&tstop\n"
+            append d "alterparam tw=\$&twv\nalterparam te=\$&tev\nreset\n"
+            append d [tran_bounded f${v}_$pass "\$&ts \$&tstop" "\$&tstop" $bound]
+            lappend tags f${v}_$pass
             append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
             append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
         }
@@ -48,6 +54,12 @@ proc bench::fo4 {corner supplies dir} {
     append d ".endc\n.end\n"
     writefile [file join $dir fo4.sp] $d
     lassign [ngspice $dir fo4.sp] log secs
+    # a pass that reached its time-point bound fails the run (the session ends there, so it
+    # would otherwise cut the measured range short)
+    set faults [tran_faults $log $tags]
+    dict for {tag why} $faults {
+        if {[string match "time-point bound*" $why]} { error "FO4 $corner, VDD [string range [lindex [split $tag _] 0] 1 end] V: $why (log: [file join $dir fo4.log])" }
+    }
     set got {}
     foreach line [split $log \n] {
         if {[regexp {^fo4 (\S+) (\S+) (\S+)\s*$} $line -> v tr tf]} { dict set got $v [list $tr $tf] }
@@ -59,6 +71,11 @@ proc bench::fo4 {corner supplies dir} {
         if {![dict exists $got $v]} break
         lassign [dict get $got $v] tr tf
         if {![string is double -strict $tr] || ![string is double -strict $tf] || $tr <= 0 || $tf <= 0} break
+        # a measured supply's three passes ran to their ends
+        foreach pass {1 2 3} {
+            set why [dict get $faults f${v}_$pass]
+            if {$why ne ""} { error "FO4 $corner, VDD $v V, pass $pass: $why (log: [file join $dir fo4.log])" }
+        }
         dict set res $v [expr {($tr + $tf) / 2.0}]
     }
     return [list $res $secs]

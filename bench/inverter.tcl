@@ -18,7 +18,8 @@ namespace eval bench {
     variable fit_vgs {0.0 0.25}
     # constant-current threshold: Id = icc x W/L
     variable icc 1e-7
-    # DC only, cheap: tolerances tight enough to resolve Verr far below 1 uV
+    # DC only, cheap: tolerances tight enough to resolve Verr far below 1 uV; bounded by count
+    # (401 steps per transfer curve, 361 per Id-Vgs sweep, ngspice's DC iteration limit per step)
     variable inv_options ".options reltol=1e-7 abstol=1e-18 vntol=1e-13 gmin=1e-15"
 }
 

@@ -62,11 +62,15 @@ proc bench::leakage {corner dir entries points} {
     foreach {dev w} $bench::dev_check {
         foreach k {on off} { append d "let id = abs(i(VDS_${dev}_$k))\necho dev $dev $k \$&id\n" }
     }
+    # each transient: four periods, step cap P/200
+    set bound [point_bound 800]
+    set tags {}
     foreach pt $points {
         lassign $pt vdd per
         set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
         append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\nreset\n"
-        append d "tran [expr {$per / 200.0}] [expr {4 * $per}]\n"
+        append d [tran_bounded l[llength $tags] "[expr {$per / 200.0}] [expr {4 * $per}]" [expr {4 * $per}] $bound]
+        lappend tags l[llength $tags]
         foreach s $vecs {
             append d "meas tran i_$s avg i(VDD_$s) from=[expr {3 * $per}] to=[expr {4 * $per}]\n"
             append d "meas tran q_$s find v(q_$s) at=[expr {4 * $per}]\n"
@@ -77,6 +81,9 @@ proc bench::leakage {corner dir entries points} {
     append d ".endc\n.end\n"
     writefile [file join $dir leakage.sp] $d
     lassign [ngspice $dir leakage.sp] log secs
+    foreach pt $points {tag why} [tran_faults $log $tags] {
+        if {$why ne ""} { error "leakage $corner, VDD [lindex $pt 0] V: $why (log: [file join $dir leakage.log])" }
+    }
     set res {}
     set devs {}
     foreach line [split $log \n] {

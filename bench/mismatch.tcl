@@ -104,8 +104,11 @@ proc run_sessions {work} {
             set h [open [file join $out jobs.txt] a]; puts $h "$id $v [llength $es] flip-flops, seeds [lindex $seeds 0]..[lindex $seeds end]"; close $h
             file mkdir $dir
             set pts [lmap s $seeds {list $v $per $s}]
+            # a transient that does not run to its end (time-point bound, bench/common.tcl)
+            # leaves error.txt and no result
             set job "source [list [file join $::top bench toggle.tcl]]\n"
-            append job "set r \[bench::toggle_run mm [list $dir] [list $es] [list $pts] [list [dict create lib $mm_lib]]\]\n"
+            append job "if \{\[catch \{bench::toggle_run [lindex $::hamsff::mismatch_corner 0] [list $dir] [list $es] [list $pts] [list [dict create lib $mm_lib]]\} r\]\} \{\n"
+            append job "    bench::writefile [list [file join $dir error.txt]] \$r\n    exit 1\n\}\n"
             append job "bench::writefile [list [file join $dir result.tcl]] \$r\n"
             bench::writefile [file join $dir job.tcl] $job
             lappend queue [list $id $v $dir]
@@ -116,7 +119,7 @@ proc run_sessions {work} {
         if {[llength $queue] && $running < $jobs} {
             set queue [lassign $queue job]
             lassign $job id v dir
-            file delete [file join $dir result.tcl]
+            file delete [file join $dir result.tcl] [file join $dir error.txt]
             set chan [open "|tclsh [file join $dir job.tcl] 2>@1" r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list finished $chan $id]
@@ -125,10 +128,22 @@ proc run_sessions {work} {
         }
         vwait running
     }
+    # a session that did not finish fails the run, naming supply, seeds and cause
+    set fails {}
+    foreach job $todo {
+        lassign $job id v dir
+        if {![file exists [file join $dir result.tcl]]} {
+            set e [file join $dir error.txt]
+            lappend fails "session $id: [expr {[file exists $e] ? [bench::readfile $e] : "$v V left no result (log: $dir/toggle.log)"}]"
+        }
+    }
+    if {[llength $fails]} {
+        puts stderr "mismatch failed:\n  [join $fails "\n  "]"
+        exit 1
+    }
     foreach job $todo {
         lassign $job id v dir
         set f [file join $dir result.tcl]
-        if {![file exists $f]} { error "mismatch session $id ($v V) left no result (log: $dir/toggle.log)" }
         lassign [bench::readfile $f] r secs
         set ::secs_all [expr {$::secs_all + $secs}]
         dict for {seed byTag} $r {

@@ -15,9 +15,17 @@ set t0 [clock milliseconds]
 set jobs [expr {[info exists ::env(BENCH_JOBS)] && [string is integer -strict $::env(BENCH_JOBS)] && $::env(BENCH_JOBS) > 0 ? $::env(BENCH_JOBS) : 2}]
 set running 0
 proc done {chan corner} {
-    if {[gets $chan line] >= 0} { puts "$corner: $line"; return }
+    if {[gets $chan line] >= 0} {
+        puts "$corner: $line"
+        if {[string match "sweep * failed: *" $line]} { set ::why($corner) $line }
+        return
+    }
     fconfigure $chan -blocking 1
-    if {[catch {close $chan} err]} { puts "sweep $corner failed: $err"; set ::failed($corner) 1 }
+    if {[catch {close $chan} err]} {
+        puts "sweep $corner failed: $err"
+        set ::failed($corner) 1
+        if {![info exists ::why($corner)]} { set ::why($corner) "sweep $corner failed: $err" }
+    }
     incr ::running -1
 }
 set queue {}
@@ -37,7 +45,13 @@ while {[llength $queue] || $running > 0} {
     }
     vwait running
 }
-foreach c $corners { if {[info exists failed($c)]} { error "sweep at $c failed" } }
+# a sweep that failed (a simulation that did not run to its end: its time-point bound, or
+# ngspice stopped) fails the report, naming corner, supply and cause
+set whys [lmap c $corners {expr {[info exists failed($c)] ? $why($c) : [continue]}}]
+if {[llength $whys]} {
+    puts stderr "toggle bench failed:\n  [join $whys "\n  "]"
+    exit 1
+}
 
 # ---- inverter study: the corners of the table at the nominal corner's temperature -------
 set ttemp [lindex [dict get $::hamsff::corners [lindex $corners 0]] 1]
@@ -176,7 +190,8 @@ append m "`sky130_fd_sc_hd__dfxtp_1` and `__dfrtp_1` (RESET_B inactive) run in t
 append m "- Each flip-flop has its own supply source at the common VDD, feeding the cell, its feedback inverter and its clock driver (a kit `inv_1` driven by the shared ideal clock); the energy per cycle is the energy drawn from that source, so it includes the feedback and clock-driver inverters (the same for every cell).\n"
 append m "- Clock rule: period P = $bench::per_fo4 x FO4 and clock edge (0-100 %) = $bench::edge_fo4 x FO4, where FO4 is the delay of a kit `inv_1` driving four `inv_1` inputs, measured at the same VDD and corner in a separate short session (`bench/fo4.tcl`). "
 append m "Where the FO4 chain no longer switches (marked *extrap.*), FO4 is extrapolated log-linearly from the two lowest measured supplies. Energies at a supply compare at one period; below about 0.4 V leakage over the period dominates them.\n"
-append m "- Per corner, ngspice sessions of $bench::chunk supplies each sweep VDD downward inside `.control` (alterparam + reset per supply), $bench::ncyc cycles per supply, time step P/200. "
+append m "- Per corner, ngspice sessions of $bench::chunk supplies each sweep VDD downward inside `.control` (alterparam + reset per supply), $bench::ncyc cycles per supply, time step at most P/$bench::step_div. "
+append m "Every transient is bounded by its number of time points, [bench::point_bound [expr {$bench::ncyc * $bench::step_div}]] ($bench::point_margin x its $bench::ncyc x $bench::step_div-step cap); one that reaches its bound fails the run, it is never counted as not toggling. "
 append m "A flip-flop that failed at a supply is left out of the later (lower) sessions of that corner, since its lowest supply is already above them (`not simulated` in the CSV); the sweep of a corner ends when every flip-flop has failed.\n"
 append m "- Toggle check, edges $bench::first_check..[expr {$bench::ncyc - 1}]: Q beyond 90 % / 10 % of VDD 0.05P before each rising edge and 0.45P after it, changed at every edge, and staying beyond 90 %/10 % from 0.45P after the edge until the next edge. "
 append m "Clock-to-Q: CLK pin at VDD/2 to Q at VDD/2, mean of the rising and falling Q edges over the checked edges. Energy per cycle: supply energy over cycles $bench::e0..$bench::ncyc (whole cycles), divided by their number.\n"

@@ -54,6 +54,9 @@ proc bench::fo4_table {corner supplies dir} {
 # as the genuine cell is); points: list of {vdd period ?seed?} (a point with a seed runs
 # `setseed seed` before its reset and is keyed by the seed in the results).
 # Writes dir/toggle.sp, runs it, returns {results seconds}; results: dict vdd -> tag -> dict.
+# A transient that did not run to its end (its time-point bound reached, or ngspice stopped)
+# is an error naming corner and supply: the run fails, the point is never counted as not
+# toggling.
 # opts: lib LINES (model lines instead of the corner's), seed S (ngspice `setseed S` before
 # every reset, so that a mismatch section draws the same devices at every supply).
 proc bench::toggle_run {corner dir entries points {opts {}}} {
@@ -95,21 +98,27 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
         lappend vecs v(clk_$tag) v(q_$tag) i(VDD_$tag)
     }
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    # the transient of a point: ncyc periods, step cap P/step_div
+    set bound [point_bound [expr {$bench::ncyc * $bench::step_div}]]
     set k 0
+    set marks {}
     foreach pt $points {
         lassign $pt vdd per ptseed
         set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
         if {$ptseed ne ""} { set seed "setseed $ptseed\n" }
         append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
         append d "echo point $k $vdd $per\n"
-        append d "tran [expr {$per / double($bench::step_div)}] [expr {$bench::ncyc * $per}]\n"
+        set tstop [expr {$bench::ncyc * $per}]
+        append d [tran_bounded p$k "[expr {$per / double($bench::step_div)}] $tstop" $tstop $bound]
         append d "wrdata wave_$k.txt [join $vecs]\n"
         append d "echo done $k\ndestroy all\n"
+        lappend marks p$k
         incr k
     }
     append d ".endc\n.end\n"
     writefile [file join $dir toggle.sp] $d
     lassign [ngspice $dir toggle.sp] log secs
+    set faults [tran_faults $log $marks]
     set results {}
     set k 0
     foreach pt $points {
@@ -118,10 +127,10 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
         # (not by expr, which would turn a key such as 0.450 into 0.45)
         if {$ptseed ne ""} { set key $ptseed } else { set key $vdd }
         set f [file join $dir wave_$k.txt]
-        if {![file exists $f]} {
-            set why [expr {$secs >= $bench::session_limit - 1 ? "not simulated: session time limit ($bench::session_limit s)" : "no simulation data"}]
-            foreach e $entries { dict set results $key [lindex $e 0] [dict create toggles 0 reason $why period $per tcq_rise "" tcq_fall "" energy ""] }
-            incr k; continue
+        set why [dict get $faults p$k]
+        if {$why eq "" && ![file exists $f]} { set why "no waveform file wave_$k.txt" }
+        if {$why ne ""} {
+            error "toggle bench $corner, VDD $vdd V[expr {$ptseed ne "" ? ", seed $ptseed" : ""}]: $why (log: [file join $dir toggle.log])"
         }
         set w [read_wrdata $f]
         set t [lindex [dict values $w] 0]

@@ -84,7 +84,14 @@ dict for {corner checks} $plan {
     }
     lassign $fres fo fsecs
     set pts [lmap v $supplies {list $v [expr {$bench::per_fo4 * [lindex [dict get $fo $v] 0]}]}]
-    lassign [bench::toggle_run $corner [file join $dir $corner run] $es $pts] res secs
+    # a transient that does not run to its end (time-point bound, bench/common.tcl) fails
+    # every check of the corner by name
+    if {[catch {bench::toggle_run $corner [file join $dir $corner run] $es $pts} tres]} {
+        foreach x $checks { report 0 toggle_[lindex [lsearch -inline -index 0 $entries [lindex $x 0]] 1]_$corner "not_measured:_[string map {" " _} $tres]" }
+        if {$swapped && $ftag in $tags} { report 0 toggle_fault_dclk_swap_${fsub}_$corner "not_measured:_[string map {" " _} $tres]" }
+        continue
+    }
+    lassign $tres res secs
     lappend times "$corner fo4 ${fsecs}s toggle ${secs}s"
     foreach x $checks {
         lassign $x tag v
