@@ -27,10 +27,19 @@ reports/topology.md: $(CELLS:%=build/stamps/%.ok) $(BENCH_SRC) sim/spice_common.
 MM_SRC := bench/mismatch.tcl scripts/stated_supply.tcl bench/common.tcl bench/toggle.tcl bench/fo4.tcl sim/spice_common.tcl tech/hamsff_tech.tcl
 MISMATCH_IN := -ngspice -tech corners -tech sweep_supplies -tech sweep_step -tech mismatch_corner -tech mismatch_samples -tech mismatch_search -tech mismatch_yield \
     $(filter-out tech/hamsff_tech.tcl,$(MM_SRC)) $(DEFS) $(BENCH_NETLISTS) $(foreach c,$(BENCH_CORNERS),reports/topology_$c.csv)
+# reports/stated_supply.csv, written by the same run, has no rule of its own: the Liberty
+# build reads it as a plain file (make test must never pull the hour-long bench in), and
+# make's stages run one after another, so the Liberty stage sees what the mismatch stage wrote.
 EXTRA_ALL += reports/mismatch.md
-reports/stated_supply.csv: reports/mismatch.md
 reports/mismatch.md: reports/topology.md $(MM_SRC)
 	@if $(DIGEST) fresh mismatch $(MISMATCH_IN); then touch reports/mismatch.md reports/mismatch.csv reports/stated_supply.csv; else \
 	    $(RUN) bench "mismatch: $(words $(CELLS)) cells + 2 kit flip-flops, samples at tt_mm from each all-corner lowest supply up" build/bench/mismatch.log \
 	    -count sessions "build/bench/mismatch/s*/result.tcl" @build/bench/mismatch/jobs.txt -- tclsh bench/mismatch.tcl && \
 	    $(DIGEST) record mismatch $(MISMATCH_IN); fi
+
+# After a bench or mismatch run started by hand (tclsh bench/report.tcl, tclsh bench/mismatch.tcl)
+# from the tree as it is: record its inputs' digests, so make takes the reports as fresh.
+.PHONY: bench-digests
+bench-digests: $(CELLS:%=build/stamps/%.ok)
+	@$(DIGEST) record topology $(TOPOLOGY_IN)
+	@$(DIGEST) record mismatch $(MISMATCH_IN)
