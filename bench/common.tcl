@@ -28,6 +28,73 @@ proc bench::subckt_pins {file name} {
     return [string trim $p]
 }
 
+# Parasitic resistors below r_merge (ohm) are merged, their two nodes joined, in the netlists
+# the benches simulate (bench::bench_netlist).  Magic's R+C extraction writes resistors down to
+# 0.08 ohm (12 S); at -40 C below 0.35 V the other conductances at a node are 1e-13 S and less
+# (capacitance over a time step, subthreshold devices, gmin 1e-15 S), a spread of 1e14 and
+# more that leaves a Newton update few of double precision's 16 digits: the iterations failed
+# to converge, every failure cut the step by 8, and a transient took 1/250 to 1/2000 of its
+# step cap (tt_n40C 0.325 V, six flip-flops: 7 of 58 s in 5000 time points, 22 minutes for
+# 23 s; ss_n40C 0.325 V, hamsff__dfbbp_tg_1 alone: 290 of 470 s in 30000 points) or
+# sat on a wrong level (tt_n40C 0.275 V, hamsff__dfxtp_c2mos_1 alone: Q held at 0.19 V for a
+# fifth of a period, "does not toggle" after 19888 points).  With the resistors below 1 ohm
+# merged the same transients take 2128 to 7359 points and agree with those whose resistors
+# were raised to 1 ohm instead (the CLK->Q within 0.6 %); at tt_027C from 0.8 V up the merge
+# moved no CLK->Q or energy by more than 1.1e-4 of itself.
+namespace eval bench { variable r_merge 1.0 }
+
+proc bench::uf_find {arr x} { upvar $arr up; while {[info exists up($x)]} { set x $up($x) }; return $x }
+# The netlist the benches simulate for the extracted netlist FILE: a copy under
+# build/bench/netlists/ with every resistor below r_merge merged (a node joined to a pin takes
+# the pin's name; a resistor between two pins stays).  Returns its path.
+proc bench::bench_netlist {file} {
+    variable r_merge
+    set lines [split [readfile $file] \n]
+    set pins {}
+    foreach l $lines { if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $l -> p]} { set pins [regexp -all -inline {\S+} $p] } }
+    # union-find over node names (up: node -> the node it was joined to); a set's name is a
+    # pin's when it holds one
+    array set up {}
+    set drop {}
+    set i 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string match {[Rr]*} $l] && [llength $w] == 4 && [string is double -strict [lindex $w 3]] && [lindex $w 3] < $r_merge} {
+            set a [uf_find up [lindex $w 1]]; set b [uf_find up [lindex $w 2]]
+            if {$a eq $b} { lappend drop $i } elseif {!($a in $pins && $b in $pins)} {
+                if {$b in $pins} { lassign [list $b $a] a b }
+                set up($b) $a
+                lappend drop $i
+            }
+        }
+        incr i
+    }
+    set out "* $file with resistors below [format %g $r_merge] ohm merged (bench/common.tcl)\n"
+    set i 0
+    foreach l $lines {
+        if {$i in $drop} { incr i; continue }
+        set w [regexp -all -inline {\S+} $l]
+        switch -glob -- $l {
+            [Xx]* { for {set k 1} {$k <= 4} {incr k} { lset w $k [uf_find up [lindex $w $k]] }; set l [join $w] }
+            [RrCc]* {
+                lset w 1 [uf_find up [lindex $w 1]]; lset w 2 [uf_find up [lindex $w 2]]
+                # an element between two joined nodes carries nothing
+                if {[lindex $w 1] eq [lindex $w 2]} { incr i; continue }
+                set l [join $w]
+            }
+        }
+        append out $l\n
+        incr i
+    }
+    set dir [file join $::top build bench netlists]
+    file mkdir $dir
+    set f [file join $dir [file tail $file]]
+    # sweeps of several corners write the same file at once: each writes its own and renames it
+    writefile $f.[pid] $out
+    file rename -force $f.[pid] $f
+    return $f
+}
+
 # A deck directory with the project's .spiceinit (sim/spice_common.tcl).
 proc bench::deckdir {dir} { spice_rundir $dir }
 
@@ -35,12 +102,16 @@ proc bench::deckdir {dir} { spice_rundir $dir }
 # machine: ngspice stops it after N accepted points ("stop after N", set afresh before each
 # tran), N = point_margin x its length / its step cap.  The step cap alone makes length / cap
 # points (toggle: ncyc x step_div = 2000; FO4 pass: 1500; leakage: 800); the clock's
-# breakpoints and the error control at the edges add a little (a toggle transient at tt_027C:
-# 2128 points), so 10 leaves room for that and still stops a transient whose step has
-# collapsed.  A transient that reaches its bound makes its run fail by name ("time-point
-# bound reached"), never a verdict.  Each time point's Newton iterations are bounded by
-# ngspice's own count (itl4); operating points and DC sweeps (op, dc) are bounded by their
-# step counts and ngspice's iteration limits (itl1, itl2).
+# breakpoints and the error control at the edges add to that.  In the nine-corner sweep and
+# the mismatch run (netlists of bench::bench_netlist) a toggle transient took 2128 to 2639
+# points, and 7359 at ss_n40C 0.275 V where every flip-flop had already failed; an FO4 pass
+# 1520 to 2526, and up to 8010 at ss_n40C 0.3 V, below the supplies where the chain switches;
+# a leakage transient 820 to 827.  10 leaves a factor 2.7 (toggle) and 1.9 (FO4) over the
+# most seen and still stops a transient whose step has collapsed.  A transient that reaches
+# its bound makes its run fail by name ("time-point bound reached"), never a verdict.  Each
+# time point's Newton iterations are bounded by ngspice's own count (itl4); operating points
+# and DC sweeps (op, dc) are bounded by their step counts and ngspice's iteration limits
+# (itl1, itl2).
 namespace eval bench { variable point_margin 10 }
 
 # Control lines of one bounded transient: TARGS the tran arguments (step cap, length; numbers

@@ -190,7 +190,8 @@ proc bench::analyse {t clk q i vdd per} {
     return $r
 }
 
-# The flip-flops of the project: every cells/hamsff__* with a built R+C netlist, plus kit references.
+# The flip-flops of the project: every cells/hamsff__* with a built R+C netlist (simulated as
+# bench::bench_netlist writes it), plus kit references.
 proc bench::entries {{cells {}}} {
     set list {}
     if {![llength $cells]} {
@@ -199,7 +200,7 @@ proc bench::entries {{cells {}}} {
     set missing {}
     foreach c $cells {
         set f [file join $::top build cells $c ${c}_rc.spice]
-        if {[file exists $f]} { lappend list [list [string map {hamsff__ ""} $c] $c $f] } else { lappend missing $c }
+        if {[file exists $f]} { lappend list [list [string map {hamsff__ ""} $c] $c [bench_netlist $f]] } else { lappend missing $c }
     }
     return [list $list $missing]
 }
