@@ -5,10 +5,10 @@ Corners and supplies come from `tech/hamsff_tech.tcl` (`hamsff::corners`, `hamsf
 
 ## Bench
 
-- Every flip-flop is in toggle configuration: Q drives a kit `sky130_fd_sc_hd__inv_1` back to D, and four `inv_1` inputs as load (load inverters on a separate supply). SET_B/RESET_B (if any) are tied inactive to the cell supply. hamsff cells are simulated from their Magic R+C extracted netlists (`build/cells/<cell>/<cell>_rc.spice`); `sky130_fd_sc_hd__dfxtp_1` and `__dfrtp_1` (RESET_B inactive) run in the same netlist as references (`kit_*`).
+- Every flip-flop is in toggle configuration: Q drives a kit `sky130_fd_sc_hd__inv_1` back to D, and four `inv_1` inputs as load (load inverters on a separate supply). SET_B/RESET_B (if any) are tied inactive to the cell supply. hamsff cells are simulated from their Magic R+C extracted netlists (`build/cells/<cell>/<cell>_rc.spice`, resistors below 1 ohm merged: `bench/common.tcl`); `sky130_fd_sc_hd__dfxtp_1` and `__dfrtp_1` (RESET_B inactive) run in the same netlist as references (`kit_*`).
 - Each flip-flop has its own supply source at the common VDD, feeding the cell, its feedback inverter and its clock driver (a kit `inv_1` driven by the shared ideal clock); the energy per cycle is the energy drawn from that source, so it includes the feedback and clock-driver inverters (the same for every cell).
 - Clock rule: period P = 50 x FO4 and clock edge (0-100 %) = 2 x FO4, where FO4 is the delay of a kit `inv_1` driving four `inv_1` inputs, measured at the same VDD and corner in a separate short session (`bench/fo4.tcl`). Where the FO4 chain no longer switches (marked *extrap.*), FO4 is extrapolated log-linearly from the two lowest measured supplies. Energies at a supply compare at one period; below about 0.4 V leakage over the period dominates them.
-- Per corner, ngspice sessions of 6 supplies each sweep VDD downward inside `.control` (alterparam + reset per supply), 10 cycles per supply, time step P/200. A flip-flop that failed at a supply is left out of the later (lower) sessions of that corner, since its lowest supply is already above them (`not simulated` in the CSV); the sweep of a corner ends when every flip-flop has failed.
+- Per corner, ngspice sessions of 6 supplies each sweep VDD downward inside `.control` (alterparam + reset per supply), 10 cycles per supply, time step at most P/200. Every transient is bounded by its number of time points, 20000 (10 x its 10 x 200-step cap); one that reaches its bound fails the run, it is never counted as not toggling. A flip-flop that failed at a supply is left out of the later (lower) sessions of that corner, since its lowest supply is already above them (`not simulated` in the CSV); the sweep of a corner ends when every flip-flop has failed.
 - Toggle check, edges 3..9: Q beyond 90 % / 10 % of VDD 0.05P before each rising edge and 0.45P after it, changed at every edge, and staying beyond 90 %/10 % from 0.45P after the edge until the next edge. Clock-to-Q: CLK pin at VDD/2 to Q at VDD/2, mean of the rising and falling Q edges over the checked edges. Energy per cycle: supply energy over cycles 4..10 (whole cycles), divided by their number.
 - Lowest supply: the lowest VDD at which the flip-flop and every higher point toggle (25 mV grid below 0.6 V). Minimum-energy point: the least energy per cycle among the supplies from 1.8 V down to the lowest supply.
 - Leakage (`bench/leakage.tcl`, a session per corner): each flip-flop twice, D held at 0 and at VDD, on a supply of its own that feeds the cell alone, CLK from an ideal source; CLK pulses once (period P as above) so Q takes D, then the mean supply power over [3P, 4P] with CLK low. A figure counts only where Q sits within 10 % of its rail at the end.
@@ -35,12 +35,12 @@ Per corner; the last column is the highest of them (the corner where the flip-fl
 
 | cell | tt_027C | ss_027C | ff_027C | sf_027C | fs_027C | tt_n40C | ss_n40C | tt_125C | ss_125C | all corners |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.125 V | 0.175 V | 0.125 V | 0.325 V | 0.6 V | 0.35 V | 0.4 V | 0.225 V | 0.275 V | 0.6 V |
-| dfbbp_nand_1 | 0.275 V | 0.425 V | 0.2 V | 0.425 V | 0.325 V | 0.45 V | 0.575 V | 0.325 V | 0.3 V | 0.575 V |
-| dfbbp_tg_1 | 0.125 V | 0.175 V | 0.125 V | 0.3 V | 0.575 V | 0.35 V | 0.4 V | 0.225 V | 0.275 V | 0.575 V |
-| dfxtp_c2mos_1 | 0.125 V | 0.175 V | 0.1 V | 0.325 V | 0.225 V | 0.35 V | 0.4 V | 0.2 V | 0.25 V | 0.4 V |
-| dfxtp_nand_1 | 0.25 V | 0.4 V | 0.175 V | 0.375 V | 0.3 V | 0.525 V | 0.6 V | 0.275 V | 0.25 V | 0.6 V |
-| dfxtp_tg_1 | 0.125 V | 0.175 V | 0.1 V | 0.3 V | 0.2 V | 0.35 V | 0.4 V | 0.175 V | 0.225 V | 0.4 V |
+| dfbbp_c2mos_1 | 0.125 V | 0.175 V | 0.125 V | 0.325 V | 0.6 V | 0.3 V | 0.4 V | 0.225 V | 0.275 V | 0.6 V |
+| dfbbp_nand_1 | 0.25 V | 0.425 V | 0.2 V | 0.425 V | 0.325 V | 0.525 V | 0.6 V | 0.325 V | 0.3 V | 0.6 V |
+| dfbbp_tg_1 | 0.125 V | 0.15 V | 0.125 V | 0.3 V | 0.575 V | 0.3 V | 0.4 V | 0.225 V | 0.275 V | 0.575 V |
+| dfxtp_c2mos_1 | 0.125 V | 0.175 V | 0.1 V | 0.325 V | 0.225 V | 0.275 V | 0.4 V | 0.2 V | 0.25 V | 0.4 V |
+| dfxtp_nand_1 | 0.25 V | 0.425 V | 0.175 V | 0.425 V | 0.3 V | 0.45 V | 0.6 V | 0.275 V | 0.25 V | 0.6 V |
+| dfxtp_tg_1 | 0.125 V | 0.15 V | 0.1 V | 0.3 V | 0.2 V | 0.275 V | 0.4 V | 0.175 V | 0.225 V | 0.4 V |
 | kit_dfxtp_1 | 0.15 V | 0.25 V | 0.15 V | 0.425 V | 0.325 V | 0.375 V | 0.475 V | 0.125 V | 0.15 V | 0.475 V |
 | kit_dfrtp_1 | 0.175 V | 0.275 V | 0.15 V | 0.425 V | 0.35 V | 0.375 V | 0.475 V | 0.175 V | 0.2 V | 0.475 V |
 
@@ -52,118 +52,118 @@ Energy per cycle E and clock-to-Q (mean of rise and fall) at each supply (`x` = 
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.125 V | 9.88 fJ | 5.97 us | 6.39 fJ | 65 us | 0.225 V | 3.27 fJ | 5.69 ms | 113 fW / 36.5 fW | 25.1 fW / 36.4 fW |
-| dfbbp_nand_1 | 0.275 V | 11.6 fJ | 2.44 us | 8.16 fJ | 19.2 us | 0.375 V | 7.98 fJ | 34 us | 1.59 pW / 1.86 pW | 1.07 pW / 1.2 pW |
-| dfbbp_tg_1 | 0.125 V | 8.82 fJ | 4.83 us | 5.68 fJ | 53.1 us | 0.25 V | 3.05 fJ | 2.47 ms | 38.8 fW / 37.2 fW | 26.8 fW / 25.6 fW |
-| dfxtp_c2mos_1 | 0.125 V | 8.34 fJ | 5.03 us | 5.39 fJ | 54.7 us | 0.25 V | 2.85 fJ | 2.58 ms | 109 fW / 34.3 fW | 22.5 fW / 33.3 fW |
-| dfxtp_nand_1 | 0.25 V | 10.8 fJ | 2.11 us | 7.36 fJ | 16.2 us | 0.375 V | 6.81 fJ | 28.1 us | 1.26 pW / 1.25 pW | 838 fW / 852 fW |
-| dfxtp_tg_1 | 0.125 V | 7.77 fJ | 3.98 us | 5 fJ | 43.4 us | 0.25 V | 2.74 fJ | 2.06 ms | 35.7 fW / 33.1 fW | 24.6 fW / 22.6 fW |
-| kit_dfxtp_1 | 0.15 V | 3.9 fJ | 2.88 us | 2.54 fJ | 30.9 us | 0.325 V | 1.97 fJ | 213 us | 98.7 fW / 132 fW | 75.1 fW / 82.8 fW |
-| kit_dfrtp_1 | 0.175 V | 3.8 fJ | 2.96 us | 2.48 fJ | 31.6 us | 0.325 V | 1.93 fJ | 217 us | 88.1 fW / 138 fW | 67.8 fW / 87.3 fW |
+| dfbbp_c2mos_1 | 0.125 V | 9.88 fJ | 5.97 us | 6.39 fJ | 65 us | 0.225 V | 3.26 fJ | 5.69 ms | 112 fW / 36.8 fW | 28.4 fW / 25.4 fW |
+| dfbbp_nand_1 | 0.25 V | 11.6 fJ | 2.44 us | 8.15 fJ | 19.2 us | 0.375 V | 7.93 fJ | 33.9 us | 1.59 pW / 1.8 pW | 1.07 pW / 1.21 pW |
+| dfbbp_tg_1 | 0.125 V | 8.83 fJ | 4.83 us | 5.68 fJ | 53.1 us | 0.25 V | 3.05 fJ | 2.47 ms | 39 fW / 37.3 fW | 26.8 fW / 25.6 fW |
+| dfxtp_c2mos_1 | 0.125 V | 8.34 fJ | 5.03 us | 5.39 fJ | 54.7 us | 0.25 V | 2.85 fJ | 2.58 ms | 108 fW / 33.2 fW | 25.6 fW / 22.8 fW |
+| dfxtp_nand_1 | 0.25 V | 10.8 fJ | 2.11 us | 7.38 fJ | 16.2 us | 0.35 V | 6.93 fJ | 47.3 us | 1.26 pW / 1.25 pW | 838 fW / 852 fW |
+| dfxtp_tg_1 | 0.125 V | 7.77 fJ | 3.98 us | 5 fJ | 43.4 us | 0.25 V | 2.74 fJ | 2.06 ms | 35.8 fW / 33.4 fW | 24.6 fW / 22.8 fW |
+| kit_dfxtp_1 | 0.15 V | 3.9 fJ | 2.88 us | 2.53 fJ | 30.9 us | 0.325 V | 1.98 fJ | 213 us | 98.7 fW / 132 fW | 75 fW / 82.9 fW |
+| kit_dfrtp_1 | 0.175 V | 3.81 fJ | 2.96 us | 2.47 fJ | 31.6 us | 0.325 V | 1.94 fJ | 217 us | 88.1 fW / 138 fW | 67.8 fW / 87.4 fW |
 
 ### ss_027C (ss models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.175 V | 9.95 fJ | 36 us | 6.52 fJ | 480 us | 0.3 V | 4.55 fJ | 6.86 ms | 28.1 fW / 12.7 fW | 9.58 fW / 8.9 fW |
-| dfbbp_nand_1 | 0.425 V | 11.3 fJ | 9.34 us | x | x | 0.425 V | 8.96 fJ | 46.7 us | 431 fW / 485 fW | 312 fW / 349 fW |
-| dfbbp_tg_1 | 0.175 V | 8.98 fJ | 28.5 us | 5.85 fJ | 382 us | 0.3 V | 4.24 fJ | 5.53 ms | 14.6 fW / 12.4 fW | 10.4 fW / 9.09 fW |
-| dfxtp_c2mos_1 | 0.175 V | 8.4 fJ | 30.9 us | 5.51 fJ | 412 us | 0.3 V | 3.91 fJ | 5.96 ms | 26 fW / 11.6 fW | 7.64 fW / 7.14 fW |
-| dfxtp_nand_1 | 0.4 V | 10.3 fJ | 8.09 us | 8.17 fJ | 70.2 us | 0.425 V | 8.06 fJ | 40.2 us | 351 fW / 361 fW | 252 fW / 260 fW |
-| dfxtp_tg_1 | 0.175 V | 7.9 fJ | 24.3 us | 5.16 fJ | 326 us | 0.3 V | 3.77 fJ | 4.76 ms | 12.7 fW / 10.7 fW | 9.12 fW / 7.38 fW |
-| kit_dfxtp_1 | 0.25 V | 3.82 fJ | 22.2 us | 2.74 fJ | 304 us | 0.375 V | 2.72 fJ | 598 us | 79.1 fW / 84.1 fW | 61.2 fW / 63.8 fW |
-| kit_dfrtp_1 | 0.275 V | 3.72 fJ | 26.9 us | 2.68 fJ | 388 us | 0.375 V | 2.68 fJ | 771 us | 74.1 fW / 89.3 fW | 58.5 fW / 68 fW |
+| dfbbp_c2mos_1 | 0.175 V | 9.95 fJ | 36 us | 6.52 fJ | 480 us | 0.3 V | 4.54 fJ | 6.86 ms | 28.2 fW / 12.3 fW | 9.78 fW / 8.96 fW |
+| dfbbp_nand_1 | 0.425 V | 11.3 fJ | 9.43 us | x | x | 0.425 V | 8.76 fJ | 46 us | 432 fW / 486 fW | 312 fW / 349 fW |
+| dfbbp_tg_1 | 0.15 V | 8.97 fJ | 28.5 us | 5.86 fJ | 382 us | 0.3 V | 4.24 fJ | 5.53 ms | 14.4 fW / 12.8 fW | 10.4 fW / 9.18 fW |
+| dfxtp_c2mos_1 | 0.175 V | 8.4 fJ | 30.9 us | 5.51 fJ | 413 us | 0.3 V | 3.92 fJ | 5.96 ms | 25.9 fW / 10.5 fW | 8.42 fW / 7.5 fW |
+| dfxtp_nand_1 | 0.425 V | 10.3 fJ | 8.04 us | x | x | 0.425 V | 7.95 fJ | 40.2 us | 349 fW / 357 fW | 253 fW / 260 fW |
+| dfxtp_tg_1 | 0.15 V | 7.9 fJ | 24.3 us | 5.16 fJ | 326 us | 0.3 V | 3.79 fJ | 4.76 ms | 12.9 fW / 10.5 fW | 9.23 fW / 7.47 fW |
+| kit_dfxtp_1 | 0.25 V | 3.82 fJ | 22.3 us | 2.74 fJ | 305 us | 0.375 V | 2.72 fJ | 598 us | 79.1 fW / 84.1 fW | 61.2 fW / 63.8 fW |
+| kit_dfrtp_1 | 0.275 V | 3.72 fJ | 27 us | 2.69 fJ | 388 us | 0.375 V | 2.68 fJ | 771 us | 75 fW / 89.3 fW | 58.5 fW / 67.9 fW |
 
 ### ff_027C (ff models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.125 V | 9.82 fJ | 1.45 us | 6.31 fJ | 14.1 us | 0.175 V | 2.36 fJ | 3.75 ms | 473 fW / 858 fW | 117 fW / 93 fW |
-| dfbbp_nand_1 | 0.2 V | 11.5 fJ | 742 ns | 7.74 fJ | 4.75 us | 0.35 V | 6.87 fJ | 13.6 us | 6.55 pW / 7.41 pW | 4.09 pW / 4.59 pW |
-| dfbbp_tg_1 | 0.125 V | 8.69 fJ | 1.22 us | 5.55 fJ | 12.1 us | 0.2 V | 2.23 fJ | 1.71 ms | 152 fW / 150 fW | 97.9 fW / 96.6 fW |
-| dfxtp_c2mos_1 | 0.1 V | 8.3 fJ | 1.15 us | 5.32 fJ | 10.8 us | 0.2 V | 2.03 fJ | 1.6 ms | 440 fW / 114 fW | 97.6 fW / 74.6 fW |
-| dfxtp_nand_1 | 0.175 V | 10.7 fJ | 645 ns | 7.11 fJ | 3.96 us | 0.325 V | 6.2 fJ | 19.1 us | 4.95 pW / 5.07 pW | 3.14 pW / 3.16 pW |
-| dfxtp_tg_1 | 0.1 V | 7.66 fJ | 895 ns | 4.89 fJ | 8.4 us | 0.2 V | 1.97 fJ | 1.24 ms | 122 fW / 119 fW | 78.8 fW / 77.1 fW |
-| kit_dfxtp_1 | 0.15 V | 4.03 fJ | 531 ns | 2.6 fJ | 4.3 us | 0.275 V | 1.75 fJ | 88.6 us | 293 fW / 343 fW | 205 fW / 238 fW |
-| kit_dfrtp_1 | 0.15 V | 3.92 fJ | 514 ns | 2.52 fJ | 4.24 us | 0.3 V | 1.72 fJ | 46 us | 349 fW / 478 fW | 181 fW / 264 fW |
+| dfbbp_c2mos_1 | 0.125 V | 9.82 fJ | 1.45 us | 6.31 fJ | 14.1 us | 0.2 V | 2.36 fJ | 2.04 ms | 473 fW / 858 fW | 117 fW / 155 fW |
+| dfbbp_nand_1 | 0.2 V | 11.5 fJ | 742 ns | 7.74 fJ | 4.75 us | 0.35 V | 6.92 fJ | 13.6 us | 6.55 pW / 7.41 pW | 4.09 pW / 4.6 pW |
+| dfbbp_tg_1 | 0.125 V | 8.69 fJ | 1.22 us | 5.55 fJ | 12.1 us | 0.2 V | 2.23 fJ | 1.71 ms | 152 fW / 150 fW | 98 fW / 96.8 fW |
+| dfxtp_c2mos_1 | 0.1 V | 8.3 fJ | 1.15 us | 5.32 fJ | 10.8 us | 0.2 V | 2.03 fJ | 1.6 ms | 439 fW / 114 fW | 97.5 fW / 74.6 fW |
+| dfxtp_nand_1 | 0.175 V | 10.7 fJ | 645 ns | 7.11 fJ | 3.96 us | 0.325 V | 6.2 fJ | 19.1 us | 4.95 pW / 5.07 pW | 3.14 pW / 3.17 pW |
+| dfxtp_tg_1 | 0.1 V | 7.66 fJ | 895 ns | 4.89 fJ | 8.4 us | 0.2 V | 1.97 fJ | 1.24 ms | 122 fW / 120 fW | 78.9 fW / 77.1 fW |
+| kit_dfxtp_1 | 0.15 V | 4.03 fJ | 531 ns | 2.6 fJ | 4.32 us | 0.275 V | 1.75 fJ | 88.6 us | 293 fW / 343 fW | 205 fW / 236 fW |
+| kit_dfrtp_1 | 0.15 V | 3.92 fJ | 514 ns | 2.52 fJ | 4.26 us | 0.3 V | 1.72 fJ | 46 us | 349 fW / 478 fW | 181 fW / 264 fW |
 
 ### sf_027C (sf models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.325 V | 10.1 fJ | 44.1 us | 8.21 fJ | 564 us | 0.4 V | 8.21 fJ | 564 us | 290 fW / 327 fW | 240 fW / 221 fW |
-| dfbbp_nand_1 | 0.425 V | 12.4 fJ | 7.55 us | x | x | 0.45 V | 11.2 fJ | 13 us | 840 fW / 924 fW | 650 fW / - |
-| dfbbp_tg_1 | 0.3 V | 9.18 fJ | 34.9 us | 7.88 fJ | 451 us | 0.425 V | 7.74 fJ | 237 us | 329 fW / 328 fW | 221 fW / 220 fW |
-| dfxtp_c2mos_1 | 0.325 V | 8.5 fJ | 39.6 us | 7.21 fJ | 504 us | 0.425 V | 7.11 fJ | 266 us | 288 fW / 326 fW | 238 fW / 219 fW |
-| dfxtp_nand_1 | 0.375 V | 11.5 fJ | 7.17 us | 11.9 fJ | -4.04 us | 0.425 V | 10.5 fJ | 12.4 us | 830 fW / 909 fW | 644 fW / 702 fW |
-| dfxtp_tg_1 | 0.3 V | 8.09 fJ | 31.3 us | 7.19 fJ | 407 us | 0.425 V | 6.96 fJ | 215 us | 328 fW / 326 fW | 220 fW / 218 fW |
-| kit_dfxtp_1 | 0.425 V | 4.68 fJ | 21.3 us | x | x | 0.5 V | 4.68 fJ | 21.3 us | 410 fW / 486 fW | 290 fW / 335 fW |
-| kit_dfrtp_1 | 0.425 V | 4.57 fJ | 30.3 us | x | x | 0.5 V | 4.57 fJ | 30.3 us | 371 fW / 491 fW | 263 fW / 339 fW |
+| dfbbp_c2mos_1 | 0.325 V | 10.1 fJ | 44.1 us | 8.21 fJ | 564 us | 0.4 V | 8.21 fJ | 564 us | 291 fW / 350 fW | 239 fW / 220 fW |
+| dfbbp_nand_1 | 0.425 V | 12.6 fJ | 7.25 us | x | x | 0.45 V | 11.1 fJ | 12.5 us | 840 fW / 925 fW | 650 fW / 715 fW |
+| dfbbp_tg_1 | 0.3 V | 9.16 fJ | 35.1 us | 7.89 fJ | 451 us | 0.425 V | 7.75 fJ | 238 us | 329 fW / 328 fW | 221 fW / 220 fW |
+| dfxtp_c2mos_1 | 0.325 V | 8.5 fJ | 39.5 us | 7.21 fJ | 504 us | 0.425 V | 7.12 fJ | 266 us | 288 fW / 325 fW | 238 fW / 219 fW |
+| dfxtp_nand_1 | 0.425 V | 11.7 fJ | 7.04 us | x | x | 0.45 V | 10.4 fJ | 11.7 us | 829 fW / 908 fW | 643 fW / 702 fW |
+| dfxtp_tg_1 | 0.3 V | 8.09 fJ | 31.4 us | 7.19 fJ | 407 us | 0.425 V | 6.97 fJ | 215 us | 328 fW / 326 fW | 220 fW / 219 fW |
+| kit_dfxtp_1 | 0.425 V | 4.69 fJ | 21.4 us | x | x | 0.5 V | 4.69 fJ | 21.4 us | 410 fW / 486 fW | 290 fW / 335 fW |
+| kit_dfrtp_1 | 0.425 V | 4.57 fJ | 30.2 us | x | x | 0.5 V | 4.57 fJ | 30.2 us | 371 fW / 491 fW | 263 fW / 339 fW |
 
 ### fs_027C (fs models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.6 V | x | x | x | x | 0.6 V | 14.6 fJ | 1.68 us | 174 fW / 298 fW | 127 fW / 122 fW |
-| dfbbp_nand_1 | 0.325 V | 13.1 fJ | 1.99 us | 21.2 fJ | 17.7 us | 0.5 V | 13.1 fJ | 1.99 us | 24.3 pW / 27.4 pW | 17.2 pW / 19.4 pW |
-| dfbbp_tg_1 | 0.575 V | x | x | x | x | 0.575 V | 12 fJ | 2.73 us | 174 fW / 173 fW | 121 fW / 120 fW |
-| dfxtp_c2mos_1 | 0.225 V | 8.58 fJ | 12.6 us | 5.6 fJ | 151 us | 0.275 V | 3.55 fJ | 3.22 ms | 200 fW / 102 fW | 80.8 fW / 73.1 fW |
-| dfxtp_nand_1 | 0.3 V | 11.8 fJ | 1.47 us | 16.8 fJ | 12.8 us | 0.475 V | 11.7 fJ | 2.55 us | 18.2 pW / 18.3 pW | 13 pW / 13 pW |
-| dfxtp_tg_1 | 0.2 V | 8.04 fJ | 9.38 us | 5.24 fJ | 111 us | 0.275 V | 3.48 fJ | 2.3 ms | 108 fW / 105 fW | 75.3 fW / 73.5 fW |
-| kit_dfxtp_1 | 0.325 V | 3.88 fJ | 8.42 us | 2.65 fJ | 89.1 us | 0.35 V | 2.43 fJ | 290 us | 286 fW / 250 fW | 209 fW / 215 fW |
+| dfbbp_c2mos_1 | 0.6 V | x | x | x | x | 0.6 V | 14.6 fJ | 1.68 us | 173 fW / 298 fW | 127 fW / 122 fW |
+| dfbbp_nand_1 | 0.325 V | 13.1 fJ | 1.99 us | 21.2 fJ | 17.9 us | 0.5 V | 13.1 fJ | 1.99 us | 24.3 pW / 27.4 pW | 17.2 pW / 19.4 pW |
+| dfbbp_tg_1 | 0.575 V | x | x | x | x | 0.575 V | 12 fJ | 2.73 us | 174 fW / 173 fW | 122 fW / 120 fW |
+| dfxtp_c2mos_1 | 0.225 V | 8.58 fJ | 12.6 us | 5.6 fJ | 151 us | 0.275 V | 3.55 fJ | 3.22 ms | 199 fW / 216 fW | 80.3 fW / 72.6 fW |
+| dfxtp_nand_1 | 0.3 V | 11.8 fJ | 1.47 us | 16.8 fJ | 12.9 us | 0.475 V | 11.7 fJ | 2.55 us | 18.2 pW / 18.3 pW | 13 pW / 13 pW |
+| dfxtp_tg_1 | 0.2 V | 8.04 fJ | 9.38 us | 5.24 fJ | 111 us | 0.275 V | 3.49 fJ | 2.3 ms | 108 fW / 106 fW | 75.4 fW / 73.7 fW |
+| kit_dfxtp_1 | 0.325 V | 3.88 fJ | 8.42 us | 2.65 fJ | 89 us | 0.35 V | 2.43 fJ | 290 us | 286 fW / 250 fW | 209 fW / 215 fW |
 | kit_dfrtp_1 | 0.35 V | 3.8 fJ | 11.7 us | 2.63 fJ | 135 us | 0.375 V | 2.51 fJ | 251 us | 274 fW / 411 fW | 201 fW / 344 fW |
 
 ### tt_n40C (tt models, -40 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.35 V | 9.81 fJ | 1.13 ms | 10.9 fJ | 37.1 ms | 0.45 V | 8.87 fJ | 6.4 ms | 3.12 fW / 2.45 fW | - / - |
-| dfbbp_nand_1 | 0.45 V | 11.6 fJ | 280 us | x | x | 0.45 V | 10.5 fJ | 1.15 ms | 5.1 fW / 6.09 fW | - / - |
-| dfbbp_tg_1 | 0.35 V | 8.88 fJ | 880 us | 11 fJ | 29.4 ms | 0.45 V | 8.12 fJ | 4.97 ms | 3.87 fW / 3.1 fW | - / - |
-| dfxtp_c2mos_1 | 0.35 V | 8.31 fJ | 990 us | 9.94 fJ | 32.9 ms | 0.45 V | 7.59 fJ | 5.62 ms | 3.12 fW / 2.57 fW | - / - |
-| dfxtp_nand_1 | 0.525 V | x | x | x | x | 0.525 V | 11.5 fJ | 117 us | 4.15 fW / 4.25 fW | - / - |
-| dfxtp_tg_1 | 0.35 V | 7.84 fJ | 771 us | 10.2 fJ | 26 ms | 0.45 V | 7.27 fJ | 4.35 ms | 3.5 fW / 3.17 fW | - / - |
-| kit_dfxtp_1 | 0.375 V | 5.01 fJ | 531 us | 35.1 fJ | 19 ms | 0.525 V | 4.71 fJ | 233 us | 73.1 fW / 73.2 fW | - / - |
-| kit_dfrtp_1 | 0.375 V | 5 fJ | 461 us | 36.4 fJ | 16.2 ms | 0.525 V | 4.63 fJ | 200 us | 73.1 fW / 78.5 fW | - / - |
+| dfbbp_c2mos_1 | 0.3 V | 9.84 fJ | 1.13 ms | 11.1 fJ | 37 ms | 0.45 V | 8.82 fJ | 6.37 ms | 3.31 fW / 2.73 fW | - / - |
+| dfbbp_nand_1 | 0.525 V | x | x | x | x | 0.525 V | 12.4 fJ | 138 us | 5.46 fW / 6.06 fW | - / - |
+| dfbbp_tg_1 | 0.3 V | 8.93 fJ | 880 us | 10.9 fJ | 29.4 ms | 0.45 V | 8.15 fJ | 4.98 ms | 4.01 fW / 3.26 fW | - / - |
+| dfxtp_c2mos_1 | 0.275 V | 8.32 fJ | 989 us | 10 fJ | 32.7 ms | 0.45 V | 7.57 fJ | 5.63 ms | 2.83 fW / 2.51 fW | - / - |
+| dfxtp_nand_1 | 0.45 V | 11 fJ | 244 us | x | x | 0.45 V | 9.29 fJ | 960 us | - / 4.69 fW | - / - |
+| dfxtp_tg_1 | 0.275 V | 7.89 fJ | 765 us | 10.1 fJ | 26 ms | 0.45 V | 7.27 fJ | 4.39 ms | 3.54 fW / 2.78 fW | - / - |
+| kit_dfxtp_1 | 0.375 V | 5.04 fJ | 549 us | 35 fJ | 18.7 ms | 0.525 V | 4.71 fJ | 230 us | 73.1 fW / 73.2 fW | - / - |
+| kit_dfrtp_1 | 0.375 V | 5.01 fJ | 460 us | 36.4 fJ | 16 ms | 0.525 V | 4.65 fJ | 197 us | 73.1 fW / 78.5 fW | - / - |
 
 ### ss_n40C (ss models, -40 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.4 V | 11.8 fJ | 15 ms | 54.4 fJ | 521 ms | 0.525 V | 11.6 fJ | 6.18 ms | 3.47 fW / 2.38 fW | 1.78 fW / 1.35 fW |
-| dfbbp_nand_1 | 0.575 V | x | x | x | x | 0.575 V | 15.7 fJ | 202 us | 5.39 fW / 4.91 fW | 2.24 fW / 2.68 fW |
-| dfbbp_tg_1 | 0.4 V | 11 fJ | 11.6 ms | 57.6 fJ | 449 ms | 0.525 V | 10.8 fJ | 4.71 ms | 4 fW / 3.22 fW | 2.34 fW / 1.8 fW |
-| dfxtp_c2mos_1 | 0.4 V | 10.2 fJ | 13.2 ms | 51.9 fJ | 468 ms | 0.525 V | 9.94 fJ | 5.42 ms | 2.83 fW / 2.63 fW | 1.31 fW / 1.12 fW |
-| dfxtp_nand_1 | 0.6 V | x | x | x | x | 0.6 V | 15.8 fJ | 87.9 us | 3.33 fW / - | 2.4 fW / 3.12 fW |
-| dfxtp_tg_1 | 0.4 V | 9.97 fJ | 10.1 ms | 56.5 fJ | 406 ms | 0.525 V | 9.57 fJ | 4.1 ms | 3.61 fW / 2.95 fW | 2.15 fW / 1.96 fW |
-| kit_dfxtp_1 | 0.475 V | 16.7 fJ | 8.06 ms | x | x | 0.6 V | 5.82 fJ | 237 us | 72 fW / 73.1 fW | 51.4 fW / - |
-| kit_dfrtp_1 | 0.475 V | 17.2 fJ | 8.17 ms | x | x | 0.6 V | 5.72 fJ | 241 us | 72.1 fW / 78.4 fW | 51.5 fW / - |
+| dfbbp_c2mos_1 | 0.4 V | 11.7 fJ | 15 ms | 54.6 fJ | 524 ms | 0.525 V | 11.5 fJ | 6.17 ms | 3.06 fW / 2.53 fW | 1.9 fW / 1.51 fW |
+| dfbbp_nand_1 | 0.6 V | x | x | x | x | 0.6 V | 16.4 fJ | 101 us | 4.5 fW / 5.11 fW | 2.95 fW / 3.34 fW |
+| dfbbp_tg_1 | 0.4 V | 11.1 fJ | 11.5 ms | 58.4 fJ | 449 ms | 0.525 V | 10.6 fJ | 4.68 ms | 3.99 fW / 3.26 fW | 2.58 fW / 2.1 fW |
+| dfxtp_c2mos_1 | 0.4 V | 10.1 fJ | 13.2 ms | 52.9 fJ | 469 ms | 0.525 V | 9.83 fJ | 5.44 ms | 2.5 fW / 2.34 fW | 1.57 fW / 1.42 fW |
+| dfxtp_nand_1 | 0.6 V | x | x | x | x | 0.6 V | 15.6 fJ | 86.8 us | 3.62 fW / - | 2.36 fW / 2.58 fW |
+| dfxtp_tg_1 | 0.4 V | 9.94 fJ | 10.1 ms | 56.3 fJ | 404 ms | 0.525 V | 9.48 fJ | 4.13 ms | 3.5 fW / 2.77 fW | 2.24 fW / 1.78 fW |
+| kit_dfxtp_1 | 0.475 V | 16.7 fJ | 8.02 ms | x | x | 0.6 V | 5.82 fJ | 237 us | 72 fW / 73.1 fW | 51.4 fW / - |
+| kit_dfrtp_1 | 0.475 V | 17.2 fJ | 8.14 ms | x | x | 0.6 V | 5.69 fJ | 241 us | 72.1 fW / 78.4 fW | 51.5 fW / - |
 
 ### tt_125C (tt models, 125 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
 | dfbbp_c2mos_1 | 0.225 V | 10.7 fJ | 223 ns | 7.36 fJ | 1.15 us | 0.325 V | 6.18 fJ | 4.21 us | - / - | 86.3 pW / 80.8 pW |
-| dfbbp_nand_1 | 0.325 V | 14.6 fJ | 127 ns | 15.2 fJ | 506 ns | 0.45 V | 13.9 fJ | 249 ns | - / - | 862 pW / 965 pW |
-| dfbbp_tg_1 | 0.225 V | 9.48 fJ | 187 ns | 6.67 fJ | 967 ns | 0.325 V | 5.99 fJ | 3.51 us | - / - | 90.3 pW / 81.9 pW |
+| dfbbp_nand_1 | 0.325 V | 14.6 fJ | 127 ns | 15.1 fJ | 506 ns | 0.45 V | 13.9 fJ | 249 ns | - / - | 862 pW / 965 pW |
+| dfbbp_tg_1 | 0.225 V | 9.48 fJ | 187 ns | 6.67 fJ | 966 ns | 0.325 V | 5.99 fJ | 3.51 us | - / - | 90.3 pW / 81.9 pW |
 | dfxtp_c2mos_1 | 0.2 V | 9.07 fJ | 170 ns | 6.18 fJ | 856 ns | 0.3 V | 5.09 fJ | 4.76 us | - / - | 62.6 pW / 59.1 pW |
-| dfxtp_nand_1 | 0.275 V | 13.2 fJ | 97.8 ns | 12.8 fJ | 378 ns | 0.45 V | 12.2 fJ | 189 ns | - / - | 664 pW / 668 pW |
+| dfxtp_nand_1 | 0.275 V | 13.2 fJ | 97.7 ns | 12.8 fJ | 378 ns | 0.45 V | 12.2 fJ | 189 ns | - / - | 664 pW / 668 pW |
 | dfxtp_tg_1 | 0.175 V | 8.37 fJ | 130 ns | 5.82 fJ | 650 ns | 0.325 V | 5.08 fJ | 2.33 us | - / - | 71.9 pW / 56.1 pW |
-| kit_dfxtp_1 | 0.125 V | 4.18 fJ | 92.4 ns | 2.77 fJ | 446 ns | 0.3 V | 2.11 fJ | 2.49 us | - / - | 17.1 pW / 15.6 pW |
+| kit_dfxtp_1 | 0.125 V | 4.18 fJ | 92.3 ns | 2.77 fJ | 446 ns | 0.3 V | 2.11 fJ | 2.49 us | - / - | 17.1 pW / 15.6 pW |
 | kit_dfrtp_1 | 0.175 V | 4.07 fJ | 108 ns | 2.7 fJ | 538 ns | 0.3 V | 2.06 fJ | 3.04 us | - / - | 15.5 pW / 15 pW |
 
 ### ss_125C (ss models, 125 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.275 V | 10.7 fJ | 632 ns | 7.83 fJ | 3.61 us | 0.35 V | 7.55 fJ | 8.96 us | 82.5 pW / 77.8 pW | 65.7 pW / 58.5 pW |
-| dfbbp_nand_1 | 0.3 V | 14.8 fJ | 259 ns | 16.5 fJ | 1.07 us | 0.475 V | 14.3 fJ | 364 ns | 484 pW / 538 pW | 364 pW / 405 pW |
-| dfbbp_tg_1 | 0.275 V | 9.64 fJ | 527 ns | 7.4 fJ | 3.03 us | 0.375 V | 7.33 fJ | 4.78 us | 88 pW / 77.5 pW | 70 pW / 61.7 pW |
-| dfxtp_c2mos_1 | 0.25 V | 9.05 fJ | 492 ns | 6.54 fJ | 2.75 us | 0.35 V | 6.22 fJ | 6.8 us | 60.9 pW / 55.9 pW | 48.7 pW / 44 pW |
-| dfxtp_nand_1 | 0.25 V | 13.4 fJ | 204 ns | 13.9 fJ | 821 ns | 0.45 V | 12.7 fJ | 403 ns | 380 pW / 384 pW | 288 pW / 291 pW |
-| dfxtp_tg_1 | 0.225 V | 8.49 fJ | 383 ns | 6.4 fJ | 2.13 us | 0.375 V | 6.28 fJ | 3.33 us | 73.2 pW / 53.5 pW | 58.3 pW / 42.5 pW |
-| kit_dfxtp_1 | 0.15 V | 3.95 fJ | 390 ns | 2.58 fJ | 2.34 us | 0.25 V | 1.68 fJ | 39.5 us | 4.11 pW / 4.92 pW | 2.66 pW / 3.18 pW |
-| kit_dfrtp_1 | 0.2 V | 3.84 fJ | 522 ns | 2.5 fJ | 3.36 us | 0.25 V | 1.6 fJ | 62.2 us | 2.81 pW / 4.47 pW | 1.75 pW / 2.85 pW |
+| dfbbp_c2mos_1 | 0.275 V | 10.7 fJ | 632 ns | 7.83 fJ | 3.61 us | 0.375 V | 7.55 fJ | 5.68 us | - / - | 65.7 pW / 58.5 pW |
+| dfbbp_nand_1 | 0.3 V | 14.8 fJ | 259 ns | 16.5 fJ | 1.07 us | 0.475 V | 14.3 fJ | 364 ns | - / - | 364 pW / 405 pW |
+| dfbbp_tg_1 | 0.275 V | 9.64 fJ | 527 ns | 7.4 fJ | 3.03 us | 0.375 V | 7.33 fJ | 4.78 us | - / - | 70 pW / 61.7 pW |
+| dfxtp_c2mos_1 | 0.25 V | 9.05 fJ | 492 ns | 6.54 fJ | 2.75 us | 0.35 V | 6.23 fJ | 6.8 us | - / - | 48.7 pW / 44 pW |
+| dfxtp_nand_1 | 0.25 V | 13.4 fJ | 204 ns | 13.9 fJ | 821 ns | 0.45 V | 12.7 fJ | 403 ns | - / - | 288 pW / 291 pW |
+| dfxtp_tg_1 | 0.225 V | 8.49 fJ | 383 ns | 6.4 fJ | 2.13 us | 0.375 V | 6.28 fJ | 3.33 us | - / - | 58.3 pW / 42.5 pW |
+| kit_dfxtp_1 | 0.15 V | 3.95 fJ | 390 ns | 2.58 fJ | 2.34 us | 0.25 V | 1.72 fJ | 39.6 us | - / - | 2.66 pW / 3.18 pW |
+| kit_dfrtp_1 | 0.2 V | 3.84 fJ | 522 ns | 2.5 fJ | 3.36 us | 0.25 V | 1.63 fJ | 62.2 us | - / - | 1.75 pW / 2.85 pW |
 
 ## Sweep at tt_027C (27 C)
 
@@ -172,34 +172,34 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 | VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.8 | 84.2 ps | 4.21 ns | 507 ps / 408 ps, 148 fJ | 664 ps / 685 ps, 199 fJ | 437 ps / 345 ps, 130 fJ | 445 ps / 313 ps, 128 fJ | 532 ps / 608 ps, 187 fJ | 378 ps / 266 ps, 117 fJ | 259 ps / 201 ps, 66.5 fJ | 259 ps / 242 ps, 64.7 fJ |
-| 1.2 | 259 ps | 13 ns | 1.46 ns / 1.32 ns, 62.5 fJ | 1.7 ns / 1.79 ns, 81.4 fJ | 1.26 ns / 1.07 ns, 55.7 fJ | 1.28 ns / 1.04 ns, 53.8 fJ | 1.35 ns / 1.6 ns, 76.4 fJ | 1.09 ns / 827 ps, 49.7 fJ | 809 ps / 583 ps, 27.3 fJ | 751 ps / 719 ps, 26.6 fJ |
+| 1.2 | 259 ps | 13 ns | 1.46 ns / 1.32 ns, 62.5 fJ | 1.69 ns / 1.79 ns, 81.4 fJ | 1.26 ns / 1.07 ns, 55.7 fJ | 1.28 ns / 1.04 ns, 53.8 fJ | 1.35 ns / 1.6 ns, 76.4 fJ | 1.09 ns / 827 ps, 49.7 fJ | 809 ps / 583 ps, 27.3 fJ | 751 ps / 719 ps, 26.6 fJ |
 | 0.8 | 7.84 ns | 392 ns | 35.8 ns / 34 ns, 26 fJ | 24.9 ns / 24.7 ns, 31.9 fJ | 29.8 ns / 26.1 ns, 23.3 fJ | 31.6 ns / 28.7 ns, 22.2 fJ | 21.9 ns / 22.5 ns, 29.9 fJ | 27.2 ns / 20.7 ns, 20.7 fJ | 22.1 ns / 14.5 ns, 10.9 fJ | 19.1 ns / 17.7 ns, 10.6 fJ |
 | 0.6 | 179 ns | 8.95 us | 835 ns / 776 ns, 14.3 fJ | 430 ns / 435 ns, 16.9 fJ | 689 ns / 604 ns, 12.8 fJ | 728 ns / 645 ns, 12.1 fJ | 378 ns / 391 ns, 15.8 fJ | 619 ns / 473 ns, 11.3 fJ | 471 ns / 340 ns, 5.7 fJ | 439 ns / 401 ns, 5.56 fJ |
 | 0.575 | 282 ns | 14.1 us | 1.32 us / 1.24 us, 13.1 fJ | 638 ns / 649 ns, 15.4 fJ | 1.09 us / 961 ns, 11.7 fJ | 1.15 us / 1.02 us, 11.1 fJ | 562 ns / 575 ns, 14.3 fJ | 973 ns / 749 ns, 10.3 fJ | 732 ns / 539 ns, 5.2 fJ | 697 ns / 621 ns, 5.08 fJ |
 | 0.55 | 455 ns | 22.7 us | 2.14 us / 2.02 us, 12 fJ | 970 ns / 1e+03 ns, 14 fJ | 1.77 us / 1.57 us, 10.7 fJ | 1.87 us / 1.66 us, 10.1 fJ | 847 ns / 877 ns, 13.1 fJ | 1.57 us / 1.22 us, 9.42 fJ | 1.17 us / 873 ns, 4.74 fJ | 1.13 us / 981 ns, 4.63 fJ |
-| 0.525 | 755 ns | 37.8 us | 3.58 us / 3.38 us, 10.9 fJ | 1.5 us / 1.55 us, 12.8 fJ | 2.96 us / 2.64 us, 9.73 fJ | 3.1 us / 2.76 us, 9.19 fJ | 1.3 us / 1.35 us, 11.9 fJ | 2.59 us / 2.04 us, 8.57 fJ | 1.92 us / 1.44 us, 4.3 fJ | 1.9 us / 1.58 us, 4.2 fJ |
-| 0.5 | 1.29 us | 64.6 us | 6.13 us / 5.82 us, 9.88 fJ | 2.39 us / 2.5 us, 11.6 fJ | 5.11 us / 4.55 us, 8.82 fJ | 5.33 us / 4.74 us, 8.34 fJ | 2.03 us / 2.18 us, 10.8 fJ | 4.45 us / 3.52 us, 7.77 fJ | 3.27 us / 2.49 us, 3.9 fJ | 3.27 us / 2.64 us, 3.8 fJ |
+| 0.525 | 755 ns | 37.8 us | 3.57 us / 3.38 us, 10.9 fJ | 1.5 us / 1.54 us, 12.8 fJ | 2.97 us / 2.64 us, 9.73 fJ | 3.11 us / 2.76 us, 9.19 fJ | 1.3 us / 1.35 us, 11.9 fJ | 2.6 us / 2.04 us, 8.57 fJ | 1.92 us / 1.45 us, 4.31 fJ | 1.9 us / 1.58 us, 4.2 fJ |
+| 0.5 | 1.29 us | 64.6 us | 6.13 us / 5.82 us, 9.88 fJ | 2.39 us / 2.5 us, 11.6 fJ | 5.11 us / 4.55 us, 8.83 fJ | 5.33 us / 4.74 us, 8.34 fJ | 2.03 us / 2.18 us, 10.8 fJ | 4.45 us / 3.52 us, 7.77 fJ | 3.27 us / 2.49 us, 3.9 fJ | 3.27 us / 2.64 us, 3.81 fJ |
 | 0.475 | 2.27 us | 114 us | 10.8 us / 10.3 us, 8.92 fJ | 3.88 us / 4 us, 10.5 fJ | 9.04 us / 8.05 us, 7.96 fJ | 9.38 us / 8.34 us, 7.53 fJ | 3.26 us / 3.49 us, 9.8 fJ | 7.81 us / 6.21 us, 7.01 fJ | 5.71 us / 4.38 us, 3.52 fJ | 5.79 us / 4.55 us, 3.43 fJ |
-| 0.45 | 4.08 us | 204 us | 19.5 us / 18.5 us, 8.03 fJ | 6.43 us / 6.86 us, 9.63 fJ | 16.3 us / 14.6 us, 7.15 fJ | 16.9 us / 15 us, 6.77 fJ | 5.41 us / 5.96 us, 8.81 fJ | 14.1 us / 11.3 us, 6.29 fJ | 10.2 us / 7.88 us, 3.16 fJ | 10.5 us / 8.03 us, 3.08 fJ |
-| 0.425 | 7.51 us | 375 us | 35.8 us / 34 us, 7.18 fJ | 10.8 us / 11.7 us, 8.77 fJ | 30.1 us / 26.8 us, 6.39 fJ | 31.1 us / 27.5 us, 6.06 fJ | 9.18 us / 9.88 us, 8.04 fJ | 25.8 us / 20.7 us, 5.62 fJ | 18.5 us / 14.5 us, 2.83 fJ | 19.4 us / 14.5 us, 2.77 fJ |
-| 0.4 | 14 us | 700 us | 66.9 us / 63.2 us, 6.39 fJ | 18.7 us / 19.6 us, 8.16 fJ | 56.2 us / 49.9 us, 5.68 fJ | 58.1 us / 51.2 us, 5.39 fJ | 15.5 us / 16.8 us, 7.36 fJ | 48.2 us / 38.6 us, 5 fJ | 34.6 us / 27.1 us, 2.54 fJ | 36.6 us / 26.6 us, 2.48 fJ |
-| 0.375 | 26.4 us | 1.32 ms | 126 us / 119 us, 5.66 fJ | 32.9 us / 35.1 us, 7.98 fJ | 106 us / 93.9 us, 5.03 fJ | 110 us / 96.3 us, 4.78 fJ | 27 us / 29.1 us, 6.81 fJ | 91.3 us / 72.9 us, 4.43 fJ | 64 us / 51.2 us, 2.27 fJ | 69.8 us / 49.4 us, 2.22 fJ |
-| 0.35 | 50.1 us | 2.51 ms | 240 us / 224 us, 4.99 fJ | 55.5 us / 56.3 us, 8.14 fJ | 202 us / 177 us, 4.43 fJ | 209 us / 182 us, 4.22 fJ | 47.2 us / 47.4 us, 6.97 fJ | 173 us / 138 us, 3.91 fJ | 125 us / 97.3 us, 2.08 fJ | 134 us / 92.6 us, 2.04 fJ |
-| 0.325 | 95.6 us | 4.78 ms | 459 us / 422 us, 4.4 fJ | 97.4 us / 98.8 us, 9.26 fJ | 385 us / 336 us, 3.92 fJ | 400 us / 344 us, 3.73 fJ | 78.8 us / 87.4 us, 7.72 fJ | 331 us / 262 us, 3.46 fJ | 241 us / 185 us, 1.97 fJ | 259 us / 175 us, 1.93 fJ |
-| 0.3 | 182 us | 9.12 ms | 880 us / 797 us, 3.9 fJ | 163 us / 178 us, 11.8 fJ | 737 us / 635 us, 3.49 fJ | 768 us / 653 us, 3.31 fJ | 130 us / 143 us, 9.62 fJ | 636 us / 499 us, 3.09 fJ | 466 us / 352 us, 2 fJ | 504 us / 330 us, 1.97 fJ |
-| 0.275 | 347 us | 17.4 ms | 1.69 ms / 1.5 ms, 3.51 fJ | 282 us / 313 us, 16.3 fJ | 1.41 ms / 1.2 ms, 3.19 fJ | 1.48 ms / 1.23 ms, 3.01 fJ | 240 us / 261 us, 13.2 fJ | 1.22 ms / 945 us, 2.84 fJ | 894 us / 666 us, 2.23 fJ | 979 us / 620 us, 2.21 fJ |
-| 0.25 | 653 us | 32.7 ms | 3.23 ms / 2.81 ms, 3.28 fJ | x (24.7 fJ) | 2.7 ms / 2.23 ms, 3.05 fJ | 2.83 ms / 2.32 ms, 2.85 fJ | 434 us / 470 us, 19.6 fJ | 2.34 ms / 1.77 ms, 2.74 fJ | 1.74 ms / 1.25 ms, 2.79 fJ | 1.92 ms / 1.16 ms, 2.78 fJ |
-| 0.225 | 1.22 ms | 61.2 ms | 6.16 ms / 5.21 ms, 3.27 fJ | - | 5.17 ms / 4.13 ms, 3.14 fJ | 5.42 ms / 4.33 ms, 2.88 fJ | x (29.9 fJ) | 4.49 ms / 3.3 ms, 2.85 fJ | 3.39 ms / 2.33 ms, 3.84 fJ | 3.81 ms / 2.13 ms, 3.84 fJ |
-| 0.2 | 2.25 ms | 113 ms | 11.6 ms / 9.6 ms, 3.51 fJ | - | 9.77 ms / 7.56 ms, 3.5 fJ | 10.3 ms / 8.03 ms, 3.18 fJ | 1.4 ms / 1.53 ms, 45.9 fJ | 8.52 ms / 6.08 ms, 3.22 fJ | 6.49 ms / 4.3 ms, 5.53 fJ | 7.59 ms / 3.84 ms, 5.56 fJ |
-| 0.175 | 4.01 ms | 200 ms | 21.4 ms / 17.5 ms, 4.09 fJ | - | 18.2 ms / 13.6 ms, 4.18 fJ | 19 ms / 14.8 ms, 3.75 fJ | 3.13 ms / 2.52 ms, 68.7 fJ | 15.9 ms / 11.1 ms, 3.89 fJ | 12.1 ms / 7.91 ms, 7.97 fJ | 16.1 ms / 6.68 ms, 8.05 fJ |
-| 0.15 | 6.87 ms | 344 ms | 39 ms / 31.7 ms, 4.91 fJ | - | 33.9 ms / 24.1 ms, 5.1 fJ | 34.7 ms / 27.2 ms, 4.55 fJ | 7.43 ms / 7.05 ms, 101 fJ | 29.5 ms / 19.9 ms, 4.77 fJ | 22.6 ms / 14.4 ms, 11.2 fJ | x (10.7 fJ) |
-| 0.125 | 11.8 ms extrap. | 589 ms | 68.4 ms / 56.9 ms, 6.08 fJ | - | 63.7 ms / 41.5 ms, 6.32 fJ | 61.1 ms / 49.6 ms, 5.73 fJ | x (150 fJ) | 54.4 ms / 34.7 ms, 5.95 fJ | x (14.9 fJ) | x (14.2 fJ) |
-| 0.1 | 20.2 ms extrap. | 1.01 s | x (6.83 fJ) | - | x (7.9 fJ) | x (6.53 fJ) | x (189 fJ) | x (7.22 fJ) | x (17.2 fJ) | x (17 fJ) |
+| 0.45 | 4.09 us | 204 us | 19.5 us / 18.5 us, 8.03 fJ | 6.42 us / 6.86 us, 9.49 fJ | 16.3 us / 14.6 us, 7.15 fJ | 16.9 us / 15 us, 6.77 fJ | 5.41 us / 5.97 us, 8.88 fJ | 14.1 us / 11.2 us, 6.3 fJ | 10.2 us / 7.89 us, 3.15 fJ | 10.5 us / 8.03 us, 3.06 fJ |
+| 0.425 | 7.51 us | 375 us | 35.8 us / 34 us, 7.18 fJ | 10.8 us / 11.9 us, 8.74 fJ | 30.1 us / 26.9 us, 6.39 fJ | 31.1 us / 27.5 us, 6.06 fJ | 9.18 us / 10.1 us, 8.05 fJ | 25.8 us / 20.8 us, 5.62 fJ | 18.2 us / 14.5 us, 2.82 fJ | 19.3 us / 14.5 us, 2.76 fJ |
+| 0.4 | 14 us | 700 us | 66.9 us / 63.2 us, 6.39 fJ | 18.7 us / 19.6 us, 8.15 fJ | 56.2 us / 49.9 us, 5.68 fJ | 58.1 us / 51.2 us, 5.39 fJ | 15.5 us / 16.8 us, 7.38 fJ | 48.2 us / 38.6 us, 5 fJ | 34.6 us / 27.1 us, 2.53 fJ | 36.6 us / 26.6 us, 2.47 fJ |
+| 0.375 | 26.4 us | 1.32 ms | 126 us / 119 us, 5.66 fJ | 32.6 us / 35.1 us, 7.93 fJ | 106 us / 93.9 us, 5.03 fJ | 110 us / 96.3 us, 4.78 fJ | 27 us / 29.2 us, 6.96 fJ | 91.2 us / 72.9 us, 4.43 fJ | 65.3 us / 51.4 us, 2.28 fJ | 69.8 us / 49.4 us, 2.23 fJ |
+| 0.35 | 50.2 us | 2.51 ms | 240 us / 224 us, 4.99 fJ | 55.5 us / 56.2 us, 8.12 fJ | 202 us / 177 us, 4.43 fJ | 209 us / 182 us, 4.22 fJ | 47.2 us / 47.4 us, 6.93 fJ | 173 us / 138 us, 3.91 fJ | 125 us / 97.3 us, 2.08 fJ | 134 us / 92.6 us, 2.04 fJ |
+| 0.325 | 95.6 us | 4.78 ms | 459 us / 422 us, 4.4 fJ | 97.1 us / 98.8 us, 9.23 fJ | 385 us / 336 us, 3.92 fJ | 400 us / 345 us, 3.72 fJ | 78.8 us / 79.7 us, 7.8 fJ | 331 us / 263 us, 3.46 fJ | 241 us / 185 us, 1.98 fJ | 259 us / 175 us, 1.94 fJ |
+| 0.3 | 183 us | 9.13 ms | 880 us / 797 us, 3.9 fJ | 163 us / 178 us, 11.7 fJ | 737 us / 635 us, 3.49 fJ | 768 us / 653 us, 3.31 fJ | 131 us / 143 us, 9.57 fJ | 636 us / 499 us, 3.09 fJ | 466 us / 352 us, 2 fJ | 504 us / 330 us, 1.97 fJ |
+| 0.275 | 348 us | 17.4 ms | 1.69 ms / 1.5 ms, 3.51 fJ | 276 us / 315 us, 16.5 fJ | 1.41 ms / 1.19 ms, 3.19 fJ | 1.48 ms / 1.23 ms, 3.01 fJ | 240 us / 261 us, 13.3 fJ | 1.22 ms / 943 us, 2.84 fJ | 903 us / 666 us, 2.24 fJ | 983 us / 620 us, 2.22 fJ |
+| 0.25 | 654 us | 32.7 ms | 3.23 ms / 2.81 ms, 3.28 fJ | 496 us / 550 us, 24.9 fJ | 2.71 ms / 2.23 ms, 3.05 fJ | 2.83 ms / 2.32 ms, 2.85 fJ | 434 us / 470 us, 19.7 fJ | 2.35 ms / 1.77 ms, 2.74 fJ | 1.75 ms / 1.25 ms, 2.79 fJ | 1.92 ms / 1.16 ms, 2.78 fJ |
+| 0.225 | 1.22 ms | 61.2 ms | 6.17 ms / 5.21 ms, 3.26 fJ | x (38.1 fJ) | 5.17 ms / 4.13 ms, 3.13 fJ | 5.43 ms / 4.33 ms, 2.88 fJ | x (29.9 fJ) | 4.5 ms / 3.3 ms, 2.85 fJ | 3.38 ms / 2.33 ms, 3.84 fJ | 3.81 ms / 2.13 ms, 3.84 fJ |
+| 0.2 | 2.25 ms | 113 ms | 11.6 ms / 9.6 ms, 3.52 fJ | 2 ms / 1.86 ms, 59.2 fJ | 9.77 ms / 7.55 ms, 3.5 fJ | 10.3 ms / 8.03 ms, 3.18 fJ | 1.4 ms / 1.53 ms, 45.9 fJ | 8.52 ms / 6.08 ms, 3.23 fJ | 6.49 ms / 4.3 ms, 5.53 fJ | 7.59 ms / 3.84 ms, 5.56 fJ |
+| 0.175 | 4.01 ms | 200 ms | 21.4 ms / 17.5 ms, 4.07 fJ | 4.26 ms / 3.8 ms, 89.1 fJ | 18.2 ms / 13.6 ms, 4.17 fJ | 19 ms / 14.8 ms, 3.74 fJ | 3.12 ms / 2.52 ms, 68.6 fJ | 15.9 ms / 11.1 ms, 3.88 fJ | 12.1 ms / 7.91 ms, 7.97 fJ | 16.1 ms / 6.68 ms, 8.05 fJ |
+| 0.15 | 6.87 ms | 344 ms | 39 ms / 31.8 ms, 4.89 fJ | x (142 fJ) | 33.9 ms / 24.2 ms, 5.08 fJ | 34.7 ms / 27.2 ms, 4.55 fJ | 7.43 ms / 7.05 ms, 101 fJ | 29.5 ms / 19.9 ms, 4.77 fJ | 22.6 ms / 14.4 ms, 11.2 fJ | x (10.7 fJ) |
+| 0.125 | 11.8 ms extrap. | 589 ms | 68.4 ms / 57.1 ms, 6.08 fJ | x (188 fJ) | 63.7 ms / 41.6 ms, 6.3 fJ | 61.1 ms / 49.6 ms, 5.71 fJ | x (150 fJ) | 54.5 ms / 34.7 ms, 5.94 fJ | x (14.9 fJ) | x (14.2 fJ) |
+| 0.1 | 20.2 ms extrap. | 1.01 s | x (6.87 fJ) | x (174 fJ) | x (7.89 fJ) | x (6.52 fJ) | x (189 fJ) | x (7.23 fJ) | x (17.2 fJ) | x (17 fJ) |
 
 ![clock-to-Q tt_027C](topology_tcq_tt_027C.png)
 ![energy tt_027C](topology_energy_tt_027C.png)
 
-Toggling again below a failing supply (not counted in the lowest supply): dfxtp_nand_1 (0.15, 0.175, 0.2 V).
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.175, 0.2 V); dfxtp_nand_1 (0.15, 0.175, 0.2 V).
 
 ## Sweep at ss_027C (27 C)
 
@@ -208,34 +208,32 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 | VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.8 | 100 ps | 5 ns | 620 ps / 507 ps, 147 fJ | 771 ps / 803 ps, 198 fJ | 533 ps / 424 ps, 130 fJ | 543 ps / 391 ps, 127 fJ | 614 ps / 713 ps, 186 fJ | 460 ps / 327 ps, 117 fJ | 321 ps / 253 ps, 64.4 fJ | 323 ps / 307 ps, 62.6 fJ |
-| 1.2 | 385 ps | 19.3 ns | 2.22 ns / 2.04 ns, 62 fJ | 2.19 ns / 2.32 ns, 80.6 fJ | 1.91 ns / 1.64 ns, 55.7 fJ | 1.94 ns / 1.64 ns, 53.3 fJ | 1.76 ns / 2.07 ns, 75.6 fJ | 1.66 ns / 1.27 ns, 49.7 fJ | 1.34 ns / 931 ps, 26.2 fJ | 1.23 ns / 1.22 ns, 25.6 fJ |
+| 1.2 | 385 ps | 19.3 ns | 2.22 ns / 2.04 ns, 62 fJ | 2.19 ns / 2.32 ns, 80.6 fJ | 1.91 ns / 1.64 ns, 55.7 fJ | 1.94 ns / 1.64 ns, 53.3 fJ | 1.76 ns / 2.07 ns, 75.7 fJ | 1.66 ns / 1.27 ns, 49.7 fJ | 1.34 ns / 931 ps, 26.2 fJ | 1.23 ns / 1.22 ns, 25.6 fJ |
 | 0.8 | 25.5 ns | 1.27 us | 127 ns / 115 ns, 25.9 fJ | 60.6 ns / 58.4 ns, 31.6 fJ | 104 ns / 85.1 ns, 23.4 fJ | 112 ns / 97.8 ns, 22 fJ | 53.9 ns / 53.3 ns, 29.8 fJ | 96.5 ns / 67.9 ns, 20.7 fJ | 90.1 ns / 54.7 ns, 10.3 fJ | 77.4 ns / 85.9 ns, 10.1 fJ |
 | 0.6 | 740 ns | 37 us | 3.77 us / 3.52 us, 14.3 fJ | 1.32 us / 1.3 us, 16.7 fJ | 3.1 us / 2.65 us, 12.9 fJ | 3.28 us / 2.97 us, 12.1 fJ | 1.15 us / 1.16 us, 15.6 fJ | 2.82 us / 2.1 us, 11.4 fJ | 2.67 us / 1.72 us, 5.52 fJ | 2.51 us / 2.61 us, 5.38 fJ |
-| 0.575 | 1.25 us | 62.3 us | 6.38 us / 6.01 us, 13.1 fJ | 2.08 us / 2.05 us, 15.2 fJ | 5.24 us / 4.53 us, 11.9 fJ | 5.56 us / 5.06 us, 11.1 fJ | 1.82 us / 1.78 us, 14.2 fJ | 4.77 us / 3.59 us, 10.4 fJ | 4.54 us / 2.96 us, 5.04 fJ | 4.38 us / 4.43 us, 4.92 fJ |
-| 0.55 | 2.16 us | 108 us | 11.1 us / 10.6 us, 12 fJ | 3.36 us / 3.38 us, 13.8 fJ | 9.15 us / 7.96 us, 10.8 fJ | 9.71 us / 8.89 us, 10.1 fJ | 2.96 us / 2.94 us, 12.9 fJ | 8.31 us / 6.31 us, 9.55 fJ | 7.99 us / 5.24 us, 4.6 fJ | 7.94 us / 7.77 us, 4.49 fJ |
-| 0.525 | 3.86 us | 193 us | 20 us / 19.1 us, 10.9 fJ | 5.62 us / 5.51 us, 12.6 fJ | 16.4 us / 14.4 us, 9.89 fJ | 17.5 us / 16 us, 9.25 fJ | 4.84 us / 4.5 us, 11.6 fJ | 14.9 us / 11.4 us, 8.7 fJ | 14.5 us / 9.49 us, 4.21 fJ | 14.8 us / 14 us, 4.11 fJ |
-| 0.5 | 7.07 us | 353 us | 36.7 us / 35.3 us, 9.95 fJ | 9.6 us / 9.08 us, 11.3 fJ | 30.4 us / 26.6 us, 8.98 fJ | 32.2 us / 29.6 us, 8.4 fJ | 8.09 us / 8.09 us, 10.3 fJ | 27.4 us / 21.2 us, 7.9 fJ | 26.9 us / 17.5 us, 3.82 fJ | 28.2 us / 25.6 us, 3.72 fJ |
-| 0.475 | 13.2 us | 660 us | 68.9 us / 66.2 us, 9 fJ | 16.2 us / 16 us, 10.2 fJ | 57 us / 50 us, 8.11 fJ | 60.4 us / 55.7 us, 7.6 fJ | 13.6 us / 12.6 us, 9.42 fJ | 51.4 us / 39.9 us, 7.14 fJ | 50.8 us / 33.2 us, 3.46 fJ | 54.9 us / 48.2 us, 3.38 fJ |
-| 0.45 | 25 us | 1.25 ms | 132 us / 126 us, 8.11 fJ | 27.8 us / 24.8 us, 9.28 fJ | 109 us / 95.3 us, 7.3 fJ | 115 us / 106 us, 6.85 fJ | 22.9 us / 21.6 us, 8.49 fJ | 97.9 us / 76.2 us, 6.43 fJ | 97.4 us / 63.6 us, 3.16 fJ | 108 us / 91.6 us, 3.08 fJ |
-| 0.425 | 48 us | 2.4 ms | 254 us / 241 us, 7.28 fJ | 46.6 us / 46.8 us, 8.96 fJ | 211 us / 183 us, 6.54 fJ | 223 us / 203 us, 6.15 fJ | 39.7 us / 40.7 us, 8.06 fJ | 189 us / 147 us, 5.76 fJ | 189 us / 123 us, 2.91 fJ | 216 us / 176 us, 2.84 fJ |
-| 0.4 | 92.6 us | 4.63 ms | 495 us / 465 us, 6.52 fJ | x (8.68 fJ) | 410 us / 354 us, 5.85 fJ | 434 us / 391 us, 5.51 fJ | 72.9 us / 67.4 us, 8.17 fJ | 368 us / 284 us, 5.16 fJ | 368 us / 241 us, 2.74 fJ | 435 us / 341 us, 2.68 fJ |
-| 0.375 | 179 us | 8.95 ms | 968 us / 898 us, 5.82 fJ | - | 802 us / 686 us, 5.25 fJ | 849 us / 757 us, 4.93 fJ | x (8.72 fJ) | 721 us / 553 us, 4.63 fJ | 721 us / 474 us, 2.72 fJ | 881 us / 662 us, 2.68 fJ |
-| 0.35 | 346 us | 17.3 ms | 1.9 ms / 1.73 ms, 5.23 fJ | - | 1.58 ms / 1.33 ms, 4.74 fJ | 1.67 ms / 1.46 ms, 4.44 fJ | 180 us / 186 us, 9.96 fJ | 1.42 ms / 1.07 ms, 4.19 fJ | 1.41 ms / 927 us, 2.92 fJ | 1.8 ms / 1.28 ms, 2.9 fJ |
-| 0.325 | 667 us | 33.4 ms | 3.74 ms / 3.32 ms, 4.79 fJ | - | 3.11 ms / 2.56 ms, 4.38 fJ | 3.3 ms / 2.81 ms, 4.08 fJ | x (13 fJ) | 2.79 ms / 2.07 ms, 3.89 fJ | 2.79 ms / 1.81 ms, 3.52 fJ | 3.69 ms / 2.45 ms, 3.52 fJ |
-| 0.3 | 1.28 ms | 64 ms | 7.36 ms / 6.35 ms, 4.55 fJ | - | 6.14 ms / 4.91 ms, 4.24 fJ | 6.51 ms / 5.4 ms, 3.91 fJ | x (17.6 fJ) | 5.52 ms / 4 ms, 3.77 fJ | 5.51 ms / 3.53 ms, 4.74 fJ | 7.77 ms / 4.65 ms, 4.78 fJ |
-| 0.275 | 2.46 ms | 123 ms | 14.3 ms / 12.1 ms, 4.59 fJ | - | 12 ms / 9.37 ms, 4.42 fJ | 12.7 ms / 10.3 ms, 4.02 fJ | 1.14 ms / 995 us, 26.8 fJ | 10.8 ms / 7.66 ms, 3.97 fJ | 10.9 ms / 6.92 ms, 7.04 fJ | 17.2 ms / 8.58 ms, 7.15 fJ |
-| 0.25 | 4.54 ms | 227 ms | 27.6 ms / 22.8 ms, 5.13 fJ | - | 23.1 ms / 17.7 ms, 5.04 fJ | 24.6 ms / 19.6 ms, 4.51 fJ | 1.94 ms / 2.08 ms, 40.8 fJ | 20.9 ms / 14.6 ms, 4.57 fJ | 22 ms / 13.6 ms, 10.8 fJ | x (11.5 fJ) |
-| 0.225 | 8.2 ms | 410 ms | 52.3 ms / 42.3 ms, 6.16 fJ | - | 44 ms / 33.2 ms, 6.24 fJ | 46.8 ms / 37.2 ms, 5.45 fJ | - | 39.8 ms / 27.6 ms, 5.7 fJ | x (17.3 fJ) | - |
-| 0.2 | 14.2 ms | 711 ms | 97.6 ms / 77.9 ms, 7.61 fJ | - | 83 ms / 61.7 ms, 8.02 fJ | 87.7 ms / 70.7 ms, 7.03 fJ | - | 75.2 ms / 51.9 ms, 7.4 fJ | x (24.7 fJ) | - |
-| 0.175 | 24.6 ms extrap. | 1.23 s | 180 ms / 139 ms, 10.1 fJ | - | 155 ms / 114 ms, 10.8 fJ | 162 ms / 134 ms, 9.42 fJ | - | 141 ms / 97.5 ms, 10.1 fJ | x (34.2 fJ) | - |
-| 0.15 | 42.7 ms extrap. | 2.14 s | x (21.4 fJ) | - | x (21.6 fJ) | x (17.6 fJ) | - | x (18.4 fJ) | x (49.9 fJ) | - |
+| 0.575 | 1.25 us | 62.3 us | 6.38 us / 6.01 us, 13.1 fJ | 2.08 us / 2.05 us, 15.2 fJ | 5.24 us / 4.53 us, 11.9 fJ | 5.56 us / 5.06 us, 11.1 fJ | 1.82 us / 1.78 us, 14.2 fJ | 4.77 us / 3.59 us, 10.5 fJ | 4.54 us / 2.96 us, 5.05 fJ | 4.38 us / 4.43 us, 4.92 fJ |
+| 0.55 | 2.16 us | 108 us | 11.1 us / 10.6 us, 12 fJ | 3.36 us / 3.38 us, 13.8 fJ | 9.15 us / 7.96 us, 10.9 fJ | 9.71 us / 8.89 us, 10.1 fJ | 2.96 us / 2.94 us, 12.9 fJ | 8.31 us / 6.31 us, 9.55 fJ | 7.98 us / 5.24 us, 4.61 fJ | 7.94 us / 7.77 us, 4.5 fJ |
+| 0.525 | 3.86 us | 193 us | 20 us / 19.1 us, 10.9 fJ | 5.62 us / 5.51 us, 12.5 fJ | 16.4 us / 14.4 us, 9.89 fJ | 17.5 us / 16 us, 9.25 fJ | 4.84 us / 4.5 us, 11.6 fJ | 14.9 us / 11.4 us, 8.7 fJ | 14.5 us / 9.49 us, 4.2 fJ | 14.8 us / 14 us, 4.1 fJ |
+| 0.5 | 7.07 us | 353 us | 36.7 us / 35.3 us, 9.95 fJ | 9.46 us / 9.39 us, 11.3 fJ | 30.3 us / 26.6 us, 8.97 fJ | 32.1 us / 29.6 us, 8.4 fJ | 7.99 us / 8.08 us, 10.3 fJ | 27.4 us / 21.2 us, 7.9 fJ | 26.9 us / 17.6 us, 3.82 fJ | 28.3 us / 25.7 us, 3.72 fJ |
+| 0.475 | 13.2 us | 660 us | 68.9 us / 66.2 us, 9 fJ | 16.2 us / 16 us, 10.3 fJ | 57 us / 50 us, 8.11 fJ | 60.4 us / 55.7 us, 7.6 fJ | 13.6 us / 11.8 us, 9.39 fJ | 51.4 us / 39.9 us, 7.14 fJ | 50.8 us / 33.2 us, 3.47 fJ | 54.9 us / 48.2 us, 3.38 fJ |
+| 0.45 | 25.1 us | 1.25 ms | 132 us / 126 us, 8.11 fJ | 27.8 us / 27.6 us, 9.31 fJ | 109 us / 95.4 us, 7.3 fJ | 115 us / 106 us, 6.85 fJ | 22.9 us / 23.8 us, 8.48 fJ | 97.9 us / 76.3 us, 6.43 fJ | 97.3 us / 63.6 us, 3.15 fJ | 108 us / 91.6 us, 3.08 fJ |
+| 0.425 | 48 us | 2.4 ms | 254 us / 241 us, 7.28 fJ | 46.6 us / 45.3 us, 8.76 fJ | 210 us / 183 us, 6.55 fJ | 223 us / 203 us, 6.15 fJ | 39.7 us / 40.7 us, 7.95 fJ | 189 us / 147 us, 5.76 fJ | 189 us / 123 us, 2.91 fJ | 216 us / 176 us, 2.84 fJ |
+| 0.4 | 92.7 us | 4.63 ms | 495 us / 465 us, 6.52 fJ | x (8.71 fJ) | 410 us / 355 us, 5.86 fJ | 434 us / 392 us, 5.51 fJ | x (8.74 fJ) | 368 us / 285 us, 5.16 fJ | 368 us / 242 us, 2.74 fJ | 436 us / 341 us, 2.69 fJ |
+| 0.375 | 179 us | 8.96 ms | 968 us / 898 us, 5.83 fJ | - | 802 us / 686 us, 5.25 fJ | 849 us / 757 us, 4.93 fJ | - | 721 us / 552 us, 4.63 fJ | 721 us / 474 us, 2.72 fJ | 881 us / 662 us, 2.68 fJ |
+| 0.35 | 346 us | 17.3 ms | 1.9 ms / 1.73 ms, 5.24 fJ | - | 1.58 ms / 1.33 ms, 4.74 fJ | 1.67 ms / 1.46 ms, 4.45 fJ | - | 1.42 ms / 1.07 ms, 4.19 fJ | 1.41 ms / 928 us, 2.93 fJ | 1.79 ms / 1.28 ms, 2.9 fJ |
+| 0.325 | 668 us | 33.4 ms | 3.74 ms / 3.32 ms, 4.79 fJ | - | 3.11 ms / 2.56 ms, 4.38 fJ | 3.3 ms / 2.81 ms, 4.09 fJ | - | 2.79 ms / 2.07 ms, 3.89 fJ | 2.79 ms / 1.81 ms, 3.52 fJ | 3.69 ms / 2.45 ms, 3.52 fJ |
+| 0.3 | 1.28 ms | 64.2 ms | 7.36 ms / 6.35 ms, 4.54 fJ | - | 6.14 ms / 4.92 ms, 4.24 fJ | 6.51 ms / 5.4 ms, 3.92 fJ | - | 5.52 ms / 4 ms, 3.79 fJ | 5.52 ms / 3.53 ms, 4.75 fJ | 7.77 ms / 4.65 ms, 4.79 fJ |
+| 0.275 | 2.46 ms | 123 ms | 14.3 ms / 12.1 ms, 4.6 fJ | - | 12 ms / 9.37 ms, 4.43 fJ | 12.7 ms / 10.3 ms, 4.03 fJ | - | 10.8 ms / 7.66 ms, 4 fJ | 10.9 ms / 6.92 ms, 7.06 fJ | 17.2 ms / 8.58 ms, 7.16 fJ |
+| 0.25 | 4.54 ms | 227 ms | 27.6 ms / 22.8 ms, 5.06 fJ | - | 23.1 ms / 17.7 ms, 5.03 fJ | 24.6 ms / 19.6 ms, 4.51 fJ | - | 20.9 ms / 14.6 ms, 4.59 fJ | 22 ms / 13.6 ms, 10.8 fJ | x (11.5 fJ) |
+| 0.225 | 8.2 ms | 410 ms | 52.3 ms / 42.3 ms, 6.05 fJ | - | 44 ms / 33.2 ms, 6.22 fJ | 46.8 ms / 37.2 ms, 5.5 fJ | - | 39.8 ms / 27.6 ms, 5.73 fJ | x (17.3 fJ) | - |
+| 0.2 | 14.2 ms | 711 ms | 97.6 ms / 77.7 ms, 7.65 fJ | - | 82.9 ms / 61.7 ms, 8.03 fJ | 87.7 ms / 70.5 ms, 7.03 fJ | - | 75.2 ms / 51.9 ms, 7.44 fJ | x (24.7 fJ) | - |
+| 0.175 | 24.6 ms extrap. | 1.23 s | 180 ms / 140 ms, 10.1 fJ | - | 155 ms / 114 ms, 10.8 fJ | 162 ms / 135 ms, 9.4 fJ | - | 141 ms / 97.6 ms, 10 fJ | x (34.2 fJ) | - |
+| 0.15 | 42.7 ms extrap. | 2.14 s | x (14.1 fJ) | - | 308 ms / 210 ms, 14.7 fJ | x (12.7 fJ) | - | 277 ms / 182 ms, 13.6 fJ | x (46.8 fJ) | - |
 | 0.125 | 74.1 ms extrap. | 3.7 s | x (16.9 fJ) | - | x (19.6 fJ) | x (15.7 fJ) | - | x (17.9 fJ) | x (62.5 fJ) | - |
-| 0.1 | 128 ms extrap. | 6.42 s | x (31 fJ) | - | x (30.9 fJ) | x (25.2 fJ) | - | x (25.7 fJ) | x (82.5 fJ) | - |
+| 0.1 | 128 ms extrap. | 6.42 s | x (30.4 fJ) | - | x (30.8 fJ) | x (25 fJ) | - | x (25.7 fJ) | x (82.5 fJ) | - |
 
 ![clock-to-Q ss_027C](topology_tcq_ss_027C.png)
 ![energy ss_027C](topology_energy_ss_027C.png)
-
-Toggling again below a failing supply (not counted in the lowest supply): dfxtp_nand_1 (0.25, 0.275, 0.35 V).
 
 ## Sweep at ff_027C (27 C)
 
@@ -243,30 +241,30 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 
 | VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 75.4 ps | 3.77 ns | 437 ps / 338 ps, 149 fJ | 573 ps / 596 ps, 201 fJ | 378 ps / 289 ps, 131 fJ | 386 ps / 256 ps, 129 fJ | 462 ps / 525 ps, 188 fJ | 330 ps / 221 ps, 118 fJ | 221 ps / 168 ps, 68.9 fJ | 224 ps / 198 ps, 67 fJ |
-| 1.2 | 187 ps | 9.34 ns | 1.04 ns / 915 ps, 62.8 fJ | 1.35 ns / 1.43 ns, 82 fJ | 891 ps / 759 ps, 55.5 fJ | 907 ps / 712 ps, 54.1 fJ | 1.07 ns / 1.27 ns, 77 fJ | 770 ps / 576 ps, 49.7 fJ | 554 ps / 409 ps, 28.4 fJ | 520 ps / 492 ps, 27.7 fJ |
-| 0.8 | 2.46 ns | 123 ns | 11.4 ns / 11.4 ns, 26.2 fJ | 11.4 ns / 11.5 ns, 32.4 fJ | 9.59 ns / 9 ns, 23.3 fJ | 9.9 ns / 9.25 ns, 22.4 fJ | 9.82 ns / 10.6 ns, 30.5 fJ | 8.39 ns / 6.93 ns, 20.7 fJ | 6.14 ns / 4.43 ns, 11.4 fJ | 5.59 ns / 4.56 ns, 11.1 fJ |
+| 1.8 | 75.4 ps | 3.77 ns | 437 ps / 338 ps, 149 fJ | 572 ps / 596 ps, 201 fJ | 378 ps / 289 ps, 131 fJ | 386 ps / 256 ps, 129 fJ | 462 ps / 525 ps, 188 fJ | 330 ps / 221 ps, 118 fJ | 221 ps / 168 ps, 68.9 fJ | 224 ps / 198 ps, 67 fJ |
+| 1.2 | 187 ps | 9.34 ns | 1.04 ns / 914 ps, 62.8 fJ | 1.35 ns / 1.43 ns, 82 fJ | 891 ps / 759 ps, 55.5 fJ | 907 ps / 712 ps, 54.1 fJ | 1.07 ns / 1.27 ns, 77 fJ | 770 ps / 576 ps, 49.7 fJ | 554 ps / 409 ps, 28.4 fJ | 520 ps / 492 ps, 27.7 fJ |
+| 0.8 | 2.46 ns | 123 ns | 11.4 ns / 11.4 ns, 26.2 fJ | 11.4 ns / 11.5 ns, 32.4 fJ | 9.59 ns / 9 ns, 23.3 fJ | 9.9 ns / 9.25 ns, 22.4 fJ | 9.82 ns / 10.6 ns, 30.5 fJ | 8.39 ns / 6.93 ns, 20.7 fJ | 6.13 ns / 4.43 ns, 11.4 fJ | 5.59 ns / 4.56 ns, 11.1 fJ |
 | 0.6 | 46.1 ns | 2.31 us | 222 ns / 213 ns, 14.3 fJ | 157 ns / 159 ns, 16.9 fJ | 186 ns / 169 ns, 12.7 fJ | 192 ns / 168 ns, 12.1 fJ | 138 ns / 146 ns, 15.9 fJ | 157 ns / 125 ns, 11.2 fJ | 102 ns / 81.7 ns, 5.94 fJ | 98 ns / 77.9 ns, 5.8 fJ |
 | 0.575 | 69.6 ns | 3.48 us | 346 ns / 329 ns, 13.1 fJ | 225 ns / 231 ns, 15.5 fJ | 291 ns / 263 ns, 11.6 fJ | 298 ns / 255 ns, 11 fJ | 197 ns / 210 ns, 14.5 fJ | 242 ns / 192 ns, 10.2 fJ | 153 ns / 125 ns, 5.41 fJ | 149 ns / 118 ns, 5.28 fJ |
 | 0.55 | 107 ns | 5.34 us | 550 ns / 519 ns, 11.9 fJ | 326 ns / 339 ns, 14.1 fJ | 466 ns / 419 ns, 10.6 fJ | 472 ns / 395 ns, 10.1 fJ | 283 ns / 307 ns, 13.1 fJ | 379 ns / 300 ns, 9.32 fJ | 233 ns / 194 ns, 4.92 fJ | 230 ns / 180 ns, 4.8 fJ |
 | 0.525 | 167 ns | 8.37 us | 898 ns / 840 ns, 10.8 fJ | 479 ns / 507 ns, 12.7 fJ | 765 ns / 683 ns, 9.6 fJ | 766 ns / 626 ns, 9.16 fJ | 411 ns / 455 ns, 11.9 fJ | 609 ns / 479 ns, 8.46 fJ | 359 ns / 306 ns, 4.46 fJ | 364 ns / 278 ns, 4.34 fJ |
 | 0.5 | 268 ns | 13.4 us | 1.5 us / 1.39 us, 9.82 fJ | 713 ns / 770 ns, 11.5 fJ | 1.29 us / 1.14 us, 8.69 fJ | 1.28 us / 1.02 us, 8.3 fJ | 608 ns / 682 ns, 10.7 fJ | 1 us / 786 ns, 7.66 fJ | 565 ns / 496 ns, 4.03 fJ | 587 ns / 441 ns, 3.92 fJ |
-| 0.475 | 439 ns | 22 us | 2.58 us / 2.37 us, 8.86 fJ | 1.08 us / 1.19 us, 10.4 fJ | 2.23 us / 1.96 us, 7.83 fJ | 2.19 us / 1.7 us, 7.48 fJ | 916 ns / 1.04 us, 9.71 fJ | 1.7 us / 1.32 us, 6.9 fJ | 909 ns / 820 ns, 3.63 fJ | 972 ns / 714 ns, 3.53 fJ |
-| 0.45 | 739 ns | 36.9 us | 4.54 us / 4.14 us, 7.95 fJ | 1.68 us / 1.9 us, 9.4 fJ | 3.94 us / 3.43 us, 7.03 fJ | 3.84 us / 2.91 us, 6.72 fJ | 1.41 us / 1.64 us, 8.71 fJ | 2.95 us / 2.28 us, 6.19 fJ | 1.5 us / 1.39 us, 3.27 fJ | 1.66 us / 1.18 us, 3.17 fJ |
-| 0.425 | 1.27 us | 63.7 us | 8.14 us / 7.38 us, 7.1 fJ | 2.67 us / 3.07 us, 8.48 fJ | 7.08 us / 6.15 us, 6.26 fJ | 6.86 us / 5.12 us, 6 fJ | 2.22 us / 2.61 us, 7.88 fJ | 5.24 us / 4.04 us, 5.52 fJ | 2.54 us / 2.4 us, 2.92 fJ | 2.88 us / 2 us, 2.83 fJ |
-| 0.4 | 2.25 us | 112 us | 14.8 us / 13.4 us, 6.31 fJ | 4.38 us / 5.12 us, 7.74 fJ | 12.9 us / 11.2 us, 5.55 fJ | 12.5 us / 9.19 us, 5.32 fJ | 3.59 us / 4.33 us, 7.11 fJ | 9.48 us / 7.31 us, 4.89 fJ | 4.43 us / 4.16 us, 2.6 fJ | 5.13 us / 3.35 us, 2.52 fJ |
-| 0.375 | 4.04 us | 202 us | 27.4 us / 24.6 us, 5.56 fJ | 7.26 us / 8.63 us, 7.21 fJ | 23.8 us / 20.6 us, 4.89 fJ | 23 us / 16.8 us, 4.69 fJ | 5.89 us / 7.2 us, 6.56 fJ | 17.4 us / 13.4 us, 4.31 fJ | 7.91 us / 7.51 us, 2.31 fJ | 9.26 us / 5.88 us, 2.24 fJ |
-| 0.35 | 7.37 us | 368 us | 51 us / 45.5 us, 4.88 fJ | 12.3 us / 14.8 us, 6.87 fJ | 44.2 us / 38.2 us, 4.28 fJ | 42.8 us / 31.1 us, 4.11 fJ | 9.89 us / 12.5 us, 6.2 fJ | 32.3 us / 24.9 us, 3.77 fJ | 14.4 us / 13.6 us, 2.06 fJ | 16.9 us / 10.5 us, 2 fJ |
+| 0.475 | 440 ns | 22 us | 2.58 us / 2.37 us, 8.86 fJ | 1.08 us / 1.19 us, 10.4 fJ | 2.23 us / 1.96 us, 7.83 fJ | 2.19 us / 1.7 us, 7.48 fJ | 916 ns / 1.04 us, 9.71 fJ | 1.7 us / 1.32 us, 6.9 fJ | 909 ns / 820 ns, 3.63 fJ | 973 ns / 714 ns, 3.53 fJ |
+| 0.45 | 740 ns | 37 us | 4.54 us / 4.14 us, 7.95 fJ | 1.68 us / 1.9 us, 9.4 fJ | 3.94 us / 3.43 us, 7.02 fJ | 3.84 us / 2.91 us, 6.72 fJ | 1.41 us / 1.64 us, 8.72 fJ | 2.95 us / 2.28 us, 6.19 fJ | 1.5 us / 1.39 us, 3.27 fJ | 1.66 us / 1.18 us, 3.17 fJ |
+| 0.425 | 1.28 us | 63.8 us | 8.14 us / 7.38 us, 7.1 fJ | 2.67 us / 3.07 us, 8.48 fJ | 7.08 us / 6.15 us, 6.26 fJ | 6.86 us / 5.12 us, 6 fJ | 2.22 us / 2.61 us, 7.88 fJ | 5.24 us / 4.04 us, 5.52 fJ | 2.54 us / 2.4 us, 2.92 fJ | 2.88 us / 2 us, 2.83 fJ |
+| 0.4 | 2.25 us | 112 us | 14.8 us / 13.4 us, 6.31 fJ | 4.37 us / 5.12 us, 7.74 fJ | 12.9 us / 11.2 us, 5.55 fJ | 12.5 us / 9.19 us, 5.32 fJ | 3.58 us / 4.33 us, 7.11 fJ | 9.49 us / 7.31 us, 4.89 fJ | 4.43 us / 4.21 us, 2.6 fJ | 5.13 us / 3.39 us, 2.52 fJ |
+| 0.375 | 4.04 us | 202 us | 27.4 us / 24.6 us, 5.56 fJ | 7.27 us / 8.63 us, 7.21 fJ | 23.8 us / 20.6 us, 4.89 fJ | 23 us / 16.8 us, 4.69 fJ | 5.89 us / 7.21 us, 6.56 fJ | 17.4 us / 13.4 us, 4.31 fJ | 7.91 us / 7.42 us, 2.3 fJ | 9.26 us / 5.81 us, 2.24 fJ |
+| 0.35 | 7.37 us | 368 us | 51 us / 45.5 us, 4.88 fJ | 12.3 us / 14.9 us, 6.92 fJ | 44.2 us / 38.2 us, 4.28 fJ | 42.9 us / 31.1 us, 4.11 fJ | 9.89 us / 12.4 us, 6.23 fJ | 32.3 us / 24.9 us, 3.77 fJ | 14.4 us / 13.6 us, 2.06 fJ | 16.9 us / 10.5 us, 2 fJ |
 | 0.325 | 13.6 us | 679 us | 95.5 us / 84.8 us, 4.25 fJ | 21 us / 25.5 us, 7.13 fJ | 82.3 us / 71.3 us, 3.74 fJ | 80.2 us / 58.1 us, 3.59 fJ | 17 us / 21.2 us, 6.2 fJ | 60.3 us / 46.8 us, 3.29 fJ | 26.4 us / 24.8 us, 1.87 fJ | 31.2 us / 18.9 us, 1.82 fJ |
-| 0.3 | 25.2 us | 1.26 ms | 179 us / 158 us, 3.69 fJ | 36.3 us / 44.3 us, 7.97 fJ | 154 us / 133 us, 3.25 fJ | 151 us / 109 us, 3.12 fJ | 29.2 us / 37.5 us, 6.63 fJ | 113 us / 88.2 us, 2.86 fJ | 49.2 us / 45.5 us, 1.76 fJ | 58 us / 34 us, 1.72 fJ |
-| 0.275 | 46.8 us | 2.34 ms | 336 us / 295 us, 3.21 fJ | 63.1 us / 78.5 us, 9.82 fJ | 286 us / 249 us, 2.84 fJ | 283 us / 205 us, 2.71 fJ | 50.2 us / 63.4 us, 7.95 fJ | 212 us / 166 us, 2.5 fJ | 92.4 us / 84.7 us, 1.75 fJ | 109 us / 61.3 us, 1.72 fJ |
-| 0.25 | 86.8 us | 4.34 ms | 630 us / 550 us, 2.81 fJ | 112 us / 136 us, 13.2 fJ | 533 us / 464 us, 2.52 fJ | 531 us / 384 us, 2.39 fJ | 88 us / 112 us, 10.4 fJ | 398 us / 312 us, 2.22 fJ | 174 us / 156 us, 1.89 fJ | 205 us / 111 us, 1.88 fJ |
-| 0.225 | 160 us | 8.02 ms | 1.18 ms / 1.02 ms, 2.52 fJ | 202 us / 243 us, 18.9 fJ | 990 us / 862 us, 2.31 fJ | 996 us / 719 us, 2.15 fJ | 157 us / 200 us, 14.6 fJ | 743 us / 586 us, 2.04 fJ | 332 us / 288 us, 2.24 fJ | 393 us / 202 us, 2.24 fJ |
-| 0.2 | 295 us | 14.7 ms | 2.19 ms / 1.88 ms, 2.36 fJ | 379 us / 459 us, 28.1 fJ | 1.84 ms / 1.59 ms, 2.23 fJ | 1.86 ms / 1.34 ms, 2.03 fJ | 290 us / 363 us, 21.5 fJ | 1.39 ms / 1.09 ms, 1.97 fJ | 636 us / 526 us, 2.85 fJ | 755 us / 365 us, 2.88 fJ |
+| 0.3 | 25.2 us | 1.26 ms | 179 us / 158 us, 3.69 fJ | 36.1 us / 44.5 us, 7.97 fJ | 154 us / 133 us, 3.25 fJ | 151 us / 109 us, 3.12 fJ | 29.2 us / 36.6 us, 6.65 fJ | 113 us / 88.2 us, 2.86 fJ | 49.2 us / 45.7 us, 1.76 fJ | 58 us / 34 us, 1.72 fJ |
+| 0.275 | 46.8 us | 2.34 ms | 336 us / 295 us, 3.21 fJ | 63.1 us / 78.5 us, 9.8 fJ | 286 us / 249 us, 2.84 fJ | 283 us / 204 us, 2.71 fJ | 50.2 us / 63.4 us, 7.98 fJ | 212 us / 166 us, 2.5 fJ | 92.4 us / 84.7 us, 1.75 fJ | 109 us / 61.3 us, 1.72 fJ |
+| 0.25 | 86.8 us | 4.34 ms | 631 us / 549 us, 2.81 fJ | 112 us / 139 us, 13.2 fJ | 533 us / 465 us, 2.52 fJ | 532 us / 384 us, 2.39 fJ | 88 us / 112 us, 10.4 fJ | 398 us / 313 us, 2.22 fJ | 175 us / 156 us, 1.89 fJ | 206 us / 111 us, 1.88 fJ |
+| 0.225 | 160 us | 8.02 ms | 1.18 ms / 1.02 ms, 2.52 fJ | 202 us / 248 us, 18.9 fJ | 991 us / 862 us, 2.31 fJ | 996 us / 719 us, 2.15 fJ | 157 us / 200 us, 14.7 fJ | 744 us / 586 us, 2.04 fJ | 332 us / 288 us, 2.24 fJ | 393 us / 202 us, 2.24 fJ |
+| 0.2 | 295 us | 14.8 ms | 2.19 ms / 1.88 ms, 2.36 fJ | 379 us / 459 us, 28.1 fJ | 1.84 ms / 1.59 ms, 2.23 fJ | 1.86 ms / 1.34 ms, 2.03 fJ | 290 us / 363 us, 21.5 fJ | 1.39 ms / 1.09 ms, 1.97 fJ | 636 us / 526 us, 2.85 fJ | 755 us / 365 us, 2.88 fJ |
 | 0.175 | 539 us | 27 ms | 4.05 ms / 3.45 ms, 2.36 fJ | x (42.4 fJ) | 3.39 ms / 2.91 ms, 2.31 fJ | 3.45 ms / 2.48 ms, 2.06 fJ | 568 us / 687 us, 32.1 fJ | 2.58 ms / 2.03 ms, 2.05 fJ | 1.22 ms / 948 us, 3.79 fJ | 1.49 ms / 648 us, 3.85 fJ |
-| 0.15 | 965 us | 48.3 ms | 7.39 ms / 6.33 ms, 2.52 fJ | x (62.4 fJ) | 6.23 ms / 5.3 ms, 2.54 fJ | 6.34 ms / 4.58 ms, 2.22 fJ | x (47.5 fJ) | 4.77 ms / 3.73 ms, 2.26 fJ | 2.29 ms / 1.67 ms, 5.02 fJ | 3.11 ms / 1.1 ms, 5.16 fJ |
-| 0.125 | 1.67 ms | 83.5 ms | 13.3 ms / 11.6 ms, 2.82 fJ | x (68.7 fJ) | 11.5 ms / 9.64 ms, 2.88 fJ | 11.5 ms / 8.44 ms, 2.49 fJ | x (66.5 fJ) | 8.79 ms / 6.85 ms, 2.56 fJ | x (6.3 fJ) | x (6.05 fJ) |
-| 0.1 | 2.89 ms extrap. | 144 ms | x (3.29 fJ) | x (60.9 fJ) | x (3.74 fJ) | 21.1 ms / 15.7 ms, 2.89 fJ | x (70.6 fJ) | 16.9 ms / 12.7 ms, 2.95 fJ | x (7.5 fJ) | x (7.12 fJ) |
+| 0.15 | 965 us | 48.3 ms | 7.39 ms / 6.32 ms, 2.52 fJ | x (62.4 fJ) | 6.23 ms / 5.3 ms, 2.54 fJ | 6.34 ms / 4.58 ms, 2.22 fJ | x (47.4 fJ) | 4.77 ms / 3.73 ms, 2.26 fJ | 2.29 ms / 1.67 ms, 5.02 fJ | 3.11 ms / 1.1 ms, 5.16 fJ |
+| 0.125 | 1.67 ms | 83.5 ms | 13.3 ms / 11.6 ms, 2.82 fJ | x (68.7 fJ) | 11.5 ms / 9.64 ms, 2.88 fJ | 11.5 ms / 8.45 ms, 2.49 fJ | x (66.5 fJ) | 8.79 ms / 6.85 ms, 2.56 fJ | x (6.3 fJ) | x (6.05 fJ) |
+| 0.1 | 2.89 ms extrap. | 145 ms | x (3.29 fJ) | x (60.9 fJ) | x (3.74 fJ) | 21 ms / 15.7 ms, 2.88 fJ | x (70.6 fJ) | 16.9 ms / 12.7 ms, 2.95 fJ | x (7.5 fJ) | x (7.12 fJ) |
 
 ![clock-to-Q ff_027C](topology_tcq_ff_027C.png)
 ![energy ff_027C](topology_energy_ff_027C.png)
@@ -278,29 +276,29 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 | VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.8 | 90 ps | 4.5 ns | 547 ps / 404 ps, 146 fJ | 746 ps / 675 ps, 198 fJ | 482 ps / 336 ps, 129 fJ | 486 ps / 312 ps, 126 fJ | 617 ps / 613 ps, 186 fJ | 422 ps / 262 ps, 116 fJ | 278 ps / 195 ps, 66 fJ | 282 ps / 252 ps, 64 fJ |
-| 1.2 | 345 ps | 17.2 ns | 1.89 ns / 1.65 ns, 61.4 fJ | 2.26 ns / 2.01 ns, 81.1 fJ | 1.65 ns / 1.3 ns, 55 fJ | 1.68 ns / 1.34 ns, 52.7 fJ | 1.92 ns / 1.9 ns, 76.3 fJ | 1.46 ns / 1.02 ns, 49 fJ | 1.16 ns / 667 ps, 27.5 fJ | 1.05 ns / 1.02 ns, 26.8 fJ |
+| 1.2 | 344 ps | 17.2 ns | 1.89 ns / 1.65 ns, 61.4 fJ | 2.26 ns / 2.01 ns, 81.1 fJ | 1.64 ns / 1.3 ns, 55 fJ | 1.68 ns / 1.34 ns, 52.7 fJ | 1.92 ns / 1.9 ns, 76.3 fJ | 1.46 ns / 1.02 ns, 49 fJ | 1.16 ns / 667 ps, 27.6 fJ | 1.05 ns / 1.02 ns, 26.8 fJ |
 | 0.8 | 25.7 ns | 1.29 us | 126 ns / 110 ns, 25.7 fJ | 88 ns / 69.5 ns, 32.4 fJ | 106 ns / 79.2 ns, 23.3 fJ | 115 ns / 95.5 ns, 21.8 fJ | 80.8 ns / 70.7 ns, 30.6 fJ | 98.1 ns / 63.3 ns, 20.6 fJ | 89.1 ns / 43.5 ns, 11 fJ | 77.8 ns / 93.8 ns, 10.6 fJ |
-| 0.6 | 887 ns | 44.3 us | 4.47 us / 3.77 us, 14.2 fJ | 1.62 us / 1.23 us, 17.7 fJ | 3.76 us / 2.7 us, 12.9 fJ | 4.05 us / 3.31 us, 12 fJ | 1.47 us / 1.2 us, 16.7 fJ | 3.5 us / 2.21 us, 11.3 fJ | 2.84 us / 1.31 us, 5.85 fJ | 2.62 us / 3.1 us, 5.7 fJ |
-| 0.575 | 1.57 us | 78.4 us | 7.92 us / 6.54 us, 13 fJ | 2.47 us / 1.75 us, 16 fJ | 6.65 us / 4.7 us, 11.9 fJ | 7.18 us / 5.74 us, 11 fJ | 2.22 us / 1.71 us, 14.9 fJ | 6.23 us / 3.85 us, 10.4 fJ | 4.89 us / 2.24 us, 5.42 fJ | 4.57 us / 5.37 us, 5.28 fJ |
-| 0.55 | 2.84 us | 142 us | 14.4 us / 11.6 us, 12 fJ | 3.81 us / 2.99 us, 14.3 fJ | 12 us / 8.37 us, 10.9 fJ | 13.1 us / 10.2 us, 10.1 fJ | 3.35 us / 2.32 us, 13.3 fJ | 11.2 us / 6.86 us, 9.58 fJ | 8.74 us / 3.99 us, 5.04 fJ | 8.33 us / 9.64 us, 4.92 fJ |
-| 0.525 | 5.19 us | 260 us | 26.4 us / 21 us, 11 fJ | 5.81 us / 4.11 us, 13.2 fJ | 22.4 us / 15.1 us, 9.98 fJ | 24.2 us / 18.3 us, 9.25 fJ | 5.09 us / 4.03 us, 12.4 fJ | 21 us / 12.5 us, 8.77 fJ | 16 us / 7.25 us, 4.8 fJ | 15.2 us / 17.6 us, 4.68 fJ |
-| 0.5 | 9.55 us | 477 us | 49.8 us / 38.5 us, 10.1 fJ | 8.29 us / 6.82 us, 12.4 fJ | 42.1 us / 27.6 us, 9.18 fJ | 45.4 us / 33.7 us, 8.5 fJ | 7.56 us / 6.78 us, 11.5 fJ | 39.6 us / 23 us, 8.09 fJ | 29.4 us / 13.3 us, 4.68 fJ | 28.1 us / 32.4 us, 4.57 fJ |
-| 0.475 | 17.9 us | 894 us | 94.8 us / 71.1 us, 9.26 fJ | 12.1 us / 8.64 us, 12 fJ | 82 us / 50.9 us, 8.48 fJ | 86.3 us / 62 us, 7.86 fJ | 10 us / 8.36 us, 11.1 fJ | 75.8 us / 42.8 us, 7.52 fJ | 54.2 us / 24.5 us, 4.86 fJ | 53.3 us / 59.4 us, 4.74 fJ |
-| 0.45 | 33.5 us | 1.68 ms | 181 us / 132 us, 8.63 fJ | 16.9 us / 9.04 us, 11.2 fJ | 156 us / 93.7 us, 7.99 fJ | 165 us / 115 us, 7.37 fJ | 13.4 us / 11 us, 10.6 fJ | 146 us / 80.1 us, 7.12 fJ | 102 us / 45.7 us, 5.38 fJ | 101 us / 110 us, 5.25 fJ |
-| 0.425 | 62.9 us | 3.14 ms | 349 us / 246 us, 8.23 fJ | 16.9 us / 10.1 us, 11.2 fJ | 303 us / 172 us, 7.74 fJ | 318 us / 214 us, 7.11 fJ | 13.8 us / 10.9 us, 10.5 fJ | 281 us / 148 us, 6.96 fJ | 196 us / 78.9 us, 6.12 fJ | 191 us / 191 us, 5.98 fJ |
-| 0.4 | 118 us extrap. | 5.9 ms | 672 us / 456 us, 8.21 fJ | x (15.2 fJ) | 591 us / 312 us, 7.88 fJ | 613 us / 394 us, 7.21 fJ | -10.1 us / 1.97 us, 11.9 fJ | 542 us / 272 us, 7.19 fJ | x (8.71 fJ) | x (8.28 fJ) |
-| 0.375 | 222 us extrap. | 11.1 ms | 1.29 ms / 842 us, 8.74 fJ | - | 1.15 ms / 562 us, 8.65 fJ | 1.18 ms / 723 us, 7.87 fJ | -57.9 us / -41.8 us, 14.6 fJ | 1.04 ms / 492 us, 8.04 fJ | - | - |
-| 0.35 | 416 us extrap. | 20.8 ms | 2.49 ms / 1.55 ms, 10.1 fJ | - | 2.24 ms / 987 us, 10.4 fJ | 2.28 ms / 1.33 ms, 9.38 fJ | x (25.4 fJ) | 2.01 ms / 872 us, 9.83 fJ | - | - |
-| 0.325 | 781 us extrap. | 39.1 ms | 4.8 ms / 2.89 ms, 12.7 fJ | - | 4.41 ms / 1.68 ms, 13.4 fJ | 4.42 ms / 2.51 ms, 12.1 fJ | x (29.3 fJ) | 3.93 ms / 1.49 ms, 13 fJ | - | - |
-| 0.3 | 1.47 ms extrap. | 73.4 ms | x (17.4 fJ) | - | 8.83 ms / 2.69 ms, 17.9 fJ | x (16.5 fJ) | x (45.7 fJ) | 7.73 ms / 2.35 ms, 17.6 fJ | - | - |
-| 0.275 | 2.75 ms extrap. | 138 ms | x (19.2 fJ) | - | x (22.3 fJ) | x (18.8 fJ) | x (84.4 fJ) | x (22 fJ) | - | - |
-| 0.25 | 5.17 ms extrap. | 259 ms | x (24.3 fJ) | - | x (27 fJ) | x (24 fJ) | x (195 fJ) | x (26.6 fJ) | - | - |
-| 0.225 | 9.71 ms extrap. | 485 ms | - | - | - | - | - | - | - | - |
-| 0.2 | 18.2 ms extrap. | 911 ms | - | - | - | - | - | - | - | - |
-| 0.175 | 34.2 ms extrap. | 1.71 s | - | - | - | - | - | - | - | - |
-| 0.15 | 64.2 ms extrap. | 3.21 s | - | - | - | - | - | - | - | - |
-| 0.125 | 121 ms extrap. | 6.03 s | - | - | - | - | - | - | - | - |
-| 0.1 | 226 ms extrap. | 11.3 s | - | - | - | - | - | - | - | - |
+| 0.6 | 886 ns | 44.3 us | 4.47 us / 3.77 us, 14.2 fJ | 1.62 us / 1.23 us, 17.7 fJ | 3.76 us / 2.7 us, 12.9 fJ | 4.05 us / 3.31 us, 12 fJ | 1.47 us / 1.2 us, 16.6 fJ | 3.5 us / 2.21 us, 11.3 fJ | 2.84 us / 1.31 us, 5.85 fJ | 2.62 us / 3.1 us, 5.69 fJ |
+| 0.575 | 1.57 us | 78.3 us | 7.92 us / 6.54 us, 13 fJ | 2.47 us / 1.82 us, 15.9 fJ | 6.65 us / 4.7 us, 11.8 fJ | 7.18 us / 5.75 us, 11 fJ | 2.22 us / 1.77 us, 14.8 fJ | 6.23 us / 3.86 us, 10.4 fJ | 4.88 us / 2.24 us, 5.41 fJ | 4.56 us / 5.37 us, 5.28 fJ |
+| 0.55 | 2.84 us | 142 us | 14.3 us / 11.6 us, 12 fJ | 3.81 us / 2.99 us, 14.4 fJ | 12.1 us / 8.37 us, 10.9 fJ | 13.1 us / 10.2 us, 10.1 fJ | 3.35 us / 2.32 us, 13.4 fJ | 11.3 us / 6.87 us, 9.57 fJ | 8.74 us / 3.99 us, 5.04 fJ | 8.33 us / 9.63 us, 4.91 fJ |
+| 0.525 | 5.18 us | 259 us | 26.5 us / 21 us, 11 fJ | 5.81 us / 4.07 us, 13.3 fJ | 22.4 us / 15.1 us, 9.97 fJ | 24.2 us / 18.4 us, 9.25 fJ | 5.1 us / 4 us, 12.4 fJ | 21.1 us / 12.5 us, 8.77 fJ | 16 us / 7.23 us, 4.81 fJ | 15.2 us / 17.6 us, 4.68 fJ |
+| 0.5 | 9.54 us | 477 us | 49.8 us / 38.5 us, 10.1 fJ | 8.39 us / 6.12 us, 12.6 fJ | 42.6 us / 27.6 us, 9.16 fJ | 45.3 us / 33.7 us, 8.5 fJ | 7.56 us / 6.52 us, 11.7 fJ | 39.7 us / 23 us, 8.09 fJ | 29.4 us / 13.3 us, 4.69 fJ | 28.1 us / 32.4 us, 4.57 fJ |
+| 0.475 | 17.9 us | 894 us | 94.4 us / 71.1 us, 9.26 fJ | 11.6 us / 7.17 us, 11.7 fJ | 80.8 us / 50.9 us, 8.49 fJ | 86.3 us / 62.2 us, 7.86 fJ | 9.89 us / 7.08 us, 11 fJ | 75.7 us / 42.8 us, 7.52 fJ | 54.3 us / 24.7 us, 4.87 fJ | 53.3 us / 60 us, 4.75 fJ |
+| 0.45 | 33.5 us | 1.68 ms | 181 us / 132 us, 8.63 fJ | 15.1 us / 9.97 us, 11.1 fJ | 156 us / 93.5 us, 7.99 fJ | 165 us / 115 us, 7.37 fJ | 13.3 us / 10 us, 10.4 fJ | 146 us / 79.7 us, 7.12 fJ | 103 us / 45.7 us, 5.37 fJ | 101 us / 110 us, 5.24 fJ |
+| 0.425 | 63 us | 3.15 ms | 348 us / 246 us, 8.24 fJ | 17 us / 8.27 us, 11.7 fJ | 303 us / 172 us, 7.75 fJ | 318 us / 214 us, 7.12 fJ | 14.1 us / 12.8 us, 10.8 fJ | 281 us / 149 us, 6.97 fJ | 196 us / 78.8 us, 6.12 fJ | 191 us / 191 us, 5.98 fJ |
+| 0.4 | 118 us extrap. | 5.92 ms | 672 us / 456 us, 8.21 fJ | x (12.7 fJ) | 589 us / 313 us, 7.89 fJ | 613 us / 394 us, 7.21 fJ | x (12.1 fJ) | 541 us / 273 us, 7.19 fJ | x (8.73 fJ) | x (8.29 fJ) |
+| 0.375 | 223 us extrap. | 11.1 ms | 1.29 ms / 842 us, 8.76 fJ | - | 1.15 ms / 562 us, 8.66 fJ | 1.18 ms / 724 us, 7.88 fJ | - | 1.04 ms / 492 us, 8.06 fJ | - | - |
+| 0.35 | 418 us extrap. | 20.9 ms | 2.49 ms / 1.55 ms, 10.2 fJ | - | 2.24 ms / 986 us, 10.4 fJ | 2.28 ms / 1.33 ms, 9.41 fJ | - | 2.02 ms / 873 us, 9.86 fJ | - | - |
+| 0.325 | 786 us extrap. | 39.3 ms | 4.8 ms / 2.89 ms, 12.7 fJ | - | 4.41 ms / 1.68 ms, 13.5 fJ | 4.42 ms / 2.51 ms, 12.1 fJ | - | 3.93 ms / 1.49 ms, 13 fJ | - | - |
+| 0.3 | 1.48 ms extrap. | 73.9 ms | x (17.5 fJ) | - | 8.83 ms / 2.69 ms, 18 fJ | x (16.6 fJ) | - | 7.72 ms / 2.35 ms, 17.7 fJ | - | - |
+| 0.275 | 2.78 ms extrap. | 139 ms | x (19.3 fJ) | - | x (22.4 fJ) | x (18.9 fJ) | - | x (22.2 fJ) | - | - |
+| 0.25 | 5.22 ms extrap. | 261 ms | x (24.5 fJ) | - | x (27.2 fJ) | x (24.2 fJ) | - | x (26.9 fJ) | - | - |
+| 0.225 | 9.81 ms extrap. | 491 ms | - | - | - | - | - | - | - | - |
+| 0.2 | 18.4 ms extrap. | 922 ms | - | - | - | - | - | - | - | - |
+| 0.175 | 34.7 ms extrap. | 1.73 s | - | - | - | - | - | - | - | - |
+| 0.15 | 65.2 ms extrap. | 3.26 s | - | - | - | - | - | - | - | - |
+| 0.125 | 122 ms extrap. | 6.12 s | - | - | - | - | - | - | - | - |
+| 0.1 | 230 ms extrap. | 11.5 s | - | - | - | - | - | - | - | - |
 
 ![clock-to-Q sf_027C](topology_tcq_sf_027C.png)
 ![energy sf_027C](topology_energy_sf_027C.png)
@@ -316,25 +314,25 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 | 0.8 | 3.66 ns | 183 ns | 31.1 ns / 27.6 ns, 26.6 fJ | 12.5 ns / 15.8 ns, 31.9 fJ | 27.4 ns / 23.6 ns, 23.8 fJ | 26 ns / 17.3 ns, 22.7 fJ | 9.21 ns / 13 ns, 29.9 fJ | 19 ns / 14.3 ns, 21.2 fJ | 10.4 ns / 17.1 ns, 10.8 fJ | 19 ns / 14.3 ns, 10.5 fJ |
 | 0.6 | 136 ns | 6.79 us | 1.75 us / 1.6 us, 14.6 fJ | 234 ns / 329 ns, 16.8 fJ | 1.61 us / 1.42 us, 13.1 fJ | 1.46 us / 850 ns, 12.4 fJ | 166 ns / 261 ns, 15.6 fJ | 1.01 us / 719 ns, 11.6 fJ | 484 ns / 1.05 us, 5.68 fJ | 1.25 us / 836 ns, 5.53 fJ |
 | 0.575 | 234 ns | 11.7 us | x (13.4 fJ) | 368 ns / 524 ns, 15.5 fJ | 2.88 us / 2.59 us, 12 fJ | 2.6 us / 1.52 us, 11.4 fJ | 255 ns / 427 ns, 14.4 fJ | 1.79 us / 1.29 us, 10.6 fJ | 858 ns / 1.91 us, 5.19 fJ | 2.29 us / 1.5 us, 5.06 fJ |
-| 0.55 | 412 ns | 20.6 us | x (12.3 fJ) | 592 ns / 877 ns, 14.3 fJ | x (11 fJ) | 4.69 us / 2.77 us, 10.4 fJ | 405 ns / 680 ns, 13.2 fJ | 3.22 us / 2.35 us, 9.73 fJ | 1.55 us / 3.49 us, 4.73 fJ | 4.21 us / 2.72 us, 4.61 fJ |
-| 0.525 | 730 ns | 36.5 us | - | 956 ns / 1.44 us, 13.5 fJ | - | 8.54 us / 5.1 us, 9.46 fJ | 646 ns / 1.16 us, 12.4 fJ | 5.84 us / 4.34 us, 8.86 fJ | 2.81 us / 6.41 us, 4.29 fJ | 7.8 us / 4.94 us, 4.19 fJ |
+| 0.55 | 412 ns | 20.6 us | x (12.3 fJ) | 592 ns / 877 ns, 14.3 fJ | x (11 fJ) | 4.69 us / 2.77 us, 10.4 fJ | 405 ns / 680 ns, 13.1 fJ | 3.22 us / 2.35 us, 9.73 fJ | 1.55 us / 3.49 us, 4.73 fJ | 4.21 us / 2.72 us, 4.61 fJ |
+| 0.525 | 731 ns | 36.5 us | - | 956 ns / 1.44 us, 13.5 fJ | - | 8.54 us / 5.1 us, 9.46 fJ | 646 ns / 1.16 us, 12.4 fJ | 5.84 us / 4.34 us, 8.86 fJ | 2.81 us / 6.41 us, 4.29 fJ | 7.8 us / 4.94 us, 4.19 fJ |
 | 0.5 | 1.31 us | 65.5 us | - | 1.54 us / 2.44 us, 13.1 fJ | - | 15.7 us / 9.5 us, 8.58 fJ | 1.04 us / 1.89 us, 11.8 fJ | 10.7 us / 8.09 us, 8.04 fJ | 5.11 us / 11.7 us, 3.88 fJ | 14.5 us / 8.94 us, 3.8 fJ |
-| 0.475 | 2.38 us | 119 us | - | 2.59 us / 4.21 us, 13.2 fJ | - | 28.9 us / 17.8 us, 7.76 fJ | 1.76 us / 3.34 us, 11.7 fJ | 19.6 us / 15.2 us, 7.27 fJ | 9.27 us / 21.3 us, 3.5 fJ | 26.9 us / 16.1 us, 3.42 fJ |
-| 0.45 | 4.35 us | 218 us | - | 4.3 us / 7.49 us, 14.1 fJ | - | 53.3 us / 33.7 us, 6.99 fJ | 3.08 us / 5.88 us, 12.2 fJ | 35.8 us / 28.7 us, 6.54 fJ | 16.8 us / 38.3 us, 3.15 fJ | 50.2 us / 29 us, 3.09 fJ |
-| 0.425 | 7.98 us | 399 us | - | 7.42 us / 13.4 us, 16.6 fJ | - | 98.2 us / 63.7 us, 6.27 fJ | 4.74 us / 10 us, 13.6 fJ | 65.4 us / 54.4 us, 5.86 fJ | 30.6 us / 68.5 us, 2.89 fJ | 93.6 us / 52 us, 2.85 fJ |
-| 0.4 | 14.6 us | 731 us | - | 12.1 us / 23.4 us, 21.2 fJ | - | 180 us / 121 us, 5.6 fJ | 8.19 us / 17.4 us, 16.8 fJ | 119 us / 104 us, 5.24 fJ | 56.1 us / 122 us, 2.65 fJ | 176 us / 93.7 us, 2.63 fJ |
-| 0.375 | 26.8 us | 1.34 ms | - | 20.7 us / 43.8 us, 29.7 fJ | - | 330 us / 232 us, 5.01 fJ | 14.3 us / 31.7 us, 22.8 fJ | 214 us / 200 us, 4.7 fJ | 103 us / 219 us, 2.49 fJ | 334 us / 169 us, 2.51 fJ |
-| 0.35 | 49.1 us | 2.46 ms | - | 37.7 us / 83.7 us, 44.3 fJ | - | 602 us / 444 us, 4.5 fJ | 24.3 us / 58.1 us, 33.4 fJ | 382 us / 385 us, 4.23 fJ | 187 us / 393 us, 2.43 fJ | 650 us / 303 us, 2.52 fJ |
-| 0.325 | 90.9 us | 4.54 ms | - | 68.6 us / 187 us, 68.6 fJ | - | 1.09 ms / 837 us, 4.01 fJ | 44.9 us / 111 us, 51.6 fJ | 676 us / 731 us, 3.81 fJ | 311 us / 709 us, 2.54 fJ | x (3.57 fJ) |
-| 0.3 | 168 us | 8.41 ms | - | x (102 fJ) | - | 1.97 ms / 1.57 ms, 3.72 fJ | 83.9 us / 225 us, 81.2 fJ | 1.18 ms / 1.37 ms, 3.57 fJ | x (3.84 fJ) | x (2.95 fJ) |
-| 0.275 | 308 us | 15.4 ms | - | x (141 fJ) | - | 3.53 ms / 2.91 ms, 3.55 fJ | x (124 fJ) | 2.04 ms / 2.57 ms, 3.48 fJ | x (4.37 fJ) | x (3.68 fJ) |
-| 0.25 | 549 us | 27.4 ms | - | x (145 fJ) | - | 6.33 ms / 5.38 ms, 3.65 fJ | x (170 fJ) | 3.46 ms / 4.78 ms, 3.66 fJ | x (5.09 fJ) | x (4.84 fJ) |
-| 0.225 | 967 us | 48.3 ms | - | - | - | 11.6 ms / 9.99 ms, 3.99 fJ | - | 5.9 ms / 8.98 ms, 4.1 fJ | - | - |
+| 0.475 | 2.38 us | 119 us | - | 2.59 us / 4.21 us, 13.2 fJ | - | 28.9 us / 17.8 us, 7.76 fJ | 1.77 us / 3.34 us, 11.7 fJ | 19.6 us / 15.2 us, 7.26 fJ | 9.28 us / 21.3 us, 3.51 fJ | 26.9 us / 16.1 us, 3.44 fJ |
+| 0.45 | 4.36 us | 218 us | - | 4.48 us / 7.64 us, 14.2 fJ | - | 53.3 us / 33.7 us, 6.98 fJ | 3.08 us / 5.88 us, 12.2 fJ | 35.8 us / 28.7 us, 6.54 fJ | 16.8 us / 38.2 us, 3.17 fJ | 50.1 us / 29 us, 3.11 fJ |
+| 0.425 | 7.98 us | 399 us | - | 7.26 us / 13.4 us, 16.5 fJ | - | 98.2 us / 63.8 us, 6.26 fJ | 4.98 us / 9.88 us, 13.6 fJ | 65.4 us / 54.4 us, 5.86 fJ | 30.7 us / 68.4 us, 2.86 fJ | 93.6 us / 52.1 us, 2.84 fJ |
+| 0.4 | 14.6 us | 731 us | - | 12.1 us / 23.7 us, 21.2 fJ | - | 180 us / 121 us, 5.6 fJ | 8.19 us / 17.6 us, 16.8 fJ | 119 us / 104 us, 5.24 fJ | 56.1 us / 122 us, 2.65 fJ | 176 us / 93.7 us, 2.63 fJ |
+| 0.375 | 26.8 us | 1.34 ms | - | 20.7 us / 43.8 us, 29.7 fJ | - | 330 us / 232 us, 5.03 fJ | 14.3 us / 31.7 us, 22.7 fJ | 214 us / 200 us, 4.71 fJ | 103 us / 219 us, 2.49 fJ | 334 us / 169 us, 2.51 fJ |
+| 0.35 | 49.3 us | 2.47 ms | - | 37.8 us / 82.5 us, 44.4 fJ | - | 602 us / 445 us, 4.5 fJ | 24.3 us / 58.2 us, 33.5 fJ | 382 us / 385 us, 4.23 fJ | 187 us / 393 us, 2.43 fJ | 650 us / 303 us, 2.52 fJ |
+| 0.325 | 90.9 us | 4.54 ms | - | 68.6 us / 187 us, 68.6 fJ | - | 1.09 ms / 837 us, 4 fJ | 44.9 us / 111 us, 51.6 fJ | 675 us / 731 us, 3.8 fJ | 311 us / 709 us, 2.54 fJ | x (3.57 fJ) |
+| 0.3 | 168 us | 8.41 ms | - | x (102 fJ) | - | 1.97 ms / 1.57 ms, 3.73 fJ | 83.9 us / 225 us, 81.1 fJ | 1.18 ms / 1.37 ms, 3.58 fJ | x (3.85 fJ) | x (2.95 fJ) |
+| 0.275 | 309 us | 15.4 ms | - | x (141 fJ) | - | 3.53 ms / 2.91 ms, 3.55 fJ | x (124 fJ) | 2.04 ms / 2.57 ms, 3.49 fJ | x (4.37 fJ) | x (3.68 fJ) |
+| 0.25 | 549 us | 27.4 ms | - | x (145 fJ) | - | 6.33 ms / 5.38 ms, 3.64 fJ | x (170 fJ) | 3.46 ms / 4.78 ms, 3.66 fJ | x (5.09 fJ) | x (4.84 fJ) |
+| 0.225 | 968 us | 48.4 ms | - | - | - | 11.6 ms / 9.99 ms, 3.99 fJ | - | 5.9 ms / 8.99 ms, 4.1 fJ | - | - |
 | 0.2 | 1.68 ms | 84.1 ms | - | - | - | x (4.88 fJ) | - | 10.2 ms / 17.5 ms, 4.86 fJ | - | - |
-| 0.175 | 2.93 ms extrap. | 146 ms | - | - | - | x (5.13 fJ) | - | x (6.22 fJ) | - | - |
-| 0.15 | 5.09 ms extrap. | 255 ms | - | - | - | x (7.19 fJ) | - | x (7.37 fJ) | - | - |
-| 0.125 | 8.86 ms extrap. | 443 ms | - | - | - | x (6.95 fJ) | - | x (7.3 fJ) | - | - |
-| 0.1 | 15.4 ms extrap. | 771 ms | - | - | - | x (6.35 fJ) | - | x (6.64 fJ) | - | - |
+| 0.175 | 2.92 ms extrap. | 146 ms | - | - | - | x (5.12 fJ) | - | x (6.21 fJ) | - | - |
+| 0.15 | 5.08 ms extrap. | 254 ms | - | - | - | x (7.18 fJ) | - | x (7.36 fJ) | - | - |
+| 0.125 | 8.83 ms extrap. | 442 ms | - | - | - | x (6.94 fJ) | - | x (7.28 fJ) | - | - |
+| 0.1 | 15.4 ms extrap. | 768 ms | - | - | - | x (6.31 fJ) | - | x (6.62 fJ) | - | - |
 
 ![clock-to-Q fs_027C](topology_tcq_fs_027C.png)
 ![energy fs_027C](topology_energy_fs_027C.png)
@@ -347,22 +345,22 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.8 | 85.1 ps | 4.25 ns | 509 ps / 403 ps, 144 fJ | 648 ps / 605 ps, 194 fJ | 443 ps / 337 ps, 128 fJ | 450 ps / 314 ps, 124 fJ | 537 ps / 555 ps, 182 fJ | 387 ps / 264 ps, 114 fJ | 265 ps / 195 ps, 64.5 fJ | 257 ps / 238 ps, 62.8 fJ |
 | 1.2 | 405 ps | 20.2 ns | 2.13 ns / 2.02 ns, 60.3 fJ | 2.24 ns / 2.15 ns, 78.1 fJ | 1.82 ns / 1.59 ns, 54.3 fJ | 1.87 ns / 1.65 ns, 51.8 fJ | 1.9 ns / 2.02 ns, 73.6 fJ | 1.62 ns / 1.24 ns, 48.3 fJ | 1.23 ns / 839 ps, 26.8 fJ | 1.1 ns / 1.01 ns, 26 fJ |
-| 0.8 | 136 ns | 6.79 us | 570 ns / 582 ns, 25 fJ | 339 ns / 302 ns, 30.1 fJ | 466 ns / 407 ns, 22.7 fJ | 505 ns / 508 ns, 21.2 fJ | 307 ns / 289 ns, 28.6 fJ | 440 ns / 324 ns, 20.1 fJ | 327 ns / 225 ns, 10.5 fJ | 282 ns / 231 ns, 10.3 fJ |
-| 0.6 | 12.4 us | 619 us | 46.5 us / 49.1 us, 13.9 fJ | 18.7 us / 15.9 us, 16.3 fJ | 38.4 us / 36.7 us, 12.5 fJ | 41.1 us / 42.5 us, 11.7 fJ | 16.7 us / 14.6 us, 15.3 fJ | 35.9 us / 29.3 us, 11.1 fJ | 25.2 us / 17.7 us, 5.43 fJ | 23.4 us / 15.3 us, 5.29 fJ |
-| 0.575 | 26.1 us | 1.31 ms | 95.3 us / 103 us, 12.7 fJ | 35.3 us / 31 us, 14.5 fJ | 79.1 us / 74.8 us, 11.5 fJ | 84.4 us / 88.7 us, 10.7 fJ | 31.2 us / 26.7 us, 13.5 fJ | 74 us / 60.6 us, 10.1 fJ | 51.4 us / 38.1 us, 5.05 fJ | 47.9 us / 30.3 us, 4.93 fJ |
-| 0.55 | 57.6 us | 2.88 ms | 210 us / 224 us, 11.7 fJ | 67.4 us / 63.6 us, 13.2 fJ | 171 us / 162 us, 10.6 fJ | 183 us / 194 us, 9.87 fJ | 59.8 us / 49.9 us, 12.3 fJ | 160 us / 130 us, 9.29 fJ | 119 us / 84.9 us, 4.86 fJ | 110 us / 67.2 us, 4.74 fJ |
-| 0.525 | 131 us | 6.55 ms | 473 us / 505 us, 10.7 fJ | 140 us / 122 us, 12.4 fJ | 389 us / 367 us, 9.71 fJ | 415 us / 437 us, 9.05 fJ | 125 us / 110 us, 11.5 fJ | 363 us / 294 us, 8.55 fJ | 274 us / 193 us, 4.71 fJ | 253 us / 147 us, 4.63 fJ |
-| 0.5 | 306 us | 15.3 ms | 1.1 ms / 1.16 ms, 9.81 fJ | 302 us / 258 us, 11.6 fJ | 896 us / 863 us, 8.88 fJ | 973 us / 1.01 ms, 8.31 fJ | x (10.8 fJ) | 842 us / 701 us, 7.84 fJ | 610 us / 452 us, 5.01 fJ | 604 us / 317 us, 5 fJ |
-| 0.475 | 726 us | 36.3 ms | 2.61 ms / 2.74 ms, 9.23 fJ | 618 us / 541 us, 11 fJ | 2.16 ms / 2 ms, 8.36 fJ | 2.33 ms / 2.37 ms, 7.83 fJ | 537 us / 384 us, 10 fJ | 2.02 ms / 1.61 ms, 7.4 fJ | 1.58 ms / 1.03 ms, 6.18 fJ | 1.47 ms / 708 us, 6.25 fJ |
-| 0.45 | 1.74 ms | 87.1 ms | 6.29 ms / 6.5 ms, 8.87 fJ | 1.3 ms / 1.01 ms, 10.5 fJ | 5.17 ms / 4.78 ms, 8.12 fJ | 5.6 ms / 5.64 ms, 7.59 fJ | 1.06 ms / 874 us, 9.58 fJ | 4.83 ms / 3.87 ms, 7.27 fJ | 3.88 ms / 2.5 ms, 9.51 fJ | 3.6 ms / 1.7 ms, 9.74 fJ |
-| 0.425 | 4.19 ms | 210 ms | 15.4 ms / 15.4 ms, 9.31 fJ | x (10.8 fJ) | 12.7 ms / 11.4 ms, 8.76 fJ | 13.8 ms / 13.4 ms, 8.1 fJ | x (11.9 fJ) | 11.9 ms / 9.38 ms, 7.97 fJ | 9.31 ms / 6.01 ms, 17.4 fJ | 8.91 ms / 3.94 ms, 18 fJ |
-| 0.4 | 9.96 ms | 498 ms | 37.6 ms / 36.6 ms, 10.9 fJ | x (14.2 fJ) | 31.3 ms / 27.5 ms, 11 fJ | 33.8 ms / 31.9 ms, 9.94 fJ | x (12.2 fJ) | 29.4 ms / 22.7 ms, 10.2 fJ | 23.7 ms / 14.3 ms, 35.1 fJ | 23 ms / 9.38 ms, 36.4 fJ |
-| 0.375 | 23.4 ms | 1.17 s | 91 ms / 86.2 ms, 16.1 fJ | - | 76.2 ms / 67.8 ms, 16.7 fJ | 82.9 ms / 74.9 ms, 15.3 fJ | - | 72.2 ms / 56.5 ms, 15.6 fJ | 60.3 ms / 32 ms, 73.3 fJ | 62.7 ms / 21.4 ms, 76.2 fJ |
-| 0.35 | 53.4 ms | 2.67 s | 224 ms / 199 ms, 26.5 fJ | - | 191 ms / 156 ms, 29.1 fJ | 204 ms / 173 ms, 26.4 fJ | - | 180 ms / 132 ms, 27.6 fJ | x (149 fJ) | x (155 fJ) |
-| 0.325 | 115 ms | 5.77 s | - | - | - | - | - | - | - | - |
-| 0.3 | 238 ms | 11.9 s | - | - | - | - | - | - | - | - |
-| 0.275 | 490 ms extrap. | 24.5 s | - | - | - | - | - | - | - | - |
-| 0.25 | 1.01 s extrap. | 50.4 s | - | - | - | - | - | - | - | - |
+| 0.8 | 136 ns | 6.79 us | 571 ns / 582 ns, 25 fJ | 336 ns / 302 ns, 30.1 fJ | 464 ns / 407 ns, 22.7 fJ | 505 ns / 508 ns, 21.2 fJ | 307 ns / 287 ns, 28.8 fJ | 437 ns / 324 ns, 20.1 fJ | 327 ns / 225 ns, 10.6 fJ | 282 ns / 231 ns, 10.3 fJ |
+| 0.6 | 12.4 us | 619 us | 46.5 us / 48.9 us, 13.8 fJ | 18.8 us / 17 us, 16.2 fJ | 38.4 us / 35.1 us, 12.5 fJ | 41.1 us / 42.5 us, 11.7 fJ | 16.7 us / 14.2 us, 15.1 fJ | 35.8 us / 28.4 us, 11 fJ | 25.6 us / 18.4 us, 5.61 fJ | 23.4 us / 15.3 us, 5.47 fJ |
+| 0.575 | 26.1 us | 1.31 ms | 96.1 us / 102 us, 12.7 fJ | 35.3 us / 33.4 us, 14.5 fJ | 79.2 us / 75.6 us, 11.5 fJ | 84.6 us / 89.1 us, 10.7 fJ | 31.2 us / 28.8 us, 13.4 fJ | 74.1 us / 61.6 us, 10.2 fJ | 51 us / 38.1 us, 5.02 fJ | 46.6 us / 30.3 us, 4.9 fJ |
+| 0.55 | 57.6 us | 2.88 ms | 209 us / 224 us, 11.7 fJ | 69.7 us / 62.5 us, 13.2 fJ | 171 us / 163 us, 10.6 fJ | 184 us / 194 us, 9.86 fJ | 59.6 us / 51.3 us, 12 fJ | 160 us / 131 us, 9.3 fJ | 119 us / 83.5 us, 4.78 fJ | 109 us / 64.7 us, 4.66 fJ |
+| 0.525 | 131 us | 6.55 ms | 472 us / 505 us, 10.7 fJ | 142 us / 133 us, 12.4 fJ | 383 us / 369 us, 9.69 fJ | 418 us / 437 us, 9.03 fJ | 127 us / 116 us, 11.8 fJ | 359 us / 297 us, 8.53 fJ | 272 us / 189 us, 4.71 fJ | 251 us / 143 us, 4.65 fJ |
+| 0.5 | 306 us | 15.3 ms | 1.1 ms / 1.17 ms, 9.84 fJ | x (12 fJ) | 912 us / 849 us, 8.93 fJ | 970 us / 1.01 ms, 8.32 fJ | 246 us / 241 us, 11 fJ | 850 us / 681 us, 7.89 fJ | 649 us / 450 us, 5.04 fJ | 600 us / 320 us, 5.01 fJ |
+| 0.475 | 726 us | 36.3 ms | 2.6 ms / 2.72 ms, 9.16 fJ | x (10.7 fJ) | 2.13 ms / 2.05 ms, 8.31 fJ | 2.32 ms / 2.35 ms, 7.79 fJ | 511 us / 488 us, 9.77 fJ | 2.02 ms / 1.65 ms, 7.37 fJ | 1.55 ms / 1.05 ms, 6.27 fJ | 1.46 ms / 720 us, 6.27 fJ |
+| 0.45 | 1.74 ms | 87.1 ms | 6.3 ms / 6.44 ms, 8.82 fJ | x (11 fJ) | 5.16 ms / 4.79 ms, 8.15 fJ | 5.62 ms / 5.63 ms, 7.57 fJ | 1.04 ms / 875 us, 9.29 fJ | 4.89 ms / 3.89 ms, 7.27 fJ | 3.86 ms / 2.54 ms, 9.52 fJ | 3.6 ms / 1.75 ms, 9.76 fJ |
+| 0.425 | 4.19 ms | 210 ms | 15.3 ms / 15.4 ms, 9.21 fJ | x (10.8 fJ) | 12.7 ms / 11.4 ms, 8.74 fJ | 13.8 ms / 13.4 ms, 8.07 fJ | x (11.7 fJ) | 12 ms / 9.32 ms, 7.91 fJ | 9.33 ms / 6.01 ms, 17.4 fJ | 8.91 ms / 3.94 ms, 18 fJ |
+| 0.4 | 9.96 ms | 498 ms | 37.4 ms / 36.6 ms, 11.1 fJ | 5.12 ms / 4.9 ms, 13.3 fJ | 31.3 ms / 27.4 ms, 10.9 fJ | 33.6 ms / 31.9 ms, 10 fJ | x (12.5 fJ) | 29.4 ms / 22.7 ms, 10.1 fJ | 23.3 ms / 14.2 ms, 35 fJ | 22.8 ms / 9.27 ms, 36.4 fJ |
+| 0.375 | 23.4 ms | 1.17 s | 91.7 ms / 86.1 ms, 16.1 fJ | - | 76.4 ms / 65.9 ms, 16.5 fJ | 83.2 ms / 75.4 ms, 15.1 fJ | - | 72.3 ms / 55.2 ms, 15.6 fJ | 60.7 ms / 32 ms, 73.3 fJ | 62.4 ms / 21.4 ms, 76.2 fJ |
+| 0.35 | 53.4 ms | 2.67 s | 227 ms / 201 ms, 27.4 fJ | - | 191 ms / 160 ms, 28.7 fJ | 204 ms / 176 ms, 26.3 fJ | - | 179 ms / 136 ms, 27.5 fJ | x (149 fJ) | x (155 fJ) |
+| 0.325 | 115 ms | 5.77 s | 536 ms / 456 ms, 48.8 fJ | - | 455 ms / 393 ms, 51.7 fJ | 491 ms / 401 ms, 47.6 fJ | - | 430 ms / 337 ms, 50.2 fJ | x (287 fJ) | x (296 fJ) |
+| 0.3 | 238 ms | 11.9 s | 1.23 s / 988 ms, 87.2 fJ | - | 1.07 s / 964 ms, 92.2 fJ | 1.14 s / 874 ms, 85.7 fJ | - | 1.02 s / 851 ms, 90.1 fJ | x (525 fJ) | x (528 fJ) |
+| 0.275 | 490 ms extrap. | 24.5 s | x (157 fJ) | - | x (166 fJ) | 2.57 s / 1.73 s, 155 fJ | - | 3.8 s / 2.02 s, 163 fJ | x (965 fJ) | x (969 fJ) |
+| 0.25 | 1.01 s extrap. | 50.4 s | x (707 fJ) | - | x (641 fJ) | x (542 fJ) | - | x (505 fJ) | x (1.98 pJ) | x (2.02 pJ) |
 | 0.225 | 2.08 s extrap. | 104 s | - | - | - | - | - | - | - | - |
 | 0.2 | 4.28 s extrap. | 214 s | - | - | - | - | - | - | - | - |
 | 0.175 | 8.8 s extrap. | 440 s | - | - | - | - | - | - | - | - |
@@ -373,7 +371,7 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 ![clock-to-Q tt_n40C](topology_tcq_tt_n40C.png)
 ![energy tt_n40C](topology_energy_tt_n40C.png)
 
-Toggling again below a failing supply (not counted in the lowest supply): dfxtp_nand_1 (0.45, 0.475 V).
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.4 V).
 
 ## Sweep at ss_n40C (-40 C)
 
@@ -383,22 +381,22 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 |---|---|---|---|---|---|---|---|---|---|---|
 | 1.8 | 100 ps | 5 ns | 624 ps / 505 ps, 144 fJ | 741 ps / 709 ps, 193 fJ | 541 ps / 419 ps, 128 fJ | 548 ps / 396 ps, 124 fJ | 610 ps / 652 ps, 182 fJ | 471 ps / 327 ps, 115 fJ | 323 ps / 247 ps, 63 fJ | 315 ps / 299 ps, 61.2 fJ |
 | 1.2 | 741 ps | 37.1 ns | 3.95 ns / 3.85 ns, 59.9 fJ | 3.21 ns / 3.09 ns, 77.3 fJ | 3.37 ns / 2.95 ns, 54.3 fJ | 3.49 ns / 3.2 ns, 51.4 fJ | 2.77 ns / 2.88 ns, 72.8 fJ | 3.03 ns / 2.31 ns, 48.5 fJ | 2.43 ns / 1.62 ns, 25.5 fJ | 2.12 ns / 2.08 ns, 24.8 fJ |
-| 0.8 | 561 ns | 28.1 us | 2.78 us / 2.66 us, 24.9 fJ | 1.07 us / 905 ns, 30.4 fJ | 2.26 us / 1.79 us, 22.7 fJ | 2.44 us / 2.3 us, 21.1 fJ | 947 ns / 859 ns, 28.7 fJ | 2.1 us / 1.43 us, 20.1 fJ | 1.73 us / 1.11 us, 9.93 fJ | 1.49 us / 1.52 us, 9.68 fJ |
-| 0.6 | 98.9 us | 4.94 ms | 457 us / 477 us, 14 fJ | 94.5 us / 92.3 us, 16.5 fJ | 375 us / 332 us, 12.8 fJ | 406 us / 412 us, 11.8 fJ | 90.7 us / 85 us, 15.8 fJ | 350 us / 269 us, 11.3 fJ | 287 us / 188 us, 5.82 fJ | 257 us / 226 us, 5.72 fJ |
-| 0.575 | 229 us | 11.5 ms | 1.06 ms / 1.1 ms, 12.9 fJ | 210 us / 194 us, 15.7 fJ | 879 us / 761 us, 11.8 fJ | 940 us / 959 us, 10.9 fJ | x (14.7 fJ) | 812 us / 624 us, 10.4 fJ | 670 us / 441 us, 6.1 fJ | 593 us / 529 us, 5.98 fJ |
-| 0.55 | 544 us | 27.2 ms | 2.52 ms / 2.61 ms, 12.1 fJ | x (14 fJ) | 2.1 ms / 1.79 ms, 11.1 fJ | 2.26 ms / 2.24 ms, 10.3 fJ | 356 us / 321 us, 13.1 fJ | 1.95 ms / 1.46 ms, 9.83 fJ | 1.62 ms / 1.03 ms, 6.98 fJ | 1.48 ms / 1.18 ms, 7.01 fJ |
-| 0.525 | 1.31 ms | 65.5 ms | 6.12 ms / 6.24 ms, 11.6 fJ | - | 5.08 ms / 4.34 ms, 10.8 fJ | 5.42 ms / 5.43 ms, 9.94 fJ | - | 4.68 ms / 3.52 ms, 9.57 fJ | 4.02 ms / 2.44 ms, 9.79 fJ | 3.7 ms / 2.78 ms, 9.91 fJ |
-| 0.5 | 3.17 ms | 158 ms | 15 ms / 15 ms, 11.8 fJ | - | 12.5 ms / 10.6 ms, 11 fJ | 13.3 ms / 13.1 ms, 10.2 fJ | - | 11.6 ms / 8.6 ms, 9.97 fJ | 10.2 ms / 5.96 ms, 16.7 fJ | 9.67 ms / 6.67 ms, 17.2 fJ |
-| 0.475 | 7.66 ms | 383 ms | 37.1 ms / 36.4 ms, 13.6 fJ | - | 30.9 ms / 26.4 ms, 13.2 fJ | 33.2 ms / 31.6 ms, 11.9 fJ | - | 28.8 ms / 21.2 ms, 11.9 fJ | 26.5 ms / 14.2 ms, 33 fJ | 26.1 ms / 15.4 ms, 34.2 fJ |
-| 0.45 | 18.3 ms | 916 ms | 91.8 ms / 87.5 ms, 19 fJ | - | 76.7 ms / 65.1 ms, 18.7 fJ | 82.7 ms / 76 ms, 16.9 fJ | - | 72.2 ms / 52.8 ms, 17 fJ | x (70.5 fJ) | x (72.1 fJ) |
-| 0.425 | 43.2 ms | 2.16 s | 228 ms / 208 ms, 30.8 fJ | - | 192 ms / 165 ms, 31.9 fJ | 207 ms / 180 ms, 27.4 fJ | - | 180 ms / 137 ms, 30 fJ | x (145 fJ) | x (149 fJ) |
-| 0.4 | 98.6 ms | 4.93 s | 556 ms / 486 ms, 54.4 fJ | - | 468 ms / 430 ms, 57.6 fJ | 510 ms / 426 ms, 51.9 fJ | - | 450 ms / 362 ms, 56.5 fJ | x (296 fJ) | x (296 fJ) |
-| 0.375 | 214 ms | 10.7 s | x (329 fJ) | - | x (284 fJ) | x (243 fJ) | - | x (218 fJ) | - | - |
-| 0.35 | 449 ms | 22.4 s | x (585 fJ) | - | x (510 fJ) | x (436 fJ) | - | x (391 fJ) | - | - |
-| 0.325 | 941 ms extrap. | 47 s | x (1.05 pJ) | - | x (923 fJ) | x (791 fJ) | - | x (712 fJ) | - | - |
-| 0.3 | 1.97 s extrap. | 98.6 s | - | - | - | - | - | - | - | - |
-| 0.275 | 4.14 s extrap. | 207 s | - | - | - | - | - | - | - | - |
-| 0.25 | 8.68 s extrap. | 434 s | - | - | - | - | - | - | - | - |
+| 0.8 | 561 ns | 28.1 us | 2.78 us / 2.67 us, 25 fJ | 1.07 us / 886 ns, 30.3 fJ | 2.26 us / 1.81 us, 22.9 fJ | 2.44 us / 2.31 us, 21.2 fJ | 947 ns / 839 ns, 28.7 fJ | 2.1 us / 1.44 us, 20.1 fJ | 1.75 us / 1.11 us, 9.92 fJ | 1.49 us / 1.52 us, 9.68 fJ |
+| 0.6 | 98.9 us | 4.94 ms | 458 us / 479 us, 14 fJ | 103 us / 98.9 us, 16.4 fJ | 378 us / 331 us, 12.8 fJ | 408 us / 412 us, 11.9 fJ | 89.7 us / 83.9 us, 15.6 fJ | 354 us / 263 us, 11.3 fJ | 286 us / 189 us, 5.82 fJ | 252 us / 231 us, 5.69 fJ |
+| 0.575 | 229 us | 11.5 ms | 1.06 ms / 1.1 ms, 13 fJ | x (17.2 fJ) | 877 us / 762 us, 11.9 fJ | 938 us / 956 us, 11 fJ | x (16.1 fJ) | 812 us / 611 us, 10.4 fJ | 671 us / 434 us, 6.08 fJ | 611 us / 521 us, 5.99 fJ |
+| 0.55 | 544 us | 27.2 ms | 2.52 ms / 2.6 ms, 12.1 fJ | x (15.3 fJ) | 2.1 ms / 1.81 ms, 11.2 fJ | 2.23 ms / 2.25 ms, 10.3 fJ | x (12.9 fJ) | 1.94 ms / 1.44 ms, 9.88 fJ | 1.61 ms / 1.01 ms, 6.98 fJ | 1.49 ms / 1.17 ms, 7 fJ |
+| 0.525 | 1.31 ms | 65.5 ms | 6.11 ms / 6.24 ms, 11.5 fJ | - | 5.03 ms / 4.33 ms, 10.6 fJ | 5.45 ms / 5.42 ms, 9.83 fJ | - | 4.74 ms / 3.51 ms, 9.48 fJ | 4 ms / 2.39 ms, 9.81 fJ | 3.75 ms / 2.81 ms, 9.93 fJ |
+| 0.5 | 3.17 ms | 158 ms | 15 ms / 15 ms, 11.7 fJ | - | 12.5 ms / 10.6 ms, 11.1 fJ | 13.4 ms / 13.1 ms, 10.1 fJ | - | 11.6 ms / 8.6 ms, 9.94 fJ | 10.2 ms / 5.88 ms, 16.7 fJ | 9.67 ms / 6.62 ms, 17.2 fJ |
+| 0.475 | 7.66 ms | 383 ms | 37.1 ms / 36.4 ms, 13.3 fJ | - | 31 ms / 26.2 ms, 13 fJ | 33.2 ms / 31.6 ms, 11.8 fJ | - | 29 ms / 21.2 ms, 11.9 fJ | 26.4 ms / 14.3 ms, 33 fJ | 26 ms / 15.6 ms, 34.1 fJ |
+| 0.45 | 18.3 ms | 916 ms | 92.3 ms / 87.6 ms, 18.2 fJ | - | 77 ms / 65.3 ms, 18.6 fJ | 82.9 ms / 76.1 ms, 16.7 fJ | - | 72 ms / 53.2 ms, 17.3 fJ | x (70.5 fJ) | x (72.1 fJ) |
+| 0.425 | 43.2 ms | 2.16 s | 229 ms / 209 ms, 29.8 fJ | - | 193 ms / 165 ms, 31.4 fJ | 206 ms / 182 ms, 28.3 fJ | - | 180 ms / 137 ms, 29.9 fJ | x (145 fJ) | x (149 fJ) |
+| 0.4 | 98.6 ms | 4.93 s | 558 ms / 490 ms, 54.6 fJ | - | 469 ms / 430 ms, 58.4 fJ | 510 ms / 428 ms, 52.9 fJ | - | 444 ms / 364 ms, 56.3 fJ | x (296 fJ) | x (296 fJ) |
+| 0.375 | 214 ms | 10.7 s | x (315 fJ) | - | x (281 fJ) | x (236 fJ) | - | x (216 fJ) | - | - |
+| 0.35 | 449 ms | 22.4 s | x (563 fJ) | - | x (504 fJ) | x (418 fJ) | - | x (386 fJ) | - | - |
+| 0.325 | 941 ms extrap. | 47 s | x (1.02 pJ) | - | x (916 fJ) | x (759 fJ) | - | x (701 fJ) | - | - |
+| 0.3 | 1.97 s extrap. | 98.6 s | x (1.85 pJ) | - | x (1.67 pJ) | x (1.38 pJ) | - | x (1.28 pJ) | - | - |
+| 0.275 | 4.14 s extrap. | 207 s | x (1.24 pJ) | - | x (1.31 pJ) | x (1.23 pJ) | - | x (1.28 pJ) | - | - |
+| 0.25 | 8.68 s extrap. | 434 s | x (2.34 pJ) | - | x (2.45 pJ) | x (2.33 pJ) | - | x (2.41 pJ) | - | - |
 | 0.225 | 18.2 s extrap. | 910 s | - | - | - | - | - | - | - | - |
 | 0.2 | 38.2 s extrap. | 1.91e+03 s | - | - | - | - | - | - | - | - |
 | 0.175 | 80 s extrap. | 4e+03 s | - | - | - | - | - | - | - | - |
@@ -408,8 +406,6 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 
 ![clock-to-Q ss_n40C](topology_tcq_ss_n40C.png)
 ![energy ss_n40C](topology_energy_ss_n40C.png)
-
-Toggling again below a failing supply (not counted in the lowest supply): dfxtp_nand_1 (0.55 V).
 
 ## Sweep at tt_125C (125 C)
 
@@ -423,24 +419,24 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 | 0.6 | 8.55 ns | 428 ns | 55 ns / 48.5 ns, 15.3 fJ | 32.3 ns / 42.6 ns, 19.2 fJ | 45.6 ns / 40.9 ns, 13.5 fJ | 46.6 ns / 34.5 ns, 13.1 fJ | 23.6 ns / 34.9 ns, 17.8 fJ | 35.2 ns / 28.1 ns, 12 fJ | 24.5 ns / 21.6 ns, 6.13 fJ | 27.3 ns / 25.2 ns, 5.96 fJ |
 | 0.575 | 11.8 ns | 590 ns | 77.9 ns / 68.3 ns, 14.1 fJ | 42.7 ns / 57.1 ns, 17.8 fJ | 64.4 ns / 57.7 ns, 12.4 fJ | 65.9 ns / 47.8 ns, 12 fJ | 31.1 ns / 46.6 ns, 16.4 fJ | 49.3 ns / 39.1 ns, 11 fJ | 33.5 ns / 30.3 ns, 5.59 fJ | 38.3 ns / 35 ns, 5.44 fJ |
 | 0.55 | 16.5 ns | 823 ns | 112 ns / 97.6 ns, 12.9 fJ | 57.2 ns / 77.6 ns, 16.5 fJ | 92.3 ns / 82.7 ns, 11.4 fJ | 94.3 ns / 67.3 ns, 10.9 fJ | 41.4 ns / 63.1 ns, 15.2 fJ | 69.8 ns / 55.2 ns, 10.1 fJ | 46.4 ns / 43.4 ns, 5.08 fJ | 54.6 ns / 49.2 ns, 4.95 fJ |
-| 0.525 | 23.2 ns | 1.16 us | 162 ns / 142 ns, 11.8 fJ | 77.4 ns / 107 ns, 15.5 fJ | 134 ns / 120 ns, 10.4 fJ | 137 ns / 95.9 ns, 9.97 fJ | 55.7 ns / 86.6 ns, 14.1 fJ | 100 ns / 79.1 ns, 9.2 fJ | 65.1 ns / 62.9 ns, 4.61 fJ | 78.9 ns / 70 ns, 4.49 fJ |
-| 0.5 | 33.3 ns | 1.67 us | 239 ns / 208 ns, 10.7 fJ | 106 ns / 149 ns, 14.6 fJ | 197 ns / 178 ns, 9.48 fJ | 200 ns / 139 ns, 9.07 fJ | 75.7 ns / 120 ns, 13.2 fJ | 146 ns / 115 ns, 8.37 fJ | 92.6 ns / 92.1 ns, 4.18 fJ | 116 ns / 101 ns, 4.07 fJ |
-| 0.475 | 48 ns | 2.4 us | 355 ns / 310 ns, 9.73 fJ | 145 ns / 208 ns, 14.1 fJ | 292 ns / 265 ns, 8.63 fJ | 297 ns / 204 ns, 8.23 fJ | 103 ns / 168 ns, 12.6 fJ | 214 ns / 169 ns, 7.61 fJ | 133 ns / 136 ns, 3.77 fJ | 171 ns / 147 ns, 3.67 fJ |
+| 0.525 | 23.3 ns | 1.16 us | 162 ns / 142 ns, 11.8 fJ | 77.4 ns / 107 ns, 15.5 fJ | 134 ns / 120 ns, 10.4 fJ | 137 ns / 95.9 ns, 9.97 fJ | 55.7 ns / 86.6 ns, 14.1 fJ | 100 ns / 79.1 ns, 9.2 fJ | 65.1 ns / 62.9 ns, 4.61 fJ | 78.9 ns / 70 ns, 4.49 fJ |
+| 0.5 | 33.2 ns | 1.66 us | 239 ns / 208 ns, 10.7 fJ | 106 ns / 149 ns, 14.6 fJ | 197 ns / 178 ns, 9.48 fJ | 200 ns / 139 ns, 9.07 fJ | 75.7 ns / 120 ns, 13.2 fJ | 146 ns / 115 ns, 8.37 fJ | 92.5 ns / 92.2 ns, 4.18 fJ | 116 ns / 101 ns, 4.07 fJ |
+| 0.475 | 48.1 ns | 2.4 us | 355 ns / 310 ns, 9.74 fJ | 145 ns / 208 ns, 14.1 fJ | 292 ns / 265 ns, 8.63 fJ | 297 ns / 204 ns, 8.23 fJ | 103 ns / 168 ns, 12.6 fJ | 214 ns / 169 ns, 7.61 fJ | 133 ns / 136 ns, 3.77 fJ | 171 ns / 147 ns, 3.67 fJ |
 | 0.45 | 70.3 ns | 3.52 us | 532 ns / 466 ns, 8.85 fJ | 202 ns / 296 ns, 13.9 fJ | 436 ns / 401 ns, 7.88 fJ | 445 ns / 303 ns, 7.46 fJ | 143 ns / 236 ns, 12.2 fJ | 317 ns / 253 ns, 6.93 fJ | 193 ns / 203 ns, 3.4 fJ | 256 ns / 216 ns, 3.31 fJ |
 | 0.425 | 104 ns | 5.2 us | 804 ns / 708 ns, 8.05 fJ | 282 ns / 424 ns, 14.2 fJ | 657 ns / 611 ns, 7.22 fJ | 672 ns / 455 ns, 6.77 fJ | 197 ns / 335 ns, 12.2 fJ | 476 ns / 382 ns, 6.33 fJ | 285 ns / 307 ns, 3.07 fJ | 387 ns / 322 ns, 2.99 fJ |
-| 0.4 | 155 ns | 7.75 us | 1.22 us / 1.08 us, 7.36 fJ | 397 ns / 616 ns, 15.2 fJ | 995 ns / 938 ns, 6.67 fJ | 1.02 us / 691 ns, 6.18 fJ | 276 ns / 480 ns, 12.8 fJ | 718 ns / 581 ns, 5.82 fJ | 425 ns / 468 ns, 2.77 fJ | 591 ns / 485 ns, 2.7 fJ |
-| 0.375 | 233 ns | 11.6 us | 1.87 us / 1.67 us, 6.8 fJ | 562 ns / 904 ns, 17 fJ | 1.51 us / 1.45 us, 6.26 fJ | 1.56 us / 1.06 us, 5.68 fJ | 386 ns / 693 ns, 14 fJ | 1.09 us / 891 ns, 5.42 fJ | 641 ns / 719 ns, 2.52 fJ | 909 ns / 738 ns, 2.46 fJ |
+| 0.4 | 155 ns | 7.75 us | 1.22 us / 1.08 us, 7.36 fJ | 397 ns / 616 ns, 15.1 fJ | 995 ns / 938 ns, 6.67 fJ | 1.02 us / 691 ns, 6.18 fJ | 276 ns / 480 ns, 12.8 fJ | 718 ns / 581 ns, 5.82 fJ | 425 ns / 468 ns, 2.77 fJ | 591 ns / 485 ns, 2.7 fJ |
+| 0.375 | 233 ns | 11.6 us | 1.87 us / 1.67 us, 6.8 fJ | 562 ns / 904 ns, 17 fJ | 1.51 us / 1.45 us, 6.26 fJ | 1.56 us / 1.06 us, 5.68 fJ | 386 ns / 693 ns, 13.9 fJ | 1.09 us / 891 ns, 5.42 fJ | 641 ns / 719 ns, 2.52 fJ | 909 ns / 738 ns, 2.46 fJ |
 | 0.35 | 352 ns | 17.6 us | 2.87 us / 2.58 us, 6.39 fJ | 804 ns / 1.35 us, 19.9 fJ | 2.3 us / 2.25 us, 6.02 fJ | 2.39 us / 1.63 us, 5.32 fJ | 547 ns / 1.01 us, 16 fJ | 1.66 us / 1.37 us, 5.17 fJ | 980 ns / 1.11 us, 2.32 fJ | 1.41 us / 1.13 us, 2.26 fJ |
 | 0.325 | 534 ns | 26.7 us | 4.41 us / 4.01 us, 6.18 fJ | 1.15 us / 2.1 us, 24.3 fJ | 3.5 us / 3.52 us, 5.99 fJ | 3.67 us / 2.51 us, 5.11 fJ | 776 ns / 1.5 us, 19.3 fJ | 2.53 us / 2.13 us, 5.08 fJ | 1.5 us / 1.72 us, 2.18 fJ | 2.19 us / 1.75 us, 2.13 fJ |
-| 0.3 | 813 ns | 40.6 us | 6.77 us / 6.26 us, 6.21 fJ | x (30.7 fJ) | 5.33 us / 5.52 us, 6.23 fJ | 5.62 us / 3.89 us, 5.09 fJ | 1.12 us / 2.25 us, 24 fJ | 3.85 us / 3.31 us, 5.22 fJ | 2.31 us / 2.66 us, 2.11 fJ | 3.39 us / 2.7 us, 2.06 fJ |
-| 0.275 | 1.24 us extrap. | 61.8 us | 10.4 us / 9.81 us, 6.55 fJ | x (39.5 fJ) | 8.11 us / 8.75 us, 6.8 fJ | 8.59 us / 6.05 us, 5.32 fJ | 1.61 us / 3.54 us, 30.7 fJ | 5.87 us / 5.15 us, 5.61 fJ | 3.55 us / 4.11 us, 2.12 fJ | 5.23 us / 4.15 us, 2.07 fJ |
-| 0.25 | 1.88 us extrap. | 94.1 us | 15.8 us / 15.4 us, 7.27 fJ | x (52.9 fJ) | 12.2 us / 14 us, 7.79 fJ | 13 us / 9.41 us, 5.83 fJ | x (39.7 fJ) | 8.94 us / 8.06 us, 6.34 fJ | 5.44 us / 6.31 us, 2.22 fJ | 8.07 us / 6.37 us, 2.17 fJ |
-| 0.225 | 2.86 us extrap. | 143 us | 24 us / 24.5 us, 8.46 fJ | - | 18 us / 23 us, 9.3 fJ | 19.6 us / 14.6 us, 6.71 fJ | - | 13.5 us / 12.6 us, 7.48 fJ | 8.33 us / 9.66 us, 2.43 fJ | 12.4 us / 9.77 us, 2.37 fJ |
-| 0.2 | 4.36 us extrap. | 218 us | x (10.3 fJ) | - | x (11.5 fJ) | 28.8 us / 22.7 us, 8.01 fJ | - | 20.2 us / 20 us, 9.1 fJ | 12.8 us / 14.8 us, 2.76 fJ | 19.2 us / 14.9 us, 2.7 fJ |
-| 0.175 | 6.63 us extrap. | 331 us | x (13.2 fJ) | - | x (14.9 fJ) | x (9.77 fJ) | - | 29.4 us / 32.6 us, 11.3 fJ | 19.4 us / 22.4 us, 3.22 fJ | 29.8 us / 22.5 us, 3.17 fJ |
-| 0.15 | 10.1 us extrap. | 504 us | x (13.7 fJ) | - | x (16.2 fJ) | x (12.8 fJ) | - | x (14.1 fJ) | 29 us / 33.7 us, 3.84 fJ | x (4.18 fJ) |
-| 0.125 | 15.3 us extrap. | 767 us | x (14.4 fJ) | - | x (17.5 fJ) | x (13.3 fJ) | - | x (16.2 fJ) | 40.6 us / 49.8 us, 4.68 fJ | x (4.52 fJ) |
-| 0.1 | 23.3 us extrap. | 1.17 ms | x (14.3 fJ) | - | x (17.9 fJ) | x (13.2 fJ) | - | x (16.7 fJ) | x (6.03 fJ) | x (5.05 fJ) |
+| 0.3 | 813 ns | 40.7 us | 6.77 us / 6.26 us, 6.21 fJ | x (30.7 fJ) | 5.33 us / 5.52 us, 6.23 fJ | 5.62 us / 3.89 us, 5.09 fJ | 1.12 us / 2.25 us, 24 fJ | 3.85 us / 3.31 us, 5.22 fJ | 2.31 us / 2.66 us, 2.11 fJ | 3.39 us / 2.7 us, 2.06 fJ |
+| 0.275 | 1.24 us | 61.9 us | 10.4 us / 9.81 us, 6.55 fJ | x (39.6 fJ) | 8.11 us / 8.75 us, 6.8 fJ | 8.59 us / 6.05 us, 5.32 fJ | 1.61 us / 3.54 us, 30.7 fJ | 5.87 us / 5.15 us, 5.62 fJ | 3.55 us / 4.11 us, 2.12 fJ | 5.24 us / 4.15 us, 2.07 fJ |
+| 0.25 | 1.88 us | 94 us | 15.8 us / 15.4 us, 7.27 fJ | x (52.9 fJ) | 12.2 us / 14 us, 7.78 fJ | 13 us / 9.41 us, 5.83 fJ | x (39.6 fJ) | 8.94 us / 8.06 us, 6.34 fJ | 5.44 us / 6.31 us, 2.22 fJ | 8.07 us / 6.37 us, 2.16 fJ |
+| 0.225 | 2.85 us | 142 us | 24 us / 24.5 us, 8.42 fJ | - | 18 us / 23 us, 9.26 fJ | 19.6 us / 14.6 us, 6.68 fJ | - | 13.5 us / 12.6 us, 7.44 fJ | 8.33 us / 9.65 us, 2.42 fJ | 12.4 us / 9.76 us, 2.36 fJ |
+| 0.2 | 4.28 us | 214 us | x (10.1 fJ) | - | x (11.3 fJ) | 28.8 us / 22.7 us, 7.89 fJ | - | 20.2 us / 20 us, 8.97 fJ | 12.8 us / 14.7 us, 2.72 fJ | 19.2 us / 14.9 us, 2.66 fJ |
+| 0.175 | 6.4 us | 320 us | x (12.8 fJ) | - | x (14.4 fJ) | x (9.47 fJ) | - | 29.4 us / 32.6 us, 10.9 fJ | 19.4 us / 22.4 us, 3.13 fJ | 29.7 us / 22.4 us, 3.08 fJ |
+| 0.15 | 9.49 us | 474 us | x (12.9 fJ) | - | x (15.3 fJ) | x (12.1 fJ) | - | x (13.3 fJ) | 28.9 us / 33.5 us, 3.63 fJ | x (4.01 fJ) |
+| 0.125 | 13.9 us | 693 us | x (13 fJ) | - | x (15.8 fJ) | x (12 fJ) | - | x (14.6 fJ) | 40.1 us / 49.3 us, 4.25 fJ | x (4.13 fJ) |
+| 0.1 | 19.7 us | 987 us | x (12.1 fJ) | - | x (15.2 fJ) | x (11.2 fJ) | - | x (14.1 fJ) | x (5.08 fJ) | x (4.27 fJ) |
 
 ![clock-to-Q tt_125C](topology_tcq_tt_125C.png)
 ![energy tt_125C](topology_energy_tt_125C.png)
@@ -462,19 +458,19 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 | 0.475 | 127 ns | 6.35 us | 1.04 us / 891 ns, 9.8 fJ | 306 ns / 422 ns, 14.3 fJ | 859 ns / 751 ns, 8.87 fJ | 870 ns / 620 ns, 8.27 fJ | 228 ns / 343 ns, 12.8 fJ | 649 ns / 507 ns, 7.79 fJ | 592 ns / 605 ns, 3.56 fJ | 902 ns / 733 ns, 3.46 fJ |
 | 0.45 | 189 ns | 9.44 us | 1.59 us / 1.37 us, 9 fJ | 429 ns / 605 ns, 14.4 fJ | 1.32 us / 1.16 us, 8.22 fJ | 1.34 us / 945 ns, 7.57 fJ | 318 ns / 488 ns, 12.7 fJ | 990 ns / 777 ns, 7.2 fJ | 918 ns / 949 ns, 3.2 fJ | 1.46 us / 1.13 us, 3.11 fJ |
 | 0.425 | 284 ns | 14.2 us | 2.48 us / 2.13 us, 8.33 fJ | 608 ns / 866 ns, 15 fJ | 2.06 us / 1.81 us, 7.71 fJ | 2.07 us / 1.46 us, 6.99 fJ | 449 ns / 698 ns, 13 fJ | 1.53 us / 1.2 us, 6.72 fJ | 1.44 us / 1.5 us, 2.87 fJ | 2.39 us / 1.77 us, 2.79 fJ |
-| 0.4 | 431 ns | 21.6 us | 3.88 us / 3.33 us, 7.83 fJ | 865 ns / 1.26 us, 16.5 fJ | 3.22 us / 2.84 us, 7.4 fJ | 3.24 us / 2.27 us, 6.54 fJ | 639 ns / 1 us, 13.9 fJ | 2.37 us / 1.88 us, 6.4 fJ | 2.29 us / 2.38 us, 2.58 fJ | 3.94 us / 2.79 us, 2.5 fJ |
-| 0.375 | 660 ns | 33 us | 6.11 us / 5.24 us, 7.55 fJ | 1.24 us / 1.84 us, 19.1 fJ | 5.06 us / 4.5 us, 7.33 fJ | 5.08 us / 3.56 us, 6.27 fJ | 915 ns / 1.47 us, 15.8 fJ | 3.71 us / 2.96 us, 6.28 fJ | 3.68 us / 3.8 us, 2.32 fJ | 6.5 us / 4.43 us, 2.25 fJ |
-| 0.35 | 1.01 us extrap. | 50.6 us | 9.65 us / 8.27 us, 7.55 fJ | 1.8 us / 2.75 us, 23.1 fJ | 7.98 us / 7.15 us, 7.58 fJ | 7.99 us / 5.6 us, 6.22 fJ | 1.34 us / 2.12 us, 18.8 fJ | 5.82 us / 4.69 us, 6.42 fJ | 5.93 us / 6.06 us, 2.09 fJ | 10.8 us / 7.05 us, 2.02 fJ |
-| 0.325 | 1.55 us extrap. | 77.4 us | 15.3 us / 13.1 us, 7.91 fJ | 2.67 us / 4.18 us, 29.1 fJ | 12.7 us / 11.4 us, 8.25 fJ | 12.6 us / 8.87 us, 6.45 fJ | 1.96 us / 3.15 us, 23.4 fJ | 9.18 us / 7.48 us, 6.9 fJ | 9.6 us / 9.67 us, 1.91 fJ | 17.8 us / 11.2 us, 1.84 fJ |
-| 0.3 | 2.37 us extrap. | 119 us | 24.3 us / 20.7 us, 8.74 fJ | 3.99 us / 6.56 us, 37.7 fJ | 20.2 us / 18.4 us, 9.48 fJ | 19.6 us / 14.1 us, 7.05 fJ | 2.89 us / 4.77 us, 29.9 fJ | 14.5 us / 12 us, 7.81 fJ | 15.6 us / 15.4 us, 1.78 fJ | 29.4 us / 17.8 us, 1.71 fJ |
-| 0.275 | 3.63 us extrap. | 182 us | 38.8 us / 32.7 us, 10.2 fJ | x (49.7 fJ) | 32.2 us / 30.2 us, 11.4 fJ | 30.5 us / 22.4 us, 8.11 fJ | 4.36 us / 7.37 us, 39.1 fJ | 23 us / 19.3 us, 9.31 fJ | 25.2 us / 24.4 us, 1.7 fJ | 48.5 us / 28.2 us, 1.62 fJ |
-| 0.25 | 5.56 us extrap. | 278 us | x (12.4 fJ) | x (71.9 fJ) | x (14.4 fJ) | 46.9 us / 36.1 us, 9.76 fJ | 6.63 us / 11.9 us, 51.7 fJ | 36.6 us / 31.6 us, 11.6 fJ | 40.7 us / 38.4 us, 1.68 fJ | 79.9 us / 44.4 us, 1.6 fJ |
-| 0.225 | 8.52 us extrap. | 426 us | - | - | - | x (12.1 fJ) | x (68.9 fJ) | 58.6 us / 53.4 us, 14.8 fJ | 65.4 us / 60.1 us, 1.74 fJ | 132 us / 69.3 us, 1.64 fJ |
-| 0.2 | 13 us extrap. | 652 us | - | - | - | x (15.8 fJ) | x (96.3 fJ) | x (19.2 fJ) | 105 us / 93 us, 1.88 fJ | 220 us / 107 us, 1.77 fJ |
-| 0.175 | 20 us extrap. | 999 us | - | - | - | x (17 fJ) | x (95.8 fJ) | x (23.6 fJ) | 167 us / 142 us, 2.13 fJ | x (2 fJ) |
-| 0.15 | 30.6 us extrap. | 1.53 ms | - | - | - | x (19.2 fJ) | x (92.9 fJ) | x (28.5 fJ) | 256 us / 209 us, 2.51 fJ | x (2.51 fJ) |
-| 0.125 | 46.8 us extrap. | 2.34 ms | - | - | - | x (21.2 fJ) | x (86.9 fJ) | x (33 fJ) | x (3.26 fJ) | x (2.52 fJ) |
-| 0.1 | 71.7 us extrap. | 3.59 ms | - | - | - | x (22.4 fJ) | x (76.8 fJ) | x (35.3 fJ) | x (3.86 fJ) | x (2.76 fJ) |
+| 0.4 | 431 ns | 21.6 us | 3.88 us / 3.33 us, 7.83 fJ | 866 ns / 1.26 us, 16.5 fJ | 3.22 us / 2.84 us, 7.4 fJ | 3.24 us / 2.27 us, 6.54 fJ | 639 ns / 1 us, 13.9 fJ | 2.37 us / 1.88 us, 6.4 fJ | 2.29 us / 2.38 us, 2.58 fJ | 3.94 us / 2.79 us, 2.5 fJ |
+| 0.375 | 661 ns | 33 us | 6.11 us / 5.24 us, 7.55 fJ | 1.24 us / 1.84 us, 19.1 fJ | 5.06 us / 4.5 us, 7.33 fJ | 5.08 us / 3.56 us, 6.27 fJ | 915 ns / 1.47 us, 15.8 fJ | 3.71 us / 2.96 us, 6.28 fJ | 3.68 us / 3.8 us, 2.32 fJ | 6.5 us / 4.43 us, 2.25 fJ |
+| 0.35 | 1.02 us | 50.9 us | 9.65 us / 8.27 us, 7.57 fJ | 1.81 us / 2.75 us, 23.3 fJ | 7.98 us / 7.15 us, 7.6 fJ | 7.99 us / 5.6 us, 6.23 fJ | 1.34 us / 2.12 us, 18.9 fJ | 5.82 us / 4.69 us, 6.44 fJ | 5.93 us / 6.06 us, 2.09 fJ | 10.8 us / 7.05 us, 2.03 fJ |
+| 0.325 | 1.57 us | 78.7 us | 15.3 us / 13.1 us, 7.98 fJ | 2.67 us / 4.18 us, 29.6 fJ | 12.7 us / 11.4 us, 8.33 fJ | 12.6 us / 8.87 us, 6.5 fJ | 1.94 us / 3.16 us, 23.7 fJ | 9.18 us / 7.47 us, 6.96 fJ | 9.6 us / 9.66 us, 1.92 fJ | 17.8 us / 11.2 us, 1.85 fJ |
+| 0.3 | 2.44 us | 122 us | 24.3 us / 20.7 us, 8.9 fJ | 3.97 us / 6.53 us, 38.7 fJ | 20.2 us / 18.4 us, 9.66 fJ | 19.7 us / 14.1 us, 7.17 fJ | 2.88 us / 4.79 us, 30.7 fJ | 14.5 us / 12 us, 7.96 fJ | 15.6 us / 15.4 us, 1.79 fJ | 29.4 us / 17.8 us, 1.72 fJ |
+| 0.275 | 3.78 us | 189 us | 38.8 us / 32.7 us, 10.5 fJ | x (51.6 fJ) | 32.3 us / 30.2 us, 11.8 fJ | 30.6 us / 22.5 us, 8.35 fJ | 4.36 us / 7.35 us, 40.6 fJ | 23 us / 19.4 us, 9.6 fJ | 25.2 us / 24.4 us, 1.72 fJ | 48.5 us / 28.3 us, 1.64 fJ |
+| 0.25 | 5.85 us | 292 us | x (12.9 fJ) | x (75.4 fJ) | x (15 fJ) | 47 us / 36.1 us, 10.2 fJ | 6.64 us / 11.9 us, 54.2 fJ | 36.7 us / 31.7 us, 12.1 fJ | 40.7 us / 38.5 us, 1.72 fJ | 79.9 us / 44.5 us, 1.63 fJ |
+| 0.225 | 9 us | 450 us | - | - | - | x (12.7 fJ) | x (72.6 fJ) | 58.7 us / 53.5 us, 15.5 fJ | 65.5 us / 60.1 us, 1.79 fJ | 132 us / 69.4 us, 1.69 fJ |
+| 0.2 | 13.7 us | 687 us | - | - | - | x (16.6 fJ) | x (101 fJ) | x (20.2 fJ) | 105 us / 93.1 us, 1.95 fJ | 220 us / 107 us, 1.83 fJ |
+| 0.175 | 20.8 us | 1.04 ms | - | - | - | x (17.7 fJ) | x (99.9 fJ) | x (24.6 fJ) | 168 us / 142 us, 2.2 fJ | x (2.06 fJ) |
+| 0.15 | 31.2 us | 1.56 ms | - | - | - | x (19.5 fJ) | x (94.7 fJ) | x (29.1 fJ) | 256 us / 209 us, 2.55 fJ | x (2.56 fJ) |
+| 0.125 | 46.1 us | 2.3 ms | - | - | - | x (20.8 fJ) | x (85.6 fJ) | x (32.5 fJ) | x (3.21 fJ) | x (2.48 fJ) |
+| 0.1 | 66.5 us | 3.32 ms | - | - | - | x (20.8 fJ) | x (71.2 fJ) | x (32.7 fJ) | x (3.66 fJ) | x (2.56 fJ) |
 
 ![clock-to-Q ss_125C](topology_tcq_ss_125C.png)
 ![energy ss_125C](topology_energy_ss_125C.png)
