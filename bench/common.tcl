@@ -37,7 +37,7 @@ proc bench::subckt_pins {file name} {
 # step cap (tt_n40C 0.325 V, six flip-flops: 7 of 58 s in 5000 time points, 22 minutes for
 # 23 s; ss_n40C 0.325 V, hamsff__dfbbp_tg_1 alone: 290 of 470 s in 30000 points) or
 # sat on a wrong level (tt_n40C 0.275 V, hamsff__dfxtp_c2mos_1 alone: Q held at 0.19 V for a
-# fifth of a period, "does not toggle" after 19888 points).  With the resistors below 1 ohm
+# fifth of a period, "does not toggle", 19888 time points).  With the resistors below 1 ohm
 # merged the same transients take 2128 to 7359 points and agree with those whose resistors
 # were raised to 1 ohm instead (the CLK->Q within 0.6 %); at tt_027C from 0.8 V up the merge
 # moved no CLK->Q or energy by more than 1.1e-4 of itself.
