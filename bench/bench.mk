@@ -1,4 +1,4 @@
-# Toggle bench and inverter study (issue 4); included by the top Makefile.
+# Toggle bench and inverter study; included by the top Makefile.
 #   make reports/topology.md   VDD sweep at every corner of tech/hamsff_tech.tcl, leakage, inverter study
 #   make reports/mismatch.md   local mismatch at tt and the stated lowest supply (reports/stated_supply.csv)
 #   make BENCH_JOBS=N ...      N ngspice sessions side by side (default: nproc)

@@ -1,4 +1,4 @@
-# Inverter study (issue 4): the inverter the cells use (nfet_01v8 W=0.52 L=0.15, pfet_01v8
+# Inverter study: the inverter the cells use (nfet_01v8 W=0.52 L=0.15, pfet_01v8
 # W=0.84 L=0.15, bodies on the rails), one ngspice session per corner:
 #  - Verr = VDD - Vout at Vin = 0 and the largest small-signal gain |dVout/dVin| from DC
 #    transfer curves, VDD 0.1 .. 1.0 V;

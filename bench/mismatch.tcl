@@ -1,4 +1,4 @@
-# Local mismatch and the stated lowest supply (issue 9 item 2).
+# Local mismatch and the stated lowest supply.
 #
 # The kit's mismatch section (hamsff::mismatch_corner, the tt_mm section of
 # libs.tech/combined/sky130.lib.spice: MC_MM_SWITCH=1) gives every device instance its own

@@ -1,4 +1,4 @@
-# The build itself (issue 13): make test's build stages, every cell's gate, and the
+# The build itself: make test's build stages, every cell's gate, and the
 # promises of the Makefile, each with a planted fault in a scratch copy of the repository
 # (build/faults/repo: the tracked and untracked source files, no build/):
 #   - a DRC error painted into a copy of a cell script stops make at the cell's gate with

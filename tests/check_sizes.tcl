@@ -1,4 +1,4 @@
-# Device sizes as parameters of the layout generator (issue 10): one cell drawn with other
+# Device sizes as parameters of the layout generator: one cell drawn with other
 # flavours, W and L than its own, in a scratch copy of the repository (build/faults/sizes):
 #   - every device of the cell made nfet_01v8 W=0.42 L=0.25 / pfet_01v8_hvt W=0.70 L=0.25
 #     (the cell's "devices" option), its schematic edited alike: the cell's gate (Magic

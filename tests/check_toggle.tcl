@@ -1,4 +1,4 @@
-# Pass marks of the toggle bench (issue 9):
+# Pass marks of the toggle bench:
 #  - every hamsff cell named on the command line toggles at its stated lowest supply + one
 #    sweep step (hamsff::sweep_step), from its Magic R+C extracted netlist
 #    build/cells/<cell>/<cell>_rc.spice, at the nominal corner (the first of hamsff::corners)
