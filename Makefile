@@ -71,10 +71,12 @@ env:
 	[ $$ok = 1 ] || exit 1
 	@bash scripts/install_deps.sh
 
-# Papers: copied from $(SHARED)/references when that folder exists (they are committed).
+# Papers: docs/references/ mirrors $(SHARED)/references when that folder exists (they are
+# committed; a paper no longer there is removed).
 references:
 	@if [ -d $(SHARED)/references ]; then for f in $(SHARED)/references/*; do \
-	    $(INSTALL) $$f docs/references/$$(basename $$f); done; fi
+	    $(INSTALL) $$f docs/references/$$(basename $$f); done; \
+	    for f in docs/references/*; do [ -e $(SHARED)/references/$$(basename $$f) ] || { rm -f $$f; echo "removed $$f"; }; done; fi
 
 # ---- cells ---------------------------------------------------------------------------
 # A cell: layout script -> mag, gds, facts, LEF, maglef; extracted LVS, C and R+C netlists.

@@ -3,7 +3,8 @@
 #  - Verr = VDD - Vout at Vin = 0 and the largest small-signal gain |dVout/dVin| from DC
 #    transfer curves, VDD 0.1 .. 1.0 V;
 #  - Id-Vgs sweeps of the same nfet and pfet at |Vds| = 0.05, 0.1, 0.3 V, fitted in
-#    subthreshold to Eq. (1) of 000_e1d820b2d999419c (I0, VTH, eta), and Eq. (5) evaluated
+#    subthreshold to Eq. (1) of "Low Voltage Operation of Master-Slave
+#    Flip-Flops ..." (I0, VTH, eta), and Eq. (5) evaluated
 #    with the fitted values beside the simulated Verr.
 # usage (sourced): bench::inverter_study corner dir -> dict
 source [file join [file dirname [info script]] common.tcl]

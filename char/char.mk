@@ -17,13 +17,13 @@ EXTRA_TEST += liberty-check
 
 build/stamps/lib-build: $(CELLS:%=build/stamps/%.ok) $(CHAR_SRC) $(DEFS)
 	@$(RUN) liberty "$(words $(CELLS)) cells x $(words $(LIB_CORNERS)) corners by content, $(CHAR_JOBS) ngspice sessions at a time" $(LOGS)/liberty.log \
-	    -count "cell/corner runs" "build/char/*/*/*.data" @build/char/jobs.txt -- tclsh char/run_all.tcl $(CHAR_JOBS) $(CELLS)
+	    -count "cell/corner runs" "build/char/*/*/hamsff__*.log" @build/char/jobs.txt -- tclsh char/run_all.tcl $(CHAR_JOBS) $(CELLS)
 	@touch $@
 liberty-build: build/stamps/lib-build
 
 build/stamps/lib-check: $(CELLS:%=build/stamps/%.ok) $(CHAR_SRC) $(DEFS)
 	@$(RUN) liberty "the selection of cell/corner pairs in full and the time-step check, $(CHAR_JOBS) ngspice sessions at a time" $(LOGS)/liberty_check.log \
-	    -count "cell/corner runs" "build/char/*/*/*.data" @build/char/jobs.txt -- tclsh char/run_all.tcl -check $(CHAR_JOBS) $(CELLS)
+	    -count "cell/corner runs" "build/char/*/*/hamsff__*.log" @build/char/jobs.txt -- tclsh char/run_all.tcl -check $(CHAR_JOBS) $(CELLS)
 	@touch $@
 liberty-check: build/stamps/lib-check
 

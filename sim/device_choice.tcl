@@ -1,5 +1,5 @@
-# Device choice bench: the subthreshold n/p balance that sets the lowest supply (issue 9,
-# 000_e1d820b2d999419c Figs. 4-7, Eq. 5).  Per device flavour and length, the drain
+# Device choice bench: the subthreshold n/p balance that sets the lowest supply ("Low
+# Voltage Operation of Master-Slave Flip-Flops ...", Figs. 4-7, Eq. (5)).  Per device flavour and length, the drain
 # current per um of width at |Vgs| = |Vds| = 0.3 V and the off-current at |Vds| = 0.5 V,
 # at every corner of the device study (tt, ss, ff, sf, fs at 27 C; tt, ss at -40 C and
 # 125 C); then, for the n/p pairs the cells use or were weighed against, the ratio

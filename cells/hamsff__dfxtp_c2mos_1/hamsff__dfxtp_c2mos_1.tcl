@@ -1,4 +1,4 @@
-# hamsff__dfxtp_c2mos_1: C2MOS-MSFF (Fig. 2(b) of 000_e1d820b2d999419c.txt), positive edge, drive 1.
+# hamsff__dfxtp_c2mos_1: C2MOS-MSFF ("Low Voltage Operation of Master-Slave Flip-Flops ...", Fig. 2(b)), positive edge, drive 1.
 # Four clocked inverters, two inverters, plus the two clock inverters (CLK -> clkb -> clki).
 #   CI1 D->m1 (CLK low)   I2 m1->m2   CI2 m2->m1 (CLK high)
 #   CI3 m2->s1 (CLK high) I4 s1->Q    CI4 Q->s1 (CLK low)

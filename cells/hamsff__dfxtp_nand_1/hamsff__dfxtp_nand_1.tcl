@@ -1,4 +1,4 @@
-# hamsff__dfxtp_nand_1: NAND-MSFF (Fig. 2(c) of 000_e1d820b2d999419c.txt), positive edge, drive 1.
+# hamsff__dfxtp_nand_1: NAND-MSFF ("Low Voltage Operation of Master-Slave Flip-Flops ...", Fig. 2(c)), positive edge, drive 1.
 # Eight NAND2 gates and one inverter (clkb = !CLK): two gated D latches, master
 # enabled by clkb, slave by CLK; each latch's first NAND gives the data complement.
 #   master: a1=NAND(D,clkb) a2=NAND(a1,clkb) mq=NAND(a1,mqb) mqb=NAND(mq,a2)

@@ -1,4 +1,4 @@
-# hamsff__dfxtp_tg_1: TG-MSFF (Fig. 2(a) of 000_e1d820b2d999419c.txt), positive edge, drive 1.
+# hamsff__dfxtp_tg_1: TG-MSFF ("Low Voltage Operation of Master-Slave Flip-Flops ...", Fig. 2(a)), positive edge, drive 1.
 # Four transmission gates, four latch inverters, plus two clock inverters
 # (CLK -> clkb -> clki) so CLK sees one gate pair and both phases are made locally.
 #   TG1 D<->m1 (CLK low)   I2 m1->m2   I3 m2->m3   TG2 m3<->m1 (CLK high)

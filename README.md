@@ -2,7 +2,7 @@
 
 Double-height (two sky130_fd_sc_hd rows), low-voltage master-slave flip-flops for SKY130
 (sky130A), placed beside sky130_fd_sc_hd: TG-MSFF, C2MOS-MSFF and NAND-MSFF (Figs. 2(a)-(c)
-of `docs/references/000_e1d820b2d999419c.txt`), each as a plain D flip-flop and with
+of "Low Voltage Operation of Master-Slave Flip-Flops for Ultra-Low Power Subthreshold LSIs", in `docs/references/`), each as a plain D flip-flop and with
 asynchronous active-low set/reset.
 
 ```
