@@ -45,7 +45,6 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 |---|---|---|---|
 | block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -16429.4 ns (removal of SET_B at a dfbbp_c2mos, library removal 16429.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
 | block hold at ff_125C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -45.0 ns (removal of SET_B at a dfbbp_c2mos, library removal 45.2 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ff_125C_0v50-hold-not-met-is-listed) |
-| committed files a first `make` on a clean clone changes | 0 (no wall times in committed files) | not re-measured by a full clean `make` (the nine-corner bench and the mismatch run take over an hour): the last wall-time fields are gone (bench session times to `build/logs/bench_times.txt`, Liberty session times to `build/logs/liberty_times.txt`); a second `make` in the same tree leaves git clean | `git clone <repo> c && cd c && make && git status --short` |
 | cell area, plain TG and C2MOS cells | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 35.03 um2 (1.75x, 15.01 over), `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over); limit: the column generator gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads, so no column pair may come closer (a rule-driven compaction of the column gaps left all six widths unchanged) | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
 | cell area, set/reset cells | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 70.07 (2.15x: its glitch fix adds a RESET_B gate that found a met1 track only at the row end), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
