@@ -182,6 +182,9 @@ test runner the wall and CPU time of every part at the end of `build/logs/tests.
   | `check_liberty` (OpenSTA, Yosys, readers, independent accuracy bench) | 5.1 min | 7.1 min |
   | `check_toggle` | 2.4 min | 2.4 min |
   | the other checks (glitch, ORFS, block, sizes, build, dist, originality, abutment, content) | 3.5 min | 3.5 min |
+- The same at e4a1d78, while two other runs loaded the other six cores: 38.0 min wall, 60.9 min
+  CPU, "751 passed, 0 failed". At 2af3736 on six cores (`taskset -c 2-7 bash .ci/run`): 24.8 min
+  wall, 64.2 min CPU, "751 passed, 0 failed".
 - Cost per cell, from that run: per-cell checks 42-160 s CPU of functional simulation plus
   about 30 s of DRC, LVS, LEF and planted faults (807 s CPU for six cells); one Liberty
   cell/corner session 26-631 s CPU (a plain cell 26-257 s, a set/reset cell 83-631 s; all
