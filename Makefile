@@ -116,10 +116,10 @@ reports/cells.md: $(CELLS:%=build/stamps/%.ok) $(SPICES) $(DEFS) scripts/report_
 # a bench: stale by content (scripts/content_digest.tcl), like the toggle bench's reports
 DEVICES_IN := -ngspice -tech corners sim/device_choice.tcl study/study.tcl study/roles.tcl bench/common.tcl bench/toggle.tcl bench/fo4.tcl sim/spice_common.tcl
 reports/devices.md: sim/device_choice.tcl study/study.tcl study/roles.tcl bench/common.tcl bench/toggle.tcl bench/fo4.tcl sim/spice_common.tcl tech/hamsff_tech.tcl
-	@if tclsh scripts/content_digest.tcl fresh devices $(DEVICES_IN); then touch $@; else \
+	@if $(DIGEST) fresh devices $(DEVICES_IN); then touch $@; else \
 	    $(RUN) reports "devices.md: device choice bench" $(LOGS)/devices.log -- sh -c \
 	    '{ echo "# Device choice bench (sim/device_choice.tcl: subthreshold n/p balance per flavour and length, every study corner)"; echo; tclsh sim/device_choice.tcl build/devices; } > $@.tmp' && \
-	    mv $@.tmp $@ && tclsh scripts/content_digest.tcl record devices $(DEVICES_IN); fi
+	    mv $@.tmp $@ && $(DIGEST) record devices $(DEVICES_IN); fi
 reports: reports/cells.md reports/devices.md
 
 # ---- the release folder and the README's results ---------------------------------------

@@ -1,4 +1,4 @@
-# Shared helpers for the hamsff benches (sourced by bench/*.tcl and tests/check_toggle.tcl).
+# Shared procedures of the hamsff benches (sourced by bench/*.tcl and tests/check_toggle.tcl).
 set ::top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::top tech hamsff_tech.tcl]
 source [file join $::top sim spice_common.tcl]
@@ -114,54 +114,9 @@ proc bench::deckdir {dir} { spice_rundir $dir }
 # (itl1, itl2).
 namespace eval bench { variable point_margin 10 }
 
-# Control lines of one bounded transient: TARGS the tran arguments (step cap, length; numbers
-# or $& references), STOP its length (a number or a $& reference), N its bound (time points).
-# The deck echoes "bench_stop TAG t_stop" before the run (a vector made by let lives in the
-# plot that was current, so the length is printed while it is in view) and "bench_points TAG
-# n N t_end" after it; a run that reached its bound ends the session (the run has failed,
-# nothing after it is needed).
-proc bench::tran_bounded {tag targs stop n} {
-    set t "delete all\nstop after $n\necho bench_stop $tag $stop\ntran $targs\n"
-    append t "let bench_n = length(time)\nlet bench_t = time\[bench_n-1\]\n"
-    append t "echo bench_points $tag \$&bench_n $n \$&bench_t\n"
-    append t "if bench_n >= $n\n  quit\nend\n"
-    return $t
-}
-# The bound of a transient whose length is RATIO times its step cap.
+# The bound of a transient whose length is RATIO times its step cap (the control lines:
+# spice_tran_bounded, the verdict: spice_tran_faults, sim/spice_common.tcl).
 proc bench::point_bound {ratio} { return [expr {int(ceil($bench::point_margin * $ratio))}] }
-
-# What went wrong with the bounded transients of a session log: for each tag of TAGS, "" when
-# it ran to its end, else why not: "time-point bound reached ...", "no time-point count ..." or
-# "transient stopped at t of T".  (A marker is looked for anywhere in a line: ngspice's
-# progress output may precede it.)
-proc bench::tran_faults {log tags} {
-    set stops {}
-    foreach {- tag ts} [regexp -all -inline -line {bench_stop (\S+) (\S+)\s*$} $log] { dict set stops $tag $ts }
-    set seen {}
-    foreach {- tag n lim te} [regexp -all -inline -line {bench_points (\S+) (\S+) (\S+) (\S+)\s*$} $log] {
-        dict set seen $tag [list $n $lim $te]
-    }
-    set res {}
-    foreach tag $tags {
-        if {![dict exists $seen $tag] || ![dict exists $stops $tag]} {
-            dict set res $tag "no time-point count (the session stopped before or in this transient)"
-            continue
-        }
-        lassign [dict get $seen $tag] n lim te
-        set ts [dict get $stops $tag]
-        if {![string is double -strict $n] || ![string is double -strict $te] || ![string is double -strict $ts]} {
-            dict set res $tag "no time-point count (the transient did not run)"
-        } elseif {$n >= $lim} {
-            dict set res $tag "time-point bound reached: stopped after [expr {int($n)}] time points (bound $lim = $bench::point_margin x length / step cap) at t = [format %.4g $te] of [format %.4g $ts] s"
-        } elseif {$te < $ts * (1 - 1e-4)} {
-            # (1e-4: the echo prints six digits, and ngspice ends a hair before t_stop)
-            dict set res $tag "transient stopped at t = [format %.4g $te] of [format %.4g $ts] s after [expr {int($n)}] time points"
-        } else {
-            dict set res $tag ""
-        }
-    }
-    return $res
-}
 
 # Run ngspice in batch mode in dir on deck; log to deck.log; returns {log seconds} (the
 # seconds go to the logs under build/ only).

@@ -37,14 +37,14 @@ proc bench::fo4 {corner supplies dir} {
         set prev $v
         append d "let te1 = w1/1000\nlet ts1 = w1/500\nlet tstop1 = 3*w1\n"
         append d "alterparam vdd=$v\nalterparam tw=\$&w1\nalterparam te=\$&te1\nreset\n"
-        append d [tran_bounded f${v}_1 "\$&ts1 \$&tstop1" "\$&tstop1" $bound]
+        append d [spice_tran_bounded f${v}_1 "\$&ts1 \$&tstop1" "\$&tstop1" $bound]
         lappend tags f${v}_1
         append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
         append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
         foreach pass {2 3} {
             append d "let twv = 50*(tr+tf)\nlet tev = (tr+tf)/2\nlet ts = twv/500\nlet tstop = 3*twv\n"
             append d "alterparam tw=\$&twv\nalterparam te=\$&tev\nreset\n"
-            append d [tran_bounded f${v}_$pass "\$&ts \$&tstop" "\$&tstop" $bound]
+            append d [spice_tran_bounded f${v}_$pass "\$&ts \$&tstop" "\$&tstop" $bound]
             lappend tags f${v}_$pass
             append d "meas tran tr trig v(n1) val=$vh fall=1 targ v(n2) val=$vh rise=1\n"
             append d "meas tran tf trig v(n1) val=$vh rise=1 targ v(n2) val=$vh fall=1\n"
@@ -56,7 +56,7 @@ proc bench::fo4 {corner supplies dir} {
     lassign [ngspice $dir fo4.sp] log secs
     # a pass that reached its time-point bound fails the run (the session ends there, so it
     # would otherwise cut the measured range short)
-    set faults [tran_faults $log $tags]
+    set faults [spice_tran_faults $log $tags]
     dict for {tag why} $faults {
         if {[string match "time-point bound*" $why]} { error "FO4 $corner, VDD [string range [lindex [split $tag _] 0] 1 end] V: $why (log: [file join $dir fo4.log])" }
     }

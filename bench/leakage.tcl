@@ -69,7 +69,7 @@ proc bench::leakage {corner dir entries points} {
         lassign $pt vdd per
         set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
         append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\nreset\n"
-        append d [tran_bounded l[llength $tags] "[expr {$per / 200.0}] [expr {4 * $per}]" [expr {4 * $per}] $bound]
+        append d [spice_tran_bounded l[llength $tags] "[expr {$per / 200.0}] [expr {4 * $per}]" [expr {4 * $per}] $bound]
         lappend tags l[llength $tags]
         foreach s $vecs {
             append d "meas tran i_$s avg i(VDD_$s) from=[expr {3 * $per}] to=[expr {4 * $per}]\n"
@@ -81,7 +81,7 @@ proc bench::leakage {corner dir entries points} {
     append d ".endc\n.end\n"
     writefile [file join $dir leakage.sp] $d
     lassign [ngspice $dir leakage.sp] log secs
-    foreach pt $points {tag why} [tran_faults $log $tags] {
+    foreach pt $points {tag why} [spice_tran_faults $log $tags] {
         if {$why ne ""} { error "leakage $corner, VDD [lindex $pt 0] V: $why (log: [file join $dir leakage.log])" }
     }
     set res {}

@@ -109,7 +109,7 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
         append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
         append d "echo point $k $vdd $per\n"
         set tstop [expr {$bench::ncyc * $per}]
-        append d [tran_bounded p$k "[expr {$per / double($bench::step_div)}] $tstop" $tstop $bound]
+        append d [spice_tran_bounded p$k "[expr {$per / double($bench::step_div)}] $tstop" $tstop $bound]
         append d "wrdata wave_$k.txt [join $vecs]\n"
         append d "echo done $k\ndestroy all\n"
         lappend marks p$k
@@ -118,7 +118,7 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
     append d ".endc\n.end\n"
     writefile [file join $dir toggle.sp] $d
     lassign [ngspice $dir toggle.sp] log secs
-    set faults [tran_faults $log $marks]
+    set faults [spice_tran_faults $log $marks]
     set results {}
     set k 0
     foreach pt $points {

@@ -6,6 +6,7 @@
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 source [file join $top char corners.tcl]
+source [file join $top sim spice_common.tcl]
 lassign $argv corner dir out indexfile
 lassign [dict get $::hamsff::liberty_corners $corner] section tempc vdd
 set f [open $indexfile]; set cs [read $f]; close $f
@@ -31,7 +32,7 @@ foreach s $slews { foreach l $loads {
 }}
 append d "quit\n.endc\n.end\n"
 set f [open $dir/inv.sp w]; puts -nonewline $f $d; close $f
-set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
+spice_rundir $dir
 catch {exec sh -c "cd '$dir' && ngspice -b inv.sp" 2>@1} log
 set f [open $dir/inv.log w]; puts $f $log; close $f
 set R {}

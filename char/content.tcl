@@ -11,7 +11,9 @@
 #   libcontent::manifest_read FILE              dict "corner cell" -> record
 #   libcontent::manifest_write FILE RECORDS
 #   libcontent::selection CELLS CORNERS HOLDS   the pairs make test re-characterises
-# Sourced by tclsh after tech/hamsff_tech.tcl and scripts/stated_supply.tcl.
+# Sourced by tclsh after tech/hamsff_tech.tcl and scripts/stated_supply.tcl; the digests
+# themselves are scripts/digest.tcl's.
+source [file join [file dirname [info script]] .. scripts digest.tcl]
 namespace eval libcontent {
     # An entry depends on these sources of the characteriser (a change to one makes every
     # entry stale): the deck and measurement, the settings, the cell-description reader.
@@ -21,23 +23,8 @@ namespace eval libcontent {
         replace {} \
         index_dir build/char/index \
         netlist ""]
-    variable ngspice_version ""
     # the record fields of .data that change from run to run (not content)
     variable run_fields {cpu_seconds wall_seconds}
-}
-
-proc libcontent::sha_text {text} { return [lindex [exec sha256sum << $text] 0] }
-proc libcontent::sha_file {file} {
-    if {![file isfile $file]} { error "libcontent: no file $file" }
-    return [lindex [exec sha256sum $file] 0]
-}
-proc libcontent::ngspice_version {} {
-    variable ngspice_version
-    if {$ngspice_version eq ""} {
-        catch {exec ngspice -v 2>@1} out
-        if {![regexp {ngspice-\S+} $out ngspice_version]} { error "libcontent: ngspice -v names no version: [string range $out 0 200]" }
-    }
-    return $ngspice_version
 }
 
 # What the entry of CELL at CORNER is made from.  OPTIONS (over `defaults`): root (the
@@ -53,14 +40,14 @@ proc libcontent::inputs {cell corner {options {}}} {
     # each part by the first 16 hex digits of its SHA-256 (they name what changed)
     set parts [dict create]
     foreach {k d} [list \
-        netlist [sha_file $netlist] \
-        definition [sha_file $root/cells/$cell/$cell.definition.tcl] \
-        characteriser [sha_text [join [lmap f [dict get $o sources] {
-            list $f [sha_file [expr {[dict exists $o replace $f] ? [dict get $o replace $f] : "$root/$f"}]]}] \n]] \
-        corner [sha_text [list $corner [dict get $::hamsff::liberty_corners $corner]]] \
-        index [sha_file [dict get $o index_dir]/$corner.tcl] \
-        ngspice [sha_text [ngspice_version]]] { dict set parts $k [string range $d 0 15] }
-    return [dict create inputs [sha_text $parts] parts $parts]
+        netlist [digest::sha_file $netlist] \
+        definition [digest::sha_file $root/cells/$cell/$cell.definition.tcl] \
+        characteriser [digest::sha_text [join [lmap f [dict get $o sources] {
+            list $f [digest::sha_file [expr {[dict exists $o replace $f] ? [dict get $o replace $f] : "$root/$f"}]]}] \n]] \
+        corner [digest::sha_text [list $corner [dict get $::hamsff::liberty_corners $corner]]] \
+        index [digest::sha_file [dict get $o index_dir]/$corner.tcl] \
+        ngspice [digest::sha_text [digest::ngspice_version]]] { dict set parts $k [string range $d 0 15] }
+    return [dict create inputs [digest::sha_text $parts] parts $parts]
 }
 # The parts in which two input records differ.
 proc libcontent::changed_parts {a b} {
@@ -133,10 +120,10 @@ proc libcontent::record {corner cell inputs entry data {failtext ""}} {
     set r [dict create corner $corner cell $cell status [expr {$failtext eq "" ? "ok" : "fail"}] \
         inputs [dict get $inputs inputs] parts [dict get $inputs parts]]
     if {$failtext eq ""} {
-        dict set r entry [sha_text $entry]
+        dict set r entry [digest::sha_text $entry]
         dict set r figures [dict remove $data {*}$run_fields]
     } else {
-        dict set r entry [sha_text $failtext]
+        dict set r entry [digest::sha_text $failtext]
         # as its lines: a record is one line of the manifest
         dict set r fail [split $failtext \n]
     }
@@ -161,12 +148,12 @@ proc libcontent::holds {cells} {
 # else why not: the entry is missing or its text no longer has its recorded digest.
 proc libcontent::write_result {dir cell r libtext} {
     if {[dict get $r status] eq "fail"} {
-        if {[sha_text [fail_text $r]] ne [dict get $r entry]} { return "fail text edited" }
+        if {[digest::sha_text [fail_text $r]] ne [dict get $r entry]} { return "fail text edited" }
         set files [list $cell.fail [fail_text $r]]
     } else {
         set e [entry_of $libtext $cell]
         if {$e eq ""} { return "no entry in the file" }
-        if {[sha_text $e] ne [dict get $r entry]} { return "entry edited" }
+        if {[digest::sha_text $e] ne [dict get $r entry]} { return "entry edited" }
         set files [list $cell.frag $e $cell.data [dict get $r figures]]
     }
     file delete -force $dir

@@ -14,6 +14,7 @@
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 source [file join $top char corners.tcl]
+source [file join $top sim spice_common.tcl]
 lassign $argv corner outdir
 lassign [dict get $::hamsff::liberty_corners $corner] section tempc vdd
 set n $::hamsffchar::table_points
@@ -56,7 +57,7 @@ for {set try 0} {$try < 3} {incr try; set tu [expr {$tu * 8}]} {
     }
     append d "quit\n.endc\n.end\n"
     set f [open $dir/index.sp w]; puts -nonewline $f $d; close $f
-    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
+    spice_rundir $dir
     catch {exec sh -c "cd '$dir' && ngspice -b index.sp" 2>@1} log
     set f [open $dir/index.log w]; puts $f $log; close $f
     set R {}

@@ -41,7 +41,7 @@ proc spit {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewli
 file mkdir build/char/index
 set il {}
 foreach corner $corners {
-    set d [libcontent::sha_text [list [libcontent::sha_file char/index.tcl] [libcontent::sha_file char/corners.tcl] \
+    set d [digest::sha_text [list [digest::sha_file char/index.tcl] [digest::sha_file char/corners.tcl] \
         $corner [dict get $::hamsff::liberty_corners $corner]]]
     set f build/char/index/$corner
     if {![file exists $f.tcl] || ![file exists $f.inputs] || [slurp $f.inputs] ne $d} { lappend il $corner; dict set idx_inputs $corner $d }
@@ -55,12 +55,15 @@ if {[llength $il]} {
 
 # ---- 2. the pairs and their inputs --------------------------------------------------------
 set holds [libcontent::holds $cells]
+foreach c $cells {
+    if {![file exists build/cells/$c/${c}_rc.spice]} { puts stderr "run_all: no netlist build/cells/$c/${c}_rc.spice (run make views)"; exit 1 }
+}
+# the inputs of a pair, taken once (-check needs only the selection's)
 set inputs [dict create]
-foreach corner $corners {
-    foreach c [dict get $holds $corner] {
-        if {![file exists build/cells/$c/${c}_rc.spice]} { puts stderr "run_all: no netlist build/cells/$c/${c}_rc.spice (run make views)"; exit 1 }
-        dict set inputs [list $corner $c] [libcontent::inputs $c $corner]
-    }
+proc inputs_of {corner c} {
+    global inputs
+    if {![dict exists $inputs [list $corner $c]]} { dict set inputs [list $corner $c] [libcontent::inputs $c $corner] }
+    return [dict get $inputs [list $corner $c]]
 }
 set manifest [libcontent::manifest_read lib/manifest.txt]
 set committed_lib [dict create]
@@ -110,7 +113,7 @@ set ntaken 0
 foreach p $todo {
     lassign $p c corner
     set dir build/char/$corner/$c
-    set in [dict get $inputs [list $corner $c]]
+    set in [inputs_of $corner $c]
     if {[result_for $dir $c $in] in $keep} continue
     if {!$check && [take_committed $corner $c $dir $in]} { incr ntaken; continue }
     lappend jl [list $c build/cells/$c/${c}_rc.spice $corner $dir build/char/index/$corner.tcl]
@@ -124,7 +127,7 @@ if {$kit} {
 lassign $::hamsffchar::stepcheck sc_cell sc_corner sc_scale
 if {$check && $sc_cell in $cells} {
     set dir build/char/stepcheck/${sc_cell}_$sc_corner
-    set in [dict get $inputs [list $sc_corner $sc_cell]]
+    set in [inputs_of $sc_corner $sc_cell]
     dict set in scale $sc_scale
     if {[result_for $dir $sc_cell $in] ne "simulated"} {
         lappend jl [list $sc_cell build/cells/$sc_cell/${sc_cell}_rc.spice $sc_corner $dir build/char/index/$sc_corner.tcl $sc_scale]
@@ -147,7 +150,7 @@ if {[llength $jl]} {
         lassign $j c net corner dir ix scale
         if {![file exists $dir/$c.fail] && !([file exists $dir/$c.frag] && [file exists $dir/$c.data])} continue
         if {[string match sky130_* $c]} continue
-        set in [dict get $inputs [list $corner $c]]
+        set in [inputs_of $corner $c]
         if {$scale ne ""} { dict set in scale $scale }
         spit $dir/inputs.tcl $in
         spit $dir/origin simulated
@@ -187,7 +190,7 @@ foreach corner $corners {
     exec tclsh char/write_lib.tcl $corner build/char/$corner build/lib/hamsff__$corner.lib build/char/index/$corner.tcl {*}[dict get $holds $corner]
     foreach c [dict get $holds $corner] {
         set dir build/char/$corner/$c
-        set in [dict get $inputs [list $corner $c]]
+        set in [inputs_of $corner $c]
         if {[file exists $dir/$c.fail]} {
             dict set records [list $corner $c] [libcontent::record $corner $c $in "" {} [slurp $dir/$c.fail]]
         } else {

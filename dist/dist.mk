@@ -1,4 +1,4 @@
-# The release folder (issue 13): make dist -> build/dist/hamsff/ (dist/make_dist.tcl), and
+# The release folder: make dist -> build/dist/hamsff/ (dist/make_dist.tcl), and
 # the README's generated results table (scripts/readme_results.tcl).  Included by the Makefile.
 DIST := build/dist/hamsff
 DIST_SRC := dist/make_dist.tcl dist/merge_gds.py dist/README.md dist/hamsff_pdn.tcl docs/integration.md cells/cells.tcl tech/hamsff_tech.tcl

@@ -1,4 +1,4 @@
-# hamsff block flow (issue 6): included by the top Makefile.
+# hamsff block flow: included by the top Makefile.
 #   make block-report   run the block flow into build/flow and write reports/block.md + block.png
 #   make block-flow     only the run (make test uses it; tests/check_block.tcl reuses a fresh run)
 # The flow reads the committed lef/ and lib/ (which keep their time stamps when a rebuild

@@ -13,7 +13,9 @@ proc usage {} { puts stderr "usage: tclsh scripts/content_digest.tcl fresh|recor
 set argv [lassign $argv mode name]
 if {$mode ni {fresh record} || $name eq ""} usage
 source tech/hamsff_tech.tcl
-proc sha {text} { return [string range [lindex [exec sha256sum << $text] 0] 0 15] }
+source scripts/digest.tcl
+# each part by the first 16 hex digits of its SHA-256 (they name what changed)
+proc sha {text} { return [string range [digest::sha_text $text] 0 15] }
 set parts [dict create]
 while {[llength $argv]} {
     set argv [lassign $argv a]
@@ -23,14 +25,10 @@ while {[llength $argv]} {
             if {![info exists ::hamsff::$var]} { puts stderr "content_digest: tech/hamsff_tech.tcl has no hamsff::$var"; exit 2 }
             dict set parts tech:$var [sha [set ::hamsff::$var]]
         }
-        -ngspice {
-            catch {exec ngspice -v 2>@1} out
-            if {![regexp {ngspice-\S+} $out v]} { puts stderr "content_digest: ngspice -v names no version"; exit 2 }
-            dict set parts ngspice [sha $v]
-        }
+        -ngspice { dict set parts ngspice [sha [digest::ngspice_version]] }
         default {
             if {![file isfile $a]} { puts stderr "content_digest: $name: no input $a"; exit 2 }
-            dict set parts $a [string range [lindex [exec sha256sum $a] 0] 0 15]
+            dict set parts $a [string range [digest::sha_file $a] 0 15]
         }
     }
 }

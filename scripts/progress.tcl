@@ -25,13 +25,9 @@ proc elapsed {} {
     set s [expr {([clock milliseconds] - $::t0) / 1000}]
     return [expr {$s < 60 ? "${s} s" : "[expr {$s / 60}] min [format %02d [expr {$s % 60}]] s"}]
 }
-# CPU seconds of this process's finished children (user + system; Linux /proc), so a step's
-# CPU time is the difference before and after it
-proc children_cpu {} {
-    if {[catch {set h [open /proc/self/stat]; set st [read $h]; close $h}]} { return 0 }
-    set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
-    return [expr {([lindex $f 13] + [lindex $f 14]) / 100.0}]
-}
+source [file join [file dirname [info script]] cpu_time.tcl]
+# the step's CPU: its command and everything that command started
+proc children_cpu {} { return [lindex [cpu_seconds] 1] }
 # files of a counter written since the start (mtime in whole seconds: >= start second)
 proc count {pattern} {
     set n 0

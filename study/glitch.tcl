@@ -1,4 +1,4 @@
-# Q while an asynchronous input holds it (issue 9 item 5), on the hand-written schematics:
+# Q while an asynchronous input holds it, on the hand-written schematics:
 # SET_B or RESET_B (or both) held low from t = 0 while CLK toggles and D toggles at half the
 # clock rate (every CLK edge meets a new D); Q drives four kit inv_1 inputs.  Q must stay
 # within 10 % of its rail from the end of the first clock period on.  One ngspice session

@@ -1,4 +1,4 @@
-# Device and sizing study (issue 9 item 3) on the hand-written schematics: schematic
+# Device and sizing study on the hand-written schematics: schematic
 # variants with the model, W and L of each device chosen per role (study/roles.tcl), run in
 # the project's toggle bench (bench/toggle.tcl: Q -> kit inv_1 -> D, four inv_1 loads,
 # period 50 x FO4 of kit inv_1 at that VDD and corner) beside kit dfxtp_1 and dfrtp_1.
@@ -21,14 +21,13 @@ namespace eval study {
         plvt pfet_01v8_lvt
     }
     variable role_names {clk pass fwd keep out}
-    # The corners of issue 9 item 1 (phase 2).  tech/hamsff_tech.tcl's hamsff::corners is
-    # the project's table; the study takes it when it already holds these corners and this
-    # list until the bench change that adds them lands.
+    # The specification's phase 2 corners.  tech/hamsff_tech.tcl's hamsff::corners is the
+    # project's table; the study takes it when it holds these corners, else this list.
     variable phase2 {
         tt {tt 27} ss {ss 27} ff {ff 27} sf {sf 27} fs {fs 27}
         tt_m40 {tt -40} ss_m40 {ss -40} tt_125 {tt 125} ss_125 {ss 125}
     }
-    # 25 mV grid from 0.6 V down to 0.1 V (issue 9 item 1)
+    # 25 mV grid from 0.6 V down to 0.1 V
     variable supplies {}
     for {set mv 600} {$mv >= 100} {incr mv -25} { lappend supplies [expr {$mv / 1000.0}] }
 }

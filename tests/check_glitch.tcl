@@ -1,4 +1,4 @@
-# Glitch check (issue 9 item 5): while an asynchronous input holds Q, CLK and D toggle and
+# Glitch check: while an asynchronous input holds Q, CLK and D toggle and
 # Q must stay within 10 % of its rail the whole time -- the largest excursion over the whole
 # hold window (ngspice `meas max/min`), not a sample per cycle.
 #

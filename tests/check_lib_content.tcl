@@ -44,13 +44,13 @@ proc entry_verdicts {libdir manifest} {
         set n liberty_entry_${c}_$corner
         set t [lib_text $libdir $corner]
         if {[dict get $r status] eq "fail"} {
-            set ok [expr {[libcontent::sha_text [libcontent::fail_text $r]] eq [dict get $r entry] && [libcontent::entry_of $t $c] eq ""}]
+            set ok [expr {[digest::sha_text [libcontent::fail_text $r]] eq [dict get $r entry] && [libcontent::entry_of $t $c] eq ""}]
             lappend out [list $n $ok [expr {$ok ? "left out (does not work here), as recorded" : "the recorded failure or the file's text differs from what was recorded"}]]
             continue
         }
         set e [libcontent::entry_of $t $c]
         if {$e eq ""} { lappend out [list $n 0 "no cell group $c in $libdir/hamsff__$corner.lib"]; continue }
-        set d [libcontent::sha_text $e]
+        set d [digest::sha_text $e]
         lappend out [list $n [expr {$d eq [dict get $r entry]}] [expr {$d eq [dict get $r entry] ? "text has its recorded digest" : "edited by hand: the text's digest [string range $d 0 15] is not the recorded [string range [dict get $r entry] 0 15]"}]]
     }
     return $out
@@ -178,7 +178,7 @@ foreach f [glob lib/hamsff__*.lib] { file copy $f $pd }
 lassign [edit_first_value [lib_text lib $scorner] $scell] t v nv
 spit $pd/hamsff__$scorner.lib $t
 set m2 $manifest
-dict set m2 [list $scorner $scell] entry [libcontent::sha_text [libcontent::entry_of $t $scell]]
+dict set m2 [list $scorner $scell] entry [digest::sha_text [libcontent::entry_of $t $scell]]
 set ev [as_dict [entry_verdicts $pd $m2]]
 lassign [caught_alone [regen_verdicts $pd $m2 $selection build/char] liberty_regen_${scell}_$scorner] ok d
 set eok [expr {[dict exists $ev liberty_entry_${scell}_$scorner] && [lindex [dict get $ev liberty_entry_${scell}_$scorner] 0]}]

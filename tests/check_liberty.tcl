@@ -10,6 +10,7 @@ set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
 source tech/hamsff_tech.tcl
 source char/corners.tcl
+source sim/spice_common.tcl
 set cells $argv
 set corners [dict keys $::hamsff::liberty_corners]
 set kitlib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -258,7 +259,7 @@ proc arc_bench {corner cells} {
     set libtext [slurp lib/hamsff__$corner.lib]
     set P [expr {20.0 * [lindex [dict get [slurp build/char/index/$corner.tcl] slews] end]}]
     set dir $W/arc_$corner; file mkdir $dir
-    spit $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spice_rundir $dir
     set d "* independent CLK->Q bench, $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $section\n.temp $tempc\n"
     append d ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15\nVDD vdd 0 $vdd\n"
     set slew ""

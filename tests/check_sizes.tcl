@@ -41,10 +41,12 @@ set sp cells/$victim/$victim.spice
 set tcl0 [slurp $tcl]
 set sp0 [slurp $sp]
 
-# The cell script, drawn with DEVICES (a "devices" option); the first row-A gate takes
-# the role "first" where DEVICES has one; every other role is dropped.
-proc variant {devices} {
+# The cell script (SCRIPT, by default the victim's), drawn with DEVICES (a "devices"
+# option); the first row-A gate takes the role "first" where DEVICES has one; every other
+# role is dropped.
+proc variant {devices {script ""}} {
     global tcl0
+    if {$script eq ""} { set script $tcl0 }
     return "rename hamsff::cell hamsff::cell_as_drawn
 proc hamsff::cell {name pins rowA rowB {options {}}} {
     set k 0
@@ -53,7 +55,7 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     dict set options devices [list $devices]
     hamsff::cell_as_drawn \$name \$pins \$rowA \$rowB \$options
 }
-$tcl0"
+$script"
 }
 # The schematic with every nfet and pfet replaced by the given model, W and L.
 proc schematic {n p} {
@@ -146,28 +148,19 @@ set e [build_error $victim]
 record "sizes-fault-w-step-refused" [expr {$rc != 0 && [string match "*W=0.42 L=0.25 beside a wider device*poly.4*" $e]}] "make rc $rc: $e"
 
 # ---- Liberty by content: one device 5 nm wider in layout and schematic, Liberty not rerun ----
-# The first row-A gate column on CLK drawn with its nfet 5 nm wider, the first nfet the schematic
-# gates with CLK edited alike: the cell passes its gate (LVS sees a consistent cell), and every
-# committed Liberty entry of the cell must be stale by name, its netlist named as what changed
-# (the freshness verdict of tests/check_lib_content.tcl, char/content.tcl).
+# The first row-A gate (CLK in hamsff__dfxtp_tg_1) drawn with its nfet 5 nm wider (variant,
+# above), the first nfet the schematic gates with CLK edited alike: the cell passes its gate
+# (LVS sees a consistent cell), and every committed Liberty entry of the cell must be stale
+# by name, its netlist named as what changed (the freshness verdict of
+# tests/check_lib_content.tcl, char/content.tcl).
 source tech/hamsff_tech.tcl
 source scripts/stated_supply.tcl
 source char/content.tcl
 set wcell [expr {"hamsff__dfxtp_tg_1" in $cells ? "hamsff__dfxtp_tg_1" : $victim}]
-set wtcl [slurp cells/$wcell/$wcell.tcl]
 set wsp [slurp cells/$wcell/$wcell.spice]
 lassign [dict get $::hamsff::device_default n] wflav ww wl
 set wider [format %.3f [expr {$ww + 0.005}]]
-spit $scratch/cells/$wcell/$wcell.tcl "rename hamsff::cell hamsff::cell_as_drawn
-proc hamsff::cell {name pins rowA rowB {options {}}} {
-    set k 0
-    set rowA \[lmap c \$rowA {expr {\[lindex \$c 0\] eq \"g\" && \[lindex \$c 1\] eq \"CLK\" && \[incr k\] == 1 ? \[concat \[lrange \$c 0 2\] wider\] : \$c}}\]
-    set d \[expr {\[dict exists \$options devices\] ? \[dict get \$options devices\] : {}}\]
-    dict set d wider n [list [list $wflav $wider $wl]]
-    dict set options devices \$d
-    hamsff::cell_as_drawn \$name \$pins \$rowA \$rowB \$options
-}
-$wtcl"
+spit $scratch/cells/$wcell/$wcell.tcl [variant [list default $::hamsff::device_default first [list n [list $wflav $wider $wl]]] [slurp cells/$wcell/$wcell.tcl]]
 set n [regsub -line "^(X\\S+ \\S+ CLK \\S+ \\S+ sky130_fd_pr__nfet\\S* w=)$ww " $wsp "\\1$wider " wsp2]
 spit $scratch/cells/$wcell/$wcell.spice $wsp2
 lassign [in_scratch make -s build/stamps/$wcell.ok] rc out

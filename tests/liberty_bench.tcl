@@ -59,6 +59,7 @@ namespace eval accb {
     variable options "klu method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 gmin=1e-15 trtol=1"
 }
 source [file join $accb::dir liberty_reader.tcl]
+source [file join $accb::dir .. sim spice_common.tcl]
 
 proc accb::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc accb::spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
@@ -406,6 +407,7 @@ proc accb::write_session {facts cases want_clkq work} {
         append ctl "alter @VCLK\[pwl\] = \[ [clock_pwl $edges $per $rb $vdd] \]\n"
         set tstop [expr {[lindex $edges end] + $per - $rb}]
         append ctl [tran_bounded clkq $cap $tstop $work/clkq.dat $qv]
+        dict lappend sess transients clkq
         dict set sess clkq [dict create file $work/clkq.dat edges $edges per $per rb $rb]
     }
     # constraint transients, one per case
@@ -448,28 +450,25 @@ proc accb::write_session {facts cases want_clkq work} {
         append ctl "alter @VCLK\[pwl\] = \[ [clock_pwl $edges $per $rb $vdd] \]\n"
         set tstop [expr {[lindex $edges end] + $per - $rb}]
         append ctl [tran_bounded cons_$cname $cap $tstop $work/cons_$k.dat $qv]
+        dict lappend sess transients cons_$cname
         dict set sess cons $cname [dict create file $work/cons_$k.dat edges $edges per $per rb $rb x $xs]
         incr k
     }
     append ctl "quit\n.endc\n"
     # the first transient's stimulus is the deck's own (alter needs the sources to exist)
     spit $work/bench.sp "$d$ctl.end\n"
-    spit $work/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spice_rundir $work
     return $sess
 }
 
 # The control lines of one transient NAME (step cap CAP, length TSTOP, ns) under its
-# time-point bound (see point_margin): the bound set, the run, its number of time points
-# echoed as "accb_points NAME n bound", the session ended when it reached the bound, else
-# the waveforms of QV written to DAT.
+# time-point bound (see point_margin; sim/spice_common.tcl's spice_tran_bounded), then the
+# waveforms of QV written to DAT.
 proc accb::tran_bounded {name cap tstop dat qv} {
     variable point_margin
     set cap [format %.6g $cap]; set tstop [format %.9g $tstop]
     set n [expr {int(ceil($point_margin * $tstop / $cap))}]
-    set t "delete all\nstop after $n\ntran ${cap}n ${tstop}n 0 ${cap}n\n"
-    append t "let accb_n = length(time)\necho accb_points $name \$&accb_n $n\nif accb_n >= $n\n  quit\nend\n"
-    append t "wrdata $dat $qv\n"
-    return $t
+    return "[spice_tran_bounded $name "${cap}n ${tstop}n 0 ${cap}n" [format %.9g [expr {$tstop * 1e-9}]] $n]wrdata $dat $qv\n"
 }
 
 # ---- measurement -----------------------------------------------------------------------------
@@ -749,21 +748,23 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         lassign [dict get $done $corner/$gi] rc
         set cells [dict get $sess cells]
         set log [expr {[file exists $wd/bench.log] ? [slurp $wd/bench.log] : ""}]
-        # a transient that reached its time-point bound: the session fails by name, unmeasured
-        # (the marker looked for anywhere in a line: ngspice's progress output may precede it)
-        set bound {}
-        foreach {- tn n lim} [regexp -all -inline -line {accb_points (\S+) (\d+) (\d+)\s*$} $log] {
-            if {$n >= $lim} { lappend bound "$tn stopped at $n time points" }
-        }
-        if {[llength $bound] || [regexp {simulation interrupted} $log]} {
+        # a transient that reached its time-point bound, or did not run to its end: the session
+        # fails by name, unmeasured
+        set faults [spice_tran_faults $log [dict get $sess transients]]
+        set bound [lmap {tn why} $faults {expr {[string match "time-point bound*" $why] ? "$tn: $why" : [continue]}}]
+        if {[llength $bound]} {
             variable point_margin
-            set what [expr {[llength $bound] ? [join $bound {, }] : "a transient was interrupted"}]
-            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "time-point bound reached: $what (bound $point_margin x length / step cap; see $wd/bench.log)"]
+            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "time-point bound reached: [join $bound {, }] (bound $point_margin x length / step cap; see $wd/bench.log)"]
             continue
         }
         set errs [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $log]
         if {$rc || [llength $errs]} {
             lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "ngspice failed (rc $rc): [lindex $errs 0] (see $wd/bench.log)"]
+            continue
+        }
+        set short [lmap {tn why} $faults {expr {$why ne "" ? "$tn: $why" : [continue]}}]
+        if {[llength $short]} {
+            lappend recs [list ${prefix}_bench_${corner}_[join $cells _] 0 "a transient did not run to its end: [join $short {, }] (see $wd/bench.log)"]
             continue
         }
         set sv [lindex $cases 0 1]

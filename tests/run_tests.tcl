@@ -36,11 +36,8 @@ proc check {name body} {
 }
 # Wall and CPU time of a part of the run, printed at the end (and passed up by the per-cell
 # runs).  CPU: this process and its finished children, user + system (Linux /proc).
-proc cpu_now {} {
-    if {[catch {set h [open /proc/self/stat]; set st [read $h]; close $h}]} { return 0 }
-    set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
-    return [expr {([lindex $f 11] + [lindex $f 12] + [lindex $f 13] + [lindex $f 14]) / 100.0}]
-}
+source scripts/cpu_time.tcl
+proc cpu_now {} { return [tcl::mathop::+ {*}[cpu_seconds]] }
 proc timed {label body} {
     set t0 [clock milliseconds]
     set c0 [cpu_now]

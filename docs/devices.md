@@ -1,6 +1,6 @@
 # Device choice
 
-Issue 9 item 3: devices, lengths and widths chosen for the lowest supply and the least energy
+Devices, lengths and widths chosen for the lowest supply and the least energy
 at every corner, on the hand-written schematics first (`cells/<cell>/<cell>.spice`), then
 drawn (see "Layout" below) and measured on the extracted cells by the toggle bench at every
 corner (`reports/topology.md`) and under local mismatch (`reports/mismatch.md`); those
@@ -45,7 +45,7 @@ Not run: tt and ss at -40 C. `bench/fo4.tcl` measures the FO4 delay there only a
 fails, so the bench has no clock period (`FO4: fewer than two measured supplies at tt_m40`).
 At tt 125 C it measured a negative delay at 0.25 V (tr = -5.9 us); `study/run.tcl` replaces
 such a point by the geometric mean of its neighbours and says so. Both belong to the bench
-(bench/fo4.tcl), which another helper is changing.
+(bench/fo4.tcl), which has since measured FO4 from the sweep's higher supplies down.
 
 Reproduce (one corner; `-supplies` as above):
 
@@ -55,7 +55,7 @@ tclsh study/run.tcl study/cand_final.tcl tt build/study/final -leakonly
 tclsh study/report.tcl build/study/final
 ```
 
-### Against the targets of issue 9 (schematic level; the extracted cells decide)
+### Against the specification's lowest-supply targets (schematic level; the extracted cells decide)
 
 - Every cell at or below kit dfxtp_1 at every corner run (tt, ss, ff, sf, fs, tt_125, ss_125): not met: tt dfxtp_c2mos_1 0.175 V (kit 0.15 V); tt dfbbp_c2mos_1 0.175 V (kit 0.15 V); tt dfxtp_nand_1 0.25 V (kit 0.15 V); tt dfbbp_nand_1 0.225 V (kit 0.15 V); ss dfxtp_nand_1 0.3 V (kit 0.25 V); ss dfbbp_nand_1 0.4 V (kit 0.25 V); ff dfxtp_nand_1 0.2 V (kit 0.15 V); ff dfbbp_nand_1 0.2 V (kit 0.15 V); tt_125 dfxtp_nand_1 0.3 V (kit 0.2 V); tt_125 dfbbp_nand_1 0.4 V (kit 0.2 V); ss_125 dfxtp_nand_1 0.25 V (kit 0.2 V); ss_125 dfbbp_nand_1 0.3 V (kit 0.2 V).
 - TG: best cell dfxtp_tg_1, worst corner 0.3 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: yes.
@@ -230,8 +230,8 @@ pfet at 0.63) for less switched capacitance, at sf and fs:
   sweep toggle (the bench's own test: Q at its rails before and after each checked edge, a
   change at every edge, Q holding its level until the next edge). `-` in a column: it fails
   at the highest point of that sweep.
-- Corners: tt, ss, ff, sf, fs at 27 C; tt, ss at -40 C and 125 C (`study::phase2`, issue 9
-  item 1; `hamsff::corners` still lists tt and ss only until the bench change lands). The kit
+- Corners: tt, ss, ff, sf, fs at 27 C; tt, ss at -40 C and 125 C (`study::phase2`, the
+  specification's phase 2 corners; `hamsff::corners` lists them too). The kit
   names the skewed sections from its own parameter files: in `sf` the nfet threshold moves
   down and the pfet's up (n fast, p slow), in `fs` the reverse.
 - Tolerances: the toggle decks run with the tight set (`.options method=gear reltol=1e-4
@@ -245,7 +245,7 @@ pfet at 0.63) for less switched capacitance, at sf and fs:
   set the chosen TG and C2MOS cells' sweeps are monotonic at every corner; the NAND cells'
   are not at sf and tt (a pass one or two steps below a failure), and several round-2
   candidates are not. A lowest supply here is good to about one grid step where a cell is
-  marginal; the mismatch runs of issue 9 item 2 will say more.
+  marginal; the mismatch runs (`reports/mismatch.md`) say more.
   `tclsh study/tolerance.tcl hamsff__dfxtp_nand_1 tt 0.35 build/study/tol` reruns the point.
 - Energy per cycle includes the cell's clock driver (kit inv_1) and its feedback inverter, as
   in the bench. Minimum-energy point: the lowest energy over the sweep's toggling points at tt.
@@ -272,7 +272,7 @@ four cell scripts name no devices; the NAND cell scripts override the default.
   stands at the right end of row A next to CN2's RESET_B column; the cell is 12.88 um wide
   (70.07 um2) instead of 10.12 um.
 
-## The C2MOS set/reset glitch (issue 9 item 5)
+## The C2MOS set/reset glitch
 
 Cause. In `hamsff__dfbbp_c2mos_1` as it was (kept as the planted fault
 `tests/cases/glitch/hamsff__dfbbp_c2mos_1_unfixed.spice`), RESET_B reached the master only
