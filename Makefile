@@ -29,16 +29,21 @@ LOGS    := build/logs
 RUN     := tclsh scripts/progress.tcl
 INSTALL := tclsh scripts/install_if_changed.tcl
 TOOLS   := magic netgen klayout ngspice iverilog vvp tclsh openroad sta yosys python3 git
-LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl cells/cells.tcl scripts/build_cell.tcl scripts/extract.tcl scripts/maglef.tcl
+LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl cells/cells.tcl scripts/build_cell.tcl scripts/extract.tcl scripts/parasitics.tcl scripts/maglef.tcl
 GATESRC := scripts/gate_cell.tcl scripts/testbeds.tcl scripts/drc_magic.tcl scripts/lvs.sh
+# the kit's flip-flops the benches compare with (see kit references below)
+KIT_REFS  := $(shell echo 'source tech/hamsff_tech.tcl; puts $$hamsff::kit_references' | tclsh)
+KIT_GDS   := $(shell echo 'source tech/hamsff_tech.tcl; puts [hamsff::kit_file gds]' | tclsh)
+KIT_SPICE := $(shell echo 'source tech/hamsff_tech.tcl; puts [hamsff::kit_file spice]' | tclsh)
+KIT_NETLISTS := $(foreach k,$(KIT_REFS),build/kit/$k/$k_rc.spice)
 # "3/6": a cell's place in the list, for the banners
 cell_no = $$(printf '%s\n' $(CELLS) | grep -nx '$1' | cut -d: -f1)/$(words $(CELLS))
 
-.PHONY: all test test-build env references cells views testbeds reports dist summary readme clean
+.PHONY: all test test-build env references cells views testbeds kit-references reports dist summary readme clean
 # Fragments of other concerns add their targets to EXTRA_ALL (make) and EXTRA_TEST (make test).
 EXTRA_ALL  :=
 EXTRA_TEST :=
--include bench/bench.mk char/char.mk flow/flow.mk
+-include bench/bench.mk char/char.mk flow/flow.mk pex/pex.mk
 
 # Stages run one after another, each in its own make, so that a stage sees the files the
 # one before it wrote (lef/ and lib/ keep their time stamps when their content is the same).
@@ -106,7 +111,18 @@ build/stamps/site.lef: tech/hamsff_tech.tcl scripts/write_site_lef.tcl
 	@tclsh scripts/write_site_lef.tcl build/tmp/hamsff_site.lef
 	@$(INSTALL) build/tmp/hamsff_site.lef lef/hamsff_site.lef
 	@touch $@
-views: $(CELLS:%=build/stamps/%.lef) build/stamps/site.lef testbeds
+views: $(CELLS:%=build/stamps/%.lef) build/stamps/site.lef testbeds kit-references
+
+# ---- kit references ----------------------------------------------------------------------
+# The kit's flip-flops the benches compare with (hamsff::kit_references): read from the kit's
+# GDS and extracted by scripts/extract.tcl with the commands and netlist kinds of the hamsff
+# cells, then LVS against the kit's own netlist.  Nothing of the kit is committed.
+build/stamps/kit_%.ok: scripts/extract.tcl scripts/parasitics.tcl scripts/lvs.sh tech/hamsff_tech.tcl
+	@mkdir -p build/kit/$* $(@D)
+	@$(RUN) cells "kit reference $*: extract from the kit's GDS, LVS against the kit's netlist" $(LOGS)/kit/$*.log -- sh -c \
+	    '$(MAGIC) scripts/extract.tcl build/kit/$* $* $(KIT_GDS) $(KIT_SPICE) && bash scripts/lvs.sh build/kit/$*/$*_lvs.spice $(KIT_SPICE) $* build/kit/$*/lvs.rpt'
+	@touch $@
+kit-references: $(KIT_REFS:%=build/stamps/kit_%.ok)
 
 # ---- reports on the cells ----------------------------------------------------------------
 reports/cells.md: $(CELLS:%=build/stamps/%.ok) $(SPICES) $(DEFS) scripts/report_cells.tcl scripts/cell_png.py

@@ -11,7 +11,38 @@ namespace eval bench {
     # 0.2 V took 21 min (tiny steps after the first clock edge), with this set 25 s.
     variable tran_options ".options method=gear reltol=1e-3 abstol=1e-14 vntol=1e-6 gmin=1e-15"
 }
-set bench::kit_spice [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set bench::kit_spice [hamsff::kit_file spice]
+
+# The kit cells a bench uses as fixtures (clock driver, feedback and load inverters, the FO4
+# chain), the same for every flip-flop under test: their subcircuits copied out of the kit's
+# SPICE netlist into build/bench/netlists/kit_fixtures.spice, so that a deck never holds the
+# kit's schematic flip-flops beside the extracted ones of the same name.
+namespace eval bench { variable fixtures {sky130_fd_sc_hd__inv_1} }
+proc bench::fixture_spice {} {
+    variable fixtures
+    set text [readfile $bench::kit_spice]
+    set out "* kit fixtures of the benches, from $bench::kit_spice (bench/common.tcl)\n"
+    foreach sub $fixtures {
+        set a [string first "\n.subckt $sub " $text]
+        set b [string first "\n.ends" $text [expr {$a + 1}]]
+        if {$a < 0 || $b < 0} { error "no .subckt $sub in $bench::kit_spice" }
+        append out [string range $text [expr {$a + 1}] [expr {$b + 5}]]\n
+    }
+    set dir [file join $::top build bench netlists]
+    file mkdir $dir
+    set f [file join $dir kit_fixtures.spice]
+    # sessions of several corners write it at once: each writes its own and renames it
+    writefile $f.[pid] $out
+    file rename -force $f.[pid] $f
+    return $f
+}
+# The .include lines of a deck that simulates the netlist FILES: the fixtures (unless the kit's
+# whole netlist is one of the files, as in the schematic device study), then each file once.
+proc bench::includes {files} {
+    set d [expr {$bench::kit_spice in $files ? "" : ".include [fixture_spice]\n"}]
+    foreach f [lsort -unique $files] { append d ".include $f\n" }
+    return $d
+}
 
 proc bench::lib_line {corner} {
     lassign [dict get $::hamsff::corners $corner] section temp

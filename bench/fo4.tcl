@@ -10,7 +10,7 @@ proc bench::guess_window {v} { return [expr {max(20e-9, 20e-9 * pow(3, (1.0 - $v
 proc bench::fo4 {corner supplies dir} {
     deckdir $dir
     set d "* FO4 of sky130_fd_sc_hd__inv_1, corner $corner\n.param vdd=1.8 tw=1n te=1p\n"
-    append d "[lib_line $corner]\n$bench::options\n.include $bench::kit_spice\n"
+    append d "[lib_line $corner]\n$bench::options\n[includes {}]"
     append d "VDD vdd 0 {vdd}\nVIN in 0 PULSE(0 {vdd} {tw} {te} {te} {tw} {4*tw})\n"
     set prev in
     for {set s 0} {$s < 4} {incr s} {

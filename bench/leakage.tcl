@@ -18,12 +18,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc bench::leakage {corner dir entries points} {
     deckdir $dir
     set d "* hamsff leakage, corner $corner\n.param vdd=0.5 per=100n te=1n\n"
-    append d "[lib_line $corner]\n$bench::tran_options\n.include $bench::kit_spice\n"
-    set included {}
-    foreach e $entries {
-        set file [lindex $e 2]
-        if {$file ni $included && $file ne $bench::kit_spice} { append d ".include $file\n"; lappend included $file }
-    }
+    append d "[lib_line $corner]\n$bench::tran_options\n[includes [lmap e $entries {lindex $e 2}]]"
     append d "VCK ck 0 PULSE(0 {vdd} {per} {te} {te} {0.5*per-te} {100*per})\n"
     append d "VD1 d1 0 {vdd}\n"
     set vecs {}

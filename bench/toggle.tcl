@@ -22,6 +22,8 @@ namespace eval bench {
     # largest time step P/step_div: ngspice's own step control resolves the edges; this
     # only bounds the steps between them
     variable step_div 200
+    # end of the reset phase (periods): after the rising edges of cycles 0 and 1, CLK high
+    variable reset_end 1.5
     # the supplies at which the report quotes energy, clock-to-Q and leakage
     variable report_supplies {0.5 0.4}
     # supplies per toggle session of a sweep (bench/sweep.tcl)
@@ -58,64 +60,20 @@ proc bench::fo4_table {corner supplies dir} {
 # is an error naming corner and supply: the run fails, the point is never counted as not
 # toggling.
 # opts: lib LINES (model lines instead of the corner's), seed S (ngspice `setseed S` before
-# every reset, so that a mismatch section draws the same devices at every supply).
+# every reset, so that a mismatch section draws the same devices at every supply), start op
+# (no reset phase: every latch starts where ngspice's operating point left it; for the check
+# that shows what the reset phase takes away).
+#
+# Start state: ngspice's operating point may leave a toggle loop (Q -> inverter -> D) with
+# every latch node between the rails, where it can stay for the whole transient at a low
+# supply and a cold corner.  So every flip-flop, hamsff and kit alike, starts through a reset
+# phase: a switch (1 ohm) holds its D at 0 through the rising edges of cycles 0 and 1, which
+# drive master and slave to the rails, and opens at reset_end x P with CLK high; the checks
+# start at edge first_check, the energy at cycle e0.
 proc bench::toggle_run {corner dir entries points {opts {}}} {
     deckdir $dir
     foreach f [glob -nocomplain -directory $dir wave_*.txt] { file delete $f }
-    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [lib_line $corner]}]
-    set seed [expr {[dict exists $opts seed] ? "setseed [dict get $opts seed]\n" : ""}]
-    set d "* hamsff toggle bench, corner $corner\n.param vdd=1.8 per=100n te=1n\n"
-    append d "$lib\n$bench::tran_options\n.include $bench::kit_spice\n"
-    set included {}
-    foreach e $entries {
-        lassign $e tag sub file
-        if {$file ni $included && $file ne $bench::kit_spice} { append d ".include $file\n"; lappend included $file }
-    }
-    append d "VLOAD vload 0 {vdd}\n"
-    append d "VCK ckb 0 PULSE({vdd} 0 {0.25*per} {te} {te} {0.5*per-te} {per})\n"
-    set vecs {}
-    foreach e $entries {
-        lassign $e tag sub file
-        set s vdd_$tag
-        append d "* ---- $tag: $sub\nVDD_$tag $s 0 {vdd}\n"
-        append d "XCK_$tag ckb 0 0 $s $s clk_$tag sky130_fd_sc_hd__inv_1\n"
-        set conn {}
-        set pins [lindex $e 3]
-        if {![llength $pins]} { set pins [subckt_pins $file $sub] }
-        foreach p $pins {
-            switch -- [string toupper $p] {
-                CLK { lappend conn clk_$tag }
-                D { lappend conn d_$tag }
-                Q { lappend conn q_$tag }
-                VGND - VNB { lappend conn 0 }
-                VPWR - VPB - SET_B - RESET_B - SETB - RESETB { lappend conn $s }
-                default { lappend conn nc_${tag}_$p }
-            }
-        }
-        append d "XDUT_$tag [join $conn] $sub\n"
-        append d "XFB_$tag q_$tag 0 0 $s $s d_$tag sky130_fd_sc_hd__inv_1\n"
-        foreach k {1 2 3 4} { append d "XL${k}_$tag q_$tag 0 0 vload vload ld${k}_$tag sky130_fd_sc_hd__inv_1\n" }
-        lappend vecs v(clk_$tag) v(q_$tag) i(VDD_$tag)
-    }
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    # the transient of a point: ncyc periods, step cap P/step_div
-    set bound [point_bound [expr {$bench::ncyc * $bench::step_div}]]
-    set k 0
-    set marks {}
-    foreach pt $points {
-        lassign $pt vdd per ptseed
-        set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
-        if {$ptseed ne ""} { set seed "setseed $ptseed\n" }
-        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
-        append d "echo point $k $vdd $per\n"
-        set tstop [expr {$bench::ncyc * $per}]
-        append d [spice_tran_bounded p$k "[expr {$per / double($bench::step_div)}] $tstop" $tstop $bound]
-        append d "wrdata wave_$k.txt [join $vecs]\n"
-        append d "echo done $k\ndestroy all\n"
-        lappend marks p$k
-        incr k
-    }
-    append d ".endc\n.end\n"
+    lassign [toggle_deck $corner $entries $points $opts] d marks
     writefile [file join $dir toggle.sp] $d
     lassign [ngspice $dir toggle.sp] log secs
     set faults [spice_tran_faults $log $marks]
@@ -144,6 +102,68 @@ proc bench::toggle_run {corner dir entries points {opts {}}} {
         incr k
     }
     return [list $results $secs]
+}
+
+# The deck of a toggle run and the marks of its transients: {deck marks} (arguments as toggle_run).
+proc bench::toggle_deck {corner entries points {opts {}}} {
+    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [lib_line $corner]}]
+    set seed [expr {[dict exists $opts seed] ? "setseed [dict get $opts seed]\n" : ""}]
+    set d "* hamsff toggle bench, corner $corner\n.param vdd=1.8 per=100n te=1n\n"
+    append d "$lib\n$bench::tran_options\n[includes [lmap e $entries {lindex $e 2}]]"
+    append d "VLOAD vload 0 {vdd}\n"
+    append d "VCK ckb 0 PULSE({vdd} 0 {0.25*per} {te} {te} {0.5*per-te} {per})\n"
+    # start state: D held at 0 through the first two rising edges, released at reset_end x P
+    # with CLK high (master closed), whatever operating point ngspice started from
+    set reset [expr {![dict exists $opts start] || [dict get $opts start] ne "op"}]
+    if {$reset} {
+        append d "VRST rst 0 PWL(0 1 {$bench::reset_end*per} 1 {$bench::reset_end*per+te} 0)\n"
+        append d ".model reset_switch sw vt=0.5 vh=0 ron=1 roff=1e18\n"
+    }
+    set vecs {}
+    foreach e $entries {
+        lassign $e tag sub file
+        set s vdd_$tag
+        append d "* ---- $tag: $sub\nVDD_$tag $s 0 {vdd}\n"
+        append d "XCK_$tag ckb 0 0 $s $s clk_$tag sky130_fd_sc_hd__inv_1\n"
+        set conn {}
+        set pins [lindex $e 3]
+        if {![llength $pins]} { set pins [subckt_pins $file $sub] }
+        foreach p $pins {
+            switch -- [string toupper $p] {
+                CLK { lappend conn clk_$tag }
+                D { lappend conn d_$tag }
+                Q { lappend conn q_$tag }
+                VGND - VNB { lappend conn 0 }
+                VPWR - VPB - SET_B - RESET_B - SETB - RESETB { lappend conn $s }
+                default { lappend conn nc_${tag}_$p }
+            }
+        }
+        append d "XDUT_$tag [join $conn] $sub\n"
+        append d "XFB_$tag q_$tag 0 0 $s $s d_$tag sky130_fd_sc_hd__inv_1\n"
+        if {$reset} { append d "SRST_$tag d_$tag 0 rst 0 reset_switch\n" }
+        foreach k {1 2 3 4} { append d "XL${k}_$tag q_$tag 0 0 vload vload ld${k}_$tag sky130_fd_sc_hd__inv_1\n" }
+        lappend vecs v(clk_$tag) v(q_$tag) i(VDD_$tag)
+    }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    # the transient of a point: ncyc periods, step cap P/step_div
+    set bound [point_bound [expr {$bench::ncyc * $bench::step_div}]]
+    set k 0
+    set marks {}
+    foreach pt $points {
+        lassign $pt vdd per ptseed
+        set te [expr {$per * $bench::edge_fo4 / double($bench::per_fo4)}]
+        if {$ptseed ne ""} { set seed "setseed $ptseed\n" }
+        append d "alterparam vdd=$vdd\nalterparam per=$per\nalterparam te=$te\n${seed}reset\n"
+        append d "echo point $k $vdd $per\n"
+        set tstop [expr {$bench::ncyc * $per}]
+        append d [spice_tran_bounded p$k "[expr {$per / double($bench::step_div)}] $tstop" $tstop $bound]
+        append d "wrdata wave_$k.txt [join $vecs]\n"
+        append d "echo done $k\ndestroy all\n"
+        lappend marks p$k
+        incr k
+    }
+    append d ".endc\n.end\n"
+    return [list $d $marks]
 }
 
 # Toggle check, clock-to-Q and energy for one flip-flop at one VDD.
@@ -204,6 +224,20 @@ proc bench::entries {{cells {}}} {
     }
     return [list $list $missing]
 }
+# The kit references (hamsff::kit_references), each from its netlist extracted as the hamsff
+# cells are (make kit-references: build/kit/<cell>/<cell>_rc.spice), tagged kit_<name>.
 proc bench::kit_entries {} {
-    return [list [list kit_dfxtp_1 sky130_fd_sc_hd__dfxtp_1 $bench::kit_spice] [list kit_dfrtp_1 sky130_fd_sc_hd__dfrtp_1 $bench::kit_spice]]
+    set list {}
+    foreach k $::hamsff::kit_references {
+        set f [file join [hamsff::kit_dir $k] ${k}_rc.spice]
+        if {![file exists $f]} { error "kit reference $k is not extracted: no $f (make kit-references)" }
+        lappend list [list [kit_tag $k] $k [bench_netlist $f]]
+    }
+    return $list
+}
+proc bench::kit_tag {cell} { return kit_[regsub {^.*__} $cell ""] }
+# The kit's flip-flops from its schematic netlist (no wiring, no junction area): for the
+# device study, which compares schematics with schematics, and labelled as such wherever shown.
+proc bench::kit_schematic_entries {} {
+    return [lmap k $::hamsff::kit_references {list [kit_tag $k] $k $bench::kit_spice}]
 }

@@ -1,7 +1,18 @@
 # Magic batch: extract a cell.  Writes in DIR:
-#   CELL_lvs.spice (devices only, for LVS), CELL_c.spice (C), CELL_rc.spice (R+C)
-# usage: magic ... scripts/extract.tcl DIR CELL
-lassign [lrange $argv end-1 end] dir cell
+#   CELL_lvs.spice (devices only, for LVS), CELL_c.spice (C), CELL_rc.spice (R+C: extresist's
+#   resistor network with the C-only extraction's capacitances, scripts/parasitics.tcl),
+#   CELL_rc_raw.spice (extresist's own R+C netlist, kept for the coupling check)
+# usage: magic ... scripts/extract.tcl DIR CELL                 a hamsff cell (DIR/CELL.mag)
+#        magic ... scripts/extract.tcl DIR CELL GDS SPICE       a kit cell read from the kit's GDS,
+#        extracted with the same commands; its pins are those of its .subckt in the kit's SPICE
+#        netlist, and a pin the GDS labels without making it a port is made one
+lassign [lrange $argv [lsearch -exact $argv [info script]]+1 end] dir cell gds spice
+set pins {}
+if {$gds ne ""} {
+    set h [open $spice]; set text [read $h]; close $h
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} { puts stderr "extract: no .subckt $cell in $spice"; exit 1 }
+}
+source [file join [file dirname [file normalize [info script]]] parasitics.tcl]
 
 # Magic's parasitic output is not repeatable run to run: the R and C statements come out
 # in a different order and a few coupling values differ in the 5th-6th digit (summation
@@ -36,8 +47,22 @@ proc canonical {file} {
 
 if {[catch {
     cd $dir
+    if {$gds ne ""} {
+        gds readonly true
+        gds read $gds
+    }
     load $cell -silent
     select top cell
+    if {$gds ne ""} {
+        set ports {}
+        for {set p [port first]} {$p >= 0} {set p [port $p next]} { lappend ports [port $p name] }
+        foreach pin $pins {
+            if {$pin in $ports} continue
+            findlabel $pin
+            port make
+        }
+        select top cell
+    }
     extract path ext
     file mkdir ext
     extract all
@@ -46,7 +71,7 @@ if {[catch {
     # C only: coupling and ground capacitance, no resistance
     ext2spice cthresh 0
     ext2spice -p ext -o ${cell}_c.spice
-    # R+C: extresist over the full extraction, coupling and ground caps kept
+    # R+C: extresist's resistor network (its capacitances are replaced by the C-only ones below)
     extract do resistance
     extract all
     ext2sim labels on
@@ -56,8 +81,14 @@ if {[catch {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice extresist on
-    ext2spice -p ext -o ${cell}_rc.spice
+    ext2spice -p ext -o ${cell}_rc_raw.spice
+    # every pin asked for must be a port of the netlists
+    set h [open ${cell}_lvs.spice]; set text [read $h]; close $h
+    regexp -line "^\\.subckt $cell (.*)\$" $text -> subpins
+    foreach pin $pins { if {$pin ni $subpins} { error "$cell: pin $pin is no port of the extracted netlist (ports: $subpins)" } }
     canonical ${cell}_c.spice
+    canonical ${cell}_rc_raw.spice
+    parasitics::rc_with_c_caps ${cell}_c.spice ${cell}_rc_raw.spice ${cell}_rc.spice
     canonical ${cell}_rc.spice
 } err]} { puts stderr "extract: $::errorInfo"; exit 1 }
 quit -noprompt

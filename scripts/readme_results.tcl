@@ -18,8 +18,16 @@ set corners [results::bench_corners]
 set tt [lindex $corners 0]
 set kits [expr {$tt eq "" ? {} : [results::kit_cells $tt]}]
 
-set t "| cell | function | area (um2) | lowest supply at $tt / at the worst of [llength $corners] corners (V) | stated lowest supply (V, every corner and 98 % of mismatch samples) | energy per cycle at $vdd V, $tt | CLK->Q at $vdd V, $tt |\n"
+set t "| cell | function | area (um2) | lowest supply at $tt / at the worst of [llength $corners] corners (V) | stated lowest supply (V, every corner and 98 % of mismatch samples) | energy per cycle at $vdd V, $tt (x kit peer) | CLK->Q at $vdd V, $tt (x kit peer) |\n"
 append t "|---|---|---:|---:|---:|---:|---:|\n"
+# a figure of CELL and its ratio to the same figure of its kit peer (cells only)
+proc with_ratio {cell x fig unit} {
+    set s [results::eng $x $unit]
+    if {$x eq "" || [string match sky130_* $cell]} { return $s }
+    set pr [results::at_supply $::tt [hamsff::cell_get $cell kit_peer] $::vdd]
+    set px [expr {$pr eq "" ? "" : [$fig $pr]}]
+    return [expr {$px eq "" || $px == 0 ? $s : "$s ([format %.2f [expr {$x / $px}]]x)"}]
+}
 proc row {cell what} {
     global corners tt vdd
     set a [results::area $cell]
@@ -35,10 +43,10 @@ proc row {cell what} {
     set low "[fmt_v [lindex $ls 0]] / [fmt_v $all]$worst"
     set st [fmt_v [stated::supply $cell]]
     set r [expr {$tt eq "" ? "" : [results::at_supply $tt $cell $vdd]}]
-    return "| `$cell` | $what | $area | $low | $st | [results::eng [energy $r] J] | [results::eng [tcq $r] s] |\n"
+    return "| `$cell` | $what | $area | $low | $st | [with_ratio $cell [energy $r] energy J] | [with_ratio $cell [tcq $r] tcq s] |\n"
 }
 foreach c $cells { append t [row $c [hamsff::cell_get $c summary]] }
-foreach k $kits { append t [row $k "kit reference"] }
+foreach k $kits { append t [row $k "kit reference (extracted from the kit's GDS as the cells are)"] }
 
 # where the cells win and lose: each figure against each kit flip-flop of the bench
 set wl ""

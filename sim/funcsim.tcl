@@ -20,6 +20,10 @@
 #   and after it (36), between the edges (50), at and around the falling edge (79-81).
 #   Async pins are asserted and released at async_slots only, each far enough from the
 #   rising edge for recovery/removal and at least 0.17 P before the next sample.
+# Start state: every input is driven by its own source from t = 0 (async pins inactive), so
+# the first clock edge (tick 30 of cycle 0) drives master and slave to the rails from a
+# defined D, whatever operating point ngspice started from; until then the Verilog reference
+# holds x and those samples are not compared.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
 source [file join $top sim spice_common.tcl]

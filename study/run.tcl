@@ -1,5 +1,6 @@
 # One corner of the device study: every candidate of CANDFILE applied to every cell (or
-# the cells named), in ONE ngspice session with the kit dfxtp_1 and dfrtp_1, VDD swept
+# the cells named), in ONE ngspice session with the kit references (hamsff::kit_references,
+# from the kit's schematic netlist, as the candidates are schematics), VDD swept
 # over study::supplies inside .control (bench/toggle.tcl), after the FO4 session of that
 # corner (bench/fo4.tcl).  Writes OUTDIR/<corner>.csv.  With -leak, also the supply
 # leakage of every variant at 0.5 V (OUTDIR/<corner>_leak.csv).
@@ -42,7 +43,8 @@ foreach {cname spec} $cands {
     }
 }
 bench::writefile $net $text
-set kit [bench::kit_entries]
+# schematics beside schematics: the kit's flip-flops from its schematic netlist
+set kit [bench::kit_schematic_entries]
 set all [concat [lmap e $entries {lrange $e 0 3}] $kit]
 
 proc leak_run {corner dir entries vdd} {

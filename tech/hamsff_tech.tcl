@@ -4,6 +4,8 @@
 # row B is its mirror about y=2.72 (VGND at y=5.44).
 namespace eval hamsff {
     variable pdk sky130A
+    # the project's folder (this file is tech/hamsff_tech.tcl)
+    variable project [file normalize [file join [file dirname [info script]] ..]]
     variable lib_prefix hamsff_
 
     # --- site and grid -----------------------------------------------------
@@ -85,6 +87,13 @@ namespace eval hamsff {
         lvtn_gate_space_sd 0.235
     }
 
+    # --- the kit's flip-flops the benches compare with ----------------------------
+    # Read from the kit's GDS and extracted as the hamsff cells are (Makefile, kit
+    # references): dfxtp_1 and dfrtp_1 are the specification's references, dfbbp_1 the
+    # set/reset cells' peer.
+    variable kit_library sky130_fd_sc_hd
+    variable kit_references {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1}
+
     # --- corners and supplies: every bench reads this table --------------------
     # corner: {model-section temperature-C}, named as the kit names its Liberty corners
     # (section, temperature; n40C = -40 C).  The toggle bench (bench/) runs every one.
@@ -152,6 +161,15 @@ namespace eval hamsff {
     # checks sample 18 % of a period after an asynchronous change.
     variable check_period {1.8 10 0.5 1000000}
 }
+# A file of the kit's library under PDK_ROOT: kind gds | spice.
+proc hamsff::kit_file {kind} {
+    variable pdk; variable kit_library
+    if {$kind ni {gds spice}} { error "hamsff::kit_file: kind gds or spice, not $kind" }
+    return [file join $::env(PDK_ROOT) $pdk libs.ref $kit_library $kind $kit_library.$kind]
+}
+# The folder of a kit reference's extracted netlists (made by make's kit-references).
+proc hamsff::kit_dir {cell} { variable project; return [file join $project build kit $cell] }
+
 # The distinct corners of sta_corners, each as it is used: {corner {roles}} (roles: setup hold).
 proc hamsff::sta_corner_set {} {
     variable sta_corners; variable liberty_corners
