@@ -6,7 +6,7 @@
  * removal and non_seq_setup: Q within 10 % of VDD of its level.  Every constraint bracketed to 2.0 % of the cell's CLK->Q
  * (smaller of rise and fall, middle load) at the row's related-pin slew (its search resolution, ns, below, one
  * value per row of the constraint tables); the passing end is written.  Thresholds: delay 50 %, transition 20-80 %.
- * Search resolution (ns): hamsff__dfxtp_tg_1 165.4/187.8/286.8.
+ * Search resolution (ns): hamsff__dfxtp_tg_1 162.9/185.2/284.8.
  * Holds only the cells whose stated lowest supply (reports/stated_supply.csv) is at or below 0.40 V.
  * Do not edit: regenerate with make. */
 library ("hamsff__ff_025C_0v40") {
@@ -77,44 +77,44 @@ library ("hamsff__ff_025C_0v40") {
     cell ("hamsff__dfxtp_tg_1") {
       area : 35.03;
       cell_footprint : "hamsff__dfxtp";
-      cell_leakage_power : 7.298e-05;
+      cell_leakage_power : 7.314e-05;
       leakage_power () {
-        value : 6.601e-05;
+        value : 6.62e-05;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 8.564e-05;
+        value : 8.589e-05;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 8.52e-05;
+        value : 8.535e-05;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 6.455e-05;
+        value : 6.476e-05;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 6.594e-05;
+        value : 6.61e-05;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 8.578e-05;
+        value : 8.588e-05;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 6.549e-05;
+        value : 6.562e-05;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 6.52e-05;
+        value : 6.53e-05;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -145,9 +145,9 @@ library ("hamsff__ff_025C_0v40") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.001899;
-        rise_capacitance : 0.001898;
-        fall_capacitance : 0.0019;
+        capacitance : 0.001941;
+        rise_capacitance : 0.001941;
+        fall_capacitance : 0.001942;
         max_transition : 9.33e+03;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -155,11 +155,11 @@ library ("hamsff__ff_025C_0v40") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
-            values("0.0008325, 0.0008313, 0.0008301, 0.0008285, 0.0008258, 0.0008231, 0.0008211");
+            values("0.0008505, 0.0008491, 0.0008469, 0.000843, 0.0008383, 0.0008328, 0.0008273");
           }
           fall_power ("hamsff_pwr_7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
-            values("0.001047, 0.001046, 0.001045, 0.001044, 0.001041, 0.001039, 0.001037");
+            values("0.001263, 0.001262, 0.00126, 0.001257, 0.001253, 0.001247, 0.001242");
           }
         }
         timing () {
@@ -168,19 +168,19 @@ library ("hamsff__ff_025C_0v40") {
           timing_type : "min_pulse_width";
           rise_constraint ("hamsff_mpw_3") {
             index_1("473, 2.1e+03, 9.33e+03");
-            values("7761, 7761, 1.633e+04");
+            values("8060, 8016, 1.633e+04");
           }
           fall_constraint ("hamsff_mpw_3") {
             index_1("473, 2.1e+03, 9.33e+03");
-            values("6375, 6461, 1.633e+04");
+            values("6825, 6916, 1.633e+04");
           }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.005701;
-        rise_capacitance : 0.005702;
-        fall_capacitance : 0.0057;
+        capacitance : 0.005532;
+        rise_capacitance : 0.005534;
+        fall_capacitance : 0.00553;
         max_transition : 9.33e+03;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -188,11 +188,11 @@ library ("hamsff__ff_025C_0v40") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
-            values("0.0002643, 0.0002634, 0.0002621, 0.000261, 0.0002597, 0.0002587, 0.0002575");
+            values("0.0002322, 0.0002318, 0.0002304, 0.0002293, 0.0002281, 0.0002266, 0.000225");
           }
           fall_power ("hamsff_pwr_7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
-            values("0.001034, 0.001034, 0.001033, 0.001032, 0.001031, 0.001029, 0.001028");
+            values("0.001207, 0.001206, 0.001205, 0.001204, 0.001202, 0.001201, 0.001199");
           }
         }
         timing () {
@@ -201,16 +201,16 @@ library ("hamsff__ff_025C_0v40") {
           rise_constraint ("hamsff_cons_3x3") {
             index_1("473, 2.1e+03, 9.33e+03");
             index_2("473, 2.1e+03, 9.33e+03");
-            values("1585, 2617, 7625", \
-              "378.3, 1503, 6512", \
-              "-4286, -3369, 1550");
+            values("1565, 2572, 7539", \
+              "203.2, 1328, 6389", \
+              "-4451, -3480, 1581");
           }
           fall_constraint ("hamsff_cons_3x3") {
             index_1("473, 2.1e+03, 9.33e+03");
             index_2("473, 2.1e+03, 9.33e+03");
-            values("1940, 3014, 8050", \
-              "1273, 2145, 7042", \
-              "-1523, -492.8, 4095");
+            values("1650, 2635, 7630", \
+              "1650, 2115, 6783", \
+              "-476.4, 431.6, 4190");
           }
         }
         timing () {
@@ -219,16 +219,16 @@ library ("hamsff__ff_025C_0v40") {
           rise_constraint ("hamsff_cons_3x3") {
             index_1("473, 2.1e+03, 9.33e+03");
             index_2("473, 2.1e+03, 9.33e+03");
-            values("2500, 1891, 7081", \
-              "3594, 2985, 7944", \
-              "8399, 7544, 1.06e+04");
+            values("2889, 2111, 6959", \
+              "3920, 3134, 7817", \
+              "8682, 7896, 1.068e+04");
           }
           fall_constraint ("hamsff_cons_3x3") {
             index_1("473, 2.1e+03, 9.33e+03");
             index_2("473, 2.1e+03, 9.33e+03");
-            values("57.64, -836.1, -2734", \
-              "969.6, -11.3, -2184", \
-              "4582, 3597, 129.9");
+            values("21.78, -642.3, -791.1", \
+              "1041, 177.8, -589.7", \
+              "4502, 3638, 996.3");
           }
         }
       }
@@ -246,46 +246,46 @@ library ("hamsff__ff_025C_0v40") {
           cell_rise ("hamsff_del_7x7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
             index_2("0.00136, 0.00272, 0.00544, 0.0109, 0.0218, 0.0435, 0.0871");
-            values("8957, 9247, 9783, 1.079e+04, 1.276e+04, 1.665e+04, 2.446e+04", \
-              "9163, 9453, 9988, 1.1e+04, 1.296e+04, 1.685e+04, 2.466e+04", \
-              "9502, 9792, 1.033e+04, 1.134e+04, 1.33e+04, 1.719e+04, 2.5e+04", \
-              "1.006e+04, 1.035e+04, 1.088e+04, 1.189e+04, 1.386e+04, 1.774e+04, 2.555e+04", \
-              "1.097e+04, 1.126e+04, 1.179e+04, 1.28e+04, 1.477e+04, 1.866e+04, 2.647e+04", \
-              "1.248e+04, 1.277e+04, 1.331e+04, 1.432e+04, 1.628e+04, 2.017e+04, 2.798e+04", \
-              "1.496e+04, 1.525e+04, 1.579e+04, 1.68e+04, 1.876e+04, 2.265e+04, 3.046e+04");
+            values("9757, 1.006e+04, 1.06e+04, 1.163e+04, 1.36e+04, 1.75e+04, 2.531e+04", \
+              "9961, 1.026e+04, 1.081e+04, 1.183e+04, 1.38e+04, 1.77e+04, 2.551e+04", \
+              "1.03e+04, 1.06e+04, 1.115e+04, 1.217e+04, 1.414e+04, 1.803e+04, 2.585e+04", \
+              "1.085e+04, 1.115e+04, 1.17e+04, 1.272e+04, 1.469e+04, 1.859e+04, 2.64e+04", \
+              "1.176e+04, 1.206e+04, 1.261e+04, 1.363e+04, 1.56e+04, 1.95e+04, 2.731e+04", \
+              "1.327e+04, 1.357e+04, 1.412e+04, 1.514e+04, 1.711e+04, 2.101e+04, 2.882e+04", \
+              "1.575e+04, 1.604e+04, 1.659e+04, 1.762e+04, 1.959e+04, 2.348e+04, 3.129e+04");
           }
           rise_transition ("hamsff_del_7x7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
             index_2("0.00136, 0.00272, 0.00544, 0.0109, 0.0218, 0.0435, 0.0871");
-            values("1739, 2070, 2758, 4205, 7211, 1.331e+04, 2.559e+04", \
-              "1739, 2070, 2758, 4205, 7212, 1.331e+04, 2.559e+04", \
-              "1739, 2070, 2759, 4206, 7212, 1.331e+04, 2.56e+04", \
-              "1739, 2070, 2758, 4206, 7212, 1.331e+04, 2.559e+04", \
-              "1738, 2071, 2759, 4206, 7211, 1.331e+04, 2.559e+04", \
-              "1739, 2071, 2758, 4206, 7212, 1.331e+04, 2.559e+04", \
-              "1739, 2071, 2758, 4206, 7211, 1.331e+04, 2.559e+04");
+            values("1788, 2127, 2822, 4270, 7265, 1.334e+04, 2.559e+04", \
+              "1788, 2127, 2822, 4270, 7263, 1.334e+04, 2.559e+04", \
+              "1788, 2127, 2822, 4270, 7263, 1.334e+04, 2.559e+04", \
+              "1788, 2127, 2822, 4270, 7265, 1.334e+04, 2.559e+04", \
+              "1788, 2127, 2822, 4270, 7265, 1.334e+04, 2.559e+04", \
+              "1788, 2127, 2822, 4270, 7265, 1.334e+04, 2.559e+04", \
+              "1788, 2127, 2822, 4270, 7265, 1.334e+04, 2.559e+04");
           }
           cell_fall ("hamsff_del_7x7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
             index_2("0.00136, 0.00272, 0.00544, 0.0109, 0.0218, 0.0435, 0.0871");
-            values("6736, 6984, 7437, 8271, 9867, 1.301e+04, 1.932e+04", \
-              "6943, 7193, 7645, 8480, 1.008e+04, 1.322e+04, 1.953e+04", \
-              "7287, 7536, 7990, 8824, 1.042e+04, 1.357e+04, 1.987e+04", \
-              "7849, 8099, 8552, 9388, 1.098e+04, 1.412e+04, 2.044e+04", \
-              "8777, 9025, 9479, 1.031e+04, 1.191e+04, 1.505e+04, 2.136e+04", \
-              "1.031e+04, 1.056e+04, 1.101e+04, 1.185e+04, 1.344e+04, 1.658e+04, 2.289e+04", \
-              "1.28e+04, 1.305e+04, 1.35e+04, 1.434e+04, 1.593e+04, 1.908e+04, 2.539e+04");
+            values("6600, 6847, 7300, 8143, 9744, 1.29e+04, 1.921e+04", \
+              "6807, 7055, 7508, 8350, 9955, 1.31e+04, 1.941e+04", \
+              "7152, 7399, 7852, 8695, 1.03e+04, 1.345e+04, 1.976e+04", \
+              "7712, 7961, 8417, 9258, 1.086e+04, 1.401e+04, 2.032e+04", \
+              "8641, 8890, 9345, 1.019e+04, 1.179e+04, 1.494e+04, 2.125e+04", \
+              "1.018e+04, 1.043e+04, 1.088e+04, 1.173e+04, 1.333e+04, 1.648e+04, 2.279e+04", \
+              "1.269e+04, 1.294e+04, 1.339e+04, 1.424e+04, 1.584e+04, 1.899e+04, 2.53e+04");
           }
           fall_transition ("hamsff_del_7x7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
             index_2("0.00136, 0.00272, 0.00544, 0.0109, 0.0218, 0.0435, 0.0871");
-            values("1569, 1850, 2426, 3633, 6157, 1.13e+04, 2.171e+04", \
-              "1569, 1850, 2426, 3635, 6157, 1.13e+04, 2.171e+04", \
-              "1570, 1851, 2427, 3634, 6157, 1.13e+04, 2.171e+04", \
-              "1571, 1851, 2427, 3635, 6157, 1.131e+04, 2.171e+04", \
-              "1572, 1853, 2428, 3635, 6157, 1.131e+04, 2.171e+04", \
-              "1573, 1853, 2430, 3636, 6158, 1.13e+04, 2.171e+04", \
-              "1575, 1857, 2430, 3636, 6158, 1.131e+04, 2.171e+04");
+            values("1527, 1833, 2444, 3688, 6224, 1.136e+04, 2.174e+04", \
+              "1528, 1834, 2444, 3688, 6226, 1.136e+04, 2.174e+04", \
+              "1530, 1836, 2446, 3688, 6224, 1.136e+04, 2.173e+04", \
+              "1533, 1839, 2448, 3690, 6225, 1.136e+04, 2.174e+04", \
+              "1538, 1843, 2452, 3692, 6225, 1.136e+04, 2.173e+04", \
+              "1545, 1850, 2457, 3695, 6228, 1.136e+04, 2.173e+04", \
+              "1553, 1857, 2462, 3699, 6228, 1.136e+04, 2.173e+04");
           }
         }
         internal_power () {
@@ -294,24 +294,24 @@ library ("hamsff__ff_025C_0v40") {
           rise_power ("hamsff_pwr_7x7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
             index_2("0.00136, 0.00272, 0.00544, 0.0109, 0.0218, 0.0435, 0.0871");
-            values("0.0007853, 0.0007855, 0.0007864, 0.0007855, 0.0007813, 0.0007733, 0.0007638", \
-              "0.0007848, 0.0007856, 0.0007857, 0.0007855, 0.0007821, 0.0007733, 0.0007594", \
-              "0.0007845, 0.0007852, 0.000786, 0.0007847, 0.0007816, 0.0007731, 0.0007608", \
-              "0.0007845, 0.000785, 0.0007855, 0.0007849, 0.0007816, 0.0007729, 0.0007591", \
-              "0.0007846, 0.0007848, 0.0007859, 0.0007853, 0.0007815, 0.0007727, 0.0007583", \
-              "0.000785, 0.0007856, 0.0007858, 0.0007858, 0.0007819, 0.0007732, 0.00076", \
-              "0.0007863, 0.0007871, 0.0007877, 0.0007869, 0.0007832, 0.0007746, 0.0007615");
+            values("0.0009624, 0.0009635, 0.0009641, 0.0009654, 0.0009632, 0.0009536, 0.0009452", \
+              "0.0009625, 0.0009634, 0.0009648, 0.0009653, 0.0009619, 0.0009547, 0.0009409", \
+              "0.000962, 0.0009625, 0.0009639, 0.0009645, 0.0009621, 0.0009535, 0.0009413", \
+              "0.0009621, 0.0009632, 0.0009643, 0.0009645, 0.0009619, 0.0009536, 0.0009414", \
+              "0.0009617, 0.0009626, 0.0009636, 0.000964, 0.0009614, 0.0009535, 0.0009405", \
+              "0.0009619, 0.0009627, 0.0009633, 0.0009637, 0.0009608, 0.0009536, 0.0009403", \
+              "0.0009622, 0.000963, 0.0009642, 0.0009646, 0.0009616, 0.0009539, 0.0009436");
           }
           fall_power ("hamsff_pwr_7x7") {
             index_1("473, 777, 1.28e+03, 2.1e+03, 3.45e+03, 5.68e+03, 9.33e+03");
             index_2("0.00136, 0.00272, 0.00544, 0.0109, 0.0218, 0.0435, 0.0871");
-            values("0.0008701, 0.0008707, 0.0008715, 0.0008706, 0.00087, 0.0008694, 0.0008676", \
-              "0.00087, 0.0008706, 0.0008709, 0.0008709, 0.0008708, 0.0008691, 0.0008686", \
-              "0.0008694, 0.0008701, 0.0008708, 0.0008704, 0.00087, 0.0008689, 0.0008691", \
-              "0.0008692, 0.0008697, 0.00087, 0.00087, 0.0008694, 0.0008682, 0.0008679", \
-              "0.0008687, 0.0008691, 0.0008695, 0.0008697, 0.0008687, 0.0008674, 0.0008677", \
-              "0.0008677, 0.0008682, 0.0008683, 0.0008689, 0.0008676, 0.0008664, 0.0008667", \
-              "0.0008663, 0.000867, 0.0008673, 0.0008674, 0.0008663, 0.0008652, 0.0008653");
+            values("0.0008207, 0.0008228, 0.0008251, 0.000828, 0.0008285, 0.0008266, 0.0008243", \
+              "0.0008207, 0.0008229, 0.0008252, 0.0008274, 0.0008274, 0.0008266, 0.0008245", \
+              "0.00082, 0.0008225, 0.0008247, 0.0008271, 0.0008271, 0.0008259, 0.0008253", \
+              "0.0008192, 0.0008217, 0.0008247, 0.0008264, 0.000827, 0.0008245, 0.0008241", \
+              "0.0008179, 0.0008204, 0.0008228, 0.000825, 0.0008252, 0.0008237, 0.0008227", \
+              "0.0008165, 0.0008184, 0.0008209, 0.0008224, 0.0008228, 0.0008213, 0.0008203", \
+              "0.000814, 0.0008158, 0.0008184, 0.0008203, 0.0008207, 0.000819, 0.0008179");
           }
         }
       }

@@ -6,7 +6,7 @@
  * removal and non_seq_setup: Q within 10 % of VDD of its level.  Every constraint bracketed to 2.0 % of the cell's CLK->Q
  * (smaller of rise and fall, middle load) at the row's related-pin slew (its search resolution, ns, below, one
  * value per row of the constraint tables); the passing end is written.  Thresholds: delay 50 %, transition 20-80 %.
- * Search resolution (ns): hamsff__dfxtp_tg_1 6374/7756/1.27e+04.
+ * Search resolution (ns): hamsff__dfxtp_tg_1 5677/7106/1.223e+04.
  * Holds only the cells whose stated lowest supply (reports/stated_supply.csv) is at or below 0.40 V.
  * Do not edit: regenerate with make. */
 library ("hamsff__ss_025C_0v40") {
@@ -77,44 +77,44 @@ library ("hamsff__ss_025C_0v40") {
     cell ("hamsff__dfxtp_tg_1") {
       area : 35.03;
       cell_footprint : "hamsff__dfxtp";
-      cell_leakage_power : 7.628e-06;
+      cell_leakage_power : 7.704e-06;
       leakage_power () {
-        value : 7.905e-06;
+        value : 7.962e-06;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 8.178e-06;
+        value : 8.245e-06;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 7.669e-06;
+        value : 7.895e-06;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 6.574e-06;
+        value : 6.588e-06;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 7.836e-06;
+        value : 7.928e-06;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 8.322e-06;
+        value : 8.342e-06;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 7.389e-06;
+        value : 7.44e-06;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 7.153e-06;
+        value : 7.233e-06;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -145,9 +145,9 @@ library ("hamsff__ss_025C_0v40") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.001862;
-        rise_capacitance : 0.001864;
-        fall_capacitance : 0.001861;
+        capacitance : 0.001905;
+        rise_capacitance : 0.001905;
+        fall_capacitance : 0.001904;
         max_transition : 5.54e+05;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -155,11 +155,11 @@ library ("hamsff__ss_025C_0v40") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
-            values("0.0008518, 0.0008505, 0.000849, 0.0008473, 0.0008447, 0.0008419, 0.0008391");
+            values("0.0008677, 0.000865, 0.0008606, 0.0008565, 0.0008512, 0.0008449, 0.0008377");
           }
           fall_power ("hamsff_pwr_7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
-            values("0.001061, 0.001059, 0.001057, 0.001055, 0.001052, 0.001049, 0.001045");
+            values("0.001272, 0.001269, 0.001265, 0.001261, 0.001258, 0.001251, 0.001244");
           }
         }
         timing () {
@@ -168,19 +168,19 @@ library ("hamsff__ss_025C_0v40") {
           timing_type : "min_pulse_width";
           rise_constraint ("hamsff_mpw_3") {
             index_1("2.98e+04, 1.28e+05, 5.54e+05");
-            values("2.641e+05, 2.606e+05, 9.695e+05");
+            values("2.672e+05, 2.639e+05, 9.695e+05");
           }
           fall_constraint ("hamsff_mpw_3") {
             index_1("2.98e+04, 1.28e+05, 5.54e+05");
-            values("3.589e+05, 3.816e+05, 9.695e+05");
+            values("3.707e+05, 4.056e+05, 9.695e+05");
           }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.006119;
-        rise_capacitance : 0.006134;
-        fall_capacitance : 0.006105;
+        capacitance : 0.00593;
+        rise_capacitance : 0.005924;
+        fall_capacitance : 0.005935;
         max_transition : 5.54e+05;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -188,11 +188,11 @@ library ("hamsff__ss_025C_0v40") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
-            values("0.0002961, 0.0002953, 0.0002948, 0.0002944, 0.0002937, 0.0002945, 0.0002941");
+            values("0.0002619, 0.0002608, 0.0002598, 0.0002592, 0.000259, 0.0002589, 0.0002583");
           }
           fall_power ("hamsff_pwr_7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
-            values("0.001105, 0.001104, 0.001104, 0.001102, 0.0011, 0.001098, 0.001093");
+            values("0.001278, 0.001277, 0.001276, 0.001275, 0.001273, 0.001269, 0.001264");
           }
         }
         timing () {
@@ -201,16 +201,16 @@ library ("hamsff__ss_025C_0v40") {
           rise_constraint ("hamsff_cons_3x3") {
             index_1("2.98e+04, 1.28e+05, 5.54e+05");
             index_2("2.98e+04, 1.28e+05, 5.54e+05");
-            values("7.439e+04, 1.34e+05, 4.315e+05", \
-              "8992, 6.539e+04, 3.631e+05", \
-              "-2.051e+05, -1.613e+05, 1.197e+05");
+            values("5.155e+04, 1.118e+05, 4.098e+05", \
+              "-1.8e+04, 4.633e+04, 3.479e+05", \
+              "-2.236e+05, -1.79e+05, 9.686e+04");
           }
           fall_constraint ("hamsff_cons_3x3") {
             index_1("2.98e+04, 1.28e+05, 5.54e+05");
             index_2("2.98e+04, 1.28e+05, 5.54e+05");
-            values("1.483e+05, 2.163e+05, 5.129e+05", \
-              "8.279e+04, 1.49e+05, 4.436e+05", \
-              "-9.917e+04, -3.315e+04, 2.491e+05");
+            values("1.28e+05, 1.921e+05, 4.864e+05", \
+              "7.313e+04, 1.314e+05, 4.202e+05", \
+              "-7.728e+04, -1.922e+04, 2.464e+05");
           }
         }
         timing () {
@@ -219,16 +219,16 @@ library ("hamsff__ss_025C_0v40") {
           rise_constraint ("hamsff_cons_3x3") {
             index_1("2.98e+04, 1.28e+05, 5.54e+05");
             index_2("2.98e+04, 1.28e+05, 5.54e+05");
-            values("4.751e+04, 1.184e+05, 4.446e+05", \
-              "1.063e+05, 1.657e+05, 4.842e+05", \
-              "3.463e+05, 3.127e+05, 5.985e+05");
+            values("5.306e+04, 1.219e+05, 4.421e+05", \
+              "1.155e+05, 1.734e+05, 4.853e+05", \
+              "3.598e+05, 3.332e+05, 6.115e+05");
           }
           fall_constraint ("hamsff_cons_3x3") {
             index_1("2.98e+04, 1.28e+05, 5.54e+05");
             index_2("2.98e+04, 1.28e+05, 5.54e+05");
-            values("-8183, -7.006e+04, -2.662e+05", \
-              "3.678e+04, -2.926e+04, -2.308e+05", \
-              "1.632e+05, 9.713e+04, -1.483e+05");
+            values("-6944, -6.991e+04, -2.631e+05", \
+              "3.074e+04, -2.73e+04, -2.265e+05", \
+              "1.512e+05, 9.175e+04, -1.468e+05");
           }
         }
       }
@@ -246,46 +246,46 @@ library ("hamsff__ss_025C_0v40") {
           cell_rise ("hamsff_del_7x7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
             index_2("0.00132, 0.00265, 0.00529, 0.0106, 0.0212, 0.0423, 0.0846");
-            values("3.232e+05, 3.442e+05, 3.859e+05, 4.696e+05, 6.368e+05, 9.692e+05, 1.636e+06", \
-              "3.359e+05, 3.569e+05, 3.986e+05, 4.823e+05, 6.495e+05, 9.816e+05, 1.648e+06", \
-              "3.566e+05, 3.776e+05, 4.193e+05, 5.03e+05, 6.701e+05, 1.002e+06, 1.669e+06", \
-              "3.901e+05, 4.111e+05, 4.528e+05, 5.365e+05, 7.036e+05, 1.036e+06, 1.703e+06", \
-              "4.441e+05, 4.651e+05, 5.068e+05, 5.905e+05, 7.577e+05, 1.09e+06, 1.757e+06", \
-              "5.235e+05, 5.445e+05, 5.861e+05, 6.698e+05, 8.369e+05, 1.169e+06, 1.836e+06", \
-              "6.379e+05, 6.59e+05, 7.007e+05, 7.845e+05, 9.513e+05, 1.284e+06, 1.95e+06");
+            values("3.493e+05, 3.705e+05, 4.122e+05, 4.962e+05, 6.633e+05, 9.96e+05, 1.662e+06", \
+              "3.618e+05, 3.829e+05, 4.248e+05, 5.087e+05, 6.759e+05, 1.008e+06, 1.675e+06", \
+              "3.823e+05, 4.034e+05, 4.453e+05, 5.291e+05, 6.963e+05, 1.029e+06, 1.696e+06", \
+              "4.155e+05, 4.366e+05, 4.784e+05, 5.624e+05, 7.296e+05, 1.062e+06, 1.729e+06", \
+              "4.697e+05, 4.908e+05, 5.326e+05, 6.166e+05, 7.836e+05, 1.116e+06, 1.783e+06", \
+              "5.503e+05, 5.715e+05, 6.133e+05, 6.973e+05, 8.645e+05, 1.197e+06, 1.863e+06", \
+              "6.674e+05, 6.886e+05, 7.304e+05, 8.144e+05, 9.813e+05, 1.314e+06, 1.981e+06");
           }
           rise_transition ("hamsff_del_7x7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
             index_2("0.00132, 0.00265, 0.00529, 0.0106, 0.0212, 0.0423, 0.0846");
-            values("1.032e+05, 1.322e+05, 1.898e+05, 3.055e+05, 5.357e+05, 9.898e+05, 1.898e+06", \
-              "1.032e+05, 1.322e+05, 1.898e+05, 3.056e+05, 5.356e+05, 9.899e+05, 1.899e+06", \
-              "1.032e+05, 1.322e+05, 1.898e+05, 3.055e+05, 5.356e+05, 9.901e+05, 1.899e+06", \
-              "1.032e+05, 1.322e+05, 1.898e+05, 3.055e+05, 5.357e+05, 9.902e+05, 1.899e+06", \
-              "1.032e+05, 1.322e+05, 1.898e+05, 3.055e+05, 5.356e+05, 9.9e+05, 1.898e+06", \
-              "1.032e+05, 1.322e+05, 1.898e+05, 3.055e+05, 5.356e+05, 9.9e+05, 1.899e+06", \
-              "1.032e+05, 1.322e+05, 1.898e+05, 3.056e+05, 5.357e+05, 9.903e+05, 1.899e+06");
+            values("9.786e+04, 1.27e+05, 1.848e+05, 3.009e+05, 5.314e+05, 9.858e+05, 1.894e+06", \
+              "9.786e+04, 1.27e+05, 1.848e+05, 3.008e+05, 5.315e+05, 9.856e+05, 1.896e+06", \
+              "9.786e+04, 1.27e+05, 1.848e+05, 3.008e+05, 5.314e+05, 9.858e+05, 1.896e+06", \
+              "9.787e+04, 1.27e+05, 1.848e+05, 3.008e+05, 5.314e+05, 9.862e+05, 1.895e+06", \
+              "9.786e+04, 1.27e+05, 1.848e+05, 3.008e+05, 5.314e+05, 9.858e+05, 1.895e+06", \
+              "9.786e+04, 1.27e+05, 1.848e+05, 3.008e+05, 5.314e+05, 9.861e+05, 1.895e+06", \
+              "9.786e+04, 1.27e+05, 1.848e+05, 3.008e+05, 5.314e+05, 9.856e+05, 1.896e+06");
           }
           cell_fall ("hamsff_del_7x7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
             index_2("0.00132, 0.00265, 0.00529, 0.0106, 0.0212, 0.0423, 0.0846");
-            values("2.816e+05, 2.892e+05, 3.01e+05, 3.187e+05, 3.447e+05, 3.854e+05, 4.561e+05", \
-              "2.949e+05, 3.025e+05, 3.143e+05, 3.319e+05, 3.581e+05, 3.987e+05, 4.695e+05", \
-              "3.164e+05, 3.24e+05, 3.359e+05, 3.536e+05, 3.795e+05, 4.203e+05, 4.91e+05", \
-              "3.506e+05, 3.583e+05, 3.701e+05, 3.878e+05, 4.139e+05, 4.546e+05, 5.253e+05", \
-              "4.05e+05, 4.126e+05, 4.245e+05, 4.422e+05, 4.682e+05, 5.088e+05, 5.796e+05", \
-              "4.84e+05, 4.916e+05, 5.036e+05, 5.213e+05, 5.471e+05, 5.878e+05, 6.588e+05", \
-              "5.973e+05, 6.05e+05, 6.168e+05, 6.348e+05, 6.608e+05, 7.015e+05, 7.723e+05");
+            values("2.49e+05, 2.56e+05, 2.67e+05, 2.838e+05, 3.092e+05, 3.495e+05, 4.209e+05", \
+              "2.626e+05, 2.697e+05, 2.807e+05, 2.976e+05, 3.23e+05, 3.633e+05, 4.347e+05", \
+              "2.848e+05, 2.918e+05, 3.029e+05, 3.199e+05, 3.454e+05, 3.858e+05, 4.57e+05", \
+              "3.2e+05, 3.271e+05, 3.383e+05, 3.553e+05, 3.808e+05, 4.213e+05, 4.925e+05", \
+              "3.759e+05, 3.831e+05, 3.943e+05, 4.114e+05, 4.37e+05, 4.774e+05, 5.486e+05", \
+              "4.579e+05, 4.65e+05, 4.763e+05, 4.934e+05, 5.19e+05, 5.595e+05, 6.307e+05", \
+              "5.758e+05, 5.831e+05, 5.943e+05, 6.115e+05, 6.369e+05, 6.78e+05, 7.494e+05");
           }
           fall_transition ("hamsff_del_7x7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
             index_2("0.00132, 0.00265, 0.00529, 0.0106, 0.0212, 0.0423, 0.0846");
-            values("5.226e+04, 5.488e+04, 5.962e+04, 6.896e+04, 8.793e+04, 1.289e+05, 2.185e+05", \
-              "5.225e+04, 5.487e+04, 5.966e+04, 6.903e+04, 8.814e+04, 1.289e+05, 2.185e+05", \
-              "5.233e+04, 5.499e+04, 5.969e+04, 6.902e+04, 8.812e+04, 1.288e+05, 2.184e+05", \
-              "5.242e+04, 5.495e+04, 5.969e+04, 6.905e+04, 8.818e+04, 1.287e+05, 2.183e+05", \
-              "5.252e+04, 5.503e+04, 5.967e+04, 6.906e+04, 8.819e+04, 1.289e+05, 2.184e+05", \
-              "5.248e+04, 5.511e+04, 5.977e+04, 6.906e+04, 8.803e+04, 1.289e+05, 2.183e+05", \
-              "5.245e+04, 5.504e+04, 5.969e+04, 6.895e+04, 8.807e+04, 1.288e+05, 2.185e+05");
+            values("4.896e+04, 5.25e+04, 5.877e+04, 7.03e+04, 9.212e+04, 1.355e+05, 2.269e+05", \
+              "4.92e+04, 5.264e+04, 5.897e+04, 7.068e+04, 9.222e+04, 1.356e+05, 2.27e+05", \
+              "4.95e+04, 5.309e+04, 5.933e+04, 7.097e+04, 9.245e+04, 1.358e+05, 2.27e+05", \
+              "4.99e+04, 5.348e+04, 5.967e+04, 7.104e+04, 9.262e+04, 1.359e+05, 2.27e+05", \
+              "5.023e+04, 5.374e+04, 5.995e+04, 7.153e+04, 9.285e+04, 1.36e+05, 2.271e+05", \
+              "5.043e+04, 5.409e+04, 6.025e+04, 7.178e+04, 9.304e+04, 1.361e+05, 2.271e+05", \
+              "5.065e+04, 5.413e+04, 6.029e+04, 7.184e+04, 9.302e+04, 1.36e+05, 2.272e+05");
           }
         }
         internal_power () {
@@ -294,24 +294,24 @@ library ("hamsff__ss_025C_0v40") {
           rise_power ("hamsff_pwr_7x7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
             index_2("0.00132, 0.00265, 0.00529, 0.0106, 0.0212, 0.0423, 0.0846");
-            values("0.0007861, 0.0007851, 0.0007828, 0.0007805, 0.0007768, 0.0007749, 0.0007831", \
-              "0.0007861, 0.0007857, 0.0007832, 0.0007803, 0.000776, 0.0007736, 0.0007758", \
-              "0.0007868, 0.0007864, 0.0007841, 0.0007809, 0.0007782, 0.0007766, 0.0007747", \
-              "0.0007883, 0.0007874, 0.0007854, 0.0007829, 0.0007802, 0.0007786, 0.0007755", \
-              "0.0007925, 0.0007913, 0.0007896, 0.000787, 0.0007827, 0.0007812, 0.00077", \
-              "0.0007976, 0.0007969, 0.0007938, 0.0007917, 0.0007889, 0.0007863, 0.0007867", \
-              "0.0008045, 0.0008028, 0.0008006, 0.0007971, 0.0007937, 0.0007937, 0.0007914");
+            values("0.0009475, 0.0009465, 0.0009443, 0.0009409, 0.0009377, 0.0009357, 0.0009427", \
+              "0.0009467, 0.0009462, 0.0009442, 0.0009396, 0.0009352, 0.0009347, 0.0009326", \
+              "0.0009481, 0.0009472, 0.000946, 0.0009426, 0.0009401, 0.0009374, 0.0009356", \
+              "0.0009523, 0.0009507, 0.0009489, 0.0009453, 0.0009413, 0.0009412, 0.0009419", \
+              "0.0009572, 0.0009556, 0.0009535, 0.0009511, 0.0009495, 0.0009457, 0.0009473", \
+              "0.0009662, 0.0009644, 0.0009627, 0.0009594, 0.0009556, 0.0009552, 0.0009537", \
+              "0.0009749, 0.0009748, 0.0009723, 0.000969, 0.0009667, 0.0009629, 0.000965");
           }
           fall_power ("hamsff_pwr_7x7") {
             index_1("2.98e+04, 4.85e+04, 7.89e+04, 1.28e+05, 2.09e+05, 3.4e+05, 5.54e+05");
             index_2("0.00132, 0.00265, 0.00529, 0.0106, 0.0212, 0.0423, 0.0846");
-            values("0.0009318, 0.0009323, 0.0009327, 0.0009334, 0.0009335, 0.0009325, 0.0009308", \
-              "0.0009307, 0.0009315, 0.0009321, 0.0009328, 0.0009323, 0.0009317, 0.0009301", \
-              "0.0009297, 0.0009307, 0.0009313, 0.0009317, 0.0009316, 0.0009308, 0.0009286", \
-              "0.0009284, 0.000929, 0.0009298, 0.0009304, 0.0009306, 0.0009298, 0.0009273", \
-              "0.0009277, 0.0009284, 0.0009289, 0.0009296, 0.0009296, 0.0009286, 0.0009264", \
-              "0.0009253, 0.0009267, 0.0009278, 0.0009279, 0.0009275, 0.0009263, 0.0009254", \
-              "0.000924, 0.0009243, 0.0009257, 0.0009272, 0.0009264, 0.0009258, 0.0009241");
+            values("0.0008799, 0.000882, 0.0008852, 0.0008871, 0.0008865, 0.0008858, 0.0008835", \
+              "0.0008781, 0.0008805, 0.0008838, 0.0008856, 0.0008854, 0.0008844, 0.0008817", \
+              "0.0008769, 0.000879, 0.0008819, 0.0008843, 0.000884, 0.0008824, 0.0008807", \
+              "0.0008746, 0.0008772, 0.0008796, 0.0008814, 0.0008813, 0.0008802, 0.0008773", \
+              "0.0008725, 0.0008746, 0.000877, 0.0008792, 0.0008797, 0.0008782, 0.0008758", \
+              "0.0008691, 0.0008726, 0.0008752, 0.0008769, 0.0008784, 0.0008754, 0.0008732", \
+              "0.000867, 0.0008696, 0.0008719, 0.0008742, 0.0008747, 0.0008748, 0.0008708");
           }
         }
       }

@@ -6,7 +6,7 @@
  * removal and non_seq_setup: Q within 10 % of VDD of its level.  Every constraint bracketed to 2.0 % of the cell's CLK->Q
  * (smaller of rise and fall, middle load) at the row's related-pin slew (its search resolution, ns, below, one
  * value per row of the constraint tables); the passing end is written.  Thresholds: delay 50 %, transition 20-80 %.
- * Search resolution (ns): hamsff__dfxtp_tg_1 832.6/990.5/1750.
+ * Search resolution (ns): hamsff__dfxtp_tg_1 762.1/922.5/1703.
  * Holds only the cells whose stated lowest supply (reports/stated_supply.csv) is at or below 0.40 V.
  * Do not edit: regenerate with make. */
 library ("hamsff__tt_025C_0v40") {
@@ -77,44 +77,44 @@ library ("hamsff__tt_025C_0v40") {
     cell ("hamsff__dfxtp_tg_1") {
       area : 35.03;
       cell_footprint : "hamsff__dfxtp";
-      cell_leakage_power : 2.207e-05;
+      cell_leakage_power : 2.233e-05;
       leakage_power () {
         value : 2.087e-05;
         when : "!CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.517e-05;
+        value : 2.566e-05;
         when : "!CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.496e-05;
+        value : 2.5e-05;
         when : "!CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 1.911e-05;
+        value : 1.967e-05;
         when : "!CLK&D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.087e-05;
+        value : 2.091e-05;
         when : "CLK&!D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.532e-05;
+        value : 2.588e-05;
         when : "CLK&!D&Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 2.042e-05;
+        value : 2.044e-05;
         when : "CLK&D&!Q";
         related_pg_pin : "VPWR";
       }
       leakage_power () {
-        value : 1.984e-05;
+        value : 2.02e-05;
         when : "CLK&D&Q";
         related_pg_pin : "VPWR";
       }
@@ -145,9 +145,9 @@ library ("hamsff__tt_025C_0v40") {
       pin ("CLK") {
         direction : "input";
         clock : "true";
-        capacitance : 0.001877;
-        rise_capacitance : 0.001877;
-        fall_capacitance : 0.001878;
+        capacitance : 0.001919;
+        rise_capacitance : 0.001918;
+        fall_capacitance : 0.001919;
         max_transition : 7.32e+04;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -155,11 +155,11 @@ library ("hamsff__tt_025C_0v40") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
-            values("0.0008412, 0.0008403, 0.0008388, 0.0008369, 0.0008346, 0.0008321, 0.0008304");
+            values("0.0008584, 0.000857, 0.0008534, 0.0008489, 0.0008433, 0.0008373, 0.0008317");
           }
           fall_power ("hamsff_pwr_7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
-            values("0.001055, 0.001053, 0.001052, 0.001049, 0.001047, 0.001044, 0.001042");
+            values("0.001269, 0.001266, 0.001263, 0.001259, 0.001254, 0.001249, 0.001243");
           }
         }
         timing () {
@@ -168,19 +168,19 @@ library ("hamsff__tt_025C_0v40") {
           timing_type : "min_pulse_width";
           rise_constraint ("hamsff_mpw_3") {
             index_1("2.73e+03, 1.41e+04, 7.32e+04");
-            values("3.507e+04, 3.405e+04, 1.281e+05");
+            values("3.568e+04, 3.49e+04, 1.281e+05");
           }
           fall_constraint ("hamsff_mpw_3") {
             index_1("2.73e+03, 1.41e+04, 7.32e+04");
-            values("3.898e+04, 4.295e+04, 1.281e+05");
+            values("4e+04, 4.575e+04, 1.281e+05");
           }
         }
       }
       pin ("D") {
         direction : "input";
-        capacitance : 0.005896;
-        rise_capacitance : 0.0059;
-        fall_capacitance : 0.005892;
+        capacitance : 0.005727;
+        rise_capacitance : 0.005729;
+        fall_capacitance : 0.005725;
         max_transition : 7.32e+04;
         related_ground_pin : "VGND";
         related_power_pin : "VPWR";
@@ -188,11 +188,11 @@ library ("hamsff__tt_025C_0v40") {
           related_pg_pin : "VPWR";
           rise_power ("hamsff_pwr_7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
-            values("0.0002803, 0.0002794, 0.0002786, 0.0002774, 0.0002764, 0.0002755, 0.0002749");
+            values("0.0002482, 0.0002468, 0.0002455, 0.0002439, 0.0002426, 0.0002414, 0.0002395");
           }
           fall_power ("hamsff_pwr_7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
-            values("0.001072, 0.001071, 0.00107, 0.001069, 0.001067, 0.001066, 0.001064");
+            values("0.001245, 0.001244, 0.001243, 0.001242, 0.00124, 0.001238, 0.001234");
           }
         }
         timing () {
@@ -201,16 +201,16 @@ library ("hamsff__tt_025C_0v40") {
           rise_constraint ("hamsff_cons_3x3") {
             index_1("2.73e+03, 1.41e+04, 7.32e+04");
             index_2("2.73e+03, 1.41e+04, 7.32e+04");
-            values("9763, 1.684e+04, 5.8e+04", \
-              "1822, 8900, 5.006e+04", \
-              "-3.267e+04, -2.656e+04, 1.211e+04");
+            values("7416, 1.441e+04, 5.567e+04", \
+              "-1021, 6650, 4.835e+04", \
+              "-3.267e+04, -2.802e+04, 1.017e+04");
           }
           fall_constraint ("hamsff_cons_3x3") {
             index_1("2.73e+03, 1.41e+04, 7.32e+04");
             index_2("2.73e+03, 1.41e+04, 7.32e+04");
-            values("1.51e+04, 2.29e+04, 6.389e+04", \
-              "8057, 1.536e+04, 5.603e+04", \
-              "-1.499e+04, -8094, 3.089e+04");
+            values("1.286e+04, 1.986e+04, 6.073e+04", \
+              "8812, 1.37e+04, 5.34e+04", \
+              "-1.154e+04, -4673, 3.139e+04");
           }
         }
         timing () {
@@ -219,16 +219,16 @@ library ("hamsff__tt_025C_0v40") {
           rise_constraint ("hamsff_cons_3x3") {
             index_1("2.73e+03, 1.41e+04, 7.32e+04");
             index_2("2.73e+03, 1.41e+04, 7.32e+04");
-            values("7660, 1.314e+04, 5.75e+04", \
-              "1.537e+04, 1.884e+04, 6.272e+04", \
-              "5.207e+04, 4.591e+04, 8.027e+04");
+            values("9484, 1.345e+04, 5.677e+04", \
+              "1.715e+04, 1.975e+04, 6.264e+04", \
+              "5.377e+04, 4.8e+04, 8.096e+04");
           }
           fall_constraint ("hamsff_cons_3x3") {
             index_1("2.73e+03, 1.41e+04, 7.32e+04");
             index_2("2.73e+03, 1.41e+04, 7.32e+04");
-            values("-522.8, -7833, -3.564e+04", \
-              "4804, -2506, -3.053e+04", \
-              "2.533e+04, 1.899e+04, -1.505e+04");
+            values("-811, -7839, -3.462e+04", \
+              "4400, -2628, -2.944e+04", \
+              "2.448e+04, 1.825e+04, -1.436e+04");
           }
         }
       }
@@ -246,46 +246,46 @@ library ("hamsff__tt_025C_0v40") {
           cell_rise ("hamsff_del_7x7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
             index_2("0.00134, 0.00268, 0.00536, 0.0107, 0.0214, 0.0428, 0.0857");
-            values("4.199e+04, 4.422e+04, 4.868e+04, 5.754e+04, 7.529e+04, 1.108e+05, 1.818e+05", \
-              "4.333e+04, 4.557e+04, 5.002e+04, 5.888e+04, 7.663e+04, 1.121e+05, 1.831e+05", \
-              "4.566e+04, 4.789e+04, 5.235e+04, 6.122e+04, 7.896e+04, 1.144e+05, 1.855e+05", \
-              "4.967e+04, 5.191e+04, 5.636e+04, 6.523e+04, 8.297e+04, 1.184e+05, 1.895e+05", \
-              "5.666e+04, 5.889e+04, 6.335e+04, 7.221e+04, 8.996e+04, 1.254e+05, 1.965e+05", \
-              "6.868e+04, 7.091e+04, 7.536e+04, 8.423e+04, 1.02e+05, 1.374e+05, 2.085e+05", \
-              "8.775e+04, 8.999e+04, 9.444e+04, 1.033e+05, 1.21e+05, 1.565e+05, 2.276e+05");
+            values("4.555e+04, 4.78e+04, 5.227e+04, 6.115e+04, 7.891e+04, 1.144e+05, 1.854e+05", \
+              "4.688e+04, 4.913e+04, 5.36e+04, 6.248e+04, 8.024e+04, 1.157e+05, 1.868e+05", \
+              "4.919e+04, 5.145e+04, 5.592e+04, 6.479e+04, 8.255e+04, 1.18e+05, 1.891e+05", \
+              "5.317e+04, 5.543e+04, 5.99e+04, 6.878e+04, 8.654e+04, 1.22e+05, 1.931e+05", \
+              "6.013e+04, 6.238e+04, 6.685e+04, 7.573e+04, 9.349e+04, 1.29e+05, 2e+05", \
+              "7.215e+04, 7.441e+04, 7.889e+04, 8.776e+04, 1.055e+05, 1.41e+05, 2.12e+05", \
+              "9.157e+04, 9.382e+04, 9.829e+04, 1.072e+05, 1.249e+05, 1.604e+05, 2.315e+05");
           }
           rise_transition ("hamsff_del_7x7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
             index_2("0.00134, 0.00268, 0.00536, 0.0107, 0.0214, 0.0428, 0.0857");
-            values("1.136e+04, 1.454e+04, 2.093e+04, 3.37e+04, 5.927e+04, 1.102e+05, 2.119e+05", \
-              "1.136e+04, 1.454e+04, 2.093e+04, 3.37e+04, 5.926e+04, 1.102e+05, 2.119e+05", \
-              "1.136e+04, 1.454e+04, 2.093e+04, 3.37e+04, 5.927e+04, 1.102e+05, 2.119e+05", \
-              "1.136e+04, 1.454e+04, 2.093e+04, 3.37e+04, 5.926e+04, 1.102e+05, 2.12e+05", \
-              "1.136e+04, 1.454e+04, 2.093e+04, 3.369e+04, 5.926e+04, 1.102e+05, 2.12e+05", \
-              "1.136e+04, 1.454e+04, 2.093e+04, 3.369e+04, 5.926e+04, 1.102e+05, 2.12e+05", \
-              "1.136e+04, 1.454e+04, 2.093e+04, 3.371e+04, 5.926e+04, 1.102e+05, 2.12e+05");
+            values("1.095e+04, 1.413e+04, 2.052e+04, 3.329e+04, 5.884e+04, 1.098e+05, 2.115e+05", \
+              "1.095e+04, 1.413e+04, 2.052e+04, 3.328e+04, 5.884e+04, 1.098e+05, 2.115e+05", \
+              "1.095e+04, 1.413e+04, 2.052e+04, 3.329e+04, 5.884e+04, 1.098e+05, 2.114e+05", \
+              "1.095e+04, 1.413e+04, 2.052e+04, 3.328e+04, 5.885e+04, 1.098e+05, 2.114e+05", \
+              "1.095e+04, 1.413e+04, 2.052e+04, 3.329e+04, 5.884e+04, 1.098e+05, 2.116e+05", \
+              "1.095e+04, 1.413e+04, 2.052e+04, 3.328e+04, 5.884e+04, 1.098e+05, 2.115e+05", \
+              "1.095e+04, 1.413e+04, 2.052e+04, 3.328e+04, 5.884e+04, 1.098e+05, 2.116e+05");
           }
           cell_fall ("hamsff_del_7x7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
             index_2("0.00134, 0.00268, 0.00536, 0.0107, 0.0214, 0.0428, 0.0857");
-            values("3.585e+04, 3.694e+04, 3.873e+04, 4.163e+04, 4.644e+04, 5.505e+04, 7.176e+04", \
-              "3.724e+04, 3.832e+04, 4.012e+04, 4.301e+04, 4.782e+04, 5.644e+04, 7.311e+04", \
-              "3.963e+04, 4.072e+04, 4.252e+04, 4.54e+04, 5.022e+04, 5.882e+04, 7.554e+04", \
-              "4.375e+04, 4.484e+04, 4.664e+04, 4.952e+04, 5.435e+04, 6.296e+04, 7.963e+04", \
-              "5.086e+04, 5.195e+04, 5.376e+04, 5.665e+04, 6.146e+04, 7.008e+04, 8.677e+04", \
-              "6.292e+04, 6.401e+04, 6.58e+04, 6.869e+04, 7.351e+04, 8.213e+04, 9.881e+04", \
-              "8.175e+04, 8.284e+04, 8.464e+04, 8.752e+04, 9.233e+04, 1.01e+05, 1.176e+05");
+            values("3.25e+04, 3.353e+04, 3.526e+04, 3.81e+04, 4.291e+04, 5.156e+04, 6.832e+04", \
+              "3.389e+04, 3.492e+04, 3.665e+04, 3.95e+04, 4.431e+04, 5.296e+04, 6.971e+04", \
+              "3.631e+04, 3.734e+04, 3.908e+04, 4.193e+04, 4.674e+04, 5.539e+04, 7.216e+04", \
+              "4.049e+04, 4.153e+04, 4.327e+04, 4.613e+04, 5.094e+04, 5.961e+04, 7.635e+04", \
+              "4.771e+04, 4.876e+04, 5.051e+04, 5.337e+04, 5.819e+04, 6.687e+04, 8.363e+04", \
+              "5.999e+04, 6.105e+04, 6.281e+04, 6.568e+04, 7.05e+04, 7.918e+04, 9.594e+04", \
+              "7.946e+04, 8.052e+04, 8.229e+04, 8.516e+04, 9e+04, 9.868e+04, 1.154e+05");
           }
           fall_transition ("hamsff_del_7x7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
             index_2("0.00134, 0.00268, 0.00536, 0.0107, 0.0214, 0.0428, 0.0857");
-            values("7137, 7781, 9031, 1.155e+04, 1.691e+04, 2.851e+04, 5.3e+04", \
-              "7146, 7789, 9031, 1.155e+04, 1.691e+04, 2.85e+04, 5.3e+04", \
-              "7159, 7777, 9031, 1.154e+04, 1.691e+04, 2.85e+04, 5.301e+04", \
-              "7153, 7791, 9038, 1.155e+04, 1.692e+04, 2.851e+04, 5.3e+04", \
-              "7161, 7805, 9044, 1.156e+04, 1.692e+04, 2.851e+04, 5.301e+04", \
-              "7179, 7810, 9046, 1.156e+04, 1.691e+04, 2.851e+04, 5.3e+04", \
-              "7179, 7806, 9045, 1.157e+04, 1.691e+04, 2.85e+04, 5.3e+04");
+            values("6773, 7557, 9039, 1.188e+04, 1.756e+04, 2.937e+04, 5.39e+04", \
+              "6788, 7564, 9050, 1.188e+04, 1.757e+04, 2.937e+04, 5.39e+04", \
+              "6811, 7589, 9072, 1.19e+04, 1.758e+04, 2.938e+04, 5.39e+04", \
+              "6853, 7638, 9111, 1.193e+04, 1.76e+04, 2.938e+04, 5.39e+04", \
+              "6913, 7687, 9158, 1.197e+04, 1.762e+04, 2.938e+04, 5.39e+04", \
+              "6978, 7754, 9206, 1.2e+04, 1.764e+04, 2.939e+04, 5.39e+04", \
+              "7012, 7779, 9229, 1.202e+04, 1.764e+04, 2.939e+04, 5.39e+04");
           }
         }
         internal_power () {
@@ -294,24 +294,24 @@ library ("hamsff__tt_025C_0v40") {
           rise_power ("hamsff_pwr_7x7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
             index_2("0.00134, 0.00268, 0.00536, 0.0107, 0.0214, 0.0428, 0.0857");
-            values("0.0007767, 0.0007761, 0.0007751, 0.000773, 0.0007709, 0.0007667, 0.0007554", \
-              "0.0007767, 0.0007761, 0.000775, 0.0007733, 0.0007708, 0.0007667, 0.0007622", \
-              "0.0007768, 0.0007765, 0.0007753, 0.0007735, 0.0007706, 0.0007669, 0.0007532", \
-              "0.0007771, 0.0007769, 0.0007758, 0.0007734, 0.0007708, 0.0007678, 0.0007588", \
-              "0.000779, 0.0007786, 0.0007773, 0.0007755, 0.0007731, 0.0007692, 0.000756", \
-              "0.0007835, 0.000783, 0.0007821, 0.0007798, 0.0007776, 0.0007738, 0.0007645", \
-              "0.0007927, 0.0007925, 0.0007912, 0.0007893, 0.0007871, 0.0007831, 0.0007674");
+            values("0.0009456, 0.0009445, 0.0009431, 0.000942, 0.000939, 0.0009345, 0.0009274", \
+              "0.0009452, 0.0009441, 0.0009433, 0.0009401, 0.0009382, 0.0009345, 0.0009253", \
+              "0.0009445, 0.0009445, 0.0009435, 0.0009407, 0.0009386, 0.0009343, 0.0009273", \
+              "0.0009455, 0.0009451, 0.000944, 0.0009415, 0.0009391, 0.0009353, 0.0009291", \
+              "0.0009473, 0.000947, 0.000946, 0.0009435, 0.0009411, 0.0009372, 0.0009305", \
+              "0.0009533, 0.0009531, 0.0009517, 0.0009493, 0.0009468, 0.0009433, 0.0009373", \
+              "0.0009648, 0.0009644, 0.0009632, 0.0009612, 0.0009587, 0.0009549, 0.0009434");
           }
           fall_power ("hamsff_pwr_7x7") {
             index_1("2.73e+03, 4.72e+03, 8.17e+03, 1.41e+04, 2.44e+04, 4.23e+04, 7.32e+04");
             index_2("0.00134, 0.00268, 0.00536, 0.0107, 0.0214, 0.0428, 0.0857");
-            values("0.0009024, 0.0009027, 0.0009035, 0.0009042, 0.0009034, 0.0009024, 0.0008996", \
-              "0.0009019, 0.0009022, 0.0009028, 0.0009035, 0.0009026, 0.0009014, 0.0008996", \
-              "0.0009011, 0.0009018, 0.0009022, 0.0009026, 0.0009019, 0.0009012, 0.0008986", \
-              "0.0009001, 0.0009005, 0.0009012, 0.0009015, 0.000901, 0.0008999, 0.0008979", \
-              "0.0008986, 0.0008991, 0.0008998, 0.0009002, 0.0008996, 0.0008984, 0.0008966", \
-              "0.000897, 0.0008976, 0.0008981, 0.0008982, 0.0008978, 0.0008969, 0.000895", \
-              "0.0008951, 0.0008956, 0.0008962, 0.0008964, 0.0008961, 0.0008952, 0.0008935");
+            values("0.0008521, 0.0008539, 0.0008571, 0.0008592, 0.0008585, 0.0008563, 0.0008526", \
+              "0.0008521, 0.0008537, 0.0008566, 0.0008585, 0.0008582, 0.000856, 0.0008538", \
+              "0.0008503, 0.0008529, 0.0008558, 0.0008572, 0.000857, 0.0008551, 0.0008525", \
+              "0.0008488, 0.000851, 0.0008538, 0.0008553, 0.0008553, 0.0008528, 0.0008502", \
+              "0.0008463, 0.0008487, 0.0008515, 0.0008528, 0.0008526, 0.0008505, 0.0008479", \
+              "0.0008434, 0.0008458, 0.0008483, 0.0008497, 0.0008497, 0.000848, 0.0008453", \
+              "0.0008398, 0.0008421, 0.0008445, 0.0008463, 0.0008468, 0.0008453, 0.0008428");
           }
         }
       }

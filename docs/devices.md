@@ -24,7 +24,9 @@ beat one pair per cell (tables below), so each cell keeps one flavour per side p
 ### The chosen devices at every corner
 
 Hand-written schematics as committed (`study/cand_final.tcl`: `chosen asis`), each corner one
-ngspice session beside kit dfxtp_1 and dfrtp_1. Supply grids: tt and sf 0.5 V down to
+ngspice session beside kit dfxtp_1 and dfrtp_1 from the kit's schematic netlist: schematics
+beside schematics, neither with wiring (the extracted cells against the kit extracted alike are
+in `reports/topology.md`). Supply grids: tt and sf 0.5 V down to
 0.125 V in 25 mV steps; ss, ff and fs 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15 V; tt and ss at 125 C and -40 C 0.5, 0.4, 0.3, 0.25, 0.2 V (a corner missing from the table did not finish in this session). Energy, clock-to-Q and the minimum-energy point at tt;
 leakage at 0.5 V tt from `-leakonly` (D held low, then high, CLK low after one pulse; the
 cell's own supply only).

@@ -63,12 +63,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.5676 | 0.4814 | 0.2824 | -0.07899 | 2.217 | 0.02834 | 0.9958 of 0.009181/0.009628/0.01154 |
-| hamsff__dfbbp_nand_1 | this code | 0.7215 | 0.8086 | 0.5746 | -0.3301 | 11.19 | 0.05284 | 0.9822 of 0.01406/0.01443/0.01591 |
-| hamsff__dfbbp_tg_1 | this code | 0.4972 | 0.4181 | 0.1197 | 0.03837 | 2.204 | 0.02549 | 0.9847 of 0.007922/0.008361/0.009982 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.5037 | 0.363 | 0.2311 | -0.08029 | 2.424 | 0.0192 | 0.9 of 0.006815/0.007261/0.008904 |
-| hamsff__dfxtp_nand_1 | this code | 0.5817 | 0.6973 | 0.6599 | -0.2177 | 9.242 | 0.04266 | 0.9811 of 0.01123/0.01163/0.01359 |
-| hamsff__dfxtp_tg_1 | this code | 0.4365 | 0.3155 | 0.09081 | 0.04143 | 2.426 | 0.01368 | 0.9257 of 0.005871/0.006311/0.007898 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.6146 | 0.508 | 0.2957 | -0.03965 | 2.271 | 0.03015 | 0.9858 of 0.009712/0.01016/0.0121 |
+| hamsff__dfbbp_nand_1 | this code | 0.7316 | 0.8326 | 0.6219 | -0.3146 | 10.05 | 0.0516 | 0.9889 of 0.01427/0.01463/0.01605 |
+| hamsff__dfbbp_tg_1 | this code | 0.513 | 0.4168 | 0.1327 | 0.04305 | 2.298 | 0.02498 | 0.9923 of 0.007905/0.008335/0.009998 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.5283 | 0.3611 | 0.2454 | -0.07718 | 2.464 | 0.01915 | 0.966 of 0.006781/0.007221/0.008926 |
+| hamsff__dfxtp_nand_1 | this code | 0.5956 | 0.7192 | 0.6976 | -0.211 | 8.5 | 0.04206 | 0.9451 of 0.01152/0.01191/0.01382 |
+| hamsff__dfxtp_tg_1 | this code | 0.4562 | 0.3175 | 0.09071 | 0.04627 | 2.457 | 0.01368 | 0.9287 of 0.005916/0.00635/0.007987 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.3969 | 0.3526 | 0.1314 | -0.04185 | 1.794 | 0.008439 | |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.4109 | 0.4274 | 0.1349 | -0.04549 | 1.788 | 0.01165 | |
 
@@ -80,12 +80,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.8532 | 0.7618 | 0.4435 | -0.1175 | 2.141 | 0.0527 | 0.9958 of 0.01452/0.01524/0.01838 |
-| hamsff__dfbbp_nand_1 | this code | 1.055 | 1.328 | 0.8394 | -0.5584 | 11.1 | 0.7122 | 1 of 0.02052/0.0211/0.02332 |
-| hamsff__dfbbp_tg_1 | this code | 0.7408 | 0.6584 | 0.1767 | 0.06272 | 2.166 | 0.05188 | 0.9693 of 0.01246/0.01317/0.01605 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.7524 | 0.5693 | 0.3472 | -0.1164 | 2.392 | 0.03889 | 1 of 0.01069/0.01139/0.0143 |
-| hamsff__dfxtp_nand_1 | this code | 0.814 | 1.11 | 0.9622 | -0.3569 | 9.281 | 0.6228 | 0.9 of 0.01571/0.01628/0.01919 |
-| hamsff__dfxtp_tg_1 | this code | 0.6399 | 0.4878 | 0.1282 | 0.06696 | 2.371 | 0.03743 | 0.926 of 0.009064/0.009756/0.01258 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.9277 | 0.8064 | 0.4637 | -0.05955 | 2.232 | 0.05332 | 0.9665 of 0.01542/0.01613/0.0193 |
+| hamsff__dfbbp_nand_1 | this code | 1.075 | 1.364 | 0.9125 | -0.5322 | 9.836 | 0.7119 | 1 of 0.02094/0.02149/0.02366 |
+| hamsff__dfbbp_tg_1 | this code | 0.7665 | 0.6565 | 0.1923 | 0.07093 | 2.236 | 0.05144 | 0.9747 of 0.01245/0.01313/0.01607 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.7944 | 0.5695 | 0.3757 | -0.1125 | 2.417 | 0.03877 | 0.9224 of 0.0107/0.01139/0.01436 |
+| hamsff__dfxtp_nand_1 | this code | 0.8382 | 1.145 | 1.018 | -0.3573 | 8.342 | 0.6226 | 0.9 of 0.01622/0.01676/0.01961 |
+| hamsff__dfxtp_tg_1 | this code | 0.6706 | 0.491 | 0.1279 | 0.07527 | 2.396 | 0.03743 | 0.9806 of 0.009134/0.009819/0.01269 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.7752 | 0.68 | 0.2975 | -0.08839 | 1.657 | 14.65 | |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.7893 | 0.8669 | 0.305 | -0.09338 | 1.693 | 18.85 | |
 
@@ -97,12 +97,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 0.4338 | 0.3399 | 0.2062 | -0.06048 | 2.238 | 0.04756 | 0.9999 of 0.006465/0.006797/0.007988 |
-| hamsff__dfbbp_nand_1 | this code | 0.5391 | 0.5377 | 0.424 | -0.2108 | 11.39 | 0.05046 | 0.9842 of 0.01044/0.01075/0.01177 |
-| hamsff__dfbbp_tg_1 | this code | 0.3834 | 0.2957 | 0.09985 | 0.02516 | 2.237 | 0.05677 | 0.9746 of 0.00559/0.005913/0.006841 |
-| hamsff__dfxtp_c2mos_1 | this code | 0.3883 | 0.2566 | 0.1722 | -0.05246 | 2.466 | 0.0384 | 0.9902 of 0.004803/0.005132/0.006066 |
-| hamsff__dfxtp_nand_1 | this code | 0.4528 | 0.478 | 0.4825 | -0.1455 | 9.341 | 0.04027 | 0.9828 of 0.00872/0.009055/0.01051 |
-| hamsff__dfxtp_tg_1 | this code | 0.3424 | 0.2253 | 0.07806 | 0.02779 | 2.464 | 0.04383 | 0.9101 of 0.004182/0.004506/0.005403 |
+| hamsff__dfbbp_c2mos_1 | this code | 0.4679 | 0.3569 | 0.2142 | -0.03429 | 2.334 | 0.04951 | 0.9988 of 0.006806/0.007138/0.008378 |
+| hamsff__dfbbp_nand_1 | this code | 0.5438 | 0.5546 | 0.4575 | -0.2058 | 10.16 | 0.04916 | 0.982 of 0.0106/0.01088/0.012 |
+| hamsff__dfbbp_tg_1 | this code | 0.3945 | 0.2949 | 0.1117 | 0.0281 | 2.327 | 0.05676 | 0.9672 of 0.005578/0.005899/0.006869 |
+| hamsff__dfxtp_c2mos_1 | this code | 0.4051 | 0.2541 | 0.1814 | -0.05255 | 2.492 | 0.03509 | 0.9843 of 0.004753/0.005082/0.006077 |
+| hamsff__dfxtp_nand_1 | this code | 0.461 | 0.4926 | 0.5078 | -0.1383 | 8.511 | 0.03966 | 0.9826 of 0.008896/0.009219/0.01065 |
+| hamsff__dfxtp_tg_1 | this code | 0.3568 | 0.2268 | 0.08018 | 0.03059 | 2.498 | 0.04384 | 0.9898 of 0.004215/0.004535/0.00548 |
 | sky130_fd_sc_hd__dfxtp_1 | kit's own Liberty (interpolated) | 0.2592 | 0.23 | 0.08381 | -0.02018 | 1.858 | 0.01452 | |
 | sky130_fd_sc_hd__dfrtp_1 | kit's own Liberty (interpolated) | 0.2709 | 0.2755 | 0.08625 | -0.02289 | 1.878 | 0.01398 | |
 
@@ -114,12 +114,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 1046 | 919.5 | 840.6 | -217.2 | 1.705 | 4.342e-05 | 0.9384 of 16.63/18.39/29 |
-| hamsff__dfbbp_nand_1 | this code | 392.6 | 339.9 | 395.7 | -162.6 | 8.887 | 0.00158 | 0.9991 of 5.186/6.799/15.12 |
-| hamsff__dfbbp_tg_1 | this code | 885 | 724.1 | 388.1 | 137.8 | 1.7 | 4.634e-05 | 0.9749 of 12.62/14.48/24.88 |
-| hamsff__dfxtp_c2mos_1 | this code | 922.7 | 748.9 | 691.1 | -153.8 | 1.923 | 4.355e-05 | 0.9874 of 13.23/14.98/25.32 |
-| hamsff__dfxtp_nand_1 | this code | 364.5 | 326.7 | 376 | -135.4 | 7.534 | 0.001398 | 0.9926 of 4.956/6.533/14.77 |
-| hamsff__dfxtp_tg_1 | this code | 803 | 559.7 | 310.8 | 134.6 | 1.915 | 4.568e-05 | 0.9639 of 9.336/11.19/21.55 |
+| hamsff__dfbbp_c2mos_1 | this code | 1164 | 963.5 | 880.1 | -215.3 | 1.782 | 4.405e-05 | 0.9696 of 17.52/19.27/29.86 |
+| hamsff__dfbbp_nand_1 | this code | 390.5 | 362.8 | 416.5 | -141.7 | 7.611 | 0.00158 | 0.9678 of 5.667/7.256/15.56 |
+| hamsff__dfbbp_tg_1 | this code | 912.7 | 656.7 | 385.7 | 132.2 | 1.793 | 4.632e-05 | 0.9856 of 11.24/13.13/23.72 |
+| hamsff__dfxtp_c2mos_1 | this code | 986.1 | 746.1 | 748.1 | -153.7 | 1.956 | 4.363e-05 | 1 of 13.21/14.92/25.26 |
+| hamsff__dfxtp_nand_1 | this code | 365.3 | 347.9 | 395.2 | -126.6 | 6.701 | 0.001398 | 0.9955 of 5.392/6.957/15.18 |
+| hamsff__dfxtp_tg_1 | this code | 843.1 | 508.4 | 279.1 | 136.1 | 1.956 | 4.516e-05 | 0.9311 of 8.293/10.17/20.71 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at tt_025C_0v60 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at tt_025C_0v60 | | | | | | | |
 
@@ -131,12 +131,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 4896 | 4218 | 4095 | -818.8 | 1.673 | 1.523e-05 | 0.992 of 76.03/84.35/130.2 |
-| hamsff__dfbbp_nand_1 | this code | 1049 | 953.1 | 1077 | -553.2 | 8.745 | 0.0005263 | 1 of 11.61/19.06/50.78 |
-| hamsff__dfbbp_tg_1 | this code | 4151 | 3255 | 1963 | 659.6 | 1.669 | 1.647e-05 | 1 of 56.2/65.11/109.7 |
-| hamsff__dfxtp_c2mos_1 | this code | 4348 | 3531 | 3396 | -613.8 | 1.89 | 1.258e-05 | 0.9121 of 62.32/70.63/115 |
-| hamsff__dfxtp_nand_1 | this code | 990.3 | 921.4 | 1086 | -494.5 | 7.426 | 0.0003889 | 0.9519 of 11.06/18.43/49.71 |
-| hamsff__dfxtp_tg_1 | this code | 3830 | 2601 | 1569 | 664.2 | 1.88 | 1.383e-05 | 0.9938 of 43.11/52.01/96.37 |
+| hamsff__dfbbp_c2mos_1 | this code | 5460 | 4394 | 4278 | -795.7 | 1.749 | 1.548e-05 | 0.9677 of 79.59/87.87/133.7 |
+| hamsff__dfbbp_nand_1 | this code | 1043 | 995.7 | 1170 | -503.4 | 7.471 | 0.0005263 | 1 of 12.6/19.91/51.93 |
+| hamsff__dfbbp_tg_1 | this code | 4276 | 2903 | 1918 | 646 | 1.761 | 1.669e-05 | 1 of 48.92/58.06/103.5 |
+| hamsff__dfxtp_c2mos_1 | this code | 4639 | 3501 | 3637 | -611.6 | 1.923 | 1.366e-05 | 0.9915 of 61.92/70.01/114.4 |
+| hamsff__dfxtp_nand_1 | this code | 993.1 | 961 | 1156 | -482.8 | 6.593 | 0.0003915 | 0.9416 of 11.98/19.22/50.81 |
+| hamsff__dfxtp_tg_1 | this code | 4019 | 2319 | 1400 | 674.2 | 1.924 | 1.432e-05 | 0.9348 of 37.33/46.38/91.61 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ss_025C_0v60 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ss_025C_0v60 | | | | | | | |
 
@@ -148,12 +148,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 267.2 | 257.6 | 204.9 | -84.23 | 1.748 | 0.0001655 | 1 of 4.725/5.151/7.631 |
-| hamsff__dfbbp_nand_1 | this code | 168.7 | 143.1 | 156.4 | -59.97 | 9.05 | 0.006351 | 0.9793 of 2.468/2.862/4.952 |
-| hamsff__dfbbp_tg_1 | this code | 227.9 | 209.8 | 105.9 | 30.76 | 1.744 | 0.0001788 | 0.974 of 3.748/4.196/6.683 |
-| hamsff__dfxtp_c2mos_1 | this code | 232.7 | 193.2 | 162.6 | -50.21 | 1.966 | 0.0001555 | 1 of 3.441/3.865/6.321 |
-| hamsff__dfxtp_nand_1 | this code | 153.7 | 136.4 | 150.4 | -45.26 | 7.664 | 0.005485 | 0.986 of 2.342/2.728/4.797 |
-| hamsff__dfxtp_tg_1 | this code | 195.5 | 147.2 | 67.95 | 32.67 | 1.956 | 0.000165 | 0.9799 of 2.498/2.944/5.425 |
+| hamsff__dfbbp_c2mos_1 | this code | 297.7 | 274.3 | 213.8 | -61.24 | 1.824 | 0.0001646 | 0.9949 of 5.059/5.486/7.957 |
+| hamsff__dfbbp_nand_1 | this code | 168.2 | 154.7 | 166.4 | -49.9 | 7.776 | 0.006351 | 0.9913 of 2.692/3.093/5.149 |
+| hamsff__dfbbp_tg_1 | this code | 236.5 | 193.7 | 111.1 | 31.75 | 1.837 | 0.0001788 | 0.9899 of 3.421/3.873/6.393 |
+| hamsff__dfxtp_c2mos_1 | this code | 250.9 | 195.1 | 176.8 | -50.54 | 1.999 | 0.0001553 | 1 of 3.483/3.902/6.349 |
+| hamsff__dfxtp_nand_1 | this code | 154.6 | 147.1 | 161 | -40.68 | 6.829 | 0.005484 | 0.9906 of 2.541/2.942/4.981 |
+| hamsff__dfxtp_tg_1 | this code | 206.1 | 136.1 | 59.94 | 33.43 | 1.998 | 0.0001653 | 0.9376 of 2.273/2.722/5.235 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ff_025C_0v60 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ff_025C_0v60 | | | | | | | |
 
@@ -165,12 +165,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 7802 | 7174 | 5992 | -2085 | 1.68 | 3.214e-05 | 0.9941 of 130/143.5/217.5 |
-| hamsff__dfbbp_nand_1 | this code | 1961 | 1992 | 1942 | -1112 | 8.63 | 0.001248 | 1 of 27.32/39.23/93.85 |
-| hamsff__dfbbp_tg_1 | this code | 6665 | 5758 | 2723 | 1050 | 1.675 | 3.379e-05 | 0.9995 of 101.1/115.2/188.3 |
-| hamsff__dfxtp_c2mos_1 | this code | 6840 | 5686 | 4826 | -1323 | 1.896 | 3.067e-05 | 0.9216 of 100.4/113.7/186.4 |
-| hamsff__dfxtp_nand_1 | this code | 1800 | 1838 | 1938 | -945.2 | 7.357 | 0.001049 | 0.9732 of 23.71/36/88.96 |
-| hamsff__dfxtp_tg_1 | this code | 5871 | 4340 | 2115 | 1079 | 1.889 | 3.289e-05 | 0.9874 of 72.76/86.79/159.7 |
+| hamsff__dfbbp_c2mos_1 | this code | 8721 | 7601 | 6241 | -1888 | 1.755 | 3.149e-05 | 0.976 of 138.6/152/225.8 |
+| hamsff__dfbbp_nand_1 | this code | 1963 | 2077 | 2149 | -1039 | 7.362 | 0.001247 | 1 of 27.47/39.26/95.02 |
+| hamsff__dfbbp_tg_1 | this code | 6901 | 5283 | 2811 | 1069 | 1.767 | 3.385e-05 | 0.9629 of 91.39/105.7/180.2 |
+| hamsff__dfxtp_c2mos_1 | this code | 7347 | 5715 | 5229 | -1330 | 1.931 | 3.129e-05 | 0.9595 of 101.1/114.3/186.8 |
+| hamsff__dfxtp_nand_1 | this code | 1813 | 1922 | 2076 | -917.4 | 6.525 | 0.001048 | 0.9683 of 24.11/36.25/89.95 |
+| hamsff__dfxtp_tg_1 | this code | 6182 | 3989 | 1858 | 1120 | 1.93 | 3.243e-05 | 0.9379 of 65.59/79.78/154 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at tt_025C_0v50 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at tt_025C_0v50 | | | | | | | |
 
@@ -182,12 +182,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 4.936e+04 | 4.411e+04 | 4.14e+04 | -9403 | 1.658 | 5.438e-05 | 0.9869 of 792.3/882.2/1313 |
-| hamsff__dfbbp_nand_1 | this code | 7393 | 7504 | 6780 | -4936 | 8.521 | 0.0003967 | 0.9713 of 72.63/147.9/392.3 |
-| hamsff__dfbbp_tg_1 | this code | 4.208e+04 | 3.443e+04 | 1.924e+04 | 7628 | 1.654 | 4.9e-05 | 0.9765 of 593.1/688.5/1105 |
-| hamsff__dfxtp_c2mos_1 | this code | 4.38e+04 | 3.677e+04 | 3.38e+04 | -6706 | 1.874 | 1.009e-05 | 0.9725 of 645.6/735.4/1151 |
-| hamsff__dfxtp_nand_1 | this code | 6927 | 7104 | 6783 | -4645 | 7.271 | 0.0002985 | 0.9094 of 64.82/138.5/377.2 |
-| hamsff__dfxtp_tg_1 | this code | 3.846e+04 | 2.747e+04 | 1.543e+04 | 7508 | 1.867 | 1.048e-05 | 0.9396 of 453.7/549.4/963.6 |
+| hamsff__dfbbp_c2mos_1 | this code | 5.512e+04 | 4.615e+04 | 4.306e+04 | -9331 | 1.734 | 5.497e-05 | 0.9833 of 833.8/923.1/1353 |
+| hamsff__dfbbp_nand_1 | this code | 7406 | 7691 | 7190 | -4893 | 7.251 | 0.0003963 | 0.9805 of 72.95/148.1/401.9 |
+| hamsff__dfbbp_tg_1 | this code | 4.338e+04 | 3.085e+04 | 1.879e+04 | 7898 | 1.746 | 1.242e-05 | 0.9622 of 518.1/616.9/1045 |
+| hamsff__dfxtp_c2mos_1 | this code | 4.675e+04 | 3.654e+04 | 3.656e+04 | -6692 | 1.909 | 9.965e-06 | 0.9442 of 643.2/730.8/1147 |
+| hamsff__dfxtp_nand_1 | this code | 6995 | 7291 | 7094 | -4661 | 6.441 | 0.0003 | 0.9499 of 65.53/139.9/383.5 |
+| hamsff__dfxtp_tg_1 | this code | 4.037e+04 | 2.459e+04 | 1.346e+04 | 7698 | 1.909 | 1.081e-05 | 1 of 393.7/491.8/916.8 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ss_025C_0v50 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ss_025C_0v50 | | | | | | | |
 
@@ -199,12 +199,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 1802 | 1779 | 1171 | -295.7 | 1.712 | 0.000112 | 1 of 33/35.57/48.48 |
-| hamsff__dfbbp_nand_1 | this code | 723.7 | 718 | 742.8 | -351.1 | 8.769 | 0.004652 | 1 of 11.94/14.36/25.33 |
-| hamsff__dfbbp_tg_1 | this code | 1569 | 1500 | 785.1 | 188.3 | 1.706 | 0.0001213 | 0.9945 of 27.36/30.01/43.09 |
-| hamsff__dfxtp_c2mos_1 | this code | 1547 | 1220 | 843.6 | -313.7 | 1.928 | 0.0001048 | 0.9 of 21.83/24.39/37.3 |
-| hamsff__dfxtp_nand_1 | this code | 643.9 | 652.1 | 733.5 | -265.3 | 7.465 | 0.004022 | 1 of 10.57/12.88/23.76 |
-| hamsff__dfxtp_tg_1 | this code | 1249 | 965.3 | 364.9 | 216.7 | 1.919 | 0.0001132 | 0.9843 of 16.67/19.31/32.38 |
+| hamsff__dfbbp_c2mos_1 | this code | 2020 | 1934 | 1211 | -148.2 | 1.788 | 0.0001118 | 0.9744 of 36.09/38.67/51.53 |
+| hamsff__dfbbp_nand_1 | this code | 725.9 | 762.2 | 816.9 | -309.1 | 7.501 | 0.004652 | 0.9748 of 12.23/14.52/25.36 |
+| hamsff__dfbbp_tg_1 | this code | 1642 | 1426 | 843.6 | 201.1 | 1.799 | 0.0001225 | 0.9946 of 25.87/28.51/41.69 |
+| hamsff__dfxtp_c2mos_1 | this code | 1688 | 1254 | 921.4 | -288.4 | 1.963 | 0.0001048 | 0.9538 of 22.54/25.08/37.91 |
+| hamsff__dfxtp_nand_1 | this code | 651 | 695.3 | 790.6 | -249.2 | 6.628 | 0.004023 | 0.9774 of 10.76/13.02/23.93 |
+| hamsff__dfxtp_tg_1 | this code | 1326 | 924.6 | 326.6 | 214.4 | 1.962 | 0.0001134 | 0.9621 of 15.84/18.49/31.65 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ff_025C_0v50 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ff_025C_0v50 | | | | | | | |
 
@@ -216,12 +216,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 1.759e+07 | 1.579e+07 | 1.668e+07 | -1.58e+06 | 1.6 | 4.574e-05 | 1 of 2.858e+05/3.159e+05/4.533e+05 |
-| hamsff__dfbbp_nand_1 | does not work at this corner: mpwh_f_6: no pass/fail bracket found (window 33600000.0 33828752.10329887) | | | | | | | |
-| hamsff__dfbbp_tg_1 | does not work at this corner: mpwl_f_6: no pass/fail bracket found (window 2118139802.0961103 4269147176.8899927) | | | | | | | |
-| hamsff__dfxtp_c2mos_1 | this code | 1.584e+07 | 1.378e+07 | 1.461e+07 | -1.495e+06 | 2.729 | 3.347e-05 | 0.9939 of 2.475e+05/2.757e+05/4.338e+05 |
-| hamsff__dfxtp_nand_1 | does not work at this corner: mpwh_f_6: no pass/fail bracket found (window 1142708977.8785834 2287364675.879593) | | | | | | | |
-| hamsff__dfxtp_tg_1 | this code | 1.413e+07 | 9.561e+06 | 7.153e+06 | 2.777e+06 | 1.826 | 3.416e-06 | 0.9978 of 1.584e+05/1.912e+05/3.357e+05 |
+| hamsff__dfbbp_c2mos_1 | this code | 1.933e+07 | 1.635e+07 | 1.665e+07 | -1.603e+06 | 1.671 | 3.307e-06 | 0.9837 of 2.961e+05/3.27e+05/4.732e+05 |
+| hamsff__dfbbp_nand_1 | does not work at this corner: mpwa_s_6: no pass/fail bracket found (window 33600000.0 33839779.1934414) | | | | | | | |
+| hamsff__dfbbp_tg_1 | this code | 1.545e+07 | 9.562e+06 | 7.059e+06 | 2.795e+06 | 1.695 | 4.067e-05 | 0.9981 of 1.57e+05/1.912e+05/3.385e+05 |
+| hamsff__dfxtp_c2mos_1 | this code | 1.681e+07 | 1.328e+07 | 1.408e+07 | -1.472e+06 | 1.866 | 2.996e-06 | 0.9925 of 2.371e+05/2.656e+05/4.044e+05 |
+| hamsff__dfxtp_nand_1 | does not work at this corner: mpwh_f_6: no pass/fail bracket found (window 1145066354.3128762 2292152206.812593) | | | | | | | |
+| hamsff__dfxtp_tg_1 | this code | 1.473e+07 | 7.978e+06 | 5.402e+06 | 2.823e+06 | 1.877 | 3.402e-06 | 0.9908 of 1.237e+05/1.596e+05/3.093e+05 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ss_n40C_0v50 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ss_n40C_0v50 | | | | | | | |
 
@@ -233,12 +233,12 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 
 | cell | source | CLK->Q rise (ns) | CLK->Q fall (ns) | setup (ns) | hold (ns) | CLK cap (fF) | leakage (nW) | bracket / resolution (ns) |
 |---|---|---|---|---|---|---|---|---|
-| hamsff__dfbbp_c2mos_1 | this code | 115.5 | 126 | 90.66 | 10.79 | 1.865 | 0.3215 | 0.9907 of 2.201/2.31/2.846 |
-| hamsff__dfbbp_nand_1 | this code | 59.77 | 97.21 | 50.06 | -30.58 | 9.468 | 2.714 | 0.9841 of 1.099/1.195/1.641 |
-| hamsff__dfbbp_tg_1 | this code | 99.14 | 114.4 | 48.77 | 13.14 | 1.858 | 0.3433 | 0.9419 of 1.875/1.983/2.519 |
-| hamsff__dfxtp_c2mos_1 | this code | 97.98 | 70.17 | 46.86 | 5.411 | 2.082 | 0.2543 | 1 of 1.297/1.403/1.94 |
-| hamsff__dfxtp_nand_1 | this code | 42.76 | 76.33 | 50.7 | -27.59 | 7.995 | 2.366 | 0.9349 of 0.7663/0.8551/1.33 |
-| hamsff__dfxtp_tg_1 | this code | 69.92 | 61.11 | 13.61 | 15.59 | 2.069 | 0.2639 | 0.9321 of 1.114/1.222/1.76 |
+| hamsff__dfbbp_c2mos_1 | this code | 127.8 | 136.6 | 90.18 | 18.35 | 1.938 | 0.3215 | 0.9867 of 2.448/2.556/3.088 |
+| hamsff__dfbbp_nand_1 | this code | 61.7 | 99.59 | 57.05 | -34.08 | 8.208 | 2.714 | 0.9895 of 1.144/1.234/1.675 |
+| hamsff__dfbbp_tg_1 | this code | 106.1 | 114.8 | 53.66 | 15.1 | 1.948 | 0.3433 | 1 of 2.015/2.121/2.655 |
+| hamsff__dfxtp_c2mos_1 | this code | 107 | 73.86 | 46.48 | 7.722 | 2.113 | 0.2543 | 0.9654 of 1.373/1.477/2.01 |
+| hamsff__dfxtp_nand_1 | this code | 44.73 | 79.34 | 54.63 | -27.96 | 7.156 | 2.366 | 0.9771 of 0.8125/0.8947/1.363 |
+| hamsff__dfxtp_tg_1 | this code | 75.05 | 63.34 | 12.35 | 18.24 | 2.114 | 0.2639 | 0.9723 of 1.16/1.267/1.804 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ff_125C_0v50 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ff_125C_0v50 | | | | | | | |
 
@@ -255,7 +255,7 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 | hamsff__dfbbp_tg_1 | not characterised | | | | | | | |
 | hamsff__dfxtp_c2mos_1 | not characterised | | | | | | | |
 | hamsff__dfxtp_nand_1 | not characterised | | | | | | | |
-| hamsff__dfxtp_tg_1 | this code | 6.523e+04 | 4.952e+04 | 2.29e+04 | 1.314e+04 | 1.877 | 2.207e-05 | 0.9 of 832.6/990.5/1750 |
+| hamsff__dfxtp_tg_1 | this code | 6.878e+04 | 4.613e+04 | 1.986e+04 | 1.345e+04 | 1.919 | 2.233e-05 | 0.9 of 762.1/922.5/1703 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at tt_025C_0v40 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at tt_025C_0v40 | | | | | | | |
 
@@ -272,7 +272,7 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 | hamsff__dfbbp_tg_1 | not characterised | | | | | | | |
 | hamsff__dfxtp_c2mos_1 | not characterised | | | | | | | |
 | hamsff__dfxtp_nand_1 | not characterised | | | | | | | |
-| hamsff__dfxtp_tg_1 | this code | 5.365e+05 | 3.878e+05 | 2.163e+05 | 1.184e+05 | 1.862 | 7.628e-06 | 0.997 of 6374/7756/1.27e+04 |
+| hamsff__dfxtp_tg_1 | this code | 5.624e+05 | 3.553e+05 | 1.921e+05 | 1.219e+05 | 1.905 | 7.704e-06 | 0.9051 of 5677/7106/1.223e+04 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ss_025C_0v40 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ss_025C_0v40 | | | | | | | |
 
@@ -289,7 +289,7 @@ resolution (2 % of the CLK->Q at the related-pin slew of each constraint row, ns
 | hamsff__dfbbp_tg_1 | not characterised | | | | | | | |
 | hamsff__dfxtp_c2mos_1 | not characterised | | | | | | | |
 | hamsff__dfxtp_nand_1 | not characterised | | | | | | | |
-| hamsff__dfxtp_tg_1 | this code | 1.189e+04 | 9388 | 3014 | 1891 | 1.899 | 7.298e-05 | 0.9279 of 165.4/187.8/286.8 |
+| hamsff__dfxtp_tg_1 | this code | 1.272e+04 | 9258 | 2635 | 2111 | 1.941 | 7.314e-05 | 0.9482 of 162.9/185.2/284.8 |
 | sky130_fd_sc_hd__dfxtp_1 | the kit ships no Liberty at ff_025C_0v40 | | | | | | | |
 | sky130_fd_sc_hd__dfrtp_1 | the kit ships no Liberty at ff_025C_0v40 | | | | | | | |
 

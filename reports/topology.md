@@ -5,7 +5,8 @@ Corners and supplies come from `tech/hamsff_tech.tcl` (`hamsff::corners`, `hamsf
 
 ## Bench
 
-- Every flip-flop is in toggle configuration: Q drives a kit `sky130_fd_sc_hd__inv_1` back to D, and four `inv_1` inputs as load (load inverters on a separate supply). SET_B/RESET_B (if any) are tied inactive to the cell supply. hamsff cells are simulated from their Magic R+C extracted netlists (`build/cells/<cell>/<cell>_rc.spice`, resistors below 1 ohm merged: `bench/common.tcl`); `sky130_fd_sc_hd__dfxtp_1` and `__dfrtp_1` (RESET_B inactive) run in the same netlist as references (`kit_*`).
+- Every flip-flop is in toggle configuration: Q drives a kit `sky130_fd_sc_hd__inv_1` back to D, and four `inv_1` inputs as load (load inverters on a separate supply). SET_B/RESET_B (if any) are tied inactive to the cell supply. Every flip-flop, hamsff cell and kit reference alike, is simulated from its Magic R+C netlist (`scripts/extract.tcl`: extresist's resistor network with the capacitances of the C-only extraction, so that the coupling between signal nets is kept; resistors below 1 ohm merged: `bench/common.tcl`). The kit references `sky130_fd_sc_hd__dfxtp_1`, `sky130_fd_sc_hd__dfrtp_1`, `sky130_fd_sc_hd__dfbbp_1` (`kit_*`; RESET_B and SET_B inactive) are read from the kit's GDS and extracted with the same commands (`make kit-references`, LVS against the kit's netlist); the kit's schematic netlist, which has neither wiring nor junction area, appears only in the like-with-like table below, labelled as such.
+- Start state: every flip-flop starts through a reset phase, the same for all: a switch holds its D at 0 through the rising clock edges of cycles 0 and 1 and opens at 1.5 P with CLK high, so no latch starts where ngspice's operating point left it (between the rails at a cold corner and a low supply).
 - Each flip-flop has its own supply source at the common VDD, feeding the cell, its feedback inverter and its clock driver (a kit `inv_1` driven by the shared ideal clock); the energy per cycle is the energy drawn from that source, so it includes the feedback and clock-driver inverters (the same for every cell).
 - Clock rule: period P = 50 x FO4 and clock edge (0-100 %) = 2 x FO4, where FO4 is the delay of a kit `inv_1` driving four `inv_1` inputs, measured at the same VDD and corner in a separate short session (`bench/fo4.tcl`). Where the FO4 chain no longer switches (marked *extrap.*), FO4 is extrapolated log-linearly from the two lowest measured supplies. Energies at a supply compare at one period; below about 0.4 V leakage over the period dominates them.
 - Per corner, ngspice sessions of 6 supplies each sweep VDD downward inside `.control` (alterparam + reset per supply), 10 cycles per supply, time step at most P/200. Every transient is bounded by its number of time points, 20000 (10 x its 10 x 200-step cap); one that reaches its bound fails the run, it is never counted as not toggling. A flip-flop that failed at a supply is left out of the later (lower) sessions of that corner, since its lowest supply is already above them (`not simulated` in the CSV); the sweep of a corner ends when every flip-flop has failed.
@@ -28,6 +29,34 @@ Drain current of each device the cells and the kit flip-flops use (L = 0.15 um, 
 | ss_n40C | 0.000687x | 0.676x | 0.00168x | 0.0484x | 0.00156x | 0.00392x | 0.00168x | 0.916x | 0.000706x | 0.607x |
 | tt_125C | 47.7x | 126x | 22.3x | 143x | 39.4x | 343x | 285x | 289x | 44.3x | 151x |
 | ss_125C | 5.05x | 6.36x | 4.61x | 23x | 13.8x | 72.3x | 24.1x | 19.8x | 3.79x | 20.2x |
+## Against the kit, extracted alike
+
+At 0.5 V, tt_027C, from the sweep (R+C netlists, hamsff and kit extracted alike); ratios are cell / kit reference in the same session. The lowest supply is the highest over the 9 corners.
+
+| cell | E at 0.5 V | E / kit_dfxtp_1 | CLK-Q at 0.5 V | CLK-Q / kit_dfxtp_1 | kit peer | E / peer | CLK-Q / peer | lowest supply, all corners | kit peer's |
+|---|---|---|---|---|---|---|---|---|---|
+| dfbbp_c2mos_1 | 11.5 fJ | 1.53 | 6.62 us | 1.37 | kit_dfbbp_1 | 1.33 | 0.87 | 0.8 V | 0.8 V |
+| dfbbp_nand_1 | 11.9 fJ | 1.58 | 2.4 us | 0.5 | kit_dfbbp_1 | 1.37 | 0.31 | 0.6 V | 0.8 V |
+| dfbbp_tg_1 | 9.59 fJ | 1.28 | 4.77 us | 0.99 | kit_dfbbp_1 | 1.11 | 0.63 | 0.575 V | 0.8 V |
+| dfxtp_c2mos_1 | 9.23 fJ | 1.23 | 5.3 us | 1.1 | kit_dfxtp_1 | 1.23 | 1.1 | 0.375 V | 0.525 V |
+| dfxtp_nand_1 | 11.2 fJ | 1.49 | 2.13 us | 0.44 | kit_dfxtp_1 | 1.49 | 0.44 | 0.8 V | 0.525 V |
+| dfxtp_tg_1 | 8.39 fJ | 1.12 | 4.02 us | 0.83 | kit_dfxtp_1 | 1.12 | 0.83 | 0.375 V | 0.525 V |
+
+### Like with like: the same flip-flops on every kind of netlist
+
+One session per kind at 0.5 V, tt_027C, the sweep's clock (`bench/kinds.tcl`): *rc* is the sweep's netlist; *rc_raw* extresist's own R+C netlist, whose coupling between signal nets Magic moves to the substrate; *c* the C-only extraction; *schematic* the kit's schematic netlist (kit references only: no wiring, no junction area). Energy per cycle / clock-to-Q (mean of rise and fall); `x` = does not toggle.
+
+| flip-flop | rc | rc_raw | c | schematic |
+|---|---|---|---|---|
+| dfbbp_c2mos_1 | 11.5 fJ / 6.62 us | 9.88 fJ / 5.97 us | 11.5 fJ / 6.62 us | |
+| dfbbp_nand_1 | 11.8 fJ / 2.4 us | 11.6 fJ / 2.44 us | 11.8 fJ / 2.4 us | |
+| dfbbp_tg_1 | 9.59 fJ / 4.77 us | 8.82 fJ / 4.83 us | 9.59 fJ / 4.77 us | |
+| dfxtp_c2mos_1 | 9.23 fJ / 5.3 us | 8.34 fJ / 5.03 us | 9.23 fJ / 5.3 us | |
+| dfxtp_nand_1 | 11.2 fJ / 2.13 us | 10.8 fJ / 2.11 us | 11.2 fJ / 2.13 us | |
+| dfxtp_tg_1 | 8.39 fJ / 4.02 us | 7.77 fJ / 3.98 us | 8.39 fJ / 4.02 us | |
+| kit_dfbbp_1 | 8.65 fJ / 7.63 us | 7.76 fJ / 7.02 us | 8.65 fJ / 7.63 us | 4.59 fJ / 4.42 us |
+| kit_dfrtp_1 | 7.62 fJ / 5.7 us | 6.66 fJ / 5.14 us | 7.62 fJ / 5.7 us | 3.8 fJ / 2.96 us |
+| kit_dfxtp_1 | 7.49 fJ / 4.83 us | 6.5 fJ / 4.54 us | 7.49 fJ / 4.83 us | 3.9 fJ / 2.88 us |
 
 ## Lowest supply that toggles
 
@@ -35,14 +64,15 @@ Per corner; the last column is the highest of them (the corner where the flip-fl
 
 | cell | tt_027C | ss_027C | ff_027C | sf_027C | fs_027C | tt_n40C | ss_n40C | tt_125C | ss_125C | all corners |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.125 V | 0.175 V | 0.125 V | 0.325 V | 0.6 V | 0.3 V | 0.4 V | 0.225 V | 0.275 V | 0.6 V |
-| dfbbp_nand_1 | 0.25 V | 0.425 V | 0.2 V | 0.425 V | 0.325 V | 0.525 V | 0.6 V | 0.325 V | 0.3 V | 0.6 V |
-| dfbbp_tg_1 | 0.125 V | 0.15 V | 0.125 V | 0.3 V | 0.575 V | 0.3 V | 0.4 V | 0.225 V | 0.275 V | 0.575 V |
-| dfxtp_c2mos_1 | 0.125 V | 0.175 V | 0.1 V | 0.325 V | 0.225 V | 0.275 V | 0.4 V | 0.2 V | 0.25 V | 0.4 V |
-| dfxtp_nand_1 | 0.25 V | 0.425 V | 0.175 V | 0.425 V | 0.3 V | 0.45 V | 0.6 V | 0.275 V | 0.25 V | 0.6 V |
-| dfxtp_tg_1 | 0.125 V | 0.15 V | 0.1 V | 0.3 V | 0.2 V | 0.275 V | 0.4 V | 0.175 V | 0.225 V | 0.4 V |
-| kit_dfxtp_1 | 0.15 V | 0.25 V | 0.15 V | 0.425 V | 0.325 V | 0.375 V | 0.475 V | 0.125 V | 0.15 V | 0.475 V |
-| kit_dfrtp_1 | 0.175 V | 0.275 V | 0.15 V | 0.425 V | 0.35 V | 0.375 V | 0.475 V | 0.175 V | 0.2 V | 0.475 V |
+| dfbbp_c2mos_1 | 0.125 V | 0.175 V | 0.125 V | 0.325 V | 0.8 V | 0.3 V | 0.375 V | 0.225 V | 0.275 V | 0.8 V |
+| dfbbp_nand_1 | 0.25 V | 0.325 V | 0.2 V | 0.425 V | 0.325 V | 0.475 V | 0.6 V | 0.325 V | 0.3 V | 0.6 V |
+| dfbbp_tg_1 | 0.125 V | 0.15 V | 0.125 V | 0.3 V | 0.575 V | 0.3 V | 0.375 V | 0.225 V | 0.275 V | 0.575 V |
+| dfxtp_c2mos_1 | 0.125 V | 0.175 V | 0.1 V | 0.325 V | 0.225 V | 0.3 V | 0.375 V | 0.2 V | 0.25 V | 0.375 V |
+| dfxtp_nand_1 | 0.15 V | 0.375 V | 0.175 V | 0.425 V | 0.3 V | 0.525 V | 0.8 V | 0.275 V | 0.25 V | 0.8 V |
+| dfxtp_tg_1 | 0.125 V | 0.15 V | 0.1 V | 0.3 V | 0.2 V | 0.3 V | 0.375 V | 0.175 V | 0.225 V | 0.375 V |
+| kit_dfxtp_1 | 0.15 V | 0.175 V | 0.125 V | 0.4 V | 0.525 V | 0.3 V | 0.375 V | 0.15 V | 0.25 V | 0.525 V |
+| kit_dfrtp_1 | 0.15 V | 0.225 V | 0.15 V | 0.4 V | 0.575 V | 0.3 V | 0.4 V | 0.2 V | 0.4 V | 0.575 V |
+| kit_dfbbp_1 | 0.15 V | 0.225 V | 0.15 V | 0.4 V | 0.8 V | 0.3 V | 0.375 V | 0.175 V | 0.35 V | 0.8 V |
 
 ## Per corner: energy and clock-to-Q at 0.5 and 0.4 V, minimum-energy point, leakage
 
@@ -52,219 +82,230 @@ Energy per cycle E and clock-to-Q (mean of rise and fall) at each supply (`x` = 
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.125 V | 9.88 fJ | 5.97 us | 6.39 fJ | 65 us | 0.225 V | 3.26 fJ | 5.69 ms | 112 fW / 36.8 fW | 28.4 fW / 25.4 fW |
-| dfbbp_nand_1 | 0.25 V | 11.6 fJ | 2.44 us | 8.15 fJ | 19.2 us | 0.375 V | 7.93 fJ | 33.9 us | 1.59 pW / 1.8 pW | 1.07 pW / 1.21 pW |
-| dfbbp_tg_1 | 0.125 V | 8.83 fJ | 4.83 us | 5.68 fJ | 53.1 us | 0.25 V | 3.05 fJ | 2.47 ms | 39 fW / 37.3 fW | 26.8 fW / 25.6 fW |
-| dfxtp_c2mos_1 | 0.125 V | 8.34 fJ | 5.03 us | 5.39 fJ | 54.7 us | 0.25 V | 2.85 fJ | 2.58 ms | 108 fW / 33.2 fW | 25.6 fW / 22.8 fW |
-| dfxtp_nand_1 | 0.25 V | 10.8 fJ | 2.11 us | 7.38 fJ | 16.2 us | 0.35 V | 6.93 fJ | 47.3 us | 1.26 pW / 1.25 pW | 838 fW / 852 fW |
-| dfxtp_tg_1 | 0.125 V | 7.77 fJ | 3.98 us | 5 fJ | 43.4 us | 0.25 V | 2.74 fJ | 2.06 ms | 35.8 fW / 33.4 fW | 24.6 fW / 22.8 fW |
-| kit_dfxtp_1 | 0.15 V | 3.9 fJ | 2.88 us | 2.53 fJ | 30.9 us | 0.325 V | 1.98 fJ | 213 us | 98.7 fW / 132 fW | 75 fW / 82.9 fW |
-| kit_dfrtp_1 | 0.175 V | 3.81 fJ | 2.96 us | 2.47 fJ | 31.6 us | 0.325 V | 1.94 fJ | 217 us | 88.1 fW / 138 fW | 67.8 fW / 87.4 fW |
+| dfbbp_c2mos_1 | 0.125 V | 11.5 fJ | 6.62 us | 7.39 fJ | 72.4 us | 0.225 V | 3.54 fJ | 6.25 ms | 112 fW / 36.3 fW | 25.1 fW / 38.5 fW |
+| dfbbp_nand_1 | 0.25 V | 11.9 fJ | 2.4 us | 8.28 fJ | 19.1 us | 0.375 V | 8.01 fJ | 32.9 us | 1.59 pW / 1.8 pW | 1.07 pW / 1.21 pW |
+| dfbbp_tg_1 | 0.125 V | 9.59 fJ | 4.77 us | 6.15 fJ | 52.8 us | 0.25 V | 3.21 fJ | 2.49 ms | 39 fW / 37.3 fW | 26.8 fW / 25.6 fW |
+| dfxtp_c2mos_1 | 0.125 V | 9.23 fJ | 5.3 us | 5.95 fJ | 57.7 us | 0.225 V | 3.03 fJ | 5.06 ms | 107 fW / 33.2 fW | 22.2 fW / 33 fW |
+| dfxtp_nand_1 | 0.15 V | 11.2 fJ | 2.13 us | 7.59 fJ | 16.7 us | 0.375 V | 7.19 fJ | 28.5 us | 1.25 pW / 1.24 pW | 839 fW / 853 fW |
+| dfxtp_tg_1 | 0.125 V | 8.39 fJ | 4.02 us | 5.39 fJ | 44 us | 0.25 V | 2.88 fJ | 2.12 ms | 35.8 fW / 33.4 fW | 24.6 fW / 22.8 fW |
+| kit_dfxtp_1 | 0.15 V | 7.49 fJ | 4.83 us | 4.81 fJ | 52.5 us | 0.25 V | 2.62 fJ | 2.5 ms | 31 fW / 87.9 fW | 21.1 fW / 31.5 fW |
+| kit_dfrtp_1 | 0.15 V | 7.62 fJ | 5.7 us | 4.89 fJ | 60.9 us | 0.25 V | 2.61 fJ | 2.82 ms | 20.1 fW / 88.2 fW | 16 fW / 31.9 fW |
+| kit_dfbbp_1 | 0.15 V | 8.65 fJ | 7.63 us | 5.56 fJ | 82 us | 0.25 V | 3.2 fJ | 3.78 ms | 41.9 fW / 85.4 fW | 31.1 fW / 57.6 fW |
 
 ### ss_027C (ss models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.175 V | 9.95 fJ | 36 us | 6.52 fJ | 480 us | 0.3 V | 4.54 fJ | 6.86 ms | 28.2 fW / 12.3 fW | 9.78 fW / 8.96 fW |
-| dfbbp_nand_1 | 0.425 V | 11.3 fJ | 9.43 us | x | x | 0.425 V | 8.76 fJ | 46 us | 432 fW / 486 fW | 312 fW / 349 fW |
-| dfbbp_tg_1 | 0.15 V | 8.97 fJ | 28.5 us | 5.86 fJ | 382 us | 0.3 V | 4.24 fJ | 5.53 ms | 14.4 fW / 12.8 fW | 10.4 fW / 9.18 fW |
-| dfxtp_c2mos_1 | 0.175 V | 8.4 fJ | 30.9 us | 5.51 fJ | 413 us | 0.3 V | 3.92 fJ | 5.96 ms | 25.9 fW / 10.5 fW | 8.42 fW / 7.5 fW |
-| dfxtp_nand_1 | 0.425 V | 10.3 fJ | 8.04 us | x | x | 0.425 V | 7.95 fJ | 40.2 us | 349 fW / 357 fW | 253 fW / 260 fW |
-| dfxtp_tg_1 | 0.15 V | 7.9 fJ | 24.3 us | 5.16 fJ | 326 us | 0.3 V | 3.79 fJ | 4.76 ms | 12.9 fW / 10.5 fW | 9.23 fW / 7.47 fW |
-| kit_dfxtp_1 | 0.25 V | 3.82 fJ | 22.3 us | 2.74 fJ | 305 us | 0.375 V | 2.72 fJ | 598 us | 79.1 fW / 84.1 fW | 61.2 fW / 63.8 fW |
-| kit_dfrtp_1 | 0.275 V | 3.72 fJ | 27 us | 2.69 fJ | 388 us | 0.375 V | 2.68 fJ | 771 us | 75 fW / 89.3 fW | 58.5 fW / 67.9 fW |
+| dfbbp_c2mos_1 | 0.175 V | 11.5 fJ | 39.7 us | 7.49 fJ | 529 us | 0.275 V | 5.02 fJ | 14.4 ms | 28.2 fW / 12.1 fW | 10.2 fW / 8.77 fW |
+| dfbbp_nand_1 | 0.325 V | 11.8 fJ | 9.16 us | 8.94 fJ | 84.6 us | 0.425 V | 8.9 fJ | 47.2 us | 432 fW / 485 fW | 312 fW / 349 fW |
+| dfbbp_tg_1 | 0.15 V | 9.73 fJ | 27.7 us | 6.31 fJ | 375 us | 0.3 V | 4.48 fJ | 5.5 ms | 14.5 fW / 12.8 fW | 10.4 fW / 9.18 fW |
+| dfxtp_c2mos_1 | 0.175 V | 9.29 fJ | 32.4 us | 6.04 fJ | 431 us | 0.3 V | 4.19 fJ | 6.16 ms | 25.9 fW / 10.5 fW | 8.46 fW / 7.52 fW |
+| dfxtp_nand_1 | 0.375 V | 11.1 fJ | 7.95 us | 8.21 fJ | 72.3 us | 0.4 V | 8.21 fJ | 72.3 us | 349 fW / 360 fW | 253 fW / - |
+| dfxtp_tg_1 | 0.15 V | 8.52 fJ | 24.2 us | 5.54 fJ | 327 us | 0.3 V | 3.99 fJ | 4.82 ms | 12.9 fW / 10.5 fW | 9.26 fW / 7.5 fW |
+| kit_dfxtp_1 | 0.175 V | 7.44 fJ | 40.8 us | 4.84 fJ | 577 us | 0.3 V | 3.56 fJ | 8.73 ms | 10.5 fW / 24.2 fW | 7.66 fW / 10.5 fW |
+| kit_dfrtp_1 | 0.225 V | 7.57 fJ | 55.9 us | 4.92 fJ | 808 us | 0.3 V | 3.55 fJ | 12.5 ms | 6.24 fW / 24.2 fW | 4.7 fW / 10.4 fW |
+| kit_dfbbp_1 | 0.225 V | 8.6 fJ | 62.7 us | 5.62 fJ | 892 us | 0.3 V | 4.22 fJ | 13.7 ms | 22.5 fW / 28.4 fW | 9.39 fW / 19.4 fW |
 
 ### ff_027C (ff models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.125 V | 9.82 fJ | 1.45 us | 6.31 fJ | 14.1 us | 0.2 V | 2.36 fJ | 2.04 ms | 473 fW / 858 fW | 117 fW / 155 fW |
-| dfbbp_nand_1 | 0.2 V | 11.5 fJ | 742 ns | 7.74 fJ | 4.75 us | 0.35 V | 6.92 fJ | 13.6 us | 6.55 pW / 7.41 pW | 4.09 pW / 4.6 pW |
-| dfbbp_tg_1 | 0.125 V | 8.69 fJ | 1.22 us | 5.55 fJ | 12.1 us | 0.2 V | 2.23 fJ | 1.71 ms | 152 fW / 150 fW | 98 fW / 96.8 fW |
-| dfxtp_c2mos_1 | 0.1 V | 8.3 fJ | 1.15 us | 5.32 fJ | 10.8 us | 0.2 V | 2.03 fJ | 1.6 ms | 439 fW / 114 fW | 97.5 fW / 74.6 fW |
-| dfxtp_nand_1 | 0.175 V | 10.7 fJ | 645 ns | 7.11 fJ | 3.96 us | 0.325 V | 6.2 fJ | 19.1 us | 4.95 pW / 5.07 pW | 3.14 pW / 3.17 pW |
-| dfxtp_tg_1 | 0.1 V | 7.66 fJ | 895 ns | 4.89 fJ | 8.4 us | 0.2 V | 1.97 fJ | 1.24 ms | 122 fW / 120 fW | 78.9 fW / 77.1 fW |
-| kit_dfxtp_1 | 0.15 V | 4.03 fJ | 531 ns | 2.6 fJ | 4.32 us | 0.275 V | 1.75 fJ | 88.6 us | 293 fW / 343 fW | 205 fW / 236 fW |
-| kit_dfrtp_1 | 0.15 V | 3.92 fJ | 514 ns | 2.52 fJ | 4.26 us | 0.3 V | 1.72 fJ | 46 us | 349 fW / 478 fW | 181 fW / 264 fW |
+| dfbbp_c2mos_1 | 0.125 V | 11.4 fJ | 1.63 us | 7.3 fJ | 16 us | 0.175 V | 2.52 fJ | 4.17 ms | 469 fW / 1.03 pW | 117 fW / 168 fW |
+| dfbbp_nand_1 | 0.2 V | 11.8 fJ | 740 ns | 7.92 fJ | 4.7 us | 0.35 V | 7.05 fJ | 13.4 us | 6.53 pW / 7.35 pW | 4.09 pW / 4.6 pW |
+| dfbbp_tg_1 | 0.125 V | 9.45 fJ | 1.23 us | 6.02 fJ | 12.3 us | 0.2 V | 2.33 fJ | 1.77 ms | 152 fW / 150 fW | 98.1 fW / 96.8 fW |
+| dfxtp_c2mos_1 | 0.1 V | 9.19 fJ | 1.24 us | 5.88 fJ | 11.8 us | 0.175 V | 2.14 fJ | 3.17 ms | 436 fW / 114 fW | 97.4 fW / 74.2 fW |
+| dfxtp_nand_1 | 0.175 V | 11.2 fJ | 660 ns | 7.38 fJ | 4.01 us | 0.325 V | 6.32 fJ | 19.4 us | 4.9 pW / 5.03 pW | 3.14 pW / 3.17 pW |
+| dfxtp_tg_1 | 0.1 V | 8.29 fJ | 922 ns | 5.28 fJ | 8.8 us | 0.2 V | 2.06 fJ | 1.31 ms | 122 fW / 119 fW | 78.9 fW / 77.1 fW |
+| kit_dfxtp_1 | 0.125 V | 7.72 fJ | 855 ns | 4.91 fJ | 7.12 us | 0.25 V | 2.67 fJ | 271 us | 225 fW / 459 fW | 162 fW / 183 fW |
+| kit_dfrtp_1 | 0.15 V | 7.76 fJ | 951 ns | 4.95 fJ | 7.87 us | 0.25 V | 2.7 fJ | 282 us | 346 fW / 488 fW | 134 fW / 215 fW |
+| kit_dfbbp_1 | 0.15 V | 8.86 fJ | 1.4 us | 5.65 fJ | 11.5 us | 0.25 V | 3.12 fJ | 417 us | 355 fW / 712 fW | 245 fW / 352 fW |
 
 ### sf_027C (sf models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.325 V | 10.1 fJ | 44.1 us | 8.21 fJ | 564 us | 0.4 V | 8.21 fJ | 564 us | 291 fW / 350 fW | 239 fW / 220 fW |
-| dfbbp_nand_1 | 0.425 V | 12.6 fJ | 7.25 us | x | x | 0.45 V | 11.1 fJ | 12.5 us | 840 fW / 925 fW | 650 fW / 715 fW |
-| dfbbp_tg_1 | 0.3 V | 9.16 fJ | 35.1 us | 7.89 fJ | 451 us | 0.425 V | 7.75 fJ | 238 us | 329 fW / 328 fW | 221 fW / 220 fW |
-| dfxtp_c2mos_1 | 0.325 V | 8.5 fJ | 39.5 us | 7.21 fJ | 504 us | 0.425 V | 7.12 fJ | 266 us | 288 fW / 325 fW | 238 fW / 219 fW |
-| dfxtp_nand_1 | 0.425 V | 11.7 fJ | 7.04 us | x | x | 0.45 V | 10.4 fJ | 11.7 us | 829 fW / 908 fW | 643 fW / 702 fW |
-| dfxtp_tg_1 | 0.3 V | 8.09 fJ | 31.4 us | 7.19 fJ | 407 us | 0.425 V | 6.97 fJ | 215 us | 328 fW / 326 fW | 220 fW / 219 fW |
-| kit_dfxtp_1 | 0.425 V | 4.69 fJ | 21.4 us | x | x | 0.5 V | 4.69 fJ | 21.4 us | 410 fW / 486 fW | 290 fW / 335 fW |
-| kit_dfrtp_1 | 0.425 V | 4.57 fJ | 30.2 us | x | x | 0.5 V | 4.57 fJ | 30.2 us | 371 fW / 491 fW | 263 fW / 339 fW |
+| dfbbp_c2mos_1 | 0.325 V | 11.4 fJ | 48.1 us | 8.99 fJ | 606 us | 0.4 V | 8.99 fJ | 606 us | 292 fW / 327 fW | 239 fW / 220 fW |
+| dfbbp_nand_1 | 0.425 V | 12.4 fJ | 8.7 us | x | x | 0.425 V | 11.4 fJ | 10.4 us | 841 fW / 926 fW | 650 fW / 715 fW |
+| dfbbp_tg_1 | 0.3 V | 9.79 fJ | 34.9 us | 8.23 fJ | 465 us | 0.425 V | 8.14 fJ | 243 us | 329 fW / 328 fW | 221 fW / 220 fW |
+| dfxtp_c2mos_1 | 0.325 V | 9.22 fJ | 40.4 us | 7.6 fJ | 508 us | 0.425 V | 7.56 fJ | 270 us | 289 fW / 325 fW | 238 fW / 219 fW |
+| dfxtp_nand_1 | 0.425 V | 11.7 fJ | 7.62 us | x | x | 0.45 V | 10.9 fJ | 9.92 us | 834 fW / 909 fW | 643 fW / - |
+| dfxtp_tg_1 | 0.3 V | 8.61 fJ | 31.8 us | 7.49 fJ | 417 us | 0.425 V | 7.29 fJ | 219 us | 328 fW / 326 fW | 220 fW / 219 fW |
+| kit_dfxtp_1 | 0.4 V | 8.33 fJ | 37.3 us | 9.27 fJ | 399 us | 0.475 V | 8.04 fJ | 68.5 us | 308 fW / 419 fW | 230 fW / 281 fW |
+| kit_dfrtp_1 | 0.4 V | 8.43 fJ | 53.6 us | 9.06 fJ | 573 us | 0.45 V | 8.1 fJ | 182 us | 265 fW / 419 fW | 204 fW / 282 fW |
+| kit_dfbbp_1 | 0.4 V | 9.29 fJ | 69.4 us | 9.66 fJ | 853 us | 0.45 V | 8.77 fJ | 251 us | 484 fW / 710 fW | 380 fW / 474 fW |
 
 ### fs_027C (fs models, 27 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.6 V | x | x | x | x | 0.6 V | 14.6 fJ | 1.68 us | 173 fW / 298 fW | 127 fW / 122 fW |
-| dfbbp_nand_1 | 0.325 V | 13.1 fJ | 1.99 us | 21.2 fJ | 17.9 us | 0.5 V | 13.1 fJ | 1.99 us | 24.3 pW / 27.4 pW | 17.2 pW / 19.4 pW |
-| dfbbp_tg_1 | 0.575 V | x | x | x | x | 0.575 V | 12 fJ | 2.73 us | 174 fW / 173 fW | 122 fW / 120 fW |
-| dfxtp_c2mos_1 | 0.225 V | 8.58 fJ | 12.6 us | 5.6 fJ | 151 us | 0.275 V | 3.55 fJ | 3.22 ms | 199 fW / 216 fW | 80.3 fW / 72.6 fW |
-| dfxtp_nand_1 | 0.3 V | 11.8 fJ | 1.47 us | 16.8 fJ | 12.9 us | 0.475 V | 11.7 fJ | 2.55 us | 18.2 pW / 18.3 pW | 13 pW / 13 pW |
-| dfxtp_tg_1 | 0.2 V | 8.04 fJ | 9.38 us | 5.24 fJ | 111 us | 0.275 V | 3.49 fJ | 2.3 ms | 108 fW / 106 fW | 75.4 fW / 73.7 fW |
-| kit_dfxtp_1 | 0.325 V | 3.88 fJ | 8.42 us | 2.65 fJ | 89 us | 0.35 V | 2.43 fJ | 290 us | 286 fW / 250 fW | 209 fW / 215 fW |
-| kit_dfrtp_1 | 0.35 V | 3.8 fJ | 11.7 us | 2.63 fJ | 135 us | 0.375 V | 2.51 fJ | 251 us | 274 fW / 411 fW | 201 fW / 344 fW |
+| dfbbp_c2mos_1 | 0.8 V | x | x | x | x | 0.8 V | 30.6 fJ | 33.1 ns | 266 fW / 161 fW | 127 fW / 116 fW |
+| dfbbp_nand_1 | 0.325 V | 13.3 fJ | 2.09 us | 21.2 fJ | 18.1 us | 0.5 V | 13.3 fJ | 2.09 us | 24.2 pW / 27.3 pW | 17.2 pW / 19.4 pW |
+| dfbbp_tg_1 | 0.575 V | x | x | x | x | 0.575 V | 12.8 fJ | 2.87 us | 174 fW / 172 fW | 122 fW / 120 fW |
+| dfxtp_c2mos_1 | 0.225 V | 9.28 fJ | 13.8 us | 5.97 fJ | 163 us | 0.275 V | 3.72 fJ | 3.41 ms | 199 fW / 101 fW | 80.3 fW / 71.7 fW |
+| dfxtp_nand_1 | 0.3 V | 12.1 fJ | 1.57 us | 17 fJ | 13.5 us | 0.475 V | 12 fJ | 2.65 us | 18.2 pW / 18.2 pW | 13 pW / 13 pW |
+| dfxtp_tg_1 | 0.2 V | 8.55 fJ | 10.2 us | 5.51 fJ | 120 us | 0.275 V | 3.62 fJ | 2.47 ms | 108 fW / 106 fW | 75.4 fW / 73.7 fW |
+| kit_dfxtp_1 | 0.525 V | x | x | x | x | 0.525 V | 8.38 fJ | 10.1 us | 232 fW / 237 fW | 155 fW / 162 fW |
+| kit_dfrtp_1 | 0.575 V | x | x | x | x | 0.575 V | 10.3 fJ | 4.03 us | 209 fW / 405 fW | 147 fW / 282 fW |
+| kit_dfbbp_1 | 0.8 V | x | x | x | x | 0.8 V | 23 fJ | 42.9 ns | 453 fW / 414 fW | 286 fW / 313 fW |
 
 ### tt_n40C (tt models, -40 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.3 V | 9.84 fJ | 1.13 ms | 11.1 fJ | 37 ms | 0.45 V | 8.82 fJ | 6.37 ms | 3.31 fW / 2.73 fW | - / - |
-| dfbbp_nand_1 | 0.525 V | x | x | x | x | 0.525 V | 12.4 fJ | 138 us | 5.46 fW / 6.06 fW | - / - |
-| dfbbp_tg_1 | 0.3 V | 8.93 fJ | 880 us | 10.9 fJ | 29.4 ms | 0.45 V | 8.15 fJ | 4.98 ms | 4.01 fW / 3.26 fW | - / - |
-| dfxtp_c2mos_1 | 0.275 V | 8.32 fJ | 989 us | 10 fJ | 32.7 ms | 0.45 V | 7.57 fJ | 5.63 ms | 2.83 fW / 2.51 fW | - / - |
-| dfxtp_nand_1 | 0.45 V | 11 fJ | 244 us | x | x | 0.45 V | 9.29 fJ | 960 us | - / 4.69 fW | - / - |
-| dfxtp_tg_1 | 0.275 V | 7.89 fJ | 765 us | 10.1 fJ | 26 ms | 0.45 V | 7.27 fJ | 4.39 ms | 3.54 fW / 2.78 fW | - / - |
-| kit_dfxtp_1 | 0.375 V | 5.04 fJ | 549 us | 35 fJ | 18.7 ms | 0.525 V | 4.71 fJ | 230 us | 73.1 fW / 73.2 fW | - / - |
-| kit_dfrtp_1 | 0.375 V | 5.01 fJ | 460 us | 36.4 fJ | 16 ms | 0.525 V | 4.65 fJ | 197 us | 73.1 fW / 78.5 fW | - / - |
+| dfbbp_c2mos_1 | 0.3 V | 11.5 fJ | 1.23 ms | 12 fJ | 40.2 ms | 0.45 V | 10.1 fJ | 6.94 ms | 3.31 fW / 2.69 fW | - / - |
+| dfbbp_nand_1 | 0.475 V | 13 fJ | 309 us | x | x | 0.475 V | 11.1 fJ | 612 us | - / 6.08 fW | - / - |
+| dfbbp_tg_1 | 0.3 V | 9.67 fJ | 828 us | 11.3 fJ | 28.2 ms | 0.45 V | 8.74 fJ | 4.77 ms | 4.05 fW / 3.25 fW | - / - |
+| dfxtp_c2mos_1 | 0.3 V | 9.22 fJ | 1.03 ms | 10.5 fJ | 34 ms | 0.45 V | 8.26 fJ | 5.84 ms | 2.77 fW / 2.45 fW | - / - |
+| dfxtp_nand_1 | 0.525 V | x | x | x | x | 0.525 V | 11.9 fJ | 124 us | 4.37 fW / 4.66 fW | - / - |
+| dfxtp_tg_1 | 0.3 V | 8.49 fJ | 747 us | 10.4 fJ | 25.8 ms | 0.45 V | 7.75 fJ | 4.32 ms | 3.55 fW / 2.8 fW | - / - |
+| kit_dfxtp_1 | 0.3 V | 7.73 fJ | 810 us | 9.85 fJ | 27.8 ms | 0.45 V | 7.06 fJ | 4.67 ms | 3.35 fW / 3.35 fW | - / - |
+| kit_dfrtp_1 | 0.3 V | 7.91 fJ | 829 us | 9.97 fJ | 27.1 ms | 0.45 V | 7.21 fJ | 4.63 ms | 3.25 fW / 3.56 fW | - / - |
+| kit_dfbbp_1 | 0.3 V | 8.88 fJ | 1.4 ms | 10.8 fJ | 45.5 ms | 0.45 V | 8.05 fJ | 7.93 ms | 3.92 fW / 3.88 fW | - / - |
 
 ### ss_n40C (ss models, -40 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.4 V | 11.7 fJ | 15 ms | 54.6 fJ | 524 ms | 0.525 V | 11.5 fJ | 6.17 ms | 3.06 fW / 2.53 fW | 1.9 fW / 1.51 fW |
-| dfbbp_nand_1 | 0.6 V | x | x | x | x | 0.6 V | 16.4 fJ | 101 us | 4.5 fW / 5.11 fW | 2.95 fW / 3.34 fW |
-| dfbbp_tg_1 | 0.4 V | 11.1 fJ | 11.5 ms | 58.4 fJ | 449 ms | 0.525 V | 10.6 fJ | 4.68 ms | 3.99 fW / 3.26 fW | 2.58 fW / 2.1 fW |
-| dfxtp_c2mos_1 | 0.4 V | 10.1 fJ | 13.2 ms | 52.9 fJ | 469 ms | 0.525 V | 9.83 fJ | 5.44 ms | 2.5 fW / 2.34 fW | 1.57 fW / 1.42 fW |
-| dfxtp_nand_1 | 0.6 V | x | x | x | x | 0.6 V | 15.6 fJ | 86.8 us | 3.62 fW / - | 2.36 fW / 2.58 fW |
-| dfxtp_tg_1 | 0.4 V | 9.94 fJ | 10.1 ms | 56.3 fJ | 404 ms | 0.525 V | 9.48 fJ | 4.13 ms | 3.5 fW / 2.77 fW | 2.24 fW / 1.78 fW |
-| kit_dfxtp_1 | 0.475 V | 16.7 fJ | 8.02 ms | x | x | 0.6 V | 5.82 fJ | 237 us | 72 fW / 73.1 fW | 51.4 fW / - |
-| kit_dfrtp_1 | 0.475 V | 17.2 fJ | 8.14 ms | x | x | 0.6 V | 5.69 fJ | 241 us | 72.1 fW / 78.4 fW | 51.5 fW / - |
+| dfbbp_c2mos_1 | 0.375 V | 13.3 fJ | 16.4 ms | 55.6 fJ | 562 ms | 0.5 V | 13.3 fJ | 16.4 ms | 3.05 fW / 2.52 fW | 1.9 fW / 1.5 fW |
+| dfbbp_nand_1 | 0.6 V | x | x | x | x | 0.6 V | 17 fJ | 101 us | - / 5.12 fW | 2.94 fW / 3.34 fW |
+| dfbbp_tg_1 | 0.375 V | 11.9 fJ | 10.8 ms | 58.8 fJ | 434 ms | 0.525 V | 11.6 fJ | 4.41 ms | 4 fW / 3.23 fW | 2.58 fW / 2.1 fW |
+| dfxtp_c2mos_1 | 0.375 V | 11 fJ | 13.7 ms | 53.5 fJ | 478 ms | 0.525 V | 10.9 fJ | 5.65 ms | 2.54 fW / 2.35 fW | 1.57 fW / 1.43 fW |
+| dfxtp_nand_1 | 0.8 V | x | x | x | x | 0.8 V | 30.3 fJ | 968 ns | - / 4 fW | 2.34 fW / 2.57 fW |
+| dfxtp_tg_1 | 0.375 V | 10.6 fJ | 9.79 ms | 56.6 fJ | 396 ms | 0.525 V | 10.3 fJ | 3.98 ms | 3.51 fW / 2.77 fW | 2.23 fW / 1.78 fW |
+| kit_dfxtp_1 | 0.375 V | 9.56 fJ | 12.7 ms | 55 fJ | 521 ms | 0.525 V | 9.14 fJ | 5.2 ms | 3.19 fW / 3.24 fW | 1.98 fW / 1.99 fW |
+| kit_dfrtp_1 | 0.4 V | 9.71 fJ | 16.1 ms | 55.1 fJ | 646 ms | 0.525 V | 9.28 fJ | 6.61 ms | 3.24 fW / 3.44 fW | 2.05 fW / 2.23 fW |
+| kit_dfbbp_1 | 0.375 V | 10.8 fJ | 22.4 ms | 57.5 fJ | 795 ms | 0.525 V | 10.4 fJ | 9.24 ms | 3.98 fW / 3.82 fW | 2.38 fW / 2.35 fW |
 
 ### tt_125C (tt models, 125 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.225 V | 10.7 fJ | 223 ns | 7.36 fJ | 1.15 us | 0.325 V | 6.18 fJ | 4.21 us | - / - | 86.3 pW / 80.8 pW |
-| dfbbp_nand_1 | 0.325 V | 14.6 fJ | 127 ns | 15.1 fJ | 506 ns | 0.45 V | 13.9 fJ | 249 ns | - / - | 862 pW / 965 pW |
-| dfbbp_tg_1 | 0.225 V | 9.48 fJ | 187 ns | 6.67 fJ | 966 ns | 0.325 V | 5.99 fJ | 3.51 us | - / - | 90.3 pW / 81.9 pW |
-| dfxtp_c2mos_1 | 0.2 V | 9.07 fJ | 170 ns | 6.18 fJ | 856 ns | 0.3 V | 5.09 fJ | 4.76 us | - / - | 62.6 pW / 59.1 pW |
-| dfxtp_nand_1 | 0.275 V | 13.2 fJ | 97.7 ns | 12.8 fJ | 378 ns | 0.45 V | 12.2 fJ | 189 ns | - / - | 664 pW / 668 pW |
-| dfxtp_tg_1 | 0.175 V | 8.37 fJ | 130 ns | 5.82 fJ | 650 ns | 0.325 V | 5.08 fJ | 2.33 us | - / - | 71.9 pW / 56.1 pW |
-| kit_dfxtp_1 | 0.125 V | 4.18 fJ | 92.3 ns | 2.77 fJ | 446 ns | 0.3 V | 2.11 fJ | 2.49 us | - / - | 17.1 pW / 15.6 pW |
-| kit_dfrtp_1 | 0.175 V | 4.07 fJ | 108 ns | 2.7 fJ | 538 ns | 0.3 V | 2.06 fJ | 3.04 us | - / - | 15.5 pW / 15 pW |
+| dfbbp_c2mos_1 | 0.225 V | 12.1 fJ | 248 ns | 8.22 fJ | 1.28 us | 0.3 V | 6.66 fJ | 7.17 us | - / - | 86.3 pW / 79.6 pW |
+| dfbbp_nand_1 | 0.325 V | 14.9 fJ | 129 ns | 15.3 fJ | 510 ns | 0.45 V | 14.1 fJ | 252 ns | - / - | 862 pW / 965 pW |
+| dfbbp_tg_1 | 0.225 V | 10.1 fJ | 194 ns | 7.07 fJ | 1 us | 0.325 V | 6.23 fJ | 3.65 us | - / - | 90.3 pW / 81.9 pW |
+| dfxtp_c2mos_1 | 0.2 V | 9.85 fJ | 184 ns | 6.64 fJ | 928 ns | 0.3 V | 5.33 fJ | 5.12 us | - / - | 62.6 pW / 58.8 pW |
+| dfxtp_nand_1 | 0.275 V | 13.6 fJ | 101 ns | 13 fJ | 389 ns | 0.425 V | 12.5 fJ | 274 ns | - / - | 664 pW / 668 pW |
+| dfxtp_tg_1 | 0.175 V | 8.93 fJ | 138 ns | 6.16 fJ | 693 ns | 0.325 V | 5.29 fJ | 2.49 us | - / - | 71.9 pW / 56.1 pW |
+| kit_dfxtp_1 | 0.15 V | 7.84 fJ | 167 ns | 5.28 fJ | 840 ns | 0.3 V | 4.21 fJ | 4.71 us | - / - | 45.1 pW / 43.2 pW |
+| kit_dfrtp_1 | 0.2 V | 7.96 fJ | 208 ns | 5.35 fJ | 1.06 us | 0.3 V | 4.21 fJ | 5.92 us | - / - | 41.8 pW / 39.8 pW |
+| kit_dfbbp_1 | 0.175 V | 9.11 fJ | 251 ns | 6.24 fJ | 1.25 us | 0.325 V | 5.29 fJ | 4.45 us | - / - | 67.3 pW / 68.1 pW |
 
 ### ss_125C (ss models, 125 C)
 
 | cell | lowest supply | E at 0.5 V | CLK-Q at 0.5 V | E at 0.4 V | CLK-Q at 0.4 V | MEP supply | MEP E | MEP CLK-Q | leakage Q=0 / Q=1 at 0.5 V | leakage Q=0 / Q=1 at 0.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dfbbp_c2mos_1 | 0.275 V | 10.7 fJ | 632 ns | 7.83 fJ | 3.61 us | 0.375 V | 7.55 fJ | 5.68 us | - / - | 65.7 pW / 58.5 pW |
-| dfbbp_nand_1 | 0.3 V | 14.8 fJ | 259 ns | 16.5 fJ | 1.07 us | 0.475 V | 14.3 fJ | 364 ns | - / - | 364 pW / 405 pW |
-| dfbbp_tg_1 | 0.275 V | 9.64 fJ | 527 ns | 7.4 fJ | 3.03 us | 0.375 V | 7.33 fJ | 4.78 us | - / - | 70 pW / 61.7 pW |
-| dfxtp_c2mos_1 | 0.25 V | 9.05 fJ | 492 ns | 6.54 fJ | 2.75 us | 0.35 V | 6.23 fJ | 6.8 us | - / - | 48.7 pW / 44 pW |
-| dfxtp_nand_1 | 0.25 V | 13.4 fJ | 204 ns | 13.9 fJ | 821 ns | 0.45 V | 12.7 fJ | 403 ns | - / - | 288 pW / 291 pW |
-| dfxtp_tg_1 | 0.225 V | 8.49 fJ | 383 ns | 6.4 fJ | 2.13 us | 0.375 V | 6.28 fJ | 3.33 us | - / - | 58.3 pW / 42.5 pW |
-| kit_dfxtp_1 | 0.15 V | 3.95 fJ | 390 ns | 2.58 fJ | 2.34 us | 0.25 V | 1.72 fJ | 39.6 us | - / - | 2.66 pW / 3.18 pW |
-| kit_dfrtp_1 | 0.2 V | 3.84 fJ | 522 ns | 2.5 fJ | 3.36 us | 0.25 V | 1.63 fJ | 62.2 us | - / - | 1.75 pW / 2.85 pW |
+| dfbbp_c2mos_1 | 0.275 V | 12.2 fJ | 705 ns | 8.71 fJ | 4.02 us | 0.35 V | 8.21 fJ | 9.93 us | - / - | 65.7 pW / 58.5 pW |
+| dfbbp_nand_1 | 0.3 V | 15 fJ | 258 ns | 16.5 fJ | 1.06 us | 0.45 V | 14.5 fJ | 515 ns | - / - | 364 pW / 405 pW |
+| dfbbp_tg_1 | 0.275 V | 10.3 fJ | 541 ns | 7.82 fJ | 3.13 us | 0.375 V | 7.69 fJ | 4.94 us | - / - | 70 pW / 61.7 pW |
+| dfxtp_c2mos_1 | 0.25 V | 9.86 fJ | 530 ns | 7.02 fJ | 2.98 us | 0.35 V | 6.58 fJ | 7.33 us | - / - | 48.7 pW / 44 pW |
+| dfxtp_nand_1 | 0.25 V | 13.8 fJ | 208 ns | 14.1 fJ | 834 ns | 0.45 V | 13 fJ | 410 ns | - / - | 288 pW / 291 pW |
+| dfxtp_tg_1 | 0.225 V | 9.07 fJ | 402 ns | 6.76 fJ | 2.25 us | 0.375 V | 6.59 fJ | 3.53 us | - / - | 58.3 pW / 42.5 pW |
+| kit_dfxtp_1 | 0.25 V | 7.69 fJ | 781 ns | 5.41 fJ | 4.99 us | 0.35 V | 4.98 fJ | 13.2 us | - / - | 30.7 pW / 30.6 pW |
+| kit_dfrtp_1 | 0.4 V | 7.81 fJ | 1.09 us | 5.46 fJ | 7.17 us | 0.4 V | 5.46 fJ | 7.17 us | - / - | 27.7 pW / 27.5 pW |
+| kit_dfbbp_1 | 0.35 V | 8.97 fJ | 1.15 us | 6.47 fJ | 7.37 us | 0.35 V | 6.15 fJ | 19.3 us | - / - | 43 pW / 42.6 pW |
 
 ## Sweep at tt_027C (27 C)
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 84.2 ps | 4.21 ns | 507 ps / 408 ps, 148 fJ | 664 ps / 685 ps, 199 fJ | 437 ps / 345 ps, 130 fJ | 445 ps / 313 ps, 128 fJ | 532 ps / 608 ps, 187 fJ | 378 ps / 266 ps, 117 fJ | 259 ps / 201 ps, 66.5 fJ | 259 ps / 242 ps, 64.7 fJ |
-| 1.2 | 259 ps | 13 ns | 1.46 ns / 1.32 ns, 62.5 fJ | 1.69 ns / 1.79 ns, 81.4 fJ | 1.26 ns / 1.07 ns, 55.7 fJ | 1.28 ns / 1.04 ns, 53.8 fJ | 1.35 ns / 1.6 ns, 76.4 fJ | 1.09 ns / 827 ps, 49.7 fJ | 809 ps / 583 ps, 27.3 fJ | 751 ps / 719 ps, 26.6 fJ |
-| 0.8 | 7.84 ns | 392 ns | 35.8 ns / 34 ns, 26 fJ | 24.9 ns / 24.7 ns, 31.9 fJ | 29.8 ns / 26.1 ns, 23.3 fJ | 31.6 ns / 28.7 ns, 22.2 fJ | 21.9 ns / 22.5 ns, 29.9 fJ | 27.2 ns / 20.7 ns, 20.7 fJ | 22.1 ns / 14.5 ns, 10.9 fJ | 19.1 ns / 17.7 ns, 10.6 fJ |
-| 0.6 | 179 ns | 8.95 us | 835 ns / 776 ns, 14.3 fJ | 430 ns / 435 ns, 16.9 fJ | 689 ns / 604 ns, 12.8 fJ | 728 ns / 645 ns, 12.1 fJ | 378 ns / 391 ns, 15.8 fJ | 619 ns / 473 ns, 11.3 fJ | 471 ns / 340 ns, 5.7 fJ | 439 ns / 401 ns, 5.56 fJ |
-| 0.575 | 282 ns | 14.1 us | 1.32 us / 1.24 us, 13.1 fJ | 638 ns / 649 ns, 15.4 fJ | 1.09 us / 961 ns, 11.7 fJ | 1.15 us / 1.02 us, 11.1 fJ | 562 ns / 575 ns, 14.3 fJ | 973 ns / 749 ns, 10.3 fJ | 732 ns / 539 ns, 5.2 fJ | 697 ns / 621 ns, 5.08 fJ |
-| 0.55 | 455 ns | 22.7 us | 2.14 us / 2.02 us, 12 fJ | 970 ns / 1e+03 ns, 14 fJ | 1.77 us / 1.57 us, 10.7 fJ | 1.87 us / 1.66 us, 10.1 fJ | 847 ns / 877 ns, 13.1 fJ | 1.57 us / 1.22 us, 9.42 fJ | 1.17 us / 873 ns, 4.74 fJ | 1.13 us / 981 ns, 4.63 fJ |
-| 0.525 | 755 ns | 37.8 us | 3.57 us / 3.38 us, 10.9 fJ | 1.5 us / 1.54 us, 12.8 fJ | 2.97 us / 2.64 us, 9.73 fJ | 3.11 us / 2.76 us, 9.19 fJ | 1.3 us / 1.35 us, 11.9 fJ | 2.6 us / 2.04 us, 8.57 fJ | 1.92 us / 1.45 us, 4.31 fJ | 1.9 us / 1.58 us, 4.2 fJ |
-| 0.5 | 1.29 us | 64.6 us | 6.13 us / 5.82 us, 9.88 fJ | 2.39 us / 2.5 us, 11.6 fJ | 5.11 us / 4.55 us, 8.83 fJ | 5.33 us / 4.74 us, 8.34 fJ | 2.03 us / 2.18 us, 10.8 fJ | 4.45 us / 3.52 us, 7.77 fJ | 3.27 us / 2.49 us, 3.9 fJ | 3.27 us / 2.64 us, 3.81 fJ |
-| 0.475 | 2.27 us | 114 us | 10.8 us / 10.3 us, 8.92 fJ | 3.88 us / 4 us, 10.5 fJ | 9.04 us / 8.05 us, 7.96 fJ | 9.38 us / 8.34 us, 7.53 fJ | 3.26 us / 3.49 us, 9.8 fJ | 7.81 us / 6.21 us, 7.01 fJ | 5.71 us / 4.38 us, 3.52 fJ | 5.79 us / 4.55 us, 3.43 fJ |
-| 0.45 | 4.09 us | 204 us | 19.5 us / 18.5 us, 8.03 fJ | 6.42 us / 6.86 us, 9.49 fJ | 16.3 us / 14.6 us, 7.15 fJ | 16.9 us / 15 us, 6.77 fJ | 5.41 us / 5.97 us, 8.88 fJ | 14.1 us / 11.2 us, 6.3 fJ | 10.2 us / 7.89 us, 3.15 fJ | 10.5 us / 8.03 us, 3.06 fJ |
-| 0.425 | 7.51 us | 375 us | 35.8 us / 34 us, 7.18 fJ | 10.8 us / 11.9 us, 8.74 fJ | 30.1 us / 26.9 us, 6.39 fJ | 31.1 us / 27.5 us, 6.06 fJ | 9.18 us / 10.1 us, 8.05 fJ | 25.8 us / 20.8 us, 5.62 fJ | 18.2 us / 14.5 us, 2.82 fJ | 19.3 us / 14.5 us, 2.76 fJ |
-| 0.4 | 14 us | 700 us | 66.9 us / 63.2 us, 6.39 fJ | 18.7 us / 19.6 us, 8.15 fJ | 56.2 us / 49.9 us, 5.68 fJ | 58.1 us / 51.2 us, 5.39 fJ | 15.5 us / 16.8 us, 7.38 fJ | 48.2 us / 38.6 us, 5 fJ | 34.6 us / 27.1 us, 2.53 fJ | 36.6 us / 26.6 us, 2.47 fJ |
-| 0.375 | 26.4 us | 1.32 ms | 126 us / 119 us, 5.66 fJ | 32.6 us / 35.1 us, 7.93 fJ | 106 us / 93.9 us, 5.03 fJ | 110 us / 96.3 us, 4.78 fJ | 27 us / 29.2 us, 6.96 fJ | 91.2 us / 72.9 us, 4.43 fJ | 65.3 us / 51.4 us, 2.28 fJ | 69.8 us / 49.4 us, 2.23 fJ |
-| 0.35 | 50.2 us | 2.51 ms | 240 us / 224 us, 4.99 fJ | 55.5 us / 56.2 us, 8.12 fJ | 202 us / 177 us, 4.43 fJ | 209 us / 182 us, 4.22 fJ | 47.2 us / 47.4 us, 6.93 fJ | 173 us / 138 us, 3.91 fJ | 125 us / 97.3 us, 2.08 fJ | 134 us / 92.6 us, 2.04 fJ |
-| 0.325 | 95.6 us | 4.78 ms | 459 us / 422 us, 4.4 fJ | 97.1 us / 98.8 us, 9.23 fJ | 385 us / 336 us, 3.92 fJ | 400 us / 345 us, 3.72 fJ | 78.8 us / 79.7 us, 7.8 fJ | 331 us / 263 us, 3.46 fJ | 241 us / 185 us, 1.98 fJ | 259 us / 175 us, 1.94 fJ |
-| 0.3 | 183 us | 9.13 ms | 880 us / 797 us, 3.9 fJ | 163 us / 178 us, 11.7 fJ | 737 us / 635 us, 3.49 fJ | 768 us / 653 us, 3.31 fJ | 131 us / 143 us, 9.57 fJ | 636 us / 499 us, 3.09 fJ | 466 us / 352 us, 2 fJ | 504 us / 330 us, 1.97 fJ |
-| 0.275 | 348 us | 17.4 ms | 1.69 ms / 1.5 ms, 3.51 fJ | 276 us / 315 us, 16.5 fJ | 1.41 ms / 1.19 ms, 3.19 fJ | 1.48 ms / 1.23 ms, 3.01 fJ | 240 us / 261 us, 13.3 fJ | 1.22 ms / 943 us, 2.84 fJ | 903 us / 666 us, 2.24 fJ | 983 us / 620 us, 2.22 fJ |
-| 0.25 | 654 us | 32.7 ms | 3.23 ms / 2.81 ms, 3.28 fJ | 496 us / 550 us, 24.9 fJ | 2.71 ms / 2.23 ms, 3.05 fJ | 2.83 ms / 2.32 ms, 2.85 fJ | 434 us / 470 us, 19.7 fJ | 2.35 ms / 1.77 ms, 2.74 fJ | 1.75 ms / 1.25 ms, 2.79 fJ | 1.92 ms / 1.16 ms, 2.78 fJ |
-| 0.225 | 1.22 ms | 61.2 ms | 6.17 ms / 5.21 ms, 3.26 fJ | x (38.1 fJ) | 5.17 ms / 4.13 ms, 3.13 fJ | 5.43 ms / 4.33 ms, 2.88 fJ | x (29.9 fJ) | 4.5 ms / 3.3 ms, 2.85 fJ | 3.38 ms / 2.33 ms, 3.84 fJ | 3.81 ms / 2.13 ms, 3.84 fJ |
-| 0.2 | 2.25 ms | 113 ms | 11.6 ms / 9.6 ms, 3.52 fJ | 2 ms / 1.86 ms, 59.2 fJ | 9.77 ms / 7.55 ms, 3.5 fJ | 10.3 ms / 8.03 ms, 3.18 fJ | 1.4 ms / 1.53 ms, 45.9 fJ | 8.52 ms / 6.08 ms, 3.23 fJ | 6.49 ms / 4.3 ms, 5.53 fJ | 7.59 ms / 3.84 ms, 5.56 fJ |
-| 0.175 | 4.01 ms | 200 ms | 21.4 ms / 17.5 ms, 4.07 fJ | 4.26 ms / 3.8 ms, 89.1 fJ | 18.2 ms / 13.6 ms, 4.17 fJ | 19 ms / 14.8 ms, 3.74 fJ | 3.12 ms / 2.52 ms, 68.6 fJ | 15.9 ms / 11.1 ms, 3.88 fJ | 12.1 ms / 7.91 ms, 7.97 fJ | 16.1 ms / 6.68 ms, 8.05 fJ |
-| 0.15 | 6.87 ms | 344 ms | 39 ms / 31.8 ms, 4.89 fJ | x (142 fJ) | 33.9 ms / 24.2 ms, 5.08 fJ | 34.7 ms / 27.2 ms, 4.55 fJ | 7.43 ms / 7.05 ms, 101 fJ | 29.5 ms / 19.9 ms, 4.77 fJ | 22.6 ms / 14.4 ms, 11.2 fJ | x (10.7 fJ) |
-| 0.125 | 11.8 ms extrap. | 589 ms | 68.4 ms / 57.1 ms, 6.08 fJ | x (188 fJ) | 63.7 ms / 41.6 ms, 6.3 fJ | 61.1 ms / 49.6 ms, 5.71 fJ | x (150 fJ) | 54.5 ms / 34.7 ms, 5.94 fJ | x (14.9 fJ) | x (14.2 fJ) |
-| 0.1 | 20.2 ms extrap. | 1.01 s | x (6.87 fJ) | x (174 fJ) | x (7.89 fJ) | x (6.52 fJ) | x (189 fJ) | x (7.23 fJ) | x (17.2 fJ) | x (17 fJ) |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 84.2 ps | 4.21 ns | 555 ps / 434 ps, 164 fJ | 670 ps / 707 ps, 201 fJ | 453 ps / 344 ps, 138 fJ | 470 ps / 311 ps, 136 fJ | 545 ps / 627 ps, 191 fJ | 398 ps / 268 ps, 123 fJ | 387 ps / 366 ps, 110 fJ | 427 ps / 445 ps, 112 fJ | 647 ps / 486 ps, 129 fJ |
+| 1.2 | 259 ps | 13 ns | 1.65 ns / 1.41 ns, 71.1 fJ | 1.71 ns / 1.87 ns, 82.9 fJ | 1.31 ns / 1.05 ns, 59.6 fJ | 1.37 ns / 1.05 ns, 58.4 fJ | 1.38 ns / 1.67 ns, 79 fJ | 1.15 ns / 815 ps, 53.1 fJ | 1.22 ns / 1.13 ns, 47.6 fJ | 1.33 ns / 1.41 ns, 48.3 fJ | 2.15 ns / 1.55 ns, 55.2 fJ |
+| 0.8 | 7.84 ns | 392 ns | 40.5 ns / 35.7 ns, 30.1 fJ | 24.4 ns / 25.3 ns, 32.9 fJ | 31 ns / 23.9 ns, 25.3 fJ | 34.1 ns / 28.5 ns, 24.4 fJ | 22.2 ns / 23.3 ns, 31.4 fJ | 28.9 ns / 19.1 ns, 22.3 fJ | 31.2 ns / 28.2 ns, 20 fJ | 34.7 ns / 34.7 ns, 20.4 fJ | 58.1 ns / 36.8 ns, 23.1 fJ |
+| 0.6 | 179 ns | 8.95 us | 947 ns / 822 ns, 16.6 fJ | 420 ns / 436 ns, 17.2 fJ | 718 ns / 548 ns, 13.9 fJ | 791 ns / 646 ns, 13.3 fJ | 387 ns / 397 ns, 16.4 fJ | 659 ns / 436 ns, 12.2 fJ | 686 ns / 660 ns, 10.9 fJ | 800 ns / 792 ns, 11.1 fJ | 1.29 us / 829 ns, 12.6 fJ |
+| 0.575 | 282 ns | 14.1 us | 1.5 us / 1.31 us, 15.2 fJ | 623 ns / 654 ns, 15.8 fJ | 1.14 us / 875 ns, 12.7 fJ | 1.25 us / 1.02 us, 12.2 fJ | 572 ns / 596 ns, 14.9 fJ | 1.04 us / 693 ns, 11.2 fJ | 1.07 us / 1.04 us, 9.97 fJ | 1.27 us / 1.23 us, 10.1 fJ | 2.03 us / 1.31 us, 11.5 fJ |
+| 0.55 | 455 ns | 22.7 us | 2.44 us / 2.15 us, 13.9 fJ | 947 ns / 991 ns, 14.3 fJ | 1.85 us / 1.43 us, 11.6 fJ | 2.03 us / 1.67 us, 11.2 fJ | 861 ns / 889 ns, 13.6 fJ | 1.68 us / 1.13 us, 10.2 fJ | 1.72 us / 1.69 us, 9.11 fJ | 2.08 us / 1.95 us, 9.25 fJ | 3.26 us / 2.11 us, 10.5 fJ |
+| 0.525 | 755 ns | 37.8 us | 4.07 us / 3.61 us, 12.7 fJ | 1.47 us / 1.54 us, 13 fJ | 3.11 us / 2.41 us, 10.6 fJ | 3.39 us / 2.79 us, 10.2 fJ | 1.32 us / 1.38 us, 12.4 fJ | 2.79 us / 1.9 us, 9.27 fJ | 2.84 us / 2.81 us, 8.28 fJ | 3.5 us / 3.17 us, 8.41 fJ | 5.4 us / 3.52 us, 9.56 fJ |
+| 0.5 | 1.29 us | 64.6 us | 7 us / 6.23 us, 11.5 fJ | 2.34 us / 2.46 us, 11.9 fJ | 5.37 us / 4.18 us, 9.59 fJ | 5.82 us / 4.79 us, 9.23 fJ | 2.1 us / 2.16 us, 11.2 fJ | 4.77 us / 3.27 us, 8.39 fJ | 4.83 us / 4.83 us, 7.49 fJ | 6.07 us / 5.32 us, 7.62 fJ | 9.21 us / 6.04 us, 8.65 fJ |
+| 0.475 | 2.27 us | 114 us | 12.3 us / 11 us, 10.4 fJ | 3.81 us / 3.99 us, 10.7 fJ | 9.5 us / 7.42 us, 8.65 fJ | 10.2 us / 8.44 us, 8.33 fJ | 3.4 us / 3.5 us, 10.1 fJ | 8.38 us / 5.8 us, 7.57 fJ | 8.45 us / 8.52 us, 6.75 fJ | 10.8 us / 9.16 us, 6.86 fJ | 16.2 us / 10.6 us, 7.79 fJ |
+| 0.45 | 4.09 us | 204 us | 22.3 us / 20 us, 9.31 fJ | 6.37 us / 6.71 us, 9.77 fJ | 17.2 us / 13.5 us, 7.76 fJ | 18.5 us / 15.2 us, 7.49 fJ | 5.68 us / 5.76 us, 9.17 fJ | 15.1 us / 10.5 us, 6.8 fJ | 15.2 us / 15.4 us, 6.06 fJ | 19.6 us / 16.2 us, 6.16 fJ | 29.1 us / 19.1 us, 7 fJ |
+| 0.425 | 7.51 us | 375 us | 41 us / 36.7 us, 8.32 fJ | 10.7 us / 11.7 us, 8.92 fJ | 31.7 us / 24.8 us, 6.93 fJ | 34 us / 27.9 us, 6.69 fJ | 9.53 us / 10 us, 8.32 fJ | 27.7 us / 19.4 us, 6.07 fJ | 27.9 us / 28.3 us, 5.41 fJ | 36.2 us / 29.3 us, 5.5 fJ | 53.3 us / 34.9 us, 6.25 fJ |
+| 0.4 | 14 us | 700 us | 76.6 us / 68.2 us, 7.39 fJ | 18.5 us / 19.7 us, 8.28 fJ | 59.1 us / 46.4 us, 6.15 fJ | 63.5 us / 51.8 us, 5.95 fJ | 16.4 us / 16.9 us, 7.59 fJ | 51.7 us / 36.3 us, 5.39 fJ | 52.1 us / 52.8 us, 4.81 fJ | 67.9 us / 54 us, 4.89 fJ | 99.4 us / 64.6 us, 5.56 fJ |
+| 0.375 | 26.4 us | 1.32 ms | 145 us / 128 us, 6.53 fJ | 31.8 us / 34.1 us, 8.01 fJ | 112 us / 87.7 us, 5.44 fJ | 120 us / 97.4 us, 5.26 fJ | 28.5 us / 28.5 us, 7.19 fJ | 97.6 us / 68.8 us, 4.77 fJ | 98.6 us / 99.4 us, 4.25 fJ | 128 us / 100 us, 4.32 fJ | 188 us / 120 us, 4.92 fJ |
+| 0.35 | 50.2 us | 2.51 ms | 275 us / 241 us, 5.74 fJ | 54.7 us / 58.2 us, 8.26 fJ | 212 us / 167 us, 4.79 fJ | 228 us / 184 us, 4.63 fJ | 48.3 us / 49.8 us, 7.27 fJ | 186 us / 131 us, 4.2 fJ | 188 us / 189 us, 3.75 fJ | 244 us / 189 us, 3.8 fJ | 357 us / 226 us, 4.35 fJ |
+| 0.325 | 95.6 us | 4.78 ms | 524 us / 455 us, 5.03 fJ | 96.4 us / 96.2 us, 9.27 fJ | 404 us / 317 us, 4.21 fJ | 435 us / 347 us, 4.07 fJ | 83 us / 87.4 us, 7.89 fJ | 355 us / 251 us, 3.71 fJ | 361 us / 358 us, 3.31 fJ | 465 us / 356 us, 3.36 fJ | 682 us / 425 us, 3.87 fJ |
+| 0.3 | 183 us | 9.13 ms | 1 ms / 858 us, 4.42 fJ | 169 us / 172 us, 11.8 fJ | 772 us / 603 us, 3.74 fJ | 833 us / 656 us, 3.6 fJ | 151 us / 133 us, 9.72 fJ | 680 us / 480 us, 3.3 fJ | 693 us / 680 us, 2.96 fJ | 888 us / 672 us, 2.99 fJ | 1.3 ms / 799 us, 3.48 fJ |
+| 0.275 | 348 us | 17.4 ms | 1.91 ms / 1.61 ms, 3.95 fJ | 290 us / 316 us, 16.4 fJ | 1.48 ms / 1.14 ms, 3.39 fJ | 1.6 ms / 1.23 ms, 3.25 fJ | 270 us / 250 us, 13.3 fJ | 1.31 ms / 911 us, 3.02 fJ | 1.33 ms / 1.29 ms, 2.71 fJ | 1.7 ms / 1.26 ms, 2.73 fJ | 2.5 ms / 1.49 ms, 3.25 fJ |
+| 0.25 | 654 us | 32.7 ms | 3.65 ms / 3.01 ms, 3.63 fJ | 522 us / 546 us, 24.8 fJ | 2.83 ms / 2.15 ms, 3.21 fJ | 3.06 ms / 2.31 ms, 3.03 fJ | 480 us / 418 us, 19.7 fJ | 2.5 ms / 1.73 ms, 2.88 fJ | 2.58 ms / 2.42 ms, 2.62 fJ | 3.27 ms / 2.37 ms, 2.61 fJ | 4.79 ms / 2.78 ms, 3.2 fJ |
+| 0.225 | 1.22 ms | 61.2 ms | 6.92 ms / 5.57 ms, 3.54 fJ | x (38.3 fJ) | 5.38 ms / 4.02 ms, 3.26 fJ | 5.83 ms / 4.3 ms, 3.03 fJ | 875 us / 761 us, 30.1 fJ | 4.77 ms / 3.25 ms, 2.96 fJ | 4.96 ms / 4.51 ms, 2.73 fJ | 6.27 ms / 4.38 ms, 2.68 fJ | 9.16 ms / 5.14 ms, 3.42 fJ |
+| 0.2 | 2.25 ms | 113 ms | 13 ms / 10.2 ms, 3.73 fJ | x (58.9 fJ) | 10.1 ms / 7.41 ms, 3.6 fJ | 11 ms / 7.95 ms, 3.29 fJ | 1.67 ms / 1.35 ms, 45.9 fJ | 9.03 ms / 6.04 ms, 3.31 fJ | 9.44 ms / 8.34 ms, 3.1 fJ | 12 ms / 8.03 ms, 3.01 fJ | 17.5 ms / 9.41 ms, 3.97 fJ |
+| 0.175 | 4.01 ms | 200 ms | 23.9 ms / 18.6 ms, 4.22 fJ | 4.23 ms / 3.65 ms, 89 fJ | 18.9 ms / 13.5 ms, 4.24 fJ | 20.3 ms / 14.6 ms, 3.82 fJ | 3.3 ms / 3.18 ms, 68.9 fJ | 16.9 ms / 11.1 ms, 3.94 fJ | 17.8 ms / 15.2 ms, 3.74 fJ | 23.2 ms / 14.5 ms, 3.59 fJ | 34 ms / 16.9 ms, 4.85 fJ |
+| 0.15 | 6.87 ms | 344 ms | 43.1 ms / 33.7 ms, 5 fJ | x (142 fJ) | 35.1 ms / 24.1 ms, 5.13 fJ | 36.9 ms / 26.6 ms, 4.61 fJ | 7.33 ms / 6.71 ms, 101 fJ | 31.2 ms / 20.1 ms, 4.81 fJ | 33.5 ms / 27.6 ms, 4.62 fJ | 46.2 ms / 25.8 ms, 4.4 fJ | 70.3 ms / 29.3 ms, 6 fJ |
+| 0.125 | 11.8 ms extrap. | 589 ms | 75.7 ms / 60.3 ms, 6.15 fJ | x (188 fJ) | 66.1 ms / 41.9 ms, 6.33 fJ | 65 ms / 48.2 ms, 5.75 fJ | x (150 fJ) | 57.9 ms / 35.8 ms, 5.97 fJ | x (5.83 fJ) | x (5.56 fJ) | x (7.48 fJ) |
+| 0.1 | 20.2 ms extrap. | 1.01 s | x (6.93 fJ) | x (174 fJ) | x (7.89 fJ) | x (6.55 fJ) | x (189 fJ) | x (7.25 fJ) | x (6.87 fJ) | x (6.31 fJ) | x (8.36 fJ) |
 
 ![clock-to-Q tt_027C](topology_tcq_tt_027C.png)
 ![energy tt_027C](topology_energy_tt_027C.png)
 
-Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.175, 0.2 V); dfxtp_nand_1 (0.15, 0.175, 0.2 V).
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.175 V).
 
 ## Sweep at ss_027C (27 C)
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 100 ps | 5 ns | 620 ps / 507 ps, 147 fJ | 771 ps / 803 ps, 198 fJ | 533 ps / 424 ps, 130 fJ | 543 ps / 391 ps, 127 fJ | 614 ps / 713 ps, 186 fJ | 460 ps / 327 ps, 117 fJ | 321 ps / 253 ps, 64.4 fJ | 323 ps / 307 ps, 62.6 fJ |
-| 1.2 | 385 ps | 19.3 ns | 2.22 ns / 2.04 ns, 62 fJ | 2.19 ns / 2.32 ns, 80.6 fJ | 1.91 ns / 1.64 ns, 55.7 fJ | 1.94 ns / 1.64 ns, 53.3 fJ | 1.76 ns / 2.07 ns, 75.7 fJ | 1.66 ns / 1.27 ns, 49.7 fJ | 1.34 ns / 931 ps, 26.2 fJ | 1.23 ns / 1.22 ns, 25.6 fJ |
-| 0.8 | 25.5 ns | 1.27 us | 127 ns / 115 ns, 25.9 fJ | 60.6 ns / 58.4 ns, 31.6 fJ | 104 ns / 85.1 ns, 23.4 fJ | 112 ns / 97.8 ns, 22 fJ | 53.9 ns / 53.3 ns, 29.8 fJ | 96.5 ns / 67.9 ns, 20.7 fJ | 90.1 ns / 54.7 ns, 10.3 fJ | 77.4 ns / 85.9 ns, 10.1 fJ |
-| 0.6 | 740 ns | 37 us | 3.77 us / 3.52 us, 14.3 fJ | 1.32 us / 1.3 us, 16.7 fJ | 3.1 us / 2.65 us, 12.9 fJ | 3.28 us / 2.97 us, 12.1 fJ | 1.15 us / 1.16 us, 15.6 fJ | 2.82 us / 2.1 us, 11.4 fJ | 2.67 us / 1.72 us, 5.52 fJ | 2.51 us / 2.61 us, 5.38 fJ |
-| 0.575 | 1.25 us | 62.3 us | 6.38 us / 6.01 us, 13.1 fJ | 2.08 us / 2.05 us, 15.2 fJ | 5.24 us / 4.53 us, 11.9 fJ | 5.56 us / 5.06 us, 11.1 fJ | 1.82 us / 1.78 us, 14.2 fJ | 4.77 us / 3.59 us, 10.5 fJ | 4.54 us / 2.96 us, 5.05 fJ | 4.38 us / 4.43 us, 4.92 fJ |
-| 0.55 | 2.16 us | 108 us | 11.1 us / 10.6 us, 12 fJ | 3.36 us / 3.38 us, 13.8 fJ | 9.15 us / 7.96 us, 10.9 fJ | 9.71 us / 8.89 us, 10.1 fJ | 2.96 us / 2.94 us, 12.9 fJ | 8.31 us / 6.31 us, 9.55 fJ | 7.98 us / 5.24 us, 4.61 fJ | 7.94 us / 7.77 us, 4.5 fJ |
-| 0.525 | 3.86 us | 193 us | 20 us / 19.1 us, 10.9 fJ | 5.62 us / 5.51 us, 12.5 fJ | 16.4 us / 14.4 us, 9.89 fJ | 17.5 us / 16 us, 9.25 fJ | 4.84 us / 4.5 us, 11.6 fJ | 14.9 us / 11.4 us, 8.7 fJ | 14.5 us / 9.49 us, 4.2 fJ | 14.8 us / 14 us, 4.1 fJ |
-| 0.5 | 7.07 us | 353 us | 36.7 us / 35.3 us, 9.95 fJ | 9.46 us / 9.39 us, 11.3 fJ | 30.3 us / 26.6 us, 8.97 fJ | 32.1 us / 29.6 us, 8.4 fJ | 7.99 us / 8.08 us, 10.3 fJ | 27.4 us / 21.2 us, 7.9 fJ | 26.9 us / 17.6 us, 3.82 fJ | 28.3 us / 25.7 us, 3.72 fJ |
-| 0.475 | 13.2 us | 660 us | 68.9 us / 66.2 us, 9 fJ | 16.2 us / 16 us, 10.3 fJ | 57 us / 50 us, 8.11 fJ | 60.4 us / 55.7 us, 7.6 fJ | 13.6 us / 11.8 us, 9.39 fJ | 51.4 us / 39.9 us, 7.14 fJ | 50.8 us / 33.2 us, 3.47 fJ | 54.9 us / 48.2 us, 3.38 fJ |
-| 0.45 | 25.1 us | 1.25 ms | 132 us / 126 us, 8.11 fJ | 27.8 us / 27.6 us, 9.31 fJ | 109 us / 95.4 us, 7.3 fJ | 115 us / 106 us, 6.85 fJ | 22.9 us / 23.8 us, 8.48 fJ | 97.9 us / 76.3 us, 6.43 fJ | 97.3 us / 63.6 us, 3.15 fJ | 108 us / 91.6 us, 3.08 fJ |
-| 0.425 | 48 us | 2.4 ms | 254 us / 241 us, 7.28 fJ | 46.6 us / 45.3 us, 8.76 fJ | 210 us / 183 us, 6.55 fJ | 223 us / 203 us, 6.15 fJ | 39.7 us / 40.7 us, 7.95 fJ | 189 us / 147 us, 5.76 fJ | 189 us / 123 us, 2.91 fJ | 216 us / 176 us, 2.84 fJ |
-| 0.4 | 92.7 us | 4.63 ms | 495 us / 465 us, 6.52 fJ | x (8.71 fJ) | 410 us / 355 us, 5.86 fJ | 434 us / 392 us, 5.51 fJ | x (8.74 fJ) | 368 us / 285 us, 5.16 fJ | 368 us / 242 us, 2.74 fJ | 436 us / 341 us, 2.69 fJ |
-| 0.375 | 179 us | 8.96 ms | 968 us / 898 us, 5.83 fJ | - | 802 us / 686 us, 5.25 fJ | 849 us / 757 us, 4.93 fJ | - | 721 us / 552 us, 4.63 fJ | 721 us / 474 us, 2.72 fJ | 881 us / 662 us, 2.68 fJ |
-| 0.35 | 346 us | 17.3 ms | 1.9 ms / 1.73 ms, 5.24 fJ | - | 1.58 ms / 1.33 ms, 4.74 fJ | 1.67 ms / 1.46 ms, 4.45 fJ | - | 1.42 ms / 1.07 ms, 4.19 fJ | 1.41 ms / 928 us, 2.93 fJ | 1.79 ms / 1.28 ms, 2.9 fJ |
-| 0.325 | 668 us | 33.4 ms | 3.74 ms / 3.32 ms, 4.79 fJ | - | 3.11 ms / 2.56 ms, 4.38 fJ | 3.3 ms / 2.81 ms, 4.09 fJ | - | 2.79 ms / 2.07 ms, 3.89 fJ | 2.79 ms / 1.81 ms, 3.52 fJ | 3.69 ms / 2.45 ms, 3.52 fJ |
-| 0.3 | 1.28 ms | 64.2 ms | 7.36 ms / 6.35 ms, 4.54 fJ | - | 6.14 ms / 4.92 ms, 4.24 fJ | 6.51 ms / 5.4 ms, 3.92 fJ | - | 5.52 ms / 4 ms, 3.79 fJ | 5.52 ms / 3.53 ms, 4.75 fJ | 7.77 ms / 4.65 ms, 4.79 fJ |
-| 0.275 | 2.46 ms | 123 ms | 14.3 ms / 12.1 ms, 4.6 fJ | - | 12 ms / 9.37 ms, 4.43 fJ | 12.7 ms / 10.3 ms, 4.03 fJ | - | 10.8 ms / 7.66 ms, 4 fJ | 10.9 ms / 6.92 ms, 7.06 fJ | 17.2 ms / 8.58 ms, 7.16 fJ |
-| 0.25 | 4.54 ms | 227 ms | 27.6 ms / 22.8 ms, 5.06 fJ | - | 23.1 ms / 17.7 ms, 5.03 fJ | 24.6 ms / 19.6 ms, 4.51 fJ | - | 20.9 ms / 14.6 ms, 4.59 fJ | 22 ms / 13.6 ms, 10.8 fJ | x (11.5 fJ) |
-| 0.225 | 8.2 ms | 410 ms | 52.3 ms / 42.3 ms, 6.05 fJ | - | 44 ms / 33.2 ms, 6.22 fJ | 46.8 ms / 37.2 ms, 5.5 fJ | - | 39.8 ms / 27.6 ms, 5.73 fJ | x (17.3 fJ) | - |
-| 0.2 | 14.2 ms | 711 ms | 97.6 ms / 77.7 ms, 7.65 fJ | - | 82.9 ms / 61.7 ms, 8.03 fJ | 87.7 ms / 70.5 ms, 7.03 fJ | - | 75.2 ms / 51.9 ms, 7.44 fJ | x (24.7 fJ) | - |
-| 0.175 | 24.6 ms extrap. | 1.23 s | 180 ms / 140 ms, 10.1 fJ | - | 155 ms / 114 ms, 10.8 fJ | 162 ms / 135 ms, 9.4 fJ | - | 141 ms / 97.6 ms, 10 fJ | x (34.2 fJ) | - |
-| 0.15 | 42.7 ms extrap. | 2.14 s | x (14.1 fJ) | - | 308 ms / 210 ms, 14.7 fJ | x (12.7 fJ) | - | 277 ms / 182 ms, 13.6 fJ | x (46.8 fJ) | - |
-| 0.125 | 74.1 ms extrap. | 3.7 s | x (16.9 fJ) | - | x (19.6 fJ) | x (15.7 fJ) | - | x (17.9 fJ) | x (62.5 fJ) | - |
-| 0.1 | 128 ms extrap. | 6.42 s | x (30.4 fJ) | - | x (30.8 fJ) | x (25 fJ) | - | x (25.7 fJ) | x (82.5 fJ) | - |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 100 ps | 5 ns | 682 ps / 540 ps, 164 fJ | 778 ps / 828 ps, 200 fJ | 553 ps / 423 ps, 138 fJ | 575 ps / 390 ps, 135 fJ | 629 ps / 737 ps, 191 fJ | 484 ps / 330 ps, 123 fJ | 486 ps / 477 ps, 108 fJ | 546 ps / 585 ps, 110 fJ | 842 ps / 618 ps, 127 fJ |
+| 1.2 | 385 ps | 19.3 ns | 2.53 ns / 2.18 ns, 70.8 fJ | 2.2 ns / 2.42 ns, 82.3 fJ | 1.99 ns / 1.59 ns, 59.8 fJ | 2.1 ns / 1.65 ns, 58.1 fJ | 1.8 ns / 2.17 ns, 78.4 fJ | 1.77 ns / 1.24 ns, 53.1 fJ | 2.01 ns / 1.9 ns, 46.7 fJ | 2.23 ns / 2.46 ns, 47.4 fJ | 3.59 ns / 2.53 ns, 54.1 fJ |
+| 0.8 | 25.5 ns | 1.27 us | 144 ns / 119 ns, 30 fJ | 59.4 ns / 59.4 ns, 32.5 fJ | 109 ns / 76.8 ns, 25.4 fJ | 121 ns / 97.3 ns, 24.3 fJ | 54.7 ns / 53.8 ns, 31.2 fJ | 103 ns / 62 ns, 22.4 fJ | 133 ns / 113 ns, 19.4 fJ | 148 ns / 173 ns, 19.8 fJ | 222 ns / 155 ns, 22.5 fJ |
+| 0.6 | 740 ns | 37 us | 4.31 us / 3.7 us, 16.6 fJ | 1.3 us / 1.29 us, 17.4 fJ | 3.23 us / 2.36 us, 14 fJ | 3.59 us / 2.98 us, 13.4 fJ | 1.2 us / 1.16 us, 16.4 fJ | 3.02 us / 1.9 us, 12.3 fJ | 4.15 us / 3.67 us, 10.7 fJ | 5.03 us / 5.41 us, 10.9 fJ | 6.99 us / 4.96 us, 12.4 fJ |
+| 0.575 | 1.25 us | 62.3 us | 7.31 us / 6.34 us, 15.3 fJ | 2.05 us / 2.04 us, 15.9 fJ | 5.48 us / 4.02 us, 12.9 fJ | 6.07 us / 5.08 us, 12.3 fJ | 1.9 us / 1.81 us, 15 fJ | 5.1 us / 3.23 us, 11.3 fJ | 7.13 us / 6.33 us, 9.85 fJ | 8.84 us / 9.23 us, 10 fJ | 12 us / 8.59 us, 11.4 fJ |
+| 0.55 | 2.16 us | 108 us | 12.8 us / 11.2 us, 14 fJ | 3.31 us / 3.32 us, 14.3 fJ | 9.57 us / 7.07 us, 11.8 fJ | 10.6 us / 8.93 us, 11.2 fJ | 3.03 us / 2.88 us, 13.6 fJ | 8.89 us / 5.68 us, 10.3 fJ | 12.7 us / 11.2 us, 9 fJ | 16.1 us / 16.2 us, 9.17 fJ | 21.2 us / 15.4 us, 10.4 fJ |
+| 0.525 | 3.86 us | 193 us | 22.9 us / 20.2 us, 12.7 fJ | 5.66 us / 5.38 us, 13 fJ | 17.2 us / 12.8 us, 10.7 fJ | 19 us / 16.1 us, 10.2 fJ | 4.92 us / 4.88 us, 12.1 fJ | 16 us / 10.3 us, 9.4 fJ | 23.1 us / 20.5 us, 8.21 fJ | 30 us / 29.4 us, 8.35 fJ | 38.6 us / 28.3 us, 9.47 fJ |
+| 0.5 | 7.07 us | 353 us | 42.1 us / 37.3 us, 11.5 fJ | 9.39 us / 8.92 us, 11.8 fJ | 31.7 us / 23.6 us, 9.73 fJ | 35 us / 29.7 us, 9.29 fJ | 8.44 us / 7.46 us, 11.1 fJ | 29.3 us / 19 us, 8.52 fJ | 43.3 us / 38.2 us, 7.44 fJ | 57.4 us / 54.4 us, 7.57 fJ | 72.1 us / 53.3 us, 8.6 fJ |
+| 0.475 | 13.2 us | 660 us | 79.1 us / 70.1 us, 10.4 fJ | 16.2 us / 16.1 us, 10.6 fJ | 59.7 us / 44.5 us, 8.78 fJ | 65.8 us / 55.7 us, 8.4 fJ | 14.4 us / 13.8 us, 9.72 fJ | 55 us / 35.9 us, 7.7 fJ | 82.6 us / 72.8 us, 6.72 fJ | 112 us / 103 us, 6.84 fJ | 137 us / 102 us, 7.77 fJ |
+| 0.45 | 25.1 us | 1.25 ms | 151 us / 133 us, 9.38 fJ | 28.3 us / 25.6 us, 9.81 fJ | 114 us / 85.3 us, 7.89 fJ | 125 us / 106 us, 7.55 fJ | 24.9 us / 21.3 us, 9.04 fJ | 105 us / 68.9 us, 6.91 fJ | 160 us / 141 us, 6.04 fJ | 221 us / 196 us, 6.14 fJ | 265 us / 198 us, 6.99 fJ |
+| 0.425 | 48 us | 2.4 ms | 291 us / 256 us, 8.41 fJ | 48 us / 46.4 us, 8.9 fJ | 220 us / 165 us, 7.08 fJ | 242 us / 203 us, 6.77 fJ | 45.2 us / 38.9 us, 8.47 fJ | 202 us / 134 us, 6.2 fJ | 312 us / 274 us, 5.42 fJ | 440 us / 379 us, 5.51 fJ | 519 us / 388 us, 6.28 fJ |
+| 0.4 | 92.7 us | 4.63 ms | 566 us / 492 us, 7.49 fJ | 85.5 us / 83.7 us, 8.94 fJ | 428 us / 321 us, 6.31 fJ | 471 us / 391 us, 6.04 fJ | 75.8 us / 68.8 us, 8.21 fJ | 394 us / 261 us, 5.54 fJ | 614 us / 539 us, 4.84 fJ | 881 us / 736 us, 4.92 fJ | 1.02 ms / 762 us, 5.62 fJ |
+| 0.375 | 179 us | 8.96 ms | 1.11 ms / 949 us, 6.68 fJ | 148 us / 137 us, 9.64 fJ | 838 us / 626 us, 5.64 fJ | 921 us / 752 us, 5.4 fJ | 125 us / 129 us, 8.82 fJ | 770 us / 509 us, 4.96 fJ | 1.21 ms / 1.06 ms, 4.35 fJ | 1.77 ms / 1.43 ms, 4.41 fJ | 2.02 ms / 1.5 ms, 5.05 fJ |
+| 0.35 | 346 us | 17.3 ms | 2.16 ms / 1.83 ms, 5.97 fJ | 263 us / 209 us, 11.6 fJ | 1.64 ms / 1.22 ms, 5.09 fJ | 1.8 ms / 1.45 ms, 4.85 fJ | x (11.4 fJ) | 1.51 ms / 995 us, 4.48 fJ | 2.39 ms / 2.09 ms, 3.94 fJ | 3.56 ms / 2.79 ms, 3.98 fJ | 4.01 ms / 2.96 ms, 4.59 fJ |
+| 0.325 | 668 us | 33.4 ms | 4.25 ms / 3.51 ms, 5.4 fJ | 425 us / 395 us, 15.1 fJ | 3.24 ms / 2.39 ms, 4.67 fJ | 3.55 ms / 2.78 ms, 4.42 fJ | 423 us / 298 us, 12.8 fJ | 2.97 ms / 1.95 ms, 4.13 fJ | 4.73 ms / 4.12 ms, 3.65 fJ | 7.2 ms / 5.42 ms, 3.67 fJ | 7.98 ms / 5.8 ms, 4.29 fJ |
+| 0.3 | 1.28 ms | 64.2 ms | 8.33 ms / 6.7 ms, 5.06 fJ | x (21.3 fJ) | 6.38 ms / 4.62 ms, 4.48 fJ | 7 ms / 5.32 ms, 4.19 fJ | 749 us / 560 us, 17.8 fJ | 5.86 ms / 3.79 ms, 3.99 fJ | 9.36 ms / 8.11 ms, 3.56 fJ | 14.6 ms / 10.5 ms, 3.55 fJ | 15.9 ms / 11.4 ms, 4.22 fJ |
+| 0.275 | 2.46 ms | 123 ms | 16.2 ms / 12.7 ms, 5.02 fJ | x (33.3 fJ) | 12.5 ms / 8.91 ms, 4.63 fJ | 13.6 ms / 10.1 ms, 4.26 fJ | 1.26 ms / 1.06 ms, 26.9 fJ | 11.5 ms / 7.34 ms, 4.16 fJ | 18.5 ms / 15.9 ms, 3.75 fJ | 29.6 ms / 20.2 ms, 3.69 fJ | 31.9 ms / 22.2 ms, 4.49 fJ |
+| 0.25 | 4.54 ms | 227 ms | 31 ms / 23.8 ms, 5.39 fJ | 2.19 ms / 2.38 ms, 50.5 fJ | 24 ms / 17 ms, 5.18 fJ | 26.3 ms / 19.2 ms, 4.69 fJ | 2.45 ms / 1.86 ms, 41.2 fJ | 22.1 ms / 14.1 ms, 4.72 fJ | 36.3 ms / 31.4 ms, 4.31 fJ | 60.6 ms / 38.9 ms, 4.18 fJ | 64.2 ms / 43.2 ms, 5.18 fJ |
+| 0.225 | 8.2 ms | 410 ms | 58.4 ms / 44.1 ms, 6.31 fJ | - | 45.6 ms / 32.3 ms, 6.34 fJ | 49.8 ms / 36.1 ms, 5.63 fJ | - | 42.1 ms / 27 ms, 5.83 fJ | 72 ms / 62.5 ms, 5.37 fJ | 127 ms / 74.9 ms, 5.16 fJ | 132 ms / 84.6 ms, 6.44 fJ |
+| 0.2 | 14.2 ms | 711 ms | 109 ms / 80.2 ms, 7.85 fJ | - | 85.9 ms / 60.8 ms, 8.12 fJ | 93.2 ms / 67.8 ms, 7.13 fJ | - | 79.5 ms / 51.5 ms, 7.51 fJ | 148 ms / 128 ms, 6.97 fJ | x (6.65 fJ) | x (8.23 fJ) |
+| 0.175 | 24.6 ms extrap. | 1.23 s | 199 ms / 143 ms, 10.3 fJ | - | 161 ms / 114 ms, 10.9 fJ | 172 ms / 129 ms, 9.47 fJ | - | 150 ms / 98.6 ms, 10.1 fJ | 320 ms / 279 ms, 9.47 fJ | x (9.01 fJ) | x (11.1 fJ) |
+| 0.15 | 42.7 ms extrap. | 2.14 s | x (14.2 fJ) | - | 326 ms / 213 ms, 14.7 fJ | x (12.8 fJ) | - | 295 ms / 188 ms, 13.7 fJ | x (12.5 fJ) | x (11.7 fJ) | x (13.8 fJ) |
+| 0.125 | 74.1 ms extrap. | 3.7 s | x (17 fJ) | - | x (19.6 fJ) | x (15.7 fJ) | - | x (17.9 fJ) | x (15.6 fJ) | x (14 fJ) | x (16.3 fJ) |
+| 0.1 | 128 ms extrap. | 6.42 s | x (20.9 fJ) | - | x (23.6 fJ) | x (19.1 fJ) | - | x (21.2 fJ) | x (18 fJ) | x (16.7 fJ) | x (18.9 fJ) |
 
 ![clock-to-Q ss_027C](topology_tcq_ss_027C.png)
 ![energy ss_027C](topology_energy_ss_027C.png)
+
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.25 V); dfxtp_nand_1 (0.25, 0.275, 0.3, 0.325 V).
 
 ## Sweep at ff_027C (27 C)
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 75.4 ps | 3.77 ns | 437 ps / 338 ps, 149 fJ | 572 ps / 596 ps, 201 fJ | 378 ps / 289 ps, 131 fJ | 386 ps / 256 ps, 129 fJ | 462 ps / 525 ps, 188 fJ | 330 ps / 221 ps, 118 fJ | 221 ps / 168 ps, 68.9 fJ | 224 ps / 198 ps, 67 fJ |
-| 1.2 | 187 ps | 9.34 ns | 1.04 ns / 914 ps, 62.8 fJ | 1.35 ns / 1.43 ns, 82 fJ | 891 ps / 759 ps, 55.5 fJ | 907 ps / 712 ps, 54.1 fJ | 1.07 ns / 1.27 ns, 77 fJ | 770 ps / 576 ps, 49.7 fJ | 554 ps / 409 ps, 28.4 fJ | 520 ps / 492 ps, 27.7 fJ |
-| 0.8 | 2.46 ns | 123 ns | 11.4 ns / 11.4 ns, 26.2 fJ | 11.4 ns / 11.5 ns, 32.4 fJ | 9.59 ns / 9 ns, 23.3 fJ | 9.9 ns / 9.25 ns, 22.4 fJ | 9.82 ns / 10.6 ns, 30.5 fJ | 8.39 ns / 6.93 ns, 20.7 fJ | 6.13 ns / 4.43 ns, 11.4 fJ | 5.59 ns / 4.56 ns, 11.1 fJ |
-| 0.6 | 46.1 ns | 2.31 us | 222 ns / 213 ns, 14.3 fJ | 157 ns / 159 ns, 16.9 fJ | 186 ns / 169 ns, 12.7 fJ | 192 ns / 168 ns, 12.1 fJ | 138 ns / 146 ns, 15.9 fJ | 157 ns / 125 ns, 11.2 fJ | 102 ns / 81.7 ns, 5.94 fJ | 98 ns / 77.9 ns, 5.8 fJ |
-| 0.575 | 69.6 ns | 3.48 us | 346 ns / 329 ns, 13.1 fJ | 225 ns / 231 ns, 15.5 fJ | 291 ns / 263 ns, 11.6 fJ | 298 ns / 255 ns, 11 fJ | 197 ns / 210 ns, 14.5 fJ | 242 ns / 192 ns, 10.2 fJ | 153 ns / 125 ns, 5.41 fJ | 149 ns / 118 ns, 5.28 fJ |
-| 0.55 | 107 ns | 5.34 us | 550 ns / 519 ns, 11.9 fJ | 326 ns / 339 ns, 14.1 fJ | 466 ns / 419 ns, 10.6 fJ | 472 ns / 395 ns, 10.1 fJ | 283 ns / 307 ns, 13.1 fJ | 379 ns / 300 ns, 9.32 fJ | 233 ns / 194 ns, 4.92 fJ | 230 ns / 180 ns, 4.8 fJ |
-| 0.525 | 167 ns | 8.37 us | 898 ns / 840 ns, 10.8 fJ | 479 ns / 507 ns, 12.7 fJ | 765 ns / 683 ns, 9.6 fJ | 766 ns / 626 ns, 9.16 fJ | 411 ns / 455 ns, 11.9 fJ | 609 ns / 479 ns, 8.46 fJ | 359 ns / 306 ns, 4.46 fJ | 364 ns / 278 ns, 4.34 fJ |
-| 0.5 | 268 ns | 13.4 us | 1.5 us / 1.39 us, 9.82 fJ | 713 ns / 770 ns, 11.5 fJ | 1.29 us / 1.14 us, 8.69 fJ | 1.28 us / 1.02 us, 8.3 fJ | 608 ns / 682 ns, 10.7 fJ | 1 us / 786 ns, 7.66 fJ | 565 ns / 496 ns, 4.03 fJ | 587 ns / 441 ns, 3.92 fJ |
-| 0.475 | 440 ns | 22 us | 2.58 us / 2.37 us, 8.86 fJ | 1.08 us / 1.19 us, 10.4 fJ | 2.23 us / 1.96 us, 7.83 fJ | 2.19 us / 1.7 us, 7.48 fJ | 916 ns / 1.04 us, 9.71 fJ | 1.7 us / 1.32 us, 6.9 fJ | 909 ns / 820 ns, 3.63 fJ | 973 ns / 714 ns, 3.53 fJ |
-| 0.45 | 740 ns | 37 us | 4.54 us / 4.14 us, 7.95 fJ | 1.68 us / 1.9 us, 9.4 fJ | 3.94 us / 3.43 us, 7.02 fJ | 3.84 us / 2.91 us, 6.72 fJ | 1.41 us / 1.64 us, 8.72 fJ | 2.95 us / 2.28 us, 6.19 fJ | 1.5 us / 1.39 us, 3.27 fJ | 1.66 us / 1.18 us, 3.17 fJ |
-| 0.425 | 1.28 us | 63.8 us | 8.14 us / 7.38 us, 7.1 fJ | 2.67 us / 3.07 us, 8.48 fJ | 7.08 us / 6.15 us, 6.26 fJ | 6.86 us / 5.12 us, 6 fJ | 2.22 us / 2.61 us, 7.88 fJ | 5.24 us / 4.04 us, 5.52 fJ | 2.54 us / 2.4 us, 2.92 fJ | 2.88 us / 2 us, 2.83 fJ |
-| 0.4 | 2.25 us | 112 us | 14.8 us / 13.4 us, 6.31 fJ | 4.37 us / 5.12 us, 7.74 fJ | 12.9 us / 11.2 us, 5.55 fJ | 12.5 us / 9.19 us, 5.32 fJ | 3.58 us / 4.33 us, 7.11 fJ | 9.49 us / 7.31 us, 4.89 fJ | 4.43 us / 4.21 us, 2.6 fJ | 5.13 us / 3.39 us, 2.52 fJ |
-| 0.375 | 4.04 us | 202 us | 27.4 us / 24.6 us, 5.56 fJ | 7.27 us / 8.63 us, 7.21 fJ | 23.8 us / 20.6 us, 4.89 fJ | 23 us / 16.8 us, 4.69 fJ | 5.89 us / 7.21 us, 6.56 fJ | 17.4 us / 13.4 us, 4.31 fJ | 7.91 us / 7.42 us, 2.3 fJ | 9.26 us / 5.81 us, 2.24 fJ |
-| 0.35 | 7.37 us | 368 us | 51 us / 45.5 us, 4.88 fJ | 12.3 us / 14.9 us, 6.92 fJ | 44.2 us / 38.2 us, 4.28 fJ | 42.9 us / 31.1 us, 4.11 fJ | 9.89 us / 12.4 us, 6.23 fJ | 32.3 us / 24.9 us, 3.77 fJ | 14.4 us / 13.6 us, 2.06 fJ | 16.9 us / 10.5 us, 2 fJ |
-| 0.325 | 13.6 us | 679 us | 95.5 us / 84.8 us, 4.25 fJ | 21 us / 25.5 us, 7.13 fJ | 82.3 us / 71.3 us, 3.74 fJ | 80.2 us / 58.1 us, 3.59 fJ | 17 us / 21.2 us, 6.2 fJ | 60.3 us / 46.8 us, 3.29 fJ | 26.4 us / 24.8 us, 1.87 fJ | 31.2 us / 18.9 us, 1.82 fJ |
-| 0.3 | 25.2 us | 1.26 ms | 179 us / 158 us, 3.69 fJ | 36.1 us / 44.5 us, 7.97 fJ | 154 us / 133 us, 3.25 fJ | 151 us / 109 us, 3.12 fJ | 29.2 us / 36.6 us, 6.65 fJ | 113 us / 88.2 us, 2.86 fJ | 49.2 us / 45.7 us, 1.76 fJ | 58 us / 34 us, 1.72 fJ |
-| 0.275 | 46.8 us | 2.34 ms | 336 us / 295 us, 3.21 fJ | 63.1 us / 78.5 us, 9.8 fJ | 286 us / 249 us, 2.84 fJ | 283 us / 204 us, 2.71 fJ | 50.2 us / 63.4 us, 7.98 fJ | 212 us / 166 us, 2.5 fJ | 92.4 us / 84.7 us, 1.75 fJ | 109 us / 61.3 us, 1.72 fJ |
-| 0.25 | 86.8 us | 4.34 ms | 631 us / 549 us, 2.81 fJ | 112 us / 139 us, 13.2 fJ | 533 us / 465 us, 2.52 fJ | 532 us / 384 us, 2.39 fJ | 88 us / 112 us, 10.4 fJ | 398 us / 313 us, 2.22 fJ | 175 us / 156 us, 1.89 fJ | 206 us / 111 us, 1.88 fJ |
-| 0.225 | 160 us | 8.02 ms | 1.18 ms / 1.02 ms, 2.52 fJ | 202 us / 248 us, 18.9 fJ | 991 us / 862 us, 2.31 fJ | 996 us / 719 us, 2.15 fJ | 157 us / 200 us, 14.7 fJ | 744 us / 586 us, 2.04 fJ | 332 us / 288 us, 2.24 fJ | 393 us / 202 us, 2.24 fJ |
-| 0.2 | 295 us | 14.8 ms | 2.19 ms / 1.88 ms, 2.36 fJ | 379 us / 459 us, 28.1 fJ | 1.84 ms / 1.59 ms, 2.23 fJ | 1.86 ms / 1.34 ms, 2.03 fJ | 290 us / 363 us, 21.5 fJ | 1.39 ms / 1.09 ms, 1.97 fJ | 636 us / 526 us, 2.85 fJ | 755 us / 365 us, 2.88 fJ |
-| 0.175 | 539 us | 27 ms | 4.05 ms / 3.45 ms, 2.36 fJ | x (42.4 fJ) | 3.39 ms / 2.91 ms, 2.31 fJ | 3.45 ms / 2.48 ms, 2.06 fJ | 568 us / 687 us, 32.1 fJ | 2.58 ms / 2.03 ms, 2.05 fJ | 1.22 ms / 948 us, 3.79 fJ | 1.49 ms / 648 us, 3.85 fJ |
-| 0.15 | 965 us | 48.3 ms | 7.39 ms / 6.32 ms, 2.52 fJ | x (62.4 fJ) | 6.23 ms / 5.3 ms, 2.54 fJ | 6.34 ms / 4.58 ms, 2.22 fJ | x (47.4 fJ) | 4.77 ms / 3.73 ms, 2.26 fJ | 2.29 ms / 1.67 ms, 5.02 fJ | 3.11 ms / 1.1 ms, 5.16 fJ |
-| 0.125 | 1.67 ms | 83.5 ms | 13.3 ms / 11.6 ms, 2.82 fJ | x (68.7 fJ) | 11.5 ms / 9.64 ms, 2.88 fJ | 11.5 ms / 8.45 ms, 2.49 fJ | x (66.5 fJ) | 8.79 ms / 6.85 ms, 2.56 fJ | x (6.3 fJ) | x (6.05 fJ) |
-| 0.1 | 2.89 ms extrap. | 145 ms | x (3.29 fJ) | x (60.9 fJ) | x (3.74 fJ) | 21 ms / 15.7 ms, 2.88 fJ | x (70.6 fJ) | 16.9 ms / 12.7 ms, 2.95 fJ | x (7.5 fJ) | x (7.12 fJ) |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 75.4 ps | 3.77 ns | 477 ps / 358 ps, 165 fJ | 577 ps / 613 ps, 203 fJ | 391 ps / 289 ps, 138 fJ | 406 ps / 255 ps, 137 fJ | 472 ps / 541 ps, 193 fJ | 346 ps / 223 ps, 124 fJ | 327 ps / 299 ps, 113 fJ | 356 ps / 355 ps, 114 fJ | 532 ps / 394 ps, 132 fJ |
+| 1.2 | 187 ps | 9.34 ns | 1.16 ns / 980 ps, 71.2 fJ | 1.36 ns / 1.48 ns, 83.5 fJ | 925 ps / 746 ps, 59.3 fJ | 971 ps / 713 ps, 58.5 fJ | 1.1 ns / 1.32 ns, 79.6 fJ | 815 ps / 573 ps, 52.9 fJ | 820 ps / 756 ps, 48.3 fJ | 883 ps / 911 ps, 49 fJ | 1.42 ns / 1.05 ns, 56.1 fJ |
+| 0.8 | 2.46 ns | 123 ns | 12.9 ns / 12.2 ns, 30.4 fJ | 11.3 ns / 12 ns, 33.3 fJ | 10 ns / 8.41 ns, 25.3 fJ | 10.8 ns / 9.32 ns, 24.6 fJ | 9.93 ns / 11.1 ns, 31.8 fJ | 8.94 ns / 6.53 ns, 22.3 fJ | 8.67 ns / 8.24 ns, 20.9 fJ | 9.74 ns / 8.84 ns, 21 fJ | 17.2 ns / 11 ns, 24 fJ |
+| 0.6 | 46.1 ns | 2.31 us | 252 ns / 230 ns, 16.6 fJ | 153 ns / 164 ns, 17.4 fJ | 196 ns / 156 ns, 13.8 fJ | 210 ns / 171 ns, 13.4 fJ | 139 ns / 153 ns, 16.6 fJ | 169 ns / 118 ns, 12.1 fJ | 145 ns / 150 ns, 11.3 fJ | 174 ns / 150 ns, 11.4 fJ | 295 ns / 193 ns, 13 fJ |
+| 0.575 | 69.6 ns | 3.48 us | 393 ns / 357 ns, 15.2 fJ | 219 ns / 237 ns, 15.9 fJ | 307 ns / 245 ns, 12.6 fJ | 327 ns / 260 ns, 12.2 fJ | 199 ns / 220 ns, 15.1 fJ | 260 ns / 181 ns, 11.1 fJ | 218 ns / 227 ns, 10.4 fJ | 265 ns / 226 ns, 10.4 fJ | 441 ns / 294 ns, 11.9 fJ |
+| 0.55 | 107 ns | 5.34 us | 627 ns / 567 ns, 13.9 fJ | 318 ns / 347 ns, 14.4 fJ | 492 ns / 393 ns, 11.5 fJ | 520 ns / 405 ns, 11.2 fJ | 287 ns / 319 ns, 13.7 fJ | 408 ns / 286 ns, 10.1 fJ | 332 ns / 351 ns, 9.41 fJ | 411 ns / 345 ns, 9.48 fJ | 669 ns / 456 ns, 10.8 fJ |
+| 0.525 | 167 ns | 8.37 us | 1.02 us / 923 ns, 12.6 fJ | 467 ns / 516 ns, 13.1 fJ | 809 ns / 645 ns, 10.4 fJ | 848 ns / 645 ns, 10.2 fJ | 418 ns / 469 ns, 12.4 fJ | 656 ns / 460 ns, 9.16 fJ | 517 ns / 553 ns, 8.53 fJ | 652 ns / 534 ns, 8.59 fJ | 1.03 us / 720 ns, 9.81 fJ |
+| 0.5 | 268 ns | 13.4 us | 1.71 us / 1.54 us, 11.4 fJ | 697 ns / 782 ns, 11.8 fJ | 1.37 us / 1.09 us, 9.45 fJ | 1.42 us / 1.06 us, 9.19 fJ | 619 ns / 701 ns, 11.2 fJ | 1.08 us / 761 ns, 8.29 fJ | 821 ns / 890 ns, 7.72 fJ | 1.06 us / 840 ns, 7.76 fJ | 1.64 us / 1.16 us, 8.86 fJ |
+| 0.475 | 440 ns | 22 us | 2.95 us / 2.65 us, 10.3 fJ | 1.06 us / 1.21 us, 10.7 fJ | 2.37 us / 1.88 us, 8.51 fJ | 2.43 us / 1.77 us, 8.28 fJ | 935 ns / 1.07 us, 10.1 fJ | 1.84 us / 1.29 us, 7.47 fJ | 1.34 us / 1.47 us, 6.94 fJ | 1.77 us / 1.36 us, 6.99 fJ | 2.65 us / 1.93 us, 7.98 fJ |
+| 0.45 | 740 ns | 37 us | 5.19 us / 4.65 us, 9.23 fJ | 1.65 us / 1.9 us, 9.63 fJ | 4.19 us / 3.31 us, 7.63 fJ | 4.27 us / 3.06 us, 7.43 fJ | 1.44 us / 1.67 us, 9.08 fJ | 3.2 us / 2.25 us, 6.69 fJ | 2.23 us / 2.48 us, 6.21 fJ | 3.01 us / 2.24 us, 6.26 fJ | 4.42 us / 3.26 us, 7.14 fJ |
+| 0.425 | 1.28 us | 63.8 us | 9.3 us / 8.33 us, 8.24 fJ | 2.64 us / 3.08 us, 8.69 fJ | 7.55 us / 5.96 us, 6.79 fJ | 7.66 us / 5.41 us, 6.62 fJ | 2.26 us / 2.69 us, 8.19 fJ | 5.69 us / 4.01 us, 5.96 fJ | 3.82 us / 4.29 us, 5.53 fJ | 5.23 us / 3.78 us, 5.58 fJ | 7.54 us / 5.62 us, 6.36 fJ |
+| 0.4 | 2.25 us | 112 us | 17 us / 15.1 us, 7.3 fJ | 4.3 us / 5.1 us, 7.92 fJ | 13.8 us / 10.9 us, 6.02 fJ | 13.9 us / 9.75 us, 5.88 fJ | 3.67 us / 4.35 us, 7.38 fJ | 10.3 us / 7.3 us, 5.28 fJ | 6.68 us / 7.57 us, 4.91 fJ | 9.24 us / 6.5 us, 4.95 fJ | 13.2 us / 9.86 us, 5.65 fJ |
+| 0.375 | 4.04 us | 202 us | 31.3 us / 27.8 us, 6.43 fJ | 7.18 us / 8.52 us, 7.31 fJ | 25.5 us / 20.1 us, 5.3 fJ | 25.7 us / 17.8 us, 5.18 fJ | 6.05 us / 7.34 us, 6.79 fJ | 18.9 us / 13.5 us, 4.65 fJ | 11.9 us / 13.5 us, 4.34 fJ | 16.6 us / 11.4 us, 4.38 fJ | 23.6 us / 17.5 us, 5 fJ |
+| 0.35 | 7.37 us | 368 us | 58.1 us / 51.5 us, 5.62 fJ | 12.1 us / 14.7 us, 7.05 fJ | 47.3 us / 37.5 us, 4.64 fJ | 47.8 us / 33.1 us, 4.53 fJ | 10.3 us / 12.3 us, 6.38 fJ | 35.1 us / 25.1 us, 4.07 fJ | 21.6 us / 24.6 us, 3.84 fJ | 30 us / 20.3 us, 3.87 fJ | 42.7 us / 31.5 us, 4.42 fJ |
+| 0.325 | 13.6 us | 679 us | 109 us / 95.8 us, 4.89 fJ | 20.8 us / 25.7 us, 7.16 fJ | 88 us / 70.1 us, 4.04 fJ | 89.3 us / 61.6 us, 3.94 fJ | 17.5 us / 21.2 us, 6.32 fJ | 65.6 us / 47.3 us, 3.54 fJ | 39.7 us / 45.1 us, 3.4 fJ | 54.8 us / 36.5 us, 3.43 fJ | 78.1 us / 56.7 us, 3.92 fJ |
+| 0.3 | 25.2 us | 1.26 ms | 203 us / 178 us, 4.23 fJ | 35.7 us / 44.3 us, 7.95 fJ | 164 us / 131 us, 3.5 fJ | 167 us / 115 us, 3.41 fJ | 30 us / 36.8 us, 6.77 fJ | 123 us / 89.1 us, 3.07 fJ | 74 us / 82.9 us, 3.04 fJ | 101 us / 66.3 us, 3.07 fJ | 144 us / 103 us, 3.51 fJ |
+| 0.275 | 46.8 us | 2.34 ms | 381 us / 332 us, 3.65 fJ | 61.7 us / 75.6 us, 9.82 fJ | 306 us / 247 us, 3.05 fJ | 314 us / 216 us, 2.96 fJ | 52.3 us / 64.1 us, 8.04 fJ | 230 us / 169 us, 2.68 fJ | 138 us / 153 us, 2.79 fJ | 187 us / 120 us, 2.82 fJ | 267 us / 186 us, 3.24 fJ |
+| 0.25 | 86.8 us | 4.34 ms | 712 us / 615 us, 3.17 fJ | 109 us / 134 us, 13.2 fJ | 569 us / 461 us, 2.69 fJ | 587 us / 404 us, 2.58 fJ | 92.2 us / 109 us, 10.5 fJ | 431 us / 318 us, 2.37 fJ | 261 us / 281 us, 2.67 fJ | 347 us / 218 us, 2.7 fJ | 497 us / 338 us, 3.12 fJ |
+| 0.225 | 160 us | 8.02 ms | 1.33 ms / 1.14 ms, 2.8 fJ | 196 us / 241 us, 19 fJ | 1.06 ms / 857 us, 2.44 fJ | 1.1 ms / 753 us, 2.31 fJ | 164 us / 190 us, 14.7 fJ | 806 us / 599 us, 2.15 fJ | 492 us / 514 us, 2.73 fJ | 650 us / 392 us, 2.76 fJ | 922 us / 610 us, 3.23 fJ |
+| 0.2 | 295 us | 14.8 ms | 2.46 ms / 2.08 ms, 2.57 fJ | 367 us / 442 us, 28.1 fJ | 1.95 ms / 1.59 ms, 2.33 fJ | 2.04 ms / 1.4 ms, 2.15 fJ | 297 us / 351 us, 21.6 fJ | 1.5 ms / 1.12 ms, 2.06 fJ | 933 us / 934 us, 3.01 fJ | 1.23 ms / 703 us, 3.05 fJ | 1.72 ms / 1.1 ms, 3.61 fJ |
+| 0.175 | 539 us | 27 ms | 4.53 ms / 3.81 ms, 2.52 fJ | x (42.4 fJ) | 3.6 ms / 2.91 ms, 2.39 fJ | 3.77 ms / 2.58 ms, 2.14 fJ | 558 us / 684 us, 32.1 fJ | 2.79 ms / 2.08 ms, 2.12 fJ | 1.77 ms / 1.68 ms, 3.55 fJ | 2.38 ms / 1.24 ms, 3.6 fJ | 3.19 ms / 1.97 ms, 4.33 fJ |
+| 0.15 | 965 us | 48.3 ms | 8.24 ms / 6.94 ms, 2.64 fJ | x (62.4 fJ) | 6.59 ms / 5.32 ms, 2.6 fJ | 6.89 ms / 4.73 ms, 2.28 fJ | x (47.5 fJ) | 5.14 ms / 3.84 ms, 2.31 fJ | 3.32 ms / 2.97 ms, 4.31 fJ | 4.81 ms / 2.13 ms, 4.39 fJ | 5.98 ms / 3.51 ms, 5.35 fJ |
+| 0.125 | 1.67 ms | 83.5 ms | 14.8 ms / 12.7 ms, 2.89 fJ | x (68.7 fJ) | 12.2 ms / 9.68 ms, 2.91 fJ | 12.5 ms / 8.7 ms, 2.53 fJ | x (66.5 fJ) | 9.48 ms / 7.1 ms, 2.59 fJ | 5.76 ms / 5.13 ms, 5.13 fJ | x (5.38 fJ) | x (7 fJ) |
+| 0.1 | 2.89 ms extrap. | 145 ms | x (3.34 fJ) | x (60.9 fJ) | x (3.74 fJ) | 22.9 ms / 16.1 ms, 2.91 fJ | x (70.6 fJ) | 18.3 ms / 13.3 ms, 2.97 fJ | x (5.71 fJ) | x (5.45 fJ) | x (8.21 fJ) |
 
 ![clock-to-Q ff_027C](topology_tcq_ff_027C.png)
 ![energy ff_027C](topology_energy_ff_027C.png)
@@ -273,32 +314,32 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 90 ps | 4.5 ns | 547 ps / 404 ps, 146 fJ | 746 ps / 675 ps, 198 fJ | 482 ps / 336 ps, 129 fJ | 486 ps / 312 ps, 126 fJ | 617 ps / 613 ps, 186 fJ | 422 ps / 262 ps, 116 fJ | 278 ps / 195 ps, 66 fJ | 282 ps / 252 ps, 64 fJ |
-| 1.2 | 344 ps | 17.2 ns | 1.89 ns / 1.65 ns, 61.4 fJ | 2.26 ns / 2.01 ns, 81.1 fJ | 1.64 ns / 1.3 ns, 55 fJ | 1.68 ns / 1.34 ns, 52.7 fJ | 1.92 ns / 1.9 ns, 76.3 fJ | 1.46 ns / 1.02 ns, 49 fJ | 1.16 ns / 667 ps, 27.6 fJ | 1.05 ns / 1.02 ns, 26.8 fJ |
-| 0.8 | 25.7 ns | 1.29 us | 126 ns / 110 ns, 25.7 fJ | 88 ns / 69.5 ns, 32.4 fJ | 106 ns / 79.2 ns, 23.3 fJ | 115 ns / 95.5 ns, 21.8 fJ | 80.8 ns / 70.7 ns, 30.6 fJ | 98.1 ns / 63.3 ns, 20.6 fJ | 89.1 ns / 43.5 ns, 11 fJ | 77.8 ns / 93.8 ns, 10.6 fJ |
-| 0.6 | 886 ns | 44.3 us | 4.47 us / 3.77 us, 14.2 fJ | 1.62 us / 1.23 us, 17.7 fJ | 3.76 us / 2.7 us, 12.9 fJ | 4.05 us / 3.31 us, 12 fJ | 1.47 us / 1.2 us, 16.6 fJ | 3.5 us / 2.21 us, 11.3 fJ | 2.84 us / 1.31 us, 5.85 fJ | 2.62 us / 3.1 us, 5.69 fJ |
-| 0.575 | 1.57 us | 78.3 us | 7.92 us / 6.54 us, 13 fJ | 2.47 us / 1.82 us, 15.9 fJ | 6.65 us / 4.7 us, 11.8 fJ | 7.18 us / 5.75 us, 11 fJ | 2.22 us / 1.77 us, 14.8 fJ | 6.23 us / 3.86 us, 10.4 fJ | 4.88 us / 2.24 us, 5.41 fJ | 4.56 us / 5.37 us, 5.28 fJ |
-| 0.55 | 2.84 us | 142 us | 14.3 us / 11.6 us, 12 fJ | 3.81 us / 2.99 us, 14.4 fJ | 12.1 us / 8.37 us, 10.9 fJ | 13.1 us / 10.2 us, 10.1 fJ | 3.35 us / 2.32 us, 13.4 fJ | 11.3 us / 6.87 us, 9.57 fJ | 8.74 us / 3.99 us, 5.04 fJ | 8.33 us / 9.63 us, 4.91 fJ |
-| 0.525 | 5.18 us | 259 us | 26.5 us / 21 us, 11 fJ | 5.81 us / 4.07 us, 13.3 fJ | 22.4 us / 15.1 us, 9.97 fJ | 24.2 us / 18.4 us, 9.25 fJ | 5.1 us / 4 us, 12.4 fJ | 21.1 us / 12.5 us, 8.77 fJ | 16 us / 7.23 us, 4.81 fJ | 15.2 us / 17.6 us, 4.68 fJ |
-| 0.5 | 9.54 us | 477 us | 49.8 us / 38.5 us, 10.1 fJ | 8.39 us / 6.12 us, 12.6 fJ | 42.6 us / 27.6 us, 9.16 fJ | 45.3 us / 33.7 us, 8.5 fJ | 7.56 us / 6.52 us, 11.7 fJ | 39.7 us / 23 us, 8.09 fJ | 29.4 us / 13.3 us, 4.69 fJ | 28.1 us / 32.4 us, 4.57 fJ |
-| 0.475 | 17.9 us | 894 us | 94.4 us / 71.1 us, 9.26 fJ | 11.6 us / 7.17 us, 11.7 fJ | 80.8 us / 50.9 us, 8.49 fJ | 86.3 us / 62.2 us, 7.86 fJ | 9.89 us / 7.08 us, 11 fJ | 75.7 us / 42.8 us, 7.52 fJ | 54.3 us / 24.7 us, 4.87 fJ | 53.3 us / 60 us, 4.75 fJ |
-| 0.45 | 33.5 us | 1.68 ms | 181 us / 132 us, 8.63 fJ | 15.1 us / 9.97 us, 11.1 fJ | 156 us / 93.5 us, 7.99 fJ | 165 us / 115 us, 7.37 fJ | 13.3 us / 10 us, 10.4 fJ | 146 us / 79.7 us, 7.12 fJ | 103 us / 45.7 us, 5.37 fJ | 101 us / 110 us, 5.24 fJ |
-| 0.425 | 63 us | 3.15 ms | 348 us / 246 us, 8.24 fJ | 17 us / 8.27 us, 11.7 fJ | 303 us / 172 us, 7.75 fJ | 318 us / 214 us, 7.12 fJ | 14.1 us / 12.8 us, 10.8 fJ | 281 us / 149 us, 6.97 fJ | 196 us / 78.8 us, 6.12 fJ | 191 us / 191 us, 5.98 fJ |
-| 0.4 | 118 us extrap. | 5.92 ms | 672 us / 456 us, 8.21 fJ | x (12.7 fJ) | 589 us / 313 us, 7.89 fJ | 613 us / 394 us, 7.21 fJ | x (12.1 fJ) | 541 us / 273 us, 7.19 fJ | x (8.73 fJ) | x (8.29 fJ) |
-| 0.375 | 223 us extrap. | 11.1 ms | 1.29 ms / 842 us, 8.76 fJ | - | 1.15 ms / 562 us, 8.66 fJ | 1.18 ms / 724 us, 7.88 fJ | - | 1.04 ms / 492 us, 8.06 fJ | - | - |
-| 0.35 | 418 us extrap. | 20.9 ms | 2.49 ms / 1.55 ms, 10.2 fJ | - | 2.24 ms / 986 us, 10.4 fJ | 2.28 ms / 1.33 ms, 9.41 fJ | - | 2.02 ms / 873 us, 9.86 fJ | - | - |
-| 0.325 | 786 us extrap. | 39.3 ms | 4.8 ms / 2.89 ms, 12.7 fJ | - | 4.41 ms / 1.68 ms, 13.5 fJ | 4.42 ms / 2.51 ms, 12.1 fJ | - | 3.93 ms / 1.49 ms, 13 fJ | - | - |
-| 0.3 | 1.48 ms extrap. | 73.9 ms | x (17.5 fJ) | - | 8.83 ms / 2.69 ms, 18 fJ | x (16.6 fJ) | - | 7.72 ms / 2.35 ms, 17.7 fJ | - | - |
-| 0.275 | 2.78 ms extrap. | 139 ms | x (19.3 fJ) | - | x (22.4 fJ) | x (18.9 fJ) | - | x (22.2 fJ) | - | - |
-| 0.25 | 5.22 ms extrap. | 261 ms | x (24.5 fJ) | - | x (27.2 fJ) | x (24.2 fJ) | - | x (26.9 fJ) | - | - |
-| 0.225 | 9.81 ms extrap. | 491 ms | - | - | - | - | - | - | - | - |
-| 0.2 | 18.4 ms extrap. | 922 ms | - | - | - | - | - | - | - | - |
-| 0.175 | 34.7 ms extrap. | 1.73 s | - | - | - | - | - | - | - | - |
-| 0.15 | 65.2 ms extrap. | 3.26 s | - | - | - | - | - | - | - | - |
-| 0.125 | 122 ms extrap. | 6.12 s | - | - | - | - | - | - | - | - |
-| 0.1 | 230 ms extrap. | 11.5 s | - | - | - | - | - | - | - | - |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 90 ps | 4.5 ns | 598 ps / 430 ps, 162 fJ | 751 ps / 698 ps, 200 fJ | 499 ps / 335 ps, 136 fJ | 510 ps / 309 ps, 134 fJ | 629 ps / 635 ps, 191 fJ | 441 ps / 263 ps, 122 fJ | 435 ps / 359 ps, 110 fJ | 458 ps / 462 ps, 112 fJ | 675 ps / 509 ps, 129 fJ |
+| 1.2 | 344 ps | 17.2 ns | 2.14 ns / 1.76 ns, 69.9 fJ | 2.26 ns / 2.11 ns, 82.9 fJ | 1.71 ns / 1.25 ns, 58.9 fJ | 1.79 ns / 1.33 ns, 57.2 fJ | 1.94 ns / 2 ns, 79.2 fJ | 1.54 ns / 985 ps, 52.2 fJ | 1.85 ns / 1.35 ns, 47.7 fJ | 1.84 ns / 1.96 ns, 48.3 fJ | 2.82 ns / 2.2 ns, 55.2 fJ |
+| 0.8 | 25.7 ns | 1.29 us | 143 ns / 116 ns, 29.4 fJ | 86.4 ns / 74 ns, 33.3 fJ | 110 ns / 71.3 ns, 25 fJ | 123 ns / 93.2 ns, 23.8 fJ | 82.2 ns / 75.3 ns, 31.8 fJ | 105 ns / 59 ns, 22 fJ | 153 ns / 86.6 ns, 20.1 fJ | 146 ns / 172 ns, 20.4 fJ | 200 ns / 175 ns, 22.9 fJ |
+| 0.6 | 886 ns | 44.3 us | 5.02 us / 4.01 us, 16.3 fJ | 1.67 us / 1.41 us, 18.1 fJ | 3.93 us / 2.43 us, 13.8 fJ | 4.33 us / 3.21 us, 13.1 fJ | 1.58 us / 1.36 us, 17.3 fJ | 3.72 us / 2.01 us, 12.1 fJ | 4.92 us / 2.76 us, 11.1 fJ | 4.8 us / 5.88 us, 11.3 fJ | 6.83 us / 6.22 us, 12.6 fJ |
+| 0.575 | 1.57 us | 78.3 us | 8.83 us / 6.95 us, 14.9 fJ | 2.54 us / 2.12 us, 16.2 fJ | 6.97 us / 4.24 us, 12.7 fJ | 7.7 us / 5.56 us, 12 fJ | 2.42 us / 2.02 us, 15.5 fJ | 6.63 us / 3.52 us, 11.1 fJ | 8.37 us / 4.74 us, 10.3 fJ | 8.24 us / 10.2 us, 10.4 fJ | 12 us / 10.8 us, 11.6 fJ |
+| 0.55 | 2.84 us | 142 us | 16 us / 12.3 us, 13.7 fJ | 3.95 us / 3.14 us, 14.6 fJ | 12.7 us / 7.57 us, 11.6 fJ | 14 us / 9.84 us, 11 fJ | 3.7 us / 2.86 us, 13.9 fJ | 12.1 us / 6.31 us, 10.2 fJ | 14.6 us / 8.36 us, 9.5 fJ | 14.5 us / 18 us, 9.64 fJ | 21.5 us / 19.3 us, 10.7 fJ |
+| 0.525 | 5.18 us | 259 us | 29.5 us / 22.3 us, 12.5 fJ | 6.06 us / 4.33 us, 13.4 fJ | 23.5 us / 13.8 us, 10.7 fJ | 25.8 us / 17.8 us, 10.1 fJ | 5.77 us / 4.9 us, 12.8 fJ | 22.4 us / 11.5 us, 9.35 fJ | 26.1 us / 14.9 us, 8.84 fJ | 26.1 us / 32.5 us, 8.97 fJ | 39.3 us / 35.3 us, 9.92 fJ |
+| 0.5 | 9.54 us | 477 us | 55.2 us / 41 us, 11.4 fJ | 9.51 us / 7.89 us, 12.4 fJ | 44.3 us / 25.5 us, 9.79 fJ | 48.3 us / 32.5 us, 9.22 fJ | 8.67 us / 6.56 us, 11.7 fJ | 42.1 us / 21.4 us, 8.61 fJ | 47.3 us / 27.2 us, 8.33 fJ | 47.6 us / 59.6 us, 8.43 fJ | 73 us / 65.7 us, 9.29 fJ |
+| 0.475 | 17.9 us | 894 us | 105 us / 75.9 us, 10.5 fJ | 13.5 us / 11.6 us, 12.1 fJ | 84.8 us / 47.3 us, 9.02 fJ | 91.6 us / 60 us, 8.48 fJ | 11.2 us / 10.6 us, 11.5 fJ | 80.2 us / 39.9 us, 7.97 fJ | 86.8 us / 50.1 us, 8.04 fJ | 87.8 us / 109 us, 8.11 fJ | 136 us / 125 us, 8.87 fJ |
+| 0.45 | 33.5 us | 1.68 ms | 199 us / 141 us, 9.69 fJ | 17.1 us / 12.2 us, 11.4 fJ | 164 us / 88.5 us, 8.46 fJ | 175 us / 111 us, 7.91 fJ | 12.3 us / 7.56 us, 10.9 fJ | 154 us / 75.1 us, 7.51 fJ | 162 us / 91.8 us, 8.08 fJ | 164 us / 199 us, 8.1 fJ | 256 us / 245 us, 8.77 fJ |
+| 0.425 | 63 us | 3.15 ms | 381 us / 262 us, 9.15 fJ | 9.75 us / 11.1 us, 11.4 fJ | 319 us / 166 us, 8.14 fJ | 335 us / 204 us, 7.56 fJ | 8.48 us / 10.9 us, 10.9 fJ | 296 us / 142 us, 7.29 fJ | 302 us / 161 us, 8.37 fJ | 307 us / 352 us, 8.37 fJ | 472 us / 513 us, 8.92 fJ |
+| 0.4 | 118 us extrap. | 5.92 ms | 728 us / 484 us, 8.99 fJ | x (13.9 fJ) | 623 us / 307 us, 8.23 fJ | 641 us / 375 us, 7.6 fJ | x (12.8 fJ) | 570 us / 265 us, 7.49 fJ | 568 us / 231 us, 9.27 fJ | 577 us / 570 us, 9.06 fJ | 414 us / 1.29 ms, 9.66 fJ |
+| 0.375 | 223 us extrap. | 11.1 ms | 1.39 ms / 891 us, 9.39 fJ | - | 1.21 ms / 559 us, 8.94 fJ | 1.22 ms / 679 us, 8.19 fJ | - | 1.09 ms / 481 us, 8.29 fJ | x (11.4 fJ) | x (10.8 fJ) | x (8.18 fJ) |
+| 0.35 | 418 us extrap. | 20.9 ms | 2.64 ms / 1.62 ms, 10.7 fJ | - | 2.32 ms / 985 us, 10.6 fJ | 2.33 ms / 1.23 ms, 9.65 fJ | - | 2.08 ms / 855 us, 10 fJ | x (10.2 fJ) | x (10.3 fJ) | x (10.3 fJ) |
+| 0.325 | 786 us extrap. | 39.3 ms | 5 ms / 3.02 ms, 13.1 fJ | - | 4.5 ms / 1.67 ms, 13.6 fJ | 4.42 ms / 2.24 ms, 12.3 fJ | - | 3.99 ms / 1.47 ms, 13.2 fJ | x (12.5 fJ) | x (12.5 fJ) | x (13.3 fJ) |
+| 0.3 | 1.48 ms extrap. | 73.9 ms | x (17.8 fJ) | - | 8.83 ms / 2.66 ms, 18.1 fJ | x (16.7 fJ) | - | 7.74 ms / 2.34 ms, 17.8 fJ | x (16.7 fJ) | x (16.5 fJ) | x (24.3 fJ) |
+| 0.275 | 2.78 ms extrap. | 139 ms | x (19.5 fJ) | - | x (22.5 fJ) | x (18.9 fJ) | - | x (22.3 fJ) | x (21.4 fJ) | x (20.4 fJ) | x (27.6 fJ) |
+| 0.25 | 5.22 ms extrap. | 261 ms | x (24.5 fJ) | - | x (27.2 fJ) | x (24.2 fJ) | - | x (26.9 fJ) | x (25.6 fJ) | x (22.9 fJ) | x (29.6 fJ) |
+| 0.225 | 9.81 ms extrap. | 491 ms | - | - | - | - | - | - | - | - | - |
+| 0.2 | 18.4 ms extrap. | 922 ms | - | - | - | - | - | - | - | - | - |
+| 0.175 | 34.7 ms extrap. | 1.73 s | - | - | - | - | - | - | - | - | - |
+| 0.15 | 65.2 ms extrap. | 3.26 s | - | - | - | - | - | - | - | - | - |
+| 0.125 | 122 ms extrap. | 6.12 s | - | - | - | - | - | - | - | - | - |
+| 0.1 | 230 ms extrap. | 11.5 s | - | - | - | - | - | - | - | - | - |
 
 ![clock-to-Q sf_027C](topology_tcq_sf_027C.png)
 ![energy sf_027C](topology_energy_sf_027C.png)
@@ -307,32 +348,32 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 80.6 ps | 4.03 ns | 488 ps / 424 ps, 150 fJ | 603 ps / 717 ps, 200 fJ | 407 ps / 366 ps, 132 fJ | 425 ps / 321 ps, 130 fJ | 470 ps / 619 ps, 187 fJ | 350 ps / 277 ps, 119 fJ | 241 ps / 214 ps, 66.7 fJ | 251 ps / 243 ps, 65 fJ |
-| 1.2 | 225 ps | 11.2 ns | 1.38 ns / 1.27 ns, 63.5 fJ | 1.51 ns / 1.82 ns, 81.5 fJ | 1.14 ns / 1.08 ns, 56.3 fJ | 1.19 ns / 959 ps, 54.7 fJ | 1.15 ns / 1.55 ns, 76.5 fJ | 961 ps / 795 ps, 50.5 fJ | 664 ps / 620 ps, 27.3 fJ | 716 ps / 675 ps, 26.6 fJ |
-| 0.8 | 3.66 ns | 183 ns | 31.1 ns / 27.6 ns, 26.6 fJ | 12.5 ns / 15.8 ns, 31.9 fJ | 27.4 ns / 23.6 ns, 23.8 fJ | 26 ns / 17.3 ns, 22.7 fJ | 9.21 ns / 13 ns, 29.9 fJ | 19 ns / 14.3 ns, 21.2 fJ | 10.4 ns / 17.1 ns, 10.8 fJ | 19 ns / 14.3 ns, 10.5 fJ |
-| 0.6 | 136 ns | 6.79 us | 1.75 us / 1.6 us, 14.6 fJ | 234 ns / 329 ns, 16.8 fJ | 1.61 us / 1.42 us, 13.1 fJ | 1.46 us / 850 ns, 12.4 fJ | 166 ns / 261 ns, 15.6 fJ | 1.01 us / 719 ns, 11.6 fJ | 484 ns / 1.05 us, 5.68 fJ | 1.25 us / 836 ns, 5.53 fJ |
-| 0.575 | 234 ns | 11.7 us | x (13.4 fJ) | 368 ns / 524 ns, 15.5 fJ | 2.88 us / 2.59 us, 12 fJ | 2.6 us / 1.52 us, 11.4 fJ | 255 ns / 427 ns, 14.4 fJ | 1.79 us / 1.29 us, 10.6 fJ | 858 ns / 1.91 us, 5.19 fJ | 2.29 us / 1.5 us, 5.06 fJ |
-| 0.55 | 412 ns | 20.6 us | x (12.3 fJ) | 592 ns / 877 ns, 14.3 fJ | x (11 fJ) | 4.69 us / 2.77 us, 10.4 fJ | 405 ns / 680 ns, 13.1 fJ | 3.22 us / 2.35 us, 9.73 fJ | 1.55 us / 3.49 us, 4.73 fJ | 4.21 us / 2.72 us, 4.61 fJ |
-| 0.525 | 731 ns | 36.5 us | - | 956 ns / 1.44 us, 13.5 fJ | - | 8.54 us / 5.1 us, 9.46 fJ | 646 ns / 1.16 us, 12.4 fJ | 5.84 us / 4.34 us, 8.86 fJ | 2.81 us / 6.41 us, 4.29 fJ | 7.8 us / 4.94 us, 4.19 fJ |
-| 0.5 | 1.31 us | 65.5 us | - | 1.54 us / 2.44 us, 13.1 fJ | - | 15.7 us / 9.5 us, 8.58 fJ | 1.04 us / 1.89 us, 11.8 fJ | 10.7 us / 8.09 us, 8.04 fJ | 5.11 us / 11.7 us, 3.88 fJ | 14.5 us / 8.94 us, 3.8 fJ |
-| 0.475 | 2.38 us | 119 us | - | 2.59 us / 4.21 us, 13.2 fJ | - | 28.9 us / 17.8 us, 7.76 fJ | 1.77 us / 3.34 us, 11.7 fJ | 19.6 us / 15.2 us, 7.26 fJ | 9.28 us / 21.3 us, 3.51 fJ | 26.9 us / 16.1 us, 3.44 fJ |
-| 0.45 | 4.36 us | 218 us | - | 4.48 us / 7.64 us, 14.2 fJ | - | 53.3 us / 33.7 us, 6.98 fJ | 3.08 us / 5.88 us, 12.2 fJ | 35.8 us / 28.7 us, 6.54 fJ | 16.8 us / 38.2 us, 3.17 fJ | 50.1 us / 29 us, 3.11 fJ |
-| 0.425 | 7.98 us | 399 us | - | 7.26 us / 13.4 us, 16.5 fJ | - | 98.2 us / 63.8 us, 6.26 fJ | 4.98 us / 9.88 us, 13.6 fJ | 65.4 us / 54.4 us, 5.86 fJ | 30.7 us / 68.4 us, 2.86 fJ | 93.6 us / 52.1 us, 2.84 fJ |
-| 0.4 | 14.6 us | 731 us | - | 12.1 us / 23.7 us, 21.2 fJ | - | 180 us / 121 us, 5.6 fJ | 8.19 us / 17.6 us, 16.8 fJ | 119 us / 104 us, 5.24 fJ | 56.1 us / 122 us, 2.65 fJ | 176 us / 93.7 us, 2.63 fJ |
-| 0.375 | 26.8 us | 1.34 ms | - | 20.7 us / 43.8 us, 29.7 fJ | - | 330 us / 232 us, 5.03 fJ | 14.3 us / 31.7 us, 22.7 fJ | 214 us / 200 us, 4.71 fJ | 103 us / 219 us, 2.49 fJ | 334 us / 169 us, 2.51 fJ |
-| 0.35 | 49.3 us | 2.47 ms | - | 37.8 us / 82.5 us, 44.4 fJ | - | 602 us / 445 us, 4.5 fJ | 24.3 us / 58.2 us, 33.5 fJ | 382 us / 385 us, 4.23 fJ | 187 us / 393 us, 2.43 fJ | 650 us / 303 us, 2.52 fJ |
-| 0.325 | 90.9 us | 4.54 ms | - | 68.6 us / 187 us, 68.6 fJ | - | 1.09 ms / 837 us, 4 fJ | 44.9 us / 111 us, 51.6 fJ | 675 us / 731 us, 3.8 fJ | 311 us / 709 us, 2.54 fJ | x (3.57 fJ) |
-| 0.3 | 168 us | 8.41 ms | - | x (102 fJ) | - | 1.97 ms / 1.57 ms, 3.73 fJ | 83.9 us / 225 us, 81.1 fJ | 1.18 ms / 1.37 ms, 3.58 fJ | x (3.85 fJ) | x (2.95 fJ) |
-| 0.275 | 309 us | 15.4 ms | - | x (141 fJ) | - | 3.53 ms / 2.91 ms, 3.55 fJ | x (124 fJ) | 2.04 ms / 2.57 ms, 3.49 fJ | x (4.37 fJ) | x (3.68 fJ) |
-| 0.25 | 549 us | 27.4 ms | - | x (145 fJ) | - | 6.33 ms / 5.38 ms, 3.64 fJ | x (170 fJ) | 3.46 ms / 4.78 ms, 3.66 fJ | x (5.09 fJ) | x (4.84 fJ) |
-| 0.225 | 968 us | 48.4 ms | - | - | - | 11.6 ms / 9.99 ms, 3.99 fJ | - | 5.9 ms / 8.99 ms, 4.1 fJ | - | - |
-| 0.2 | 1.68 ms | 84.1 ms | - | - | - | x (4.88 fJ) | - | 10.2 ms / 17.5 ms, 4.86 fJ | - | - |
-| 0.175 | 2.92 ms extrap. | 146 ms | - | - | - | x (5.12 fJ) | - | x (6.21 fJ) | - | - |
-| 0.15 | 5.08 ms extrap. | 254 ms | - | - | - | x (7.18 fJ) | - | x (7.36 fJ) | - | - |
-| 0.125 | 8.83 ms extrap. | 442 ms | - | - | - | x (6.94 fJ) | - | x (7.28 fJ) | - | - |
-| 0.1 | 15.4 ms extrap. | 768 ms | - | - | - | x (6.31 fJ) | - | x (6.62 fJ) | - | - |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 80.6 ps | 4.03 ns | 535 ps / 451 ps, 166 fJ | 609 ps / 736 ps, 202 fJ | 424 ps / 366 ps, 139 fJ | 451 ps / 322 ps, 138 fJ | 482 ps / 638 ps, 192 fJ | 370 ps / 281 ps, 125 fJ | 361 ps / 383 ps, 110 fJ | 418 ps / 446 ps, 112 fJ | 649 ps / 483 ps, 129 fJ |
+| 1.2 | 225 ps | 11.2 ns | 1.54 ns / 1.37 ns, 72 fJ | 1.53 ns / 1.88 ns, 83.3 fJ | 1.2 ns / 1.07 ns, 60.3 fJ | 1.29 ns / 977 ps, 59.3 fJ | 1.18 ns / 1.61 ns, 79.3 fJ | 1.02 ns / 802 ps, 53.9 fJ | 1.03 ns / 1.16 ns, 47.5 fJ | 1.26 ns / 1.31 ns, 48.3 fJ | 2.01 ns / 1.44 ns, 55.2 fJ |
+| 0.8 | 3.66 ns | 183 ns | 35.1 ns / 31.1 ns, 30.6 fJ | 12.7 ns / 16.3 ns, 33 fJ | 29.5 ns / 23.6 ns, 25.7 fJ | 29.1 ns / 18.7 ns, 25 fJ | 9.58 ns / 13.8 ns, 31.3 fJ | 20.6 ns / 15 ns, 22.8 fJ | 19.5 ns / 33.9 ns, 20.1 fJ | 36 ns / 31.6 ns, 20.4 fJ | 47.6 ns / 38.2 ns, 23 fJ |
+| 0.6 | 136 ns | 6.79 us | x (16.7 fJ) | 241 ns / 336 ns, 17.4 fJ | 1.76 us / 1.43 us, 14 fJ | 1.62 us / 926 ns, 13.5 fJ | 174 ns / 276 ns, 16.4 fJ | 1.1 us / 770 ns, 12.4 fJ | 1.05 us / 2.25 us, 11 fJ | 2.43 us / 2.02 us, 11.2 fJ | x (12.4 fJ) |
+| 0.575 | 234 ns | 11.7 us | x (15.3 fJ) | 380 ns / 537 ns, 16 fJ | 3.15 us / 2.6 us, 12.8 fJ | 2.89 us / 1.66 us, 12.3 fJ | 269 ns / 442 ns, 15.1 fJ | 1.97 us / 1.38 us, 11.4 fJ | 1.87 us / 4.12 us, 10.1 fJ | 4.42 us / 3.63 us, 10.3 fJ | x (11.3 fJ) |
+| 0.55 | 412 ns | 20.6 us | x (13.9 fJ) | 608 ns / 900 ns, 14.8 fJ | x (11.7 fJ) | 5.21 us / 3.01 us, 11.3 fJ | 432 ns / 712 ns, 13.8 fJ | 3.54 us / 2.52 us, 10.4 fJ | 3.37 us / 7.58 us, 9.19 fJ | x (9.38 fJ) | x (10.3 fJ) |
+| 0.525 | 731 ns | 36.5 us | - | 994 ns / 1.47 us, 13.9 fJ | - | 9.47 us / 5.53 us, 10.2 fJ | 690 ns / 1.22 us, 12.9 fJ | 6.43 us / 4.65 us, 9.44 fJ | 6.13 us / 14 us, 8.38 fJ | - | - |
+| 0.5 | 1.31 us | 65.5 us | - | 1.62 us / 2.56 us, 13.3 fJ | - | 17.4 us / 10.3 us, 9.28 fJ | 1.15 us / 1.99 us, 12.1 fJ | 11.7 us / 8.67 us, 8.55 fJ | x (7.61 fJ) | - | - |
+| 0.475 | 2.38 us | 119 us | - | 2.75 us / 4.29 us, 13.3 fJ | - | 31.9 us / 19.2 us, 8.35 fJ | 1.87 us / 3.44 us, 12 fJ | 21.5 us / 16.3 us, 7.7 fJ | x (6.86 fJ) | - | - |
+| 0.45 | 4.36 us | 218 us | - | 4.49 us / 7.61 us, 14.2 fJ | - | 58.8 us / 36.1 us, 7.53 fJ | 3.24 us / 6.07 us, 12.4 fJ | 39.4 us / 30.7 us, 6.94 fJ | x (6.22 fJ) | - | - |
+| 0.425 | 7.98 us | 399 us | - | 7.67 us / 13.5 us, 16.6 fJ | - | 108 us / 67.9 us, 6.73 fJ | 5.11 us / 10.2 us, 13.8 fJ | 71.9 us / 58 us, 6.21 fJ | x (5.6 fJ) | - | - |
+| 0.4 | 14.6 us | 731 us | - | 12.6 us / 23.6 us, 21.2 fJ | - | 198 us / 129 us, 5.97 fJ | 8.81 us / 18.1 us, 17 fJ | 130 us / 110 us, 5.51 fJ | x (5 fJ) | - | - |
+| 0.375 | 26.8 us | 1.34 ms | - | 22.1 us / 43.9 us, 29.7 fJ | - | 362 us / 245 us, 5.35 fJ | 15.8 us / 33.2 us, 22.9 fJ | 235 us / 212 us, 4.96 fJ | - | - | - |
+| 0.35 | 49.3 us | 2.47 ms | - | 40.4 us / 84.6 us, 44.4 fJ | - | 659 us / 467 us, 4.74 fJ | 27.4 us / 60.4 us, 33.7 fJ | 421 us / 408 us, 4.41 fJ | - | - | - |
+| 0.325 | 90.9 us | 4.54 ms | - | 74.2 us / 182 us, 68.5 fJ | - | 1.19 ms / 877 us, 4.22 fJ | 49.6 us / 112 us, 51.7 fJ | 746 us / 774 us, 3.98 fJ | - | - | - |
+| 0.3 | 168 us | 8.41 ms | - | x (102 fJ) | - | 2.14 ms / 1.63 ms, 3.91 fJ | 90.8 us / 227 us, 81.2 fJ | 1.3 ms / 1.45 ms, 3.72 fJ | - | - | - |
+| 0.275 | 309 us | 15.4 ms | - | x (141 fJ) | - | 3.82 ms / 3 ms, 3.72 fJ | x (124 fJ) | 2.25 ms / 2.7 ms, 3.62 fJ | - | - | - |
+| 0.25 | 549 us | 27.4 ms | - | x (145 fJ) | - | 6.83 ms / 5.54 ms, 3.76 fJ | x (170 fJ) | 3.84 ms / 5.02 ms, 3.76 fJ | - | - | - |
+| 0.225 | 968 us | 48.4 ms | - | - | - | 12.4 ms / 10.1 ms, 4.09 fJ | - | 6.55 ms / 9.41 ms, 4.17 fJ | - | - | - |
+| 0.2 | 1.68 ms | 84.1 ms | - | - | - | x (4.91 fJ) | - | 11.3 ms / 18.2 ms, 4.92 fJ | - | - | - |
+| 0.175 | 2.92 ms extrap. | 146 ms | - | - | - | x (5.23 fJ) | - | x (6.17 fJ) | - | - | - |
+| 0.15 | 5.08 ms extrap. | 254 ms | - | - | - | x (7.19 fJ) | - | x (7.37 fJ) | - | - | - |
+| 0.125 | 8.83 ms extrap. | 442 ms | - | - | - | x (6.94 fJ) | - | x (7.28 fJ) | - | - | - |
+| 0.1 | 15.4 ms extrap. | 768 ms | - | - | - | x (6.31 fJ) | - | x (6.62 fJ) | - | - | - |
 
 ![clock-to-Q fs_027C](topology_tcq_fs_027C.png)
 ![energy fs_027C](topology_energy_fs_027C.png)
@@ -341,102 +382,104 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 85.1 ps | 4.25 ns | 509 ps / 403 ps, 144 fJ | 648 ps / 605 ps, 194 fJ | 443 ps / 337 ps, 128 fJ | 450 ps / 314 ps, 124 fJ | 537 ps / 555 ps, 182 fJ | 387 ps / 264 ps, 114 fJ | 265 ps / 195 ps, 64.5 fJ | 257 ps / 238 ps, 62.8 fJ |
-| 1.2 | 405 ps | 20.2 ns | 2.13 ns / 2.02 ns, 60.3 fJ | 2.24 ns / 2.15 ns, 78.1 fJ | 1.82 ns / 1.59 ns, 54.3 fJ | 1.87 ns / 1.65 ns, 51.8 fJ | 1.9 ns / 2.02 ns, 73.6 fJ | 1.62 ns / 1.24 ns, 48.3 fJ | 1.23 ns / 839 ps, 26.8 fJ | 1.1 ns / 1.01 ns, 26 fJ |
-| 0.8 | 136 ns | 6.79 us | 571 ns / 582 ns, 25 fJ | 336 ns / 302 ns, 30.1 fJ | 464 ns / 407 ns, 22.7 fJ | 505 ns / 508 ns, 21.2 fJ | 307 ns / 287 ns, 28.8 fJ | 437 ns / 324 ns, 20.1 fJ | 327 ns / 225 ns, 10.6 fJ | 282 ns / 231 ns, 10.3 fJ |
-| 0.6 | 12.4 us | 619 us | 46.5 us / 48.9 us, 13.8 fJ | 18.8 us / 17 us, 16.2 fJ | 38.4 us / 35.1 us, 12.5 fJ | 41.1 us / 42.5 us, 11.7 fJ | 16.7 us / 14.2 us, 15.1 fJ | 35.8 us / 28.4 us, 11 fJ | 25.6 us / 18.4 us, 5.61 fJ | 23.4 us / 15.3 us, 5.47 fJ |
-| 0.575 | 26.1 us | 1.31 ms | 96.1 us / 102 us, 12.7 fJ | 35.3 us / 33.4 us, 14.5 fJ | 79.2 us / 75.6 us, 11.5 fJ | 84.6 us / 89.1 us, 10.7 fJ | 31.2 us / 28.8 us, 13.4 fJ | 74.1 us / 61.6 us, 10.2 fJ | 51 us / 38.1 us, 5.02 fJ | 46.6 us / 30.3 us, 4.9 fJ |
-| 0.55 | 57.6 us | 2.88 ms | 209 us / 224 us, 11.7 fJ | 69.7 us / 62.5 us, 13.2 fJ | 171 us / 163 us, 10.6 fJ | 184 us / 194 us, 9.86 fJ | 59.6 us / 51.3 us, 12 fJ | 160 us / 131 us, 9.3 fJ | 119 us / 83.5 us, 4.78 fJ | 109 us / 64.7 us, 4.66 fJ |
-| 0.525 | 131 us | 6.55 ms | 472 us / 505 us, 10.7 fJ | 142 us / 133 us, 12.4 fJ | 383 us / 369 us, 9.69 fJ | 418 us / 437 us, 9.03 fJ | 127 us / 116 us, 11.8 fJ | 359 us / 297 us, 8.53 fJ | 272 us / 189 us, 4.71 fJ | 251 us / 143 us, 4.65 fJ |
-| 0.5 | 306 us | 15.3 ms | 1.1 ms / 1.17 ms, 9.84 fJ | x (12 fJ) | 912 us / 849 us, 8.93 fJ | 970 us / 1.01 ms, 8.32 fJ | 246 us / 241 us, 11 fJ | 850 us / 681 us, 7.89 fJ | 649 us / 450 us, 5.04 fJ | 600 us / 320 us, 5.01 fJ |
-| 0.475 | 726 us | 36.3 ms | 2.6 ms / 2.72 ms, 9.16 fJ | x (10.7 fJ) | 2.13 ms / 2.05 ms, 8.31 fJ | 2.32 ms / 2.35 ms, 7.79 fJ | 511 us / 488 us, 9.77 fJ | 2.02 ms / 1.65 ms, 7.37 fJ | 1.55 ms / 1.05 ms, 6.27 fJ | 1.46 ms / 720 us, 6.27 fJ |
-| 0.45 | 1.74 ms | 87.1 ms | 6.3 ms / 6.44 ms, 8.82 fJ | x (11 fJ) | 5.16 ms / 4.79 ms, 8.15 fJ | 5.62 ms / 5.63 ms, 7.57 fJ | 1.04 ms / 875 us, 9.29 fJ | 4.89 ms / 3.89 ms, 7.27 fJ | 3.86 ms / 2.54 ms, 9.52 fJ | 3.6 ms / 1.75 ms, 9.76 fJ |
-| 0.425 | 4.19 ms | 210 ms | 15.3 ms / 15.4 ms, 9.21 fJ | x (10.8 fJ) | 12.7 ms / 11.4 ms, 8.74 fJ | 13.8 ms / 13.4 ms, 8.07 fJ | x (11.7 fJ) | 12 ms / 9.32 ms, 7.91 fJ | 9.33 ms / 6.01 ms, 17.4 fJ | 8.91 ms / 3.94 ms, 18 fJ |
-| 0.4 | 9.96 ms | 498 ms | 37.4 ms / 36.6 ms, 11.1 fJ | 5.12 ms / 4.9 ms, 13.3 fJ | 31.3 ms / 27.4 ms, 10.9 fJ | 33.6 ms / 31.9 ms, 10 fJ | x (12.5 fJ) | 29.4 ms / 22.7 ms, 10.1 fJ | 23.3 ms / 14.2 ms, 35 fJ | 22.8 ms / 9.27 ms, 36.4 fJ |
-| 0.375 | 23.4 ms | 1.17 s | 91.7 ms / 86.1 ms, 16.1 fJ | - | 76.4 ms / 65.9 ms, 16.5 fJ | 83.2 ms / 75.4 ms, 15.1 fJ | - | 72.3 ms / 55.2 ms, 15.6 fJ | 60.7 ms / 32 ms, 73.3 fJ | 62.4 ms / 21.4 ms, 76.2 fJ |
-| 0.35 | 53.4 ms | 2.67 s | 227 ms / 201 ms, 27.4 fJ | - | 191 ms / 160 ms, 28.7 fJ | 204 ms / 176 ms, 26.3 fJ | - | 179 ms / 136 ms, 27.5 fJ | x (149 fJ) | x (155 fJ) |
-| 0.325 | 115 ms | 5.77 s | 536 ms / 456 ms, 48.8 fJ | - | 455 ms / 393 ms, 51.7 fJ | 491 ms / 401 ms, 47.6 fJ | - | 430 ms / 337 ms, 50.2 fJ | x (287 fJ) | x (296 fJ) |
-| 0.3 | 238 ms | 11.9 s | 1.23 s / 988 ms, 87.2 fJ | - | 1.07 s / 964 ms, 92.2 fJ | 1.14 s / 874 ms, 85.7 fJ | - | 1.02 s / 851 ms, 90.1 fJ | x (525 fJ) | x (528 fJ) |
-| 0.275 | 490 ms extrap. | 24.5 s | x (157 fJ) | - | x (166 fJ) | 2.57 s / 1.73 s, 155 fJ | - | 3.8 s / 2.02 s, 163 fJ | x (965 fJ) | x (969 fJ) |
-| 0.25 | 1.01 s extrap. | 50.4 s | x (707 fJ) | - | x (641 fJ) | x (542 fJ) | - | x (505 fJ) | x (1.98 pJ) | x (2.02 pJ) |
-| 0.225 | 2.08 s extrap. | 104 s | - | - | - | - | - | - | - | - |
-| 0.2 | 4.28 s extrap. | 214 s | - | - | - | - | - | - | - | - |
-| 0.175 | 8.8 s extrap. | 440 s | - | - | - | - | - | - | - | - |
-| 0.15 | 18.1 s extrap. | 907 s | - | - | - | - | - | - | - | - |
-| 0.125 | 37.3 s extrap. | 1.87e+03 s | - | - | - | - | - | - | - | - |
-| 0.1 | 76.9 s extrap. | 3.84e+03 s | - | - | - | - | - | - | - | - |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 85.1 ps | 4.25 ns | 562 ps / 428 ps, 161 fJ | 651 ps / 627 ps, 196 fJ | 459 ps / 336 ps, 135 fJ | 475 ps / 311 ps, 133 fJ | 547 ps / 575 ps, 187 fJ | 406 ps / 265 ps, 121 fJ | 394 ps / 368 ps, 108 fJ | 429 ps / 447 ps, 110 fJ | 674 ps / 480 ps, 126 fJ |
+| 1.2 | 405 ps | 20.2 ns | 2.43 ns / 2.15 ns, 69.3 fJ | 2.23 ns / 2.26 ns, 80.1 fJ | 1.9 ns / 1.52 ns, 58.3 fJ | 2.02 ns / 1.64 ns, 56.6 fJ | 1.92 ns / 2.12 ns, 76.6 fJ | 1.72 ns / 1.19 ns, 51.7 fJ | 1.8 ns / 1.68 ns, 46.6 fJ | 1.95 ns / 2.03 ns, 47.3 fJ | 3.47 ns / 2.2 ns, 53.9 fJ |
+| 0.8 | 136 ns | 6.79 us | 641 ns / 611 ns, 28.9 fJ | 338 ns / 313 ns, 31.5 fJ | 493 ns / 351 ns, 24.5 fJ | 556 ns / 503 ns, 23.3 fJ | 321 ns / 308 ns, 30.1 fJ | 474 ns / 283 ns, 21.4 fJ | 457 ns / 437 ns, 19.5 fJ | 549 ns / 486 ns, 19.8 fJ | 1 us / 533 ns, 22.4 fJ |
+| 0.6 | 12.4 us | 619 us | 52.6 us / 52 us, 16.2 fJ | 19.1 us / 17.8 us, 16.9 fJ | 40 us / 29.7 us, 13.6 fJ | 45.3 us / 42.7 us, 13 fJ | 17.7 us / 16.1 us, 16.1 fJ | 38.4 us / 24.2 us, 12 fJ | 35.3 us / 36.4 us, 10.8 fJ | 44.1 us / 32.5 us, 10.9 fJ | 83.1 us / 39.3 us, 12.4 fJ |
+| 0.575 | 26.1 us | 1.31 ms | 109 us / 108 us, 14.9 fJ | 37.1 us / 33.1 us, 15.3 fJ | 83.2 us / 62.2 us, 12.5 fJ | 93.6 us / 88.7 us, 12 fJ | 34.1 us / 27.8 us, 14.5 fJ | 79.8 us / 50.6 us, 11 fJ | 71.1 us / 74.5 us, 9.94 fJ | 90.4 us / 63.7 us, 10.1 fJ | 174 us / 81.4 us, 11.5 fJ |
+| 0.55 | 57.6 us | 2.88 ms | 236 us / 235 us, 13.6 fJ | 71.7 us / 66.5 us, 13.2 fJ | 180 us / 135 us, 11.5 fJ | 203 us / 193 us, 10.9 fJ | 67 us / 48.8 us, 12.6 fJ | 172 us / 110 us, 10 fJ | 150 us / 157 us, 9 fJ | 197 us / 128 us, 9.16 fJ | 373 us / 173 us, 10.4 fJ |
+| 0.525 | 131 us | 6.55 ms | 529 us / 529 us, 12.5 fJ | 148 us / 121 us, 12.6 fJ | 409 us / 302 us, 10.5 fJ | 453 us / 434 us, 10 fJ | 139 us / 109 us, 11.9 fJ | 392 us / 247 us, 9.22 fJ | 347 us / 356 us, 8.29 fJ | 445 us / 279 us, 8.44 fJ | 837 us / 376 us, 9.58 fJ |
+| 0.5 | 306 us | 15.3 ms | 1.23 ms / 1.23 ms, 11.5 fJ | 325 us / 294 us, 13 fJ | 960 us / 695 us, 9.67 fJ | 1.06 ms / 1.01 ms, 9.22 fJ | x (11.5 fJ) | 918 us / 575 us, 8.49 fJ | 798 us / 823 us, 7.73 fJ | 1.03 ms / 630 us, 7.91 fJ | 1.94 ms / 862 us, 8.88 fJ |
+| 0.475 | 726 us | 36.3 ms | 2.93 ms / 2.87 ms, 10.6 fJ | 616 us / 609 us, 11.1 fJ | 2.27 ms / 1.67 ms, 8.98 fJ | 2.51 ms / 2.35 ms, 8.53 fJ | x (11.6 fJ) | 2.17 ms / 1.37 ms, 7.91 fJ | 1.93 ms / 1.96 ms, 7.16 fJ | 2.46 ms / 1.46 ms, 7.31 fJ | 4.6 ms / 2 ms, 8.21 fJ |
+| 0.45 | 1.74 ms | 87.1 ms | 7.07 ms / 6.8 ms, 10.1 fJ | x (11.7 fJ) | 5.52 ms / 4.01 ms, 8.74 fJ | 6.1 ms / 5.58 ms, 8.26 fJ | 1.4 ms / 1.1 ms, 9.94 fJ | 5.29 ms / 3.35 ms, 7.75 fJ | 4.74 ms / 4.6 ms, 7.06 fJ | 5.87 ms / 3.4 ms, 7.21 fJ | 11.1 ms / 4.71 ms, 8.05 fJ |
+| 0.425 | 4.19 ms | 210 ms | 17.3 ms / 16.2 ms, 10.3 fJ | 2.94 ms / 2.14 ms, 11 fJ | 13.4 ms / 9.65 ms, 9.23 fJ | 14.9 ms / 13.3 ms, 8.65 fJ | 2.72 ms / 2.27 ms, 10.5 fJ | 12.7 ms / 8.14 ms, 8.32 fJ | 11.7 ms / 11.3 ms, 7.73 fJ | 14.4 ms / 7.94 ms, 7.86 fJ | 27 ms / 10.8 ms, 8.64 fJ |
+| 0.4 | 9.96 ms | 498 ms | 42.2 ms / 38.2 ms, 12 fJ | 5.71 ms / 5.04 ms, 13.5 fJ | 32.8 ms / 23.6 ms, 11.3 fJ | 36.6 ms / 31.4 ms, 10.5 fJ | x (13.8 fJ) | 31.6 ms / 19.9 ms, 10.4 fJ | 28.8 ms / 26.8 ms, 9.85 fJ | 35.1 ms / 19.1 ms, 9.97 fJ | 65.2 ms / 25.9 ms, 10.8 fJ |
+| 0.375 | 23.4 ms | 1.17 s | 103 ms / 89.8 ms, 17 fJ | - | 81.5 ms / 59.2 ms, 16.9 fJ | 89.7 ms / 73.3 ms, 15.6 fJ | - | 77.9 ms / 49.5 ms, 15.9 fJ | 75 ms / 64.4 ms, 15.4 fJ | 88 ms / 45.3 ms, 15.5 fJ | 158 ms / 61.5 ms, 16.4 fJ |
+| 0.35 | 53.4 ms | 2.67 s | 252 ms / 208 ms, 28 fJ | - | 199 ms / 146 ms, 28.9 fJ | 220 ms / 170 ms, 26.7 fJ | - | 190 ms / 124 ms, 27.8 fJ | 189 ms / 151 ms, 27 fJ | 220 ms / 108 ms, 27.2 fJ | 380 ms / 143 ms, 28.6 fJ |
+| 0.325 | 115 ms | 5.77 s | 597 ms / 468 ms, 49.6 fJ | - | 473 ms / 367 ms, 52 fJ | 525 ms / 383 ms, 48 fJ | - | 455 ms / 316 ms, 50.3 fJ | 467 ms / 359 ms, 49.5 fJ | 547 ms / 258 ms, 49.6 fJ | 899 ms / 332 ms, 51.9 fJ |
+| 0.3 | 238 ms | 11.9 s | 1.37 s / 1.01 s, 87.7 fJ | - | 1.13 s / 936 ms, 92.4 fJ | 1.22 s / 830 ms, 86 fJ | - | 1.09 s / 828 ms, 90.3 fJ | 1.18 s / 848 ms, 89.2 fJ | 1.41 s / 626 ms, 89.9 fJ | 2.02 s / 744 ms, 92.5 fJ |
+| 0.275 | 490 ms extrap. | 24.5 s | x (410 fJ) | - | x (372 fJ) | x (314 fJ) | - | x (291 fJ) | x (348 fJ) | x (401 fJ) | x (510 fJ) |
+| 0.25 | 1.01 s extrap. | 50.4 s | x (708 fJ) | - | x (640 fJ) | x (542 fJ) | - | x (505 fJ) | x (598 fJ) | x (686 fJ) | x (854 fJ) |
+| 0.225 | 2.08 s extrap. | 104 s | - | - | - | - | - | - | - | - | - |
+| 0.2 | 4.28 s extrap. | 214 s | - | - | - | - | - | - | - | - | - |
+| 0.175 | 8.8 s extrap. | 440 s | - | - | - | - | - | - | - | - | - |
+| 0.15 | 18.1 s extrap. | 907 s | - | - | - | - | - | - | - | - | - |
+| 0.125 | 37.3 s extrap. | 1.87e+03 s | - | - | - | - | - | - | - | - | - |
+| 0.1 | 76.9 s extrap. | 3.84e+03 s | - | - | - | - | - | - | - | - | - |
 
 ![clock-to-Q tt_n40C](topology_tcq_tt_n40C.png)
 ![energy tt_n40C](topology_energy_tt_n40C.png)
 
-Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.4 V).
+Toggling again below a failing supply (not counted in the lowest supply): dfbbp_nand_1 (0.4, 0.425 V); dfxtp_nand_1 (0.425, 0.45 V).
 
 ## Sweep at ss_n40C (-40 C)
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 100 ps | 5 ns | 624 ps / 505 ps, 144 fJ | 741 ps / 709 ps, 193 fJ | 541 ps / 419 ps, 128 fJ | 548 ps / 396 ps, 124 fJ | 610 ps / 652 ps, 182 fJ | 471 ps / 327 ps, 115 fJ | 323 ps / 247 ps, 63 fJ | 315 ps / 299 ps, 61.2 fJ |
-| 1.2 | 741 ps | 37.1 ns | 3.95 ns / 3.85 ns, 59.9 fJ | 3.21 ns / 3.09 ns, 77.3 fJ | 3.37 ns / 2.95 ns, 54.3 fJ | 3.49 ns / 3.2 ns, 51.4 fJ | 2.77 ns / 2.88 ns, 72.8 fJ | 3.03 ns / 2.31 ns, 48.5 fJ | 2.43 ns / 1.62 ns, 25.5 fJ | 2.12 ns / 2.08 ns, 24.8 fJ |
-| 0.8 | 561 ns | 28.1 us | 2.78 us / 2.67 us, 25 fJ | 1.07 us / 886 ns, 30.3 fJ | 2.26 us / 1.81 us, 22.9 fJ | 2.44 us / 2.31 us, 21.2 fJ | 947 ns / 839 ns, 28.7 fJ | 2.1 us / 1.44 us, 20.1 fJ | 1.75 us / 1.11 us, 9.92 fJ | 1.49 us / 1.52 us, 9.68 fJ |
-| 0.6 | 98.9 us | 4.94 ms | 458 us / 479 us, 14 fJ | 103 us / 98.9 us, 16.4 fJ | 378 us / 331 us, 12.8 fJ | 408 us / 412 us, 11.9 fJ | 89.7 us / 83.9 us, 15.6 fJ | 354 us / 263 us, 11.3 fJ | 286 us / 189 us, 5.82 fJ | 252 us / 231 us, 5.69 fJ |
-| 0.575 | 229 us | 11.5 ms | 1.06 ms / 1.1 ms, 13 fJ | x (17.2 fJ) | 877 us / 762 us, 11.9 fJ | 938 us / 956 us, 11 fJ | x (16.1 fJ) | 812 us / 611 us, 10.4 fJ | 671 us / 434 us, 6.08 fJ | 611 us / 521 us, 5.99 fJ |
-| 0.55 | 544 us | 27.2 ms | 2.52 ms / 2.6 ms, 12.1 fJ | x (15.3 fJ) | 2.1 ms / 1.81 ms, 11.2 fJ | 2.23 ms / 2.25 ms, 10.3 fJ | x (12.9 fJ) | 1.94 ms / 1.44 ms, 9.88 fJ | 1.61 ms / 1.01 ms, 6.98 fJ | 1.49 ms / 1.17 ms, 7 fJ |
-| 0.525 | 1.31 ms | 65.5 ms | 6.11 ms / 6.24 ms, 11.5 fJ | - | 5.03 ms / 4.33 ms, 10.6 fJ | 5.45 ms / 5.42 ms, 9.83 fJ | - | 4.74 ms / 3.51 ms, 9.48 fJ | 4 ms / 2.39 ms, 9.81 fJ | 3.75 ms / 2.81 ms, 9.93 fJ |
-| 0.5 | 3.17 ms | 158 ms | 15 ms / 15 ms, 11.7 fJ | - | 12.5 ms / 10.6 ms, 11.1 fJ | 13.4 ms / 13.1 ms, 10.1 fJ | - | 11.6 ms / 8.6 ms, 9.94 fJ | 10.2 ms / 5.88 ms, 16.7 fJ | 9.67 ms / 6.62 ms, 17.2 fJ |
-| 0.475 | 7.66 ms | 383 ms | 37.1 ms / 36.4 ms, 13.3 fJ | - | 31 ms / 26.2 ms, 13 fJ | 33.2 ms / 31.6 ms, 11.8 fJ | - | 29 ms / 21.2 ms, 11.9 fJ | 26.4 ms / 14.3 ms, 33 fJ | 26 ms / 15.6 ms, 34.1 fJ |
-| 0.45 | 18.3 ms | 916 ms | 92.3 ms / 87.6 ms, 18.2 fJ | - | 77 ms / 65.3 ms, 18.6 fJ | 82.9 ms / 76.1 ms, 16.7 fJ | - | 72 ms / 53.2 ms, 17.3 fJ | x (70.5 fJ) | x (72.1 fJ) |
-| 0.425 | 43.2 ms | 2.16 s | 229 ms / 209 ms, 29.8 fJ | - | 193 ms / 165 ms, 31.4 fJ | 206 ms / 182 ms, 28.3 fJ | - | 180 ms / 137 ms, 29.9 fJ | x (145 fJ) | x (149 fJ) |
-| 0.4 | 98.6 ms | 4.93 s | 558 ms / 490 ms, 54.6 fJ | - | 469 ms / 430 ms, 58.4 fJ | 510 ms / 428 ms, 52.9 fJ | - | 444 ms / 364 ms, 56.3 fJ | x (296 fJ) | x (296 fJ) |
-| 0.375 | 214 ms | 10.7 s | x (315 fJ) | - | x (281 fJ) | x (236 fJ) | - | x (216 fJ) | - | - |
-| 0.35 | 449 ms | 22.4 s | x (563 fJ) | - | x (504 fJ) | x (418 fJ) | - | x (386 fJ) | - | - |
-| 0.325 | 941 ms extrap. | 47 s | x (1.02 pJ) | - | x (916 fJ) | x (759 fJ) | - | x (701 fJ) | - | - |
-| 0.3 | 1.97 s extrap. | 98.6 s | x (1.85 pJ) | - | x (1.67 pJ) | x (1.38 pJ) | - | x (1.28 pJ) | - | - |
-| 0.275 | 4.14 s extrap. | 207 s | x (1.24 pJ) | - | x (1.31 pJ) | x (1.23 pJ) | - | x (1.28 pJ) | - | - |
-| 0.25 | 8.68 s extrap. | 434 s | x (2.34 pJ) | - | x (2.45 pJ) | x (2.33 pJ) | - | x (2.41 pJ) | - | - |
-| 0.225 | 18.2 s extrap. | 910 s | - | - | - | - | - | - | - | - |
-| 0.2 | 38.2 s extrap. | 1.91e+03 s | - | - | - | - | - | - | - | - |
-| 0.175 | 80 s extrap. | 4e+03 s | - | - | - | - | - | - | - | - |
-| 0.15 | 168 s extrap. | 8.39e+03 s | - | - | - | - | - | - | - | - |
-| 0.125 | 352 s extrap. | 1.76e+04 s | - | - | - | - | - | - | - | - |
-| 0.1 | 738 s extrap. | 3.69e+04 s | - | - | - | - | - | - | - | - |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 100 ps | 5 ns | 691 ps / 538 ps, 161 fJ | 744 ps / 735 ps, 196 fJ | 561 ps / 416 ps, 136 fJ | 581 ps / 392 ps, 133 fJ | 621 ps / 676 ps, 187 fJ | 496 ps / 328 ps, 121 fJ | 488 ps / 484 ps, 107 fJ | 540 ps / 588 ps, 109 fJ | 878 ps / 609 ps, 125 fJ |
+| 1.2 | 741 ps | 37.1 ns | 4.54 ns / 4.08 ns, 69.1 fJ | 3.18 ns / 3.23 ns, 79.5 fJ | 3.5 ns / 2.76 ns, 58.6 fJ | 3.78 ns / 3.19 ns, 56.4 fJ | 2.8 ns / 3.02 ns, 75.9 fJ | 3.22 ns / 2.18 ns, 52 fJ | 3.54 ns / 3.4 ns, 45.7 fJ | 3.95 ns / 4.3 ns, 46.4 fJ | 7.07 ns / 4.34 ns, 52.8 fJ |
+| 0.8 | 561 ns | 28.1 us | 3.16 us / 2.77 us, 29.1 fJ | 1.08 us / 992 ns, 31.6 fJ | 2.37 us / 1.51 us, 24.8 fJ | 2.66 us / 2.3 us, 23.4 fJ | 1.01 us / 926 ns, 30.3 fJ | 2.26 us / 1.25 us, 21.7 fJ | 2.42 us / 2.46 us, 19 fJ | 2.99 us / 3.27 us, 19.4 fJ | 5.19 us / 2.97 us, 21.9 fJ |
+| 0.6 | 98.9 us | 4.94 ms | 526 us / 501 us, 16.4 fJ | 107 us / 95.1 us, 17 fJ | 395 us / 260 us, 13.9 fJ | 443 us / 411 us, 13.1 fJ | x (18.2 fJ) | 377 us / 214 us, 12.1 fJ | 390 us / 402 us, 10.7 fJ | 526 us / 489 us, 11 fJ | 919 us / 482 us, 12.3 fJ |
+| 0.575 | 229 us | 11.5 ms | 1.22 ms / 1.16 ms, 15.2 fJ | x (19.5 fJ) | 925 us / 599 us, 12.9 fJ | 1.03 ms / 947 us, 12.2 fJ | 211 us / 175 us, 14.5 fJ | 883 us / 495 us, 11.3 fJ | 896 us / 920 us, 10 fJ | 1.23 ms / 1.1 ms, 10.2 fJ | 2.13 ms / 1.1 ms, 11.5 fJ |
+| 0.55 | 544 us | 27.2 ms | 2.89 ms / 2.73 ms, 14.1 fJ | x (16.7 fJ) | 2.2 ms / 1.43 ms, 12.1 fJ | 2.46 ms / 2.23 ms, 11.4 fJ | x (16 fJ) | 2.1 ms / 1.18 ms, 10.6 fJ | 2.13 ms / 2.18 ms, 9.46 fJ | 2.92 ms / 2.58 ms, 9.61 fJ | 5.07 ms / 2.6 ms, 10.8 fJ |
+| 0.525 | 1.31 ms | 65.5 ms | 6.99 ms / 6.54 ms, 13.4 fJ | - | 5.34 ms / 3.48 ms, 11.6 fJ | 5.95 ms / 5.34 ms, 10.9 fJ | - | 5.09 ms / 2.88 ms, 10.3 fJ | 5.17 ms / 5.24 ms, 9.14 fJ | 7.09 ms / 6.13 ms, 9.28 fJ | 12.3 ms / 6.21 ms, 10.4 fJ |
+| 0.5 | 3.17 ms | 158 ms | 17.1 ms / 15.8 ms, 13.3 fJ | - | 13.1 ms / 8.58 ms, 11.9 fJ | 14.6 ms / 12.9 ms, 11 fJ | - | 12.5 ms / 7.09 ms, 10.6 fJ | 12.8 ms / 12.7 ms, 9.56 fJ | 17.4 ms / 14.8 ms, 9.71 fJ | 30 ms / 14.9 ms, 10.8 fJ |
+| 0.475 | 7.66 ms | 383 ms | 42.3 ms / 38 ms, 14.8 fJ | - | 32.5 ms / 21.4 ms, 13.8 fJ | 36.1 ms / 31 ms, 12.7 fJ | - | 31 ms / 17.7 ms, 12.5 fJ | 31.9 ms / 30.9 ms, 11.5 fJ | 43.2 ms / 35.8 ms, 11.7 fJ | 74.1 ms / 35.6 ms, 12.8 fJ |
+| 0.45 | 18.3 ms | 916 ms | 105 ms / 90.9 ms, 19.4 fJ | - | 81.1 ms / 54.2 ms, 19.2 fJ | 89.7 ms / 74.3 ms, 17.5 fJ | - | 77.1 ms / 44.9 ms, 17.9 fJ | 81 ms / 75.5 ms, 16.8 fJ | 109 ms / 86.6 ms, 16.9 fJ | 184 ms / 85.4 ms, 18.2 fJ |
+| 0.425 | 43.2 ms | 2.16 s | 259 ms / 215 ms, 31 fJ | - | 202 ms / 140 ms, 32.2 fJ | 223 ms / 176 ms, 29 fJ | - | 192 ms / 117 ms, 30.4 fJ | 213 ms / 186 ms, 29.3 fJ | 285 ms / 208 ms, 29.6 fJ | 452 ms / 204 ms, 31.2 fJ |
+| 0.4 | 98.6 ms | 4.93 s | 627 ms / 497 ms, 55.6 fJ | - | 489 ms / 379 ms, 58.8 fJ | 547 ms / 409 ms, 53.5 fJ | - | 472 ms / 320 ms, 56.6 fJ | 586 ms / 456 ms, 55 fJ | 793 ms / 499 ms, 55.1 fJ | 1.11 s / 479 ms, 57.5 fJ |
+| 0.375 | 214 ms | 10.7 s | 1.46 s / 1.11 s, 103 fJ | - | 1.17 s / 1.09 s, 111 fJ | 1.3 s / 919 ms, 100 fJ | - | 1.14 s / 960 ms, 107 fJ | 1.89 s / 1.19 s, 104 fJ | x (103 fJ) | 2.75 s / 1.12 s, 109 fJ |
+| 0.35 | 449 ms | 22.4 s | x (189 fJ) | - | x (193 fJ) | x (188 fJ) | - | x (189 fJ) | x (192 fJ) | x (191 fJ) | x (200 fJ) |
+| 0.325 | 941 ms extrap. | 47 s | x (1.02 pJ) | - | x (917 fJ) | x (759 fJ) | - | x (701 fJ) | x (836 fJ) | x (977 fJ) | x (1.24 pJ) |
+| 0.3 | 1.97 s extrap. | 98.6 s | x (1.85 pJ) | - | x (1.66 pJ) | x (1.38 pJ) | - | x (1.28 pJ) | x (1.52 pJ) | x (1.77 pJ) | x (2.22 pJ) |
+| 0.275 | 4.14 s extrap. | 207 s | x (1.24 pJ) | - | x (1.3 pJ) | x (1.23 pJ) | - | x (1.27 pJ) | x (1.27 pJ) | x (1.28 pJ) | x (1.31 pJ) |
+| 0.25 | 8.68 s extrap. | 434 s | x (2.33 pJ) | - | x (2.44 pJ) | x (2.32 pJ) | - | x (2.4 pJ) | x (2.39 pJ) | x (2.39 pJ) | x (2.43 pJ) |
+| 0.225 | 18.2 s extrap. | 910 s | - | - | - | - | - | - | - | - | - |
+| 0.2 | 38.2 s extrap. | 1.91e+03 s | - | - | - | - | - | - | - | - | - |
+| 0.175 | 80 s extrap. | 4e+03 s | - | - | - | - | - | - | - | - | - |
+| 0.15 | 168 s extrap. | 8.39e+03 s | - | - | - | - | - | - | - | - | - |
+| 0.125 | 352 s extrap. | 1.76e+04 s | - | - | - | - | - | - | - | - | - |
+| 0.1 | 738 s extrap. | 3.69e+04 s | - | - | - | - | - | - | - | - | - |
 
 ![clock-to-Q ss_n40C](topology_tcq_ss_n40C.png)
 ![energy ss_n40C](topology_energy_ss_n40C.png)
+
+Toggling again below a failing supply (not counted in the lowest supply): dfxtp_nand_1 (0.575 V).
 
 ## Sweep at tt_125C (125 C)
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 84.2 ps | 4.21 ns | 508 ps / 425 ps, 154 fJ | 686 ps / 817 ps, 209 fJ | 430 ps / 365 ps, 136 fJ | 446 ps / 320 ps, 134 fJ | 528 ps / 695 ps, 195 fJ | 369 ps / 276 ps, 122 fJ | 253 ps / 209 ps, 70.5 fJ | 260 ps / 250 ps, 68.6 fJ |
-| 1.2 | 193 ps | 9.65 ns | 1.13 ns / 1 ns, 65.5 fJ | 1.43 ns / 1.75 ns, 85.8 fJ | 951 ps / 847 ps, 57.6 fJ | 980 ps / 767 ps, 56.5 fJ | 1.08 ns / 1.48 ns, 80.3 fJ | 808 ps / 634 ps, 51.6 fJ | 596 ps / 468 ps, 28.6 fJ | 583 ps / 574 ps, 27.9 fJ |
-| 0.8 | 1.1 ns | 55.2 ns | 6.33 ns / 5.87 ns, 27.8 fJ | 5.9 ns / 7.35 ns, 35.1 fJ | 5.29 ns / 4.89 ns, 24.6 fJ | 5.44 ns / 4.48 ns, 23.8 fJ | 4.37 ns / 6.11 ns, 32.8 fJ | 4.37 ns / 3.61 ns, 21.9 fJ | 3.39 ns / 2.61 ns, 11.6 fJ | 3.3 ns / 3.19 ns, 11.3 fJ |
-| 0.6 | 8.55 ns | 428 ns | 55 ns / 48.5 ns, 15.3 fJ | 32.3 ns / 42.6 ns, 19.2 fJ | 45.6 ns / 40.9 ns, 13.5 fJ | 46.6 ns / 34.5 ns, 13.1 fJ | 23.6 ns / 34.9 ns, 17.8 fJ | 35.2 ns / 28.1 ns, 12 fJ | 24.5 ns / 21.6 ns, 6.13 fJ | 27.3 ns / 25.2 ns, 5.96 fJ |
-| 0.575 | 11.8 ns | 590 ns | 77.9 ns / 68.3 ns, 14.1 fJ | 42.7 ns / 57.1 ns, 17.8 fJ | 64.4 ns / 57.7 ns, 12.4 fJ | 65.9 ns / 47.8 ns, 12 fJ | 31.1 ns / 46.6 ns, 16.4 fJ | 49.3 ns / 39.1 ns, 11 fJ | 33.5 ns / 30.3 ns, 5.59 fJ | 38.3 ns / 35 ns, 5.44 fJ |
-| 0.55 | 16.5 ns | 823 ns | 112 ns / 97.6 ns, 12.9 fJ | 57.2 ns / 77.6 ns, 16.5 fJ | 92.3 ns / 82.7 ns, 11.4 fJ | 94.3 ns / 67.3 ns, 10.9 fJ | 41.4 ns / 63.1 ns, 15.2 fJ | 69.8 ns / 55.2 ns, 10.1 fJ | 46.4 ns / 43.4 ns, 5.08 fJ | 54.6 ns / 49.2 ns, 4.95 fJ |
-| 0.525 | 23.3 ns | 1.16 us | 162 ns / 142 ns, 11.8 fJ | 77.4 ns / 107 ns, 15.5 fJ | 134 ns / 120 ns, 10.4 fJ | 137 ns / 95.9 ns, 9.97 fJ | 55.7 ns / 86.6 ns, 14.1 fJ | 100 ns / 79.1 ns, 9.2 fJ | 65.1 ns / 62.9 ns, 4.61 fJ | 78.9 ns / 70 ns, 4.49 fJ |
-| 0.5 | 33.2 ns | 1.66 us | 239 ns / 208 ns, 10.7 fJ | 106 ns / 149 ns, 14.6 fJ | 197 ns / 178 ns, 9.48 fJ | 200 ns / 139 ns, 9.07 fJ | 75.7 ns / 120 ns, 13.2 fJ | 146 ns / 115 ns, 8.37 fJ | 92.5 ns / 92.2 ns, 4.18 fJ | 116 ns / 101 ns, 4.07 fJ |
-| 0.475 | 48.1 ns | 2.4 us | 355 ns / 310 ns, 9.74 fJ | 145 ns / 208 ns, 14.1 fJ | 292 ns / 265 ns, 8.63 fJ | 297 ns / 204 ns, 8.23 fJ | 103 ns / 168 ns, 12.6 fJ | 214 ns / 169 ns, 7.61 fJ | 133 ns / 136 ns, 3.77 fJ | 171 ns / 147 ns, 3.67 fJ |
-| 0.45 | 70.3 ns | 3.52 us | 532 ns / 466 ns, 8.85 fJ | 202 ns / 296 ns, 13.9 fJ | 436 ns / 401 ns, 7.88 fJ | 445 ns / 303 ns, 7.46 fJ | 143 ns / 236 ns, 12.2 fJ | 317 ns / 253 ns, 6.93 fJ | 193 ns / 203 ns, 3.4 fJ | 256 ns / 216 ns, 3.31 fJ |
-| 0.425 | 104 ns | 5.2 us | 804 ns / 708 ns, 8.05 fJ | 282 ns / 424 ns, 14.2 fJ | 657 ns / 611 ns, 7.22 fJ | 672 ns / 455 ns, 6.77 fJ | 197 ns / 335 ns, 12.2 fJ | 476 ns / 382 ns, 6.33 fJ | 285 ns / 307 ns, 3.07 fJ | 387 ns / 322 ns, 2.99 fJ |
-| 0.4 | 155 ns | 7.75 us | 1.22 us / 1.08 us, 7.36 fJ | 397 ns / 616 ns, 15.1 fJ | 995 ns / 938 ns, 6.67 fJ | 1.02 us / 691 ns, 6.18 fJ | 276 ns / 480 ns, 12.8 fJ | 718 ns / 581 ns, 5.82 fJ | 425 ns / 468 ns, 2.77 fJ | 591 ns / 485 ns, 2.7 fJ |
-| 0.375 | 233 ns | 11.6 us | 1.87 us / 1.67 us, 6.8 fJ | 562 ns / 904 ns, 17 fJ | 1.51 us / 1.45 us, 6.26 fJ | 1.56 us / 1.06 us, 5.68 fJ | 386 ns / 693 ns, 13.9 fJ | 1.09 us / 891 ns, 5.42 fJ | 641 ns / 719 ns, 2.52 fJ | 909 ns / 738 ns, 2.46 fJ |
-| 0.35 | 352 ns | 17.6 us | 2.87 us / 2.58 us, 6.39 fJ | 804 ns / 1.35 us, 19.9 fJ | 2.3 us / 2.25 us, 6.02 fJ | 2.39 us / 1.63 us, 5.32 fJ | 547 ns / 1.01 us, 16 fJ | 1.66 us / 1.37 us, 5.17 fJ | 980 ns / 1.11 us, 2.32 fJ | 1.41 us / 1.13 us, 2.26 fJ |
-| 0.325 | 534 ns | 26.7 us | 4.41 us / 4.01 us, 6.18 fJ | 1.15 us / 2.1 us, 24.3 fJ | 3.5 us / 3.52 us, 5.99 fJ | 3.67 us / 2.51 us, 5.11 fJ | 776 ns / 1.5 us, 19.3 fJ | 2.53 us / 2.13 us, 5.08 fJ | 1.5 us / 1.72 us, 2.18 fJ | 2.19 us / 1.75 us, 2.13 fJ |
-| 0.3 | 813 ns | 40.7 us | 6.77 us / 6.26 us, 6.21 fJ | x (30.7 fJ) | 5.33 us / 5.52 us, 6.23 fJ | 5.62 us / 3.89 us, 5.09 fJ | 1.12 us / 2.25 us, 24 fJ | 3.85 us / 3.31 us, 5.22 fJ | 2.31 us / 2.66 us, 2.11 fJ | 3.39 us / 2.7 us, 2.06 fJ |
-| 0.275 | 1.24 us | 61.9 us | 10.4 us / 9.81 us, 6.55 fJ | x (39.6 fJ) | 8.11 us / 8.75 us, 6.8 fJ | 8.59 us / 6.05 us, 5.32 fJ | 1.61 us / 3.54 us, 30.7 fJ | 5.87 us / 5.15 us, 5.62 fJ | 3.55 us / 4.11 us, 2.12 fJ | 5.24 us / 4.15 us, 2.07 fJ |
-| 0.25 | 1.88 us | 94 us | 15.8 us / 15.4 us, 7.27 fJ | x (52.9 fJ) | 12.2 us / 14 us, 7.78 fJ | 13 us / 9.41 us, 5.83 fJ | x (39.6 fJ) | 8.94 us / 8.06 us, 6.34 fJ | 5.44 us / 6.31 us, 2.22 fJ | 8.07 us / 6.37 us, 2.16 fJ |
-| 0.225 | 2.85 us | 142 us | 24 us / 24.5 us, 8.42 fJ | - | 18 us / 23 us, 9.26 fJ | 19.6 us / 14.6 us, 6.68 fJ | - | 13.5 us / 12.6 us, 7.44 fJ | 8.33 us / 9.65 us, 2.42 fJ | 12.4 us / 9.76 us, 2.36 fJ |
-| 0.2 | 4.28 us | 214 us | x (10.1 fJ) | - | x (11.3 fJ) | 28.8 us / 22.7 us, 7.89 fJ | - | 20.2 us / 20 us, 8.97 fJ | 12.8 us / 14.7 us, 2.72 fJ | 19.2 us / 14.9 us, 2.66 fJ |
-| 0.175 | 6.4 us | 320 us | x (12.8 fJ) | - | x (14.4 fJ) | x (9.47 fJ) | - | 29.4 us / 32.6 us, 10.9 fJ | 19.4 us / 22.4 us, 3.13 fJ | 29.7 us / 22.4 us, 3.08 fJ |
-| 0.15 | 9.49 us | 474 us | x (12.9 fJ) | - | x (15.3 fJ) | x (12.1 fJ) | - | x (13.3 fJ) | 28.9 us / 33.5 us, 3.63 fJ | x (4.01 fJ) |
-| 0.125 | 13.9 us | 693 us | x (13 fJ) | - | x (15.8 fJ) | x (12 fJ) | - | x (14.6 fJ) | 40.1 us / 49.3 us, 4.25 fJ | x (4.13 fJ) |
-| 0.1 | 19.7 us | 987 us | x (12.1 fJ) | - | x (15.2 fJ) | x (11.2 fJ) | - | x (14.1 fJ) | x (5.08 fJ) | x (4.27 fJ) |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 84.2 ps | 4.21 ns | 554 ps / 451 ps, 170 fJ | 693 ps / 836 ps, 211 fJ | 446 ps / 365 ps, 143 fJ | 471 ps / 320 ps, 141 fJ | 543 ps / 714 ps, 200 fJ | 389 ps / 279 ps, 128 fJ | 380 ps / 369 ps, 114 fJ | 424 ps / 446 ps, 116 fJ | 622 ps / 497 ps, 134 fJ |
+| 1.2 | 193 ps | 9.65 ns | 1.25 ns / 1.08 ns, 73.4 fJ | 1.45 ns / 1.8 ns, 87.2 fJ | 992 ps / 842 ps, 61.3 fJ | 1.05 ns / 773 ps, 60.6 fJ | 1.11 ns / 1.53 ns, 82.7 fJ | 856 ps / 637 ps, 54.7 fJ | 898 ps / 856 ps, 48.7 fJ | 995 ps / 1.05 ns, 49.5 fJ | 1.49 ns / 1.2 ns, 56.8 fJ |
+| 0.8 | 1.1 ns | 55.2 ns | 7.15 ns / 6.36 ns, 31.7 fJ | 5.97 ns / 7.58 ns, 35.9 fJ | 5.56 ns / 4.82 ns, 26.4 fJ | 5.96 ns / 4.58 ns, 26 fJ | 4.53 ns / 6.38 ns, 34 fJ | 4.68 ns / 3.6 ns, 23.5 fJ | 5.2 ns / 4.85 ns, 20.9 fJ | 5.92 ns / 6.04 ns, 21.2 fJ | 8.44 ns / 7.09 ns, 24.2 fJ |
+| 0.6 | 8.55 ns | 428 ns | 61.8 ns / 53.2 ns, 17.5 fJ | 32.5 ns / 43.4 ns, 19.7 fJ | 48.2 ns / 40.4 ns, 14.6 fJ | 51.3 ns / 35.8 ns, 14.2 fJ | 24.4 ns / 36.2 ns, 18.5 fJ | 37.9 ns / 28.5 ns, 12.9 fJ | 40.1 ns / 40.3 ns, 11.4 fJ | 50.4 ns / 48.3 ns, 11.5 fJ | 62.3 ns / 59.5 ns, 13.2 fJ |
+| 0.575 | 11.8 ns | 590 ns | 87.4 ns / 75.1 ns, 16 fJ | 43.1 ns / 58 ns, 18.2 fJ | 68.3 ns / 57.2 ns, 13.3 fJ | 72.5 ns / 49.8 ns, 13 fJ | 32.2 ns / 48.3 ns, 17 fJ | 53 ns / 39.8 ns, 11.8 fJ | 55.5 ns / 56.9 ns, 10.4 fJ | 71.2 ns / 67.3 ns, 10.6 fJ | 86.1 ns / 84 ns, 12.1 fJ |
+| 0.55 | 16.5 ns | 823 ns | 125 ns / 108 ns, 14.6 fJ | 57.7 ns / 78.8 ns, 16.9 fJ | 98.1 ns / 82.2 ns, 12.2 fJ | 104 ns / 70.2 ns, 11.9 fJ | 42.9 ns / 65.3 ns, 15.7 fJ | 75.2 ns / 56.4 ns, 10.8 fJ | 78 ns / 81.4 ns, 9.49 fJ | 102 ns / 95.2 ns, 9.64 fJ | 121 ns / 120 ns, 11 fJ |
+| 0.525 | 23.3 ns | 1.16 us | 182 ns / 156 ns, 13.3 fJ | 78.2 ns / 108 ns, 15.8 fJ | 143 ns / 120 ns, 11.1 fJ | 150 ns / 101 ns, 10.8 fJ | 57.8 ns / 89.5 ns, 14.6 fJ | 108 ns / 81.2 ns, 9.82 fJ | 111 ns / 118 ns, 8.64 fJ | 148 ns / 136 ns, 8.77 fJ | 171 ns / 174 ns, 10 fJ |
+| 0.5 | 33.2 ns | 1.66 us | 267 ns / 230 ns, 12.1 fJ | 107 ns / 150 ns, 14.9 fJ | 210 ns / 177 ns, 10.1 fJ | 221 ns / 146 ns, 9.85 fJ | 78.5 ns / 124 ns, 13.6 fJ | 157 ns / 119 ns, 8.93 fJ | 160 ns / 173 ns, 7.84 fJ | 218 ns / 198 ns, 7.96 fJ | 246 ns / 255 ns, 9.11 fJ |
+| 0.475 | 48.1 ns | 2.4 us | 396 ns / 343 ns, 11 fJ | 148 ns / 211 ns, 14.3 fJ | 312 ns / 266 ns, 9.22 fJ | 327 ns / 215 ns, 8.92 fJ | 107 ns / 173 ns, 12.9 fJ | 231 ns / 176 ns, 8.11 fJ | 235 ns / 257 ns, 7.1 fJ | 325 ns / 290 ns, 7.21 fJ | 359 ns / 378 ns, 8.27 fJ |
+| 0.45 | 70.3 ns | 3.52 us | 593 ns / 516 ns, 9.96 fJ | 205 ns / 299 ns, 14.1 fJ | 467 ns / 402 ns, 8.4 fJ | 490 ns / 320 ns, 8.07 fJ | 148 ns / 243 ns, 12.5 fJ | 344 ns / 263 ns, 7.37 fJ | 348 ns / 386 ns, 6.42 fJ | 490 ns / 430 ns, 6.52 fJ | 530 ns / 566 ns, 7.5 fJ |
+| 0.425 | 104 ns | 5.2 us | 896 ns / 784 ns, 9.03 fJ | 287 ns / 427 ns, 14.3 fJ | 705 ns / 613 ns, 7.67 fJ | 740 ns / 482 ns, 7.31 fJ | 205 ns / 344 ns, 12.5 fJ | 515 ns / 398 ns, 6.72 fJ | 522 ns / 584 ns, 5.81 fJ | 745 ns / 644 ns, 5.9 fJ | 792 ns / 855 ns, 6.82 fJ |
+| 0.4 | 155 ns | 7.75 us | 1.36 us / 1.2 us, 8.22 fJ | 403 ns / 618 ns, 15.3 fJ | 1.07 us / 942 ns, 7.07 fJ | 1.12 us / 732 ns, 6.64 fJ | 287 ns / 492 ns, 13 fJ | 778 ns / 607 ns, 6.16 fJ | 788 ns / 891 ns, 5.28 fJ | 1.14 us / 973 ns, 5.35 fJ | 1.19 us / 1.3 us, 6.24 fJ |
+| 0.375 | 233 ns | 11.6 us | 2.08 us / 1.84 us, 7.54 fJ | 570 ns / 905 ns, 17 fJ | 1.62 us / 1.46 us, 6.6 fJ | 1.71 us / 1.12 us, 6.08 fJ | 400 ns / 709 ns, 14.1 fJ | 1.18 us / 933 ns, 5.72 fJ | 1.2 us / 1.37 us, 4.83 fJ | 1.75 us / 1.48 us, 4.89 fJ | 1.82 us / 1.98 us, 5.77 fJ |
+| 0.35 | 352 ns | 17.6 us | 3.18 us / 2.85 us, 7.02 fJ | 813 ns / 1.35 us, 19.9 fJ | 2.47 us / 2.26 us, 6.3 fJ | 2.62 us / 1.72 us, 5.65 fJ | 567 ns / 1.03 us, 16.2 fJ | 1.8 us / 1.44 us, 5.42 fJ | 1.84 us / 2.11 us, 4.49 fJ | 2.7 us / 2.27 us, 4.53 fJ | 2.78 us / 3.03 us, 5.45 fJ |
+| 0.325 | 534 ns | 26.7 us | 4.89 us / 4.41 us, 6.71 fJ | 1.17 us / 2.08 us, 24.4 fJ | 3.76 us / 3.54 us, 6.23 fJ | 4.02 us / 2.65 us, 5.39 fJ | 802 ns / 1.52 us, 19.4 fJ | 2.74 us / 2.23 us, 5.29 fJ | 2.84 us / 3.26 us, 4.27 fJ | 4.17 us / 3.49 us, 4.3 fJ | 4.28 us / 4.63 us, 5.29 fJ |
+| 0.3 | 813 ns | 40.7 us | 7.5 us / 6.85 us, 6.66 fJ | x (30.7 fJ) | 5.73 us / 5.57 us, 6.42 fJ | 6.15 us / 4.1 us, 5.33 fJ | 1.15 us / 2.28 us, 24.1 fJ | 4.19 us / 3.47 us, 5.39 fJ | 4.39 us / 5.04 us, 4.21 fJ | 6.45 us / 5.39 us, 4.21 fJ | 6.6 us / 7.09 us, 5.35 fJ |
+| 0.275 | 1.24 us | 61.9 us | 11.5 us / 10.7 us, 6.91 fJ | x (39.6 fJ) | 8.7 us / 8.82 us, 6.96 fJ | 9.39 us / 6.36 us, 5.5 fJ | 1.65 us / 3.57 us, 30.8 fJ | 6.4 us / 5.42 us, 5.76 fJ | 6.78 us / 7.78 us, 4.33 fJ | 9.93 us / 8.32 us, 4.31 fJ | 10.2 us / 10.8 us, 5.67 fJ |
+| 0.25 | 1.88 us | 94 us | 17.5 us / 16.7 us, 7.55 fJ | x (52.9 fJ) | 13.1 us / 14.1 us, 7.91 fJ | 14.2 us / 9.86 us, 5.98 fJ | x (39.7 fJ) | 9.73 us / 8.46 us, 6.45 fJ | 10.5 us / 11.9 us, 4.68 fJ | 15.2 us / 12.8 us, 4.63 fJ | 15.7 us / 16.3 us, 6.31 fJ |
+| 0.225 | 2.85 us | 142 us | 26.4 us / 26.3 us, 8.65 fJ | - | 19.2 us / 23.2 us, 9.35 fJ | 21.2 us / 15.2 us, 6.79 fJ | - | 14.7 us / 13.2 us, 7.53 fJ | 16 us / 18.2 us, 5.28 fJ | 23.1 us / 19.5 us, 5.19 fJ | 24.1 us / 24.5 us, 7.31 fJ |
+| 0.2 | 4.28 us | 214 us | x (10.3 fJ) | - | x (11.4 fJ) | 31.2 us / 23.5 us, 7.98 fJ | - | 21.9 us / 20.8 us, 9.03 fJ | 24.3 us / 27.4 us, 6.16 fJ | 34.8 us / 29.4 us, 6.04 fJ | 36.8 us / 36.5 us, 8.72 fJ |
+| 0.175 | 6.4 us | 320 us | x (12.8 fJ) | - | x (14.4 fJ) | x (9.53 fJ) | - | 31.8 us / 33.8 us, 11 fJ | 36.2 us / 40.4 us, 7.35 fJ | x (7.82 fJ) | 55.7 us / 54.7 us, 10.6 fJ |
+| 0.15 | 9.49 us | 474 us | x (13 fJ) | - | x (15.3 fJ) | x (11.9 fJ) | - | x (13.4 fJ) | 51.9 us / 56.4 us, 8.9 fJ | x (8.68 fJ) | x (13.5 fJ) |
+| 0.125 | 13.9 us | 693 us | x (13 fJ) | - | x (15.8 fJ) | x (12 fJ) | - | x (14.6 fJ) | x (10.6 fJ) | x (9.67 fJ) | x (15.3 fJ) |
+| 0.1 | 19.7 us | 987 us | x (12.1 fJ) | - | x (15.2 fJ) | x (11.2 fJ) | - | x (14.1 fJ) | x (9.95 fJ) | x (9.26 fJ) | x (13.6 fJ) |
 
 ![clock-to-Q tt_125C](topology_tcq_tt_125C.png)
 ![energy tt_125C](topology_energy_tt_125C.png)
@@ -445,32 +488,32 @@ Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not 
 
 Clock-to-Q (rise / fall) and energy per cycle; `x` = does not toggle, `-` = not simulated (failed at a higher supply).
 
-| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.8 | 99.6 ps | 4.98 ns | 617 ps / 520 ps, 153 fJ | 805 ps / 953 ps, 207 fJ | 522 ps / 443 ps, 135 fJ | 540 ps / 394 ps, 132 fJ | 618 ps / 814 ps, 193 fJ | 446 ps / 334 ps, 121 fJ | 318 ps / 265 ps, 67.3 fJ | 331 ps / 323 ps, 65.6 fJ |
-| 1.2 | 256 ps | 12.8 ns | 1.54 ns / 1.38 ns, 64.9 fJ | 1.78 ns / 2.15 ns, 85.2 fJ | 1.31 ns / 1.15 ns, 57.6 fJ | 1.34 ns / 1.07 ns, 56 fJ | 1.34 ns / 1.82 ns, 79.7 fJ | 1.11 ns / 865 ps, 51.5 fJ | 869 ps / 681 ps, 27.4 fJ | 860 ps / 868 ps, 26.7 fJ |
-| 0.8 | 2.16 ns | 108 ns | 12.7 ns / 11.7 ns, 27.5 fJ | 9.12 ns / 11.2 ns, 34.7 fJ | 10.7 ns / 9.51 ns, 24.5 fJ | 11 ns / 9.13 ns, 23.5 fJ | 6.9 ns / 9.34 ns, 32.4 fJ | 8.97 ns / 7.17 ns, 21.8 fJ | 8.29 ns / 6.16 ns, 11 fJ | 8.12 ns / 8.67 ns, 10.7 fJ |
-| 0.6 | 21.2 ns | 1.06 us | 143 ns / 125 ns, 15.2 fJ | 63.1 ns / 81.3 ns, 19.1 fJ | 119 ns / 103 ns, 13.6 fJ | 122 ns / 92.5 ns, 12.9 fJ | 47.9 ns / 67.1 ns, 17.7 fJ | 95.2 ns / 73.9 ns, 12 fJ | 86.1 ns / 77.1 ns, 5.81 fJ | 102 ns / 102 ns, 5.65 fJ |
-| 0.575 | 29.6 ns | 1.48 us | 207 ns / 180 ns, 13.9 fJ | 85.2 ns / 111 ns, 17.7 fJ | 171 ns / 149 ns, 12.5 fJ | 176 ns / 132 ns, 11.8 fJ | 64.4 ns / 91.3 ns, 16.3 fJ | 136 ns / 105 ns, 11 fJ | 122 ns / 113 ns, 5.29 fJ | 152 ns / 147 ns, 5.15 fJ |
-| 0.55 | 41.8 ns | 2.09 us | 304 ns / 263 ns, 12.8 fJ | 116 ns / 153 ns, 16.5 fJ | 251 ns / 218 ns, 11.4 fJ | 257 ns / 190 ns, 10.8 fJ | 87.1 ns / 126 ns, 15.2 fJ | 197 ns / 153 ns, 10.1 fJ | 176 ns / 169 ns, 4.81 fJ | 231 ns / 215 ns, 4.69 fJ |
-| 0.525 | 59.8 ns | 2.99 us | 451 ns / 389 ns, 11.7 fJ | 159 ns / 212 ns, 15.5 fJ | 374 ns / 325 ns, 10.5 fJ | 381 ns / 277 ns, 9.91 fJ | 119 ns / 174 ns, 14.2 fJ | 289 ns / 225 ns, 9.26 fJ | 259 ns / 255 ns, 4.36 fJ | 357 ns / 318 ns, 4.25 fJ |
-| 0.5 | 86.6 ns | 4.33 us | 679 ns / 585 ns, 10.7 fJ | 219 ns / 299 ns, 14.8 fJ | 563 ns / 491 ns, 9.64 fJ | 572 ns / 412 ns, 9.05 fJ | 164 ns / 243 ns, 13.4 fJ | 430 ns / 335 ns, 8.49 fJ | 388 ns / 391 ns, 3.95 fJ | 563 ns / 480 ns, 3.84 fJ |
-| 0.475 | 127 ns | 6.35 us | 1.04 us / 891 ns, 9.8 fJ | 306 ns / 422 ns, 14.3 fJ | 859 ns / 751 ns, 8.87 fJ | 870 ns / 620 ns, 8.27 fJ | 228 ns / 343 ns, 12.8 fJ | 649 ns / 507 ns, 7.79 fJ | 592 ns / 605 ns, 3.56 fJ | 902 ns / 733 ns, 3.46 fJ |
-| 0.45 | 189 ns | 9.44 us | 1.59 us / 1.37 us, 9 fJ | 429 ns / 605 ns, 14.4 fJ | 1.32 us / 1.16 us, 8.22 fJ | 1.34 us / 945 ns, 7.57 fJ | 318 ns / 488 ns, 12.7 fJ | 990 ns / 777 ns, 7.2 fJ | 918 ns / 949 ns, 3.2 fJ | 1.46 us / 1.13 us, 3.11 fJ |
-| 0.425 | 284 ns | 14.2 us | 2.48 us / 2.13 us, 8.33 fJ | 608 ns / 866 ns, 15 fJ | 2.06 us / 1.81 us, 7.71 fJ | 2.07 us / 1.46 us, 6.99 fJ | 449 ns / 698 ns, 13 fJ | 1.53 us / 1.2 us, 6.72 fJ | 1.44 us / 1.5 us, 2.87 fJ | 2.39 us / 1.77 us, 2.79 fJ |
-| 0.4 | 431 ns | 21.6 us | 3.88 us / 3.33 us, 7.83 fJ | 866 ns / 1.26 us, 16.5 fJ | 3.22 us / 2.84 us, 7.4 fJ | 3.24 us / 2.27 us, 6.54 fJ | 639 ns / 1 us, 13.9 fJ | 2.37 us / 1.88 us, 6.4 fJ | 2.29 us / 2.38 us, 2.58 fJ | 3.94 us / 2.79 us, 2.5 fJ |
-| 0.375 | 661 ns | 33 us | 6.11 us / 5.24 us, 7.55 fJ | 1.24 us / 1.84 us, 19.1 fJ | 5.06 us / 4.5 us, 7.33 fJ | 5.08 us / 3.56 us, 6.27 fJ | 915 ns / 1.47 us, 15.8 fJ | 3.71 us / 2.96 us, 6.28 fJ | 3.68 us / 3.8 us, 2.32 fJ | 6.5 us / 4.43 us, 2.25 fJ |
-| 0.35 | 1.02 us | 50.9 us | 9.65 us / 8.27 us, 7.57 fJ | 1.81 us / 2.75 us, 23.3 fJ | 7.98 us / 7.15 us, 7.6 fJ | 7.99 us / 5.6 us, 6.23 fJ | 1.34 us / 2.12 us, 18.9 fJ | 5.82 us / 4.69 us, 6.44 fJ | 5.93 us / 6.06 us, 2.09 fJ | 10.8 us / 7.05 us, 2.03 fJ |
-| 0.325 | 1.57 us | 78.7 us | 15.3 us / 13.1 us, 7.98 fJ | 2.67 us / 4.18 us, 29.6 fJ | 12.7 us / 11.4 us, 8.33 fJ | 12.6 us / 8.87 us, 6.5 fJ | 1.94 us / 3.16 us, 23.7 fJ | 9.18 us / 7.47 us, 6.96 fJ | 9.6 us / 9.66 us, 1.92 fJ | 17.8 us / 11.2 us, 1.85 fJ |
-| 0.3 | 2.44 us | 122 us | 24.3 us / 20.7 us, 8.9 fJ | 3.97 us / 6.53 us, 38.7 fJ | 20.2 us / 18.4 us, 9.66 fJ | 19.7 us / 14.1 us, 7.17 fJ | 2.88 us / 4.79 us, 30.7 fJ | 14.5 us / 12 us, 7.96 fJ | 15.6 us / 15.4 us, 1.79 fJ | 29.4 us / 17.8 us, 1.72 fJ |
-| 0.275 | 3.78 us | 189 us | 38.8 us / 32.7 us, 10.5 fJ | x (51.6 fJ) | 32.3 us / 30.2 us, 11.8 fJ | 30.6 us / 22.5 us, 8.35 fJ | 4.36 us / 7.35 us, 40.6 fJ | 23 us / 19.4 us, 9.6 fJ | 25.2 us / 24.4 us, 1.72 fJ | 48.5 us / 28.3 us, 1.64 fJ |
-| 0.25 | 5.85 us | 292 us | x (12.9 fJ) | x (75.4 fJ) | x (15 fJ) | 47 us / 36.1 us, 10.2 fJ | 6.64 us / 11.9 us, 54.2 fJ | 36.7 us / 31.7 us, 12.1 fJ | 40.7 us / 38.5 us, 1.72 fJ | 79.9 us / 44.5 us, 1.63 fJ |
-| 0.225 | 9 us | 450 us | - | - | - | x (12.7 fJ) | x (72.6 fJ) | 58.7 us / 53.5 us, 15.5 fJ | 65.5 us / 60.1 us, 1.79 fJ | 132 us / 69.4 us, 1.69 fJ |
-| 0.2 | 13.7 us | 687 us | - | - | - | x (16.6 fJ) | x (101 fJ) | x (20.2 fJ) | 105 us / 93.1 us, 1.95 fJ | 220 us / 107 us, 1.83 fJ |
-| 0.175 | 20.8 us | 1.04 ms | - | - | - | x (17.7 fJ) | x (99.9 fJ) | x (24.6 fJ) | 168 us / 142 us, 2.2 fJ | x (2.06 fJ) |
-| 0.15 | 31.2 us | 1.56 ms | - | - | - | x (19.5 fJ) | x (94.7 fJ) | x (29.1 fJ) | 256 us / 209 us, 2.55 fJ | x (2.56 fJ) |
-| 0.125 | 46.1 us | 2.3 ms | - | - | - | x (20.8 fJ) | x (85.6 fJ) | x (32.5 fJ) | x (3.21 fJ) | x (2.48 fJ) |
-| 0.1 | 66.5 us | 3.32 ms | - | - | - | x (20.8 fJ) | x (71.2 fJ) | x (32.7 fJ) | x (3.66 fJ) | x (2.56 fJ) |
+| VDD | FO4 | period | dfbbp_c2mos_1 | dfbbp_nand_1 | dfbbp_tg_1 | dfxtp_c2mos_1 | dfxtp_nand_1 | dfxtp_tg_1 | kit_dfxtp_1 | kit_dfrtp_1 | kit_dfbbp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 99.6 ps | 4.98 ns | 674 ps / 553 ps, 169 fJ | 815 ps / 975 ps, 209 fJ | 542 ps / 443 ps, 142 fJ | 572 ps / 394 ps, 140 fJ | 635 ps / 837 ps, 198 fJ | 470 ps / 339 ps, 127 fJ | 481 ps / 477 ps, 112 fJ | 550 ps / 586 ps, 114 fJ | 805 ps / 632 ps, 131 fJ |
+| 1.2 | 256 ps | 12.8 ns | 1.72 ns / 1.48 ns, 73.1 fJ | 1.81 ns / 2.21 ns, 86.6 fJ | 1.37 ns / 1.14 ns, 61.4 fJ | 1.44 ns / 1.08 ns, 60.3 fJ | 1.38 ns / 1.89 ns, 82.1 fJ | 1.17 ns / 866 ps, 54.7 fJ | 1.33 ns / 1.29 ns, 47.8 fJ | 1.53 ns / 1.65 ns, 48.5 fJ | 2.25 ns / 1.77 ns, 55.6 fJ |
+| 0.8 | 2.16 ns | 108 ns | 14.5 ns / 12.6 ns, 31.5 fJ | 9.15 ns / 11.5 ns, 35.5 fJ | 11.2 ns / 9.25 ns, 26.4 fJ | 12 ns / 9.3 ns, 25.7 fJ | 7.08 ns / 9.71 ns, 33.6 fJ | 9.59 ns / 7.05 ns, 23.4 fJ | 13.2 ns / 12.2 ns, 20.3 fJ | 15.4 ns / 17.2 ns, 20.6 fJ | 20.6 ns / 17 ns, 23.6 fJ |
+| 0.6 | 21.2 ns | 1.06 us | 162 ns / 136 ns, 17.4 fJ | 62.8 ns / 81.9 ns, 19.5 fJ | 125 ns / 101 ns, 14.6 fJ | 134 ns / 95.3 ns, 14.1 fJ | 48.9 ns / 68.7 ns, 18.3 fJ | 102 ns / 73.5 ns, 12.9 fJ | 150 ns / 157 ns, 11.1 fJ | 203 ns / 212 ns, 11.2 fJ | 236 ns / 210 ns, 12.9 fJ |
+| 0.575 | 29.6 ns | 1.48 us | 234 ns / 196 ns, 15.9 fJ | 84.5 ns / 111 ns, 18.1 fJ | 181 ns / 146 ns, 13.4 fJ | 193 ns / 136 ns, 12.9 fJ | 65.7 ns / 93.2 ns, 16.9 fJ | 146 ns / 105 ns, 11.8 fJ | 218 ns / 232 ns, 10.1 fJ | 304 ns / 308 ns, 10.3 fJ | 343 ns / 311 ns, 11.8 fJ |
+| 0.55 | 41.8 ns | 2.09 us | 342 ns / 288 ns, 14.6 fJ | 115 ns / 153 ns, 16.8 fJ | 266 ns / 215 ns, 12.3 fJ | 283 ns / 197 ns, 11.8 fJ | 89.2 ns / 128 ns, 15.7 fJ | 212 ns / 153 ns, 10.8 fJ | 322 ns / 348 ns, 9.26 fJ | 465 ns / 455 ns, 9.41 fJ | 508 ns / 469 ns, 10.8 fJ |
+| 0.525 | 59.8 ns | 2.99 us | 508 ns / 428 ns, 13.3 fJ | 158 ns / 213 ns, 15.8 fJ | 396 ns / 321 ns, 11.3 fJ | 419 ns / 289 ns, 10.8 fJ | 122 ns / 177 ns, 14.6 fJ | 311 ns / 227 ns, 9.91 fJ | 484 ns / 530 ns, 8.44 fJ | 724 ns / 682 ns, 8.58 fJ | 766 ns / 721 ns, 9.84 fJ |
+| 0.5 | 86.6 ns | 4.33 us | 764 ns / 645 ns, 12.2 fJ | 219 ns / 298 ns, 15 fJ | 597 ns / 486 ns, 10.3 fJ | 630 ns / 430 ns, 9.86 fJ | 167 ns / 248 ns, 13.8 fJ | 463 ns / 340 ns, 9.07 fJ | 743 ns / 820 ns, 7.69 fJ | 1.15 us / 1.04 us, 7.81 fJ | 1.17 us / 1.13 us, 8.97 fJ |
+| 0.475 | 127 ns | 6.35 us | 1.16 us / 984 ns, 11.1 fJ | 305 ns / 423 ns, 14.5 fJ | 912 ns / 744 ns, 9.5 fJ | 958 ns / 649 ns, 8.99 fJ | 233 ns / 348 ns, 13.2 fJ | 700 ns / 517 ns, 8.32 fJ | 1.16 us / 1.28 us, 6.99 fJ | 1.84 us / 1.6 us, 7.1 fJ | 1.82 us / 1.78 us, 8.19 fJ |
+| 0.45 | 189 ns | 9.44 us | 1.79 us / 1.52 us, 10.2 fJ | 429 ns / 600 ns, 14.5 fJ | 1.41 us / 1.15 us, 8.77 fJ | 1.47 us / 992 ns, 8.21 fJ | 324 ns / 495 ns, 13 fJ | 1.07 us / 794 ns, 7.66 fJ | 1.84 us / 2.03 us, 6.37 fJ | 2.99 us / 2.5 us, 6.46 fJ | 2.86 us / 2.85 us, 7.49 fJ |
+| 0.425 | 284 ns | 14.2 us | 2.78 us / 2.36 us, 9.35 fJ | 606 ns / 866 ns, 15.1 fJ | 2.19 us / 1.8 us, 8.2 fJ | 2.28 us / 1.53 us, 7.55 fJ | 459 ns / 703 ns, 13.2 fJ | 1.65 us / 1.23 us, 7.13 fJ | 2.95 us / 3.23 us, 5.84 fJ | 4.9 us / 3.95 us, 5.91 fJ | 4.55 us / 4.6 us, 6.91 fJ |
+| 0.4 | 431 ns | 21.6 us | 4.34 us / 3.69 us, 8.71 fJ | 862 ns / 1.25 us, 16.5 fJ | 3.43 us / 2.84 us, 7.82 fJ | 3.57 us / 2.39 us, 7.02 fJ | 649 ns / 1.02 us, 14.1 fJ | 2.56 us / 1.93 us, 6.76 fJ | 4.79 us / 5.18 us, 5.41 fJ | 8.06 us / 6.28 us, 5.46 fJ | 7.29 us / 7.44 us, 6.47 fJ |
+| 0.375 | 661 ns | 33 us | 6.82 us / 5.79 us, 8.31 fJ | 1.24 us / 1.83 us, 19.1 fJ | 5.39 us / 4.49 us, 7.69 fJ | 5.59 us / 3.74 us, 6.68 fJ | 936 ns / 1.47 us, 16 fJ | 4.01 us / 3.05 us, 6.59 fJ | 7.83 us / 8.35 us, 5.11 fJ | x (5.13 fJ) | 11.8 us / 12.1 us, 6.2 fJ |
+| 0.35 | 1.02 us | 50.9 us | 10.8 us / 9.11 us, 8.21 fJ | 1.79 us / 2.71 us, 23.3 fJ | 8.52 us / 7.16 us, 7.91 fJ | 8.77 us / 5.89 us, 6.58 fJ | 1.35 us / 2.15 us, 19 fJ | 6.3 us / 4.85 us, 6.7 fJ | 12.9 us / 13.5 us, 4.98 fJ | x (4.96 fJ) | 19 us / 19.5 us, 6.15 fJ |
+| 0.325 | 1.57 us | 78.7 us | 17 us / 14.3 us, 8.51 fJ | 2.63 us / 4.08 us, 29.6 fJ | 13.5 us / 11.5 us, 8.58 fJ | 13.8 us / 9.31 us, 6.79 fJ | 1.97 us / 3.19 us, 23.8 fJ | 9.94 us / 7.75 us, 7.18 fJ | 21.2 us / 21.7 us, 5.07 fJ | x (5.01 fJ) | x (6.41 fJ) |
+| 0.3 | 2.44 us | 122 us | 26.9 us / 22.5 us, 9.33 fJ | 3.92 us / 6.41 us, 38.7 fJ | 21.5 us / 18.5 us, 9.86 fJ | 21.5 us / 14.7 us, 7.4 fJ | 2.93 us / 4.74 us, 30.8 fJ | 15.7 us / 12.4 us, 8.14 fJ | 35 us / 34.7 us, 5.44 fJ | x (5.32 fJ) | x (7.06 fJ) |
+| 0.275 | 3.78 us | 189 us | 42.9 us / 35.3 us, 10.8 fJ | x (51.6 fJ) | 34.3 us / 30.2 us, 12 fJ | 33.3 us / 23.4 us, 8.54 fJ | 4.4 us / 7.28 us, 40.7 fJ | 24.9 us / 20.1 us, 9.75 fJ | 58 us / 55.2 us, 6.2 fJ | x (5.98 fJ) | x (8.25 fJ) |
+| 0.25 | 5.85 us | 292 us | x (13.2 fJ) | x (75.2 fJ) | x (15.1 fJ) | 51 us / 37.4 us, 10.3 fJ | 6.57 us / 11.8 us, 54.3 fJ | 39.6 us / 32.8 us, 12.2 fJ | 97.8 us / 85.7 us, 7.48 fJ | x (7.18 fJ) | x (10.5 fJ) |
+| 0.225 | 9 us | 450 us | - | - | - | x (12.8 fJ) | x (72.7 fJ) | 63.4 us / 55.1 us, 15.6 fJ | x (9.91 fJ) | - | - |
+| 0.2 | 13.7 us | 687 us | - | - | - | x (16.6 fJ) | x (101 fJ) | x (20.3 fJ) | x (11.2 fJ) | - | - |
+| 0.175 | 20.8 us | 1.04 ms | - | - | - | x (17.8 fJ) | x (99.8 fJ) | x (24.6 fJ) | x (13.5 fJ) | - | - |
+| 0.15 | 31.2 us | 1.56 ms | - | - | - | x (19.5 fJ) | x (94.7 fJ) | x (29.1 fJ) | x (16.3 fJ) | - | - |
+| 0.125 | 46.1 us | 2.3 ms | - | - | - | x (20.8 fJ) | x (85.6 fJ) | x (32.5 fJ) | x (18.4 fJ) | - | - |
+| 0.1 | 66.5 us | 3.32 ms | - | - | - | x (20.8 fJ) | x (71.2 fJ) | x (32.7 fJ) | x (18.3 fJ) | - | - |
 
 ![clock-to-Q ss_125C](topology_tcq_ss_125C.png)
 ![energy ss_125C](topology_energy_ss_125C.png)
@@ -525,4 +568,4 @@ Simulated against Eq. (5) (`-`: Eq. (5) has no solution, the argument of the log
 ![gain](inverter_gain.png)
 ![transfer curves](inverter_vtc.png)
 
-Data: `reports/topology_<corner>.csv` (sweep), `reports/topology_inverter.csv`, `reports/topology_inverter_vtc.csv`.
+Data: `reports/topology_<corner>.csv` (sweep), `reports/topology_kinds.csv` (every kind of netlist), `reports/topology_inverter.csv`, `reports/topology_inverter_vtc.csv`.
