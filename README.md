@@ -25,19 +25,21 @@ edges; (x kit peer) is the ratio to the kit cell of the same function in the sam
 ratio: to the kit cell of the same function.
 
 <!-- results:begin -->
-| cell | function | area (um2) | lowest supply at tt_027C / at the worst of 9 corners (V) | stated lowest supply (V, every corner and 98 % of mismatch samples) | energy per cycle at 0.5 V, tt_027C | CLK->Q at 0.5 V, tt_027C |
+| cell | function | area (um2) | lowest supply at tt_027C / at the worst of 9 corners (V) | stated lowest supply (V, every corner and 98 % of mismatch samples) | energy per cycle at 0.5 V, tt_027C (x kit peer) | CLK->Q at 0.5 V, tt_027C (x kit peer) |
 |---|---|---:|---:|---:|---:|---:|
-| `hamsff__dfbbp_c2mos_1` | positive-edge D flip-flop, asynchronous active-low set and reset (C2MOS-MSFF, Fig. 2(b)) | 70.07 (2.15x dfbbp_1) | 0.125 / 0.6 (fs_027C) | 0.65 | 9.88 fJ | 6.13 us |
-| `hamsff__dfbbp_nand_1` | positive-edge D flip-flop, asynchronous active-low set and reset (NAND-MSFF, Fig. 2(c)) | 55.05 (1.69x dfbbp_1) | 0.25 / 0.6 (ss_n40C) | 0.6 | 11.6 fJ | 2.5 us |
-| `hamsff__dfbbp_tg_1` | positive-edge D flip-flop, asynchronous active-low set and reset (TG-MSFF, Fig. 2(a)) | 47.55 (1.46x dfbbp_1) | 0.125 / 0.575 (fs_027C) | 0.575 | 8.83 fJ | 5.11 us |
-| `hamsff__dfxtp_c2mos_1` | positive-edge D flip-flop (C2MOS-MSFF, Fig. 2(b)) | 40.04 (2.00x dfxtp_1) | 0.125 / 0.4 (ss_n40C) | 0.575 | 8.34 fJ | 5.33 us |
-| `hamsff__dfxtp_nand_1` | positive-edge D flip-flop (NAND-MSFF, Fig. 2(c)) | 52.55 (2.62x dfxtp_1) | 0.25 / 0.6 (ss_n40C) | 0.6 | 10.8 fJ | 2.18 us |
-| `hamsff__dfxtp_tg_1` | positive-edge D flip-flop (TG-MSFF, Fig. 2(a)) | 35.03 (1.75x dfxtp_1) | 0.125 / 0.4 (ss_n40C) | 0.4 | 7.77 fJ | 4.45 us |
-| `sky130_fd_sc_hd__dfrtp_1` | kit reference | 25.02 | 0.175 / 0.475 (ss_n40C) | 0.55 | 3.81 fJ | 3.27 us |
-| `sky130_fd_sc_hd__dfxtp_1` | kit reference | 20.02 | 0.15 / 0.475 (ss_n40C) | 0.475 | 3.9 fJ | 3.27 us |
+| `hamsff__dfbbp_c2mos_1` | positive-edge D flip-flop, asynchronous active-low set and reset (C2MOS-MSFF, Fig. 2(b)) | 70.07 (2.15x dfbbp_1) | 0.125 / 0.8 (fs_027C) | 0.8 | 11.5 fJ (1.33x) | 7 us (0.76x) |
+| `hamsff__dfbbp_nand_1` | positive-edge D flip-flop, asynchronous active-low set and reset (NAND-MSFF, Fig. 2(c)) | 55.05 (1.69x dfbbp_1) | 0.25 / 0.6 (ss_n40C) | 0.6 | 11.9 fJ (1.37x) | 2.46 us (0.27x) |
+| `hamsff__dfbbp_tg_1` | positive-edge D flip-flop, asynchronous active-low set and reset (TG-MSFF, Fig. 2(a)) | 47.55 (1.46x dfbbp_1) | 0.125 / 0.575 (fs_027C) | 0.575 | 9.59 fJ (1.11x) | 5.37 us (0.58x) |
+| `hamsff__dfxtp_c2mos_1` | positive-edge D flip-flop (C2MOS-MSFF, Fig. 2(b)) | 40.04 (2.00x dfxtp_1) | 0.125 / 0.375 (ss_n40C) | 0.6 | 9.23 fJ (1.23x) | 5.82 us (1.20x) |
+| `hamsff__dfxtp_nand_1` | positive-edge D flip-flop (NAND-MSFF, Fig. 2(c)) | 52.55 (2.62x dfxtp_1) | 0.15 / 0.8 (ss_n40C) | 0.8 | 11.2 fJ (1.49x) | 2.16 us (0.45x) |
+| `hamsff__dfxtp_tg_1` | positive-edge D flip-flop (TG-MSFF, Fig. 2(a)) | 35.03 (1.75x dfxtp_1) | 0.125 / 0.375 (ss_n40C) | 0.375 | 8.39 fJ (1.12x) | 4.77 us (0.99x) |
+| `sky130_fd_sc_hd__dfbbp_1` | kit reference (extracted from the kit's GDS as the cells are) | 32.53 | 0.15 / 0.8 (fs_027C) | 0.8 | 8.65 fJ | 9.21 us |
+| `sky130_fd_sc_hd__dfrtp_1` | kit reference (extracted from the kit's GDS as the cells are) | 25.02 | 0.15 / 0.575 (fs_027C) | 0.575 | 7.62 fJ | 6.07 us |
+| `sky130_fd_sc_hd__dfxtp_1` | kit reference (extracted from the kit's GDS as the cells are) | 20.02 | 0.15 / 0.525 (fs_027C) | 0.525 | 7.49 fJ | 4.83 us |
 
-- against `sky130_fd_sc_hd__dfrtp_1` at tt_027C: faster CLK->Q at 0.5 V in 2 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 4 of 6.
-- against `sky130_fd_sc_hd__dfxtp_1` at tt_027C: faster CLK->Q at 0.5 V in 2 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 4 of 6.
+- against `sky130_fd_sc_hd__dfbbp_1` at tt_027C: faster CLK->Q at 0.5 V in 6 of 6 cells, less energy per cycle at 0.5 V in 1 of 6, a lower lowest supply in 4 of 6.
+- against `sky130_fd_sc_hd__dfrtp_1` at tt_027C: faster CLK->Q at 0.5 V in 5 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 4 of 6.
+- against `sky130_fd_sc_hd__dfxtp_1` at tt_027C: faster CLK->Q at 0.5 V in 3 of 6 cells, less energy per cycle at 0.5 V in 0 of 6, a lower lowest supply in 4 of 6.
 <!-- results:end -->
 
 ### Figures not yet met
@@ -53,14 +55,14 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 | cell area, plain NAND cell | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
 | cell area, set/reset cells | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 70.07 (2.15x: its glitch fix adds a RESET_B gate that found a met1 track only at the row end), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
 | transistors per um2, every cell | >= 1.20 (`sky130_fd_sc_hd__dfxtp_1`: 24 on 20.02 um2) | 0.57 (dfxtp_tg), 0.60 (dfxtp_c2mos), 0.65 (dfxtp_nand), 0.59 (dfbbp_tg), 0.49 (dfbbp_c2mos), 0.84 (dfbbp_nand); same limit | `make reports/cells.md` |
-| lowest toggling supply of every cell at or below kit dfxtp_1's, every bench corner | at or below `sky130_fd_sc_hd__dfxtp_1` at tt/ss/ff/sf/fs 27 C, tt/ss -40 C and 125 C | met by the four TG and C2MOS cells at tt, ss, ff, sf, -40 C; not met: NAND cells (dfxtp_nand_1/dfbbp_nand_1) at tt (0.25/0.25 V vs 0.15), ss (0.425/0.425 vs 0.25), ff (0.175/0.20 vs 0.15), tt_n40C (0.45/0.525 vs 0.375), ss_n40C (0.60/0.60 vs 0.475); dfbbp_tg/dfbbp_c2mos at fs (0.575/0.60 V vs 0.325: Q falls through the output NAND2's series nfets, the slow side at fs, in more than 0.45 period at 0.55-0.6 V); every cell at tt_125C (0.175-0.325 V vs 0.125) and ss_125C (0.225-0.30 V vs 0.15) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| best cell of each topology at or below 0.30 V at every corner | 0.30 V | TG and C2MOS 0.40 V (dfxtp_tg_1, dfxtp_c2mos_1 at ss_n40C; 0.275 V at tt_n40C), NAND 0.60 V (dfxtp_nand_1 and dfbbp_nand_1, ss_n40C) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| best NAND cell at least 50 mV below kit dfxtp_1 at the worst corner | <= 0.425 V (kit 0.475 V at ss_n40C) | 0.60 V (dfxtp_nand_1 and dfbbp_nand_1, ss_n40C); TG and C2MOS meet it (0.40 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| NAND-MSFF lowest supply at tt | 0.15 V | 0.25 V (dfxtp_nand_1), 0.25 V (dfbbp_nand_1) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| energy per cycle at 0.5 V tt_027C | plain cells <= dfxtp_1 (3.90 fJ), set/reset cells <= dfrtp_1 (3.81 fJ), same session, period 64.6 us | dfxtp_tg 7.77, dfxtp_c2mos 8.34, dfxtp_nand 10.8, dfbbp_tg 8.83, dfbbp_c2mos 9.88, dfbbp_nand 11.6 fJ (schematics with the same devices: 4.4-6.6 fJ: the rest is the layout's wiring and the larger devices) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| minimum-energy point energy at tt_027C | each cell at or below the kit's (dfxtp_1 1.98 fJ, dfrtp_1 1.94 fJ at 0.325 V) | dfxtp_tg 2.74, dfxtp_c2mos 2.85 (0.25 V), dfbbp_tg 3.05 (0.25 V), dfbbp_c2mos 3.26 (0.225 V), dfxtp_nand 6.93 (0.35 V), dfbbp_nand 7.93 fJ (0.375 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| clock-to-Q at 0.5 V tt_027C | at or below dfxtp_1 (3.27 / 2.49 us rise / fall, same session) | met by the NAND cells (2.03-2.50 us); not met by TG and C2MOS: dfxtp_tg 4.45/3.52, dfxtp_c2mos 5.33/4.74, dfbbp_tg 5.11/4.55, dfbbp_c2mos 6.13/5.82 us | `make reports/topology.md` (reports/topology.md, per-corner tables) |
-| every cell in the Liberty at ss_n40C_0v50 | each cell characterised at every low-voltage corner | hamsff__dfxtp_nand_1, hamsff__dfbbp_nand_1 and hamsff__dfbbp_tg_1 are left out of lib/hamsff__ss_n40C_0v50.lib: min_pulse_width searches at the slowest clock slew (19 ms) find no passing width (NAND cells) and mpwl_f_6 of dfbbp_tg_1 none up to 4 s; all three have a stated lowest supply above 0.5 V (0.575-0.6) | `make liberty` (build/char/ss_n40C_0v50/<cell>/<cell>.fail, lib/manifest.txt) |
+| lowest toggling supply of every cell at or below kit dfxtp_1's, every bench corner | at or below `sky130_fd_sc_hd__dfxtp_1`, extracted from the kit's GDS as the cells are and run in the same session, at tt/ss/ff/sf/fs 27 C, tt/ss -40 C and 125 C | dfxtp_tg_1 and dfxtp_c2mos_1 meet it at every corner but tt_125C (0.175/0.20 V vs 0.15); dfbbp_tg_1/dfbbp_c2mos_1 not met at fs (0.575/0.80 V vs 0.525), tt_125C (0.225/0.225 vs 0.15) and ss_125C (0.275/0.275 vs 0.25); the NAND cells (dfxtp_nand_1/dfbbp_nand_1) meet it only at fs (0.30/0.325 vs 0.525) and dfxtp_nand_1 at tt (0.15) and ss_125C (0.25), not at tt (dfbbp_nand_1 0.25 vs 0.15), ss (0.375/0.325 vs 0.175), ff (0.175/0.20 vs 0.125), sf (0.425/0.425 vs 0.40), tt_n40C (0.525/0.475 vs 0.30), ss_n40C (0.80/0.60 vs 0.375), tt_125C (0.275/0.325 vs 0.15), ss_125C (dfbbp_nand_1 0.30 vs 0.25) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| best cell of each topology at or below 0.30 V at every corner | 0.30 V | TG and C2MOS 0.375 V (dfxtp_tg_1, dfxtp_c2mos_1 at ss_n40C; 0.30 V at tt_n40C), NAND 0.60 V (dfbbp_nand_1 at ss_n40C; dfxtp_nand_1 0.80 V there) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| best NAND cell at least 50 mV below kit dfxtp_1 at the worst corner | <= 0.475 V (kit dfxtp_1, extracted alike: 0.525 V, its worst corner fs_027C) | 0.60 V (dfbbp_nand_1, ss_n40C; dfxtp_nand_1 0.80 V); TG and C2MOS meet it (0.375 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| NAND-MSFF lowest supply at tt, every NAND cell | 0.15 V | dfbbp_nand_1 0.25 V (dfxtp_nand_1 meets it: 0.15 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| energy per cycle at 0.5 V tt_027C | plain cells <= dfxtp_1 (7.49 fJ), set/reset cells <= dfrtp_1 (7.62 fJ): the kit extracted as the cells are, same session, period 64.6 us | dfxtp_tg 8.39 (1.12x), dfxtp_c2mos 9.23 (1.23x), dfxtp_nand 11.2 (1.49x), dfbbp_tg 9.59 (1.26x), dfbbp_c2mos 11.5 (1.51x), dfbbp_nand 11.9 fJ (1.56x) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| minimum-energy point energy at tt_027C | each cell at or below the kit's, extracted alike (dfxtp_1 2.62 fJ, dfrtp_1 2.61 fJ, both at 0.25 V) | dfxtp_tg 2.88 (0.25 V), dfxtp_c2mos 3.03 (0.225 V), dfbbp_tg 3.21 (0.25 V), dfbbp_c2mos 3.54 (0.225 V), dfxtp_nand 7.19 (0.375 V), dfbbp_nand 8.01 fJ (0.375 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| clock-to-Q at 0.5 V tt_027C | at or below dfxtp_1, extracted alike (4.83 / 4.83 us rise / fall, same session) | met by dfxtp_tg_1 (4.77 / 3.27 us) and the NAND cells (2.10-2.46 us); not met: dfxtp_c2mos 5.82 / 4.79, dfbbp_tg 5.37 / 4.18, dfbbp_c2mos 7.00 / 6.23 us | `make reports/topology.md` (reports/topology.md, per-corner tables) |
+| every cell in the Liberty at ss_n40C_0v50 | each cell characterised at every low-voltage corner | hamsff__dfxtp_nand_1 and hamsff__dfbbp_nand_1 are left out of lib/hamsff__ss_n40C_0v50.lib: at the slowest clock slew, min_pulse_width (mpwh_f_6, mpwa_s_6, mpwl_f_6), hold and setup searches find no pass/fail bracket up to seconds; both have a stated lowest supply above 0.5 V (0.80 and 0.60 V) | `make liberty` (build/char/ss_n40C_0v50/<cell>/<cell>.fail, lib/manifest.txt) |
 | Liberty setup accuracy, hamsff__dfxtp_c2mos_1 | the independent bench captures at the file's setup + res and not at setup - res | D falling: at setup - res the bench still captures (push-out 8.5-9.8 %): the file is pessimistic by a little more than one resolution at ff_n40C_1v95, tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50; at ss_n40C_0v50 the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
 | Liberty setup accuracy, hamsff__dfbbp_c2mos_1 | as above | D falling: pessimistic by a little more than one resolution at ff_n40C_1v95, tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50, ff_025C_0v50; at ss_n40C_0v50 the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
 | Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V | as above | setup (D rising) and hold at tt_025C_0v40, ss_025C_0v40, ff_025C_0v40: at the file's value - res the bench still captures (8.2-9.5 % push-out), pessimistic by a little more than one resolution; setup and hold at ss_n40C_0v50: the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |

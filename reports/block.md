@@ -21,18 +21,17 @@ RTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by n
 | `sky130_fd_sc_hd__a31oi_1` | 2 |
 | `sky130_fd_sc_hd__and2_0` | 2 |
 | `sky130_fd_sc_hd__and3_1` | 1 |
+| `sky130_fd_sc_hd__bufinv_16` | 1 |
 | `sky130_fd_sc_hd__clkbuf_4` | 9 |
 | `sky130_fd_sc_hd__clkinv_1` | 2 |
 | `sky130_fd_sc_hd__clkinv_2` | 1 |
-| `sky130_fd_sc_hd__clkinv_8` | 1 |
-| `sky130_fd_sc_hd__clkinvlp_4` | 1 |
+| `sky130_fd_sc_hd__clkinv_8` | 2 |
 | `sky130_fd_sc_hd__conb_1` | 1 |
-| `sky130_fd_sc_hd__fill_1` | 226 |
-| `sky130_fd_sc_hd__fill_2` | 225 |
-| `sky130_fd_sc_hd__fill_4` | 197 |
-| `sky130_fd_sc_hd__fill_8` | 527 |
+| `sky130_fd_sc_hd__fill_1` | 227 |
+| `sky130_fd_sc_hd__fill_2` | 229 |
+| `sky130_fd_sc_hd__fill_4` | 195 |
+| `sky130_fd_sc_hd__fill_8` | 525 |
 | `sky130_fd_sc_hd__inv_12` | 2 |
-| `sky130_fd_sc_hd__inv_16` | 1 |
 | `sky130_fd_sc_hd__inv_6` | 1 |
 | `sky130_fd_sc_hd__maj3_1` | 8 |
 | `sky130_fd_sc_hd__mux2_1` | 2 |
@@ -49,9 +48,9 @@ RTL from `flow/gen_block.tcl`: one 8-bit bank per hamsff cell, instantiated by n
 | `sky130_fd_sc_hd__xnor3_1` | 1 |
 | `sky130_fd_sc_hd__xor2_1` | 48 |
 | `sky130_fd_sc_hd__xor3_1` | 1 |
-| **all** | 1703 |
+| **all** | 1704 |
 
-hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: 0); kit logic and clock cells: 292; fill and tap cells: 1347.
+hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred registers, the rest instantiated by name; kit flip-flops: 0); kit logic and clock cells: 292; fill and tap cells: 1348.
 
 ## Floorplan
 
@@ -59,7 +58,7 @@ hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred regist
 |---|---|
 | die | 124.8 x 124.8 um |
 | core | 113.62 x 111.52 um (12670.9 um^2) |
-| placed std-cell area (OpenROAD report_design_area) | 5564 um^2 |
+| placed std-cell area (OpenROAD report_design_area) | 5583 um^2 |
 | utilisation | 44 % |
 
 ## Routing and power grid
@@ -68,7 +67,7 @@ hamsff flip-flops: 64 (16 of them mapped by Yosys dfflibmap from inferred regist
 |---|---|
 | check_placement (after fill) | clean |
 | detailed_route violations | 0 |
-| VPWR/VGND pin shapes on a met1 rail of their own net | 3470 of 3470 |
+| VPWR/VGND pin shapes on a met1 rail of their own net | 3472 of 3472 |
 | check_power_grid VDD / VSS | ok / ok |
 
 The pdngen followpins trap (rails of the wrong net over the double-height rows) is avoided by the release's hook `dist/hamsff_pdn.tcl` (shipped as `tcl/hamsff_pdn.tcl`), sourced before `pdngen`: it sets the multi-height rows aside and restores them when pdngen returns. The test `tests/check_block.tcl` re-runs the placement without that workaround and requires the rail check to catch it.
@@ -91,12 +90,12 @@ netgen, Magic extraction of the merged GDS against the routed Verilog (power pin
 | ff_025C_0v40 (lowest voltage) | n/a | n/a / n/a | n/a / n/a | n/a |
 | ff_025C_0v50 | n/a | n/a / n/a | n/a / n/a | n/a |
 | ff_025C_0v60 | n/a | n/a / n/a | n/a / n/a | n/a |
-| ff_125C_0v50 | kit ss_n40C_1v28 period 1000000ns | 999610.0844 / 0.0 | -45.0168 / -789.7024 | 0 |
-| ff_n40C_1v95 | kit ff_n40C_1v95 period 10ns | 7.1721 / 0.0 | 0.3435 / 0.0 | 0 |
+| ff_125C_0v50 | kit ss_n40C_1v28 period 1000000ns | 999600.3056 / 0.0 | -51.8478 / -929.6242 | 0 |
+| ff_n40C_1v95 | kit ff_n40C_1v95 period 10ns | 7.1418 / 0.0 | 0.3398 / 0.0 | 0 |
 | ss_025C_0v40 (lowest voltage) | n/a | n/a / n/a | n/a / n/a | n/a |
-| ss_025C_0v50 | kit ss_n40C_1v28 period 1000000ns | 874302.5493 / 0.0 | -16429.3711 / -142650.6682 | 0 |
+| ss_025C_0v50 | kit ss_n40C_1v28 period 1000000ns | 867038.5241 / 0.0 | -23073.2191 / -186383.1183 | 0 |
 | ss_025C_0v60 | n/a | n/a / n/a | n/a / n/a | n/a |
-| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 0.8841 / 0.0 | 0.1464 / 0.0 | 0 |
+| ss_100C_1v60 | kit ss_100C_1v60 period 10ns | 0.7945 / 0.0 | 0.1026 / 0.0 | 0 |
 | ss_n40C_0v50 | n/a | n/a / n/a | n/a / n/a | n/a |
 | tt_025C_0v40 (lowest voltage) | n/a | n/a / n/a | n/a / n/a | n/a |
 | tt_025C_0v50 | n/a | n/a / n/a | n/a / n/a | n/a |
@@ -108,12 +107,12 @@ Worst hold path per corner:
 - ff_025C_0v40: n/a
 - ff_025C_0v50: n/a
 - ff_025C_0v60: n/a
-- ff_125C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 45.210 ns
-- ff_n40C_1v95: end point u3_7/D (hamsff__dfxtp_c2mos_1), library hold -0.008 ns
+- ff_125C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 52.015 ns
+- ff_n40C_1v95: end point u3_7/D (hamsff__dfxtp_c2mos_1), library hold -0.010 ns
 - ss_025C_0v40: n/a
-- ss_025C_0v50: end point u0_5/SET_B (hamsff__dfbbp_c2mos_1), library removal 16429.531 ns
+- ss_025C_0v50: end point u0_1/SET_B (hamsff__dfbbp_c2mos_1), library removal 23073.354 ns
 - ss_025C_0v60: n/a
-- ss_100C_1v60: end point u2_3/SET_B (hamsff__dfbbp_tg_1), library removal 0.520 ns
+- ss_100C_1v60: end point u2_7/SET_B (hamsff__dfbbp_tg_1), library removal 0.573 ns
 - ss_n40C_0v50: n/a
 - tt_025C_0v40: n/a
 - tt_025C_0v50: n/a
