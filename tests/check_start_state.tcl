@@ -8,8 +8,11 @@
 #                                   clean one does (the same lowest supply)
 #   planted_starts_between_rails    without the reset phase (start op) the planted netlist's Q
 #                                   starts between 10 % and 90 % of VDD: the plant plants
-#   planted_without_reset_caught    and its lowest supply there differs from the clean one's:
-#                                   the comparison above fails on it
+#   planted_lowest_one_step_*       the comparison fails on verdicts whose lowest supply is one
+#                                   sweep step higher or lower than the clean one's
+# (Without the reset phase what the planted netlist does depends on the cell: at ss_n40C
+# hamsff__dfxtp_tg_1's failed at 0.375 V, where its clean netlist toggles, hamsff__dfxtp_c2mos_1's
+# did not; so the run without the reset phase is reported, not judged.)
 # usage: tclsh tests/check_start_state.tcl CELL...   (repo root; prints PASS/FAIL lines)
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
@@ -81,15 +84,35 @@ proc lowest_of {res tag supplies} {
     foreach v $supplies { if {![dict get $res $v $tag toggles]} break; set l $v }
     return $l
 }
+proc same_verdicts {res a b supplies} { expr {[lmap v $supplies {dict get $res $v $a toggles}] eq [lmap v $supplies {dict get $res $v $b toggles}]} }
 proc verdicts {res tag supplies} { lmap v $supplies {expr {[dict get $res $v $tag toggles] ? "$v toggles" : "$v fails ([dict get $res $v $tag reason])"}} }
 set lc [lowest_of $res clean $supplies]; set lp [lowest_of $res planted $supplies]
-set same [expr {[lmap v $supplies {dict get $res $v clean toggles}] eq [lmap v $supplies {dict get $res $v planted toggles}]}]
+# the same verdicts, and a lowest supply inside the window (a failure below it shows where it is)
+set same [expr {[same_verdicts $res clean planted $supplies] && $lc ne "" && $lc ne [lindex $supplies end]}]
 record start_state_same_lowest_supply $same "$cell at $start_corner, supplies [join $supplies {, }] V, with the reset phase: clean [join [verdicts $res clean $supplies] {; }]; planted ($nic nodes at VDD/2) [join [verdicts $res planted $supplies] {; }]; lowest supply clean [expr {$lc eq "" ? "none" : $lc}], planted [expr {$lp eq "" ? "none" : $lp}]"
-# Q at the start of the first transient without the reset phase
+# The plant plants: without the reset phase, Q of the planted netlist starts between the rails
 set w [bench::read_wrdata $dir/op/wave_0.txt]
 set q0 [lindex [dict get $w v(q_planted)] 0]
 set v0 [lindex $supplies 0]
-record planted_starts_between_rails [expr {$q0 > 0.1 * $v0 && $q0 < 0.9 * $v0}] "without the reset phase, Q of the planted netlist at t=0: [format %.3g $q0] V at VDD $v0 V"
 set lo [lowest_of $res_op planted $supplies]
-record planted_without_reset_caught [expr {[lmap v $supplies {dict get $res_op $v planted toggles}] ne [lmap v $supplies {dict get $res $v clean toggles}]}] \
-    "without the reset phase the planted netlist: [join [verdicts $res_op planted $supplies] {; }] (lowest [expr {$lo eq "" ? "none" : $lo}] against the clean [expr {$lc eq "" ? "none" : $lc}])"
+record planted_starts_between_rails [expr {$q0 > 0.1 * $v0 && $q0 < 0.9 * $v0}] \
+    "without the reset phase, Q of the planted netlist at t=0: [format %.3g $q0] V at VDD $v0 V (then: [join [verdicts $res_op planted $supplies] {; }], lowest [expr {$lo eq "" ? "none" : $lo}])"
+# The comparison fails one sweep step either side: the planted netlist's verdicts with its
+# lowest toggling supply failing (lowest one step higher), and with the supply below the
+# clean lowest toggling (one step lower)
+set k [lsearch -real $supplies $lc]
+if {$lc eq "" || $k < 0} {
+    record planted_lowest_one_step_apart_caught 0 "no lowest toggling supply of the clean netlist among [join $supplies {, }] V to plant around"
+} else {
+    set up $res; dict set up $lc planted toggles 0
+    record planted_lowest_one_step_higher_caught [expr {![same_verdicts $up clean planted $supplies]}] \
+        "planted verdicts with $lc V failing (lowest [lowest_of $up planted $supplies] against [lowest_of $up clean $supplies]): [expr {[same_verdicts $up clean planted $supplies] ? "passed" : "caught"}]"
+    set below [lindex $supplies [expr {$k + 1}]]
+    if {$below eq ""} {
+        record planted_lowest_one_step_lower_caught 0 "the clean netlist toggles at the lowest supply of the check ($lc V): nothing below to plant"
+    } else {
+        set dn $res; dict set dn $below planted toggles 1
+        record planted_lowest_one_step_lower_caught [expr {![same_verdicts $dn clean planted $supplies]}] \
+            "planted verdicts with $below V toggling (lowest [lowest_of $dn planted $supplies] against [lowest_of $dn clean $supplies]): [expr {[same_verdicts $dn clean planted $supplies] ? "passed" : "caught"}]"
+    }
+}

@@ -344,8 +344,9 @@ capacitors, resistors or junction areas removed, the C-only kind, one reference 
 the kit's whole netlist included for one reference (it takes all three). Start state
 (`tests/check_start_state.tcl`): a copy of a plain cell's netlist with every internal node and
 Q started at VDD/2 toggles at exactly the supplies the clean one does around its lowest supply
-at ss_n40C; without the bench's reset phase the copy starts between the rails and its lowest
-supply differs, which the comparison catches. Coupling (`tests/check_parasitics.tcl`): above,
+at ss_n40C; without the bench's reset phase the copy starts between the rails (and
+hamsff__dfxtp_tg_1's then fails at 0.375 V, where the clean netlist toggles); planted: verdicts
+whose lowest supply is one sweep step higher or lower are caught. Coupling (`tests/check_parasitics.tcl`): above,
 under Extraction. Glitches
 (`tests/check_glitch.tcl`): every set/reset cell at tt_027C and ss_027C, 1.8 V and 0.5 V,
 with SET_B and then RESET_B holding Q while CLK and D toggle for four cycles; Q's largest
