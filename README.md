@@ -49,8 +49,8 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 <!-- not-yet-met:begin -->
 | figure | target | measured | command |
 |---|---|---|---|
-| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -16429.4 ns (removal of SET_B at a dfbbp_c2mos, library removal 16429.5 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
-| block hold at ff_125C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -45.0 ns (removal of SET_B at a dfbbp_c2mos, library removal 45.2 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ff_125C_0v50-hold-not-met-is-listed) |
+| block hold at ss_025C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -23073.2 ns (removal of SET_B at a dfbbp_c2mos, library removal 23073.4 ns; the kit logic is timed with sky130_fd_sc_hd__ss_n40C_1v28, the kit ships no hd Liberty below 1.28 V) | `tclsh tests/check_block.tcl` (block-sta-ss_025C_0v50-hold-not-met-is-listed) |
+| block hold at ff_125C_0v50 | hold WNS >= 0 ns at the 0.5 V check period (1 ms) | -51.8 ns (removal of SET_B at a dfbbp_c2mos, library removal 52.0 ns; kit logic timed with sky130_fd_sc_hd__ss_n40C_1v28 for the same reason) | `tclsh tests/check_block.tcl` (block-sta-ff_125C_0v50-hold-not-met-is-listed) |
 | cell area, plain TG and C2MOS cells | <= 20.02 um2 (1.0x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_tg_1` 35.03 um2 (1.75x, 15.01 over), `hamsff__dfxtp_c2mos_1` 40.04 um2 (2.00x, 20.02 over); limit: the column generator gives every contact and gate column a li1 strip at 0.34 um pitch, and inverter outputs cross the gap between the bands on li1 beside the gate-contact pads, so no column pair may come closer (a rule-driven compaction of the column gaps left all six widths unchanged) | `make reports/cells.md` (scripts/report_cells.tcl) |
 | cell area, plain NAND cell | <= 26.03 um2 (1.3x `sky130_fd_sc_hd__dfxtp_1`) | `hamsff__dfxtp_nand_1` 52.55 um2 (2.62x, 26.52 over); same limit | `make reports/cells.md` |
 | cell area, set/reset cells | <= 32.53 um2 (1.0x `sky130_fd_sc_hd__dfbbp_1`) | `hamsff__dfbbp_tg_1` 47.55 (1.46x), `hamsff__dfbbp_c2mos_1` 70.07 (2.15x: its glitch fix adds a RESET_B gate that found a met1 track only at the row end), `hamsff__dfbbp_nand_1` 55.05 um2 (1.69x); same limit | `make reports/cells.md` |
@@ -63,12 +63,12 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 | minimum-energy point energy at tt_027C | each cell at or below the kit's, extracted alike (dfxtp_1 2.62 fJ, dfrtp_1 2.61 fJ, both at 0.25 V) | dfxtp_tg 2.88 (0.25 V), dfxtp_c2mos 3.03 (0.225 V), dfbbp_tg 3.21 (0.25 V), dfbbp_c2mos 3.54 (0.225 V), dfxtp_nand 7.19 (0.375 V), dfbbp_nand 8.01 fJ (0.375 V) | `make reports/topology.md` (reports/topology.md, per-corner tables) |
 | clock-to-Q at 0.5 V tt_027C | at or below dfxtp_1, extracted alike (4.83 / 4.83 us rise / fall, same session) | met by dfxtp_tg_1 (4.77 / 3.27 us) and the NAND cells (2.10-2.46 us); not met: dfxtp_c2mos 5.82 / 4.79, dfbbp_tg 5.37 / 4.18, dfbbp_c2mos 7.00 / 6.23 us | `make reports/topology.md` (reports/topology.md, per-corner tables) |
 | every cell in the Liberty at ss_n40C_0v50 | each cell characterised at every low-voltage corner | hamsff__dfxtp_nand_1 and hamsff__dfbbp_nand_1 are left out of lib/hamsff__ss_n40C_0v50.lib: at the slowest clock slew, min_pulse_width (mpwh_f_6, mpwa_s_6, mpwl_f_6), hold and setup searches find no pass/fail bracket up to seconds; both have a stated lowest supply above 0.5 V (0.80 and 0.60 V) | `make liberty` (build/char/ss_n40C_0v50/<cell>/<cell>.fail, lib/manifest.txt) |
-| Liberty setup accuracy, hamsff__dfxtp_c2mos_1 | the independent bench captures at the file's setup + res and not at setup - res | D falling: at setup - res the bench still captures (push-out 8.5-9.8 %): the file is pessimistic by a little more than one resolution at ff_n40C_1v95, tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50; at ss_n40C_0v50 the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
-| Liberty setup accuracy, hamsff__dfbbp_c2mos_1 | as above | D falling: pessimistic by a little more than one resolution at ff_n40C_1v95, tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50, ff_025C_0v50; at ss_n40C_0v50 the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
-| Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V | as above | setup (D rising) and hold at tt_025C_0v40, ss_025C_0v40, ff_025C_0v40: at the file's value - res the bench still captures (8.2-9.5 % push-out), pessimistic by a little more than one resolution; setup and hold at ss_n40C_0v50: the bench finds no reference delay | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
-| Liberty hold and CLK->Q accuracy at ss_n40C_0v50, hamsff__dfxtp_c2mos_1 and hamsff__dfbbp_c2mos_1 | hold within res; CLK->Q between index points within 3 % | hold: the bench finds no reference CLK->Q (its clock at a 2.3 ms slew); CLK->Q: fall transition +9.5 % (dfxtp_c2mos_1), delays within 0.9 % | `tclsh tests/check_liberty.tcl` (liberty_acc_hold_*, liberty_acc_clkq_*) |
+| Liberty setup accuracy, hamsff__dfxtp_c2mos_1 | the independent bench captures at the file's setup + res and not at setup - res | D falling (and D rising at tt_025C_0v50): at setup - res the bench still captures (push-out 5.1-9.1 %, below the 10 % of a failed capture): the file is pessimistic by a little more than one resolution at tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50, ff_025C_0v50 | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
+| Liberty setup accuracy, hamsff__dfbbp_c2mos_1 | as above | D falling: pessimistic by a little more than one resolution (push-out 6.1-9.6 %) at tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50; D rising at ff_125C_0v50 (7.8 %) | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
+| Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V | as above | setup (D rising) at tt_025C_0v40 and ss_025C_0v40 (push-out 8.9 and 7.6 %), hold (D falling) at ss_025C_0v40 and ff_025C_0v40 (2.7 and 9.1 %): at the file's value - res the bench still captures, pessimistic by a little more than one resolution | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
+| Liberty setup and hold accuracy at ss_n40C_0v50, hamsff__dfxtp_tg_1, hamsff__dfbbp_tg_1, hamsff__dfxtp_c2mos_1 and hamsff__dfbbp_c2mos_1 | setup and hold within res | the bench finds no reference CLK->Q (Q did not switch with D far from the edge, its clock at a 2.3 ms slew); CLK->Q there is within 3 % for all four | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
 | `make test` within 60 min on 2 cores with 18 and with 36 cells (drive strengths 2 and 4) | <= 60 min on 2 cores | 6 cells measured: 33.1 min wall, 53.5 min CPU; projected from the cost per cell of that run: 18 cells about 89 min, 36 cells about 180 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell, 26-631 s CPU each), the per-cell functional simulation (42-160 s CPU per cell: C and R+C netlists at tt and ss, 1.8 and 0.5 V, 80 cycles), the independent accuracy bench (every cell at every corner) and the toggle check | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
-| Liberty tables grow with the load at ss_n40C_0v50, hamsff__dfbbp_c2mos_1, hamsff__dfxtp_c2mos_1 and hamsff__dfxtp_tg_1 | every delay and transition table grows with the load | dfbbp_c2mos_1: CLK->Q fall_transition (about 2 ms) falls from the lightest to the heaviest load in 23 places, by up to 20 % (e.g. 2.559 -> 2.362 ms at CLK slew 0.92 ms); dfxtp_c2mos_1: CLK->Q cell_rise in 12 places and dfxtp_tg_1: cell_fall in 4 places fall with load at the slowest CLK slew (19 ms) | `tclsh tests/check_liberty.tcl` (liberty_monotonic_ss_n40C_0v50) |
+| Liberty tables grow with the load at ss_n40C_0v50, hamsff__dfbbp_c2mos_1, hamsff__dfbbp_tg_1, hamsff__dfxtp_c2mos_1 and hamsff__dfxtp_tg_1 | every delay and transition table grows with the load | at the slowest input slews (3.1-19 ms) a delay falls from one load to the next or a transition from the lightest to the heaviest load: dfbbp_c2mos_1 RESET_B->Q cell_fall (3 places) and fall_transition (3), SET_B->Q fall_transition (1); dfbbp_tg_1 CLK->Q cell_fall (4), RESET_B->Q cell_fall (2), SET_B->Q fall_transition (1); dfxtp_c2mos_1 CLK->Q cell_fall (3) and cell_rise (1); dfxtp_tg_1 CLK->Q cell_fall (5) | `tclsh tests/check_liberty.tcl` (liberty_monotonic_ss_n40C_0v50) |
 <!-- not-yet-met:end -->
 
 ## Using the cells in a block
