@@ -127,7 +127,9 @@ Both commands need only what this machine kind ships (magic, netgen, klayout, ng
 iverilog, vvp, tclsh, openroad, sta, yosys, python3, git), `PDK_ROOT` pointing at a folder
 with `sky130A`, and `FLOW_HOME` at OpenROAD-flow-scripts' `flow/` (the block reads the
 sky130hd platform files); each missing one is named on its own line before anything runs.
-`make` installs matplotlib from PyPI for the plots if the Python lacks it.
+`make` installs matplotlib from PyPI for the plots if the Python lacks it, and KLayout-PEX
+(`klayout-pex`, pinned, in a Python 3.12 venv under `build/venv/kpex`), the second extractor the
+netlists are cross-checked against (`pex/`).
 
 - Each stage prints a short banner and its progress (`[cells] hamsff__dfxtp_tg_1: build,
   maglef, extract 6/6`, `[bench] tt ss: ... tt 12/17, ss 10/17`, `[liberty] cell/corner
@@ -347,7 +349,13 @@ Q started at VDD/2 toggles at exactly the supplies the clean one does around its
 at ss_n40C; without the bench's reset phase the copy starts between the rails (and
 hamsff__dfxtp_tg_1's then fails at 0.375 V, where the clean netlist toggles); planted: verdicts
 whose lowest supply is one sweep step higher or lower are caught. Coupling (`tests/check_parasitics.tcl`): above,
-under Extraction. Glitches
+under Extraction. Second extractor (`tests/check_pex.tcl`, `pex/crosscheck.tcl`):
+every cell's and kit reference's R+C netlist against KLayout-PEX's 2.5D engine, nets matched by
+connectivity: each net of at least 0.2 fF within 0.95-1.90 of KLayout-PEX (measured 1.12-1.59:
+Magic gives more on every net of wire), the cell's total within 1.15-1.60 (measured 1.30-1.39)
+and its coupling within 1.10-1.90 (1.33-1.52); planted: one net scaled just past either bound
+and just inside, every net of 0.2 fF or more doubled and halved in every cell, one cell of nine,
+a miswired netlist and extresist's own netlist. Glitches
 (`tests/check_glitch.tcl`): every set/reset cell at tt_027C and ss_027C, 1.8 V and 0.5 V,
 with SET_B and then RESET_B holding Q while CLK and D toggle for four cycles; Q's largest
 excursion over the whole hold window must stay within 10 % of its rail. Planted faults: the
