@@ -180,35 +180,38 @@ test runner the wall and CPU time of every part at the end of `build/logs/tests.
 
 - `make test` on a clean clone pinned to two cores, nothing else on them
   (`git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run`,
-  at 99b3e72): **33.1 min wall, 53.5 min CPU, "751 passed, 0 failed"**. Per part:
+  at 607ea80): **44.8 min wall, 71.3 min CPU, "822 passed, 0 failed"**. Per part:
   | part | wall | CPU |
   |---|---:|---:|
-  | set-up, cells, gates, testbeds, release (6 cells) | 0.6 min | 0.6 min |
-  | Liberty: the selection of 14 cell/corner pairs and the time-step run (15 ngspice sessions) | 12.4 min | 24.1 min |
-  | block (synthesis, place and route, DRC, LVS, STA) | 2.4 min | 2.4 min |
-  | per-cell checks (DRC, LVS, functional simulation, LEF, planted faults), 2 at a time | 6.8 min | 13.4 min |
-  | `check_liberty` (OpenSTA, Yosys, readers, independent accuracy bench) | 5.1 min | 7.1 min |
-  | `check_toggle` | 2.4 min | 2.4 min |
-  | the other checks (glitch, ORFS, block, sizes, build, dist, originality, abutment, content) | 3.5 min | 3.5 min |
-- The same at e4a1d78, while two other runs loaded the other six cores: 38.0 min wall, 60.9 min
-  CPU, "751 passed, 0 failed". At 2af3736 on six cores (`taskset -c 2-7 bash .ci/run`): 24.8 min
-  wall, 64.2 min CPU, "751 passed, 0 failed".
-- Cost per cell, from that run: per-cell checks 42-160 s CPU of functional simulation plus
-  about 30 s of DRC, LVS, LEF and planted faults (807 s CPU for six cells); one Liberty
-  cell/corner session 26-631 s CPU (a plain cell 26-257 s, a set/reset cell 83-631 s; all
-  66 pairs that characterise, 12247 s CPU, measured on six cores of a loaded machine); the
-  accuracy bench grows with the cells of each file.
-- Projected on two cores, every part scaled with the cell count (the selection one pair per
-  cell at the highest-supply corners that hold it, drive 2 and 4 sessions taken 1.1 x their
-  drive 1): **18 cells about 89 min** (Liberty selection 30 min, per-cell checks 20 min,
-  `check_liberty` 15 min, `check_toggle` 7 min, block 9 min, the rest 8 min); **36 cells
-  about 180 min**. Both over the 60-min target: a row of `docs/not-yet-met.md`.
+  | set-up (KLayout-PEX's venv 0.5 min), cells, gates, testbeds, kit references | 1.2 min | 1.3 min |
+  | Liberty: the selection of 14 cell/corner pairs and the time-step run (15 ngspice sessions) | 17.0 min | 33.0 min |
+  | block (synthesis, place and route, DRC, LVS, STA) | 2.8 min | 2.8 min |
+  | KLayout-PEX on 6 cells and 3 kit references, release | 1.7 min | 1.7 min |
+  | per-cell checks (DRC, LVS, functional simulation, LEF, planted faults), 2 at a time | 8.0 min | 15.9 min |
+  | `check_liberty` (OpenSTA, Yosys, readers, independent accuracy bench) | 5.7 min | 8.3 min |
+  | `check_toggle` | 2.9 min | 2.9 min |
+  | the other checks (glitch, ORFS, block, sizes, start state, build, pex, dist, originality, abutment, content, kit references, coupling) | 5.5 min | 5.5 min |
+  The Liberty selection costs 37 % more CPU than on the netlists without coupling (1981 s
+  against 1446 s at 99b3e72: three times the capacitors, and the coupling between anti-phase
+  nets). The same run while a second one loaded the other six cores: 49.8 min wall, 80.2 min
+  CPU; that second run, on six cores (`taskset -c 2-7 bash .ci/run`): 32.5 min wall,
+  "822 passed, 0 failed".
+- Cost per cell, from that run: per-cell checks 951 s CPU for six cells; one Liberty
+  cell/corner session 26-631 s CPU on the netlists without coupling (all 66 pairs, 12247 s CPU)
+  and 15525 s CPU for the 67 pairs on the coupled ones; the accuracy bench grows with the cells
+  of each file.
+- Projected on two cores, every part that grows with the cells scaled with their count:
+  **18 cells about 120 min** (Liberty selection 51 min, per-cell checks 24 min,
+  `check_liberty` 17 min, `check_toggle` 9 min, block 8 min, the rest 11 min); **36 cells
+  about 230 min**. Both over the 60-min target: a row of `docs/not-yet-met.md`.
 - `make` on a fresh clone characterises nothing and runs no bench whose inputs are unchanged
   (`lib/manifest.txt`, `reports/manifest.txt`); a full Liberty re-characterisation
-  (`rm lib/manifest.txt; make liberty`) is 69 ngspice sessions, about 3.5 h CPU.
-- Bench runs by hand (`taskset -c 3-7`, `BENCH_JOBS=5`): toggle bench at nine corners 13.6 min
-  wall, 55 min CPU (`tclsh bench/report.tcl`); mismatch (8 flip-flops x 50 samples, 44
-  sessions) 9.7 min wall, 40 min CPU (`tclsh bench/mismatch.tcl`); device table 45 s.
+  (`rm lib/manifest.txt; make liberty`) is 69 ngspice sessions, 15525 s of ngspice CPU and
+  4.7 h CPU in all (`make liberty CHAR_JOBS=6` on six cores beside the bench: 56.7 min wall).
+- The benches (`make reports/mismatch.md BENCH_JOBS=4`, beside the Liberty run on six cores of
+  eight): toggle bench at nine corners with the like-with-like table 52.3 min wall, 143 min CPU;
+  mismatch (9 flip-flops x 50 samples, 42 sessions) 17.9 min wall, 58 min CPU; device table
+  1 min.
 - Second `make`, nothing changed: nothing runs, `git status` clean.
 
 ## Adding a cell
