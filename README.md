@@ -67,7 +67,7 @@ From `docs/not-yet-met.md` (figure, target, measured, the command that measures 
 | Liberty setup accuracy, hamsff__dfbbp_c2mos_1 | as above | D falling: pessimistic by a little more than one resolution (push-out 6.1-9.6 %) at tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50; D rising at ff_125C_0v50 (7.8 %) | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*) |
 | Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V | as above | setup (D rising) at tt_025C_0v40 and ss_025C_0v40 (push-out 8.9 and 7.6 %), hold (D falling) at ss_025C_0v40 and ff_025C_0v40 (2.7 and 9.1 %): at the file's value - res the bench still captures, pessimistic by a little more than one resolution | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
 | Liberty setup and hold accuracy at ss_n40C_0v50, hamsff__dfxtp_tg_1, hamsff__dfbbp_tg_1, hamsff__dfxtp_c2mos_1 and hamsff__dfbbp_c2mos_1 | setup and hold within res | the bench finds no reference CLK->Q (Q did not switch with D far from the edge, its clock at a 2.3 ms slew); CLK->Q there is within 3 % for all four | `tclsh tests/check_liberty.tcl` (liberty_acc_setup_*, liberty_acc_hold_*) |
-| `make test` within 60 min on 2 cores with 18 and with 36 cells (drive strengths 2 and 4) | <= 60 min on 2 cores | 6 cells measured: 33.1 min wall, 53.5 min CPU; projected from the cost per cell of that run: 18 cells about 89 min, 36 cells about 180 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell, 26-631 s CPU each), the per-cell functional simulation (42-160 s CPU per cell: C and R+C netlists at tt and ss, 1.8 and 0.5 V, 80 cycles), the independent accuracy bench (every cell at every corner) and the toggle check | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
+| `make test` within 60 min on 2 cores with 18 and with 36 cells (drive strengths 2 and 4) | <= 60 min on 2 cores | 6 cells measured: 44.8 min wall, 71.3 min CPU; projected from the cost per cell of that run: 18 cells about 120 min, 36 cells about 230 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell; 33 min CPU for 15 sessions on the coupled R+C netlists), the per-cell functional simulation (C and R+C netlists at tt and ss, 1.8 and 0.5 V, 80 cycles), the independent accuracy bench (every cell at every corner) and the toggle check | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
 | Liberty tables grow with the load at ss_n40C_0v50, hamsff__dfbbp_c2mos_1, hamsff__dfbbp_tg_1, hamsff__dfxtp_c2mos_1 and hamsff__dfxtp_tg_1 | every delay and transition table grows with the load | at the slowest input slews (3.1-19 ms) a delay falls from one load to the next or a transition from the lightest to the heaviest load: dfbbp_c2mos_1 RESET_B->Q cell_fall (3 places) and fall_transition (3), SET_B->Q fall_transition (1); dfbbp_tg_1 CLK->Q cell_fall (4), RESET_B->Q cell_fall (2), SET_B->Q fall_transition (1); dfxtp_c2mos_1 CLK->Q cell_fall (3) and cell_rise (1); dfxtp_tg_1 CLK->Q cell_fall (5) | `tclsh tests/check_liberty.tcl` (liberty_monotonic_ss_n40C_0v50) |
 <!-- not-yet-met:end -->
 
