@@ -11,12 +11,14 @@ fi
 KPEX_VENV="$(cd "$(dirname "$0")/.." && pwd)/build/venv/kpex"
 if [ ! -x "$KPEX_VENV/bin/kpex" ]; then
     py312=""
+    # python3.12 on PATH, else a 3.12 under pyenv's root (PYENV_ROOT, or pyenv's own answer);
     # a pyenv shim is on PATH even when its version is not selected: take one that runs
-    for py in "$(command -v python3.12 || true)" /root/.pyenv/versions/3.12.*/bin/python; do
+    pyroot="${PYENV_ROOT:-$(pyenv root 2>/dev/null || true)}"
+    for py in "$(command -v python3.12 || true)" ${pyroot:+$pyroot/versions/3.12.*/bin/python}; do
         if [ -x "$py" ] && "$py" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null; then py312=$py; break; fi
     done
     if [ -z "$py312" ]; then
-        echo "hamsff: KLayout-PEX needs Python 3.12: no working python3.12 on PATH and none in /root/.pyenv/versions/3.12.*/bin/python"
+        echo "hamsff: KLayout-PEX needs Python 3.12: no working python3.12 on PATH and none under pyenv's root${pyroot:+ ($pyroot/versions/3.12.*)}"
         exit 1
     fi
     echo "hamsff: installing klayout-pex 0.6.12 from PyPI into $KPEX_VENV (Python $py312)"

@@ -5,6 +5,8 @@
 #   parasitics::caps FILE                  {a b fF} of every capacitor of the netlist's C lines
 #   parasitics::net_of NODE                the net a node belongs to (R+C sub-node suffixes off)
 #   parasitics::is_rail NET                supply, body or substrate net
+#   parasitics::net_caps FILE              {netA netB fF} of every capacitor between two nets
+#   parasitics::coupling_pairs FILE        dict {netA netB} -> fF between two signal nets
 #   parasitics::signal_coupling FILE       fF between two different signal nets, summed
 #   parasitics::net_totals FILE            dict net -> fF of every capacitor on it (signal nets)
 #   parasitics::rc_with_c_caps C RAW OUT   OUT: the resistor network of RAW with the capacitances of C
@@ -62,24 +64,23 @@ proc parasitics::caps {file} {
     return $out
 }
 
-proc parasitics::signal_coupling {file} {
-    set sum 0.0
+# Every capacitor between two different nets: {netA netB fF} (a capacitor inside a net
+# carries nothing).
+proc parasitics::net_caps {file} {
+    set out {}
     foreach c [caps $file] {
         lassign $c a b v
         set na [net_of $a]; set nb [net_of $b]
-        if {$na ne $nb && ![is_rail $na] && ![is_rail $nb]} { set sum [expr {$sum + $v}] }
+        if {$na ne $nb} { lappend out [list $na $nb $v] }
     }
-    return $sum
+    return $out
 }
 
-# dict net -> total fF of the capacitors with one end on the net (a capacitor inside a net
-# counts for nothing), signal nets only.
+# dict net -> total fF of the capacitors with one end on the net, signal nets only.
 proc parasitics::net_totals {file} {
     set tot {}
-    foreach c [caps $file] {
-        lassign $c a b v
-        set na [net_of $a]; set nb [net_of $b]
-        if {$na eq $nb} continue
+    foreach c [net_caps $file] {
+        lassign $c na nb v
         foreach n [list $na $nb] { if {![is_rail $n]} { add tot $n $v } }
     }
     return $tot
@@ -88,14 +89,14 @@ proc parasitics::net_totals {file} {
 # dict {netA netB} -> fF (names in order) of the capacitors between two signal nets.
 proc parasitics::coupling_pairs {file} {
     set pairs {}
-    foreach c [caps $file] {
-        lassign $c a b v
-        set na [net_of $a]; set nb [net_of $b]
-        if {$na eq $nb || [is_rail $na] || [is_rail $nb]} continue
-        add pairs [lsort [list $na $nb]] $v
+    foreach c [net_caps $file] {
+        lassign $c na nb v
+        if {![is_rail $na] && ![is_rail $nb]} { add pairs [lsort [list $na $nb]] $v }
     }
     return $pairs
 }
+
+proc parasitics::signal_coupling {file} { return [tcl::mathop::+ 0.0 {*}[dict values [coupling_pairs $file]]] }
 
 # The nodes of every net in a netlist: dict net -> {node ...}, from its device, resistor and
 # capacitor lines.
@@ -148,10 +149,8 @@ proc parasitics::rc_with_c_caps {cfile raw out} {
     }
     set newcaps {}
     set ncouple 0
-    foreach c [caps $cfile] {
-        lassign $c a b v
-        set na [net_of $a]; set nb [net_of $b]
-        if {$na eq $nb} continue
+    foreach c [net_caps $cfile] {
+        lassign $c na nb v
         foreach n [list $na $nb] {
             if {![is_rail $n] && ![dict exists $share $n]} { error "parasitics: net $n of $cfile has no node in $raw" }
         }

@@ -24,16 +24,22 @@ proc record {name ok detail} {
     flush stdout
 }
 
+# The text of .subckt NAME in netlist FILE, from its .subckt line to its .ends ("" when
+# absent; the first definition, as ngspice takes it).
+proc subckt_text {file name} {
+    set text \n[bench::readfile $file]
+    set a [string first "\n.subckt $name " $text]
+    set b [expr {$a < 0 ? -1 : [string first "\n.ends" $text [expr {$a + 1}]]}]
+    if {$b < 0} { return "" }
+    return [string range $text [expr {$a + 1}] [expr {$b + 5}]]
+}
 # The .subckt NAME as ngspice takes it from DECK: {file body} of its first definition in
 # .include order ({} when none).
 proc subckt_in_deck {deck name} {
     foreach line [split $deck \n] {
         if {![regexp -nocase {^\.include\s+(\S+)} $line -> f]} continue
-        set text [bench::readfile $f]
-        set a [string first "\n.subckt $name " "\n$text"]
-        if {$a < 0} continue
-        set b [string first "\n.ends" "\n$text" $a]
-        return [list $f [string range "\n$text" $a $b]]
+        set body [subckt_text $f $name]
+        if {$body ne ""} { return [list $f $body] }
     }
     return {}
 }
@@ -103,9 +109,7 @@ proc caught {name faults want} {
 caught planted_schematic_entries_caught [planted [bench::kit_schematic_entries]] $::hamsff::kit_references
 # the schematic subcircuit copied under another name
 set k0 [lindex $::hamsff::kit_references 0]
-set text [bench::readfile $bench::kit_spice]
-set a [string first "\n.subckt $k0 " $text]; set b [string first "\n.ends" $text [expr {$a + 1}]]
-bench::writefile $dir/${k0}_rc.spice "[string range $text [expr {$a + 1}] [expr {$b + 5}]]\n"
+bench::writefile $dir/${k0}_rc.spice "[subckt_text $bench::kit_spice $k0]\n"
 set ent [lreplace $kit 0 0 [list [lindex $kit 0 0] $k0 $dir/${k0}_rc.spice]]
 caught planted_schematic_copy_caught [planted $ent] [list $k0]
 # an extracted netlist stripped of its capacitors, of its resistors, of AS/AD
@@ -126,9 +130,8 @@ caught planted_other_kind_caught [planted [lreplace $kit end end [list [lindex $
 # one of three: only the middle reference from a copy of its schematic subcircuit (the kit's
 # whole netlist would take all three: ngspice keeps the first .subckt of a name)
 set km [lindex $::hamsff::kit_references 1]
-set a [string first "\n.subckt $km " $text]; set b [string first "\n.ends" $text [expr {$a + 1}]]
 file mkdir $dir/one
-bench::writefile $dir/one/${km}_rc.spice "[string range $text [expr {$a + 1}] [expr {$b + 5}]]\n"
+bench::writefile $dir/one/${km}_rc.spice "[subckt_text $bench::kit_spice $km]\n"
 caught planted_one_of_set_named [planted [lreplace $kit 1 1 [list [lindex $kit 1 0] $km $dir/one/${km}_rc.spice]]] [list $km]
 # the kit's whole netlist included for one reference takes every reference
 caught planted_kit_netlist_takes_all_caught [planted [lreplace $kit 1 1 [list [lindex $kit 1 0] $km $bench::kit_spice]]] $::hamsff::kit_references

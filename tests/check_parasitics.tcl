@@ -109,9 +109,8 @@ set net [lindex [lsort -real -decreasing -stride 2 -index 1 $tc] 0]
 foreach {tag f want} {above 1.2 0 below 0.8 0 inside_above 1.02 1 inside_below 0.98 1} {
     # scale the rail part so that the net's total moves by just past / just inside the limit
     set total [dict get [parasitics::net_totals $vrc] $net]
-    set rails [expr {$total - [tcl::mathop::+ 0.0 {*}[lmap c [parasitics::caps $vrc] {
-        lassign $c a b v; set na [parasitics::net_of $a]; set nb [parasitics::net_of $b]
-        expr {$na ne $nb && ($na eq $net || $nb eq $net) && ![parasitics::is_rail $na] && ![parasitics::is_rail $nb] ? $v : [continue]}}]]}]
+    set coupled [dict filter [parasitics::coupling_pairs $vrc] script {pair v} {expr {$net in $pair}}]
+    set rails [expr {$total - [tcl::mathop::+ 0.0 {*}[dict values $coupled]]}]
     set step [expr {$want ? $coupling_tolerance - 0.01 : $coupling_tolerance + 0.01}]
     set sign [expr {[string match *above $tag] ? 1 : -1}]
     set fr [expr {1 + $sign * $step * $total / $rails}]

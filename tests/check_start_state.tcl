@@ -19,6 +19,7 @@ cd $top
 source bench/toggle.tcl
 source cells/cells.tcl
 source scripts/results_lib.tcl
+source scripts/parasitics.tcl
 set cells [lsort $argv]
 # the corner: the cold slow corner, where a latch left between the rails stays there longest
 set start_corner ss_n40C
@@ -41,16 +42,7 @@ proc planted_netlist {cell out} {
     set src [bench::bench_netlist [file join $::top build cells $cell ${cell}_rc.spice]]
     set text [bench::readfile $src]
     set pins [regexp -all -inline {\S+} [bench::subckt_pins $src $cell]]
-    set nodes {}
-    foreach line [split $text \n] {
-        set w [regexp -all -inline {\S+} $line]
-        switch -glob -- [lindex $w 0] {
-            [Xx]* { set ns [lrange $w 1 4] }
-            [RrCc]* { set ns [lrange $w 1 2] }
-            default continue
-        }
-        foreach n $ns { if {$n ni $nodes} { lappend nodes $n } }
-    }
+    set nodes [concat {*}[dict values [parasitics::nodes_by_net [split $text \n]]]]
     set keep [lmap p $pins {expr {$p in {VGND VNB VPB VPWR CLK D SET_B RESET_B} ? $p : [continue]}}]
     set ic [lmap n $nodes {expr {$n in $keep ? [continue] : ".ic v($n)={vdd/2}"}}]
     set i [string last "\n.ends" $text]

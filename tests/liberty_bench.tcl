@@ -41,8 +41,8 @@ namespace eval accb {
     # CLK->Q tolerance against OpenSTA's interpolation
     variable clkq_tol 0.03
     # cells per ngspice session (0: every cell of the file in one session).  Sessions of two
-    # cells cost more in all than one session per file (eleven files of the lead's fragments,
-    # 42 cells: 261 s against 219 s CPU, on a loaded machine): the model loading (about 3 s a
+    # cells cost more in all than one session per file (eleven files of
+    # 42 cells in all: 261 s against 219 s CPU, on a loaded machine): the model loading (about 3 s a
     # session) outweighs the time steps the cells of one circuit share
     variable group 0
     if {[info exists ::env(ACCB_GROUP)]} { set group $::env(ACCB_GROUP) }
