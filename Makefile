@@ -71,7 +71,7 @@ env:
 	@ok=1; \
 	for t in $(TOOLS); do command -v $$t >/dev/null || { echo "hamsff: tool not found on PATH: $$t"; ok=0; }; done; \
 	[ -n "$(PDK_ROOT)" ] || { echo "hamsff: PDK_ROOT is not set (it must hold sky130A)"; ok=0; }; \
-	[ -z "$(PDK_ROOT)" ] || [ -f "$(MAGICRC)" ] || { echo "hamsff: no sky130A under PDK_ROOT=$(PDK_ROOT)"; ok=0; }; \
+	[ -z "$(PDK_ROOT)" ] || [ -f "$(MAGICRC)" ] || { echo "hamsff: no sky130A under PDK_ROOT=$(PDK_ROOT) (looked for $(MAGICRC))"; ok=0; }; \
 	[ -n "$(FLOW_HOME)" ] && [ -d "$(FLOW_HOME)/platforms/sky130hd" ] || { echo "hamsff: FLOW_HOME must point at OpenROAD-flow-scripts' flow/ (platforms/sky130hd is read by the block flow)"; ok=0; }; \
 	[ $$ok = 1 ] || exit 1
 	@bash scripts/install_deps.sh

@@ -69,8 +69,8 @@ if {$tt eq ""} { set results "No toggle bench results yet (run `make`).\n" }
 
 set nym [results::not_yet_met]
 if {[llength $nym]} {
-    set n "| figure | target | measured | command |\n|---|---|---|---|\n"
-    foreach r $nym { append n "| [join [lrange $r 0 3] { | }] |\n" }
+    set n "| figure | target | measured | bound | checks | command |\n|---|---|---|---|---|---|\n"
+    foreach r $nym { append n "| [join [lrange $r 0 5] { | }] |\n" }
 } else {
     set n "None listed.\n"
 }

@@ -7,27 +7,14 @@ set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top scripts results_lib.tcl]
 # The paper's transistor count for each topology's core (Fig. 2), without clock buffers.
 set paper {tg {16 "4 TG + 4 inverters"} c2mos {20 "4 clocked inverters + 2 inverters"} nand {34 "8 NAND2 + 1 inverter"}}
-# The area targets: area as a multiple of the kit peer's (by footprint and topology),
-# and transistors per um2 at least those of this kit cell.
-set area_target {dfxtp,nand 1.3 default 1.0}
-set density_ref sky130_fd_sc_hd__dfxtp_1
+# The area targets (the specification's, tech/hamsff_tech.tcl): area as a multiple of the kit
+# peer's (by footprint and topology), and transistors per um2 at least those of a kit cell.
+set area_target [dict get $::hamsff::targets area_ratio]
+set density_ref [dict get $::hamsff::targets density_kit]
 set kit_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-# Transistors of a subckt (lines starting with X or M inside it).
-proc transistors {text cell} {
-    set n ""
-    foreach line [split $text \n] {
-        if {$n eq ""} {
-            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set n 0 }
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            return $n
-        } elseif {[regexp -nocase {^[XM]\S*\s.*(nfet|pfet)} $line]} {
-            incr n
-        }
-    }
-    return $n
-}
+proc transistors {text cell} { results::transistors $text $cell }
 set kit_text [slurp $kit_spice]
 set ref_density [expr {[transistors $kit_text $density_ref] / [results::area $density_ref]}]
 
@@ -55,7 +42,7 @@ foreach cell $argv {
     set area [expr {$w * $::hamsff::cell_height}]
     set pa [results::area $peer]
     set pn [transistors $kit_text $peer]
-    set target [expr {[dict exists $area_target $fp,$topo] ? [dict get $area_target $fp,$topo] : [dict get $area_target default]}]
+    set target [results::area_target_ratio $cell]
     set ratio [expr {$area / $pa}]
     set dens [expr {$n / $area}]
     lassign [dict get $paper $topo] pc pdesc

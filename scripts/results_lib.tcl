@@ -31,6 +31,28 @@ proc results::area {cell} {
     return [expr {[lindex $size 0] * [lindex $size 1]}]
 }
 
+# Transistors of a subckt in netlist TEXT (lines starting with X or M inside it that name a
+# fet); "" when the subckt is absent.
+proc results::transistors {text cell} {
+    set n ""
+    foreach line [split $text \n] {
+        if {$n eq ""} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set n 0 }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            return $n
+        } elseif {[regexp -nocase {^[XM]\S*\s.*(nfet|pfet)} $line]} {
+            incr n
+        }
+    }
+    return $n
+}
+# The area target of CELL: its kit peer's area times the specification's ratio.
+proc results::area_target_ratio {cell} {
+    set t [dict get $::hamsff::targets area_ratio]
+    set key [hamsff::cell_get $cell footprint],[hamsff::cell_get $cell topology]
+    return [expr {[dict exists $t $key] ? [dict get $t $key] : [dict get $t default]}]
+}
+
 # The toggle bench: corners with a CSV, and its rows as dicts keyed by the CSV header.
 proc results::bench_corners {} {
     set cs {}

@@ -29,7 +29,7 @@ set nym [results::not_yet_met]
 puts ""
 if {[llength $nym]} {
     puts "Figures not yet met (docs/not-yet-met.md):"
-    foreach r $nym { puts "  - [lindex $r 0]: target [lindex $r 1], measured [lindex $r 2]" }
+    foreach r $nym { puts "  - [lindex $r 0]: target [lindex $r 1], measured [lindex $r 2], bound [string map {` ""} [lindex $r 3]]" }
 } else {
     puts "Figures not yet met: none listed (docs/not-yet-met.md)."
 }

@@ -160,6 +160,46 @@ namespace eval hamsff {
     # kit's device pair a set/reset cell takes over 36 us from RESET_B to Q at ss 0.5 V, and the
     # checks sample 18 % of a period after an asynchronous change.
     variable check_period {1.8 10 0.5 1000000}
+
+    # --- the specification: what the library holds and the figures it must reach ---------
+    # tests/check_targets.tcl holds every cell and the build to these; a miss passes only as a
+    # row of docs/not-yet-met.md, within the bound the row states.
+    # The cells: every function in every topology at every drive strength, named
+    # hamsff__<function>_<topology>_<drive>.
+    variable spec_functions  {dfxtp dfbbp}
+    variable spec_topologies {tg c2mos nand}
+    variable spec_drives     {1 2 4}
+    # Checks the specification asks of make test that are not single cells: name -> the
+    # file that will run it.
+    variable spec_checks {
+        liberty_power_bench      tests/check_liberty_power.tcl
+        liberty_every_entry      tests/check_liberty_entries.tcl
+        retention_and_corners    tests/check_retention.tcl
+        block_signoff_corners    tests/check_signoff.tcl
+        layout_gates_at_limits   tests/check_layout_limits.tcl
+    }
+    # Figures.  area: cell area over its kit peer's (cells/<cell>: kit_peer), by footprint and
+    # topology (1.3 for the plain NAND cell, 1.0 for every other);
+    # density: transistors per um2, at least the kit dfxtp_1's; at `energy_supply` and
+    # `tt_027C` (the toggle bench's period there): energy per cycle and minimum-energy-point
+    # energy at most the kit reference of the function's, CLK->Q (rise and fall) at most kit
+    # dfxtp_1's; lowest toggling supply at or below kit dfxtp_1's at every bench corner; the
+    # best cell of each topology toggling at `best_supply` at every corner; the best NAND cell
+    # `nand_margin` below kit dfxtp_1 at that cell's worst corner; every NAND cell at
+    # `nand_tt_supply` at tt; make test within `make_test_minutes` on two cores with every
+    # cell of the specification.
+    variable targets {
+        area_ratio        {dfxtp,nand 1.3 default 1.0}
+        density_kit       sky130_fd_sc_hd__dfxtp_1
+        energy_supply     0.5
+        energy_kit        {dfxtp sky130_fd_sc_hd__dfxtp_1 dfbbp sky130_fd_sc_hd__dfrtp_1}
+        clkq_kit          sky130_fd_sc_hd__dfxtp_1
+        supply_kit        sky130_fd_sc_hd__dfxtp_1
+        best_supply       0.30
+        nand_margin       0.05
+        nand_tt_supply    0.15
+        make_test_minutes 60
+    }
 }
 # A file of the kit's library under PDK_ROOT: kind gds | spice.
 proc hamsff::kit_file {kind} {

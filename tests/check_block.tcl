@@ -173,38 +173,25 @@ if {[file exists $lg/planted_$c.txt]} { regexp {bad (\d+) of (\d+)} [slurp $lg/p
 record block-lef-pins-planted-moved-pin [expr {$pb > 0}] "$c LEF copy with Q moved 0.68 um: $pb of $pn rects flagged"
 
 # ---- 7. timing: the block meets setup and hold at every corner of hamsff::sta_corner_set ----------------
-# Setup and hold WNS must be >= 0 at the corner's own constraints (its check period).  Where
-# the kit logic had to be timed with a kit library of another corner (the kit ships no hd
-# Liberty below 1.28 V), a hold that is not met must be a row of docs/not-yet-met.md
-# (figure naming the corner and "hold"); a met hold, or a listed one, at a genuine corner is
-# judged as everywhere else.
+# Setup and hold WNS must be >= 0 at the corner's own constraints (its check period).  A miss
+# passes only as a row of docs/not-yet-met.md that names the result and whose bound holds for
+# the WNS measured (scripts/not_yet_met.tcl; e.g. where the kit logic is timed with a kit
+# library of another corner: the kit ships no hd Liberty below 1.28 V).
 source tech/hamsff_tech.tcl
-set nym_file docs/not-yet-met.md
-set nym [expr {[file exists $nym_file] ? [slurp $nym_file] : ""}]
-proc listed_not_met {nym corner} {
-    foreach line [split $nym \n] {
-        set cols [lmap c [split [string trim $line |] |] {string trim $c}]
-        if {[llength $cols] >= 4 && [string match "*$corner*" [lindex $cols 0]] && [string match -nocase "*hold*" [lindex $cols 0]]} { return 1 }
-    }
-    return 0
-}
-# The verdicts of one corner: a list of {name ok detail}.  R holds the sta_<corner>_* results.
-proc timing_verdicts {r corner nym} {
+source scripts/not_yet_met.tcl
+nym::begin check_block
+# The verdicts of one corner: a list of {name ok detail measured}.  R holds the sta_<corner>_* results.
+proc timing_verdicts {r corner} {
     set v {}
     set sw [get $r sta_${corner}_setup_wns]; set hw [get $r sta_${corner}_hold_wns]
     set setup [get $r sta_${corner}_setup]
-    set genuine [expr {[regexp {^kit (\S+) period} $setup -> kitlib] && $kitlib eq $corner}]
     set ran [expr {[get $r sta_${corner}_rc] eq "0" && [get $r sta_${corner}_liberty_errors] eq "0" && [get $r sta_${corner}_spef_ok] eq "1"
                    && [string is double -strict $sw] && [string is double -strict $hw]}]
-    lappend v [list block-sta-$corner-setup-met [expr {$ran && $sw >= 0}] "setup WNS $sw ns at $setup (TNS [get $r sta_${corner}_setup_tns])"]
-    set hold "hold WNS $hw ns at $setup (TNS [get $r sta_${corner}_hold_tns]); worst: [get $r sta_${corner}_hold_path]"
-    if {!$ran || $genuine || ($hw >= 0)} {
-        lappend v [list block-sta-$corner-hold-met [expr {$ran && $hw >= 0 && ![listed_not_met $nym $corner]}] \
-            "$hold[expr {[listed_not_met $nym $corner] ? "; but listed as not met in docs/not-yet-met.md" : ""}]"]
-    } else {
-        lappend v [list block-sta-$corner-hold-not-met-is-listed [listed_not_met $nym $corner] \
-            "$hold; kit logic timed with $kitlib (no kit Liberty at $corner): [expr {[listed_not_met $nym $corner] ? "listed in" : "NOT listed in"}] docs/not-yet-met.md"]
-    }
+    set kit [expr {[regexp {^kit (\S+) period} $setup -> kitlib] && $kitlib ne $corner ? "; kit logic timed with $kitlib (no kit Liberty at $corner)" : ""}]
+    lappend v [list block-sta-$corner-setup-met [expr {$ran && $sw >= 0}] "setup WNS $sw ns at $setup (TNS [get $r sta_${corner}_setup_tns])$kit" \
+        [expr {$ran ? [list setup_wns_ns $sw] : {}}]]
+    lappend v [list block-sta-$corner-hold-met [expr {$ran && $hw >= 0}] "hold WNS $hw ns at $setup (TNS [get $r sta_${corner}_hold_tns]); worst: [get $r sta_${corner}_hold_path]$kit" \
+        [expr {$ran ? [list hold_wns_ns $hw] : {}}]]
     return $v
 }
 set stub [expr {[get $r lib_stub] ne "0"}]
@@ -212,10 +199,10 @@ foreach corner [dict keys [hamsff::sta_corner_set]] {
     set le [get $r sta_${corner}_liberty_errors]
     set ok [expr {!$stub && [get $r sta_${corner}_rc] eq "0" && $le eq "0" && [get $r sta_${corner}_spef_ok] eq "1"}]
     record block-sta-$corner $ok "[expr {$stub ? "STUB Liberty for [get $r lib_stub_cells] (not in committed lib/): " : ""}]hamsff $corner with [get $r sta_${corner}_setup]: STA rc [get $r sta_${corner}_rc], Liberty errors $le, SPEF read [get $r sta_${corner}_spef_ok]"
-    foreach t [timing_verdicts $r $corner $nym] { record {*}$t }
+    foreach t [timing_verdicts $r $corner] { if {![nym::record {*}$t]} { incr failed } }
 }
 # planted: STA of the routed block at the first corner with tightened constraints, and the
-# real results judged against a copy of the not-yet-met list without its rows
+# real results judged against the list of figures not yet met
 set ps [file normalize $out/planted_sta]
 file mkdir $ps
 set c0 [lindex [dict keys [hamsff::sta_corner_set]] 0]
@@ -237,20 +224,28 @@ proc planted_sta {tag extra period} {
 }
 set period0 [lindex [regexp -inline {period ([\d.]+)ns} [get $r sta_${c0}_setup]] 1]
 set pr [planted_sta hold "set_clock_uncertainty -hold 2.0 \[all_clocks\]" $period0]
-set hv [lsearch -inline -index 0 [timing_verdicts $pr $c0 $nym] block-sta-$c0-hold-met]
-record block-sta-planted-hold-violation-caught [expr {$hv ne "" && ![lindex $hv 1]}] "$c0 with 2 ns hold uncertainty: [lindex $hv 2]"
+set hv [lsearch -inline -index 0 [timing_verdicts $pr $c0] block-sta-$c0-hold-met]
+record block-sta-planted-hold-violation-caught [expr {$hv ne "" && ![nym::planted_verdict {*}[lrange $hv 0 1] [lindex $hv 3] [nym::rows]]}] "$c0 with 2 ns hold uncertainty: [lindex $hv 2]"
 set pr [planted_sta setup "" [expr {$period0 / 20.0}]]
-set sv [lsearch -inline -index 0 [timing_verdicts $pr $c0 $nym] block-sta-$c0-setup-met]
-record block-sta-planted-setup-violation-caught [expr {$sv ne "" && ![lindex $sv 1]}] "$c0 at 1/20 of its period: [lindex $sv 2]"
-# planted: every corner's hold WNS set to -1 ns in a copy of the results, judged with an
-# empty not-yet-met list: each corner's hold verdict must fail
-set caught {}
-foreach corner [dict keys [hamsff::sta_corner_set]] {
-    set hv [lsearch -inline -glob -index 0 [timing_verdicts [dict replace $r sta_${corner}_hold_wns -1.0] $corner ""] *hold*]
-    if {$hv ne "" && ![lindex $hv 1]} { lappend caught $corner }
+set sv [lsearch -inline -index 0 [timing_verdicts $pr $c0] block-sta-$c0-setup-met]
+record block-sta-planted-setup-violation-caught [expr {$sv ne "" && ![nym::planted_verdict {*}[lrange $sv 0 1] [lindex $sv 3] [nym::rows]]}] "$c0 at 1/20 of its period: [lindex $sv 2]"
+# planted: one corner's hold WNS set to -1 ns in a copy of the results while the others keep
+# theirs, judged with an empty list of figures not yet met: that corner's hold fails by name
+# and only it; at 0 ns it passes
+set sc [dict keys [hamsff::sta_corner_set]]
+foreach corner $sc {
+    foreach {wns want} {-1.0 0 0.0 1} {
+        set failing {}
+        foreach c2 $sc {
+            set rr [expr {$c2 eq $corner ? [dict replace $r sta_${c2}_hold_wns $wns] : [dict replace $r sta_${c2}_hold_wns 1.0]}]
+            set hv [lsearch -inline -index 0 [timing_verdicts $rr $c2] block-sta-$c2-hold-met]
+            if {$hv eq "" || ![nym::planted_verdict {*}[lrange $hv 0 1] [lindex $hv 3] {}]} { lappend failing $c2 }
+        }
+        set exp [expr {$want ? {} : [list $corner]}]
+        record block-sta-planted-hold-[expr {$want ? "at-zero-passes" : "unlisted-violation-caught"}]-$corner [expr {$failing eq $exp}] \
+            "hold WNS $wns ns at $corner, the other corners met, no row of the list: [expr {[llength $failing] ? "fails at [join $failing {, }]" : "passes"}]"
+    }
 }
-record block-sta-planted-unlisted-hold-violation-caught [expr {[llength $caught] == [dict size [hamsff::sta_corner_set]]}] \
-    "hold WNS -1 ns and no not-yet-met row: caught at [llength $caught] of [dict size [hamsff::sta_corner_set]] corners ([join $caught {, }])"
 # planted: a truncated copy of the hamsff tt Liberty must give Liberty errors in OpenSTA
 set lt [slurp [lindex [get $r lib_tt] 0]]
 spit $ps/broken.lib [string range $lt 0 [expr {[string length $lt]*2/3}]]
@@ -258,5 +253,7 @@ spit $ps/read.tcl "if {\[catch {read_liberty $ps/broken.lib} e\]} { puts \"HAMSF
 lassign [run sta -no_init -no_splash -exit $ps/read.tcl] rc o
 record block-sta-planted-broken-liberty [regexp {HAMSFF liberty_error|Error} $o] "truncated Liberty: [expr {[regexp {HAMSFF liberty_error|Error} $o] ? "read error reported" : "not caught"}]"
 
+# planted bounds and removed rows of every excused result, and stale rows
+nym::finish
 puts "check_block: flow [expr {$fresh ? "reused" : "ran in ${flow_s} s"}]"
-exit [expr {$failed ? 1 : 0}]
+exit [expr {$failed || $nym::failed ? 1 : 0}]

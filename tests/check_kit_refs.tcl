@@ -8,12 +8,14 @@
 #   - not come from the kit's schematic netlist (caught by its path);
 #   - hold wiring: capacitors and resistors;
 #   - hold junction area: AS and AD above 0 on every device;
-#   - be of the same netlist kind as the hamsff cells of the deck (their file suffix, _rc).
+#   - be of the same netlist kind as the hamsff cells of the deck (their file suffix, _rc);
+#   - be defined by one included file only (else the include order decides which runs).
 # Planted, each must be caught and named: the kit's schematic entries (bench::kit_schematic_entries);
 # a copy of the schematic subcircuit under another file name; an extracted netlist with its
 # capacitors or its resistors removed, or with AS/AD at 0; the C-only kind of netlist; one
 # reference of three planted while the other two pass; the kit's whole netlist included for one
-# reference (ngspice keeps the first .subckt of a name, so it takes all three).
+# reference (it defines all three: named as the schematic for that one and as defined twice
+# for the other two, whatever the include order, which follows the files' paths).
 # usage: tclsh tests/check_kit_refs.tcl CELL...   (repo root; prints PASS/FAIL lines)
 set top [file normalize [file join [file dirname [info script]] ..]]
 cd $top
@@ -55,6 +57,9 @@ proc kit_faults {deck} {
         if {![llength $def]} { lappend faults [list $k "no .subckt $k in the deck's includes"]; continue }
         lassign $def f body
         set why {}
+        # a name defined by two included files: which one runs hangs on the include order
+        set defs [lmap l [split $deck \n] {expr {[regexp -nocase {^\.include\s+(\S+)} $l -> g] && [subckt_text $g $k] ne "" ? [file tail $g] : [continue]}}]
+        if {[llength $defs] > 1} { lappend why "defined in [llength $defs] included files ([join $defs {, }]): the include order picks one" }
         if {[file normalize $f] eq [file normalize $bench::kit_spice]} { lappend why "runs the kit's schematic netlist $f" }
         set lines [split $body \n]
         set nc [llength [lsearch -all -regexp $lines {^[Cc]\S*\s}]]
@@ -127,11 +132,10 @@ caught planted_no_junction_area_caught [planted [lreplace $kit 0 0 [list [lindex
 set k1 [lindex $::hamsff::kit_references end]
 set conly [bench::bench_netlist [file join [hamsff::kit_dir $k1] ${k1}_c.spice]]
 caught planted_other_kind_caught [planted [lreplace $kit end end [list [lindex $kit end 0] $k1 $conly]]] [list $k1]
-# one of three: only the middle reference from a copy of its schematic subcircuit (the kit's
-# whole netlist would take all three: ngspice keeps the first .subckt of a name)
+# one of three: only the middle reference from a copy of its schematic subcircuit
 set km [lindex $::hamsff::kit_references 1]
 file mkdir $dir/one
 bench::writefile $dir/one/${km}_rc.spice "[subckt_text $bench::kit_spice $km]\n"
 caught planted_one_of_set_named [planted [lreplace $kit 1 1 [list [lindex $kit 1 0] $km $dir/one/${km}_rc.spice]]] [list $km]
-# the kit's whole netlist included for one reference takes every reference
+# the kit's whole netlist included for one reference: every reference is named
 caught planted_kit_netlist_takes_all_caught [planted [lreplace $kit 1 1 [list [lindex $kit 1 0] $km $bench::kit_spice]]] $::hamsff::kit_references

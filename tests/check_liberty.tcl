@@ -23,6 +23,9 @@ proc record {name ok detail} {
     puts "[expr {$ok ? "PASS" : "FAIL"}] $name [string map {\n " "} $detail]"
     flush stdout
 }
+# A result a row of docs/not-yet-met.md may excuse, within its bound (scripts/not_yet_met.tcl).
+source scripts/not_yet_met.tcl
+nym::begin check_liberty
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc run {args} { set rc [catch {exec {*}$args 2>@1} out]; return [list $rc $out] }
@@ -30,8 +33,8 @@ set plain [lmap c $cells {expr {[regexp {SET_B|RESET_B} [slurp cells/$c/$c.v]] ?
 set sr    [lmap c $cells {expr {$c in $plain ? [continue] : $c}}]
 
 # Cells a Liberty file leaves out because they do not work at its corner (char.tcl wrote a
-# .fail; write_lib.tcl names them in the header).  Each must be a row of docs/not-yet-met.md
-# naming the cell and the corner, else it fails; the other checks skip it.  A file that
+# .fail; write_lib.tcl names them in the header).  Each is a miss (every cell at every
+# low-voltage corner), measured by the cell's stated lowest supply; the other checks skip it.  A file that
 # holds only the cells whose stated lowest supply reaches its VDD (the 0.40 V corners)
 # leaves the others out by rule: they are skipped too, and need no row.
 source scripts/stated_supply.tcl
@@ -49,13 +52,12 @@ proc excused {libtext} {
     }
     return $out
 }
-set nym [expr {[file exists docs/not-yet-met.md] ? [slurp docs/not-yet-met.md] : ""}]
 foreach corner $corners {
     if {![file exists lib/hamsff__$corner.lib]} continue
     foreach c [not_characterised [slurp lib/hamsff__$corner.lib]] {
-        set listed 0
-        foreach line [split $nym \n] { if {[string first $c $line] >= 0 && [string first $corner $line] >= 0} { set listed 1 } }
-        record liberty_left_out_is_listed_${c}_$corner $listed "$c is not in lib/hamsff__$corner.lib (does not work there, see reports/liberty.md): [expr {$listed ? "listed in" : "NOT listed in"}] docs/not-yet-met.md"
+        set st [stated::supply $c]
+        nym::record liberty_left_out_${c}_$corner 0 "$c is not in lib/hamsff__$corner.lib (does not work there, see reports/liberty.md); stated lowest supply [expr {$st eq "" ? "none" : "$st V"}]" \
+            [list stated_supply_v [expr {$st eq "" ? "none" : $st}]]
     }
 }
 
@@ -97,22 +99,81 @@ foreach l $acc_libs { if {![catch {accb::lib_facts $l} f]} { lappend acc_facts $
 set acc_jobs [expr {[info exists env(HAMSFF_JOBS)] ? $env(HAMSFF_JOBS) : [exec nproc]}]
 lassign [accb::run $acc_libs $acc_clkq [accb::auto_faults $acc_facts $acc_clkq] $acc_jobs $W/acc] acc_recs acc_cpu
 # A cell and corner whose setup, hold or CLK->Q the bench finds outside its bound is a figure
-# not yet met: it passes only as a row of docs/not-yet-met.md naming the cell, the corner and
-# the kind (setup, hold, CLK->Q) on one line; unlisted, it fails.  Planted faults are never excused.
-proc acc_listed {kind cell corner} {
-    set word [dict get {setup setup hold hold clkq CLK->Q} $kind]
-    foreach line [split $::nym \n] {
-        if {[string first $cell $line] >= 0 && [string first $corner $line] >= 0 && [string first $word $line] >= 0} { return 1 }
+# not yet met: it passes only as a row of docs/not-yet-met.md that names the result and whose
+# bound holds for what was measured (scripts/not_yet_met.tcl):
+#   setup, hold: `optimistic 1` when the test at the file's value + res failed (never
+#     excused); pessimistic when the flop still captured at value - res: then a bound run
+#     tries value - B res, B the row's `pessimistic_res <=`, giving pessimistic_res 1..B
+#     (it fails there) or B..inf (it still captures); `unmeasured WHY` when no verdict came.
+#   CLK->Q: clkq_err_pct, the largest error of the four values; `optimistic 1` when a file
+#     value lies below the bench's by more than the tolerance.
+# Planted faults are never excused.
+proc acc_measured {wrong detail {bound {}}} {
+    if {[llength [lsearch -all -glob $wrong *:optimistic]] || [llength [lsearch -all -glob $wrong *+]]} { return {optimistic 1} }
+    if {[llength [lsearch -all -glob $wrong *:pessimistic]]} {
+        set e [lmap m [regexp -all -inline {\(([+-][0-9.]+) %\)} $detail] {expr {[string match (* $m] ? [continue] : abs($m)}}]
+        return [list optimistic 0 clkq_err_pct [format %.2f [tcl::mathfunc::max {*}$e]]]
     }
-    return 0
+    if {[llength [lsearch -all -glob $wrong *-]]} {
+        if {![llength $bound]} { return {optimistic 0 pessimistic_res 1..inf} }
+        lassign $bound b ok bwrong
+        if {$ok} { return [list optimistic 0 pessimistic_res 1..$b] }
+        if {[llength [lsearch -all -glob $bwrong *+]]} { return {optimistic 1} }
+        return [list optimistic 0 pessimistic_res $b..inf]
+    }
+    if {[string match "*no reference CLK->Q*" $detail]} { return {unmeasured no_reference_clkq} }
+    if {[string match "*NOT MEASURED*" $detail]} { return {unmeasured test_not_measured} }
+    return {unmeasured could_not_measure}
+}
+# The B of the row naming a result (its `pessimistic_res <=` clause), "" when none.
+proc row_multiple {name} {
+    foreach r [nym::rows] {
+        if {"check_liberty: $name" ni [dict get $r names]} continue
+        foreach c [dict get $r clauses] { if {[lindex $c 0] eq "pessimistic_res" && [lindex $c 1] in {<= <}} { return [lindex $c 2] } }
+    }
+    return ""
+}
+# The bound run: every pessimistic miss a row names, at the row's multiple, in one pass.
+set select {}
+foreach r $acc_recs {
+    lassign $r name ok detail wrong
+    if {$ok || ![regexp {^liberty_acc_(setup|hold)_(hamsff__\w+?_\d)_(\w+)$} $name -> kind cell corner]} continue
+    if {![llength [lsearch -all -glob $wrong *-]] || [llength [lsearch -all -glob $wrong *+]]} continue
+    set b [row_multiple $name]
+    if {$b ne "" && [string is double -strict $b]} { dict set select $corner $cell $kind $b }
+}
+set bound_recs {}
+if {[dict size $select]} {
+    set blibs [lmap c [dict keys $select] {expr {"lib/hamsff__$c.lib" in $acc_libs ? "lib/hamsff__$c.lib" : [continue]}}]
+    lassign [accb::run $blibs {} {} $acc_jobs $W/acc_bound liberty_acc $select] brecs bcpu
+    foreach r $brecs {
+        lassign $r name ok detail wrong
+        if {[regexp {^liberty_acc_(setup|hold)_(hamsff__\w+?_\d)_(\w+)$} $name -> kind cell corner] && [dict exists $select $corner $cell $kind]} {
+            dict set bound_recs $name [list [dict get $select $corner $cell $kind] $ok $wrong]
+        }
+    }
+    dict for {c s} $bcpu { dict set acc_cpu $c [expr {([dict exists $acc_cpu $c] ? [dict get $acc_cpu $c] : 0) + $s}] }
 }
 foreach r $acc_recs {
-    lassign $r name ok detail
-    if {!$ok && [regexp {^liberty_acc_(setup|hold|clkq)_(hamsff__\w+?_\d)_(\w+)$} $name -> kind cell corner] && [acc_listed $kind $cell $corner]} {
-        record ${name}_not_met_is_listed 1 "$detail; listed in docs/not-yet-met.md"
+    lassign $r name ok detail wrong
+    if {[regexp {^liberty_acc_(setup|hold|clkq)_(hamsff__\w+?_\d)_(\w+)$} $name]} {
+        set b [expr {[dict exists $bound_recs $name] ? [dict get $bound_recs $name] : {}}]
+        if {[llength $b]} { append detail " \[bound run at - [lindex $b 0] res: [expr {[lindex $b 1] ? "fails there" : "still captures"}]\]" }
+        if {![nym::record $name $ok $detail [expr {$ok ? {} : [acc_measured $wrong $detail $b]}]]} { incr failed }
     } else {
         record $name $ok $detail
     }
+}
+# planted: an optimistic miss (the bench's own planted hold fault, as measured) with a row
+# that names it and a wide bound: never excused
+set fr [lsearch -inline -glob -index 0 $acc_recs liberty_acc_fault_hold_optimistic_*]
+if {$fr eq "" || ![regexp {caught by (liberty_acc_hold_\S+?)(,|$| )} [lindex $fr 2] -> hname]} {
+    record nym_planted_optimistic_listed_not_excused 0 "no planted hold_optimistic result of the bench to judge"
+} else {
+    set m [acc_measured [lindex $fr 3] [lindex $fr 2]]
+    set rows [concat [nym::rows] [list [dict create figure "planted optimistic hold" names [list "check_liberty: $hname"] clauses {{pessimistic_res <= 100}}]]]
+    set v [nym::planted_verdict $hname 0 $m $rows]
+    record nym_planted_optimistic_listed_not_excused [expr {!$v}] "$hname from the planted copy (measured [nym::measured_text $m]) with a row naming it, bound pessimistic_res <= 100: [expr {$v ? "EXCUSED" : "fails"}]"
 }
 # CPU time per corner (ngspice + OpenSTA), also in the setup lines' details
 file mkdir build/logs
@@ -198,7 +259,8 @@ proc monotonic_bad {L} {
                 set pairs [expr {[string match *transition $k] ? [list 0 [expr {[llength $r] - 1}]] : {}}]
                 if {![llength $pairs]} { for {set j 1} {$j < [llength $r]} {incr j} { lappend pairs [expr {$j-1}] $j } }
                 foreach {j0 j} $pairs {
-                    if {[lindex $r $j] < [lindex $r $j0]} { lappend bad "[lindex [dict get $c args] 0] [libr::lib_attr $t related_pin]->[lindex [dict get $p args] 0] $k slew [lindex $i1 $ri] load [lindex $i2 $j]" }
+                    set a [lindex $r $j0]; set b [lindex $r $j]
+                    if {$b < $a} { lappend bad [list [lindex [dict get $c args] 0] "[libr::lib_attr $t related_pin]->[lindex [dict get $p args] 0] $k slew [lindex $i1 $ri] load [lindex $i2 $j]" [expr {100.0 * ($a - $b) / abs($a)}]] }
                 }
                 incr ri
             }
@@ -213,15 +275,15 @@ foreach corner $corners {
     set nx [llength [excused [slurp $lib]]]
     record liberty_reader_$corner [expr {$nc + $nx == [llength $cells]}] "$lib read: $nc cells[expr {$nx ? ", $nx left out (see above)" : ""}]"
     set bad [monotonic_bad $L]
-    # a cell whose tables fall with load is a figure not yet met when a row of
-    # docs/not-yet-met.md names it, the corner and "grow with the load"
-    set unlisted [lmap b $bad {set c [lindex $b 0]; set l 0
-        foreach line [split $::nym \n] { if {[string first $c $line] >= 0 && [string first $corner $line] >= 0 && [string first "grow with the load" $line] >= 0} { set l 1 } }
-        expr {$l ? [continue] : $b}}]
-    if {[llength $bad] && ![llength $unlisted]} {
-        record liberty_monotonic_${corner}_not_met_is_listed 1 "falls with load: [lindex $bad 0] ([llength $bad] places); listed in docs/not-yet-met.md"
-    } else {
-        record liberty_monotonic_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? "falls with load: [lindex $unlisted 0] ([llength $unlisted] places not listed)" : "every delay and transition table grows with the load"}]
+    # per cell: a table that falls with the load is a figure not yet met, measured by the
+    # number of places and the largest fall (% of the value before it)
+    foreach cg [libr::lib_find $L cell] {
+        set c [lindex [dict get $cg args] 0]
+        set mine [lsearch -all -inline -index 0 $bad $c]
+        if {![llength $mine]} { record liberty_monotonic_${c}_$corner 1 "every delay and transition table grows with the load"; continue }
+        set worst [lindex [lsort -real -decreasing -index 2 $mine] 0]
+        if {![nym::record liberty_monotonic_${c}_$corner 0 [format "falls with load in %d places, the largest %s by %.2f %%" [llength $mine] [lindex $worst 1] [lindex $worst 2]] \
+            [list falls [llength $mine] largest_fall_pct [format %.3f [lindex $worst 2]]]]} { incr failed }
     }
 }
 set t [slurp lib/hamsff__[lindex $corners 0].lib]
@@ -232,7 +294,7 @@ set r [split [string range $t {*}$m] ,]
 set r2 [lreplace $r 1 2 [lindex $r 2] [lindex $r 1]]
 spit $W/fault_monotonic.lib [string replace $t {*}$m [join $r2 ,]]
 set bad [monotonic_bad [libr::lib_parse [slurp $W/fault_monotonic.lib]]]
-record liberty_fault_nonmonotonic [expr {[llength $bad] > 0}] "first cell_rise row with two load points swapped in a copy: [expr {[llength $bad] ? "caught ([lindex $bad 0])" : "MISSED"}]"
+record liberty_fault_nonmonotonic [expr {[llength $bad] > 0}] "first cell_rise row with two load points swapped in a copy: [expr {[llength $bad] ? "caught ([join [lindex $bad 0]])" : "MISSED"}]"
 # planted: a truncated copy must not read
 spit $W/fault_truncated.lib [string range $t 0 [expr {[string length $t] / 2}]]
 record liberty_fault_reader_truncated [catch {libr::lib_parse [slurp $W/fault_truncated.lib]}] "a copy cut in half: [expr {[catch {libr::lib_parse [slurp $W/fault_truncated.lib]} e] ? "rejected ($e)" : "READ without error"}]"
@@ -332,4 +394,24 @@ lassign [table_mid [slurp $W/fault_halved.lib] $c cell_rise] - - fv
 lassign [compare [dict get $::measured $corner $c] $fv] fok fdet
 record liberty_fault_halved_delay [expr {!$fok && $fv == $half}] "table $v -> $fv ns in a copy: arc check [expr {$fok ? "MISSED it" : "caught it"} ] ($fdet)"
 
-exit [expr {$failed ? 1 : 0}]
+# ---- 6. the list of figures not yet met: what its rows excuse here ---------------------------
+# planted: a miss of another check of a cell and corner that a row names (e.g. the CLK->Q
+# accuracy of a cell whose tables a row lets fall with the load there), with what the
+# excused result measured: not excused.
+set named {}
+foreach r [nym::rows] { lappend named {*}[dict get $r names] }
+set missed {}; set tried {}
+dict for {name j} $nym::judged {
+    if {[lindex $j 1] eq "" || ![regexp {^liberty_(acc_setup|acc_hold|acc_clkq|monotonic|left_out)_(hamsff__\w+?_\d)_(\w+)$} $name -> k cell corner]} continue
+    foreach k2 {acc_setup acc_hold acc_clkq monotonic left_out} {
+        set other liberty_${k2}_${cell}_$corner
+        if {$k2 eq $k || "check_liberty: $other" in $named} continue
+        lappend tried $other
+        if {[nym::planted_verdict $other 0 [lindex $j 2] [nym::rows]]} { lappend missed "$other (beside $name)" }
+    }
+}
+record nym_planted_other_check_same_cell_corner [expr {[llength $tried] && ![llength $missed]}] \
+    "[llength $tried] misses of other checks of a cell and corner a row names, each with the measured values of the excused one: [expr {[llength $missed] ? "EXCUSED [join $missed {, }]" : "none excused"}]"
+# planted bounds and removed rows of every excused result, and stale rows
+nym::finish
+exit [expr {$failed || $nym::failed ? 1 : 0}]

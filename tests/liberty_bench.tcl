@@ -351,6 +351,13 @@ proc accb::cons_d_edges {plan edges x per} {
     return $d
 }
 
+# How many resolutions below the Liberty value the "- res" test of CELL's KIND (s setup, h
+# hold) lies: 1, or the multiple a bound run gives it (accb::run's SELECT).
+proc accb::minus_mult {facts cell kind} {
+    set k [dict get {s setup h hold} $kind]
+    expr {[dict exists $facts minus_mult $cell $k] ? [dict get $facts minus_mult $cell $k] : 1}
+}
+
 # ---- the session ---------------------------------------------------------------------------
 # Writes the deck of one Liberty file's corner: an optional CLK->Q transient (off-grid point,
 # the real file only) and one constraint transient per case ({name sta-values}).  Returns
@@ -422,7 +429,7 @@ proc accb::write_session {facts cases want_clkq work} {
             if {[dict get $p cs] != [dict get $p0 cs]} { error "cells differ in their constraint CLK slew; one clock cannot serve them" }
             set res [res_of $facts $c]
             set v [dict get $sv $c]
-            foreach q {setup_r setup_f hold_r hold_f} { set xm [expr {max($xm, abs([dict get $v $q]) + 2 * $res)}] }
+            foreach q {setup_r setup_f hold_r hold_f} { set xm [expr {max($xm, abs([dict get $v $q]) + (1 + [minus_mult $facts $c [string index $q 0]]) * $res)}] }
             set dref [expr {max($dref, [dict get $v cd_r], [dict get $v cd_f])}]
             set dlo [expr {min($dlo, [dict get $v cd_r], [dict get $v cd_f])}]
             set rd [expr {max($rd, [ramp [dict get $p ds]])}]
@@ -440,7 +447,7 @@ proc accb::write_session {facts cases want_clkq work} {
             set x {}
             foreach {t q} {Sr setup_r Sf setup_f Hr hold_r Hf hold_f} {
                 dict set x $t+ [expr {[dict get $v $q] + $res}]
-                dict set x $t- [expr {[dict get $v $q] - $res}]
+                dict set x $t- [expr {[dict get $v $q] - [minus_mult $facts $c [string index $q 0]] * $res}]
             }
             dict set xs $c $x
             append ctl "alter CL$i = [dict get $p lmid]e-12\n"
@@ -548,7 +555,8 @@ proc accb::eval_clkq {facts sess sv} {
             set b [dict get $m $k]; set l [dict get $sv $c $k]
             if {$b eq "" || $b <= 0} { set ok 0; lappend det "$k bench none, Liberty $l"; continue }
             set e [expr {($l - $b) / $b}]
-            if {abs($e) > $clkq_tol} { set ok 0; lappend wrong $k }
+            # the sense of a miss: a Liberty value below the bench's is optimistic
+            if {abs($e) > $clkq_tol} { set ok 0; lappend wrong $k:[expr {$e < 0 ? "optimistic" : "pessimistic"}] }
             lappend det [format "%s %.4g/%.4g (%+.2f %%)" $k $l $b [expr {100 * $e}]]
         }
         dict set out $c [list $ok "slew [dict get $p og_slew] load [dict get $p og_load]: Liberty (OpenSTA)/bench [join $det {, }]" $wrong]
@@ -676,9 +684,12 @@ proc accb::f_halve_mid {n x r c} {
 # ---- driver -----------------------------------------------------------------------------------
 # Run the bench on Liberty files.  LIBS: list of files; CLKQ: corners that get the CLK->Q
 # check; FAULTS: {corner {fault-name {cell pin type kinds fn what} ...}} planted in copies
-# of that corner's file (checked in the same session).  JOBS sessions at a time.
-# Returns a list of records {name ok detail} and prints the CPU time per corner.
-proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
+# of that corner's file (checked in the same session).  JOBS sessions at a time.  SELECT
+# (a bound run): {corner {cell {setup B hold B}}}: only these cells of these corners, their
+# constraints only, the "- res" test at B resolutions below the file's value.
+# Returns a list of records {name ok detail wrong} (WRONG as accb::eval_clkq and
+# accb::eval_cons give it) and the CPU time per corner.
+proc accb::run {libs clkq faults jobs work {prefix liberty_acc} {select {}}} {
     variable group
     file mkdir $work
     set recs {}; set sessions {}; set cpu [dict create]; set corners {}
@@ -686,6 +697,12 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         set tag [file rootname [file tail $lib]]
         if {[catch {lib_facts $lib} facts]} { lappend recs [list ${prefix}_read_$tag 0 "could not read: $facts"]; continue }
         set corner [dict get $facts corner]
+        if {[dict size $select]} {
+            if {![dict exists $select $corner]} continue
+            set keep [dict get $select $corner]
+            dict set facts cells [dict filter [dict get $facts cells] script {k v} {dict exists $keep $k}]
+            dict set facts minus_mult $keep
+        }
         # one folder, one set of sessions and one set of records per corner: a second file
         # of a corner already given would share them
         if {[dict exists $cpu $corner]} { lappend recs [list ${prefix}_read_$tag 0 "corner $corner is already given by another file of this run"]; continue }
@@ -727,7 +744,7 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
                 set gf [dict replace $facts cells [dict filter [dict get $facts cells] script {k v} {expr {$k in $gc}}]]
                 set gcases [lmap cs $cases {expr {[lindex $cs 0] eq "real" || [llength [lmap c $gc {expr {$c in [lindex $cs 2] ? $c : [continue]}}]] ? $cs : [continue]}}]
                 set gwd $wd/g$gi; file mkdir $gwd
-                set sess [write_session $gf $gcases [expr {$corner in $clkq}] $gwd]
+                set sess [write_session $gf $gcases [expr {$corner in $clkq && ![dict size $select]}] $gwd]
                 lappend sessions [list $corner $gi $gf $gcases $sess $gwd]
                 incr gi
             }
@@ -768,11 +785,11 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
             continue
         }
         set sv [lindex $cases 0 1]
-        if {$corner in $clkq} {
+        if {$corner in $clkq && ![dict size $select]} {
             if {[catch {eval_clkq $facts $sess $sv} cq]} {
                 foreach c $cells { lappend recs [list ${prefix}_clkq_${c}_$corner 0 "could not measure: $cq"] }
             } else {
-                dict for {c r} $cq { lappend recs [list ${prefix}_clkq_${c}_$corner [lindex $r 0] [lindex $r 1]] }
+                dict for {c r} $cq { lappend recs [list ${prefix}_clkq_${c}_$corner {*}$r] }
             }
         }
         if {[catch {eval_cons $facts $sess real $sv} cr]} {
@@ -780,7 +797,7 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
         } else {
             set note [format " \[%s: %d cells in %d sessions, CPU %.1f s\]" $corner [dict size [dict get [lindex [dict get $corners $corner] 0] cells]] \
                 [llength [lsearch -all -index 0 $sessions $corner]] [dict get $cpu $corner]]
-            dict for {c r} $cr { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner [lindex [dict get $r $k] 0] "[lindex [dict get $r $k] 1][expr {$k eq "setup" ? $note : ""}]"] } }
+            dict for {c r} $cr { foreach k {setup hold} { lappend recs [list ${prefix}_${k}_${c}_$corner [lindex [dict get $r $k] 0] "[lindex [dict get $r $k] 1][expr {$k eq "setup" ? $note : ""}]" [lindex [dict get $r $k] 2]] } }
         }
         foreach f [lindex [dict get $corners $corner] 2] {
             lassign $f cname fv fname kind
@@ -810,10 +827,11 @@ proc accb::run {libs clkq faults jobs work {prefix liberty_acc}} {
                 set caught [lmap c $touched {expr {[llength [lsearch -all -glob [lindex [dict get $fr $c] 2] $pattern]] ? "${prefix}_${kind}_${c}_$corner" : [continue]}}]
                 set missed [lmap c $touched {expr {[llength [lsearch -all -glob [lindex [dict get $fr $c] 2] $pattern]] ? [continue] : $c}}]
                 set ok [expr {[llength $touched] && ![llength $missed]}]
+                set fwrong [lsort -unique [concat {*}[lmap c $touched {lindex [dict get $fr $c] 2}]]]
                 set det "$what: [expr {$ok ? "caught by [join $caught {, }]" : "MISSED in [join $missed {, }]"}]"
                 if {[llength $touched] == 1} { append det " ([lindex [dict get $fr [lindex $touched 0]] 1])" }
-            } err]} { set ok 0; set det "could not run: $err" }
-            lappend recs [list ${prefix}_fault_${fname}_$corner $ok $det]
+            } err]} { set ok 0; set det "could not run: $err"; set fwrong {} }
+            lappend recs [list ${prefix}_fault_${fname}_$corner $ok $det $fwrong]
         }
     }
     return [list $recs $cpu]
@@ -865,8 +883,9 @@ proc accb::pool_read {h key} {
 # each {name {edit ...} {fault ...}}; an edit is {cell pin timing-type table-kinds fn}, a
 # fault {name check-kind cells-that-must-fail pattern description} ("" cells: every cell
 # whose value is not within two resolutions of what the fault wrote; PATTERN: what must be
-# found wrong, a glob over the check's wrong items: d_r for the CLK->Q rise delay, *+ for a
-# test at the Liberty value + res, i.e. the file optimistic).
+# found wrong, a glob over the check's wrong items: d_r:* for the CLK->Q rise delay (d_r:optimistic
+# when the file's value is below the bench's), *+ for a test at the Liberty value + res, i.e.
+# the file optimistic).
 #   delay_halved: the first cell's CLK->Q rise delay halved around the off-grid point
 #     (the four entries that enclose it), caught by its CLK->Q check;
 #   setup_zero: every setup value written as 0 (a characteriser that writes 0), caught by
@@ -882,7 +901,7 @@ proc accb::standard_faults {facts {kinds {clkq cons}}} {
     set out {}
     if {"clkq" in $kinds} {
         lappend out [list halved [list [list $c Q rising_edge cell_rise [list accb::f_halve_mid $n]]] \
-            [list [list delay_halved clkq [list $c] d_r "$c CLK->Q rise delay halved around the off-grid point (the four table entries that enclose it)"]]]
+            [list [list delay_halved clkq [list $c] d_r:* "$c CLK->Q rise delay halved around the off-grid point (the four table entries that enclose it)"]]]
     }
     if {"cons" in $kinds} {
         lappend out [list setup0 [list [list "" D setup_rising {rise_constraint fall_constraint} accb::f_zero]] \

@@ -467,11 +467,43 @@ foreach script [lsort [glob -nocomplain tests/check_*.tcl]] {
     }
 }
 
-# The list of figures not yet met must exist; it is printed after the summary.
+# The list of figures not yet met must exist, and every row must be one a check holds to:
+# a bound that reads, and check names of check scripts that judge their results against the
+# list (scripts/not_yet_met.tcl, nym::finish: what a row excuses there, and stale rows).
+# Printed after the summary.  Planted: a copy with one row's bound cut, one with a name of a
+# script that does not judge against the list.
+source scripts/not_yet_met.tcl
 set nym docs/not-yet-met.md
-check "not-yet-met list $nym present with its table" {
+proc nym_row_faults {rows} {
+    set bad {}
+    foreach r $rows {
+        set f [dict get $r figure]
+        if {![llength [dict get $r clauses]]} { lappend bad "\"$f\": no bound" }
+        foreach c [dict get $r clauses] { if {[lindex $c 0] eq "?"} { lappend bad "\"$f\": a bound clause that does not read: [lindex $c 1]" } }
+        if {![llength [dict get $r names]]} { lappend bad "\"$f\": names no check" }
+        foreach n [dict get $r names] {
+            if {![regexp {^(check_\w+): \S+$} $n -> script] || ![file exists tests/$script.tcl] || [string first "nym::finish" [slurp tests/$script.tcl]] < 0} {
+                lappend bad "\"$f\": $n is not a result of a check script that judges against the list"
+            }
+        }
+    }
+    return $bad
+}
+check "not-yet-met list $nym: every row with a bound and the checks it excuses" {
     need $nym
-    list [regexp -line {^\|\s*figure\s*\|\s*target\s*\|\s*measured\s*\|\s*command\s*\|} [slurp $nym]] "columns figure | target | measured | command"
+    set t [slurp $nym]
+    set rows [nym::rows $t]
+    set bad [nym_row_faults $rows]
+    set cols [regexp -line {^\|\s*figure\s*\|\s*target\s*\|\s*measured\s*\|\s*bound\s*\|\s*checks\s*\|\s*command\s*\|} $t]
+    list [expr {$cols && ![llength $bad]}] "[llength $rows] rows[expr {$cols ? "" : "; NOT the columns figure | target | measured | bound | checks | command"}][expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
+}
+check "not-yet-met planted: a row without its bound, a row naming a check that does not judge" {
+    set rows [nym::rows [slurp $nym]]
+    if {![llength $rows]} { error "the list has no row to plant in" }
+    set r0 [lindex $rows 0]
+    set a [nym_row_faults [lreplace $rows 0 0 [dict replace $r0 clauses {}]]]
+    set b [nym_row_faults [lreplace $rows 0 0 [dict replace $r0 names [list "check_toggle: toggle_planted"]]]]
+    list [expr {[llength $a] == 1 && [llength $b] == 1}] "bound cut: [lindex $a 0]; other script: [lindex $b 0]"
 }
 
 puts ""

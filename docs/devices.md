@@ -57,17 +57,12 @@ tclsh study/run.tcl study/cand_final.tcl tt build/study/final -leakonly
 tclsh study/report.tcl build/study/final
 ```
 
-### Against the specification's lowest-supply targets (schematic level; the extracted cells decide)
+### Against the specification's targets
 
-- Every cell at or below kit dfxtp_1 at every corner run (tt, ss, ff, sf, fs, tt_125, ss_125): not met: tt dfxtp_c2mos_1 0.175 V (kit 0.15 V); tt dfbbp_c2mos_1 0.175 V (kit 0.15 V); tt dfxtp_nand_1 0.25 V (kit 0.15 V); tt dfbbp_nand_1 0.225 V (kit 0.15 V); ss dfxtp_nand_1 0.3 V (kit 0.25 V); ss dfbbp_nand_1 0.4 V (kit 0.25 V); ff dfxtp_nand_1 0.2 V (kit 0.15 V); ff dfbbp_nand_1 0.2 V (kit 0.15 V); tt_125 dfxtp_nand_1 0.3 V (kit 0.2 V); tt_125 dfbbp_nand_1 0.4 V (kit 0.2 V); ss_125 dfxtp_nand_1 0.25 V (kit 0.2 V); ss_125 dfbbp_nand_1 0.3 V (kit 0.2 V).
-- TG: best cell dfxtp_tg_1, worst corner 0.3 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: yes.
-- C2MOS: best cell dfxtp_c2mos_1, worst corner 0.325 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.325 V).
-- NAND: best cell dfxtp_nand_1, worst corner 0.375 V against the kit's 0.45 V (sf): at least 50 mV below; at or below 0.30 V at every corner: no (0.375 V).
-- NAND-MSFF at 0.15 V at tt: dfxtp_nand_1 0.25 V, dfbbp_nand_1 0.225 V: not met.
-- Energy per cycle at 0.5 V tt (kit dfxtp_1 3.86 fJ, dfrtp_1 3.76 fJ): dfxtp_tg_1 4.48 fJ, dfbbp_tg_1 4.61 fJ, dfxtp_c2mos_1 4.44 fJ, dfbbp_c2mos_1 4.55 fJ, dfxtp_nand_1 6.41 fJ, dfbbp_nand_1 6.61 fJ: not met.
-- Minimum-energy point at tt (kit dfxtp_1 0.325, 1.97, dfrtp_1 0.325, 1.93; V, fJ): dfxtp_tg_1 0.3, 2.26; dfbbp_tg_1 0.325, 2.35; dfxtp_c2mos_1 0.3, 2.16; dfbbp_c2mos_1 0.3, 2.25; dfxtp_nand_1 0.375, 4.44; dfbbp_nand_1 0.4, 4.82: not met.
-- Clock-to-Q at 0.5 V tt (kit dfxtp_1 3.2 us): dfxtp_tg_1 2.77 us, dfbbp_tg_1 2.94 us, dfxtp_c2mos_1 2.85 us, dfbbp_c2mos_1 2.89 us, dfxtp_nand_1 1.36 us, dfbbp_nand_1 1.51 us: met.
-- Lowest supplies compare points of the same grid within one corner; on the coarser grids a cell and the kit can differ by less than the step.
+The study above compares schematics; whether the extracted cells reach the specification's
+targets is measured by `make` (reports/topology.md, reports/cells.md) and held by
+`tests/check_targets.tcl`. Every target not yet met is a row of
+[not-yet-met.md](not-yet-met.md), with the bound of its miss: that list is the one status.
 
 ### The candidates
 
