@@ -7,7 +7,7 @@
 #                  in a gate column "|NET" is such a strip where the side has no gate
 #   {g NGATE PGATE ?ROLE? ?PROLE?} a gate; "-" = no device on that side, "=" = diffusion
 #                  passes, no gate.  ROLE names the devices' sizes (PROLE, if given, those
-#                  of the p side); no role: the cell's "default".
+#                  of the p side), one of the technology's device_roles; no role: "default".
 # Where NGATE and PGATE are both nets they must be the same net (one poly).
 # Device sizes: the cell's options may hold "devices {ROLE {n {FLAVOUR W L} p {...}} ...}";
 # a role or side not given there falls back to the role "default", then to the
@@ -65,7 +65,9 @@ proc hamsff::place_columns {ncol} {
 
 # ---------------------------------------------------------------------------
 # Device sizes.  cell_devices: the cell's "devices" option (role -> side -> spec).
-namespace eval hamsff { variable cell_devices {}; variable drawn_gates {} }
+# devices_override: when set (the device study, study/variant_build.tcl), it replaces every
+# cell's "devices" option, so one layout script draws each candidate's widths.
+namespace eval hamsff { variable cell_devices {}; variable drawn_gates {}; variable devices_override {} }
 
 # The role of a gate column's device on SIDE ("" = default).
 proc hamsff::col_role {col side} {
@@ -80,8 +82,12 @@ proc hamsff::device {role side} {
     foreach r [list default $role] {
         if {$r ne "" && [dict exists $cell_devices $r $side]} { set spec [dict get $cell_devices $r $side] }
     }
-    if {$role ne "" && $role ne "default" && ![dict exists $cell_devices $role]} {
-        error "gate role '$role' is not in the cell's devices"
+    variable device_roles
+    if {$role ne "" && $role ni [concat default $device_roles]} {
+        error "gate role '$role' is not one of the device roles ([join $device_roles {, }])"
+    }
+    foreach r [dict keys $cell_devices] {
+        if {$r ni [concat default $device_roles]} { error "devices: '$r' is not one of the device roles ([join $device_roles {, }])" }
     }
     check_device $spec $side $role
     return $spec
@@ -677,9 +683,10 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     variable facts; variable rails; variable rail_width; variable nwell_y
     variable well_overhang; variable pwell_y; variable cell_height; variable track_width
     variable nsdm_y; variable psdm_y; variable site_name
-    variable cell_devices; variable drawn_gates
+    variable cell_devices; variable drawn_gates; variable devices_override
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
     set cell_devices [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]
+    if {[dict size $devices_override]} { set cell_devices $devices_override }
     set drawn_gates {}
     lassign [place_columns [llength $rowA]] width xs
     # start from an empty cell (a stale .mag of the same name must not be read)

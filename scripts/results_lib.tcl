@@ -47,6 +47,12 @@ proc results::transistors {text cell} {
     return $n
 }
 # The area target of CELL: its kit peer's area times the specification's ratio.
+# The energy ratio to the kit reference a cell must reach (targets energy_ratio, by topology).
+proc results::energy_target_ratio {cell} {
+    set t [dict get $::hamsff::targets energy_ratio]
+    set key [hamsff::cell_get $cell topology]
+    return [expr {[dict exists $t $key] ? [dict get $t $key] : [dict get $t default]}]
+}
 proc results::area_target_ratio {cell} {
     set t [dict get $::hamsff::targets area_ratio]
     set key [hamsff::cell_get $cell footprint],[hamsff::cell_get $cell topology]

@@ -12,7 +12,7 @@ set ::cands {}
 foreach f [glob -directory [file dirname [info script]] cand_*.tcl] { set ::cands [dict merge $::cands [bench::readfile $f]] }
 set corners {}
 dict for {cand cells} $data { dict for {cell cs} $cells { foreach c [dict keys $cs] { if {$c ni $corners} { lappend corners $c } } } }
-set order {tt ss ff sf fs tt_m40 ss_m40 tt_125 ss_125}
+set order {tt ss ff sf fs tt_m40 tt_n40C ss_m40 ss_n40C tt_125 ss_125}
 set corners [lsearch -all -inline -not -exact [concat [lmap c $order {expr {$c in $corners ? $c : ""}}] {}] ""]
 puts "| candidate | cell | [join $corners { | }] | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) | leakage 0.5 V tt Q=0 / Q=1 (pW) | area est. (um2) |"
 puts "|---|---|[string repeat ---| [llength $corners]]---|---|---|---|---|---|"

@@ -4,12 +4,16 @@
 # over study::supplies inside .control (bench/toggle.tcl), after the FO4 session of that
 # corner (bench/fo4.tcl).  Writes OUTDIR/<corner>.csv.  With -leak, also the supply
 # leakage of every variant at 0.5 V (OUTDIR/<corner>_leak.csv).
-# usage: tclsh study/run.tcl CANDFILE CORNER OUTDIR ?-leak? ?-supplies {..}? ?CELL...?
+# With -extracted the candidates are drawn and extracted (study::extracted_variant, under
+# OUTDIR/variants/) and run with the bench's own tolerances beside the kit references
+# extracted alike (bench::kit_entries): the figures of reports/topology.md, per candidate.
+# usage: tclsh study/run.tcl CANDFILE CORNER OUTDIR ?-leak? ?-extracted? ?-supplies {..}? ?CELL...?
 source [file join [file dirname [info script]] study.tcl]
 
 lassign $argv candfile corner outdir
 set rest [lrange $argv 3 end]
 set leak 0
+set extracted 0
 set supplies $study::supplies
 set cells {}
 while {[llength $rest]} {
@@ -17,11 +21,13 @@ while {[llength $rest]} {
     switch -- $a {
         -leak { set leak 1 }
         -leakonly { set leak 2 }
+        -extracted { set extracted 1 }
         -supplies { set rest [lassign $rest supplies] }
         default { lappend cells $a }
     }
 }
 study::corners
+if {$extracted && $leak} { error "-leak runs on schematics only (the extracted cells' leakage: bench/leakage.tcl)" }
 if {![llength $cells]} { set cells [dict keys $study::roles] }
 set cands [bench::readfile $candfile]
 set dir [file normalize [file join $outdir $corner]]
@@ -34,17 +40,28 @@ foreach {cname spec} $cands {
     set cand [study::candidate $spec]
     foreach cell $cells {
         set f [file join $dir v$k.spice]
-        study::variant $cell $cand $cname $f
+        if {$extracted} {
+            study::extracted_variant $cell $cand $cname [file join [file normalize $outdir] variants $cname $cell] $f
+        } else {
+            study::variant $cell $cand $cname $f
+        }
         append text [bench::readfile $f]
+        set pins [bench::subckt_pins $f ${cell}__$cname]
         file delete $f
         set tag "[string map {hamsff__ "" _1 ""} $cell]__$cname"
-        lappend entries [list $tag ${cell}__$cname $net [study::pins $cell] $cell $cname]
+        lappend entries [list $tag ${cell}__$cname $net $pins $cell $cname]
         incr k
     }
 }
 bench::writefile $net $text
-# schematics beside schematics: the kit's flip-flops from its schematic netlist
-set kit [bench::kit_schematic_entries]
+# like beside like: the kit's flip-flops from its schematic netlist beside schematics, extracted
+# beside extracted cells
+if {$extracted} {
+    set bench::tran_options $study::bench_tran_options
+    set kit [lmap e [bench::kit_entries] {concat $e [list [bench::subckt_pins [lindex $e 2] [lindex $e 1]]]}]
+} else {
+    set kit [bench::kit_schematic_entries]
+}
 set all [concat [lmap e $entries {lrange $e 0 3}] $kit]
 
 proc leak_run {corner dir entries vdd} {

@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] roles.tcl]
 # The toggle decks run with the tight tolerances of the DC and FO4 decks: with the bench's
 # loosened set (bench/common.tcl) the schematic variants passed and failed alternately down
 # the sweep; marginal points stay sensitive with either set (study/tolerance.tcl).
+namespace eval study { variable bench_tran_options $bench::tran_options }
 set bench::tran_options $bench::options
 
 namespace eval study {
@@ -20,7 +21,7 @@ namespace eval study {
         phvt pfet_01v8_hvt
         plvt pfet_01v8_lvt
     }
-    variable role_names {clk pass fwd keep out}
+    variable role_names $::hamsff::device_roles
     # The specification's phase 2 corners.  tech/hamsff_tech.tcl's hamsff::corners is the
     # project's table; the study takes it when it holds these corners, else this list.
     variable phase2 {
@@ -79,7 +80,8 @@ proc study::candidate {spec} {
     foreach {what dev} $spec {
         lassign $dev nf nw nl pf pw pl
         set v [dict create n [list [dict get $flavour $nf] $nw $nl] p [list [dict get $flavour $pf] $pw $pl]]
-        set rs [expr {$what eq "all" ? $role_names : [list $what]}]
+        # "all" also sets the layout's role "default" (gate columns drawn without a role)
+        set rs [expr {$what eq "all" ? [concat default $role_names] : [list $what]}]
         foreach r $rs { dict set c $r $v }
     }
     return $c
@@ -104,6 +106,38 @@ proc study::variant {cell cand tag file} {
         if {[string match .ends* $line] || [string match .subckt* [string tolower $line]]} { lappend out $line }
     }
     bench::writefile $file "[join $out \n]\n"
+}
+
+# The extracted variant of CELL under candidate CAND (study::candidate): drawn by its own
+# layout script with the candidate's devices (study/variant_build.tcl) into DIR, extracted
+# with scripts/extract.tcl as every cell is, its resistors below 1 ohm merged as the benches
+# do (bench::bench_netlist), and written as subckt <cell>__<tag> into FILE.  A variant is
+# drawn again only when its candidate changed (DIR/devices.txt).
+proc study::extracted_variant {cell cand tag dir file} {
+    set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+    set stamp [file join $dir devices.txt]
+    set rc [file join $dir ${cell}_rc.spice]
+    set layout [file join $::top layout hamsff_layout.tcl]
+    set script [file join $::top cells $cell $cell.tcl]
+    set fresh [expr {[file exists $rc] && [file exists $stamp] && [bench::readfile $stamp] eq $cand
+        && [file mtime $rc] >= max([file mtime $layout], [file mtime $script])}]
+    if {!$fresh} {
+        file delete -force $dir
+        file mkdir $dir
+        set log [file join $dir build.log]
+        if {[catch {exec {*}$magic [file join $::top study variant_build.tcl] $dir $cell $cand >& $log}]
+            || [catch {exec {*}$magic [file join $::top scripts extract.tcl] $dir $cell >>& $log}]
+            || ![file exists $rc]} {
+            error "variant $cell $tag: drawing or extraction failed (log: $log)"
+        }
+        bench::writefile $stamp $cand
+    }
+    # a name of its own under build/bench/netlists/, beside the bench's netlist of the cell
+    set own [file join $dir ${cell}__${tag}_rc.spice]
+    file copy -force $rc $own
+    set text [bench::readfile [bench::bench_netlist $own]]
+    set text [regsub -line -nocase "^\\.subckt\\s+$cell\\s" $text ".subckt ${cell}__$tag "]
+    bench::writefile $file $text
 }
 
 # Rough area of a variant (um2): the drawn cell's width plus, per gate column (an n and a p

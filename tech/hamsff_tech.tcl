@@ -52,6 +52,15 @@ namespace eval hamsff {
     # columns name the role).  The kit's own pair gave the TG and C2MOS cells the lowest
     # supply at the worst of tt/sf/fs for the least energy and no extra area.
     variable device_default {n {nfet_01v8 0.52 0.15} p {pfet_01v8_hvt 0.84 0.15}}
+    # The roles a gate column's devices play (each cell's layout script names them; the
+    # schematics' devices are listed by role in study/roles.tcl); a cell sizes each role:
+    #   clk   the local clock inverter(s)
+    #   pass  what the clock opens and closes: transmission gates, clocked inverters' stacks,
+    #         clocked NANDs
+    #   fwd   the latch's forward inverter or NAND inside the cell
+    #   keep  feedback inverters, NANDs and clocked keepers
+    #   out   the stage that drives Q
+    variable device_roles {clk pass fwd keep out}
     variable gate_contact_y 1.14   ;# polycont centre: >=0.11 um from psdm (licon.9)
 
     # --- routing grid ---------------------------------------------------------
@@ -182,22 +191,26 @@ namespace eval hamsff {
     # topology (1.3 for the plain NAND cell, 1.0 for every other);
     # density: transistors per um2, at least the kit dfxtp_1's; at `energy_supply` and
     # `tt_027C` (the toggle bench's period there): energy per cycle and minimum-energy-point
-    # energy at most the kit reference of the function's, CLK->Q (rise and fall) at most kit
+    # energy at most energy_ratio (by topology: 0.9, the NAND cells 1.2) times the kit
+    # reference of the function's, both extracted alike; CLK->Q (rise and fall) at most kit
     # dfxtp_1's; lowest toggling supply at or below kit dfxtp_1's at every bench corner; the
     # best cell of each topology toggling at `best_supply` at every corner; the best NAND cell
     # `nand_margin` below kit dfxtp_1 at that cell's worst corner; every NAND cell at
-    # `nand_tt_supply` at tt; make test within `make_test_minutes` on two cores with every
+    # `nand_tt_supply` at tt, toggling monotonically in the supply up to `nand_monotonic_top`
+    # at every corner; make test within `make_test_minutes` on two cores with every
     # cell of the specification.
     variable targets {
         area_ratio        {dfxtp,nand 1.3 default 1.0}
         density_kit       sky130_fd_sc_hd__dfxtp_1
         energy_supply     0.5
         energy_kit        {dfxtp sky130_fd_sc_hd__dfxtp_1 dfbbp sky130_fd_sc_hd__dfrtp_1}
+        energy_ratio      {nand 1.2 default 0.9}
         clkq_kit          sky130_fd_sc_hd__dfxtp_1
         supply_kit        sky130_fd_sc_hd__dfxtp_1
         best_supply       0.30
         nand_margin       0.05
         nand_tt_supply    0.15
+        nand_monotonic_top 0.6
         make_test_minutes 60
     }
 }

@@ -12,8 +12,11 @@
 #   best_supply_<topology>       the best cell's worst-corner lowest supply <= best_supply
 #   nand_below_kit               the best NAND cell's worst corner nand_margin below the kit's
 #   nand_tt_supply_<cell>        every NAND cell toggles down to nand_tt_supply at tt
+#   nand_monotonic_<cell>_<corner> no supply at or below nand_monotonic_top toggles below
+#                                one that failed, every bench corner
 #   energy_<cell>, mep_<cell>    energy per cycle at energy_supply tt_027C, and at the
-#                                minimum-energy point, at most the kit reference's
+#                                minimum-energy point, at most energy_ratio x the kit
+#                                reference's (by topology)
 #   clkq_<cell>                  CLK->Q rise and fall at energy_supply tt_027C <= the kit's
 #   make_test_two_cores          reports/make_test_time.csv: every cell, within the minutes
 # The figures come from the toggle bench's CSVs (reports/topology_<corner>.csv), the LEFs
@@ -125,6 +128,44 @@ foreach c $cells {
     nym::record nand_tt_supply_$c [at_most $l $target] "lowest toggling supply at $tt [expr {$l eq "" ? "none" : "$l V"}] (target at most $target V)" [list supply_v [expr {$l eq "" ? "none" : [f4 $l]}]]
     if {$l ne ""} { figure nand_tt_supply $c $l $target }
 }
+# The NAND cells toggle monotonically in the supply: among the supplies the bench simulated at
+# or below nand_monotonic_top, none toggles below one that failed (a latch that races at
+# some supplies and not at others has no lowest supply to state).  {ok detail measured}.
+proc monotonic_verdict {points top} {
+    set failed ""; set again {}
+    foreach p [lsort -real -decreasing -index 0 $points] {
+        lassign $p v toggles
+        if {$v > $top + 1e-9} continue
+        if {!$toggles && $failed eq ""} { set failed $v }
+        if {$toggles && $failed ne ""} { lappend again $v }
+    }
+    set ok [expr {![llength $again]}]
+    set detail [expr {$ok ? "no supply at or below $top V toggles below a failing one" : "fails at $failed V and toggles again at [join $again {, }] V"}]
+    return [list $ok $detail [list toggles_again [llength $again]]]
+}
+set mtop [dict get $T nand_monotonic_top]
+foreach c $cells {
+    if {[hamsff::cell_get $c topology] ne "nand"} continue
+    foreach corner $corners {
+        set pts [lmap r [results::rows_of $corner $c] {
+            expr {[string match "not simulated*" [dict get $r reason]] ? [continue] : [list [dict get $r vdd] [dict get $r toggles]]}
+        }]
+        lassign [monotonic_verdict $pts $mtop] ok detail measured
+        nym::record nand_monotonic_${c}_$corner $ok $detail $measured
+    }
+}
+# planted: one corner whose points toggle again just below a failure, one that fails only at
+# the top supply of the check and toggles below it, and the same points toggling throughout
+foreach {name pts want} {
+    toggles_again_below_failure {{0.6 1} {0.5 1} {0.475 0} {0.45 1} {0.425 0}} 0
+    fails_at_top_toggles_below {{0.8 1} {0.6 0} {0.575 1}} 0
+    fails_only_above_top {{0.8 0} {0.6 1} {0.575 1} {0.55 0}} 1
+    monotonic {{0.6 1} {0.5 1} {0.475 1} {0.45 0} {0.425 0}} 1
+} {
+    lassign [monotonic_verdict $pts $mtop] ok detail
+    nym::plant_record planted_nand_monotonic_$name [expr {$ok == $want}] "[expr {$want ? "must pass" : "must fail"}]: $detail"
+}
+
 # energy, minimum-energy point and CLK->Q at the supply of the targets, tt_027C
 proc mep {c} {
     set e ""
@@ -134,13 +175,14 @@ proc mep {c} {
 set ckit [dict get $T clkq_kit]
 foreach c $cells {
     set ekit [dict get $T energy_kit [hamsff::cell_get $c footprint]]
+    set etarget [results::energy_target_ratio $c]
     set r [results::at_supply $tt $c $vdd]; set rk [results::at_supply $tt $ekit $vdd]; set rq [results::at_supply $tt $ckit $vdd]
     if {$r eq "" || $rk eq "" || $rq eq ""} {
         foreach k {energy clkq} { nym::record ${k}_$c 0 "no toggling row at $vdd V $tt for $c, $ekit or $ckit" }
     } else {
         set er [expr {[dict get $r energy] / [dict get $rk energy]}]
-        nym::record energy_$c [at_most $er 1.0] [format "%.3g fJ per cycle, %s %.3g fJ at %s V %s: %.3fx (target at most 1x)" [expr {[dict get $r energy] * 1e15}] $ekit [expr {[dict get $rk energy] * 1e15}] $vdd $tt $er] [list energy_ratio [f4 $er]]
-        figure energy $c $er 1.0
+        nym::record energy_$c [at_most $er $etarget] [format "%.3g fJ per cycle, %s %.3g fJ at %s V %s: %.3fx (target at most %gx)" [expr {[dict get $r energy] * 1e15}] $ekit [expr {[dict get $rk energy] * 1e15}] $vdd $tt $er $etarget] [list energy_ratio [f4 $er]]
+        figure energy $c $er $etarget
         set qr [expr {max([dict get $r tcq_rise] / [dict get $rq tcq_rise], [dict get $r tcq_fall] / [dict get $rq tcq_fall])}]
         nym::record clkq_$c [at_most $qr 1.0] [format "CLK->Q rise / fall %.3g / %.3g us, %s %.3g / %.3g us at %s V %s: the larger ratio %.3fx (target at most 1x)" \
             [expr {[dict get $r tcq_rise] * 1e6}] [expr {[dict get $r tcq_fall] * 1e6}] $ckit [expr {[dict get $rq tcq_rise] * 1e6}] [expr {[dict get $rq tcq_fall] * 1e6}] $vdd $tt $qr] [list clkq_ratio [f4 $qr]]
@@ -149,8 +191,8 @@ foreach c $cells {
     set m [mep $c]; set mk [mep $ekit]
     if {$m eq "" || $mk eq ""} { nym::record mep_$c 0 "no toggling point at $tt for $c or $ekit"; continue }
     set mr [expr {$m / $mk}]
-    nym::record mep_$c [at_most $mr 1.0] [format "minimum-energy point %.3g fJ, %s %.3g fJ at %s: %.3fx (target at most 1x)" [expr {$m * 1e15}] $ekit [expr {$mk * 1e15}] $tt $mr] [list mep_ratio [f4 $mr]]
-    figure mep $c $mr 1.0
+    nym::record mep_$c [at_most $mr $etarget] [format "minimum-energy point %.3g fJ, %s %.3g fJ at %s: %.3fx (target at most %gx)" [expr {$m * 1e15}] $ekit [expr {$mk * 1e15}] $tt $mr $etarget] [list mep_ratio [f4 $mr]]
+    figure mep $c $mr $etarget
 }
 
 # ---- make test on two cores ----------------------------------------------------------------

@@ -12,19 +12,19 @@
 # (at the left, where CI1 stood, no track was left for RESET_B in either row); the
 # columns it left in row A and the ones row B lacks at the end stay empty.
 hamsff::cell hamsff__dfbbp_c2mos_1 {CLK input D input SET_B input RESET_B input Q output} {
-    {c clkb clkb} {g CLK CLK}   {c VGND VPWR} {g clkb clkb} {c clki clki} {g - -}
+    {c clkb clkb} {g CLK CLK clk}   {c VGND VPWR} {g clkb clkb clk} {c clki clki} {g - -}
     {c - -}       {g - -}       {c - -}       {g - -}       {c - -}       {g - -}
-    {c - -}       {g - |m2}     {c m2 m2}     {g m1 m1}     {c n1 VPWR}   {g SET_B SET_B}
-    {c VGND m2}   {g - -}       {c m1 -}      {g clki -}    {c - x2}      {g m2 m2}
-    {c - VPWR}    {g RESET_B RESET_B} {c VGND x2} {g - clkb} {c m1 m1}
-    {g clkb =}    {c - -}       {g = clki}    {c - xC1}     {g D D}       {c - VPWR}
-    {g RESET_B RESET_B} {c VGND xC1}
+    {c - -}       {g - |m2}     {c m2 m2}     {g m1 m1 fwd}     {c n1 VPWR}   {g SET_B SET_B fwd}
+    {c VGND m2}   {g - -}       {c m1 -}      {g clki - keep}    {c - x2}      {g m2 m2 keep}
+    {c - VPWR}    {g RESET_B RESET_B keep} {c VGND x2} {g - clkb keep} {c m1 m1}
+    {g clkb = pass}    {c - -}       {g = clki pass}    {c - xC1}     {g D D pass}       {c - VPWR}
+    {g RESET_B RESET_B pass} {c VGND xC1}
 } {
     {c - |clkb}   {g - -}       {c - -}       {g - -}       {c - |clki}   {g - -}
-    {c VGND VPWR} {g m2 m2}     {c - -}       {g clki =}    {c s1 -}      {g - clkb}
-    {c - s1}      {g - |m2}     {c Q Q}       {g s1 s1}     {c n6 VPWR}   {g SET_B SET_B}
-    {c VGND Q}    {g - -}       {c s1 -}      {g clkb -}    {c - x4}      {g Q Q}
-    {c - VPWR}    {g RESET_B RESET_B} {c VGND x4} {g - clki} {c - s1}
+    {c VGND VPWR} {g m2 m2 pass}     {c - -}       {g clki = pass}    {c s1 -}      {g - clkb pass}
+    {c - s1}      {g - |m2}     {c Q Q}       {g s1 s1 out}     {c n6 VPWR}   {g SET_B SET_B out}
+    {c VGND Q}    {g - -}       {c s1 -}      {g clkb - keep}    {c - x4}      {g Q Q keep}
+    {c - VPWR}    {g RESET_B RESET_B keep} {c VGND x4} {g - clki keep} {c - s1}
     {g - -}       {c - -}       {g - -}       {c - -}       {g - -}       {c - -}
     {g - -}       {c - -}
 } {fault_net m2}

@@ -69,19 +69,21 @@ a row too:
 | best NAND cell at every corner | the best NAND cell toggles at or below 0.30 V at every corner | 0.60 V (dfbbp_nand_1 at ss_n40C; dfxtp_nand_1 0.80 V there) | `supply_v <= 0.6` | `check_targets: best_supply_nand` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | best NAND cell against the kit's worst corner | at least 50 mV below kit dfxtp_1 at its worst corner: at most 0.475 V (kit 0.525 V at fs_027C) | 0.60 V (dfbbp_nand_1, its worst corner ss_n40C) | `supply_v <= 0.6` | `check_targets: nand_below_kit` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | NAND-MSFF at tt, hamsff__dfbbp_nand_1 | every NAND cell toggles down to 0.15 V at tt | 0.25 V (dfxtp_nand_1 meets it: 0.15 V) | `supply_v <= 0.25` | `check_targets: nand_tt_supply_hamsff__dfbbp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
-| energy and minimum-energy point, hamsff__dfxtp_tg_1 | at 0.5 V tt_027C (period 64.6 us) energy per cycle at most dfxtp_1's (7.49 fJ), extracted alike in the same session; minimum-energy point at most dfxtp_1's (2.62 fJ) | 8.39 fJ (1.120x); 2.88 fJ (1.100x). CLK->Q met (0.989x) | `energy_ratio <= 1.12; mep_ratio <= 1.1` | `check_targets: {energy,mep}_hamsff__dfxtp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| energy and minimum-energy point, hamsff__dfxtp_tg_1 | at 0.5 V tt_027C (period 64.6 us) energy per cycle at most 0.9x dfxtp_1's (7.49 fJ: 6.74 fJ), extracted alike in the same session; minimum-energy point at most 0.9x dfxtp_1's (2.62 fJ: 2.36 fJ) | 8.39 fJ (1.120x); 2.88 fJ (1.100x). CLK->Q met (0.989x) | `energy_ratio <= 1.12; mep_ratio <= 1.1` | `check_targets: {energy,mep}_hamsff__dfxtp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy, minimum-energy point and CLK->Q, hamsff__dfxtp_c2mos_1 | as above; CLK->Q rise and fall at most dfxtp_1's (4.83 / 4.83 us) | 9.23 fJ (1.232x); 3.03 fJ (1.157x); 5.82 / 4.79 us (1.206x) | `energy_ratio <= 1.232; mep_ratio <= 1.157; clkq_ratio <= 1.206` | `check_targets: {energy,mep,clkq}_hamsff__dfxtp_c2mos_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
-| energy and minimum-energy point, hamsff__dfxtp_nand_1 | as above | 11.2 fJ (1.495x); 7.19 fJ at 0.375 V (2.745x). CLK->Q met (0.446x) | `energy_ratio <= 1.495; mep_ratio <= 2.745` | `check_targets: {energy,mep}_hamsff__dfxtp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
-| energy, minimum-energy point and CLK->Q, hamsff__dfbbp_tg_1 | energy per cycle and minimum-energy point at most dfrtp_1's (7.62 fJ; 2.61 fJ); CLK->Q at most dfxtp_1's | 9.59 fJ (1.258x); 3.21 fJ (1.232x); 5.37 / 4.18 us (1.113x) | `energy_ratio <= 1.258; mep_ratio <= 1.232; clkq_ratio <= 1.113` | `check_targets: {energy,mep,clkq}_hamsff__dfbbp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| energy and minimum-energy point, hamsff__dfxtp_nand_1 | the NAND cells at most 1.2x dfxtp_1's energy and minimum-energy point (8.99 fJ; 3.14 fJ) | 11.2 fJ (1.495x); 7.19 fJ at 0.375 V (2.745x). CLK->Q met (0.446x) | `energy_ratio <= 1.495; mep_ratio <= 2.745` | `check_targets: {energy,mep}_hamsff__dfxtp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| energy, minimum-energy point and CLK->Q, hamsff__dfbbp_tg_1 | energy per cycle and minimum-energy point at most 0.9x dfrtp_1's (7.62 fJ: 6.86 fJ; 2.61 fJ: 2.35 fJ); CLK->Q at most dfxtp_1's | 9.59 fJ (1.258x); 3.21 fJ (1.232x); 5.37 / 4.18 us (1.113x) | `energy_ratio <= 1.258; mep_ratio <= 1.232; clkq_ratio <= 1.113` | `check_targets: {energy,mep,clkq}_hamsff__dfbbp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy, minimum-energy point and CLK->Q, hamsff__dfbbp_c2mos_1 | as above | 11.5 fJ (1.506x); 3.54 fJ (1.357x); 7.00 / 6.23 us (1.450x) | `energy_ratio <= 1.506; mep_ratio <= 1.357; clkq_ratio <= 1.45` | `check_targets: {energy,mep,clkq}_hamsff__dfbbp_c2mos_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
-| energy and minimum-energy point, hamsff__dfbbp_nand_1 | as above | 11.9 fJ (1.557x); 8.01 fJ at 0.375 V (3.075x). CLK->Q met (0.509x) | `energy_ratio <= 1.557; mep_ratio <= 3.075` | `check_targets: {energy,mep}_hamsff__dfbbp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| energy and minimum-energy point, hamsff__dfbbp_nand_1 | the NAND cells at most 1.2x dfrtp_1's (9.14 fJ; 3.13 fJ) | 11.9 fJ (1.557x); 8.01 fJ at 0.375 V (3.075x). CLK->Q met (0.509x) | `energy_ratio <= 1.557; mep_ratio <= 3.075` | `check_targets: {energy,mep}_hamsff__dfbbp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| NAND-MSFF toggling monotonic in the supply, hamsff__dfxtp_nand_1 | at every bench corner no supply at or below 0.6 V toggles below one that failed | toggles again below a failing supply at ss_027C (fails at 0.35 V, toggles at 0.325-0.25 V), tt_n40C (fails at 0.5 V, toggles at 0.45 and 0.425 V) and ss_n40C (fails at 0.6 V, toggles at 0.575 V): a static hazard of the gated latches, whose outcome the simulator's time step decides (docs/devices.md, "The NAND-MSFF's failures") | `toggles_again <= 4` | `check_targets: nand_monotonic_hamsff__dfxtp_nand_1_{ss_027C,tt_n40C,ss_n40C}` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| NAND-MSFF toggling monotonic in the supply, hamsff__dfbbp_nand_1 | as above | toggles again below a failing supply at tt_027C (fails at 0.225 V, toggles at 0.175 V), ss_027C (0.3 V; 0.25 V) and tt_n40C (0.45 V; 0.425 and 0.4 V) | `toggles_again <= 2` | `check_targets: nand_monotonic_hamsff__dfbbp_nand_1_{tt_027C,ss_027C,tt_n40C}` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | every cell in the Liberty at ss_n40C_0v50 | each cell characterised at every low-voltage corner | hamsff__dfxtp_nand_1 and hamsff__dfbbp_nand_1 are left out of lib/hamsff__ss_n40C_0v50.lib: at the slowest clock slew, min_pulse_width, hold and setup searches find no pass/fail bracket up to seconds; their stated lowest supplies are 0.80 and 0.60 V | `stated_supply_v >= 0.6` | `check_liberty: liberty_left_out_hamsff__{dfxtp_nand_1,dfbbp_nand_1}_ss_n40C_0v50` | `make liberty` (build/char/ss_n40C_0v50/<cell>/<cell>.fail, lib/manifest.txt) |
 | Liberty setup accuracy, hamsff__dfxtp_c2mos_1 | the independent bench captures at the file's setup + res and not at setup - res | D falling (and D rising at tt_025C_0v50): at setup - res the bench still captures (push-out 5.1-9.1 %, below the 10 % of a failed capture); at setup - 3 res it does not (at - 2 res it still captures at ss_025C_0v60): pessimistic by more than 1 and at most 3 resolutions | `pessimistic_res <= 3` | `check_liberty: liberty_acc_setup_hamsff__dfxtp_c2mos_1_{tt_025C_0v60,ss_025C_0v60,ff_025C_0v60,tt_025C_0v50,ss_025C_0v50,ff_025C_0v50}` | `tclsh tests/check_liberty.tcl` |
 | Liberty setup accuracy, hamsff__dfbbp_c2mos_1 | as above | D falling at tt_025C_0v60, ss_025C_0v60, ff_025C_0v60, tt_025C_0v50, ss_025C_0v50 and D rising at ff_125C_0v50: at setup - res the bench still captures (push-out 6.1-9.6 %); at setup - 3 res it does not (at - 2 res it still captures at tt_025C_0v60, ss_025C_0v60 and ss_025C_0v50): pessimistic by more than 1 and at most 3 resolutions | `pessimistic_res <= 3` | `check_liberty: liberty_acc_setup_hamsff__dfbbp_c2mos_1_{tt_025C_0v60,ss_025C_0v60,ff_025C_0v60,tt_025C_0v50,ss_025C_0v50,ff_125C_0v50}` | `tclsh tests/check_liberty.tcl` |
 | Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V | as above | setup (D rising) at tt_025C_0v40 and ss_025C_0v40 (push-out 8.9 and 7.6 % at setup - res), hold (D falling) at ss_025C_0v40 and ff_025C_0v40 (2.7 and 9.1 %): at the file's value - 2 res the bench no longer captures: pessimistic by more than 1 and at most 2 resolutions | `pessimistic_res <= 2` | `check_liberty: liberty_acc_setup_hamsff__dfxtp_tg_1_{tt_025C_0v40,ss_025C_0v40}`, `check_liberty: liberty_acc_hold_hamsff__dfxtp_tg_1_{ss_025C_0v40,ff_025C_0v40}` | `tclsh tests/check_liberty.tcl` |
 | Liberty setup and hold accuracy at ss_n40C_0v50 | setup and hold within res | the bench finds no reference CLK->Q (Q did not switch with D far from the edge, its clock at a 2.3 ms slew); CLK->Q there is within 3 % for all four cells | `unmeasured == no_reference_clkq` | `check_liberty: liberty_acc_{setup,hold}_hamsff__{dfxtp_tg_1,dfbbp_tg_1,dfxtp_c2mos_1,dfbbp_c2mos_1}_ss_n40C_0v50` | `tclsh tests/check_liberty.tcl` |
 | Liberty tables grow with the load at ss_n40C_0v50 | every delay and transition table grows with the load | at the slowest input slews (3.1-19 ms) a delay falls from one load to the next or a transition from the lightest to the heaviest load: dfbbp_c2mos_1 RESET_B->Q cell_fall (3 places) and fall_transition (3), SET_B->Q fall_transition (1); dfbbp_tg_1 CLK->Q cell_fall (4), RESET_B->Q cell_fall (2), SET_B->Q fall_transition (1); dfxtp_c2mos_1 CLK->Q cell_fall (3) and cell_rise (1); dfxtp_tg_1 CLK->Q cell_fall (5); the largest fall 24.9 % (dfbbp_tg_1 SET_B->Q fall_transition at the slowest slew, 19.2 ms) | `falls <= 7; largest_fall_pct <= 24.891` | `check_liberty: liberty_monotonic_hamsff__{dfxtp_tg_1,dfbbp_tg_1,dfxtp_c2mos_1,dfbbp_c2mos_1}_ss_n40C_0v50` | `tclsh tests/check_liberty.tcl` |
-| `make test` on two cores with every cell of the specification | at most 60 min on 2 cores with the 18 cells (drive strengths 1, 2 and 4) | 6 cells measured: 44.8 min wall, 71.3 min CPU (reports/make_test_time.csv); projected from the cost per cell of that run, 18 cells about 120 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell), the per-cell functional simulation, the independent accuracy bench and the toggle check | `cells == 6; wall_min <= 44.8` | `check_targets: make_test_two_cores` | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
+| `make test` on two cores with every cell of the specification | at most 60 min on 2 cores with the 18 cells (drive strengths 1, 2 and 4) | 6 cells measured at 7918fea: 38.8 min wall, 62.4 min CPU, 1137 checks (reports/make_test_time.csv; the other six cores busy with benches); the projection by part of the 607ea80 run (44.8 min: 18 cells about 120 min) scaled to this one: 18 cells about 105 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell), the per-cell functional simulation, the independent accuracy bench and the toggle check | `cells == 6; wall_min <= 38.8` | `check_targets: make_test_two_cores` | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
 | drive strengths 2 and 4 of the plain flip-flops | `hamsff__dfxtp_{tg,c2mos,nand}_{2,4}`, each with every view and check of the drive-1 cells | not built | `built == no` | `check_targets: spec_cell_hamsff__dfxtp_{tg,c2mos,nand}_{2,4}` | `cells/<cell>/` (`tclsh tests/check_targets.tcl`) |
 | drive strengths 2 and 4 of the set/reset flip-flops | `hamsff__dfbbp_{tg,c2mos,nand}_{2,4}`, each with every view and check of the drive-1 cells | not built | `built == no` | `check_targets: spec_cell_hamsff__dfbbp_{tg,c2mos,nand}_{2,4}` | `cells/<cell>/` (`tclsh tests/check_targets.tcl`) |
 | Liberty power, leakage and capacitance against an independent bench | every internal power, leakage and pin capacitance entry type compared with a bench that shares nothing with the characteriser, at every corner | not built: nothing independent reads these entries | `built == no` | `check_targets: spec_check_liberty_power_bench` | `tests/check_liberty_power.tcl` |
@@ -198,9 +200,13 @@ netlists are cross-checked against (`pex/`).
 prints its wall and CPU time (`[liberty]   done: ... (12 min 22 s, 1444 s CPU)`), and the
 test runner the wall and CPU time of every part at the end of `build/logs/tests.log`.
 
-- `make test` on a clean clone pinned to two cores, nothing else on them
-  (`git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run`,
-  at 607ea80): **44.8 min wall, 71.3 min CPU, "822 passed, 0 failed"**. Per part:
+- `make test` on a clean clone pinned to two cores
+  (`git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run`):
+  at 7918fea, the other six cores busy with benches, **38.8 min wall, 62.4 min CPU, "1137
+  passed, 0 failed"** (Liberty selection 14.7 min wall, 1730 s CPU; block 2.0 min); every run is
+  a line of `reports/make_test_time.csv`, the newest the one `check_targets` holds to the
+  target. At 607ea80, nothing else on the machine: 44.8 min wall, 71.3 min CPU, "822 passed, 0
+  failed". Per part, at 607ea80:
   | part | wall | CPU |
   |---|---:|---:|
   | set-up (KLayout-PEX's venv 0.5 min), cells, gates, testbeds, kit references | 1.2 min | 1.3 min |
@@ -220,10 +226,12 @@ test runner the wall and CPU time of every part at the end of `build/logs/tests.
   cell/corner session 26-631 s CPU on the netlists without coupling (all 66 pairs, 12247 s CPU)
   and 15525 s CPU for the 67 pairs on the coupled ones; the accuracy bench grows with the cells
   of each file.
-- Projected on two cores, every part that grows with the cells scaled with their count:
+- Projected on two cores from the 607ea80 run, every part that grows with the cells scaled with
+  their count (the 7918fea run scales it by 0.87: 18 cells about 105 min):
   **18 cells about 120 min** (Liberty selection 51 min, per-cell checks 24 min,
-  `check_liberty` 17 min, `check_toggle` 9 min, block 8 min, the rest 11 min); **36 cells
-  about 230 min**. Both over the 60-min target: a row of `docs/not-yet-met.md`.
+  `check_liberty` 17 min, `check_toggle` 9 min, block 8 min, the rest 11 min), the
+  specification's 18 cells (drive strengths 1, 2 and 4 of the six). Over the 60-min target: a
+  row of `docs/not-yet-met.md`.
 - `make` on a fresh clone characterises nothing and runs no bench whose inputs are unchanged
   (`lib/manifest.txt`, `reports/manifest.txt`); a full Liberty re-characterisation
   (`rm lib/manifest.txt; make liberty`) is 69 ngspice sessions, 15525 s of ngspice CPU and
