@@ -42,15 +42,15 @@ set tcl0 [slurp $tcl]
 set sp0 [slurp $sp]
 
 # The cell script (SCRIPT, by default the victim's), drawn with DEVICES (a "devices"
-# option); the first row-A gate takes the role "first" where DEVICES has one; every other
-# role is dropped.
+# option); the first row-A gate takes the role "clk" (one of the technology's device_roles)
+# where DEVICES has one; every other gate's role is dropped, so it draws as "default".
 proc variant {devices {script ""}} {
     global tcl0
     if {$script eq ""} { set script $tcl0 }
     return "rename hamsff::cell hamsff::cell_as_drawn
 proc hamsff::cell {name pins rowA rowB {options {}}} {
     set k 0
-    set rowA \[lmap c \$rowA {expr {\[lindex \$c 0\] eq \"g\" && \[incr k\] == 1 && [dict exists $devices first] ? \[concat \[lrange \$c 0 2\] first\] : \[lrange \$c 0 2\]}}\]
+    set rowA \[lmap c \$rowA {expr {\[lindex \$c 0\] eq \"g\" && \[incr k\] == 1 && [dict exists $devices clk] ? \[concat \[lrange \$c 0 2\] clk\] : \[lrange \$c 0 2\]}}\]
     set rowB \[lmap c \$rowB {lrange \$c 0 2}\]
     dict set options devices [list $devices]
     hamsff::cell_as_drawn \$name \$pins \$rowA \$rowB \$options
@@ -110,7 +110,7 @@ record "sizes-fault-schematic-sizes-caught-by-lvs" [expr {$rc != 0 && [string ma
 # ---- a mixed row side: LVTN drawn as a group, both DRC engines clean ---------------------
 # (the p side plain pfet_01v8: an hvtp band over it would stand within lvtn.9's 0.38 um of
 # the lvtn group, which the generator refuses)
-set mixed [list default [list n {nfet_01v8 0.52 0.15} p {pfet_01v8 0.84 0.15}] first [list n {nfet_01v8_lvt 0.52 0.15}]]
+set mixed [list default [list n {nfet_01v8 0.52 0.15} p {pfet_01v8 0.84 0.15}] clk [list n {nfet_01v8_lvt 0.52 0.15}]]
 spit $scratch/$tcl [variant $mixed]
 lassign [in_scratch make -s build/stamps/$victim.cell] rc out
 set mag $scratch/build/cells/$victim/$victim.mag
@@ -138,11 +138,11 @@ spit $scratch/$tcl [variant [list default [list n {nfet_01v8_lvt 0.60 0.15}]]]
 lassign [in_scratch make -s build/stamps/$victim.cell] rc out
 set e [build_error $victim]
 record "sizes-fault-wide-nfet-refused" [expr {$rc != 0 && [string match "*W=0.60 outside*" $e]}] "make rc $rc: $e"
-spit $scratch/$tcl [variant [list default [list n {nfet_01v8 0.52 0.35}] first [list n {nfet_01v8_lvt 0.52 0.35}]]]
+spit $scratch/$tcl [variant [list default [list n {nfet_01v8 0.52 0.35}] clk [list n {nfet_01v8_lvt 0.52 0.35}]]]
 lassign [in_scratch make -s build/stamps/$victim.cell] rc out
 set e [build_error $victim]
 record "sizes-fault-lvtn-near-gate-refused" [expr {$rc != 0 && [string match "*LVTN * reaches the nfet_01v8 gate*" $e]}] "make rc $rc: $e"
-spit $scratch/$tcl [variant [list default [list n {nfet_01v8_lvt 0.52 0.25}] first [list n {nfet_01v8_lvt 0.42 0.25}]]]
+spit $scratch/$tcl [variant [list default [list n {nfet_01v8_lvt 0.52 0.25}] clk [list n {nfet_01v8_lvt 0.42 0.25}]]]
 lassign [in_scratch make -s build/stamps/$victim.cell] rc out
 set e [build_error $victim]
 record "sizes-fault-w-step-refused" [expr {$rc != 0 && [string match "*W=0.42 L=0.25 beside a wider device*poly.4*" $e]}] "make rc $rc: $e"
@@ -160,7 +160,7 @@ set wcell [expr {"hamsff__dfxtp_tg_1" in $cells ? "hamsff__dfxtp_tg_1" : $victim
 set wsp [slurp cells/$wcell/$wcell.spice]
 lassign [dict get $::hamsff::device_default n] wflav ww wl
 set wider [format %.3f [expr {$ww + 0.005}]]
-spit $scratch/cells/$wcell/$wcell.tcl [variant [list default $::hamsff::device_default first [list n [list $wflav $wider $wl]]] [slurp cells/$wcell/$wcell.tcl]]
+spit $scratch/cells/$wcell/$wcell.tcl [variant [list default $::hamsff::device_default clk [list n [list $wflav $wider $wl]]] [slurp cells/$wcell/$wcell.tcl]]
 set n [regsub -line "^(X\\S+ \\S+ CLK \\S+ \\S+ sky130_fd_pr__nfet\\S* w=)$ww " $wsp "\\1$wider " wsp2]
 spit $scratch/cells/$wcell/$wcell.spice $wsp2
 lassign [in_scratch make -s build/stamps/$wcell.ok] rc out
