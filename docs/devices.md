@@ -14,6 +14,9 @@ reports, not the schematic tables here, give each cell's lowest supply.
 | `hamsff__dfxtp_nand_1`, `hamsff__dfbbp_nand_1` | every role: clock inverter, clocked NAND2s, latch NANDs, output | `nfet_01v8` | 0.52 / 0.40 (study: 0.50) | `pfet_01v8` | 0.52 / 0.20 | none (no lvtn) |
 
 Before the study every cell used `nfet_01v8_lvt` 0.52 / 0.15 with `pfet_01v8` 0.84 / 0.15.
+The NAND cells' devices are to change to candidate h6 of the study on the extracted cells
+(`pfet_01v8_hvt` 0.42 / 0.15 with the same nfets; "The NAND-MSFF" below), which removes the
+static hazard of their latches; that change waits for the characteriser (see there).
 The roles of every schematic device are listed in one place, `study/roles.tcl` (clk, pass,
 fwd, keep, out; a device missing there, or a name there missing from the schematic, is an
 error). The study tried per-role choices too (weak keepers, smaller clock inverters); none
@@ -210,6 +213,243 @@ pfet at 0.63) for less switched capacitance, at sf and fs:
   and C2MOS cells no longer toggle at fs below 0.5 V (the nfet is the slow side there).
   Narrower pfets or smaller clock inverters alone, role by role, are the runs left.
 
+
+## Energy: widths per role on the extracted cells
+
+The specification asks for less energy than the kit at 0.5 V: every plain TG and C2MOS cell at
+most 0.9x kit `sky130_fd_sc_hd__dfxtp_1`, every set/reset TG and C2MOS cell at most 0.9x
+`sky130_fd_sc_hd__dfrtp_1`, the NAND cells at most 1.2x, at 0.5 V tt_027C and at the
+minimum-energy point, against the kit cell extracted alike, without raising any cell's stated
+lowest supply. This study sizes each device role (`hamsff::device_roles` in
+tech/hamsff_tech.tcl: clk, pass, fwd, keep, out; every gate column of every layout script names
+its role) on the extracted cells: `study/run.tcl -extracted` draws each candidate with the
+cell's own layout script (`study/variant_build.tcl`: the candidate replaces the cell's
+`devices` option), extracts it with `scripts/extract.tcl` as `make` does, and runs it in the
+toggle bench (bench/toggle.tcl, its own tolerances, FO4 clock rule) beside the kit's flip-flops
+extracted alike, one session per candidate and corner. The roles of the layout scripts were
+checked against the schematics' (study/roles.tcl): a candidate with a different width per
+role, drawn, extracted and compared by netgen with the schematic written for the same
+candidate, matches for all six cells; a width changed in the schematic alone gives property
+errors. Every candidate draws at the cell's own area (each band holds every width tried; the
+cell width is set by its columns, reports/cells.md). A candidate's stated lowest supply (every
+bench corner and the mismatch run) is measured by `make` only for the one chosen
+(reports/mismatch.md, reports/stated_supply.csv); the study's per-corner points are what the
+choice is made on.
+
+### TG and C2MOS cells
+
+Candidates (`study/cand_energy2.tcl`, `study/cand_energy3.tcl`; `nfet_01v8` / `pfet_01v8_hvt`
+W in um, L = 0.15 um):
+
+| candidate | clk | pass | fwd | keep | out |
+|---|---|---|---|---|---|
+| cur (the cells today) | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 |
+| u42 | 0.42 / 0.42 | 0.42 / 0.42 | 0.42 / 0.42 | 0.42 / 0.42 | 0.42 / 0.42 |
+| r1 | 0.42 / 0.42 | 0.42 / 0.42 | 0.42 / 0.64 | 0.42 / 0.42 | 0.42 / 0.64 |
+| r2 | 0.42 / 0.42 | 0.42 / 0.42 | 0.52 / 0.84 | 0.42 / 0.42 | 0.52 / 0.84 |
+| r3 | 0.42 / 0.64 | 0.42 / 0.42 | 0.42 / 0.64 | 0.42 / 0.42 | 0.42 / 0.64 |
+| t1 | 0.42 / 0.42 | 0.42 / 0.42 | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 |
+| t2 | 0.42 / 0.42 | 0.42 / 0.42 | 0.52 / 0.84 | 0.42 / 0.64 | 0.52 / 0.84 |
+| t3 | 0.52 / 0.84 | 0.42 / 0.42 | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 |
+| t4 | 0.42 / 0.42 | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 | 0.52 / 0.84 |
+| t5 | 0.42 / 0.64 | 0.42 / 0.42 | 0.52 / 0.84 | 0.42 / 0.42 | 0.52 / 0.84 |
+
+The n band takes at most 0.52 um; at W = 0.36 um (the models' smallest bin) ngspice stopped
+("could not find a valid modelname"), so 0.42 um is the floor on both sides. Lowest toggling
+supply (V) per corner (`-`: fails at the top supply swept; a corner left blank was not run for
+that candidate), energy and CLK->Q (mean of rise and fall) at 0.5 V tt_027C, minimum-energy
+point at tt_027C; the kit rows come from the sessions of the first candidate (`sf`, `fs`: the
+27 C corners):
+
+| candidate | cell | tt | sf | fs | ss_n40C | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| cur | dfxtp_tg_1 | 0.125 | 0.3 | 0.2 | 0.375 | 0.375 | 8.39 | 4.77 | 0.25, 2.88 |
+| cur | dfxtp_c2mos_1 | 0.125 | 0.325 | 0.25 | 0.375 | 0.375 | 9.23 | 5.82 | 0.225, 3.03 |
+| cur | dfbbp_tg_1 | 0.125 | 0.3 | 0.575 | 0.375 | 0.575 | 9.59 | 5.37 | 0.25, 3.21 |
+| cur | dfbbp_c2mos_1 | 0.125 | 0.325 | 0.7 | 0.375 | 0.7 | 11.5 | 7 | 0.225, 3.54 |
+| sky130_fd_sc_hd__dfxtp_1 |  | 0.15 | 0.4 | 0.55 | 0.425 | 0.55 | 7.49 | 4.83 | 0.25, 2.62 |
+| sky130_fd_sc_hd__dfrtp_1 |  | 0.15 | 0.4 | 0.575 | 0.425 | 0.575 | 7.62 | 6.07 | 0.25, 2.61 |
+| sky130_fd_sc_hd__dfbbp_1 |  | 0.15 | 0.4 | 0.7 | 0.425 | 0.7 | 8.65 | 9.21 | 0.25, 3.2 |
+| u42 | dfxtp_tg_1 | 0.125 | - | 0.55 | 0.4 | - | 7.08 | 6.19 | 0.25, 2.35 |
+| u42 | dfxtp_c2mos_1 | 0.125 | - | 0.7 | 0.4 | - | 7.92 | 7.71 | 0.225, 2.49 |
+| u42 | dfbbp_tg_1 | 0.125 | - | 0.8 | 0.4 | - | 8.12 | 7.01 | 0.25, 2.63 |
+| u42 | dfbbp_c2mos_1 | 0.125 | - | 0.8 | 0.4 | - | 10 | 9.55 | 0.225, 2.96 |
+| r1 | dfxtp_tg_1 | 0.125 | 0.325 | 0.55 | 0.4 | 0.55 | 7.15 | 5.36 | 0.25, 2.37 |
+| r1 | dfxtp_c2mos_1 | 0.125 | 0.375 | 0.7 | 0.4 | 0.7 | 8 | 6.79 | 0.225, 2.52 |
+| r1 | dfbbp_tg_1 | 0.125 | 0.325 | 0.8 | 0.4 | 0.8 | 8.23 | 6.13 | 0.25, 2.67 |
+| r1 | dfbbp_c2mos_1 | 0.125 | 0.375 | - | 0.4 | - | 10.2 | 8.6 | 0.225, 3.01 |
+| r2 | dfxtp_tg_1 | 0.125 | 0.325 | 0.3 | 0.4 | 0.4 | 7.27 | 5.44 | 0.25, 2.44 |
+| r2 | dfxtp_c2mos_1 | 0.125 | 0.375 | 0.7 | 0.375 | 0.7 | 8.11 | 6.98 | 0.225, 2.61 |
+| r2 | dfbbp_tg_1 | 0.125 | 0.325 | 0.7 | 0.375 | 0.7 | 8.37 | 6.04 | 0.25, 2.75 |
+| r2 | dfbbp_c2mos_1 | 0.125 | 0.375 | 0.8 | 0.375 | 0.8 | 10.3 | 8.81 | 0.225, 3.1 |
+| r3 | dfxtp_tg_1 | 0.125 | 0.325 | 0.575 | 0.4 | 0.575 | 7.26 | 4.47 | 0.25, 2.41 |
+| r3 | dfxtp_c2mos_1 | 0.125 | 0.375 | 0.7 | 0.4 | 0.7 | 8.13 | 5.72 | 0.225, 2.56 |
+| r3 | dfbbp_tg_1 | 0.125 | 0.325 | 0.8 | 0.4 | 0.8 | 8.33 | 5.31 | 0.25, 2.71 |
+| r3 | dfbbp_c2mos_1 | 0.125 | 0.375 | - | 0.4 | - | 10.3 | 7.68 | 0.225, 3.04 |
+| t1 | dfxtp_tg_1 | 0.125 | 0.325 | 0.25 | - | - | 7.46 | 5.47 | 0.25, 2.54 |
+| t1 | dfxtp_c2mos_1 | 0.125 | 0.375 | 0.7 | - | - | 8.49 | 7.26 | 0.225, 2.74 |
+| t1 | dfbbp_tg_1 | 0.125 | 0.325 | 0.7 | - | - | 8.64 | 6.08 | 0.25, 2.87 |
+| t1 | dfbbp_c2mos_1 | 0.125 | 0.4 | 0.8 | - | - | 10.7 | 9.11 | 0.225, 3.24 |
+| t2 | dfxtp_tg_1 | 0.125 | 0.325 | 0.25 | - | - | 7.34 | 5.45 | 0.25, 2.47 |
+| t2 | dfxtp_c2mos_1 | 0.125 | 0.35 | 0.7 | - | - | 8.26 | 7.09 | 0.225, 2.65 |
+| t2 | dfbbp_tg_1 | 0.125 | 0.325 | 0.7 | - | - | 8.49 | 6.07 | 0.25, 2.79 |
+| t2 | dfbbp_c2mos_1 | 0.125 | 0.375 | 0.8 | - | - | 10.5 | 8.93 | 0.225, 3.15 |
+| t3 | dfxtp_tg_1 | 0.125 | 0.3 | 0.3 | 0.425 | 0.425 | 7.79 | 4.67 | 0.25, 2.67 |
+| t3 | dfxtp_c2mos_1 | 0.125 | 0.375 | 0.7 | 0.425 | 0.7 | 8.85 | 6.13 | 0.225, 2.89 |
+| t3 | dfbbp_tg_1 | 0.125 | 0.3 | 0.575 | 0.425 | 0.575 | 8.96 | 5.3 | 0.25, 3 |
+| t3 | dfbbp_c2mos_1 | 0.125 | 0.375 | 0.7 | 0.425 | 0.7 | 11 | 7.42 | 0.225, 3.38 |
+| t4 | dfxtp_tg_1 | 0.125 | 0.325 | 0.3 | 0.375 | 0.375 | 8.07 | 5.65 | 0.25, 2.76 |
+| t4 | dfxtp_c2mos_1 | 0.15 | 0.3 | 0.4 | 0.375 | 0.4 | 8.87 | 7 | 0.225, 2.88 |
+| t4 | dfbbp_tg_1 | 0.125 | 0.325 | 0.7 | 0.375 | 0.7 | 9.27 | 6.24 | 0.25, 3.09 |
+| t4 | dfbbp_c2mos_1 | 0.15 | 0.3 | 0.7 | 0.4 | 0.7 | 11.1 | 8.8 | 0.225, 3.39 |
+| t5 | dfxtp_tg_1 | 0.125 | 0.325 | 0.3 | - | - | 7.37 | 4.53 | 0.25, 2.48 |
+| t5 | dfxtp_c2mos_1 | 0.125 | 0.375 | 0.7 | - | - | 8.24 | 5.81 | 0.225, 2.65 |
+| t5 | dfbbp_tg_1 | 0.125 | 0.325 | 0.7 | - | - | 8.47 | 5.19 | 0.25, 2.78 |
+| t5 | dfbbp_c2mos_1 | 0.125 | 0.375 | 0.8 | - | - | 10.4 | 7.33 | 0.225, 3.14 |
+
+What it says:
+- **Widths alone do not reach 0.9x.** With every device at the floor (u42) the cells draw 7.08
+  (dfxtp_tg_1, 0.945x kit dfxtp_1), 7.92 (dfxtp_c2mos_1, 1.06x), 8.12 (dfbbp_tg_1, 1.07x kit
+  dfrtp_1) and 10.0 fJ (dfbbp_c2mos_1, 1.32x). The kit's dfxtp_1 draws 3.9 fJ from its
+  schematic netlist and 7.49 fJ extracted (reports/topology.md, like with like): wiring and
+  junctions are half of the energy, and in these cells every diffusion node between two gates is
+  0.53 um long (the generator's 0.34 um contact/gate column pitch) where the kit's contacted
+  pitch leaves 0.27 um. The 0.9x target needs the denser layout (diffusion shared at the
+  contacted pitch), not narrower devices: rows of [not-yet-met.md](not-yet-met.md).
+- **fs bounds every narrower candidate.** At fs_027C the nfets are slow (0.04x tt in
+  subthreshold) and the hvt pfets fast (85x): a node held low by a narrow nfet sits above 10 %
+  of the supply ("Q=0.0976 V after edge 3" for dfxtp_tg_1 u42 at 0.5 V) and the cell stops
+  toggling. Narrowing the C2MOS stacks or the set/reset cells' NAND2s raises their fs lowest
+  supply (dfxtp_c2mos_1 0.25 -> 0.7 V, dfbbp_tg_1 0.575 -> 0.7-0.8 V); narrowing the latch and
+  output p devices raises sf (r1, u42).
+- **What is left is small.** The candidates that keep every corner at or below the cell's stated
+  lowest supply save 3-7 %: t4 (clock inverters at the floor) 3.8 % for dfxtp_tg_1 (sf 0.3 ->
+  0.325 V, ss_n40C 0.375 V), 3.9 % for dfxtp_c2mos_1 (fs 0.4 V, under its stated 0.6 V); t3
+  (pass devices at the floor) 7 % for dfxtp_tg_1 and 6.6 % for dfbbp_tg_1, but its ss_n40C
+  session failed every flip-flop at 0.4 V, the kit's three included, and passed them at 0.375
+  V: at ss_n40C the kit's own flip-flops moved from 0.375 to 0.425 V between two sessions that
+  differ only in the other flip-flops they hold, so points there within 50 mV are within the
+  study's noise.
+- **The choice: the TG and C2MOS cells keep their devices** (one pair per side, the table at the
+  top): no candidate reaches the target, and the 3-7 % the safe ones offer is not worth a
+  stated supply at the edge of the study's noise; the widths are chosen again when the cells
+  are redrawn at the contacted pitch, where the junctions that dominate shrink.
+
+### The NAND-MSFF: a static hazard of its gated latches, removed by the pfets (not yet drawn)
+
+With the devices of the first device study (`nfet_01v8` 0.52 / 0.40, `pfet_01v8` 0.52 / 0.20:
+"ncur" below) `hamsff__dfxtp_nand_1` and `hamsff__dfbbp_nand_1` toggle at some supplies and not
+at others below 0.6 V (ss_n40C: toggles at 0.6 and 0.575 V, fails at 0.55-0.475, toggles at
+0.45-0.4; tt_n40C alike), so the bench's lowest supply (every higher point toggles) is 0.8 and
+0.6 V. Waveforms of the schematic at tt_n40C 0.45 V (the bench's deck, internal nodes written)
+show why. At the rising CLK edge the slave opens (b2 falls 0.0524 P after the edge) before clkb
+has fallen (0.0533 P); while clkb falls, the master's first NAND a1 = NAND(D, clkb) rises through
+its clkb pfet before clkb has turned off the clkb nfet of the second NAND a2 = NAND(a1, clkb):
+a2 glitches low, the master latch (mq, mqb) flips, and the open slave passes the flipped value
+on (Q falls at 0.0538 P and rises again at 0.0589 P: a missed toggle). Whether a2's glitch
+flips the latch is a close race: the same deck with the time step capped 10x finer toggles at
+every edge, and with 20 forced points along each clock edge it misses other edges. The race is
+won by slowing a1's rise against clkb's fall, that is by the clocked NANDs' pfets: `pfet_01v8`
+conducts 50x more than `nfet_01v8` at 0.3 V tt (reports/topology.md, "What each corner does to
+the devices"), `pfet_01v8_hvt` 0.28x. Candidates (`study/cand_nand.tcl`, `cand_nand2.tcl`,
+`cand_nand3.tcl`; n / p, W / L in um; `p` = `pfet_01v8`, `phvt` = `pfet_01v8_hvt`):
+
+| candidate | clk | the NANDs |
+|---|---|---|
+| ncur (the cells before) | n 0.52 / 0.40, p 0.52 / 0.20 | n 0.52 / 0.40, p 0.52 / 0.20 |
+| ncurc | n 0.52 / 0.15, p 0.42 / 0.20 | as ncur |
+| m4 | n 0.52 / 0.15, p 0.52 / 0.20 | as ncur |
+| m3, m6 | as the NANDs | n 0.52 / 0.25, p 0.52 / 0.20 (m3), 0.42 / 0.20 (m6) |
+| m5 | as the NANDs | n 0.52 / 0.15, p 0.42 / 0.20 |
+| nk, nk42, nk52 | as the NANDs | n 0.52 / 0.15, phvt 0.84 / 0.15 (nk); n 0.42, phvt 0.42 (nk42); n 0.52, phvt 0.42 (nk52) |
+| h1, h2, h6 | as the NANDs | n 0.52 / 0.40, phvt 0.84, 0.64, 0.42 / 0.15 |
+| h4 | as the NANDs | n 0.42 / 0.40, phvt 0.84 / 0.15 |
+
+Only h2 and h6 ran at all nine corners and down the tt sweep; for the others `-` marks a corner not run, and their tt column and minimum-energy point read 0.5 V because only 0.5 V was run at tt. A lowest supply equal to the lowest one swept (fs 0.25 V, ss_n40C 0.35 V, tt_n40C 0.275 V) toggled at every point swept there.
+
+| candidate | cell | tt | ss | ff | sf | fs | tt_n40C | ss_n40C | tt_125 | ss_125 | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ncur | dfxtp_nand_1 | 0.3 | - | - | 0.375 | 0.3 | 0.55 | 0.575 | - | - | - | 11.2 | 2.16 | 0.35, 7.27 |
+| ncur | dfbbp_nand_1 | 0.225 | - | - | 0.3 | 0.35 | 0.55 | 0.6 | - | - | - | 11.8 | 2.46 | 0.4, 8.21 |
+| sky130_fd_sc_hd__dfxtp_1 |  | 0.15 | 0.25 | 0.125 | 0.4 | 0.55 | 0.275 | 0.375 | 0.15 | 0.25 | 0.55 | 7.49 | 4.83 | 0.25, 2.62 |
+| sky130_fd_sc_hd__dfrtp_1 |  | 0.15 | 0.25 | 0.15 | 0.4 | 0.575 | 0.3 | 0.4 | 0.2 | 0.4 | 0.575 | 7.62 | 6.07 | 0.25, 2.61 |
+| sky130_fd_sc_hd__dfbbp_1 |  | 0.15 | 0.25 | 0.15 | 0.4 | 0.7 | 0.3 | 0.375 | 0.175 | 0.35 | 0.7 | 8.65 | 9.21 | 0.25, 3.2 |
+| ncurc | dfxtp_nand_1 | 0.3 | - | - | 0.325 | 0.35 | 0.5 | 0.7 | - | - | - | 11 | 2.06 | 0.35, 7.08 |
+| ncurc | dfbbp_nand_1 | 0.275 | - | - | 0.375 | 0.35 | 0.5 | 0.7 | - | - | - | 11.7 | 2.3 | 0.35, 8.07 |
+| nk | dfxtp_nand_1 | 0.125 | - | - | 0.3 | 0.7 | 0.275 | 0.35 | - | - | - | 10.7 | 4.95 | 0.25, 3.58 |
+| nk | dfbbp_nand_1 | 0.125 | - | - | 0.3 | 0.8 | 0.275 | 0.35 | - | - | - | 11.5 | 5.78 | 0.225, 3.8 |
+| nk42 | dfxtp_nand_1 | 0.125 | - | - | 0.35 | 0.8 | 0.275 | 0.375 | - | - | - | 8.93 | 5.72 | 0.225, 2.87 |
+| nk42 | dfbbp_nand_1 | 0.125 | - | - | 0.375 | - | 0.275 | 0.375 | - | - | - | 9.58 | 6.79 | 0.225, 3.05 |
+| nk42c | dfxtp_nand_1 | 0.125 | - | - | 0.35 | 0.8 | 0.275 | 0.375 | - | - | - | 8.99 | 5.75 | 0.225, 2.92 |
+| nk42c | dfbbp_nand_1 | 0.125 | - | - | 0.375 | - | 0.275 | 0.375 | - | - | - | 9.63 | 6.83 | 0.225, 3.1 |
+| nk42c8 | dfxtp_nand_1 | 0.125 | - | - | 0.35 | 0.8 | 0.275 | 0.375 | - | - | - | 9.11 | 5.8 | 0.225, 2.95 |
+| nk42c8 | dfbbp_nand_1 | 0.125 | - | - | 0.375 | - | 0.275 | 0.375 | - | - | - | 9.77 | 6.87 | 0.225, 3.13 |
+| nk52 | dfxtp_nand_1 | 0.125 | - | - | 0.375 | 0.6 | 0.275 | 0.35 | - | - | - | 9.46 | 5.13 | 0.25, 3.23 |
+| nk52 | dfbbp_nand_1 | 0.125 | - | - | 0.4 | 0.8 | 0.275 | 0.35 | - | - | - | 10.1 | 5.84 | 0.25, 3.42 |
+| m1 | dfxtp_nand_1 | 0.5 | - | - | 0.275 | 0.7 | 0.275 | 0.35 | - | - | - | 10.1 | 6.77 | 0.5, 10.1 |
+| m1 | dfbbp_nand_1 | 0.5 | - | - | 0.275 | 0.8 | 0.275 | 0.35 | - | - | - | 10.7 | 7.41 | 0.5, 10.7 |
+| m2 | dfxtp_nand_1 | 0.5 | - | - | 0.375 | 0.35 | 0.5 | 0.6 | - | - | - | 10.1 | 1.82 | 0.5, 10.1 |
+| m2 | dfbbp_nand_1 | 0.5 | - | - | 0.4 | 0.35 | 0.5 | 0.575 | - | - | - | 10.7 | 2.06 | 0.5, 10.7 |
+| m3 | dfxtp_nand_1 | 0.5 | - | - | 0.35 | 0.35 | 0.5 | 0.6 | - | - | - | 10.6 | 1.93 | 0.5, 10.6 |
+| m3 | dfbbp_nand_1 | 0.5 | - | - | 0.45 | 0.35 | 0.55 | 0.7 | - | - | - | 11.2 | 2.16 | 0.5, 11.2 |
+| m4 | dfxtp_nand_1 | 0.5 | - | - | 0.375 | 0.35 | 0.5 | 0.7 | - | - | - | 11.1 | 2.08 | 0.5, 11.1 |
+| m4 | dfbbp_nand_1 | 0.5 | - | - | 0.45 | 0.35 | 0.55 | 0.6 | - | - | - | 11.7 | 2.33 | 0.5, 11.7 |
+| m5 | dfxtp_nand_1 | 0.5 | - | - | 0.4 | 0.6 | 0.4 | 0.525 | - | - | - | 9.53 | 3.42 | 0.5, 9.53 |
+| m5 | dfbbp_nand_1 | 0.5 | - | - | 0.375 | 0.8 | 0.325 | 0.525 | - | - | - | 10.2 | 4.22 | 0.5, 10.2 |
+| m6 | dfxtp_nand_1 | 0.5 | - | - | 0.375 | 0.35 | 0.45 | 0.6 | - | - | - | 10.1 | 1.9 | 0.5, 10.1 |
+| m6 | dfbbp_nand_1 | 0.5 | - | - | 0.4 | 0.35 | 0.475 | 0.6 | - | - | - | 10.7 | 2.16 | 0.5, 10.7 |
+| h1 | dfxtp_nand_1 | 0.5 | - | - | 0.325 | 0.25 | 0.3 | 0.35 | - | - | - | 11.9 | 3.48 | 0.5, 11.9 |
+| h1 | dfbbp_nand_1 | 0.5 | - | - | 0.325 | 0.25 | 0.3 | 0.35 | - | - | - | 12.6 | 3.72 | 0.5, 12.6 |
+| h2 | dfxtp_nand_1 | 0.175 | 0.25 | 0.125 | 0.325 | 0.25 | 0.275 | 0.35 | 0.175 | 0.175 | 0.35 | 11.3 | 3.13 | 0.3, 4.98 |
+| h2 | dfbbp_nand_1 | 0.175 | 0.25 | 0.125 | 0.325 | 0.25 | 0.275 | 0.35 | 0.2 | 0.2 | 0.35 | 11.9 | 3.36 | 0.3, 5.23 |
+| h4 | dfxtp_nand_1 | 0.5 | - | - | 0.35 | 0.25 | 0.3 | 0.35 | - | - | - | 11.4 | 3.4 | 0.5, 11.4 |
+| h4 | dfbbp_nand_1 | 0.5 | - | - | 0.35 | 0.25 | 0.3 | 0.35 | - | - | - | 12.1 | 3.67 | 0.5, 12.1 |
+| h6 | dfxtp_nand_1 | 0.175 | 0.275 | 0.125 | 0.4 | 0.25 | 0.275 | 0.375 | 0.15 | 0.225 | 0.4 | 10.6 | 3.87 | 0.3, 4.75 |
+| h6 | dfbbp_nand_1 | 0.175 | 0.275 | 0.125 | 0.4 | 0.25 | 0.275 | 0.375 | 0.175 | 0.25 | 0.4 | 11.2 | 4.05 | 0.3, 4.97 |
+
+- Every candidate with `pfet_01v8` in the NANDs (ncur, m3, m5, m6) toggles again below a
+  failing supply at tt_n40C or ss_n40C or sf; a faster clock inverter alone (ncurc, m4) makes
+  the failures monotonic but no lower (0.5-0.7 V at the cold corners).
+- With `pfet_01v8_hvt` both cells toggle monotonically at every corner run, down to 0.275-0.35
+  V at the cold corners. A short nfet (L = 0.15, nk*) then fails at fs (0.7-0.8 V: the series
+  nfets of every NAND2 and NAND3 against the fast hvt pfets), the 0.40 um nfets keep fs at
+  0.25 V or below (h*).
+- **The choice: h6** (the NANDs' pfets `pfet_01v8_hvt` 0.42 / 0.15, the nfets unchanged), the least
+  energy among the candidates that toggle monotonically at every corner: drawn (the cell
+  scripts' `devices` option and the schematics alike), through DRC, LVS and the abutment
+  testbeds, and run by `make` in the full toggle bench and the mismatch run beside every other
+  cell, it gave: lowest supply per corner (tt, ss, ff, sf, fs, tt_n40C, ss_n40C, tt_125C,
+  ss_125C) 0.175, 0.275, 0.1, 0.375, 0.175, 0.275, 0.375, 0.15, 0.225 V for dfxtp_nand_1 and
+  0.175, 0.275, 0.1, 0.4, 0.2, 0.275, 0.375, 0.175, 0.25 V for dfbbp_nand_1, monotonic at every
+  corner; stated lowest supply 0.375 and 0.4 V (50 of 50 mismatch samples; 0.8 and 0.6 V
+  today, kit dfxtp_1 0.525 V); 10.6 and 11.2 fJ at 0.5 V tt (1.42x kit dfxtp_1, 1.47x kit
+  dfrtp_1; 11.2 and 11.9 fJ today); minimum-energy point 4.75 and 4.97 fJ at 0.3 V (7.19 and
+  8.01 fJ at 0.375 V today); CLK->Q 3.83 and 4.03 us (2.13 and 2.4 us today).
+- **What stops it: the characteriser.** The Liberty run of the redrawn cells failed at three
+  cell/corners at or above their new stated supply: dfxtp_nand_1 ss_025C_0v60 and
+  dfbbp_nand_1 ss_025C_0v50 `min_pulse_width` (CLK high, Q falling, fastest slew: "no
+  pass/fail bracket"), dfbbp_nand_1 ss_025C_0v40 non-sequential setup of SET_B/RESET_B. The
+  first was traced: the pulse search's stimulus clocks the opposite value in with a CLK pulse
+  as long as the arc's own delay and transition (`char/char.tcl`, `build`, `mpw_high`: S = 2 x
+  (delay + transition) of the Q edge searched), but the hvt pfets make Q's rise at ss much
+  slower than its fall, so Q stood at 0.30 V (half the supply) when CLK fell, the slave latch
+  held it there, and at the measured edge Q never crossed half the supply: no reference delay.
+  The search's own deck (the extracted cell at ss 0.6 V, 10.9 fF, its tolerances and time
+  step) with the clock-in pulse 10.6 us long instead of 5.6 us: Q rises to the rail (half the
+  supply at about 6.8 us after the edge, its fall takes 3.9 us) and falls at the measured edge
+  3.8 us after it. The fix sizes each search's clock-in pulse by the
+  slower of the two Q edges; it changes `char/char.tcl` and so re-characterises every cell at
+  every corner (4.7 h CPU), with the non-sequential search still to be understood. Until
+  then the NAND cells keep their devices and their non-monotonic corners stay rows of
+  [not-yet-met.md](not-yet-met.md).
+
+Reproduce (one corner; the variants are drawn once under OUTDIR/variants):
+
+```
+tclsh study/run.tcl study/cand_energy3.tcl fs build/study/energy3 -extracted -supplies "0.8 0.7 0.6 0.575 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2" hamsff__dfxtp_tg_1 hamsff__dfxtp_c2mos_1 hamsff__dfbbp_tg_1 hamsff__dfbbp_c2mos_1
+tclsh study/run.tcl study/cand_nand3.tcl ss_n40C build/study/nand3 -extracted -supplies "0.8 0.7 0.6 0.575 0.55 0.525 0.5 0.475 0.45 0.425 0.4 0.375 0.35" hamsff__dfxtp_nand_1 hamsff__dfbbp_nand_1
+tclsh study/report.tcl build/study/energy2 build/study/energy3
+```
 
 ## How the study was run
 
