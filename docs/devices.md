@@ -365,7 +365,7 @@ the devices"), `pfet_01v8_hvt` 0.28x. Candidates (`study/cand_nand.tcl`, `cand_n
 | h1, h2, h6 | as the NANDs | n 0.52 / 0.40, phvt 0.84, 0.64, 0.42 / 0.15 |
 | h4 | as the NANDs | n 0.42 / 0.40, phvt 0.84 / 0.15 |
 
-Only h2 and h6 ran at all nine corners and down the tt sweep; for the others `-` marks a corner not run, and their tt column and minimum-energy point read 0.5 V because only 0.5 V was run at tt. A lowest supply equal to the lowest one swept (fs 0.25 V, ss_n40C 0.35 V, tt_n40C 0.275 V) toggled at every point swept there.
+Only h2 and h6 ran at all nine corners; `-` marks a corner not run. The candidates ncur to nk52 ran the tt sweep; for m1 to m6, h1 and h4 the tt column and minimum-energy point read 0.5 V because only 0.5 V was run at tt. A lowest supply equal to the lowest one swept (fs 0.25 V, ss_n40C 0.35 V, tt_n40C 0.275 V) toggled at every point swept there.
 
 | candidate | cell | tt | ss | ff | sf | fs | tt_n40C | ss_n40C | tt_125 | ss_125 | worst | E at 0.5 V tt (fJ) | CLK->Q at 0.5 V tt (us) | min-energy point tt (V, fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
