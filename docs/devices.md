@@ -437,11 +437,17 @@ Only h2 and h6 ran at all nine corners; `-` marks a corner not run. The candidat
   The search's own deck (the extracted cell at ss 0.6 V, 10.9 fF, its tolerances and time
   step) with the clock-in pulse 10.6 us long instead of 5.6 us: Q rises to the rail (half the
   supply at about 6.8 us after the edge, its fall takes 3.9 us) and falls at the measured edge
-  3.8 us after it. The fix sizes each search's clock-in pulse by the
-  slower of the two Q edges; it changes `char/char.tcl` and so re-characterises every cell at
-  every corner (4.7 h CPU), with the non-sequential search still to be understood. Until
-  then the NAND cells keep their devices and their non-monotonic corners stay rows of
-  [not-yet-met.md](not-yet-met.md).
+  3.8 us after it. The fix sizes the pulse searches' clock-in pulse by the
+  slower of the two Q edges (S = 2 x (the larger delay + the larger transition)); tried on the
+  three failing cell/corners with the redrawn netlists (`tclsh char/char.tcl CELL NETLIST
+  CORNER OUTDIR INDEXFILE` from a copy with the fix), dfxtp_nand_1 at ss_025C_0v60
+  characterises (434 transients, 219 s), and dfbbp_nand_1's pulse searches bracket at
+  ss_025C_0v50 and ss_025C_0v40, but its non-sequential setup (nonseq_a: RESET_B released x
+  before SET_B, Q must stay within 10 % of the supply) fails at every x tried, from 0.8 us to
+  1.3 ms, at the fastest slews (SET_B/RESET_B slew indexes 0/0, 0/3, 3/0) at both corners: not
+  yet understood. The fix changes `char/char.tcl`, so it re-characterises every cell at every
+  corner (4.7 h CPU). Until both are done the NAND cells keep their devices and their
+  non-monotonic corners stay rows of [not-yet-met.md](not-yet-met.md).
 
 Reproduce (one corner; the variants are drawn once under OUTDIR/variants):
 
