@@ -444,8 +444,14 @@ Only h2 and h6 ran at all nine corners; `-` marks a corner not run. The candidat
   characterises (434 transients, 219 s), and dfbbp_nand_1's pulse searches bracket at
   ss_025C_0v50 and ss_025C_0v40, but its non-sequential setup (nonseq_a: RESET_B released x
   before SET_B, Q must stay within 10 % of the supply) fails at every x tried, from 0.8 us to
-  1.3 ms, at the fastest slews (SET_B/RESET_B slew indexes 0/0, 0/3, 3/0) at both corners: not
-  yet understood. The fix changes `char/char.tcl`, so it re-characterises every cell at every
+  1.3 ms, at the fastest slews (SET_B/RESET_B slew indexes 0/0, 0/3, 3/0) at both corners. The
+  search's own deck at ss_025C_0v50 (x = 0.82 us) shows why: with SET_B and RESET_B both low,
+  Q starts at 0.12 V and has reached only 0.32 V when RESET_B is released 45 us later, so it
+  is never within 10 % of the supply to stay there. Q's NAND3 then has two of its three series
+  nfets on (b1, and Qb, which RESET_B holds high) against one `pfet_01v8_hvt` 0.42 um (SET_B)
+  in deep subthreshold at ss 0.5 V; with RESET_B high Qb falls as Q rises, and SET_B->Q takes
+  3.3 us. The next candidates: wider hvt pfets in the output NANDs (h2's 0.64 um, or by role)
+  and the nonseq stimulus's settling sized from this state. The fix changes `char/char.tcl`, so it re-characterises every cell at every
   corner (4.7 h CPU). Until both are done the NAND cells keep their devices and their
   non-monotonic corners stay rows of [not-yet-met.md](not-yet-met.md).
 
