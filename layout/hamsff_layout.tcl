@@ -65,7 +65,7 @@ proc hamsff::place_columns {ncol} {
 
 # ---------------------------------------------------------------------------
 # Device sizes.  cell_devices: the cell's "devices" option (role -> side -> spec).
-# devices_override: when set (the device study, study/variant_build.tcl), it replaces every
+# devices_override: when set (the device study, scripts/build_cell.tcl DEVICES), it replaces every
 # cell's "devices" option, so one layout script draws each candidate's widths.
 namespace eval hamsff { variable cell_devices {}; variable drawn_gates {}; variable devices_override {} }
 
@@ -85,9 +85,6 @@ proc hamsff::device {role side} {
     variable device_roles
     if {$role ne "" && $role ni [concat default $device_roles]} {
         error "gate role '$role' is not one of the device roles ([join $device_roles {, }])"
-    }
-    foreach r [dict keys $cell_devices] {
-        if {$r ni [concat default $device_roles]} { error "devices: '$r' is not one of the device roles ([join $device_roles {, }])" }
     }
     check_device $spec $side $role
     return $spec
@@ -687,6 +684,10 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     if {[llength $rowA] != [llength $rowB]} { error "rows A and B must have the same column count" }
     set cell_devices [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]
     if {[dict size $devices_override]} { set cell_devices $devices_override }
+    variable device_roles
+    foreach r [dict keys $cell_devices] {
+        if {$r ni [concat default $device_roles]} { error "devices: '$r' is not one of the device roles ([join $device_roles {, }])" }
+    }
     set drawn_gates {}
     lassign [place_columns [llength $rowA]] width xs
     # start from an empty cell (a stale .mag of the same name must not be read)

@@ -14,9 +14,8 @@ set density_ref [dict get $::hamsff::targets density_kit]
 set kit_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc transistors {text cell} { results::transistors $text $cell }
 set kit_text [slurp $kit_spice]
-set ref_density [expr {[transistors $kit_text $density_ref] / [results::area $density_ref]}]
+set ref_density [expr {[results::transistors $kit_text $density_ref] / [results::area $density_ref]}]
 
 puts "# hamsff cells"
 puts ""
@@ -34,15 +33,15 @@ foreach cell $argv {
     set peer [hamsff::cell_get $cell kit_peer]
     set sch [slurp [file join $top cells $cell $cell.spice]]
     set devs [regexp -all -inline -line {^X\S+ .* (sky130_fd_pr__\S+) w=(\S+) l=(\S+)} $sch]
-    set n [transistors $sch $cell]
+    set n [results::transistors $sch $cell]
     set kinds {}
     foreach {- model w l} $devs { dict incr kinds "[string map {sky130_fd_pr__ {}} $model] W=$w L=$l" }
     set facts [slurp [file join $top build cells $cell $cell.facts]]
     set w [dict get $facts width]
     set area [expr {$w * $::hamsff::cell_height}]
     set pa [results::area $peer]
-    set pn [transistors $kit_text $peer]
-    set target [results::area_target_ratio $cell]
+    set pn [results::transistors $kit_text $peer]
+    set target [results::target_ratio area_ratio $cell]
     set ratio [expr {$area / $pa}]
     set dens [expr {$n / $area}]
     lassign [dict get $paper $topo] pc pdesc

@@ -46,16 +46,12 @@ proc results::transistors {text cell} {
     }
     return $n
 }
-# The area target of CELL: its kit peer's area times the specification's ratio.
-# The energy ratio to the kit reference a cell must reach (targets energy_ratio, by topology).
-proc results::energy_target_ratio {cell} {
-    set t [dict get $::hamsff::targets energy_ratio]
+# A ratio target of CELL from hamsff::targets: the entry of its key, else "default".  Area
+# (area_ratio) is keyed by footprint,topology; energy (energy_ratio) by topology.
+proc results::target_ratio {kind cell} {
+    set t [dict get $::hamsff::targets $kind]
     set key [hamsff::cell_get $cell topology]
-    return [expr {[dict exists $t $key] ? [dict get $t $key] : [dict get $t default]}]
-}
-proc results::area_target_ratio {cell} {
-    set t [dict get $::hamsff::targets area_ratio]
-    set key [hamsff::cell_get $cell footprint],[hamsff::cell_get $cell topology]
+    if {$kind eq "area_ratio"} { set key [hamsff::cell_get $cell footprint],$key }
     return [expr {[dict exists $t $key] ? [dict get $t $key] : [dict get $t default]}]
 }
 

@@ -58,7 +58,7 @@ bench::writefile $net $text
 # beside extracted cells
 if {$extracted} {
     set bench::tran_options $study::bench_tran_options
-    set kit [lmap e [bench::kit_entries] {concat $e [list [bench::subckt_pins [lindex $e 2] [lindex $e 1]]]}]
+    set kit [bench::kit_entries]
 } else {
     set kit [bench::kit_schematic_entries]
 }

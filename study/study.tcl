@@ -21,7 +21,6 @@ namespace eval study {
         phvt pfet_01v8_hvt
         plvt pfet_01v8_lvt
     }
-    variable role_names $::hamsff::device_roles
     # The specification's phase 2 corners.  tech/hamsff_tech.tcl's hamsff::corners is the
     # project's table; the study takes it when it holds these corners, else this list.
     variable phase2 {
@@ -74,14 +73,13 @@ proc study::roles_of {cell} {
 # ("all" first, then per-role overrides).
 proc study::candidate {spec} {
     variable flavour
-    variable role_names
     set c {}
     if {$spec eq "asis"} { return {} }
     foreach {what dev} $spec {
         lassign $dev nf nw nl pf pw pl
         set v [dict create n [list [dict get $flavour $nf] $nw $nl] p [list [dict get $flavour $pf] $pw $pl]]
         # "all" also sets the layout's role "default" (gate columns drawn without a role)
-        set rs [expr {$what eq "all" ? [concat default $role_names] : [list $what]}]
+        set rs [expr {$what eq "all" ? [concat default $::hamsff::device_roles] : [list $what]}]
         foreach r $rs { dict set c $r $v }
     }
     return $c
@@ -109,7 +107,7 @@ proc study::variant {cell cand tag file} {
 }
 
 # The extracted variant of CELL under candidate CAND (study::candidate): drawn by its own
-# layout script with the candidate's devices (study/variant_build.tcl) into DIR, extracted
+# layout script with the candidate's devices (scripts/build_cell.tcl) into DIR, extracted
 # with scripts/extract.tcl as every cell is, its resistors below 1 ohm merged as the benches
 # do (bench::bench_netlist), and written as subckt <cell>__<tag> into FILE.  A variant is
 # drawn again only when its candidate changed (DIR/devices.txt).
@@ -125,7 +123,7 @@ proc study::extracted_variant {cell cand tag dir file} {
         file delete -force $dir
         file mkdir $dir
         set log [file join $dir build.log]
-        if {[catch {exec {*}$magic [file join $::top study variant_build.tcl] $dir $cell $cand >& $log}]
+        if {[catch {exec {*}$magic [file join $::top scripts build_cell.tcl] $cell $dir $cand >& $log}]
             || [catch {exec {*}$magic [file join $::top scripts extract.tcl] $dir $cell >>& $log}]
             || ![file exists $rc]} {
             error "variant $cell $tag: drawing or extraction failed (log: $log)"

@@ -66,7 +66,7 @@ proc figure {kind item value target} { dict lappend ::figures $kind [list $item 
 foreach c $cells {
     set peer [hamsff::cell_get $c kit_peer]
     set a [results::area $c]; set pa [results::area $peer]
-    set target [results::area_target_ratio $c]
+    set target [results::target_ratio area_ratio $c]
     if {$a eq "" || $pa eq ""} {
         nym::record area_$c 0 "no LEF size for $c or $peer"
     } else {
@@ -175,7 +175,7 @@ proc mep {c} {
 set ckit [dict get $T clkq_kit]
 foreach c $cells {
     set ekit [dict get $T energy_kit [hamsff::cell_get $c footprint]]
-    set etarget [results::energy_target_ratio $c]
+    set etarget [results::target_ratio energy_ratio $c]
     set r [results::at_supply $tt $c $vdd]; set rk [results::at_supply $tt $ekit $vdd]; set rq [results::at_supply $tt $ckit $vdd]
     if {$r eq "" || $rk eq "" || $rq eq ""} {
         foreach k {energy clkq} { nym::record ${k}_$c 0 "no toggling row at $vdd V $tt for $c, $ekit or $ckit" }

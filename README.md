@@ -69,13 +69,13 @@ a row too:
 | best NAND cell at every corner | the best NAND cell toggles at or below 0.30 V at every corner | 0.60 V (dfbbp_nand_1 at ss_n40C; dfxtp_nand_1 0.80 V there) | `supply_v <= 0.6` | `check_targets: best_supply_nand` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | best NAND cell against the kit's worst corner | at least 50 mV below kit dfxtp_1 at its worst corner: at most 0.475 V (kit 0.525 V at fs_027C) | 0.60 V (dfbbp_nand_1, its worst corner ss_n40C) | `supply_v <= 0.6` | `check_targets: nand_below_kit` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | NAND-MSFF at tt, hamsff__dfbbp_nand_1 | every NAND cell toggles down to 0.15 V at tt | 0.25 V (dfxtp_nand_1 meets it: 0.15 V) | `supply_v <= 0.25` | `check_targets: nand_tt_supply_hamsff__dfbbp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
-| energy and minimum-energy point, hamsff__dfxtp_tg_1 | at 0.5 V tt_027C (period 64.6 us) energy per cycle at most 0.9x dfxtp_1's (7.49 fJ: 6.74 fJ), extracted alike in the same session; minimum-energy point at most 0.9x dfxtp_1's (2.62 fJ: 2.36 fJ) | 8.39 fJ (1.120x); 2.88 fJ (1.100x). CLK->Q met (0.989x) | `energy_ratio <= 1.12; mep_ratio <= 1.1` | `check_targets: {energy,mep}_hamsff__dfxtp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| energy and minimum-energy point, hamsff__dfxtp_tg_1 | at 0.5 V tt_027C (period 64.6 us) energy per cycle at most 0.9x dfxtp_1's (7.49 fJ: 6.74 fJ), extracted alike in the same session; minimum-energy point at most 0.9x dfxtp_1's (2.62 fJ: 2.36 fJ) | 8.39 fJ (1.120x); 2.88 fJ (1.100x). CLK->Q met (0.989x). What limits it, for every TG and C2MOS cell: with every device at the 0.42 um floor the cells still draw 0.945-1.32x their kit reference (docs/devices.md, "Energy: widths per role on the extracted cells"); half of the energy is the wiring and junctions of the 0.34 um column pitch, which the layout at the contacted pitch removes | `energy_ratio <= 1.12; mep_ratio <= 1.1` | `check_targets: {energy,mep}_hamsff__dfxtp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy, minimum-energy point and CLK->Q, hamsff__dfxtp_c2mos_1 | as above; CLK->Q rise and fall at most dfxtp_1's (4.83 / 4.83 us) | 9.23 fJ (1.232x); 3.03 fJ (1.157x); 5.82 / 4.79 us (1.206x) | `energy_ratio <= 1.232; mep_ratio <= 1.157; clkq_ratio <= 1.206` | `check_targets: {energy,mep,clkq}_hamsff__dfxtp_c2mos_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy and minimum-energy point, hamsff__dfxtp_nand_1 | the NAND cells at most 1.2x dfxtp_1's energy and minimum-energy point (8.99 fJ; 3.14 fJ) | 11.2 fJ (1.495x); 7.19 fJ at 0.375 V (2.745x). CLK->Q met (0.446x) | `energy_ratio <= 1.495; mep_ratio <= 2.745` | `check_targets: {energy,mep}_hamsff__dfxtp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy, minimum-energy point and CLK->Q, hamsff__dfbbp_tg_1 | energy per cycle and minimum-energy point at most 0.9x dfrtp_1's (7.62 fJ: 6.86 fJ; 2.61 fJ: 2.35 fJ); CLK->Q at most dfxtp_1's | 9.59 fJ (1.258x); 3.21 fJ (1.232x); 5.37 / 4.18 us (1.113x) | `energy_ratio <= 1.258; mep_ratio <= 1.232; clkq_ratio <= 1.113` | `check_targets: {energy,mep,clkq}_hamsff__dfbbp_tg_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy, minimum-energy point and CLK->Q, hamsff__dfbbp_c2mos_1 | as above | 11.5 fJ (1.506x); 3.54 fJ (1.357x); 7.00 / 6.23 us (1.450x) | `energy_ratio <= 1.506; mep_ratio <= 1.357; clkq_ratio <= 1.45` | `check_targets: {energy,mep,clkq}_hamsff__dfbbp_c2mos_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | energy and minimum-energy point, hamsff__dfbbp_nand_1 | the NAND cells at most 1.2x dfrtp_1's (9.14 fJ; 3.13 fJ) | 11.9 fJ (1.557x); 8.01 fJ at 0.375 V (3.075x). CLK->Q met (0.509x) | `energy_ratio <= 1.557; mep_ratio <= 3.075` | `check_targets: {energy,mep}_hamsff__dfbbp_nand_1` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
-| NAND-MSFF toggling monotonic in the supply, hamsff__dfxtp_nand_1 | at every bench corner no supply at or below 0.6 V toggles below one that failed | toggles again below a failing supply at ss_027C (fails at 0.35 V, toggles at 0.325-0.25 V), tt_n40C (fails at 0.5 V, toggles at 0.45 and 0.425 V) and ss_n40C (fails at 0.6 V, toggles at 0.575 V): a static hazard of the gated latches, whose outcome the simulator's time step decides (docs/devices.md, "The NAND-MSFF's failures") | `toggles_again <= 4` | `check_targets: nand_monotonic_hamsff__dfxtp_nand_1_{ss_027C,tt_n40C,ss_n40C}` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
+| NAND-MSFF toggling monotonic in the supply, hamsff__dfxtp_nand_1 | at every bench corner no supply at or below 0.6 V toggles below one that failed | toggles again below a failing supply at ss_027C (fails at 0.35 V, toggles at 0.325-0.25 V), tt_n40C (fails at 0.5 V, toggles at 0.45 and 0.425 V) and ss_n40C (fails at 0.6 V, toggles at 0.575 V): a static hazard of the gated latches (docs/devices.md, "The NAND-MSFF"). What is left: the hvt pfets that remove it (candidate h6: monotonic at every corner, stated 0.375 V) are drawn and benched, but the characteriser's pulse searches clock in with a pulse sized by the faster Q edge and fail on the slower one (the same page) | `toggles_again <= 4` | `check_targets: nand_monotonic_hamsff__dfxtp_nand_1_{ss_027C,tt_n40C,ss_n40C}` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | NAND-MSFF toggling monotonic in the supply, hamsff__dfbbp_nand_1 | as above | toggles again below a failing supply at tt_027C (fails at 0.225 V, toggles at 0.175 V), ss_027C (0.3 V; 0.25 V) and tt_n40C (0.45 V; 0.425 and 0.4 V) | `toggles_again <= 2` | `check_targets: nand_monotonic_hamsff__dfbbp_nand_1_{tt_027C,ss_027C,tt_n40C}` | `make reports/topology.md`; `tclsh tests/check_targets.tcl` |
 | every cell in the Liberty at ss_n40C_0v50 | each cell characterised at every low-voltage corner | hamsff__dfxtp_nand_1 and hamsff__dfbbp_nand_1 are left out of lib/hamsff__ss_n40C_0v50.lib: at the slowest clock slew, min_pulse_width, hold and setup searches find no pass/fail bracket up to seconds; their stated lowest supplies are 0.80 and 0.60 V | `stated_supply_v >= 0.6` | `check_liberty: liberty_left_out_hamsff__{dfxtp_nand_1,dfbbp_nand_1}_ss_n40C_0v50` | `make liberty` (build/char/ss_n40C_0v50/<cell>/<cell>.fail, lib/manifest.txt) |
 | Liberty setup accuracy, hamsff__dfxtp_c2mos_1 | the independent bench captures at the file's setup + res and not at setup - res | D falling (and D rising at tt_025C_0v50): at setup - res the bench still captures (push-out 5.1-9.1 %, below the 10 % of a failed capture); at setup - 3 res it does not (at - 2 res it still captures at ss_025C_0v60): pessimistic by more than 1 and at most 3 resolutions | `pessimistic_res <= 3` | `check_liberty: liberty_acc_setup_hamsff__dfxtp_c2mos_1_{tt_025C_0v60,ss_025C_0v60,ff_025C_0v60,tt_025C_0v50,ss_025C_0v50,ff_025C_0v50}` | `tclsh tests/check_liberty.tcl` |

@@ -223,8 +223,8 @@ minimum-energy point, against the kit cell extracted alike, without raising any 
 lowest supply. This study sizes each device role (`hamsff::device_roles` in
 tech/hamsff_tech.tcl: clk, pass, fwd, keep, out; every gate column of every layout script names
 its role) on the extracted cells: `study/run.tcl -extracted` draws each candidate with the
-cell's own layout script (`study/variant_build.tcl`: the candidate replaces the cell's
-`devices` option), extracts it with `scripts/extract.tcl` as `make` does, and runs it in the
+cell's own layout script (`scripts/build_cell.tcl CELL OUTDIR DEVICES`: the candidate
+replaces the cell's `devices` option), extracts it with `scripts/extract.tcl` as `make` does, and runs it in the
 toggle bench (bench/toggle.tcl, its own tolerances, FO4 clock rule) beside the kit's flip-flops
 extracted alike, one session per candidate and corner. The roles of the layout scripts were
 checked against the schematics' (study/roles.tcl): a candidate with a different width per
@@ -267,9 +267,9 @@ point at tt_027C; the kit rows come from the sessions of the first candidate (`s
 | cur | dfxtp_c2mos_1 | 0.125 | 0.325 | 0.25 | 0.375 | 0.375 | 9.23 | 5.82 | 0.225, 3.03 |
 | cur | dfbbp_tg_1 | 0.125 | 0.3 | 0.575 | 0.375 | 0.575 | 9.59 | 5.37 | 0.25, 3.21 |
 | cur | dfbbp_c2mos_1 | 0.125 | 0.325 | 0.7 | 0.375 | 0.7 | 11.5 | 7 | 0.225, 3.54 |
-| sky130_fd_sc_hd__dfxtp_1 |  | 0.15 | 0.4 | 0.55 | 0.425 | 0.55 | 7.49 | 4.83 | 0.25, 2.62 |
-| sky130_fd_sc_hd__dfrtp_1 |  | 0.15 | 0.4 | 0.575 | 0.425 | 0.575 | 7.62 | 6.07 | 0.25, 2.61 |
-| sky130_fd_sc_hd__dfbbp_1 |  | 0.15 | 0.4 | 0.7 | 0.425 | 0.7 | 8.65 | 9.21 | 0.25, 3.2 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.4 | 0.55 | 0.425 | 0.55 | 7.49 | 4.83 | 0.25, 2.62 |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.15 | 0.4 | 0.575 | 0.425 | 0.575 | 7.62 | 6.07 | 0.25, 2.61 |
+| kit | sky130_fd_sc_hd__dfbbp_1 | 0.15 | 0.4 | 0.7 | 0.425 | 0.7 | 8.65 | 9.21 | 0.25, 3.2 |
 | u42 | dfxtp_tg_1 | 0.125 | - | 0.55 | 0.4 | - | 7.08 | 6.19 | 0.25, 2.35 |
 | u42 | dfxtp_c2mos_1 | 0.125 | - | 0.7 | 0.4 | - | 7.92 | 7.71 | 0.225, 2.49 |
 | u42 | dfbbp_tg_1 | 0.125 | - | 0.8 | 0.4 | - | 8.12 | 7.01 | 0.25, 2.63 |
@@ -371,9 +371,9 @@ Only h2 and h6 ran at all nine corners; `-` marks a corner not run. The candidat
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ncur | dfxtp_nand_1 | 0.3 | - | - | 0.375 | 0.3 | 0.55 | 0.575 | - | - | - | 11.2 | 2.16 | 0.35, 7.27 |
 | ncur | dfbbp_nand_1 | 0.225 | - | - | 0.3 | 0.35 | 0.55 | 0.6 | - | - | - | 11.8 | 2.46 | 0.4, 8.21 |
-| sky130_fd_sc_hd__dfxtp_1 |  | 0.15 | 0.25 | 0.125 | 0.4 | 0.55 | 0.275 | 0.375 | 0.15 | 0.25 | 0.55 | 7.49 | 4.83 | 0.25, 2.62 |
-| sky130_fd_sc_hd__dfrtp_1 |  | 0.15 | 0.25 | 0.15 | 0.4 | 0.575 | 0.3 | 0.4 | 0.2 | 0.4 | 0.575 | 7.62 | 6.07 | 0.25, 2.61 |
-| sky130_fd_sc_hd__dfbbp_1 |  | 0.15 | 0.25 | 0.15 | 0.4 | 0.7 | 0.3 | 0.375 | 0.175 | 0.35 | 0.7 | 8.65 | 9.21 | 0.25, 3.2 |
+| kit | sky130_fd_sc_hd__dfxtp_1 | 0.15 | 0.25 | 0.125 | 0.4 | 0.55 | 0.275 | 0.375 | 0.15 | 0.25 | 0.55 | 7.49 | 4.83 | 0.25, 2.62 |
+| kit | sky130_fd_sc_hd__dfrtp_1 | 0.15 | 0.25 | 0.15 | 0.4 | 0.575 | 0.3 | 0.4 | 0.2 | 0.4 | 0.575 | 7.62 | 6.07 | 0.25, 2.61 |
+| kit | sky130_fd_sc_hd__dfbbp_1 | 0.15 | 0.25 | 0.15 | 0.4 | 0.7 | 0.3 | 0.375 | 0.175 | 0.35 | 0.7 | 8.65 | 9.21 | 0.25, 3.2 |
 | ncurc | dfxtp_nand_1 | 0.3 | - | - | 0.325 | 0.35 | 0.5 | 0.7 | - | - | - | 11 | 2.06 | 0.35, 7.08 |
 | ncurc | dfbbp_nand_1 | 0.275 | - | - | 0.375 | 0.35 | 0.5 | 0.7 | - | - | - | 11.7 | 2.3 | 0.35, 8.07 |
 | nk | dfxtp_nand_1 | 0.125 | - | - | 0.3 | 0.7 | 0.275 | 0.35 | - | - | - | 10.7 | 4.95 | 0.25, 3.58 |
