@@ -30,7 +30,7 @@ RUN     := tclsh scripts/progress.tcl
 INSTALL := tclsh scripts/install_if_changed.tcl
 TOOLS   := magic netgen klayout ngspice iverilog vvp tclsh openroad sta yosys python3 git
 LIBSRC  := layout/hamsff_layout.tcl tech/hamsff_tech.tcl cells/cells.tcl scripts/build_cell.tcl scripts/extract.tcl scripts/parasitics.tcl scripts/maglef.tcl
-GATESRC := scripts/gate_cell.tcl scripts/testbeds.tcl scripts/drc_magic.tcl scripts/lvs.sh
+GATESRC := scripts/gate_cell.tcl scripts/testbeds.tcl scripts/drc_magic.tcl scripts/lvs.sh scripts/lvs_setup.tcl
 # the kit's flip-flops the benches compare with (see kit references below)
 KIT_REFS  := $(shell echo 'source tech/hamsff_tech.tcl; puts $$hamsff::kit_references' | tclsh)
 KIT_GDS   := $(shell echo 'source tech/hamsff_tech.tcl; puts [hamsff::kit_file gds]' | tclsh)
@@ -117,7 +117,7 @@ views: $(CELLS:%=build/stamps/%.lef) build/stamps/site.lef testbeds kit-referenc
 # The kit's flip-flops the benches compare with (hamsff::kit_references): read from the kit's
 # GDS and extracted by scripts/extract.tcl with the commands and netlist kinds of the hamsff
 # cells, then LVS against the kit's own netlist.  Nothing of the kit is committed.
-build/stamps/kit_%.ok: scripts/extract.tcl scripts/parasitics.tcl scripts/lvs.sh tech/hamsff_tech.tcl
+build/stamps/kit_%.ok: scripts/extract.tcl scripts/parasitics.tcl scripts/lvs.sh scripts/lvs_setup.tcl tech/hamsff_tech.tcl
 	@mkdir -p build/kit/$* $(@D)
 	@$(RUN) cells "kit reference $*: extract from the kit's GDS, LVS against the kit's netlist" $(LOGS)/kit/$*.log -- sh -c \
 	    '$(MAGIC) scripts/extract.tcl build/kit/$* $* $(KIT_GDS) $(KIT_SPICE) && bash scripts/lvs.sh build/kit/$*/$*_lvs.spice $(KIT_SPICE) $* build/kit/$*/lvs.rpt'
@@ -125,8 +125,8 @@ build/stamps/kit_%.ok: scripts/extract.tcl scripts/parasitics.tcl scripts/lvs.sh
 kit-references: $(KIT_REFS:%=build/stamps/kit_%.ok)
 
 # ---- reports on the cells ----------------------------------------------------------------
-reports/cells.md: $(CELLS:%=build/stamps/%.ok) $(SPICES) $(DEFS) scripts/report_cells.tcl scripts/cell_png.py
-	@$(RUN) reports "cells.md: sizes, transistor counts, pictures" $(LOGS)/report_cells.log -- \
+reports/cells.md: $(CELLS:%=build/stamps/%.ok) $(SPICES) $(DEFS) scripts/report_cells.tcl scripts/cell_png.py scripts/originality.py $(KIT_GDS)
+	@$(RUN) reports "cells.md: sizes, transistor counts, originality, pictures" $(LOGS)/report_cells.log -- \
 	    sh -c 'tclsh scripts/report_cells.tcl $(CELLS) > $@.tmp'
 	@mv $@.tmp $@
 # a bench: stale by content (scripts/content_digest.tcl), like the toggle bench's reports

@@ -748,7 +748,7 @@ proc hamsff::cell {name pins rowA rowB {options {}}} {
     property FIXED_BBOX "0 0 $W $H"
     property LEFclass CORE
     property LEFsite $site_name
-    property LEFsymmetry "X Y"
+    property LEFsymmetry $::hamsff::symmetry
     set n0 [expr {round([lindex $nsdm_y 0]/0.005)}]; set n1 [expr {round([lindex $nsdm_y 1]/0.005)}]
     set p0 [expr {round([lindex $psdm_y 0]/0.005)}]; set p1 [expr {round([lindex $psdm_y 1]/0.005)}]
     property MASKHINTS_NSDM 0 $n0 $W $n1 0 [expr {$H - $n1}] $W [expr {$H - $n0}]

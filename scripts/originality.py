@@ -1,6 +1,6 @@
 # KLayout batch: how much does each cell look like a kit cell?
 # usage: klayout -b -r scripts/originality.py -rd gds=A.gds,B.gds,.. -rd row_h=2.72
-#        -rd rail_w=0.48 -rd threshold=0.05 -rd report=FILE
+#        -rd rail_w=0.48 -rd threshold=0.05 -rd report=FILE [-rd reference=REF.gds -rd prefix=P]
 # Each cell is cut into rows of the kit's row height (a double-height cell into row A and
 # row B; row B is mirrored so that its VGND rail is at the bottom, as a kit cell's).  Each
 # row is compared with every sky130_fd_sc_hd cell in four orientations and several
@@ -13,11 +13,17 @@
 # bound passes both the threshold and the closest likeness found; the five nearest by
 # area are always compared.
 # Writes per cell "<name> original ..." or "<name> COPY ..." with the best fraction per row.
+# reference and prefix (the test's own reference cells) stand in for the kit's GDS and its
+# sky130_fd_sc_hd__ cells.
 import os
 import pya
 
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]   # diff, poly, li1, met1 (drawing)
 KIT = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+PREFIX = "sky130_fd_sc_hd__"
+if "reference" in globals():
+    KIT = reference
+    PREFIX = prefix
 ROW_H = float(row_h)
 THRESHOLD = float(threshold)
 NEAREST = 5   # kit cells always compared in full, the nearest by layer areas
@@ -90,10 +96,12 @@ h = int(round(ROW_H / dbu))
 RAIL = int(round(float(rail_w) / dbu))
 kit_rows = []
 for c in kit.each_cell():
-    if not c.name.startswith("sky130_fd_sc_hd__"):
+    if not c.name.startswith(PREFIX):
         continue
     regs = clip_row(layer_regions(kit, c), 0, h, False)
     kit_rows.append((c.name, regs, areas(regs)))
+if not kit_rows:
+    raise RuntimeError("no %s cells in %s: nothing to compare with" % (PREFIX, KIT))
 
 lines = []
 for path in [p for p in gds.split(",") if p]:
@@ -133,7 +141,7 @@ for path in [p for p in gds.split(",") if p]:
         best = best + (min(floor, best[0]),)
         results.append((rname, best))
     copies = [(r, b) for r, b in results if b[0] < THRESHOLD]
-    desc = "; ".join("%s closest %s %.1f %% (%s), every other kit cell >= %.1f %%" % (r, b[1], 100 * b[0], b[2], 100 * b[3])
+    desc = "; ".join("%s closest %s %.3f %% (%s), every other kit cell >= %.3f %%" % (r, b[1], 100 * b[0], b[2], 100 * b[3])
                      for r, b in results)
     verdict = "COPY" if copies else "original"
     lines.append("%s %s %s; threshold %.1f %%; %d kit cells, %d row comparisons past the area bound" % (

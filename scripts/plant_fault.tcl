@@ -7,6 +7,8 @@
 #   negedge  the cell rebuilt from copies of its layout script and schematic in which every
 #            clocked device has the opposite clock phase (scripts/negedge.tcl): OUTDIR gets
 #            CELL.mag/.gds/.facts/.lef and CELL.spice, consistent with each other
+#   finger   the cell rebuilt from its layout script with one n device drawn twice (a parallel
+#            finger of the same size); the schematic is not changed (finger_rows below)
 lassign [lrange $argv end-2 end] cell kind outdir
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top tech hamsff_tech.tcl]
@@ -41,8 +43,49 @@ proc plant_negedge {cell outdir} {
     lef write $cell.lef
 }
 
-if {$kind eq "negedge"} {
-    if {[catch { plant_negedge $cell $outdir }]} { puts stderr "plant_fault: $::errorInfo"; exit 1 }
+# One finger more: rows A and B (hamsff::cell columns) with a parallel copy of one n device.
+# A gate column k between contact columns X (k-1) and Y (k+1) gets, after Y, the finger
+# {g GATE - ROLE} {c X -}, a gate-less column and a copy of Y, so the columns after it keep
+# their left neighbour; the other row gets {g - -} {c - -} {g - -} and a copy of its own
+# column k+1, so both rows stay aligned.  A copied contact column adds a strip the router must
+# join to its net, except a supply column {c VGND VPWR} (joined by the rails): the first device
+# with supply columns on its right in both rows is taken, else the first with one in its own
+# row, else the first.  Returns {rowA rowB description}.
+proc finger_rows {rowA rowB} {
+    set supply {c VGND VPWR}
+    foreach want {both own any} {
+        foreach r {A B} o {B A} {
+            set cols [set row$r]; set other [set row$o]
+            for {set k 1} {$k + 1 < [llength $cols]} {incr k 2} {
+                lassign [lindex $cols $k] - ng - role
+                set x [lindex $cols [expr {$k - 1}] 1]
+                if {![hamsff::is_net $ng] || [string match |* $ng] || ![hamsff::is_net $x] || [string match |* $x]} continue
+                set y [lindex $cols [expr {$k + 1}]]; set z [lindex $other [expr {$k + 1}]]
+                if {($want ne "any" && $y ne $supply) || ($want eq "both" && $z ne $supply)} continue
+                set at [expr {$k + 2}]
+                set row$r [linsert $cols $at [concat g $ng - $role] [list c $x -] {g - -} $y]
+                set row$o [linsert $other $at {g - -} {c - -} {g - -} $z]
+                return [list $rowA $rowB "row $r column $k: nfet gate $ng between $x and [lindex $y 1] drawn twice"]
+            }
+        }
+    }
+    error "no n device to draw twice"
+}
+proc plant_finger {cell outdir} {
+    global top
+    source [file join $top layout hamsff_layout.tcl]
+    rename hamsff::cell hamsff::cell_as_drawn
+    proc hamsff::cell {name pins rowA rowB args} {
+        lassign [finger_rows $rowA $rowB] rowA rowB what
+        puts "plant_fault: finger: $what"
+        hamsff::cell_as_drawn $name $pins $rowA $rowB {*}$args
+    }
+    source [file join $top cells $cell $cell.tcl]
+    hamsff::write_views $cell $outdir
+}
+
+if {$kind in {negedge finger}} {
+    if {[catch { plant_$kind $cell $outdir }]} { puts stderr "plant_fault: $::errorInfo"; exit 1 }
     quit -noprompt
 }
 

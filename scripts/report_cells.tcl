@@ -1,7 +1,8 @@
 # Writes reports/cells.md (to stdout) from the built cells: per cell its area, transistor
 # count, transistors per um2 and the ratio to its kit peer (the description's kit_peer:
 # dfxtp_1 for plain cells, dfbbp_1 for set/reset cells), beside the specification's area targets, the
-# devices, and the layout picture.
+# devices, each row's likeness to its nearest kit cell beside the copy threshold
+# (scripts/originality.py, as make test runs it), and the layout picture.
 # usage: tclsh scripts/report_cells.tcl CELL ...   (after make views; makes PNGs in reports/)
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top scripts results_lib.tcl]
@@ -56,6 +57,32 @@ puts ""
 puts "Transistors beyond the paper's count are the clock inverters (CLK -> clkb -> clki) that let"
 puts "each TG and C2MOS cell take one CLK pin, and in the set/reset cells the extra NAND inputs"
 puts "(TG: latch inverters become NAND2; C2MOS: keepers become clocked NAND2s; NAND: NAND3s)."
+puts ""
+
+# Originality: each row against every kit cell, as make test's check compares them
+set orep [file join $top build reports originality.txt]
+file mkdir [file dirname $orep]
+file delete $orep
+exec klayout -b -r [file join $top scripts originality.py] \
+    -rd gds=[join [lmap c $argv {file join $top build cells $c $c.gds}] ,] -rd row_h=$::hamsff::row_height \
+    -rd rail_w=$::hamsff::rail_width -rd threshold=$::hamsff::copy_threshold -rd report=$orep 2>@1
+set otext [slurp $orep]
+set threshold [format %.1f [expr {100 * $::hamsff::copy_threshold}]]
+puts "Originality (`scripts/originality.py`): each row's likeness to its nearest kit cell, the XOR over"
+puts "the union area of diff, poly, li1 and met1 at the best alignment of four orientations (0 %: the"
+puts "same shapes). A row below $threshold % is a copy of that kit cell."
+puts ""
+puts "| cell | row A: nearest kit cell, likeness | row B: nearest kit cell, likeness | copy threshold | verdict |"
+puts "|---|---|---|---|---|"
+foreach cell $argv {
+    if {![regexp -line "^$cell (original|COPY) (.*)$" $otext -> verdict rest]} { error "originality: no result for $cell" }
+    set rows {}
+    foreach r {A B} {
+        if {![regexp "row $r closest (\\S+) (\[\\d.\]+) %" $rest -> kit pct]} { error "originality: no row $r for $cell" }
+        lappend rows [format "`%s` %.1f %%" [string map {sky130_fd_sc_hd__ {}} $kit] $pct]
+    }
+    puts [format "| `%s` | %s | %s | %s %% | %s |" $cell {*}$rows $threshold $verdict]
+}
 puts ""
 foreach cell $argv {
     set png [file join $top reports $cell.png]

@@ -5,7 +5,7 @@ puts $f "# hamsff double-height site: two sky130_fd_sc_hd rows (generated from t
 puts $f "VERSION 5.7 ;"
 puts $f "SITE $hamsff::site_name"
 puts $f "  CLASS CORE ;"
-puts $f "  SYMMETRY X Y ;"
+puts $f "  SYMMETRY $hamsff::symmetry ;"
 puts $f [format "  SIZE %.3f BY %.3f ;" $hamsff::site_width $hamsff::cell_height]
 puts $f "END $hamsff::site_name"
 puts $f "END LIBRARY"

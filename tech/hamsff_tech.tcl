@@ -10,6 +10,8 @@ namespace eval hamsff {
 
     # --- site and grid -----------------------------------------------------
     variable site_name   hamsff_dh
+    # the LEF SYMMETRY of the site and of every cell (rows flip, cells mirror left-right)
+    variable symmetry    {X Y}
     variable site_width  0.46
     variable row_height  2.72
     variable cell_height 5.44
@@ -71,36 +73,70 @@ namespace eval hamsff {
     variable track_y      {0.495 0.865 1.235 1.605 1.975}
     variable track_width  0.23     ;# mcon 0.17 + 2 x 0.03 (m1.4)
 
-    # --- rule values used by the generator (sky130 DRM names) ----------------
+    # --- rule values (sky130 DRM) ---------------------------------------------
+    # key value DRM-name what.  The generator reads the values (rule(KEY)); the layout
+    # limit checks (tests/check_layout_limits.tcl) read them with their DRM names
+    # (rule_drm(KEY)) and plant each one a grid step past it and exactly at it.
     variable rule
-    array set rule {
-        contact        0.17
-        diff_enc_licon 0.06
-        li_enc_licon   0.08
-        poly_ext_diff  0.13
-        poly_enc_pc_x  0.05
-        poly_enc_pc_y  0.08
-        li_space       0.17
-        m1_space       0.14
-        m1_enc_mcon    0.06
-        m1_min_len     0.60
-        licon_poly_space 0.055
-        poly_diff_space 0.075
-        pc_diff_space  0.19
-        nwell_enc_pdiff 0.18
-        sdm_enc_diff   0.125
-        implant_enc_gate 0.18
-        implant_width  0.38
-        implant_space  0.38
-        implant_gate_space 0.18
-        lvtn_gate_space_sd 0.235
+    variable rule_drm
+    variable rule_what
+    foreach {key value drm what} {
+        contact            0.17   licon.1     "licon size (width and length)"
+        licon_space        0.17   licon.2     "licon spacing"
+        diff_enc_licon     0.06   licon.5c    "diff enclosure of licon, in one direction"
+        diff_enc_licon_all 0.04   licon.5a    "diff enclosure of licon"
+        poly_enc_pc_x      0.05   licon.8     "poly enclosure of a poly licon"
+        poly_enc_pc_y      0.08   licon.8a    "poly enclosure of a poly licon, in one direction"
+        licon_psdm_space   0.11   licon.9     "poly licon to psdm"
+        licon_poly_space   0.055  licon.11    "diff licon to a gate"
+        pc_diff_space      0.19   licon.14    "poly licon to diff"
+        diff_width         0.15   difftap.1   "diff width"
+        diff_space         0.27   difftap.3   "diff spacing"
+        nwell_enc_pdiff    0.18   difftap.8   "nwell enclosure of p+ diff"
+        ndiff_nwell_space  0.34   difftap.9   "n+ diff to nwell"
+        sdm_enc_diff       0.125  psd.5a      "nsdm/psdm enclosure of diff"
+        poly_width         0.15   poly.1a     "poly width"
+        poly_space         0.21   poly.2      "poly spacing"
+        poly_diff_space    0.075  poly.4      "field poly to diff"
+        diff_ext_poly      0.25   poly.7      "diff extension past a gate (source/drain)"
+        poly_ext_diff      0.13   poly.8      "poly extension past diff (gate end cap)"
+        li_width           0.17   li.1        "li1 width"
+        li_space           0.17   li.3        "li1 spacing"
+        li_enc_licon       0.08   li.5        "li1 enclosure of licon, in one direction"
+        li_area            0.0561 li.6        "li1 area (um2)"
+        mcon               0.17   ct.1        "mcon size (width and length)"
+        mcon_space         0.19   ct.2        "mcon spacing"
+        m1_width           0.14   met1.1      "met1 width"
+        m1_space           0.14   met1.2      "met1 spacing"
+        m1_enc_mcon_all    0.03   met1.4      "met1 enclosure of mcon"
+        m1_enc_mcon        0.06   met1.5      "met1 enclosure of mcon, in one direction"
+        m1_area            0.083  met1.6      "met1 area (um2)"
+        m1_min_len         0.60   met1.6      "length of a pin's met1 landing (met1 area with margin)"
+        nwell_width        0.84   nwell.1     "nwell width"
+        nwell_space        1.27   nwell.2a    "nwell spacing"
+        implant_width      0.38   lvtn.1a     "lvtn/hvtp width (hvtp.1)"
+        implant_space      0.38   lvtn.2      "lvtn/hvtp spacing (hvtp.2)"
+        implant_enc_gate   0.18   lvtn.4b     "lvtn/hvtp enclosure of a gate (hvtp.3)"
+        implant_gate_space 0.18   lvtn.3a     "lvtn/hvtp to a gate of another flavour (hvtp.4)"
+        lvtn_gate_space_sd 0.235  lvtn.3b     "lvtn to a gate, across source/drain"
+    } {
+        set rule($key) $value
+        set rule_drm($key) $drm
+        set rule_what($key) $what
     }
+
+    # --- originality (scripts/originality.py) ------------------------------------
+    # A cell row whose likeness to a kit cell (XOR over union area of diff, poly, li1 and
+    # met1, best alignment) is below this is a copy of it (make test, reports/cells.md).
+    variable copy_threshold 0.05
 
     # --- the kit's flip-flops the benches compare with ----------------------------
     # Read from the kit's GDS and extracted as the hamsff cells are (Makefile, kit
     # references): dfxtp_1 and dfrtp_1 are the specification's references, dfbbp_1 the
     # set/reset cells' peer.
     variable kit_library sky130_fd_sc_hd
+    # the kit library's own standard-cell site (its tech LEF): no hamsff cell sits on it
+    variable kit_site unithd
     variable kit_references {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1}
 
     # --- corners and supplies: every bench reads this table --------------------

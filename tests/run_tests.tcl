@@ -12,7 +12,7 @@ set cells $argv
 set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 set passed 0; set failed 0; set failures {}; set times {}
 # below this likeness (XOR / union area of diff, poly, li1, met1) a cell row is a kit copy
-set copy_threshold 0.05
+set copy_threshold $::hamsff::copy_threshold
 # planted faults are simulated on their C netlists at tt, both supplies, over 32 cycles (the
 # fixed set/reset sequences end at cycle 31): a fault needs to fail, not to be timed
 set fault_sim [list -corners [lindex $::hamsff::check_corners 0] -cycles 32]
@@ -173,7 +173,9 @@ proc lefgds {cell jobs} {
     set rep [file normalize $::wdir/lefgds/$cell.txt]
     file mkdir [file dirname $rep]
     file delete $rep
+    set kinds [lmap p [hamsff::port_order $cell] {string cat $p : [join [lef_kind $cell $p] :]}]
     run klayout -b -r scripts/lefgds_cell.py -rd jobs=$spec -rd ports=[join [hamsff::port_order $cell] ,] \
+        -rd kinds=[join $kinds ,] -rd site=$::hamsff::site_name -rd symmetry=$::hamsff::symmetry \
         -rd site_w=$::hamsff::site_width -rd cell_h=$::hamsff::cell_height -rd report=$rep
     need $rep
     set res {}
@@ -182,9 +184,38 @@ proc lefgds {cell jobs} {
     }
     return $res
 }
+# The DIRECTION and USE a cell's LEF pin must have: the kit's supplies and bodies are
+# bidirectional power or ground, the described outputs OUTPUT, every other pin INPUT.
+proc lef_kind {cell pin} {
+    switch -- $pin {
+        VGND - VNB { return {INOUT GROUND} }
+        VPWR - VPB { return {INOUT POWER} }
+    }
+    return [expr {$pin in [hamsff::pins_of $cell output] ? {OUTPUT SIGNAL} : {INPUT SIGNAL}}]
+}
 proc lefgds_get {res tag kind} {
     if {![dict exists $res $tag $kind]} { return [list 0 "no $kind result for $tag"] }
     return [dict get $res $tag $kind]
+}
+# PIN's block of a LEF text: {first last} character indices.
+proc lef_pin_block {text pin} {
+    if {![regexp -indices "\n\\s*PIN $pin\n.*?\n\\s*END $pin\n" $text idx]} { error "no PIN $pin" }
+    return $idx
+}
+# A copy of a LEF text with EXP replaced by SUB (regsub) in PIN's block only.
+proc lef_pin_edit {text pin exp sub} {
+    lassign [lef_pin_block $text $pin] a b
+    set block [string range $text $a $b]
+    if {![regsub $exp $block $sub block]} { error "PIN $pin has no match for $exp" }
+    return [string replace $text $a $b $block]
+}
+# A copy of a LEF text with the first RECT on LAYER of PIN set to RECT (um).
+proc lef_pin_rect {text pin layer rect} {
+    return [lef_pin_edit $text $pin "(LAYER $layer ;\\s*\n\\s*RECT )\[-0-9. \]+;" "\\1[join [lmap v $rect {format %.3f $v}] { }] ;"]
+}
+# A copy of a LEF text with one more RECT (um) on LAYER of PIN.
+proc lef_pin_add_rect {text pin layer rect} {
+    return [lef_pin_edit $text $pin "(LAYER $layer ;\\s*\n)(\\s*)(RECT )" "\\1\\2RECT [join [lmap v $rect {format %.3f $v}] { }] ;\n\\2\\3"]
 }
 # A copy of a LEF text with the rects of PIN's first LAYER line moved to another layer.
 proc lef_pin_layer {text pin layer} {
@@ -301,12 +332,14 @@ proc cell_checks {cell} {
     }
 }
 
-# LEF against GDS: the real views and four planted copies in one KLayout run.
+# LEF against GDS: the real views and the planted copies in one KLayout run.
 proc lef_checks {cell dir} {
     set lef $dir/$cell.lef; set gds $dir/$cell.gds
     set fd [file normalize build/faults/lefgds/$cell]
     file mkdir $fd
     set jobs [dict create real [list $lef $gds]]
+    # copies judged at their limits: tag {kind what must-fail}
+    set limits {}
     if {[catch {
         set text [slurp $lef]
         set data [lindex [hamsff::pins_of $cell data] 0]
@@ -325,11 +358,37 @@ proc lef_checks {cell dir} {
         if {$rc} { error "plant_boundary: $o" }
         foreach t {met2 noobs wider} { dict set jobs $t [list $fd/$t.lef $gds] }
         dict set jobs offgrid [list $fd/offgrid.lef $fd/offgrid.gds]
+        # at the limits: the data pin's met1 shape (the cell's facts: its drawn track) a grid
+        # step past its top edge, exactly on it, with one more shape on the clock pin's
+        # track, and grown to touch the nearer rail; the output written INPUT; VGND written USE SIGNAL; the
+        # kit's site for the library's; SYMMETRY dropped
+        set facts [slurp $dir/$cell.facts]
+        set dbox [dict get $facts pins $data]
+        lassign $dbox x1 y1 x2 y2
+        set g $::hamsff::mfg_grid
+        set out [lindex [hamsff::pins_of $cell output] 0]
+        set clk [lindex [hamsff::pins_of $cell clock] 0]
+        set edits [list \
+            pin_out  pins  "LEF pin one grid step past its drawn shape" 1 [lef_pin_rect $text $data met1 [list $x1 $y1 $x2 [expr {$y2 + $g}]]] \
+            pin_on   pins  "LEF pin exactly on its drawn shape" 0 [lef_pin_rect $text $data met1 $dbox] \
+            pin_net  pins  "LEF pin shape on a drawn shape of another net ($clk)" 1 [lef_pin_add_rect $text $data met1 [dict get $facts pins $clk]] \
+            pin_rail pins  "LEF pin touching a drawn shape of another net (a rail)" 1 [lef_pin_rect $text $data met1 [touch_rail $dbox]] \
+            dir_out  kinds "output $out written DIRECTION INPUT" 1 [lef_pin_edit $text $out {DIRECTION OUTPUT ;} {DIRECTION INPUT ;}] \
+            vgnd_sig kinds "VGND written USE SIGNAL" 1 [lef_pin_edit $text VGND {USE GROUND ;} {USE SIGNAL ;}] \
+            kit_site macro "MACRO on the kit's site $::hamsff::kit_site" 1 [regsub -line {^(\s*SITE )\S+ ;} $text "\\1$::hamsff::kit_site ;"] \
+            no_sym   macro "SYMMETRY dropped" 1 [regsub -line {^\s*SYMMETRY [^;]*;\n} $text ""]]
+        foreach {tag kind what fail copy} $edits {
+            if {$copy eq $text && $tag ne "pin_on"} { error "$tag: the LEF has nothing to change" }
+            spit $fd/$tag.lef $copy
+            dict set jobs $tag [list $fd/$tag.lef $gds]
+            lappend limits $tag $kind $what $fail
+        }
     } err]} { record "$cell lef planted copies" 0 "could not plant: $err" }
     set why ""
     if {[catch {lefgds $cell $jobs} res]} { set why " (could not run: $res)"; set res {} }
     set names {pins "lef pins on drawn shapes of their own net" cover "lef pins+obs cover every drawn routing shape"
-               size "lef size equals gds boundary" site "lef width whole sites (site grid)"}
+               size "lef size equals gds boundary" site "lef width whole sites (site grid)"
+               macro "lef class, site and symmetry the library's" kinds "lef pin directions and uses as described"}
     foreach {k label} $names {
         lassign [lefgds_get $res real $k] ok d
         record "$cell $label" $ok "$d$why"
@@ -345,6 +404,34 @@ proc lef_checks {cell dir} {
         lassign [lefgds_get $res offgrid size] ok d
         record "$cell fault off-grid width passes size check (only the site check sees it)" $ok $d
     }
+    # at the limits: a fault fails its check and no other; the copy at the limit fails none
+    foreach {tag k what fail} $limits {
+        set others {}
+        foreach {o -} $names {
+            if {$o ne $k && ![lindex [lefgds_get $res $tag $o] 0]} { lappend others $o }
+        }
+        lassign [lefgds_get $res $tag $k] ok d
+        set note [expr {[llength $others] ? "; also failed: [join $others {, }]" : ""}]
+        if {$fail} {
+            record "$cell fault $what caught by $k check" [expr {!$ok && ![llength $others]}] "$d$note"
+        } else {
+            record "$cell $what passes every check" [expr {$ok && ![llength $others]}] "$d$note"
+        }
+    }
+}
+# A met1 box grown up or down until its edge meets the nearer supply rail's edge.
+proc touch_rail {box} {
+    lassign $box x1 y1 x2 y2
+    set h [expr {$::hamsff::rail_width / 2.0}]
+    set best ""
+    foreach {net y} $::hamsff::rails {
+        set below [expr {$y1 - ($y + $h)}]
+        set above [expr {($y - $h) - $y2}]
+        if {$below >= 0 && ($best eq "" || $below < [lindex $best 0])} { set best [list $below [list $x1 [expr {$y + $h}] $x2 $y2]] }
+        if {$above >= 0 && ($best eq "" || $above < [lindex $best 0])} { set best [list $above [list $x1 $y1 $x2 [expr {$y - $h}]]] }
+    }
+    if {$best eq ""} { error "no rail beside $box" }
+    return [lindex $best 1]
 }
 
 # Negative edge, the model alone: a copy of the model with negedge on its clock.
@@ -422,30 +509,89 @@ foreach cell $cells {
 }
 
 # Originality: every row of every cell against every kit cell, by XOR likeness; planted
-# kit copies (the kit peers of the described cells, edited) must all be caught.
+# kit copies (the kit peers of the described cells, edited) must all be caught.  At the
+# threshold (scripts/plant_kit_copy.py): a kit row altered step by step up to the last step
+# under it (caught), that row in row B of a double-height cell whose row A is a hamsff cell's
+# own (caught by row B), and against a reference of the project's own (a hamsff row) that row
+# altered to the last step under the threshold (caught) and the first over it (passes).
+proc likeness_rows {line} {
+    set rows {}
+    foreach {- r kit pct} [regexp -all -inline {(row \S+) closest (\S+) ([\d.]+) %} $line] { dict set rows $r [list $kit $pct] }
+    return $rows
+}
+proc report_line {text name} { return [lindex [regexp -inline -line "^$name .*$" $text] 0] }
 timed "originality" {
     set planted_dir [file normalize build/faults/kit_copy]
     file delete -force $planted_dir
     set peers [lsort -unique [lmap c $cells {hamsff::cell_get $c kit_peer}]]
-    run klayout -b -r scripts/plant_kit_copy.py -rd kitcells=[lindex $peers 0],[lindex $peers end] \
-        -rd row_h=$::hamsff::row_height -rd outdir=$planted_dir
+    set own [lindex $cells 0]
+    set own_gds [file normalize build/cells/$own/$own.gds]
+    lassign [run klayout -b -r scripts/plant_kit_copy.py -rd kitcells=[lindex $peers 0],[lindex $peers end] \
+        -rd row_h=$::hamsff::row_height -rd outdir=$planted_dir \
+        -rd threshold=$copy_threshold -rd rail_w=$::hamsff::rail_width -rd own=$own_gds] prc pout
     set planted [lsort [glob -nocomplain $planted_dir/planted_*.gds]]
-    set gdslist [concat [lmap c $cells {file normalize build/cells/$c/$c.gds}] $planted]
+    set at_limit [lmap v {limit_kit limit_dh} {expr {[file exists $planted_dir/$v.gds] ? "$planted_dir/$v.gds" : [continue]}}]
+    set gdslist [concat [lmap c $cells {file normalize build/cells/$c/$c.gds}] $planted $at_limit]
     set orep [file normalize $wdir/originality.txt]
     file delete $orep
     run klayout -b -r scripts/originality.py -rd gds=[join $gdslist ,] -rd row_h=$::hamsff::row_height \
         -rd rail_w=$::hamsff::rail_width -rd threshold=$copy_threshold -rd report=$orep
     set otext [expr {[file exists $orep] ? [slurp $orep] : ""}]
     foreach c $cells {
-        set line [lindex [regexp -inline -line "^$c .*$" $otext] 0]
+        set line [report_line $otext $c]
         record "$c originality vs kit cells" [expr {[file exists build/cells/$c/$c.gds] && [regexp "^$c original " $line]}] \
             [expr {$line ne "" ? $line : "no result"}]
     }
     record "originality planted kit copies made" [expr {[llength $planted] >= 6}] "[llength $planted] variants of [lindex $peers 0] (stacked with [lindex $peers end])"
     foreach p $planted {
         set v [file rootname [file tail $p]]
-        set line [lindex [regexp -inline -line "^$v .*$" $otext] 0]
+        set line [report_line $otext $v]
         record "fault kit copy $v caught by originality" [regexp "^$v COPY " $line] [expr {$line ne "" ? $line : "no result"}]
+    }
+    # at the threshold: the planting's own measure (limits.txt: steps, likeness, likeness one step further)
+    set limits {}
+    if {[file exists $planted_dir/limits.txt]} {
+        foreach {- v k a b} [regexp -all -inline -line {^(\S+) steps (\d+) likeness (\S+) next (\S+)$} [slurp $planted_dir/limits.txt]] {
+            dict set limits $v [list $k $a $b]
+        }
+    }
+    set T [expr {100.0 * $copy_threshold}]
+    set peer [lindex $peers 0]
+    check "fault kit copy one step under the threshold caught by originality" {
+        if {![dict exists $limits limit_kit]} { error "not planted: [string range $pout end-300 end]" }
+        lassign [dict get $limits limit_kit] k a b
+        set line [report_line $otext limit_kit]
+        lassign [dict get [likeness_rows $line] "row A"] kit pct
+        list [expr {[regexp {^limit_kit COPY } $line] && $kit eq $peer && $pct < $T && 100 * $b >= $T}] \
+            "$peer after $k steps: [format %.3f $pct] % (threshold [format %.1f $T] %; one step more [format %.3f [expr {100 * $b}]] %): $line"
+    }
+    check "fault kit row in row B of a cell with its own row A caught by originality" {
+        if {![dict exists $limits limit_dh]} { error "not planted: [string range $pout end-300 end]" }
+        set line [report_line $otext limit_dh]
+        set rows [likeness_rows $line]
+        lassign [dict get $rows "row A"] kit_a pct_a
+        lassign [dict get $rows "row B"] kit_b pct_b
+        list [expr {[regexp {^limit_dh COPY } $line] && $pct_a >= $T && $kit_b eq $peer && $pct_b < $T}] \
+            "row A ($own's own) [format %.3f $pct_a] % to $kit_a, row B [format %.3f $pct_b] % to $kit_b: $line"
+    }
+    # the project's own row as the reference: the verdict flips between two steps at the threshold
+    set own_rep [file normalize $wdir/originality_own.txt]
+    file delete $own_rep
+    run klayout -b -r scripts/originality.py -rd gds=$planted_dir/own_under.gds,$planted_dir/own_over.gds \
+        -rd row_h=$::hamsff::row_height -rd rail_w=$::hamsff::rail_width -rd threshold=$copy_threshold \
+        -rd report=$own_rep -rd reference=$planted_dir/own_reference.gds -rd prefix=hamsff_ref__
+    set own_text [expr {[file exists $own_rep] ? [slurp $own_rep] : ""}]
+    foreach {v verdict label} {own_under COPY "fault own row one step under the threshold caught by originality (own reference)"
+                               own_over original "own row one step over the threshold passes originality (own reference)"} {
+        check $label {
+            if {![dict exists $limits $v]} { error "not planted: [string range $pout end-300 end]" }
+            lassign [dict get $limits $v] k a b
+            set line [report_line $own_text $v]
+            lassign [dict get [likeness_rows $line] "row A"] kit pct
+            set side [expr {$verdict eq "COPY" ? $pct < $T : $pct >= $T}]
+            list [expr {[regexp "^$v $verdict " $line] && $kit eq "hamsff_ref__row_a" && $side}] \
+                "$own row A after $k steps: [format %.3f $pct] % (threshold [format %.1f $T] %): $line"
+        }
     }
 }
 

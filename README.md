@@ -90,7 +90,6 @@ a row too:
 | every Liberty timing entry type at every corner | CLK->Q, SET_B->Q and RESET_B->Q, setup and hold, recovery and removal, min_pulse_width and the arcs' sense and type against an independent bench at every corner, one verdict per cell | not built: the bench holds CLK->Q at three corners and setup and hold at the middle of their tables | `built == no` | `check_targets: spec_check_liberty_every_entry` | `tests/check_liberty_entries.tcl` |
 | state retention, Q watched continuously, each corner its own result | state held with the clock stopped in either phase; Q within 10 % of its rail between edges on every cell; every corner of the functional, glitch, retention and toggle checks a named result | not built | `built == no` | `check_targets: spec_check_retention_and_corners` | `tests/check_retention.tcl` |
 | block timed as sign-off | per timing corner its RC corner, derates from the mismatch run, max_transition and max_capacitance judged, the SDC held to the specification's table | not built: one SPEF for every corner, no derate | `built == no` | `check_targets: spec_check_block_signoff_corners` | `tests/check_signoff.tcl` |
-| layout gates at their limits | DRC, LVS, LEF and originality each with a planted case one grid step past its limit (fails) and at it (passes), per rule kind and layer | not built: the planted cases sit far past their limits | `built == no` | `check_targets: spec_check_layout_gates_at_limits` | `tests/check_layout_limits.tcl` |
 <!-- not-yet-met:end -->
 
 ## Using the cells in a block
@@ -319,16 +318,37 @@ committed).
 ## Checks (`make test`)
 Per cell: Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid) at zero between
 double-height tap columns and in a mirrored 3x2 abutment array; netgen LVS unique match
-with no property errors and pins by name; C and R+C extracted netlists simulated in
+with no property errors and pins by name (the kit's setup with the transistors' W and L held
+to a tenth of a 5 nm step on the widest band, `scripts/lvs_setup.tcl`: the kit's 1 % let a
+device one grid step off its schematic match); C and R+C extracted netlists simulated in
 ngspice against the Verilog model in Icarus (`sim/funcsim.tcl`, both netlists in one
 session per corner) on 80 cycles at tt and ss, 1.8 V and 0.5 V, with D changing close
 before and after the rising edge, between the edges and around the falling edge, and Q
 sampled four times per cycle (before and after each edge); the LEF against the GDS on
-every layer (`scripts/lefgds_cell.py`: pins on drawn shapes of their own net, every drawn
-routing shape under a pin or OBS, SIZE equal to the boundary, width a whole number of
-sites); committed LEF equals the rebuilt one. Originality (`scripts/originality.py`):
+every layer (`scripts/lefgds_cell.py`: pins on drawn shapes of their own net and touching
+no other net, every drawn routing shape under a pin or OBS, SIZE equal to the boundary,
+width a whole number of sites, CLASS CORE on the library's own SITE with its SYMMETRY, every
+pin's DIRECTION and USE as the cell description gives them); committed LEF equals the
+rebuilt one. At their limits (planted LEF copies, one KLayout run per cell): a pin shape one
+grid step past its drawn shape fails and one exactly on it passes; a pin shape on or touching
+another net's shape, an output written INPUT, VGND written USE SIGNAL, the kit's site
+`unithd` and a dropped SYMMETRY each fail their check and no other.
+DRC at its limits (`tests/check_layout_limits.tcl`, cases in `tests/cases/drc_limits.tcl`):
+width, spacing, enclosure, extension and area rules of diff, poly, licon, li1, mcon, met1 and
+nwell (values and DRM names from `hamsff::rule`), each drawn one grid step past the rule
+(must fail on that rule, in the planted cell only) and exactly at it (must pass), in one cell
+of a copy of a cell's abutment array where no shape of the cell or its neighbours comes
+nearer than the rules allow (`scripts/plant_drc_limits.tcl`); one Magic session draws and
+checks every case, one KLayout session runs the kit deck over all of them (cuts below Magic's
+contact size added by `scripts/klayout_raw_shapes.py`). The kit deck has no licon.5a,
+licon.8, licon.11, licon.14, poly.7, poly.8 or difftap.8 check; Magic catches those. Originality (`scripts/originality.py`):
 each row of each cell against every kit cell by XOR likeness of diff, poly, li1 and met1
-after alignment (a copy below 5 %). `tests/check_model.tcl`: the Verilog model, the
+after alignment (a copy below `hamsff::copy_threshold`, 5 %; each cell's rows are listed beside
+it in `reports/cells.md`); at the threshold, a kit row altered step by step (a 5 nm slice of
+every layer erased per step) to the last step under it is caught, and so is that row in row B
+of a cell whose row A is a hamsff cell's own, and against a reference made of a hamsff row,
+that row altered to the last step under the threshold is caught and the first step over it
+passes. `tests/check_model.tcl`: the Verilog model, the
 cell description's `ff` and every committed Liberty `ff` simulated together.
 `tests/check_lib_content.tcl`: every Liberty entry fresh and unedited by its digests, every
 file written again from its entries, the selection of pairs re-characterised byte for byte;
@@ -372,6 +392,16 @@ pfet_01v8_hvt W=0.70 L=0.25 against a schematic edited alike passes its gate, th
 deck and shows the sizes in its extraction; a mixed nfet row side (LVTN as a group) is
 clean in both DRC engines; planted: the unedited schematic fails LVS, and an nfet wider
 than its band, LVTN too near a standard gate and a W step beside an L=0.25 gate are refused.
+LVS at its limits (`tests/check_lvs_limits.tcl`): the widest device of the set alone in its
+role one grid step narrower in the layout only (drawn again by its layout script) and in the
+schematic only, the longest likewise in L, one n device drawn twice (a parallel finger) and
+one device line written twice each fail; the unchanged cells match; and with one schematic
+file of the whole set in which one cell has a device one step narrower, that cell alone fails,
+by name, while the others match.
+The layout gates' limit cases add about 26 s of wall and CPU time to `make test` on two cores
+(`taskset -c 6,7`, each part timed alone: DRC at its limits 21 s, of which Magic 14 s and
+KLayout 6 s; LVS at its limits 2.7 s; originality at its threshold 2.3 s; the LEF copies
+nothing measurable, 22.9 s against 22.7 s for the six cells' LEF runs).
 The build itself (`tests/check_build.tcl`): every cell's gate; a DRC error painted into a
 copy of a cell script and a wrong device width in a copy of a schematic each stop `make`
 before `lef/` changes; a second `make` has nothing to do and a touched schematic makes its

@@ -52,4 +52,3 @@ is gone, so the row must go.
 | every Liberty timing entry type at every corner | CLK->Q, SET_B->Q and RESET_B->Q, setup and hold, recovery and removal, min_pulse_width and the arcs' sense and type against an independent bench at every corner, one verdict per cell | not built: the bench holds CLK->Q at three corners and setup and hold at the middle of their tables | `built == no` | `check_targets: spec_check_liberty_every_entry` | `tests/check_liberty_entries.tcl` |
 | state retention, Q watched continuously, each corner its own result | state held with the clock stopped in either phase; Q within 10 % of its rail between edges on every cell; every corner of the functional, glitch, retention and toggle checks a named result | not built | `built == no` | `check_targets: spec_check_retention_and_corners` | `tests/check_retention.tcl` |
 | block timed as sign-off | per timing corner its RC corner, derates from the mismatch run, max_transition and max_capacitance judged, the SDC held to the specification's table | not built: one SPEF for every corner, no derate | `built == no` | `check_targets: spec_check_block_signoff_corners` | `tests/check_signoff.tcl` |
-| layout gates at their limits | DRC, LVS, LEF and originality each with a planted case one grid step past its limit (fails) and at it (passes), per rule kind and layer | not built: the planted cases sit far past their limits | `built == no` | `check_targets: spec_check_layout_gates_at_limits` | `tests/check_layout_limits.tcl` |

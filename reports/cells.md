@@ -19,6 +19,19 @@ Transistors beyond the paper's count are the clock inverters (CLK -> clkb -> clk
 each TG and C2MOS cell take one CLK pin, and in the set/reset cells the extra NAND inputs
 (TG: latch inverters become NAND2; C2MOS: keepers become clocked NAND2s; NAND: NAND3s).
 
+Originality (`scripts/originality.py`): each row's likeness to its nearest kit cell, the XOR over
+the union area of diff, poly, li1 and met1 at the best alignment of four orientations (0 %: the
+same shapes). A row below 5.0 % is a copy of that kit cell.
+
+| cell | row A: nearest kit cell, likeness | row B: nearest kit cell, likeness | copy threshold | verdict |
+|---|---|---|---|---|
+| `hamsff__dfbbp_c2mos_1` | `xnor3_1` 69.9 % | `mux2i_2` 74.9 % | 5.0 % | original |
+| `hamsff__dfbbp_nand_1` | `edfxtp_1` 70.3 % | `mux4_4` 67.2 % | 5.0 % | original |
+| `hamsff__dfbbp_tg_1` | `a32oi_2` 72.3 % | `o2111a_1` 73.6 % | 5.0 % | original |
+| `hamsff__dfxtp_c2mos_1` | `o32a_2` 66.9 % | `mux2i_2` 68.3 % | 5.0 % | original |
+| `hamsff__dfxtp_nand_1` | `dfrtp_1` 70.6 % | `mux4_2` 69.8 % | 5.0 % | original |
+| `hamsff__dfxtp_tg_1` | `a32o_1` 70.2 % | `a32o_1` 66.6 % | 5.0 % | original |
+
 ![hamsff__dfbbp_c2mos_1](hamsff__dfbbp_c2mos_1.png)
 
 ![hamsff__dfbbp_nand_1](hamsff__dfbbp_nand_1.png)
