@@ -83,7 +83,7 @@ a row too:
 | Liberty setup and hold accuracy, hamsff__dfxtp_tg_1 at 0.40 V | as above | setup (D rising) at tt_025C_0v40 and ss_025C_0v40 (push-out 8.9 and 7.6 % at setup - res), hold (D falling) at ss_025C_0v40 and ff_025C_0v40 (2.7 and 9.1 %): at the file's value - 2 res the bench no longer captures: pessimistic by more than 1 and at most 2 resolutions | `pessimistic_res <= 2` | `check_liberty: liberty_acc_setup_hamsff__dfxtp_tg_1_{tt_025C_0v40,ss_025C_0v40}`, `check_liberty: liberty_acc_hold_hamsff__dfxtp_tg_1_{ss_025C_0v40,ff_025C_0v40}` | `tclsh tests/check_liberty.tcl` |
 | Liberty setup and hold accuracy at ss_n40C_0v50 | setup and hold within res | the bench finds no reference CLK->Q (Q did not switch with D far from the edge, its clock at a 2.3 ms slew); CLK->Q there is within 3 % for all four cells | `unmeasured == no_reference_clkq` | `check_liberty: liberty_acc_{setup,hold}_hamsff__{dfxtp_tg_1,dfbbp_tg_1,dfxtp_c2mos_1,dfbbp_c2mos_1}_ss_n40C_0v50` | `tclsh tests/check_liberty.tcl` |
 | Liberty tables grow with the load at ss_n40C_0v50 | every delay and transition table grows with the load | at the slowest input slews (3.1-19 ms) a delay falls from one load to the next or a transition from the lightest to the heaviest load: dfbbp_c2mos_1 RESET_B->Q cell_fall (3 places) and fall_transition (3), SET_B->Q fall_transition (1); dfbbp_tg_1 CLK->Q cell_fall (4), RESET_B->Q cell_fall (2), SET_B->Q fall_transition (1); dfxtp_c2mos_1 CLK->Q cell_fall (3) and cell_rise (1); dfxtp_tg_1 CLK->Q cell_fall (5); the largest fall 24.9 % (dfbbp_tg_1 SET_B->Q fall_transition at the slowest slew, 19.2 ms) | `falls <= 7; largest_fall_pct <= 24.891` | `check_liberty: liberty_monotonic_hamsff__{dfxtp_tg_1,dfbbp_tg_1,dfxtp_c2mos_1,dfbbp_c2mos_1}_ss_n40C_0v50` | `tclsh tests/check_liberty.tcl` |
-| `make test` on two cores with every cell of the specification | at most 60 min on 2 cores with the 18 cells (drive strengths 1, 2 and 4) | 6 cells measured at 7918fea: 38.8 min wall, 62.4 min CPU, 1137 checks (reports/make_test_time.csv; the other six cores busy with benches); the projection by part of the 607ea80 run (44.8 min: 18 cells about 120 min) scaled to this one: 18 cells about 105 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell), the per-cell functional simulation, the independent accuracy bench and the toggle check | `cells == 6; wall_min <= 38.8` | `check_targets: make_test_two_cores` | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
+| `make test` on two cores with every cell of the specification | at most 60 min on 2 cores with the 18 cells (drive strengths 1, 2 and 4) | 6 cells measured at 4ab69ff: 34.6 min wall, 56.0 min CPU, 1338 checks (reports/make_test_time.csv; the other six cores busy with a second test run); the projection by part of the 607ea80 run (44.8 min: 18 cells about 120 min) scaled to this one: 18 cells about 95 min. What limits it: every part grows with the cell count: the Liberty selection (one full characterisation per cell), the per-cell functional simulation, the independent accuracy bench and the toggle check | `cells == 6; wall_min <= 34.6` | `check_targets: make_test_two_cores` | `git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run` (README, Time) |
 | drive strengths 2 and 4 of the plain flip-flops | `hamsff__dfxtp_{tg,c2mos,nand}_{2,4}`, each with every view and check of the drive-1 cells | not built | `built == no` | `check_targets: spec_cell_hamsff__dfxtp_{tg,c2mos,nand}_{2,4}` | `cells/<cell>/` (`tclsh tests/check_targets.tcl`) |
 | drive strengths 2 and 4 of the set/reset flip-flops | `hamsff__dfbbp_{tg,c2mos,nand}_{2,4}`, each with every view and check of the drive-1 cells | not built | `built == no` | `check_targets: spec_cell_hamsff__dfbbp_{tg,c2mos,nand}_{2,4}` | `cells/<cell>/` (`tclsh tests/check_targets.tcl`) |
 | Liberty power, leakage and capacitance against an independent bench | every internal power, leakage and pin capacitance entry type compared with a bench that shares nothing with the characteriser, at every corner | not built: nothing independent reads these entries | `built == no` | `check_targets: spec_check_liberty_power_bench` | `tests/check_liberty_power.tcl` |
@@ -201,8 +201,10 @@ test runner the wall and CPU time of every part at the end of `build/logs/tests.
 
 - `make test` on a clean clone pinned to two cores
   (`git clone -q . ../ci-clone && cd ../ci-clone && taskset -c 0,1 /usr/bin/time bash .ci/run`):
-  at 7918fea, the other six cores busy with benches, **38.8 min wall, 62.4 min CPU, "1137
-  passed, 0 failed"** (Liberty selection 14.7 min wall, 1730 s CPU; block 2.0 min); every run is
+  at 4ab69ff, the other six cores busy with a `make test` of the work tree, **34.6 min wall,
+  56.0 min CPU, "1338 passed, 0 failed"** (Liberty selection 14.2 min wall, 1654 s CPU; block
+  2.0 min; the layout gates' limit cases about 26 s); at 7918fea 38.8 min wall, 62.4 min CPU,
+  "1137 passed, 0 failed"; every run is
   a line of `reports/make_test_time.csv`, the newest the one `check_targets` holds to the
   target. At 607ea80, nothing else on the machine: 44.8 min wall, 71.3 min CPU, "822 passed, 0
   failed". Per part, at 607ea80:
